@@ -1,0 +1,263 @@
+"""Pre-/post-layout benches of the CML cells at the signoff corners.
+
+Every bench takes `nets`, a {cell: CDL text} dict (defaults: the schematics in nutile/netlists),
+so an extracted netlist can be dropped in for any cell. Supply and reference current come from
+nutile.column.spec and are range-checked there (ValueError outside the spec).
+A run that fails or does not converge raises SimError; `run_all` turns it into "FAILED: ...".
+
+Benches:
+  dc_driver / dc_converter / dc_bias / dc_endcap : operating point, swing, transfer curve
+  edges                                          : delay and duty-cycle distortion at TARGET_RATE
+  chain                                          : CML data -> nutile_cml2cmos_1 -> sg13g2_dfrbp_1
+                                                   (clocked by nutile_cml_clkentry) ->
+                                                   nutile_cmos2cml_1, PRBS7; bit check and eye
+"""
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from nutile import netlists
+from nutile.bench.corners import CORNERS
+from nutile.bench.ngspice import SimError, corner_header, run
+from nutile.column import spec
+
+CELLS = ("nutile_cmos2cml_1", "nutile_cml2cmos_1", "nutile_cml_clkentry",
+         "nutile_cml_bias", "nutile_endcap")
+BUILD = Path("build/bench/cml")
+
+
+def schematic_nets() -> dict:
+    return {c: netlists.load(c) for c in CELLS}
+
+
+def _deck(corner, nets, body, vdd=None, iref=None, stdcells=False):
+    """Deck text: corner, cells, supplies (VDD, and VDUT for the cell under test), bias cell."""
+    c = CORNERS[corner]
+    vdd = spec.check_vdd(c.vdd if vdd is None else vdd)
+    iref = spec.check_iref(spec.IREF_NOM if iref is None else iref)
+    parts = ["* nutile cml bench", corner_header(c)]
+    if stdcells:
+        parts.append(".include sg13g2_stdcell.spice")
+    parts += [netlists.to_ngspice(t) for t in nets.values()]
+    parts.append(f"VDD VDD 0 {vdd}\nVDUT VDUT 0 {vdd}\nVSS VSS 0 0\n"
+                 f"IREF VDD IREF {iref}\nXBIAS IREF BIAS VDD VSS nutile_cml_bias")
+    return "\n".join(parts) + "\n" + body.format(vdd=vdd) + "\n.end\n", vdd, iref
+
+
+# ---- DC ------------------------------------------------------------------------------------
+
+def dc_driver(nets, corner, rundir, vdd=None, iref=None, cell="nutile_cmos2cml_1"):
+    """CMOS driver: both static input states -> swing, output common mode, tail current."""
+    body = ("XDUT A AN OUTP OUTN BIAS VDUT VSS {cell}\nVA A 0 0\nBAN AN 0 V={{vdd}}-V(A)\n"
+            ".control\ndc VA 0 {{vdd}} {{vdd}}\n"
+            "meas dc outp_lo FIND v(outp) AT=0\nmeas dc outp_hi FIND v(outp) AT={{vdd}}\n"
+            "meas dc outn_lo FIND v(outn) AT={{vdd}}\nmeas dc outn_hi FIND v(outn) AT=0\n"
+            "meas dc idut FIND i(VDUT) AT={{vdd}}\n.endc").format(cell=cell)
+    deck, vdd, iref = _deck(corner, nets, body, vdd, iref)
+    m = run(deck, rundir, "dc")
+    return {"swing_p": m["outp_hi"] - m["outp_lo"], "swing_n": m["outn_hi"] - m["outn_lo"],
+            "vcm": (m["outp_hi"] + m["outp_lo"]) / 2, "vcm_nominal": vdd - spec.CML_VCM_DROP,
+            "itail": -m["idut"], "itail_nominal": spec.tail_current(cell, iref)}
+
+
+def dc_converter(nets, corner, rundir, vdd=None, iref=None, cell="nutile_cml2cmos_1"):
+    """CML -> CMOS: transfer curve over the differential input (CM = VDD - SWING/2)."""
+    s = spec.SWING
+    body = (f"XDUT INP INN OUT BIAS VDUT VSS {cell}\nVD VD 0 0\n"
+            f"BP INP 0 V={{vdd}}-{s / 2}+V(VD)/2\nBN INN 0 V={{vdd}}-{s / 2}-V(VD)/2\n"
+            f".control\ndc VD {-s} {s} 0.0005\n"
+            "meas dc vd10 WHEN v(out)={p10}\nmeas dc vd50 WHEN v(out)={p50}\n"
+            "meas dc vd90 WHEN v(out)={p90}\n"
+            f"meas dc out_lo FIND v(out) AT={-s}\nmeas dc out_hi FIND v(out) AT={s}\n"
+            f"meas dc idut FIND i(VDUT) AT={s}\n.endc")
+    c = CORNERS[corner]
+    v = c.vdd if vdd is None else vdd
+    body = body.replace("{p10}", f"{0.1 * v}").replace("{p50}", f"{0.5 * v}") \
+               .replace("{p90}", f"{0.9 * v}")
+    deck, vdd, iref = _deck(corner, nets, body, vdd, iref)
+    m = run(deck, rundir, "dc")
+    return {"gain": 0.8 * vdd / (m["vd90"] - m["vd10"]), "offset": m["vd50"],
+            "out_lo": m["out_lo"], "out_hi": m["out_hi"], "vdd": vdd,
+            "itail": -m["idut"], "itail_nominal": spec.tail_current(cell, iref)}
+
+
+def dc_bias(nets, corner, rundir, vdd=None, iref=None):
+    # meas needs a sweep: a two-point dc sweep of a dummy source is the operating point
+    body = ("VX X 0 0\n.control\ndc VX 0 1 1\nmeas dc viref FIND v(iref) AT=0\n"
+            "meas dc vbias FIND v(bias) AT=0\nmeas dc ivdd FIND i(VDD) AT=0\n.endc")
+    deck, vdd, iref = _deck(corner, nets, body, vdd, iref)
+    m = run(deck, rundir, "dc")
+    return {"viref": m["viref"], "vbias": m["vbias"], "ivdd": -m["ivdd"], "iref": iref}
+
+
+def dc_endcap(nets, corner, rundir, vdd=None):
+    body = ("XDUT VDUT VSS nutile_endcap\nVX X 0 0\n.control\ndc VX 0 1 1\n"
+            "meas dc idut FIND i(VDUT) AT=0\n.endc")
+    deck, vdd, _ = _deck(corner, nets, body, vdd)
+    return {"idut": -run(deck, rundir, "dc")["idut"]}
+
+
+# ---- edges: delay and DCD ------------------------------------------------------------------
+
+def _cml_pair(p, n, bits, ui, t0, vdd):
+    """Two PWL sources: CML levels (spec swing below VDD) of `bits`, bit k from t0 + k*UI."""
+    lvl = {1: vdd, 0: vdd - spec.SWING}
+    tr = spec.INPUT_EDGE
+    pts = [(0.0, bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = t0 + k * ui
+            pts += [(t - tr / 2, bits[k - 1]), (t + tr / 2, bits[k])]
+    wave = lambda inv: " ".join(f"{t:.4e} {lvl[b ^ inv]:.4f}" for t, b in pts)
+    return f"V{p} {p} 0 PWL({wave(0)})\nV{n} {n} 0 PWL({wave(1)})"
+
+
+def _clock(p, n, ui, first, vdd):
+    """CML clock, period UI, rising (p - n) edges at first + k*UI."""
+    hi, lo, tr = vdd, vdd - spec.SWING, spec.INPUT_EDGE
+    d = first - ui / 2 - tr / 2
+    return (f"VCKP {p} 0 PULSE({lo} {hi} {d:.4e} {tr:.4e} {tr:.4e} {ui / 2 - tr:.4e} {ui:.4e})\n"
+            f"VCKN {n} 0 PULSE({hi} {lo} {d:.4e} {tr:.4e} {tr:.4e} {ui / 2 - tr:.4e} {ui:.4e})")
+
+
+def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE):
+    """1010 pattern at `rate`: mean rise/fall propagation delay (input 0-crossing -> output
+    mid-level) over 4 edges each, DCD = |tpLH - tpHL|, plus the DUT supply current."""
+    ui, t0 = 1 / rate, 2e-9
+    bits = [0, 0] + [1, 0] * 6
+    v = CORNERS[corner].vdd if vdd is None else vdd
+    if cell == "nutile_cmos2cml_1":
+        tr = spec.INPUT_EDGE
+        pts = [(0.0, 0)] + [p for k in range(1, len(bits)) if bits[k] != bits[k - 1]
+                            for p in ((t0 + k * ui - tr / 2, bits[k - 1]), (t0 + k * ui + tr / 2, bits[k]))]
+        wave = lambda inv: " ".join(f"{t:.4e} {v * (b ^ inv)}" for t, b in pts)
+        src = f"VA A 0 PWL({wave(0)})\nVAN AN 0 PWL({wave(1)})"
+        dut = (f"XDUT A AN OUTP OUTN BIAS VDUT VSS {cell}\n"
+               f"CLP OUTP 0 {spec.CML_LOAD}\nCLN OUTN 0 {spec.CML_LOAD}")
+        vin, vin_mid, vout, vout_mid = "v(a)", v / 2, "v(outp,outn)", 0
+        stdcells = False
+    else:
+        src = _cml_pair("INP", "INN", bits, ui, t0, v)
+        if cell == "nutile_cml_clkentry":
+            load = f"CL OUT 0 {spec.CLK_LOAD}"
+        else:   # the converter drives one capture flop's D pin
+            load = "XFF Q QN CKL OUT VDD VDD VSS sg13g2_dfrbp_1\nVCKL CKL 0 0"
+        dut = f"XDUT INP INN OUT BIAS VDUT VSS {cell}\n{load}"
+        vin, vin_mid, vout, vout_mid = "v(inp,inn)", 0, "v(out)", v / 2
+        stdcells = True
+    meas = []
+    for k in range(1, 5):
+        meas.append(f"meas tran tr{k} TRIG {vin} VAL={vin_mid} RISE={k + 1} "
+                    f"TARG {vout} VAL={vout_mid} RISE={k + 1}")
+        meas.append(f"meas tran tf{k} TRIG {vin} VAL={vin_mid} FALL={k + 1} "
+                    f"TARG {vout} VAL={vout_mid} FALL={k + 1}")
+    meas.append(f"meas tran iavg AVG i(VDUT) FROM={t0:.4e} TO={t0 + (len(bits) - 1) * ui:.4e}")
+    tstop = t0 + (len(bits) + 1) * ui
+    body = (f"{src}\n{dut}\n.control\ntran {ui / 100:.4e} {tstop:.4e}\n"
+            + "\n".join(meas) + "\n.endc")
+    deck, _, _ = _deck(corner, nets, body, vdd, iref, stdcells)
+    m = run(deck, rundir, "edges")
+    tplh = float(np.mean([m[f"tr{k}"] for k in range(1, 5)]))
+    tphl = float(np.mean([m[f"tf{k}"] for k in range(1, 5)]))
+    return {"tplh": tplh, "tphl": tphl, "delay": (tplh + tphl) / 2, "dcd": abs(tplh - tphl),
+            "idd": -m["iavg"], "rate": rate}
+
+
+# ---- chain: capture and re-drive PRBS7 -----------------------------------------------------
+
+def prbs7(n=127, seed=0x7F):
+    """x^7 + x^6 + 1."""
+    s, out = seed, []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        out.append(b)
+        s = ((s << 1) | b) & 0x7F
+    return out
+
+
+def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127):
+    """PRBS7 at `rate`, clock rising edges at the input bit centres (ideal CDR phase).
+
+    Returns captured bits (flop Q just before the next clock edge), the error count against
+    the sent bits, and the output eye: for a phase p after each CMOS clock edge, the worst
+    (sign-corrected) OUTP-OUTN over all bits; eye width = longest run of phases where that is
+    >= EYE_HEIGHT, as a fraction of a UI. pass = no bit error and eye width >= EYE_WIDTH."""
+    ui, t0 = 1 / rate, 2e-9
+    v = CORNERS[corner].vdd if vdd is None else vdd
+    sent = prbs7(nbits)
+    first_edge = t0 + ui / 2 - (int(t0 / ui) - 1) * ui    # clock runs during the reset
+    body = "\n".join([
+        _cml_pair("DINP", "DINN", [0] + sent + [0, 0], ui, t0 - ui, v),
+        _clock("CKP", "CKN", ui, first_edge, v),
+        "XCK CKP CKN CLK BIAS VDD VSS nutile_cml_clkentry",
+        f"CCLK CLK 0 {spec.CLK_LOAD - spec.CLK_PIN_C}",          # the other 7 flops + wire
+        "XRX DINP DINN D BIAS VDD VSS nutile_cml2cmos_1",
+        "XFF Q QN CLK D RSTB VDD VSS sg13g2_dfrbp_1",
+        f"VRST RSTB 0 PWL(0 0 {t0 - 0.6e-9:.4e} 0 {t0 - 0.55e-9:.4e} {v})",
+        "XTX Q QN OUTP OUTN BIAS VDD VSS nutile_cmos2cml_1",
+        f"CLP OUTP 0 {spec.CML_LOAD}\nCLN OUTN 0 {spec.CML_LOAD}",
+        f".control\ntran {ui / 50:.4e} {t0 + (nbits + 3) * ui:.4e}\nlinearize\n"
+        "let vo = v(outp) - v(outn)\nwrdata chain.dat v(clk) v(q) vo\n.endc"])
+    deck, vdd, _ = _deck(corner, nets, body, vdd, iref, stdcells=True)
+    rundir = Path(rundir)
+    run(deck, rundir, "chain")
+    try:
+        d = np.loadtxt(rundir / "chain.dat")
+    except (OSError, ValueError) as e:
+        raise SimError(f"{rundir}: no waveform written ({e})")
+    t, clk, q, vo = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    up = np.nonzero((clk[:-1] < vdd / 2) & (clk[1:] >= vdd / 2))[0]
+    tclk = t[up] + (vdd / 2 - clk[up]) / (clk[up + 1] - clk[up]) * (t[up + 1] - t[up])
+    if len(tclk) == 0:
+        raise SimError(f"{rundir}: CMOS clock never rises")
+    d_ck = tclk[0] - first_edge                  # clock entry delay, first edge
+    want = t0 + (np.arange(nbits + 1) + 0.5) * ui + d_ck
+    idx = np.abs(tclk[None, :] - want[:, None]).argmin(axis=1)
+    edge = tclk[idx]                             # the CMOS edge that captures bit k
+    captured = [int(x > vdd / 2) for x in np.interp(edge[1:] - 1e-12, t, q)]
+    sign = np.where(np.array(sent) == 1, 1.0, -1.0)
+    phases = np.linspace(0, 2 * ui, 201)
+    worst = np.array([np.min(sign * np.interp(edge[:-1] + p, t, vo)) for p in phases])
+    good = worst >= spec.EYE_HEIGHT
+    run_len = best = 0
+    for g in good:
+        run_len = run_len + 1 if g else 0
+        best = max(best, run_len)
+    width = best * (phases[1] - phases[0]) / ui
+    errors = sum(a != b for a, b in zip(captured, sent))
+    return {"rate": rate, "errors": errors, "inverted": errors == nbits, "captured": captured,
+            "sent": sent, "eye_height": float(worst.max()), "eye_width": width, "d_ck": d_ck,
+            "pass": errors == 0 and width >= spec.EYE_WIDTH}
+
+
+# ---- parallel runner -----------------------------------------------------------------------
+
+BENCHES = {"dc_driver": dc_driver, "dc_converter": dc_converter, "dc_bias": dc_bias,
+           "dc_endcap": dc_endcap, "edges": edges, "chain": chain}
+
+
+def _job(bench, nets, corner, rundir, kw):
+    try:
+        return BENCHES[bench](nets, corner, rundir, **kw)
+    except SimError as e:
+        return f"FAILED: {e}"
+
+
+def run_all(jobs, root=BUILD, workers=None):
+    """jobs: {key: (bench, nets, corner, kwargs)} -> {key: result dict or 'FAILED: ...'}.
+
+    Each job runs in root/<key parts>; progress goes to stderr."""
+    out = {}
+    workers = workers or os.cpu_count() or 1
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        fut = {ex.submit(_job, b, n, c, Path(root, *map(str, key)), kw): key
+               for key, (b, n, c, kw) in jobs.items()}
+        for i, f in enumerate(as_completed(fut), 1):
+            key = fut[f]
+            out[key] = f.result()
+            state = "FAILED" if isinstance(out[key], str) else "ok"
+            print(f"[cml {i}/{len(fut)}] {'/'.join(map(str, key))}: {state}", file=sys.stderr)
+    return out

@@ -1,0 +1,4 @@
+// nutile_nand2_1: Y = !(A & B)
+module nutile_nand2_1 (input A, input B, output Y);
+  assign Y = ~(A & B);
+endmodule

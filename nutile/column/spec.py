@@ -1,0 +1,96 @@
+"""The slice and column specification: every number of the retiming column lives here, once.
+
+A slice is one bit: a flip-flop row (the capture flop) and a CML row (data converter in,
+CML driver out). Eight slices stack into a column that shares one clock entry and one bias.
+The site is read from the kit's LEF at import time; the layout facts below are fixed by the
+layout engine; the electrical numbers are the design targets the benches check.
+"""
+import json
+import re
+
+from nutile.pdk import kit, stdcell
+
+
+def _core_site() -> tuple[float, float]:
+    # The kit defines CoreSite in the cell LEF (sg13g2_tech.lef has no SITE statement).
+    for lef in ("sg13g2_tech.lef", "sg13g2_stdcell.lef"):
+        text = stdcell("lef", lef).read_text()
+        m = re.search(r"SITE\s+CoreSite\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+        if m:
+            return float(m.group(1)), float(m.group(2))
+    raise RuntimeError("no SITE CoreSite in the kit's sg13g2_stdcell LEF files")
+
+
+def _drc_rule(name: str) -> float:
+    p = kit("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+    rules = json.loads(p.read_text())["drc_rules"]
+    if name not in rules:
+        raise RuntimeError(f"rule {name} not in {p}")
+    return float(rules[name])
+
+
+# ---- geometry (um) -------------------------------------------------------------------------
+SITE_W, ROW_H = _core_site()             # 0.48 x 3.78 from the kit
+ROWS_PER_SLICE = 2                       # row 0: flip-flop (not mirrored), row 1: CML (mirrored)
+SLICE_H = ROWS_PER_SLICE * ROW_H
+SLICE_SITES = 64                         # room for a hardened flop (~2x sg13g2_dfrbp_1, 29 sites)
+SLICE_W = SLICE_SITES * SITE_W
+SLICES_PER_COLUMN = 8
+
+# layout facts fixed by the engine (read here, never changed here)
+RAIL_W = 0.44                            # Metal1 VSS/VDD rails centred on the row edges
+M1_PITCH = 0.42                          # Metal1 horizontal tracks
+M2_PITCH = 0.48                          # Metal2 vertical tracks (= site width)
+LU_B = _drc_rule("LU_b")                 # max NMOS active to p-tap distance, um
+
+# ---- supply and bias -----------------------------------------------------------------------
+VDD_NOM = 1.20
+VDD_RANGE = (1.08, 1.32)                 # the ss..ff corners; outside, nothing is verified
+IREF_NOM = 50e-6                         # external reference current into nutile_cml_bias
+IREF_RANGE = (40e-6, 60e-6)
+REF_UNITS = 3                            # diode-connected units in nutile_cml_bias
+UNIT_W, UNIT_L = 0.75, 0.30              # um, the one mirror unit (unfolded, see the bias cell)
+TAIL_UNITS = {                           # units per tail: tail = units / REF_UNITS x IREF
+    "nutile_cmos2cml_1": 18,             # 300 uA: SWING = 300 uA x RLOAD
+    "nutile_cml2cmos_1": 6,              # 100 uA
+    "nutile_cml_clkentry": 9,            # 150 uA
+}
+
+# ---- CML levels ----------------------------------------------------------------------------
+RLOAD = 1000.0                           # ohm, rppd w=1u l=3.6u (measured 995 ohm at res_typ)
+SWING = 0.30                             # V, single-ended peak-to-peak (= Itail * RLOAD)
+SWING_RANGE = (0.24, 0.36)               # V, accepted at every signoff corner
+CML_VCM_DROP = SWING / 2                 # output common mode = VDD - SWING/2
+INPUT_EDGE = 50e-12                      # s, 0-100 % edge of the bench's CML sources
+
+# ---- loads (F) -----------------------------------------------------------------------------
+CML_LOAD = 50e-15                        # per CML output: on-chip wire + next stage's input
+CLK_PIN_C = 4e-15                        # one flip-flop CLK pin
+CLK_WIRE_C = 15e-15                      # Metal2 through 8 slices (~60 um)
+CLK_LOAD = SLICES_PER_COLUMN * CLK_PIN_C + CLK_WIRE_C
+
+# ---- link ----------------------------------------------------------------------------------
+TARGET_RATE = 2.5e9                      # bit/s, must pass at ss
+RATES = (1.0e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9, 3.5e9, 4.0e9, 5.0e9)   # searched for the max rate
+EYE_HEIGHT = 0.5 * SWING                 # V, |OUTP-OUTN| needed with the right sign ...
+EYE_WIDTH = 0.4                          # ... over at least this fraction of a UI
+
+
+def _check(name, value, lo, hi, unit, scale=1.0):
+    if not lo <= value <= hi:
+        raise ValueError(f"{name} = {value * scale:g} {unit} is outside the specified range "
+                         f"{lo * scale:g} .. {hi * scale:g} {unit} (nutile/column/spec.py)")
+    return value
+
+
+def check_vdd(vdd: float) -> float:
+    return _check("supply VDD", vdd, *VDD_RANGE, "V")
+
+
+def check_iref(iref: float) -> float:
+    return _check("bias IREF", iref, *IREF_RANGE, "uA", 1e6)
+
+
+def tail_current(cell: str, iref: float = IREF_NOM) -> float:
+    """Nominal tail current of a CML cell (A) from the reference."""
+    return TAIL_UNITS[cell] / REF_UNITS * check_iref(iref)

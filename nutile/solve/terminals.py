@@ -1,0 +1,136 @@
+"""What the router must connect: the Metal1 shapes that placement fixes (contact stubs on
+diffusion columns), the gate-contact options of every gate column, and the grid nodes each
+fixed shape forbids to other nets. Pure geometry on the row template; no solver here."""
+from dataclasses import dataclass, field
+
+from nutile.solve.place import Placement, SUPPLIES
+from nutile.tech.row import row, nm
+from nutile.tech.rules import R
+
+
+@dataclass
+class DiffColumn:
+    x: int                    # grid column
+    kind: str                 # "n" / "p"
+    net: str
+    act_lo: int               # Activ y range at this column (nm)
+    act_hi: int
+    contacts: list[int] = field(default_factory=list)   # contact centre ys
+    stub: tuple[int, int] | None = None                  # Metal1 y range over the contacts
+    nodes: list[int] = field(default_factory=list)       # grid tracks the stub owns
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: int
+    options: list[list[int]]      # each option: the tracks (at column x) the terminal's Metal1 owns
+    kind: str                     # "diff" or "gate"
+    gate_contact: list[int] = field(default_factory=list)   # per option: track of the poly contact
+
+
+def routing_tracks() -> list[int]:
+    """Tracks whose wire clears both rails by M1.b."""
+    t = row()
+    half = t.m1_w // 2
+    lo = t.rail_w // 2 + nm(R.M1_b)
+    hi = t.height - t.rail_w // 2 - nm(R.M1_b)
+    return [k for k in t.tracks if t.track_y(k) - half >= lo and t.track_y(k) + half <= hi]
+
+
+def diff_columns(pl: Placement) -> list[DiffColumn]:
+    t = row()
+    cols: dict[tuple[int, str], DiffColumn] = {}
+    for g in pl.gates:
+        for kind, dev in (("n", g.n), ("p", g.p)):
+            if dev is None:
+                continue
+            w = dev.finger.w
+            lo, hi = (t.n_bot, t.n_bot + w) if kind == "n" else (t.p_top - w, t.p_top)
+            for x, net in ((g.x - 1, dev.left), (g.x + 1, dev.right)):
+                c = cols.get((x, kind))
+                if c is None:
+                    cols[x, kind] = DiffColumn(x, kind, net, lo, hi)
+                else:
+                    assert c.net == net, f"placement shares diffusion between nets {c.net} and {net}"
+                    c.act_lo, c.act_hi = min(c.act_lo, lo), max(c.act_hi, hi)
+    return [cols[k] for k in sorted(cols)]
+
+
+def needs_contact(dc: DiffColumn, pl: Placement, all_cols: list[DiffColumn], ports) -> bool:
+    """A diffusion node seen nowhere else (a series-stack node inside one shared diffusion) needs no contact."""
+    if dc.net in SUPPLIES or dc.net in ports:
+        return True
+    if any(dc.net in g.gate_nets for g in pl.gates):
+        return True
+    return sum(1 for c in all_cols if c.net == dc.net) > 1
+
+
+def contact_ys(lo: int, hi: int) -> list[int]:
+    """As many contacts as fit in Activ [lo, hi] (Cnt.a, Cnt.b, Cnt.c), centred."""
+    a, b, c = nm(R.Cnt_a), nm(R.Cnt_b), nm(R.Cnt_c)
+    n = max(1, (hi - lo - 2 * c + b) // (a + b))
+    span = n * a + (n - 1) * b
+    y0 = (lo + hi - span) // 2 // 5 * 5 + a // 2
+    return [y0 + i * (a + b) for i in range(n)]
+
+
+def build(pl: Placement, ports) -> tuple[list[DiffColumn], list[Terminal], dict]:
+    """Diffusion columns with their stubs, the terminals to route, and per grid node the net that
+    owns it through a fixed shape or the set of nets it is forbidden to ({(x, k): owner-or-'#'})."""
+    t = row()
+    tracks = routing_tracks()
+    half = t.m1_w // 2
+    space = nm(R.M1_b)
+    dcs = diff_columns(pl)
+    terms: list[Terminal] = []
+    fixed: dict[tuple[int, int], str] = {}      # node -> owning net, or "#" (blocked for all)
+    for dc in dcs:
+        if not needs_contact(dc, pl, dcs, ports):
+            continue
+        dc.contacts = contact_ys(dc.act_lo, dc.act_hi)
+        c_lo = dc.contacts[0] - nm(R.Cnt_a) // 2 - nm(R.M1_c1)
+        c_hi = dc.contacts[-1] + nm(R.Cnt_a) // 2 + nm(R.M1_c1)
+        if dc.net in SUPPLIES:            # straight to its rail
+            dc.stub = (0, c_hi) if dc.net == "VSS" else (c_lo, t.height)
+            if (dc.net == "VSS") != (dc.kind == "n"):
+                raise ValueError(f"{pl.cell}: {dc.net} on a {dc.kind}MOS diffusion is not supported")
+        else:
+            nodes = [k for k in tracks if c_lo <= t.track_y(k) <= c_hi]
+            if not nodes:                 # stretch toward the channel to reach one track
+                mid = (c_lo + c_hi) // 2
+                nodes = [min(tracks, key=lambda k: abs(t.track_y(k) - mid))]
+            dc.nodes = nodes
+            dc.stub = (min(c_lo, t.track_y(nodes[0]) - half), max(c_hi, t.track_y(nodes[-1]) + half))
+            terms.append(Terminal(dc.net, dc.x, [nodes], "diff"))
+            for k in nodes:
+                fixed[dc.x, k] = dc.net
+        for k in tracks:                  # nodes too close to the stub are lost to other nets
+            y = t.track_y(k)
+            if (dc.x, k) not in fixed and y + half + space > dc.stub[0] and y - half - space < dc.stub[1]:
+                fixed[dc.x, k] = "#"
+    for g in pl.gates:
+        nets = g.gate_nets
+        if len(nets) != 1:
+            raise AssertionError("a gate column carries one gate net")
+        net = next(iter(nets))
+        if net in SUPPLIES:
+            raise ValueError(f"{pl.cell}: gate tied to {net} is not supported by the row template")
+        acts = []
+        if g.n:
+            acts.append((t.n_bot, t.n_bot + g.n.finger.w))
+        if g.p:
+            acts.append((t.p_top - g.p.finger.w, t.p_top))
+        clear = nm(R.Cnt_a) // 2 + nm(R.Cnt_e)
+        ok = [k for k in tracks if all(t.track_y(k) + clear <= lo or t.track_y(k) - clear >= hi
+                                       for lo, hi in acts)]
+        opts, contact = [], []
+        for k in ok:
+            for pad in ((k, k + 1), (k - 1, k)):
+                if all(p in tracks and fixed.get((g.x, p)) is None for p in pad):
+                    opts.append(sorted(pad))
+                    contact.append(k)
+        if not opts:
+            raise ValueError(f"{pl.cell}: no room for the gate contact of column {g.x} ({net})")
+        terms.append(Terminal(net, g.x, opts, "gate", contact))
+    return dcs, terms, fixed
