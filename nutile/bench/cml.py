@@ -118,7 +118,7 @@ def _cml_pair(p, n, bits, ui, t0, vdd):
 def _clock(p, n, ui, first, vdd):
     """CML clock, period UI, rising (p - n) edges at first + k*UI."""
     hi, lo, tr = vdd, vdd - spec.SWING, spec.INPUT_EDGE
-    d = first - ui / 2 - tr / 2
+    d = first - tr / 2
     return (f"VCKP {p} 0 PULSE({lo} {hi} {d:.4e} {tr:.4e} {tr:.4e} {ui / 2 - tr:.4e} {ui:.4e})\n"
             f"VCKN {n} 0 PULSE({hi} {lo} {d:.4e} {tr:.4e} {tr:.4e} {ui / 2 - tr:.4e} {ui:.4e})")
 
@@ -137,7 +137,7 @@ def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE
         src = f"VA A 0 PWL({wave(0)})\nVAN AN 0 PWL({wave(1)})"
         dut = (f"XDUT A AN OUTP OUTN BIAS VDUT VSS {cell}\n"
                f"CLP OUTP 0 {spec.CML_LOAD}\nCLN OUTN 0 {spec.CML_LOAD}")
-        vin, vin_mid, vout, vout_mid = "v(a)", v / 2, "v(outp,outn)", 0
+        vin, vin_mid, vout, vout_mid = "v(a)", v / 2, "vo", 0
         stdcells = False
     else:
         src = _cml_pair("INP", "INN", bits, ui, t0, v)
@@ -146,7 +146,7 @@ def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE
         else:   # the converter drives one capture flop's D pin
             load = "XFF Q QN CKL OUT VDD VDD VSS sg13g2_dfrbp_1\nVCKL CKL 0 0"
         dut = f"XDUT INP INN OUT BIAS VDUT VSS {cell}\n{load}"
-        vin, vin_mid, vout, vout_mid = "v(inp,inn)", 0, "v(out)", v / 2
+        vin, vin_mid, vout, vout_mid = "vi", 0, "v(out)", v / 2
         stdcells = True
     meas = []
     for k in range(1, 5):
@@ -157,6 +157,7 @@ def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE
     meas.append(f"meas tran iavg AVG i(VDUT) FROM={t0:.4e} TO={t0 + (len(bits) - 1) * ui:.4e}")
     tstop = t0 + (len(bits) + 1) * ui
     body = (f"{src}\n{dut}\n.control\ntran {ui / 100:.4e} {tstop:.4e}\n"
+            + ("let vo = v(outp) - v(outn)\n" if vout == "vo" else "let vi = v(inp) - v(inn)\n")
             + "\n".join(meas) + "\n.endc")
     deck, _, _ = _deck(corner, nets, body, vdd, iref, stdcells)
     m = run(deck, rundir, "edges")

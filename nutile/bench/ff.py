@@ -8,6 +8,7 @@ Timing references are the cell pins (driver outputs), 50 % of VDD.
 A run that fails or does not converge raises SimError; callers report it as FAILED.
 """
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -42,7 +43,7 @@ class Dut:
 
 def count_transistors(text: str) -> int:
     return sum(1 for l in text.splitlines()
-               if l.split() and l.split()[0][0] in "MmXx" and "_mos" in l.lower())
+               if l.split() and l.split()[0][0] in "MmXx" and re.search(r"sg13_\w*mos", l.lower()))
 
 
 def cgcpeff(text: str | None = None, ports=("D", "CLK", "ENABLE", "Q", "QN", "VDD", "VSS"),

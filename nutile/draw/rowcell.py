@@ -94,11 +94,19 @@ def _pins(cv: Canvas, pl: Placement, rt: Routing, ports: list[str]):
         if not seeds:
             raise ValueError(f"{pl.cell}: port {p} has no Metal1")
         x, y = seeds[0]
-        probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
-        shape = m1.interacting(probe)
-        for poly in shape.each():
-            cv.top.shapes(cv.li("Metal1.pin")).insert(poly)
-        cv.text("Metal1.text", p, x, y)
+        shape = m1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+        # pin rectangles (not one polygon): Magic takes a label's port from the pin box under it
+        for tr in shape.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            cv.top.shapes(cv.li("Metal1.pin")).insert(tr.bbox())
+        # the label sits on bare Metal1 (Magic attaches a label over a contact to the contact)
+        cuts = (cv.region("Cont") + cv.region("Via1")).sized(60)
+        free = shape - cuts
+        spot = next(((X, Y) for Y in range(t.m1_pitch, t.height, t.m1_pitch // 2)
+                     for X in range(t.site_w, t.width(pl.ncols), t.site_w // 2)
+                     if not free.interacting(db.Region(db.Box(X - 1, Y - 1, X + 1, Y + 1))).is_empty()), None)
+        if spot is None:
+            raise ValueError(f"{pl.cell}: no bare Metal1 for the label of {p}")
+        cv.text("Metal1.text", p, *spot)
 
 
 def _net_points(pl, rt, net):

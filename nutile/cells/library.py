@@ -1,0 +1,58 @@
+"""The row cells nutile builds, and the build of one cell: netlist -> place -> route -> draw -> GDS + JSON."""
+import json
+import time
+from pathlib import Path
+
+from nutile import netlists
+from nutile.netlists.parse import parse
+from nutile.solve.place import place
+from nutile.solve.route import route
+from nutile.draw.rowcell import draw
+from nutile.draw.shapes import write_gds
+from nutile.tech.row import row
+
+# combinational row cells (Verilog model in nutile/cells/<cell>.v)
+ROW_CELLS = ["nutile_inv_1", "nutile_inv_2", "nutile_inv_4", "nutile_nand2_1", "nutile_nor2_1",
+             "nutile_clkbuf_2"]
+
+# storage-node pairs whose diffusions placement keeps apart, per sequential cell
+STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {}
+
+HERE = Path(__file__).parent
+
+
+def verilog(cell: str) -> Path:
+    return HERE / f"{cell}.v"
+
+
+def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=30.0,
+          route_limit=120.0) -> dict:
+    """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
+    Nothing is written unless every stage succeeds."""
+    t0 = time.time()
+    sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
+    pairs = STORAGE_PAIRS.get(cell, [])
+    pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0)
+    rt = route(pl, sub.ports, time_limit=route_limit)
+    t1 = time.time()
+    cv = draw(pl, rt, sub.ports)
+    t = row()
+    rec = {
+        "cell": cell,
+        "ports": sub.ports,
+        "transistors": len(sub.mos),
+        "fingers": sum(1 for g in pl.gates for d in (g.n, g.p) if d),
+        "width_sites": t.width(pl.ncols) // t.site_w,
+        "width_um": t.width(pl.ncols) / 1000,
+        "height_um": t.height / 1000,
+        "area_um2": round(t.width(pl.ncols) * t.height / 1e6, 4),
+        "place": pl.report.as_dict(),
+        "route": rt.report.as_dict(),
+        "draw_s": round(time.time() - t1, 3),
+        "total_s": round(time.time() - t0, 3),
+    }
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    write_gds(cv.ly, outdir / f"{cell}.gds")
+    (outdir / f"{cell}.json").write_text(json.dumps(rec, indent=1) + "\n")
+    return rec

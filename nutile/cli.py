@@ -1,0 +1,64 @@
+"""nutile command line: `nutile cells -o DIR`, `nutile signoff -o DIR`, `nutile column -n N -o DIR`."""
+import argparse
+import json
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from nutile.pdk import PdkError, pdk_root
+
+
+def _jobs(n):
+    import os
+    return n or os.cpu_count() or 2
+
+
+def cmd_cells(args) -> int:
+    from nutile.cells.library import ROW_CELLS, build
+    cells = args.cells or ROW_CELLS
+    out = Path(args.out)
+    failed = 0
+    with ProcessPoolExecutor(_jobs(args.jobs)) as ex:
+        futs = {ex.submit(build, c, out): c for c in cells}
+        for i, f in enumerate(as_completed(futs), 1):
+            c = futs[f]
+            try:
+                r = f.result()
+                print(f"[{i}/{len(cells)}] {c}: {r['width_sites']} sites, place {r['place']['status']} "
+                      f"{r['place']['wall_s']} s, route {r['route']['status']} {r['route']['wall_s']} s "
+                      f"-> {out / (c + '.gds')}", flush=True)
+            except Exception as e:       # report every cell, fail at the end
+                failed += 1
+                print(f"[{i}/{len(cells)}] {c}: FAILED: {e}", file=sys.stderr, flush=True)
+    return 1 if failed else 0
+
+
+def cmd_signoff(args) -> int:
+    from nutile.verify.signoff import signoff
+    return signoff(Path(args.out), args.cells, _jobs(args.jobs))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="nutile")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    a = sub.add_parser("cells", help="generate the row cells (GDS + JSON)")
+    a.add_argument("-o", "--out", default="build/cells")
+    a.add_argument("-j", "--jobs", type=int, default=0)
+    a.add_argument("cells", nargs="*")
+    a.set_defaults(fn=cmd_cells)
+    s = sub.add_parser("signoff", help="DRC, LVS, extraction and simulation of built cells")
+    s.add_argument("-o", "--out", default="build/cells")
+    s.add_argument("-j", "--jobs", type=int, default=0)
+    s.add_argument("cells", nargs="*")
+    s.set_defaults(fn=cmd_signoff)
+    args = ap.parse_args(argv)
+    try:
+        pdk_root()
+    except PdkError as e:
+        print(f"nutile: {e}", file=sys.stderr)
+        return 2
+    return args.fn(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
