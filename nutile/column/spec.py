@@ -52,8 +52,8 @@ REF_UNITS = 3                            # diode-connected units in nutile_cml_b
 UNIT_W, UNIT_L = 0.75, 0.30              # um, the one mirror unit (unfolded, see the bias cell)
 TAIL_UNITS = {                           # units per tail: tail = units / REF_UNITS x IREF
     "nutile_cmos2cml_1": 18,             # 300 uA: SWING = 300 uA x RLOAD
-    "nutile_cml2cmos_1": 6,              # 100 uA
-    "nutile_cml_clkentry": 9,            # 150 uA
+    "nutile_cml2cmos_1": 12,             # 200 uA
+    "nutile_cml_clkentry": 18,           # 300 uA
 }
 
 # ---- CML levels ----------------------------------------------------------------------------

@@ -25,8 +25,9 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
     cv.box("pSD", -ov, -t.tap_psd_h // 2, W + ov, t.tap_psd_h // 2)
     cv.box("pSD", 0, t.well_y, W, t.psd_top)
     cv.box("NWell", -t.nwell_overhang, t.well_y, W + t.nwell_overhang, t.nwell_top)
-    for c in range(1, pl.ncols + 1):          # tap contacts on every column
-        x = t.col_x(c)
+    # tap contacts at the site centres, as the kit's cells have them: on a rail shared by two rows
+    # (MX rows) any two cells' tap contacts then coincide or stand a site apart (Cnt.b)
+    for x in range(t.site_w // 2, W, t.site_w):
         for y in (0, H):
             cv.box("Cont", x - half_cnt, y - half_cnt, x + half_cnt, y + half_cnt)
     # devices: Activ per finger (shared diffusion merges), gate poly per column

@@ -39,9 +39,11 @@ MP2 QI X VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 MN6 QI Z D VSS sg13_lv_nmos w=1.60u l=0.13u
 * --- I2: QI -> QBI (feeds MN5 and the keeper); I3: weak keeper QBI -> QI, long L so MP2/MN6 win.
 MI2N QBI QI VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MI2P QBI QI VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-MI3N QI QBI VSS VSS sg13_lv_nmos w=0.30u l=0.50u
-MI3P QI QBI VDD VDD sg13_lv_pmos w=0.30u l=0.50u
+MI2P QBI QI VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+MI3N QI QBI nk VSS sg13_lv_nmos w=0.30u l=0.30u
+MK1N nk X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MI3P QI QBI pk VDD sg13_lv_pmos w=0.30u l=0.30u
+MK1P pk Z VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 * --- output buffers (drive like the kit's _1 cells: n 0.74u, p 1.12u -> folded in 2 fingers).
 MI4N Q QBI VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MI4P Q QBI VDD VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -1,0 +1,87 @@
+"""Sign-off of every built row cell, one process per cell: kit DRC, kit LVS against the
+hand-written schematic, Magic extraction, ngspice on the extraction at tt and ss against the
+Verilog model, and the delay of one arc beside the kit's cell of the same function.
+Results land in DIR/<cell>.signoff.json; the abutment array is checked by nutile.verify.abut."""
+import json
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from nutile import netlists
+from nutile.bench.arc import arc_delay
+from nutile.bench.corners import SIGNOFF
+from nutile.cells.library import ROW_CELLS, verilog
+from nutile.verify.drc import run_drc
+from nutile.verify.extract import magic_extract
+from nutile.verify.lvs import run_lvs
+from nutile.verify.simcheck import check, verilog_ports
+from nutile.views.kitlib import table
+
+# the kit's cell of the same function, for side-by-side figures
+KIT_TWIN = {"nutile_inv_1": "sg13g2_inv_1", "nutile_inv_2": "sg13g2_inv_2", "nutile_inv_4": "sg13g2_inv_4",
+            "nutile_nand2_1": "sg13g2_nand2_1", "nutile_nor2_1": "sg13g2_nor2_1",
+            "nutile_clkbuf_2": "sg13g2_buf_2"}
+# the arc reported per cell: the kit twin's table at its second slew and second load point
+ARC_POINT = (1, 1)
+
+
+def signoff_cell(cell: str, d: Path) -> dict:
+    t0 = time.time()
+    gds = d / f"{cell}.gds"
+    work = d / "signoff" / cell
+    res = {"cell": cell, "stage_s": {}}
+
+    def stamp(stage, t=[t0]):
+        now = time.time()
+        res["stage_s"][stage] = round(now - t[0], 1)
+        t[0] = now
+
+    drc = run_drc(gds, work / "drc")
+    res["drc"] = drc.errors
+    stamp("drc")
+    lvs = run_lvs(gds, netlists.load(cell), work / "lvs", cell)
+    res["lvs"] = {"status": lvs.status, "detail": lvs.detail}
+    stamp("lvs")
+    ex = magic_extract(gds, cell, work / "pex")
+    stamp("pex")
+    res["sim"], res["arc"] = {}, {}
+    _, ins, outs = verilog_ports(verilog(cell))
+    for corner in SIGNOFF:
+        sc = check(ex.text, cell, ex.ports, verilog(cell), corner, work / f"sim_{corner}")
+        res["sim"][corner] = {"ok": sc.ok, "vectors": sc.vectors, "mismatches": sc.mismatches}
+        twin = KIT_TWIN[cell]
+        kout = "X" if twin.startswith("sg13g2_buf") else "Y"
+        kit = {}
+        for kind in ("rise", "fall"):
+            i1, i2, v = table(corner, twin, kout, "A", f"cell_{kind}")
+            kit[kind] = float(v[ARC_POINT])
+        slew, load = float(i1[ARC_POINT[0]]), float(i2[ARC_POINT[1]])
+        dl = arc_delay(ex.text, cell, ex.ports, verilog(cell), ins[0], outs[0], corner,
+                       slew, load, work / f"arc_{corner}")
+        res["arc"][corner] = {"pin": ins[0], "out": outs[0], "slew_ns": slew, "load_pf": load,
+                              "nutile": dl, "kit": kit, "kit_cell": twin}
+        stamp(f"sim+arc {corner}")
+    res["ok"] = drc.clean and lvs.ok and all(v["ok"] for v in res["sim"].values())
+    res["seconds"] = round(time.time() - t0, 1)
+    (d / f"{cell}.signoff.json").write_text(json.dumps(res, indent=1) + "\n")
+    return res
+
+
+def signoff(d: Path, cells=None, jobs: int = 2) -> int:
+    cells = cells or ROW_CELLS
+    bad = 0
+    with ProcessPoolExecutor(jobs) as ex:
+        futs = {ex.submit(signoff_cell, c, Path(d)): c for c in cells}
+        for i, f in enumerate(as_completed(futs), 1):
+            c = futs[f]
+            try:
+                r = f.result()
+                print(f"[{i}/{len(cells)}] {c}: DRC {sum(r['drc'].values())} errors, LVS {r['lvs']['status']}, "
+                      f"sim " + ", ".join(f"{k} {'ok' if v['ok'] else 'FAIL'}" for k, v in r["sim"].items()) +
+                      f" ({r['seconds']} s)", flush=True)
+                bad += not r["ok"]
+            except Exception as e:
+                bad += 1
+                print(f"[{i}/{len(cells)}] {c}: FAILED: {e}", file=sys.stderr, flush=True)
+    return 1 if bad else 0
