@@ -35,7 +35,20 @@ def cmd_cells(args) -> int:
 
 def cmd_signoff(args) -> int:
     from nutile.verify.signoff import signoff
-    return signoff(Path(args.out), args.cells, _jobs(args.jobs))
+    from nutile.verify.signoff import STAGES
+    stages = args.only.split(",") if args.only else STAGES
+    unknown = set(stages) - set(STAGES)
+    if unknown:
+        print(f"nutile: unknown stage(s) {sorted(unknown)}; stages: {','.join(STAGES)}", file=sys.stderr)
+        return 2
+    return signoff(Path(args.out), args.cells, _jobs(args.jobs), stages)
+
+
+def cmd_report(args) -> int:
+    from nutile.cells.report import write_cells_report
+    p = write_cells_report(Path(args.out), Path(args.to))
+    print(f"wrote {p}")
+    return 0
 
 
 def main(argv=None) -> int:
@@ -49,8 +62,13 @@ def main(argv=None) -> int:
     s = sub.add_parser("signoff", help="DRC, LVS, extraction and simulation of built cells")
     s.add_argument("-o", "--out", default="build/cells")
     s.add_argument("-j", "--jobs", type=int, default=0)
+    s.add_argument("--only", help="comma-separated stages: drc,lvs,pex,sim (default: all)")
     s.add_argument("cells", nargs="*")
     s.set_defaults(fn=cmd_signoff)
+    r = sub.add_parser("report", help="write reports/cells.md from a signed-off build")
+    r.add_argument("-o", "--out", default="build/cells")
+    r.add_argument("--to", default="reports/cells.md")
+    r.set_defaults(fn=cmd_report)
     args = ap.parse_args(argv)
     try:
         pdk_root()

@@ -26,13 +26,14 @@ def verilog(cell: str) -> Path:
 
 
 def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=30.0,
-          route_limit=120.0) -> dict:
+          route_limit=120.0, max_sites: int | None = None) -> dict:
     """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
     Nothing is written unless every stage succeeds."""
     t0 = time.time()
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
     pairs = STORAGE_PAIRS.get(cell, [])
-    pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0)
+    pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0,
+               max_sites=max_sites)
     rt = route(pl, sub.ports, time_limit=route_limit)
     t1 = time.time()
     cv = draw(pl, rt, sub.ports)

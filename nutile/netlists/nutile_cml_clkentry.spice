@@ -7,10 +7,10 @@ MN1 X CKP TAIL VSS sg13_lv_nmos w=6.00u l=0.13u
 MN2 Y CKN TAIL VSS sg13_lv_nmos w=6.00u l=0.13u
 MP1 X X VDD VDD sg13_lv_pmos w=6.00u l=0.13u
 MP2 Y X VDD VDD sg13_lv_pmos w=6.00u l=0.13u
-MN3 YB Y VSS VSS sg13_lv_nmos w=0.75u l=0.13u
-MP3 YB Y VDD VDD sg13_lv_pmos w=2.25u l=0.13u
-MN4 CLK YB VSS VSS sg13_lv_nmos w=2.40u l=0.13u
-MP4 CLK YB VDD VDD sg13_lv_pmos w=4.80u l=0.13u
+MN3 YB Y VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+MP3 YB Y VDD VDD sg13_lv_pmos w=3.00u l=0.13u
+MN4 CLK YB VSS VSS sg13_lv_nmos w=4.00u l=0.13u
+MP4 CLK YB VDD VDD sg13_lv_pmos w=8.00u l=0.13u
 MT1 TAIL BIAS VSS VSS sg13_lv_nmos w=0.75u l=0.30u
 MT2 TAIL BIAS VSS VSS sg13_lv_nmos w=0.75u l=0.30u
 MT3 TAIL BIAS VSS VSS sg13_lv_nmos w=0.75u l=0.30u

@@ -105,7 +105,7 @@ def pair_columns(fingers: list[Finger]) -> list[tuple[Finger | None, Finger | No
 
 
 def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = (),
-          pair_weight: int = 0) -> Placement:
+          pair_weight: int = 0, max_sites: int | None = None) -> Placement:
     """Solve the placement of `sub`. `pairs` are storage-node net pairs whose diffusions the
     model pushes apart (in grid columns) with `pair_weight` per column of distance."""
     t0 = time.time()
@@ -152,6 +152,12 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
                             lit_j = flip[fj.name] if xj else flip[fj.name].Not()
                             md.AddBoolOr([arc[i, j].Not(), lit_i.Not(), lit_j.Not(), b])
     nbrk = sum(brk.values())
+    assumptions = {}
+    if max_sites is not None:           # width = 2K+1 grid columns + 2 per break, + 1 site of edges
+        fit = md.NewBoolVar(f"width <= {max_sites} sites")
+        md.Add(2 * K + 2 + 2 * nbrk <= max_sites).OnlyEnforceIf(fit)
+        assumptions[fit.Index()] = fit.Name()
+        md.AddAssumptions([fit])
     # net spans in gate-column positions: a proxy for wire length
     span_terms = []
     nets = sorted(n for n in sub.nets if n not in SUPPLIES)
@@ -183,7 +189,7 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
         dist_terms.append(dmin)
     width_weight = 10 * (K * max(1, len(span_terms)) + 1) + pair_weight * K * max(1, len(pairs))
     md.Minimize(width_weight * nbrk + sum(span_terms) - pair_weight * sum(dist_terms))
-    solver, rep = solve(md, f"place {sub.name}", time_limit)
+    solver, rep = solve(md, f"place {sub.name}", time_limit, assumptions=assumptions)
     # read the order back and lay it onto grid columns
     order = sorted(range(K), key=lambda i: solver.Value(pos[i]))
     gates, x = [], 1                         # x: grid column of the current left diffusion

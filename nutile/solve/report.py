@@ -23,9 +23,10 @@ class SolveReport:
 
 
 def solve(model: cp_model.CpModel, name: str, time_limit: float, workers: int = 1,
-          seed: int = 0) -> tuple[cp_model.CpSolver, SolveReport]:
+          seed: int = 0, assumptions: dict | None = None) -> tuple[cp_model.CpSolver, SolveReport]:
     """Solve deterministically (fixed seed, fixed worker count) and report; anything but
-    OPTIMAL/FEASIBLE is an error that names the model."""
+    OPTIMAL/FEASIBLE is an error that names the model. Constraints guarded by assumption
+    literals ({index: name}) are named in the error when they make the model infeasible."""
     s = cp_model.CpSolver()
     s.parameters.max_time_in_seconds = time_limit
     s.parameters.num_workers = workers
@@ -35,7 +36,9 @@ def solve(model: cp_model.CpModel, name: str, time_limit: float, workers: int = 
     rep = SolveReport(name, s.StatusName(st), s.ObjectiveValue() if st in (cp_model.OPTIMAL, cp_model.FEASIBLE) else float("nan"),
                       s.BestObjectiveBound(), round(s.WallTime(), 3), len(proto.variables), len(proto.constraints))
     if st == cp_model.INFEASIBLE:
-        raise SolveError(f"{name}: INFEASIBLE ({rep.variables} variables, {rep.constraints} constraints)")
+        core = [assumptions[i] for i in s.SufficientAssumptionsForInfeasibility() if i in (assumptions or {})]
+        why = f"; failing constraint set: {', '.join(core)}" if core else ""
+        raise SolveError(f"{name}: INFEASIBLE ({rep.variables} variables, {rep.constraints} constraints){why}")
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise SolveError(f"{name}: no solution within {time_limit} s (status {rep.status})")
     return s, rep

@@ -26,7 +26,10 @@ KIT_TWIN = {"nutile_inv_1": "sg13g2_inv_1", "nutile_inv_2": "sg13g2_inv_2", "nut
 ARC_POINT = (1, 1)
 
 
-def signoff_cell(cell: str, d: Path) -> dict:
+STAGES = ("drc", "lvs", "pex", "sim")
+
+
+def signoff_cell(cell: str, d: Path, stages=STAGES) -> dict:
     t0 = time.time()
     gds = d / f"{cell}.gds"
     work = d / "signoff" / cell
@@ -37,17 +40,24 @@ def signoff_cell(cell: str, d: Path) -> dict:
         res["stage_s"][stage] = round(now - t[0], 1)
         t[0] = now
 
-    drc = run_drc(gds, work / "drc")
-    res["drc"] = drc.errors
-    stamp("drc")
-    lvs = run_lvs(gds, netlists.load(cell), work / "lvs", cell)
-    res["lvs"] = {"status": lvs.status, "detail": lvs.detail}
-    stamp("lvs")
-    ex = magic_extract(gds, cell, work / "pex")
-    stamp("pex")
+    ok = True
+    if "drc" in stages:
+        drc = run_drc(gds, work / "drc")
+        res["drc"] = drc.errors
+        ok &= drc.clean
+        stamp("drc")
+    if "lvs" in stages:
+        lvs = run_lvs(gds, netlists.load(cell), work / "lvs", cell)
+        res["lvs"] = {"status": lvs.status, "detail": lvs.detail}
+        ok &= lvs.ok
+        stamp("lvs")
+    if "pex" in stages or "sim" in stages:
+        ex = magic_extract(gds, cell, work / "pex")
+        res["pex"] = ex.path
+        stamp("pex")
     res["sim"], res["arc"] = {}, {}
     _, ins, outs = verilog_ports(verilog(cell))
-    for corner in SIGNOFF:
+    for corner in (SIGNOFF if "sim" in stages else ()):
         sc = check(ex.text, cell, ex.ports, verilog(cell), corner, work / f"sim_{corner}")
         res["sim"][corner] = {"ok": sc.ok, "vectors": sc.vectors, "mismatches": sc.mismatches}
         twin = KIT_TWIN[cell]
@@ -62,24 +72,31 @@ def signoff_cell(cell: str, d: Path) -> dict:
         res["arc"][corner] = {"pin": ins[0], "out": outs[0], "slew_ns": slew, "load_pf": load,
                               "nutile": dl, "kit": kit, "kit_cell": twin}
         stamp(f"sim+arc {corner}")
-    res["ok"] = drc.clean and lvs.ok and all(v["ok"] for v in res["sim"].values())
+    res["ok"] = ok and all(v["ok"] for v in res["sim"].values())
     res["seconds"] = round(time.time() - t0, 1)
-    (d / f"{cell}.signoff.json").write_text(json.dumps(res, indent=1) + "\n")
+    if set(stages) == set(STAGES):
+        (d / f"{cell}.signoff.json").write_text(json.dumps(res, indent=1) + "\n")
     return res
 
 
-def signoff(d: Path, cells=None, jobs: int = 2) -> int:
+def signoff(d: Path, cells=None, jobs: int = 2, stages=STAGES) -> int:
     cells = cells or ROW_CELLS
     bad = 0
     with ProcessPoolExecutor(jobs) as ex:
-        futs = {ex.submit(signoff_cell, c, Path(d)): c for c in cells}
+        futs = {ex.submit(signoff_cell, c, Path(d), tuple(stages)): c for c in cells}
         for i, f in enumerate(as_completed(futs), 1):
             c = futs[f]
             try:
                 r = f.result()
-                print(f"[{i}/{len(cells)}] {c}: DRC {sum(r['drc'].values())} errors, LVS {r['lvs']['status']}, "
-                      f"sim " + ", ".join(f"{k} {'ok' if v['ok'] else 'FAIL'}" for k, v in r["sim"].items()) +
-                      f" ({r['seconds']} s)", flush=True)
+                said = []
+                if "drc" in r:
+                    said.append(f"DRC {sum(r['drc'].values())} errors")
+                if "lvs" in r:
+                    said.append(f"LVS {r['lvs']['status']}")
+                if "pex" in r:
+                    said.append(f"extracted {r['pex']}")
+                said += [f"sim {k} {'ok' if v['ok'] else 'FAIL'}" for k, v in r["sim"].items()]
+                print(f"[{i}/{len(cells)}] {c}: {', '.join(said)} ({r['seconds']} s)", flush=True)
                 bad += not r["ok"]
             except Exception as e:
                 bad += 1

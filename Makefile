@@ -1,0 +1,43 @@
+# nutile: solver-placed SG13G2 cells. `make` builds the default job; `make test` runs the tests.
+PYTHON ?= python3
+VENV   := .venv
+BIN    := $(VENV)/bin
+OUT    ?= build
+N      ?= 8
+JOBS   ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all column cells signoff drc lvs pex sim abut report test bench clean
+
+all: column
+
+$(BIN)/nutile: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e .
+	touch $@
+
+# The column (issue 5) is composed from the cells; until it lands, the default job builds every cell.
+column: cells
+
+cells: $(BIN)/nutile
+	$(BIN)/nutile cells -o $(OUT)/cells -j $(JOBS)
+
+signoff: cells
+	$(BIN)/nutile signoff -o $(OUT)/cells -j $(JOBS)
+
+drc lvs pex sim: cells
+	$(BIN)/nutile signoff -o $(OUT)/cells -j $(JOBS) --only $@
+
+report: signoff
+	$(BIN)/nutile report -o $(OUT)/cells --to reports/cells.md
+
+test: $(BIN)/nutile
+	$(BIN)/python -m pytest -q tests
+
+bench: $(BIN)/nutile
+	$(BIN)/python -m nutile.bench.solvetime
+
+clean:
+	rm -rf $(OUT)

@@ -1,0 +1,32 @@
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "test"
+
+
+def jobs():
+    return os.cpu_count() or 2
+
+
+@pytest.fixture(scope="session")
+def cells_dir():
+    """Every row cell rebuilt from source into build/test/cells."""
+    from nutile.cells.library import ROW_CELLS, build
+    d = BUILD / "cells"
+    with ProcessPoolExecutor(jobs()) as ex:
+        list(ex.map(build, ROW_CELLS, [d] * len(ROW_CELLS)))
+    return d
+
+
+@pytest.fixture(scope="session")
+def signed_off(cells_dir):
+    """Sign-off results of every row cell, run in parallel processes."""
+    from nutile.cells.library import ROW_CELLS
+    from nutile.verify.signoff import signoff_cell
+    with ProcessPoolExecutor(jobs()) as ex:
+        res = list(ex.map(signoff_cell, ROW_CELLS, [cells_dir] * len(ROW_CELLS)))
+    return {r["cell"]: r for r in res}

@@ -1,0 +1,92 @@
+"""Planted damage: each damaged copy of a good cell must be caught by DRC, LVS or simulation."""
+import klayout.db as db
+
+from nutile import netlists
+from nutile.bench.corners import SIGNOFF
+from nutile.cells.library import build, verilog
+from nutile.tech.layers import layer
+from nutile.tech.row import row
+from nutile.tech.rules import R
+from nutile.verify.drc import run_drc
+from nutile.verify.extract import magic_extract
+from nutile.verify.lvs import run_lvs
+from nutile.verify.simcheck import check
+from nutile.draw.shapes import write_gds
+
+
+def _load(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly, ly.top_cell()
+
+
+def _li(ly, name):
+    return ly.layer(*layer(name))
+
+
+def _good(tmp_path, cell):
+    build(cell, tmp_path / "good")
+    return tmp_path / "good" / f"{cell}.gds"
+
+
+def test_metal1_space_below_rule_fails_drc(tmp_path):
+    gds = _good(tmp_path, "nutile_inv_1")
+    ly, top = _load(gds)
+    m1 = _li(ly, "Metal1")
+    # a Metal1 bar that stops M1.b minus 0.05 um short of the VSS rail
+    t = row()
+    gap = round(R.M1_b * 1000) - 50
+    y0 = t.rail_w // 2 + gap
+    top.shapes(m1).insert(db.Box(t.site_w, y0, 2 * t.site_w, y0 + 300))
+    bad = tmp_path / "bad.gds"
+    write_gds(ly, bad)
+    assert run_drc(bad, tmp_path / "drc").errors.get("M1.b", 0) >= 1
+
+
+def test_only_gate_contact_removed_fails_lvs(tmp_path):
+    cell = "nutile_inv_1"
+    gds = _good(tmp_path, cell)
+    ly, top = _load(gds)
+    cont, poly = _li(ly, "Cont"), _li(ly, "GatPoly")
+    on_poly = db.Region(top.shapes(cont)) & db.Region(top.shapes(poly))
+    assert on_poly.count() == 1                     # the input's only contact
+    for s in list(top.shapes(cont).each()):
+        if db.Region(s.polygon).interacting(on_poly).count():
+            top.shapes(cont).erase(s)
+    bad = tmp_path / "bad.gds"
+    write_gds(ly, bad)
+    assert not run_lvs(bad, netlists.load(cell), tmp_path / "lvs", cell).ok
+
+
+def test_nand2_inputs_swapped_fails_lvs(tmp_path):
+    cell = "nutile_nand2_1"
+    gds = _good(tmp_path, cell)
+    ly, top = _load(gds)
+    txt = _li(ly, "Metal1.text")
+    swap = {"A": "B", "B": "A"}
+    for s in list(top.shapes(txt).each()):
+        if s.text_string in swap:
+            s.text_string = swap[s.text_string]
+    bad = tmp_path / "bad.gds"
+    write_gds(ly, bad)
+    res = run_lvs(bad, netlists.load(cell), tmp_path / "lvs", cell)
+    assert not res.ok and "port A" in res.detail
+
+
+def test_inner_node_cut_fails_lvs_and_simulation(tmp_path):
+    cell = "nutile_clkbuf_2"                        # xb: the inner node between the two stages
+    gds = _good(tmp_path, cell)
+    ly, top = _load(gds)
+    t = row()
+    W = top.bbox().width()
+    cut = db.Region(db.Box(-1000, t.well_y - 60, W + 1000, t.well_y + 60))
+    for name in ("Metal1", "Metal2"):              # sever every wire that crosses the row's mid line
+        li = _li(ly, name)
+        reg = db.Region(top.shapes(li)) - cut
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg)
+    bad = tmp_path / "bad.gds"
+    write_gds(ly, bad)
+    assert not run_lvs(bad, netlists.load(cell), tmp_path / "lvs", cell).ok
+    ex = magic_extract(bad, cell, tmp_path / "pex")
+    assert not check(ex.text, cell, ex.ports, verilog(cell), SIGNOFF[0], tmp_path / "sim").ok

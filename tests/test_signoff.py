@@ -1,0 +1,31 @@
+"""Every row cell: kit DRC zero, kit LVS PASS, extracted netlist matches its Verilog model at tt and ss;
+and every cell abuts every cell (and kit cells) in R0/MY/MX rows with DRC zero."""
+import pytest
+
+from nutile.cells.library import ROW_CELLS
+from nutile.verify.abut import build_array
+from nutile.verify.drc import run_drc
+
+
+@pytest.mark.parametrize("cell", ROW_CELLS)
+def test_drc_clean(signed_off, cell):
+    assert signed_off[cell]["drc"] == {}
+
+
+@pytest.mark.parametrize("cell", ROW_CELLS)
+def test_lvs_pass(signed_off, cell):
+    assert signed_off[cell]["lvs"]["status"] == "PASS", signed_off[cell]["lvs"]["detail"]
+
+
+@pytest.mark.parametrize("cell", ROW_CELLS)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_extracted_matches_model(signed_off, cell, corner):
+    sim = signed_off[cell]["sim"][corner]
+    assert sim["ok"], sim["mismatches"]
+    assert sim["vectors"] >= 3
+
+
+def test_abutment_array(cells_dir, tmp_path):
+    gds = build_array({c: cells_dir / f"{c}.gds" for c in ROW_CELLS}, tmp_path / "abut.gds")
+    res = run_drc(gds, tmp_path / "drc")
+    assert res.errors == {}
