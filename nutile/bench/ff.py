@@ -137,6 +137,25 @@ def expected_q(cycles):
     return out
 
 
+def verilog_q(cycles, workdir) -> list:
+    """Q after each rising edge from the Verilog model under iverilog (cross-check of expected_q)."""
+    import subprocess
+    from importlib.resources import files
+    model = files("nutile.cells") / "nutile_cgcpeff_1.v"
+    steps = "".join(f"  D={d}; ENABLE={en}; #5 CLK=1; #1 $display(\"%b\", Q); #4 CLK=0;\n"
+                    for d, en in cycles)
+    tb = ("`timescale 1ns/1ps\nmodule tb; reg D=0, CLK=0, ENABLE=0; wire Q, QN;\n"
+          "nutile_cgcpeff_1 u(D, CLK, ENABLE, Q, QN);\ninitial begin\n" + steps +
+          "  $finish;\nend\nendmodule\n")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "tb.v").write_text(tb)
+    subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(model)], cwd=workdir, check=True)
+    lines = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=workdir, check=True, capture_output=True,
+                           text=True).stdout.split()
+    return [None if v in "xz" else int(v) for v in lines if v in ("0", "1", "x", "z")]
+
+
 def function(dut: Dut, corner: str, rundir, cycles=None) -> dict:
     """Q one ns after each rising edge and just before the next one, against the model.
     D and ENABLE change 1.2 ns after an edge (clock low), so a falling edge sees them settled."""
@@ -209,19 +228,23 @@ def capture(dut, corner, rundir, new: int, d_at: float, d_back: float | None = N
     return out
 
 
-SETUP_GRID = [i * 25e-12 for i in range(-32, 25)]      # D change from -800 ps to +600 ps
-HOLD_GRID = [i * 25e-12 for i in range(-12, 33)]       # D return from -300 ps to +800 ps
+SETUP_GRID = [i * 50e-12 for i in range(-16, 13)]      # D lead before the edge: -800..+600 ps
+HOLD_GRID = [i * 50e-12 for i in range(-6, 17)]        # D return after the edge: -300..+800 ps
 
 
-def bisect(fn, passing: float, failing: float, tol=1e-12) -> float:
-    """Boundary between a passing and a failing value of a monotone capture test."""
+def bisect(fn, passing: float, failing: float, tol=1e-12):
+    """Boundary between a passing and a failing value of a monotone capture test (last passing
+    value), and every result fn returned on the way (fn -> dict with 'captured')."""
+    seen = []
     while abs(passing - failing) > tol:
         mid = (passing + failing) / 2
-        if fn(mid):
+        r = fn(mid)
+        seen.append(r)
+        if r["captured"]:
             passing = mid
         else:
             failing = mid
-    return passing
+    return passing, seen
 
 
 def boundary(results: dict):
@@ -261,13 +284,16 @@ def leakage(dut: Dut, corner: str, rundir, clk: int, d: int) -> float:
 
 # ---------------------------------------------------------------- all benches, in parallel
 def _timing_search(dut, corner, rundir, kind, new, grid_result):
-    """Bisect setup (kind 's') or hold ('h') to 1 ps from the grid's pass/fail pair."""
+    """Bisect setup (kind 's') or hold ('h') to 1 ps from the grid's pass/fail pair.
+    Returns (time, min D->Q over the passing bisection points or None)."""
     p, f = boundary(grid_result)
     if kind == "s":
-        fn = lambda x: capture(dut, corner, Path(rundir) / f"b{x * 1e12:.2f}", new, -x)["captured"]
+        fn = lambda x: capture(dut, corner, Path(rundir) / f"b{x * 1e12:.2f}", new, -x)
     else:
-        fn = lambda x: capture(dut, corner, Path(rundir) / f"b{x * 1e12:.2f}", new, -1e-9, x)["captured"]
-    return bisect(fn, p, f)
+        fn = lambda x: capture(dut, corner, Path(rundir) / f"b{x * 1e12:.2f}", new, -1e-9, x)
+    t, seen = bisect(fn, p, f)
+    dqs = [r["dq"] for r in seen if r["dq"] is not None]
+    return t, (min(dqs) if dqs else None)
 
 
 def _call(fn, *args):
@@ -316,7 +342,14 @@ def characterise(dut: Dut, corner: str, root, workers: int | None = None) -> dic
                 out[f"clkq_{'rise' if new else 'fall'}"] = g[max(grid)]["cq"]
                 dqs = [v["dq"] for v in g.values() if v["captured"] and v["dq"] is not None]
                 out[f"dq_{'rise' if new else 'fall'}"] = min(dqs) if dqs else SimError("no capture")
-    out.update(_pool(searches, f"{dut.name} {corner} bisection", workers))
+    for key, r in _pool(searches, f"{dut.name} {corner} bisection", workers).items():
+        if isinstance(r, SimError):
+            out[key] = r
+            continue
+        out[key] = r[0]
+        dq = f"dq_{key.split('_')[1]}"
+        if r[1] is not None and not isinstance(out.get(dq), SimError):
+            out[dq] = min(out[dq], r[1])
     for (tag, act, en) in [k for k in jobs if isinstance(k, tuple) and k[0] == "p"]:
         p, p0 = res[("p", act, en)], res[("p0", act, en)]
         name = f"{'sleep' if en else 'active'}_a{act}"

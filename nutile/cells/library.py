@@ -18,6 +18,10 @@ ROW_CELLS = ["nutile_inv_1", "nutile_inv_2", "nutile_inv_4", "nutile_nand2_1", "
 # storage-node pairs whose diffusions placement keeps apart, per sequential cell
 STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {}
 
+# routing layers per cell (default 2: Metal1 + Metal2); 3 adds Metal3 for cells whose internal
+# nets do not fit two layers
+ROUTE_LAYERS: dict[str, int] = {"nutile_cgcpeff_1": 3}
+
 HERE = Path(__file__).parent
 
 
@@ -34,7 +38,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
     pairs = STORAGE_PAIRS.get(cell, [])
     pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0,
                max_sites=max_sites)
-    rt = route(pl, sub.ports, time_limit=route_limit)
+    rt = route(pl, sub.ports, time_limit=route_limit, layers=ROUTE_LAYERS.get(cell, 2))
     t1 = time.time()
     cv = draw(pl, rt, sub.ports)
     t = row()
@@ -49,6 +53,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         "area_um2": round(t.width(pl.ncols) * t.height / 1e6, 4),
         "place": pl.report.as_dict(),
         "route": rt.report.as_dict(),
+        "route_layers": ["Metal1", "Metal2", "Metal3"][:rt.layers],
         "draw_s": round(time.time() - t1, 3),
         "total_s": round(time.time() - t0, 3),
     }

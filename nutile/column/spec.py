@@ -55,6 +55,8 @@ TAIL_UNITS = {                           # units per tail: tail = units / REF_UN
     "nutile_cml2cmos_1": 12,             # 200 uA
     "nutile_cml_clkentry": 18,           # 300 uA
 }
+TAIL_TOL = 0.20                          # tail vs units/REF_UNITS x IREF: short-l units lose
+                                         # current at the low tail drain voltage at ss
 
 # ---- CML levels ----------------------------------------------------------------------------
 RLOAD = 1000.0                           # ohm, rppd w=1u l=3.6u (measured 995 ohm at res_typ)

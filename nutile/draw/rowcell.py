@@ -75,7 +75,14 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
         for (x1, k1), (x2, k2) in sorted(r.m2_edges):
             cv.box("Metal2", t.col_x(x1) - t.m2_w // 2, t.track_y(k1) - t.m2_ext,
                    t.col_x(x2) + t.m2_w // 2, t.track_y(k2) + t.m2_ext)
-    cv.merge("Activ", "GatPoly", "Metal1", "Metal2", "pSD", "NWell")
+        for (x, k) in sorted(r.vias2):
+            X, Y = t.col_x(x), t.track_y(k)
+            v = nm(R.V1_a) // 2                   # Via2 has Via1's size (Vn.a)
+            cv.box("Via2", X - v, Y - v, X + v, Y + v)
+        for (x1, k1), (x2, k2) in sorted(r.m3_edges):
+            cv.box("Metal3", t.col_x(x1) - t.m2_ext, t.track_y(k1) - t.m2_w // 2,
+                   t.col_x(x2) + t.m2_ext, t.track_y(k2) + t.m2_w // 2)
+    cv.merge("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "pSD", "NWell")
     _pins(cv, pl, rt, ports)
     return cv
 
@@ -94,19 +101,19 @@ def _pins(cv: Canvas, pl: Placement, rt: Routing, ports: list[str]):
         seeds = _net_points(pl, rt, p)
         if not seeds:
             raise ValueError(f"{pl.cell}: port {p} has no Metal1")
-        x, y = seeds[0]
-        shape = m1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
-        # pin rectangles (not one polygon): Magic takes a label's port from the pin box under it
+        # the pin is every piece of the net's Metal1 (pieces joined on Metal2 included)
+        shape = m1.interacting(db.Region([db.Box(x - 1, y - 1, x + 1, y + 1) for x, y in seeds]))
         for tr in shape.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
             cv.top.shapes(cv.li("Metal1.pin")).insert(tr.bbox())
-        # the label sits on bare Metal1 (Magic attaches a label over a contact to the contact)
+        # the label sits on bare Metal1 where there is some (Magic attaches a label over a
+        # contact to the contact), else on the largest piece of the pin
         cuts = (cv.region("Cont") + cv.region("Via1")).sized(60)
-        free = shape - cuts
-        spot = next(((X, Y) for Y in range(t.m1_pitch, t.height, t.m1_pitch // 2)
-                     for X in range(t.site_w, t.width(pl.ncols), t.site_w // 2)
-                     if not free.interacting(db.Region(db.Box(X - 1, Y - 1, X + 1, Y + 1))).is_empty()), None)
-        if spot is None:
-            raise ValueError(f"{pl.cell}: no bare Metal1 for the label of {p}")
+        for reg in (shape - cuts, shape):
+            boxes = sorted((b.bbox() for b in reg.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()),
+                           key=lambda b: (-b.area(), b.left, b.bottom))
+            if boxes:
+                break
+        spot = (boxes[0].center().x, boxes[0].center().y)
         cv.text("Metal1.text", p, *spot)
 
 

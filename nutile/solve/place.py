@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from nutile.netlists.parse import Mos, Subckt, NetlistError
+from nutile.netlists.parse import Mos, Subckt, NetlistError, min_width_nm
 from nutile.solve.report import SolveReport, solve
 from nutile.tech.row import row
 
@@ -115,7 +115,9 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
     need = {}
     for m in sub.mos:
         need[m.g, m.l] = max(need.get((m.g, m.l), 1), _folds_needed(m))
-    fingers = [f for m in sub.mos for f in fold(m, need[m.g, m.l])]
+    # ... but never narrower than a contact allows
+    fingers = [f for m in sub.mos
+               for f in fold(m, max(_folds_needed(m), min(need[m.g, m.l], m.w // min_width_nm())))]
     cols = pair_columns(fingers)
     K = len(cols)
     md = cp_model.CpModel()

@@ -1,10 +1,13 @@
 """Detailed routing of one cell on the column x track grid, as a CP-SAT model.
 
 Layers: Metal1 (preferred horizontal; short vertical jogs allowed at a higher cost, as inside
-any standard cell) and Metal2 (vertical only), joined by Via1 at grid nodes. Every net that
-joins two or more terminals is routed as a single-commodity flow from its first terminal, so a
-solution is connected by construction. Exclusivity: one net per node per layer; Metal2 of two
-nets never on neighbouring nodes of one column (their via end caps would break Mn.b).
+any standard cell), Metal2 (vertical only) and, for cells that ask for it (the flip-flop, whose
+long internal nets the two lower layers cannot carry), Metal3 (horizontal only); Via1 and Via2 at
+grid nodes. Every net that joins two or more terminals is routed as a single-commodity flow from
+its first terminal, so a solution is connected by construction; each net's flow is guarded by an
+assumption literal, so an unroutable model names the nets it could not connect.
+Exclusivity: one net per node per layer; on Metal2 (Metal3) two nets never take neighbouring
+nodes along the layer's direction, where their via end caps would break Mn.b.
 """
 import time
 from collections import defaultdict
@@ -16,7 +19,9 @@ from nutile.solve.place import Placement
 from nutile.solve.report import SolveReport, solve
 from nutile.solve import terminals as T
 
-COST = {"m1h": 2, "m1v": 3, "m2": 4, "via": 8}
+# cost per grid step: prefer Metal1 in its direction, then Metal2, Metal3 last; vias are dear
+COST = {"m1h": 2, "m1v": 3, "m2": 4, "m3": 6, "via1": 8, "via2": 10}
+WINDOW = 2          # grid columns a net may stray beyond its outermost terminals
 
 
 @dataclass
@@ -24,7 +29,9 @@ class NetRoute:
     m1_nodes: set = field(default_factory=set)
     m1_edges: set = field(default_factory=set)    # ((x,k),(x',k'))
     m2_edges: set = field(default_factory=set)
-    vias: set = field(default_factory=set)
+    m3_edges: set = field(default_factory=set)
+    vias: set = field(default_factory=set)        # Via1 at (x,k)
+    vias2: set = field(default_factory=set)
 
 
 @dataclass
@@ -33,121 +40,212 @@ class Routing:
     gate_pads: dict[int, tuple[list[int], int]]   # gate column x -> (pad tracks, contact track)
     diff: list
     report: SolveReport
+    layers: int = 2
 
 
-def route(pl: Placement, ports, time_limit: float = 60.0) -> Routing:
+class _Model:
+    """The routing model of a set of nets; `blocked` holds nodes other nets already took:
+    {(layer, x, k): net}. Kept as one class so the sequential pass and the joint model are the
+    same constraints."""
+
+    def __init__(self, pl, by_net, fixed, nets, layers, blocked=None):
+        blocked = blocked or {}
+        tracks, upper = T.routing_tracks(), T.metal2_tracks()
+        md = self.md = cp_model.CpModel()
+        use = {L: defaultdict(list) for L in (1, 2, 3)}
+        self.V, self.opt_vars, self.assumptions, cost = {}, {}, {}, []
+        for net in nets:
+            tl = by_net[net]
+            xs = [tm.x for tm in tl]
+            cols = range(max(1, min(xs) - WINDOW), min(pl.ncols, max(xs) + WINDOW) + 1)
+            free = lambda L, x, k: blocked.get((L, x, k)) in (None, net)
+            # Metal1 avoids other nets' fixed shapes; the upper layers run over them and the rails
+            nodes = {1: [(x, k) for x in cols for k in tracks if fixed.get((x, k)) in (None, net) and free(1, x, k)],
+                     2: [(x, k) for x in cols for k in upper if free(2, x, k)]}
+            if layers >= 3:
+                nodes[3] = [(x, k) for x in cols for k in upper if free(3, x, k)]
+            sets = {L: set(v) for L, v in nodes.items()}
+            nv = {L: {v: md.NewBoolVar("") for v in nodes[L]} for L in nodes}
+            for L in nodes:
+                for v in nodes[L]:
+                    use[L][v].append((net, nv[L][v]))
+            edges = []                  # (a, b, kind); a node is (x, k, layer)
+            for (x, k) in nodes[1]:
+                if (x + 1, k) in sets[1]:
+                    edges.append(((x, k, 1), (x + 1, k, 1), "m1h"))
+                if (x, k + 1) in sets[1]:
+                    edges.append(((x, k, 1), (x, k + 1, 1), "m1v"))
+                if (x, k) in sets[2]:
+                    edges.append(((x, k, 1), (x, k, 2), "via1"))
+            for (x, k) in nodes[2]:
+                if (x, k + 1) in sets[2]:
+                    edges.append(((x, k, 2), (x, k + 1, 2), "m2"))
+                if 3 in sets and (x, k) in sets[3]:
+                    edges.append(((x, k, 2), (x, k, 3), "via2"))
+            for (x, k) in nodes.get(3, []):
+                if (x + 1, k) in sets[3]:
+                    edges.append(((x, k, 3), (x + 1, k, 3), "m3"))
+            ev = {}
+            wire_at = {2: defaultdict(list), 3: defaultdict(list)}
+            touch1 = defaultdict(list)
+            for a, b, kind in edges:
+                e = md.NewBoolVar("")
+                md.AddImplication(e, nv[a[2]][a[:2]])
+                md.AddImplication(e, nv[b[2]][b[:2]])
+                cost.append(COST[kind] * e)
+                ev[a, b] = (kind, e)
+                if kind in ("m2", "m3"):
+                    wire_at[a[2]][a[:2]].append(e)
+                    wire_at[b[2]][b[:2]].append(e)
+                for n_ in (a, b):
+                    if n_[2] == 1:
+                        touch1[n_[:2]].append(e)
+            for L in (2, 3):            # an upper-layer node only where a wire of that layer runs
+                for v in nodes.get(L, []):
+                    md.AddBoolOr(wire_at[L][v] + [nv[L][v].Not()])
+            # terminals: virtual nodes joined to the Metal1 nodes of their chosen option
+            tvirt = []
+            for i, tm in enumerate(tl):
+                ch = [md.NewBoolVar("") for _ in tm.options]
+                md.AddExactlyOne(ch)
+                self.opt_vars[net, tm.x, tm.kind] = (tm, ch)
+                for j, opt in enumerate(tm.options):
+                    for k in opt:
+                        if (tm.x, k) not in sets[1]:
+                            md.Add(ch[j] == 0)
+                            continue
+                        md.AddImplication(ch[j], nv[1][tm.x, k])
+                        tvirt.append((("T", i), (tm.x, k, 1), ch[j]))
+                        touch1[tm.x, k].append(ch[j])
+            for v in nodes[1]:          # no stray Metal1: a node is a terminal's or a wire's
+                md.AddBoolOr(touch1[v] + [nv[1][v].Not()])
+            self.V[net] = (nv, ev)
+            if len(tl) < 2:
+                continue
+            m = len(tl) - 1
+            conn = md.NewBoolVar(f"net {net} connected")
+            self.assumptions[conn.Index()] = conn.Name()
+            bal = defaultdict(list)
+            for a, b, e in [(a, b, e) for (a, b), (_, e) in ev.items()] + tvirt:
+                f1, f2 = md.NewIntVar(0, m, ""), md.NewIntVar(0, m, "")
+                md.Add(f1 <= m * e)
+                md.Add(f2 <= m * e)
+                bal[a].append(f2 - f1)   # inflow minus outflow
+                bal[b].append(f1 - f2)
+            for v, terms_ in bal.items():
+                demand = (-m if v[1] == 0 else 1) if v[0] == "T" else 0
+                md.Add(sum(terms_) == demand).OnlyEnforceIf(conn)
+        for L in use:
+            for v, lst in use[L].items():
+                md.AddAtMostOne([var for _, var in lst])
+        for L, (dx, dy) in ((2, (0, 1)), (3, (1, 0))):   # upper-layer end caps of two nets in a line
+            for (x, k), lst in use[L].items():
+                for nb in ((x + dx, k + dy), (x - dx, k - dy)):
+                    owner = blocked.get((L,) + nb)      # a neighbour an earlier net took
+                    for na, va in lst:
+                        if owner is not None and owner != na:
+                            md.Add(va == 0)
+                for na, va in lst:
+                    for nb_, vb in use[L].get((x + dx, k + dy), []):
+                        if na != nb_:
+                            md.AddBoolOr([va.Not(), vb.Not()])
+        md.Minimize(sum(cost))
+        md.AddAssumptions([md.GetBoolVarFromProtoIndex(i) for i in self.assumptions])
+
+    def taken(self, solver) -> dict:
+        """{(layer, x, k): net} of a solution."""
+        out = {}
+        for net, (nv, _) in self.V.items():
+            for L, d in nv.items():
+                for v, var in d.items():
+                    if solver.Value(var):
+                        out[(L,) + v] = net
+        return out
+
+    def hint(self, other: "_Model", solver):
+        """Hint this model with another model's solution (the sequential pass)."""
+        for net, (nv, ev) in other.V.items():
+            mine_nv, mine_ev = self.V[net]
+            for L, d in nv.items():
+                for v, var in d.items():
+                    if v in mine_nv.get(L, {}):
+                        self.md.AddHint(mine_nv[L][v], solver.Value(var))
+            for key, (_, e) in ev.items():
+                if key in mine_ev:
+                    self.md.AddHint(mine_ev[key][1], solver.Value(e))
+        for key, (tm, ch) in other.opt_vars.items():
+            for c_mine, c in zip(self.opt_vars[key][1], ch):
+                self.md.AddHint(c_mine, solver.Value(c))
+
+
+def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Routing:
+    """Route all nets jointly. For a cell with many nets the joint model is first given a
+    complete solution of a sequential pass (nets one at a time, longest first, each an exact
+    CP-SAT model on what the earlier nets left; a net that fails goes first next round) as a hint."""
     t0 = time.time()
     dcs, terms, fixed = T.build(pl, ports)
-    tracks = T.routing_tracks()
     by_net = defaultdict(list)
     for tm in terms:
         by_net[tm.net].append(tm)
-    md = cp_model.CpModel()
-    use1 = defaultdict(list)     # node -> [(net, var)]
-    use2 = defaultdict(list)
     nets = sorted(by_net)
-    V = {}
-    cost = []
-    opt_vars = {}
-    for net in nets:
-        tl = by_net[net]
-        xs = [tm.x for tm in tl]
-        lo, hi = max(1, min(xs) - 1), min(pl.ncols, max(xs) + 1)
-        nodes = [(x, k) for x in range(lo, hi + 1) for k in tracks
-                 if fixed.get((x, k)) in (None, net)]
-        nodeset = set(nodes)
-        n1 = {v: md.NewBoolVar(f"m1[{net},{v}]") for v in nodes}
-        n2 = {v: md.NewBoolVar(f"m2[{net},{v}]") for v in nodes}
-        for v in nodes:
-            use1[v].append((net, n1[v]))
-            use2[v].append((net, n2[v]))
-        edges = []                      # (a, b, layer_a, layer_b, kind)
-        for (x, k) in nodes:
-            if (x + 1, k) in nodeset:
-                edges.append(((x, k, 1), (x + 1, k, 1), "m1h"))
-            if (x, k + 1) in nodeset:
-                edges.append(((x, k, 1), (x, k + 1, 1), "m1v"))
-                edges.append(((x, k, 2), (x, k + 1, 2), "m2"))
-            edges.append(((x, k, 1), (x, k, 2), "via"))
-        node_var = lambda a: n1[a[:2]] if a[2] == 1 else n2[a[:2]]
-        ev = []
-        m2_touch = defaultdict(list)
-        for a, b, kind in edges:
-            e = md.NewBoolVar(f"e[{net},{a},{b}]")
-            md.AddImplication(e, node_var(a))
-            md.AddImplication(e, node_var(b))
-            cost.append(COST[kind] * e)
-            ev.append((a, b, kind, e))
-            if kind == "m2":
-                m2_touch[a[:2]].append(e)
-                m2_touch[b[:2]].append(e)
-        for v in nodes:                 # Metal2 only where a Metal2 wire runs
-            md.AddBoolOr(m2_touch[v] + [n2[v].Not()])
-        # terminals: virtual nodes joined to the Metal1 nodes of their chosen option
-        tvirt = []
-        for i, tm in enumerate(tl):
-            ch = [md.NewBoolVar(f"opt[{net},{tm.x},{j}]") for j in range(len(tm.options))]
-            md.AddExactlyOne(ch)
-            opt_vars[net, tm.x, tm.kind] = (tm, ch)
-            links = []
-            for j, opt in enumerate(tm.options):
-                for k in opt:
-                    if (tm.x, k) not in nodeset:
-                        md.Add(ch[j] == 0)
-                        continue
-                    md.AddImplication(ch[j], n1[tm.x, k])
-                    links.append((("T", i), (tm.x, k, 1), ch[j]))
-            tvirt.append(links)
-        if len(tl) < 2:
-            V[net] = (n1, n2, ev, [])
-            continue
-        # single-commodity flow from terminal 0 to each other terminal
-        m = len(tl) - 1
-        bal = defaultdict(list)
-        arcs = [(a, b, e) for a, b, kind, e in ev] + [(a, b, e) for links in tvirt for (a, b, e) in links]
-        for a, b, e in arcs:
-            f1 = md.NewIntVar(0, m, "")
-            f2 = md.NewIntVar(0, m, "")
-            md.Add(f1 <= m * e)
-            md.Add(f2 <= m * e)
-            bal[a].append(f2 - f1)       # inflow minus outflow
-            bal[b].append(f1 - f2)
-        for v, terms_ in bal.items():
-            if v[0] == "T":
-                demand = -m if v[1] == 0 else 1
-                md.Add(sum(terms_) == demand)
-            else:
-                md.Add(sum(terms_) == 0)
-        V[net] = (n1, n2, ev, tvirt)
-    for v in set(use1) | set(use2):
-        md.AddAtMostOne([var for _, var in use1[v]])
-        md.AddAtMostOne([var for _, var in use2[v]])
-    for (x, k), lst in list(use2.items()):        # Metal2 end caps of two nets on neighbours
-        up = use2.get((x, k + 1), [])
-        for na, va in lst:
-            for nb, vb in up:
-                if na != nb:
-                    md.AddBoolOr([va.Not(), vb.Not()])
-    md.Minimize(sum(cost))
-    solver, rep = solve(md, f"route {pl.cell}", time_limit)
+    joint = _Model(pl, by_net, fixed, nets, layers)
+    if len(nets) > SEQUENTIAL_FROM:
+        seq = _sequential(pl, by_net, fixed, nets, layers, time_limit / 3)
+        if seq:
+            for m, s in seq:
+                joint.hint(m, s)
+    solver, rep = solve(joint.md, f"route {pl.cell}", max(1.0, time_limit - (time.time() - t0)),
+                        assumptions=joint.assumptions)
     out = {}
     for net in nets:
-        n1, n2, ev, _ = V[net]
+        nv, ev = joint.V[net]
         r = NetRoute()
-        r.m1_nodes = {v for v, var in n1.items() if solver.Value(var)}
-        for a, b, kind, e in ev:
+        r.m1_nodes = {v for v, var in nv[1].items() if solver.Value(var)}
+        for (a, b), (kind, e) in ev.items():
             if solver.Value(e):
-                if kind == "via":
-                    r.vias.add(a[:2])
-                elif kind == "m2":
+                {"via1": r.vias, "via2": r.vias2}.get(kind, set()).add(a[:2])
+                if kind == "m2":
                     r.m2_edges.add((a[:2], b[:2]))
-                else:
+                elif kind == "m3":
+                    r.m3_edges.add((a[:2], b[:2]))
+                elif kind in ("m1h", "m1v"):
                     r.m1_edges.add((a[:2], b[:2]))
         out[net] = r
     pads = {}
-    for (net, x, kind), (tm, ch) in opt_vars.items():
+    for (net, x, kind), (tm, ch) in joint.opt_vars.items():
         if kind == "gate":
             j = next(j for j, c in enumerate(ch) if solver.Value(c))
             pads[x] = (tm.options[j], tm.gate_contact[j])
     rep.wall_s = round(time.time() - t0, 3)
-    return Routing(out, pads, dcs, rep)
+    return Routing(out, pads, dcs, rep, layers)
+
+
+SEQUENTIAL_FROM = 6      # nets; below this the joint model alone is quick
+
+
+def _sequential(pl, by_net, fixed, nets, layers, budget, rounds=8):
+    def span(n):
+        xs = [t.x for t in by_net[n]]
+        return (max(xs) - min(xs), len(by_net[n]))
+    order = sorted(nets, key=span, reverse=True)
+    t0 = time.time()
+    for _ in range(rounds):
+        blocked, done, failed = {}, [], None
+        for net in order:
+            m = _Model(pl, by_net, fixed, [net], layers, blocked)
+            s = cp_model.CpSolver()
+            s.parameters.max_time_in_seconds = 10
+            s.parameters.num_workers = 1
+            st = s.Solve(m.md)
+            if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                failed = net
+                break
+            blocked.update(m.taken(s))
+            done.append((m, s))
+        if failed is None:
+            return done
+        if time.time() - t0 > budget:
+            return None
+        order.remove(failed)
+        order.insert(0, failed)
+    return None

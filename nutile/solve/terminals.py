@@ -38,6 +38,12 @@ def routing_tracks() -> list[int]:
     return [k for k in t.tracks if t.track_y(k) - half >= lo and t.track_y(k) + half <= hi]
 
 
+def metal2_tracks() -> list[int]:
+    """Metal2 nodes: every track whose via end cap stays inside the cell's height."""
+    t = row()
+    return [k for k in t.tracks if t.track_y(k) - t.m2_ext >= 0 and t.track_y(k) + t.m2_ext <= t.height]
+
+
 def diff_columns(pl: Placement) -> list[DiffColumn]:
     t = row()
     cols: dict[tuple[int, str], DiffColumn] = {}

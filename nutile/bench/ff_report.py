@@ -1,0 +1,174 @@
+"""reports/cgcpeff.md: CGCPEFF beside the kit's sg13g2_dfrbp_1, from the benches in ff.py.
+
+Every figure is measured here, except the column of the source paper's 90 nm / 1.5 V results,
+which is shown for comparison only (never a pass mark). A failed run prints FAILED.
+"""
+import re
+import sys
+from pathlib import Path
+
+from nutile.bench import ff
+from nutile.bench.corners import CORNERS
+from nutile.bench.ngspice import SimError
+from nutile.pdk import stdcell
+
+# Source paper, Table 1 / Table 2 / results text, CGCPEFF column (90 nm, 1.5 V, 500 MHz, 298 K)
+PAPER = {
+    "transistors": "21", "area": "335.87", "dq": "350.32", "clkq": "151.04",
+    "setup": "-129.60", "hold": "277.90", "p_active": "58.36", "p_sleep": "0.930",
+    "leak": "0.82 / 0.89 / 1.09 / 1.16 µW (avg 0.99)", "pdp": "20.44",
+    "z_plain": "970 mV / 2.4 ns", "z_rise": "1.25 V / 2.92 ns",
+}
+
+
+def kit_area_um2(cell="sg13g2_dfrbp_1") -> float:
+    lef = stdcell("lef", "sg13g2_stdcell.lef").read_text()
+    m = re.search(rf"MACRO {cell}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef, re.S)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def _f(v, scale, fmt="{:.1f}"):
+    if isinstance(v, SimError):
+        return "FAILED"
+    if v is None:
+        return "—"
+    return fmt.format(v * scale)
+
+
+def _pair(r, key, scale, fmt="{:.1f}"):
+    return f"{_f(r.get(f'{key}_rise'), scale, fmt)} / {_f(r.get(f'{key}_fall'), scale, fmt)}"
+
+
+def _worst(r, key):
+    vals = [r.get(f"{key}_rise"), r.get(f"{key}_fall")]
+    if any(isinstance(v, SimError) or v is None for v in vals):
+        return next((v for v in vals if isinstance(v, SimError)), None)
+    return max(vals)
+
+
+def _power(p, part="total"):
+    if isinstance(p, SimError) or p is None:
+        return p
+    return p["cell"] + p["pins"] if part == "total" else p[part]
+
+
+def _leak(r):
+    lk = r.get("leakage") or {}
+    vals = [lk.get(s) for s in ((0, 0), (0, 1), (1, 0), (1, 1))]
+    if any(isinstance(v, SimError) for v in vals) or not vals or None in vals:
+        return "FAILED" if vals else "—"
+    return " / ".join(f"{v * 1e9:.2f}" for v in vals) + f" (avg {sum(vals) / 4 * 1e9:.2f})"
+
+
+def _z(r, case):
+    z = r.get("z")
+    if z is None:
+        return "n/a (no pulse node)"
+    if isinstance(z, SimError):
+        return "FAILED"
+    w = z[f"width_{case}"]
+    return f"{z[f'height_{case}'] * 1e3:.0f} mV / " + (f"{w * 1e12:.0f} ps" if w else "< 50 % VDD")
+
+
+def _pdp(r):
+    p, d = _power(r.get("active_a0.5")), _worst(r, "dq")
+    if isinstance(p, SimError) or isinstance(d, SimError) or p is None or d is None:
+        return "FAILED"
+    return f"{p * d * 1e15:.2f}"
+
+
+def rows(r, dut_transistors, area):
+    """(label, value) for one characterised cell; r None gives placeholders."""
+    if r is None:
+        return None
+    fn = r["function"]
+    return [
+        ("function (every transition, gating)", "FAILED" if isinstance(fn, SimError)
+         else ("pass" if fn["pass"] else "FAIL: " + "; ".join(fn["errors"][:3]))),
+        ("transistors", str(dut_transistors)),
+        ("area (µm²)", f"{area:.2f}" if area else "— (from layout)"),
+        ("min D→Q rise / fall (ps)", _pair(r, "dq", 1e12)),
+        ("CLK→Q rise / fall (ps)", _pair(r, "clkq", 1e12)),
+        ("setup rise / fall (ps)", _pair(r, "setup", 1e12)),
+        ("hold rise / fall (ps)", _pair(r, "hold", 1e12)),
+        ("active power α=0.5, cell + pins (µW)", _f(_power(r.get("active_a0.5")), 1e6, "{:.2f}")),
+        ("  of which cell VDD (µW)", _f(_power(r.get("active_a0.5"), "cell"), 1e6, "{:.2f}")),
+        ("active power α=0, cell + pins (µW)", _f(_power(r.get("active_a0")), 1e6, "{:.2f}")),
+        ("sleep power, ENABLE=1, clock running, D held (µW)",
+         _f(_power(r.get("sleep_a0")), 1e6, "{:.3f}") if "sleep_a0" in r else "n/a (no enable)"),
+        ("sleep power, ENABLE=1, clock running, α=0.5 (µW)",
+         _f(_power(r.get("sleep_a0.5")), 1e6, "{:.3f}") if "sleep_a0.5" in r else "n/a (no enable)"),
+        ("leakage (CLK,D)=00/01/10/11, cell VDD (nW)", _leak(r)),
+        ("PDP = active α=0.5 × worst min D→Q (fJ)", _pdp(r)),
+        ("Z height / width, no data rise", _z(r, "plain")),
+        ("Z height / width, data rise (P3)", _z(r, "rise")),
+    ]
+
+
+PAPER_ROWS = ["—", PAPER["transistors"], PAPER["area"], PAPER["dq"], PAPER["clkq"], PAPER["setup"],
+              PAPER["hold"], PAPER["p_active"], "—", "—", PAPER["p_sleep"], "—",
+              PAPER["leak"], PAPER["pdp"], PAPER["z_plain"], PAPER["z_rise"]]
+
+
+def table(corner, cg, kit, post, cg_dut, kit_dut, post_dut, area_um2):
+    c = CORNERS[corner]
+    head = (f"### {corner}: {c.mos}, {c.vdd:.2f} V, {c.temp:g} °C\n\n"
+            "| quantity | CGCPEFF schematic | CGCPEFF post-extraction | sg13g2_dfrbp_1 | "
+            "paper CGCPEFF 90 nm, 1.5 V (for comparison only) |\n|---|---|---|---|---|\n")
+    a = rows(cg, cg_dut.transistors, area_um2)
+    b = rows(kit, kit_dut.transistors, kit_area_um2())
+    p = rows(post, post_dut.transistors, area_um2) if post else None
+    lines = []
+    for i, (label, v) in enumerate(a):
+        pv = p[i][1] if p else "(not run: no extracted netlist given)"
+        lines.append(f"| {label} | {v} | {pv} | {b[i][1]} | {PAPER_ROWS[i]} |")
+    return head + "\n".join(lines) + "\n"
+
+
+NOTES = """
+Conditions. 500 MHz clock, 50 % duty. Every input is driven from an ideal 40 ps edge through two
+inverters with the kit's inv_1 sizes; times are taken at the cell pins at 50 % VDD. Q and QN carry
+5 fF each. The kit cell has RESET_B tied high. Pin power = input-driver supply with the cell
+minus the same drivers without it (the energy the cell draws through its inputs; CGCPEFF's CLK
+pin feeds the pass transistor MN2 and so delivers charge to node Z). Leakage: cell supply only,
+Q = D captured at the last edge, 8-10 ns after it.
+
+Definitions. Setup: smallest lead of D before the rising CLK edge for which the new value is
+captured (negative: D may arrive after the edge). Hold: smallest delay after the edge at which D
+may return to the old value without losing the capture. Both by bisection to 1 ps from a 50 ps
+grid, on capture failure (Q at 1.5 ns after the edge). Min D→Q: smallest D→Q over every passing
+grid and bisection point. CLK→Q: with D settled 600 ps before the edge. α: fraction of clock
+cycles in which Q changes (α=0.5: D toggles every second cycle; α=0: D held at 0). The kit cell
+has no enable: its "sleep" rows are n/a; its α=0 row is the clock-running idle power.
+Z width is measured at 50 % VDD; a pulse that stays below it is reported as "< 50 % VDD".
+"""
+
+
+def main(corners=("tt", "ss"), extracted: dict | None = None, area_um2: float | None = None,
+         out="reports/cgcpeff.md", root="build/bench/ff", workers=None) -> Path:
+    """extracted: {corner: (subckt_text, ports)} of an extracted CGCPEFF, filling the
+    post-extraction column. area_um2: the CGCPEFF layout area once it exists."""
+    cg_dut, kit_dut = ff.cgcpeff(), ff.kit_dfrbp()
+    parts = ["# CGCPEFF vs sg13g2_dfrbp_1 (IHP SG13G2)\n",
+             "Generated by `python -m nutile.bench.ff_report`; schematic in "
+             "`nutile/netlists/nutile_cgcpeff_1.spice`, notes in `docs/cgcpeff.md`.\n"]
+    for corner in corners:
+        print(f"== {corner}", file=sys.stderr)
+        cg = ff.characterise(cg_dut, corner, root, workers)
+        kit = ff.characterise(kit_dut, corner, root, workers)
+        post, post_dut = None, None
+        if extracted and corner in extracted:
+            text, ports = extracted[corner]
+            post_dut = ff.cgcpeff(text, ports)
+            post = ff.characterise(post_dut, corner, Path(root) / "extracted", workers)
+        parts.append(table(corner, cg, kit, post, cg_dut, kit_dut, post_dut, area_um2))
+    parts.append(NOTES)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(parts))
+    print(f"wrote {out}", file=sys.stderr)
+    return out
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,88 @@
+# Slice and column specification
+
+Every number here is defined once in `nutile/column/spec.py` (names in `code`); other modules
+import them. Values marked *kit* are read from the IHP SG13G2 kit at import time.
+
+## Pitch
+
+| quantity | value | source |
+|---|---|---|
+| site | 0.48 x 3.78 um | *kit*: `SITE CoreSite` in `libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` (`SITE_W`, `ROW_H`); `sg13g2_tech.lef` has no SITE statement, so spec.py falls back to the cell LEF |
+| rows per slice | 2: row 0 flip-flop, row 1 CML (converter in + driver out) | `ROWS_PER_SLICE` |
+| slice height | 7.56 um | `SLICE_H` |
+| slice width | 64 sites = 30.72 um (a hardened flop of ~2x `sg13g2_dfrbp_1`, 29 sites, plus the CML row's two cells) | `SLICE_SITES`, `SLICE_W` |
+| slices per column | 8 (one clock entry, one bias, endcaps top and bottom) | `SLICES_PER_COLUMN` |
+
+## Rails, tracks, wells, mirroring (fixed by the layout engine)
+
+- Metal1 rails 0.44 um wide (`RAIL_W`) centred on row edges; in an unmirrored row VSS at y=0,
+  VDD at y=3.78, nwell in the upper half, ptap strip under VSS and ntap strip under VDD in every cell.
+- Row 0 (flip-flop) is unmirrored, row 1 (CML) is mirrored about its own x axis: VDD is the shared
+  rail at y=3.78 and the two nwells merge across it; both slice edges (y=0 and y=7.56) are VSS,
+  so stacked slices share a VSS rail and the slice boundary is pwell on both sides (no well edge
+  at the boundary).
+- Metal1 horizontal tracks at 0.42 um pitch (`M1_PITCH`), Metal2 vertical at 0.48 um (`M2_PITCH`,
+  on the site grid). Cell widths are whole sites.
+- Crossing slices: Metal1 rails run horizontally along each row (VDD, VSS). Metal2 vertical
+  lines run the height of the column for CLK (CMOS, from `nutile_cml_clkentry` to the 8 flop CLK
+  pins) and BIAS (from `nutile_cml_bias` to every tail). There is no ENABLE line: the cells have
+  no enable device (IREF = 0 switches every tail off).
+
+## Taps and latch-up
+
+Every cell carries its own tap strips (ptap under VSS, ntap under VDD), so no device is further
+than half a row (< 1.9 um) from a tie. The kit's latch-up rule LU.b (max distance from N+Activ in
+pwell to a pSD-pwell tie) is 20 um (*kit*: `LU_b` in
+`libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`, `LU_B`); the per-cell taps meet
+it by a factor of ten and do not depend on the column height. `nutile_endcap` has only tie strips;
+the engine draws them without the ntap1/ptap1 marker layers, which the kit's LVS deck needs to
+extract a tap device, so its schematic is an empty subckt.
+
+## Supply and bias
+
+| quantity | value | name |
+|---|---|---|
+| supply | 1.20 V nominal, allowed 1.08 .. 1.32 V (outside: `ValueError`) | `VDD_NOM`, `VDD_RANGE`, `check_vdd` |
+| reference | 50 uA sunk into the IREF pin of `nutile_cml_bias`, allowed 40 .. 60 uA | `IREF_NOM`, `IREF_RANGE`, `check_iref` |
+| mirror unit | nmos w=0.75u l=0.30u, one device line per unit, 3 units in the reference | `UNIT_W`, `UNIT_L`, `REF_UNITS` |
+| tails | driver 18 units (300 uA), data converter 12 (200 uA), clock entry 18 (300 uA), +-20 % | `TAIL_UNITS`, `TAIL_TOL`, `tail_current` |
+
+Tails are built from identical unfolded units because the kit's MOS model is strongly width
+dependent: at ss a w=18u device carries 7.9x, not 6x, the current of a w=3u device at the same
+bias, so a ratio is only a count of equal devices.
+
+## CML levels and loads
+
+| quantity | value | name |
+|---|---|---|
+| load resistor | rppd w=1u l=3.6u, 995 ohm at res_typ | `RLOAD` |
+| swing | 300 mV single-ended peak-to-peak (600 mV differential p-p), accepted 240 .. 360 mV at tt and ss | `SWING`, `SWING_RANGE` |
+| output common mode | VDD - SWING/2 (1.05 V at tt) | `CML_VCM_DROP` |
+| CML output load | 50 fF per output: on-chip wire plus the next stage's input; no 100-ohm termination (off-chip drivers are outside the column) | `CML_LOAD` |
+| CLK load | 8 x 4 fF CLK pins + 15 fF Metal2 = 47 fF | `CLK_PIN_C`, `CLK_WIRE_C`, `CLK_LOAD` |
+| bench input edges | 50 ps (0-100 %) | `INPUT_EDGE` |
+| target rate | 2.5 Gb/s; searched rates `RATES` | `TARGET_RATE` |
+| eye criterion | |OUTP-OUTN| >= SWING/2 with the right sign over >= 0.4 UI, no bit error | `EYE_HEIGHT`, `EYE_WIDTH` |
+
+## Resistor
+
+`rppd` (p+ poly, silicide-blocked, 260 ohm/sq at res_typ, 234/286 at bcs/wcs; min w = min l =
+0.5 um, *kit* `sg13g2_tech.json`). `rsil` (7 ohm/sq) would need ~140 squares for 1 kohm;
+rppd needs 3.6 and its tc1 (170 ppm/K) is small. Netlist form, accepted by both the kit's LVS
+reader (3-terminal poly form `R n1 n2 sub model params`, rewritten by `custom_reader.lvs` to
+`MODEL=rppd`; compared parameters w, l, ps, b) and ngspice after `nutile.netlists.to_ngspice`
+(becomes the kit subckt call `XR.. a b VSS rppd w=.. l=..`):
+
+    RLP VDD OUTP VSS rppd w=1.00u l=3.60u
+
+## Cells
+
+| cell | ports | circuit |
+|---|---|---|
+| `nutile_cml2cmos_1` | INP INN OUT BIAS VDD VSS | NMOS pair + PMOS mirror load (5-T amplifier), 2 inverters |
+| `nutile_cml_clkentry` | CKP CKN CLK BIAS VDD VSS | the same, scaled 1.5x, inverters sized for 47 fF and ~50 % duty at 2.5 GHz |
+| `nutile_cmos2cml_1` | A AN OUTP OUTN BIAS VDD VSS | NMOS switch pair, unit-mirror tail, rppd loads; A/AN from flop Q/Q_N |
+| `nutile_cml_bias` | IREF BIAS VDD VSS | 3 diode units, RC filter (rppd 5 k + 2 nmos caps) on BIAS |
+| `nutile_endcap` | VDD VSS | ties only, empty schematic |
+
+Measured values: `reports/cml.md` (`python -m nutile.bench.cml_report`).
