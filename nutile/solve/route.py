@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from nutile.solve.place import Placement
-from nutile.solve.report import SolveReport, solve
+from nutile.solve.report import SolveError, SolveReport, solve
 from nutile.solve import terminals as T
 
 # cost per grid step: prefer Metal1 in its direction, then Metal2, Metal3 last; vias are dear
@@ -108,7 +108,7 @@ class _Model:
             for i, tm in enumerate(tl):
                 ch = [md.NewBoolVar("") for _ in tm.options]
                 md.AddExactlyOne(ch)
-                self.opt_vars[net, tm.x, tm.kind] = (tm, ch)
+                self.opt_vars[net, i] = (tm, ch)
                 for j, opt in enumerate(tm.options):
                     for k in opt:
                         if (tm.x, k) not in sets[1]:
@@ -162,20 +162,23 @@ class _Model:
                         out[(L,) + v] = net
         return out
 
-    def hint(self, other: "_Model", solver):
-        """Hint this model with another model's solution (the sequential pass)."""
-        for net, (nv, ev) in other.V.items():
-            mine_nv, mine_ev = self.V[net]
+    def hint(self, routes: dict):
+        """Hint (and return the literals of) a complete routing {net: (nodes, edges, options)}."""
+        lits = []
+        for net, (nv, ev) in self.V.items():
+            used, edges, chosen = routes.get(net, (set(), set(), {}))
             for L, d in nv.items():
                 for v, var in d.items():
-                    if v in mine_nv.get(L, {}):
-                        self.md.AddHint(mine_nv[L][v], solver.Value(var))
-            for key, (_, e) in ev.items():
-                if key in mine_ev:
-                    self.md.AddHint(mine_ev[key][1], solver.Value(e))
-        for key, (tm, ch) in other.opt_vars.items():
-            for c_mine, c in zip(self.opt_vars[key][1], ch):
-                self.md.AddHint(c_mine, solver.Value(c))
+                    lits.append((var, int((v[0], v[1], L) in used)))
+            for (a, b), (_, e) in ev.items():
+                lits.append((e, int(frozenset((a, b)) in edges)))
+        for (net, i), (tm, ch) in self.opt_vars.items():
+            j = routes.get(net, (None, None, {}))[2].get(i, 0)
+            for jj, c in enumerate(ch):
+                lits.append((c, int(jj == j)))
+        for var, val in lits:
+            self.md.AddHint(var, val)
+        return lits
 
 
 def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Routing:
@@ -189,13 +192,26 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
         by_net[tm.net].append(tm)
     nets = sorted(by_net)
     joint = _Model(pl, by_net, fixed, nets, layers)
-    if len(nets) > SEQUENTIAL_FROM:
-        seq = _sequential(pl, by_net, fixed, nets, layers, time_limit / 3)
-        if seq:
-            for m, s in seq:
-                joint.hint(m, s)
-    solver, rep = solve(joint.md, f"route {pl.cell}", max(1.0, time_limit - (time.time() - t0)),
-                        assumptions=joint.assumptions)
+    limit = max(1.0, time_limit - (time.time() - t0))
+    if len(nets) > MAZE_FROM:
+        from nutile.solve.maze import pathfinder
+        start = pathfinder(joint, by_net, nets)
+        if start is None:
+            raise SolveError(f"route {pl.cell}: the negotiated-congestion start found no legal routing")
+        lits = joint.hint(start)
+        # first the start alone, checked against every constraint of the model ...
+        check = _Model(pl, by_net, fixed, nets, layers)
+        for (var, val), (cvar, _) in zip(lits, check.hint(start)):
+            check.md.Add(cvar == val)
+        s0, rep0 = solve(check.md, f"route {pl.cell} (start)", limit, assumptions=check.assumptions)
+        # ... then the joint model, hinted with it, to improve it in the time left
+        try:
+            solver, rep = solve(joint.md, f"route {pl.cell}", max(1.0, time_limit - (time.time() - t0)),
+                                assumptions=joint.assumptions)
+        except SolveError:
+            joint, solver, rep = check, s0, rep0
+    else:
+        solver, rep = solve(joint.md, f"route {pl.cell}", limit, assumptions=joint.assumptions)
     out = {}
     for net in nets:
         nv, ev = joint.V[net]
@@ -212,40 +228,12 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
                     r.m1_edges.add((a[:2], b[:2]))
         out[net] = r
     pads = {}
-    for (net, x, kind), (tm, ch) in joint.opt_vars.items():
-        if kind == "gate":
+    for (net, i), (tm, ch) in joint.opt_vars.items():
+        if tm.kind == "gate":
             j = next(j for j, c in enumerate(ch) if solver.Value(c))
-            pads[x] = (tm.options[j], tm.gate_contact[j])
+            pads[tm.x] = (tm.options[j], tm.gate_contact[j])
     rep.wall_s = round(time.time() - t0, 3)
     return Routing(out, pads, dcs, rep, layers)
 
 
-SEQUENTIAL_FROM = 6      # nets; below this the joint model alone is quick
-
-
-def _sequential(pl, by_net, fixed, nets, layers, budget, rounds=8):
-    def span(n):
-        xs = [t.x for t in by_net[n]]
-        return (max(xs) - min(xs), len(by_net[n]))
-    order = sorted(nets, key=span, reverse=True)
-    t0 = time.time()
-    for _ in range(rounds):
-        blocked, done, failed = {}, [], None
-        for net in order:
-            m = _Model(pl, by_net, fixed, [net], layers, blocked)
-            s = cp_model.CpSolver()
-            s.parameters.max_time_in_seconds = 10
-            s.parameters.num_workers = 1
-            st = s.Solve(m.md)
-            if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-                failed = net
-                break
-            blocked.update(m.taken(s))
-            done.append((m, s))
-        if failed is None:
-            return done
-        if time.time() - t0 > budget:
-            return None
-        order.remove(failed)
-        order.insert(0, failed)
-    return None
+MAZE_FROM = 6      # nets; below this the joint model alone is quick

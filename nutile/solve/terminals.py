@@ -102,6 +102,12 @@ def build(pl: Placement, ports) -> tuple[list[DiffColumn], list[Terminal], dict]
             if (dc.net == "VSS") != (dc.kind == "n"):
                 raise ValueError(f"{pl.cell}: {dc.net} on a {dc.kind}MOS diffusion is not supported")
         else:
+            short = -(-round(R.M1_d * 1e6) // t.stub_w) - (c_hi - c_lo)   # M1.d: stretch toward the channel
+            if short > 0:
+                if dc.kind == "n":
+                    c_hi += short
+                else:
+                    c_lo -= short
             nodes = [k for k in tracks if c_lo <= t.track_y(k) <= c_hi]
             if not nodes:                 # stretch toward the channel to reach one track
                 mid = (c_lo + c_hi) // 2

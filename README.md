@@ -1,0 +1,95 @@
+# nutile
+
+Solver-placed, radiation-aware retiming cells for the IHP SG13G2 130 nm open PDK: transistor
+netlists in, DRC- and LVS-clean GDS out, placed and routed by OR-Tools CP-SAT on the kit's own
+rule values, signed off with the kit's DRC and LVS decks, Magic extraction and ngspice.
+
+## Set-up (a fresh machine with the tools of DEVELOPERS.md and `PDK_ROOT` pointing at the kit)
+
+```sh
+make          # build the default job (today: every row cell, into build/cells)
+make test     # rebuild every cell from source and run every check (pytest)
+```
+
+Both create `.venv` (Python 3.11: klayout, ortools, z3-solver, numpy, pytest, psutil, from PyPI) on
+first use. `PDK_ROOT` defaults to `/opt/pdk`; the kit's `run_drc.py`/`run_lvs.py` run under
+`$PYTHON_EXE` when set (the tools' Python), else under the venv's.
+
+## What is built, and how
+
+```
+nutile/tech/      layer map (from the kit's sg13g2.lyp), rule table (from the kit's DRC JSON,
+                  names as there: M1_b = DRM rule M1.b), site and pitches (from the kit's LEF),
+                  and the row template every row cell is drawn on (row.py)
+nutile/netlists/  hand-written schematics (CDL-style .spice): the LVS reference and the
+                  pre-layout simulation netlist; parse.py reads them for the solvers
+nutile/solve/     place.py: CP-SAT placement; route.py: CP-SAT routing; maze.py: the
+                  negotiated-congestion start for large cells; terminals.py: geometry for both
+nutile/draw/      klayout.db drawing of a placed, routed cell; deterministic GDS writing
+nutile/cells/     the cell list, the build of one cell, Verilog models, reports/cells.md
+nutile/verify/    DRC, LVS, Magic extraction, functional check (ngspice vs iverilog),
+                  abutment arrays, the sign-off of every cell
+nutile/bench/     ngspice benches (corners, arcs; the flip-flop and CML benches)
+```
+
+**Row template** (`nutile/tech/row.py`): 3.78 um tall (the kit's CoreSite), whole 0.48 um sites
+wide; Metal1 rails 0.44 um centred on the bottom (VSS) and top (VDD) edges like the kit's
+cells; a ptap strip under VSS and an ntap strip under VDD in every cell (tapped cells: no tap
+cell needed, LU.b holds in any row); NWell from the row's mid line. Devices sit on one column
+grid at x = c * 0.48 um (the kit's Metal2 track grid), gates and source/drain contacts
+alternating; Metal1 tracks at y = k * 0.42 um. Every derived number (where the nMOS start, the
+widest finger, …) is computed from the rule values, not typed.
+
+**Placement** (`place.py`): devices are folded into fingers that fit a row, fingers of both rows
+that share a gate net are paired into gate columns, and CP-SAT chooses the column order (a
+circuit constraint) and every finger's source/drain flip. Neighbours share diffusion where the
+touching terminals carry one net; otherwise a diffusion break costs two grid columns. The model
+minimises width, then net spans, and (flip-flops) maximises the distance between storage-node
+pairs. A width limit that cannot be met is reported as INFEASIBLE with the failing constraint.
+
+**Routing** (`route.py`): Metal1 (horizontal, vertical jogs at a cost), Metal2 (vertical) and, for
+the flip-flop, Metal3 (horizontal) on the column x track grid, Via1/Via2 at nodes; each net a
+single-commodity flow (connected by construction); one net per node; upper-layer end caps of two
+nets never adjacent. Each net's flow hangs on an assumption literal, so an unroutable cell names
+its nets. Cells with more than six nets get a complete start from negotiated-congestion maze
+routing (`maze.py`), which CP-SAT first checks against every constraint and then tries to improve;
+the JSON says which model's answer was used.
+
+Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound and wall time in
+`build/cells/<cell>.json`; anything but OPTIMAL/FEASIBLE is an error and nothing is written.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make cells` | generate every row cell: `build/cells/<cell>.gds` + `.json` |
+| `make signoff` | DRC, LVS, extraction and extracted simulation of every cell (parallel) |
+| `make drc` / `make lvs` / `make pex` / `make sim` | one sign-off stage alone |
+| `make report` | sign off, then write `reports/cells.md` |
+| `make bench` | solve time per cell (not a test) |
+| `make test` | the CI test suite (below) |
+| `.venv/bin/nutile cells -o DIR [CELL …]` | the CLI behind the targets |
+
+## What CI checks (`.ci/run` = `make test`)
+
+- every row cell rebuilt from source; the kit's DRC (`run_drc.py --no_density`) zero errors;
+- the kit's LVS against the hand-written schematic: PASS in its log *and* a matching xref
+  (ports matched by name) in its lvsdb, since `run_lvs.py` exits 0 either way;
+- Magic extraction (devices + all capacitances); ngspice on it at tt (1.20 V, 25 °C) and
+  ss (1.08 V, 125 °C) over a walk through every input vector, every output equal to the
+  Verilog model's (iverilog) and settled within 10 % of VDD;
+- an abutment array (every ordered pair of neighbours, R0 and MY, rows mirrored MX, and every
+  cell between kit cells) with zero DRC errors;
+- planted damage, each caught: a Metal1 space below M1.b (DRC), the input's only contact
+  removed (LVS), nand2's inputs swapped (LVS), the inner node of the clock buffer cut (LVS and
+  simulation);
+- bad input: unknown device, width below the rule, a cell that cannot fit, no `PDK_ROOT`;
+- same inputs give a byte-identical GDS.
+
+Run one part alone with pytest, e.g. `.venv/bin/python -m pytest -q tests/test_damage.py`, or
+one cell's sign-off with `.venv/bin/nutile signoff -o build/cells nutile_nand2_1`.
+
+## Packages
+
+klayout, ortools, z3-solver, numpy, pytest and psutil are all served by PyPI here; nothing is
+substituted. The kit is read where it lies under `$PDK_ROOT`; nothing of it is copied into the repo.
