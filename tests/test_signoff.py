@@ -1,5 +1,7 @@
 """Every row cell: kit DRC zero, kit LVS PASS, extracted netlist matches its Verilog model at tt and ss;
 and every cell abuts every cell (and kit cells) in R0/MY/MX rows with DRC zero."""
+import os
+
 import pytest
 
 from nutile.cells.library import ROW_CELLS
@@ -27,5 +29,5 @@ def test_extracted_matches_model(signed_off, cell, corner):
 
 def test_abutment_array(cells_dir, tmp_path):
     gds = build_array({c: cells_dir / f"{c}.gds" for c in ROW_CELLS}, tmp_path / "abut.gds")
-    res = run_drc(gds, tmp_path / "drc")
+    res = run_drc(gds, tmp_path / "drc", threads=os.cpu_count() or 1)
     assert res.errors == {}

@@ -83,6 +83,10 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
             cv.box("Metal3", t.col_x(x1) - t.m2_ext, t.track_y(k1) - t.m2_w // 2,
                    t.col_x(x2) + t.m2_ext, t.track_y(k2) + t.m2_w // 2)
     cv.merge("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "pSD", "NWell")
+    # every source/drain piece named on Activ.label, for the storage-node spacing checker
+    from nutile.verify.spacing import pieces_from_placement
+    for net, _, (x, y) in sorted(set((n, None, p) for n, _, p in pieces_from_placement(pl))):
+        cv.text("Activ.label", net, x, y)
     _pins(cv, pl, rt, ports)
     return cv
 

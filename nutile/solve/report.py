@@ -28,7 +28,10 @@ def solve(model: cp_model.CpModel, name: str, time_limit: float, workers: int = 
     OPTIMAL/FEASIBLE is an error that names the model. Constraints guarded by assumption
     literals ({index: name}) are named in the error when they make the model infeasible."""
     s = cp_model.CpSolver()
-    s.parameters.max_time_in_seconds = time_limit
+    # the limit is in CP-SAT's deterministic time, so a run that stops at its limit still gives
+    # the same answer on every machine (same inputs -> same GDS); wall time only guards hangs
+    s.parameters.max_deterministic_time = time_limit
+    s.parameters.max_time_in_seconds = 20 * time_limit
     s.parameters.num_workers = workers
     s.parameters.random_seed = seed
     st = s.Solve(model)

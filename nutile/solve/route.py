@@ -192,7 +192,7 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
         by_net[tm.net].append(tm)
     nets = sorted(by_net)
     joint = _Model(pl, by_net, fixed, nets, layers)
-    limit = max(1.0, time_limit - (time.time() - t0))
+    limit = time_limit
     if len(nets) > MAZE_FROM:
         from nutile.solve.maze import pathfinder
         start = pathfinder(joint, by_net, nets)
@@ -206,8 +206,7 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
         s0, rep0 = solve(check.md, f"route {pl.cell} (start)", limit, assumptions=check.assumptions)
         # ... then the joint model, hinted with it, to improve it in the time left
         try:
-            solver, rep = solve(joint.md, f"route {pl.cell}", max(1.0, time_limit - (time.time() - t0)),
-                                assumptions=joint.assumptions)
+            solver, rep = solve(joint.md, f"route {pl.cell}", time_limit, assumptions=joint.assumptions)
         except SolveError:
             joint, solver, rep = check, s0, rep0
     else:
