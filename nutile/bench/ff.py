@@ -35,6 +35,7 @@ class Dut:
     ports: tuple         # subckt port order
     z_node: str | None   # internal pulse node (bench b), None if the cell has none
     transistors: int
+    state: tuple = ()    # internal (node, polarity) pairs: +1 holds Q, -1 holds QN (leakage DC)
 
     @property
     def has_enable(self):
@@ -47,11 +48,12 @@ def count_transistors(text: str) -> int:
 
 
 def cgcpeff(text: str | None = None, ports=("D", "CLK", "ENABLE", "Q", "QN", "VDD", "VSS"),
-            z_node="z") -> Dut:
-    """The CGCPEFF schematic, or `text` (e.g. an extracted netlist in CDL style)."""
+            z_node="z", state=(("qi", 1), ("qbi", -1))) -> Dut:
+    """The CGCPEFF schematic, or `text` (e.g. an extracted netlist in CDL style; pass the names
+    its pulse and storage nets got)."""
     text = text if text is not None else load("nutile_cgcpeff_1")
     name = next(l.split()[1] for l in text.splitlines() if l.lower().startswith(".subckt"))
-    return Dut(name, to_ngspice(text), tuple(ports), z_node, count_transistors(text))
+    return Dut(name, to_ngspice(text), tuple(ports), z_node, count_transistors(text), tuple(state))
 
 
 def kit_dfrbp() -> Dut:
@@ -61,8 +63,10 @@ def kit_dfrbp() -> Dut:
     start = lib.index(".subckt sg13g2_dfrbp_1 ")
     body = lib[start:lib.index(".ends", start)]
     ports = tuple(body.splitlines()[0].split()[2:])
+    # slave latch net5 (= Q) / net2, master net4 (= Q once Q = D) / net6: kit net names
+    state = (("net5", 1), ("net2", -1), ("net4", 1), ("net6", -1))
     return Dut("sg13g2_dfrbp_1", ".include sg13g2_stdcell.spice\n", ports, None,
-               count_transistors(body))
+               count_transistors(body), state)
 
 
 # ---------------------------------------------------------------- deck building
@@ -96,8 +100,10 @@ XMP2 y m vd vd sg13_lv_pmos w=1.12u l=0.13u
 """
 
 
-def deck(dut: Dut | None, corner: str, waves: dict, tstop: float, meas: list[str]) -> str:
-    """waves: bench net -> (times, levels). dut None: drivers only (to subtract pin power)."""
+def deck(dut: Dut | None, corner: str, waves: dict, tstop: float, meas: list[str],
+         analysis: str | None = None) -> str:
+    """waves: bench net -> (times, levels). dut None: drivers only (to subtract pin power).
+    analysis: replaces the default transient (1 ps step, 5 ps largest step)."""
     vdd = CORNERS[corner].vdd
     out = [corner_header(corner), DRIVER]
     if dut:
@@ -110,7 +116,7 @@ def deck(dut: Dut | None, corner: str, waves: dict, tstop: float, meas: list[str
     if dut:
         nets = " ".join(PIN_NET[p.upper()] for p in dut.ports)
         out += [f"Xdut {nets} {dut.name}", f"Cq q 0 {LOAD_F}", f"Cqn qn 0 {LOAD_F}"]
-    out += [f".tran 1p {tstop:.4e} 0 5p"] + meas + [".end"]
+    out += [analysis or f".tran 1p {tstop:.4e} 0 5p"] + meas + [".end"]
     return "\n".join(out) + "\n"
 
 
@@ -275,11 +281,19 @@ def power(dut: Dut | None, corner: str, rundir, activity: float, enable: int = 0
 
 
 def leakage(dut: Dut, corner: str, rundir, clk: int, d: int) -> float:
-    """Static power of the cell supply with CLK and D held (Q = D captured at the last edge)."""
-    waves = {"clk": clock(1, 1, high_after=bool(clk)), "d": ([0.0], [d]), "en": ([0.0], [0])}
-    meas = [".meas tran ileak AVG i(vdut) FROM=8e-9 TO=10e-9"]
-    r = run(deck(dut, corner, waves, 10e-9, meas), rundir)
-    return -r["ileak"] * CORNERS[corner].vdd
+    """Static power of the cell supply with CLK and D held and Q = D, from the DC solution.
+    (A transient decays too slowly - floating-node tails - to read leakage after ns.)
+    The stored state is chosen with .nodeset on the storage nodes (Dut.state) and checked."""
+    vdd = CORNERS[corner].vdd
+    waves = {"clk": ([0.0], [clk]), "d": ([0.0], [d]), "en": ([0.0], [0])}
+    q = {1: d * vdd, -1: (1 - d) * vdd}
+    meas = [".nodeset " + " ".join(f"v(xdut.{n})={q[pol]}" for n, pol in dut.state),
+            ".meas dc ileak FIND i(vdut) AT=0", ".meas dc qdc FIND v(q) AT=0"]
+    dc = "Vdummy dummy 0 0\n.dc Vdummy 0 1 1"      # a two-point sweep of an unconnected source
+    r = run(deck(dut, corner, waves, 0, meas, analysis=dc), rundir)
+    if (r["qdc"] > vdd / 2) != bool(d):
+        raise SimError(f"{rundir}: DC state has Q={r['qdc']:.2f} V, wanted Q=D={d}")
+    return -r["ileak"] * vdd
 
 
 # ---------------------------------------------------------------- all benches, in parallel

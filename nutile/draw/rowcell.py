@@ -86,7 +86,7 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
     # every source/drain piece named on Activ.label, for the storage-node spacing checker
     from nutile.verify.spacing import pieces_from_placement
     for net, _, (x, y) in sorted(set((n, None, p) for n, _, p in pieces_from_placement(pl))):
-        cv.text("Activ.label", net, x, y)
+        cv.text("Activ", net, x, y)
     _pins(cv, pl, rt, ports)
     return cv
 

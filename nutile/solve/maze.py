@@ -68,7 +68,7 @@ def pathfinder(model, by_net, nets, iterations=40):
                     claims[key].add((n, key == v))
         bad = [p for p, s in claims.items() if len({n for n, _ in s}) > 1 and any(own for _, own in s)]
         if not bad:
-            return routes
+            return {n: _join_neighbours(r) for n, r in routes.items()}
         for p in bad:
             hist[p] += 1.0
         pres *= 1.6
@@ -129,3 +129,14 @@ def _route_net(net, terms, adj, nodes, node_cost):
         tree |= set(opt_nodes[i][j])
     return tree, edges, chosen
 
+
+
+def _join_neighbours(r):
+    """Two Metal2 (Metal3) nodes of one net next to each other along the layer are joined by a
+    wire: left apart their end caps would leave a notch below Mn.b."""
+    used, edges, chosen = r
+    for (x, k, L) in list(used):
+        nb = {2: (x, k + 1, 2), 3: (x + 1, k, 3)}.get(L)
+        if nb in used:
+            edges.add(frozenset(((x, k, L), nb)))
+    return used, edges, chosen

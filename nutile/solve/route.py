@@ -97,12 +97,17 @@ class _Model:
                 if kind in ("m2", "m3"):
                     wire_at[a[2]][a[:2]].append(e)
                     wire_at[b[2]][b[:2]].append(e)
-                for n_ in (a, b):
-                    if n_[2] == 1:
-                        touch1[n_[:2]].append(e)
+                if kind in ("m1h", "m1v"):
+                    touch1[a[:2]].append(e)
+                    touch1[b[:2]].append(e)
             for L in (2, 3):            # an upper-layer node only where a wire of that layer runs
                 for v in nodes.get(L, []):
                     md.AddBoolOr(wire_at[L][v] + [nv[L][v].Not()])
+            for L, (dx, dy), kind in ((2, (0, 1), "m2"), (3, (1, 0), "m3")):
+                for (x, k) in nodes.get(L, []):  # two ends of one net in a line are one wire (Mn.b notch)
+                    a, b = (x, k, L), (x + dx, k + dy, L)
+                    if (a, b) in ev:
+                        md.AddBoolOr([nv[L][x, k].Not(), nv[L][x + dx, k + dy].Not(), ev[a, b][1]])
             # terminals: virtual nodes joined to the Metal1 nodes of their chosen option
             tvirt = []
             for i, tm in enumerate(tl):
@@ -117,7 +122,7 @@ class _Model:
                         md.AddImplication(ch[j], nv[1][tm.x, k])
                         tvirt.append((("T", i), (tm.x, k, 1), ch[j]))
                         touch1[tm.x, k].append(ch[j])
-            for v in nodes[1]:          # no stray Metal1: a node is a terminal's or a wire's
+            for v in nodes[1]:          # no stray Metal1 (M1.d): a node is a terminal's or a wire's
                 md.AddBoolOr(touch1[v] + [nv[1][v].Not()])
             self.V[net] = (nv, ev)
             if len(tl) < 2:
@@ -198,17 +203,24 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
         start = pathfinder(joint, by_net, nets)
         if start is None:
             raise SolveError(f"route {pl.cell}: the negotiated-congestion start found no legal routing")
-        lits = joint.hint(start)
-        # first the start alone, checked against every constraint of the model ...
+        # the start, checked by CP-SAT against every constraint of the model ...
         check = _Model(pl, by_net, fixed, nets, layers)
-        for (var, val), (cvar, _) in zip(lits, check.hint(start)):
-            check.md.Add(cvar == val)
-        s0, rep0 = solve(check.md, f"route {pl.cell} (start)", limit, assumptions=check.assumptions)
-        # ... then the joint model, hinted with it, to improve it in the time left
+        for var, val in check.hint(start):
+            check.md.Add(var == val)
+        s0, rep0 = solve(check.md, f"route {pl.cell} (start checked)", time_limit,
+                         assumptions=check.assumptions)
+        # ... then the joint model, hinted with it, for a short improvement; the better one is kept
+        joint.hint(start)
+        solver, rep = s0, rep0
         try:
-            solver, rep = solve(joint.md, f"route {pl.cell}", time_limit, assumptions=joint.assumptions)
+            s1, rep1 = solve(joint.md, f"route {pl.cell} (improved)", IMPROVE_LIMIT,
+                             assumptions=joint.assumptions)
+            if rep1.objective < rep0.objective:
+                solver, rep = s1, rep1
+            else:
+                joint = check
         except SolveError:
-            joint, solver, rep = check, s0, rep0
+            joint = check
     else:
         solver, rep = solve(joint.md, f"route {pl.cell}", limit, assumptions=joint.assumptions)
     out = {}
@@ -236,3 +248,4 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
 
 
 MAZE_FROM = 6      # nets; below this the joint model alone is quick
+IMPROVE_LIMIT = 10.0  # deterministic seconds the joint model may spend improving the start

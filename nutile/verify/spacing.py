@@ -4,7 +4,9 @@ The spacing of a net pair is the minimum distance between their source/drain dif
 layout quantity that sets charge sharing after a strike). A net's diffusion is the set of
 Activ pieces outside the gates (Activ - GatPoly) carrying it. The claim is computed from the
 placement alone; the measurement reads the GDS: pieces are found with KLayout and named by the
-`Activ.label` text that the drawing puts in each piece (1/1: neither LVS nor Magic reads it)."""
+text that the drawing puts in each piece on the Activ drawing layer (1/0). DRC and the KLayout
+LVS deck read only polygons there; Magic reads such text as the name of the diffusion's net, so
+extracted netlists carry the schematic's internal names (X, Z, QI, ...)."""
 import math
 from itertools import combinations
 
@@ -72,7 +74,7 @@ def measure(gds, cell: str, pairs) -> dict:
     act = db.Region(top.begin_shapes_rec(ly.layer(*layer("Activ"))))
     gate = db.Region(top.begin_shapes_rec(ly.layer(*layer("GatPoly"))))
     sd = (act - gate).merged()
-    labels = [(s.text_string, s.text.x, s.text.y) for s in top.shapes(ly.layer(*layer("Activ.label"))).each()
+    labels = [(s.text_string, s.text.x, s.text.y) for s in top.shapes(ly.layer(*layer("Activ"))).each()
               if s.is_text()]
     by = {}
     for poly in sd.each():
