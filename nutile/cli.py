@@ -14,8 +14,8 @@ def _jobs(n):
 
 
 def cmd_cells(args) -> int:
-    from nutile.cells.library import ROW_CELLS, build
-    cells = args.cells or ROW_CELLS
+    from nutile.cells.library import ALL_CELLS, build
+    cells = args.cells or ALL_CELLS
     out = Path(args.out)
     failed = 0
     with ProcessPoolExecutor(_jobs(args.jobs)) as ex:

@@ -15,18 +15,18 @@ def jobs():
 @pytest.fixture(scope="session")
 def cells_dir():
     """Every row cell rebuilt from source into build/test/cells."""
-    from nutile.cells.library import ROW_CELLS, build
+    from nutile.cells.library import ALL_CELLS, build
     d = BUILD / "cells"
     with ProcessPoolExecutor(jobs()) as ex:
-        list(ex.map(build, ROW_CELLS, [d] * len(ROW_CELLS)))
+        list(ex.map(build, ALL_CELLS, [d] * len(ALL_CELLS)))
     return d
 
 
 @pytest.fixture(scope="session")
 def signed_off(cells_dir):
     """Sign-off results of every row cell, run in parallel processes."""
-    from nutile.cells.library import ROW_CELLS
+    from nutile.cells.library import ALL_CELLS
     from nutile.verify.signoff import signoff_cell
     with ProcessPoolExecutor(jobs()) as ex:
-        res = list(ex.map(signoff_cell, ROW_CELLS, [cells_dir] * len(ROW_CELLS)))
+        res = list(ex.map(signoff_cell, ALL_CELLS, [cells_dir] * len(ALL_CELLS)))
     return {r["cell"]: r for r in res}

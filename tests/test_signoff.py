@@ -4,22 +4,22 @@ import os
 
 import pytest
 
-from nutile.cells.library import ROW_CELLS
+from nutile.cells.library import ALL_CELLS, SEQ_CELLS
 from nutile.verify.abut import build_array
 from nutile.verify.drc import run_drc
 
 
-@pytest.mark.parametrize("cell", ROW_CELLS)
+@pytest.mark.parametrize("cell", ALL_CELLS)
 def test_drc_clean(signed_off, cell):
     assert signed_off[cell]["drc"] == {}
 
 
-@pytest.mark.parametrize("cell", ROW_CELLS)
+@pytest.mark.parametrize("cell", ALL_CELLS)
 def test_lvs_pass(signed_off, cell):
     assert signed_off[cell]["lvs"]["status"] == "PASS", signed_off[cell]["lvs"]["detail"]
 
 
-@pytest.mark.parametrize("cell", ROW_CELLS)
+@pytest.mark.parametrize("cell", ALL_CELLS)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_extracted_matches_model(signed_off, cell, corner):
     sim = signed_off[cell]["sim"][corner]
@@ -28,6 +28,12 @@ def test_extracted_matches_model(signed_off, cell, corner):
 
 
 def test_abutment_array(cells_dir, tmp_path):
-    gds = build_array({c: cells_dir / f"{c}.gds" for c in ROW_CELLS}, tmp_path / "abut.gds")
+    gds = build_array({c: cells_dir / f"{c}.gds" for c in ALL_CELLS}, tmp_path / "abut.gds")
     res = run_drc(gds, tmp_path / "drc", threads=os.cpu_count() or 1)
     assert res.errors == {}
+
+
+@pytest.mark.parametrize("cell", SEQ_CELLS)
+def test_storage_spacing_measured_equals_claimed(signed_off, cell):
+    sp = signed_off[cell]["spacing"]
+    assert sp["claimed_nm"] and sp["measured_nm"] == sp["claimed_nm"]

@@ -281,18 +281,22 @@ def power(dut: Dut | None, corner: str, rundir, activity: float, enable: int = 0
 
 
 def leakage(dut: Dut, corner: str, rundir, clk: int, d: int) -> float:
-    """Static power of the cell supply with CLK and D held and Q = D, from the DC solution.
-    (A transient decays too slowly - floating-node tails - to read leakage after ns.)
-    The stored state is chosen with .nodeset on the storage nodes (Dut.state) and checked."""
+    """Static power of the cell supply with CLK and D held and Q = D.
+    The state is set with .ic on the storage nodes (Dut.state), so the run starts from a DC
+    solution and nothing switches: a clocked transient leaves floating-node tails that decay
+    for microseconds. Two windows must agree (static) and Q must equal D."""
     vdd = CORNERS[corner].vdd
     waves = {"clk": ([0.0], [clk]), "d": ([0.0], [d]), "en": ([0.0], [0])}
     q = {1: d * vdd, -1: (1 - d) * vdd}
-    meas = [".nodeset " + " ".join(f"v(xdut.{n})={q[pol]}" for n, pol in dut.state),
-            ".meas dc ileak FIND i(vdut) AT=0", ".meas dc qdc FIND v(q) AT=0"]
-    dc = "Vdummy dummy 0 0\n.dc Vdummy 0 1 1"      # a two-point sweep of an unconnected source
-    r = run(deck(dut, corner, waves, 0, meas, analysis=dc), rundir)
-    if (r["qdc"] > vdd / 2) != bool(d):
-        raise SimError(f"{rundir}: DC state has Q={r['qdc']:.2f} V, wanted Q=D={d}")
+    meas = [".ic " + " ".join(f"v(xdut.{n})={q[pol]}" for n, pol in dut.state),
+            ".meas tran iearly AVG i(vdut) FROM=2e-9 TO=5e-9",
+            ".meas tran ileak AVG i(vdut) FROM=10e-9 TO=20e-9",
+            ".meas tran qend FIND v(q) AT=20e-9"]
+    r = run(deck(dut, corner, waves, 20e-9, meas, analysis=".tran 10p 20n"), rundir)
+    if (r["qend"] > vdd / 2) != bool(d):
+        raise SimError(f"{rundir}: static state has Q={r['qend']:.2f} V, wanted Q=D={d}")
+    if abs(r["iearly"] - r["ileak"]) > 0.1 * abs(r["ileak"]):
+        raise SimError(f"{rundir}: supply current not static ({r['iearly']:.3e} vs {r['ileak']:.3e} A)")
     return -r["ileak"] * vdd
 
 

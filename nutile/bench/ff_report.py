@@ -131,7 +131,7 @@ inverters with the kit's inv_1 sizes; times are taken at the cell pins at 50 % V
 5 fF each. The kit cell has RESET_B tied high. Pin power = input-driver supply with the cell
 minus the same drivers without it (the energy the cell draws through its inputs; CGCPEFF's CLK
 pin feeds the pass transistor MN2 and so delivers charge to node Z). Leakage: cell supply only,
-Q = D captured at the last edge, 8-10 ns after it.
+CLK and D held, Q = D set by .ic on the storage nodes, checked static (2-5 ns = 10-20 ns).
 
 Definitions. Setup: smallest lead of D before the rising CLK edge for which the new value is
 captured (negative: D may arrive after the edge). Hold: smallest delay after the edge at which D

@@ -10,13 +10,21 @@ from nutile.solve.route import route
 from nutile.draw.rowcell import draw
 from nutile.draw.shapes import write_gds
 from nutile.tech.row import row
+from nutile.verify.spacing import claims
 
 # combinational row cells (Verilog model in nutile/cells/<cell>.v)
 ROW_CELLS = ["nutile_inv_1", "nutile_inv_2", "nutile_inv_4", "nutile_nand2_1", "nutile_nor2_1",
              "nutile_clkbuf_2"]
 
-# storage-node pairs whose diffusions placement keeps apart, per sequential cell
-STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {}
+# sequential row cells (signed off with clocked benches, nutile/bench/ff.py)
+SEQ_CELLS = ["nutile_cgcpeff_1"]
+ALL_CELLS = ROW_CELLS + SEQ_CELLS
+
+# storage nodes per sequential cell (the internal Q, its complement, the conditional-discharge
+# node X and the keeper stack nodes); placement keeps every pair's diffusions apart
+STORAGE_NODES: dict[str, list[str]] = {"nutile_cgcpeff_1": ["X", "QI", "QBI", "nk", "pk"]}
+STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {
+    c: [(a, b) for i, a in enumerate(n) for b in n[i + 1:]] for c, n in STORAGE_NODES.items()}
 
 # routing layers per cell (default 2: Metal1 + Metal2); 3 adds Metal3 for cells whose internal
 # nets do not fit two layers
@@ -55,6 +63,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         "route": rt.report.as_dict(),
         "route_layers": ["Metal1", "Metal2", "Metal3"][:rt.layers],
         "draw_s": round(time.time() - t1, 3),
+        "storage_spacing_claimed_nm": claims(pl, pairs) if pairs else {},
         "total_s": round(time.time() - t0, 3),
     }
     outdir = Path(outdir)

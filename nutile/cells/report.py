@@ -2,7 +2,7 @@
 import json
 from pathlib import Path
 
-from nutile.cells.library import ROW_CELLS
+from nutile.cells.library import ALL_CELLS
 from nutile.views.kitlib import area as kit_area
 
 
@@ -14,10 +14,17 @@ def write_cells_report(d: Path, to: Path) -> Path:
             "", "| cell | sites | width um | area um2 | place | place s | route | route s | DRC errors | LVS | sim tt/ss |"
             " arc | tt rise/fall ns | kit tt | ss rise/fall ns | kit ss | kit twin (area um2) |",
             "|" + "---|" * 17]
-    for c in ROW_CELLS:
+    for c in ALL_CELLS:
         b = json.loads((d / f"{c}.json").read_text())
         s = json.loads((d / f"{c}.signoff.json").read_text())
         arc = s["arc"]
+        if not arc:                       # sequential cells: see reports/cgcpeff.md
+            rows.append(
+                f"| {c} | {b['width_sites']} | {b['width_um']:.2f} | {b['area_um2']:.3f} | {b['place']['status']} | "
+                f"{b['place']['wall_s']} | {b['route']['status']} | {b['route']['wall_s']} | {sum(s['drc'].values())} | "
+                f"{s['lvs']['status']} | {'/'.join('ok' if s['sim'][k]['ok'] else 'FAIL' for k in ('tt', 'ss'))} | "
+                f"see reports/cgcpeff.md | | | | | |")
+            continue
         f = lambda corner, who: "{:.3f} / {:.3f}".format(arc[corner][who]["rise"], arc[corner][who]["fall"])
         rows.append(
             f"| {c} | {b['width_sites']} | {b['width_um']:.2f} | {b['area_um2']:.3f} | {b['place']['status']} | "

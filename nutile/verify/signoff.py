@@ -11,7 +11,8 @@ from pathlib import Path
 from nutile import netlists
 from nutile.bench.arc import arc_delay
 from nutile.bench.corners import SIGNOFF
-from nutile.cells.library import ROW_CELLS, verilog
+from nutile.cells.library import ALL_CELLS, SEQ_CELLS, verilog
+from nutile.verify.spacing import measure
 from nutile.verify.drc import run_drc
 from nutile.verify.extract import magic_extract
 from nutile.verify.lvs import run_lvs
@@ -56,6 +57,8 @@ def signoff_cell(cell: str, d: Path, stages=STAGES) -> dict:
         res["pex"] = ex.path
         stamp("pex")
     res["sim"], res["arc"] = {}, {}
+    if cell in SEQ_CELLS:
+        return _sequential(cell, d, gds, work, ex if "sim" in stages else None, res, ok, stamp, stages, t0)
     _, ins, outs = verilog_ports(verilog(cell))
     for corner in (SIGNOFF if "sim" in stages else ()):
         sc = check(ex.text, cell, ex.ports, verilog(cell), corner, work / f"sim_{corner}")
@@ -79,8 +82,31 @@ def signoff_cell(cell: str, d: Path, stages=STAGES) -> dict:
     return res
 
 
+def _sequential(cell, d, gds, work, ex, res, ok, stamp, stages, t0):
+    """Flip-flops: the storage-node spacing measured on the GDS must equal the placement's claim
+    to the nm; the extracted netlist must capture on rising edges only and hold while ENABLE is
+    high (nutile.bench.ff.function, checked against the Verilog model) at every sign-off corner."""
+    from nutile.bench import ff
+    claimed = json.loads((d / f"{cell}.json").read_text())["storage_spacing_claimed_nm"]
+    pairs = [tuple(k.split("-")) for k in claimed]
+    measured = measure(gds, cell, pairs)
+    res["spacing"] = {"claimed_nm": claimed, "measured_nm": measured, "ok": measured == claimed}
+    ok &= res["spacing"]["ok"]
+    if ex is not None:
+        dut = ff.cgcpeff(ex.text, tuple(ex.ports))
+        for corner in SIGNOFF:
+            r = ff.function(dut, corner, work / f"sim_{corner}")
+            res["sim"][corner] = {"ok": r["pass"], "vectors": r["edges"], "mismatches": r["errors"]}
+        stamp("sim")
+    res["ok"] = ok and all(v["ok"] for v in res["sim"].values())
+    res["seconds"] = round(time.time() - t0, 1)
+    if set(stages) == set(STAGES):
+        (d / f"{cell}.signoff.json").write_text(json.dumps(res, indent=1) + "\n")
+    return res
+
+
 def signoff(d: Path, cells=None, jobs: int = 2, stages=STAGES) -> int:
-    cells = cells or ROW_CELLS
+    cells = cells or ALL_CELLS
     bad = 0
     with ProcessPoolExecutor(jobs) as ex:
         futs = {ex.submit(signoff_cell, c, Path(d), tuple(stages)): c for c in cells}

@@ -1,0 +1,67 @@
+"""Planted faults in the CGCPEFF layout: each must be caught."""
+import klayout.db as db
+import pytest
+
+from nutile.bench import ff
+from nutile.bench.ngspice import SimError
+from nutile.draw.shapes import write_gds
+from nutile.tech.layers import layer
+from nutile.tech.row import row
+from nutile.verify.extract import magic_extract
+from nutile.verify.spacing import measure
+import json
+
+CELL = "nutile_cgcpeff_1"
+
+
+def _load(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly, ly.cell(CELL)
+
+
+def test_spacing_one_track_short_fails_the_check(cells_dir, tmp_path):
+    claimed = json.loads((cells_dir / f"{CELL}.json").read_text())["storage_spacing_claimed_nm"]
+    pairs = [tuple(k.split("-")) for k in claimed]
+    assert measure(cells_dir / f"{CELL}.gds", CELL, pairs) == claimed
+    # write the diffusion of X one track (one grid column) nearer to QI than placed
+    ly, top = _load(cells_dir / f"{CELL}.gds")
+    act, gate = ly.layer(*layer("Activ")), ly.layer(*layer("GatPoly"))
+    sd = (db.Region(top.shapes(act)) - db.Region(top.shapes(gate))).merged()
+    lab = {s.text_string: (s.text.x, s.text.y) for s in top.shapes(act).each() if s.is_text()}
+    xq, xx = lab["QI"][0], lab["X"][0]
+    step = row().site_w if xq > xx else -row().site_w
+    piece = sd.interacting(db.Region(db.Box(lab["X"][0] - 1, lab["X"][1] - 1, lab["X"][0] + 1, lab["X"][1] + 1)))
+    for s in list(top.shapes(act).each()):
+        if s.is_text() and s.text_string == "X":
+            top.shapes(act).erase(s)
+    top.shapes(act).insert(piece.moved(step, 0))
+    top.shapes(act).insert(db.Text("X", db.Trans(xx + step, lab["X"][1])))
+    bad = tmp_path / "bad.gds"
+    write_gds(ly, bad)
+    got = measure(bad, CELL, pairs)
+    assert got["X-QI"] < claimed["X-QI"]
+    assert got != claimed
+
+
+def test_enable_cut_from_the_nor_fails_the_sleep_test(cells_dir, tmp_path):
+    ly, top = _load(cells_dir / f"{CELL}.gds")
+    cont, poly = ly.layer(*layer("Cont")), ly.layer(*layer("GatPoly"))
+    m1 = db.Region(top.shapes(ly.layer(*layer("Metal1"))))
+    en = next(s.text for s in top.shapes(ly.layer(*layer("Metal1.text"))).each() if s.text_string == "ENABLE")
+    en_m1 = m1.interacting(db.Region(db.Box(en.x - 1, en.y - 1, en.x + 1, en.y + 1)))
+    gate_cuts = db.Region(top.shapes(cont)) & db.Region(top.shapes(poly))
+    cut = gate_cuts.interacting(en_m1)
+    assert cut.count() >= 1
+    for s in list(top.shapes(cont).each()):
+        if db.Region(s.polygon).interacting(cut).count():
+            top.shapes(cont).erase(s)
+    bad = tmp_path / "bad.gds"
+    write_gds(ly, bad)
+    ex = magic_extract(bad, CELL, tmp_path / "pex")
+    dut = ff.cgcpeff(ex.text, tuple(ex.ports))
+    try:
+        r = ff.function(dut, "tt", tmp_path / "sim")
+        assert not r["pass"], "the cell still sleeps with ENABLE cut from its NOR"
+    except SimError:
+        pass          # the floating gate leaves no DC solution: caught as well
