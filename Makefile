@@ -4,7 +4,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 OUT    ?= build
 N      ?= 8
-JOBS   ?= $(shell nproc)
+JOBS   ?= $(shell nproc)   # nproc honours taskset
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 

@@ -10,7 +10,7 @@ from nutile.pdk import PdkError, pdk_root
 
 def _jobs(n):
     import os
-    return n or os.cpu_count() or 2
+    return n or len(os.sched_getaffinity(0))
 
 
 def cmd_cells(args) -> int:

@@ -9,7 +9,7 @@ BUILD = ROOT / "build" / "test"
 
 
 def jobs():
-    return os.cpu_count() or 2
+    return len(os.sched_getaffinity(0))        # the cores this run may use (taskset), not the machine's
 
 
 @pytest.fixture(scope="session")

@@ -29,7 +29,7 @@ def test_extracted_matches_model(signed_off, cell, corner):
 
 def test_abutment_array(cells_dir, tmp_path):
     gds = build_array({c: cells_dir / f"{c}.gds" for c in ALL_CELLS}, tmp_path / "abut.gds")
-    res = run_drc(gds, tmp_path / "drc", threads=os.cpu_count() or 1)
+    res = run_drc(gds, tmp_path / "drc", threads=len(os.sched_getaffinity(0)))
     assert res.errors == {}
 
 

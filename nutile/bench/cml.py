@@ -252,7 +252,7 @@ def run_all(jobs, root=BUILD, workers=None):
 
     Each job runs in root/<key parts>; progress goes to stderr."""
     out = {}
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     with ProcessPoolExecutor(max_workers=workers) as ex:
         fut = {ex.submit(_job, b, n, c, Path(root, *map(str, key)), kw): key
                for key, (b, n, c, kw) in jobs.items()}

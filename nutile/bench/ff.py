@@ -380,7 +380,7 @@ def characterise(dut: Dut, corner: str, root, workers: int | None = None) -> dic
 
 
 def _pool(jobs: dict, label: str, workers=None) -> dict:
-    workers = workers or os.cpu_count() or 2
+    workers = workers or len(os.sched_getaffinity(0))
     res = {}
     with ProcessPoolExecutor(max_workers=workers) as ex:
         futs = {ex.submit(_call, *job): key for key, job in jobs.items()}

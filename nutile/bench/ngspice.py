@@ -43,7 +43,7 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout: float = 600) -> di
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     env["PDK_ROOT"] = str(kit().parent)
     try:
-        p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, env=env,
+        p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, env=env, stdin=subprocess.DEVNULL,
                            capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimError(f"{cir}: ngspice did not finish in {timeout} s")

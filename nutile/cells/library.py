@@ -26,6 +26,10 @@ STORAGE_NODES: dict[str, list[str]] = {"nutile_cgcpeff_1": ["X", "QI", "QBI", "n
 STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {
     c: [(a, b) for i, a in enumerate(n) for b in n[i + 1:]] for c, n in STORAGE_NODES.items()}
 
+# nets whose wire capacitance the circuit cannot afford: their spans weigh more in placement
+# (Z is the pulse node the pass-transistor AND charges within one short pulse)
+NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 6, "X": 3, "CKB": 2, "CLK": 2}}
+
 # routing layers per cell (default 2: Metal1 + Metal2); 3 adds Metal3 for cells whose internal
 # nets do not fit two layers
 ROUTE_LAYERS: dict[str, int] = {"nutile_cgcpeff_1": 3}
@@ -45,7 +49,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
     pairs = STORAGE_PAIRS.get(cell, [])
     pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0,
-               max_sites=max_sites)
+               max_sites=max_sites, net_weights=NET_WEIGHTS.get(cell))
     rt = route(pl, sub.ports, time_limit=route_limit, layers=ROUTE_LAYERS.get(cell, 2))
     t1 = time.time()
     cv = draw(pl, rt, sub.ports)

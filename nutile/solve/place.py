@@ -105,7 +105,8 @@ def pair_columns(fingers: list[Finger]) -> list[tuple[Finger | None, Finger | No
 
 
 def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = (),
-          pair_weight: int = 0, max_sites: int | None = None) -> Placement:
+          pair_weight: int = 0, max_sites: int | None = None,
+          net_weights: dict[str, int] | None = None) -> Placement:
     """Solve the placement of `sub`. `pairs` are storage-node net pairs whose diffusions the
     model pushes apart (in grid columns) with `pair_weight` per column of distance."""
     t0 = time.time()
@@ -172,7 +173,7 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
         hi = md.NewIntVar(0, K - 1, f"hi[{net}]")
         md.AddMinEquality(lo, [pos[i] for i in members])
         md.AddMaxEquality(hi, [pos[i] for i in members])
-        span_terms.append(hi - lo)
+        span_terms.append((net_weights or {}).get(net, 1) * (hi - lo))
     dist_terms = []
     for a, b in pairs:
         ia = [i for i in range(K) if any(f and a in (f.d, f.s) for f in cols[i])]
@@ -189,7 +190,8 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
                 else:
                     md.Add(dmin == 0)
         dist_terms.append(dmin)
-    width_weight = 10 * (K * max(1, len(span_terms)) + 1) + pair_weight * K * max(1, len(pairs))
+    wmax = max([1] + list((net_weights or {}).values()))
+    width_weight = 10 * (K * max(1, len(span_terms)) * wmax + 1) + pair_weight * K * max(1, len(pairs))
     md.Minimize(width_weight * nbrk + sum(span_terms) - pair_weight * sum(dist_terms))
     solver, rep = solve(md, f"place {sub.name}", time_limit, assumptions=assumptions)
     # read the order back and lay it onto grid columns
