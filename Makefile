@@ -8,7 +8,7 @@ JOBS   ?= $(shell nproc)   # nproc honours taskset
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all column cells signoff drc lvs pex sim abut report test bench clean
+.PHONY: all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench clean
 
 all: column
 
@@ -32,6 +32,16 @@ drc lvs pex sim: cells
 
 report: signoff
 	$(BIN)/nutile report -o $(OUT)/cells --to reports/cells.md
+
+# the flip-flop beside sg13g2_dfrbp_1, schematic and post-extraction (long: ~120 runs per corner)
+cgcpeff-report: signoff
+	$(BIN)/python -m nutile.cells.cgcpeff_report $(OUT)/cells reports/cgcpeff.md
+
+cml-report: $(BIN)/nutile
+	$(BIN)/python -m nutile.bench.cml_report
+
+seu: $(BIN)/nutile
+	$(BIN)/python -m nutile.bench.seu_report
 
 test: $(BIN)/nutile
 	$(BIN)/python -m pytest -q tests

@@ -3,7 +3,7 @@ import klayout.db as db
 
 from nutile import netlists
 from nutile.bench.corners import SIGNOFF
-from nutile.cells.library import build, verilog
+from nutile.cells.library import verilog
 from nutile.tech.layers import layer
 from nutile.tech.row import row
 from nutile.tech.rules import R
@@ -24,13 +24,12 @@ def _li(ly, name):
     return ly.layer(*layer(name))
 
 
-def _good(tmp_path, cell):
-    build(cell, tmp_path / "good")
-    return tmp_path / "good" / f"{cell}.gds"
+def _good(cells_dir, cell):
+    return cells_dir / f"{cell}.gds"          # the session's fresh build; damaged copies go to tmp
 
 
-def test_metal1_space_below_rule_fails_drc(tmp_path):
-    gds = _good(tmp_path, "nutile_inv_1")
+def test_metal1_space_below_rule_fails_drc(cells_dir, tmp_path):
+    gds = _good(cells_dir, "nutile_inv_1")
     ly, top = _load(gds)
     m1 = _li(ly, "Metal1")
     # a Metal1 bar that stops M1.b minus 0.05 um short of the VSS rail
@@ -43,9 +42,9 @@ def test_metal1_space_below_rule_fails_drc(tmp_path):
     assert run_drc(bad, tmp_path / "drc").errors.get("M1.b", 0) >= 1
 
 
-def test_only_gate_contact_removed_fails_lvs(tmp_path):
+def test_only_gate_contact_removed_fails_lvs(cells_dir, tmp_path):
     cell = "nutile_inv_1"
-    gds = _good(tmp_path, cell)
+    gds = _good(cells_dir, cell)
     ly, top = _load(gds)
     cont, poly = _li(ly, "Cont"), _li(ly, "GatPoly")
     on_poly = db.Region(top.shapes(cont)) & db.Region(top.shapes(poly))
@@ -58,9 +57,9 @@ def test_only_gate_contact_removed_fails_lvs(tmp_path):
     assert not run_lvs(bad, netlists.load(cell), tmp_path / "lvs", cell).ok
 
 
-def test_nand2_inputs_swapped_fails_lvs(tmp_path):
+def test_nand2_inputs_swapped_fails_lvs(cells_dir, tmp_path):
     cell = "nutile_nand2_1"
-    gds = _good(tmp_path, cell)
+    gds = _good(cells_dir, cell)
     ly, top = _load(gds)
     txt = _li(ly, "Metal1.text")
     swap = {"A": "B", "B": "A"}
@@ -73,9 +72,9 @@ def test_nand2_inputs_swapped_fails_lvs(tmp_path):
     assert not res.ok and "port A" in res.detail
 
 
-def test_inner_node_cut_fails_lvs_and_simulation(tmp_path):
+def test_inner_node_cut_fails_lvs_and_simulation(cells_dir, tmp_path):
     cell = "nutile_clkbuf_2"                        # xb: the inner node between the two stages
-    gds = _good(tmp_path, cell)
+    gds = _good(cells_dir, cell)
     ly, top = _load(gds)
     t = row()
     W = top.bbox().width()

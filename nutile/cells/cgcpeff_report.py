@@ -1,0 +1,37 @@
+"""reports/cgcpeff.md with the post-extraction column and the storage-node spacing table.
+
+Reads a signed-off build (`make signoff`: DIR/nutile_cgcpeff_1.json, .signoff.json and the Magic
+extraction it names), runs the flip-flop benches on schematic, extraction and sg13g2_dfrbp_1
+(nutile.bench.ff_report), and appends the spacing claimed by placement and measured on the GDS."""
+import json
+import sys
+from pathlib import Path
+
+from nutile.bench import ff_report
+
+CELL = "nutile_cgcpeff_1"
+
+
+def main(d="build/cells", out="reports/cgcpeff.md"):
+    d = Path(d)
+    b = json.loads((d / f"{CELL}.json").read_text())
+    s = json.loads((d / f"{CELL}.signoff.json").read_text())
+    pex = Path(s["pex"]).read_text()
+    ports = next(l.split()[2:] for l in pex.splitlines() if l.lower().startswith(".subckt"))
+    extracted = {c: (pex, tuple(ports)) for c in ("tt", "ss")}
+    path = ff_report.main(extracted=extracted, area_um2=b["area_um2"], out=out)
+    sp = s["spacing"]
+    lines = ["", "### Storage-node spacing (min distance between the pair's source/drain diffusions, nm)", "",
+             f"Placed and routed: {b['width_sites']} sites ({b['width_um']} x {b['height_um']} um); placement "
+             f"{b['place']['status']}, routing {b['route']['status']} ({b['route']['model']}). "
+             f"DRC errors {sum(s['drc'].values())}, LVS {s['lvs']['status']}.", "",
+             "| pair | claimed (placement) | measured (GDS) |", "|---|---|---|"]
+    for k, v in sp["claimed_nm"].items():
+        lines.append(f"| {k} | {v} | {sp['measured_nm'].get(k)} |")
+    with open(path, "a") as f:
+        f.write("\n".join(lines) + "\n")
+    print(f"wrote {path}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
