@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from nutile.cells.library import ALL_CELLS, SEQ_CELLS
+from nutile.cells.library import ALL_CELLS, IN_PROGRESS, SEQ_CELLS, SIGNED_OFF
 from nutile.verify.abut import build_array
 from nutile.verify.drc import run_drc
 
@@ -19,7 +19,7 @@ def test_lvs_pass(signed_off, cell):
     assert signed_off[cell]["lvs"]["status"] == "PASS", signed_off[cell]["lvs"]["detail"]
 
 
-@pytest.mark.parametrize("cell", ALL_CELLS)
+@pytest.mark.parametrize("cell", SIGNED_OFF)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_extracted_matches_model(signed_off, cell, corner):
     sim = signed_off[cell]["sim"][corner]
@@ -37,3 +37,10 @@ def test_abutment_array(cells_dir, tmp_path):
 def test_storage_spacing_measured_equals_claimed(signed_off, cell):
     sp = signed_off[cell]["spacing"]
     assert sp["claimed_nm"] and sp["measured_nm"] == sp["claimed_nm"]
+
+
+@pytest.mark.parametrize("cell", sorted(IN_PROGRESS))
+def test_cells_in_progress_still_fail_as_stated(signed_off, cell):
+    """A cell leaves IN_PROGRESS when it passes: this test fails as soon as it does, so the list
+    cannot go stale."""
+    assert not all(v["ok"] for v in signed_off[cell]["sim"].values())

@@ -15,7 +15,7 @@ the clock edge at E0 stores the value v (D = v from t = 0); then per case
              E0+2.45 ns (just before the next rising edge).
   window     D stays v; a second edge at E1 = E0+2 ns stores v again; strikes swept over the window
              (CGCPEFF: N_WINDOW times across the strike-free pulse at Z, from its rise through 10 % VDD
-             to its fall through 10 % VDD; kit cell: N_WINDOW times from E1-50 ps to E1+150 ps of the
+             to its fall through 10 % VDD or E1+WINDOW_END if earlier; kit cell: N_WINDOW times from E1-50 ps to E1+150 ps of the
              source edge); Q checked at E1+1.45 ns (before the falling edge); minimum reported.
   sleep      (cells with ENABLE) ENABLE high and D -> 1-v at E0+1.2 ns, clock running (edges at
              E0+2, 4 ns); strikes mid clock-high (E0+2.5 ns) and mid clock-low (E0+3.5 ns); Q
@@ -50,6 +50,7 @@ ABS_TOL, REL_TOL = 0.1e-15, 0.01
 E0 = 0.3e-9
 TRAN_MAX = 5e-12     # largest time step (ngspice still breaks at the strike and refines there)
 N_WINDOW = 3         # strike times across the pulse window
+WINDOW_END = 0.8e-9  # last window strike at most this long after the edge: >= 0.65 ns to settle
 CASES = ("hold_low", "hold_high", "window", "sleep")
 
 
@@ -64,7 +65,10 @@ class Target:
 
     @property
     def tag(self):
-        setup = f"{self.dut.text}{TAU_R}{TAU_F}{QMAX}{ABS_TOL}{REL_TOL}{TRAN_MAX}{N_WINDOW}"
+        # Magic numbers and orders its capacitors differently run to run: hash a canonical form
+        lines = sorted(" ".join(sorted(t[1:3]) + t[3:]) if t[0][0] in "Cc" else " ".join(t)
+                       for t in map(str.split, self.dut.text.splitlines()) if t and t[0][0] != "*")
+        setup = f"{lines}{TAU_R}{TAU_F}{QMAX}{ABS_TOL}{REL_TOL}{TRAN_MAX}{N_WINDOW}"
         return hashlib.sha1(setup.encode()).hexdigest()[:8]
 
 
@@ -160,7 +164,8 @@ def z_window(dut, z, corner, v, rundir, n=N_WINDOW):
     m = [f".meas tran zr WHEN v(seun)={0.1 * vdd:.4f} TD={e1 - 0.1e-9:.4e} RISE=1",
          f".meas tran zf WHEN v(seun)={0.1 * vdd:.4f} TD={e1 - 0.1e-9:.4e} FALL=1"]
     r = run(seu_deck(dut, z, corner, "window", v, e1, 0.0, True, meas=m), rundir)
-    return [r["zr"] + k * (r["zf"] - r["zr"]) / (n - 1) for k in range(n)]
+    end = min(r["zf"], e1 + WINDOW_END)
+    return [r["zr"] + k * (end - r["zr"]) / (n - 1) for k in range(n)]
 
 
 def strikes(t: Target, case, corner, v, rundir):
