@@ -8,7 +8,7 @@ from nutile.draw.shapes import write_gds
 from nutile.tech.layers import layer
 from nutile.tech.row import row
 from nutile.verify.extract import magic_extract
-from nutile.verify.spacing import measure
+from nutile.verify.spacing import check, measure
 import json
 
 from nutile.cells.library import IN_PROGRESS
@@ -26,27 +26,35 @@ def test_spacing_one_track_short_fails_the_check(cells_dir, tmp_path):
     claimed = json.loads((cells_dir / f"{CELL}.json").read_text())["storage_spacing_claimed_nm"]
     pairs = [tuple(k.split("-")) for k in claimed]
     assert measure(cells_dir / f"{CELL}.gds", CELL, pairs) == claimed
-    # write the diffusion of X one track (one grid column) nearer to QI than placed
-    ly, top = _load(cells_dir / f"{CELL}.gds")
-    act, gate = ly.layer(*layer("Activ")), ly.layer(*layer("GatPoly"))
-    sd = (db.Region(top.shapes(act)) - db.Region(top.shapes(gate))).merged()
-    lab = {s.text_string: (s.text.x, s.text.y) for s in top.shapes(act).each() if s.is_text()}
-    xq, xx = lab["QI"][0], lab["X"][0]
-    step = row().site_w if xq > xx else -row().site_w
-    piece = sd.interacting(db.Region(db.Box(lab["X"][0] - 1, lab["X"][1] - 1, lab["X"][0] + 1, lab["X"][1] + 1)))
-    for s in list(top.shapes(act).each()):
-        if s.is_text() and s.text_string == "X":
-            top.shapes(act).erase(s)
-    top.shapes(act).insert(piece.moved(step, 0))
-    top.shapes(act).insert(db.Text("X", db.Trans(xx + step, lab["X"][1])))
-    bad = tmp_path / "bad.gds"
-    write_gds(ly, bad)
-    got = measure(bad, CELL, pairs)
-    assert got["X-QI"] < claimed["X-QI"]
-    assert got != claimed
+    # write the diffusion of X one track nearer to QI than placed: one diffusion column (two grid
+    # columns) sideways, or one Metal1 track up/down, whichever lands clear of other diffusions
+    t = row()
+    tries = [(2 * t.site_w, 0), (-2 * t.site_w, 0), (0, t.m1_pitch), (0, -t.m1_pitch)]
+    for dx, dy in tries:
+        ly, top = _load(cells_dir / f"{CELL}.gds")
+        act, gate = ly.layer(*layer("Activ")), ly.layer(*layer("GatPoly"))
+        sd = (db.Region(top.shapes(act)) - db.Region(top.shapes(gate))).merged()
+        lab = {s.text_string: (s.text.x, s.text.y) for s in top.shapes(act).each() if s.is_text()}
+        x0, y0 = lab["X"]
+        piece = sd.interacting(db.Region(db.Box(x0 - 1, y0 - 1, x0 + 1, y0 + 1)))
+        for s in list(top.shapes(act).each()):
+            if s.is_text() and s.text_string == "X":
+                top.shapes(act).erase(s)
+        top.shapes(act).insert(piece.moved(dx, dy))
+        top.shapes(act).insert(db.Text("X", db.Trans(x0 + dx, y0 + dy)))
+        bad = tmp_path / f"bad_{dx}_{dy}.gds"
+        write_gds(ly, bad)
+        try:
+            got = measure(bad, CELL, pairs)
+        except ValueError:
+            continue                       # landed on another net's diffusion: try another way
+        if got["X-QI"] < claimed["X-QI"]:
+            ok, detail = check(bad, CELL, claimed)
+            assert not ok and "X-QI" in detail, detail
+            return
+    pytest.fail("no one-track move of X toward QI found clear of other diffusions")
 
 
-@pytest.mark.parametrize("working", [c for c in [CELL] if c not in IN_PROGRESS])
 def test_enable_cut_from_the_nor_fails_the_sleep_test(cells_dir, tmp_path, working):
     """Only meaningful on a cell whose healthy layout sleeps (see IN_PROGRESS)."""
     ly, top = _load(cells_dir / f"{CELL}.gds")

@@ -92,3 +92,15 @@ def measure(gds, cell: str, pairs) -> dict:
 
 def storage_pairs(nets) -> list[tuple[str, str]]:
     return list(combinations(nets, 2))
+
+
+def check(gds, cell: str, claimed: dict) -> tuple[bool, str]:
+    """The measured-versus-claimed check: (ok, what differs). Unreadable labelling fails too."""
+    pairs = [tuple(k.split("-")) for k in claimed]
+    try:
+        got = measure(gds, cell, pairs)
+    except ValueError as e:
+        return False, str(e)
+    bad = {k: (claimed[k], got[k]) for k in claimed if got[k] != claimed[k]}
+    return not bad, ("measured = claimed" if not bad else
+                     "; ".join(f"{k}: claimed {c} nm, measured {m} nm" for k, (c, m) in bad.items()))
