@@ -7,7 +7,6 @@ A failed or non-converging run raises SimError: it is never read as a number.
 """
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -37,7 +36,10 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout: float = 600) -> di
     Measurements that ngspice reports as failed raise SimError naming them."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit("libs.tech", "ngspice", ".spiceinit"), rundir / ".spiceinit")
+    # the kit's .spiceinit, plus one thread per simulator: ngspice otherwise starts a second
+    # (OpenMP) thread that spins, and parallel runs on few cores then crawl (seen: 1 s -> 3 min)
+    init = kit("libs.tech", "ngspice", ".spiceinit").read_text()
+    (rundir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     cir = rundir / f"{name}.cir"
     cir.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
