@@ -58,6 +58,16 @@ the JSON says which model's answer was used.
 Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound and wall time in
 `build/cells/<cell>.json`; anything but OPTIMAL/FEASIBLE is an error and nothing is written.
 
+## Cells and their status
+
+| cell | status |
+|---|---|
+| nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md) |
+| nutile_cgcpeff_1 | in progress (`IN_PROGRESS` in nutile/cells/library.py): DRC 0, LVS PASS, spacing measured = claimed, but the extracted netlist does not yet capture at tt/ss (reports/cgcpeff.md, docs/cgcpeff.md) |
+| CML cells (nutile_cml2cmos_1, nutile_cmos2cml_1, bias, clock entry, end-cap) | schematics and pre-layout benches only (reports/cml.md, docs/slice-spec.md); no layout yet |
+
+Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
+
 ## Commands
 
 | command | what it does |
