@@ -76,14 +76,16 @@ def test_inner_node_cut_fails_lvs_and_simulation(cells_dir, tmp_path):
     cell = "nutile_clkbuf_2"                        # xb: the inner node between the two stages
     gds = _good(cells_dir, cell)
     ly, top = _load(gds)
-    t = row()
-    W = top.bbox().width()
-    cut = db.Region(db.Box(-1000, t.well_y - 60, W + 1000, t.well_y + 60))
-    for name in ("Metal1", "Metal2"):              # sever every wire that crosses the row's mid line
-        li = _li(ly, name)
-        reg = db.Region(top.shapes(li)) - cut
-        top.shapes(li).clear()
-        top.shapes(li).insert(reg)
+    act, gate, cont = _li(ly, "Activ"), _li(ly, "GatPoly"), _li(ly, "Cont")
+    sd = (db.Region(top.shapes(act)) - db.Region(top.shapes(gate))).merged()
+    spots = db.Region([db.Box(s.text.x - 1, s.text.y - 1, s.text.x + 1, s.text.y + 1)
+                       for s in top.shapes(act).each() if s.is_text() and s.text_string == "xb"])
+    xb_diff = sd.interacting(spots)
+    assert xb_diff.count() >= 2                     # the first stage's n and p drains
+    # cut the first stage's output from the node: every contact on xb's diffusions goes
+    for s in list(top.shapes(cont).each()):
+        if not db.Region(s.polygon).interacting(xb_diff).is_empty():
+            top.shapes(cont).erase(s)
     bad = tmp_path / "bad.gds"
     write_gds(ly, bad)
     assert not run_lvs(bad, netlists.load(cell), tmp_path / "lvs", cell).ok
