@@ -8,7 +8,6 @@ text that the drawing puts in each piece on the Activ drawing layer (1/0). DRC a
 LVS deck read only polygons there; Magic reads such text as the name of the diffusion's net, so
 extracted netlists carry the schematic's internal names (X, Z, QI, ...)."""
 import math
-from itertools import combinations
 
 import klayout.db as db
 
@@ -88,10 +87,6 @@ def measure(gds, cell: str, pairs) -> dict:
     if missing:
         raise ValueError(f"{cell}: no labelled diffusion for {sorted(missing)}")
     return {f"{a}-{b}": _min_distance(by[a], by[b]) for a, b in pairs}
-
-
-def storage_pairs(nets) -> list[tuple[str, str]]:
-    return list(combinations(nets, 2))
 
 
 def check(gds, cell: str, claimed: dict) -> tuple[bool, str]:
