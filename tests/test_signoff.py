@@ -1,6 +1,5 @@
 """Every row cell: kit DRC zero, kit LVS PASS, extracted netlist matches its Verilog model at tt and ss;
 and every cell abuts every cell (and kit cells) in R0/MY/MX rows with DRC zero."""
-import os
 
 import pytest
 
@@ -29,7 +28,9 @@ def test_extracted_matches_model(signed_off, cell, corner):
 
 def test_abutment_array(cells_dir, tmp_path):
     gds = build_array({c: cells_dir / f"{c}.gds" for c in ALL_CELLS}, tmp_path / "abut.gds")
-    res = run_drc(gds, tmp_path / "drc", threads=len(os.sched_getaffinity(0)))
+    # one KLayout thread: the kit deck segfaulted (exit 11 in sg13g2_maximal, deep mode) in about
+    # one run in four with 8 threads on KLayout 0.30.8, and was no faster
+    res = run_drc(gds, tmp_path / "drc")
     assert res.errors == {}
 
 

@@ -58,7 +58,8 @@ def _run_drc(gds, rundir, topcell, threads) -> DrcResult:
     (rundir / "run_drc.log").write_text(p.stdout + p.stderr)
     dbs = sorted(rundir.glob("*_full.lyrdb"))
     if not dbs:
-        raise _NoReport(f"DRC of {gds.name} wrote no report (rc {p.returncode}); see {rundir}/run_drc.log")
+        tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-3:])
+        raise _NoReport(f"DRC of {gds.name} wrote no report (rc {p.returncode}); see {rundir}/run_drc.log\n{tail}")
     return DrcResult(str(gds), count(dbs[0]), str(rundir))
 
 
