@@ -84,7 +84,11 @@ def fold(m: Mos, nf: int) -> list[Finger]:
     base = m.w // nf // 10 * 10
     widths = [base] * nf
     widths[-1] += m.w - base * nf          # fingers sum to the schematic width exactly
-    if widths[-1] > wmax:
+    if widths[-1] > wmax:                  # remainder too large for one finger: 10 nm to each
+        extra = (m.w - base * nf) // 10
+        widths = [base + 10 * (i < extra % nf) + 10 * (extra // nf) for i in range(nf)]
+        widths[-1] += m.w - sum(widths)
+    if max(widths) > wmax:
         raise NetlistError(f"{m.name}: cannot fold w={m.w} nm into fingers of at most {wmax} nm")
     return [Finger(m.name, i, m.kind, m.d, m.g, m.s, w, m.l) for i, w in enumerate(widths)]
 

@@ -68,3 +68,26 @@ with the driven-input bench, and is commented in the netlist:
 
 Known weaknesses: CLK→Q is ~2x the kit flip-flop's (weak pulse, 3-high stack); hold time equals
 the pulse width; pin power is high (CLK drives MN2's source). Figures: `reports/cgcpeff.md`.
+
+## After extraction: what fails and what was tried (2026-12-16)
+
+The layout (60 sites, DRC 0, LVS PASS, spacing measured = claimed) fails the clocked function
+check on its Magic extraction at tt and ss; the cell stays in `IN_PROGRESS`. Measured on the
+extracted netlist (`nutile.bench.ff.function`, Q sampled 0.9 ns after each rising edge):
+
+- Extracted wiring (Magic, cthresh 0, summed per net): QBI 10.9 fF, Q 8.6, Z 8.0, X 7.1, CLK 6.2,
+  QI 6.0 fF. Z height plain / data rise: 689 / 1043 mV at tt, 611 / 606 mV at ss (no enhancement
+  at ss: X does not fall within the pulse).
+- Failure mechanism seen in the waveforms: after a data rise X is low and P3 holds Z up. Between
+  CLK falling and CKB rising (MN3 and MN2 both off) and all through sleep (CKB = 0) Z has no
+  pull-down, so P3 charges it, P1 (gate Z) stays off, X stays low for the whole low phase and the
+  raised Z passes D into QI through MN6 (edge 6 at tt: a falling capture lost).
+- A Z clamp (nMOS Z to VSS, gate CK1) removes that lock-up. Sizing trials on the extracted netlist
+  with device widths scaled in place passed tt but never ss (Q later than 0.9 ns, or the pulse
+  outlasting the clock's high phase). One re-laid-out trial (clamp, MN3 2.4u, MN2 1.2u, MP3 0.6u,
+  MP2 1.6u, I2 1.2/0.6u, delay devices at L 0.3u) gave 76 sites (the slice allows 64) and still
+  lost falling captures at tt after extraction; it was not kept. A 6u/4u stack was faster in the
+  proxy but placed at 127 sites and did not route.
+- What it points to: the pass-transistor pulse at ~0.6 V (ss) leaves no margin for ~8 fF on Z and
+  ~7 fF on X; the next step is a shorter Z/X wiring objective in placement (the cell is one 60-site
+  row, so Z spans most of it) before any further sizing.
