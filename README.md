@@ -95,6 +95,13 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
   simulation);
 - bad input: unknown device, width below the rule, a cell that cannot fit, no `PDK_ROOT`;
 - same inputs give a byte-identical GDS.
+- no nutile cell is a kit cell: XOR of `Activ`, `GatPoly`, `Metal1` against every cell of the kit's
+  `sg13g2_stdcell.gds`, aligned on prBoundary, R0/MX/MY/R180 (`tests/test_not_kit_copy.py`; a
+  planted renamed and a mirrored kit cell must be found);
+- CGCPEFF: schematic function at tt/ss, sleep, Z enhancement (and each with a planted fault);
+  layout DRC/LVS, storage-node spacing measured = claimed (and a one-track cut caught);
+- CML schematics (swing, bias, converter levels, chain capture, swapped inputs invert) and the SEU
+  bench (Qcrit follows load and keeper; bisection = direct sweep on an inverter-pair latch).
 
 Run one part alone with pytest, e.g. `.venv/bin/python -m pytest -q tests/test_damage.py`, or
 one cell's sign-off with `.venv/bin/nutile signoff -o build/cells nutile_nand2_1`.
