@@ -91,3 +91,6 @@ extracted netlist (`nutile.bench.ff.function`, Q sampled 0.9 ns after each risin
 - What it points to: the pass-transistor pulse at ~0.6 V (ss) leaves no margin for ~8 fF on Z and
   ~7 fF on X; the next step is a shorter Z/X wiring objective in placement (the cell is one 60-site
   row, so Z spans most of it) before any further sizing.
+- Heavier placement weights on the current schematic (Z 20 / X 10 and Z 40 / X 20 instead of 6 / 3;
+  60 and 62 sites) did not help: extracted Z plain height 650 / 655 mV at tt, and falling (Z 20)
+  or rising (Z 40) captures were lost at tt and ss. The wiring length alone is not the lever.
