@@ -8,7 +8,7 @@ JOBS   ?= $(shell nproc)   # nproc honours taskset
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench clean
+.PHONY: all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench clean lef char
 
 all: column
 
@@ -42,6 +42,13 @@ cml-report: $(BIN)/nutile
 
 seu: $(BIN)/nutile
 	$(BIN)/python -m nutile.bench.seu_report
+
+# views: LEF from the built GDS; NLDM Liberty (tt, ss, ff) from ngspice on the extracted cells
+lef: cells
+	$(BIN)/python -m nutile.views.lef -o views/nutile.lef --cells-dir $(OUT)/cells
+
+char: cells
+	$(BIN)/python -m nutile.bench.char -o views --cells-dir $(OUT)/cells --work $(OUT)/char -j $(JOBS)
 
 test: $(BIN)/nutile
 	$(BIN)/python -m pytest -q tests

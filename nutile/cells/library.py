@@ -50,15 +50,33 @@ def verilog(cell: str) -> Path:
 
 
 def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=30.0,
-          route_limit=120.0, max_sites: int | None = None) -> dict:
+          route_limit=120.0, max_sites: int | None = None, placer: str = "columns",
+          layers: int | None = None, improve_limit: float | None = None,
+          maze_from: int | None = None, sites: int | None = None) -> dict:
     """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
-    Nothing is written unless every stage succeeds."""
+    Nothing is written unless every stage succeeds.
+    placer: "columns" (place.py, the row cells), "blocks" (solve.blockplace: device blocks per row
+    and a resistor band, the CML cells) or "ties" (no devices: tap strips only, `sites` wide);
+    layers / improve_limit / maze_from: routing options (solve.route; default as for the row cells)."""
     t0 = time.time()
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
     pairs = STORAGE_PAIRS.get(cell, [])
-    pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0,
-               max_sites=max_sites, net_weights=NET_WEIGHTS.get(cell))
-    rt = route(pl, sub.ports, time_limit=route_limit, layers=ROUTE_LAYERS.get(cell, 2))
+    if placer == "blocks":
+        from nutile.solve.blockplace import place_blocks
+        from nutile.solve.resistors import res_blocks
+        pl = place_blocks(sub, time_limit=place_limit, resistors=res_blocks(sub), max_sites=max_sites,
+                          net_weights=NET_WEIGHTS.get(cell))
+    elif placer == "ties":
+        from nutile.solve.blockplace import ties_only
+        pl = ties_only(sub, sites)
+    elif placer == "columns":
+        pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0,
+                   max_sites=max_sites, net_weights=NET_WEIGHTS.get(cell))
+    else:
+        raise ValueError(f"unknown placer {placer!r}")
+    rt = route(pl, sub.ports, time_limit=route_limit,
+               layers=layers if layers is not None else ROUTE_LAYERS.get(cell, 2),
+               improve_limit=improve_limit, maze_from=maze_from)
     t1 = time.time()
     cv = draw(pl, rt, sub.ports)
     t = row()
@@ -66,6 +84,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         "cell": cell,
         "ports": sub.ports,
         "transistors": len(sub.mos),
+        **({"resistors": len(sub.res)} if sub.res else {}),
         "fingers": sum(1 for g in pl.gates for d in (g.n, g.p) if d),
         "width_sites": t.width(pl.ncols) // t.site_w,
         "width_um": t.width(pl.ncols) / 1000,

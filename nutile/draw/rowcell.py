@@ -34,6 +34,9 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
     a_ext = t.site_w + half_cnt + enc           # Activ from gate centre to its outer edge
     for g in pl.gates:
         xg = t.col_x(g.x)
+        if (g.x, "n") in rt.split_pads:
+            _split_gate(cv, g, rt, a_ext)
+            continue
         ys = []
         for kind, dev in (("n", g.n), ("p", g.p)):
             if dev is None:
@@ -82,6 +85,9 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
         for (x1, k1), (x2, k2) in sorted(r.m3_edges):
             cv.box("Metal3", t.col_x(x1) - t.m2_ext, t.track_y(k1) - t.m2_w // 2,
                    t.col_x(x2) + t.m2_ext, t.track_y(k2) + t.m2_w // 2)
+    band = getattr(pl, "band", None)             # resistors (solve.resistors), block placer only
+    if band:
+        band.draw(cv)
     cv.merge("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "pSD", "NWell")
     # every source/drain piece named on Activ.label, for the storage-node spacing checker
     from nutile.verify.spacing import pieces_from_placement
@@ -89,6 +95,27 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
         cv.text("Activ", net, x, y)
     _pins(cv, pl, rt, ports)
     return cv
+
+
+def _split_gate(cv: Canvas, g, rt: Routing, a_ext: int):
+    """A split gate column (solve.terminals.split_pads): each row's gate poly runs from its end cap
+    beyond the Activ to its own contact, with its own Metal1 pad."""
+    t = row()
+    xg = t.col_x(g.x)
+    half_cnt = nm(R.Cnt_a) // 2
+    pe = half_cnt + nm(R.Cnt_d)
+    cap = max(t.m1_w // 2, half_cnt + nm(R.M1_c1))
+    for kind, dev in (("n", g.n), ("p", g.p)):
+        w, l = dev.finger.w, dev.finger.l
+        lo, hi = (t.n_bot, t.n_bot + w) if kind == "n" else (t.p_top - w, t.p_top)
+        cv.box("Activ", xg - a_ext, lo, xg + a_ext, hi)
+        pad, yc = rt.split_pads[g.x, kind]
+        y1, y2 = (lo - nm(R.Gat_c), yc + pe) if kind == "n" else (yc - pe, hi + nm(R.Gat_c))
+        cv.box("GatPoly", xg - l // 2, y1, xg + l - l // 2, y2)
+        cv.box("GatPoly", xg - pe, yc - pe, xg + pe, yc + pe)
+        cv.box("Cont", xg - half_cnt, yc - half_cnt, xg + half_cnt, yc + half_cnt)
+        cv.box("Metal1", xg - t.stub_w // 2, min(t.track_y(pad[0]) - t.m1_w // 2, yc - cap),
+               xg + t.stub_w // 2, max(t.track_y(pad[-1]) + t.m1_w // 2, yc + cap))
 
 
 def _pins(cv: Canvas, pl: Placement, rt: Routing, ports: list[str]):
@@ -127,6 +154,10 @@ def _net_points(pl, rt, net):
     for x, (pad, kc) in sorted(rt.gate_pads.items()):
         g = next(g for g in pl.gates if g.x == x)
         if net in g.gate_nets:
+            pts.append((t.col_x(x), t.track_y(pad[0])))
+    for (x, kind), (pad, _) in sorted(rt.split_pads.items()):
+        g = next(g for g in pl.gates if g.x == x)
+        if (g.n if kind == "n" else g.p).finger.g == net:
             pts.append((t.col_x(x), t.track_y(pad[0])))
     for dc in rt.diff:
         if dc.net == net and dc.nodes:

@@ -41,6 +41,7 @@ class Routing:
     diff: list
     report: SolveReport
     layers: int = 2
+    split_pads: dict = field(default_factory=dict)   # (x, "n"/"p") -> (pad tracks, contact y nm)
 
 
 class _Model:
@@ -186,10 +187,14 @@ class _Model:
         return lits
 
 
-def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Routing:
+def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2,
+          improve_limit: float | None = None, maze_from: int | None = None) -> Routing:
     """Route all nets jointly. For a cell with many nets the joint model is first given a
     complete solution of a sequential pass (nets one at a time, longest first, each an exact
-    CP-SAT model on what the earlier nets left; a net that fails goes first next round) as a hint."""
+    CP-SAT model on what the earlier nets left; a net that fails goes first next round) as a hint.
+    `improve_limit`: deterministic seconds for that improvement (default IMPROVE_LIMIT; 0: none,
+    the checked start is the answer); `maze_from`: nets above which the start is used (default
+    MAZE_FROM)."""
     t0 = time.time()
     dcs, terms, fixed = T.build(pl, ports)
     by_net = defaultdict(list)
@@ -198,7 +203,7 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
     nets = sorted(by_net)
     joint = _Model(pl, by_net, fixed, nets, layers)
     limit = time_limit
-    if len(nets) > MAZE_FROM:
+    if len(nets) > (MAZE_FROM if maze_from is None else maze_from):
         from nutile.solve.maze import pathfinder
         start = pathfinder(joint, by_net, nets)
         if start is None:
@@ -210,17 +215,21 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
         s0, rep0 = solve(check.md, f"route {pl.cell} (start checked)", time_limit,
                          assumptions=check.assumptions)
         # ... then the joint model, hinted with it, for a short improvement; the better one is kept
-        joint.hint(start)
         solver, rep = s0, rep0
-        try:
-            s1, rep1 = solve(joint.md, f"route {pl.cell} (improved)", IMPROVE_LIMIT,
-                             assumptions=joint.assumptions)
-            if rep1.objective < rep0.objective:
-                solver, rep = s1, rep1
-            else:
-                joint = check
-        except SolveError:
+        limit = IMPROVE_LIMIT if improve_limit is None else improve_limit
+        if limit <= 0:
             joint = check
+        else:
+            joint.hint(start)
+            try:
+                s1, rep1 = solve(joint.md, f"route {pl.cell} (improved)", limit,
+                                 assumptions=joint.assumptions)
+                if rep1.objective < rep0.objective:
+                    solver, rep = s1, rep1
+                else:
+                    joint = check
+            except SolveError:
+                joint = check
     else:
         solver, rep = solve(joint.md, f"route {pl.cell}", limit, assumptions=joint.assumptions)
     out = {}
@@ -238,13 +247,15 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2) -> Ro
                 elif kind in ("m1h", "m1v"):
                     r.m1_edges.add((a[:2], b[:2]))
         out[net] = r
-    pads = {}
+    pads, split = {}, {}
     for (net, i), (tm, ch) in joint.opt_vars.items():
         if tm.kind == "gate":
             j = next(j for j, c in enumerate(ch) if solver.Value(c))
             pads[tm.x] = (tm.options[j], tm.gate_contact[j])
+        elif tm.kind in ("gate_n", "gate_p"):
+            split[tm.x, tm.kind[-1]] = (tm.options[0], tm.gate_contact[0])
     rep.wall_s = round(time.time() - t0, 3)
-    return Routing(out, pads, dcs, rep, layers)
+    return Routing(out, pads, dcs, rep, layers, split)
 
 
 MAZE_FROM = 6      # nets; below this the joint model alone is quick

@@ -91,8 +91,9 @@ def build(pl: Placement, ports) -> tuple[list[DiffColumn], list[Terminal], dict]
     dcs = diff_columns(pl)
     terms: list[Terminal] = []
     fixed: dict[tuple[int, int], str] = {}      # node -> owning net, or "#" (blocked for all)
+    band = getattr(pl, "band", None)            # a resistor band (solve.resistors), block placer only
     for dc in dcs:
-        if not needs_contact(dc, pl, dcs, ports):
+        if not (needs_contact(dc, pl, dcs, ports) or (band and dc.net in band.nets)):
             continue
         dc.contacts = contact_ys(dc.act_lo, dc.act_hi)
         c_lo = dc.contacts[0] - nm(R.Cnt_a) // 2 - nm(R.M1_c1)
@@ -121,7 +122,13 @@ def build(pl: Placement, ports) -> tuple[list[DiffColumn], list[Terminal], dict]
             y = t.track_y(k)
             if (dc.x, k) not in fixed and y + half + space > dc.stub[0] and y - half - space < dc.stub[1]:
                 fixed[dc.x, k] = "#"
+    if band:
+        band.terminals(terms, fixed, tracks, Terminal)
     for g in pl.gates:
+        if is_split(g):
+            for kind, net, pad, y in split_pads(pl, g):
+                terms.append(Terminal(net, g.x, [pad], "gate_" + kind, [y]))
+            continue
         nets = g.gate_nets
         if len(nets) != 1:
             raise AssertionError("a gate column carries one gate net")
@@ -136,6 +143,9 @@ def build(pl: Placement, ports) -> tuple[list[DiffColumn], list[Terminal], dict]
         clear = nm(R.Cnt_a) // 2 + nm(R.Cnt_e)
         ok = [k for k in tracks if all(t.track_y(k) + clear <= lo or t.track_y(k) - clear >= hi
                                        for lo, hi in acts)]
+        if band:
+            from nutile.solve.resistors import gate_ok
+            ok = [k for k in ok if gate_ok(t.track_y(k))]
         opts, contact = [], []
         for k in ok:
             for pad in ((k, k + 1), (k - 1, k)):
@@ -146,3 +156,37 @@ def build(pl: Placement, ports) -> tuple[list[DiffColumn], list[Terminal], dict]
             raise ValueError(f"{pl.cell}: no room for the gate contact of column {g.x} ({net})")
         terms.append(Terminal(net, g.x, opts, "gate", contact))
     return dcs, terms, fixed
+
+
+def is_split(g) -> bool:
+    """A gate column whose nMOS and pMOS gates differ in net or length: two gate polys, cut
+    between the rows (only the block placer makes such columns)."""
+    return bool(g.n and g.p and (g.n.finger.g, g.n.finger.l) != (g.p.finger.g, g.p.finger.l))
+
+
+def split_pads(pl: Placement, g) -> list[tuple[str, str, list[int], int]]:
+    """The two gate contacts of a split column: [(row, net, pad tracks, contact y nm)].
+    The nMOS pad owns the middle track k and the one below, the pMOS pad k+1 and the one above;
+    the two contacts stand the poly pads' size plus Gat.b apart, either the nMOS contact on track k
+    or the pMOS contact on track k+1. Checked: Cnt.e (contact on poly to Activ), Gat.b (poly pads),
+    M1.b (pad bars), and no contact end cap beyond its pad's outer track."""
+    t = row()
+    half = nm(R.Cnt_a) // 2
+    pe = half + nm(R.Cnt_d)                       # poly pad half size
+    cap = max(t.m1_w // 2, half + nm(R.M1_c1))    # Metal1 end cap over the contact
+    hw = t.m1_w // 2
+    k = t.height // t.m1_pitch // 2
+    n_top = t.n_bot + g.n.finger.w
+    p_bot = t.p_top - g.p.finger.w
+    apart = -(-(2 * pe + nm(R.Gat_b)) // 5) * 5
+    for yn, yp in ((t.track_y(k), t.track_y(k) + apart), (t.track_y(k + 1) - apart, t.track_y(k + 1))):
+        pn, pp = [k - 1, k], [k + 1, k + 2]
+        n_bar = (min(t.track_y(pn[0]) - hw, yn - cap), max(t.track_y(pn[1]) + hw, yn + cap))
+        p_bar = (min(t.track_y(pp[0]) - hw, yp - cap), max(t.track_y(pp[1]) + hw, yp + cap))
+        ok = (yn - half - nm(R.Cnt_e) >= n_top and yp + half + nm(R.Cnt_e) <= p_bot
+              and (yp - pe) - (yn + pe) >= nm(R.Gat_b) and p_bar[0] - n_bar[1] >= nm(R.M1_b)
+              and n_bar[0] >= t.track_y(pn[0]) - hw and p_bar[1] <= t.track_y(pp[1]) + hw)
+        if ok:
+            return [("n", g.n.finger.g, pn, yn), ("p", g.p.finger.g, pp, yp)]
+    raise ValueError(f"{pl.cell}: no room for the split gate contacts of column {g.x} "
+                     f"({g.n.finger.g} / {g.p.finger.g})")

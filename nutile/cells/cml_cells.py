@@ -1,0 +1,43 @@
+"""The CML cells of the retiming column (docs/slice-spec.md) and what their build needs.
+
+They are built by nutile.cells.library.build with the block placer (nutile.solve.blockplace:
+device blocks per row, split gate columns, a resistor band with the kit's rppd for the cells that
+have resistors) and routed from the negotiated-congestion start, checked by CP-SAT against every
+routing constraint, without the improvement pass (here it found nothing better within its limit
+and cost ~50 s a cell). Layers: Metal1..Metal3; the bias cell Metal1 + Metal2 (for the other
+three the two-layer maze start finds no legal routing). Every limit is in CP-SAT deterministic
+time, so a build gives the same GDS on every machine. The end-cap has no devices: tap strips
+only, one slice wide. See docs/cml-layout.md.
+
+    from nutile.cells.cml_cells import CML_CELLS, build
+    build("nutile_cmos2cml_1", Path("build/cells"))
+"""
+from pathlib import Path
+
+from nutile.column import spec
+
+CML_CELLS = ["nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_cmos2cml_1", "nutile_cml_bias",
+             "nutile_endcap"]
+
+_ROUTED = dict(placer="blocks", place_limit=20.0, route_limit=60.0, layers=3, improve_limit=0,
+               maze_from=0)
+
+# keyword arguments of nutile.cells.library.build per cell
+BUILD_ARGS: dict[str, dict] = {
+    "nutile_cml2cmos_1": _ROUTED,
+    "nutile_cml_clkentry": _ROUTED,
+    "nutile_cmos2cml_1": _ROUTED,
+    "nutile_cml_bias": dict(_ROUTED, layers=2),           # routes on Metal1 + Metal2 alone
+    "nutile_endcap": dict(placer="ties", sites=spec.SLICE_SITES),
+}
+
+# the converter's differential inputs (the planted fault swaps them)
+DIFF_INPUTS = {"nutile_cml2cmos_1": ("INP", "INN"), "nutile_cml_clkentry": ("CKP", "CKN")}
+
+
+def build(cell: str, outdir: Path, **kw) -> dict:
+    """library.build with the cell's BUILD_ARGS (kw overrides)."""
+    from nutile.cells.library import build as _build
+    if cell not in BUILD_ARGS:
+        raise KeyError(f"{cell} is not a CML cell ({', '.join(CML_CELLS)})")
+    return _build(cell, outdir, **{**BUILD_ARGS[cell], **kw})

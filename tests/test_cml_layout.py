@@ -1,0 +1,249 @@
+"""CML cells through the layout engine (nutile.cells.cml_cells): every cell rebuilt from its
+schematic, the kit's DRC (run_drc.py --no_density) with zero errors and the kit's LVS against the
+hand-written schematic; planted faults, each caught: the converter's differential inputs swapped
+in the layout (LVS, and the extracted chain captures inverted data), a load resistor's signal head
+cut from its wire (LVS), a load resistor of another length in the schematic (LVS).
+Every check runs in its own process (the cores this run may use)."""
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from nutile import netlists
+from nutile.cells.cml_cells import CML_CELLS, DIFF_INPUTS, build
+from nutile.draw.shapes import write_gds
+from nutile.tech.layers import layer
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "test" / "cml"
+WORK = BUILD / "checks"
+CONVERTER = "nutile_cml2cmos_1"
+DRIVER = "nutile_cmos2cml_1"
+ROUTED = [c for c in CML_CELLS if c != "nutile_endcap"]
+# the kit's LVS simplifies (purges) circuits without devices, so a cell with nothing but tap strips
+# and its empty schematic leave nothing to compare: it reports "Netlists don't match"
+ENDCAP_LVS = "the kit's LVS purges device-less circuits: an empty cell cannot match its empty schematic"
+
+
+def _jobs():
+    return len(os.sched_getaffinity(0))
+
+
+def _load(gds, cell):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.cell(cell)
+
+
+# ---- planted faults (layout side) ----------------------------------------------------------
+
+def swap_labels(gds: Path, cell: str, a: str, b: str, out: Path) -> int:
+    """The layout with the texts of nets a and b exchanged (pins and net labels); returns how many."""
+    ly, top = _load(gds, cell)
+    n = 0
+    for name in ("Metal1.text", "Activ"):
+        for s in top.shapes(ly.layer(*layer(name))).each():
+            if s.is_text() and s.text_string in (a, b):
+                s.text_string = b if s.text_string == a else a
+                n += 1
+    write_gds(ly, out)
+    return n
+
+
+def cut_resistor_head(gds: Path, cell: str, out: Path) -> int:
+    """The layout with the contacts of one signal head (not strapped to VDD) of a resistor removed:
+    the leftmost such head. A resistor head is a contact on the resistor's poly; returns how many
+    contacts went."""
+    ly, top = _load(gds, cell)
+    li = {n: ly.layer(*layer(n)) for n in ("Cont", "GatPoly", "Metal1", "PolyRes")}
+    m1 = db.Region(top.shapes(li["Metal1"]))
+    bb = top.bbox()
+    vdd_m1 = m1.interacting(db.Region(db.Box(bb.left, bb.top - 100, bb.right, bb.top)))
+    res_poly = db.Region(top.shapes(li["GatPoly"])).interacting(db.Region(top.shapes(li["PolyRes"])))
+    heads = (db.Region(top.shapes(li["Cont"])) & res_poly).not_interacting(vdd_m1)
+    first = min(heads.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)).bbox()
+    col = heads.interacting(db.Region(db.Box(first.left, bb.bottom, first.right, bb.top)))
+    n = 0
+    for s in list(top.shapes(li["Cont"]).each()):
+        if not db.Region(s.polygon).interacting(col).is_empty():
+            top.shapes(li["Cont"]).erase(s)
+            n += 1
+    write_gds(ly, out)
+    return n
+
+
+# ---- the checks, one process each ----------------------------------------------------------
+
+def _drc(cell):
+    from nutile.verify.drc import run_drc
+    return run_drc(BUILD / f"{cell}.gds", WORK / cell / "drc").errors
+
+
+def _lvs(cell, gds=None, text=None, tag="lvs"):
+    from nutile.verify.lvs import run_lvs
+    r = run_lvs(gds or BUILD / f"{cell}.gds", text or netlists.load(cell), WORK / cell / tag, cell)
+    return {"ok": r.ok, "detail": r.detail}
+
+
+def _lvs_swapped(cell):
+    a, b = DIFF_INPUTS[cell]
+    bad = WORK / cell / "swapped" / f"{cell}.gds"
+    n = swap_labels(BUILD / f"{cell}.gds", cell, a, b, bad)
+    return dict(_lvs(cell, bad, tag="lvs_swapped"), labels=n)
+
+
+def _lvs_head_cut(cell):
+    bad = WORK / cell / "head_cut" / f"{cell}.gds"
+    n = cut_resistor_head(BUILD / f"{cell}.gds", cell, bad)
+    return dict(_lvs(cell, bad, tag="lvs_head_cut"), contacts=n)
+
+
+def _lvs_other_length(cell, dev):
+    import re
+    text = netlists.load(cell)
+    bad, n = re.subn(rf"^({dev}\s.*\bl=)([0-9.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.4:.2f}u",
+                     text, flags=re.M)
+    assert n == 1
+    return _lvs(cell, text=bad, tag="lvs_other_length")
+
+
+def _chain(swapped: bool):
+    """The chain bench (nutile.bench.cml) with every routed CML cell replaced by its Magic
+    extraction; `swapped`: the converter's extraction comes from the label-swapped layout."""
+    from nutile.bench import cml
+    from nutile.verify.extract import magic_extract
+    from nutile.verify.pexres import bench_subckt
+    tag = "swapped" if swapped else "good"
+    nets = cml.schematic_nets()
+    for cell in ("nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_cmos2cml_1", "nutile_cml_bias"):
+        gds = BUILD / f"{cell}.gds"
+        if swapped and cell == CONVERTER:
+            gds = WORK / cell / "swapped_pex" / f"{cell}.gds"
+            swap_labels(BUILD / f"{cell}.gds", cell, *DIFF_INPUTS[cell], gds)
+        d = WORK / "chain" / tag / cell
+        ex = magic_extract(gds, cell, d)
+        nets[cell] = bench_subckt(ex, nets[cell], d)
+    r = cml.chain(nets, "tt", WORK / "chain" / tag / "sim", 1e9, nbits=31)
+    return {k: r[k] for k in ("errors", "inverted", "pass", "eye_width")}
+
+
+def _run(job):
+    name, fn, args = job
+    return name, fn(*args)
+
+
+@pytest.fixture(scope="module")
+def checks():
+    with ProcessPoolExecutor(_jobs()) as ex:
+        recs = list(ex.map(build, CML_CELLS, [BUILD] * len(CML_CELLS)))
+    jobs = [(("drc", c), _drc, (c,)) for c in CML_CELLS]
+    jobs += [(("lvs", c), _lvs, (c,)) for c in CML_CELLS]
+    jobs += [(("swapped", c), _lvs_swapped, (c,)) for c in DIFF_INPUTS]
+    jobs += [(("head_cut", DRIVER), _lvs_head_cut, (DRIVER,)),
+             (("other_length", DRIVER), _lvs_other_length, (DRIVER, "RLP")),
+             (("chain", "good"), _chain, (False,)), (("chain", "swapped"), _chain, (True,))]
+    jobs.sort(key=lambda j: j[0][0] != "chain")          # the longest first
+    with ProcessPoolExecutor(_jobs()) as ex:
+        res = dict(ex.map(_run, jobs))
+    res["build"] = {r["cell"]: r for r in recs}
+    return res
+
+
+@pytest.mark.parametrize("cell", CML_CELLS)
+def test_drc_clean(checks, cell):
+    assert checks["drc", cell] == {}, checks["drc", cell]
+
+
+@pytest.mark.parametrize("cell", [c if c != "nutile_endcap" else
+                                  pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=ENDCAP_LVS))
+                                  for c in CML_CELLS])
+def test_lvs_pass(checks, cell):
+    assert checks["lvs", cell]["ok"], checks["lvs", cell]["detail"]
+
+
+def test_solver_answers(checks):
+    for cell, r in checks["build"].items():
+        assert r["place"]["status"] in ("OPTIMAL", "FEASIBLE") and r["route"]["status"] in ("OPTIMAL", "FEASIBLE"), r
+
+
+def test_endcap_has_only_ties(checks):
+    cell = "nutile_endcap"
+    ly, top = _load(BUILD / f"{cell}.gds", cell)
+    for name in ("GatPoly", "PolyRes", "Via1", "Metal2"):
+        assert db.Region(top.shapes(ly.layer(*layer(name)))).is_empty(), name
+    act = db.Region(top.shapes(ly.layer(*layer("Activ"))))
+    assert act.count() == 2                          # the ptap and the ntap strip
+
+
+def test_matched_loads_side_by_side(checks):
+    """RLP and RLN: equal bodies on one line, one resistor pitch apart, the same way round
+    (their VDD heads on the same side)."""
+    ly, top = _load(BUILD / f"{DRIVER}.gds", DRIVER)
+    bodies = sorted((p.bbox() for p in db.Region(top.shapes(ly.layer(*layer("PolyRes")))).each()),
+                    key=lambda b: b.left)
+    assert len(bodies) == 2
+    a, b = bodies
+    assert (a.width(), a.height(), a.bottom) == (b.width(), b.height(), b.bottom)
+    assert 0 < b.left - a.right < a.width()
+    # the VDD straps (Metal1 from a head to the rail) stand at the same end of both bodies
+    m1 = db.Region(top.shapes(ly.layer(*layer("Metal1"))))
+    rail = db.Region(db.Box(top.bbox().left, top.bbox().top - 300, top.bbox().right, top.bbox().top))
+    vdd_m1 = m1.interacting(rail)
+    ends = []
+    for body in (a, b):
+        left = db.Region(db.Box(body.left - 700, body.bottom, body.left, body.top))
+        right = db.Region(db.Box(body.right, body.bottom, body.right + 700, body.top))
+        ends.append(("left" if not (vdd_m1 & left).is_empty() else "") +
+                    ("right" if not (vdd_m1 & right).is_empty() else ""))
+    assert ends[0] == ends[1] and ends[0] in ("left", "right"), ends
+
+
+@pytest.mark.parametrize("cell", list(DIFF_INPUTS))
+def test_swapped_inputs_fail_lvs(checks, cell):
+    r = checks["swapped", cell]
+    a, b = DIFF_INPUTS[cell]
+    assert r["labels"] >= 2
+    assert not r["ok"] and f"port {a}" in r["detail"], r
+
+
+def test_resistor_head_cut_fails_lvs(checks):
+    r = checks["head_cut", DRIVER]
+    assert r["contacts"] >= 1 and not r["ok"], r
+
+
+def test_resistor_length_is_compared(checks):
+    assert not checks["other_length", DRIVER]["ok"]
+
+
+def test_extracted_chain_captures_and_swapped_inputs_invert(checks):
+    good, bad = checks["chain", "good"], checks["chain", "swapped"]
+    assert good["errors"] == 0 and good["pass"], good
+    assert bad["inverted"], bad
+
+
+def test_same_inputs_same_gds(checks, tmp_path):
+    build(DRIVER, tmp_path)
+    assert (tmp_path / f"{DRIVER}.gds").read_bytes() == (BUILD / f"{DRIVER}.gds").read_bytes()
+
+
+def test_width_limit_names_the_constraint(checks, tmp_path):
+    from nutile.solve.report import SolveError
+    w = checks["build"][DRIVER]["width_sites"]
+    with pytest.raises(SolveError, match=rf"INFEASIBLE.*failing constraint set: width <= {w - 1} sites"):
+        build(DRIVER, tmp_path / "o", max_sites=w - 1)
+    assert not (tmp_path / "o").exists()
+    assert build(DRIVER, tmp_path / "o", max_sites=w)["width_sites"] == w
+
+
+def test_resistor_off_the_band_is_refused(tmp_path):
+    from nutile.netlists.parse import NetlistError
+    text = netlists.load(DRIVER)
+    bad = {"bulk": text.replace("RLP VDD OUTP VSS rppd", "RLP VDD OUTP VDD rppd"),
+           "model": text.replace("RLP VDD OUTP VSS rppd", "RLP VDD OUTP VSS rsil"),
+           "pmos": text.replace(".ends", "MPX OUTP A VDD VDD sg13_lv_pmos w=1.00u l=0.13u\n.ends")}
+    for why, t in bad.items():
+        with pytest.raises(NetlistError):
+            build(DRIVER, tmp_path / why, netlist_text=t)
+        assert not (tmp_path / why).exists(), why

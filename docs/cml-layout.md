@@ -1,0 +1,67 @@
+# CML cell layout
+
+The CML cells (`nutile/cells/cml_cells.py`: `CML_CELLS`, `BUILD_ARGS`) go through the same
+engine as the row cells — row template, router, drawing — with two additions: a block placer and
+a resistor band. `nutile.cells.library.build(cell, outdir, **BUILD_ARGS[cell])` builds one;
+`nutile.cells.cml_cells.build(cell, outdir)` is the short form. Checks: `tests/test_cml_layout.py`.
+
+## Block placement (`nutile/solve/blockplace.py`)
+
+The column placer pairs an nMOS and a pMOS finger in a gate column only when they share a gate
+net. The CML cells are mostly devices that cannot pair (12..18 tail units on BIAS, the input pair,
+the pMOS mirror), so the block placer orders each row on its own:
+
+- a *block* is one device folded into fingers, or a group of devices on the same nets and size (the
+  tail units, the MOS capacitors), fingers alternating source/drain so the block is one diffusion
+  strip; an nMOS and a pMOS device on one gate net that fold to one finger count (an inverter)
+  form one block over both rows;
+- CP-SAT chooses each block's column and orientation; neighbours in a row share diffusion where
+  the touching nets agree, otherwise they stand a diffusion break apart;
+- objective: width first, then the columns where an nMOS block lies under a pMOS block of
+  another gate net (split gate columns), then the net spans. The model has a few dozen variables
+  and solves to OPTIMAL in under a second.
+
+A **split gate column** (`terminals.is_split`, `terminals.split_pads`) carries two gate polys cut
+between the rows: the nMOS contact on the middle track k (pad k-1..k), the pMOS contact Gat.b plus
+two poly pads above it (pad k+1..k+2), checked against Cnt.e, Gat.b and M1.b for the column's
+finger widths. Split columns close the middle Metal1 tracks, so the converters route on Metal1,
+Metal2 and Metal3 (on two layers the maze start finds no legal routing for them, nor for the
+driver); the bias cell routes on Metal1 and Metal2. Routing uses the
+negotiated-congestion start checked by CP-SAT (`maze_from=0`), without the improvement pass
+(`improve_limit=0`): on these cells the hinted joint model found nothing within 10 deterministic
+seconds (~50 s wall), and the joint model without a start needed ~600 s.
+
+## Resistor band (`nutile/solve/resistors.py`, `nutile/draw/resistor.py`)
+
+Cells with resistors (driver, bias) have no pMOS, so the upper half of the row holds the
+resistors, laid along x:
+
+- the device is the kit's `rppd` PCell (SG13_dev, `sg13g2_pycell_lib`), instantiated with the
+  schematic's w and l, turned and flattened into the cell (its text label and pin shapes are not
+  copied);
+- each resistor is a block of the band for the same CP-SAT model (column and orientation); two
+  resistors of one size that share a net (the load pair RLP/RLN) stand side by side, one pitch
+  apart, the same way round;
+- the band's height follows from the rules: SalBlock Sal.d above the highest gate poly the row
+  may draw, and gate contacts in a band cell are held to the middle track (`gate_ok`);
+- the left head's contact sits on a grid column, the right head reaches the nearest grid column
+  with a Metal1 stub; a signal head is a router terminal owning the tracks it covers, a VDD head
+  is strapped to the rail, and grid nodes within M1.b of a head are closed to other nets;
+- the band lies in the p-substrate (the resistor's bulk is VSS in the schematic): NWell is drawn
+  only around the ntap strip under VDD.
+- No dummy resistors: the schematics have none, and the LVS compares device for device.
+
+## Extraction
+
+Magic extracts rppd as a subcircuit between its heads and gives the body a node of its own that
+carries the coupling capacitance to the wires above it and nothing else; ngspice then has no DC
+solution. `nutile/verify/pexres.py` folds every body capacitance half onto each head (the pi model
+of the distributed line) and wraps the extraction in the schematic's port order for the CML
+benches (`bench_subckt`).
+
+## End-cap
+
+`nutile_endcap` is the row template's frame only (tap strips, rails, wells), one slice
+(`spec.SLICE_SITES`) wide. The kit's LVS simplifies away circuits without devices, so the empty
+cell and its empty schematic leave nothing to compare and the run reports "Netlists don't match";
+its LVS test is an expected failure with that reason.
