@@ -1,0 +1,252 @@
+"""LEF macros of the built cells, read from their GDS (klayout.db), and a checker of a LEF against
+the GDS it claims to describe.
+
+Per cell: CLASS CORE on the kit's CoreSite (name and height from the kit's LEF), SIZE from the
+prBoundary, SYMMETRY X Y; one PIN per port with a PORT RECT for every Metal1.pin box of that
+port's net (the net is found by connectivity: Metal1/Via1/Metal2/Via2/Metal3 with the labels on
+Metal1.text); DIRECTION from the Verilog model, VDD/VSS USE POWER/GROUND; ANTENNAGATEAREA of the
+inputs from the schematic; OBS: the Metal1 that is no pin, and all of Metal2/Metal3.
+
+Deterministic: rectangles sorted, coordinates printed from integer database units.
+
+    python -m nutile.views.lef -o views/nutile.lef --cells-dir build/cells [CELL ...]
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from nutile.tech.layers import layer
+from nutile.tech.lef import site
+
+SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
+CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+OBS_LAYERS = ["Metal1", "Metal2", "Metal3"]
+
+
+def _um(v: int, dbu: float) -> str:
+    s = f"{v * dbu:.4f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def verilog_directions(vfile: Path) -> dict[str, str]:
+    """{port: INPUT/OUTPUT} from a Verilog model (ANSI headers and `input A, B;` lists)."""
+    text = re.sub(r"//[^\n]*", "", Path(vfile).read_text())
+    out = {}
+    for kind, names in re.findall(r"\b(input|output|inout)\b\s*(?:wire|reg)?\s*([\w\s,]+?)(?=[;)]|\b(?:input|output|inout)\b)", text):
+        for n in re.split(r"[\s,]+", names.strip()):
+            if n and n not in ("wire", "reg"):
+                out[n] = kind.upper()
+    return out
+
+
+def _load(gds: Path, cell: str):
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    return ly, top
+
+
+def _region(ly, top, name: str) -> db.Region:
+    l, d = layer(name)
+    li = ly.find_layer(l, d)
+    return db.Region() if li is None else db.Region(top.begin_shapes_rec(li))
+
+
+def pin_shapes(gds: Path, cell: str) -> tuple[dict[str, list[db.Box]], db.Box, db.Layout, db.Cell]:
+    """({port: [Metal1.pin boxes]}, prBoundary box, layout, cell) of a built cell. Every pin box
+    must sit on Metal1 of a labelled net, else ValueError."""
+    ly, top = _load(gds, cell)
+    bnd = _region(ly, top, "prBoundary")
+    if bnd.is_empty():
+        raise ValueError(f"{cell}: no prBoundary")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    lays = {}
+    for n in CONDUCTORS:
+        l, d = layer(n)
+        li = ly.find_layer(l, d)
+        lays[n] = l2n.make_layer(li, n) if li is not None else l2n.make_layer(n)
+    lt, dt = layer("Metal1.text")
+    txt = l2n.make_text_layer(ly.find_layer(lt, dt), "m1txt")
+    for n in CONDUCTORS:
+        l2n.connect(lays[n])
+    for a, b in zip(CONDUCTORS, CONDUCTORS[1:]):
+        l2n.connect(lays[a], lays[b])
+    l2n.connect(lays["Metal1"], txt)
+    l2n.extract_netlist()
+    pins: dict[str, list[db.Box]] = {}
+    for sh in _region(ly, top, "Metal1.pin").each():
+        box = sh.bbox()
+        if not sh.is_box():
+            raise ValueError(f"{cell}: Metal1.pin shape {sh} is not a rectangle")
+        net = l2n.probe_net(lays["Metal1"], box.center())
+        name = net.expanded_name() if net is not None else None
+        if net is None or not net.name:
+            raise ValueError(f"{cell}: Metal1.pin box {box} is on no labelled Metal1 net")
+        pins.setdefault(name, []).append(box)
+    return {k: sorted(v, key=lambda b: (b.bottom, b.left, b.top, b.right)) for k, v in pins.items()}, bnd.bbox(), ly, top
+
+
+def _rects(reg: db.Region) -> list[db.Box]:
+    reg = reg.merged()
+    boxes = [p.bbox() for p in reg.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()]
+    for p in reg.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        if not p.is_box():
+            raise ValueError(f"non-rectangular shape {p}")
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def macro(gds: Path, cell: str, directions: dict[str, str], gate_area: dict[str, float]) -> str:
+    pins, bnd, ly, top = pin_shapes(gds, cell)
+    dbu = ly.dbu
+    u = lambda v: _um(v, dbu)
+    rect = lambda b: f"        RECT {u(b.left - bnd.left)} {u(b.bottom - bnd.bottom)} {u(b.right - bnd.left)} {u(b.top - bnd.bottom)} ;"
+    site_w, site_h = site()
+    if abs(bnd.height() * dbu - site_h) > 1e-6 or round(bnd.width() * dbu / site_w, 6) % 1:
+        raise ValueError(f"{cell}: boundary {bnd} is not whole CoreSites ({site_w} x {site_h})")
+    ports = list(directions) + [s for s in SUPPLY_USE if s not in directions]
+    missing = [p for p in ports if p not in pins]
+    extra = [p for p in pins if p not in ports]
+    if missing or extra:
+        raise ValueError(f"{cell}: pins in GDS {sorted(pins)} != ports {ports}")
+    o = [f"MACRO {cell}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
+         f"  SIZE {u(bnd.width())} BY {u(bnd.height())} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+    for p in ports:
+        o.append(f"  PIN {p}")
+        if p in SUPPLY_USE:
+            o += ["    DIRECTION INOUT ;", f"    USE {SUPPLY_USE[p]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            o += [f"    DIRECTION {directions[p]} ;", "    USE SIGNAL ;"]
+            if directions[p] == "INPUT" and gate_area.get(p):
+                o += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area[p]:.4f} LAYER Metal1 ;"]
+        o += ["    PORT", "      LAYER Metal1 ;"] + [rect(b) for b in pins[p]] + ["    END", f"  END {p}"]
+    allpins = db.Region([b for v in pins.values() for b in v])
+    obs = []
+    for name in OBS_LAYERS:
+        reg = _region(ly, top, name)
+        if name == "Metal1":
+            reg = reg - allpins
+        rs = _rects(reg)
+        if rs:
+            obs += [f"      LAYER {name} ;"] + [rect(b) for b in rs]
+    if obs:
+        o += ["  OBS"] + obs + ["  END"]
+    o.append(f"END {cell}")
+    return "\n".join(o) + "\n"
+
+
+def gate_areas(cell: str) -> dict[str, float]:
+    """um^2 of gate (W*L) on each net of the schematic."""
+    from nutile import netlists
+    from nutile.netlists.parse import parse
+    sub = parse(netlists.load(cell), cell)
+    out: dict[str, float] = {}
+    for m in sub.mos:
+        out[m.g] = out.get(m.g, 0.0) + m.w * m.l / 1e6
+    return out
+
+
+def write_lef(cells: list[str], cells_dir: Path) -> str:
+    from nutile.cells.library import verilog
+    o = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    for c in cells:
+        o.append(macro(Path(cells_dir) / f"{c}.gds", c, verilog_directions(verilog(c)), gate_areas(c)))
+    o.append("END LIBRARY")
+    return "\n".join(o) + "\n"
+
+
+# ---------------------------------------------------------------- checking a LEF against a GDS
+
+def parse_macro(lef_text: str, cell: str) -> dict:
+    """{'size': (w, h), 'pins': {name: {layer: [(x1,y1,x2,y2)]}}, 'obs': {layer: [...]}} in um."""
+    m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", lef_text, re.S | re.M)
+    if not m:
+        raise KeyError(f"no MACRO {cell}")
+    body = m.group(1)
+    sz = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
+    res = {"size": (float(sz.group(1)), float(sz.group(2))), "pins": {}, "obs": {}}
+
+    def shapes(block):
+        out, cur = {}, None
+        for line in block.splitlines():
+            t = line.split()
+            if t[:1] == ["LAYER"]:
+                cur = t[1]
+            elif t[:1] == ["RECT"]:
+                out.setdefault(cur, []).append(tuple(float(v) for v in t[1:5]))
+        return out
+
+    for pm in re.finditer(r"^\s*PIN (\w+)\s*$(.*?)^\s*END \1\s*$", body, re.S | re.M):
+        res["pins"][pm.group(1)] = shapes(pm.group(2))
+    om = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", body, re.S | re.M)
+    if om:
+        res["obs"] = shapes(om.group(1))
+    return res
+
+
+def check_lef_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
+    """Problems of the MACRO `cell` against its GDS (empty list: consistent). Checked: SIZE is the
+    prBoundary; every port of the GDS has a PIN and no PIN is extra; every PIN's RECTs cover
+    exactly that net's Metal1.pin shapes (nothing off them, nothing of them left out); every OBS
+    RECT lies on drawn metal of its layer and no Metal1 OBS overlaps a pin shape."""
+    pins, bnd, ly, top = pin_shapes(gds, cell)
+    dbu = ly.dbu
+    mac = parse_macro(lef_text, cell)
+    bad = []
+    to_box = lambda r: db.Box(round(r[0] / dbu) + bnd.left, round(r[1] / dbu) + bnd.bottom,
+                              round(r[2] / dbu) + bnd.left, round(r[3] / dbu) + bnd.bottom)
+    if (round(mac["size"][0] / dbu), round(mac["size"][1] / dbu)) != (bnd.width(), bnd.height()):
+        bad.append(f"SIZE {mac['size']} != prBoundary {bnd.width() * dbu} x {bnd.height() * dbu}")
+    for p in sorted(set(pins) - set(mac["pins"])):
+        bad.append(f"port {p} has no PIN")
+    for p in sorted(set(mac["pins"]) - set(pins)):
+        bad.append(f"PIN {p} is no port of the GDS")
+    for p in sorted(set(pins) & set(mac["pins"])):
+        layers = mac["pins"][p]
+        if set(layers) - {"Metal1"}:
+            bad.append(f"PIN {p}: shapes on {sorted(set(layers) - {'Metal1'})}, the GDS pins are on Metal1")
+        lef = db.Region([to_box(r) for r in layers.get("Metal1", [])])
+        gds_p = db.Region(pins[p])
+        off = lef - gds_p
+        left = gds_p - lef
+        if not off.is_empty():
+            bad.append(f"PIN {p}: RECT(s) off the GDS pin shape: {[str(b.bbox()) for b in off.each()]}")
+        if not left.is_empty():
+            bad.append(f"PIN {p}: GDS pin shape not in the LEF: {[str(b.bbox()) for b in left.each()]}")
+    allpins = db.Region([b for v in pins.values() for b in v])
+    for lay, rects in mac["obs"].items():
+        reg = db.Region([to_box(r) for r in rects])
+        drawn = _region(ly, top, lay) if lay in OBS_LAYERS else db.Region()
+        if not (reg - drawn).is_empty():
+            bad.append(f"OBS {lay}: RECT(s) where the GDS has no {lay}")
+        if lay == "Metal1" and not (reg & allpins).is_empty():
+            bad.append("OBS Metal1 overlaps a pin shape")
+    return bad
+
+
+def main(argv=None) -> int:
+    from nutile.cells.library import SIGNED_OFF
+    ap = argparse.ArgumentParser(prog="python -m nutile.views.lef")
+    ap.add_argument("-o", "--out", default="views/nutile.lef")
+    ap.add_argument("--cells-dir", default="build/cells")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    cells = a.cells or SIGNED_OFF
+    text = write_lef(cells, Path(a.cells_dir))
+    for c in cells:
+        bad = check_lef_against_gds(text, Path(a.cells_dir) / f"{c}.gds", c)
+        if bad:
+            print(f"{c}: LEF does not match GDS: {bad}", file=sys.stderr)
+            return 1
+    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.out).write_text(text)
+    print(f"wrote {a.out} ({len(cells)} macros, each checked against its GDS)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
