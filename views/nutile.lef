@@ -30,6 +30,8 @@ MACRO nutile_inv_1
         RECT 1.35 2.56 1.53 2.835 ;
         RECT 1.295 2.835 1.585 3.045 ;
         RECT 1.35 3.045 1.53 3.16 ;
+      LAYER Metal2 ;
+        RECT 1.34 0.685 1.54 3.095 ;
     END
   END Y
   PIN VDD
@@ -54,8 +56,6 @@ MACRO nutile_inv_1
       LAYER Metal1 ;
         RECT 0.39 0.22 0.57 1.1 ;
         RECT 0.39 2.56 0.57 3.56 ;
-      LAYER Metal2 ;
-        RECT 1.34 0.685 1.54 3.095 ;
   END
 END nutile_inv_1
 
@@ -104,6 +104,9 @@ MACRO nutile_inv_2
         RECT 2.255 2.835 2.545 3.045 ;
         RECT 0.39 3.045 0.57 3.16 ;
         RECT 2.31 3.045 2.49 3.16 ;
+      LAYER Metal2 ;
+        RECT 0.38 1.945 0.58 3.095 ;
+        RECT 2.3 1.945 2.5 3.095 ;
     END
   END Y
   PIN VDD
@@ -128,9 +131,6 @@ MACRO nutile_inv_2
       LAYER Metal1 ;
         RECT 1.35 0.22 1.53 1.1 ;
         RECT 1.35 2.56 1.53 3.56 ;
-      LAYER Metal2 ;
-        RECT 0.38 1.945 0.58 3.095 ;
-        RECT 2.3 1.945 2.5 3.095 ;
   END
 END nutile_inv_2
 
@@ -183,6 +183,9 @@ MACRO nutile_inv_4
         RECT 3.735 2.835 4.23 3.045 ;
         RECT 4.41 2.835 4.425 3.045 ;
         RECT 0.39 3.045 0.57 3.16 ;
+      LAYER Metal2 ;
+        RECT 1.34 0.685 1.54 2.255 ;
+        RECT 3.26 0.685 3.46 2.255 ;
     END
   END Y
   PIN VDD
@@ -210,9 +213,6 @@ MACRO nutile_inv_4
         RECT 4.23 0.22 4.41 1.1 ;
         RECT 1.35 2.56 1.53 3.56 ;
         RECT 3.27 2.56 3.45 3.56 ;
-      LAYER Metal2 ;
-        RECT 1.34 0.685 1.54 2.255 ;
-        RECT 3.26 0.685 3.46 2.255 ;
   END
 END nutile_inv_4
 
@@ -388,6 +388,8 @@ MACRO nutile_clkbuf_2
         RECT 2.31 2.56 2.49 2.835 ;
         RECT 2.255 2.835 2.545 3.045 ;
         RECT 2.31 3.045 2.49 3.16 ;
+      LAYER Metal2 ;
+        RECT 2.3 0.685 2.5 3.095 ;
     END
   END X
   PIN VDD
@@ -429,7 +431,6 @@ MACRO nutile_clkbuf_2
         RECT 0.335 2.835 0.625 3.045 ;
         RECT 0.39 3.045 0.57 3.14 ;
       LAYER Metal2 ;
-        RECT 2.3 0.685 2.5 3.095 ;
         RECT 0.38 1.945 0.58 3.095 ;
   END
 END nutile_clkbuf_2

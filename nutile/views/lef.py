@@ -5,7 +5,8 @@ Per cell: CLASS CORE on the kit's CoreSite (name and height from the kit's LEF),
 prBoundary, SYMMETRY X Y; one PIN per port with a PORT RECT for every Metal1.pin box of that
 port's net (the net is found by connectivity: Metal1/Via1/Metal2/Via2/Metal3 with the labels on
 Metal1.text); DIRECTION from the Verilog model, VDD/VSS USE POWER/GROUND; ANTENNAGATEAREA of the
-inputs from the schematic; OBS: the Metal1 that is no pin, and all of Metal2/Metal3.
+inputs from the schematic; a signal PIN also carries its net's Metal2/Metal3; OBS: the rest of
+Metal1/Metal2/Metal3.
 
 Deterministic: rectangles sorted, coordinates printed from integer database units.
 
@@ -24,6 +25,8 @@ from nutile.tech.lef import site
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
 OBS_LAYERS = ["Metal1", "Metal2", "Metal3"]
+UPPER = ["Metal2", "Metal3"]          # metal above the pin layer that is part of a pin's net
+_UPPER: dict = {}
 
 
 def _um(v: int, dbu: float) -> str:
@@ -79,6 +82,7 @@ def pin_shapes(gds: Path, cell: str) -> tuple[dict[str, list[db.Box]], db.Box, d
     l2n.connect(lays["Metal1"], txt)
     l2n.extract_netlist()
     pins: dict[str, list[db.Box]] = {}
+    upper: dict[str, dict[str, db.Region]] = {}
     for sh in _region(ly, top, "Metal1.pin").each():
         box = sh.bbox()
         if not sh.is_box():
@@ -88,7 +92,19 @@ def pin_shapes(gds: Path, cell: str) -> tuple[dict[str, list[db.Box]], db.Box, d
         if net is None or not net.name:
             raise ValueError(f"{cell}: Metal1.pin box {box} is on no labelled Metal1 net")
         pins.setdefault(name, []).append(box)
+        if name not in upper:     # the net's Metal2/Metal3 belong to the pin too (a router may land there)
+            upper[name] = {n: l2n.shapes_of_net(net, lays[n], True).merged() for n in UPPER}
+    _UPPER[(str(gds), cell)] = upper
     return {k: sorted(v, key=lambda b: (b.bottom, b.left, b.top, b.right)) for k, v in pins.items()}, bnd.bbox(), ly, top
+
+
+def pin_upper_metal(gds: Path, cell: str) -> dict[str, dict[str, db.Region]]:
+    """{port: {"Metal2": Region, "Metal3": Region}}: the upper metal of each port's net. Without it
+    in the PIN a router sees a pin whose only Metal1 lies under the cell's own Metal2 (an OBS) and
+    finds no access point (OpenROAD DRT-0073 on nutile_inv_1/Y, measured)."""
+    if (str(gds), cell) not in _UPPER:
+        pin_shapes(gds, cell)
+    return _UPPER[(str(gds), cell)]
 
 
 def _rects(reg: db.Region) -> list[db.Box]:
@@ -102,6 +118,7 @@ def _rects(reg: db.Region) -> list[db.Box]:
 
 def macro(gds: Path, cell: str, directions: dict[str, str], gate_area: dict[str, float]) -> str:
     pins, bnd, ly, top = pin_shapes(gds, cell)
+    upper = pin_upper_metal(gds, cell)
     dbu = ly.dbu
     u = lambda v: _um(v, dbu)
     rect = lambda b: f"        RECT {u(b.left - bnd.left)} {u(b.bottom - bnd.bottom)} {u(b.right - bnd.left)} {u(b.top - bnd.bottom)} ;"
@@ -123,13 +140,22 @@ def macro(gds: Path, cell: str, directions: dict[str, str], gate_area: dict[str,
             o += [f"    DIRECTION {directions[p]} ;", "    USE SIGNAL ;"]
             if directions[p] == "INPUT" and gate_area.get(p):
                 o += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area[p]:.4f} LAYER Metal1 ;"]
-        o += ["    PORT", "      LAYER Metal1 ;"] + [rect(b) for b in pins[p]] + ["    END", f"  END {p}"]
-    allpins = db.Region([b for v in pins.values() for b in v])
+        o += ["    PORT", "      LAYER Metal1 ;"] + [rect(b) for b in pins[p]]
+        if p not in SUPPLY_USE:
+            for n in UPPER:
+                rs = _rects(upper[p][n])
+                if rs:
+                    o += [f"      LAYER {n} ;"] + [rect(b) for b in rs]
+        o += ["    END", f"  END {p}"]
+    allpins = {"Metal1": db.Region([b for v in pins.values() for b in v])}
+    for n in UPPER:
+        allpins[n] = db.Region()
+        for p in pins:
+            if p not in SUPPLY_USE:
+                allpins[n] += upper[p][n]
     obs = []
     for name in OBS_LAYERS:
-        reg = _region(ly, top, name)
-        if name == "Metal1":
-            reg = reg - allpins
+        reg = _region(ly, top, name) - allpins[name]
         rs = _rects(reg)
         if rs:
             obs += [f"      LAYER {name} ;"] + [rect(b) for b in rs]
@@ -191,7 +217,8 @@ def parse_macro(lef_text: str, cell: str) -> dict:
 def check_lef_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
     """Problems of the MACRO `cell` against its GDS (empty list: consistent). Checked: SIZE is the
     prBoundary; every port of the GDS has a PIN and no PIN is extra; every PIN's RECTs cover
-    exactly that net's Metal1.pin shapes (nothing off them, nothing of them left out); every OBS
+    exactly that net's Metal1.pin shapes (nothing off them, nothing of them left out) and its
+    Metal2/Metal3 exactly the net's drawn Metal2/Metal3; every OBS
     RECT lies on drawn metal of its layer and no Metal1 OBS overlaps a pin shape."""
     pins, bnd, ly, top = pin_shapes(gds, cell)
     dbu = ly.dbu
@@ -207,8 +234,15 @@ def check_lef_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
         bad.append(f"PIN {p} is no port of the GDS")
     for p in sorted(set(pins) & set(mac["pins"])):
         layers = mac["pins"][p]
-        if set(layers) - {"Metal1"}:
-            bad.append(f"PIN {p}: shapes on {sorted(set(layers) - {'Metal1'})}, the GDS pins are on Metal1")
+        if set(layers) - {"Metal1", *UPPER}:
+            bad.append(f"PIN {p}: shapes on {sorted(set(layers) - {'Metal1', *UPPER})}")
+        for n in UPPER:                 # upper metal of the pin: exactly the net's drawn metal
+            want = pin_upper_metal(gds, cell)[p][n] if p not in SUPPLY_USE else db.Region()
+            got = db.Region([to_box(r) for r in layers.get(n, [])])
+            if not (got - want).is_empty():
+                bad.append(f"PIN {p}: {n} RECT(s) off the net's {n} in the GDS")
+            if not (want - got).is_empty():
+                bad.append(f"PIN {p}: the net's {n} in the GDS is not in the PIN")
         lef = db.Region([to_box(r) for r in layers.get("Metal1", [])])
         gds_p = db.Region(pins[p])
         off = lef - gds_p
