@@ -8,7 +8,7 @@ JOBS   ?= $(shell nproc)   # nproc honours taskset
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench clean lef char
+.PHONY: block all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench clean lef char
 
 all: column
 
@@ -32,6 +32,7 @@ drc lvs pex sim: cells
 
 report: signoff
 	$(BIN)/nutile report -o $(OUT)/cells --to reports/cells.md
+	$(BIN)/python -m nutile.views.libcompare --to reports/cells.md
 
 # the flip-flop beside sg13g2_dfrbp_1, schematic and post-extraction (long: ~120 runs per corner)
 cgcpeff-report: signoff
@@ -58,3 +59,8 @@ bench: $(BIN)/nutile
 
 clean:
 	rm -rf $(OUT)
+
+# a real block: every signed-off row cell beside kit cells through OpenROAD-flow-scripts, then the
+# kit's DRC and LVS on the merged GDS and OpenSTA with nutile's Liberty (reports/block.md)
+block: cells
+	$(BIN)/python -m nutile.views.block --cells $(OUT)/cells --out $(OUT)/block --report reports/block.md

@@ -25,7 +25,9 @@ class LvsResult:
         return self.status == "PASS"
 
 
-def run_lvs(gds: Path, netlist_text: str, rundir: Path, cell: str) -> LvsResult:
+def run_lvs(gds: Path, netlist_text: str, rundir: Path, cell: str, run_mode: str = "flat") -> LvsResult:
+    """run_mode "deep" keeps the layout's cell hierarchy (a routed block: each cell is compared as
+    its own circuit, and labels inside cells do not become top-level ports)."""
     gds, rundir = Path(gds).resolve(), Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     for old in list(rundir.glob("*.lvsdb")) + list(rundir.glob("*.log")):
@@ -33,7 +35,7 @@ def run_lvs(gds: Path, netlist_text: str, rundir: Path, cell: str) -> LvsResult:
     cdl = rundir / f"{cell}.cdl"
     cdl.write_text(netlist_text)
     cmd = [kit_python(), str(kit("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")),
-           f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={rundir}", f"--topcell={cell}"]
+           f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={rundir}", f"--topcell={cell}", f"--run_mode={run_mode}"]
     p = subprocess.run(cmd, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (rundir / "run_lvs.out").write_text(log)
@@ -53,7 +55,7 @@ def _xref(path: Path) -> tuple[bool, str]:
     for cp in xref.each_circuit_pair():
         for np_ in xref.each_net_pair(cp):          # a port must meet the port of its own name
             a, b = np_.first(), np_.second()
-            if a and b and a.pin_count() and a.name != b.name:
+            if a and b and a.pin_count() and a.name.upper() != b.name.upper():   # SPICE ignores case
                 bad.append(f"port {a.name} (layout) matched to {b.name} (schematic)")
         if cp.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
             a, b = cp.first(), cp.second()
