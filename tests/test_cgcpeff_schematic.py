@@ -59,6 +59,6 @@ def test_z_enhanced_by_data_rise(tmp_path):
 
 
 def test_z_enhancement_gone_without_p3(tmp_path):
-    # the check of test_z_enhanced_by_data_rise must fail (measured: ~44 mV left vs ~314 mV)
+    # the check of test_z_enhanced_by_data_rise must fail (measured: -78 mV left vs 369 mV)
     gain, z = _enhancement(plant("Z", "Z_P3_CUT", r"^MP3 "), tmp_path)
     assert gain <= ENHANCEMENT_V, z

@@ -26,7 +26,8 @@ from nutile.views import liberty as L
 from nutile.views.lef import check_lef_against_gds, write_lef
 
 VIEWS = ROOT / "views"
-CELLS = [c for c in SIGNED_OFF if c not in SEQ_CELLS]
+CELLS = [c for c in SIGNED_OFF if c not in SEQ_CELLS]      # characterised (combinational)
+LEF_CELLS = SIGNED_OFF                                     # in the LEF: the flip-flop too
 LEF = VIEWS / "nutile.lef"
 PARTIAL_CELL, PARTIAL_CORNERS = "nutile_nand2_1", ("ss", "ff")
 
@@ -36,9 +37,9 @@ def lib_path(corner):
 
 
 def test_lef_regenerates_byte_identical(cells_dir):
-    text = write_lef(CELLS, cells_dir)
+    text = write_lef(LEF_CELLS, cells_dir)
     assert text == LEF.read_text(), "views/nutile.lef is stale: run `make lef`"
-    for c in CELLS:
+    for c in LEF_CELLS:
         assert check_lef_against_gds(text, cells_dir / f"{c}.gds", c) == []
 
 

@@ -22,10 +22,7 @@ ALL_CELLS = ROW_CELLS + SEQ_CELLS
 
 # cells that are generated, DRC/LVS-checked and measured, but do not yet pass every sign-off
 # check; they do not count as cells until this list drops them (the reason says what fails)
-IN_PROGRESS: dict[str, str] = {
-    "nutile_cgcpeff_1": "the extracted layout fails the clocked function check at tt and ss: with "
-                        "~8 fF of wiring on node Z the pass-transistor pulse no longer captures",
-}
+IN_PROGRESS: dict[str, str] = {}
 SIGNED_OFF = [c for c in ALL_CELLS if c not in IN_PROGRESS]
 
 # storage nodes per sequential cell (the internal Q, its complement, the conditional-discharge

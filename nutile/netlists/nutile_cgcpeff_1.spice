@@ -4,59 +4,87 @@
 * Ports: D CLK ENABLE Q QN VDD VSS.  ENABLE=1 stops the internal clock: nothing is captured.
 * Internal nets: CK0 = NOR(CLK, ENABLE); CK1, CKB = CK0 delayed by two inverters (CKB is the
 *   paper's I1 output); Z = pulse; X = conditional discharge node; QI = storage node (Q polarity);
-*   QBI = its inverse (the paper's Qbar feedback); ni1, n45, n1, nk, pk = stack midpoints.
+*   QBI = its inverse (the paper's Qbar feedback); ni1, n1, n45, n6, nk, pk = stack midpoints.
+* "Window" below = CLK and CKB both high, the time the pass-transistor AND makes Z high. Inside it
+*   CK0 = CK1 = 0; outside it (and in sleep) CLK or CKB is low and CK0 or CK1 is high, so devices
+*   gated by CLK/CKB or CK0/CK1 decode the window at full swing without using the weak Z.
 * LV devices: L = 0.13u (minimum) unless a device must be slow or weak; W >= 0.30u (engine minimum).
-* SG13G2 LV: at 1.08 V (ss) an nMOS pass gate leaves Z at only ~0.58 V, so the pulse is weak and
-* the sizes below were set by the ss corner (see the sizing section of docs/cgcpeff.md).
+* Widths are whole fingers where it matters: the row draws nMOS fingers up to 0.88u and pMOS up to
+*   0.92u, and devices on one gate net get the same finger count, so 0.88/0.92 multiples cost no
+*   extra columns (the slice allows 64 sites).
+* Sizes were set on the Magic-extracted layout at ss (1.08 V, 125 C), where an nMOS pass gate leaves
+* Z at only ~0.69 V (see the sizing section of docs/cgcpeff.md).
 .subckt nutile_cgcpeff_1 D CLK ENABLE Q QN VDD VSS
 * --- I1: NOR replacing the paper's pulse inverter; ENABLE=1 forces CK0 (and so CKB) low.
-* Series pMOS 0.90u: they only recharge CK0 in the low clock phase, 3x a single nMOS to balance.
-* MI1N_A 0.30u/0.50u: slow on purpose, it starts the pulse-width delay when CLK rises.
-MI1P_A ni1 CLK VDD VDD sg13_lv_pmos w=0.90u l=0.13u
-MI1P_B CK0 ENABLE ni1 VDD sg13_lv_pmos w=0.90u l=0.13u
-MI1N_A CK0 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.50u
+* Series pMOS 0.60u: they only recharge CK0 in the low clock phase (0.90u measured no better).
+* MI1N_A 0.30u/0.13u: fast, so CK0 (which gates the keeper cut) follows CLK at once; the
+* pulse-width delay sits in ID1 (MI1N_A at L 0.50u: worst ss sample 0.39 V from mid, vs 0.45 V).
+MI1P_A ni1 CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+MI1P_B CK0 ENABLE ni1 VDD sg13_lv_pmos w=0.60u l=0.13u
+MI1N_A CK0 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MI1N_B CK0 ENABLE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * --- delay chain ID1, ID2 (not in the paper): SG13G2 gates are too fast for one NOR to give a
-* pulse long enough for the 3-high stack under a VDD-Vtn gate. ID1 minimum W at maximum L is
-* the delay element; ID2 at 0.60u drives CKB hard so MN3 can pull Z down against MP3.
-MD1N CK1 CK0 VSS VSS sg13_lv_nmos w=0.30u l=0.50u
-MD1P CK1 CK0 VDD VDD sg13_lv_pmos w=0.30u l=0.50u
+* pulse long enough for the 3-high stack under a VDD-Vtn gate. ID1 minimum W at L 0.30u is the
+* delay element, L 0.30u so the window ends before CLK falls at ss (at L 0.50u: worst ss sample
+* 0.17 V from mid on this layout, and a rising capture lost on an earlier one). ID2 at 0.60u
+* drives CKB (gates of MN2, MN8, MP1B, MK2P).
+MD1N CK1 CK0 VSS VSS sg13_lv_nmos w=0.30u l=0.30u
+MD1P CK1 CK0 VDD VDD sg13_lv_pmos w=0.30u l=0.30u
 MD2N CKB CK1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 MD2P CKB CK1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* --- pulse generator: n-type pass-transistor AND; Z is a weak 1 only while CLK and CKB are both high.
-* MN2 (gate CKB) passes CLK and holds Z low in the low clock phase: 0.50u, Z is a small node.
-* MN3 (gate CLK) passes CKB, so it ends the pulse: 1.20u so it wins over MP3 and X recovers.
-MN2 Z CKB CLK VSS sg13_lv_nmos w=0.50u l=0.13u
-MN3 Z CLK CKB VSS sg13_lv_nmos w=1.20u l=0.13u
-* --- P3: pulse enhancement, lifts Z from VDD-Vtn to VDD once X falls. Minimum W: Z carries only
-* gate load, and a larger P3 holds Z up against MN3 after the pulse (X low, P1 off: lock-up).
-MP3 Z X VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* --- P1: X pull-up gated by Z (open choice, see docs): full strength between pulses, weakened
-* by the VDD-Vtn pulse and off once P3 lifts Z, so the stack has little to fight.
-MP1 X Z VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* --- 3-high discharge stack X-MN4(D)-MN5(QBI)-MN1(Z)-VSS: 2.00u each (folded) because MN1's gate
-* is only ~0.58 V at ss; at 0.80u X did not fall within the pulse at ss.
-MN4 X D n45 VSS sg13_lv_nmos w=2.00u l=0.13u
-MN5 n45 QBI n1 VSS sg13_lv_nmos w=2.00u l=0.13u
-MN1 n1 Z VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-* --- storage node QI: MP2 (gate X) sets it; MN6 (gate Z) passes D=0 into it (open choice: the
-* prose names no path for a falling Q). MP2 1.20u sets QI before X recovers; MN6 1.60u because
-* its gate is the weak pulse (at 1.00u QI stopped at mid-rail at ss).
-MP2 QI X VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-MN6 QI Z D VSS sg13_lv_nmos w=1.60u l=0.13u
-* --- I2: QI -> QBI, p-strong (0.60/0.30) so QBI rises early when MN6 pulls QI down.
-MI2N QBI QI VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MI2P QBI QI VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* --- I3: keeper QBI -> QI, weak (0.30u/0.30u) and conditional: its pull-down is cut by MK1N while
-* X is low (data rising), its pull-up weakened by MK1P while Z is high (data falling).
+* --- pulse generator: n-type pass-transistor AND; Z is a weak 1 only inside the window.
+* MN2 (gate CKB, driven internally) passes CLK and does most of the charging of Z: 2.64u (3
+* fingers); at 1.76u the extracted layout lost rising captures at ss (Q 0.37 V at the sample).
+* MN3 (gate CLK) passes CKB, so it ends the pulse: 0.88u (one finger), it only has to pull Z to
+* CKB = 0 once MP3 lets go (1.76u measured no worse but costs a column).
+MN2 Z CKB CLK VSS sg13_lv_nmos w=2.64u l=0.13u
+MN3 Z CLK CKB VSS sg13_lv_nmos w=0.88u l=0.13u
+* --- P3: pulse enhancement, lifts Z from VDD-Vtn to VDD once X falls. 0.90u (one finger): the
+* lock-up that kept it at minimum is gone since P1 no longer depends on Z (see P1); at 0.50u the
+* enhanced height drops (1.03 vs 1.05 V at ss) with the same function result.
+MP3 Z X VDD VDD sg13_lv_pmos w=0.90u l=0.13u
+* --- P1: X pull-up off only inside the window (open choice, see docs): MP1 (gate CLK) in parallel
+* with MP1B (gate CKB). Full strength outside the window, fully off inside it, so the stack does
+* not fight it and X recovers as soon as CKB falls, whatever Z does. 0.60u each: at 0.90u (more
+* CLK pin load) rising captures were lost at ss on an earlier layout (Q 0.47 V at the sample).
+MP1 X CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+MP1B X CKB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* --- 3-high discharge stack X-MN1(Z)-MN5(QBI)-MN4(D)-VSS, the weak-gated device on top: with
+* D = 1 and QBI = 1 before the edge the lower nodes are already at 0, so only X must be
+* discharged. 1.76u each (2 fingers): MN1 sits above MN4/MN5, and with those at 0.88u the source of
+* MN1 rose and rising captures were lost at ss (extracted proxy, Q 0.0 V at the sample).
+MN1 X Z n1 VSS sg13_lv_nmos w=1.76u l=0.13u
+MN5 n1 QBI n45 VSS sg13_lv_nmos w=1.76u l=0.13u
+MN4 n45 D VSS VSS sg13_lv_nmos w=1.76u l=0.13u
+* --- storage node QI: MP2 (gate X) sets it, 1.84u (2 fingers): at 0.92u rising captures were lost
+* at ss (Q 0.43 V at the sample).
+* Falling-Q path (open choice): MN6 (gate CLK) and MN8 (gate CKB) in series pass D into QI inside
+* the window, gated at full swing instead of by the weak Z. 0.88u each: at 0.50u the extracted
+* layout lost falling captures at ss (Q 0.61 V at the sample). D = 1 is passed too (up to
+* VDD-Vtn), which helps MP2 but cannot set QI alone (with MP2 or MN1 cut no 1 is captured).
+MP2 QI X VDD VDD sg13_lv_pmos w=1.84u l=0.13u
+MN6 QI CLK n6 VSS sg13_lv_nmos w=0.88u l=0.13u
+MN8 n6 CKB D VSS sg13_lv_nmos w=0.88u l=0.13u
+* --- I2: QI -> QBI. p 1.84u (2 fingers, same columns as 0.88u since the QI-gated devices already
+* fold in two) so QBI rises early when MN6/MN8 pull QI down (with 0.88u an earlier layout left Q
+* at 0.46-0.48 V at the ss sample after a falling capture, within 80 mV of mid); n 0.88u.
+MI2N QBI QI VSS VSS sg13_lv_nmos w=0.88u l=0.13u
+MI2P QBI QI VDD VDD sg13_lv_pmos w=1.84u l=0.13u
+* --- I3: keeper QBI -> QI, weak (0.30u/0.30u) and cut inside the window: its pull-down through
+* MK1N (gate CK0) || MK2N (gate CK1), its pull-up through MK1P (gate CLK) || MK2P (gate CKB).
+* Outside the window (and in sleep) one device of each pair is on, so QI is always static.
 MI3N QI QBI nk VSS sg13_lv_nmos w=0.30u l=0.30u
-MK1N nk X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MK1N nk CK0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MK2N nk CK1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MI3P QI QBI pk VDD sg13_lv_pmos w=0.30u l=0.30u
-MK1P pk Z VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* --- output stage: Q = not QBI, QN = not Q, sized like the kit's _1 outputs (n 0.74u, p 1.12u,
-* the pMOS folded). Buffered so the output load never reaches the storage node.
-MI4N Q QBI VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MI4P Q QBI VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MI5N QN Q VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MI5P QN Q VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MK1P pk CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+MK2P pk CKB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* --- output stage: Q = not QBI (n 0.88u, p 1.84u, two fingers each), QN = not QI (n 0.74u,
+* p 1.12u like the kit's _1 outputs). QN is taken from QI, not from Q, so it does not lag Q by a
+* stage (QN = not Q lost the ss check: QN 0.81 V at the sample). Buffered so the output load
+* never reaches the storage node.
+MI4N Q QBI VSS VSS sg13_lv_nmos w=0.88u l=0.13u
+MI4P Q QBI VDD VDD sg13_lv_pmos w=1.84u l=0.13u
+MI5N QN QI VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MI5P QN QI VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 .ends nutile_cgcpeff_1

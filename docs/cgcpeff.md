@@ -15,82 +15,125 @@ ENABLE = 1 holds Q (the internal clock is stopped). No reset.
 | CK0 | NOR(CLK, ENABLE) — the paper's I1, a NOR instead of an inverter | MI1P_A, MI1P_B (series), MI1N_A, MI1N_B |
 | CK1, CKB | CK0 delayed by inverters ID1, ID2; CKB is the inverted, delayed clock | MD1N/P, MD2N/P |
 | Z | pulse: n-type pass-transistor AND of CLK and CKB | MN2 (gate CKB, passes CLK), MN3 (gate CLK, passes CKB), MP3 |
-| X | conditional discharge node | MP1 (pull-up), stack MN4(D)–MN5(QBI)–MN1(Z) |
-| QI | storage node, Q polarity | MP2 (gate X) sets, MN6 (gate Z, source D) clears, keeper I3 |
+| X | conditional discharge node | MP1 ‖ MP1B (pull-up), stack MN1(Z)–MN5(QBI)–MN4(D) |
+| QI | storage node, Q polarity | MP2 (gate X) sets, MN6–MN8 (gates CLK, CKB, from D) clear, keeper I3 |
 | QBI | inverse of QI, the paper's Qbar feedback to MN5 | I2 (MI2N/P) |
-| Q, QN | outputs: Q = not QBI, QN = not Q | I4 (MI4N/P), I5 (MI5N/P) |
+| Q, QN | outputs: Q = not QBI, QN = not QI | I4 (MI4N/P), I5 (MI5N/P) |
 
-How it works: at a rising CLK edge with ENABLE = 0, CLK and CKB are both high for the delay of
-I1 + ID1 + ID2, and Z rises to a weak 1 (VDD − Vtn). If D = 1 and QBI = 1 (Q = 0), X discharges
-through MN4, MN5, MN1; X low turns on MP2 (QI rises) and MP3 (Z goes to full VDD, which strengthens
-MN1 and widens the pulse: the conditional enhancement). When QI flips, QBI falls, MN5 cuts the
-stack. When CKB falls, MN3 pulls Z to 0, MP1 turns on and X returns high. If D = 0 while Z is
-high, MN6 pulls QI to 0. ENABLE = 1 keeps CK0 = CKB = 0, so Z never rises and MN1, MN6 stay off.
+The *window* is the time CLK and CKB are both high after a rising edge (ENABLE = 0): the
+pass-transistor AND makes Z high only then. Inside it CK0 = CK1 = 0; outside it, and in sleep,
+CLK or CKB is low and CK0 or CK1 is high. Devices gated by CLK/CKB or CK0/CK1 therefore know the
+window at full swing, while the paper's devices gated by the weak Z (MN1) keep their role.
+
+How it works: at a rising CLK edge with ENABLE = 0, Z rises to a weak 1 (VDD − Vtn) for the window
+(delay of I1 + ID1 + ID2). P1 (MP1 ‖ MP1B) is off inside the window. If D = 1 and QBI = 1 (Q = 0),
+X discharges through MN1, MN5, MN4; X low turns on MP2 (QI rises) and MP3 (Z goes to full VDD,
+which strengthens MN1: the conditional enhancement). When QI flips, QBI falls and MN5 cuts the
+stack. When CKB falls the window closes: MP1B pulls X up, MP3 turns off and MN3 pulls Z to 0.
+Inside the window MN6–MN8 connect QI to D, so D = 0 clears QI; D = 1 is passed too (up to
+VDD − Vtn), which helps MP2 but cannot set QI alone. The keeper I3 is cut inside the window.
+ENABLE = 1 keeps CK0 = CKB = 0, so Z never rises and MN1, MN6–MN8 stay off; the keeper and P1 are on.
 
 ## Choices the prose leaves open (made here)
 
+Effects marked *(proxy)* were measured on the Magic extraction of the committed layout with one
+device changed in place (width, length or gate net; diffusion scaled with the width), with
+`nutile.bench.ff.function` at ss; "worst sample" is the sampled Q/QN value nearest to VDD/2
+(the committed cell: 0.50 V away from VDD/2 on its own extraction, 0.45 V on the layout the
+proxies used).
+
 1. **Which pass transistor passes what.** MN3 has gate CLK and passes CKB (so MN3 ends the pulse,
-   as the prose says); MN2 has gate CKB and passes CLK.
+   as the prose says); MN2 has gate CKB and passes CLK. MN2 does most of the charging of Z, so it
+   is the wide one (2.64u): at 1.76u an extracted layout lost rising captures at ss (Q 0.37 V at
+   the sample); 2.64u raised the ss plain Z height from 0.67 to 0.69 V and passed.
 2. **Delay chain (ID1, ID2, 4 devices) after the NOR.** Not in the prose. The NOR alone gave a
-   ~60 ps pulse at 0.6 V in SG13G2 and X did not move; the chain sets the pulse width.
-3. **Order and gates of the stack:** X–MN4(D)–MN5(QBI)–MN1(Z)–VSS, the clocked device at the bottom.
-4. **P1 and its gate.** SCCERFF's P1 is always on; with an always-on P1 the weak-gated stack could
-   not pull X low enough at ss even at the minimum-W/maximum-L P1. P1 here is gated by Z: full
-   strength between pulses (X is static, not dynamic), weak during the pulse. Risk this creates:
-   X low → MP3 holds Z high → P1 off (lock-up); it is broken by MN3 (1.20u) beating MP3 (0.30u).
-5. **Falling-Q path.** The prose names none. MN6 (gate Z) passes D into QI, a single device
-   (pass-transistor feed-through). Cost: D drives QI during the pulse.
-6. **Output stage and keeper.** QI/QBI with a conditional keeper I3: its pull-down is cut by MK1N
-   (gate X) while data rises and its pull-up is weakened by MK1P (gate Z) while the pulse is high
-   (2 devices beyond a plain keeper; without them the capture failed at ss). Q and QN are buffered
-   (I4, I5) so output load does not reach QI; QN = not Q lags Q by one inverter.
-7. **Pulse height reference.** Z height/width in the report: plain = a pulse with D = 0 held;
+   ~60 ps pulse at 0.6 V in SG13G2 and X did not move; the chain sets the pulse width. The NOR
+   pull-down is fast (L 0.13u) and ID1 is the delay element at L 0.30u, so the window closes
+   before CLK falls at ss; with ID1 at L 0.50u the window outlasted the clock high phase at ss and
+   Z was left floating high into the low phase (worst sample 0.17 V *(proxy)*; a rising capture
+   lost on an earlier layout).
+3. **Order and gates of the stack:** X–MN1(Z)–MN5(QBI)–MN4(D)–VSS, the weak-gated device on top.
+   With D = 1 and QBI = 1 before the edge the lower nodes are already at 0, so only X is
+   discharged. Measured on an earlier variant of this schematic with estimated wiring caps:
+   enhanced Z 0.92 V at ss with MN1 on top vs 0.77 V with MN1 at the bottom. Cost: MN1's source is the stack midpoint, so MN4 and
+   MN5 must stay wide (at 0.88u rising captures were lost at ss, Q 0.0 V *(proxy)*).
+4. **P1 and its gate.** SCCERFF's P1 is always on; an always-on P1 could not be beaten at ss by a
+   weak-gated stack. The earlier choice (P1 gated by Z) locked up on the extracted layout: X low →
+   P3 holds Z up → P1 off → X stays low. Now P1 is two pMOS in parallel, MP1 (gate CLK) and MP1B
+   (gate CKB): off exactly inside the window, full strength outside it, and X recovers when CKB
+   falls whatever Z does. With P1 gated by Z (one 0.30u device) the committed layout loses the
+   falling capture at edge 3 at tt and ss *(proxy)*. Cost: 1 device and CLK/CKB gate load.
+5. **Falling-Q path.** The prose names none. MN6 (gate CLK) and MN8 (gate CKB) in series connect D
+   to QI inside the window (a full-swing window instead of the weak Z as gate). With the earlier
+   single MN6 gated by Z the committed layout fails tt and ss *(proxy)*. Cost: 1 device; D drives QI
+   inside the window (hold time ~ window width).
+6. **Output stage and keeper.** QI/QBI with a keeper I3 whose pull-down is cut by MK1N (gate CK0)
+   ‖ MK2N (gate CK1) and pull-up by MK1P (gate CLK) ‖ MK2P (gate CKB): the keeper is off inside
+   the window and on outside it (QI is never dynamic, also in sleep). Measured alternatives
+   *(proxy)*: pull-down cut by X instead (the earlier choice) passes with worst sample 0.28 V;
+   pull-up cut by Z passes with 0.44 V; both earlier gates together 0.24 V; an ungated keeper loses
+   rising captures at ss (Q 0.49 V). Q is buffered from QBI (I4) and QN from QI (I5), so QN does
+   not lag Q by a stage: with QN = not Q, QN was 0.81 V at the ss sample *(proxy)*.
+7. **No Z clamp.** A pull-down on Z gated by CK0 (tried against the lock-up) fights Z's rise while
+   CK0 is still falling: rising captures lost at ss (Q 0.0 V) *(proxy)*. Not used; the lock-up is
+   removed by choice 4 instead. What remains: after a captured 1 at ss, Z can float high into the
+   low phase until CKB rises (width of the enhanced pulse ~1.7 ns at ss); MN1 is on then but MN5
+   is off (QBI = 0), MN6–MN8 and P1 do not use Z, so nothing is disturbed.
+8. **Pulse height reference.** Z height/width in the report: plain = a pulse with D = 0 held;
    data rise = the pulse after D went 0 → 1 with Q = 0.
 
 ## Transistor count
 
-27 here vs the paper's 21: the same core (NOR 4, MN1–MN6, MP1–MP3, I2, I3, I4, I5 = 21) plus the
-delay chain (4) and the keeper gating (2). The paper's own split of its 21 is not in the prose.
+31 here vs the paper's 21: the same core (NOR 4, MN1–MN6, MP1–MP3, I2, I3, I4, I5 = 21) plus the
+delay chain (4), the window-gated second P1 (MP1B) and falling-path device (MN8) (2), and the
+keeper cut (MK1N, MK2N, MK1P, MK2P: 4). The paper's own split of its 21 is not in the prose.
 
 ## Sizing (SG13G2 LV, 1.2 V; engine limits W ≥ 0.30u, 0.13u ≤ L ≤ 0.50u)
 
-The ss corner (1.08 V, 125 °C) set the sizes: the pass-transistor AND leaves Z at ~0.58 V, just
-above Vtn, so every device that must act during a plain pulse is wide and every device that fights
-it is minimum or gated. Each size was changed until the function bench passed at tt, ss and ff
-with the driven-input bench, and is commented in the netlist:
+Sizes were set on the Magic extraction at ss (1.08 V, 125 °C), where the pass-transistor AND
+leaves Z at ~0.69 V. The row draws nMOS fingers up to 0.88u and pMOS up to 0.92u, and devices on
+one gate net get the same finger count, so widths are 0.88/0.92 multiples where a device is wide;
+the layout is 62 sites (the slice allows 64). Every size is commented in the netlist:
 
-- stack MN1/MN4/MN5 2.00u (0.80u: X did not fall within the pulse at ss);
-- MN6 1.60u (1.00u: QI stopped at mid-rail at ss when clearing);
-- MP2 1.20u (sets QI before X recovers); MP3 0.30u and MN3 1.20u (no Z lock-up);
-- I2 p-strong 0.60/0.30 (QBI rises early when QI is cleared);
-- keeper MI3N/P 0.30u/0.30u, weak; NOR pull-down MI1N_A and ID1 0.30u/0.50u: delay elements;
-- I4, I5 n 0.74u / p 1.12u like the kit's _1 outputs.
+- MN2 2.64u, MN3 0.88u (choice 1); MP3 0.90u (0.50u: enhanced Z 1.03 V vs 1.05 V at ss);
+- stack MN1/MN5/MN4 1.76u each (choice 3); MP1/MP1B 0.60u (0.90u lost rising captures at ss on
+  an earlier layout, Q 0.47 V);
+- MP2 1.84u (0.92u: rising captures lost at ss, Q 0.43 V *(proxy)*); MN6/MN8 0.88u (0.50u: an
+  extracted layout lost falling captures at ss, Q 0.61 V);
+- I2 n 0.88u / p 1.84u (p at 0.88u left Q at 0.46–0.48 V at the ss sample after a falling capture
+  on an earlier layout); I4 n 0.88u / p 1.84u; I5 n 0.74u / p 1.12u like the kit's _1 outputs;
+- keeper MI3N/P 0.30u/0.30u (weak), its cut devices 0.30u; NOR pull-up 0.60u, pull-down 0.30u;
+  ID1 0.30u/0.30u (delay), ID2 0.60u.
 
-Known weaknesses: CLK→Q is ~2x the kit flip-flop's (weak pulse, 3-high stack); hold time equals
-the pulse width; pin power is high (CLK drives MN2's source). Figures: `reports/cgcpeff.md`.
+Known weaknesses: CLK→Q is slower than the kit flip-flop's (weak pulse, 3-high stack); hold time
+is about the window width (D drives QI through MN6–MN8 inside it); the CLK pin drives MN2's
+source (Z's charge) as well as gates. `reports/cgcpeff.md` was measured on the earlier 27-device
+schematic and is not regenerated here.
 
-## After extraction: what fails and what was tried (2026-12-16)
+## Extracted layout (2026-12-16)
 
-The layout (60 sites, DRC 0, LVS PASS, spacing measured = claimed) fails the clocked function
-check on its Magic extraction at tt and ss; the cell stays in `IN_PROGRESS`. Measured on the
-extracted netlist (`nutile.bench.ff.function`, Q sampled 0.9 ns after each rising edge):
+The committed netlist builds (`nutile.cells.library.build`) to 62 sites, 46 fingers; DRC 0, LVS
+PASS, storage-node spacing measured = claimed (`nutile.verify.signoff.signoff_cell`). On its
+Magic extraction (`ff.function`, Q sampled 0.9 ns after each rising edge, 15 edges with sleep):
 
-- Extracted wiring (Magic, cthresh 0, summed per net): QBI 10.9 fF, Q 8.6, Z 8.0, X 7.1, CLK 6.2,
-  QI 6.0 fF. Z height plain / data rise: 689 / 1043 mV at tt, 611 / 606 mV at ss (no enhancement
-  at ss: X does not fall within the pulse).
-- Failure mechanism seen in the waveforms: after a data rise X is low and P3 holds Z up. Between
-  CLK falling and CKB rising (MN3 and MN2 both off) and all through sleep (CKB = 0) Z has no
-  pull-down, so P3 charges it, P1 (gate Z) stays off, X stays low for the whole low phase and the
-  raised Z passes D into QI through MN6 (edge 6 at tt: a falling capture lost).
-- A Z clamp (nMOS Z to VSS, gate CK1) removes that lock-up. Sizing trials on the extracted netlist
-  with device widths scaled in place passed tt but never ss (Q later than 0.9 ns, or the pulse
-  outlasting the clock's high phase). One re-laid-out trial (clamp, MN3 2.4u, MN2 1.2u, MP3 0.6u,
-  MP2 1.6u, I2 1.2/0.6u, delay devices at L 0.3u) gave 76 sites (the slice allows 64) and still
-  lost falling captures at tt after extraction; it was not kept. A 6u/4u stack was faster in the
-  proxy but placed at 127 sites and did not route.
-- What it points to: the pass-transistor pulse at ~0.6 V (ss) leaves no margin for ~8 fF on Z and
-  ~7 fF on X; the next step is a shorter Z/X wiring objective in placement (the cell is one 60-site
-  row, so Z spans most of it) before any further sizing.
-- Heavier placement weights on the current schematic (Z 20 / X 10 and Z 40 / X 20 instead of 6 / 3;
-  60 and 62 sites) did not help: extracted Z plain height 650 / 655 mV at tt, and falling (Z 20)
-  or rising (Z 40) captures were lost at tt and ss. The wiring length alone is not the lever.
+| corner | function | Z plain height / width | Z data-rise height / width | worst sample vs VDD/2 |
+|---|---|---|---|---|
+| tt (1.20 V, 25 °C) | pass | 779 mV / 467 ps | 1177 mV / 741 ps | 0.60 V |
+| ss (1.08 V, 125 °C) | pass | 686 mV / 744 ps | 1053 mV / 1699 ps | 0.50 V |
+
+Extracted wiring (Magic, cthresh 0, coupling counted on both nets): CKB 9.8 fF, QI 8.5, n1 7.9,
+CLK 7.1, QBI 5.7, X 5.3, Z 3.5 fF (Z was 8.0 fF on the 27-device layout, where it also fed MN6 and
+MK1P). Schematic Z heights: plain / data rise 788 / 1157 mV at tt, 700 / 1041 mV at ss; with P3's
+drain cut the data-rise pulse is 78 mV *below* the plain one at tt (the enhancement test's fault).
+
+What failed on the way (all on extracted layouts unless marked):
+- The 27-device schematic (60 sites): lost captures at tt and ss (P1-by-Z lock-up, weak Z on MN6).
+  Sizing only, heavier Z/X placement weights, and a CK1-gated Z clamp did not fix it (76 and 127
+  sites for the wider trials).
+- Window-gated P1 and falling path with a CK0-gated Z clamp and a slow NOR (two layouts, keeper
+  pull-down cut by CK0/CK1 or by X): tt passed, ss lost rising captures (Q 0.0 V) and falling ones
+  (Q 0.92–1.09 V); the clamp held Z down while the slow NOR output fell.
+- Without the clamp and with a fast NOR, keeper cut by CK0/CK1 and CLK/CKB, MN2 1.76u: ss rising
+  captures lost (Q 0.37 V at the sample). MN2 2.64u passed (k1 layout, falling Q 0.46–0.48 V:
+  within 80 mV of mid), I2 p 1.84u gave the committed margin.
+- MP1/MP1B and MN6/MN8 at 0.50u on one layout: falling captures lost at ss (Q 0.61 V).
