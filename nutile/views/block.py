@@ -1,0 +1,219 @@
+"""A real block: tests/cases/block (Verilog using every signed-off nutile row cell and kit cells)
+taken through OpenROAD-flow-scripts (the kit's ihp-sg13g2 platform plus nutile's LEF, Liberty and
+GDS), then signed off outside the flow: the kit's DRC (--no_density) on the merged GDS, the kit's
+LVS against the routed netlist (OpenROAD write_cdl + the kit's and nutile's cell netlists), and
+OpenSTA reading nutile's Liberty, with every nutile instance's arcs reported.
+
+    python -m nutile.views.block [--cells DIR] [--out DIR] [--report reports/block.md]
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from nutile import netlists
+from nutile.cells.library import ROW_CELLS, SIGNED_OFF
+from nutile.pdk import stdcell
+from nutile.verify.drc import run_drc
+from nutile.verify.lvs import run_lvs
+
+ROOT = Path(__file__).resolve().parents[2]
+CASE = ROOT / "tests" / "cases" / "block"
+DESIGN = "nutile_block"
+PLATFORM_CDL = "platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl"
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def flow_home() -> Path:
+    fh = os.environ.get("FLOW_HOME")
+    if not fh or not (Path(fh) / "Makefile").exists():
+        raise BlockError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder")
+    return Path(fh)
+
+
+def block_cells() -> list[str]:
+    """The nutile cells the block instantiates (all signed-off row cells)."""
+    text = (CASE / f"{DESIGN}.v").read_text()
+    used = sorted(set(re.findall(r"^\s*(nutile_\w+)\s+\w+\s*\(", text, re.M)))
+    missing = [c for c in ROW_CELLS if c in SIGNED_OFF and c not in used]
+    if missing:
+        raise BlockError(f"the block does not use signed-off row cells {missing}")
+    return used
+
+
+def _progress(msg):
+    print(f"[block] {msg}", file=sys.stderr, flush=True)
+
+
+def run_flow(cells_dir: Path, work: Path) -> dict:
+    """ORFS from Verilog to the final GDS and CDL; returns {stage: seconds} from its own table."""
+    fh = flow_home()
+    cdl = work / "nutile_cells.cdl"                      # nutile's masters for write_cdl and LVS
+    cdl.write_text("".join(netlists.load(c) + "\n" for c in block_cells()))
+    env = dict(os.environ, NUTILE_ROOT=str(ROOT), NUTILE_CELLS=str(cells_dir.resolve()),
+               CDL_FILE=f"{fh / PLATFORM_CDL} {cdl}")
+    args = ["make", "-C", str(fh), f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={work / 'orfs'}"]
+    log = work / "orfs.log"
+    with open(log, "w") as f:
+        for target in ([], [str(results(work) / "6_final.cdl")]):
+            _progress(f"ORFS {' '.join(target) or 'flow'} (log {log})")
+            p = subprocess.run(args + target, env=env, stdout=f, stderr=subprocess.STDOUT)
+            if p.returncode:
+                tail = "\n".join(log.read_text().splitlines()[-15:])
+                raise BlockError(f"OpenROAD-flow-scripts failed (rc {p.returncode}); see {log}\n{tail}")
+    stages = {}
+    for m in re.finditer(r"^(\d_\d?_?\w+)\s+(\d+)\s+\d+\s+\S+\s*$", log.read_text(), re.M):
+        stages[m.group(1)] = int(m.group(2))
+    return stages
+
+
+def results(work: Path) -> Path:
+    return work / "orfs" / "results" / "ihp-sg13g2" / DESIGN / "base"
+
+
+def lvs_netlist(work: Path) -> str:
+    """The routed netlist (write_cdl) with the masters it refers to."""
+    fh = flow_home()
+    parts = [(results(work) / "6_final.cdl").read_text(), (fh / PLATFORM_CDL).read_text(),
+             (work / "nutile_cells.cdl").read_text()]
+    return "\n".join(parts)
+
+
+def sta(work: Path, cells: list[str]) -> dict:
+    """OpenSTA on the routed netlist with nutile's typ Liberty and the kit's: worst setup and hold
+    slack, and report_dcalc of every input-to-output arc of every nutile instance (an arc the
+    Liberty lacks prints no delay)."""
+    res = results(work)
+    kit_lib = stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    v = (res / "6_final.v").read_text()
+    insts = re.findall(r"^\s*(nutile_\w+)\s+(\S+)\s*\(", v, re.M)
+    tcl = [f"read_liberty {kit_lib}", f"read_liberty {ROOT / 'views' / 'nutile_typ_1p20V_25C.lib'}",
+           f"read_verilog {res / '6_final.v'}", f"link_design {DESIGN}",
+           f"read_sdc {res / '6_final.sdc'}", f"read_spef {res / '6_final.spef'}",
+           "report_worst_slack -max -digits 4", "report_worst_slack -min -digits 4"]
+    from nutile.cells.library import verilog
+    from nutile.views.lef import verilog_directions
+    arcs_asked = []
+    for master, inst in insts:          # every input -> output arc of every nutile instance
+        d = verilog_directions(verilog(master))
+        for i in (p for p, k in d.items() if k == "INPUT"):
+            for o in (p for p, k in d.items() if k == "OUTPUT"):
+                tcl += [f"puts \"ARC {inst} {master} {i} {o}\"",
+                        f"report_dcalc -from {{{inst}/{i}}} -to {{{inst}/{o}}} -max"]
+                arcs_asked.append((inst, i, o))
+    tcl.append("exit")
+    script = work / "sta.tcl"
+    script.write_text("\n".join(tcl) + "\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True)
+    (work / "sta.log").write_text(p.stdout + p.stderr)
+    if p.returncode:
+        raise BlockError(f"sta failed; see {work / 'sta.log'}")
+    slacks = re.findall(r"^worst slack (?:max |min )?(\S+)", p.stdout, re.M)   # max, then min
+    wns, whs = (slacks + [None, None])[:2]
+    arcs = {}
+    for blk in re.split(r"^(?=ARC )", p.stdout, flags=re.M)[1:]:
+        inst, master, i, o = blk.split("\n", 1)[0].split()[1:5]
+        arcs[(inst, i, o)] = (master, len(re.findall(r"^Delay = ", blk, re.M)))
+    if wns is None or whs is None or sorted(arcs) != sorted(arcs_asked):
+        raise BlockError(f"sta output not understood; see {work / 'sta.log'}")
+    return {"wns_ns": float(wns), "whs_ns": float(whs),          # the Liberty's time unit is ns
+            "arcs": len(arcs), "unannotated": sorted(f"{i}/{a}->{o}" for (i, a, o), (_, n) in arcs.items() if n == 0)}
+
+
+def cell_usage(work: Path) -> dict[str, int]:
+    v = (results(work) / "6_final.v").read_text()
+    use: dict[str, int] = {}
+    for m in re.finditer(r"^\s*((?:sg13g2|nutile)_\w+)\s+\S+\s*\(", v, re.M):
+        use[m.group(1)] = use.get(m.group(1), 0) + 1
+    return dict(sorted(use.items()))
+
+
+def run(cells_dir: Path, out: Path) -> dict:
+    out.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    cells = block_cells()
+    for c in cells:
+        if not (cells_dir / f"{c}.gds").exists():
+            raise BlockError(f"{cells_dir / (c + '.gds')} missing: run `make cells` first")
+    stages = run_flow(cells_dir, out)
+    gds = results(out) / "6_final.gds"
+    _progress("kit DRC on the merged GDS")
+    t = time.time()
+    drc = run_drc(gds, out / "drc", topcell=DESIGN)
+    stages["signoff_drc"] = round(time.time() - t)
+    _progress("kit LVS against the routed netlist")
+    t = time.time()
+    lvs = run_lvs(gds, lvs_netlist(out), out / "lvs", DESIGN, run_mode="deep")
+    stages["signoff_lvs"] = round(time.time() - t)
+    _progress("OpenSTA with nutile's Liberty")
+    timing = sta(out, cells)
+    return {"cells": cell_usage(out), "drc": drc.errors, "drc_total": drc.total,
+            "lvs": lvs.status, "lvs_detail": lvs.detail, "timing": timing, "stages_s": stages,
+            "area": area(out), "total_s": round(time.time() - t0)}
+
+
+def area(work: Path) -> dict:
+    cfg = (CASE / "config.mk").read_text()
+    die = [float(x) for x in re.search(r"^export DIE_AREA\s*=\s*(.+)$", cfg, re.M).group(1).split()]
+    core = [float(x) for x in re.search(r"^export CORE_AREA\s*=\s*(.+)$", cfg, re.M).group(1).split()]
+    log = work / "orfs" / "logs" / "ihp-sg13g2" / DESIGN / "base" / "6_report.log"
+    util = None
+    if log.exists():
+        m = re.findall(r"Design area (\S+) um\^2 (\S+)% utilization", log.read_text())
+        util = f"{m[-1][0]} um² ({m[-1][1]} % of the core)" if m else None
+    return {"die_um2": (die[2] - die[0]) * (die[3] - die[1]),
+            "core_um2": (core[2] - core[0]) * (core[3] - core[1]), "design_um2_util": util}
+
+
+def report(r: dict) -> str:
+    t = r["timing"]
+    lines = ["# nutile block through OpenROAD", "",
+             "Generated by `make block` (`python -m nutile.views.block`): tests/cases/block/nutile_block.v "
+             "through OpenROAD-flow-scripts (ihp-sg13g2 platform + views/nutile.lef, views/*.lib, nutile GDS), "
+             "then the kit's DRC (--no_density) and LVS on the merged GDS and OpenSTA with nutile's typ "
+             "Liberty. Numbers are measured, nothing edited.", "",
+             "| quantity | value |", "|---|---|",
+             f"| clock | 4.0 ns (tests/cases/block/constraint.sdc) |",
+             f"| worst setup slack (typ, SPEF) | {t['wns_ns']:.3f} ns |",
+             f"| worst hold slack (typ, SPEF) | {t['whs_ns']:.3f} ns |",
+             f"| nutile arcs (every input to output of every nutile instance) | {t['arcs']}, of which without a Liberty delay: {len(t['unannotated'])} {t['unannotated'] or ''} |",
+             f"| die / core area | {r['area']['die_um2']:.0f} / {r['area']['core_um2']:.0f} um² |",
+             f"| design area, utilisation | {r['area']['design_um2_util']} |",
+             f"| kit DRC (--no_density) | {r['drc_total']} errors {r['drc'] or ''} |",
+             f"| kit LVS | {r['lvs']} ({r['lvs_detail']}) |",
+             f"| total time | {r['total_s']} s |", "",
+             "## Cells used", "", "| cell | instances |", "|---|---|"]
+    lines += [f"| {c} | {n} |" for c, n in r["cells"].items()]
+    lines += ["", "## Time per stage (s)", "", "| stage | s |", "|---|---|"]
+    lines += [f"| {s} | {v} |" for s, v in r["stages_s"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m nutile.views.block")
+    ap.add_argument("--cells", default="build/cells")
+    ap.add_argument("--out", default="build/block")
+    ap.add_argument("--report", default=None)
+    a = ap.parse_args(argv)
+    out = Path(a.out).resolve()        # ORFS runs in its own folder
+    if (out / "orfs").exists():
+        shutil.rmtree(out / "orfs")          # ORFS resumes from stale results otherwise
+    r = run(Path(a.cells).resolve(), out)
+    text = report(r)
+    if a.report:
+        Path(a.report).write_text(text)
+    print(text)
+    ok = r["drc_total"] == 0 and r["lvs"] == "PASS" and not r["timing"]["unannotated"]
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
