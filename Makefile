@@ -18,7 +18,8 @@ $(BIN)/nutile: pyproject.toml
 	$(BIN)/pip install -q -e .
 	touch $@
 
-# The column (issue 5) is composed from the cells; until it lands, the default job builds every cell.
+# The column (issue 5) is composed from the cells; until it lands, the default job builds every cell
+# (row cells, the flip-flop and the CML cells).
 column: cells
 
 cells: $(BIN)/nutile

@@ -15,11 +15,13 @@ def _jobs(n):
 
 def cmd_cells(args) -> int:
     from nutile.cells.library import ALL_CELLS, build
-    cells = args.cells or ALL_CELLS
+    from nutile.cells import cml_cells
+    cells = args.cells or ALL_CELLS + cml_cells.CML_CELLS
     out = Path(args.out)
     failed = 0
     with ProcessPoolExecutor(_jobs(args.jobs)) as ex:
-        futs = {ex.submit(build, c, out): c for c in cells}
+        futs = {ex.submit(cml_cells.build if c in cml_cells.CML_CELLS else build, c, out): c
+                for c in cells}
         for i, f in enumerate(as_completed(futs), 1):
             c = futs[f]
             try:

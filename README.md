@@ -7,7 +7,7 @@ rule values, signed off with the kit's DRC and LVS decks, Magic extraction and n
 ## Set-up (a fresh machine with the tools of DEVELOPERS.md and `PDK_ROOT` pointing at the kit)
 
 ```sh
-make          # build the default job (today: every row cell, into build/cells)
+make          # build the default job (today: every cell, into build/cells; the column is issue 5)
 make test     # rebuild every cell from source and run every check (pytest)
 ```
 
@@ -62,9 +62,12 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 
 | cell | status |
 |---|---|
-| nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md) |
-| nutile_cgcpeff_1 | in progress (`IN_PROGRESS` in nutile/cells/library.py): DRC 0, LVS PASS, spacing measured = claimed, but the extracted netlist does not yet capture at tt/ss (reports/cgcpeff.md, docs/cgcpeff.md) |
-| CML cells (nutile_cml2cmos_1, nutile_cmos2cml_1, bias, clock entry, end-cap) | schematics and pre-layout benches only (reports/cml.md, docs/slice-spec.md); no layout yet |
+| nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
+| nutile_cgcpeff_1 (31 devices, 62 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); in the LEF; no Liberty yet (sequential characterisation not written) |
+| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted chain captures at 1 Gb/s tt; not signed off at ss; wider than the slice of docs/slice-spec.md |
+| nutile_endcap | tie strips only: DRC 0; the kit's LVS cannot compare a cell with no devices (test marked xfail with the reason) |
+
+The column (issue 5) is not built yet: `make` builds every cell.
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
 
@@ -72,10 +75,13 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 
 | command | what it does |
 |---|---|
-| `make cells` | generate every row cell: `build/cells/<cell>.gds` + `.json` |
-| `make signoff` | DRC, LVS, extraction and extracted simulation of every cell (parallel) |
+| `make cells` | generate every cell (row cells, flip-flop, CML cells): `build/cells/<cell>.gds` + `.json` |
+| `make signoff` | DRC, LVS, extraction and extracted simulation of every row cell and the flip-flop (parallel) |
 | `make drc` / `make lvs` / `make pex` / `make sim` | one sign-off stage alone |
-| `make report` | sign off, then write `reports/cells.md` |
+| `make report` | sign off, then write `reports/cells.md` (with the Liberty beside the kit's) |
+| `make lef` / `make char` | `views/nutile.lef` from the GDS / `views/*.lib` from ngspice on the extractions |
+| `make block` | the OpenROAD block of `tests/cases/block`, its DRC/LVS/STA: `reports/block.md` |
+| `make cgcpeff-report` / `make cml-report` / `make seu` | the flip-flop, CML and SEU benches (reports/*.md) |
 | `make bench` | solve time per cell (not a test) |
 | `make test` | the CI test suite (below) |
 | `.venv/bin/nutile cells -o DIR [CELL …]` | the CLI behind the targets |
@@ -100,6 +106,13 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
   planted renamed and a mirrored kit cell must be found);
 - CGCPEFF: schematic function at tt/ss, sleep, Z enhancement (and each with a planted fault);
   layout DRC/LVS, storage-node spacing measured = claimed (and a one-track cut caught);
+- CML layouts: DRC 0 and LVS PASS per cell, the converter's swapped inputs and a cut load resistor
+  caught by LVS, the extracted converter/flop/driver chain captures (and inverts with swapped inputs);
+- views: LEF and typ Liberty regenerate byte-identical (slow/fast: one cell), every LEF pin equals
+  the GDS pin shapes (a pin moved one site is caught), one arc per cell re-simulated off-grid within
+  10 % of the Liberty (a halved delay is caught), OpenSTA and OpenROAD read them;
+- the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
+  errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;
 - CML schematics (swing, bias, converter levels, chain capture, swapped inputs invert) and the SEU
   bench (Qcrit follows load and keeper; bisection = direct sweep on an inverter-pair latch).
 
