@@ -86,3 +86,23 @@ reader (3-terminal poly form `R n1 n2 sub model params`, rewritten by `custom_re
 | `nutile_endcap` | VDD VSS | ties only, empty schematic |
 
 Measured values: `reports/cml.md` (`python -m nutile.bench.cml_report`).
+
+## Measured against this page (2026-12-16)
+
+The generated leaves do not fit the two-row, 64-site slice above; the numbers here are the
+layouts' own (`nutile cells`, JSON `width_sites`), and the spec values are not yet changed to them:
+
+| leaf | sites | spec budget |
+|---|---|---|
+| nutile_cgcpeff_1 | 62 | 64 (row 0) |
+| nutile_cml2cmos_1 + nutile_cmos2cml_1 | 56 + 58 = 114 | 64 (row 1) |
+| nutile_cml_clkentry | 88 | 64 |
+| nutile_cml_bias | 28 | 64 |
+| nutile_endcap | 64 (drawn to `SLICE_SITES`) | 64 |
+
+The tiling that exists (`nutile/column/compose.py`, DRC 0 for N = 1, 2) therefore stacks a data
+slice as three rows (converter, flip-flop, driver; 3 x 3.78 um) on a column as wide as the widest
+leaf (88 sites, 42.24 um), rows alternately mirrored so that rails are shared; the end-cap row
+covers 64 of the 88 sites. Wiring between the leaves, the column schematic and the column LVS are
+not done. Either the CML leaves get narrower (fewer, wider tail units) or this page moves to three
+rows per slice; that decision is open.
