@@ -40,7 +40,7 @@ cgcpeff-report: signoff
 	$(BIN)/python -m nutile.cells.cgcpeff_report $(OUT)/cells reports/cgcpeff.md
 
 cml-report: $(BIN)/nutile
-	$(BIN)/python -m nutile.bench.cml_report
+	$(BIN)/python -m nutile.bench.cml_post $(OUT)/cells
 
 seu: $(BIN)/nutile
 	$(BIN)/python -m nutile.bench.seu_report

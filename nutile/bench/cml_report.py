@@ -81,7 +81,7 @@ ROWS = {   # cell: [(label, bench, field, scale, format)]
 
 
 def render(res, post):
-    out = ["# CML cells: pre-layout benches", "",
+    out = ["# CML cells: benches pre-layout and (when given) post-extraction", "",
            f"Corners: {', '.join(SIGNOFF)} (nutile.bench.corners). IREF {spec.IREF_NOM * 1e6:g} uA, "
            f"CML load {spec.CML_LOAD * 1e15:g} fF per output, CLK load {spec.CLK_LOAD * 1e15:g} fF, "
            f"input edges {spec.INPUT_EDGE * 1e12:g} ps, target swing {spec.SWING * 1e3:g} mV "
