@@ -110,18 +110,21 @@ PAPER_ROWS = ["—", PAPER["transistors"], PAPER["area"], PAPER["dq"], PAPER["cl
               PAPER["leak"], PAPER["pdp"], PAPER["z_plain"], PAPER["z_rise"]]
 
 
-def table(corner, cg, kit, post, cg_dut, kit_dut, post_dut, area_um2):
+def table(corner, cg, kit, post, cg_dut, kit_dut, post_dut, area_um2, kpost=None, kpost_dut=None):
     c = CORNERS[corner]
     head = (f"### {corner}: {c.mos}, {c.vdd:.2f} V, {c.temp:g} °C\n\n"
             "| quantity | CGCPEFF schematic | CGCPEFF post-extraction | sg13g2_dfrbp_1 | "
-            "paper CGCPEFF 90 nm, 1.5 V (for comparison only) |\n|---|---|---|---|---|\n")
+            "sg13g2_dfrbp_1 post-extraction (Magic, kit GDS) | "
+            "paper CGCPEFF 90 nm, 1.5 V (for comparison only) |\n|---|---|---|---|---|---|\n")
     a = rows(cg, cg_dut.transistors, area_um2)
     b = rows(kit, kit_dut.transistors, kit_area_um2())
     p = rows(post, post_dut.transistors, area_um2) if post else None
+    k = rows(kpost, kpost_dut.transistors, kit_area_um2()) if kpost else None
     lines = []
     for i, (label, v) in enumerate(a):
         pv = p[i][1] if p else "(not run: no extracted netlist given)"
-        lines.append(f"| {label} | {v} | {pv} | {b[i][1]} | {PAPER_ROWS[i]} |")
+        kv = k[i][1] if k else "(not run)"
+        lines.append(f"| {label} | {v} | {pv} | {b[i][1]} | {kv} | {PAPER_ROWS[i]} |")
     return head + "\n".join(lines) + "\n"
 
 
@@ -144,6 +147,22 @@ Z width is measured at 50 % VDD; a pulse that stays below it is reported as "< 5
 """
 
 
+def kit_extracted(workdir: Path) -> ff.Dut:
+    """sg13g2_dfrbp_1 extracted by Magic from the kit's GDS (read in place, extracted under build/),
+    its latch nets found from the kit netlist by connectivity (nutile.bench.seu.match_nets)."""
+    from nutile.bench.seu import kit_gds, kit_text, match_nets
+    from nutile.verify.extract import magic_extract
+    ex = magic_extract(kit_gds(), "sg13g2_dfrbp_1", Path(workdir))
+    kit = kit_text()
+    kports = tuple(kit.splitlines()[0].split()[2:])
+    m = match_nets(kit, ex.text, kports)
+    state = tuple((m[n], pol) for n, pol in ff.kit_dfrbp().state if n in m)
+    if len(state) != len(ff.kit_dfrbp().state):
+        raise RuntimeError("extracted sg13g2_dfrbp_1: latch nets not all matched to the kit netlist")
+    return ff.Dut("sg13g2_dfrbp_1", ff.to_ngspice(ex.text), tuple(ex.ports), None,
+                  ff.count_transistors(ex.text), state)
+
+
 def main(corners=("tt", "ss"), extracted: dict | None = None, area_um2: float | None = None,
          out="reports/cgcpeff.md", root="build/bench/ff", workers=None) -> Path:
     """extracted: {corner: (subckt_text, ports)} of an extracted CGCPEFF, filling the
@@ -161,7 +180,11 @@ def main(corners=("tt", "ss"), extracted: dict | None = None, area_um2: float | 
             text, ports = extracted[corner]
             post_dut = ff.cgcpeff(text, ports)
             post = ff.characterise(post_dut, corner, Path(root) / "extracted", workers)
-        parts.append(table(corner, cg, kit, post, cg_dut, kit_dut, post_dut, area_um2))
+        kpost, kpost_dut = None, None
+        if extracted:
+            kpost_dut = kit_extracted(Path(root) / "kit_pex")
+            kpost = ff.characterise(kpost_dut, corner, Path(root) / "kit_extracted", workers)
+        parts.append(table(corner, cg, kit, post, cg_dut, kit_dut, post_dut, area_um2, kpost, kpost_dut))
     parts.append(NOTES)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
