@@ -28,6 +28,7 @@ from nutile.views.lef import check_lef_against_gds, write_lef
 VIEWS = ROOT / "views"
 CELLS = [c for c in SIGNED_OFF if c not in SEQ_CELLS]      # characterised (combinational)
 LEF_CELLS = SIGNED_OFF                                     # in the LEF: the flip-flop too
+CHAR_CELLS = SIGNED_OFF                                    # in the Liberty: the flip-flop too
 LEF = VIEWS / "nutile.lef"
 PARTIAL_CELL, PARTIAL_CORNERS = "nutile_nand2_1", ("ss", "ff")
 
@@ -69,7 +70,7 @@ def regenerated(cells_dir, tmp_path_factory):
     PARTIAL_CELL at the other corners (all three corners in full take ~5.5 min on 2 cores, over
     this file's CI budget; `make char` regenerates them all)."""
     work = tmp_path_factory.mktemp("char")
-    libs = C.characterize(CELLS, ("tt",), cells_dir, work, jobs())
+    libs = C.characterize(CHAR_CELLS, ("tt",), cells_dir, work, jobs())
     libs.update(C.characterize([PARTIAL_CELL], PARTIAL_CORNERS, cells_dir, work, jobs()))
     return libs
 
@@ -83,11 +84,18 @@ def _head(text):
     return text[:text.index("  cell (")]
 
 
+def _templates(head):
+    return re.findall(r"^  \w+_template \(\w+\) \{.*?^  \}$", head, re.S | re.M)
+
+
 @pytest.mark.parametrize("corner", PARTIAL_CORNERS)
 def test_liberty_other_corners_regenerate_byte_identical(regenerated, corner):
     """Library header, templates and one whole cell of the slow and fast files, byte for byte."""
     committed = lib_path(corner).read_text()
-    assert _head(regenerated[corner]) == _head(committed)
+    new, old = _head(regenerated[corner]), _head(committed)
+    first = "  lu_table_template"                       # library attributes: equal
+    assert new[:new.index(first)] == old[:old.index(first)]
+    assert set(_templates(new)) <= set(_templates(old)) and _templates(new), "templates differ"
     assert L.cell_block(regenerated[corner], PARTIAL_CELL) == L.cell_block(committed, PARTIAL_CELL), \
         f"{lib_path(corner).name}: {PARTIAL_CELL} differs from a fresh characterisation: run `make char`"
 
@@ -212,3 +220,29 @@ def test_failed_simulation_raises_never_a_number(cells_dir, tmp_path):
     with pytest.raises(C.SimError):
         C.row_job(spec, spec.arcs[0], "tt", 0, slews, loads, str(tmp_path), str(tmp_path / "cache"))
     assert not list((tmp_path / "cache").glob("*.json"))
+
+
+def test_flipflop_offgrid_clk_to_q_matches_liberty_and_halved_delay_fails(cells_dir, tmp_path):
+    """CLK->Q of nutile_cgcpeff_1 re-simulated on its extraction at an off-grid (slew, load):
+    within 10 % of the Liberty's bilinear value for Q rise/fall delay and transition; the same
+    check fails once the Liberty's Q cell_rise is halved."""
+    from nutile.bench import charseq as S
+    cell = S.CELL
+    slew, load = _offgrid(cell)
+    text, ports = S.extracted(cells_dir, tmp_path)
+    pt = S.clkq_row(text, ports, "tt", slew, [load], str(tmp_path), str(tmp_path / "cache"))[0]
+    lib = lib_path("tt").read_text()
+
+    def problems(lib_text):
+        bad = []
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            i1, i2, v = L.read_table(lib_text, cell, "Q", "CLK", kind)
+            want, got = L.bilinear(i1, i2, v, slew, load), pt[f"q_{kind}"]
+            if abs(want - got) > 0.10 * abs(got):
+                bad.append(f"{kind}: Liberty {want:.5g} ns, simulated {got:.5g} ns")
+        return bad
+    assert problems(lib) == []
+    halved = L.scale_table(lib, cell, "Q", "CLK", "cell_rise", 0.5)
+    assert halved != lib
+    bad = problems(halved)
+    assert len(bad) == 1 and bad[0].startswith("cell_rise"), bad

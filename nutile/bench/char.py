@@ -365,6 +365,9 @@ def combinational_cell(spec: CellSpec, slews, loads, rows: dict, leak: dict) -> 
 def characterize(cells, corners, cells_dir: Path, work: Path, jobs: int, log=print) -> dict[str, str]:
     """{corner: Liberty text}: every cell at every corner, row runs in `jobs` processes."""
     os.environ["OMP_NUM_THREADS"] = "1"
+    from nutile.cells.library import SEQ_CELLS
+    seq = [c for c in cells if c in SEQ_CELLS]
+    cells = [c for c in cells if c not in SEQ_CELLS]
     work = Path(work).resolve()
     cache = work / "cache"
     specs = {c: cell_spec(c, cells_dir, work) for c in cells}
@@ -400,6 +403,13 @@ def characterize(cells, corners, cells_dir: Path, work: Path, jobs: int, log=pri
             rows = {w: r for (kk, cc, w), r in res.items() if kk == k and cc == c and w != "leak"}
             lib_cells.append(combinational_cell(specs[c], slews, loads, rows, res[(k, c, "leak")]))
         templates = [kit_template(k, DELAY_TEMPLATE), kit_template(k, POWER_TEMPLATE)]
+        for c in seq:                    # the flip-flop: nutile.bench.charseq
+            from nutile.bench import charseq
+            slews, loads = kit_indices(k, c)
+            log(f"{k} {c}: CLK->Q rows, setup/hold bisections, leakage")
+            cell, ct = charseq.cell(k, cells_dir, work, slews, loads, templates[0], templates[1], jobs)
+            lib_cells.append(cell)
+            templates.append(ct)
         lib = L.Library(cor.lib_name, cor.vdd, cor.temp,
                         f"nutile: ngspice on Magic-extracted layouts, {cor.mos} {cor.res}", templates, lib_cells)
         out[k] = L.write(lib)
@@ -407,7 +417,7 @@ def characterize(cells, corners, cells_dir: Path, work: Path, jobs: int, log=pri
 
 
 def main(argv=None) -> int:
-    from nutile.cells.library import SIGNED_OFF, SEQ_CELLS
+    from nutile.cells.library import SIGNED_OFF
     ap = argparse.ArgumentParser(prog="python -m nutile.bench.char")
     ap.add_argument("-o", "--out", default="views")
     ap.add_argument("--cells-dir", default="build/cells")
@@ -416,11 +426,7 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=0)
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    cells = a.cells or [c for c in SIGNED_OFF if c not in SEQ_CELLS]
-    seq = [c for c in cells if c in SEQ_CELLS]
-    if seq:
-        print(f"char: sequential cells are not characterised yet: {seq}", file=sys.stderr)
-        return 2
+    cells = a.cells or list(SIGNED_OFF)
     corners = a.corners.split(",")
     libs = characterize(cells, corners, Path(a.cells_dir), Path(a.work),
                         a.jobs or len(os.sched_getaffinity(0)), log=lambda s: print(s, flush=True))
