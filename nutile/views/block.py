@@ -1,4 +1,4 @@
-"""A real block: tests/cases/block (Verilog using every signed-off nutile row cell and kit cells)
+"""A real block: tests/cases/block (Verilog using every signed-off nutile cell and kit cells)
 taken through OpenROAD-flow-scripts (the kit's ihp-sg13g2 platform plus nutile's LEF, Liberty and
 GDS), then signed off outside the flow: the kit's DRC (--no_density) on the merged GDS, the kit's
 LVS against the routed netlist (OpenROAD write_cdl + the kit's and nutile's cell netlists), and
@@ -16,7 +16,7 @@ import time
 from pathlib import Path
 
 from nutile import netlists
-from nutile.cells.library import ROW_CELLS, SIGNED_OFF
+from nutile.cells.library import ROW_CELLS, SEQ_CELLS, SIGNED_OFF
 from nutile.pdk import stdcell
 from nutile.verify.drc import run_drc
 from nutile.verify.lvs import run_lvs
@@ -42,7 +42,7 @@ def block_cells() -> list[str]:
     """The nutile cells the block instantiates (all signed-off row cells)."""
     text = (CASE / f"{DESIGN}.v").read_text()
     used = sorted(set(re.findall(r"^\s*(nutile_\w+)\s+\w+\s*\(", text, re.M)))
-    missing = [c for c in ROW_CELLS if c in SIGNED_OFF and c not in used]
+    missing = [c for c in ROW_CELLS + SEQ_CELLS if c in SIGNED_OFF and c not in used]
     if missing:
         raise BlockError(f"the block does not use signed-off row cells {missing}")
     return used
@@ -103,7 +103,9 @@ def sta(work: Path, cells: list[str]) -> dict:
     arcs_asked = []
     for master, inst in insts:          # every input -> output arc of every nutile instance
         d = verilog_directions(verilog(master))
-        for i in (p for p, k in d.items() if k == "INPUT"):
+        # a flip-flop's arcs start at its clock (D and ENABLE have constraints, not arcs)
+        ins = ["CLK"] if master in SEQ_CELLS else [p for p, k in d.items() if k == "INPUT"]
+        for i in ins:
             for o in (p for p, k in d.items() if k == "OUTPUT"):
                 tcl += [f"puts \"ARC {inst} {master} {i} {o}\"",
                         f"report_dcalc -from {{{inst}/{i}}} -to {{{inst}/{o}}} -max"]
@@ -184,7 +186,7 @@ def report(r: dict) -> str:
              f"| clock | 4.0 ns (tests/cases/block/constraint.sdc) |",
              f"| worst setup slack (typ, SPEF) | {t['wns_ns']:.3f} ns |",
              f"| worst hold slack (typ, SPEF) | {t['whs_ns']:.3f} ns |",
-             f"| nutile arcs (every input to output of every nutile instance) | {t['arcs']}, of which without a Liberty delay: {len(t['unannotated'])} {t['unannotated'] or ''} |",
+             f"| nutile arcs (input to output; a flip-flop's CLK to Q and QN) | {t['arcs']}, of which without a Liberty delay: {len(t['unannotated'])} {t['unannotated'] or ''} |",
              f"| die / core area | {r['area']['die_um2']:.0f} / {r['area']['core_um2']:.0f} um² |",
              f"| design area, utilisation | {r['area']['design_um2_util']} |",
              f"| kit DRC (--no_density) | {r['drc_total']} errors {r['drc'] or ''} |",

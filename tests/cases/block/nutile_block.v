@@ -1,6 +1,7 @@
 // A small block that a digital flow places and routes beside the kit's cells: a 4-bit shift
 // register (kit flip-flops, mapped by synthesis) whose stages pass through every nutile
-// combinational row cell, instantiated by hand so synthesis cannot replace them.
+// combinational row cell, and nutile's CGCPEFF retiming the output, all instantiated by hand so
+// synthesis cannot replace them.
 module nutile_block (
     input  wire       clk,
     input  wire       rst_n,
@@ -9,7 +10,9 @@ module nutile_block (
     input  wire       en_b,
     output reg  [3:0] q,
     output wire       dout,
-    output wire       parity
+    output wire       parity,
+    output wire       cap_q,
+    output wire       cap_qn
 );
     wire clk_b;           // the flip-flops' clock, from nutile's clock buffer
     wire s0, s1, s2, s3, s3b;
@@ -20,6 +23,8 @@ module nutile_block (
     nutile_nor2_1   u_nor    (.A(q[1]), .B(en_b), .Y(s2));
     nutile_inv_2    u_inv2   (.A(q[2]), .Y(s3));
     nutile_inv_4    u_inv4   (.A(q[3]), .Y(s3b));         // the block output drive
+    // the hardened flip-flop retimes the output; en_b high puts it to sleep (holds)
+    nutile_cgcpeff_1 u_ff    (.D(s3b), .CLK(clk_b), .ENABLE(en_b), .Q(cap_q), .QN(cap_qn));
 
     always @(posedge clk_b or negedge rst_n)
         if (!rst_n) q <= 4'b0000;
