@@ -3,13 +3,14 @@ pitch, each row's cell placed along x by CP-SAT, rows alternately mirrored so ne
 share their rail (VDD with VDD, VSS with VSS), continuous Metal1 rails across the column width.
 
 What is here: placement and tiling (abutment of every leaf with its neighbours, checked by the kit's
-DRC). What is not yet here: the wiring between cells (converter -> flop -> driver, CLK, BIAS,
-ENABLE) and so no column LVS; the column is not the README's main job until it has them.
+DRC) and, with `wire=True` (default), the wiring between the cells on Metal4/Metal5
+(nutile/column/route.py) against the column schematic (nutile/column/schematic.py).
 
 A data slice is three rows, bottom to top: the CML-to-CMOS converter, the CGCPEFF, the CMOS-to-CML
 driver (the two CML cells are too wide to share a row; docs/cml-layout.md). The column is, bottom
 to top: end-cap, bias, clock entry, N data slices, end-cap.
 """
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,7 +20,7 @@ from ortools.sat.python import cp_model
 from nutile.draw.shapes import write_gds
 from nutile.solve.report import solve
 from nutile.tech.row import row
-from nutile.views.lef import pin_shapes
+from nutile.views.lef import pin_shapes, pin_upper_metal
 
 N_RANGE = (1, 64)
 DATA_SLICE = ["nutile_cml2cmos_1", "nutile_cgcpeff_1", "nutile_cmos2cml_1"]
@@ -80,7 +81,11 @@ def place_rows(leaves: list[Leaf], time_limit: float = 10.0):
     return [solver.Value(x) * site for x in xs], width, rep
 
 
-def compose(cells_dir: Path, n: int, out: Path) -> dict:
+def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple | None = None) -> dict:
+    """Tile (and with `wire`, route) the column; writes `out` (GDS) and, when wired, the column
+    schematic `<out stem>.cdl` and the report `<out stem>.json`. `swap` = (row, pin, pin): a
+    planted fault for the tests, the two pins' nets exchanged in the routing only (the schematic
+    stays right, so LVS must fail)."""
     names = rows_of(n)
     cache = {}
     leaves = [cache.setdefault(nm, leaf(cells_dir, nm)) for nm in names]
@@ -95,20 +100,42 @@ def compose(cells_dir: Path, n: int, out: Path) -> dict:
         src.read(str(cells_dir / f"{nm}.gds"))
         cells[nm] = ly.create_cell(nm)
         cells[nm].copy_tree(src.cell(nm))
+    trans = []
     for r, (nm, x) in enumerate(zip(names, xs)):
         if r % 2 == 0:
             tr = db.Trans(x, r * t.height)                       # VSS below, VDD above
         else:
             tr = db.Trans(db.Trans.M0, x, (r + 1) * t.height)    # mirrored: shares the rail below
         top.insert(db.CellInstArray(cells[nm].cell_index(), tr))
+        trans.append(tr)
     m1 = ly.layer(*_layer("Metal1"))
     for r in range(len(names) + 1):                 # rails over the whole width, gaps included
         y = r * t.height
         top.shapes(m1).insert(db.Box(0, y - t.rail_w // 2, width, y + t.rail_w // 2))
     top.shapes(ly.layer(*_layer("prBoundary"))).insert(db.Box(0, 0, width, len(names) * t.height))
+    rec = {"cell": top.name, "n": n, "rows": names, "x_nm": xs, "width_um": width / 1000,
+           "height_um": len(names) * t.height / 1000, "place": rep.as_dict(), "gds": str(out)}
+    if wire:
+        from nutile.column import route, schematic
+        rows = []
+        for r, (nm, tr, nets) in enumerate(zip(names, trans, schematic.pin_nets(names))):
+            pins = pin_shapes(cells_dir / f"{nm}.gds", nm)[0]
+            if swap and swap[0] == r:
+                nets = dict(nets)
+                nets[swap[1]], nets[swap[2]] = nets[swap[2]], nets[swap[1]]
+            rows.append((r, tr, nets, pins, pin_upper_metal(cells_dir / f"{nm}.gds", nm)))
+        terms = route.terminals(ly, top, rows, t.height, width, schematic.ports(n))
+        sol, rrep = route.route(terms, width, len(names) * t.height)
+        route.draw(ly, top, sol, width)
+        rec["route"] = rrep.as_dict()
+        rec["trunks_nm"] = {k: list(v) for k, v in sol["nets"].items()}
+        cdl = Path(out).with_suffix(".cdl")
+        cdl.write_text(schematic.column_netlist(n, names))
+        rec["cdl"] = str(cdl)
     write_gds(ly, out)
-    return {"cell": top.name, "n": n, "rows": names, "x_nm": xs, "width_um": width / 1000,
-            "height_um": len(names) * t.height / 1000, "place": rep.as_dict(), "gds": str(out)}
+    if wire:
+        Path(out).with_suffix(".json").write_text(json.dumps(rec, indent=1, default=str) + "\n")
+    return rec
 
 
 def _layer(name):

@@ -103,6 +103,37 @@ layouts' own (`nutile cells`, JSON `width_sites`), and the spec values are not y
 The tiling that exists (`nutile/column/compose.py`, DRC 0 for N = 1, 2) therefore stacks a data
 slice as three rows (converter, flip-flop, driver; 3 x 3.78 um) on a column as wide as the widest
 leaf (88 sites, 42.24 um), rows alternately mirrored so that rails are shared; the end-cap row
-covers 64 of the 88 sites. Wiring between the leaves, the column schematic and the column LVS are
-not done. Either the CML leaves get narrower (fewer, wider tail units) or this page moves to three
+covers 64 of the 88 sites. Wiring, column schematic and column LVS: see "Column wiring" below.
+Either the CML leaves get narrower (fewer, wider tail units) or this page moves to three
 rows per slice; that decision is open.
+
+## Column wiring
+
+`nutile/column/route.py` (called by `compose`, wire=True) wires the tiled column above the leaves,
+which use Metal1..Metal3 only; the column schematic is `nutile/column/schematic.py`
+(`.subckt nutile_column_N<n>`, ports DINP<k> DINN<k> DOUTP<k> DOUTN<k> written `DINP0` .., then
+CKP CKN IREF ENABLE VDD VSS; the leaf pin -> column net table `pin_nets` is read by both the
+schematic and the router).
+
+| layer | use | grid |
+|---|---|---|
+| Metal4 | horizontal stubs, one per terminal, from its access stack to its net's trunk; port stubs from the left edge | tracks every 0.42 um from the column origin (= the cells' Metal1 track grid, 9 per row; rails on tracks 0, 9, ..) |
+| Metal5 | one vertical trunk per net (BIAS, CLK, ENABLE, supplies, and the slice-local nets D<k>, Q<k>, QN<k>, ports) | columns at the site centres, 0.48 um pitch |
+| Via1/Metal2/Via2/Metal3/Via3 | pin access stack on a pin's Metal1 (or Via2+Metal3 pad on the net's own Metal2, or Via3 on its own Metal3) | Metal2/Metal3 pads 0.72 x 0.20 along the track, else 0.39 square, else 0.20 x 0.72 across; Metal2 may strap the Via1 track to another track of the row |
+
+Every rail is a terminal of VSS (even rails) or VDD (odd rails); each supply trunk joins all of
+them. Ports: Metal4 stub from x = 0, Metal4.pin (50/2) 0.48 um long and a Metal4.text (50/25)
+label; the kit LVS takes them as the top circuit's pins (checked in the extracted netlist).
+
+Access points are filtered geometrically (pads clear other-net leaf Metal2/Metal3 by Mn.b, or
+join the own net's metal without a new width/space error; vias clear leaf vias by Vn.b/V1.b;
+Via1 enclosure in Metal1 by the pin or a Metal1 pad clearing other Metal1 by M1.b). CP-SAT picks
+one access point per terminal and one column per net: stub and trunk intervals NoOverlap per
+track/column (widened by half the space; pads off their track reserve the tracks they reach),
+objective total wire length.
+
+Measured 2026-12-16 with the leaves of `nutile cells` (one CP-SAT worker, deterministic limit
+20): N = 1 routes OPTIMAL in ~38 s wall, N = 2 FEASIBLE (gap 3 %) in ~260 s, N = 4 FEASIBLE (gap
+6 %) in ~290 s; each N: kit DRC (`--no_density`) 0 and kit LVS (deep) PASS. A column routed with
+the driver's A/AN nets swapped fails LVS (tests/test_column_tiling.py). The route time grows with
+N; N = 8 and above are not measured.
