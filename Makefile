@@ -3,7 +3,8 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 OUT    ?= build
-N      ?= 8
+# bits of the column (N=1, 2, 4 measured; 8 and up route slowly, not yet measured)
+N      ?= 4
 JOBS   ?= $(shell nproc)   # nproc honours taskset
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -18,9 +19,9 @@ $(BIN)/nutile: pyproject.toml
 	$(BIN)/pip install -q -e .
 	touch $@
 
-# The column (issue 5) is composed from the cells; until it lands, the default job builds every cell
-# (row cells, the flip-flop and the CML cells).
+# The column: every cell, then the N-bit column tiled and wired, with the kit's DRC and LVS on it.
 column: cells
+	$(BIN)/nutile column -n $(N) --cells $(OUT)/cells -o $(OUT)/column
 
 cells: $(BIN)/nutile
 	$(BIN)/nutile cells -o $(OUT)/cells -j $(JOBS)

@@ -53,6 +53,30 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_column(args) -> int:
+    """Tile and wire the N-bit column from built cells, then the kit's DRC and LVS (deep) on it."""
+    from nutile.column.compose import ColumnError, compose, rows_of
+    from nutile.verify.drc import run_drc
+    from nutile.verify.lvs import run_lvs
+    try:
+        rows_of(args.n)                          # refuse a bad N before anything is written
+    except ColumnError as e:
+        print(f"nutile: {e}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    gds = out / f"nutile_column_N{args.n}.gds"
+    print(f"[column] N={args.n}: placing and routing (CP-SAT) from {args.cells}", flush=True)
+    rec = compose(Path(args.cells), args.n, gds)
+    print(f"[column] wrote {gds} ({rec['width_um']} x {rec['height_um']} um); kit DRC ...", flush=True)
+    drc = run_drc(gds, out / f"drc_N{args.n}")
+    print(f"[column] DRC: {drc.total} errors {drc.errors or ''}; kit LVS ...", flush=True)
+    lvs = run_lvs(gds, gds.with_suffix(".cdl").read_text(), out / f"lvs_N{args.n}", gds.stem, run_mode="deep")
+    print(f"[column] LVS: {lvs.status} ({lvs.detail})")
+    rec.update(drc=drc.errors, lvs=lvs.status)
+    gds.with_suffix(".json").write_text(json.dumps(rec, indent=1, default=str) + "\n")
+    return 0 if drc.clean and lvs.ok else 1
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="nutile")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -71,6 +95,11 @@ def main(argv=None) -> int:
     r.add_argument("-o", "--out", default="build/cells")
     r.add_argument("--to", default="reports/cells.md")
     r.set_defaults(fn=cmd_report)
+    c = sub.add_parser("column", help="tile and wire the N-bit column, then DRC and LVS it")
+    c.add_argument("-n", type=int, default=4)
+    c.add_argument("--cells", default="build/cells")
+    c.add_argument("-o", "--out", default="build/column")
+    c.set_defaults(fn=cmd_column)
     args = ap.parse_args(argv)
     try:
         pdk_root()

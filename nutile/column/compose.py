@@ -87,6 +87,7 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
     planted fault for the tests, the two pins' nets exchanged in the routing only (the schematic
     stays right, so LVS must fail)."""
     names = rows_of(n)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     cache = {}
     leaves = [cache.setdefault(nm, leaf(cells_dir, nm)) for nm in names]
     xs, width, rep = place_rows(leaves)

@@ -7,7 +7,7 @@ rule values, signed off with the kit's DRC and LVS decks, Magic extraction and n
 ## Set-up (a fresh machine with the tools of DEVELOPERS.md and `PDK_ROOT` pointing at the kit)
 
 ```sh
-make          # build the default job (today: every cell, into build/cells; the column is issue 5)
+make          # build the default job: every cell, then the N=4 column (build/column), DRC+LVS
 make test     # rebuild every cell from source and run every check (pytest)
 ```
 
@@ -67,7 +67,10 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 | nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted chain captures at 1 Gb/s tt; not signed off at ss; wider than the slice of docs/slice-spec.md |
 | nutile_endcap | tie strips only: DRC 0; the kit's LVS cannot compare a cell with no devices (test marked xfail with the reason) |
 
-The column (issue 5) is not built yet: `make` builds every cell.
+The column: `make column N=4` (the default job) tiles converter / CGCPEFF / driver slices with the
+bias, clock-entry and end-cap rows, wires them by CP-SAT on Metal4/Metal5 and runs the kit's DRC
+and LVS (deep) on it: N = 1, 2, 4 measured DRC 0 and LVS PASS (docs/slice-spec.md). N = 8 and more
+route slowly and are not yet measured; no macro LEF, no column transient yet.
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
 
@@ -75,6 +78,7 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 
 | command | what it does |
 |---|---|
+| `make column N=4` | the N-bit column from the cells, with its DRC and LVS (`nutile column -n N`) |
 | `make cells` | generate every cell (row cells, flip-flop, CML cells): `build/cells/<cell>.gds` + `.json` |
 | `make signoff` | DRC, LVS, extraction and extracted simulation of every row cell and the flip-flop (parallel) |
 | `make drc` / `make lvs` / `make pex` / `make sim` | one sign-off stage alone |
