@@ -115,6 +115,10 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 - views: LEF and typ Liberty regenerate byte-identical (slow/fast: one cell), every LEF pin equals
   the GDS pin shapes (a pin moved one site is caught), one arc per cell re-simulated off-grid within
   10 % of the Liberty (a halved delay is caught), OpenSTA and OpenROAD read them;
+- the column: tiling DRC 0 for N = 1, 2; the wired N = 1 column DRC 0 and LVS PASS against the
+  column schematic composed from the leaf schematics; a swapped routed connection fails LVS; a bit
+  count outside 1..64 is refused;
+- the flip-flop's Liberty: CLK->Q at an off-grid point within 10 % (and a halved delay caught);
 - the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
   errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;
 - CML schematics (swing, bias, converter levels, chain capture, swapped inputs invert) and the SEU
