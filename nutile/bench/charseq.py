@@ -17,16 +17,14 @@ Measured per corner:
   leakage: (CLK, D) held, Q = D (nutile.bench.ff.leakage), ENABLE low.
 A failed or unsettled simulation raises; nothing becomes a number.
 """
-import hashlib
 import json
-import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from nutile.bench import ff
 from nutile.bench.arc import SLEW_FRACTION
 from nutile.bench.corners import CORNERS
-from nutile.bench.ngspice import SimError, corner_header, run
+from nutile.bench.ngspice import SimError, corner_header
 from nutile.verify.extract import magic_extract
 from nutile.views import liberty as L
 
@@ -59,16 +57,8 @@ def _pwl(edges, vdd, ramp_ps, start=0):
 
 
 def _cached(deck, rundir: Path, cache: Path):
-    key = hashlib.sha256(deck.encode()).hexdigest()[:24]
-    f = cache / f"{key}.json"
-    if f.exists():
-        return json.loads(f.read_text())
-    r = run(deck, rundir / key, "charseq")
-    cache.mkdir(parents=True, exist_ok=True)
-    tmp = f.with_suffix(f".tmp{os.getpid()}")
-    tmp.write_text(json.dumps(r, sort_keys=True))
-    tmp.replace(f)
-    return r
+    from nutile.bench.char import _cached_run      # one deck-hash cache for all characterisation
+    return _cached_run(deck, Path(rundir), Path(cache))
 
 
 # ---------------------------------------------------------------- CLK -> Q table rows

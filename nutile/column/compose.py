@@ -19,6 +19,7 @@ from ortools.sat.python import cp_model
 
 from nutile.draw.shapes import write_gds
 from nutile.solve.report import solve
+from nutile.tech.layers import layer
 from nutile.tech.row import row
 from nutile.views.lef import pin_shapes, pin_upper_metal
 
@@ -109,11 +110,11 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
             tr = db.Trans(db.Trans.M0, x, (r + 1) * t.height)    # mirrored: shares the rail below
         top.insert(db.CellInstArray(cells[nm].cell_index(), tr))
         trans.append(tr)
-    m1 = ly.layer(*_layer("Metal1"))
+    m1 = ly.layer(*layer("Metal1"))
     for r in range(len(names) + 1):                 # rails over the whole width, gaps included
         y = r * t.height
         top.shapes(m1).insert(db.Box(0, y - t.rail_w // 2, width, y + t.rail_w // 2))
-    top.shapes(ly.layer(*_layer("prBoundary"))).insert(db.Box(0, 0, width, len(names) * t.height))
+    top.shapes(ly.layer(*layer("prBoundary"))).insert(db.Box(0, 0, width, len(names) * t.height))
     rec = {"cell": top.name, "n": n, "rows": names, "x_nm": xs, "width_um": width / 1000,
            "height_um": len(names) * t.height / 1000, "place": rep.as_dict(), "gds": str(out)}
     if wire:
@@ -139,6 +140,3 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
     return rec
 
 
-def _layer(name):
-    from nutile.tech.layers import layer
-    return layer(name)
