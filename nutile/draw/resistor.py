@@ -7,6 +7,7 @@ each head's Metal1 to a grid column) and the strap of a VDD head to the rail are
 PCell's text label and pin shapes are not copied (the heads are not ports of the cell; the label is
 not on a layer of the LVS deck)."""
 import sys
+import tempfile
 from dataclasses import dataclass
 from functools import lru_cache
 
@@ -25,7 +26,16 @@ def _load_kit_pcells():
         if str(p) not in sys.path:
             sys.path.append(str(p))
     if db.Library.library_by_name("SG13_dev") is None:
-        import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
+        # The kit's loader preprocesses modules into tempfile.gettempdir()/<module>_pre.py and
+        # removes them afterwards: processes loading it at the same time race on those names
+        # (CI saw FileNotFoundError on /tmp/via_stack_code_pre.py). Each process gets its own dir.
+        saved = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="nutile-pycell-") as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
+            finally:
+                tempfile.tempdir = saved
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("the kit's SG13_dev PCell library did not register (sg13g2_pycell_lib)")
 
