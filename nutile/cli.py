@@ -54,10 +54,16 @@ def cmd_report(args) -> int:
 
 
 def cmd_column(args) -> int:
-    """Tile and wire the N-bit column from built cells, then the kit's DRC and LVS (deep) on it."""
+    """Tile and wire the N-bit column from built cells, then the kit's DRC and LVS (deep), the
+    storage-node spacing of every flip-flop measured on the written GDS against the solver's
+    claim, and the macro LEF (written from the GDS and checked against it)."""
+    import time
     from nutile.column.compose import ColumnError, compose, rows_of
+    from nutile.column.schematic import ports
     from nutile.verify.drc import run_drc
     from nutile.verify.lvs import run_lvs
+    from nutile.verify.spacing import check_instances
+    from nutile.views import column_lef
     try:
         rows_of(args.n)                          # refuse a bad N before anything is written
     except ColumnError as e:
@@ -65,16 +71,39 @@ def cmd_column(args) -> int:
         return 2
     out = Path(args.out)
     gds = out / f"nutile_column_N{args.n}.gds"
-    print(f"[column] N={args.n}: placing and routing (CP-SAT) from {args.cells}", flush=True)
-    rec = compose(Path(args.cells), args.n, gds)
-    print(f"[column] wrote {gds} ({rec['width_um']} x {rec['height_um']} um); kit DRC ...", flush=True)
+    t0 = time.time()
+    stages = {}
+    say = lambda m: print(f"[column N={args.n} {time.time() - t0:6.1f}s] {m}", flush=True)
+    say(f"placing and routing (CP-SAT) from {args.cells}")
+    rec = compose(Path(args.cells), args.n, gds,
+                  progress=lambda k, m, what: say(f"route group {k}/{m}: {what}"))
+    stages["compose_s"] = round(time.time() - t0, 1)
+    say(f"wrote {gds} ({rec['width_um']} x {rec['height_um']} um); kit DRC ...")
+    t = time.time()
     drc = run_drc(gds, out / f"drc_N{args.n}")
-    print(f"[column] DRC: {drc.total} errors {drc.errors or ''}; kit LVS ...", flush=True)
+    stages["drc_s"] = round(time.time() - t, 1)
+    say(f"DRC: {drc.total} errors {drc.errors or ''}; kit LVS (deep) ...")
+    t = time.time()
     lvs = run_lvs(gds, gds.with_suffix(".cdl").read_text(), out / f"lvs_N{args.n}", gds.stem, run_mode="deep")
-    print(f"[column] LVS: {lvs.status} ({lvs.detail})")
-    rec.update(drc=drc.errors, lvs=lvs.status)
+    stages["lvs_s"] = round(time.time() - t, 1)
+    say(f"LVS: {lvs.status} ({lvs.detail})")
+    t = time.time()
+    sp_ok, sp_msg, got = check_instances(gds, gds.stem, "nutile_cgcpeff_1", rec["spacing_claimed_nm"])
+    stages["spacing_s"] = round(time.time() - t, 1)
+    say(f"storage-node spacing: {'ok' if sp_ok else 'FAILED'}: {sp_msg}")
+    t = time.time()
+    lef = column_lef.write(gds, gds.stem)
+    bad = column_lef.check(lef, gds, gds.stem, ports(args.n))
+    gds.with_suffix(".lef").write_text(lef)
+    stages["lef_s"] = round(time.time() - t, 1)
+    say(f"macro LEF {gds.with_suffix('.lef')}: {'checked against the GDS' if not bad else bad}")
+    rec.update(drc=drc.errors, drc_total=drc.total, lvs=lvs.status, spacing_ok=sp_ok, spacing=sp_msg,
+               spacing_measured_nm={name: m for name, m in got}, lef=str(gds.with_suffix(".lef")),
+               lef_problems=bad, stages=stages, total_s=round(time.time() - t0, 1))
     gds.with_suffix(".json").write_text(json.dumps(rec, indent=1, default=str) + "\n")
-    return 0 if drc.clean and lvs.ok else 1
+    ok = drc.clean and lvs.ok and sp_ok and not bad
+    say(f"{'PASS' if ok else 'FAIL'}: report {gds.with_suffix('.json')}")
+    return 0 if ok else 1
 
 
 def main(argv=None) -> int:

@@ -82,7 +82,8 @@ def place_rows(leaves: list[Leaf], time_limit: float = 10.0):
     return [solver.Value(x) * site for x in xs], width, rep
 
 
-def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple | None = None) -> dict:
+def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple | None = None,
+            progress=None) -> dict:
     """Tile (and with `wire`, route) the column; writes `out` (GDS) and, when wired, the column
     schematic `<out stem>.cdl` and the report `<out stem>.json`. `swap` = (row, pin, pin): a
     planted fault for the tests, the two pins' nets exchanged in the routing only (the schematic
@@ -115,21 +116,32 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
         y = r * t.height
         top.shapes(m1).insert(db.Box(0, y - t.rail_w // 2, width, y + t.rail_w // 2))
     top.shapes(ly.layer(*layer("prBoundary"))).insert(db.Box(0, 0, width, len(names) * t.height))
+    flop = json.loads((cells_dir / "nutile_cgcpeff_1.json").read_text())
     rec = {"cell": top.name, "n": n, "rows": names, "x_nm": xs, "width_um": width / 1000,
+           "spacing_claimed_nm": flop["storage_spacing_claimed_nm"],   # per flip-flop instance
            "height_um": len(names) * t.height / 1000, "place": rep.as_dict(), "gds": str(out)}
     if wire:
         from nutile.column import route, schematic
-        rows = []
+        rows, leaf_pins = [], {}
+        for nm in sorted(set(names)):          # each leaf read once, not once per row
+            leaf_pins[nm] = (pin_shapes(cells_dir / f"{nm}.gds", nm)[0], pin_upper_metal(cells_dir / f"{nm}.gds", nm))
         for r, (nm, tr, nets) in enumerate(zip(names, trans, schematic.pin_nets(names))):
-            pins = pin_shapes(cells_dir / f"{nm}.gds", nm)[0]
             if swap and swap[0] == r:
                 nets = dict(nets)
                 nets[swap[1]], nets[swap[2]] = nets[swap[2]], nets[swap[1]]
-            rows.append((r, tr, nets, pins, pin_upper_metal(cells_dir / f"{nm}.gds", nm)))
+            rows.append((r, tr, nets) + leaf_pins[nm])
         terms = route.terminals(ly, top, rows, t.height, width, schematic.ports(n))
-        sol, rrep = route.route(terms, width, len(names) * t.height)
+        # routed bottom to top in groups of rows: the head, then one group per data slice (the
+        # top end-cap joins the last); a slice identical to one routed before repeats its answer
+        nh, ns = len(HEAD), len(DATA_SLICE)
+        row_groups = [list(range(nh))] + [list(range(nh + ns * k, nh + ns * (k + 1))) for k in range(n)]
+        row_groups[-1] += list(range(nh + ns * n, len(names)))
+        groups = route.groups_of(terms, row_groups, t.height)
+        sol, rrep = route.route(terms, width, len(names) * t.height, groups=groups, progress=progress)
         route.draw(ly, top, sol, width)
         rec["route"] = rrep.as_dict()
+        rec["route_models"] = sol["models"]              # every CP-SAT model's own report
+        rec["route_repeated_groups"] = sol["repeated_groups"]
         rec["trunks_nm"] = {k: list(v) for k, v in sol["nets"].items()}
         cdl = Path(out).with_suffix(".cdl")
         cdl.write_text(schematic.column_netlist(n, names))

@@ -19,7 +19,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 from ortools.sat.python import cp_model
 
-from nutile.solve.report import solve
+from nutile.solve.report import SolveReport, solve
 from nutile.tech.layers import layer
 from nutile.tech.rules import R
 
@@ -33,6 +33,7 @@ HALF_LEN = max(NM(R.Mn_d / R.Mn_a) // 2, VIA // 2 + NM(R.Vn_c1))   # 360: pads/s
 VSP = NM(R.Vn_b)        # 220
 V1_SIDE, V1_END = NM(R.V1_c), NM(R.V1_c1)
 MAX_CAND = 24
+WINDOW = 6000         # nm around a pin whose leaf shapes can matter to its access points
 
 
 @dataclass
@@ -45,9 +46,13 @@ class Term:
     port: bool = False
 
 
-def _reg(ly, top, name):
+def _reg(ly, top, name, window=None):
     li = ly.find_layer(*layer(name))
-    return db.Region() if li is None else db.Region(top.begin_shapes_rec(li))
+    if li is None:
+        return db.Region()
+    if window is None:
+        return db.Region(top.begin_shapes_rec(li))
+    return db.Region(top.begin_shapes_rec_overlapping(li, window)) & db.Region(window)
 
 
 def _pads(x, y):
@@ -101,12 +106,15 @@ class _Lay:
 class _Obst:
     """Leaf Metal2/Metal3 (less `own`, the terminal's own net metal, which a pad may join) and
     leaf Via1/Via2, bloated by the rule space less 1 nm."""
-    def __init__(self, ly, top, own=None):
+    def __init__(self, ly, top, own=None, window=None):
+        """`window`: only the leaf shapes inside this box count (a pin's neighbourhood; the
+        access points tried for it lie well inside), so the cost does not grow with N."""
         own = own or {}
-        self.m2 = _Lay(_reg(ly, top, "Metal2"), own.get("Metal2", db.Region()), SPACE)
-        self.m3 = _Lay(_reg(ly, top, "Metal3"), own.get("Metal3", db.Region()), SPACE)
-        self.v1 = _bloat(_reg(ly, top, "Via1"), VSP)
-        self.v2 = _bloat(_reg(ly, top, "Via2"), VSP)
+        reg = lambda n: _reg(ly, top, n, window)
+        self.m2 = _Lay(reg("Metal2"), own.get("Metal2", db.Region()), SPACE)
+        self.m3 = _Lay(reg("Metal3"), own.get("Metal3", db.Region()), SPACE)
+        self.v1 = _bloat(reg("Via1"), VSP)
+        self.v2 = _bloat(reg("Via2"), VSP)
 
     def free(self, x, y1, y2=None):
         """Access at x: Via1 at track y1, Via2/Metal3 pad/Via3 at track y2 (default y1), joined
@@ -195,20 +203,19 @@ def _thin(c):
 
 def terminals(ly, top, rows, row_h, width, port_nets):
     """rows: [(r, trans, {pin: column net}, {pin: [Metal1 boxes]}, {pin: {layer: Region}})]."""
-    ob = _Obst(ly, top)
-    m1all = _reg(ly, top, "Metal1").merged()
     terms = []
     for r, tr, nets, pins, upper in rows:
         for p, net in sorted(nets.items()):
             if net in ("VDD", "VSS"):
                 continue
             reg = db.Region([b.transformed(tr) for b in pins[p]]).merged()
-            near = m1all & db.Region(reg.bbox().enlarged(2000, 2000))
+            near = _reg(ly, top, "Metal1", reg.bbox().enlarged(2000, 2000)).merged()
             own1 = near.interacting(reg)
             m1 = _Lay(near, own1, NM(R.M1_b), NM(R.M1_a))
             own = {k: v.transformed(tr) for k, v in upper.get(p, {}).items()}
-            obp = _Obst(ly, top, own) if any(not v.is_empty() for v in own.values()) else ob
             bb = reg.bbox()
+            # pads reach at most 4 tracks + a pad from the pin, and _Lay.ok looks 4 spaces further
+            obp = _Obst(ly, top, own, bb.enlarged(WINDOW, WINDOW))
             c = []
             for j in range(1, row_h // M4_PITCH):
                 y = r * row_h + j * M4_PITCH
@@ -233,6 +240,7 @@ def terminals(ly, top, rows, row_h, width, port_nets):
     nrows = len(rows)
     for k in range(nrows + 1):                       # rails: even VSS, odd VDD (compose's mirroring)
         y = k * row_h
+        ob = _Obst(ly, top, window=db.Box(-WINDOW, y - WINDOW, width + WINDOW, y + WINDOW))
         c = [(x, y, None) + ob.free(x, y) + (y, "Metal1") for x in range(M5_PITCH // 2, width - HALF_LEN, M5_PITCH)
              if ob.free(x, y)]
         if not c:
@@ -246,19 +254,41 @@ def terminals(ly, top, rows, row_h, width, port_nets):
     return terms
 
 
-def route(terms, width, height, time_limit=20.0):
-    cols = list(range(M5_PITCH // 2, width, M5_PITCH))
+def _ivs(t, c, s, e):
+    """Metal4 track occupancy of terminal t routed through candidate c with stub [s, e]:
+    [(track y, lo, hi)], each widened by half the rule space (as in the model)."""
+    xx, yy, blk = c[0], c[1], c[5]
+    out = [(yy + dy, xx - HALF_LEN - SPACE // 2, xx + HALF_LEN + SPACE - SPACE // 2) for dy in blk]
+    return out + [(yy, s - SPACE // 2, e + SPACE - SPACE // 2)]
+
+
+def _shifted(c, dy):
+    """A candidate access point moved by dy (for comparing groups at different heights)."""
+    mv = lambda b: None if b is None else b.moved(0, dy)
+    return (c[0], c[1] + dy, mv(c[2]), mv(c[3]), mv(c[4]), c[5], None if c[6] is None else c[6] + dy, c[7])
+
+
+def _route_group(terms, width, height, fixed_x, busy_tracks, busy_cols, name, time_limit):
+    """One CP-SAT model over `terms`: every terminal picks an access point, every net whose trunk
+    column is not in `fixed_x` picks one (never a column of `fixed_x`). `busy_tracks` {y: [(lo,
+    hi)]} and `busy_cols` {x: [(lo, hi)]} are occupied intervals (already widened) of terminals and
+    trunks routed before: the NoOverlap constraints include them as fixed intervals."""
+    cols = [c for c in range(M5_PITCH // 2, width, M5_PITCH) if c not in set(fixed_x.values())]
     nets = sorted({t.net for t in terms})
+    free = [n for n in nets if n not in fixed_x]
     md = cp_model.CpModel()
     H = height + 2 * HALF_LEN + 2 * SPACE
     X, LO, HI, trunk_b = {}, {}, {}, {}
-    col_iv = {c: [] for c in cols}
+    col_iv = {c: [md.NewIntervalVar(lo, hi - lo, hi, "") for lo, hi in busy_cols.get(c, [])] for c in cols}
     for n in nets:
-        bs = [md.NewBoolVar(f"b_{n}_{c}") for c in cols]
-        md.AddExactlyOne(bs)
-        trunk_b[n] = bs
-        X[n] = md.NewIntVar(cols[0], cols[-1], f"X_{n}")
-        md.Add(X[n] == sum(b * c for b, c in zip(bs, cols)))
+        if n in fixed_x:
+            X[n] = fixed_x[n]
+        else:
+            bs = [md.NewBoolVar(f"b_{n}_{c}") for c in cols]
+            md.AddExactlyOne(bs)
+            trunk_b[n] = bs
+            X[n] = md.NewIntVar(cols[0], cols[-1], f"X_{n}")
+            md.Add(X[n] == sum(b * c for b, c in zip(bs, cols)))
         LO[n] = md.NewIntVar(-HALF_LEN, height + HALF_LEN, f"lo_{n}")
         HI[n] = md.NewIntVar(-HALF_LEN, height + HALF_LEN, f"hi_{n}")
     track_iv = {}
@@ -289,11 +319,13 @@ def route(terms, width, height, time_limit=20.0):
             md.Add(sz == e - s + SPACE)
             iv = md.NewOptionalIntervalVar(s - SPACE // 2, sz, e + SPACE - SPACE // 2, l, "")
             track_iv.setdefault(yy, []).append(iv)
+    for y, ivs in track_iv.items():
+        ivs += [md.NewIntervalVar(lo, hi - lo, hi, "") for lo, hi in busy_tracks.get(y, [])]
     for n in nets:
         md.AddMinEquality(LO[n], ys[n])
         md.AddMaxEquality(HI[n], ys[n])
         cost.append(HI[n] - LO[n])
-        for b, c in zip(trunk_b[n], cols):
+        for b, c in zip(trunk_b.get(n, []), cols):
             sz = md.NewIntVar(0, H, "")
             md.Add(sz == HI[n] - LO[n] + 2 * HALF_LEN + SPACE)
             col_iv[c].append(md.NewOptionalIntervalVar(LO[n] - HALF_LEN - SPACE // 2, sz,
@@ -302,14 +334,137 @@ def route(terms, width, height, time_limit=20.0):
         if len(ivs) > 1:
             md.AddNoOverlap(ivs)
     md.Minimize(sum(cost))
-    solver, rep = solve(md, "column route", time_limit)
-    out = {"nets": {}, "terms": []}
-    for n in nets:
-        out["nets"][n] = (solver.Value(X[n]), solver.Value(LO[n]), solver.Value(HI[n]))
+    solver, rep = solve(md, name, time_limit)
+    picks = [next(j for j, l in enumerate(pick[i]) if solver.Value(l)) for i in range(len(terms))]
+    xs = {n: solver.Value(X[n]) if n not in fixed_x else fixed_x[n] for n in nets}
+    return picks, xs, rep
+
+
+def _global_columns(terms, groups, width, time_limit):
+    """Trunk columns of the nets that reach more than one group (supplies, CLK, BIAS, ENABLE, ...):
+    all different, each as close as it can be to the x range of every terminal's access points
+    (a small CP-SAT model). These trunks are reserved over the whole column height."""
+    cols = list(range(M5_PITCH // 2, width, M5_PITCH))
+    seen = {}
+    for g, members in enumerate(groups):
+        for i in members:
+            seen.setdefault(terms[i].net, set()).add(g)
+    nets = sorted(n for n, gs in seen.items() if len(gs) > 1)
+    md = cp_model.CpModel()
+    X = {n: md.NewIntVarFromDomain(cp_model.Domain.FromValues(cols), f"X_{n}") for n in nets}
+    if len(nets) > 1:
+        md.AddAllDifferent(list(X.values()))
+    cost = []
+    for t in terms:
+        if t.net in X and not t.port:
+            lo, hi = min(c[0] for c in t.cands), max(c[0] for c in t.cands)
+            d = md.NewIntVar(0, width, "")
+            md.Add(d >= lo - X[t.net])
+            md.Add(d >= X[t.net] - hi)
+            cost.append(d)
+    md.Minimize(sum(cost))
+    solver, rep = solve(md, "column route: shared trunks", time_limit)
+    return {n: solver.Value(x) for n, x in X.items()}, rep
+
+
+def route(terms, width, height, groups=None, time_limit=20.0, progress=None):
+    """Route the column in y-groups (the head rows, each data slice, ...), bottom to top.
+
+    `groups`: lists of terminal indices (default: one group, the whole column in one model).
+    Nets that reach more than one group get their trunk column first (`_global_columns`); then
+    each group is one CP-SAT model (`_route_group`) whose NoOverlap constraints also hold the
+    Metal4/Metal5 intervals of the groups routed before it, so the union is legal by
+    construction. A group whose model is identical to one solved before (same access points
+    shifted in y, same occupied neighbourhood, same fixed trunks, local nets renamed in order)
+    takes that answer shifted: slices 2, 3, ... repeat slices 0 and 1."""
+    groups = groups or [list(range(len(terms)))]
+    fixed, grep = _global_columns(terms, groups, width, time_limit) if len(groups) > 1 else ({}, None)
+    reps = [grep] if grep else []
+    busy_tracks, busy_cols = {}, {}
+    chosen = [None] * len(terms)
+    xs_all, cache, cached = dict(fixed), {}, 0
+    for g, members in enumerate(groups):
+        gt = [terms[i] for i in members]
+        y0 = min(c[1] for t in gt for c in t.cands)
+        tracks = {c[1] + dy for t in gt for c in t.cands for dy in (0,) + tuple(c[5])}
+        ylo, yhi = min(tracks) - 2 * HALF_LEN - SPACE, max(tracks) + 2 * HALF_LEN + SPACE
+        bt = {y: sorted(v) for y, v in busy_tracks.items() if y in tracks}
+        bc = {x: sorted((lo, hi) for lo, hi in v if hi > ylo and lo < yhi) for x, v in busy_cols.items()}
+        bc = {x: v for x, v in bc.items() if v}
+        local = {}
+        for t in gt:
+            if t.net not in fixed and t.net not in local:
+                local[t.net] = f"L{len(local)}"
+        key = (tuple((local.get(t.net, t.net), t.port, tuple(_shifted(c, -y0) for c in t.cands)) for t in gt),
+               tuple(sorted((y - y0, tuple(v)) for y, v in bt.items())),
+               tuple(sorted((x, tuple((lo - y0, hi - y0) for lo, hi in v)) for x, v in bc.items())),
+               tuple(sorted((n, x) for n, x in fixed.items() if any(t.net == n for t in gt))),
+               width)
+        key = repr(key)   # boxes print their coordinates: a plain, comparable key
+        repeated = key in cache
+        if repeated:
+            picks, lxs = cache[key]
+            xs = {n: lxs[local[n]] for n in local}
+            cached += 1
+        else:
+            picks, xs, rep = _route_group(gt, width, height, fixed, bt, bc,
+                                          f"column route: group {g}", time_limit)
+            reps.append(rep)
+            cache[key] = (picks, {local[n]: xs[n] for n in local})
+        xs_all.update({n: xs[n] for n in local})
+        # what this group occupies, for the groups above it
+        lo_hi = {}
+        for i, p in zip(members, picks):
+            chosen[i] = p
+            t, c = terms[i], terms[i].cands[p]
+            lo_hi.setdefault(t.net, []).append(c[1])
+            X = xs_all[t.net]
+            s, e = (0, max(X + HALF_LEN, 2 * HALF_LEN)) if t.port else (min(c[0], X) - HALF_LEN, max(c[0], X) + HALF_LEN)
+            for y, a, b in _ivs(t, c, s, e):
+                busy_tracks.setdefault(y, []).append((a, b))
+        for n in local:
+            lo, hi = min(lo_hi[n]), max(lo_hi[n])
+            busy_cols.setdefault(xs_all[n], []).append((lo - HALF_LEN - SPACE // 2, hi + HALF_LEN + SPACE - SPACE // 2))
+        if progress:
+            progress(g + 1, len(groups), "repeated" if repeated else f"{rep.status} {rep.wall_s} s")
+    out = {"nets": {}, "terms": [], "models": [r.as_dict() for r in reps], "repeated_groups": cached}
+    ys = {}
     for i, t in enumerate(terms):
-        j = next(j for j, l in enumerate(pick[i]) if solver.Value(l))
-        out["terms"].append((t, t.cands[j]))
-    return out, rep
+        c = t.cands[chosen[i]]
+        ys.setdefault(t.net, []).append(c[1])
+        out["terms"].append((t, c))
+    for n, v in ys.items():
+        out["nets"][n] = (xs_all[n], min(v), max(v))
+    return out, _merge(reps, cached, len(groups))
+
+
+def groups_of(terms, row_groups, row_h):
+    """Terminal indices per group of rows (`row_groups`: lists of row indices, bottom to top).
+    A pin belongs to its row's group, rail k to row k's (the top rail to the last row's), a port
+    to the group of its lowest candidate track (its access points are kept to that group)."""
+    nrows = max(r for g in row_groups for r in g) + 1
+    where = {r: g for g, rows in enumerate(row_groups) for r in rows}
+    out = [[] for _ in row_groups]
+    for i, t in enumerate(terms):
+        if t.port:
+            g = where[min(c[1] // row_h for c in t.cands)]
+            t.cands = [c for c in t.cands if where[c[1] // row_h] == g]
+        elif t.where.startswith("rail"):
+            g = where[min(int(t.where.split()[1]), nrows - 1)]
+        else:
+            g = where[int(t.where.split()[1])]
+        out[g].append(i)
+    return out
+
+
+def _merge(reps, cached, ngroups):
+    if len(reps) == 1:
+        return reps[0]
+    worst = "FEASIBLE" if any(r.status == "FEASIBLE" for r in reps) else "OPTIMAL"
+    return SolveReport(f"column route ({ngroups} groups, {cached} repeated, {len(reps)} models)", worst,
+                       sum(r.objective for r in reps), sum(r.bound for r in reps),
+                       round(sum(r.wall_s for r in reps), 3), sum(r.variables for r in reps),
+                       sum(r.constraints for r in reps))
 
 
 def draw(ly, top, sol, width):

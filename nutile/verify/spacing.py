@@ -69,24 +69,47 @@ def measure(gds, cell: str, pairs) -> dict:
     """{pair: distance nm} measured on the GDS."""
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.cell(cell)
-    act = db.Region(top.begin_shapes_rec(ly.layer(*layer("Activ"))))
-    gate = db.Region(top.begin_shapes_rec(ly.layer(*layer("GatPoly"))))
+    return _measure_in(ly, ly.cell(cell), db.Trans(), pairs, cell)
+
+
+def _measure_in(ly, cell, tr, pairs, what) -> dict:
+    """The pairs measured in `cell` as placed by `tr` (its own shapes and labels, transformed)."""
+    act = db.Region(cell.begin_shapes_rec(ly.layer(*layer("Activ")))).transformed(tr)
+    gate = db.Region(cell.begin_shapes_rec(ly.layer(*layer("GatPoly")))).transformed(tr)
     sd = (act - gate).merged()
-    labels = [(s.text_string, s.text.x, s.text.y) for s in top.shapes(ly.layer(*layer("Activ"))).each()
-              if s.is_text()]
+    labels = []
+    for s in cell.shapes(ly.layer(*layer("Activ"))).each():
+        if s.is_text():
+            p = tr * db.Point(s.text.x, s.text.y)
+            labels.append((s.text_string, p.x, p.y))
     by = {}
     for poly in sd.each():
         names = {n for n, x, y in labels if poly.inside(db.Point(x, y))}
         if len(names) > 1:
-            raise ValueError(f"{cell}: one diffusion piece carries labels {sorted(names)}")
+            raise ValueError(f"{what}: one diffusion piece carries labels {sorted(names)}")
         for n in names:
             by.setdefault(n, []).extend(
                 b.bbox() for b in db.Region(poly).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each())
     missing = {n for p in pairs for n in p} - set(by)
     if missing:
-        raise ValueError(f"{cell}: no labelled diffusion for {sorted(missing)}")
+        raise ValueError(f"{what}: no labelled diffusion for {sorted(missing)}")
     return {f"{a}-{b}": _min_distance(by[a], by[b]) for a, b in pairs}
+
+
+def measure_instances(gds, top: str, leaf: str, pairs) -> list[tuple[str, dict]]:
+    """The pairs measured in every instance of `leaf` placed in `top` (read from the written
+    GDS of the assembly, each instance through its own transformation, mirrored or not):
+    [(instance name "leaf@x,y", {pair: nm})], bottom to top."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    out = []
+    for inst in ly.cell(top).each_inst():
+        if inst.cell.name != leaf:
+            continue
+        for tr in inst.cell_inst.each_trans():
+            out.append((tr.disp.y, f"{leaf}@{tr.disp.x},{tr.disp.y}{' mirrored' if tr.is_mirror() else ''}",
+                        _measure_in(ly, inst.cell, tr, pairs, f"{top}/{leaf}")))
+    return [(n, d) for _, n, d in sorted(out, key=lambda t: t[0])]
 
 
 def check(gds, cell: str, claimed: dict) -> tuple[bool, str]:
@@ -99,3 +122,17 @@ def check(gds, cell: str, claimed: dict) -> tuple[bool, str]:
     bad = {k: (claimed[k], got[k]) for k in claimed if got[k] != claimed[k]}
     return not bad, ("measured = claimed" if not bad else
                      "; ".join(f"{k}: claimed {c} nm, measured {m} nm" for k, (c, m) in bad.items()))
+
+
+def check_instances(gds, top: str, leaf: str, claimed: dict) -> tuple[bool, str, list]:
+    """The measured-versus-claimed check on every instance of `leaf` in an assembly."""
+    pairs = [tuple(k.split("-")) for k in claimed]
+    try:
+        got = measure_instances(gds, top, leaf, pairs)
+    except ValueError as e:
+        return False, str(e), []
+    if not got:
+        return False, f"{top}: no instance of {leaf}", []
+    bad = [f"{name} {k}: claimed {claimed[k]} nm, measured {m[k]} nm"
+           for name, m in got for k in claimed if m[k] != claimed[k]]
+    return not bad, ("measured = claimed in %d instances" % len(got) if not bad else "; ".join(bad)), got
