@@ -3,13 +3,14 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 OUT    ?= build
-# bits of the column (N=1, 2, 4 measured; 8 and up route slowly, not yet measured)
+# bits of the column (1..64; N = 1, 4, 8 measured in reports/column.md)
 N      ?= 4
 JOBS   ?= $(shell nproc)   # nproc honours taskset
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: block all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench clean lef char
+
+.PHONY: column-report block all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench clean lef char
 
 all: column
 
@@ -22,6 +23,10 @@ $(BIN)/nutile: pyproject.toml
 # The column: every cell, then the N-bit column tiled and wired, with the kit's DRC and LVS on it.
 column: cells
 	$(BIN)/nutile column -n $(N) --cells $(OUT)/cells -o $(OUT)/column
+
+# N = 1, 4, 8 columns and the N = 4 post-extraction transient at tt and ss -> reports/column.md
+column-report: cells
+	$(BIN)/python -m nutile.column.report --cells $(OUT)/cells --out $(OUT)/column --to reports/column.md
 
 cells: $(BIN)/nutile
 	$(BIN)/nutile cells -o $(OUT)/cells -j $(JOBS)

@@ -1,11 +1,14 @@
-"""Column tiling and wiring (issue 5). Tiling: the leaf cells of every slice stacked on the row
-pitch, placed along x by CP-SAT and alternately mirrored, must give zero errors in the kit's DRC;
-a bit count outside 1..64 is refused before anything is written. Wiring: the routed column
-(Metal4/Metal5 by CP-SAT, nutile/column/route.py) must be DRC-clean and pass the kit's LVS (deep)
-against the hand-composed column schematic, and a column routed with two connections swapped
-must fail that LVS."""
+"""The column (issue 5): `nutile column -n N` for N = 1, 4 and 8 (the README's main command) must
+give a proven-feasible placement and routing, zero errors in the kit's DRC, LVS PASS (deep)
+against the hand-composed column schematic, every flip-flop's storage-node spacing measured on
+the written GDS equal to the solver's claim, and a macro LEF that matches the GDS. Detectors: a
+column routed with two connections swapped fails LVS; a spacing claim one track more than what
+was drawn fails the spacing check; a LEF pin moved off its shape fails the LEF check. A bit count
+outside 1..64 is refused before anything is written."""
 from concurrent.futures import ProcessPoolExecutor
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -23,15 +26,6 @@ def leaves(cells_dir):
     with ProcessPoolExecutor(jobs()) as ex:
         list(ex.map(cml_cells.build, cml_cells.CML_CELLS, [cells_dir] * len(cml_cells.CML_CELLS)))
     return cells_dir
-
-
-@pytest.mark.parametrize("n", [1, 2])
-def test_column_tiles_drc_clean(leaves, tmp_path, n):
-    rec = compose(leaves, n, tmp_path / f"col{n}.gds", wire=False)
-    assert rec["place"]["status"] in ("OPTIMAL", "FEASIBLE")
-    assert len(rec["rows"]) == len(rows_of(n))
-    res = run_drc(tmp_path / f"col{n}.gds", tmp_path / "drc")
-    assert res.clean, res.errors
 
 
 @pytest.mark.parametrize("n", [0, N_RANGE[1] + 1, 2.5])
@@ -75,3 +69,115 @@ def test_swapped_connection_fails_lvs(wired):
     d, _, rec = wired
     lvs = run_lvs(d / "swap.gds", (d / "swap.cdl").read_text(), d / "lvs_swap", rec["cell"], run_mode="deep")
     assert not lvs.ok, lvs.detail
+
+
+COLUMN_NS = (1, 4, 8)
+
+
+def _column_cli(args):
+    cells, out, n = args
+    p = subprocess.run([sys.executable, "-m", "nutile.cli", "column", "-n", str(n), "--cells", cells,
+                        "-o", out], capture_output=True, text=True)
+    return p.returncode, p.stdout + p.stderr
+
+
+@pytest.fixture(scope="module")
+def columns(leaves, tmp_path_factory):
+    """`nutile column -n N` for every N of COLUMN_NS, in parallel processes."""
+    d = tmp_path_factory.mktemp("columns")
+    with ProcessPoolExecutor(min(jobs(), len(COLUMN_NS))) as ex:
+        res = list(ex.map(_column_cli, [(str(leaves), str(d), n) for n in COLUMN_NS]))
+    return d, dict(zip(COLUMN_NS, res))
+
+
+@pytest.mark.parametrize("n", COLUMN_NS)
+def test_column_command_signs_off(columns, n):
+    d, res = columns
+    rc, log = res[n]
+    rec = json.loads((d / f"nutile_column_N{n}.json").read_text())
+    assert rec["place"]["status"] in ("OPTIMAL", "FEASIBLE"), log
+    assert all(m["status"] in ("OPTIMAL", "FEASIBLE") for m in rec["route_models"]), log
+    assert rec["drc_total"] == 0, rec["drc"]
+    assert rec["lvs"] == "PASS", log
+    assert rec["spacing_ok"], rec["spacing"]
+    assert len(rec["spacing_measured_nm"]) == n           # every flip-flop instance measured
+    assert rec["lef_problems"] == [], rec["lef_problems"]
+    assert rc == 0, log
+
+
+def test_spacing_claim_one_track_long_fails(columns):
+    """The solver claims a distance; a claim one Metal2 track (0.48 um) more than what was drawn
+    must be caught on the written column (the column check measures, it does not copy the claim)."""
+    from nutile.verify.spacing import check_instances
+    d, _ = columns
+    rec = json.loads((d / "nutile_column_N4.json").read_text())
+    pair = "X-QI"
+    claimed = dict(rec["spacing_claimed_nm"], **{pair: rec["spacing_claimed_nm"][pair] + 480})
+    ok, msg, _ = check_instances(d / "nutile_column_N4.gds", "nutile_column_N4", "nutile_cgcpeff_1", claimed)
+    assert not ok and pair in msg and msg.count("claimed") == 4, msg
+
+
+def test_column_lef_pin_moved_fails(columns):
+    from nutile.column.schematic import ports
+    from nutile.views import column_lef
+    d, _ = columns
+    gds = d / "nutile_column_N4.gds"
+    lef = (d / "nutile_column_N4.lef").read_text()
+    assert column_lef.check(lef, gds, gds.stem, ports(4)) == []
+    lines = lef.splitlines()
+    k = lines.index("  PIN CKP")
+    r = next(i for i in range(k, len(lines)) if lines[i].strip().startswith("RECT"))
+    x1, y1, x2, y2 = (float(v) for v in lines[r].split()[1:5])
+    lines[r] = f"        RECT {x1} {y1 + 0.42:g} {x2} {y2 + 0.42:g} ;"    # one track up
+    bad = column_lef.check("\n".join(lines) + "\n", gds, gds.stem, ports(4))
+    assert any("CKP" in b for b in bad), bad
+
+
+# ---- the column transient (nutile.bench.column_tran) -------------------------------------------
+
+def test_decode_finds_delayed_bits_and_counts_inverted_ones():
+    """The decoder on made-up waveforms: outputs that repeat the inputs 0.7 UI after each clock
+    edge decode without error; the same outputs inverted leave no eye and decode with errors."""
+    import numpy as np
+    from nutile.bench.cml import prbs7
+    from nutile.bench.column_tran import decode, seeds
+    ui, t0, nb = 1e-9, 2e-9, 31
+    sent = {k: prbs7(nb, s) for k, s in enumerate(seeds(2))}
+    t = np.linspace(0, t0 + (nb + 4) * ui, 20000)
+    def wave(bits, sign):
+        idx = np.floor((t - t0 - 0.5 * ui - 0.7 * ui) / ui + 0.5).astype(int)   # bit j from edge j + 0.2 UI
+        v = np.array([(0.3 if bits[i] else -0.3) if 0 <= i < nb else 0.0 for i in idx])
+        return sign * v
+    good = decode(t, {k: wave(b, 1) for k, b in sent.items()}, sent, ui, t0)
+    bad = decode(t, {k: wave(b, -1) for k, b in sent.items()}, sent, ui, t0)
+    assert good["pass"] and good["total_errors"] == 0 and good["eye_width_ui"] >= 0.9, good
+    assert not bad["pass"] and bad["eye_width_ui"] == 0 and bad["total_errors"] > nb // 2, bad
+
+
+def _tran(args):
+    from nutile.bench import column_tran
+    return column_tran._sim(args)
+
+
+def test_column_transient_schematic_and_extracted(columns):
+    """N = 1 schematic column at tt, 1 Gb/s, 31 bits: every bit one cycle late; the same deck with
+    the data pair swapped at the input must leave no eye and decode with errors. N = 4 extracted (Magic, flat)
+    at tt, 1 Gb/s: every bit of every output right (reports/column.md has the other rates and ss)."""
+    from nutile import netlists
+    from nutile.bench import column_tran
+    d, _ = columns
+    sch = d / "tran_sch" / "col1.spice"
+    sch.parent.mkdir(exist_ok=True)
+    sch.write_text(netlists.to_ngspice((d / "nutile_column_N1.cdl").read_text()))
+    swapped = d / "tran_sch" / "col1_swapped.spice"       # DINP0/DINN0 exchanged at the column's ports
+    text = sch.read_text().replace(".subckt nutile_column_N1 DINP0 DINN0", ".subckt nutile_column_N1 DINN0 DINP0")
+    assert text != sch.read_text()
+    swapped.write_text(text)
+    pex = column_tran.extract(d / "nutile_column_N4.gds", d / "tran_pex")
+    args = [(1, sch, "tt", d / "tran_sch" / "good", 1e9, 31), (1, swapped, "tt", d / "tran_sch" / "swap", 1e9, 31),
+            (4, pex, "tt", d / "tran_pex" / "tt", 1e9, 31)]
+    with ProcessPoolExecutor(min(jobs(), 3)) as ex:
+        good, swap, post = ex.map(_tran, args)
+    assert good["pass"] and good["total_errors"] == 0, good
+    assert not swap["pass"] and swap["eye_width_ui"] == 0 and swap["total_errors"] > swap["bits"] // 4, swap
+    assert post["pass"] and post["total_errors"] == 0 and post["bits"] == 4 * 31, post

@@ -40,7 +40,8 @@ def magic_extract(gds: Path, cell: str, rundir: Path) -> Extracted:
     if not out.exists():
         raise RuntimeError(f"Magic wrote no netlist for {cell}; see {rundir}/magic.log")
     text = out.read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    # the .subckt line may go on over '+' continuation lines (ext2spice wraps long port lists)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)$", text, re.M | re.I)
     if not m:
         raise RuntimeError(f"{out}: no .subckt {cell}")
-    return Extracted(cell, str(out), text, m.group(1).split())
+    return Extracted(cell, str(out), text, m.group(1).replace("\n+", " ").split())

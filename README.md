@@ -67,10 +67,18 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 | nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted chain captures at 1 Gb/s tt; not signed off at ss; wider than the slice of docs/slice-spec.md |
 | nutile_endcap | tie strips only: DRC 0; the kit's LVS cannot compare a cell with no devices (test marked xfail with the reason) |
 
-The column: `make column N=4` (the default job) tiles converter / CGCPEFF / driver slices with the
-bias, clock-entry and end-cap rows, wires them by CP-SAT on Metal4/Metal5 and runs the kit's DRC
-and LVS (deep) on it: N = 1, 2, 4 measured DRC 0 and LVS PASS (docs/slice-spec.md). N = 8 and more
-route slowly and are not yet measured; no macro LEF, no column transient yet.
+The column: `make column N=4` (the default job; any N in 1..64) tiles converter / CGCPEFF / driver
+slices with the bias, clock-entry and end-cap rows, wires them by CP-SAT on Metal4/Metal5 and
+then runs, on the written GDS: the kit's DRC and LVS (deep) against the column schematic composed
+from the leaf schematics, the storage-node spacing of every flip-flop instance against the
+solver's claim, and the macro LEF (`build/column/nutile_column_N<N>.lef`, checked against the GDS).
+The wiring is solved in row groups (the head rows, then one group per data slice, bottom to top),
+each group's CP-SAT model holding the Metal4/Metal5 intervals of the groups below it; the shared
+nets' trunk columns are chosen first. A slice whose model is identical to one already solved
+repeats its answer, so N = 8 solves 6 small models (27 s) where one flat model took 290 s for
+N = 4. N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
+`make column-report`). The post-extraction PRBS7 transient of the N = 4 column passes at tt only
+at 1 Gb/s and fails at ss at every rate tried (reports/column.md): not signed off.
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
 
@@ -78,7 +86,8 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 
 | command | what it does |
 |---|---|
-| `make column N=4` | the N-bit column from the cells, with its DRC and LVS (`nutile column -n N`) |
+| `make column N=4` | the N-bit column from the cells: DRC, LVS, spacing, macro LEF (`nutile column -n N`) |
+| `make column-report` | N = 1, 4, 8 columns and the N = 4 post-extraction transient (tt, ss): `reports/column.md` |
 | `make cells` | generate every cell (row cells, flip-flop, CML cells): `build/cells/<cell>.gds` + `.json` |
 | `make signoff` | DRC, LVS, extraction and extracted simulation of every row cell and the flip-flop (parallel) |
 | `make drc` / `make lvs` / `make pex` / `make sim` | one sign-off stage alone |
@@ -115,9 +124,13 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 - views: LEF and typ Liberty regenerate byte-identical (slow/fast: one cell), every LEF pin equals
   the GDS pin shapes (a pin moved one site is caught), one arc per cell re-simulated off-grid within
   10 % of the Liberty (a halved delay is caught), OpenSTA and OpenROAD read them;
-- the column: tiling DRC 0 for N = 1, 2; the wired N = 1 column DRC 0 and LVS PASS against the
-  column schematic composed from the leaf schematics; a swapped routed connection fails LVS; a bit
-  count outside 1..64 is refused;
+- the column: `nutile column -n N` for N = 1, 4, 8 (in parallel): every CP-SAT model OPTIMAL or
+  FEASIBLE, kit DRC 0, LVS PASS (deep) against the column schematic composed from the leaf
+  schematics, every flip-flop's storage-node spacing measured = claimed, macro LEF = GDS; planted:
+  a swapped routed connection fails LVS, a spacing claim one track long fails, a LEF pin moved one
+  track fails; a bit count outside 1..64 is refused; the PRBS decoder on made-up waveforms; the
+  N = 1 schematic column passes a 1 Gb/s PRBS7 run at tt (swapped data pair: no eye); the N = 4
+  column extracted by Magic passes it at tt (ss fails: reports/column.md);
 - the flip-flop's Liberty: CLK->Q at an off-grid point within 10 % (and a halved delay caught);
 - the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
   errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;

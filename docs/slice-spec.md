@@ -132,8 +132,18 @@ one access point per terminal and one column per net: stub and trunk intervals N
 track/column (widened by half the space; pads off their track reserve the tracks they reach),
 objective total wire length.
 
-Measured 2026-12-16 with the leaves of `nutile cells` (one CP-SAT worker, deterministic limit
-20): N = 1 routes OPTIMAL in ~38 s wall, N = 2 FEASIBLE (gap 3 %) in ~260 s, N = 4 FEASIBLE (gap
-6 %) in ~290 s; each N: kit DRC (`--no_density`) 0 and kit LVS (deep) PASS. A column routed with
-the driver's A/AN nets swapped fails LVS (tests/test_column_tiling.py). The route time grows with
-N; N = 8 and above are not measured.
+The model is solved in row groups, bottom to top: the head rows (end-cap, bias, clock entry), then
+one group per data slice (the top end-cap joins the last). First a small CP-SAT model gives every
+net that reaches more than one group (VDD, VSS, BIAS, CLK, ENABLE) its own trunk column, close to
+its terminals' access points; those columns are reserved over the whole height. Then each group
+is one model of the kind above over its own terminals, with the Metal4 intervals (stubs, pads) and
+Metal5 intervals (trunks of slice-local nets) of the groups routed before it as fixed intervals in
+the same NoOverlap constraints, so the union obeys every constraint of the flat model. A group
+whose model is identical (access points shifted in y, the same occupied neighbourhood, the same
+fixed trunks, local net names in order) to one already solved repeats its answer shifted; slices
+alternate mirroring, so slices 2, 3, ... repeat slices 0 and 1 once the neighbourhood repeats.
+
+Measured 2026-12-16 (one CP-SAT worker, deterministic limit 20 per model): N = 1 in 6.6 s (the
+same GDS as the flat model, which took 36 s), N = 8 in 27 s with every model OPTIMAL (the flat
+model: N = 4 FEASIBLE in ~290 s). Pin-access geometry is computed in a window around each pin, so
+it grows linearly with N. Kit DRC, LVS, spacing and LEF per N: reports/column.md.
