@@ -54,6 +54,7 @@ seu: $(BIN)/nutile
 # views: LEF from the built GDS; NLDM Liberty (tt, ss, ff) from ngspice on the extracted cells
 lef: cells
 	$(BIN)/python -m nutile.views.lef -o views/nutile.lef --cells-dir $(OUT)/cells
+	$(BIN)/python -m nutile.views.lef --cml -o views/nutile_cml.lef --cells-dir $(OUT)/cells
 
 char: cells
 	$(BIN)/python -m nutile.bench.char -o views --cells-dir $(OUT)/cells --work $(OUT)/char -j $(JOBS)

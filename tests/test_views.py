@@ -44,6 +44,18 @@ def test_lef_regenerates_byte_identical(cells_dir):
         assert check_lef_against_gds(text, cells_dir / f"{c}.gds", c) == []
 
 
+def test_cml_leaf_lef_regenerates_byte_identical(cells_dir):
+    """The CML leaves' LEF (views/nutile_cml.lef), written from the GDS, checked against it."""
+    from nutile.cells import cml_cells
+    for c in cml_cells.CML_CELLS:
+        if not (cells_dir / f"{c}.gds").exists():
+            cml_cells.build(c, cells_dir)
+    text = write_lef(cml_cells.CML_CELLS, cells_dir, cml_cells.DIRECTIONS)
+    assert text == (VIEWS / "nutile_cml.lef").read_text(), "views/nutile_cml.lef is stale: run `make lef`"
+    for c in cml_cells.CML_CELLS:
+        assert check_lef_against_gds(text, cells_dir / f"{c}.gds", c) == []
+
+
 def _move_first_rect(lef: str, cell: str, pin: str, dx: float) -> str:
     m = re.search(rf"^MACRO {cell}$.*?^  PIN {pin}$.*?^\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;$",
                   lef, re.S | re.M)

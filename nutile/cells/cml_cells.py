@@ -41,3 +41,14 @@ def build(cell: str, outdir: Path, **kw) -> dict:
     if cell not in BUILD_ARGS:
         raise KeyError(f"{cell} is not a CML cell ({', '.join(CML_CELLS)})")
     return _build(cell, outdir, **{**BUILD_ARGS[cell], **kw})
+
+
+# pin directions for the leaf LEF (the CML cells have no Verilog model: they are analogue);
+# BIAS is the mirror gate line, an output of the bias cell and an input of every tail
+DIRECTIONS: dict[str, dict[str, str]] = {
+    "nutile_cml2cmos_1": {"INP": "INPUT", "INN": "INPUT", "BIAS": "INPUT", "OUT": "OUTPUT"},
+    "nutile_cml_clkentry": {"CKP": "INPUT", "CKN": "INPUT", "BIAS": "INPUT", "CLK": "OUTPUT"},
+    "nutile_cmos2cml_1": {"A": "INPUT", "AN": "INPUT", "BIAS": "INPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT"},
+    "nutile_cml_bias": {"IREF": "INPUT", "BIAS": "OUTPUT"},
+    "nutile_endcap": {},
+}

@@ -176,11 +176,15 @@ def gate_areas(cell: str) -> dict[str, float]:
     return out
 
 
-def write_lef(cells: list[str], cells_dir: Path) -> str:
+def write_lef(cells: list[str], cells_dir: Path, directions: dict | None = None) -> str:
+    """`directions`: {cell: {pin: INPUT/OUTPUT}} for cells without a Verilog model (CML cells)."""
     from nutile.cells.library import verilog
     o = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     for c in cells:
-        o.append(macro(Path(cells_dir) / f"{c}.gds", c, verilog_directions(verilog(c)), gate_areas(c)))
+        dirs = (directions or {}).get(c)
+        if dirs is None:
+            dirs = verilog_directions(verilog(c))
+        o.append(macro(Path(cells_dir) / f"{c}.gds", c, dirs, gate_areas(c)))
     o.append("END LIBRARY")
     return "\n".join(o) + "\n"
 
@@ -267,10 +271,15 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m nutile.views.lef")
     ap.add_argument("-o", "--out", default="views/nutile.lef")
     ap.add_argument("--cells-dir", default="build/cells")
+    ap.add_argument("--cml", action="store_true", help="the CML leaf cells (views/nutile_cml.lef)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    cells = a.cells or SIGNED_OFF
-    text = write_lef(cells, Path(a.cells_dir))
+    if a.cml:
+        from nutile.cells.cml_cells import CML_CELLS, DIRECTIONS
+        cells, dirs = a.cells or CML_CELLS, DIRECTIONS
+    else:
+        cells, dirs = a.cells or SIGNED_OFF, None
+    text = write_lef(cells, Path(a.cells_dir), dirs)
     for c in cells:
         bad = check_lef_against_gds(text, Path(a.cells_dir) / f"{c}.gds", c)
         if bad:

@@ -92,7 +92,7 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 | `make signoff` | DRC, LVS, extraction and extracted simulation of every row cell and the flip-flop (parallel) |
 | `make drc` / `make lvs` / `make pex` / `make sim` | one sign-off stage alone |
 | `make report` | sign off, then write `reports/cells.md` (with the Liberty beside the kit's) |
-| `make lef` / `make char` | `views/nutile.lef` from the GDS / `views/*.lib` from ngspice on the extractions |
+| `make lef` / `make char` | `views/nutile.lef` (row cells) and `views/nutile_cml.lef` (CML leaves) from the GDS / `views/*.lib` from ngspice on the extractions |
 | `make block` | the OpenROAD block of `tests/cases/block`, its DRC/LVS/STA: `reports/block.md` |
 | `make cgcpeff-report` / `make cml-report` / `make seu` | the flip-flop, CML and SEU benches (reports/*.md) |
 | `make bench` | solve time per cell (not a test) |
