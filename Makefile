@@ -62,8 +62,10 @@ char: cells
 test: $(BIN)/nutile
 	$(BIN)/python -m pytest -q tests
 
-bench: $(BIN)/nutile
+# solve time per cell, then column generation time against N (1..64); not a test
+bench: cells
 	$(BIN)/python -m nutile.bench.solvetime
+	$(BIN)/python -m nutile.column.bench --cells $(OUT)/cells
 
 clean:
 	rm -rf $(OUT)

@@ -11,6 +11,7 @@ driver (the two CML cells are too wide to share a row; docs/cml-layout.md). The 
 to top: end-cap, bias, clock entry, N data slices, end-cap.
 """
 import json
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -92,6 +93,13 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     cache = {}
     leaves = [cache.setdefault(nm, leaf(cells_dir, nm)) for nm in names]
+    clock = [time.time()]
+    times = {}
+
+    def lap(stage):                                  # wall time per stage, for `make bench`
+        now = time.time()
+        times[stage] = round(now - clock[0], 3)
+        clock[0] = now
     xs, width, rep = place_rows(leaves)
     t = row()
     ly = db.Layout()
@@ -130,7 +138,9 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
                 nets = dict(nets)
                 nets[swap[1]], nets[swap[2]] = nets[swap[2]], nets[swap[1]]
             rows.append((r, tr, nets) + leaf_pins[nm])
+        lap("tile_s")
         terms = route.terminals(ly, top, rows, t.height, width, schematic.ports(n))
+        lap("access_s")
         # routed bottom to top in groups of rows: the head, then one group per data slice (the
         # top end-cap joins the last); a slice identical to one routed before repeats its answer
         nh, ns = len(HEAD), len(DATA_SLICE)
@@ -138,7 +148,9 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
         row_groups[-1] += list(range(nh + ns * n, len(names)))
         groups = route.groups_of(terms, row_groups, t.height)
         sol, rrep = route.route(terms, width, len(names) * t.height, groups=groups, progress=progress)
+        lap("route_solve_s")
         route.draw(ly, top, sol, width)
+        lap("route_draw_s")
         rec["route"] = rrep.as_dict()
         rec["route_models"] = sol["models"]              # every CP-SAT model's own report
         rec["route_repeated_groups"] = sol["repeated_groups"]
@@ -147,6 +159,8 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
         cdl.write_text(schematic.column_netlist(n, names))
         rec["cdl"] = str(cdl)
     write_gds(ly, out)
+    lap("gds_write_s")
+    rec["times_s"] = times
     if wire:
         Path(out).with_suffix(".json").write_text(json.dumps(rec, indent=1, default=str) + "\n")
     return rec
