@@ -12,6 +12,7 @@ import klayout.db as db
 import pytest
 
 from nutile import netlists
+from nutile.bench.corners import SIGNOFF
 from nutile.cells.cml_cells import CML_CELLS, DIFF_INPUTS, build
 from nutile.draw.shapes import write_gds
 from nutile.tech.layers import layer
@@ -247,3 +248,37 @@ def test_resistor_off_the_band_is_refused(tmp_path):
         with pytest.raises(NetlistError):
             build(DRIVER, tmp_path / why, netlist_text=t)
         assert not (tmp_path / why).exists(), why
+
+
+@pytest.fixture(scope="module")
+def extracted_nets(checks, tmp_path_factory):
+    """Every routed CML cell extracted by Magic (resistor bodies folded), dropped in for its
+    schematic; the end-cap keeps its (empty) schematic."""
+    from nutile.bench import cml, cml_post
+    nets = cml.schematic_nets()
+    for cell, p in cml_post.extracted(BUILD, tmp_path_factory.mktemp("cml_pex")).items():
+        nets[cell] = Path(p).read_text()
+    return nets
+
+
+@pytest.mark.parametrize("corner", SIGNOFF)
+def test_extracted_cml_cells_reach_the_spec(extracted_nets, corner, tmp_path):
+    """After extraction, at tt and ss: the driver's swing in SWING_RANGE and its common mode; both
+    converters give full CMOS levels from the CML swing; the bias cell sets every tail within
+    TAIL_TOL (the DC tests of docs/slice-spec.md)."""
+    from nutile.bench import cml
+    from nutile.column import spec
+    nets = extracted_nets
+    assert all("_pex" in nets[c] for c in ("nutile_cmos2cml_1", "nutile_cml2cmos_1", "nutile_cml_clkentry",
+                                          "nutile_cml_bias"))
+    r = cml.dc_driver(nets, corner, tmp_path / "drv")
+    lo, hi = spec.SWING_RANGE
+    assert lo <= r["swing_p"] <= hi and lo <= r["swing_n"] <= hi, r
+    assert abs(r["vcm"] - r["vcm_nominal"]) < 0.03, r
+    assert abs(r["itail"] / r["itail_nominal"] - 1) <= spec.TAIL_TOL, r
+    for cell in ("nutile_cml2cmos_1", "nutile_cml_clkentry"):
+        c = cml.dc_converter(nets, corner, tmp_path / cell, cell=cell)
+        assert c["out_lo"] < 0.1 * c["vdd"] and c["out_hi"] > 0.9 * c["vdd"], (cell, c)
+        assert abs(c["itail"] / c["itail_nominal"] - 1) <= spec.TAIL_TOL, (cell, c)
+    b = cml.dc_bias(nets, corner, tmp_path / "bias")
+    assert abs(b["vbias"] - b["viref"]) < 1e-3 and 0.3 < b["vbias"] < 0.9, b
