@@ -55,7 +55,7 @@ def _table_spacing(rec: dict) -> list[str]:
 
 
 def _table_tran(res: list[dict]) -> list[str]:
-    o = ["| corner | rate [Gb/s] | bits compared | errors | eye width [UI] | worst level at decision "
+    o = ["| corner | rate [Gb/s] | bits compared | errors | eye width [UI] | eye height, worst bit at the best phase "
          "[mV] | clock-to-output latency [ps] | pass |", "|---|---|---|---|---|---|---|---|"]
     for r in sorted(res, key=lambda r: (r["corner"], -r["rate"])):
         if "failed" in r:

@@ -77,8 +77,10 @@ each group's CP-SAT model holding the Metal4/Metal5 intervals of the groups belo
 nets' trunk columns are chosen first. A slice whose model is identical to one already solved
 repeats its answer, so N = 8 solves 6 small models (27 s) where one flat model took 290 s for
 N = 4. N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
-`make column-report`). The post-extraction PRBS7 transient of the N = 4 column passes at tt only
-at 1 Gb/s and fails at ss at every rate tried (reports/column.md): not signed off.
+`make column-report`). The post-extraction PRBS7 transient of the N = 4 column passes up to 1 Gb/s at tt and only at
+0.5 Gb/s at ss (2 Gb/s, the CML chain's rate with the kit flop, fails at both): the flip-flop's
+internal clock pulse does not form at 2 GHz after extraction, and at ss its capture window outlasts
+half a 1 Gb/s bit (reports/column.md).
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
 
