@@ -1,8 +1,8 @@
 """Views (issue 7): LEF and NLDM Liberty of the signed-off combinational row cells.
 
-- the LEF regenerates byte-identical to views/nutile.lef; the typ Liberty regenerates byte-identical
-  from scratch (Magic extraction and every ngspice run, no cache), and so do the header and the
-  nand2_1 cell of the slow and fast Liberty (the rest of those: `make char`, ~5.5 min on 2 cores);
+- the LEF regenerates byte-identical to views/nutile.lef (and views/nutile_cml.lef); the typ, slow
+  and fast Liberty regenerate byte-identical from scratch (Magic extraction and every ngspice run,
+  no cache), every cell including the flip-flop;
 - planted damage: a LEF pin moved off its GDS pin shape is caught by check_lef_against_gds;
 - one arc per cell simulated at an off-grid (slew, load) point agrees with the Liberty's bilinear
   interpolation within 10 %, and the same check fails on a Liberty whose delay is halved;
@@ -30,7 +30,6 @@ CELLS = [c for c in SIGNED_OFF if c not in SEQ_CELLS]      # characterised (comb
 LEF_CELLS = SIGNED_OFF                                     # in the LEF: the flip-flop too
 CHAR_CELLS = SIGNED_OFF                                    # in the Liberty: the flip-flop too
 LEF = VIEWS / "nutile.lef"
-PARTIAL_CELL, PARTIAL_CORNERS = "nutile_nand2_1", ("ss", "ff")
 
 
 def lib_path(corner):
@@ -78,38 +77,16 @@ def test_lef_pin_moved_off_its_shape_is_caught(cells_dir, cell, pin):
 
 @pytest.fixture(scope="module")
 def regenerated(cells_dir, tmp_path_factory):
-    """Characterised from scratch (fresh work folder: no cached runs): every cell at tt, and
-    PARTIAL_CELL at the other corners (all three corners in full take ~5.5 min on 2 cores, over
-    this file's CI budget; `make char` regenerates them all)."""
+    """Characterised from scratch (fresh work folder: no cached runs): every cell, flip-flop
+    included, at every corner (tt, ss, ff), in one process pool."""
     work = tmp_path_factory.mktemp("char")
-    libs = C.characterize(CHAR_CELLS, ("tt",), cells_dir, work, jobs())
-    libs.update(C.characterize([PARTIAL_CELL], PARTIAL_CORNERS, cells_dir, work, jobs()))
-    return libs
+    return C.characterize(CHAR_CELLS, tuple(CORNERS), cells_dir, work, jobs())
 
 
-def test_liberty_typ_regenerates_byte_identical(regenerated):
-    assert regenerated["tt"] == lib_path("tt").read_text(), \
-        f"{lib_path('tt').name} differs from a fresh characterisation: run `make char`"
-
-
-def _head(text):
-    return text[:text.index("  cell (")]
-
-
-def _templates(head):
-    return re.findall(r"^  \w+_template \(\w+\) \{.*?^  \}$", head, re.S | re.M)
-
-
-@pytest.mark.parametrize("corner", PARTIAL_CORNERS)
-def test_liberty_other_corners_regenerate_byte_identical(regenerated, corner):
-    """Library header, templates and one whole cell of the slow and fast files, byte for byte."""
-    committed = lib_path(corner).read_text()
-    new, old = _head(regenerated[corner]), _head(committed)
-    first = "  lu_table_template"                       # library attributes: equal
-    assert new[:new.index(first)] == old[:old.index(first)]
-    assert set(_templates(new)) <= set(_templates(old)) and _templates(new), "templates differ"
-    assert L.cell_block(regenerated[corner], PARTIAL_CELL) == L.cell_block(committed, PARTIAL_CELL), \
-        f"{lib_path(corner).name}: {PARTIAL_CELL} differs from a fresh characterisation: run `make char`"
+@pytest.mark.parametrize("corner", tuple(CORNERS))
+def test_liberty_regenerates_byte_identical(regenerated, corner):
+    assert regenerated[corner] == lib_path(corner).read_text(), \
+        f"{lib_path(corner).name} differs from a fresh characterisation: run `make char`"
 
 
 def _offgrid(cell, corner="tt"):

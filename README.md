@@ -123,7 +123,7 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
   layout DRC/LVS, storage-node spacing measured = claimed (and a one-track cut caught);
 - CML layouts: DRC 0 and LVS PASS per cell, the converter's swapped inputs and a cut load resistor
   caught by LVS, the extracted converter/flop/driver chain captures (and inverts with swapped inputs);
-- views: LEF and typ Liberty regenerate byte-identical (slow/fast: one cell), every LEF pin equals
+- views: LEF (row cells, CML leaves) and the typ/slow/fast Liberty regenerate byte-identical, every LEF pin equals
   the GDS pin shapes (a pin moved one site is caught), one arc per cell re-simulated off-grid within
   10 % of the Liberty (a halved delay is caught), OpenSTA and OpenROAD read them;
 - the column: `nutile column -n N` for N = 1, 4, 8 (in parallel): every CP-SAT model OPTIMAL or
