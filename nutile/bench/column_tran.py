@@ -122,12 +122,15 @@ def _wrap(ex, schematic: str, rundir: Path) -> str:
     return text + f"\n.subckt {cell} {' '.join(ports)}\nXPEX {' '.join(nodes)} {cell}_pex\n.ends {cell}\n"
 
 
-def deck(n: int, subckt: Path, corner: str, rate: float, nbits: int) -> tuple[str, dict]:
+def deck(n: int, subckt: Path, corner: str, rate: float, nbits: int, phase: float = 0.5) -> tuple[str, dict]:
+    """`phase`: the input clock's rising edges at bit start + phase * UI (0.5: the bit centres)."""
+    if not 0 < phase < 1:
+        raise ValueError(f"clock phase {phase} outside the bit (0 .. 1 UI)")
     c = CORNERS[corner]
     v = spec.check_vdd(c.vdd)
     iref = spec.check_iref(spec.IREF_NOM)
     ui, t0 = 1 / rate, 2e-9
-    first_edge = t0 + ui / 2 - (int(t0 / ui) - 1) * ui       # the clock runs from the start
+    first_edge = t0 + phase * ui - (int(t0 / ui) - 1) * ui   # the clock runs from the start
     sent = {k: prbs7(nbits, s) for k, s in enumerate(seeds(n))}
     pins = []
     for k in range(n):
@@ -142,12 +145,12 @@ def deck(n: int, subckt: Path, corner: str, rate: float, nbits: int) -> tuple[st
     outs = " ".join(f"v(DOUTP{k})-v(DOUTN{k})" for k in range(n))
     tstop = t0 + (nbits + 4) * ui
     lines.append(f".control\ntran {ui / 50:.4e} {tstop:.4e}\nlinearize\nwrdata column.dat {outs}\n.endc\n.end\n")
-    return "\n".join(lines), {"sent": sent, "ui": ui, "t0": t0, "v": v}
+    return "\n".join(lines), {"sent": sent, "ui": ui, "t0": t0, "v": v, "phase": phase}
 
 
-def decode(t, vo: dict, sent: dict, ui: float, t0: float) -> dict:
+def decode(t, vo: dict, sent: dict, ui: float, t0: float, phase: float = 0.5) -> dict:
     nbits = len(next(iter(sent.values())))
-    edge = t0 + (np.arange(nbits) + 0.5) * ui               # input clock edge j captures bit j
+    edge = t0 + (np.arange(nbits) + phase) * ui             # input clock edge j captures bit j
     phases = np.linspace(0, 3 * ui, 301)
     worst = np.full(len(phases), np.inf)
     for k, bits in sent.items():
@@ -172,9 +175,10 @@ def decode(t, vo: dict, sent: dict, ui: float, t0: float) -> dict:
             "pass": sum(errors.values()) == 0 and width >= spec.EYE_WIDTH}
 
 
-def simulate(n: int, subckt: Path, corner: str, rundir: Path, rate: float = RATE, nbits: int = 127) -> dict:
+def simulate(n: int, subckt: Path, corner: str, rundir: Path, rate: float = RATE, nbits: int = 127,
+             phase: float = 0.5) -> dict:
     rundir = Path(rundir)
-    text, st = deck(n, subckt, corner, rate, nbits)
+    text, st = deck(n, subckt, corner, rate, nbits, phase)
     t = time.time()
     run(text, rundir, "column", timeout=3600)
     try:
@@ -183,17 +187,18 @@ def simulate(n: int, subckt: Path, corner: str, rundir: Path, rate: float = RATE
         raise SimError(f"{rundir}: no waveform written ({e})")
     tt = d[:, 0]
     vo = {k: d[:, 2 * k + 1] for k in range(n)}
-    res = decode(tt, vo, st["sent"], st["ui"], st["t0"])
-    res.update(corner=corner, rate=rate, n=n, sim_s=round(time.time() - t, 1))
+    res = decode(tt, vo, st["sent"], st["ui"], st["t0"], phase)
+    res.update(corner=corner, rate=rate, n=n, phase=phase, sim_s=round(time.time() - t, 1))
     return res
 
 
 def _sim(args):
-    n, subckt, corner, rundir, rate, nbits = args
+    n, subckt, corner, rundir, rate, nbits = args[:6]
+    phase = args[6] if len(args) > 6 else 0.5
     try:
-        return simulate(n, subckt, corner, rundir, rate, nbits)
+        return simulate(n, subckt, corner, rundir, rate, nbits, phase)
     except SimError as e:
-        return {"corner": corner, "rate": rate, "n": n, "pass": False, "failed": str(e)}
+        return {"corner": corner, "rate": rate, "n": n, "phase": phase, "pass": False, "failed": str(e)}
 
 
 def main(argv=None) -> int:

@@ -147,3 +147,21 @@ Measured 2026-12-16 (one CP-SAT worker, deterministic limit 20 per model): N = 1
 same GDS as the flat model, which took 36 s), N = 8 in 27 s with every model OPTIMAL (the flat
 model: N = 4 FEASIBLE in ~290 s). Pin-access geometry is computed in a window around each pin, so
 it grows linearly with N. Kit DRC, LVS, spacing and LEF per N: reports/column.md.
+
+## CLK load measured on the wired column (2026-12-16)
+
+Magic extraction of the flattened column (`nutile.bench.column_tran.extract`), every capacitance
+on the CLK net (Metal5 trunk, Metal4 stubs, access stacks, leaf CLK wiring, couplings), flip-flop
+gate capacitance not included:
+
+| N | CLK net capacitance |
+|---|---|
+| 1 | 11.9 fF |
+| 4 | 36.9 fF |
+| 8 | 69.6 fF |
+
+About 8.2 fF per slice: at N = 8 the wire alone is 4.6x the 15 fF of `CLK_WIRE_C` above, so
+`CLK_LOAD` (47 fF) understates what `nutile_cml_clkentry` drives. The clock entry has not been
+resized to it. The N = 4 post-extraction transient (reports/column.md) shows the CMOS clock at
+full swing at 2 GHz, tt; what fails there is the flip-flop's internal pulse (CK0/CK1/CKB do not
+complete their swing within the clock's low phase), not the clock entry.
