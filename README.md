@@ -97,7 +97,8 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 | `make lef` / `make char` | `views/nutile.lef` (row cells) and `views/nutile_cml.lef` (CML leaves) from the GDS / `views/*.lib` from ngspice on the extractions |
 | `make block` | the OpenROAD block of `tests/cases/block`, its DRC/LVS/STA: `reports/block.md` |
 | `make cgcpeff-report` / `make cml-report` / `make seu` | the flip-flop, CML and SEU benches (reports/*.md) |
-| `make bench` | solve time per cell (not a test) |
+| `make bench` | solve time per cell, then column generation time against N = 1 .. 64 (not a test) |
+| `.venv/bin/python -m nutile.bench.column_tran build/column/nutile_column_N4.gds [--rate 1e9]` | one column's post-extraction PRBS7 transient at tt and ss |
 | `make test` | the CI test suite (below) |
 | `.venv/bin/nutile cells -o DIR [CELL …]` | the CLI behind the targets |
 
