@@ -165,3 +165,8 @@ About 8.2 fF per slice: at N = 8 the wire alone is 4.6x the 15 fF of `CLK_WIRE_C
 resized to it. The N = 4 post-extraction transient (reports/column.md) shows the CMOS clock at
 full swing at 2 GHz, tt; what fails there is the flip-flop's internal pulse (CK0/CK1/CKB do not
 complete their swing within the clock's low phase), not the clock entry.
+
+With that load the clock entry still serves N = 8 at the rates the flip-flop reaches: the N = 8
+column extracted by Magic, PRBS7 on all 8 bits (1016 bits compared), decodes without error at
+1 Gb/s tt (eye 0.62 UI, latency 1.03 ns) and 0.5 Gb/s ss (eye 0.84 UI, latency 2.02 ns)
+(`nutile.bench.column_tran.simulate` on `build/column/nutile_column_N8.gds`, 2026-12-16).
