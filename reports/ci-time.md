@@ -29,6 +29,9 @@ in parallel):
 4.98s call     tests/test_seu.py::test_latch_bisection_matches_sweep
 ```
 
+Clean-clone run on commit d510c82 (this file's previous version, the last code change): 123 passed,
+1 skipped, 1 xfailed in 37m35s of pytest, 38m04.8s wall.
+
 The run before it (commit 16edc32, typ Liberty only): 22m35s. The commits after 5beb620 change
 only the column transient's clock-phase parameter (default unchanged) and documents; the column
 tests were re-run alone after them.
