@@ -275,7 +275,6 @@ def _route_group(terms, width, height, fixed_x, busy_tracks, busy_cols, name, ti
     trunks routed before: the NoOverlap constraints include them as fixed intervals."""
     cols = [c for c in range(M5_PITCH // 2, width, M5_PITCH) if c not in set(fixed_x.values())]
     nets = sorted({t.net for t in terms})
-    free = [n for n in nets if n not in fixed_x]
     md = cp_model.CpModel()
     H = height + 2 * HALF_LEN + 2 * SPACE
     X, LO, HI, trunk_b = {}, {}, {}, {}

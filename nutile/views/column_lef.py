@@ -16,21 +16,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from nutile.tech.layers import layer
-from nutile.views.lef import _rects, _um
+from nutile.views.lef import _load, _rects, _region, _um, connectivity
 
 CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 COVERED = ["Metal1", "Metal2", "Metal3"]
-
-
-def _li(ly, name):
-    return ly.find_layer(*layer(name))
-
-
-def _region(ly, top, name):
-    li = _li(ly, name)
-    return db.Region() if li is None else db.Region(top.begin_shapes_rec(li))
 
 
 def direction(port: str) -> str:
@@ -39,28 +29,11 @@ def direction(port: str) -> str:
 
 def column_pins(gds: Path, cell: str):
     """({signal port: [Metal4.pin boxes]}, {supply: [Metal5 boxes]}, prBoundary, layout, cell)."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        raise ValueError(f"{gds}: no cell {cell}")
+    ly, top = _load(gds, cell)
     bnd = _region(ly, top, "prBoundary")
     if bnd.is_empty():
         raise ValueError(f"{cell}: no prBoundary")
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
-    lays = {}
-    for n in CONDUCTORS:
-        li = _li(ly, n)
-        lays[n] = l2n.make_layer(li, n) if li is not None else l2n.make_layer(n)
-    for n in CONDUCTORS:
-        l2n.connect(lays[n])
-    for a, b in zip(CONDUCTORS, CONDUCTORS[1:]):
-        l2n.connect(lays[a], lays[b])
-    for m in ("Metal1", "Metal4"):
-        li = _li(ly, f"{m}.text")
-        if li is not None:
-            l2n.connect(lays[m], l2n.make_text_layer(li, f"{m}txt"))
-    l2n.extract_netlist()
+    l2n, lays = connectivity(ly, top, CONDUCTORS, ["Metal1", "Metal4"])
     sig = {}
     for sh in _region(ly, top, "Metal4.pin").each():
         if not sh.is_box():

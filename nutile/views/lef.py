@@ -60,6 +60,27 @@ def _region(ly, top, name: str) -> db.Region:
     return db.Region() if li is None else db.Region(top.begin_shapes_rec(li))
 
 
+def connectivity(ly, top, conductors: list[str], labelled: list[str]):
+    """Nets of `top` over `conductors` (bottom to top, each joined to the next), named by the
+    `<metal>.text` labels of the `labelled` metals. Returns (extracted LayoutToNetlist, {layer:
+    its l2n layer})."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    lays = {}
+    for n in conductors:
+        li = ly.find_layer(*layer(n))
+        lays[n] = l2n.make_layer(li, n) if li is not None else l2n.make_layer(n)
+    for n in conductors:
+        l2n.connect(lays[n])
+    for a, b in zip(conductors, conductors[1:]):
+        l2n.connect(lays[a], lays[b])
+    for m in labelled:
+        li = ly.find_layer(*layer(f"{m}.text"))
+        if li is not None:
+            l2n.connect(lays[m], l2n.make_text_layer(li, f"{m}txt"))
+    l2n.extract_netlist()
+    return l2n, lays
+
+
 def pin_shapes(gds: Path, cell: str) -> tuple[dict[str, list[db.Box]], db.Box, db.Layout, db.Cell]:
     """({port: [Metal1.pin boxes]}, prBoundary box, layout, cell) of a built cell. Every pin box
     must sit on Metal1 of a labelled net, else ValueError."""
@@ -67,20 +88,7 @@ def pin_shapes(gds: Path, cell: str) -> tuple[dict[str, list[db.Box]], db.Box, d
     bnd = _region(ly, top, "prBoundary")
     if bnd.is_empty():
         raise ValueError(f"{cell}: no prBoundary")
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
-    lays = {}
-    for n in CONDUCTORS:
-        l, d = layer(n)
-        li = ly.find_layer(l, d)
-        lays[n] = l2n.make_layer(li, n) if li is not None else l2n.make_layer(n)
-    lt, dt = layer("Metal1.text")
-    txt = l2n.make_text_layer(ly.find_layer(lt, dt), "m1txt")
-    for n in CONDUCTORS:
-        l2n.connect(lays[n])
-    for a, b in zip(CONDUCTORS, CONDUCTORS[1:]):
-        l2n.connect(lays[a], lays[b])
-    l2n.connect(lays["Metal1"], txt)
-    l2n.extract_netlist()
+    l2n, lays = connectivity(ly, top, CONDUCTORS, ["Metal1"])
     pins: dict[str, list[db.Box]] = {}
     upper: dict[str, dict[str, db.Region]] = {}
     for sh in _region(ly, top, "Metal1.pin").each():

@@ -75,7 +75,7 @@ solver's claim, and the macro LEF (`build/column/nutile_column_N<N>.lef`, checke
 The wiring is solved in row groups (the head rows, then one group per data slice, bottom to top),
 each group's CP-SAT model holding the Metal4/Metal5 intervals of the groups below it; the shared
 nets' trunk columns are chosen first. A slice whose model is identical to one already solved
-repeats its answer, so N = 8 solves 6 small models (27 s) where one flat model took 290 s for
+repeats its answer, so N = 8 solves 6 small models (27 s) where one flat model took ~290 s (previous session's figure, not re-measured) for
 N = 4. N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
 `make column-report`). The post-extraction PRBS7 transient of the N = 4 column passes up to 1 Gb/s at tt and only at
 0.5 Gb/s at ss (2 Gb/s, the CML chain's rate with the kit flop, fails at both): the flip-flop's

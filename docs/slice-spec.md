@@ -145,7 +145,7 @@ alternate mirroring, so slices 2, 3, ... repeat slices 0 and 1 once the neighbou
 
 Measured 2026-12-16 (one CP-SAT worker, deterministic limit 20 per model): N = 1 in 6.6 s (the
 same GDS as the flat model, which took 36 s), N = 8 in 27 s with every model OPTIMAL (the flat
-model: N = 4 FEASIBLE in ~290 s). Pin-access geometry is computed in a window around each pin, so
+model: N = 4 FEASIBLE in ~290 s, the previous session's figure, not re-measured). Pin-access geometry is computed in a window around each pin, so
 it grows linearly with N. Kit DRC, LVS, spacing and LEF per N: reports/column.md.
 
 ## CLK load measured on the wired column (2026-12-16)
