@@ -45,7 +45,7 @@ report: signoff
 cgcpeff-report: signoff
 	$(BIN)/python -m nutile.cells.cgcpeff_report $(OUT)/cells reports/cgcpeff.md
 
-cml-report: $(BIN)/nutile
+cml-report: cells
 	$(BIN)/python -m nutile.bench.cml_post $(OUT)/cells
 
 seu: $(BIN)/nutile

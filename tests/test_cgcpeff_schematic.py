@@ -62,3 +62,20 @@ def test_z_enhancement_gone_without_p3(tmp_path):
     # the check of test_z_enhanced_by_data_rise must fail (measured: -78 mV left vs 369 mV)
     gain, z = _enhancement(plant("Z", "Z_P3_CUT", r"^MP3 "), tmp_path)
     assert gain <= ENHANCEMENT_V, z
+
+
+def test_rate_bench_passes_slow_and_fails_fast(tmp_path):
+    """nutile.bench.fmax at tt: the schematic captures every bit of the pattern at 1 GHz and not
+    at 6 GHz (measured fmax of the schematic: ~3.0 GHz, reports/cgcpeff.md)."""
+    from nutile.bench.fmax import at_rate
+    dut = ff.cgcpeff()
+    assert at_rate(dut, "tt", tmp_path / "1G", 1e9)["pass"]
+    fast = at_rate(dut, "tt", tmp_path / "6G", 6e9)
+    assert not fast["pass"] and fast["errors"], fast
+
+
+def test_rate_bench_fails_without_discharge_path(tmp_path):
+    # MN1 cut from X: no rising capture at any rate, so the rate bench must fail at 1 GHz
+    from nutile.bench.fmax import at_rate
+    r = at_rate(plant("X", "X_MN1_CUT", r"^MN1 "), "tt", tmp_path, 1e9)
+    assert not r["pass"] and any("want 1" in e for e in r["errors"]), r

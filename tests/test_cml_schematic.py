@@ -69,3 +69,14 @@ def test_out_of_range_supply_and_bias_raise(nets, tmp_path):
         cml.dc_driver(nets, "tt", tmp_path, iref=100e-6)
     with pytest.raises(ValueError, match="bias IREF"):
         spec.tail_current("nutile_cmos2cml_1", 10e-6)
+
+
+def test_claimed_slice_rate_is_the_reports():
+    """spec.SLICE_RATE (what the column transient runs at) is the post-extraction claim of
+    reports/cml.md, `make cml-report`: a regenerated report with another rate fails this."""
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "reports" / "cml.md").read_text()
+    table = text.split("## Claimed rate of the slice (post-extraction)", 1)[1]
+    got = {m.group(1): float(m.group(2)) * 1e9
+           for m in re.finditer(r"^\| (\w+) \| ([\d.]+) Gb/s \|", table, re.M)}
+    assert got == spec.SLICE_RATE, got

@@ -162,7 +162,9 @@ def _tran(args):
 def test_column_transient_schematic_and_extracted(columns):
     """N = 1 schematic column at tt, 1 Gb/s, 31 bits: every bit one cycle late; the same deck with
     the data pair swapped at the input must leave no eye and decode with errors. N = 4 extracted (Magic, flat)
-    at tt, 1 Gb/s: every bit of every output right (reports/column.md has the other rates and ss)."""
+    at the slice's claimed rate of each corner (tt 1.25, ss 0.75 Gb/s, spec.SLICE_RATE), 31 bits:
+    every bit of every output right (reports/column.md has 127 bits and the rates around them)."""
+    from nutile.column import spec
     from nutile import netlists
     from nutile.bench import column_tran
     d, _ = columns
@@ -175,9 +177,11 @@ def test_column_transient_schematic_and_extracted(columns):
     swapped.write_text(text)
     pex = column_tran.extract(d / "nutile_column_N4.gds", d / "tran_pex")
     args = [(1, sch, "tt", d / "tran_sch" / "good", 1e9, 31), (1, swapped, "tt", d / "tran_sch" / "swap", 1e9, 31),
-            (4, pex, "tt", d / "tran_pex" / "tt", 1e9, 31)]
-    with ProcessPoolExecutor(min(jobs(), 3)) as ex:
-        good, swap, post = ex.map(_tran, args)
+            (4, pex, "tt", d / "tran_pex" / "tt", spec.SLICE_RATE["tt"], 31),
+            (4, pex, "ss", d / "tran_pex" / "ss", spec.SLICE_RATE["ss"], 31)]
+    with ProcessPoolExecutor(min(jobs(), 4)) as ex:
+        good, swap, post, post_ss = ex.map(_tran, args)
     assert good["pass"] and good["total_errors"] == 0, good
     assert not swap["pass"] and swap["eye_width_ui"] == 0 and swap["total_errors"] > swap["bits"] // 4, swap
-    assert post["pass"] and post["total_errors"] == 0 and post["bits"] == 4 * 31, post
+    for r in (post, post_ss):
+        assert r["pass"] and r["total_errors"] == 0 and r["bits"] == 4 * 31, r

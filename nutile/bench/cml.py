@@ -8,9 +8,11 @@ A run that fails or does not converge raises SimError; `run_all` turns it into "
 Benches:
   dc_driver / dc_converter / dc_bias / dc_endcap : operating point, swing, transfer curve
   edges                                          : delay and duty-cycle distortion at TARGET_RATE
-  chain                                          : CML data -> nutile_cml2cmos_1 -> sg13g2_dfrbp_1
-                                                   (clocked by nutile_cml_clkentry) ->
-                                                   nutile_cmos2cml_1, PRBS7; bit check and eye
+  chain                                          : CML data -> nutile_cml2cmos_1 -> the slice's
+                                                   flip-flop nutile_cgcpeff_1 (or, for comparison,
+                                                   the kit's sg13g2_dfrbp_1), clocked by
+                                                   nutile_cml_clkentry -> nutile_cmos2cml_1, PRBS7;
+                                                   bit check and eye
 """
 import os
 import sys
@@ -27,10 +29,23 @@ from nutile.column import spec
 CELLS = ("nutile_cmos2cml_1", "nutile_cml2cmos_1", "nutile_cml_clkentry",
          "nutile_cml_bias", "nutile_endcap")
 BUILD = Path("build/bench/cml")
+SLICE_FLOP = "nutile_cgcpeff_1"        # the capture flop of every slice (ENABLE tied low here)
+KIT_FLOP = "sg13g2_dfrbp_1"            # the kit's flop, for comparison (RESET_B from RSTB)
 
 
 def schematic_nets() -> dict:
     return {c: netlists.load(c) for c in CELLS}
+
+
+def _flop(nets: dict, flop: str, d: str, clk: str, q: str = "Q", qn: str = "QN") -> tuple[dict, str, bool]:
+    """(nets with the flop's netlist added, its instance line, whether the kit's cells are needed).
+    The slice flop comes from `nets` when given there (an extracted netlist), else the schematic."""
+    if flop == SLICE_FLOP:
+        nets = {**nets, flop: nets.get(flop) or netlists.load(flop)}
+        return nets, f"XFF {d} {clk} VSS {q} {qn} VDD VSS {flop}", False
+    if flop == KIT_FLOP:
+        return nets, f"XFF {q} {qn} {clk} {d} RSTB VDD VSS {flop}", True
+    raise ValueError(f"unknown capture flop {flop!r}")
 
 
 def _deck(corner, nets, body, vdd=None, iref=None, stdcells=False):
@@ -123,7 +138,7 @@ def _clock(p, n, ui, first, vdd):
             f"VCKN {n} 0 PULSE({hi} {lo} {d:.4e} {tr:.4e} {tr:.4e} {ui / 2 - tr:.4e} {ui:.4e})")
 
 
-def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE):
+def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE, flop=SLICE_FLOP):
     """1010 pattern at `rate`: mean rise/fall propagation delay (input 0-crossing -> output
     mid-level) over 4 edges each, DCD = |tpLH - tpHL|, plus the DUT supply current."""
     ui, t0 = 1 / rate, 2e-9
@@ -143,11 +158,12 @@ def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE
         src = _cml_pair("INP", "INN", bits, ui, t0, v)
         if cell == "nutile_cml_clkentry":
             load = f"CL OUT 0 {spec.CLK_LOAD}"
+            stdcells = False
         else:   # the converter drives one capture flop's D pin
-            load = "XFF Q QN CKL OUT VDD VDD VSS sg13g2_dfrbp_1\nVCKL CKL 0 0"
+            nets, ff, stdcells = _flop(nets, flop, "OUT", "CKL")
+            load = f"{ff}\nVCKL CKL 0 0\nVRSTB RSTB 0 {v}"
         dut = f"XDUT INP INN OUT BIAS VDUT VSS {cell}\n{load}"
         vin, vin_mid, vout, vout_mid = "vi", 0, "v(out)", v / 2
-        stdcells = True
     meas = []
     for k in range(1, 5):
         meas.append(f"meas tran tr{k} TRIG {vin} VAL={vin_mid} RISE={k + 1} "
@@ -179,7 +195,7 @@ def prbs7(n=127, seed=0x7F):
     return out
 
 
-def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127):
+def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127, flop=SLICE_FLOP):
     """PRBS7 at `rate`, clock rising edges at the input bit centres (ideal CDR phase).
 
     Returns captured bits (flop Q just before the next clock edge), the error count against
@@ -190,19 +206,20 @@ def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127):
     v = CORNERS[corner].vdd if vdd is None else vdd
     sent = prbs7(nbits)
     first_edge = t0 + ui / 2 - (int(t0 / ui) - 1) * ui    # clock runs during the reset
+    nets, ff, stdcells = _flop(nets, flop, "D", "CLK")
     body = "\n".join([
         _cml_pair("DINP", "DINN", [0] + sent + [0, 0], ui, t0 - ui, v),
         _clock("CKP", "CKN", ui, first_edge, v),
         "XCK CKP CKN CLK BIAS VDD VSS nutile_cml_clkentry",
         f"CCLK CLK 0 {spec.CLK_LOAD - spec.CLK_PIN_C}",          # the other 7 flops + wire
         "XRX DINP DINN D BIAS VDD VSS nutile_cml2cmos_1",
-        "XFF Q QN CLK D RSTB VDD VSS sg13g2_dfrbp_1",
+        ff,
         f"VRST RSTB 0 PWL(0 0 {t0 - 0.6e-9:.4e} 0 {t0 - 0.55e-9:.4e} {v})",
         "XTX Q QN OUTP OUTN BIAS VDD VSS nutile_cmos2cml_1",
         f"CLP OUTP 0 {spec.CML_LOAD}\nCLN OUTN 0 {spec.CML_LOAD}",
         f".control\ntran {ui / 50:.4e} {t0 + (nbits + 3) * ui:.4e}\nlinearize\n"
         "let vo = v(outp) - v(outn)\nwrdata chain.dat v(clk) v(q) vo\n.endc"])
-    deck, vdd, _ = _deck(corner, nets, body, vdd, iref, stdcells=True)
+    deck, vdd, _ = _deck(corner, nets, body, vdd, iref, stdcells=stdcells)
     rundir = Path(rundir)
     run(deck, rundir, "chain")
     try:

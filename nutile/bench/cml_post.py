@@ -7,6 +7,7 @@ nutile.bench.cml_report beside the schematics.
 import sys
 from pathlib import Path
 
+from nutile import netlists
 from nutile.bench import cml, cml_report
 from nutile.cells import cml_cells
 from nutile.verify.extract import magic_extract
@@ -28,6 +29,16 @@ def extracted(cells_dir: Path, work: Path) -> dict[str, Path]:
         p = d / f"{cell}.bench.spice"
         p.write_text(bench_subckt(ex, nets[cell], d))
         out[cell] = p
+    # the slice's flip-flop, a row cell (`make cells`): the chain captures with its extraction
+    flop = cml.SLICE_FLOP
+    gds = cells_dir / f"{flop}.gds"
+    if not gds.exists():
+        raise SystemExit(f"[cml_post] {gds} missing: build the row cells first (make cells)")
+    d = work / flop
+    ex = magic_extract(gds, flop, d)
+    p = d / f"{flop}.bench.spice"
+    p.write_text(bench_subckt(ex, netlists.load(flop), d))
+    out[flop] = p
     return out
 
 

@@ -24,8 +24,14 @@ def _jobs(tag, nets):
         for cell in cml.CELLS[:3]:
             j[(tag, c, "edges_" + cell)] = ("edges", nets, c, {"cell": cell})
         for r in spec.RATES:
-            j[(tag, c, f"chain_{r / 1e9:g}G")] = ("chain", nets, c, {"rate": r})
+            for chain, flop in CHAINS.items():
+                j[(tag, c, f"{chain}_{r / 1e9:g}G")] = ("chain", nets, c, {"rate": r, "flop": flop})
     return j
+
+
+# the slice's chain (its own flip-flop) and the same CML cells around the kit's flop, so the
+# report separates what limits the CML cells from what limits the flop
+CHAINS = {"chain": cml.SLICE_FLOP, "kitchain": cml.KIT_FLOP}
 
 
 def _get(res, key, field, scale, fmt):
@@ -37,11 +43,11 @@ def _get(res, key, field, scale, fmt):
     return fmt.format(r[field] * scale)
 
 
-def _max_rate(res, tag, c):
+def _max_rate(res, tag, c, chain="chain"):
     """Highest listed rate that passes with every lower listed rate passing too."""
     best = "none"
     for r in spec.RATES:
-        x = res.get((tag, c, f"chain_{r / 1e9:g}G"))
+        x = res.get((tag, c, f"{chain}_{r / 1e9:g}G"))
         if isinstance(x, str):
             return best + " (next rate FAILED to simulate)"
         if not x["pass"]:
@@ -96,17 +102,44 @@ def render(res, post):
                 pst = _get(res, ("post", c, bench), field, scale, fmt) if post else "-"
                 out.append(f"| {label} | {pre} | {pst} |")
             out.append("")
-    out += ["## Chain: CML data -> nutile_cml2cmos_1 -> sg13g2_dfrbp_1 (CLK from "
-            "nutile_cml_clkentry) -> nutile_cmos2cml_1", "",
-            f"PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit "
-            f"captured and |OUTP-OUTN| >= {spec.EYE_HEIGHT * 1e3:g} mV with the right sign over "
-            f">= {spec.EYE_WIDTH:g} UI. Max rate = highest listed rate passing with all lower ones.",
-            "", "| corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre "
-            "| errors post | eye height post [mV] | eye width post [UI] | pass post |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+    for chain, flop in CHAINS.items():
+        out += chain_table(res, post, chain, flop)
+    tag = "post" if post else "pre"
+    out += [f"## Claimed rate of the slice ({'post-extraction' if post else 'pre-layout'})", "",
+            "The slice's rate is its own chain's; the kit-flop chain shows what the CML cells alone "
+            "reach, so where it is higher the slice is limited by its flip-flop.", "",
+            "| corner | slice (nutile_cgcpeff_1) | CML cells with sg13g2_dfrbp_1 | limited by |",
+            "|---|---|---|---|"]
+    for c in SIGNOFF:
+        a, b = _max_rate(res, tag, c, "chain"), _max_rate(res, tag, c, "kitchain")
+        lim = "the flip-flop" if _rate_value(a) < _rate_value(b) else "the CML cells"
+        out.append(f"| {c} | {a} | {b} | {lim} |")
+    return "\n".join(out) + "\n"
+
+
+def _rate_value(text: str) -> float:
+    """'1.5 Gb/s' -> 1.5e9; 'none' (or a FAILED note on none) -> 0."""
+    head = text.split()[0]
+    return 0.0 if head == "none" else float(head) * 1e9
+
+
+def chain_table(res, post, chain, flop):
+    role = ("the slice: its own flip-flop, ENABLE low" if flop == cml.SLICE_FLOP else
+            "the same CML cells around the kit's flip-flop (RESET_B high), for comparison")
+    post_flop = (f"; post-extraction: every CML cell and {flop} extracted" if flop == cml.SLICE_FLOP
+                 else f"; post-extraction: every CML cell extracted, {flop} its kit schematic")
+    out = [f"## Chain ({role}): CML data -> nutile_cml2cmos_1 -> {flop} (CLK from "
+           "nutile_cml_clkentry) -> nutile_cmos2cml_1", "",
+           f"PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit "
+           f"captured and |OUTP-OUTN| >= {spec.EYE_HEIGHT * 1e3:g} mV with the right sign over "
+           f">= {spec.EYE_WIDTH:g} UI. Max rate = highest listed rate passing with all lower ones"
+           f"{post_flop}.",
+           "", "| corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre "
+           "| errors post | eye height post [mV] | eye width post [UI] | pass post |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
     for c in SIGNOFF:
         for r in spec.RATES:
-            k = f"chain_{r / 1e9:g}G"
+            k = f"{chain}_{r / 1e9:g}G"
             cols = []
             for tag in ("pre", "post"):
                 x = res.get((tag, c, k))
@@ -120,9 +153,9 @@ def render(res, post):
             out.append(f"| {c} | {r / 1e9:g} Gb/s | " + " | ".join(cols) + " |")
     out += ["", "| corner | max rate pre | max rate post |", "|---|---|---|"]
     for c in SIGNOFF:
-        out.append(f"| {c} | {_max_rate(res, 'pre', c)} | "
-                   f"{_max_rate(res, 'post', c) if post else '-'} |")
-    return "\n".join(out) + "\n"
+        out.append(f"| {c} | {_max_rate(res, 'pre', c, chain)} | "
+                   f"{_max_rate(res, 'post', c, chain) if post else '-'} |")
+    return out + [""]
 
 
 def main(extracted: dict | None = None):

@@ -34,7 +34,6 @@ from nutile.verify.extract import magic_extract
 from nutile.verify.pexres import fold_bodies, resistor_bodies
 
 SEEDS = (0x7F, 0x35, 0x5A, 0x0F, 0x66, 0x21, 0x4B, 0x13)   # PRBS7 start states, bit k uses SEEDS[k % 8]
-RATE = 2e9          # the highest rate of reports/cml.md whose post-extraction chain passes at tt and ss
 
 
 def seeds(n: int) -> list[int]:
@@ -175,9 +174,11 @@ def decode(t, vo: dict, sent: dict, ui: float, t0: float, phase: float = 0.5) ->
             "pass": sum(errors.values()) == 0 and width >= spec.EYE_WIDTH}
 
 
-def simulate(n: int, subckt: Path, corner: str, rundir: Path, rate: float = RATE, nbits: int = 127,
+def simulate(n: int, subckt: Path, corner: str, rundir: Path, rate: float | None = None, nbits: int = 127,
              phase: float = 0.5) -> dict:
+    """rate None: the slice's claimed rate at this corner (spec.SLICE_RATE)."""
     rundir = Path(rundir)
+    rate = rate or spec.SLICE_RATE[corner]
     text, st = deck(n, subckt, corner, rate, nbits, phase)
     t = time.time()
     run(text, rundir, "column", timeout=3600)
@@ -205,7 +206,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m nutile.bench.column_tran")
     ap.add_argument("gds")
     ap.add_argument("--corners", default="tt,ss")
-    ap.add_argument("--rate", type=float, default=RATE)
+    ap.add_argument("--rate", type=float, default=None,
+                    help="bit/s (default: the slice's claimed rate at each corner, spec.SLICE_RATE)")
     ap.add_argument("--bits", type=int, default=127)
     ap.add_argument("--work", default=None)
     a = ap.parse_args(argv)
@@ -215,9 +217,11 @@ def main(argv=None) -> int:
     print(f"[column_tran] extracting {gds} (Magic, flat)", flush=True)
     sub = extract(gds, work / "pex")
     corners = a.corners.split(",")
-    print(f"[column_tran] simulating {corners} at {a.rate / 1e9:g} Gb/s, {a.bits} bits x {n}", flush=True)
+    rates = {c: a.rate or spec.SLICE_RATE[c] for c in corners}
+    print(f"[column_tran] simulating " + ", ".join(f"{c} at {r / 1e9:g} Gb/s" for c, r in rates.items())
+          + f", {a.bits} bits x {n}", flush=True)
     with ProcessPoolExecutor(len(corners)) as ex:
-        res = list(ex.map(_sim, [(n, sub, c, work / c, a.rate, a.bits) for c in corners]))
+        res = list(ex.map(_sim, [(n, sub, c, work / c, rates[c], a.bits) for c in corners]))
     for r in res:
         print(f"[column_tran] {r['corner']}: {'PASS' if r['pass'] else 'FAIL'} "
               + (r.get("failed") or f"errors {r['total_errors']}/{r['bits']}, eye {r['eye_width_ui']} UI, "

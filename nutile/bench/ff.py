@@ -321,6 +321,11 @@ def _call(fn, *args):
         return e
 
 
+def _fmax(dut, corner, rundir):
+    from nutile.bench.fmax import fmax
+    return fmax(dut, corner, rundir, progress=False)["fmax"]
+
+
 def characterise(dut: Dut, corner: str, root, workers: int | None = None) -> dict:
     """Every bench for one cell at one corner. Values are floats (SI units), dicts, or SimError."""
     root = Path(root) / dut.name / corner
@@ -339,12 +344,13 @@ def characterise(dut: Dut, corner: str, root, workers: int | None = None) -> dic
         for act in (0.5, 0):
             jobs[("p", act, 1)] = (power, dut, corner, root / f"sleep{act}", act, 1)
             jobs[("p0", act, 1)] = (power, None, corner, root / f"sleep{act}_nodut", act, 1)
+    jobs["fmax"] = (_fmax, dut, corner, root / "fmax")
     for c in (0, 1):
         for d in (0, 1):
             jobs[("l", c, d)] = (leakage, dut, corner, root / f"leak{c}{d}", c, d)
     res = _pool(jobs, f"{dut.name} {corner}", workers)
 
-    out = {k: res[k] for k in ("function", "z") if k in res}
+    out = {k: res[k] for k in ("function", "z", "fmax") if k in res}
     searches = {}
     for kind, grid in (("s", SETUP_GRID), ("h", HOLD_GRID)):
         for new in (0, 1):

@@ -90,6 +90,7 @@ def rows(r, dut_transistors, area):
         ("min D→Q rise / fall (ps)", _pair(r, "dq", 1e12)),
         ("CLK→Q rise / fall (ps)", _pair(r, "clkq", 1e12)),
         ("setup rise / fall (ps)", _pair(r, "setup", 1e12)),
+        ("max clock rate, every bit of a pattern captured (GHz)", _f(r.get("fmax"), 1e-9, "{:.2f}")),
         ("hold rise / fall (ps)", _pair(r, "hold", 1e12)),
         ("active power α=0.5, cell + pins (µW)", _f(_power(r.get("active_a0.5")), 1e6, "{:.2f}")),
         ("  of which cell VDD (µW)", _f(_power(r.get("active_a0.5"), "cell"), 1e6, "{:.2f}")),
@@ -105,7 +106,7 @@ def rows(r, dut_transistors, area):
     ]
 
 
-PAPER_ROWS = ["—", PAPER["transistors"], PAPER["area"], PAPER["dq"], PAPER["clkq"], PAPER["setup"],
+PAPER_ROWS = ["—", PAPER["transistors"], PAPER["area"], PAPER["dq"], PAPER["clkq"], PAPER["setup"], "—",
               PAPER["hold"], PAPER["p_active"], "—", "—", PAPER["p_sleep"], "—",
               PAPER["leak"], PAPER["pdp"], PAPER["z_plain"], PAPER["z_rise"]]
 
@@ -143,6 +144,9 @@ grid, on capture failure (Q at 1.5 ns after the edge). Min D→Q: smallest D→Q
 grid and bisection point. CLK→Q: with D settled 600 ps before the edge. α: fraction of clock
 cycles in which Q changes (α=0.5: D toggles every second cycle; α=0: D held at 0). The kit cell
 has no enable: its "sleep" rows are n/a; its α=0 row is the clock-running idle power.
+Max clock rate (nutile.bench.fmax): the clock period is bisected (2 %) on the capture of every
+bit of a 12-bit pattern with every D transition; D changes 3/4 of a period after each rising edge
+and Q is read just before the next one. It is the one figure not taken at 500 MHz.
 Z width is measured at 50 % VDD; a pulse that stays below it is reported as "< 50 % VDD".
 """
 

@@ -15,10 +15,11 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from nutile.bench import column_tran
+from nutile.column import spec
 
 NS = (1, 4, 8)
 TRAN_N = 4
-RATES = (2e9, 1.5e9, 1e9, 0.5e9)
+RATES = (1.5e9, 1.25e9, 1e9, 0.75e9, 0.5e9)     # around the slice's claimed rates (spec.SLICE_RATE)
 
 
 def _column(args):
@@ -114,6 +115,11 @@ def main(argv=None) -> int:
     o += ["Highest passing rate: " + "; ".join(
         f"{c}: {max(v) / 1e9:g} Gb/s" if v else f"{c}: none of {', '.join(f'{r / 1e9:g}' for r in RATES)} Gb/s"
         for c, v in passing.items()) + ".", ""]
+    claim = {c: next((r for r in res if r["corner"] == c and r["rate"] == spec.SLICE_RATE[c]), None)
+             for c in ("tt", "ss")}
+    o += ["At the slice's claimed rate (reports/cml.md, post-extraction chain; `spec.SLICE_RATE`): " + "; ".join(
+        f"{c} {spec.SLICE_RATE[c] / 1e9:g} Gb/s: " + ("not run" if r is None else "pass" if r["pass"] else "FAIL")
+        for c, r in claim.items()) + ".", ""]
     Path(a.to).write_text("\n".join(o) + "\n")
     print(f"wrote {a.to}")
     return 0

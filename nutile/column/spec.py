@@ -73,7 +73,11 @@ CLK_LOAD = SLICES_PER_COLUMN * CLK_PIN_C + CLK_WIRE_C
 
 # ---- link ----------------------------------------------------------------------------------
 TARGET_RATE = 2.5e9                      # bit/s, must pass at ss
-RATES = (1.0e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9, 3.5e9, 4.0e9, 5.0e9)   # searched for the max rate
+RATES = (0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9)   # searched for the max rate
+# the rate the slice (converter -> nutile_cgcpeff_1 -> driver) is claimed at, per corner: the
+# post-extraction "Claimed rate of the slice" of reports/cml.md (tests/test_views checks they agree);
+# the flip-flop limits it (the CML cells alone reach 2 Gb/s at tt and ss, same report)
+SLICE_RATE = {"tt": 1.25e9, "ss": 0.75e9}
 EYE_HEIGHT = 0.5 * SWING                 # V, |OUTP-OUTN| needed with the right sign ...
 EYE_WIDTH = 0.4                          # ... over at least this fraction of a UI
 

@@ -33,9 +33,9 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | large-signal gain (10-90 %) [V/V] | 1035 | 1058 |
 | input offset (50 % point) [mV] | 23.9 | 21.5 |
 | tail current (static supply) [uA] | 186 | 183 |
-| supply current, 2.5 Gb/s 1010 [uA] | 200 | 204 |
-| delay [ps] | 122.4 | 168.6 |
-| DCD |tpLH-tpHL| [ps] | 13.5 | 16.3 |
+| supply current, 2.5 Gb/s 1010 [uA] | 205 | 216 |
+| delay [ps] | 130.8 | 187.8 |
+| DCD |tpLH-tpHL| [ps] | 11.8 | 15.5 |
 
 ## nutile_cml2cmos_1 @ ss
 
@@ -44,9 +44,9 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | large-signal gain (10-90 %) [V/V] | 753 | 987 |
 | input offset (50 % point) [mV] | 48.2 | 39.8 |
 | tail current (static supply) [uA] | 168 | 164 |
-| supply current, 2.5 Gb/s 1010 [uA] | 175 | 175 |
-| delay [ps] | 164.8 | 229.2 |
-| DCD |tpLH-tpHL| [ps] | 21.9 | 26.5 |
+| supply current, 2.5 Gb/s 1010 [uA] | 179 | 187 |
+| delay [ps] | 177.2 | 258.7 |
+| DCD |tpLH-tpHL| [ps] | 24.9 | 28.0 |
 
 ## nutile_cml_clkentry @ tt
 
@@ -96,30 +96,67 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 |---|---|---|
 | VDD current [nA] | -0.000 | -0.000 |
 
-## Chain: CML data -> nutile_cml2cmos_1 -> sg13g2_dfrbp_1 (CLK from nutile_cml_clkentry) -> nutile_cmos2cml_1
+## Chain (the slice: its own flip-flop, ENABLE low): CML data -> nutile_cml2cmos_1 -> nutile_cgcpeff_1 (CLK from nutile_cml_clkentry) -> nutile_cmos2cml_1
 
-PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit captured and |OUTP-OUTN| >= 150 mV with the right sign over >= 0.4 UI. Max rate = highest listed rate passing with all lower ones.
+PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit captured and |OUTP-OUTN| >= 150 mV with the right sign over >= 0.4 UI. Max rate = highest listed rate passing with all lower ones; post-extraction: every CML cell and nutile_cgcpeff_1 extracted.
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 Gb/s | 0 | 286 | 0.96 | yes | 0 | 285 | 0.93 | yes |
+| tt | 0.75 Gb/s | 0 | 286 | 0.94 | yes | 0 | 281 | 0.90 | yes |
+| tt | 1 Gb/s | 0 | 284 | 0.93 | yes | 0 | 280 | 0.81 | yes |
+| tt | 1.25 Gb/s | 0 | 284 | 0.91 | yes | 0 | 275 | 0.49 | yes |
+| tt | 1.5 Gb/s | 0 | 283 | 0.89 | yes | 0 | 266 | 0.30 | no |
+| tt | 2 Gb/s | 0 | 282 | 0.75 | yes | 64 | -273 | 0.00 | no |
+| tt | 2.5 Gb/s | 19 | -279 | 0.00 | no | 64 | -275 | 0.00 | no |
+| tt | 3 Gb/s | 64 | -280 | 0.00 | no | 64 | -279 | 0.00 | no |
+| ss | 0.5 Gb/s | 0 | 290 | 0.93 | yes | 0 | 281 | 0.86 | yes |
+| ss | 0.75 Gb/s | 0 | 289 | 0.90 | yes | 0 | 277 | 0.57 | yes |
+| ss | 1 Gb/s | 0 | 288 | 0.86 | yes | 64 | -274 | 0.00 | no |
+| ss | 1.25 Gb/s | 0 | 291 | 0.83 | yes | 64 | -274 | 0.00 | no |
+| ss | 1.5 Gb/s | 0 | 234 | 0.23 | no | 64 | -275 | 0.00 | no |
+| ss | 2 Gb/s | 14 | -287 | 0.00 | no | 64 | -276 | 0.00 | no |
+| ss | 2.5 Gb/s | 64 | -285 | 0.00 | no | 63 | -277 | 0.00 | no |
+| ss | 3 Gb/s | 64 | -285 | 0.00 | no | FAILED | FAILED | FAILED | FAILED |
+
+| corner | max rate pre | max rate post |
+|---|---|---|
+| tt | 2 Gb/s | 1.25 Gb/s |
+| ss | 1.25 Gb/s | 0.75 Gb/s |
+
+## Chain (the same CML cells around the kit's flip-flop (RESET_B high), for comparison): CML data -> nutile_cml2cmos_1 -> sg13g2_dfrbp_1 (CLK from nutile_cml_clkentry) -> nutile_cmos2cml_1
+
+PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit captured and |OUTP-OUTN| >= 150 mV with the right sign over >= 0.4 UI. Max rate = highest listed rate passing with all lower ones; post-extraction: every CML cell extracted, sg13g2_dfrbp_1 its kit schematic.
+
+| corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 Gb/s | 0 | 286 | 0.97 | yes | 0 | 285 | 0.96 | yes |
+| tt | 0.75 Gb/s | 0 | 286 | 0.95 | yes | 0 | 285 | 0.94 | yes |
 | tt | 1 Gb/s | 0 | 285 | 0.94 | yes | 0 | 279 | 0.93 | yes |
+| tt | 1.25 Gb/s | 0 | 284 | 0.92 | yes | 0 | 279 | 0.92 | yes |
 | tt | 1.5 Gb/s | 0 | 283 | 0.91 | yes | 0 | 279 | 0.90 | yes |
 | tt | 2 Gb/s | 0 | 284 | 0.87 | yes | 0 | 283 | 0.86 | yes |
 | tt | 2.5 Gb/s | 0 | 283 | 0.80 | yes | 64 | -275 | 0.00 | no |
 | tt | 3 Gb/s | 64 | -280 | 0.00 | no | 64 | -279 | 0.00 | no |
-| tt | 3.5 Gb/s | 64 | -283 | 0.00 | no | 64 | -282 | 0.00 | no |
-| tt | 4 Gb/s | 64 | -285 | 0.00 | no | 64 | -282 | 0.00 | no |
-| tt | 5 Gb/s | 64 | -288 | 0.00 | no | 64 | -278 | 0.00 | no |
+| ss | 0.5 Gb/s | 0 | 290 | 0.95 | yes | 0 | 284 | 0.95 | yes |
+| ss | 0.75 Gb/s | 0 | 289 | 0.93 | yes | 0 | 280 | 0.92 | yes |
 | ss | 1 Gb/s | 0 | 288 | 0.91 | yes | 0 | 280 | 0.89 | yes |
+| ss | 1.25 Gb/s | 0 | 290 | 0.88 | yes | 0 | 284 | 0.86 | yes |
 | ss | 1.5 Gb/s | 0 | 289 | 0.86 | yes | 0 | 281 | 0.83 | yes |
 | ss | 2 Gb/s | 0 | 287 | 0.81 | yes | 0 | 273 | 0.78 | yes |
 | ss | 2.5 Gb/s | 42 | -291 | 0.00 | no | 64 | -277 | 0.00 | no |
 | ss | 3 Gb/s | 64 | -286 | 0.00 | no | FAILED | FAILED | FAILED | FAILED |
-| ss | 3.5 Gb/s | 64 | -287 | 0.00 | no | FAILED | FAILED | FAILED | FAILED |
-| ss | 4 Gb/s | FAILED | FAILED | FAILED | FAILED | FAILED | FAILED | FAILED | FAILED |
-| ss | 5 Gb/s | FAILED | FAILED | FAILED | FAILED | FAILED | FAILED | FAILED | FAILED |
 
 | corner | max rate pre | max rate post |
 |---|---|---|
 | tt | 2.5 Gb/s | 2 Gb/s |
 | ss | 2 Gb/s | 2 Gb/s |
+
+## Claimed rate of the slice (post-extraction)
+
+The slice's rate is its own chain's; the kit-flop chain shows what the CML cells alone reach, so where it is higher the slice is limited by its flip-flop.
+
+| corner | slice (nutile_cgcpeff_1) | CML cells with sg13g2_dfrbp_1 | limited by |
+|---|---|---|---|
+| tt | 1.25 Gb/s | 2 Gb/s | the flip-flop |
+| ss | 0.75 Gb/s | 2 Gb/s | the flip-flop |
