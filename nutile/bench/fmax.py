@@ -77,7 +77,9 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     ap.add_argument("--rate", type=float, help="one rate in GHz instead of the bisection")
     ap.add_argument("--netlist", help="a netlist file to use instead of the schematic (cgcpeff)")
-    ap.add_argument("--gds", help="extract this layout with Magic and bench the extraction (cgcpeff)")
+    ap.add_argument("--gds", help="extract this layout and bench the extraction (cgcpeff)")
+    ap.add_argument("--extractor", choices=("magic", "kpex"), default="magic",
+                    help="with --gds: Magic (default) or klayout-pex 2.5D CC")
     ap.add_argument("-o", "--out", default="build/fmax")
     a = ap.parse_args(argv)
     tag = "schematic"
@@ -85,8 +87,12 @@ def main(argv=None) -> int:
         dut = ff.kit_dfrbp()
     elif a.gds:
         from nutile.verify.extract import magic_extract
-        ex = magic_extract(Path(a.gds), "nutile_cgcpeff_1", Path(a.out) / "pex")
-        dut, tag = ff.cgcpeff(ex.text, ports=tuple(ex.ports)), "magic"
+        from nutile.verify.kpex import kpex_extract
+        from nutile.netlists import load
+        cell = "nutile_cgcpeff_1"
+        ex = (magic_extract(Path(a.gds), cell, Path(a.out) / "pex") if a.extractor == "magic" else
+              kpex_extract(Path(a.gds), cell, Path(a.out) / "kpex", load(cell)))
+        dut, tag = ff.cgcpeff(ex.text, ports=tuple(ex.ports)), a.extractor
     else:
         dut = ff.cgcpeff(Path(a.netlist).read_text() if a.netlist else None)
         tag = "netlist" if a.netlist else tag

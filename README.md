@@ -63,8 +63,8 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 | cell | status |
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
-| nutile_cgcpeff_1 (31 devices, 62 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); in the LEF; no Liberty yet (sequential characterisation not written) |
-| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted chain captures at 1 Gb/s tt; not signed off at ss; wider than the slice of docs/slice-spec.md |
+| nutile_cgcpeff_1 (31 devices, 62 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); LEF and Liberty (typ/slow/fast) in `views/`; highest clock rate after extraction 1.73 GHz tt, 0.82 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md) |
+| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 0.75 Gb/s ss (with the kit's flop instead: 2 Gb/s at both; reports/cml.md); wider than the slice of docs/slice-spec.md |
 | nutile_endcap | tie strips only: DRC 0; the kit's LVS cannot compare a cell with no devices (test marked xfail with the reason) |
 
 The column: `make column N=4` (the default job; any N in 1..64) tiles converter / CGCPEFF / driver
@@ -77,10 +77,10 @@ each group's CP-SAT model holding the Metal4/Metal5 intervals of the groups belo
 nets' trunk columns are chosen first. A slice whose model is identical to one already solved
 repeats its answer, so N = 8 solves 6 small models (27 s) where one flat model took ~290 s (previous session's figure, not re-measured) for
 N = 4. N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
-`make column-report`). The post-extraction PRBS7 transient of the N = 4 column passes up to 1 Gb/s at tt and only at
-0.5 Gb/s at ss (2 Gb/s, the CML chain's rate with the kit flop, fails at both): the flip-flop's
-internal clock pulse does not form at 2 GHz after extraction, and at ss its capture window outlasts
-half a 1 Gb/s bit (reports/column.md).
+`make column-report`). The post-extraction PRBS7 transient of the N = 4 column passes at the
+slice's claimed rate, 1.25 Gb/s at tt and 0.75 Gb/s at ss (`spec.SLICE_RATE`, the post-extraction
+chain of reports/cml.md; reports/column.md). The rate is set by the flip-flop: its pass-transistor
+AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 2 Gb/s (docs/cgcpeff.md).
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
 
@@ -133,7 +133,7 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
   a swapped routed connection fails LVS, a spacing claim one track long fails, a LEF pin moved one
   track fails; a bit count outside 1..64 is refused; the PRBS decoder on made-up waveforms; the
   N = 1 schematic column passes a 1 Gb/s PRBS7 run at tt (swapped data pair: no eye); the N = 4
-  column extracted by Magic passes it at tt (ss fails: reports/column.md);
+  column extracted by Magic passes PRBS7 at the slice's claimed rate at tt and at ss;
 - the flip-flop's Liberty: CLK->Q at an off-grid point within 10 % (and a halved delay caught);
 - the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
   errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;

@@ -107,8 +107,8 @@ the layout is 62 sites (the slice allows 64). Every size is commented in the net
 
 Known weaknesses: CLK→Q is slower than the kit flip-flop's (weak pulse, 3-high stack); hold time
 is about the window width (D drives QI through MN6–MN8 inside it); the CLK pin drives MN2's
-source (Z's charge) as well as gates. `reports/cgcpeff.md` was measured on the earlier 27-device
-schematic and is not regenerated here.
+source (Z's charge) as well as gates. `reports/cgcpeff.md` is regenerated from the committed
+netlist and layout by `make cgcpeff-report`.
 
 ## Extracted layout (2026-12-16)
 
@@ -137,3 +137,51 @@ What failed on the way (all on extracted layouts unless marked):
   captures lost (Q 0.37 V at the sample). MN2 2.64u passed (k1 layout, falling Q 0.46–0.48 V:
   within 80 mV of mid), I2 p 1.84u gave the committed margin.
 - MP1/MP1B and MN6/MN8 at 0.50u on one layout: falling captures lost at ss (Q 0.61 V).
+
+## Clock rate: what limits it (measured 2026-12-16)
+
+`python -m nutile.bench.fmax` bisects the clock frequency on the capture of every bit of a pattern
+with every D transition (D changes 3/4 of a period after each edge, Q read just before the next):
+
+| netlist | tt | ss |
+|---|---|---|
+| CGCPEFF schematic | 3.03 GHz | 1.84 GHz |
+| CGCPEFF Magic extraction (`--gds build/cells/nutile_cgcpeff_1.gds`) | 1.73 GHz | 0.82 GHz |
+| sg13g2_dfrbp_1 schematic / extraction of the kit GDS | 2.61 / 1.80 GHz | 1.61 / 1.11 GHz |
+
+Where the time goes (extraction, ss, 500 MHz, rising capture; times from the source edge):
+CLK is at the pin after ~150 ps and Z reaches only 0.56–0.62 V (VDD − Vtn of the pass AND). X then
+takes ~450 ps to fall through MN1: with its gate at 0.6 V, MN1 (1.76u) carries 31 µA at ss, 125 °C,
+against 280 µA at 1.0 V (ngspice DC, `sg13_lv_nmos`, Vds 0.5 V). P3 lifts Z to VDD only once X is
+below VDD − |Vtp|, late in the window. The recovery after the falling clock edge (NOR pull-up, the
+L = 0.30u delay inverter, MD2 driving CKB's 9.8 fF of wire and MN2's gate) takes another ~800 ps,
+so above ~0.8 GHz CKB never completes its swing and the window is the clock's high phase.
+
+Variants tried this session, each built by `nutile.cells.library.build` from a modified netlist,
+extracted with Magic and bisected by the bench above (sites: the cell width; the slice allows 64):
+
+| variant | sites | tt | ss | note |
+|---|---|---|---|---|
+| committed | 62 | 1.73 | 0.82 | |
+| NOR pull-up 0.92u, MD1N 0.60u/0.13u, MD2P 0.92u, heavier Z/X/CKB/n1/CK1/QI span weights | 64 | 1.69 | 0.93 | |
+| NOR pull-up 0.92u, MD1N 0.60u/0.13u, MD2P 1.84u | 66 | 1.66 | 0.91 | too wide |
+| the same, MD1P L 0.40u | 66 | 1.66 | 0.92 | too wide |
+| NOR pull-up 0.92u, MD1N 0.60u/0.30u, MD2P 1.84u, MN1 3.52u | 68 | 1.56 | 0.87 | too wide |
+| the same, MN1 2.64u | 68 | 1.61 | 0.89 | too wide |
+| the same, MD1N 0.88u/0.30u, MN1 3.52u | 68 | 1.69 | 0.95 | too wide |
+| MP1, MP1B 0.92u (for SEU, below) | 64 | 1.43 | 0.79 | ss function at 500 MHz fails |
+| MP1 0.92u | 62 | 1.68 | 0.82 | |
+| MP1, MP1B 0.92u, MN2 3.52u | 68 | 1.64 | 0.89 | too wide |
+
+The router found no legal routing for: the committed netlist with the heavier span weights; MN1,
+MN4, MN5 2.64u with MP3 1.84u; a CK0/CK1-gated Z clamp; MP1/MP1B 0.92u with the faster chain.
+No variant gains more than 16 % at ss (and those within 64 sites at most 13 %), because none lifts Z above VDD − Vtn: the
+N-type pass-transistor AND that the paper relies on is the limit at 1.08 V. The slice's claimed
+rate (reports/cml.md) is therefore set by this flip-flop, not by the CML cells.
+
+MP1/MP1B at 0.92u (the SEU variant) raised the extracted ss critical charge of Z with the clock low
+from 11.4 fC to no upset up to 50 fC, of Z with the clock high from 14.2 to 28.5 fC and of X in the
+window from 10.6 to 15.2 fC (`nutile.bench.seu.qcrit`, same strike times as reports/seu.md), but
+the extracted cell then failed the 500 MHz function check at ss: rising captures reach only
+0.26 V 0.9 ns after the edge. MP1 (gate CLK) is still on while the slow CLK edge is already
+passing into Z, and fights the weak-Z discharge of X. It was not adopted.

@@ -61,7 +61,8 @@ bias, so a ratio is only a count of equal devices.
 | CML output load | 50 fF per output: on-chip wire plus the next stage's input; no 100-ohm termination (off-chip drivers are outside the column) | `CML_LOAD` |
 | CLK load | 8 x 4 fF CLK pins + 15 fF Metal2 = 47 fF | `CLK_PIN_C`, `CLK_WIRE_C`, `CLK_LOAD` |
 | bench input edges | 50 ps (0-100 %) | `INPUT_EDGE` |
-| target rate | 2.5 Gb/s; searched rates `RATES` | `TARGET_RATE` |
+| target rate | 2.5 Gb/s (the CML cells' edge benches run at it); searched rates `RATES` | `TARGET_RATE` |
+| claimed slice rate | 1.25 Gb/s tt, 0.75 Gb/s ss: the post-extraction chain with the slice's own flip-flop (reports/cml.md); the flip-flop limits it | `SLICE_RATE` |
 | eye criterion | |OUTP-OUTN| >= SWING/2 with the right sign over >= 0.4 UI, no bit error | `EYE_HEIGHT`, `EYE_WIDTH` |
 
 ## Resistor
@@ -163,8 +164,8 @@ gate capacitance not included:
 About 8.2 fF per slice: at N = 8 the wire alone is 4.6x the 15 fF of `CLK_WIRE_C` above, so
 `CLK_LOAD` (47 fF) understates what `nutile_cml_clkentry` drives. The clock entry has not been
 resized to it. The N = 4 post-extraction transient (reports/column.md) shows the CMOS clock at
-full swing at 2 GHz, tt; what fails there is the flip-flop's internal pulse (CK0/CK1/CKB do not
-complete their swing within the clock's low phase), not the clock entry.
+full swing at 2 GHz, tt; what fails there is the flip-flop (its pulse stays at VDD - Vtn and its
+delay chain does not recover within the clock's low phase; docs/cgcpeff.md), not the clock entry.
 
 With that load the clock entry still serves N = 8 at the rates the flip-flop reaches: the N = 8
 column extracted by Magic, PRBS7 on all 8 bits (1016 bits compared), decodes without error at
