@@ -79,3 +79,43 @@ def test_enable_cut_from_the_nor_fails_the_sleep_test(cells_dir, tmp_path):
         assert not r["pass"], "the cell still sleeps with ENABLE cut from its NOR"
     except SimError:
         pass          # the floating gate leaves no DC solution: caught as well
+
+
+
+@pytest.fixture(scope="module")
+def kpex_run(cells_dir, tmp_path_factory):
+    """klayout-pex (2.5D, CC) on the built cell, internal nets named from the schematic."""
+    from nutile.netlists import load
+    from nutile.verify.kpex import kpex_extract
+    d = tmp_path_factory.mktemp("kpex")
+    return kpex_extract(cells_dir / f"{CELL}.gds", CELL, d, load(CELL)), d
+
+
+def test_kpex_extraction_names_nets_and_works_at_tt_and_ss(kpex_run, tmp_path):
+    """The second extractor: its netlist captures at rising edges and sleeps at tt and ss."""
+    from concurrent.futures import ProcessPoolExecutor
+    ex, _ = kpex_run
+    for net in ("Z", "X", "QI", "QBI", "CKB", "n1"):
+        assert f" {net} " in ex.text, net
+    assert sum(1 for l in ex.text.splitlines() if l.startswith("C")) > 50     # coupling caps kept
+    dut = ff.cgcpeff(ex.text, tuple(ex.ports))
+    with ProcessPoolExecutor(2) as p:
+        res = list(p.map(ff.function, [dut, dut], ["tt", "ss"], [tmp_path / "tt", tmp_path / "ss"]))
+    for r in res:
+        assert r["pass"], r["errors"]
+
+
+def test_kpex_naming_refuses_a_netlist_that_is_not_the_schematic(kpex_run):
+    # the raw kpex netlist named against a schematic with MN1's gate moved from Z to CLK: Z no
+    # longer matches uniquely, and the naming must refuse rather than guess
+    import re
+    from nutile.netlists import load
+    from nutile.verify.kpex import KpexError, name_nets
+    _, d = kpex_run
+    raw = next((d / "kpex").glob(f"*/{CELL}_k25d_pex_netlist.spice")).read_text()
+    ports = re.search(r"^\.SUBCKT \S+ (.*)$", raw, re.M).group(1).split()
+    assert name_nets(load(CELL), raw, ports)                   # the real schematic names it
+    bad = re.sub(r"^MN1 X Z n1 ", "MN1 X CLK n1 ", load(CELL), flags=re.M)
+    assert bad != load(CELL)
+    with pytest.raises(KpexError):
+        name_nets(bad, raw, ports)

@@ -1,7 +1,8 @@
 """reports/cgcpeff.md with the post-extraction column and the storage-node spacing table.
 
 Reads a signed-off build (`make signoff`: DIR/nutile_cgcpeff_1.json, .signoff.json and the Magic
-extraction it names), runs the flip-flop benches on schematic, extraction and sg13g2_dfrbp_1
+extraction it names), extracts the cell again with klayout-pex, runs the flip-flop benches on
+schematic, both extractions and sg13g2_dfrbp_1
 (nutile.bench.ff_report), and appends the spacing claimed by placement and measured on the GDS."""
 import json
 import sys
@@ -19,7 +20,11 @@ def main(d="build/cells", out="reports/cgcpeff.md"):
     pex = Path(s["pex"]).read_text()
     ports = next(l.split()[2:] for l in pex.splitlines() if l.lower().startswith(".subckt"))
     extracted = {c: (pex, tuple(ports)) for c in ("tt", "ss")}
-    path = ff_report.main(extracted=extracted, area_um2=b["area_um2"], out=out)
+    from nutile.netlists import load
+    from nutile.verify.kpex import kpex_extract
+    kx = kpex_extract(d / f"{CELL}.gds", CELL, d / "signoff" / CELL / "kpex", load(CELL))
+    kpex = {c: (kx.text, tuple(kx.ports)) for c in ("tt", "ss")}
+    path = ff_report.main(extracted=extracted, area_um2=b["area_um2"], out=out, kpex=kpex)
     sp = s["spacing"]
     lines = ["", "### Storage-node spacing (min distance between the pair's source/drain diffusions, nm)", "",
              f"Placed and routed: {b['width_sites']} sites ({b['width_um']} x {b['height_um']} um); placement "
