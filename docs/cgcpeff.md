@@ -184,4 +184,17 @@ from 11.4 fC to no upset up to 50 fC, of Z with the clock high from 14.2 to 28.5
 window from 10.6 to 15.2 fC (`nutile.bench.seu.qcrit`, same strike times as reports/seu.md), but
 the extracted cell then failed the 500 MHz function check at ss: rising captures reach only
 0.26 V 0.9 ns after the edge. MP1 (gate CLK) is still on while the slow CLK edge is already
-passing into Z, and fights the weak-Z discharge of X. It was not adopted.
+passing into Z, and fights the weak-Z discharge of X. It was not adopted. Three gentler variants,
+each with the same function check on its own extraction (`ff.function`, Q sampled 0.9 ns after the
+edge), failed it at ss too:
+
+| variant | sites | fmax tt | ss function at 500 MHz |
+|---|---|---|---|
+| MP1B 0.92u (gate CKB: off in the window, so no fight at the edge) | 64 | 1.44 GHz | rising captures 0.43 V at the sample |
+| MN1 2.64u (X held low harder in the window) | 66 | 1.75 GHz | rising captures 0.31–0.33 V |
+| both | 66 | 1.64 GHz | rising captures 0.02 V |
+
+The committed layout passes that check at ss with its worst sample 0.50 V from mid-supply: CLK→Q
+at ss after extraction is close to 0.9 ns, and every re-placement these changes cause moves it
+across. Raising the weakest critical charges (X in the window, Z with the clock low, 10.6 and
+11.4 fC at ss) needs P1 stronger or MN1 wider; both need a faster pulse first.
