@@ -194,7 +194,7 @@ edge), failed it at ss too:
 | MN1 2.64u (X held low harder in the window) | 66 | 1.75 GHz | rising captures 0.31–0.33 V |
 | both | 66 | 1.64 GHz | rising captures 0.02 V |
 
-The committed layout passes that check at ss with its worst sample 0.50 V from mid-supply: CLK→Q
-at ss after extraction is close to 0.9 ns, and every re-placement these changes cause moves it
-across. Raising the weakest critical charges (X in the window, Z with the clock low, 10.6 and
+The committed layout passes that check at ss, but its extracted CLK→Q rise there is 673 ps
+(reports/cgcpeff.md) against a sample ~0.85 ns after the pin edge, and each of these changes (with
+the re-placement it causes) pushed the rising capture past the sample. Raising the weakest critical charges (X in the window, Z with the clock low, 10.6 and
 11.4 fC at ss) needs P1 stronger or MN1 wider; both need a faster pulse first.
