@@ -185,3 +185,16 @@ def test_column_transient_schematic_and_extracted(columns):
     assert not swap["pass"] and swap["eye_width_ui"] == 0 and swap["total_errors"] > swap["bits"] // 4, swap
     for r in (post, post_ss):
         assert r["pass"] and r["total_errors"] == 0 and r["bits"] == 4 * 31, r
+
+
+def test_a_leaf_wider_than_the_column_pitch_is_refused():
+    """The column width is spec.SLICE_SITES; a leaf one site wider is an error, not a wider column."""
+    from nutile.column import compose, spec
+    from nutile.tech.row import row
+    site = row().site_w
+    ok = compose.Leaf("fits", spec.SLICE_SITES * site, {})
+    wide = compose.Leaf("too_wide", (spec.SLICE_SITES + 1) * site, {})
+    xs, width, _ = compose.place_rows([ok, ok])
+    assert width == spec.SLICE_SITES * site and xs == [0, 0]
+    with pytest.raises(compose.ColumnError, match="too_wide"):
+        compose.place_rows([ok, wide])

@@ -18,6 +18,7 @@ from pathlib import Path
 import klayout.db as db
 from ortools.sat.python import cp_model
 
+from nutile.column import spec
 from nutile.draw.shapes import write_gds
 from nutile.solve.report import solve
 from nutile.tech.layers import layer
@@ -61,10 +62,14 @@ def leaf(cells_dir: Path, name: str) -> Leaf:
 
 
 def place_rows(leaves: list[Leaf], time_limit: float = 10.0):
-    """x offset (whole sites) of every row's cell inside the column width (the widest cell):
-    minimise the x distance of the linked pins of neighbouring rows. Returns (xs, width, report)."""
+    """x offset (whole sites) of every row's cell inside the column width (spec.SLICE_SITES):
+    minimise the x distance of the linked pins of neighbouring rows. Returns (xs, width, report).
+    A leaf wider than the column is refused: the pitch is fixed by the spec, not by the leaves."""
     site = row().site_w
-    width = max(l.width for l in leaves)
+    width = spec.SLICE_SITES * site
+    wide = sorted({f"{l.name} ({l.width // site} sites)" for l in leaves if l.width > width})
+    if wide:
+        raise ColumnError(f"wider than the column's {spec.SLICE_SITES} sites (spec.SLICE_SITES): {', '.join(wide)}")
     md = cp_model.CpModel()
     xs = [md.NewIntVar(0, (width - l.width) // site, f"x{i}") for i, l in enumerate(leaves)]
     cost = []

@@ -1,7 +1,8 @@
 """The slice and column specification: every number of the retiming column lives here, once.
 
-A slice is one bit: a flip-flop row (the capture flop) and a CML row (data converter in,
-CML driver out). Eight slices stack into a column that shares one clock entry and one bias.
+A slice is one bit: three rows, the CML data converter in, the capture flip-flop, the CML driver
+out. Slices stack into a column that shares one clock entry and one bias (the clock load below
+assumes eight).
 The site is read from the kit's LEF at import time; the layout facts below are fixed by the
 layout engine; the electrical numbers are the design targets the benches check.
 """
@@ -31,9 +32,13 @@ def _drc_rule(name: str) -> float:
 
 # ---- geometry (um) -------------------------------------------------------------------------
 SITE_W, ROW_H = _core_site()             # 0.48 x 3.78 from the kit
-ROWS_PER_SLICE = 2                       # row 0: flip-flop (not mirrored), row 1: CML (mirrored)
+# a data slice is three rows, bottom to top: converter (CML in), flip-flop, driver (CML out); the
+# two CML leaves are too wide to share a row (docs/cml-layout.md). Rows alternate mirroring.
+ROWS_PER_SLICE = 3
 SLICE_H = ROWS_PER_SLICE * ROW_H
-SLICE_SITES = 64                         # room for a hardened flop (~2x sg13g2_dfrbp_1, 29 sites)
+# the column width: the widest leaf, nutile_cml_clkentry (88 sites); every leaf must fit in it
+# (nutile.column.compose refuses one that does not) and the end-cap is drawn to it
+SLICE_SITES = 88
 SLICE_W = SLICE_SITES * SITE_W
 SLICES_PER_COLUMN = 8
 

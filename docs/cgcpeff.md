@@ -93,7 +93,7 @@ keeper cut (MK1N, MK2N, MK1P, MK2P: 4). The paper's own split of its 21 is not i
 Sizes were set on the Magic extraction at ss (1.08 V, 125 °C), where the pass-transistor AND
 leaves Z at ~0.69 V. The row draws nMOS fingers up to 0.88u and pMOS up to 0.92u, and devices on
 one gate net get the same finger count, so widths are 0.88/0.92 multiples where a device is wide;
-the layout is 62 sites (the slice allows 64). Every size is commented in the netlist:
+the layout is 62 sites (the column pitch allows 88; it was 64 when these sizes were set). Every size is commented in the netlist:
 
 - MN2 2.64u, MN3 0.88u (choice 1); MP3 0.90u (0.50u: enhanced Z 1.03 V vs 1.05 V at ss);
 - stack MN1/MN5/MN4 1.76u each (choice 3); MP1/MP1B 0.60u (0.90u lost rising captures at ss on
@@ -158,24 +158,24 @@ L = 0.30u delay inverter, MD2 driving CKB's 9.8 fF of wire and MN2's gate) takes
 so above ~0.8 GHz CKB never completes its swing and the window is the clock's high phase.
 
 Variants tried this session, each built by `nutile.cells.library.build` from a modified netlist,
-extracted with Magic and bisected by the bench above (sites: the cell width; the slice allows 64):
+extracted with Magic and bisected by the bench above (sites: the cell width; the pitch was 64 sites when these were run, 88 since, docs/slice-spec.md):
 
 | variant | sites | tt | ss | note |
 |---|---|---|---|---|
 | committed | 62 | 1.73 | 0.82 | |
 | NOR pull-up 0.92u, MD1N 0.60u/0.13u, MD2P 0.92u, heavier Z/X/CKB/n1/CK1/QI span weights | 64 | 1.69 | 0.93 | |
-| NOR pull-up 0.92u, MD1N 0.60u/0.13u, MD2P 1.84u | 66 | 1.66 | 0.91 | too wide |
-| the same, MD1P L 0.40u | 66 | 1.66 | 0.92 | too wide |
-| NOR pull-up 0.92u, MD1N 0.60u/0.30u, MD2P 1.84u, MN1 3.52u | 68 | 1.56 | 0.87 | too wide |
-| the same, MN1 2.64u | 68 | 1.61 | 0.89 | too wide |
-| the same, MD1N 0.88u/0.30u, MN1 3.52u | 68 | 1.69 | 0.95 | too wide |
+| NOR pull-up 0.92u, MD1N 0.60u/0.13u, MD2P 1.84u | 66 | 1.66 | 0.91 | wider than 64 |
+| the same, MD1P L 0.40u | 66 | 1.66 | 0.92 | wider than 64 |
+| NOR pull-up 0.92u, MD1N 0.60u/0.30u, MD2P 1.84u, MN1 3.52u | 68 | 1.56 | 0.87 | wider than 64 |
+| the same, MN1 2.64u | 68 | 1.61 | 0.89 | wider than 64 |
+| the same, MD1N 0.88u/0.30u, MN1 3.52u | 68 | 1.69 | 0.95 | wider than 64; its extracted chain (reports/cml.md bench) passes 1.5 Gb/s tt and 0.75 Gb/s ss (1 Gb/s ss: no error, eye 0.30 UI), but the 500 MHz function check fails at ss (rising capture 0.33 V at the 0.9 ns sample) |
 | MP1, MP1B 0.92u (for SEU, below) | 64 | 1.43 | 0.79 | ss function at 500 MHz fails |
 | MP1 0.92u | 62 | 1.68 | 0.82 | |
-| MP1, MP1B 0.92u, MN2 3.52u | 68 | 1.64 | 0.89 | too wide |
+| MP1, MP1B 0.92u, MN2 3.52u | 68 | 1.64 | 0.89 | wider than 64 |
 
 The router found no legal routing for: the committed netlist with the heavier span weights; MN1,
 MN4, MN5 2.64u with MP3 1.84u; a CK0/CK1-gated Z clamp; MP1/MP1B 0.92u with the faster chain.
-No variant gains more than 16 % at ss (and those within 64 sites at most 13 %), because none lifts Z above VDD − Vtn: the
+No variant gains more than 16 % at ss (those within 64 sites at most 13 %), because none lifts Z above VDD − Vtn: the
 N-type pass-transistor AND that the paper relies on is the limit at 1.08 V. The slice's claimed
 rate (reports/cml.md) is therefore set by this flip-flop, not by the CML cells.
 

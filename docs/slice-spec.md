@@ -8,19 +8,19 @@ import them. Values marked *kit* are read from the IHP SG13G2 kit at import time
 | quantity | value | source |
 |---|---|---|
 | site | 0.48 x 3.78 um | *kit*: `SITE CoreSite` in `libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` (`SITE_W`, `ROW_H`); `sg13g2_tech.lef` has no SITE statement, so spec.py falls back to the cell LEF |
-| rows per slice | 2: row 0 flip-flop, row 1 CML (converter in + driver out) | `ROWS_PER_SLICE` |
-| slice height | 7.56 um | `SLICE_H` |
-| slice width | 64 sites = 30.72 um (a hardened flop of ~2x `sg13g2_dfrbp_1`, 29 sites, plus the CML row's two cells) | `SLICE_SITES`, `SLICE_W` |
-| slices per column | 8 (one clock entry, one bias, endcaps top and bottom) | `SLICES_PER_COLUMN` |
+| rows per slice | 3, bottom to top: converter (CML in), flip-flop, driver (CML out); rows alternately mirrored | `ROWS_PER_SLICE` |
+| slice height | 11.34 um | `SLICE_H` |
+| slice (column) width | 88 sites = 42.24 um: the widest leaf, `nutile_cml_clkentry`; every leaf fits (flip-flop 62, converter 56, driver 58, bias 28) and `nutile.column.compose` refuses a wider one; the end-cap is drawn to it | `SLICE_SITES`, `SLICE_W` |
+| slices per column | 1 .. 64 (`nutile column -n N`); the clock load below assumes 8 | `SLICES_PER_COLUMN` |
 
 ## Rails, tracks, wells, mirroring (fixed by the layout engine)
 
 - Metal1 rails 0.44 um wide (`RAIL_W`) centred on row edges; in an unmirrored row VSS at y=0,
   VDD at y=3.78, nwell in the upper half, ptap strip under VSS and ntap strip under VDD in every cell.
-- Row 0 (flip-flop) is unmirrored, row 1 (CML) is mirrored about its own x axis: VDD is the shared
-  rail at y=3.78 and the two nwells merge across it; both slice edges (y=0 and y=7.56) are VSS,
-  so stacked slices share a VSS rail and the slice boundary is pwell on both sides (no well edge
-  at the boundary).
+- Rows alternate mirroring up the whole column (end-cap, bias, clock entry, then converter,
+  flip-flop, driver per slice, end-cap): neighbouring rows share their rail, VDD with VDD (the two
+  nwells merge across it) or VSS with VSS (pwell on both sides, no well edge). With three rows per
+  slice, consecutive slices start on opposite rails; the router and LVS handle both.
 - Metal1 horizontal tracks at 0.42 um pitch (`M1_PITCH`), Metal2 vertical at 0.48 um (`M2_PITCH`,
   on the site grid). Cell widths are whole sites.
 - Crossing slices: Metal1 rails run horizontally along each row (VDD, VSS). Metal2 vertical
@@ -36,7 +36,11 @@ pwell to a pSD-pwell tie) is 20 um (*kit*: `LU_b` in
 `libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`, `LU_B`); the per-cell taps meet
 it by a factor of ten and do not depend on the column height. `nutile_endcap` has only tie strips;
 the engine draws them without the ntap1/ptap1 marker layers, which the kit's LVS deck needs to
-extract a tap device, so its schematic is an empty subckt.
+extract a tap device, so its schematic is an empty subckt. A kit ptap1 would not help: its well
+terminal is the common substrate, which the other cells' ties join to VSS, and the kit's LVS drops
+a device whose two terminals are one net (measured on a test cell: ptap1 beside a plain ptap on
+one VSS strap extracts an empty netlist and LVS fails; a lone ptap1 with its substrate left
+floating passes). The end-cap's connections are checked inside every column's LVS.
 
 ## Supply and bias
 
@@ -90,23 +94,22 @@ Measured values: `reports/cml.md` (`python -m nutile.bench.cml_report`).
 
 ## Measured against this page (2026-12-16)
 
-The generated leaves do not fit the two-row, 64-site slice above; the numbers here are the
-layouts' own (`nutile cells`, JSON `width_sites`), and the spec values are not yet changed to them:
+Leaf widths (`nutile cells`, JSON `width_sites`) against the 88-site pitch:
 
-| leaf | sites | spec budget |
+| leaf | sites | row |
 |---|---|---|
-| nutile_cgcpeff_1 | 62 | 64 (row 0) |
-| nutile_cml2cmos_1 + nutile_cmos2cml_1 | 56 + 58 = 114 | 64 (row 1) |
-| nutile_cml_clkentry | 88 | 64 |
-| nutile_cml_bias | 28 | 64 |
-| nutile_endcap | 64 (drawn to `SLICE_SITES`) | 64 |
+| nutile_cgcpeff_1 | 62 | flip-flop |
+| nutile_cml2cmos_1 | 56 | converter |
+| nutile_cmos2cml_1 | 58 | driver |
+| nutile_cml_clkentry | 88 | head |
+| nutile_cml_bias | 28 | head |
+| nutile_endcap | 88 (drawn to `SLICE_SITES`) | both ends |
 
-The tiling that exists (`nutile/column/compose.py`, DRC 0 for N = 1, 2) therefore stacks a data
-slice as three rows (converter, flip-flop, driver; 3 x 3.78 um) on a column as wide as the widest
-leaf (88 sites, 42.24 um), rows alternately mirrored so that rails are shared; the end-cap row
-covers 64 of the 88 sites. Wiring, column schematic and column LVS: see "Column wiring" below.
-Either the CML leaves get narrower (fewer, wider tail units) or this page moves to three
-rows per slice; that decision is open.
+Until 2026-12-16 this page specified two rows of 64 sites, which the CML leaves never fit (the
+converter and driver, 114 sites together, cannot share a row); the page now states the pitch the
+column is built on. Each leaf sits inside the width where CP-SAT puts it (shortest vertical links
+converter OUT -> flop D, flop Q/QN -> driver A/AN). Wiring, column schematic and column LVS:
+see "Column wiring" below.
 
 ## Column wiring
 
