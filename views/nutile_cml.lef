@@ -1038,7 +1038,7 @@ MACRO nutile_endcap
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN nutile_endcap 0 0 ;
-  SIZE 30.72 BY 3.78 ;
+  SIZE 42.24 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN VDD
@@ -1047,7 +1047,7 @@ MACRO nutile_endcap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 30.72 4 ;
+        RECT 0 3.56 42.24 4 ;
     END
   END VDD
   PIN VSS
@@ -1056,7 +1056,7 @@ MACRO nutile_endcap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 30.72 0.22 ;
+        RECT 0 -0.22 42.24 0.22 ;
     END
   END VSS
 END nutile_endcap
