@@ -14,6 +14,9 @@ make test     # rebuild every cell from source and run every check (pytest)
 Both create `.venv` (Python 3.11: klayout, ortools, z3-solver, numpy, pytest, psutil, from PyPI) on
 first use. `PDK_ROOT` defaults to `/opt/pdk`; the kit's `run_drc.py`/`run_lvs.py` run under
 `$PYTHON_EXE` when set (the tools' Python), else under the venv's.
+The second extractor, klayout-pex, is served for Python 3.12 only: the first bench or test that
+needs it creates `build/kpex-venv` from `$NUTILE_PYTHON312` (default
+`/root/.pyenv/versions/3.12.1/bin/python`) and installs `klayout-pex==0.6.12` there.
 
 ## What is built, and how
 
@@ -27,7 +30,7 @@ nutile/solve/     place.py: CP-SAT placement; route.py: CP-SAT routing; maze.py:
                   negotiated-congestion start for large cells; terminals.py: geometry for both
 nutile/draw/      klayout.db drawing of a placed, routed cell; deterministic GDS writing
 nutile/cells/     the cell list, the build of one cell, Verilog models, reports/cells.md
-nutile/verify/    DRC, LVS, Magic extraction, functional check (ngspice vs iverilog),
+nutile/verify/    DRC, LVS, Magic and klayout-pex extraction, functional check (ngspice vs iverilog),
                   abutment arrays, the sign-off of every cell
 nutile/bench/     ngspice benches (corners, arcs; the flip-flop and CML benches)
 ```
@@ -98,7 +101,8 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 | `make block` | the OpenROAD block of `tests/cases/block`, its DRC/LVS/STA: `reports/block.md` |
 | `make cgcpeff-report` / `make cml-report` / `make seu` | the flip-flop, CML and SEU benches (reports/*.md) |
 | `make bench` | solve time per cell, then column generation time against N = 1 .. 64 (not a test) |
-| `.venv/bin/python -m nutile.bench.column_tran build/column/nutile_column_N4.gds [--rate 1e9]` | one column's post-extraction PRBS7 transient at tt and ss |
+| `.venv/bin/python -m nutile.bench.column_tran build/column/nutile_column_N4.gds [--rate 1e9]` | one column's post-extraction PRBS7 transient at tt and ss (default: the slice's claimed rate per corner) |
+| `.venv/bin/python -m nutile.bench.fmax [--gds build/cells/nutile_cgcpeff_1.gds [--extractor kpex]] [--corner ss] [--cell dfrbp]` | a flip-flop's highest clock rate (schematic, Magic or klayout-pex extraction, or the kit's dfrbp) |
 | `make test` | the CI test suite (below) |
 | `.venv/bin/nutile cells -o DIR [CELL …]` | the CLI behind the targets |
 
@@ -121,7 +125,10 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
   `sg13g2_stdcell.gds`, aligned on prBoundary, R0/MX/MY/R180 (`tests/test_not_kit_copy.py`; a
   planted renamed and a mirrored kit cell must be found);
 - CGCPEFF: schematic function at tt/ss, sleep, Z enhancement (and each with a planted fault);
+  the clock-rate bench passes at 1 GHz and fails at 6 GHz, and fails with MN1 cut from X;
   layout DRC/LVS, storage-node spacing measured = claimed (and a one-track cut caught);
+  klayout-pex (2.5D, CC, in its own Python 3.12 venv under build/) on the built cell: internal nets
+  named from the schematic, function and sleep at tt and ss; a non-matching schematic is refused;
 - CML layouts: DRC 0 and LVS PASS per cell, the converter's swapped inputs and a cut load resistor
   caught by LVS, the extracted converter/flop/driver chain captures (and inverts with swapped inputs);
 - views: LEF (row cells, CML leaves) and the typ/slow/fast Liberty regenerate byte-identical, every LEF pin equals
