@@ -29,7 +29,11 @@ def extracted(cells_dir: Path, work: Path) -> dict[str, Path]:
         p = d / f"{cell}.bench.spice"
         p.write_text(bench_subckt(ex, nets[cell], d))
         out[cell] = p
-    # the slice's flip-flop, a row cell (`make cells`): the chain captures with its extraction
+    return out
+
+
+def extracted_flop(cells_dir: Path, work: Path) -> dict[str, Path]:
+    """The slice's flip-flop, a row cell (`make cells`), extracted for the chain to capture with."""
     flop = cml.SLICE_FLOP
     gds = cells_dir / f"{flop}.gds"
     if not gds.exists():
@@ -38,14 +42,15 @@ def extracted(cells_dir: Path, work: Path) -> dict[str, Path]:
     ex = magic_extract(gds, flop, d)
     p = d / f"{flop}.bench.spice"
     p.write_text(bench_subckt(ex, netlists.load(flop), d))
-    out[flop] = p
-    return out
+    return {flop: p}
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     cells_dir = Path(argv[0] if argv else "build/cells")
-    cml_report.main({c: str(p) for c, p in extracted(cells_dir, cml.BUILD / "post").items()})
+    work = cml.BUILD / "post"
+    ex = {**extracted(cells_dir, work), **extracted_flop(cells_dir, work)}
+    cml_report.main({c: str(p) for c, p in ex.items()})
     return 0
 
 
