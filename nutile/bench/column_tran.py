@@ -193,6 +193,13 @@ def simulate(n: int, subckt: Path, corner: str, rundir: Path, rate: float | None
     return res
 
 
+def _plain(o):
+    """numpy scalars (the decoder's flags and figures) as the JSON number or bool they hold."""
+    if hasattr(o, "item"):
+        return o.item()
+    raise TypeError(f"{type(o).__name__} is not JSON serializable")
+
+
 def _sim(args):
     n, subckt, corner, rundir, rate, nbits = args[:6]
     phase = args[6] if len(args) > 6 else 0.5
@@ -227,7 +234,7 @@ def main(argv=None) -> int:
               + (r.get("failed") or f"errors {r['total_errors']}/{r['bits']}, eye {r['eye_width_ui']} UI, "
                  f"{r['eye_height_v'] * 1e3:.0f} mV, latency {r['latency_s'] * 1e12:.0f} ps, sim {r['sim_s']} s"),
               flush=True)
-    (work / "tran.json").write_text(json.dumps(res, indent=1) + "\n")
+    (work / "tran.json").write_text(json.dumps(res, indent=1, default=_plain) + "\n")
     return 0 if all(r["pass"] for r in res) else 1
 
 

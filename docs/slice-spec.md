@@ -174,3 +174,8 @@ With that load the clock entry still serves N = 8 at the rates the flip-flop rea
 column extracted by Magic, PRBS7 on all 8 bits (1016 bits compared), decodes without error at
 1 Gb/s tt (eye 0.62 UI, latency 1.03 ns) and 0.5 Gb/s ss (eye 0.84 UI, latency 2.02 ns)
 (`nutile.bench.column_tran.simulate` on `build/column/nutile_column_N8.gds`, 2026-12-16).
+At the slice's claimed rates the N = 8 column decodes every bit but its eye is too short:
+1.25 Gb/s tt, 0 errors in 1016 bits, eye 0.02 UI; 0.75 Gb/s ss, 0 errors, eye 0.38 UI (pass needs
+0.4 UI) (`python -m nutile.bench.column_tran build/column/nutile_column_N8.gds`, same day, later
+session). The claimed rate therefore holds for N = 4 (reports/column.md), not yet for N = 8; the
+clock entry, sized for 47 fF, drives ~70 fF of wire there.
