@@ -82,7 +82,8 @@ repeats its answer, so N = 8 solves 6 small models (27 s) where one flat model t
 N = 4. N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
 `make column-report`). The post-extraction PRBS7 transient of the N = 4 column passes at the
 slice's claimed rate, 1.25 Gb/s at tt and 0.75 Gb/s at ss (`spec.SLICE_RATE`, the post-extraction
-chain of reports/cml.md; reports/column.md). The rate is set by the flip-flop: its pass-transistor
+chain of reports/cml.md; reports/column.md; at N = 8 every bit is still right but the eye is
+below 0.4 UI, docs/slice-spec.md). The rate is set by the flip-flop: its pass-transistor
 AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 2 Gb/s (docs/cgcpeff.md).
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
