@@ -1,5 +1,35 @@
 # CI time
 
+Last full run: `git clone . /tmp/ci11 && cd /tmp/ci11 && time taskset -c 0,1 bash .ci/run`
+(commit 1ea62dc, 2 cores by taskset, ngspice one thread per run, nothing else running):
+
+- whole `.ci/run` (venv install + pytest): 43m18.1s wall; budget 60 minutes on 2 cores
+- pytest: 129 passed, 1 skipped, 1 xfailed in 2558.94s (0:42:38)
+
+New since the run below: klayout-pex installed into its own venv and run on the flip-flop (55 s
+for the fixture, venv included), the N = 4 column transient at ss as well as tt (62 s for the
+test), the clock-rate bench tests. The Liberty regeneration is 25.0 min of the 43:
+
+```
+1502.57s setup    tests/test_views.py::test_liberty_regenerates_byte_identical[tt]
+257.99s setup    tests/test_block.py::test_block_routes_and_signs_off
+140.11s call     tests/test_block.py::test_block_routes_and_signs_off
+112.76s setup    tests/test_column_tiling.py::test_column_command_signs_off[1]
+106.74s setup    tests/test_signoff.py::test_drc_clean[nutile_inv_1]
+79.45s setup    tests/test_cml_layout.py::test_drc_clean[nutile_cml2cmos_1]
+62.43s call     tests/test_column_tiling.py::test_column_transient_schematic_and_extracted
+54.93s setup    tests/test_cgcpeff_layout.py::test_kpex_extraction_names_nets_and_works_at_tt_and_ss
+34.43s call     tests/test_signoff.py::test_abutment_array
+25.31s call     tests/test_column_tiling.py::test_wired_column_drc_clean_and_lvs_pass
+```
+
+A run of the commit before the cml_post fix (0629e91), with other benches loading the other six
+cores, took 53m02s and had 2 errors (the extracted CML DC tests needed a built flip-flop): with
+the other cores busy every stage was 20-60 % slower (Liberty 33.7 min). Keep the CI machine's
+cores to CI.
+
+## Previous run
+
 Last full run: `git clone . /tmp/ci8 && cd /tmp/ci8 && time taskset -c 0,1 bash .ci/run`
 (commit 5beb620, 2 cores by taskset, ngspice one thread per run, other jobs on other cores):
 
