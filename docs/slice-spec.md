@@ -178,4 +178,6 @@ At the slice's claimed rates the N = 8 column decodes every bit but its eye is t
 1.25 Gb/s tt, 0 errors in 1016 bits, eye 0.02 UI; 0.75 Gb/s ss, 0 errors, eye 0.38 UI (pass needs
 0.4 UI) (`python -m nutile.bench.column_tran build/column/nutile_column_N8.gds`, same day, later
 session). The claimed rate therefore holds for N = 4 (reports/column.md), not yet for N = 8; the
-clock entry, sized for 47 fF, drives ~70 fF of wire there.
+clock entry, sized for 47 fF, drives ~70 fF of wire there. It is not skew between slices: decoded one output at a
+time, every output's own eye at tt is 0.03-0.10 UI (at ss 0.38-0.54 UI), so each flip-flop is at
+its limit with the slower clock edge of the heavier net.
