@@ -16,6 +16,15 @@ from nutile.verify.pexres import bench_subckt
 ROUTED = ["nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_cmos2cml_1", "nutile_cml_bias"]
 
 
+def _bench_netlist(gds: Path, cell: str, schematic: str, work: Path) -> Path:
+    """Magic extraction of `cell` as a drop-in for its schematic (nutile.verify.pexres)."""
+    d = work / cell
+    ex = magic_extract(gds, cell, d)
+    p = d / f"{cell}.bench.spice"
+    p.write_text(bench_subckt(ex, schematic, d))
+    return p
+
+
 def extracted(cells_dir: Path, work: Path) -> dict[str, Path]:
     out = {}
     nets = cml.schematic_nets()
@@ -24,11 +33,7 @@ def extracted(cells_dir: Path, work: Path) -> dict[str, Path]:
         if not gds.exists():
             print(f"[cml_post] building {cell}", file=sys.stderr, flush=True)
             cml_cells.build(cell, cells_dir)
-        d = work / cell
-        ex = magic_extract(gds, cell, d)
-        p = d / f"{cell}.bench.spice"
-        p.write_text(bench_subckt(ex, nets[cell], d))
-        out[cell] = p
+        out[cell] = _bench_netlist(gds, cell, nets[cell], work)
     return out
 
 
@@ -38,11 +43,7 @@ def extracted_flop(cells_dir: Path, work: Path) -> dict[str, Path]:
     gds = cells_dir / f"{flop}.gds"
     if not gds.exists():
         raise SystemExit(f"[cml_post] {gds} missing: build the row cells first (make cells)")
-    d = work / flop
-    ex = magic_extract(gds, flop, d)
-    p = d / f"{flop}.bench.spice"
-    p.write_text(bench_subckt(ex, netlists.load(flop), d))
-    return {flop: p}
+    return {flop: _bench_netlist(gds, flop, netlists.load(flop), work)}
 
 
 def main(argv=None) -> int:

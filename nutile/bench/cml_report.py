@@ -43,18 +43,24 @@ def _get(res, key, field, scale, fmt):
     return fmt.format(r[field] * scale)
 
 
-def _max_rate(res, tag, c, chain="chain"):
-    """Highest listed rate that passes with every lower listed rate passing too."""
-    best = "none"
+def _max_rate(res, tag, c, chain="chain") -> tuple[float, bool]:
+    """Highest listed rate (bit/s, 0 if none) that passes with every lower listed rate passing
+    too, and whether the next rate failed to simulate (no pass/fail known above it)."""
+    best = 0.0
     for r in spec.RATES:
         x = res.get((tag, c, f"{chain}_{r / 1e9:g}G"))
         if isinstance(x, str):
-            return best + " (next rate FAILED to simulate)"
+            return best, True
         if not x["pass"]:
             break
-        best = f"{r / 1e9:g} Gb/s"
-    return best
+        best = r
+    return best, False
 
+
+def _rate_text(rate: tuple[float, bool]) -> str:
+    best, sim_failed = rate
+    text = f"{best / 1e9:g} Gb/s" if best else "none"
+    return text + (" (next rate FAILED to simulate)" if sim_failed else "")
 
 ROWS = {   # cell: [(label, bench, field, scale, format)]
     "nutile_cmos2cml_1": [
@@ -112,15 +118,9 @@ def render(res, post):
             "|---|---|---|---|"]
     for c in SIGNOFF:
         a, b = _max_rate(res, tag, c, "chain"), _max_rate(res, tag, c, "kitchain")
-        lim = "the flip-flop" if _rate_value(a) < _rate_value(b) else "the CML cells"
-        out.append(f"| {c} | {a} | {b} | {lim} |")
+        lim = "the flip-flop" if a[0] < b[0] else "the CML cells"
+        out.append(f"| {c} | {_rate_text(a)} | {_rate_text(b)} | {lim} |")
     return "\n".join(out) + "\n"
-
-
-def _rate_value(text: str) -> float:
-    """'1.5 Gb/s' -> 1.5e9; 'none' (or a FAILED note on none) -> 0."""
-    head = text.split()[0]
-    return 0.0 if head == "none" else float(head) * 1e9
 
 
 def chain_table(res, post, chain, flop):
@@ -153,8 +153,8 @@ def chain_table(res, post, chain, flop):
             out.append(f"| {c} | {r / 1e9:g} Gb/s | " + " | ".join(cols) + " |")
     out += ["", "| corner | max rate pre | max rate post |", "|---|---|---|"]
     for c in SIGNOFF:
-        out.append(f"| {c} | {_max_rate(res, 'pre', c, chain)} | "
-                   f"{_max_rate(res, 'post', c, chain) if post else '-'} |")
+        out.append(f"| {c} | {_rate_text(_max_rate(res, 'pre', c, chain))} | "
+                   f"{_rate_text(_max_rate(res, 'post', c, chain)) if post else '-'} |")
     return out + [""]
 
 
