@@ -212,10 +212,16 @@ def devices(text: str):
 
 
 def match_nets(ref: str, ext: str, ports, rounds=10) -> dict:
-    """Map nets of netlist `ref` to nets of `ext` by connectivity: both start labelled by port
-    name (others unknown) and every round a net's label becomes its old label plus the multiset of
-    (device label, terminal) it touches, a device's label its model, gate label and the unordered
-    source/drain labels. A ref net is mapped only if its final label is unique in both netlists."""
+    """Map nets of netlist `ref` to nets of `ext` by connectivity (match_devices on their MOS)."""
+    return match_devices(devices(ref), devices(ext), ports, rounds)
+
+
+def match_devices(ref_devs, ext_devs, ports, rounds=10) -> dict:
+    """Map nets of device list `ref_devs` to those of `ext_devs` ((model, d, g, s) each): both
+    start labelled by port name (others unknown) and every round a net's label becomes its old
+    label plus the multiset of (device label, terminal) it touches, a device's label its model,
+    gate label and the unordered source/drain labels. A ref net is mapped only if its final label
+    is unique in both lists."""
     ports = {p.lower() for p in ports}
 
     def labels(devs):
@@ -231,7 +237,7 @@ def match_nets(ref: str, ext: str, ports, rounds=10) -> dict:
             lab = {n: hash((lab[n], tuple(sorted(touch[n])))) for n in nets}
         return lab
 
-    a, b = labels(devices(ref)), labels(devices(ext))
+    a, b = labels(ref_devs), labels(ext_devs)
     out = {}
     for n, h in a.items():
         ha = [m for m, k in a.items() if k == h]

@@ -4,7 +4,7 @@ kpex runs the kit's KLayout LVS for connectivity and then its 2.5D capacitance e
 (`--2.5D --mode CC`: every ground and coupling capacitance, no resistors; its RC mode left
 broken supply nodes on a kit cell). It needs Python 3.12, so it lives in a venv of its own under
 build/ (created on first use, pinned version). Its netlist numbers the internal nets ($7, $15 ...):
-they are named back from the hand-written schematic by connectivity (nutile.bench.seu.match_nets
+they are named back from the hand-written schematic by connectivity (nutile.bench.seu.match_devices
 on the MOS devices, parallel fingers merged), so benches can probe Z, X, QI ... as on Magic's.
 """
 import os
@@ -51,16 +51,12 @@ def _mos(text: str):
     return out
 
 
-def _as_text(devs) -> str:
-    return "\n".join(f"M{i} {d} {g} {s} b {m}" for i, (m, d, g, s) in enumerate(devs))
-
-
 def name_nets(schematic: str, extracted: str, ports) -> str:
     """`extracted` with every internal net that maps uniquely onto a schematic net renamed to it.
     Raises KpexError if a schematic net stays unmatched (the names would be guesses)."""
-    from nutile.bench.seu import match_nets
+    from nutile.bench.seu import match_devices
     ref, ext = _mos(schematic), _mos(extracted)
-    m = match_nets(_as_text(ref), _as_text(ext), ports)
+    m = match_devices(ref, ext, ports)
     ref_nets = {n for d in ref for n in d[1:]}
     missing = sorted(n for n in ref_nets if n not in m)
     if missing:
