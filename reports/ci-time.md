@@ -1,5 +1,9 @@
 # CI time
 
+Latest: clean clone at f1cba27 (after the review refactors of cml_post, cml_report and the kpex
+net naming), `git clone . /tmp/ci12 && cd /tmp/ci12 && time taskset -c 0,1 bash .ci/run`:
+129 passed, 1 skipped, 1 xfailed in 43m48s of pytest, 44m18.1s wall (budget 60 minutes).
+
 Last full run: `git clone . /tmp/ci11 && cd /tmp/ci11 && time taskset -c 0,1 bash .ci/run`
 (commit 1ea62dc, 2 cores by taskset, ngspice one thread per run, nothing else running):
 
