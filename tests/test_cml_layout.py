@@ -22,11 +22,6 @@ BUILD = ROOT / "build" / "test" / "cml"
 WORK = BUILD / "checks"
 CONVERTER = "nutile_cml2cmos_1"
 DRIVER = "nutile_cmos2cml_1"
-ROUTED = [c for c in CML_CELLS if c != "nutile_endcap"]
-# the kit's LVS simplifies (purges) circuits without devices, so a cell with nothing but tap strips
-# and its empty schematic leave nothing to compare: it reports "Netlists don't match"
-ENDCAP_LVS = "the kit's LVS purges device-less circuits: an empty cell cannot match its empty schematic"
-
 
 def _jobs():
     return len(os.sched_getaffinity(0))
@@ -118,7 +113,8 @@ def _chain(swapped: bool):
     from nutile.verify.pexres import bench_subckt
     tag = "swapped" if swapped else "good"
     nets = cml.schematic_nets()
-    for cell in ("nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_cmos2cml_1", "nutile_cml_bias"):
+    for cell in ("nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_clkdrv_20", "nutile_cmos2cml_1",
+                 "nutile_cml_bias"):
         gds = BUILD / f"{cell}.gds"
         if swapped and cell == CONVERTER:
             gds = WORK / cell / "swapped_pex" / f"{cell}.gds"
@@ -144,7 +140,9 @@ def checks():
     jobs += [(("swapped", c), _lvs_swapped, (c,)) for c in DIFF_INPUTS]
     jobs += [(("head_cut", DRIVER), _lvs_head_cut, (DRIVER,)),
              (("other_length", DRIVER), _lvs_other_length, (DRIVER, "RLP")),
-             (("chain", "good"), _chain, (False,)), (("chain", "swapped"), _chain, (True,))]
+             (("chain", "good"), _chain, (False,)), (("chain", "swapped"), _chain, (True,)),
+             ("endcap_gate", _lvs, ("nutile_endcap", None, netlists.load("nutile_endcap").replace(
+                 "MNC VSS HI VSS VSS", "MNC VSS VSS VSS VSS"), "lvs_endcap_gate"))]
     jobs.sort(key=lambda j: j[0][0] != "chain")          # the longest first
     with ProcessPoolExecutor(_jobs()) as ex:
         res = dict(ex.map(_run, jobs))
@@ -157,9 +155,7 @@ def test_drc_clean(checks, cell):
     assert checks["drc", cell] == {}, checks["drc", cell]
 
 
-@pytest.mark.parametrize("cell", [c if c != "nutile_endcap" else
-                                  pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=ENDCAP_LVS))
-                                  for c in CML_CELLS])
+@pytest.mark.parametrize("cell", CML_CELLS)
 def test_lvs_pass(checks, cell):
     assert checks["lvs", cell]["ok"], checks["lvs", cell]["detail"]
 
@@ -169,13 +165,20 @@ def test_solver_answers(checks):
         assert r["place"]["status"] in ("OPTIMAL", "FEASIBLE") and r["route"]["status"] in ("OPTIMAL", "FEASIBLE"), r
 
 
-def test_endcap_has_only_ties(checks):
+def test_endcap_fills_the_slice_and_keeps_gates_off_the_rails(checks):
+    """The end-cap is one slice wide (it closes the column edge to edge) and no MOS gate of it is
+    a supply: the decap's gates hang on the tie-high/tie-low pair."""
+    from nutile.column import spec
+    from nutile.netlists.parse import parse
     cell = "nutile_endcap"
-    ly, top = _load(BUILD / f"{cell}.gds", cell)
-    for name in ("GatPoly", "PolyRes", "Via1", "Metal2"):
-        assert db.Region(top.shapes(ly.layer(*layer(name)))).is_empty(), name
-    act = db.Region(top.shapes(ly.layer(*layer("Activ"))))
-    assert act.count() == 2                          # the ptap and the ntap strip
+    assert checks["build"][cell]["width_sites"] == spec.SLICE_SITES, checks["build"][cell]
+    sub = parse(netlists.load(cell), cell)
+    assert sub.mos and all(m.g not in ("VDD", "VSS") for m in sub.mos), sub.mos
+
+
+def test_endcap_decap_gate_on_the_rail_fails_lvs(checks):
+    """Planted: the schematic's nMOS decap gate on VSS instead of HI; the layout is right."""
+    assert not checks["endcap_gate"]["ok"], checks["endcap_gate"]["detail"]
 
 
 def test_matched_loads_side_by_side(checks):
@@ -252,8 +255,7 @@ def test_resistor_off_the_band_is_refused(tmp_path):
 
 @pytest.fixture(scope="module")
 def extracted_nets(checks, tmp_path_factory):
-    """Every routed CML cell extracted by Magic (resistor bodies folded), dropped in for its
-    schematic; the end-cap keeps its (empty) schematic."""
+    """Every CML leaf extracted by Magic (resistor bodies folded), dropped in for its schematic."""
     from nutile.bench import cml, cml_post
     nets = cml.schematic_nets()
     for cell, p in cml_post.extracted(BUILD, tmp_path_factory.mktemp("cml_pex")).items():
@@ -265,12 +267,13 @@ def extracted_nets(checks, tmp_path_factory):
 def test_extracted_cml_cells_reach_the_spec(extracted_nets, corner, tmp_path):
     """After extraction, at tt and ss: the driver's swing in SWING_RANGE and its common mode; both
     converters give full CMOS levels from the CML swing; the bias cell sets every tail within
-    TAIL_TOL (the DC tests of docs/slice-spec.md)."""
+    TAIL_TOL (the DC tests of docs/slice-spec.md); the clock path (entry + driver) into CLK_LOAD
+    has edges within CLK_EDGE_MAX; the end-cap decouples (ENDCAP_C_MIN) and barely leaks."""
     from nutile.bench import cml
     from nutile.column import spec
     nets = extracted_nets
     assert all("_pex" in nets[c] for c in ("nutile_cmos2cml_1", "nutile_cml2cmos_1", "nutile_cml_clkentry",
-                                          "nutile_cml_bias"))
+                                          "nutile_clkdrv_20", "nutile_cml_bias", "nutile_endcap"))
     r = cml.dc_driver(nets, corner, tmp_path / "drv")
     lo, hi = spec.SWING_RANGE
     assert lo <= r["swing_p"] <= hi and lo <= r["swing_n"] <= hi, r
@@ -282,3 +285,8 @@ def test_extracted_cml_cells_reach_the_spec(extracted_nets, corner, tmp_path):
         assert abs(c["itail"] / c["itail_nominal"] - 1) <= spec.TAIL_TOL, (cell, c)
     b = cml.dc_bias(nets, corner, tmp_path / "bias")
     assert abs(b["vbias"] - b["viref"]) < 1e-3 and 0.3 < b["vbias"] < 0.9, b
+    # the clock path as the column has it: clock entry -> clock driver -> CLK_LOAD
+    k = cml.edges(nets, corner, tmp_path / "clk", "nutile_cml_clkentry")
+    assert k["trise"] <= spec.CLK_EDGE_MAX and k["tfall"] <= spec.CLK_EDGE_MAX, k
+    e = cml.dc_endcap(nets, corner, tmp_path / "endcap")
+    assert e["cdecap"] >= spec.ENDCAP_C_MIN and 0 <= e["idut"] <= spec.ENDCAP_LEAK_MAX, e

@@ -40,9 +40,14 @@ def test_bias_sets_every_tail(nets, corner, tmp_path):
 
 
 @pytest.mark.parametrize("corner", SIGNOFF)
-def test_endcap_is_only_ties(nets, corner, tmp_path):
-    assert not re.search(r"^\s*[MRXC]", nets["nutile_endcap"], re.M | re.I)
-    assert abs(cml.dc_endcap(nets, corner, tmp_path)["idut"]) < 1e-9
+def test_endcap_decouples_and_barely_leaks(nets, corner, tmp_path):
+    """The end-cap's stated DC test (spec.ENDCAP_*): at least ENDCAP_C_MIN between the rails,
+    at most ENDCAP_LEAK_MAX through it; with its capacitors cut out the capacitance test fails."""
+    r = cml.dc_endcap(nets, corner, tmp_path / "good")
+    assert r["cdecap"] >= spec.ENDCAP_C_MIN and 0 <= r["idut"] <= spec.ENDCAP_LEAK_MAX, r
+    cut = re.sub(r"^M[NP]C .*$", "", nets["nutile_endcap"], flags=re.M)
+    bad = cml.dc_endcap({**nets, "nutile_endcap": cut}, corner, tmp_path / "cut")
+    assert bad["cdecap"] < spec.ENDCAP_C_MIN, bad
 
 
 def _swap_inputs(text):

@@ -137,19 +137,23 @@ def test_column_lef_pin_moved_fails(columns):
 
 def test_decode_finds_delayed_bits_and_counts_inverted_ones():
     """The decoder on made-up waveforms: outputs that repeat the inputs 0.7 UI after each clock
-    edge decode without error; the same outputs inverted leave no eye and decode with errors."""
+    edge decode without error, and so do outputs 0.6 UI before it (bit j captured by edge j - 1,
+    which a clock edge late in the bit gives); the same outputs inverted leave no eye and decode
+    with errors."""
     import numpy as np
     from nutile.bench.cml import prbs7
     from nutile.bench.column_tran import decode, seeds
     ui, t0, nb = 1e-9, 2e-9, 31
     sent = {k: prbs7(nb, s) for k, s in enumerate(seeds(2))}
     t = np.linspace(0, t0 + (nb + 4) * ui, 20000)
-    def wave(bits, sign):
-        idx = np.floor((t - t0 - 0.5 * ui - 0.7 * ui) / ui + 0.5).astype(int)   # bit j from edge j + 0.2 UI
+    def wave(bits, sign, lat=0.7):
+        idx = np.floor((t - t0 - 0.5 * ui - lat * ui) / ui + 0.5).astype(int)   # bit j from edge j + lat - 0.5 UI
         v = np.array([(0.3 if bits[i] else -0.3) if 0 <= i < nb else 0.0 for i in idx])
         return sign * v
     good = decode(t, {k: wave(b, 1) for k, b in sent.items()}, sent, ui, t0)
     bad = decode(t, {k: wave(b, -1) for k, b in sent.items()}, sent, ui, t0)
+    early = decode(t, {k: wave(b, 1, -0.6) for k, b in sent.items()}, sent, ui, t0)
+    assert early["pass"] and early["total_errors"] == 0 and early["latency_s"] < 0, early
     assert good["pass"] and good["total_errors"] == 0 and good["eye_width_ui"] >= 0.9, good
     assert not bad["pass"] and bad["eye_width_ui"] == 0 and bad["total_errors"] > nb // 2, bad
 
@@ -161,9 +165,10 @@ def _tran(args):
 
 def test_column_transient_schematic_and_extracted(columns):
     """N = 1 schematic column at tt, 1 Gb/s, 31 bits: every bit one cycle late; the same deck with
-    the data pair swapped at the input must leave no eye and decode with errors. N = 4 extracted (Magic, flat)
-    at the slice's claimed rate of each corner (tt 1.25, ss 0.75 Gb/s, spec.SLICE_RATE), 31 bits:
-    every bit of every output right (reports/column.md has 127 bits and the rates around them)."""
+    the data pair swapped at the input must leave no eye and decode with errors. N = 8 extracted (Magic,
+    flat: the clock driver's full load) at the slice's claimed rate of each corner (tt 1.25, ss 0.75
+    Gb/s, spec.SLICE_RATE) and the specified clock phase (spec.CLK_PHASE), 31 bits: every bit of every
+    output right and the eye open (reports/column.md has 127 bits and the rates around them)."""
     from nutile.column import spec
     from nutile import netlists
     from nutile.bench import column_tran
@@ -175,16 +180,16 @@ def test_column_transient_schematic_and_extracted(columns):
     text = sch.read_text().replace(".subckt nutile_column_N1 DINP0 DINN0", ".subckt nutile_column_N1 DINN0 DINP0")
     assert text != sch.read_text()
     swapped.write_text(text)
-    pex = column_tran.extract(d / "nutile_column_N4.gds", d / "tran_pex")
+    pex = column_tran.extract(d / "nutile_column_N8.gds", d / "tran_pex")
     args = [(1, sch, "tt", d / "tran_sch" / "good", 1e9, 31), (1, swapped, "tt", d / "tran_sch" / "swap", 1e9, 31),
-            (4, pex, "tt", d / "tran_pex" / "tt", spec.SLICE_RATE["tt"], 31),
-            (4, pex, "ss", d / "tran_pex" / "ss", spec.SLICE_RATE["ss"], 31)]
+            (8, pex, "tt", d / "tran_pex" / "tt", spec.SLICE_RATE["tt"], 31),
+            (8, pex, "ss", d / "tran_pex" / "ss", spec.SLICE_RATE["ss"], 31)]
     with ProcessPoolExecutor(min(jobs(), 4)) as ex:
         good, swap, post, post_ss = ex.map(_tran, args)
     assert good["pass"] and good["total_errors"] == 0, good
     assert not swap["pass"] and swap["eye_width_ui"] == 0 and swap["total_errors"] > swap["bits"] // 4, swap
     for r in (post, post_ss):
-        assert r["pass"] and r["total_errors"] == 0 and r["bits"] == 4 * 31, r
+        assert r["pass"] and r["total_errors"] == 0 and r["bits"] == 8 * 31, r
 
 
 def test_a_leaf_wider_than_the_column_pitch_is_refused():

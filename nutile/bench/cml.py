@@ -11,7 +11,7 @@ Benches:
   chain                                          : CML data -> nutile_cml2cmos_1 -> the slice's
                                                    flip-flop nutile_cgcpeff_1 (or, for comparison,
                                                    the kit's sg13g2_dfrbp_1), clocked by
-                                                   nutile_cml_clkentry -> nutile_cmos2cml_1, PRBS7;
+                                                   nutile_cml_clkentry + nutile_clkdrv_20 -> nutile_cmos2cml_1, PRBS7;
                                                    bit check and eye
 """
 import os
@@ -27,7 +27,8 @@ from nutile.bench.ngspice import SimError, corner_header, run
 from nutile.column import spec
 
 CELLS = ("nutile_cmos2cml_1", "nutile_cml2cmos_1", "nutile_cml_clkentry",
-         "nutile_cml_bias", "nutile_endcap")
+         "nutile_cml_bias", "nutile_endcap", "nutile_clkdrv_20")
+CLKDRV = "nutile_clkdrv_20"            # the clock entry's CLK drives only this; it drives the column's CLK
 BUILD = Path("build/bench/cml")
 SLICE_FLOP = "nutile_cgcpeff_1"        # the capture flop of every slice (ENABLE tied low here)
 KIT_FLOP = "sg13g2_dfrbp_1"            # the kit's flop, for comparison (RESET_B from RSTB)
@@ -109,10 +110,15 @@ def dc_bias(nets, corner, rundir, vdd=None, iref=None):
 
 
 def dc_endcap(nets, corner, rundir, vdd=None):
-    body = ("XDUT VDUT VSS nutile_endcap\nVX X 0 0\n.control\ndc VX 0 1 1\n"
-            "meas dc idut FIND i(VDUT) AT=0\n.endc")
+    """The end-cap between its rails: static current (leakage) and decoupling capacitance, the
+    charge drawn by a 10 mV step of its supply over 2 ns (the static current taken out)."""
+    step, t1, t2 = 0.01, 1e-9, 3e-9
+    body = (f"VE VE VDUT PWL(0 0 {t1:.3e} 0 {t1 + 0.1e-9:.3e} {step})\nXDUT VE VSS nutile_endcap\n"
+            f".control\ntran 1p {t2 + 0.5e-9:.3e}\nmeas tran idut FIND i(VE) AT={t1 - 0.1e-9:.3e}\n"
+            f"meas tran qc INTEG i(VE) FROM={t1 - 0.1e-9:.3e} TO={t2:.3e}\n.endc")
     deck, vdd, _ = _deck(corner, nets, body, vdd)
-    return {"idut": -run(deck, rundir, "dc")["idut"]}
+    m = run(deck, rundir, "dc")
+    return {"idut": -m["idut"], "cdecap": -(m["qc"] - m["idut"] * (t2 - t1 + 0.1e-9)) / step}
 
 
 # ---- edges: delay and DCD ------------------------------------------------------------------
@@ -140,7 +146,10 @@ def _clock(p, n, ui, first, vdd):
 
 def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE, flop=SLICE_FLOP):
     """1010 pattern at `rate`: mean rise/fall propagation delay (input 0-crossing -> output
-    mid-level) over 4 edges each, DCD = |tpLH - tpHL|, plus the DUT supply current."""
+    mid-level) over 4 edges each, DCD = |tpLH - tpHL|, plus the DUT supply current.
+    The clock entry is measured as the column's clock path: its CLK drives nutile_clkdrv_20 (on
+    the DUT supply too), whose X carries the column's CLK load (spec.CLK_LOAD); the output is X,
+    and the 10-90 % rise and fall times there are returned as well."""
     ui, t0 = 1 / rate, 2e-9
     bits = [0, 0] + [1, 0] * 6
     v = CORNERS[corner].vdd if vdd is None else vdd
@@ -157,13 +166,15 @@ def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE
     else:
         src = _cml_pair("INP", "INN", bits, ui, t0, v)
         if cell == "nutile_cml_clkentry":
-            load = f"CL OUT 0 {spec.CLK_LOAD}"
+            load = f"XDRV OUT CLK VDUT VSS {CLKDRV}\nCL CLK 0 {spec.CLK_LOAD}"
             stdcells = False
         else:   # the converter drives one capture flop's D pin
             nets, ff, stdcells = _flop(nets, flop, "OUT", "CKL")
             load = f"{ff}\nVCKL CKL 0 0\nVRSTB RSTB 0 {v}"
         dut = f"XDUT INP INN OUT BIAS VDUT VSS {cell}\n{load}"
         vin, vin_mid, vout, vout_mid = "vi", 0, "v(out)", v / 2
+        if cell == "nutile_cml_clkentry":
+            vout = "v(clk)"
     meas = []
     for k in range(1, 5):
         meas.append(f"meas tran tr{k} TRIG {vin} VAL={vin_mid} RISE={k + 1} "
@@ -171,6 +182,9 @@ def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE
         meas.append(f"meas tran tf{k} TRIG {vin} VAL={vin_mid} FALL={k + 1} "
                     f"TARG {vout} VAL={vout_mid} FALL={k + 1}")
     meas.append(f"meas tran iavg AVG i(VDUT) FROM={t0:.4e} TO={t0 + (len(bits) - 1) * ui:.4e}")
+    if vout != "vo":                      # a CMOS output: its 10-90 % edges (the third of each)
+        meas.append(f"meas tran trise TRIG {vout} VAL={0.1 * v} RISE=3 TARG {vout} VAL={0.9 * v} RISE=3")
+        meas.append(f"meas tran tfall TRIG {vout} VAL={0.9 * v} FALL=3 TARG {vout} VAL={0.1 * v} FALL=3")
     tstop = t0 + (len(bits) + 1) * ui
     body = (f"{src}\n{dut}\n.control\ntran {ui / 100:.4e} {tstop:.4e}\n"
             + ("let vo = v(outp) - v(outn)\n" if vout == "vo" else "let vi = v(inp) - v(inn)\n")
@@ -179,8 +193,11 @@ def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE
     m = run(deck, rundir, "edges")
     tplh = float(np.mean([m[f"tr{k}"] for k in range(1, 5)]))
     tphl = float(np.mean([m[f"tf{k}"] for k in range(1, 5)]))
-    return {"tplh": tplh, "tphl": tphl, "delay": (tplh + tphl) / 2, "dcd": abs(tplh - tphl),
-            "idd": -m["iavg"], "rate": rate}
+    out = {"tplh": tplh, "tphl": tphl, "delay": (tplh + tphl) / 2, "dcd": abs(tplh - tphl),
+           "idd": -m["iavg"], "rate": rate}
+    if "trise" in m:
+        out.update(trise=m["trise"], tfall=m["tfall"])
+    return out
 
 
 # ---- chain: capture and re-drive PRBS7 -----------------------------------------------------
@@ -195,8 +212,10 @@ def prbs7(n=127, seed=0x7F):
     return out
 
 
-def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127, flop=SLICE_FLOP):
-    """PRBS7 at `rate`, clock rising edges at the input bit centres (ideal CDR phase).
+def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127, flop=SLICE_FLOP,
+          phase=spec.CLK_PHASE):
+    """PRBS7 at `rate`, clock rising edges at bit start + `phase` UI (the column's specified
+    sampling phase, spec.CLK_PHASE).
 
     Returns captured bits (flop Q just before the next clock edge), the error count against
     the sent bits, and the output eye: for a phase p after each CMOS clock edge, the worst
@@ -205,13 +224,14 @@ def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127, flop=SLICE
     ui, t0 = 1 / rate, 2e-9
     v = CORNERS[corner].vdd if vdd is None else vdd
     sent = prbs7(nbits)
-    first_edge = t0 + ui / 2 - (int(t0 / ui) - 1) * ui    # clock runs during the reset
+    first_edge = t0 + phase * ui - (int(t0 / ui) - 1) * ui    # clock runs during the reset
     nets, ff, stdcells = _flop(nets, flop, "D", "CLK")
     body = "\n".join([
         _cml_pair("DINP", "DINN", [0] + sent + [0, 0], ui, t0 - ui, v),
         _clock("CKP", "CKN", ui, first_edge, v),
-        "XCK CKP CKN CLK BIAS VDD VSS nutile_cml_clkentry",
-        f"CCLK CLK 0 {spec.CLK_LOAD - spec.CLK_PIN_C}",          # the other 7 flops + wire
+        "XCK CKP CKN CLKE BIAS VDD VSS nutile_cml_clkentry",
+        f"XDRV CLKE CLK VDD VSS {CLKDRV}",
+        f"CCLK CLK 0 {spec.CLK_LOAD - spec.CLK_PIN_C}",          # the other flops + the wire
         "XRX DINP DINN D BIAS VDD VSS nutile_cml2cmos_1",
         ff,
         f"VRST RSTB 0 PWL(0 0 {t0 - 0.6e-9:.4e} 0 {t0 - 0.55e-9:.4e} {v})",
@@ -232,7 +252,7 @@ def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127, flop=SLICE
     if len(tclk) == 0:
         raise SimError(f"{rundir}: CMOS clock never rises")
     d_ck = tclk[0] - first_edge                  # clock entry delay, first edge
-    want = t0 + (np.arange(nbits + 1) + 0.5) * ui + d_ck
+    want = t0 + (np.arange(nbits + 1) + phase) * ui + d_ck
     idx = np.abs(tclk[None, :] - want[:, None]).argmin(axis=1)
     edge = tclk[idx]                             # the CMOS edge that captures bit k
     captured = [int(x > vdd / 2) for x in np.interp(edge[1:] - 1e-12, t, q)]

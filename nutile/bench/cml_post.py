@@ -13,7 +13,8 @@ from nutile.cells import cml_cells
 from nutile.verify.extract import magic_extract
 from nutile.verify.pexres import bench_subckt
 
-ROUTED = ["nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_cmos2cml_1", "nutile_cml_bias"]
+ROUTED = ["nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_clkdrv_20", "nutile_cmos2cml_1",
+          "nutile_cml_bias", "nutile_endcap"]
 
 
 def _bench_netlist(gds: Path, cell: str, schematic: str, work: Path) -> Path:

@@ -83,12 +83,16 @@ ROWS = {   # cell: [(label, bench, field, scale, format)]
         ("input offset (50 % point) [mV]", "dc_clkentry", "offset", 1e3, "{:.1f}"),
         ("tail current (static supply) [uA]", "dc_clkentry", "itail", 1e6, "{:.0f}"),
         ("supply current, 1.25 GHz clock [uA]", "edges_nutile_cml_clkentry", "idd", 1e6, "{:.0f}"),
-        ("delay into CLK_LOAD [ps]", "edges_nutile_cml_clkentry", "delay", 1e12, "{:.1f}"),
-        ("DCD |tpLH-tpHL| [ps]", "edges_nutile_cml_clkentry", "dcd", 1e12, "{:.1f}")],
+        ("clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps]", "edges_nutile_cml_clkentry",
+         "delay", 1e12, "{:.1f}"),
+        ("clock path DCD |tpLH-tpHL| [ps]", "edges_nutile_cml_clkentry", "dcd", 1e12, "{:.1f}"),
+        ("CLK 10-90 % rise time [ps]", "edges_nutile_cml_clkentry", "trise", 1e12, "{:.1f}"),
+        ("CLK 90-10 % fall time [ps]", "edges_nutile_cml_clkentry", "tfall", 1e12, "{:.1f}")],
     "nutile_cml_bias": [
         ("V(IREF) = V(BIAS) [V]", "dc_bias", "vbias", 1, "{:.3f}"),
         ("VDD current incl. IREF [uA]", "dc_bias", "ivdd", 1e6, "{:.1f}")],
-    "nutile_endcap": [("VDD current [nA]", "dc_endcap", "idut", 1e9, "{:.3f}")],
+    "nutile_endcap": [("VDD current (leakage) [nA]", "dc_endcap", "idut", 1e9, "{:.3f}"),
+                      ("decoupling capacitance VDD-VSS [fF]", "dc_endcap", "cdecap", 1e15, "{:.0f}")],
 }
 
 
@@ -129,7 +133,7 @@ def chain_table(res, post, chain, flop):
     post_flop = (f"; post-extraction: every CML cell and {flop} extracted" if flop == cml.SLICE_FLOP
                  else f"; post-extraction: every CML cell extracted, {flop} its kit schematic")
     out = [f"## Chain ({role}): CML data -> nutile_cml2cmos_1 -> {flop} (CLK from "
-           "nutile_cml_clkentry) -> nutile_cmos2cml_1", "",
+           "nutile_cml_clkentry and nutile_clkdrv_20) -> nutile_cmos2cml_1", "",
            f"PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit "
            f"captured and |OUTP-OUTN| >= {spec.EYE_HEIGHT * 1e3:g} mV with the right sign over "
            f">= {spec.EYE_WIDTH:g} UI. Max rate = highest listed rate passing with all lower ones"

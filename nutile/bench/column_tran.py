@@ -6,10 +6,10 @@ names no two nets alike; the column's own Metal4 port labels stay), extracted by
 coupling capacitance, resistor bodies folded onto their heads (nutile.verify.pexres), wrapped with
 the hand-written column schematic's port order.
 
-Stimulus: CML levels and edges of nutile/column/spec.py; clock rising edges at the input bit
-centres (ideal clock recovery), ENABLE low (active), IREF from the spec, 50 fF on every output.
-Decoding: input clock edge j captures bit j; the outputs are sampled at edge j + phase for every
-phase over 0 .. 3 UI. A phase is good when every bit of every output has the right sign and
+Stimulus: CML levels and edges of nutile/column/spec.py; clock rising edges at the column's
+specified sampling phase (spec.CLK_PHASE of each input bit; --phase to move them), ENABLE low (active), IREF from the spec, 50 fF on every output.
+Decoding: the outputs are sampled at input clock edge j + phase for every phase over -1 .. 3 UI
+and compared with bit j (whichever edge captured it, the output is the input delayed by a constant). A phase is good when every bit of every output has the right sign and
 |OUTP-OUTN| >= EYE_HEIGHT; the result is the widest run of good phases (eye width, UI), the
 errors at its centre (the decision point), and that centre (the column's clock-to-output latency).
 Pass = zero errors at the decision point and eye width >= EYE_WIDTH.
@@ -121,8 +121,10 @@ def _wrap(ex, schematic: str, rundir: Path) -> str:
     return text + f"\n.subckt {cell} {' '.join(ports)}\nXPEX {' '.join(nodes)} {cell}_pex\n.ends {cell}\n"
 
 
-def deck(n: int, subckt: Path, corner: str, rate: float, nbits: int, phase: float = 0.5) -> tuple[str, dict]:
-    """`phase`: the input clock's rising edges at bit start + phase * UI (0.5: the bit centres)."""
+def deck(n: int, subckt: Path, corner: str, rate: float, nbits: int,
+         phase: float = spec.CLK_PHASE) -> tuple[str, dict]:
+    """`phase`: the input clock's rising edges at bit start + phase * UI (default: the column's
+    specified sampling phase, spec.CLK_PHASE; 0.5 would be the bit centres)."""
     if not 0 < phase < 1:
         raise ValueError(f"clock phase {phase} outside the bit (0 .. 1 UI)")
     c = CORNERS[corner]
@@ -150,7 +152,9 @@ def deck(n: int, subckt: Path, corner: str, rate: float, nbits: int, phase: floa
 def decode(t, vo: dict, sent: dict, ui: float, t0: float, phase: float = 0.5) -> dict:
     nbits = len(next(iter(sent.values())))
     edge = t0 + (np.arange(nbits) + phase) * ui             # input clock edge j captures bit j
-    phases = np.linspace(0, 3 * ui, 301)
+    # from one UI before the edge: with the CKP edge late in the bit, edge j - 1 (its insertion
+    # delay added) is the one that captures bit j, and bit j then leaves before edge j
+    phases = np.linspace(-ui, 3 * ui, 401)
     worst = np.full(len(phases), np.inf)
     for k, bits in sent.items():
         sign = np.where(np.array(bits) == 1, 1.0, -1.0)
@@ -175,7 +179,7 @@ def decode(t, vo: dict, sent: dict, ui: float, t0: float, phase: float = 0.5) ->
 
 
 def simulate(n: int, subckt: Path, corner: str, rundir: Path, rate: float | None = None, nbits: int = 127,
-             phase: float = 0.5) -> dict:
+             phase: float = spec.CLK_PHASE) -> dict:
     """rate None: the slice's claimed rate at this corner (spec.SLICE_RATE)."""
     rundir = Path(rundir)
     rate = rate or spec.SLICE_RATE[corner]
@@ -202,7 +206,7 @@ def _plain(o):
 
 def _sim(args):
     n, subckt, corner, rundir, rate, nbits = args[:6]
-    phase = args[6] if len(args) > 6 else 0.5
+    phase = args[6] if len(args) > 6 else spec.CLK_PHASE
     try:
         return simulate(n, subckt, corner, rundir, rate, nbits, phase)
     except SimError as e:
@@ -216,6 +220,8 @@ def main(argv=None) -> int:
     ap.add_argument("--rate", type=float, default=None,
                     help="bit/s (default: the slice's claimed rate at each corner, spec.SLICE_RATE)")
     ap.add_argument("--bits", type=int, default=127)
+    ap.add_argument("--phase", type=float, default=spec.CLK_PHASE,
+                    help="CKP rising edge at bit start + PHASE UI (default spec.CLK_PHASE)")
     ap.add_argument("--work", default=None)
     a = ap.parse_args(argv)
     gds = Path(a.gds)
@@ -226,9 +232,9 @@ def main(argv=None) -> int:
     corners = a.corners.split(",")
     rates = {c: a.rate or spec.SLICE_RATE[c] for c in corners}
     print(f"[column_tran] simulating " + ", ".join(f"{c} at {r / 1e9:g} Gb/s" for c, r in rates.items())
-          + f", {a.bits} bits x {n}", flush=True)
+          + f", {a.bits} bits x {n}, clock phase {a.phase:g} UI", flush=True)
     with ProcessPoolExecutor(len(corners)) as ex:
-        res = list(ex.map(_sim, [(n, sub, c, work / c, rates[c], a.bits) for c in corners]))
+        res = list(ex.map(_sim, [(n, sub, c, work / c, rates[c], a.bits, a.phase) for c in corners]))
     for r in res:
         print(f"[column_tran] {r['corner']}: {'PASS' if r['pass'] else 'FAIL'} "
               + (r.get("failed") or f"errors {r['total_errors']}/{r['bits']}, eye {r['eye_width_ui']} UI, "

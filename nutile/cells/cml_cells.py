@@ -6,18 +6,17 @@ have resistors) and routed from the negotiated-congestion start, checked by CP-S
 routing constraint, without the improvement pass (here it found nothing better within its limit
 and cost ~50 s a cell). Layers: Metal1..Metal3; the bias cell Metal1 + Metal2 (for the other
 three the two-layer maze start finds no legal routing). Every limit is in CP-SAT deterministic
-time, so a build gives the same GDS on every machine. The end-cap has no devices: tap strips
-only, one slice wide. See docs/cml-layout.md.
+time, so a build gives the same GDS on every machine. The end-cap is tap strips and a supply
+decap, sized to one slice width (a test checks it). See docs/cml-layout.md.
 
     from nutile.cells.cml_cells import CML_CELLS, build
     build("nutile_cmos2cml_1", Path("build/cells"))
 """
 from pathlib import Path
 
-from nutile.column import spec
 
-CML_CELLS = ["nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_cmos2cml_1", "nutile_cml_bias",
-             "nutile_endcap"]
+CML_CELLS = ["nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_clkdrv_20", "nutile_cmos2cml_1",
+             "nutile_cml_bias", "nutile_endcap"]
 
 _ROUTED = dict(placer="blocks", place_limit=20.0, route_limit=60.0, layers=3, improve_limit=0,
                maze_from=0)
@@ -26,9 +25,10 @@ _ROUTED = dict(placer="blocks", place_limit=20.0, route_limit=60.0, layers=3, im
 BUILD_ARGS: dict[str, dict] = {
     "nutile_cml2cmos_1": _ROUTED,
     "nutile_cml_clkentry": _ROUTED,
+    "nutile_clkdrv_20": _ROUTED,                          # CMOS, but built like its neighbours
     "nutile_cmos2cml_1": _ROUTED,
     "nutile_cml_bias": dict(_ROUTED, layers=2),           # routes on Metal1 + Metal2 alone
-    "nutile_endcap": dict(placer="ties", sites=spec.SLICE_SITES),
+    "nutile_endcap": dict(_ROUTED, layers=2),             # decap sized to fill SLICE_SITES
 }
 
 # the converter's differential inputs (the planted fault swaps them)
@@ -48,6 +48,7 @@ def build(cell: str, outdir: Path, **kw) -> dict:
 DIRECTIONS: dict[str, dict[str, str]] = {
     "nutile_cml2cmos_1": {"INP": "INPUT", "INN": "INPUT", "BIAS": "INPUT", "OUT": "OUTPUT"},
     "nutile_cml_clkentry": {"CKP": "INPUT", "CKN": "INPUT", "BIAS": "INPUT", "CLK": "OUTPUT"},
+    "nutile_clkdrv_20": {"A": "INPUT", "X": "OUTPUT"},
     "nutile_cmos2cml_1": {"A": "INPUT", "AN": "INPUT", "BIAS": "INPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT"},
     "nutile_cml_bias": {"IREF": "INPUT", "BIAS": "OUTPUT"},
     "nutile_endcap": {},

@@ -49,11 +49,11 @@ def verilog(cell: str) -> Path:
 def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=30.0,
           route_limit=120.0, max_sites: int | None = None, placer: str = "columns",
           layers: int | None = None, improve_limit: float | None = None,
-          maze_from: int | None = None, sites: int | None = None) -> dict:
+          maze_from: int | None = None) -> dict:
     """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
     Nothing is written unless every stage succeeds.
     placer: "columns" (place.py, the row cells), "blocks" (solve.blockplace: device blocks per row
-    and a resistor band, the CML cells) or "ties" (no devices: tap strips only, `sites` wide);
+    and a resistor band, the CML cells);
     layers / improve_limit / maze_from: routing options (solve.route; default as for the row cells)."""
     t0 = time.time()
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
@@ -63,9 +63,6 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         from nutile.solve.resistors import res_blocks
         pl = place_blocks(sub, time_limit=place_limit, resistors=res_blocks(sub), max_sites=max_sites,
                           net_weights=NET_WEIGHTS.get(cell))
-    elif placer == "ties":
-        from nutile.solve.blockplace import ties_only
-        pl = ties_only(sub, sites)
     elif placer == "columns":
         pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0,
                    max_sites=max_sites, net_weights=NET_WEIGHTS.get(cell))

@@ -27,10 +27,11 @@ from nutile.views.lef import pin_shapes, pin_upper_metal
 
 N_RANGE = (1, 64)
 DATA_SLICE = ["nutile_cml2cmos_1", "nutile_cgcpeff_1", "nutile_cmos2cml_1"]
-HEAD = ["nutile_endcap", "nutile_cml_bias", "nutile_cml_clkentry"]
+HEAD = ["nutile_endcap", "nutile_cml_bias", "nutile_cml_clkentry", "nutile_clkdrv_20"]
 TAIL = ["nutile_endcap"]
 # pins of vertically adjacent leaves that are one net: (lower cell, pin, upper cell, pin)
-LINKS = [("nutile_cml2cmos_1", "OUT", "nutile_cgcpeff_1", "D"),
+LINKS = [("nutile_cml_clkentry", "CLK", "nutile_clkdrv_20", "A"),
+         ("nutile_cml2cmos_1", "OUT", "nutile_cgcpeff_1", "D"),
          ("nutile_cgcpeff_1", "Q", "nutile_cmos2cml_1", "A"),
          ("nutile_cgcpeff_1", "QN", "nutile_cmos2cml_1", "AN")]
 

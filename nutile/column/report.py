@@ -1,7 +1,8 @@
 """reports/column.md: the column for N = 1, 4, 8 built by `nutile column` (solver statuses and
 times, area, kit DRC and LVS, the storage-node spacing claimed and measured on the written GDS)
-and the post-extraction transient of the N = 4 column at tt and ss (nutile.bench.column_tran)
-over a list of rates.
+and the post-extraction transient of the N = 8 column (the clock driver's full load) at tt and ss
+(nutile.bench.column_tran) over a list of rates at the specified clock phase, then over the clock
+phase at the slice's claimed rate.
 
     python -m nutile.column.report [--cells build/cells] [--out build/column] [--to reports/column.md]
     (`make column-report`)
@@ -18,8 +19,11 @@ from nutile.bench import column_tran
 from nutile.column import spec
 
 NS = (1, 4, 8)
-TRAN_N = 4
+TRAN_N = 8
 RATES = (1.5e9, 1.25e9, 1e9, 0.75e9, 0.5e9)     # around the slice's claimed rates (spec.SLICE_RATE)
+# CKP edge in the bit, at spec.SLICE_RATE: a grid and the specified phase
+PHASES = tuple(sorted({0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, spec.CLK_PHASE}))
+PHASE_BITS = 63
 
 
 def _column(args):
@@ -87,8 +91,11 @@ def main(argv=None) -> int:
     print(f"[column-report] extracting N={TRAN_N} (Magic, flat) and simulating {len(RATES)} rates x tt, ss", flush=True)
     sub = column_tran.extract(gds, work / "pex")
     args = [(TRAN_N, sub, c, work / f"{c}_{r / 1e9:g}G", r, a.bits) for c in ("tt", "ss") for r in RATES]
+    args += [(TRAN_N, sub, c, work / f"{c}_phase{p:g}", spec.SLICE_RATE[c], PHASE_BITS, p)
+             for c in ("tt", "ss") for p in PHASES]
     with ProcessPoolExecutor(jobs) as ex:
-        res = list(ex.map(column_tran._sim, args))
+        allres = list(ex.map(column_tran._sim, args))
+    res, sweep = allres[:2 * len(RATES)], allres[2 * len(RATES):]
     for r in res:
         print(f"[column-report] {r['corner']} {r['rate'] / 1e9:g} Gb/s: {'pass' if r['pass'] else 'FAIL'}", flush=True)
     (work / "tran.json").write_text(json.dumps(res, indent=1, default=column_tran._plain) + "\n")
@@ -105,7 +112,8 @@ def main(argv=None) -> int:
     o += _table_spacing(recs[max(NS)]) + [""]
     o += [f"## Post-extraction transient, N = {TRAN_N}", "",
           "Magic extraction of the flattened column (every coupling capacitance, rppd bodies folded "
-          "onto their heads). CML clock (full rate, rising edges at the input bit centres) and "
+          "onto their heads). CML clock (full rate, rising edges at the specified phase, "
+          f"spec.CLK_PHASE = {spec.CLK_PHASE:g} UI after each input bit starts) and "
           f"{TRAN_N} PRBS7 streams with distinct seeds, {a.bits} bits each, ENABLE low, IREF 50 uA, 50 fF on "
           "every output. The outputs are sampled at clock edge j + a phase swept over 3 UI and compared "
           "with bit j (the inputs one cycle late plus the column's latency); pass = no error at the "
@@ -115,6 +123,15 @@ def main(argv=None) -> int:
     o += ["Highest passing rate: " + "; ".join(
         f"{c}: {max(v) / 1e9:g} Gb/s" if v else f"{c}: none of {', '.join(f'{r / 1e9:g}' for r in RATES)} Gb/s"
         for c, v in passing.items()) + ".", ""]
+    o += [f"## Clock phase, N = {TRAN_N}, at the slice's claimed rate", "",
+          f"The same deck with the CKP rising edge moved through the bit ({PHASE_BITS} bits per output). "
+          f"spec.CLK_PHASE = {spec.CLK_PHASE:g}.", "",
+          "| corner | rate [Gb/s] | phase [UI] | errors | eye width [UI] | pass |", "|---|---|---|---|---|---|"]
+    for r in sweep:
+        o.append(f"| {r['corner']} | {r['rate'] / 1e9:g} | {r['phase']:g} | "
+                 + (f"FAILED to simulate | - | no |" if "failed" in r else
+                    f"{r['total_errors']} | {r['eye_width_ui']:.2f} | {'yes' if r['pass'] else 'no'} |"))
+    o.append("")
     claim = {c: next((r for r in res if r["corner"] == c and r["rate"] == spec.SLICE_RATE[c]), None)
              for c in ("tt", "ss")}
     o += ["At the slice's claimed rate (reports/cml.md, post-extraction chain; `spec.SLICE_RATE`): " + "; ".join(

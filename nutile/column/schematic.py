@@ -1,12 +1,12 @@
 """Hand-composed column schematic (issue 5): the leaf schematics plus one X instance per leaf row,
 wired as the column is: converter OUT -> flop D, flop Q/QN -> driver A/AN, the bias cell's BIAS to
-every converter, driver and the clock entry, the clock entry's CLK to every flop CLK, ENABLE to
+every converter, driver and the clock entry, the clock entry's CLK (net CLKE) to the clock driver, the driver's X (net CLK) to every flop CLK, ENABLE to
 every flop. Ports: DINP<k> DINN<k> DOUTP<k> DOUTN<k> per bit k (written DINP0 ..), CKP CKN, IREF,
 ENABLE, VDD, VSS."""
 from nutile import netlists
 
 LEAVES = ["nutile_cml2cmos_1", "nutile_cgcpeff_1", "nutile_cmos2cml_1", "nutile_cml_bias",
-          "nutile_cml_clkentry", "nutile_endcap"]
+          "nutile_cml_clkentry", "nutile_clkdrv_20", "nutile_endcap"]
 
 
 def ports(n: int) -> list[str]:
@@ -31,9 +31,11 @@ def pin_nets(names: list[str]) -> list[dict]:
         elif nm == "nutile_cml_bias":
             m = {"IREF": "IREF", "BIAS": "BIAS"}
         elif nm == "nutile_cml_clkentry":
-            m = {"CKP": "CKP", "CKN": "CKN", "CLK": "CLK", "BIAS": "BIAS"}
+            m = {"CKP": "CKP", "CKN": "CKN", "CLK": "CLKE", "BIAS": "BIAS"}
+        elif nm == "nutile_clkdrv_20":
+            m = {"A": "CLKE", "X": "CLK"}
         elif nm == "nutile_endcap":
-            m = {}
+            m = {}                                   # supplies only
         else:
             raise ValueError(f"no column wiring for leaf {nm}")
         m.update({"VDD": "VDD", "VSS": "VSS"})

@@ -72,9 +72,22 @@ INPUT_EDGE = 50e-12                      # s, 0-100 % edge of the bench's CML so
 
 # ---- loads (F) -----------------------------------------------------------------------------
 CML_LOAD = 50e-15                        # per CML output: on-chip wire + next stage's input
-CLK_PIN_C = 4e-15                        # one flip-flop CLK pin
-CLK_WIRE_C = 15e-15                      # Metal2 through 8 slices (~60 um)
-CLK_LOAD = SLICES_PER_COLUMN * CLK_PIN_C + CLK_WIRE_C
+# the column's CLK net, driven by nutile_clkdrv_20 (the clock entry drives only that driver's input)
+CLK_PIN_C = 24e-15                       # one flip-flop CLK pin: charge drawn from CLK per edge on
+                                         # the Magic-extracted nutile_cgcpeff_1 over VDD (tt: 24.1
+                                         # rising, 21.0 falling; ss: 23.7, 20.4 fF); more than its
+                                         # gates, since MN2 passes CLK into the pulse node Z
+CLK_WIRE_SLICE = 8.2e-15                 # CLK wiring per slice, measured on the extracted columns
+CLK_LOAD = SLICES_PER_COLUMN * (CLK_PIN_C + CLK_WIRE_SLICE)
+# CLK 10-90 % rise and fall into CLK_LOAD at a 1.25 GHz clock, tt and ss: the pulse window opens
+# when CLK is high enough for MN2 to pass it. The clock entry alone (before nutile_clkdrv_20)
+# gave 310 / 255 ps at tt after extraction and no full swing at ss; with the driver 129 / 113 ps
+# (tt) and 200 / 181 ps (ss)
+CLK_EDGE_MAX = 250e-12
+
+# ---- end-cap (nutile_endcap: taps and a supply decap at both column ends) ----------------------
+ENDCAP_C_MIN = 100e-15                   # F between VDD and VSS, at least (schematic: 141 fF tt)
+ENDCAP_LEAK_MAX = 20e-9                  # A from VDD to VSS, at most (schematic: 2.1 nA tt)
 
 # ---- link ----------------------------------------------------------------------------------
 TARGET_RATE = 2.5e9                      # bit/s, must pass at ss
@@ -83,6 +96,15 @@ RATES = (0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9)   # searched 
 # post-extraction "Claimed rate of the slice" of reports/cml.md (tests/test_views checks they agree);
 # the flip-flop limits it (the CML cells alone reach 2 Gb/s at tt and ss, same report)
 SLICE_RATE = {"tt": 1.25e9, "ss": 0.75e9}
+# where in each input bit the CKP/CKN rising edge comes (the CDR's job, outside the column), as a
+# fraction of the UI after the bit starts at the column's DINP/DINN. Not 0.5 (the bit centre): the
+# clock path (nutile_cml_clkentry + nutile_clkdrv_20 into CLK_LOAD) is slower than the data path
+# (nutile_cml2cmos_1 into one D pin) by about 0.2 UI at SLICE_RATE after extraction (reports/cml.md
+# has both delays), and with edges at the bit centres the pulsed flip-flop's window reaches into the
+# next bit (hold). The extracted N = 8 column at SLICE_RATE passed at 0.1 .. 0.3 UI at tt (0.8, 0.9
+# too) and 0.1 .. 0.4 at ss, failing at 0.4 .. 0.7 (tt) and 0.6 .. 0.9 (ss): 0.15 is the middle of
+# the overlap (reports/column.md has the sweep).
+CLK_PHASE = 0.15
 EYE_HEIGHT = 0.5 * SWING                 # V, |OUTP-OUTN| needed with the right sign ...
 EYE_WIDTH = 0.4                          # ... over at least this fraction of a UI
 

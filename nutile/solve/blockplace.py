@@ -240,16 +240,3 @@ def _left(b: Block, r: str, flip: bool) -> str:
 
 def _right(b: Block, r: str, flip: bool) -> str:
     return b.part(r).diffusions(flip)[-1]
-
-
-def ties_only(sub: Subckt, sites: int) -> Placement:
-    """A cell without devices (the column end-cap): the row template's tap strips, `sites` wide."""
-    if sub.mos or sub.res:
-        raise NetlistError(f"{sub.name}: a tie-only cell has no devices")
-    if set(sub.ports) - set(SUPPLIES):
-        raise NetlistError(f"{sub.name}: a tie-only cell has only supply ports")
-    if not sites or sites < 1:
-        raise NetlistError(f"{sub.name}: a tie-only cell needs its width in sites")
-    from nutile.solve.report import SolveReport
-    rep = SolveReport(f"place {sub.name} (ties only)", "OPTIMAL", 0.0, 0.0, 0.0, 0, 0)
-    return BlockPlacement(sub.name, sites - 1, [], rep)

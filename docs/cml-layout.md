@@ -61,7 +61,11 @@ benches (`bench_subckt`).
 
 ## End-cap
 
-`nutile_endcap` is the row template's frame only (tap strips, rails, wells), one slice
-(`spec.SLICE_SITES`) wide. The kit's LVS simplifies away circuits without devices, so the empty
-cell and its empty schematic leave nothing to compare and the run reports "Netlists don't match";
-its LVS test is an expected failure with that reason.
+`nutile_endcap` is built like the other leaves (block placer, Metal1 + Metal2): the row template's
+tap strips, a tie-high/tie-low pair and two MOS decoupling capacitors whose 42 + 42 fingers fill
+one slice (`spec.SLICE_SITES`, a test checks the width). Until 2026-12-16 it was the frame alone,
+and the kit's LVS, which simplifies away circuits without devices, had nothing to compare (the
+test was an expected failure). With devices its LVS passes, and a planted fault (the schematic's
+nMOS capacitor gate on VSS instead of HI) fails it. docs/slice-spec.md gives the reasons and the
+stated DC test.
+

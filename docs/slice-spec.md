@@ -12,20 +12,21 @@ import them. Values marked *kit* are read from the IHP SG13G2 kit at import time
 | slice height | 11.34 um | `SLICE_H` |
 | slice (column) width | 88 sites = 42.24 um: the widest leaf, `nutile_cml_clkentry`; every leaf fits (flip-flop 62, converter 56, driver 58, bias 28) and `nutile.column.compose` refuses a wider one; the end-cap is drawn to it | `SLICE_SITES`, `SLICE_W` |
 | slices per column | 1 .. 64 (`nutile column -n N`); the clock load below assumes 8 | `SLICES_PER_COLUMN` |
+| head rows | end-cap, bias, clock entry, clock driver (the clock-entry slice is two rows: `nutile_cml_clkentry`, `nutile_clkdrv_20`); one end-cap row closes the top | `compose.HEAD`, `compose.TAIL` |
 
 ## Rails, tracks, wells, mirroring (fixed by the layout engine)
 
 - Metal1 rails 0.44 um wide (`RAIL_W`) centred on row edges; in an unmirrored row VSS at y=0,
   VDD at y=3.78, nwell in the upper half, ptap strip under VSS and ntap strip under VDD in every cell.
-- Rows alternate mirroring up the whole column (end-cap, bias, clock entry, then converter,
-  flip-flop, driver per slice, end-cap): neighbouring rows share their rail, VDD with VDD (the two
+- Rows alternate mirroring up the whole column (end-cap, bias, clock entry, clock driver, then
+  converter, flip-flop, driver per slice, end-cap): neighbouring rows share their rail, VDD with VDD (the two
   nwells merge across it) or VSS with VSS (pwell on both sides, no well edge). With three rows per
   slice, consecutive slices start on opposite rails; the router and LVS handle both.
 - Metal1 horizontal tracks at 0.42 um pitch (`M1_PITCH`), Metal2 vertical at 0.48 um (`M2_PITCH`,
   on the site grid). Cell widths are whole sites.
 - Crossing slices: Metal1 rails run horizontally along each row (VDD, VSS). Metal2 vertical
-  lines run the height of the column for CLK (CMOS, from `nutile_cml_clkentry` to the 8 flop CLK
-  pins) and BIAS (from `nutile_cml_bias` to every tail). There is no ENABLE line: the cells have
+  lines run the height of the column for CLK (CMOS, from `nutile_clkdrv_20` to every flop CLK
+  pin; `nutile_cml_clkentry` drives only the clock driver's input, net CLKE) and BIAS (from `nutile_cml_bias` to every tail). There is no ENABLE line: the cells have
   no enable device (IREF = 0 switches every tail off).
 
 ## Taps and latch-up
@@ -34,13 +35,20 @@ Every cell carries its own tap strips (ptap under VSS, ntap under VDD), so no de
 than half a row (< 1.9 um) from a tie. The kit's latch-up rule LU.b (max distance from N+Activ in
 pwell to a pSD-pwell tie) is 20 um (*kit*: `LU_b` in
 `libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`, `LU_B`); the per-cell taps meet
-it by a factor of ten and do not depend on the column height. `nutile_endcap` has only tie strips;
-the engine draws them without the ntap1/ptap1 marker layers, which the kit's LVS deck needs to
-extract a tap device, so its schematic is an empty subckt. A kit ptap1 would not help: its well
-terminal is the common substrate, which the other cells' ties join to VSS, and the kit's LVS drops
-a device whose two terminals are one net (measured on a test cell: ptap1 beside a plain ptap on
-one VSS strap extracts an empty netlist and LVS fails; a lone ptap1 with its substrate left
-floating passes). The end-cap's connections are checked inside every column's LVS.
+it by a factor of ten and do not depend on the column height.
+
+`nutile_endcap` closes the column at both ends: the row template's tap strips and a supply
+decoupling capacitor, one slice (88 sites) wide. Its taps are plain ptap/ntap diffusion without the
+kit's ntap1/ptap1 marker layers. Markers would not help LVS: the kit's deck extracts ntap1/ptap1 as
+two-terminal devices (tie, well), and in a column both terminals are one net (VDD, or VSS with the
+common substrate), so the deck's netlist simplification drops them (measured on test cells: ptap1
+beside a plain ptap on one VSS strap extracts an empty netlist). Until 2026-12-16 the end-cap was
+ties alone, an empty circuit the kit's LVS could not compare. It now carries a tie-high/tie-low pair
+(MPT, MNT) and two MOS capacitors whose gates hang on that pair (MNC gate HI, MPC gate LO; no gate
+on a rail), so its LVS compares a real circuit, VDD and VSS pins included. Stated DC test
+(`ENDCAP_C_MIN`, `ENDCAP_LEAK_MAX`): at least 100 fF between the rails, at most 20 nA through it, at
+tt and ss, schematic and extraction (reports/cml.md: 141/134 fF schematic, 165/158 fF extracted,
+tt/ss).
 
 ## Supply and bias
 
@@ -63,10 +71,11 @@ bias, so a ratio is only a count of equal devices.
 | swing | 300 mV single-ended peak-to-peak (600 mV differential p-p), accepted 240 .. 360 mV at tt and ss | `SWING`, `SWING_RANGE` |
 | output common mode | VDD - SWING/2 (1.05 V at tt) | `CML_VCM_DROP` |
 | CML output load | 50 fF per output: on-chip wire plus the next stage's input; no 100-ohm termination (off-chip drivers are outside the column) | `CML_LOAD` |
-| CLK load | 8 x 4 fF CLK pins + 15 fF Metal2 = 47 fF | `CLK_PIN_C`, `CLK_WIRE_C`, `CLK_LOAD` |
+| CLK load of `nutile_clkdrv_20` | 8 x (24 fF flip-flop CLK pin + 8.2 fF wiring per slice) = 258 fF; the pin is the charge drawn per CLK edge by the Magic-extracted flip-flop (tt 24.1/21.0 fF rising/falling, ss 23.7/20.4: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_LOAD` |
 | bench input edges | 50 ps (0-100 %) | `INPUT_EDGE` |
 | target rate | 2.5 Gb/s (the CML cells' edge benches run at it); searched rates `RATES` | `TARGET_RATE` |
 | claimed slice rate | 1.25 Gb/s tt, 0.75 Gb/s ss: the post-extraction chain with the slice's own flip-flop (reports/cml.md); the flip-flop limits it | `SLICE_RATE` |
+| clock phase at the column input | CKP rising edge 0.15 UI after each data bit starts (the CDR's job); the clock path is ~0.2 UI slower than the data path, see "Clock phase" below | `CLK_PHASE` |
 | eye criterion | |OUTP-OUTN| >= SWING/2 with the right sign over >= 0.4 UI, no bit error | `EYE_HEIGHT`, `EYE_WIDTH` |
 
 ## Resistor
@@ -85,10 +94,11 @@ reader (3-terminal poly form `R n1 n2 sub model params`, rewritten by `custom_re
 | cell | ports | circuit |
 |---|---|---|
 | `nutile_cml2cmos_1` | INP INN OUT BIAS VDD VSS | NMOS pair + PMOS mirror load (5-T amplifier), 2 inverters |
-| `nutile_cml_clkentry` | CKP CKN CLK BIAS VDD VSS | the same, scaled 1.5x, inverters sized for 47 fF and ~50 % duty at 2.5 GHz |
+| `nutile_cml_clkentry` | CKP CKN CLK BIAS VDD VSS | the same, scaled 1.5x, two inverters (4u/6u output); its CLK drives only `nutile_clkdrv_20` |
+| `nutile_clkdrv_20` | A X VDD VSS | CMOS clock driver: two inverters, inv_4 sizes then 12.8u/17.6u (20 x nutile_inv_1), into `CLK_LOAD` |
 | `nutile_cmos2cml_1` | A AN OUTP OUTN BIAS VDD VSS | NMOS switch pair, unit-mirror tail, rppd loads; A/AN from flop Q/Q_N |
 | `nutile_cml_bias` | IREF BIAS VDD VSS | 3 diode units, RC filter (rppd 5 k + 2 nmos caps) on BIAS |
-| `nutile_endcap` | VDD VSS | ties only, empty schematic |
+| `nutile_endcap` | VDD VSS | tap strips, tie-high/tie-low pair and MOS decap (42 + 42 fingers) |
 
 Measured values: `reports/cml.md` (`python -m nutile.bench.cml_report`).
 
@@ -103,7 +113,8 @@ Leaf widths (`nutile cells`, JSON `width_sites`) against the 88-site pitch:
 | nutile_cmos2cml_1 | 58 | driver |
 | nutile_cml_clkentry | 88 | head |
 | nutile_cml_bias | 28 | head |
-| nutile_endcap | 88 (drawn to `SLICE_SITES`) | both ends |
+| nutile_clkdrv_20 | 50 | head |
+| nutile_endcap | 88 (the decap sized to fill `SLICE_SITES`; a test checks the width) | both ends |
 
 Until 2026-12-16 this page specified two rows of 64 sites, which the CML leaves never fit (the
 converter and driver, 114 sites together, cannot share a row); the page now states the pitch the
