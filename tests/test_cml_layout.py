@@ -2,7 +2,9 @@
 schematic, the kit's DRC (run_drc.py --no_density) with zero errors and the kit's LVS against the
 hand-written schematic; planted faults, each caught: the converter's differential inputs swapped
 in the layout (LVS, and the extracted chain captures inverted data), a load resistor's signal head
-cut from its wire (LVS), a load resistor of another length in the schematic (LVS).
+cut from its wire (LVS), a load resistor of another length in the schematic (LVS). Matched pairs:
+common-centroid A B B A units with dummy poly at both ends, claimed by the build and found in the
+GDS (a missing dummy and an off-centre claim are caught; a declared pair that is no pair is refused).
 Every check runs in its own process (the cores this run may use)."""
 import os
 from concurrent.futures import ProcessPoolExecutor
@@ -13,7 +15,7 @@ import pytest
 
 from nutile import netlists
 from nutile.bench.corners import SIGNOFF
-from nutile.cells.cml_cells import CML_CELLS, DIFF_INPUTS, build
+from nutile.cells.cml_cells import CML_CELLS, DIFF_INPUTS, MATCHED, build
 from nutile.draw.shapes import write_gds
 from nutile.tech.layers import layer
 
@@ -290,3 +292,81 @@ def test_extracted_cml_cells_reach_the_spec(extracted_nets, corner, tmp_path):
     assert k["trise"] <= spec.CLK_EDGE_MAX and k["tfall"] <= spec.CLK_EDGE_MAX, k
     e = cml.dc_endcap(nets, corner, tmp_path / "endcap")
     assert e["cdecap"] >= spec.ENDCAP_C_MIN and 0 <= e["idut"] <= spec.ENDCAP_LEAK_MAX, e
+
+
+# ---- matched pairs (solve.blockplace.matched_pair) -----------------------------------------
+
+@pytest.mark.parametrize("cell", sorted(MATCHED))
+def test_matched_pairs_are_common_centroid_with_dummies(checks, cell):
+    """Every declared pair of the cell: in its build record and found in the GDS, A B B A units
+    with equal centroids, a real gate at every claimed finger, a dummy poly at both ends."""
+    from nutile.verify import matching
+    rec = checks["build"][cell]["matched_pairs"]
+    assert sorted(rec) == sorted(f"{a}~{b}" for a, b in MATCHED[cell]), rec
+    assert matching.check(BUILD / f"{cell}.gds", cell, rec) == []
+
+
+def test_matching_check_finds_a_missing_dummy_and_a_moved_finger(checks, tmp_path):
+    """Planted: the converter's GDS with one dummy poly erased; its record with one finger of MN1
+    moved one gate pitch (an off-centre claim). Each is reported."""
+    import copy
+    from nutile.verify import matching
+    rec = checks["build"][CONVERTER]["matched_pairs"]
+    pair = rec["MN1~MN2"]
+    ly, top = _load(BUILD / f"{CONVERTER}.gds", CONVERTER)
+    x = round(pair["dummy_x_um"][0] * 1000)
+    li = ly.layer(*layer("GatPoly"))
+    gone = 0
+    for s in list(top.shapes(li).each()):
+        b = s.bbox()
+        if b.left < x < b.right and b.top < 3780 // 2:
+            top.shapes(li).erase(s)
+            gone += 1
+    assert gone == 1
+    write_gds(ly, tmp_path / "no_dummy.gds")
+    found = matching.check(tmp_path / "no_dummy.gds", CONVERTER, rec)
+    assert any("no dummy poly" in p for p in found), found
+    moved = copy.deepcopy(rec)
+    moved["MN1~MN2"]["gate_x_um"]["MN1"][0] -= 0.96
+    found = matching.check(BUILD / f"{CONVERTER}.gds", CONVERTER, moved)
+    assert any("centroids differ" in p for p in found), found
+
+
+def test_a_pair_that_is_not_a_pair_is_refused(tmp_path):
+    """Declared pairs must be one kind, size and length and share exactly one diffusion net."""
+    from nutile.netlists.parse import NetlistError
+    text = netlists.load(CONVERTER)
+    bad = {"size": (text.replace("MN2 Y INN TAIL VSS sg13_lv_nmos w=4.00u", "MN2 Y INN TAIL VSS sg13_lv_nmos w=3.00u"),
+                    (("MN1", "MN2"),)),
+           "no_shared_net": (text.replace("MN2 Y INN TAIL VSS", "MN2 Y INN VSS VSS"), (("MN1", "MN2"),)),
+           "kind": (text, (("MN1", "MP2"),)),
+           "unknown": (text, (("MN1", "MN9"),)),
+           "twice": (text, (("MN1", "MN2"), ("MN2", "MN1")))}
+    for why, (t, pairs) in bad.items():
+        with pytest.raises(NetlistError):
+            build(CONVERTER, tmp_path / why, netlist_text=t, matched=pairs)
+        assert not (tmp_path / why).exists(), why
+
+
+def test_floating_conductors_get_a_leak_and_nothing_else_does():
+    """nutile.verify.floating on a made-up extraction: the node reached only by capacitors gets a
+    1 Tohm leak to VSS; ports, device terminals and ground get none; a subckt without a VSS port
+    leaks to ground."""
+    from nutile.verify.floating import floating_nodes, tie_floating
+    text = """.subckt a IN OUT VDD VSS
+X0 OUT IN VSS VSS sg13_lv_nmos w=1u l=0.13u
+C0 a_10_20# IN 0.01f
+C1 a_10_20# VSS 0.1f $ **FLOATING
+C2 OUT VSS 1f
+.ends
+.subckt b P Q
+C0 P n1 1f
+C1 n1 0 1f
+R0 P Q 1k
+.ends
+"""
+    assert floating_nodes(text) == {"a": ["a_10_20#"], "b": ["n1"]}
+    out = tie_floating(text)
+    assert "Rfloat0 a_10_20# VSS 1e12" in out and "Rfloat0 n1 0 1e12" in out
+    assert out.count("Rfloat") == 2
+    assert floating_nodes(out) == {"a": [], "b": []}

@@ -31,6 +31,7 @@ from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError, corner_header, run
 from nutile.column import spec
 from nutile.verify.extract import magic_extract
+from nutile.verify.floating import tie_floating
 from nutile.verify.pexres import fold_bodies, resistor_bodies
 
 SEEDS = (0x7F, 0x35, 0x5A, 0x0F, 0x66, 0x21, 0x4B, 0x13)   # PRBS7 start states, bit k uses SEEDS[k % 8]
@@ -75,7 +76,7 @@ def extract(gds: Path, rundir: Path) -> Path:
 
 
 def _wrap(ex, schematic: str, rundir: Path) -> str:
-    """Resistor bodies folded; the extraction renamed <cell>_pex; a <cell> wrapper in the
+    """Resistor bodies folded; floating conductors (dummy poly) leaked to VSS; the extraction renamed <cell>_pex; a <cell> wrapper in the
     schematic's port order. Magic also makes ports of some prefixed leaf labels (R<r>_...): in
     the wrapper they go to internal nodes, which the bench can probe."""
     import re
@@ -115,7 +116,7 @@ def _wrap(ex, schematic: str, rundir: Path) -> str:
         return alt[0]
     bodies = {b: tuple(spice_name(h) for h in hs)
               for b, hs in resistor_bodies(Path(rundir) / f"{cell}.ext").items()}
-    text = fold_bodies(ex.text, bodies)
+    text = tie_floating(fold_bodies(ex.text, bodies))
     text = re.sub(rf"^(\.subckt\s+){re.escape(cell)}(\s)", rf"\g<1>{cell}_pex\g<2>", text, count=1, flags=re.M | re.I)
     text = re.sub(rf"^(\.ends\s+){re.escape(cell)}\b", rf"\g<1>{cell}_pex", text, flags=re.M | re.I)
     return text + f"\n.subckt {cell} {' '.join(ports)}\nXPEX {' '.join(nodes)} {cell}_pex\n.ends {cell}\n"

@@ -21,12 +21,22 @@ CML_CELLS = ["nutile_cml2cmos_1", "nutile_cml_clkentry", "nutile_clkdrv_20", "nu
 _ROUTED = dict(placer="blocks", place_limit=20.0, route_limit=60.0, layers=3, improve_limit=0,
                maze_from=0)
 
+# the matched pairs of each cell, each placed as one common-centroid block (A B B A units) with a
+# dummy gate at both ends (solve.blockplace.matched_pair): the input pair (its offset is the
+# converter's), the pMOS mirror (its ratio sets the gain), the driver's switch pair (equal halves
+# of the tail into equal loads keep the output symmetric)
+MATCHED: dict[str, tuple] = {
+    "nutile_cml2cmos_1": (("MN1", "MN2"), ("MP1", "MP2")),
+    "nutile_cml_clkentry": (("MN1", "MN2"), ("MP1", "MP2")),
+    "nutile_cmos2cml_1": (("MN1", "MN2"),),
+}
+
 # keyword arguments of nutile.cells.library.build per cell
 BUILD_ARGS: dict[str, dict] = {
-    "nutile_cml2cmos_1": _ROUTED,
-    "nutile_cml_clkentry": _ROUTED,
+    "nutile_cml2cmos_1": dict(_ROUTED, matched=MATCHED["nutile_cml2cmos_1"]),
+    "nutile_cml_clkentry": dict(_ROUTED, matched=MATCHED["nutile_cml_clkentry"]),
     "nutile_clkdrv_20": _ROUTED,                          # CMOS, but built like its neighbours
-    "nutile_cmos2cml_1": _ROUTED,
+    "nutile_cmos2cml_1": dict(_ROUTED, matched=MATCHED["nutile_cmos2cml_1"]),
     "nutile_cml_bias": dict(_ROUTED, layers=2),           # routes on Metal1 + Metal2 alone
     "nutile_endcap": dict(_ROUTED, layers=2),             # decap sized to fill SLICE_SITES
 }

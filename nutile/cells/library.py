@@ -46,15 +46,39 @@ def verilog(cell: str) -> Path:
     return HERE / f"{cell}.v"
 
 
+def matched_record(pl) -> dict:
+    """Where the placer put each matched pair (solve.blockplace): the finger order, every finger's
+    gate x and each device's centroid, and the dummy gates' x (um). tests/test_cml_layout.py checks
+    the centroids and finds these gates and dummies in the written GDS."""
+    t = row()
+    out = {}
+    for b, x0, _ in pl.blocks:
+        if not b.dummies:
+            continue
+        r = "n" if b.n else "p"
+        devs = sorted({f.dev for f in b.part(r).fingers})
+        xs = {d: [t.col_x(x0 + 2 * k + 1) / 1000 for k, f in enumerate(b.part(r).fingers) if f.dev == d]
+              for d in devs}
+        out[b.name] = {
+            "row": r,
+            "pattern": "".join("AB"[devs.index(f.dev)] for f in b.part(r).fingers),
+            "gate_x_um": xs,
+            "centroid_um": {d: round(sum(v) / len(v), 4) for d, v in xs.items()},
+            "dummy_x_um": [t.col_x(x0 - 1) / 1000, t.col_x(x0 + b.cols + 1) / 1000],
+        }
+    return out
+
+
 def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=30.0,
           route_limit=120.0, max_sites: int | None = None, placer: str = "columns",
           layers: int | None = None, improve_limit: float | None = None,
-          maze_from: int | None = None) -> dict:
+          maze_from: int | None = None, matched: tuple = ()) -> dict:
     """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
     Nothing is written unless every stage succeeds.
     placer: "columns" (place.py, the row cells), "blocks" (solve.blockplace: device blocks per row
     and a resistor band, the CML cells);
-    layers / improve_limit / maze_from: routing options (solve.route; default as for the row cells)."""
+    layers / improve_limit / maze_from: routing options (solve.route; default as for the row cells);
+    matched: device name pairs placed as common-centroid blocks with dummy gates (block placer only)."""
     t0 = time.time()
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
     pairs = STORAGE_PAIRS.get(cell, [])
@@ -62,8 +86,10 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         from nutile.solve.blockplace import place_blocks
         from nutile.solve.resistors import res_blocks
         pl = place_blocks(sub, time_limit=place_limit, resistors=res_blocks(sub), max_sites=max_sites,
-                          net_weights=NET_WEIGHTS.get(cell))
+                          net_weights=NET_WEIGHTS.get(cell), matched=matched)
     elif placer == "columns":
+        if matched:
+            raise ValueError("matched pairs need the block placer (placer='blocks')")
         pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0,
                    max_sites=max_sites, net_weights=NET_WEIGHTS.get(cell))
     else:
@@ -89,6 +115,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         "route_layers": ["Metal1", "Metal2", "Metal3"][:rt.layers],
         "draw_s": round(time.time() - t1, 3),
         "storage_spacing_claimed_nm": claims(pl, pairs) if pairs else {},
+        **({"matched_pairs": matched_record(pl)} if matched else {}),
         "total_s": round(time.time() - t0, 3),
     }
     outdir = Path(outdir)

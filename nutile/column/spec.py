@@ -36,9 +36,9 @@ SITE_W, ROW_H = _core_site()             # 0.48 x 3.78 from the kit
 # two CML leaves are too wide to share a row (docs/cml-layout.md). Rows alternate mirroring.
 ROWS_PER_SLICE = 3
 SLICE_H = ROWS_PER_SLICE * ROW_H
-# the column width: the widest leaf, nutile_cml_clkentry (88 sites); every leaf must fit in it
+# the column width: the widest leaf, nutile_cml_clkentry (94 sites); every leaf must fit in it
 # (nutile.column.compose refuses one that does not) and the end-cap is drawn to it
-SLICE_SITES = 88
+SLICE_SITES = 94
 SLICE_W = SLICE_SITES * SITE_W
 SLICES_PER_COLUMN = 8
 

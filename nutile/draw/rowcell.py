@@ -57,6 +57,12 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
         cap = max(t.m1_w // 2, half_cnt + nm(R.M1_c1))   # M1.c1 end cap over the gate contact
         cv.box("Metal1", xg - t.stub_w // 2, min(y1 - t.m1_w // 2, yc - cap), xg + t.stub_w // 2,
                max(y2 + t.m1_w // 2, yc + cap))
+    # dummy gates beside matched pairs (solve.blockplace): poly over field, as long as the pair's
+    # gates (end caps Gat.c included), no contact: it only gives the outer fingers a poly neighbour
+    for x, kind, w, l in getattr(pl, "dummies", []):
+        lo, hi = (t.n_bot, t.n_bot + w) if kind == "n" else (t.p_top - w, t.p_top)
+        xg = t.col_x(x)
+        cv.box("GatPoly", xg - l // 2, lo - nm(R.Gat_c), xg + l - l // 2, hi + nm(R.Gat_c))
     # diffusion contacts and their Metal1 stubs
     for dc in rt.diff:
         if dc.stub is None:

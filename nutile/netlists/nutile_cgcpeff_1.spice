@@ -11,7 +11,7 @@
 * LV devices: L = 0.13u (minimum) unless a device must be slow or weak; W >= 0.30u (engine minimum).
 * Widths are whole fingers where it matters: the row draws nMOS fingers up to 0.88u and pMOS up to
 *   0.92u, and devices on one gate net get the same finger count, so 0.88/0.92 multiples cost no
-*   extra columns (the column pitch allows 88 sites, docs/slice-spec.md).
+*   extra columns (the column pitch allows 94 sites, docs/slice-spec.md).
 * Sizes were set on the Magic-extracted layout at ss (1.08 V, 125 C), where an nMOS pass gate leaves
 * Z at only ~0.69 V (see the sizing section of docs/cgcpeff.md).
 .subckt nutile_cgcpeff_1 D CLK ENABLE Q QN VDD VSS

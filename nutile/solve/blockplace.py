@@ -31,19 +31,31 @@ from nutile.tech.row import row
 
 @dataclass
 class Part:
-    """One row's share of a block: fingers alternating around the diffusion nets (a, b)."""
+    """One row's share of a block: fingers alternating around the diffusion nets (a, b), or, for
+    a matched pair, the fixed diffusion sequence `seq` (a palindrome, so the block never flips)."""
     kind: str
     fingers: list[Finger]
     a: str                  # net of the block's first diffusion when not flipped
     b: str
     g: str
     l: int
+    seq: list[str] | None = None
 
     @property
     def nf(self):
         return len(self.fingers)
 
+    @property
+    def gates(self) -> frozenset:
+        return frozenset(f.g for f in self.fingers)
+
+    @property
+    def nets(self) -> set:
+        return set(self.seq or (self.a, self.b)) | set(self.gates)
+
     def diffusions(self, flip: bool) -> list[str]:
+        if self.seq is not None:
+            return list(self.seq)
         first, second = (self.b, self.a) if flip else (self.a, self.b)
         return [first if k % 2 == 0 else second for k in range(self.nf + 1)]
 
@@ -54,6 +66,7 @@ class Block:
     n: Part | None = None
     p: Part | None = None
     res: object = None      # a resistor of the band (solve.resistors.ResBlock)
+    dummies: bool = False   # a matched pair: dummy gate poly one gate pitch beyond both ends
 
     def part(self, r):
         return {"n": self.n, "p": self.p}[r]
@@ -70,7 +83,7 @@ class Block:
         s = set()
         for pt in (self.n, self.p):
             if pt:
-                s |= {pt.a, pt.b, pt.g}
+                s |= pt.nets
         if self.res is not None:
             s |= {self.res.a, self.res.b}
         return s
@@ -87,10 +100,46 @@ def _part(devs: list[Mos], nf: int) -> Part:
     return Part(m0.kind, fingers, m0.s, m0.d, m0.g, m0.l)
 
 
-def blocks(sub: Subckt) -> list[Block]:
-    """Group, fold and pair the devices of `sub` into blocks (deterministic)."""
+def matched_pair(sub: Subckt, names: tuple[str, str]) -> Block:
+    """The common-centroid block of two matched devices (see the module doc). Refuses a pair that
+    is not one: other kind, size or length, or not exactly one shared diffusion net."""
+    devs = {m.name: m for m in sub.mos}
+    missing = [n for n in names if n not in devs]
+    if missing:
+        raise NetlistError(f"{sub.name}: matched pair {names}: no device {', '.join(missing)}")
+    A, B = (devs[n] for n in names)
+    if (A.kind, A.w, A.l) != (B.kind, B.w, B.l):
+        raise NetlistError(f"{sub.name}: matched pair {names} differ in kind, w or l")
+    common = {A.d, A.s} & {B.d, B.s}
+    if len(common) != 1 or A.d == A.s or B.d == B.s:
+        raise NetlistError(f"{sub.name}: matched pair {names} must share exactly one diffusion net "
+                           f"(shared: {sorted(common) or 'none'})")
+    c = common.pop()
+    da, db = ({A.d, A.s} - {c}).pop(), ({B.d, B.s} - {c}).pop()
+    if da == db:
+        raise NetlistError(f"{sub.name}: matched pair {names} are parallel, not a pair")
+    nf = _nf(A) + _nf(A) % 2                      # even: whole A B B A units
+    if A.w // nf < min_width_nm():
+        raise NetlistError(f"{sub.name}: matched pair {names}: w={A.w} nm is too narrow for "
+                           f"{nf} fingers")
+    fa, fb = fold(A, nf), fold(B, nf)
+    fingers = [f for u in range(nf // 2) for f in (fa[2 * u], fb[2 * u], fb[2 * u + 1], fa[2 * u + 1])]
+    seq = [da, c, db, c] * (nf // 2) + [da]
+    part = Part(A.kind, fingers, da, da, A.g, A.l, seq=seq)
+    return Block(f"{A.name}~{B.name}", dummies=True, **{A.kind: part})
+
+
+def blocks(sub: Subckt, matched: tuple = ()) -> list[Block]:
+    """Group, fold and pair the devices of `sub` into blocks (deterministic); `matched`: pairs of
+    device names, each placed as one common-centroid block (matched_pair)."""
+    out = [matched_pair(sub, tuple(pr)) for pr in matched]
+    in_pairs = {n for pr in matched for n in pr}
+    if len(in_pairs) != 2 * len(matched):
+        raise NetlistError(f"{sub.name}: a device is in two matched pairs: {matched}")
     groups: dict[tuple, list[Mos]] = {}
     for m in sub.mos:
+        if m.name in in_pairs:
+            continue
         key = (m.kind, frozenset((m.d, m.s)), m.g, m.w, m.l)
         groups.setdefault(key, []).append(m)
     parts = []
@@ -98,7 +147,7 @@ def blocks(sub: Subckt) -> list[Block]:
         devs = [devs[0]] + [m if (m.s, m.d) == (devs[0].s, devs[0].d) else
                             Mos(m.name, m.kind, m.s, m.g, m.d, m.b, m.w, m.l, m.model) for m in devs[1:]]
         parts.append((devs, _nf(devs[0])))
-    out, used = [], set()
+    used = set()
     # an inverter: one nMOS and one pMOS part on a gate net, foldable to one finger count
     by_gate: dict[tuple, list[int]] = {}
     for i, (devs, nf) in enumerate(parts):
@@ -125,17 +174,20 @@ def blocks(sub: Subckt) -> list[Block]:
 class BlockPlacement(Placement):
     blocks: list = field(default_factory=list)      # [(Block, start column, {row: flip})]
     band: object = None                             # solve.resistors.Band, or None
+    dummies: list = field(default_factory=list)     # [(grid column, row, width, length)] nm
 
 
 def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
-                 max_sites: int | None = None, net_weights: dict[str, int] | None = None) -> BlockPlacement:
+                 max_sites: int | None = None, net_weights: dict[str, int] | None = None,
+                 matched: tuple = ()) -> BlockPlacement:
     """Solve the block placement of `sub`. `resistors`: the resistor band's blocks (solve.resistors),
     placed in the upper half, which then holds no pMOS. `net_weights`: span weight per net
-    (default 1), for the nodes whose wire capacitance the circuit feels most."""
+    (default 1), for the nodes whose wire capacitance the circuit feels most. `matched`: device
+    name pairs placed as common-centroid blocks with end dummies."""
     t0 = time.time()
     if not sub.mos:
         raise NetlistError(f"{sub.name}: no transistors to place")
-    bl = blocks(sub)
+    bl = blocks(sub, matched)
     res_blocks = list(resistors or [])
     if res_blocks and any(b.p for b in bl):
         raise NetlistError(f"{sub.name}: a resistor band needs the pMOS half free")
@@ -151,6 +203,22 @@ def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
     W = md.NewIntVar(0, 2 * total + 2, "width")
     for i in range(len(allb)):
         md.Add(W >= e[i])
+    # matched pairs: never flipped (their diffusion sequence is a palindrome); a dummy gate column
+    # at s - 1 and e + 1, inside the cell as far from its edge as any gate, and no gate of the other
+    # row there (a gate of block j lies strictly between s[j] and e[j])
+    for i, b in enumerate(allb):
+        if not b.dummies:
+            continue
+        r = "n" if b.n else "p"
+        md.Add(flip[i, r] == 0)
+        md.Add(s[i] >= 3)
+        md.Add(W >= e[i] + 2)
+        other = "p" if r == "n" else "n"
+        for j in rows[other]:
+            for d in (s[i] - 1, e[i] + 1):
+                left_of = md.NewBoolVar("")
+                md.Add(d < s[j]).OnlyEnforceIf(left_of)
+                md.Add(d > e[j]).OnlyEnforceIf(left_of.Not())
     for r, idx in rows.items():
         for a in range(len(idx)):
             for c in range(a + 1, len(idx)):
@@ -176,7 +244,8 @@ def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
     split_terms = []
     for i in rows["n"]:
         for j in rows["p"]:
-            if i == j or (allb[i].n.g, allb[i].n.l) == (allb[j].p.g, allb[j].p.l):
+            gi, gj = allb[i].n.gates, allb[j].p.gates
+            if i == j or (len(gi) == 1 and gi == gj and allb[i].n.l == allb[j].p.l):
                 continue
             lo = md.NewIntVar(0, 2 * total + 2, "")
             hi = md.NewIntVar(0, 2 * total + 2, "")
@@ -224,19 +293,29 @@ def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
                 assert pl_.left == left and pl_.right == diff[k + 1]
                 gn, gp = gates.get(xg, (None, None))
                 gates[xg] = (pl_, gp) if r == "n" else (gn, pl_)
-    ncols = max(solver.Value(e[i]) for i in range(len(allb)))
+    # the last used column: a block's last diffusion, or two beyond a dummy gate (the dummy stands
+    # as far from the cell edge as any gate)
+    ncols = max(solver.Value(e[i]) + (2 if allb[i].dummies else 0) for i in range(len(allb)))
     gl = [GateColumn(x, n, p) for x, (n, p) in sorted(gates.items())]
     rep.wall_s = round(time.time() - t0, 3)
     band = None
     if res_blocks:
         from nutile.solve.resistors import Band
         band = Band([(b.res, x0, fl["r"]) for b, x0, fl in placed if b.res is not None])
-    return BlockPlacement(sub.name, ncols, gl, rep, blocks=placed, band=band)
+    dummies = {}
+    for b, x0, _ in placed:
+        if b.dummies:
+            r = "n" if b.n else "p"
+            for x in (x0 - 1, x0 + b.cols + 1):
+                dummies[x, r] = max(f.w for f in b.part(r).fingers), b.part(r).l
+    dummies = [(x, r, w, l) for (x, r), (w, l) in sorted(dummies.items())]
+    return BlockPlacement(sub.name, ncols, gl, rep, blocks=placed, band=band, dummies=dummies)
 
 
 def _left(b: Block, r: str, flip: bool) -> str:
-    return b.part(r).diffusions(flip)[0]
+    # a block with dummies shares its end diffusions with nothing: the dummy gate stands there
+    return f"#dummy:{b.name}" if b.dummies else b.part(r).diffusions(flip)[0]
 
 
 def _right(b: Block, r: str, flip: bool) -> str:
-    return b.part(r).diffusions(flip)[-1]
+    return f"#dummy:{b.name}" if b.dummies else b.part(r).diffusions(flip)[-1]

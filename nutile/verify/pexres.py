@@ -58,10 +58,12 @@ def _half(val: str) -> str:
 
 def bench_subckt(ex, schematic_text: str, rundir: Path) -> str:
     """An extracted cell as a drop-in for its schematic in the benches (nutile.bench.cml): the
-    resistor bodies folded onto their heads, the extracted subckt renamed <cell>_pex, and a
+    resistor bodies folded onto their heads, floating conductors (dummy poly) leaked to VSS
+    (nutile.verify.floating), the extracted subckt renamed <cell>_pex, and a
     <cell> wrapper with the schematic's port order (Magic orders ports its own way)."""
+    from nutile.verify.floating import tie_floating
     cell = ex.cell
-    text = fold_bodies(ex.text, resistor_bodies(Path(rundir) / f"{cell}.ext"))
+    text = tie_floating(fold_bodies(ex.text, resistor_bodies(Path(rundir) / f"{cell}.ext")))
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", schematic_text, re.M | re.I)
     if not m:
         raise ValueError(f"no .subckt {cell} in the schematic")

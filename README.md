@@ -67,7 +67,7 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
 | nutile_cgcpeff_1 (31 devices, 62 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); LEF and Liberty (typ/slow/fast) in `views/`; highest clock rate after extraction 1.73 GHz tt, 0.82 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md) |
-| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 0.75 Gb/s ss (with the kit's flop instead: 2 Gb/s at both; reports/cml.md); every leaf fits the column's 88-site, three-rows-per-slice pitch (docs/slice-spec.md) |
+| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 0.75 Gb/s ss (with the kit's flop instead: 2 Gb/s at both; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md) |
 | nutile_endcap | tie strips only: DRC 0; the kit's LVS cannot compare a cell with no devices (test marked xfail with the reason) |
 
 The column: `make column N=4` (the default job; any N in 1..64) tiles converter / CGCPEFF / driver

@@ -93,7 +93,7 @@ keeper cut (MK1N, MK2N, MK1P, MK2P: 4). The paper's own split of its 21 is not i
 Sizes were set on the Magic extraction at ss (1.08 V, 125 °C), where the pass-transistor AND
 leaves Z at ~0.69 V. The row draws nMOS fingers up to 0.88u and pMOS up to 0.92u, and devices on
 one gate net get the same finger count, so widths are 0.88/0.92 multiples where a device is wide;
-the layout is 62 sites (the column pitch allows 88; it was 64 when these sizes were set). Every size is commented in the netlist:
+the layout is 62 sites (the column pitch allows 94; it was 64 when these sizes were set). Every size is commented in the netlist:
 
 - MN2 2.64u, MN3 0.88u (choice 1); MP3 0.90u (0.50u: enhanced Z 1.03 V vs 1.05 V at ss);
 - stack MN1/MN5/MN4 1.76u each (choice 3); MP1/MP1B 0.60u (0.90u lost rising captures at ss on
@@ -158,7 +158,7 @@ L = 0.30u delay inverter, MD2 driving CKB's 9.8 fF of wire and MN2's gate) takes
 so above ~0.8 GHz CKB never completes its swing and the window is the clock's high phase.
 
 Variants tried this session, each built by `nutile.cells.library.build` from a modified netlist,
-extracted with Magic and bisected by the bench above (sites: the cell width; the pitch was 64 sites when these were run, 88 since, docs/slice-spec.md):
+extracted with Magic and bisected by the bench above (sites: the cell width; the pitch was 64 sites when these were run, 88 later and 94 since the matched pairs, docs/slice-spec.md):
 
 | variant | sites | tt | ss | note |
 |---|---|---|---|---|

@@ -31,6 +31,38 @@ negotiated-congestion start checked by CP-SAT (`maze_from=0`), without the impro
 (`improve_limit=0`): on these cells the hinted joint model found nothing within 10 deterministic
 seconds (~50 s wall), and the joint model without a start needed ~600 s.
 
+## Matched pairs (`blockplace.matched_pair`, `cml_cells.MATCHED`)
+
+Until 2026-12-16 the block placer treated the two halves of a differential pair as unrelated
+blocks, and the converter's MN1 and MN2 stood ~10 um apart with the tail between them: any
+gradient across the cell became input offset. Each cell now names its matched pairs
+(`cml_cells.MATCHED`): the input pair and the pMOS mirror of the converter and of the clock entry,
+the switch pair of the driver. A pair (one kind, w and l, exactly one shared diffusion net: the
+tail, or the supply of a mirror; anything else is refused) is one block:
+
+- each device folded into an even number of fingers (the converter's 4 um devices: 6 of 0.66 um,
+  where 5 would do unmatched), ordered in units A B B A with diffusions dA c dB c dA, so both
+  devices have the same centroid, each has as many fingers with the source left as right, and the
+  shared net sits between every A and B finger;
+- the sequence is a palindrome, so the block never flips;
+- a dummy gate poly one gate pitch beyond each end, over field (no channel, no contact, not a
+  device for LVS): the outer fingers then see the same poly neighbourhood as the inner ones. The
+  dummy column is a diffusion break for the block's neighbours, and CP-SAT keeps every gate of the
+  other row off it. The kit's deck asks for no dummies; matching does.
+
+The build record (`build/cells/<cell>.json`, `matched_pairs`) states the finger order, every
+finger's gate x, the centroids and the dummy positions; `nutile.verify.matching` checks the record
+against the GDS (a real gate at every finger, dummy poly touching no Activ at both ends), and
+tests/test_cml_layout.py plants a missing dummy and an off-centre claim. In the converter and the
+clock entry the nMOS pair lies under the pMOS mirror, column for column.
+
+Magic extracts the dummy poly as a node that touches no device (capacitors only, "**FLOATING");
+ngspice has no DC solution for it, so the bench netlists give such nodes a 1 Tohm leak to VSS
+(`nutile.verify.floating`), which keeps every coupling at the benches' rates.
+
+Cost: converter 56 -> 62 sites, driver 58 -> 66, clock entry 88 -> 94 (and with it the column
+width, `spec.SLICE_SITES`).
+
 ## Resistor band (`nutile/solve/resistors.py`, `nutile/draw/resistor.py`)
 
 Cells with resistors (driver, bias) have no pMOS, so the upper half of the row holds the

@@ -10,7 +10,7 @@ import them. Values marked *kit* are read from the IHP SG13G2 kit at import time
 | site | 0.48 x 3.78 um | *kit*: `SITE CoreSite` in `libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` (`SITE_W`, `ROW_H`); `sg13g2_tech.lef` has no SITE statement, so spec.py falls back to the cell LEF |
 | rows per slice | 3, bottom to top: converter (CML in), flip-flop, driver (CML out); rows alternately mirrored | `ROWS_PER_SLICE` |
 | slice height | 11.34 um | `SLICE_H` |
-| slice (column) width | 88 sites = 42.24 um: the widest leaf, `nutile_cml_clkentry`; every leaf fits (flip-flop 62, converter 56, driver 58, bias 28) and `nutile.column.compose` refuses a wider one; the end-cap is drawn to it | `SLICE_SITES`, `SLICE_W` |
+| slice (column) width | 94 sites = 45.12 um: the widest leaf, `nutile_cml_clkentry`; every leaf fits (flip-flop 62, converter 62, driver 66, clock driver 50, bias 28) and `nutile.column.compose` refuses a wider one; the end-cap is drawn to it | `SLICE_SITES`, `SLICE_W` |
 | slices per column | 1 .. 64 (`nutile column -n N`); the clock load below assumes 8 | `SLICES_PER_COLUMN` |
 | head rows | end-cap, bias, clock entry, clock driver (the clock-entry slice is two rows: `nutile_cml_clkentry`, `nutile_clkdrv_20`); one end-cap row closes the top | `compose.HEAD`, `compose.TAIL` |
 
@@ -38,7 +38,7 @@ pwell to a pSD-pwell tie) is 20 um (*kit*: `LU_b` in
 it by a factor of ten and do not depend on the column height.
 
 `nutile_endcap` closes the column at both ends: the row template's tap strips and a supply
-decoupling capacitor, one slice (88 sites) wide. Its taps are plain ptap/ntap diffusion without the
+decoupling capacitor, one slice (94 sites) wide. Its taps are plain ptap/ntap diffusion without the
 kit's ntap1/ptap1 marker layers. Markers would not help LVS: the kit's deck extracts ntap1/ptap1 as
 two-terminal devices (tie, well), and in a column both terminals are one net (VDD, or VSS with the
 common substrate), so the deck's netlist simplification drops them (measured on test cells: ptap1
@@ -98,23 +98,27 @@ reader (3-terminal poly form `R n1 n2 sub model params`, rewritten by `custom_re
 | `nutile_clkdrv_20` | A X VDD VSS | CMOS clock driver: two inverters, inv_4 sizes then 12.8u/17.6u (20 x nutile_inv_1), into `CLK_LOAD` |
 | `nutile_cmos2cml_1` | A AN OUTP OUTN BIAS VDD VSS | NMOS switch pair, unit-mirror tail, rppd loads; A/AN from flop Q/Q_N |
 | `nutile_cml_bias` | IREF BIAS VDD VSS | 3 diode units, RC filter (rppd 5 k + 2 nmos caps) on BIAS |
-| `nutile_endcap` | VDD VSS | tap strips, tie-high/tie-low pair and MOS decap (42 + 42 fingers) |
+| `nutile_endcap` | VDD VSS | tap strips, tie-high/tie-low pair and MOS decap (45 + 45 fingers) |
 
 Measured values: `reports/cml.md` (`python -m nutile.bench.cml_report`).
 
 ## Measured against this page (2026-12-16)
 
-Leaf widths (`nutile cells`, JSON `width_sites`) against the 88-site pitch:
+Leaf widths (`nutile cells`, JSON `width_sites`) against the 94-site pitch:
 
 | leaf | sites | row |
 |---|---|---|
 | nutile_cgcpeff_1 | 62 | flip-flop |
-| nutile_cml2cmos_1 | 56 | converter |
-| nutile_cmos2cml_1 | 58 | driver |
-| nutile_cml_clkentry | 88 | head |
+| nutile_cml2cmos_1 | 62 | converter |
+| nutile_cmos2cml_1 | 66 | driver |
+| nutile_cml_clkentry | 94 | head |
 | nutile_cml_bias | 28 | head |
 | nutile_clkdrv_20 | 50 | head |
-| nutile_endcap | 88 (the decap sized to fill `SLICE_SITES`; a test checks the width) | both ends |
+| nutile_endcap | 94 (the decap sized to fill `SLICE_SITES`; a test checks the width) | both ends |
+
+The converter, driver and clock entry grew (56, 58, 88 sites before) when their matched pairs
+became common-centroid blocks with end dummies (docs/cml-layout.md, "Matched pairs"), and the
+column with them: 88 sites until then.
 
 Until 2026-12-16 this page specified two rows of 64 sites, which the CML leaves never fit (the
 converter and driver, 114 sites together, cannot share a row); the page now states the pitch the
