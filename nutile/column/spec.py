@@ -77,33 +77,38 @@ CLK_PIN_C = 24e-15                       # one flip-flop CLK pin: charge drawn f
                                          # the Magic-extracted nutile_cgcpeff_1 over VDD (tt: 24.1
                                          # rising, 21.0 falling; ss: 23.7, 20.4 fF); more than its
                                          # gates, since MN2 passes CLK into the pulse node Z
-CLK_WIRE_SLICE = 8.2e-15                 # CLK wiring per slice, measured on the extracted columns
-CLK_LOAD = SLICES_PER_COLUMN * (CLK_PIN_C + CLK_WIRE_SLICE)
+# CLK wiring (Magic, flat column, every capacitance on the net of nutile_clkdrv_20's X): 17.3,
+# 41.6, 73.8 fF at N = 1, 4, 8 (94-site column) = 8.1 fF per slice (Metal4 stub, access stack, the
+# trunk's share, the flop's own CLK wiring) + 9.2 fF in the head rows (the driver's output, the trunk
+# down to the first slice)
+CLK_WIRE_SLICE = 8.1e-15
+CLK_WIRE_HEAD = 9.2e-15
+CLK_LOAD = SLICES_PER_COLUMN * (CLK_PIN_C + CLK_WIRE_SLICE) + CLK_WIRE_HEAD
 # CLK 10-90 % rise and fall into CLK_LOAD at a 1.25 GHz clock, tt and ss: the pulse window opens
 # when CLK is high enough for MN2 to pass it. The clock entry alone (before nutile_clkdrv_20)
-# gave 310 / 255 ps at tt after extraction and no full swing at ss; with the driver 129 / 113 ps
-# (tt) and 200 / 181 ps (ss)
+# gave 310 / 255 ps at tt after extraction and no full swing at ss; with the driver 132 / 115 ps
+# (tt) and 204 / 185 ps (ss) (reports/cml.md, post-extraction)
 CLK_EDGE_MAX = 250e-12
 
 # ---- end-cap (nutile_endcap: taps and a supply decap at both column ends) ----------------------
-ENDCAP_C_MIN = 100e-15                   # F between VDD and VSS, at least (schematic: 141 fF tt)
-ENDCAP_LEAK_MAX = 20e-9                  # A from VDD to VSS, at most (schematic: 2.1 nA tt)
+ENDCAP_C_MIN = 100e-15                   # F between VDD and VSS, at least (schematic: 151 fF tt)
+ENDCAP_LEAK_MAX = 20e-9                  # A from VDD to VSS, at most (schematic: 2.2 nA tt)
 
 # ---- link ----------------------------------------------------------------------------------
 TARGET_RATE = 2.5e9                      # bit/s, must pass at ss
 RATES = (0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9)   # searched for the max rate
 # the rate the slice (converter -> nutile_cgcpeff_1 -> driver) is claimed at, per corner: the
 # post-extraction "Claimed rate of the slice" of reports/cml.md (tests/test_views checks they agree);
-# the flip-flop limits it (the CML cells alone reach 2 Gb/s at tt and ss, same report)
+# the flip-flop limits it (the CML cells with the kit's flop reach 1.5 Gb/s at tt and ss, same report)
 SLICE_RATE = {"tt": 1.25e9, "ss": 0.75e9}
 # where in each input bit the CKP/CKN rising edge comes (the CDR's job, outside the column), as a
 # fraction of the UI after the bit starts at the column's DINP/DINN. Not 0.5 (the bit centre): the
 # clock path (nutile_cml_clkentry + nutile_clkdrv_20 into CLK_LOAD) is slower than the data path
 # (nutile_cml2cmos_1 into one D pin) by about 0.2 UI at SLICE_RATE after extraction (reports/cml.md
 # has both delays), and with edges at the bit centres the pulsed flip-flop's window reaches into the
-# next bit (hold). The extracted N = 8 column at SLICE_RATE passed at 0.1 .. 0.3 UI at tt (0.8, 0.9
-# too) and 0.1 .. 0.4 at ss, failing at 0.4 .. 0.7 (tt) and 0.6 .. 0.9 (ss): 0.15 is the middle of
-# the overlap (reports/column.md has the sweep).
+# next bit (hold). The extracted N = 8 column at SLICE_RATE passes at 0.1 .. 0.3 UI at tt (0.8, 0.9
+# too) and 0.1 .. 0.4 at ss, failing at 0.4 .. 0.7 (tt) and 0.5 .. 0.9 (ss) (reports/column.md has
+# the sweep): 0.15 sits inside the overlap, 0.15 UI from its tt edge and 0.25 UI from its ss edge.
 CLK_PHASE = 0.15
 EYE_HEIGHT = 0.5 * SWING                 # V, |OUTP-OUTN| needed with the right sign ...
 EYE_WIDTH = 0.4                          # ... over at least this fraction of a UI

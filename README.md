@@ -67,8 +67,8 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
 | nutile_cgcpeff_1 (31 devices, 62 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); LEF and Liberty (typ/slow/fast) in `views/`; highest clock rate after extraction 1.73 GHz tt, 0.82 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md) |
-| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 0.75 Gb/s ss (with the kit's flop instead: 2 Gb/s at both; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md) |
-| nutile_endcap | tie strips only: DRC 0; the kit's LVS cannot compare a cell with no devices (test marked xfail with the reason) |
+| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 0.75 Gb/s ss (with the kit's flop instead: 1.5 Gb/s at both; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md) |
+| nutile_endcap | one slice wide: tap strips, a tie-high/tie-low pair and a MOS decap whose gates hang on the ties: DRC 0, LVS PASS (a decap gate moved onto the rail is caught); decap and leakage at tt and ss in the spec (reports/cml.md, docs/slice-spec.md) |
 
 The column: `make column N=4` (the default job; any N in 1..64) tiles converter / CGCPEFF / driver
 slices with the bias, clock-entry and end-cap rows, wires them by CP-SAT on Metal4/Metal5 and
@@ -80,11 +80,13 @@ each group's CP-SAT model holding the Metal4/Metal5 intervals of the groups belo
 nets' trunk columns are chosen first. A slice whose model is identical to one already solved
 repeats its answer, so N = 8 solves 6 small models (27 s) where one flat model took ~290 s (previous session's figure, not re-measured) for
 N = 4. N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
-`make column-report`). The post-extraction PRBS7 transient of the N = 4 column passes at the
-slice's claimed rate, 1.25 Gb/s at tt and 0.75 Gb/s at ss (`spec.SLICE_RATE`, the post-extraction
-chain of reports/cml.md; reports/column.md; at N = 8 every bit is still right but the eye is
-below 0.4 UI, docs/slice-spec.md). The rate is set by the flip-flop: its pass-transistor
-AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 2 Gb/s (docs/cgcpeff.md).
+`make column-report`). The post-extraction PRBS7 transient of the N = 8 column (8 x 127 bits)
+passes at the slice's claimed rate, 1.25 Gb/s at tt (eye 0.54 UI) and 0.75 Gb/s at ss (eye 0.50
+UI) (`spec.SLICE_RATE`, the post-extraction chain of reports/cml.md; reports/column.md, with the
+clock-phase sweep behind `spec.CLK_PHASE`). The column's CLK is driven by `nutile_clkdrv_20`, the
+clock-entry slice's second row (docs/slice-spec.md). The rate is set by the flip-flop: its
+pass-transistor AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 1.5 Gb/s or
+more (docs/cgcpeff.md, reports/cml.md).
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
 
@@ -93,7 +95,7 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 | command | what it does |
 |---|---|
 | `make column N=4` | the N-bit column from the cells: DRC, LVS, spacing, macro LEF (`nutile column -n N`) |
-| `make column-report` | N = 1, 4, 8 columns and the N = 4 post-extraction transient (tt, ss): `reports/column.md` |
+| `make column-report` | N = 1, 4, 8 columns and the N = 8 post-extraction transient (tt, ss) over rates and clock phase: `reports/column.md` |
 | `make cells` | generate every cell (row cells, flip-flop, CML cells): `build/cells/<cell>.gds` + `.json` |
 | `make signoff` | DRC, LVS, extraction and extracted simulation of every row cell and the flip-flop (parallel) |
 | `make drc` / `make lvs` / `make pex` / `make sim` | one sign-off stage alone |
@@ -132,6 +134,9 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
   named from the schematic, function and sleep at tt and ss; a non-matching schematic is refused;
 - CML layouts: DRC 0 and LVS PASS per cell, the converter's swapped inputs and a cut load resistor
   caught by LVS, the extracted converter/flop/driver chain captures (and inverts with swapped inputs);
+  every matched pair common-centroid (A B B A units, equal centroids) with dummy poly at both ends,
+  found in the GDS (a missing dummy and an off-centre claim caught; a declared pair that is no pair
+  refused); the end-cap's LVS (and a planted decap gate on the rail caught);
 - views: LEF (row cells, CML leaves) and the typ/slow/fast Liberty regenerate byte-identical, every LEF pin equals
   the GDS pin shapes (a pin moved one site is caught), one arc per cell re-simulated off-grid within
   10 % of the Liberty (a halved delay is caught), OpenSTA and OpenROAD read them;
@@ -140,8 +145,8 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
   schematics, every flip-flop's storage-node spacing measured = claimed, macro LEF = GDS; planted:
   a swapped routed connection fails LVS, a spacing claim one track long fails, a LEF pin moved one
   track fails; a bit count outside 1..64 is refused; the PRBS decoder on made-up waveforms; the
-  N = 1 schematic column passes a 1 Gb/s PRBS7 run at tt (swapped data pair: no eye); the N = 4
-  column extracted by Magic passes PRBS7 at the slice's claimed rate at tt and at ss;
+  N = 1 schematic column passes a 1 Gb/s PRBS7 run at tt (swapped data pair: no eye); the N = 8
+  column extracted by Magic passes PRBS7 (8 x 31 bits) at the slice's claimed rate at tt and at ss;
 - the flip-flop's Liberty: CLK->Q at an off-grid point within 10 % (and a halved delay caught);
 - the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
   errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;

@@ -60,8 +60,15 @@ Magic extracts the dummy poly as a node that touches no device (capacitors only,
 ngspice has no DC solution for it, so the bench netlists give such nodes a 1 Tohm leak to VSS
 (`nutile.verify.floating`), which keeps every coupling at the benches' rates.
 
-Cost: converter 56 -> 62 sites, driver 58 -> 66, clock entry 88 -> 94 (and with it the column
-width, `spec.SLICE_SITES`).
+Cost, measured (`make cells`, `make cml-report`, before -> after, post-extraction):
+
+- width: converter 56 -> 62 sites, driver 58 -> 66, clock entry 88 -> 94 (and with it the column
+  width, `spec.SLICE_SITES`);
+- the converter's delay 187.8 -> 210.1 ps at tt, 258.7 -> 289.5 ps at ss, its gain 1058 -> 1022
+  (tt): 6 fingers per device instead of 5 and the pair under the mirror put more wire on X and Y;
+- unchanged: the slice's claimed rate (1.25 Gb/s tt, 0.75 Gb/s ss, reports/cml.md), the driver's
+  swing (277 -> 276 mV tt) and the converter's systematic offset (21.5 -> 21.8 mV tt; that offset
+  is the 5-T amplifier's single-ended output, not a mismatch, which no bench here models).
 
 ## Resistor band (`nutile/solve/resistors.py`, `nutile/draw/resistor.py`)
 
@@ -94,7 +101,7 @@ benches (`bench_subckt`).
 ## End-cap
 
 `nutile_endcap` is built like the other leaves (block placer, Metal1 + Metal2): the row template's
-tap strips, a tie-high/tie-low pair and two MOS decoupling capacitors whose 42 + 42 fingers fill
+tap strips, a tie-high/tie-low pair and two MOS decoupling capacitors whose 45 + 45 fingers fill
 one slice (`spec.SLICE_SITES`, a test checks the width). Until 2026-12-16 it was the frame alone,
 and the kit's LVS, which simplifies away circuits without devices, had nothing to compare (the
 test was an expected failure). With devices its LVS passes, and a planted fault (the schematic's

@@ -24,10 +24,13 @@ import them. Values marked *kit* are read from the IHP SG13G2 kit at import time
   slice, consecutive slices start on opposite rails; the router and LVS handle both.
 - Metal1 horizontal tracks at 0.42 um pitch (`M1_PITCH`), Metal2 vertical at 0.48 um (`M2_PITCH`,
   on the site grid). Cell widths are whole sites.
-- Crossing slices: Metal1 rails run horizontally along each row (VDD, VSS). Metal2 vertical
-  lines run the height of the column for CLK (CMOS, from `nutile_clkdrv_20` to every flop CLK
-  pin; `nutile_cml_clkentry` drives only the clock driver's input, net CLKE) and BIAS (from `nutile_cml_bias` to every tail). There is no ENABLE line: the cells have
-  no enable device (IREF = 0 switches every tail off).
+- Crossing slices: Metal1 rails run horizontally along each row (VDD, VSS). The leaves use
+  Metal1..Metal3 only; everything that crosses rows is Metal5 vertical trunks reached by Metal4
+  stubs ("Column wiring" below): VDD and VSS (joining every rail), CLK (CMOS, from
+  `nutile_clkdrv_20` to every flop CLK pin; `nutile_cml_clkentry` drives only the clock driver's
+  input, net CLKE), BIAS (from `nutile_cml_bias` to every tail) and ENABLE (every flip-flop's
+  clock gate: low = capture, high = sleep). The CML cells have no enable device: IREF = 0
+  switches every tail off.
 
 ## Taps and latch-up
 
@@ -47,7 +50,7 @@ ties alone, an empty circuit the kit's LVS could not compare. It now carries a t
 (MPT, MNT) and two MOS capacitors whose gates hang on that pair (MNC gate HI, MPC gate LO; no gate
 on a rail), so its LVS compares a real circuit, VDD and VSS pins included. Stated DC test
 (`ENDCAP_C_MIN`, `ENDCAP_LEAK_MAX`): at least 100 fF between the rails, at most 20 nA through it, at
-tt and ss, schematic and extraction (reports/cml.md: 141/134 fF schematic, 165/158 fF extracted,
+tt and ss, schematic and extraction (reports/cml.md: 151/143 fF schematic, 176/169 fF extracted,
 tt/ss).
 
 ## Supply and bias
@@ -71,7 +74,7 @@ bias, so a ratio is only a count of equal devices.
 | swing | 300 mV single-ended peak-to-peak (600 mV differential p-p), accepted 240 .. 360 mV at tt and ss | `SWING`, `SWING_RANGE` |
 | output common mode | VDD - SWING/2 (1.05 V at tt) | `CML_VCM_DROP` |
 | CML output load | 50 fF per output: on-chip wire plus the next stage's input; no 100-ohm termination (off-chip drivers are outside the column) | `CML_LOAD` |
-| CLK load of `nutile_clkdrv_20` | 8 x (24 fF flip-flop CLK pin + 8.2 fF wiring per slice) = 258 fF; the pin is the charge drawn per CLK edge by the Magic-extracted flip-flop (tt 24.1/21.0 fF rising/falling, ss 23.7/20.4: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_LOAD` |
+| CLK load of `nutile_clkdrv_20` | 8 x (24 fF flip-flop CLK pin + 8.1 fF wiring per slice) + 9.2 fF wiring in the head rows = 266 fF; the pin is the charge drawn per CLK edge by the Magic-extracted flip-flop (tt 24.1/21.0 fF rising/falling, ss 23.7/20.4: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_WIRE_HEAD`, `CLK_LOAD` |
 | bench input edges | 50 ps (0-100 %) | `INPUT_EDGE` |
 | target rate | 2.5 Gb/s (the CML cells' edge benches run at it); searched rates `RATES` | `TARGET_RATE` |
 | claimed slice rate | 1.25 Gb/s tt, 0.75 Gb/s ss: the post-extraction chain with the slice's own flip-flop (reports/cml.md); the flip-flop limits it | `SLICE_RATE` |
@@ -170,29 +173,42 @@ it grows linearly with N. Kit DRC, LVS, spacing and LEF per N: reports/column.md
 ## CLK load measured on the wired column (2026-12-16)
 
 Magic extraction of the flattened column (`nutile.bench.column_tran.extract`), every capacitance
-on the CLK net (Metal5 trunk, Metal4 stubs, access stacks, leaf CLK wiring, couplings), flip-flop
-gate capacitance not included:
+on the CLK net, the output X of `nutile_clkdrv_20` (Metal5 trunk, Metal4 stubs, access stacks,
+the driver's output wiring, each flop's own CLK wiring, couplings); gate and junction capacitance
+are in the device models, not here:
 
 | N | CLK net capacitance |
 |---|---|
-| 1 | 11.9 fF |
-| 4 | 36.9 fF |
-| 8 | 69.6 fF |
+| 1 | 17.3 fF |
+| 4 | 41.6 fF |
+| 8 | 73.8 fF |
 
-About 8.2 fF per slice: at N = 8 the wire alone is 4.6x the 15 fF of `CLK_WIRE_C` above, so
-`CLK_LOAD` (47 fF) understates what `nutile_cml_clkentry` drives. The clock entry has not been
-resized to it. The N = 4 post-extraction transient (reports/column.md) shows the CMOS clock at
-full swing at 2 GHz, tt; what fails there is the flip-flop (its pulse stays at VDD - Vtn and its
-delay chain does not recover within the clock's low phase; docs/cgcpeff.md), not the clock entry.
+That is 8.1 fF per slice and 9.2 fF in the head rows (`CLK_WIRE_SLICE`, `CLK_WIRE_HEAD`), on the
+94-site column. The previous column (88 sites, CLK driven by the clock entry's own 4u/6u output
+stage) measured 11.9 / 36.9 / 69.6 fF, 8.2 fF per slice; there the N = 8 column decoded every bit
+at the claimed rates but its eye was 0.02 UI at tt and 0.38 UI at ss, because the CGCPEFF's pulse
+window opens only when CLK is high enough for MN2 to pass it, and a slow CLK edge shortens it. The
+clock-entry slice therefore has a second row, `nutile_clkdrv_20` (drive 20), which takes CLKE
+from the clock entry and drives CLK: into `CLK_LOAD` its edges are 10-90 % 132 / 115 ps (tt) and
+204 / 185 ps (ss) after extraction (reports/cml.md; `CLK_EDGE_MAX` = 250 ps, a CI test).
 
-With that load the clock entry still serves N = 8 at the rates the flip-flop reaches: the N = 8
-column extracted by Magic, PRBS7 on all 8 bits (1016 bits compared), decodes without error at
-1 Gb/s tt (eye 0.62 UI, latency 1.03 ns) and 0.5 Gb/s ss (eye 0.84 UI, latency 2.02 ns)
-(`nutile.bench.column_tran.simulate` on `build/column/nutile_column_N8.gds`, 2026-12-16).
-At the slice's claimed rates the N = 8 column decodes every bit but its eye is too short:
-1.25 Gb/s tt, 0 errors in 1016 bits, eye 0.02 UI; 0.75 Gb/s ss, 0 errors, eye 0.38 UI (pass needs
-0.4 UI) (`python -m nutile.bench.column_tran build/column/nutile_column_N8.gds`, same day, later
-session). The claimed rate therefore holds for N = 4 (reports/column.md), not yet for N = 8; the
-clock entry, sized for 47 fF, drives ~70 fF of wire there. It is not skew between slices: decoded one output at a
-time, every output's own eye at tt is 0.03-0.10 UI (at ss 0.38-0.54 UI), so each flip-flop is at
-its limit with the slower clock edge of the heavier net.
+The N = 8 column, extracted, at the slice's claimed rates (reports/column.md, `make column-report`,
+1016 bits, clock phase `CLK_PHASE`): 1.25 Gb/s tt, 0 errors, eye 0.54 UI; 0.75 Gb/s ss, 0 errors,
+eye 0.50 UI; both pass (0.4 UI needed). 1.5 Gb/s tt and 1 Gb/s ss fail, as the slice's own chain
+does (reports/cml.md): the flip-flop sets the rate, not the column.
+
+## Clock phase
+
+The column samples each input bit where the CKP rising edge falls in it (the CDR outside the
+column places it). The clock path (CML clock entry, then the clock driver into `CLK_LOAD`) is
+slower than the data path (converter into one D pin) by about 0.2 UI at the claimed rates, and the
+CGCPEFF's capture window follows the CLK edge; with the CKP edge at the bit centre the window
+reaches into the next bit. `CLK_PHASE` = 0.15 UI after the bit starts. Measured on the extracted
+N = 8 column at the claimed rates (reports/column.md, 63 bits per output):
+
+| corner | passing phases [UI] | failing phases [UI] |
+|---|---|---|
+| tt, 1.25 Gb/s | 0.1 .. 0.3, 0.8, 0.9 | 0.4 .. 0.7 |
+| ss, 0.75 Gb/s | 0.1 .. 0.4 | 0.5 .. 0.9 |
+
+0.15 lies in both passing ranges, 0.15 UI from the tt failure and 0.25 UI from the ss failure.
