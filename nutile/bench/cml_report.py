@@ -134,7 +134,8 @@ def chain_table(res, post, chain, flop):
                  else f"; post-extraction: every CML cell extracted, {flop} its kit schematic")
     out = [f"## Chain ({role}): CML data -> nutile_cml2cmos_1 -> {flop} (CLK from "
            "nutile_cml_clkentry and nutile_clkdrv_20) -> nutile_cmos2cml_1", "",
-           f"PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit "
+           f"PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = {spec.CLK_PHASE:g} UI "
+           f"after each input bit starts (the column's sampling phase). Pass = every bit "
            f"captured and |OUTP-OUTN| >= {spec.EYE_HEIGHT * 1e3:g} mV with the right sign over "
            f">= {spec.EYE_WIDTH:g} UI. Max rate = highest listed rate passing with all lower ones"
            f"{post_flop}.",

@@ -104,7 +104,7 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 
 ## Chain (the slice: its own flip-flop, ENABLE low): CML data -> nutile_cml2cmos_1 -> nutile_cgcpeff_1 (CLK from nutile_cml_clkentry and nutile_clkdrv_20) -> nutile_cmos2cml_1
 
-PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit captured and |OUTP-OUTN| >= 150 mV with the right sign over >= 0.4 UI. Max rate = highest listed rate passing with all lower ones; post-extraction: every CML cell and nutile_cgcpeff_1 extracted.
+PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = 0.15 UI after each input bit starts (the column's sampling phase). Pass = every bit captured and |OUTP-OUTN| >= 150 mV with the right sign over >= 0.4 UI. Max rate = highest listed rate passing with all lower ones; post-extraction: every CML cell and nutile_cgcpeff_1 extracted.
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every 
 
 ## Chain (the same CML cells around the kit's flip-flop (RESET_B high), for comparison): CML data -> nutile_cml2cmos_1 -> sg13g2_dfrbp_1 (CLK from nutile_cml_clkentry and nutile_clkdrv_20) -> nutile_cmos2cml_1
 
-PRBS7 (127 bits), full-rate clock, edges at the input bit centres. Pass = every bit captured and |OUTP-OUTN| >= 150 mV with the right sign over >= 0.4 UI. Max rate = highest listed rate passing with all lower ones; post-extraction: every CML cell extracted, sg13g2_dfrbp_1 its kit schematic.
+PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = 0.15 UI after each input bit starts (the column's sampling phase). Pass = every bit captured and |OUTP-OUTN| >= 150 mV with the right sign over >= 0.4 UI. Max rate = highest listed rate passing with all lower ones; post-extraction: every CML cell extracted, sg13g2_dfrbp_1 its kit schematic.
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
