@@ -1,6 +1,30 @@
 # CI time
 
-Latest: clean clone at f1cba27 (after the review refactors of cml_post, cml_report and the kpex
+Latest: clean clone at 7726eed (matched-pair CML leaves, 94-site column, N = 8 column transient
+in CI), `git clone . /tmp/ci14 && cd /tmp/ci14 && time taskset -c 2,3 bash .ci/run`: 139 passed,
+1 skipped in 55m09s of pytest, 55m41.3s wall (budget 60 minutes). The Liberty regeneration alone
+was 2007 s (33.5 min) against 1697 s in the run before (same code for it: row cells and flip-flop
+only), so this machine ran slower; the margin to the budget is 4 minutes and the Liberty step is
+where it must be won back.
+
+```
+2007.33s setup    tests/test_views.py::test_liberty_regenerates_byte_identical[tt]
+248.63s setup    tests/test_block.py::test_block_routes_and_signs_off
+183.36s call     tests/test_column_tiling.py::test_column_transient_schematic_and_extracted
+141.50s call     tests/test_block.py::test_block_routes_and_signs_off
+120.21s setup    tests/test_cml_layout.py::test_drc_clean[nutile_cml2cmos_1]
+118.89s setup    tests/test_column_tiling.py::test_column_command_signs_off[1]
+111.82s setup    tests/test_signoff.py::test_drc_clean[nutile_inv_1]
+63.39s setup    tests/test_cgcpeff_layout.py::test_kpex_extraction_names_nets_and_works_at_tt_and_ss
+```
+
+Run before: clean clone at 51814a2 (the clock driver and the end-cap decap, before the matched
+pairs), `taskset -c 0,1`, with the other six cores busy with the column report: 133 passed,
+1 skipped in 47m50s of pytest, 48m27.6s wall (Liberty 1696 s).
+
+## Earlier
+
+Clean clone at f1cba27 (after the review refactors of cml_post, cml_report and the kpex
 net naming), `git clone . /tmp/ci12 && cd /tmp/ci12 && time taskset -c 0,1 bash .ci/run`:
 129 passed, 1 skipped, 1 xfailed in 43m48s of pytest, 44m18.1s wall (budget 60 minutes).
 
