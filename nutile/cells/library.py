@@ -55,16 +55,16 @@ def matched_record(pl) -> dict:
     for b, x0, _ in pl.blocks:
         if not b.dummies:
             continue
-        r = "n" if b.n else "p"
-        devs = sorted({f.dev for f in b.part(r).fingers})
-        xs = {d: [t.col_x(x0 + 2 * k + 1) / 1000 for k, f in enumerate(b.part(r).fingers) if f.dev == d]
+        fingers = b.part(b.row).fingers
+        devs = sorted({f.dev for f in fingers})
+        xs = {d: [t.col_x(b.gate_col(x0, k)) / 1000 for k, f in enumerate(fingers) if f.dev == d]
               for d in devs}
         out[b.name] = {
-            "row": r,
-            "pattern": "".join("AB"[devs.index(f.dev)] for f in b.part(r).fingers),
+            "row": b.row,
+            "pattern": "".join("AB"[devs.index(f.dev)] for f in fingers),
             "gate_x_um": xs,
             "centroid_um": {d: round(sum(v) / len(v), 4) for d, v in xs.items()},
-            "dummy_x_um": [t.col_x(x0 - 1) / 1000, t.col_x(x0 + b.cols + 1) / 1000],
+            "dummy_x_um": [t.col_x(x) / 1000 for x in b.dummy_cols(x0)],
         }
     return out
 

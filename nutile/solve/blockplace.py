@@ -72,6 +72,20 @@ class Block:
         return {"n": self.n, "p": self.p}[r]
 
     @property
+    def row(self) -> str:
+        """The row of a single-row MOS block (a matched pair's)."""
+        return "n" if self.n else "p"
+
+    @staticmethod
+    def gate_col(x0: int, k: int) -> int:
+        """Grid column of finger k's gate, the block's first diffusion at column x0."""
+        return x0 + 2 * k + 1
+
+    def dummy_cols(self, x0: int) -> tuple[int, int]:
+        """Grid columns of a matched pair's dummy gates: one gate pitch beyond each end."""
+        return x0 - 1, x0 + self.cols + 1
+
+    @property
     def cols(self) -> int:
         """Grid columns from the first to the last diffusion (or the resistor's span)."""
         if self.res is not None:
@@ -209,7 +223,7 @@ def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
     for i, b in enumerate(allb):
         if not b.dummies:
             continue
-        r = "n" if b.n else "p"
+        r = b.row
         md.Add(flip[i, r] == 0)
         md.Add(s[i] >= 3)
         md.Add(W >= e[i] + 2)
@@ -287,7 +301,7 @@ def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
                 continue
             diff = pt.diffusions(fl[r])
             for k, f in enumerate(pt.fingers):
-                xg = x0 + 2 * k + 1
+                xg = Block.gate_col(x0, k)
                 left = diff[k]
                 pl_ = Placed(f, f.s != left if f.s != f.d else False)
                 assert pl_.left == left and pl_.right == diff[k + 1]
@@ -305,9 +319,8 @@ def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
     dummies = {}
     for b, x0, _ in placed:
         if b.dummies:
-            r = "n" if b.n else "p"
-            for x in (x0 - 1, x0 + b.cols + 1):
-                dummies[x, r] = max(f.w for f in b.part(r).fingers), b.part(r).l
+            for x in b.dummy_cols(x0):
+                dummies[x, b.row] = max(f.w for f in b.part(b.row).fingers), b.part(b.row).l
     dummies = [(x, r, w, l) for (x, r), (w, l) in sorted(dummies.items())]
     return BlockPlacement(sub.name, ncols, gl, rep, blocks=placed, band=band, dummies=dummies)
 

@@ -50,7 +50,7 @@ def check(gds, cell: str, record: dict) -> list[str]:
             g = probe(x)
             if g.is_empty():
                 bad.append(f"{name}: no dummy poly at x = {x} um")
-            elif not (g & act).is_empty() or not g.interacting(act).is_empty():
+            elif not g.interacting(act).is_empty():       # overlapping or touching
                 bad.append(f"{name}: the dummy poly at x = {x} um touches Activ (a transistor)")
             elif not (g - inner).is_empty():
                 bad.append(f"{name}: the dummy poly at x = {x} um is within Gat.b/2 of the cell edge")
