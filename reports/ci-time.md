@@ -1,6 +1,11 @@
 # CI time
 
-Latest: clean clone at 7726eed (matched-pair CML leaves, 94-site column, N = 8 column transient
+Latest: clean clone at 05d402b (the final code of the matched-pair session),
+`git clone . /tmp/ci15 && cd /tmp/ci15 && time taskset -c 0,1 bash .ci/run`, nothing else running:
+139 passed, 1 skipped in 49m24s of pytest, 50m03.0s wall (budget 60 minutes); the Liberty
+regeneration 1795 s of it, the block 273 s + its call, the column transient 163 s.
+
+Clean clone at 7726eed (matched-pair CML leaves, 94-site column, N = 8 column transient
 in CI), `git clone . /tmp/ci14 && cd /tmp/ci14 && time taskset -c 2,3 bash .ci/run`: 139 passed,
 1 skipped in 55m09s of pytest, 55m41.3s wall (budget 60 minutes). The Liberty regeneration alone
 was 2007 s (33.5 min) against 1697 s in the run before (same code for it: row cells and flip-flop
