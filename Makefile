@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 
-.PHONY: column-report block all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench clean lef char
+.PHONY: column-report block all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench bench-char clean lef char
 
 all: column
 
@@ -66,6 +66,11 @@ test: $(BIN)/nutile
 bench: cells
 	$(BIN)/python -m nutile.bench.solvetime
 	$(BIN)/python -m nutile.column.bench --cells $(OUT)/cells
+
+# the Liberty's runs from scratch, per cell, corner and kind: runs, CPU s, simulated time, time
+# points (where characterisation time goes; writes no view); not a test
+bench-char: cells
+	$(BIN)/python -m nutile.bench.charstats --cells-dir $(OUT)/cells --work $(OUT)/charstats -j $(JOBS)
 
 clean:
 	rm -rf $(OUT)

@@ -219,7 +219,7 @@ def test_flipflop_offgrid_clk_to_q_matches_liberty_and_halved_delay_fails(cells_
     cell = S.CELL
     slew, load = _offgrid(cell)
     text, ports = S.extracted(cells_dir, tmp_path)
-    pt = S.clkq_row(text, ports, "tt", slew, [load], str(tmp_path), str(tmp_path / "cache"))[0]
+    pt = S.clkq_row(text, ports, "tt", slew, [load], 2.0, str(tmp_path), str(tmp_path / "cache"))[0]
     lib = lib_path("tt").read_text()
 
     def problems(lib_text):

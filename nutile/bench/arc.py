@@ -46,6 +46,6 @@ def arc_delay(netlist: str, cell: str, ports: list[str], vfile: Path, pin: str, 
     out_on_in_fall = "rise" if inverting else "fall"
     lines += [f".meas tran d_a TRIG v({pin}) VAL={vdd / 2} RISE=1 TARG v({out}) VAL={vdd / 2} {out_on_in_rise.upper()}=1",
               f".meas tran d_b TRIG v({pin}) VAL={vdd / 2} FALL=1 TARG v({out}) VAL={vdd / 2} {out_on_in_fall.upper()}=1",
-              f".tran 1p {t2 + ramp + 1000}p", ".control", "run", ".endc", ".end"]
+              f".tran 1p {t2 + ramp + 1000}p", ".end"]
     r = run("\n".join(lines) + "\n", rundir, f"arc_{corner}")
     return {out_on_in_rise: r["d_a"] * 1e9, out_on_in_fall: r["d_b"] * 1e9}

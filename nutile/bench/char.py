@@ -11,6 +11,10 @@ points come from one transient. Input rises at t1 and falls at t2; each window i
 settled (output within 1 % of VDD of its rail), else the run is repeated with a longer window.
 Leakage: one run per (corner, cell) with one instance per input vector.
 
+Every run goes through nutile.bench.charrun (time-step control by the truncation error, one
+cache keyed by deck text). All runs of all cells and corners, the flip-flop's included
+(nutile.bench.charseq), go into one process pool, the longest first.
+
 Measured quantities, per point:
   cell_rise/cell_fall      input 50 % -> output 50 %
   rise/fall_transition     output 20 % -> 80 % (the kit's thresholds; slew_derate 1)
@@ -23,12 +27,10 @@ Results of finished runs are cached by the hash of their deck text under the cac
     python -m nutile.bench.char -o views --cells-dir build/cells [--corners tt,ss,ff] [CELL ...]
 """
 import argparse
-import hashlib
 import itertools
 import json
 import os
 import re
-import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -37,7 +39,9 @@ from pathlib import Path
 
 import numpy as np
 
+from nutile.bench import charseq
 from nutile.bench.arc import SLEW_FRACTION, sensitize
+from nutile.bench.charrun import cached_run, tran
 from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError, corner_header, run
 from nutile.pdk import stdcell
@@ -49,9 +53,6 @@ from nutile.views.kitlib import KIT_LIB
 LOW, HIGH = 0.2, 0.8          # output transition thresholds (fractions of VDD)
 SETTLED = 0.01                # a window must end with the output within 1 % of VDD of its rail
 T1_PS = 100.0                 # first input edge
-# largest time step: 5 % of the input ramp, within 1..5 ps (against 1 ps everywhere, measured on
-# nand2_1 at tt rows 0/2/6: delays and transitions within 0.5 %, energies within 0.4 %)
-TSTEP_PS, TMAX_PS, TMAX_FRACTION = 1, (1, 5), 0.05
 MAX_TRIES = 4                 # window doubled up to 3 times before an unsettled run raises
 
 # the kit cell whose table indices (slew, load) each nutile cell takes
@@ -198,8 +199,7 @@ def row_deck(spec: CellSpec, arc: Arc, corner: str, slew: float, loads: list[flo
                    f"{m} c{w}{k} INTEG i(Vi{k}) FROM={ta}p TO={tb}p",
                    f"{m} v{w}{k} FIND v(o{k}) AT={tb}p"]
         L_.append(f"{m} vs{k} FIND v(o{k}) AT={t1}p")
-    tmax = min(max(ramp * TMAX_FRACTION, TMAX_PS[0]), TMAX_PS[1])
-    L_ += [f".tran {TSTEP_PS}p {t3 + 10}p 0 {tmax:.4g}p", ".control", "run", ".endc", ".end"]
+    L_ += tran(t3 + 10) + [".end"]
     return "\n".join(L_) + "\n", (t1, t2, t3)
 
 
@@ -211,22 +211,8 @@ def leak_deck(spec: CellSpec, corner: str, vectors) -> str:
         conn.update({p: ("hi" if b else "0") for p, b in zip(spec.ins, v)})
         L_ += [_inst(spec, k, conn), f"Vd{k} d{k} 0 {vdd}",
                f".meas tran l{k} FIND i(Vd{k}) AT=5n"]
-    L_ += [".tran 10p 5n", ".control", "run", ".endc", ".end"]
+    L_ += [".tran 10p 5n", ".end"]
     return "\n".join(L_) + "\n"
-
-
-def _cached_run(deck: str, rundir: Path, cache: Path) -> dict:
-    key = hashlib.sha256(deck.encode()).hexdigest()[:24]
-    f = cache / f"{key}.json"
-    if f.exists():
-        return json.loads(f.read_text())
-    r = run(deck, rundir / key, "char")
-    cache.mkdir(parents=True, exist_ok=True)
-    tmp = f.with_suffix(".tmp%d" % os.getpid())
-    tmp.write_text(json.dumps(r, sort_keys=True))
-    tmp.replace(f)
-    shutil.rmtree(rundir / key, ignore_errors=True)
-    return r
 
 
 # ---------------------------------------------------------------- jobs (run in worker processes)
@@ -237,7 +223,7 @@ def row_job(spec: CellSpec, arc: Arc, corner: str, slew_i: int, slews, loads, wo
     settle = kit_settle_ns(corner, spec.cell, slew_i)
     for attempt in range(MAX_TRIES):
         deck, (t1, t2, t3) = row_deck(spec, arc, corner, slews[slew_i], loads, settle)
-        r = _cached_run(deck, Path(work) / "runs", Path(cache))
+        r = cached_run(deck, Path(work) / "runs", Path(cache), f"{corner} {spec.cell} row")
         ok = True
         for k in range(len(loads)):
             rail_a = 0.0 if arc.inverting else vdd
@@ -277,7 +263,7 @@ def point(spec: CellSpec, arc: Arc, corner: str, slew: float, load: float, work:
     settle = kit_settle_ns(corner, spec.cell, si)
     for _ in range(MAX_TRIES):
         deck, (t1, t2, t3) = row_deck(spec, arc, corner, slew, [load], settle)
-        r = run(deck, Path(work), "point")
+        r = run(deck, Path(work), "point", tag=f"{corner} {spec.cell} point")
         rail_a = 0.0 if arc.inverting else vdd
         if abs(r["va0"] - rail_a) < SETTLED * vdd and abs(r["vb0"] - (vdd - rail_a)) < SETTLED * vdd:
             e_a, e_b = ("fall", "rise") if arc.inverting else ("rise", "fall")
@@ -304,7 +290,7 @@ def check_point(lib_text: str, cell: str, arc: Arc, slew: float, load: float, me
 def leak_job(spec: CellSpec, corner: str, work: str, cache: str) -> dict:
     vdd = CORNERS[corner].vdd
     vecs = list(itertools.product((0, 1), repeat=len(spec.ins)))
-    r = _cached_run(leak_deck(spec, corner, vecs), Path(work) / "runs", Path(cache))
+    r = cached_run(leak_deck(spec, corner, vecs), Path(work) / "runs", Path(cache), f"{corner} {spec.cell} leakage")
     return {"leak": [(v, -r[f"l{k}"] * vdd * 1e12) for k, v in enumerate(vecs)]}     # pW
 
 
@@ -362,38 +348,69 @@ def combinational_cell(spec: CellSpec, slews, loads, rows: dict, leak: dict) -> 
     return L.Cell(spec.cell, spec.area, lk, pins)
 
 
+def _call(fn, *args):
+    return fn(*args)
+
+
 def characterize(cells, corners, cells_dir: Path, work: Path, jobs: int, log=print) -> dict[str, str]:
-    """{corner: Liberty text}: every cell at every corner, row runs in `jobs` processes."""
+    """{corner: Liberty text}: every cell at every corner. The extractions and every run of every
+    corner share one pool of `jobs` processes; the flip-flop's runs and the slow corner go first,
+    so the longest runs do not start last."""
     os.environ["OMP_NUM_THREADS"] = "1"
     from nutile.cells.library import SEQ_CELLS
     seq = [c for c in cells if c in SEQ_CELLS]
+    if [c for c in seq if c != charseq.CELL]:
+        raise ValueError(f"no sequential characterisation for {seq}")
     cells = [c for c in cells if c not in SEQ_CELLS]
     work = Path(work).resolve()
     cache = work / "cache"
-    specs = {c: cell_spec(c, cells_dir, work) for c in cells}
-    idx = {(k, c): kit_indices(k, c) for k in corners for c in cells}
-    futs = {}
     t0 = time.time()
+    order = sorted(corners, key=lambda k: ("ss", "tt", "ff").index(k) if k in ("ss", "tt", "ff") else 9)
     with ProcessPoolExecutor(jobs) as ex:
-        for k in corners:
+        def gather(futs, label):
+            res = {}
+            for n, f in enumerate(as_completed(futs), 1):
+                key = futs[f]
+                try:
+                    res[key] = f.result()        # a failed simulation raises here and stops the run
+                except BaseException:
+                    ex.shutdown(wait=True, cancel_futures=True)
+                    raise
+                log(f"[{n}/{len(futs)}] {label(key)} ({time.time() - t0:.0f} s)")
+            return res
+
+        # extraction, function and arcs of every cell, once for all corners
+        prep = {ex.submit(cell_spec, c, cells_dir, work): c for c in cells}
+        if seq:
+            prep[ex.submit(charseq.extracted, cells_dir, work)] = charseq.CELL
+        got = gather(prep, lambda c: f"{c}: extracted")
+        specs = {c: got[c] for c in cells}
+        idx = {(k, c): kit_indices(k, c) for k in corners for c in cells + seq}
+        todo = {}
+        for k in order:
+            for c in seq:
+                text, ports = got[c]
+                slews, loads = idx[(k, c)]
+                settle = [kit_settle_ns(k, c, i) for i in range(len(slews))]
+                for key, job in charseq.jobs(k, text, ports, slews, loads, settle, work).items():
+                    todo[(k, c, key)] = job
+        for k in order:
             for c in cells:
                 s = specs[c]
                 slews, loads = idx[(k, c)]
-                futs[ex.submit(leak_job, s, k, str(work), str(cache))] = (k, c, "leak")
                 for ai in range(len(s.arcs)):
-                    for si in range(len(slews)):
-                        futs[ex.submit(row_job, s, s.arcs[ai], k, si, slews, loads, str(work), str(cache))] = (k, c, (ai, si))
-        res = {}
-        for n, f in enumerate(as_completed(futs), 1):
-            key = futs[f]
-            try:
-                res[key] = f.result()        # a failed simulation raises here and stops the run
-            except BaseException:
-                ex.shutdown(wait=True, cancel_futures=True)
-                raise
+                    for si in reversed(range(len(slews))):
+                        todo[(k, c, (ai, si))] = (row_job, (s, s.arcs[ai], k, si, slews, loads, str(work), str(cache)))
+                todo[(k, c, "leak")] = (leak_job, (s, k, str(work), str(cache)))
+
+        def label(key):
             k, c, what = key
-            label = "leakage" if what == "leak" else f"{specs[c].arcs[what[0]].pin}->{specs[c].arcs[what[0]].out} slew {what[1]}"
-            log(f"[{n}/{len(futs)}] {k} {c} {label} ({time.time() - t0:.0f} s)")
+            if c in seq:
+                return f"{k} {c} {' '.join(map(str, what))}"
+            if what == "leak":
+                return f"{k} {c} leakage"
+            return f"{k} {c} {specs[c].arcs[what[0]].pin}->{specs[c].arcs[what[0]].out} slew {what[1]}"
+        res = gather({ex.submit(_call, fn, *args): key for key, (fn, args) in todo.items()}, label)
     out = {}
     for k in corners:
         cor = CORNERS[k]
@@ -404,10 +421,9 @@ def characterize(cells, corners, cells_dir: Path, work: Path, jobs: int, log=pri
             lib_cells.append(combinational_cell(specs[c], slews, loads, rows, res[(k, c, "leak")]))
         templates = [kit_template(k, DELAY_TEMPLATE), kit_template(k, POWER_TEMPLATE)]
         for c in seq:                    # the flip-flop: nutile.bench.charseq
-            from nutile.bench import charseq
-            slews, loads = kit_indices(k, c)
-            log(f"{k} {c}: CLK->Q rows, setup/hold bisections, leakage")
-            cell, ct = charseq.cell(k, cells_dir, work, slews, loads, templates[0], templates[1], jobs)
+            slews, loads = idx[(k, c)]
+            fres = {key: r for (kk, cc, key), r in res.items() if kk == k and cc == c}
+            cell, ct = charseq.cell(k, cells_dir, slews, loads, templates[0], templates[1], fres)
             lib_cells.append(cell)
             templates.append(ct)
         lib = L.Library(cor.lib_name, cor.vdd, cor.temp,

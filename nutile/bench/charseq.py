@@ -6,23 +6,35 @@ Measured per corner:
       (sg13g2_dfrbp_1) CLK slew x load grid. One run per CLK slew holds one instance per load, each
       with its own ideal sources: edge A stores 0, D rises in the low phase, edge B captures 1 (Q
       rises), D falls, edge C captures 0 (Q falls). Both outputs carry the load. Each window must
-      end settled within 1 % of VDD (else the run is repeated with a longer clock period).
+      end settled within 1 % of VDD (else the run is repeated with a longer clock period). Edge A
+      is simulated once, on one instance (history()); the loads' instances start 100 ps before
+      edge B from its node voltages.
   rise/fall_power of Q related to CLK: supply energy of window B (C) less the load energy and the
       state leakage over the window (pJ).
-  setup/hold of D and ENABLE against the rising CLK edge, rise and fall, by bisection to 1 ps on
-      capture (D) or on blocking (ENABLE: rising = sleep must stop the capture, falling = wake must
-      let it happen), at the middle slew of the kit's index for both pins: a 1 x 1 table, stated as
-      such in its template (CONSTRAINT_1x1); there is no slew dependence in this Liberty.
+  setup/hold of D and ENABLE against the rising CLK edge, rise and fall, on capture (D) or on
+      blocking (ENABLE: rising = sleep must stop the capture, falling = wake must let it happen), at
+      the middle slew of the kit's index for both pins: a 1 x 1 table, stated as such in its
+      template (CONSTRAINT_1x1); there is no slew dependence in this Liberty.
+      The boundary is found by a parallel sweep, not a serial bisection: each run holds SWEEP
+      instances of the cell, each with its own change time, spread evenly inside the bracket the
+      previous run left (the first run also checks the bracket's ends); the instance next to the
+      pass/fail change gives the next bracket. SWEEP = 2**b - 1, so every offset lies on the
+      dyadic grid a bisection visits and the result is the bisection's, found in ROUNDS runs
+      instead of one run per halving. A sweep whose outcomes are not one block of fails then one
+      block of passes raises (the capture is not monotone there). What every instance does alike
+      (edge 1; once the bracket is narrow also the clock's fall and the early input changes) is
+      simulated once (history(), sweep_fork()) and the instances start from its node voltages.
   pin capacitance of D, CLK, ENABLE: input charge of their sources over a window / VDD.
-  leakage: (CLK, D) held, Q = D (nutile.bench.ff.leakage), ENABLE low.
+  leakage: (CLK, D) held, Q = D, ENABLE low: one instance per state in one run.
 A failed or unsettled simulation raises; nothing becomes a number.
 """
 import json
-from concurrent.futures import ProcessPoolExecutor
+import math
 from pathlib import Path
 
 from nutile.bench import ff
 from nutile.bench.arc import SLEW_FRACTION
+from nutile.bench.charrun import FINE_TMAX_PS, cached_run, capture_tran, pwl, tran
 from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError, corner_header
 from nutile.verify.extract import magic_extract
@@ -31,7 +43,13 @@ from nutile.views import liberty as L
 CELL = "nutile_cgcpeff_1"
 SETTLED = 0.01
 CONSTRAINT_TEMPLATE = "CONSTRAINT_1x1"
-BISECT_PS = 1.0
+BRACKET_PS = (-1000.0, 1800.0)    # setup: lead of the change; hold: delay of the change
+RESOLUTION_PS = 1.0               # the sweep stops once the bracket is this narrow or narrower
+SWEEP = 3                         # instances per run; 2**b - 1 keeps the bisection's grid
+# hold: D's change to `new` this long before the edge; its ramp has ended when the bracket's
+# earliest return (BRACKET_PS[0] after the edge) starts, and it comes after edge 1's fall
+HOLD_EARLY_PS = 1600.0
+ROUNDS = math.ceil(math.log((BRACKET_PS[1] - BRACKET_PS[0]) / RESOLUTION_PS, SWEEP + 1))
 
 
 def extracted(cells_dir: Path, work: Path):
@@ -47,36 +65,123 @@ def _inst(ports, k, conn):
 
 
 def _pwl(edges, vdd, ramp_ps, start=0):
-    """PWL from (time ps, level 0/1) steps with linear ramps of ramp_ps."""
+    """PWL from (time ps, level 0/1) steps with linear ramps of ramp_ps. A step
+    that starts before the previous ramp has ended raises: the waveform would not be the one the
+    bench states."""
     pts, v = [(0.0, start * vdd)], start
     for t, lv in edges:
         if lv != v:
+            if t < pts[-1][0]:
+                raise ValueError(f"PWL step at {t} ps starts before the previous ramp ends ({pts[-1][0]} ps)")
             pts += [(t, v * vdd), (t + ramp_ps, lv * vdd)]
             v = lv
-    return "PWL(" + " ".join(f"{t:.6g}p {x:.6g}" for t, x in pts) + ")"
+    return pwl(pts)
 
 
-def _cached(deck, rundir: Path, cache: Path):
-    from nutile.bench.char import _cached_run      # one deck-hash cache for all characterisation
-    return _cached_run(deck, Path(rundir), Path(cache))
+def _cached(deck, rundir: Path, cache: Path, tag: str):
+    return cached_run(deck, Path(rundir), Path(cache), tag)
+
+
+# ---------------------------------------------------------------- a shared history
+# Every instance of a deck goes through the same clock history before anything sets it apart
+# (edge A of a table row; edge 1 of a setup/hold sweep). That history is simulated once, on one
+# instance, and every instance of the deck starts from its node voltages (.ic on every net of the
+# cell): with charge-based (quasi-static) device models the node voltages are the whole state.
+
+def internal_nets(text: str, ports) -> list[str]:
+    """Every net of the cell's subckt body that is not a port, in order of first use."""
+    body = text[text.lower().index(".subckt"):]
+    body = body[:body.lower().index(".ends")]
+    seen = {p.lower() for p in ports}
+    nets = []
+    for line in body.splitlines()[1:]:
+        f = line.split()
+        if not f or f[0].startswith(("*", "+")):
+            continue
+        kind = f[0][0].upper()
+        if kind in "XM" and len(f) > 5 and f[5].startswith("sg13_"):      # MOS: d g s b
+            ends = f[1:5]
+        elif kind in "CR":
+            ends = f[1:3]
+        else:
+            raise ValueError(f"{CELL}: cannot read the nets of {line!r}")
+        for n in ends:
+            if n.lower() not in seen and n != "0":
+                seen.add(n.lower())
+                nets.append(n)
+    return nets
+
+
+def _after(steps, ramp_ps, t0):
+    """(level at t0, steps after t0 shifted to start at t0) of a step list [(t, level)], the
+    first at t = 0; a ramp still running at t0 raises."""
+    level, later = steps[0][1], []
+    for t, lv in steps[1:]:
+        if t + ramp_ps <= t0:
+            level = lv
+        elif t >= t0:
+            later.append((t - t0, lv))
+        else:
+            raise ValueError(f"a ramp runs at the fork time {t0} ps (from {t} ps)")
+    return level, later
+
+
+def history(text, ports, corner, slew, waves: dict, t_ps, work, cache) -> dict:
+    """Node voltages of one instance at t_ps under `waves` {pin: (steps, ramp_ps)} (CLK, D,
+    ENABLE; 5 fF on Q and QN): {net: V} with the outputs under 'Q' and 'QN'."""
+    vdd = CORNERS[corner].vdd
+    nets = internal_nets(text, ports)
+    L_ = [f"* {CELL} history {corner} slew {slew} ns to {t_ps:.6g} ps", corner_header(corner), text,
+          _inst(ports, 0, {"D": "d", "CLK": "c", "ENABLE": "e", "Q": "q", "QN": "qn", "VDD": "v", "VSS": "0"}),
+          f"Vv v 0 {vdd}", "Cq q 0 5f", "Cqn qn 0 5f"]
+    for pin, node in (("CLK", "c"), ("D", "d"), ("ENABLE", "e")):
+        steps, ramp = waves[pin]
+        L_.append(f"V{node} {node} 0 {_pwl(steps[1:], vdd, ramp, steps[0][1])}")
+    L_ += [f".meas tran s{i} FIND v(xc0.{n}) AT={t_ps:.6g}p" for i, n in enumerate(nets)]
+    L_ += [f".meas tran sq FIND v(q) AT={t_ps:.6g}p", f".meas tran sqn FIND v(qn) AT={t_ps:.6g}p"]
+    L_ += tran(t_ps + 1) + [".end"]
+    r = _cached("\n".join(L_) + "\n", Path(work) / "runs", Path(cache), f"{corner} {CELL} history")
+    out = {n: r[f"s{i}"] for i, n in enumerate(nets)}
+    out.update(Q=r["sq"], QN=r["sqn"])
+    return out
+
+
+def _ic(k, state) -> str:
+    """Instance k (outputs on q<k>, qn<k>) starts from `state` (history()); None: from t = 0."""
+    if state is None:
+        return "* starts at t = 0 with the whole history"
+    nodes = [f"v(xc{k}.{n})={v:.9g}" for n, v in state.items() if n not in ("Q", "QN")]
+    return ".ic " + " ".join(nodes + [f"v(q{k})={state['Q']:.9g}", f"v(qn{k})={state['QN']:.9g}"])
 
 
 # ---------------------------------------------------------------- CLK -> Q table rows
-def clkq_deck(text, ports, corner, slew, loads, half_ns):
-    vdd = CORNERS[corner].vdd
+def clkq_waves(slew, half_ns):
+    """The row's stimulus from t = 0: edge A stores 0, D rises in the low phase, edge B captures 1
+    (Q rises), D falls, edge C captures 0 (Q falls); and (tb, tc, per, fork time) in ps. The
+    instances start at the fork, 100 ps before edge B, from one shared history of edge A."""
     ramp = slew / SLEW_FRACTION * 1000.0
     per = 2 * half_ns * 1000.0
     ta, tb, tc = 200.0, 200.0 + per, 200.0 + 2 * per
-    clk = [(ta, 1), (ta + per / 2, 0), (tb, 1), (tb + per / 2, 0), (tc, 1), (tc + per / 2, 0)]
-    d = [(ta + per * 0.75, 1), (tb + per * 0.75, 0)]
-    dramp = 50.0
+    clk = [(0, 0), (ta, 1), (ta + per / 2, 0), (tb, 1), (tb + per / 2, 0), (tc, 1), (tc + per / 2, 0)]
+    d = [(0, 0), (ta + per * 0.75, 1), (tb + per * 0.75, 0)]
+    return {"CLK": (clk, ramp), "D": (d, 50.0), "ENABLE": ([(0, 0)], 50.0)}, (tb, tc, per, tb - 100.0)
+
+
+def clkq_deck(text, ports, corner, slew, loads, half_ns, state):
+    """Windows B and C each run one clock period from just before the edge; t = 0 is the fork
+    (state None: no fork, every instance simulates edge A itself)."""
+    vdd = CORNERS[corner].vdd
+    waves, (tb, tc, per, fork) = clkq_waves(slew, half_ns)
+    fork = fork if state is not None else 0.0
+    (c0, clk), (d0, d) = (_after(*waves["CLK"], fork), _after(*waves["D"], fork))
+    tb, tc = tb - fork, tc - fork
     L_ = [f"* {CELL} CLK->Q {corner} slew {slew} ns", corner_header(corner), text]
     for k, c in enumerate(loads):
         conn = {"D": f"d{k}", "CLK": f"c{k}", "ENABLE": "0", "Q": f"q{k}", "QN": f"qn{k}",
                 "VDD": f"v{k}", "VSS": "0"}
         L_ += [_inst(ports, k, conn), f"Vv{k} v{k} 0 {vdd}",
-               f"Vc{k} c{k} 0 {_pwl(clk, vdd, ramp)}", f"Vd{k} d{k} 0 {_pwl(d, vdd, dramp)}",
-               f"Cq{k} q{k} 0 {c * 1000:.6g}f", f"Cqn{k} qn{k} 0 {c * 1000:.6g}f"]
+               f"Vc{k} c{k} 0 {_pwl(clk, vdd, waves['CLK'][1], c0)}", f"Vd{k} d{k} 0 {_pwl(d, vdd, waves['D'][1], d0)}",
+               f"Cq{k} q{k} 0 {c * 1000:.6g}f", f"Cqn{k} qn{k} 0 {c * 1000:.6g}f", _ic(k, state)]
         m = ".meas tran"
         for w, (t0, e_q, e_qn) in {"b": (tb, "RISE", "FALL"), "c": (tc, "FALL", "RISE")}.items():
             td = f"TD={t0 - 10:.6g}p"
@@ -88,17 +193,24 @@ def clkq_deck(text, ports, corner, slew, loads, half_ns):
                    f"{m} cc{w}{k} INTEG i(Vc{k}) FROM={t0 - 10:.6g}p TO={t0 + per - 10:.6g}p",
                    f"{m} dd{w}{k} INTEG i(Vd{k}) FROM={t0 - 10:.6g}p TO={t0 + per - 10:.6g}p",
                    f"{m} v{w}{k} FIND v(q{k}) AT={t0 + per * 0.7:.6g}p"]
-    L_ += [f".tran 1p {tc + per:.6g}p 0 5p", ".control", "run", ".endc", ".end"]
+    L_ += tran(tc + per) + [".end"]
     return "\n".join(L_) + "\n", (tb, tc, per)
 
 
-def clkq_row(text, ports, corner, slew, loads, work, cache):
+def clkq_row(text, ports, corner, slew, loads, settle_ns, work, cache):
+    """Every load of one CLK slew. The half period starts at the kit twin's settling guess (idle
+    time costs few steps, a repeated run a whole one) and doubles while Q has not settled."""
     vdd = CORNERS[corner].vdd
-    half = 2.0
+    # the clock must reach its level before it turns: the high phase holds the whole ramp
+    half = max(2.0, slew / SLEW_FRACTION + settle_ns)
     for _ in range(3):
-        deck, (tb, tc, per) = clkq_deck(text, ports, corner, slew, loads, half)
+        waves, (_, _, _, fork) = clkq_waves(slew, half)
+        state = history(text, ports, corner, slew, waves, fork, work, cache)
+        if abs(state["Q"]) > SETTLED * vdd:
+            raise SimError(f"{CELL} CLK->Q {corner} slew {slew}: edge A did not store 0 (Q = {state['Q']:.3f} V)")
+        deck, (tb, tc, per) = clkq_deck(text, ports, corner, slew, loads, half, state)
         try:
-            r = _cached(deck, Path(work) / "runs", Path(cache))
+            r = _cached(deck, Path(work) / "runs", Path(cache), f"{corner} {CELL} clkq")
         except SimError as e:           # an output edge not finished inside its window
             if "measurement(s) failed" not in str(e):
                 raise
@@ -128,43 +240,86 @@ def clkq_row(text, ports, corner, slew, loads, work, cache):
     return pts
 
 
-# ---------------------------------------------------------------- setup / hold by bisection
-def _capture_deck(text, ports, corner, slew, pin, kind, new, offset_ps):
-    """Q starts at 1-new (edge 1); edge 2 at t2. pin D: D goes to `new` at t2-offset (setup) or
-    goes to `new` early and back at t2+offset (hold). pin ENABLE: D = new throughout edge 2;
-    ENABLE rises (sleep, new_en=1) or falls (wake) at t2-offset (setup) / t2+offset (hold)."""
-    vdd = CORNERS[corner].vdd
-    ramp = slew / SLEW_FRACTION * 1000.0
-    t1, t2 = 200.0, 4200.0
-    clk = [(t1, 1), (t1 + 2000, 0), (t2, 1), (t2 + 2000, 0)]
+# ---------------------------------------------------------------- setup / hold by parallel sweep
+def _waves(pin, kind, new, offset_ps, t1, t2):
+    """(D, ENABLE) steps of one instance: edge 1 at t1 stores Q = 1-new (D) or 0 (ENABLE), edge 2
+    at t2. pin D: D goes to `new` at t2-offset (setup) or goes to `new` early and back at
+    t2+offset (hold). pin ENABLE: D = 1 (in the low phase) for edge 2; ENABLE rises (sleep,
+    new = 1) or falls (wake, new = 0; high since edge 1) at t2-offset (setup) / t2+offset (hold)."""
     if pin == "D":
         if kind == "setup":
-            d, en = [(0, 1 - new), (t2 - offset_ps, new)], [(0, 0)]
-        else:
-            d, en = [(0, 1 - new), (t2 - 1500, new), (t2 + offset_ps, 1 - new)], [(0, 0)]
-    else:                                 # edge 1 stores 0; D = 1 (in the low phase) for edge 2
-        d = [(0, 0), (t1 + 2500, 1)]
-        t = t2 - offset_ps if kind == "setup" else t2 + offset_ps
-        # new = 1: ENABLE rises (sleep); new = 0: ENABLE was high since edge 1 and falls (wake)
-        en = [(0, 0), (t, 1)] if new else [(0, 0), (t1 + 1500, 1), (t, 0)]
-    L_ = [f"* {CELL} {pin} {kind} new={new} offset {offset_ps} ps", corner_header(corner), text,
-          _inst(ports, 0, {"D": "d", "CLK": "c", "ENABLE": "e", "Q": "q", "QN": "qn", "VDD": "v", "VSS": "0"}),
-          f"Vv v 0 {vdd}", f"Vc c 0 {_pwl(clk, vdd, ramp)}",
-          f"Vd d 0 {_pwl(d[1:], vdd, ramp, d[0][1])}", f"Ve e 0 {_pwl(en[1:], vdd, ramp, en[0][1])}",
-          "Cq q 0 5f", "Cqn qn 0 5f",
-          f".meas tran q1 FIND v(q) AT={t2 - 300:.6g}p", f".meas tran q2 FIND v(q) AT={t2 + 1900:.6g}p",
-          f".tran 1p {t2 + 2000:.6g}p 0 5p", ".control", "run", ".endc", ".end"]
+            return [(0, 1 - new), (t2 - offset_ps, new)], [(0, 0)]
+        return [(0, 1 - new), (t2 - HOLD_EARLY_PS, new), (t2 + offset_ps, 1 - new)], [(0, 0)]
+    t = t2 - offset_ps if kind == "setup" else t2 + offset_ps
+    return [(0, 0), (t1 + 2500, 1)], ([(0, 0), (t, 1)] if new else [(0, 0), (t1 + 1500, 1), (t, 0)])
+
+
+T1_PS, T2_PS = 200.0, 4200.0      # edge 1 (stores the start state), edge 2 (the one tested)
+# the times a sweep's instances may start from a shared history: after edge 1, before any input
+# moves; and, once the bracket is narrow, after the clock's fall and every input change that all
+# instances make alike (what is left per instance: its own change and edge 2)
+FORKS_PS = (T1_PS + 1450.0, T2_PS - 800.0)
+
+
+def sweep_clock(ramp):
+    return [(0, 0), (T1_PS, 1), (T1_PS + 2000, 0), (T2_PS, 1), (T2_PS + 2000, 0)], ramp
+
+
+def _common(lists):
+    """The steps every instance's step list has, in order."""
+    return [st for st in lists[0] if all(st in other for other in lists[1:])]
+
+
+def sweep_fork(pin, kind, new, offsets_ps, ramp) -> tuple[float, list, list]:
+    """(fork time, D steps, ENABLE steps) shared by every instance of the sweep: the latest of
+    FORKS_PS before which they all move alike and no ramp runs."""
+    waves = [_waves(pin, kind, new, off, T1_PS, T2_PS) for off in offsets_ps]
+    d_all, en_all = [w[0] for w in waves], [w[1] for w in waves]
+    own = [st for lists in (d_all, en_all) for steps in lists for st in steps[1:] if st not in _common(lists)]
+    first_own = min((t for t, _ in own), default=float("inf"))
+    for fork in sorted(FORKS_PS, reverse=True):
+        shared = [st for lists in (d_all, en_all) for st in _common(lists)[1:] if st[0] < fork]
+        if first_own >= fork and all(t + ramp <= fork for t, _ in shared):
+            d = [st for st in _common(d_all) if st[0] < fork]
+            en = [st for st in _common(en_all) if st[0] < fork]
+            return fork, d, en
+    raise ValueError(f"no fork time in {FORKS_PS} before the sweep's first own change ({first_own} ps)")
+
+
+def sweep_deck(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork=True):
+    """One instance per offset, each with its own D and ENABLE sources, one shared ideal CLK; the
+    clock history of every instance is the same (edge 1, 2 ns high, 2 ns low, edge 2). The
+    instances start at the sweep's fork time from one shared history (fork False: at t = 0)."""
+    vdd = CORNERS[corner].vdd
+    ramp = slew / SLEW_FRACTION * 1000.0
+    state, f = None, 0.0
+    if fork:
+        f, d_common, en_common = sweep_fork(pin, kind, new, offsets_ps, ramp)
+        state = history(text, ports, corner, slew, {"CLK": sweep_clock(ramp), "D": (d_common, ramp),
+                                                     "ENABLE": (en_common, ramp)}, f, work, cache)
+    c0, clk = _after(*sweep_clock(ramp), f)
+    L_ = [f"* {CELL} {pin} {kind} new={new} sweep of {len(offsets_ps)}", corner_header(corner), text,
+          f"Vv v 0 {vdd}", f"Vc c 0 {_pwl(clk, vdd, ramp, c0)}"]
+    for k, off in enumerate(offsets_ps):
+        d, en = _waves(pin, kind, new, off, T1_PS, T2_PS)
+        (d0, d), (e0, en) = _after(d, ramp, f), _after(en, ramp, f)
+        L_ += [f"* offset {off:.6g} ps",
+               _inst(ports, k, {"D": f"d{k}", "CLK": "c", "ENABLE": f"e{k}", "Q": f"q{k}", "QN": f"qn{k}",
+                                "VDD": "v", "VSS": "0"}),
+               f"Vd{k} d{k} 0 {_pwl(d, vdd, ramp, d0)}", f"Ve{k} e{k} 0 {_pwl(en, vdd, ramp, e0)}",
+               f"Cq{k} q{k} 0 5f", f"Cqn{k} qn{k} 0 5f", _ic(k, state),
+               f".meas tran qa{k} FIND v(q{k}) AT={T2_PS - 300 - f:.6g}p",
+               f".meas tran qb{k} FIND v(q{k}) AT={T2_PS + 1900 - f:.6g}p"]
+    L_ += capture_tran(T2_PS + 2000 - f) + [".end"]
     return "\n".join(L_) + "\n"
 
 
-def _passes(text, ports, corner, slew, pin, kind, new, off, work, cache) -> bool:
-    vdd = CORNERS[corner].vdd
-    r = _cached(_capture_deck(text, ports, corner, slew, pin, kind, new, off), Path(work) / "runs", Path(cache))
+def _passes(q_before, q_after, vdd, pin, kind, new) -> bool:
     start = (1 - new) if pin == "D" else 0
-    if (r["q1"] > vdd / 2) != bool(start):
-        raise SimError(f"{CELL} {pin} {kind} new={new} offset {off} ps {corner}: Q was not {start} "
-                       f"before the edge (v = {r['q1']:.3f} V): the bench did not set its start state")
-    q = r["q2"] > vdd / 2
+    if (q_before > vdd / 2) != bool(start):
+        raise SimError(f"{CELL} {pin} {kind} new={new}: Q was not {start} before the edge "
+                       f"(v = {q_before:.3f} V): the bench did not set its start state")
+    q = q_after > vdd / 2
     if pin == "D":
         return q == bool(new)
     # ENABLE setup: a rise before the edge must block (Q stays 0), a fall must let D = 1 in;
@@ -172,44 +327,115 @@ def _passes(text, ports, corner, slew, pin, kind, new, off, work, cache) -> bool
     return q == (not new) if kind == "setup" else q == bool(new)
 
 
+def sweep(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork=True) -> list[bool]:
+    """Pass/fail of every offset, from one run (and its shared history)."""
+    vdd = CORNERS[corner].vdd
+    r = _cached(sweep_deck(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork),
+                Path(work) / "runs", Path(cache), f"{corner} {CELL} constraint")
+    return [_passes(r[f"qa{k}"], r[f"qb{k}"], vdd, pin, kind, new) for k in range(len(offsets_ps))]
+
+
+def boundary(passes, bracket=BRACKET_PS, resolution=RESOLUTION_PS, sweep=SWEEP) -> tuple[float, float, int]:
+    """(last failing, first passing offset, runs) of a monotone pass/fail test, by parallel sweeps.
+
+    passes(offsets) -> one bool per offset, from one run. Each run holds `sweep` offsets evenly
+    inside the current bracket (the first run also its two ends, which must fail and pass); the
+    pass/fail change among them is the next bracket. Stops once the bracket is `resolution` or
+    narrower, after at most ceil(log(width / resolution) / log(sweep + 1)) runs: a limit by count."""
+    fail, ok = bracket
+    rounds = math.ceil(math.log((ok - fail) / resolution, sweep + 1)) if ok - fail > resolution else 0
+    ends = [fail, ok]
+    for n in range(rounds):
+        xs = sorted([fail + (ok - fail) * j / (sweep + 1) for j in range(1, sweep + 1)] + ends)
+        got = dict(zip(xs, passes(xs)))
+        if ends:
+            if not got[ok]:
+                raise SimError(f"no pass even at {ok} ps")
+            if got[fail]:
+                raise SimError(f"passes even at {fail} ps")
+            ends = []
+        got.update({fail: False, ok: True})
+        xs = sorted(got)
+        row = [got[x] for x in xs]
+        first = row.index(True)
+        if not all(row[first:]):
+            raise SimError(f"capture is not monotone over {xs} ps: {row}")
+        fail, ok = xs[first - 1], xs[first]
+    return fail, ok, rounds
+
+
 def constraint(text, ports, corner, slew, pin, kind, new, work, cache) -> float:
-    """Smallest offset (ns) that passes, by bisection between a failing and a passing offset."""
-    lo, hi = -1000.0, 1800.0            # ps; setup: lead of the change; hold: delay of the change
-    if not _passes(text, ports, corner, slew, pin, kind, new, hi, work, cache):
-        raise SimError(f"{CELL} {pin} {kind} new={new} {corner}: no pass even at {hi} ps")
-    if _passes(text, ports, corner, slew, pin, kind, new, lo, work, cache):
-        raise SimError(f"{CELL} {pin} {kind} new={new} {corner}: passes even at {lo} ps")
-    while hi - lo > BISECT_PS:
-        mid = (lo + hi) / 2
-        if _passes(text, ports, corner, slew, pin, kind, new, mid, work, cache):
-            hi = mid
-        else:
-            lo = mid
-    return hi * 1e-3
+    """Smallest passing offset (ns) on the bisection grid of BRACKET_PS, to RESOLUTION_PS, in
+    ROUNDS runs of SWEEP instances (nutile.bench.charseq.boundary)."""
+    try:
+        _, ok, _ = boundary(lambda xs: sweep(text, ports, corner, slew, pin, kind, new, xs, work, cache))
+    except SimError as e:
+        raise SimError(f"{CELL} {pin} {kind} new={new} {corner}: {e}") from None
+    return ok * 1e-3
 
 
-def _job(args):
-    fn, a = args
-    return fn(*a)
+CONSTRAINTS = [(pin, kind, new) for pin in ("D", "ENABLE") for kind in ("setup", "hold") for new in (1, 0)]
+LEAK_STATES = [(clk, d) for clk in (0, 1) for d in (0, 1)]
 
 
-def cell(corner, cells_dir, work, slews, loads, delay_t, power_t, jobs) -> tuple[L.Cell, L.Template]:
+def leakage(text, ports, corner, work, cache) -> dict:
+    """{(clk, d): static power (W)} with CLK and D held, Q = D, ENABLE low; one instance per
+    state in one run. The state is set with .ic on the storage nodes (as nutile.bench.ff.leakage
+    does), so nothing switches; two windows must agree (static) and Q must equal D."""
+    vdd = CORNERS[corner].vdd
+    state = ff.cgcpeff(text, tuple(ports)).state
+    L_ = [f"* {CELL} leakage {corner}", corner_header(corner), text]
+    for k, (clk, d) in enumerate(LEAK_STATES):
+        q = {1: d * vdd, -1: (1 - d) * vdd}
+        L_ += [_inst(ports, k, {"D": "hi" if d else "0", "CLK": "hi" if clk else "0", "ENABLE": "0",
+                                "Q": f"q{k}", "QN": f"qn{k}", "VDD": f"v{k}", "VSS": "0"}),
+               f"Vv{k} v{k} 0 {vdd}", f"Cq{k} q{k} 0 5f", f"Cqn{k} qn{k} 0 5f",
+               ".ic " + " ".join(f"v(xc{k}.{n})={q[pol]}" for n, pol in state),
+               f".meas tran ie{k} AVG i(Vv{k}) FROM=2n TO=5n", f".meas tran il{k} AVG i(Vv{k}) FROM=10n TO=20n",
+               f".meas tran qe{k} FIND v(q{k}) AT=20n"]
+    L_ += [f"Vhi hi 0 {vdd}"] + tran(20000) + [".end"]
+    r = _cached("\n".join(L_) + "\n", Path(work) / "runs", Path(cache), f"{corner} {CELL} leakage")
+    out = {}
+    for k, (clk, d) in enumerate(LEAK_STATES):
+        if (r[f"qe{k}"] > vdd / 2) != bool(d):
+            raise SimError(f"{CELL} leakage {corner} CLK={clk} D={d}: Q = {r[f'qe{k}']:.2f} V, not D")
+        out[(clk, d)] = static_power(r[f"ie{k}"], r[f"il{k}"], vdd, f"{CELL} leakage {corner} CLK={clk} D={d}")
+    return out
+
+
+STATIC = 0.10      # the supply current of 2..5 ns and of 10..20 ns may differ by this fraction
+
+
+def static_power(i_early: float, i_late: float, vdd: float, what: str) -> float:
+    """Static power (W) from two windows' mean supply currents (A, source convention); currents
+    that differ by more than STATIC of the later one are not static and raise."""
+    if abs(i_early - i_late) > STATIC * abs(i_late):
+        raise SimError(f"{what}: supply current not static ({i_early:.3e} vs {i_late:.3e} A)")
+    return -i_late * vdd
+
+
+def jobs(corner, text, ports, slews, loads, settle_ns, work) -> dict:
+    """{key: (function, args)}: every run of the flip-flop at one corner, each independent of the
+    others, for one process pool. settle_ns[i]: the first settling guess for CLK slew i."""
     work = Path(work)
-    cache = work / "cache_seq"
-    text, ports = extracted(cells_dir, work)
+    cache = str(work / "cache_seq")
     mid = slews[len(slews) // 2]
-    rows_args = [(clkq_row, (text, ports, corner, s, loads, str(work), str(cache))) for s in slews]
-    cons_keys = [(pin, kind, new) for pin in ("D", "ENABLE") for kind in ("setup", "hold") for new in (1, 0)]
-    cons_args = [(constraint, (text, ports, corner, mid, p, k, n, str(work), str(cache))) for p, k, n in cons_keys]
-    with ProcessPoolExecutor(jobs) as ex:
-        res = list(ex.map(_job, rows_args + cons_args))
-    rows, cons = res[:len(slews)], dict(zip(cons_keys, res[len(slews):]))
-    dut = ff.cgcpeff(text, tuple(ports))
-    leak = []
-    for clk in (0, 1):
-        for d in (0, 1):
-            w = ff.leakage(dut, corner, work / "leak" / f"{corner}_{clk}{d}", clk, d)
-            leak.append((f"!ENABLE&{'' if clk else '!'}CLK&{'' if d else '!'}D".replace("&", "*"), w * 1e12))
+    out = {("clkq", i): (clkq_row, (text, ports, corner, s, loads, settle_ns[i], str(work), cache))
+           for i, s in enumerate(slews)}
+    out.update({("constraint",) + c: (constraint, (text, ports, corner, mid, *c, str(work), cache))
+                for c in CONSTRAINTS})
+    out[("leakage",)] = (leakage, (text, ports, corner, str(work), cache))
+    out[("enable_cap",)] = (_enable_cap, (text, ports, corner, str(work), cache))
+    return out
+
+
+def cell(corner, cells_dir, slews, loads, delay_t, power_t, res: dict) -> tuple[L.Cell, L.Template]:
+    """The Liberty cell from the results of jobs() (same keys)."""
+    mid = slews[len(slews) // 2]
+    rows = [res[("clkq", i)] for i in range(len(slews))]
+    cons = {c: res[("constraint",) + c] for c in CONSTRAINTS}
+    leak = [(f"!ENABLE&{'' if clk else '!'}CLK&{'' if d else '!'}D".replace("&", "*"), res[("leakage",)][(clk, d)] * 1e12)
+            for clk, d in LEAK_STATES]
     mean_leak = sum(v for _, v in leak) / len(leak)        # pW
 
     def tab(key, template=delay_t.name):
@@ -241,7 +467,7 @@ def cell(corner, cells_dir, work, slews, loads, delay_t, power_t, jobs) -> tuple
                 for kind in ("setup", "hold")]
     dpin = L.Pin("D", "input", capacitance=cap("d_cap"), max_transition=slews[-1], timings=checks("D"))
     clkpin = L.Pin("CLK", "input", clock=True, capacitance=cap("clk_cap"), max_transition=slews[-1])
-    enpin = L.Pin("ENABLE", "input", capacitance=_enable_cap(text, ports, corner, work, cache),
+    enpin = L.Pin("ENABLE", "input", capacitance=res[("enable_cap",)],
                   max_transition=slews[-1], timings=checks("ENABLE"))
     area = json.loads((Path(cells_dir) / f"{CELL}.json").read_text())["area_um2"]
     c = L.Cell(CELL, float(area), leak, [q, qn, clkpin, dpin, enpin],
@@ -257,6 +483,6 @@ def _enable_cap(text, ports, corner, work, cache) -> float:
                       _inst(ports, 0, {"D": "0", "CLK": "0", "ENABLE": "e", "Q": "q", "QN": "qn", "VDD": "v", "VSS": "0"}),
                       f"Vv v 0 {vdd}", f"Ve e 0 {_pwl(en, vdd, 50.0)}",
                       ".meas tran qr INTEG i(Ve) FROM=900p TO=2900p", ".meas tran qf INTEG i(Ve) FROM=2900p TO=4900p",
-                      ".tran 1p 5000p 0 5p", ".control", "run", ".endc", ".end"]) + "\n"
-    r = _cached(deck, Path(work) / "runs", Path(cache))
+                      *tran(5000, tmax_ps=FINE_TMAX_PS), ".end"]) + "\n"
+    r = _cached(deck, Path(work) / "runs", Path(cache), f"{corner} {CELL} enable cap")
     return (abs(r["qr"]) + abs(r["qf"])) / 2 / vdd * 1e12

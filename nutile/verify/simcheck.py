@@ -77,7 +77,7 @@ def spice_samples(netlist: str, cell: str, ports: list[str], ins, outs, vectors,
     for j in range(len(vectors)):
         for o in outs:
             lines.append(f".meas tran s{j}_{o.lower()} FIND v({o}) AT={(j + 1) * PERIOD_PS - 20}p")
-    lines += [f".tran 2p {len(vectors) * PERIOD_PS}p", ".control", "run", ".endc", ".end"]
+    lines += [f".tran 2p {len(vectors) * PERIOD_PS}p", ".end"]
     res = run("\n".join(lines) + "\n", rundir, f"{cell}_{corner}")
     return [{o: res[f"s{j}_{o.lower()}"] for o in outs} for j in range(len(vectors))]
 

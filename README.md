@@ -90,6 +90,15 @@ more (docs/cgcpeff.md, reports/cml.md).
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
 
+**Characterisation** (`make char`, `nutile/bench/char.py`, `charseq.py`, `charrun.py`): every run of
+every cell and corner goes into one process pool, the longest first. Time steps follow ngspice's
+truncation-error control with a charge tolerance sized for fF nodes (`charrun.TIMING`), not a small
+largest step everywhere. The flip-flop's setup and hold are found by parallel sweeps (a few
+instances per run, each with its own change time, on the grid a bisection visits), and what every
+instance of a deck does alike (the clock edge that writes the start state) is simulated once, on one
+instance, whose node voltages the others start from. `make bench-char` prints where the time goes
+(reports/char-time.md).
+
 ## Commands
 
 | command | what it does |
@@ -101,6 +110,7 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
 | `make drc` / `make lvs` / `make pex` / `make sim` | one sign-off stage alone |
 | `make report` | sign off, then write `reports/cells.md` (with the Liberty beside the kit's) |
 | `make lef` / `make char` | `views/nutile.lef` (row cells) and `views/nutile_cml.lef` (CML leaves) from the GDS / `views/*.lib` from ngspice on the extractions |
+| `make bench-char` | the three-corner characterisation from scratch with every ngspice run's statistics: runs, CPU s, simulated time and time points per cell, corner and kind (not a test; reports/char-time.md) |
 | `make block` | the OpenROAD block of `tests/cases/block`, its DRC/LVS/STA: `reports/block.md` |
 | `make cgcpeff-report` / `make cml-report` / `make seu` | the flip-flop, CML and SEU benches (reports/*.md) |
 | `make bench` | solve time per cell, then column generation time against N = 1 .. 64 (not a test) |
@@ -137,6 +147,12 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (
   every matched pair common-centroid (A B B A units, equal centroids) with dummy poly at both ends,
   found in the GDS (a missing dummy and an off-centre claim caught; a declared pair that is no pair
   refused); the end-cap's LVS (and a planted decap gate on the rail caught);
+- characterisation method: the setup/hold sweep lands on the bracket a bisection of the same
+  interval reaches (sweep widths 1, 3, 7, 15), stops at the resolution (probed at it and just
+  past it), refuses a non-monotone test and wrong bracket ends; a stimulus step inside a ramp and
+  a fork inside a ramp raise; a deck that would be simulated twice is refused; on the flip-flop's
+  extraction a sweep and a table row started from the shared history equal the same runs
+  simulated whole; the run statistics name each run;
 - views: LEF (row cells, CML leaves) and the typ/slow/fast Liberty regenerate byte-identical, every LEF pin equals
   the GDS pin shapes (a pin moved one site is caught), one arc per cell re-simulated off-grid within
   10 % of the Liberty (a halved delay is caught), OpenSTA and OpenROAD read them;
