@@ -89,6 +89,18 @@ def test_deck_simulated_twice_is_refused(tmp_path):
     assert once["va"] == pytest.approx(1.0)
 
 
+def test_capacitor_lines_in_one_order():
+    from nutile.verify.extract import canonical_capacitors
+    a = ("* x\n.subckt c A B\nX0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\nC0 B A 1f\nC1 A VSS 2f\n"
+         "C2 n1 VSS 0.5f $ **FLOATING\n.ends\n")
+    b = ("* x\n.subckt c A B\nX0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\nC7 n1 VSS 0.5f $ **FLOATING\n"
+         "C3 VSS A 2f\nC9 A B 1f\n.ends\n")
+    ca, cb = canonical_capacitors(a), canonical_capacitors(b)
+    assert ca == cb and ca.count("\nC") == 3 and "C2 VSS n1 0.5f $ **FLOATING" in ca
+    assert len({l.split()[0] for l in ca.splitlines() if l.startswith("C")}) == 3    # names unique
+    assert canonical_capacitors(a.replace("2f", "3f")) != ca                          # values kept
+
+
 def test_internal_nets_of_the_schematic():
     text = load(S.CELL)
     nets = S.internal_nets(text, ["D", "CLK", "ENABLE", "Q", "QN", "VDD", "VSS"])

@@ -54,19 +54,19 @@ def magic_extract(gds: Path, cell: str, rundir: Path) -> Extracted:
 
 
 def canonical_capacitors(text: str) -> str:
-    """`text` with its two-terminal capacitor lines (Cname n1 n2 value) in one order: terminals
-    sorted within a line, lines sorted by (terminals, value) and renamed C0, C1, ... in place of the
-    first capacitor line; every other line as it was."""
+    """`text` with its two-terminal capacitor lines (Cname n1 n2 value [$ comment]) in one order:
+    terminals sorted within a line, lines sorted by (terminals, value, comment) and renamed C0,
+    C1, ... in place of the first capacitor line; every other line as it was."""
     lines = text.splitlines()
     caps, first = [], None
     for i, line in enumerate(lines):
         f = line.split()
-        if len(f) == 4 and f[0][0] in "Cc" and not f[0].startswith(("*", ".")):
-            caps.append((tuple(sorted(f[1:3])), f[3]))
+        if len(f) >= 4 and f[0][0] in "Cc" and (len(f) == 4 or f[4].startswith("$")):
+            caps.append((tuple(sorted(f[1:3])), f[3], " ".join(f[4:])))
             first = i if first is None else first
             lines[i] = None
     if first is None:
         return text
     caps.sort()
-    lines[first] = "\n".join(f"C{k} {a} {b} {v}" for k, ((a, b), v) in enumerate(caps))
+    lines[first] = "\n".join(f"C{k} {a} {b} {v}" + (f" {c}" if c else "") for k, ((a, b), v, c) in enumerate(caps))
     return "\n".join(l for l in lines if l is not None) + ("\n" if text.endswith("\n") else "")
