@@ -152,7 +152,8 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
   past it), refuses a non-monotone test and wrong bracket ends; a stimulus step inside a ramp and
   a fork inside a ramp raise; a deck that would be simulated twice is refused; on the flip-flop's
   extraction a sweep and a table row started from the shared history equal the same runs
-  simulated whole; the run statistics name each run;
+  simulated whole; the run statistics name each run; Magic's capacitor lines come out in one order
+  whatever order Magic wrote them in (two extractions of a layout give one netlist text);
 - views: LEF (row cells, CML leaves) and the typ/slow/fast Liberty regenerate byte-identical, every LEF pin equals
   the GDS pin shapes (a pin moved one site is caught), one arc per cell re-simulated off-grid within
   10 % of the Liberty (a halved delay is caught), OpenSTA and OpenROAD read them;

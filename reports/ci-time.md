@@ -1,6 +1,34 @@
 # CI time
 
-Latest: clean clone at 05d402b (the final code of the matched-pair session),
+Latest: clean clone at e61256e (issue 13: characterisation with error-controlled time steps,
+parallel setup/hold sweeps and a shared history), `git clone . $T && cd $T && time HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`, nothing else running: 153 passed, 1 skipped in 36m13s of pytest,
+36m58.0s wall (budget 60 minutes; issue 13 asks for 30). The three-corner Liberty regeneration is
+441 s of it (1795 s in the run below, 2007 s in the one before); the OpenROAD block (365 s + 189 s)
+and the column transient (208 s) are now the largest stages.
+
+```
+441.11s setup    tests/test_views.py::test_liberty_regenerates_byte_identical[tt]
+365.44s setup    tests/test_block.py::test_block_routes_and_signs_off
+207.57s call     tests/test_column_tiling.py::test_column_transient_schematic_and_extracted
+188.78s call     tests/test_block.py::test_block_routes_and_signs_off
+174.45s setup    tests/test_cml_layout.py::test_drc_clean[nutile_cml2cmos_1]
+152.27s setup    tests/test_signoff.py::test_drc_clean[nutile_inv_1]
+132.61s setup    tests/test_column_tiling.py::test_column_command_signs_off[1]
+84.73s setup    tests/test_cgcpeff_layout.py::test_kpex_extraction_names_nets_and_works_at_tt_and_ss
+44.98s call     tests/test_signoff.py::test_abutment_array
+38.71s call     tests/test_column_tiling.py::test_wired_column_drc_clean_and_lvs_pass
+```
+
+Run before it, at daed3ae (the same work before the `$ **FLOATING` capacitor lines were ordered
+too): 1 failed, 29 errors (the CML chain's netlist had two capacitors of one name), 30m34s wall,
+Liberty 452 s. The run before that, at e29d678: the Liberty regeneration differed from the committed
+files in the fifth digit (Magic's capacitor order), 40m46s wall, Liberty 663 s with other jobs on the
+machine's other cores.
+
+## Previous
+
+Previous latest: clean clone at 05d402b (the final code of the matched-pair session),
 `git clone . /tmp/ci15 && cd /tmp/ci15 && time taskset -c 0,1 bash .ci/run`, nothing else running:
 139 passed, 1 skipped in 49m24s of pytest, 50m03.0s wall (budget 60 minutes); the Liberty
 regeneration 1795 s of it, the block 273 s + its call, the column transient 163 s.
