@@ -78,10 +78,6 @@ def _pwl(edges, vdd, ramp_ps, start=0):
     return pwl(pts)
 
 
-def _cached(deck, rundir: Path, cache: Path, tag: str):
-    return cached_run(deck, Path(rundir), Path(cache), tag)
-
-
 # ---------------------------------------------------------------- a shared history
 # Every instance of a deck goes through the same clock history before anything sets it apart
 # (edge A of a table row; edge 1 of a setup/hold sweep). That history is simulated once, on one
@@ -140,7 +136,7 @@ def history(text, ports, corner, slew, waves: dict, t_ps, work, cache) -> dict:
     L_ += [f".meas tran s{i} FIND v(xc0.{n}) AT={t_ps:.6g}p" for i, n in enumerate(nets)]
     L_ += [f".meas tran sq FIND v(q) AT={t_ps:.6g}p", f".meas tran sqn FIND v(qn) AT={t_ps:.6g}p"]
     L_ += tran(t_ps + 1) + [".end"]
-    r = _cached("\n".join(L_) + "\n", Path(work) / "runs", Path(cache), f"{corner} {CELL} history")
+    r = cached_run("\n".join(L_) + "\n", Path(work) / "runs", Path(cache), f"{corner} {CELL} history")
     out = {n: r[f"s{i}"] for i, n in enumerate(nets)}
     out.update(Q=r["sq"], QN=r["sqn"])
     return out
@@ -210,7 +206,7 @@ def clkq_row(text, ports, corner, slew, loads, settle_ns, work, cache):
             raise SimError(f"{CELL} CLK->Q {corner} slew {slew}: edge A did not store 0 (Q = {state['Q']:.3f} V)")
         deck, (tb, tc, per) = clkq_deck(text, ports, corner, slew, loads, half, state)
         try:
-            r = _cached(deck, Path(work) / "runs", Path(cache), f"{corner} {CELL} clkq")
+            r = cached_run(deck, Path(work) / "runs", Path(cache), f"{corner} {CELL} clkq")
         except SimError as e:           # an output edge not finished inside its window
             if "measurement(s) failed" not in str(e):
                 raise
@@ -330,7 +326,7 @@ def _passes(q_before, q_after, vdd, pin, kind, new) -> bool:
 def sweep(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork=True) -> list[bool]:
     """Pass/fail of every offset, from one run (and its shared history)."""
     vdd = CORNERS[corner].vdd
-    r = _cached(sweep_deck(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork),
+    r = cached_run(sweep_deck(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork),
                 Path(work) / "runs", Path(cache), f"{corner} {CELL} constraint")
     return [_passes(r[f"qa{k}"], r[f"qb{k}"], vdd, pin, kind, new) for k in range(len(offsets_ps))]
 
@@ -394,7 +390,7 @@ def leakage(text, ports, corner, work, cache) -> dict:
                f".meas tran ie{k} AVG i(Vv{k}) FROM=2n TO=5n", f".meas tran il{k} AVG i(Vv{k}) FROM=10n TO=20n",
                f".meas tran qe{k} FIND v(q{k}) AT=20n"]
     L_ += [f"Vhi hi 0 {vdd}"] + tran(20000) + [".end"]
-    r = _cached("\n".join(L_) + "\n", Path(work) / "runs", Path(cache), f"{corner} {CELL} leakage")
+    r = cached_run("\n".join(L_) + "\n", Path(work) / "runs", Path(cache), f"{corner} {CELL} leakage")
     out = {}
     for k, (clk, d) in enumerate(LEAK_STATES):
         if (r[f"qe{k}"] > vdd / 2) != bool(d):
@@ -484,5 +480,5 @@ def _enable_cap(text, ports, corner, work, cache) -> float:
                       f"Vv v 0 {vdd}", f"Ve e 0 {_pwl(en, vdd, 50.0)}",
                       ".meas tran qr INTEG i(Ve) FROM=900p TO=2900p", ".meas tran qf INTEG i(Ve) FROM=2900p TO=4900p",
                       *tran(5000, tmax_ps=FINE_TMAX_PS), ".end"]) + "\n"
-    r = _cached(deck, Path(work) / "runs", Path(cache), f"{corner} {CELL} enable cap")
+    r = cached_run(deck, Path(work) / "runs", Path(cache), f"{corner} {CELL} enable cap")
     return (abs(r["qr"]) + abs(r["qf"])) / 2 / vdd * 1e12

@@ -16,15 +16,11 @@ from pathlib import Path
 
 
 def kind_of(rec: dict) -> tuple[str, str, str]:
-    """(corner, cell, kind) of one run record: its tag, or (untagged runs: the flip-flop's
-    leakage, nutile.bench.ff) its run folder <work>/leak/<corner>_<clk><d>."""
+    """(corner, cell, kind) of one run record, from its tag ("<corner> <cell> <kind>"); an
+    untagged run is listed under its deck's title line."""
     if rec["tag"]:
         corner, cell, kind = rec["tag"].split(" ", 2)
         return corner, cell, kind
-    folder = Path(rec["dir"])
-    if folder.parent.name == "leak":
-        from nutile.bench.charseq import CELL
-        return folder.name.split("_")[0], CELL, "leakage"
     return "?", "?", rec["deck"]
 
 

@@ -67,7 +67,7 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout: float = 600, tag: 
         raise SimError(f"{cir}: ngspice did not finish in {timeout} s")
     log = p.stdout + p.stderr
     (rundir / f"{name}.log").write_text(log)
-    _record(deck, log, tag, rundir, time.time() - t0, c0)
+    _record(deck, log, tag, time.time() - t0, c0)
     if re.search(r"(timestep too small|singular matrix|no convergence|Transient solution failed)", log, re.I):
         raise SimError(f"{cir}: simulation did not converge (see {name}.log)")
     if p.returncode != 0 and "error" in log.lower():
@@ -76,13 +76,13 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout: float = 600, tag: 
     return parse_meas(log, cir, [n.lower() for n in names])
 
 
-def _record(deck: str, log: str, tag: str, rundir: Path, wall: float, c0) -> None:
+def _record(deck: str, log: str, tag: str, wall: float, c0) -> None:
     sink = os.environ.get("NUTILE_SIM_STATS")
     if not sink:
         return
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     tran = re.search(r"^\s*\.tran\s+\S+\s+(\S+)", deck, re.I | re.M)
-    rec = {"tag": tag, "deck": deck.splitlines()[0].lstrip("* "), "dir": str(rundir), "wall": round(wall, 3),
+    rec = {"tag": tag, "deck": deck.splitlines()[0].lstrip("* "), "wall": round(wall, 3),
            "cpu": round(c1.ru_utime - c0.ru_utime + c1.ru_stime - c0.ru_stime, 3),
            "tstop": spice_number(tran.group(1)) if tran else None,
            "points": sum(int(n) for n in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log))}
