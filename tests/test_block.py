@@ -10,9 +10,9 @@ import pytest
 from nutile.views import block
 
 
-@pytest.mark.skipif(not os.environ.get("FLOW_HOME") or not shutil.which("openroad"),
-                    reason="OpenROAD-flow-scripts not installed")
 def test_block_routes_and_signs_off(cells_dir, tmp_path):
+    assert os.environ.get("FLOW_HOME") and shutil.which("openroad"), \
+        "OpenROAD-flow-scripts missing: set FLOW_HOME (.ci/run sets /opt/orfs/flow) and put openroad on PATH"
     r = block.run(cells_dir, tmp_path / "block")
     nutile_used = {c for c in r["cells"] if c.startswith("nutile_")}
     assert nutile_used >= set(block.block_cells())

@@ -57,8 +57,7 @@ def test_spacing_one_track_short_fails_the_check(cells_dir, tmp_path):
 
 def test_enable_cut_from_the_nor_fails_the_sleep_test(cells_dir, tmp_path):
     """Only meaningful on a cell whose healthy layout sleeps (see IN_PROGRESS)."""
-    if CELL in IN_PROGRESS:
-        pytest.skip(f"{CELL} is in progress: {IN_PROGRESS[CELL]}")
+    assert CELL not in IN_PROGRESS, f"{CELL} is in progress ({IN_PROGRESS.get(CELL)}): its healthy layout does not sleep"
     ly, top = _load(cells_dir / f"{CELL}.gds")
     cont, poly = ly.layer(*layer("Cont")), ly.layer(*layer("GatPoly"))
     m1 = db.Region(top.shapes(ly.layer(*layer("Metal1"))))

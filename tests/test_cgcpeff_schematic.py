@@ -24,8 +24,8 @@ def plant(old: str, new: str, line_re: str) -> ff.Dut:
     return ff.cgcpeff(text)
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not installed")
 def test_verilog_model_matches_bench_expectation(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not on PATH: the Verilog model cannot be checked"
     for cyc in (ff.function_cycles(True), SLEEP_CYCLES):
         assert ff.verilog_q(cyc, tmp_path) == ff.expected_q(cyc)
 

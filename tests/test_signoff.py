@@ -40,8 +40,10 @@ def test_storage_spacing_measured_equals_claimed(signed_off, cell):
     assert sp["claimed_nm"] and sp["measured_nm"] == sp["claimed_nm"]
 
 
-@pytest.mark.parametrize("cell", sorted(IN_PROGRESS))
-def test_cells_in_progress_still_fail_as_stated(signed_off, cell):
-    """A cell leaves IN_PROGRESS when it passes: this test fails as soon as it does, so the list
-    cannot go stale."""
-    assert not all(v["ok"] for v in signed_off[cell]["sim"].values())
+def test_in_progress_list_is_what_the_simulations_say(signed_off):
+    """IN_PROGRESS holds exactly the cells whose extracted simulation fails: a listed cell that
+    passes, or an unlisted one that fails, fails this test, so the list cannot go stale."""
+    assert set(IN_PROGRESS) <= set(ALL_CELLS), sorted(set(IN_PROGRESS) - set(ALL_CELLS))
+    for cell in ALL_CELLS:
+        passes = all(v["ok"] for v in signed_off[cell]["sim"].values())
+        assert passes == (cell not in IN_PROGRESS), (cell, IN_PROGRESS.get(cell), signed_off[cell]["sim"])
