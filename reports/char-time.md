@@ -11,7 +11,7 @@ tt/ss/ff), from scratch (new work folder, no cached run), on two cores:
 
 Both regenerations of daed3ae (2 and 6 processes, different work folders) give byte-identical
 files. Inside `.ci/run` on a clean clone of e61256e (`taskset -c 0,1`) the regeneration fixture took
-441 s. The issue measured the old regeneration at 1249 to 2007 s inside `.ci/run`. The aim of 5
+441 s. Inside `.ci/run` the old regeneration took 1249 s (the issue's figure) to 2007 s (reports/ci-time.md, an earlier session); neither was measured in this session. The aim of 5
 minutes on two cores is not reached: 7m12s (see "What is left").
 
 `make bench-char` (`python -m nutile.bench.charstats`) regenerates from scratch with every run's

@@ -1,6 +1,8 @@
 # CI time
 
-Latest: clean clone at e61256e (issue 13: characterisation with error-controlled time steps,
+Latest: clean clone at c2ba9c0 (nothing skipped any more; review mends), same command: 154 passed, 0 skipped, 34m02.9s wall (budget 60 minutes; issue 13 asks for 30).
+
+Before it: clean clone at e61256e (issue 13: characterisation with error-controlled time steps,
 parallel setup/hold sweeps and a shared history), `git clone . $T && cd $T && time HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`, nothing else running: 153 passed, 1 skipped in 36m13s of pytest,
 36m58.0s wall (budget 60 minutes; issue 13 asks for 30). The three-corner Liberty regeneration is
