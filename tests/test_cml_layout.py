@@ -15,7 +15,7 @@ import pytest
 
 from nutile import netlists
 from nutile.bench.corners import SIGNOFF
-from nutile.cells.cml_cells import CML_CELLS, DIFF_INPUTS, MATCHED, build
+from nutile.cells.cml_cells import CML_CELLS, MATCHED, build
 from nutile.draw.shapes import write_gds
 from nutile.tech.layers import layer
 
@@ -24,6 +24,8 @@ BUILD = ROOT / "build" / "test" / "cml"
 WORK = BUILD / "checks"
 CONVERTER = "nutile_cml2cmos_1"
 DRIVER = "nutile_cmos2cml_1"
+# the differential inputs whose labels the damaged copies exchange
+DIFF_INPUTS = {"nutile_cml2cmos_1": ("INP", "INN"), "nutile_cml_clkentry": ("CKP", "CKN")}
 
 def _jobs():
     return len(os.sched_getaffinity(0))

@@ -2,7 +2,8 @@
 give a proven-feasible placement and routing, zero errors in the kit's DRC, LVS PASS (deep)
 against the hand-composed column schematic, every flip-flop's storage-node spacing measured on
 the written GDS equal to the solver's claim, and a macro LEF that matches the GDS. Detectors: a
-column routed with two connections swapped fails LVS; a spacing claim one track more than what
+column routed with two connections swapped (a deliberate test bug, tests/patches/
+column_driver_pins_swapped.patch, applied to a copy of nutile) fails LVS; a spacing claim one track more than what
 was drawn fails the spacing check; a LEF pin moved off its shape fails the LEF check. A bit count
 outside 1..64 is refused before anything is written."""
 from concurrent.futures import ProcessPoolExecutor
@@ -15,7 +16,7 @@ import pytest
 
 from conftest import jobs
 from nutile.cells import cml_cells
-from nutile.column.compose import N_RANGE, ColumnError, compose, rows_of
+from nutile.column.compose import N_RANGE, ColumnError, compose
 from nutile.verify.drc import run_drc
 from nutile.verify.lvs import run_lvs
 
@@ -35,23 +36,38 @@ def test_bit_count_outside_range_is_refused(leaves, tmp_path, n):
     assert not (tmp_path / "x.gds").exists()
 
 
-DRIVER_ROW = rows_of(1).index("nutile_cmos2cml_1")
-
-
 def _compose(args):
-    cells, out, swap = args
-    return compose(Path(cells), 1, Path(out), swap=swap)
+    cells, out = args
+    return compose(Path(cells), 1, Path(out))
+
+
+def _compose_patched(args):
+    """The N = 1 column composed by a copy of nutile with the deliberate test bug
+    tests/patches/column_driver_pins_swapped.patch (the driver's A and AN routed to each other's
+    net; the schematic stays right)."""
+    from patching import patched_copy, run_patched
+    cells, out = args
+    copy = patched_copy("column_driver_pins_swapped", Path(out).parent / "patched")
+    p = run_patched(copy, "from pathlib import Path\nfrom nutile.column.compose import compose\n"
+                          f"compose(Path({cells!r}), 1, Path({out!r}))\n")
+    assert p.returncode == 0, p.stdout + p.stderr
+    return json.loads(Path(out).with_suffix(".json").read_text())
+
+
+def _call(job):
+    fn, args = job
+    return fn(args)
 
 
 @pytest.fixture(scope="module")
 def wired(leaves, tmp_path_factory):
-    """The N = 1 column routed right and routed with the driver's A/AN nets swapped (Q0 <-> QN0),
+    """The N = 1 column routed right, and routed by the patched copy (Q0 <-> QN0 at the driver),
     both composed in parallel."""
     d = tmp_path_factory.mktemp("colw")
-    args = [(str(leaves), str(d / "good.gds"), None),
-            (str(leaves), str(d / "swap.gds"), (DRIVER_ROW, "A", "AN"))]
+    jobs = [(_compose, (str(leaves), str(d / "good.gds"))),
+            (_compose_patched, (str(leaves), str(d / "swap.gds")))]
     with ProcessPoolExecutor(2) as ex:
-        good, bad = ex.map(_compose, args)
+        good, bad = ex.map(_call, jobs)
     return d, good, bad
 
 
@@ -67,6 +83,9 @@ def test_wired_column_drc_clean_and_lvs_pass(wired):
 
 def test_swapped_connection_fails_lvs(wired):
     d, _, rec = wired
+    assert (d / "swap.cdl").read_text() == (d / "good.cdl").read_text()      # the schematic is right
+    assert (d / "swap.gds").read_bytes() != (d / "good.gds").read_bytes()    # the wiring is not
+    assert rec["route"]["status"] in ("OPTIMAL", "FEASIBLE")                  # routed to the end
     lvs = run_lvs(d / "swap.gds", (d / "swap.cdl").read_text(), d / "lvs_swap", rec["cell"], run_mode="deep")
     assert not lvs.ok, lvs.detail
 

@@ -41,9 +41,6 @@ BUILD_ARGS: dict[str, dict] = {
     "nutile_endcap": dict(_ROUTED, layers=2),             # decap sized to fill SLICE_SITES
 }
 
-# the converter's differential inputs (the planted fault swaps them)
-DIFF_INPUTS = {"nutile_cml2cmos_1": ("INP", "INN"), "nutile_cml_clkentry": ("CKP", "CKN")}
-
 
 def build(cell: str, outdir: Path, **kw) -> dict:
     """library.build with the cell's BUILD_ARGS (kw overrides)."""

@@ -89,12 +89,9 @@ def place_rows(leaves: list[Leaf], time_limit: float = 10.0):
     return [solver.Value(x) * site for x in xs], width, rep
 
 
-def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple | None = None,
-            progress=None) -> dict:
+def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, progress=None) -> dict:
     """Tile (and with `wire`, route) the column; writes `out` (GDS) and, when wired, the column
-    schematic `<out stem>.cdl` and the report `<out stem>.json`. `swap` = (row, pin, pin): a
-    planted fault for the tests, the two pins' nets exchanged in the routing only (the schematic
-    stays right, so LVS must fail)."""
+    schematic `<out stem>.cdl` and the report `<out stem>.json`."""
     names = rows_of(n)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     cache = {}
@@ -140,9 +137,6 @@ def compose(cells_dir: Path, n: int, out: Path, wire: bool = True, swap: tuple |
         for nm in sorted(set(names)):          # each leaf read once, not once per row
             leaf_pins[nm] = (pin_shapes(cells_dir / f"{nm}.gds", nm)[0], pin_upper_metal(cells_dir / f"{nm}.gds", nm))
         for r, (nm, tr, nets) in enumerate(zip(names, trans, schematic.pin_nets(names))):
-            if swap and swap[0] == r:
-                nets = dict(nets)
-                nets[swap[1]], nets[swap[2]] = nets[swap[2]], nets[swap[1]]
             rows.append((r, tr, nets) + leaf_pins[nm])
         lap("tile_s")
         terms = route.terminals(ly, top, rows, t.height, width, schematic.ports(n))
