@@ -3,8 +3,9 @@
 CLASS BLOCK, SIZE from the prBoundary. Signal PINs: the Metal4.pin boxes at the left edge, each
 named by the Metal4.text on it (the shapes the kit's LVS takes as the column's pins); DIRECTION
 from the port name (DOUT* are outputs); IREF is USE ANALOG (a current sink, not a logic level).
-VDD/VSS: the Metal5 trunks of the supply nets (found by connectivity Metal1..Metal5 with the
-leaves' supply labels), USE POWER/GROUND. OBS: Metal1..Metal3 as one rectangle over the whole
+VDD/VSS: one PIN each, USE POWER/GROUND, with the supply's Metal4.pin boxes at the left edge and
+the Metal5 trunks of the supply net (found by connectivity Metal1..Metal5 with the leaves' supply
+labels). OBS: Metal1..Metal3 as one rectangle over the whole
 column (the leaves fill it; a router must not enter the cells' own layers), and every other
 Metal4/Metal5 shape exactly.
 
@@ -16,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from nutile.views.lef import _load, _rects, _region, _um, connectivity
+from nutile.views.lef import LefError, _load, _rects, _region, _um, connectivity, parse_macro
 
 CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
@@ -63,14 +64,16 @@ def macro(gds: Path, cell: str) -> str:
                       f"{u(b.right - bnd.left)} {u(b.top - bnd.bottom)} ;")
     o = [f"MACRO {cell}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
          f"  SIZE {u(bnd.width())} BY {u(bnd.height())} ;", "  SYMMETRY X Y ;"]
-    for p in sorted(sig, key=_port_key):
+    by_pos = lambda bs: sorted(bs, key=lambda b: (b.bottom, b.left))
+    for p in sorted((p for p in sig if p not in SUPPLY_USE), key=_port_key):
         use = "ANALOG" if p == "IREF" else "SIGNAL"
         o += [f"  PIN {p}", f"    DIRECTION {direction(p)} ;", f"    USE {use} ;", "    PORT",
-              "      LAYER Metal4 ;"] + [rect(b) for b in sorted(sig[p], key=lambda b: (b.bottom, b.left))]
+              "      LAYER Metal4 ;"] + [rect(b) for b in by_pos(sig[p])]
         o += ["    END", f"  END {p}"]
-    for s in SUPPLY_USE:
-        o += [f"  PIN {s}", "    DIRECTION INOUT ;", f"    USE {SUPPLY_USE[s]} ;", "    PORT",
-              "      LAYER Metal5 ;"] + [rect(b) for b in sup[s]] + ["    END", f"  END {s}"]
+    for s in SUPPLY_USE:               # one PIN per supply: its Metal4.pin boxes (if any) and Metal5 trunks
+        m4 = ["      LAYER Metal4 ;"] + [rect(b) for b in by_pos(sig[s])] if sig.get(s) else []
+        o += [f"  PIN {s}", "    DIRECTION INOUT ;", f"    USE {SUPPLY_USE[s]} ;", "    PORT"] + m4 + \
+             ["      LAYER Metal5 ;"] + [rect(b) for b in sup[s]] + ["    END", f"  END {s}"]
     o += ["  OBS"]
     for n in COVERED:
         o += [f"      LAYER {n} ;", rect(bnd)]
@@ -97,11 +100,15 @@ def write(gds: Path, cell: str) -> str:
 
 def check(lef_text: str, gds: Path, cell: str, ports: list[str]) -> list[str]:
     """Problems of the column's LEF against its GDS and its schematic's ports (empty: consistent):
-    SIZE is the prBoundary; every schematic port has a PIN and no PIN is extra; every signal PIN's
-    rectangles are exactly that port's Metal4.pin boxes; every supply PIN's exactly its Metal5."""
-    from nutile.views.lef import parse_macro
+    SIZE is the prBoundary; every schematic port has a PIN and no PIN is extra; every PIN's Metal4
+    rectangles are exactly that port's Metal4.pin boxes, and a supply PIN's Metal5 exactly its
+    net's Metal5 (nothing on other layers). A
+    MACRO that is missing or cannot be read (LefError) is the one problem returned."""
     sig, sup, bnd, ly, _ = column_pins(gds, cell)
-    mac = parse_macro(lef_text, cell)
+    try:
+        mac = parse_macro(lef_text, cell)
+    except LefError as e:
+        return [f"LEF unreadable: {e}"]
     dbu = ly.dbu
     to_box = lambda r: db.Box(round(r[0] / dbu) + bnd.left, round(r[1] / dbu) + bnd.bottom,
                               round(r[2] / dbu) + bnd.left, round(r[3] / dbu) + bnd.bottom)
@@ -113,12 +120,15 @@ def check(lef_text: str, gds: Path, cell: str, ports: list[str]) -> list[str]:
     for p in sorted(set(mac["pins"]) - set(ports)):
         bad.append(f"PIN {p} is no port of the schematic")
     for p, layers in mac["pins"].items():
-        want_l, want = ("Metal5", sup.get(p, [])) if p in SUPPLY_USE else ("Metal4", sig.get(p, []))
-        got = db.Region([to_box(r) for r in layers.get(want_l, [])])
-        if set(layers) - {want_l}:
-            bad.append(f"PIN {p}: shapes on {sorted(set(layers) - {want_l})}")
-        if not (got ^ db.Region(want)).is_empty():
-            bad.append(f"PIN {p}: {want_l} RECTs differ from the GDS pin shapes")
+        want = {"Metal4": sig.get(p, [])}
+        if p in SUPPLY_USE:
+            want["Metal5"] = sup.get(p, [])
+        if set(layers) - set(want):
+            bad.append(f"PIN {p}: shapes on {sorted(set(layers) - set(want))}")
+        for n, boxes in want.items():
+            got = db.Region([to_box(r) for r in layers.get(n, [])])
+            if not (got ^ db.Region(boxes)).is_empty():
+                bad.append(f"PIN {p}: {n} RECTs differ from the GDS pin shapes")
     return bad
 
 

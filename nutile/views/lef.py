@@ -199,31 +199,152 @@ def write_lef(cells: list[str], cells_dir: Path, directions: dict | None = None)
 
 # ---------------------------------------------------------------- checking a LEF against a GDS
 
+class LefError(ValueError):
+    """A LEF that cannot be read as written: the MACRO is missing, or a statement in it is not one
+    this reader knows (the message names the line)."""
+
+
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+_NAME = re.compile(r"[A-Za-z_][\w\[\]/.$<>-]*")
+# the statements of a MACRO, by the group they sit in; `keyword: (argument patterns)` where "N" is a
+# number, "W" a name, "|"-joined words a choice; a statement is its keyword, the arguments and ";"
+_STATEMENTS = {
+    "MACRO": {"CLASS": [("CORE|BLOCK|PAD|COVER|RING|ENDCAP",), ("CORE|BLOCK|PAD|COVER|RING|ENDCAP", "W")],
+              "ORIGIN": [("N", "N")], "FOREIGN": [("W",), ("W", "N", "N")],
+              "SIZE": [("N", "BY", "N")], "SYMMETRY": [("X|Y|R90",), ("X|Y|R90",) * 2, ("X|Y|R90",) * 3],
+              "SITE": [("W",)]},
+    "PIN": {"DIRECTION": [("INPUT|OUTPUT|INOUT|FEEDTHRU",), ("OUTPUT", "TRISTATE")],
+            "USE": [("SIGNAL|ANALOG|POWER|GROUND|CLOCK",)], "SHAPE": [("ABUTMENT|RING|FEEDTHRU",)],
+            "ANTENNAMODEL": [("OXIDE1|OXIDE2|OXIDE3|OXIDE4",)],
+            "ANTENNAGATEAREA": [("N", "LAYER", "W")], "ANTENNADIFFAREA": [("N", "LAYER", "W")]},
+    "PORT": {"LAYER": [("W",)], "RECT": [("N", "N", "N", "N")]},
+    "OBS": {"LAYER": [("W",)], "RECT": [("N", "N", "N", "N")]},
+}
+
+
+def _args_match(args: list[str], pattern: tuple) -> bool:
+    if len(args) != len(pattern):
+        return False
+    for a, p in zip(args, pattern):
+        if p == "N":
+            if not _NUMBER.fullmatch(a):
+                return False
+        elif p == "W":
+            if not _NAME.fullmatch(a):
+                return False
+        elif a not in p.split("|"):
+            return False
+    return True
+
+
+def _statement(group: str, toks: list[str], where: str) -> list[str]:
+    """The arguments of one statement of `group`, or LefError naming what is wrong with it."""
+    key = toks[0]
+    forms = _STATEMENTS[group].get(key)
+    if forms is None:
+        raise LefError(f"{where}: unknown statement {key!r} in {group} "
+                       f"(known: {', '.join(sorted(_STATEMENTS[group]))}, PIN/OBS/PORT/END)")
+    if toks[-1] != ";":
+        raise LefError(f"{where}: {key} does not end with ' ;'")
+    args = toks[1:-1]
+    if ";" in args:
+        raise LefError(f"{where}: more than one statement on the line")
+    if any(_args_match(args, f) for f in forms):
+        return args
+    if key == "RECT":
+        if len(args) != 4:
+            raise LefError(f"{where}: RECT needs 4 numbers, has {len(args)}")
+        bad = [a for a in args if not _NUMBER.fullmatch(a)]
+        raise LefError(f"{where}: RECT value(s) {bad} not a number")
+    want = " or ".join(" ".join({"N": "<number>", "W": "<name>"}.get(p, p) for p in f) for f in forms)
+    raise LefError(f"{where}: {key} takes {want}")
+
+
 def parse_macro(lef_text: str, cell: str) -> dict:
-    """{'size': (w, h), 'pins': {name: {layer: [(x1,y1,x2,y2)]}}, 'obs': {layer: [...]}} in um."""
-    m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", lef_text, re.S | re.M)
-    if not m:
-        raise KeyError(f"no MACRO {cell}")
-    body = m.group(1)
-    sz = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
-    res = {"size": (float(sz.group(1)), float(sz.group(2))), "pins": {}, "obs": {}}
+    """{'size': (w, h), 'pins': {name: {layer: [(x1,y1,x2,y2)]}}, 'obs': {layer: [...]}} in um, of
+    MACRO `cell`. Strict: every line from `MACRO cell` to `END cell` must be a statement this reader
+    knows, well formed (keyword, arguments of the right kind and number, ' ;'), in the group it may
+    sit in; a RECT has x1 < x2 and y1 < y2 and follows a LAYER; no PIN twice; SIZE given. Anything
+    else, a missing MACRO or a MACRO without its END raises LefError naming the line."""
+    lines = lef_text.splitlines()
+    starts = [i for i, l in enumerate(lines) if l.split("#", 1)[0].split() == ["MACRO", cell]]
+    if not starts:
+        raise LefError(f"no MACRO {cell} in the LEF")
+    if len(starts) > 1:
+        raise LefError(f"MACRO {cell} appears {len(starts)} times (lines {[i + 1 for i in starts]})")
+    res = {"size": None, "pins": {}, "obs": {}}
+    stack = ["MACRO"]               # the open groups; PIN/PORT/OBS push, END pops
+    pin = None                      # the open PIN's name
+    shapes = None                   # {layer: [rects]} the open PORT/OBS writes into
+    layer_ = None                   # the open LAYER and whether a RECT followed it
+    layer_used = True
+    layer_where = where = ""
 
-    def shapes(block):
-        out, cur = {}, None
-        for line in block.splitlines():
-            t = line.split()
-            if t[:1] == ["LAYER"]:
-                cur = t[1]
-            elif t[:1] == ["RECT"]:
-                out.setdefault(cur, []).append(tuple(float(v) for v in t[1:5]))
-        return out
+    def close_layer():
+        if not layer_used:
+            raise LefError(f"{layer_where}: LAYER {layer_} has no RECT")
 
-    for pm in re.finditer(r"^\s*PIN (\w+)\s*$(.*?)^\s*END \1\s*$", body, re.S | re.M):
-        res["pins"][pm.group(1)] = shapes(pm.group(2))
-    om = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", body, re.S | re.M)
-    if om:
-        res["obs"] = shapes(om.group(1))
-    return res
+    for i in range(starts[0] + 1, len(lines)):
+        text = lines[i].split("#", 1)[0]
+        toks = text.split()
+        if not toks:
+            continue
+        where = f"MACRO {cell}, line {i + 1} {lines[i].strip()!r}"
+        group = stack[-1]
+        if toks[0] == "END":
+            close_layer()
+            if group == "MACRO":
+                if toks != ["END", cell]:
+                    raise LefError(f"{where}: expected END {cell}")
+                if res["size"] is None:
+                    raise LefError(f"MACRO {cell}: no SIZE")
+                return res
+            if group == "PIN" and toks != ["END", pin]:
+                raise LefError(f"{where}: expected END {pin} (closing PIN {pin})")
+            if group in ("PORT", "OBS") and toks != ["END"]:
+                raise LefError(f"{where}: expected END (closing {group})")
+            stack.pop()
+            layer_, layer_used = None, True
+            continue
+        if group == "MACRO" and toks[0] == "PIN":
+            if len(toks) != 2 or not _NAME.fullmatch(toks[1]):
+                raise LefError(f"{where}: PIN takes one name")
+            pin = toks[1]
+            if pin in res["pins"]:
+                raise LefError(f"{where}: PIN {pin} given twice")
+            res["pins"][pin] = {}
+            stack.append("PIN")
+            continue
+        if group == "MACRO" and toks[0] == "OBS":
+            if toks != ["OBS"]:
+                raise LefError(f"{where}: OBS takes nothing")
+            if res["obs"]:
+                raise LefError(f"{where}: a second OBS")
+            shapes = res["obs"]
+            stack.append("OBS")
+            continue
+        if group == "PIN" and toks[0] == "PORT":
+            if toks != ["PORT"]:
+                raise LefError(f"{where}: PORT takes nothing")
+            shapes = res["pins"][pin]
+            stack.append("PORT")
+            continue
+        args = _statement(group, toks, where)
+        if toks[0] == "SIZE":
+            res["size"] = (float(args[0]), float(args[2]))
+        elif toks[0] == "LAYER":
+            close_layer()
+            layer_, layer_used, layer_where = args[0], False, where
+        elif toks[0] == "RECT":
+            if layer_ is None:
+                raise LefError(f"{where}: RECT before any LAYER")
+            x1, y1, x2, y2 = (float(v) for v in args)
+            if not (x1 < x2 and y1 < y2):
+                raise LefError(f"{where}: RECT is not (x1 y1 x2 y2) with x1 < x2 and y1 < y2")
+            shapes.setdefault(layer_, []).append((x1, y1, x2, y2))
+            layer_used = True
+    raise LefError(f"MACRO {cell} (line {starts[0] + 1}) has no END {cell}: the file ends inside "
+                   f"{' > '.join(stack)}")
 
 
 def check_lef_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
@@ -231,10 +352,14 @@ def check_lef_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
     prBoundary; every port of the GDS has a PIN and no PIN is extra; every PIN's RECTs cover
     exactly that net's Metal1.pin shapes (nothing off them, nothing of them left out) and its
     Metal2/Metal3 exactly the net's drawn Metal2/Metal3; every OBS
-    RECT lies on drawn metal of its layer and no Metal1 OBS overlaps a pin shape."""
+    RECT lies on drawn metal of its layer and no Metal1 OBS overlaps a pin shape. A MACRO that is
+    missing or cannot be read (LefError) is the one problem returned: nothing else is checked."""
     pins, bnd, ly, top = pin_shapes(gds, cell)
     dbu = ly.dbu
-    mac = parse_macro(lef_text, cell)
+    try:
+        mac = parse_macro(lef_text, cell)
+    except LefError as e:
+        return [f"LEF unreadable: {e}"]
     bad = []
     to_box = lambda r: db.Box(round(r[0] / dbu) + bnd.left, round(r[1] / dbu) + bnd.bottom,
                               round(r[2] / dbu) + bnd.left, round(r[3] / dbu) + bnd.bottom)
