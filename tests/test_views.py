@@ -18,6 +18,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, jobs
+from liberty_damage import scale_table
 from nutile.bench import char as C
 from nutile.bench.corners import CORNERS
 from nutile.cells.library import SEQ_CELLS, SIGNED_OFF
@@ -104,7 +105,7 @@ def test_offgrid_arc_matches_liberty_and_halved_delay_fails(cells_dir, tmp_path,
     assert {"cell_rise", "cell_fall"} <= set(measured)
     text = lib_path("tt").read_text()
     assert C.check_point(text, cell, arc, slew, load, measured) == []
-    halved = L.scale_table(text, cell, arc.out, arc.pin, "cell_rise", 0.5)
+    halved = scale_table(text, cell, arc.out, arc.pin, "cell_rise", 0.5)
     assert halved != text
     bad = C.check_point(halved, cell, arc, slew, load, measured)
     assert len(bad) == 1 and "cell_rise" in bad[0], bad
@@ -231,7 +232,7 @@ def test_flipflop_offgrid_clk_to_q_matches_liberty_and_halved_delay_fails(cells_
                 bad.append(f"{kind}: Liberty {want:.5g} ns, simulated {got:.5g} ns")
         return bad
     assert problems(lib) == []
-    halved = L.scale_table(lib, cell, "Q", "CLK", "cell_rise", 0.5)
+    halved = scale_table(lib, cell, "Q", "CLK", "cell_rise", 0.5)
     assert halved != lib
     bad = problems(halved)
     assert len(bad) == 1 and bad[0].startswith("cell_rise"), bad

@@ -9,6 +9,7 @@ fixed order: the same data gives the same bytes.
 """
 import re
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 import numpy as np
 
@@ -195,59 +196,218 @@ def write(lib: Library) -> str:
 
 
 # ---- reading back (our own files, and anything in the same layout) ----
+#
+# Absent things (a cell, pin, table or attribute that is not there) raise KeyError naming them;
+# text that cannot be read (a file cut short, a group that never closes, a table whose values are
+# not numbers or not index_1 x index_2 of them) raises LibertyError naming where.
+
+class LibertyError(ValueError):
+    """Liberty text that cannot be read as written (truncated, unbalanced or a garbled table)."""
+
+
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+# what may hold a brace without it opening or closing a group: comments and quoted strings
+_LEXEME = re.compile(r'/\*.*?\*/|"(?:[^"\\\n]|\\.)*"|[{}]', re.S)
+
+
+def _line(text: str, pos: int) -> int:
+    return text.count("\n", 0, pos) + 1
+
+
+def _header(text: str, brace: int) -> str:
+    """The group statement that opens at `brace` (e.g. `cell (nutile_inv_1)`)."""
+    start = max(text.rfind(c, 0, brace) for c in ";{}") + 1
+    comment_end = text.rfind("*/", 0, brace)
+    if comment_end >= start:
+        start = comment_end + 2
+    return " ".join(text[start:brace].split()) or "?"
+
+
+@lru_cache(maxsize=8)
+def check_text(text: str) -> None:
+    """LibertyError unless every group of `text` closes, none closes twice, and nothing but
+    comments follows the last one (a file cut short anywhere fails here, naming the groups it
+    ends inside)."""
+    stack = []
+    closed_at = None
+    for m in _LEXEME.finditer(text):
+        tok = m.group()
+        if tok == "{":
+            if not stack and closed_at is not None:
+                raise LibertyError(f"line {_line(text, m.start())}: a group "
+                                   f"{_header(text, m.start())!r} after the library closed")
+            stack.append(m.start())
+        elif tok == "}":
+            if not stack:
+                raise LibertyError(f"line {_line(text, m.start())}: '}}' closes no group")
+            stack.pop()
+            if not stack:
+                closed_at = m.end()
+    if stack:
+        inside = " > ".join(f"{_header(text, b)} (line {_line(text, b)})" for b in stack)
+        raise LibertyError(f"the Liberty text ends inside {inside}: truncated or unbalanced")
+    if closed_at is None:
+        raise LibertyError("no Liberty group in the text (empty or not Liberty)")
+    tail = _LEXEME.sub(lambda m: "" if m.group().startswith("/") else m.group(), text[closed_at:])
+    if tail.strip():
+        raise LibertyError(f"line {_line(text, closed_at)}: text after the library closes: "
+                           f"{tail.strip()[:40]!r}")
+
 
 def _block(text: str, start: int) -> tuple[str, int]:
     """The brace-balanced block that opens at or after `start`, and the index after it."""
-    i = text.index("{", start)
+    i = text.find("{", start)
+    if i < 0:
+        raise LibertyError(f"line {_line(text, start)}: no '{{' opens the group")
     depth = 0
-    for j in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
+    for m in _LEXEME.finditer(text, i):
+        depth += {"{": 1, "}": -1}.get(m.group(), 0)
         if depth == 0:
-            return text[i:j + 1], j + 1
-    raise ValueError("unbalanced Liberty block")
+            return text[i:m.end()], m.end()
+    raise LibertyError(f"group {_header(text, i)!r} (line {_line(text, i)}) never closes: truncated or unbalanced")
+
+
+@lru_cache(maxsize=64)
+def _own(text: str) -> str:
+    """`text` (a whole file, or a group from its '{' to its '}') with comments and everything
+    inside its nested groups blanked, same length: a search in it finds only the statements and
+    group headers of this level (a cell's own `pin (Q)`, not the one inside its `test_cell`)."""
+    depth = 1 if text.startswith("{") else 0       # the level whose own content is kept
+    out, last, d = [], 0, 0
+    for m in _LEXEME.finditer(text):
+        tok = m.group()
+        if tok.startswith("/*"):
+            if d <= depth:
+                out += [text[last:m.start()], " " * len(tok)]
+                last = m.end()
+        elif tok == "{":
+            d += 1
+            if d == depth + 1:
+                out.append(text[last:m.end()])
+                last = m.end()
+        elif tok == "}":
+            if d == depth + 1:
+                out.append(" " * (m.start() - last))
+                last = m.start()
+            d -= 1
+    out.append(text[last:])
+    return "".join(out)
+
+
+def _one(pattern: str, text: str, what: str) -> re.Match:
+    """The single match of `pattern` at the top level of `text` (see _own): KeyError when there
+    is none, LibertyError when there are several (a reader that took the first would hide the
+    other)."""
+    ms = list(re.finditer(pattern, _own(text)))
+    if not ms:
+        raise KeyError(f"no {what}")
+    if len(ms) > 1:
+        raise LibertyError(f"{what} appears {len(ms)} times")
+    return ms[0]
+
+
+@lru_cache(maxsize=8)
+def _library(text: str) -> str:
+    """The library group of a whole Liberty text (checked first: see check_text)."""
+    check_text(text)
+    m = _one(r"\blibrary\s*\([^)]*\)", text, "library group")
+    return _block(text, m.end())[0]
 
 
 def cell_block(text: str, cell: str) -> str:
-    m = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text)
-    if not m:
-        raise KeyError(f"no cell {cell}")
-    return _block(text, m.end())[0]
+    lb = _library(text)
+    m = _one(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", lb, f"cell {cell}")
+    return _block(lb, m.end())[0]
 
 
 def pin_block(text: str, cell: str, pin: str) -> str:
     cb = cell_block(text, cell)
-    m = re.search(rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)", cb)
-    if not m:
-        raise KeyError(f"{cell}: no pin {pin}")
+    m = _one(rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)", cb, f"{cell}: pin {pin}")
     return _block(cb, m.end())[0]
 
 
-def _parse_table(tb: str):
-    nums = lambda key: np.array([float(v) for v in re.search(rf'{key}\s*\(\s*"([^"]+)"', tb).group(1).split(",")])
-    vals = re.search(r"values\s*\((.*?)\)\s*;", tb, re.S).group(1)
-    rows = np.array([[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]+)"', vals)])
-    i2 = nums("index_2") if re.search(r"index_2", tb) else None
-    return nums("index_1"), i2, rows
+def _numbers(s: str, what: str) -> list[float]:
+    parts = [p.strip() for p in s.split(",")]
+    bad = [p for p in parts if not _NUMBER.fullmatch(p)]
+    if bad:
+        raise LibertyError(f"{what}: {bad[0]!r} is not a number")
+    return [float(p) for p in parts]
+
+
+_TABLE_BODY = re.compile(r'\s*(?:(?:index_[123]\s*\(\s*"[^"]*"\s*\)|values\s*\((?:[^()"]|"[^"]*")*\))\s*;\s*)*')
+
+
+def _parse_table(tb: str, name: str = "table"):
+    """(index_1, index_2 or None, values) of one table group `{ index_1 (...); [index_2 (...);]
+    values (...); }`. LibertyError on anything else in it, a non-number, an index that does not
+    increase, or values that are not one row of len(index_1) (1-D) or len(index_1) rows of
+    len(index_2) each (2-D)."""
+    body = tb.strip()
+    if not (body.startswith("{") and body.endswith("}")):
+        raise LibertyError(f"{name}: not a group")
+    body = re.sub(r"\\\r?\n", " ", body[1:-1])          # line continuations
+    if not _TABLE_BODY.fullmatch(body):
+        raise LibertyError(f"{name}: not index_1/index_2/values statements: {' '.join(body.split())[:80]!r}")
+
+    def index(key):
+        ms = re.findall(rf'\b{key}\s*\(\s*"([^"]*)"\s*\)', body)
+        if len(ms) > 1:
+            raise LibertyError(f"{name}: {key} given {len(ms)} times")
+        if not ms:
+            return None
+        v = _numbers(ms[0], f"{name} {key}")
+        if any(b <= a for a, b in zip(v, v[1:])):
+            raise LibertyError(f"{name}: {key} does not increase: {v}")
+        return np.array(v)
+
+    i1, i2 = index("index_1"), index("index_2")
+    if i1 is None:
+        raise LibertyError(f"{name}: no index_1 (a table taking its indices from the template is not read here)")
+    if index("index_3") is not None:
+        raise LibertyError(f"{name}: a 3-D table (index_3) is not read here")
+    vals = re.findall(r"\bvalues\s*\(((?:[^()\"]|\"[^\"]*\")*)\)", body)
+    if len(vals) != 1:
+        raise LibertyError(f"{name}: {len(vals)} values statements, one expected")
+    if not re.fullmatch(r'\s*"[^"]*"(?:\s*,\s*"[^"]*")*\s*', vals[0]):
+        raise LibertyError(f"{name}: values are not comma-separated quoted rows: {' '.join(vals[0].split())[:80]!r}")
+    rows = [_numbers(r, f"{name} values row {k}") for k, r in enumerate(re.findall(r'"([^"]*)"', vals[0]), 1)]
+    want_rows, want_cols = (1, len(i1)) if i2 is None else (len(i1), len(i2))
+    if len(rows) != want_rows:
+        raise LibertyError(f"{name}: {len(rows)} values rows, index_1{' x index_2' if i2 is not None else ''} "
+                           f"wants {want_rows} x {want_cols}")
+    for k, r in enumerate(rows, 1):
+        if len(r) != want_cols:
+            raise LibertyError(f"{name}: values row {k} has {len(r)} entries, "
+                               f"{'index_2' if i2 is not None else 'index_1'} has {want_cols}")
+    return i1, i2, np.array(rows)
 
 
 def read_table(text: str, cell: str, pin: str, related: str, kind: str, group: str = "timing"):
     """(index_1, index_2, values) of table `kind` in `group` ("timing" or "internal_power") of
-    pin `pin` related to `related`."""
+    pin `pin` related to `related`: the first such group that has the table (KeyError if none).
+    LibertyError if that group holds `kind` twice or the table cannot be read."""
     pb = pin_block(text, cell, pin)
-    for gm in re.finditer(rf"\b{group}\s*\(\s*\)", pb):
+    name = f"{cell}/{pin} {group} related to {related}: {kind}"
+    for gm in re.finditer(rf"\b{group}\s*\(\s*\)", _own(pb)):
         gb, _ = _block(pb, gm.end())
-        if re.search(rf'related_pin\s*:\s*"?{re.escape(related)}"?\s*;', gb):
-            km = re.search(rf"\b{kind}\s*\([^)]*\)", gb)
-            if km:
-                return _parse_table(_block(gb, km.end())[0])
+        own = _own(gb)
+        if re.search(rf'related_pin\s*:\s*"?{re.escape(related)}"?\s*;', own):
+            kms = list(re.finditer(rf"\b{kind}\s*\([^)]*\)", own))
+            if len(kms) > 1:
+                raise LibertyError(f"{name} appears {len(kms)} times in one {group} group")
+            if kms:
+                return _parse_table(_block(gb, kms[0].end())[0], name)
     raise KeyError(f"{cell}/{pin}: no {kind} related to {related}")
 
 
 def pin_attr(text: str, cell: str, pin: str, attr: str) -> str:
-    m = re.search(rf"\b{attr}\s*:\s*\"?([^\";]+)\"?\s*;", pin_block(text, cell, pin))
-    if not m:
-        raise KeyError(f"{cell}/{pin}: no {attr}")
-    return m.group(1).strip()
+    """The value of simple attribute `attr` of the pin (its own, not one inside its groups)."""
+    pb = pin_block(text, cell, pin)
+    m = _one(rf"\b{attr}\s*:\s*(\"[^\"]*\"|[^\";]*?)\s*;", pb, f"{cell}/{pin}: {attr}")
+    v = m.group(1).strip().strip('"').strip()
+    if not v:
+        raise LibertyError(f"{cell}/{pin}: {attr} has no value")
+    return v
 
 
 def bilinear(i1, i2, v, x: float, y: float) -> float:
@@ -261,29 +421,3 @@ def bilinear(i1, i2, v, x: float, y: float) -> float:
     w = (y - i2[b]) / (i2[b + 1] - i2[b])
     return float((1 - u) * (1 - w) * v[a, b] + u * (1 - w) * v[a + 1, b]
                  + (1 - u) * w * v[a, b + 1] + u * w * v[a + 1, b + 1])
-
-
-def _span(text: str, pattern: str, start: int = 0, end: int | None = None) -> list[tuple[int, int]]:
-    """Absolute (open brace, after close brace) spans of the groups headed by `pattern` in text[start:end]."""
-    end = len(text) if end is None else end
-    out = []
-    for m in re.compile(pattern).finditer(text, start, end):
-        _, after = _block(text, m.end())
-        out.append((text.index("{", m.end()), after))
-    return out
-
-
-def scale_table(text: str, cell: str, pin: str, related: str, kind: str, factor: float) -> str:
-    """`text` with every value of table `kind` of the timing arc related_pin -> pin multiplied by
-    `factor` (used to plant a wrong table in tests)."""
-    (cs, ce), = _span(text, rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)")
-    (ps, pe), = _span(text, rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)", cs, ce)
-    for ts, te in _span(text, r"\btiming\s*\(\s*\)", ps, pe):
-        if re.search(rf'related_pin\s*:\s*"?{re.escape(related)}"?\s*;', text[ts:te]):
-            (ks, ke), = _span(text, rf"\b{kind}\s*\([^)]*\)", ts, te)
-            vm = re.search(r"values\s*\((.*?)\)\s*;", text[ks:ke], re.S)
-            a, b = ks + vm.start(1), ks + vm.end(1)
-            new = re.sub(r'"([^"]+)"', lambda m: '"' + ", ".join(num(float(v) * factor) for v in m.group(1).split(",")) + '"',
-                         text[a:b])
-            return text[:a] + new + text[b:]
-    raise KeyError(f"{cell}/{pin}: no {kind} related to {related}")
