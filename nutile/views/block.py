@@ -86,20 +86,22 @@ def lvs_netlist(work: Path) -> str:
     return "\n".join(parts)
 
 
-def sta(work: Path, cells: list[str]) -> dict:
-    """OpenSTA on the routed netlist with nutile's typ Liberty and the kit's: worst setup and hold
-    slack, and report_dcalc of every input-to-output arc of every nutile instance (an arc the
-    Liberty lacks prints no delay)."""
-    res = results(work)
-    kit_lib = stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-    v = (res / "6_final.v").read_text()
-    insts = re.findall(r"^\s*(nutile_\w+)\s+(\S+)\s*\(", v, re.M)
-    tcl = [f"read_liberty {kit_lib}", f"read_liberty {ROOT / 'views' / 'nutile_typ_1p20V_25C.lib'}",
-           f"read_verilog {res / '6_final.v'}", f"link_design {DESIGN}",
-           f"read_sdc {res / '6_final.sdc'}", f"read_spef {res / '6_final.spef'}",
-           "report_worst_slack -max -digits 4", "report_worst_slack -min -digits 4"]
+def sta_script(netlist: Path, sdc: Path, spef: Path | None, design: str = DESIGN,
+               libs: list[Path] | None = None) -> tuple[str, list[tuple[str, str, str, str]]]:
+    """The OpenSTA Tcl that times `netlist` (top `design`) with the kit's and nutile's typ Liberty
+    (or `libs`), `sdc` and `spef` (None: no parasitics): worst setup and hold slack, then, for
+    every input-to-output arc of every nutile instance, an `ARC inst master in out` line and its
+    report_dcalc. Returns (script, [(inst, master, in, out)] asked, in the order asked)."""
     from nutile.cells.library import verilog
     from nutile.views.lef import verilog_directions
+    if libs is None:
+        libs = [stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib"), ROOT / "views" / "nutile_typ_1p20V_25C.lib"]
+    insts = re.findall(r"^\s*(nutile_\w+)\s+(\S+)\s*\(", Path(netlist).read_text(), re.M)
+    tcl = [f"read_liberty {lib}" for lib in libs]
+    tcl += [f"read_verilog {netlist}", f"link_design {design}", f"read_sdc {sdc}"]
+    if spef is not None:
+        tcl.append(f"read_spef {spef}")
+    tcl += ["report_worst_slack -max -digits 4", "report_worst_slack -min -digits 4"]
     arcs_asked = []
     for master, inst in insts:          # every input -> output arc of every nutile instance
         d = verilog_directions(verilog(master))
@@ -109,25 +111,96 @@ def sta(work: Path, cells: list[str]) -> dict:
             for o in (p for p, k in d.items() if k == "OUTPUT"):
                 tcl += [f"puts \"ARC {inst} {master} {i} {o}\"",
                         f"report_dcalc -from {{{inst}/{i}}} -to {{{inst}/{o}}} -max"]
-                arcs_asked.append((inst, i, o))
+                arcs_asked.append((inst, master, i, o))
     tcl.append("exit")
+    return "\n".join(tcl) + "\n", arcs_asked
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def _number(s: str, what: str) -> float:
+    if not re.fullmatch(_NUM, s):
+        raise BlockError(f"sta output: {what} {s!r} is not a number")
+    return float(s)
+
+
+def parse_sta(stdout: str, arcs_asked: list[tuple[str, str, str, str]]) -> dict:
+    """What the block's STA script (sta_script) printed: worst setup (max) and hold (min) slack in
+    ns, the arcs timed and those the Liberty has no delay for. BlockError naming what is missing
+    or garbled: a worst-slack line (max or min; one each), an ARC section asked for (or one not
+    asked, or twice), a report_dcalc that prints the arc but no `Delay = <number>` line, an
+    unparsable number. An ARC section with no report at all is an arc the Liberty lacks
+    (OpenSTA prints nothing for it): listed as unannotated, for the caller to judge."""
+    slack = {}
+    for kind in ("max", "min"):
+        lines = re.findall(rf"^worst slack {kind}\b(.*)$", stdout, re.M)
+        if not lines:
+            raise BlockError(f"sta output: no 'worst slack {kind}' line")
+        if len(lines) > 1:
+            raise BlockError(f"sta output: {len(lines)} 'worst slack {kind}' lines")
+        v = lines[0].strip()
+        if v.upper() in ("INF", "-INF"):
+            raise BlockError(f"sta output: worst slack {kind} is {v}: no constrained path")
+        slack[kind] = _number(v, f"worst slack {kind}")
+    head, *blocks = re.split(r"^(?=ARC )", stdout, flags=re.M)
+    arcs = {}
+    for blk in blocks:
+        first, _, body = blk.partition("\n")
+        f = first.split()
+        if len(f) != 5:
+            raise BlockError(f"sta output: ARC line {first!r} is not 'ARC inst master in out'")
+        inst, master, i, o = f[1:]
+        if (inst, master, i, o) in arcs:
+            raise BlockError(f"sta output: ARC {inst} {i}->{o} twice")
+        if not body.strip():
+            arcs[(inst, master, i, o)] = None                 # no arc in the Liberty
+            continue
+        name = f"ARC {inst} ({master}) {i}->{o}"
+        cells = re.findall(r"^Cell:\s*(\S+)\s*$", body, re.M)
+        if cells != [master]:
+            raise BlockError(f"sta output: {name}: report names cell(s) {cells}, not {master}")
+        # one part per edge (`A ^ -> Y v`), each with its own `Delay = <number>`
+        parts = re.split(r"^(?=\S+ [\^v] -> \S+ [\^v]\s*$)", body, flags=re.M)[1:]
+        if not parts:
+            raise BlockError(f"sta output: {name}: report without an edge line ('{i} ^ -> {o} v')")
+        delays = []
+        for part in parts:
+            edge = part.partition("\n")[0].strip()
+            found = re.findall(r"^Delay\s*=\s*(\S*)", part, re.M)
+            if len(found) != 1:
+                raise BlockError(f"sta output: {name}, edge {edge}: {len(found)} 'Delay =' lines, one expected")
+            delays.append(_number(found[0], f"{name}, edge {edge}: Delay"))
+        arcs[(inst, master, i, o)] = delays
+    asked = set(arcs_asked)
+    missing = [a for a in arcs_asked if a not in arcs]
+    if missing:
+        raise BlockError(f"sta output: no ARC section for {len(missing)} arc(s) asked, first "
+                         f"{' '.join(missing[0])}")
+    extra = sorted(set(arcs) - asked)
+    if extra:
+        raise BlockError(f"sta output: ARC section(s) not asked for: {extra[:3]}")
+    return {"wns_ns": slack["max"], "whs_ns": slack["min"],          # the Liberty's time unit is ns
+            "arcs": len(arcs),
+            "unannotated": sorted(f"{inst}/{i}->{o}" for (inst, _, i, o), d in arcs.items() if d is None)}
+
+
+def sta(work: Path, cells: list[str]) -> dict:
+    """OpenSTA on the routed netlist with nutile's typ Liberty and the kit's, with the routed
+    SPEF: see sta_script and parse_sta."""
+    res = results(work)
+    tcl, arcs_asked = sta_script(res / "6_final.v", res / "6_final.sdc", res / "6_final.spef")
     script = work / "sta.tcl"
-    script.write_text("\n".join(tcl) + "\n")
+    script.write_text(tcl)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                        capture_output=True, text=True)
     (work / "sta.log").write_text(p.stdout + p.stderr)
     if p.returncode:
-        raise BlockError(f"sta failed; see {work / 'sta.log'}")
-    slacks = re.findall(r"^worst slack (?:max |min )?(\S+)", p.stdout, re.M)   # max, then min
-    wns, whs = (slacks + [None, None])[:2]
-    arcs = {}
-    for blk in re.split(r"^(?=ARC )", p.stdout, flags=re.M)[1:]:
-        inst, master, i, o = blk.split("\n", 1)[0].split()[1:5]
-        arcs[(inst, i, o)] = (master, len(re.findall(r"^Delay = ", blk, re.M)))
-    if wns is None or whs is None or sorted(arcs) != sorted(arcs_asked):
-        raise BlockError(f"sta output not understood; see {work / 'sta.log'}")
-    return {"wns_ns": float(wns), "whs_ns": float(whs),          # the Liberty's time unit is ns
-            "arcs": len(arcs), "unannotated": sorted(f"{i}/{a}->{o}" for (i, a, o), (_, n) in arcs.items() if n == 0)}
+        raise BlockError(f"sta failed (rc {p.returncode}); see {work / 'sta.log'}")
+    try:
+        return parse_sta(p.stdout, arcs_asked)
+    except BlockError as e:
+        raise BlockError(f"{e}; see {work / 'sta.log'}") from None
 
 
 def cell_usage(work: Path) -> dict[str, int]:
@@ -162,17 +235,40 @@ def run(cells_dir: Path, out: Path) -> dict:
             "area": area(out), "total_s": round(time.time() - t0)}
 
 
+def report_log(work: Path) -> Path:
+    """The flow's final report (report_design_area's line is in it)."""
+    return work / "orfs" / "logs" / "ihp-sg13g2" / DESIGN / "base" / "6_report.log"
+
+
+def utilisation(log: Path) -> tuple[str, str]:
+    """(design area um^2, utilisation %) as printed in the last `Design area <a> um^2 <u>%
+    utilization` line of `log`. BlockError if the log is missing, has no such line, or a figure
+    in it is not a number."""
+    if not log.exists():
+        raise BlockError(f"{log} missing: the flow wrote no final report")
+    lines = re.findall(r"^Design area (\S+) um\^2 (\S+)% utilization\.?\s*$", log.read_text(), re.M)
+    if not lines:
+        raise BlockError(f"{log}: no 'Design area <a> um^2 <u>% utilization' line")
+    a, u = lines[-1]
+    _number(a, "design area")
+    _number(u, "utilisation")
+    return a, u
+
+
 def area(work: Path) -> dict:
     cfg = (CASE / "config.mk").read_text()
-    die = [float(x) for x in re.search(r"^export DIE_AREA\s*=\s*(.+)$", cfg, re.M).group(1).split()]
-    core = [float(x) for x in re.search(r"^export CORE_AREA\s*=\s*(.+)$", cfg, re.M).group(1).split()]
-    log = work / "orfs" / "logs" / "ihp-sg13g2" / DESIGN / "base" / "6_report.log"
-    util = None
-    if log.exists():
-        m = re.findall(r"Design area (\S+) um\^2 (\S+)% utilization", log.read_text())
-        util = f"{m[-1][0]} um² ({m[-1][1]} % of the core)" if m else None
+
+    def box(key):
+        m = re.search(rf"^export {key}\s*=\s*(.+)$", cfg, re.M)
+        v = m.group(1).split() if m else []
+        if len(v) != 4:
+            raise BlockError(f"{CASE / 'config.mk'}: no '{key} = x1 y1 x2 y2'")
+        return [_number(x, key) for x in v]
+    die, core = box("DIE_AREA"), box("CORE_AREA")
+    a, u = utilisation(report_log(work))
     return {"die_um2": (die[2] - die[0]) * (die[3] - die[1]),
-            "core_um2": (core[2] - core[0]) * (core[3] - core[1]), "design_um2_util": util}
+            "core_um2": (core[2] - core[0]) * (core[3] - core[1]),
+            "design_um2_util": f"{a} um² ({u} % of the core)"}
 
 
 def report(r: dict) -> str:
