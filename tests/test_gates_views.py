@@ -96,11 +96,10 @@ LEF_FILES = {"nutile.lef": ("nutile_inv_1", "A"), "nutile_cml.lef": ("nutile_cml
 
 @pytest.fixture(scope="module")
 def lef_cells(cells_dir):
-    """The row cells (cells_dir) and the CML leaves built beside them."""
+    """The row cells (cells_dir) and the CML leaves rebuilt from source beside them (seconds)."""
     from nutile.cells import cml_cells
-    todo = [c for c in cml_cells.CML_CELLS if not (cells_dir / f"{c}.gds").exists()]
     with ProcessPoolExecutor(jobs()) as ex:
-        list(ex.map(cml_cells.build, todo, [cells_dir] * len(todo)))
+        list(ex.map(cml_cells.build, cml_cells.CML_CELLS, [cells_dir] * len(cml_cells.CML_CELLS)))
     return cells_dir
 
 
