@@ -24,6 +24,7 @@ def test_extracted_matches_model(signed_off, cell, corner):
     sim = signed_off[cell]["sim"][corner]
     assert sim["ok"], sim["mismatches"]
     assert sim["vectors"] >= 3
+    assert sim["compared"] == sim["vectors"], f"{sim['compared']} of {sim['vectors']} vectors compared"
 
 
 def test_abutment_array(cells_dir, tmp_path):

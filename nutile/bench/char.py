@@ -46,7 +46,7 @@ from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError, corner_header, run
 from nutile.pdk import stdcell
 from nutile.verify.extract import magic_extract
-from nutile.verify.simcheck import iverilog_expect, verilog_ports
+from nutile.verify.simcheck import ModelError, iverilog_expect, verilog_ports
 from nutile.views import liberty as L
 from nutile.views.kitlib import KIT_LIB
 
@@ -140,6 +140,24 @@ def eval_function(fn: str, values: dict) -> int:
     return int(bool(eval(py, {"__builtins__": {}})))
 
 
+def check_function(vfile: Path, fns: dict, rundir: Path) -> int:
+    """The Liberty function of every output ({output: function}) must equal the Verilog model on
+    every input vector. The model's rows come from iverilog_expect (one 0/1 row per vector, or
+    ModelError); returns the number of vectors compared, which is every vector."""
+    _, ins, outs = verilog_ports(vfile)
+    vecs = list(itertools.product((0, 1), repeat=len(ins)))
+    model = iverilog_expect(vfile, Path(rundir), vecs)
+    if len(model) != len(vecs):
+        raise ModelError(f"{vfile}: {len(model)} model rows for {len(vecs)} vectors")
+    compared = 0
+    for v, r in zip(vecs, model):
+        for o in outs:
+            if eval_function(fns[o], dict(zip(ins, v))) != r[o]:
+                raise ValueError(f"{vfile}: function {fns[o]} != model at {dict(zip(ins, v))}")
+        compared += 1
+    return compared
+
+
 def cell_spec(cell: str, cells_dir: Path, work: Path) -> CellSpec:
     from nutile.cells.library import verilog
     vf = verilog(cell)
@@ -149,12 +167,7 @@ def cell_spec(cell: str, cells_dir: Path, work: Path) -> CellSpec:
     if missing:
         raise ValueError(f"{cell}: extracted netlist lacks port(s) {sorted(missing)}")
     fns = {o: liberty_function(vf, o) for o in outs}
-    # the Liberty function must equal the model on every input vector (iverilog)
-    vecs = list(itertools.product((0, 1), repeat=len(ins)))
-    for v, r in zip(vecs, iverilog_expect(vf, work / cell / "iv", vecs)):
-        for o in outs:
-            if eval_function(fns[o], dict(zip(ins, v))) != r[o]:
-                raise ValueError(f"{cell}: function {fns[o]} != model at {dict(zip(ins, v))}")
+    check_function(vf, fns, work / cell / "iv")
     arcs = []
     for o in outs:
         for p in ins:

@@ -62,7 +62,8 @@ def signoff_cell(cell: str, d: Path, stages=STAGES) -> dict:
     _, ins, outs = verilog_ports(verilog(cell))
     for corner in (SIGNOFF if "sim" in stages else ()):
         sc = check(ex.text, cell, ex.ports, verilog(cell), corner, work / f"sim_{corner}")
-        res["sim"][corner] = {"ok": sc.ok, "vectors": sc.vectors, "mismatches": sc.mismatches}
+        res["sim"][corner] = {"ok": sc.ok, "vectors": sc.vectors, "compared": sc.compared,
+                              "mismatches": sc.mismatches}
         twin = KIT_TWIN[cell]
         kout = "X" if twin.startswith("sg13g2_buf") else "Y"
         kit = {}
@@ -96,7 +97,8 @@ def _sequential(cell, d, gds, work, ex, res, ok, stamp, stages, t0):
         dut = ff.cgcpeff(ex.text, tuple(ex.ports))
         for corner in SIGNOFF:
             r = ff.function(dut, corner, work / f"sim_{corner}")
-            res["sim"][corner] = {"ok": r["pass"], "vectors": r["edges"], "mismatches": r["errors"]}
+            res["sim"][corner] = {"ok": r["pass"], "vectors": r["edges"], "compared": r["compared"],
+                                  "mismatches": r["errors"]}
         stamp("sim")
     res["ok"] = ok and all(v["ok"] for v in res["sim"].values())
     res["seconds"] = round(time.time() - t0, 1)
