@@ -23,7 +23,7 @@ import numpy as np
 
 from nutile import netlists
 from nutile.bench.corners import CORNERS
-from nutile.bench.ngspice import SimError, corner_header, run
+from nutile.bench.ngspice import SimError, corner_header, read_wrdata, run
 from nutile.column import spec
 
 CELLS = ("nutile_cmos2cml_1", "nutile_cml2cmos_1", "nutile_cml_clkentry",
@@ -226,6 +226,7 @@ def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127, flop=SLICE
     sent = prbs7(nbits)
     first_edge = t0 + phase * ui - (int(t0 / ui) - 1) * ui    # clock runs during the reset
     nets, ff, stdcells = _flop(nets, flop, "D", "CLK")
+    tstop, step = f"{t0 + (nbits + 3) * ui:.4e}", f"{ui / 50:.4e}"
     body = "\n".join([
         _cml_pair("DINP", "DINN", [0] + sent + [0, 0], ui, t0 - ui, v),
         _clock("CKP", "CKN", ui, first_edge, v),
@@ -237,15 +238,13 @@ def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127, flop=SLICE
         f"VRST RSTB 0 PWL(0 0 {t0 - 0.6e-9:.4e} 0 {t0 - 0.55e-9:.4e} {v})",
         "XTX Q QN OUTP OUTN BIAS VDD VSS nutile_cmos2cml_1",
         f"CLP OUTP 0 {spec.CML_LOAD}\nCLN OUTN 0 {spec.CML_LOAD}",
-        f".control\ntran {ui / 50:.4e} {t0 + (nbits + 3) * ui:.4e}\nlinearize\n"
+        f".control\ntran {step} {tstop}\nlinearize\n"
         "let vo = v(outp) - v(outn)\nwrdata chain.dat v(clk) v(q) vo\n.endc"])
     deck, vdd, _ = _deck(corner, nets, body, vdd, iref, stdcells=stdcells)
     rundir = Path(rundir)
+    (rundir / "chain.dat").unlink(missing_ok=True)       # never read an earlier run's waveform
     run(deck, rundir, "chain")
-    try:
-        d = np.loadtxt(rundir / "chain.dat")
-    except (OSError, ValueError) as e:
-        raise SimError(f"{rundir}: no waveform written ({e})")
+    d = read_wrdata(rundir / "chain.dat", 3, float(tstop), float(step))
     t, clk, q, vo = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
     up = np.nonzero((clk[:-1] < vdd / 2) & (clk[1:] >= vdd / 2))[0]
     tclk = t[up] + (vdd / 2 - clk[up]) / (clk[up + 1] - clk[up]) * (t[up + 1] - t[up])

@@ -28,7 +28,7 @@ import numpy as np
 
 from nutile.bench.cml import _clock, _cml_pair, prbs7
 from nutile.bench.corners import CORNERS
-from nutile.bench.ngspice import SimError, corner_header, run
+from nutile.bench.ngspice import SimError, corner_header, read_wrdata, run
 from nutile.column import spec
 from nutile.verify.extract import magic_extract
 from nutile.verify.floating import tie_floating
@@ -145,9 +145,10 @@ def deck(n: int, subckt: Path, corner: str, rate: float, nbits: int,
         lines.append(f"CLP{k} DOUTP{k} 0 {spec.CML_LOAD}\nCLN{k} DOUTN{k} 0 {spec.CML_LOAD}")
     lines.append(f"XCOL {' '.join(pins)} CKP CKN IREF ENABLE VDD VSS nutile_column_N{n}")
     outs = " ".join(f"v(DOUTP{k})-v(DOUTN{k})" for k in range(n))
-    tstop = t0 + (nbits + 4) * ui
-    lines.append(f".control\ntran {ui / 50:.4e} {tstop:.4e}\nlinearize\nwrdata column.dat {outs}\n.endc\n.end\n")
-    return "\n".join(lines), {"sent": sent, "ui": ui, "t0": t0, "v": v, "phase": phase}
+    tstop, step = f"{t0 + (nbits + 4) * ui:.4e}", f"{ui / 50:.4e}"
+    lines.append(f".control\ntran {step} {tstop}\nlinearize\nwrdata column.dat {outs}\n.endc\n.end\n")
+    return "\n".join(lines), {"sent": sent, "ui": ui, "t0": t0, "v": v, "phase": phase,
+                               "tstop": float(tstop), "step": float(step)}
 
 
 def decode(t, vo: dict, sent: dict, ui: float, t0: float, phase: float = 0.5) -> dict:
@@ -186,11 +187,9 @@ def simulate(n: int, subckt: Path, corner: str, rundir: Path, rate: float | None
     rate = rate or spec.SLICE_RATE[corner]
     text, st = deck(n, subckt, corner, rate, nbits, phase)
     t = time.time()
+    (rundir / "column.dat").unlink(missing_ok=True)      # never read an earlier run's waveform
     run(text, rundir, "column", timeout=3600)
-    try:
-        d = np.loadtxt(rundir / "column.dat")
-    except (OSError, ValueError) as e:
-        raise SimError(f"{rundir}: no waveform written ({e})")
+    d = read_wrdata(rundir / "column.dat", n, st["tstop"], st["step"])
     tt = d[:, 0]
     vo = {k: d[:, 2 * k + 1] for k in range(n)}
     res = decode(tt, vo, st["sent"], st["ui"], st["t0"], phase)
