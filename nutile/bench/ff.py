@@ -144,11 +144,12 @@ def expected_q(cycles):
 
 
 def verilog_q(cycles, workdir) -> list:
-    """Q after each rising edge from the Verilog model under iverilog (cross-check of expected_q)."""
+    """Q after each rising edge from the Verilog model under iverilog (cross-check of expected_q).
+    ValueError unless iverilog and vvp exit 0 and vvp prints one 0/1 per edge (x, z, too few)."""
     import subprocess
     from importlib.resources import files
     model = files("nutile.cells") / "nutile_cgcpeff_1.v"
-    steps = "".join(f"  D={d}; ENABLE={en}; #5 CLK=1; #1 $display(\"%b\", Q); #4 CLK=0;\n"
+    steps = "".join(f"  D={d}; ENABLE={en}; #5 CLK=1; #1 $display(\"q %b\", Q); #4 CLK=0;\n"
                     for d, en in cycles)
     tb = ("`timescale 1ns/1ps\nmodule tb; reg D=0, CLK=0, ENABLE=0; wire Q, QN;\n"
           "nutile_cgcpeff_1 u(D, CLK, ENABLE, Q, QN);\ninitial begin\n" + steps +
@@ -156,16 +157,28 @@ def verilog_q(cycles, workdir) -> list:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "tb.v").write_text(tb)
-    subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(model)], cwd=workdir, check=True)
-    lines = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=workdir, check=True, capture_output=True,
-                           text=True).stdout.split()
-    return [None if v in "xz" else int(v) for v in lines if v in ("0", "1", "x", "z")]
+    for cmd in (["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(model)], ["vvp", "-n", "tb.vvp"]):
+        p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True)
+        if p.returncode != 0:
+            raise ValueError(f"{model}: {cmd[0]} exited with code {p.returncode}: {p.stderr.strip()[-300:]}")
+    rows = [l.split()[1:] for l in p.stdout.splitlines() if l.split()[:1] == ["q"]]
+    if len(rows) != len(cycles) or any(r not in (["0"], ["1"]) for r in rows):
+        raise ValueError(f"{model}: vvp printed {rows} for {len(cycles)} edges, wanted one 0 or 1 each")
+    return [int(r[0]) for r in rows]
 
 
 def function(dut: Dut, corner: str, rundir, cycles=None) -> dict:
     """Q one ns after each rising edge and just before the next one, against the model.
-    D and ENABLE change 1.2 ns after an edge (clock low), so a falling edge sees them settled."""
+    D and ENABLE change 1.2 ns after an edge (clock low), so a falling edge sees them settled.
+    Every edge must have a defined expected Q (cycles that leave Q unknown, e.g. ENABLE high
+    before anything was captured, are a bench error: ValueError); 'compared' counts the edges
+    whose three samples were compared."""
     cycles = cycles or function_cycles(dut.has_enable)
+    exp = expected_q(cycles)
+    undefined = [k for k, q in enumerate(exp) if q is None]
+    if undefined:
+        raise ValueError(f"function bench: expected Q undefined after edge(s) {undefined} of cycles "
+                         f"{cycles} (nothing captured yet): those samples could not be compared")
     t_chg = [0.0] + [T0 + k * PERIOD + 1.2e-9 for k in range(len(cycles) - 1)]
     waves = {"clk": clock(len(cycles), 1), "d": (t_chg, [c[0] for c in cycles]),
              "en": (t_chg, [c[1] for c in cycles])}
@@ -177,13 +190,14 @@ def function(dut: Dut, corner: str, rundir, cycles=None) -> dict:
                  f".meas tran qn{k} FIND v(qn) AT={e + 0.9e-9:.4e}"]
     tstop = T0 + len(cycles) * PERIOD
     r = run(deck(dut, corner, waves, tstop, meas), rundir)
-    exp, mid, errors = expected_q(cycles), vmid(corner), []
+    mid, errors, compared = vmid(corner), [], 0
     for k, q in enumerate(exp):
         for key, want in ((f"qa{k}", q), (f"qb{k}", q), (f"qn{k}", 1 - q)):
             got = int(r[key] > mid)
-            if want is not None and got != want:
+            if got != want:
                 errors.append(f"edge {k} {key[:2]}: want {want} got {r[key]:.3f} V")
-    return {"pass": not errors, "errors": errors, "edges": len(cycles)}
+        compared += 1
+    return {"pass": not errors, "errors": errors, "edges": len(cycles), "compared": compared}
 
 
 # ---------------------------------------------------------------- (b) pulse at node Z

@@ -34,6 +34,7 @@ import json
 import os
 import re
 import sys
+from collections import Counter
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -221,7 +222,7 @@ def match_devices(ref_devs, ext_devs, ports, rounds=10) -> dict:
     start labelled by port name (others unknown) and every round a net's label becomes its old
     label plus the multiset of (device label, terminal) it touches, a device's label its model,
     gate label and the unordered source/drain labels. A ref net is mapped only if its final label
-    is unique in both lists."""
+    is unique in both lists: a net that cannot be told apart is left out, never guessed."""
     ports = {p.lower() for p in ports}
 
     def labels(devs):
@@ -245,6 +246,29 @@ def match_devices(ref_devs, ext_devs, ports, rounds=10) -> dict:
         if len(ha) == 1 and len(hb) == 1:
             out[n] = hb[0]
     return out
+
+
+def matched_nodes(ref_devs, ext_devs, ports, nodes) -> tuple:
+    """((f"{report name} = {net}", net), ...): every (report name, ref net) of `nodes` with its net
+    in `ext_devs` (match_devices). Raises ValueError naming the nodes without a unique match (a
+    node left out would be missing from the SEU table), and when the two lists are not the same
+    circuit (every net matched one to one, each device's nets mapped onto a device of the same
+    kind): a label unique in both lists of two different circuits could name different roles."""
+    m = match_devices(ref_devs, ext_devs, ports)
+    unmatched = [f"{name} ({net})" for name, net in nodes if net.lower() not in m]
+    if unmatched:
+        raise ValueError(f"no unique net match in the extracted netlist for node(s) "
+                         f"{', '.join(unmatched)}: they cannot be struck")
+    ref_nets = {n for d in ref_devs for n in d[1:]}
+    ext_nets = {n for d in ext_devs for n in d[1:]}
+    same = len(m) == len(ref_nets) == len(ext_nets) == len(set(m.values())) and \
+        Counter((k, m[g], frozenset((m[d], m[s]))) for k, d, g, s in ref_devs) == \
+        Counter((k, g, frozenset((d, s))) for k, d, g, s in ext_devs)
+    if not same:
+        raise ValueError(f"the extracted netlist is not the reference circuit ({len(ref_devs)} vs "
+                         f"{len(ext_devs)} MOS, {len(ref_nets)} vs {len(ext_nets)} nets, "
+                         f"{len(m)} matched one to one): its node names would be guesses")
+    return tuple((f"{name} = {m[net.lower()]}", m[net.lower()]) for name, net in nodes)
 
 
 def extracted_dut(ex, state=()) -> ff.Dut:
@@ -275,11 +299,7 @@ def targets(extracted=True) -> list[Target]:
         raise RuntimeError(f"extracted CGCPEFF lacks nets {missing}")
     out.append(Target("CGCPEFF", "extracted", extracted_dut(ex), CGCPEFF_NODES, "Z"))
     kex = magic_extract(kit_gds(), "sg13g2_dfrbp_1", BUILD / "extract" / "dfrbp")
-    m = match_nets(kit, kex.text, kports)
-    nodes = tuple((f"{name} = {m[net]}", m[net]) for name, net in KIT_NODES if net in m)
-    skipped = [name for name, net in KIT_NODES if net not in m]
-    if skipped:
-        print(f"[seu] extracted kit cell: no unique match for {skipped}; not struck", file=sys.stderr)
+    nodes = matched_nodes(devices(kit), devices(kex.text), kports, KIT_NODES)
     out.append(Target("dfrbp", "extracted", extracted_dut(kex), nodes))
     return out
 
