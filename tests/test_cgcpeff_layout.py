@@ -3,11 +3,12 @@ import klayout.db as db
 import pytest
 
 from nutile.bench import ff
-from nutile.bench.ngspice import SimError
+from nutile.bench.seu import devices
 from nutile.draw.shapes import write_gds
 from nutile.tech.layers import layer
 from nutile.tech.row import row
 from nutile.verify.extract import magic_extract
+from nutile.verify.floating import LEAK
 from nutile.verify.spacing import check, measure
 import json
 
@@ -72,12 +73,26 @@ def test_enable_cut_from_the_nor_fails_the_sleep_test(cells_dir, tmp_path):
     bad = tmp_path / "bad.gds"
     write_gds(ly, bad)
     ex = magic_extract(bad, CELL, tmp_path / "pex")
-    dut = ff.cgcpeff(ex.text, tuple(ex.ports))
-    try:
-        r = ff.function(dut, "tt", tmp_path / "sim")
-        assert not r["pass"], "the cell still sleeps with ENABLE cut from its NOR"
-    except SimError:
-        pass          # the floating gate leaves no DC solution: caught as well
+    # the cut gate: the one net that only MOS gates touch (no source, drain or port); it floats
+    devs = devices(ex.text)
+    driven = {n for _, d, _, s in devs for n in (d, s)} | {p.lower() for p in ex.ports}
+    floating = sorted({g for _, _, g, _ in devs} - driven)
+    assert len(floating) == 1, f"the cut left {floating} floating, wanted one gate net"
+    # caught only by a simulation that runs to the end (a SimError fails this test) and gives a
+    # result the function bench rejects: at the level ngspice's operating point leaves the
+    # floating gate at, and with the gate held (1 Tohm, as nutile.verify.floating does) at each
+    # rail. At VSS the NOR passes the clock: the cell must fail by capturing while ENABLE is high.
+    cycles = ff.function_cycles(True)
+    for level in (None, "VSS", "VDD"):
+        text = ex.text if level is None else \
+            ex.text.replace(".ends", f"Rtie {floating[0]} {level} {LEAK}\n.ends", 1)
+        dut = ff.cgcpeff(text, tuple(ex.ports))
+        r = ff.function(dut, "tt", tmp_path / f"sim_{level}", cycles)
+        assert r["compared"] == r["edges"] == len(cycles)
+        assert not r["pass"], f"the cell still works with ENABLE cut from its NOR (gate at {level})"
+        if level == "VSS":
+            bad_edges = {int(e.split()[1]) for e in r["errors"]}
+            assert all(cycles[k][1] == 1 for k in bad_edges), (r["errors"], cycles)
 
 
 
