@@ -133,8 +133,9 @@ def parse_meas(log: str, where, names) -> dict:
     """{name: value} of every measurement in `names` (lower case) from an ngspice log.
 
     Raises SimError naming each measurement that ngspice reports failed ('measurement(s) failed',
-    the wording charseq reads to widen a window), that the log leaves out, whose value is not a finite number (nan, inf, garbage),
-    or that the log prints more than once with different values."""
+    the wording charseq reads to widen a window), that the log leaves out, whose value is not a
+    finite number (nan, inf, garbage) or that the log prints more than once with different values.
+    (ngspice reports a failed measurement on stderr, which `run` appends to the log.)"""
     failed = {n.lower() for n in re.findall(r"^\s*Error: measure\s+(\w+)", log, re.I | re.M)}
     failed |= {n.lower() for n in re.findall(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed!?\s*$",
                                              log, re.I | re.M)}
