@@ -138,10 +138,29 @@ def test_ngspice_failed_measurement_raises(tmp_path):
     deck = RC.replace(".tran", ".meas tran never WHEN v(out)=5 RISE=1\n.tran")
     with pytest.raises(SimError, match=r"measurement\(s\) failed: never$"):
         run(deck, tmp_path, "rc")
-    # a FIND past the stop time: ngspice exits 0 and says so on stderr only
+    # a FIND past the stop time: ngspice exits 0 and says so on stderr only; the deck is refused
+    # before it runs (meas_inside_run), and the log reader would catch it too
     deck = RC.replace("AT=2n", "AT=20n")
-    with pytest.raises(SimError, match=r"measurement\(s\) failed: vout$"):
+    with pytest.raises(SimError, match=r"past the stop time 3n: vout AT=20n$"):
         run(deck, tmp_path, "rc2")
+
+
+@pytest.mark.parametrize("line, why", [
+    # ngspice clips a window past the stop time and prints a value (measured: AVG FROM=1n TO=20n
+    # on a 5 ns run gave to=5e-09): refused before the run
+    (".meas tran vavg AVG v(out) FROM=1n TO=3.001n", r"past the stop time 3n: vavg TO=3.001n$"),
+    (".meas tran vmax MAX v(out) FROM=3.1n TO=4n", r"past the stop time 3n: vmax FROM=3.1n, vmax TO=4n$"),
+    (".meas tran d2 TRIG v(in) VAL=0.5 TD=3.2n RISE=1 TARG v(out) VAL=0.5 RISE=1", r"d2 TD=3.2n$"),
+    (".meas tran vx FIND v(out) AT=late", r"vx: AT=late is not a time"),
+])
+def test_measurement_window_past_the_run_is_refused(tmp_path, line, why):
+    with pytest.raises(SimError, match=why):
+        run(RC.replace(".tran", line + "\n.tran"), tmp_path, "win")
+
+
+def test_measurement_window_at_the_stop_time_runs(tmp_path):
+    r = run(RC.replace(".tran", ".meas tran vavg AVG v(out) FROM=1n TO=3n\n.tran"), tmp_path, "win")
+    assert 0.3 < r["vavg"] < r["vout"] + 0.2, r
 
 
 def test_ngspice_nonzero_exit_raises_with_code_and_log_tail(tmp_path):

@@ -70,6 +70,7 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout: float = 600, tag: 
             re.search(r"^\s*\.tran\b", deck, re.I | re.M):
         raise SimError(f"{cir}: deck has an analysis line and a .control 'run': batch mode would "
                        "simulate it twice")
+    meas_inside_run(deck, cir)
     t0, c0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, env=env, stdin=subprocess.DEVNULL,
@@ -86,6 +87,28 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout: float = 600, tag: 
                        f"{log_tail(log)}")
     names = re.findall(r"^\s*\.?meas\w*\s+\w+\s+(\w+)", deck, re.I | re.M)
     return parse_meas(log, cir, [n.lower() for n in names])
+
+
+def meas_inside_run(deck: str, where) -> None:
+    """Every time a `.meas tran` line names (AT, FROM, TO, TD) must lie inside the `.tran` run:
+    ngspice clips a window that runs past the stop time without a word (measured: AVG FROM=1n
+    TO=20n on a 5 ns run printed to=5e-09 and a value), so the deck is refused before it runs."""
+    tran = re.search(r"^\s*\.tran\s+\S+\s+(\S+)", deck, re.I | re.M)
+    if not tran:
+        return
+    tstop = spice_number(tran.group(1))
+    bad = []
+    for line in re.findall(r"^\s*\.meas\w*\s+tran\s+.*$", deck, re.I | re.M):
+        name = line.split()[2]
+        for key, val in re.findall(r"\b(AT|FROM|TO|TD)\s*=\s*(\S+)", line, re.I):
+            try:
+                t = spice_number(val)
+            except ValueError:
+                raise SimError(f"{where}: measurement {name}: {key}={val} is not a time") from None
+            if t > tstop * (1 + 1e-9):
+                bad.append(f"{name} {key}={val}")
+    if bad:
+        raise SimError(f"{where}: measurement(s) past the stop time {tran.group(1)}: {', '.join(bad)}")
 
 
 def exit_status(rc: int) -> str:
