@@ -23,6 +23,10 @@ class Extracted:
     ports: list[str]
 
 
+class ExtractError(RuntimeError):
+    """An extraction whose output cannot be used, with the reason."""
+
+
 def magic_extract(gds: Path, cell: str, rundir: Path) -> Extracted:
     gds, rundir = Path(gds).resolve(), Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
@@ -43,14 +47,73 @@ def magic_extract(gds: Path, cell: str, rundir: Path) -> Extracted:
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
                        cwd=rundir, capture_output=True, text=True, timeout=600)
     (rundir / "magic.log").write_text(p.stdout + p.stderr)
-    if not out.exists():
-        raise RuntimeError(f"Magic wrote no netlist for {cell}; see {rundir}/magic.log")
-    text = canonical_capacitors(out.read_text())
+    return read_magic(out, cell, p.returncode)
+
+
+def read_magic(out: Path, cell: str, returncode: int) -> Extracted:
+    """Magic's finished extraction of `cell` into `out` (Magic exited with `returncode`; its log is
+    magic.log beside `out`); ExtractError naming the reason when it cannot be used."""
+    out = Path(out)
+    see = f"see {out.parent / 'magic.log'}"
+    if returncode != 0:
+        raise ExtractError(f"Magic exited with code {returncode} extracting {cell}; {see}")
+    text = read_netlist(out, cell, f"Magic's netlist of {cell}", see)
+    text = canonical_capacitors(text)
+    return Extracted(cell, str(out), text, subckt_ports(text, cell))
+
+
+def read_netlist(path: Path, cell: str, what: str, see: str = "") -> str:
+    """The text of an extracted SPICE netlist that holds `.subckt <cell>` with its `.ends` and at
+    least one device in between; ExtractError naming what is missing otherwise."""
+    path = Path(path)
+    see = f"; {see}" if see else ""
+    if not path.exists():
+        raise ExtractError(f"{what}: no netlist written ({path}){see}")
+    text = path.read_text()
+    if not text.strip():
+        raise ExtractError(f"{what}: the netlist {path} is empty{see}")
+    body = subckt_body(text, cell)
+    if body is None:
+        raise ExtractError(f"{what}: no .subckt {cell} in {path}{see}")
+    lines, ended = body
+    if not ended:
+        raise ExtractError(f"{what}: .subckt {cell} in {path} has no .ends: the netlist is truncated{see}")
+    if not any(l[:1].upper() in DEVICES for l in lines):
+        raise ExtractError(f"{what}: .subckt {cell} in {path} holds no device{see}")
+    return text
+
+
+# SPICE element letters of devices (MOS, their subcircuit models, bipolars, diodes, resistors);
+# C lines are the extracted parasitics, not devices
+DEVICES = "XMQDR"
+
+
+def _subckt_re(cell: str):
     # the .subckt line may go on over '+' continuation lines (ext2spice wraps long port lists)
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)$", text, re.M | re.I)
+    return re.compile(rf"^\.subckt\s+{re.escape(cell)}(?:[ \t]+(.*(?:\n\+.*)*))?$", re.M | re.I)
+
+
+def subckt_ports(text: str, cell: str) -> list[str]:
+    m = _subckt_re(cell).search(text)
+    return (m.group(1) or "").replace("\n+", " ").split()
+
+
+def subckt_body(text: str, cell: str):
+    """(element lines, ended) of the first `.subckt cell`, or None if there is none; `ended`: a
+    `.ends` closes it."""
+    m = _subckt_re(cell).search(text)
     if not m:
-        raise RuntimeError(f"{out}: no .subckt {cell}")
-    return Extracted(cell, str(out), text, m.group(1).replace("\n+", " ").split())
+        return None
+    lines = []
+    for l in text[m.end():].splitlines():
+        s = l.strip()
+        if s.lower().startswith(".ends"):
+            return lines, True
+        if s.lower().startswith(".subckt"):
+            return lines, False
+        if s and s[0] not in "*+":
+            lines.append(s)
+    return lines, False
 
 
 def canonical_capacitors(text: str) -> str:
