@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from nutile.verify.extract import Extracted
+from nutile.verify.extract import ExtractError, Extracted, read_netlist, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[2]
 VENV = ROOT / "build" / "kpex-venv"
@@ -21,7 +21,7 @@ PYTHON312 = os.environ.get("NUTILE_PYTHON312", "/root/.pyenv/versions/3.12.1/bin
 KPEX_VERSION = "0.6.12"
 
 
-class KpexError(RuntimeError):
+class KpexError(ExtractError):
     pass
 
 
@@ -75,21 +75,37 @@ def kpex_extract(gds: Path, cell: str, rundir: Path, schematic: str) -> Extracte
     rundir.mkdir(parents=True, exist_ok=True)
     sch = rundir / f"{cell}.schematic.spice"
     sch.write_text(schematic)
+    for old in (rundir / "kpex").glob(f"*/{cell}_k25d_pex_netlist.spice"):
+        old.unlink()                  # a netlist left by an earlier run is never read as this one's
     env = {**os.environ, "PDK": "ihp-sg13g2"}
     p = subprocess.run([str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds),
                         "--schematic", str(sch), "--cell", cell, "--2.5D", "--mode", "CC",
                         "--threads", "1", "--out-dir", str(rundir / "kpex")],
                        capture_output=True, text=True, env=env, timeout=1800)
     (rundir / "kpex.log").write_text(p.stdout + p.stderr)
-    found = sorted((rundir / "kpex").glob(f"*/{cell}_k25d_pex_netlist.spice"))
-    if p.returncode != 0 or not found:
-        raise KpexError(f"kpex failed on {cell} (exit {p.returncode}); see {rundir}/kpex.log")
-    text = found[-1].read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)$", text, re.M | re.I)
-    if not m:
-        raise KpexError(f"{found[-1]}: no .subckt {cell}")
-    ports = m.group(1).replace("\n+", " ").split()
-    text = name_nets(schematic, text, ports)
+    raw, ports = read_kpex(rundir / "kpex", cell, p.returncode)
+    text = name_nets(schematic, raw, ports)
     out = rundir / f"{cell}.kpex.spice"
     out.write_text(text)
     return Extracted(cell, str(out), text, ports)
+
+
+def read_kpex(out_dir: Path, cell: str, returncode: int) -> tuple[str, list[str]]:
+    """(netlist text, ports) of kpex's finished run of `cell` into `out_dir` (kpex exited with
+    `returncode`; its log is kpex.log beside `out_dir`): exit code 0, one
+    <out_dir>/*/<cell>_k25d_pex_netlist.spice holding `.subckt <cell>` with devices and its
+    `.ends`; KpexError naming the reason otherwise."""
+    out_dir = Path(out_dir)
+    see = f"see {out_dir.parent / 'kpex.log'}"
+    if returncode != 0:
+        raise KpexError(f"kpex exited with code {returncode} on {cell}; {see}")
+    found = sorted(out_dir.glob(f"*/{cell}_k25d_pex_netlist.spice"))
+    if not found:
+        raise KpexError(f"kpex on {cell}: no netlist written (no {out_dir}/*/{cell}_k25d_pex_netlist.spice); {see}")
+    if len(found) > 1:
+        raise KpexError(f"kpex on {cell}: {len(found)} netlists {[str(f) for f in found]}, one expected")
+    try:
+        text = read_netlist(found[0], cell, f"kpex on {cell}", see)
+    except ExtractError as e:
+        raise KpexError(str(e)) from None
+    return text, subckt_ports(text, cell)
