@@ -6,7 +6,9 @@ Activ pieces outside the gates (Activ - GatPoly) carrying it. The claim is compu
 placement alone; the measurement reads the GDS: pieces are found with KLayout and named by the
 text that the drawing puts in each piece on the Activ drawing layer (1/0). DRC and the KLayout
 LVS deck read only polygons there; Magic reads such text as the name of the diffusion's net, so
-extracted netlists carry the schematic's internal names (X, Z, QI, ...)."""
+extracted netlists carry the schematic's internal names (X, Z, QI, ...). The drawing labels every
+source/drain piece, so a piece without a label fails the measurement (it would otherwise drop
+out of the distances unseen), named by the labelled pieces its wiring reaches."""
 import math
 
 import klayout.db as db
@@ -82,18 +84,54 @@ def _measure_in(ly, cell, tr, pairs, what) -> dict:
         if s.is_text():
             p = tr * db.Point(s.text.x, s.text.y)
             labels.append((s.text_string, p.x, p.y))
-    by = {}
+    channel = act & gate
+    by, unlabelled = {}, []
     for poly in sd.each():
         names = {n for n, x, y in labels if poly.inside(db.Point(x, y))}
         if len(names) > 1:
             raise ValueError(f"{what}: one diffusion piece carries labels {sorted(names)}")
+        if not names and not db.Region(poly).interacting(channel).is_empty():
+            unlabelled.append(poly)
         for n in names:
             by.setdefault(n, []).extend(
                 b.bbox() for b in db.Region(poly).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each())
+    problems = []
+    if unlabelled:
+        # the drawing labels every source/drain piece: one without its label would drop out of
+        # the measurement unseen, so it fails, named by the labelled pieces its wiring reaches
+        said = []
+        for poly in unlabelled:
+            c = poly.bbox().center()
+            nets = _nets_by_wiring(ly, cell, tr, sd, labels, poly)
+            said.append(f"{'/'.join(nets) or 'a net with no other labelled piece'} at ({c.x}, {c.y})")
+        problems.append(f"source/drain diffusion without its label: {'; '.join(said)}")
     missing = {n for p in pairs for n in p} - set(by)
     if missing:
-        raise ValueError(f"{what}: no labelled diffusion for {sorted(missing)}")
+        problems.append(f"no labelled diffusion for {sorted(missing)}")
+    if problems:
+        raise ValueError(f"{what}: {'; '.join(problems)}")
     return {f"{a}-{b}": _min_distance(by[a], by[b]) for a, b in pairs}
+
+
+WIRING = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+
+
+def _nets_by_wiring(ly, cell, tr, sd: db.Region, labels, piece: db.Polygon) -> list[str]:
+    """The labels of the source/drain pieces that `piece` reaches through the contacts, metals
+    and vias of `cell` (all in the coordinates of `tr`)."""
+    chain = [sd] + [db.Region(cell.begin_shapes_rec(ly.layer(*layer(n)))).transformed(tr).merged()
+                    for n in WIRING]
+    reached = [db.Region(piece)] + [db.Region() for _ in WIRING]
+    while True:                       # flood along sd - Cont - Metal1 - Via1 - Metal2 - ...
+        grown = []
+        for i, shapes in enumerate(chain):
+            seed = reached[i] + (reached[i - 1] if i else db.Region()) + \
+                (reached[i + 1] if i + 1 < len(chain) else db.Region())
+            grown.append(shapes.interacting(seed))
+        if [g.count() for g in grown] == [r.count() for r in reached]:
+            break
+        reached = [g.merged() for g in grown]
+    return sorted({n for n, x, y in labels if any(p.inside(db.Point(x, y)) for p in reached[0].each())})
 
 
 def measure_instances(gds, top: str, leaf: str, pairs) -> list[tuple[str, dict]]:
