@@ -105,7 +105,7 @@ def _run_once(gds, rundir, topcell, threads, retries, note="") -> DrcResult:
     (rundir / LOG).write_text((note + "\n" if note else "") + log
                               + f"{OWN}run_drc.py exited with code {p.returncode}\n")
     res = read_drc(rundir, p.returncode, log)
-    res.retries = retries
+    res.gds, res.retries = str(gds), retries
     return res
 
 
@@ -201,7 +201,7 @@ def _read_report(rundir: Path, where: str, top: str | None) -> dict:
     db = rdb.ReportDatabase("")
     try:
         db.load(str(path))
-    except RuntimeError as e:
+    except Exception as e:              # klayout raises RuntimeError on a garbled database
         raise DrcError(f"{where}: the report {path.name} is not a KLayout report database ({e})") from None
     cats = [c.name() for c in db.each_category()]
     if not cats:

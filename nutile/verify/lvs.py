@@ -82,7 +82,7 @@ def _lvsdb(rundir: Path, cell: str) -> tuple[bool, str]:
     lvs = db.LayoutVsSchematic()
     try:
         lvs.read(str(path))
-    except RuntimeError as e:
+    except Exception as e:              # klayout raises RuntimeError on a garbled database
         return False, f"the lvsdb {path.name} cannot be read ({str(e).splitlines()[0]})"
     xref = lvs.xref()
     if xref is None or lvs.netlist() is None or lvs.reference is None:
