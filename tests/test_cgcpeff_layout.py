@@ -26,23 +26,27 @@ def test_spacing_one_track_short_fails_the_check(cells_dir, tmp_path):
     claimed = json.loads((cells_dir / f"{CELL}.json").read_text())["storage_spacing_claimed_nm"]
     pairs = [tuple(k.split("-")) for k in claimed]
     assert measure(cells_dir / f"{CELL}.gds", CELL, pairs) == claimed
-    # write the diffusion of X one track nearer to QI than placed: one diffusion column (two grid
-    # columns) sideways, or one Metal1 track up/down, whichever lands clear of other diffusions
+    # write one diffusion piece of X one track nearer to QI than placed: one diffusion column (two
+    # grid columns) sideways, or one Metal1 track up/down, whichever lands clear of other
+    # diffusions. The piece leaves its place and takes its label along; the other pieces of X keep
+    # theirs (the check refuses a source/drain piece without its label).
     t = row()
     tries = [(2 * t.site_w, 0), (-2 * t.site_w, 0), (0, t.m1_pitch), (0, -t.m1_pitch)]
-    for dx, dy in tries:
+    ly, top = _load(cells_dir / f"{CELL}.gds")
+    x_labels = [(s.text.x, s.text.y) for s in top.shapes(ly.layer(*layer("Activ"))).each()
+                if s.is_text() and s.text_string == "X"]
+    for (x0, y0), (dx, dy) in ((p, d) for p in x_labels for d in tries):
         ly, top = _load(cells_dir / f"{CELL}.gds")
         act, gate = ly.layer(*layer("Activ")), ly.layer(*layer("GatPoly"))
         sd = (db.Region(top.shapes(act)) - db.Region(top.shapes(gate))).merged()
-        lab = {s.text_string: (s.text.x, s.text.y) for s in top.shapes(act).each() if s.is_text()}
-        x0, y0 = lab["X"]
         piece = sd.interacting(db.Region(db.Box(x0 - 1, y0 - 1, x0 + 1, y0 + 1)))
+        rest = db.Region(top.shapes(act)) - piece
         for s in list(top.shapes(act).each()):
-            if s.is_text() and s.text_string == "X":
+            if not s.is_text() or (s.text_string == "X" and (s.text.x, s.text.y) == (x0, y0)):
                 top.shapes(act).erase(s)
-        top.shapes(act).insert(piece.moved(dx, dy))
+        top.shapes(act).insert(rest + piece.moved(dx, dy))
         top.shapes(act).insert(db.Text("X", db.Trans(x0 + dx, y0 + dy)))
-        bad = tmp_path / f"bad_{dx}_{dy}.gds"
+        bad = tmp_path / f"bad_{x0}_{y0}_{dx}_{dy}.gds"
         write_gds(ly, bad)
         try:
             got = measure(bad, CELL, pairs)
