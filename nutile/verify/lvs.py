@@ -83,7 +83,7 @@ def _lvsdb(rundir: Path, cell: str) -> tuple[bool, str]:
     try:
         lvs.read(str(path))
     except Exception as e:              # klayout raises RuntimeError on a garbled database
-        return False, f"the lvsdb {path.name} cannot be read ({str(e).splitlines()[0]})"
+        return False, f"the lvsdb {path.name} cannot be read ({(str(e).splitlines() or [type(e).__name__])[0]})"
     xref = lvs.xref()
     if xref is None or lvs.netlist() is None or lvs.reference is None:
         return False, f"the lvsdb {path.name} holds no {'cross-reference' if xref is None else 'netlists'}"
