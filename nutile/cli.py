@@ -82,7 +82,8 @@ def cmd_column(args) -> int:
     t = time.time()
     drc = run_drc(gds, out / f"drc_N{args.n}")
     stages["drc_s"] = round(time.time() - t, 1)
-    say(f"DRC: {drc.total} errors {drc.errors or ''}; kit LVS (deep) ...")
+    say(f"DRC: {drc.total} errors {drc.errors or ''}"
+        f"{f' (after crashed run(s): {drc.retries})' if drc.retries else ''}; kit LVS (deep) ...")
     t = time.time()
     lvs = run_lvs(gds, gds.with_suffix(".cdl").read_text(), out / f"lvs_N{args.n}", gds.stem, run_mode="deep")
     stages["lvs_s"] = round(time.time() - t, 1)
@@ -97,7 +98,7 @@ def cmd_column(args) -> int:
     gds.with_suffix(".lef").write_text(lef)
     stages["lef_s"] = round(time.time() - t, 1)
     say(f"macro LEF {gds.with_suffix('.lef')}: {'checked against the GDS' if not bad else bad}")
-    rec.update(drc=drc.errors, drc_total=drc.total, lvs=lvs.status, spacing_ok=sp_ok, spacing=sp_msg,
+    rec.update(drc=drc.errors, drc_total=drc.total, drc_retries=drc.retries, lvs=lvs.status, spacing_ok=sp_ok, spacing=sp_msg,
                spacing_measured_nm={name: m for name, m in got}, lef=str(gds.with_suffix(".lef")),
                lef_problems=bad, stages=stages, total_s=round(time.time() - t0, 1))
     gds.with_suffix(".json").write_text(json.dumps(rec, indent=1, default=str) + "\n")

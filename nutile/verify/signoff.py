@@ -45,6 +45,7 @@ def signoff_cell(cell: str, d: Path, stages=STAGES) -> dict:
     if "drc" in stages:
         drc = run_drc(gds, work / "drc")
         res["drc"] = drc.errors
+        res["drc_retries"] = drc.retries          # a crash retried is written down, never hidden
         ok &= drc.clean
         stamp("drc")
     if "lvs" in stages:
@@ -118,7 +119,8 @@ def signoff(d: Path, cells=None, jobs: int = 2, stages=STAGES) -> int:
                 r = f.result()
                 said = []
                 if "drc" in r:
-                    said.append(f"DRC {sum(r['drc'].values())} errors")
+                    said.append(f"DRC {sum(r['drc'].values())} errors" +
+                                (f" (after {len(r['drc_retries'])} crashed run(s))" if r["drc_retries"] else ""))
                 if "lvs" in r:
                     said.append(f"LVS {r['lvs']['status']}")
                 if "pex" in r:
