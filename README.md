@@ -132,8 +132,31 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
 - planted damage, each caught: a Metal1 space below M1.b (DRC), the input's only contact
   removed (LVS), nand2's inputs swapped (LVS), the inner node of the clock buffer cut (LVS and
   simulation);
-- bad input: unknown device, width below the rule, a cell that cannot fit, no `PDK_ROOT`;
-- same inputs give a byte-identical GDS.
+- bad input: unknown device, width below the rule, a cell that cannot fit, no `PDK_ROOT`, a
+  `PDK_ROOT` without the kit's files (`nutile.pdk.KIT_FILES`; a made-up kit `nokit` among the cases);
+- same inputs give a byte-identical GDS;
+- a check that cannot run fails: every tool's run is split from the reading of what it left, and
+  the reader is fed damaged copies of a real run, each of which must fail with its reason named
+  (`tests/test_gates_verify.py`, `test_gates_sim.py`, `test_gates_views.py`): the kit's DRC (exit
+  code, crash lines and an unfinished table in the log, no / empty / truncated / non-XML report,
+  a maximal-deck count that the report does not hold, exit 1 with a clean report; one crash is run
+  again and written into the result as `retries`, a second fails), the kit's LVS (no or two
+  `Status` lines, no / empty / garbled lvsdb, a PASS log over a non-matching cross-reference, a
+  port paired with nothing), Magic and klayout-pex (no netlist, empty, no `.subckt`, no `.ends`, no
+  device), the functional check (iverilog prints nothing, too few rows, `x`; every vector compared
+  and counted), ngspice (non-zero exit or signal; a measurement failed, missing, `nan`, garbled,
+  printed twice with different values, or asking for a time past the `.tran` stop), waveform files
+  (missing, empty, a column short, cut mid-row, ending before the stop time), the storage-node
+  spacing (a diffusion label missing), the LEF reader (a MACRO or PIN missing, a garbled RECT, an
+  unknown statement), the Liberty reader (a table missing, a file cut anywhere, a row of the wrong
+  length, a non-number), the block's STA output (a worst-slack line, an ARC section or a Delay
+  line missing, `INF` slack) and its utilisation line;
+- no fault switch in the product: a bug a test plants in nutile's code is a patch under
+  `tests/patches/` (its first line says it is a deliberate test bug) applied by `tests/patching.py`
+  to a copy of `nutile/` and run from there (the column's swapped driver connection); damage to
+  GDS, netlists and Liberty is done by the tests on copies (`tests/liberty_damage.py` for the
+  halved delay); `tests/test_fault_machinery.py` finds no fault words in `nutile/` and checks that
+  every patch says what it is and still applies without fuzz.
 - no nutile cell is a kit cell: XOR of `Activ`, `GatPoly`, `Metal1` against every cell of the kit's
   `sg13g2_stdcell.gds`, aligned on prBoundary, R0/MX/MY/R180 (`tests/test_not_kit_copy.py`; a
   planted renamed and a mirrored kit cell must be found);
@@ -160,8 +183,9 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
 - the column: `nutile column -n N` for N = 1, 4, 8 (in parallel): every CP-SAT model OPTIMAL or
   FEASIBLE, kit DRC 0, LVS PASS (deep) against the column schematic composed from the leaf
   schematics, every flip-flop's storage-node spacing measured = claimed, macro LEF = GDS; planted:
-  a swapped routed connection fails LVS, a spacing claim one track long fails, a LEF pin moved one
-  track fails; a bit count outside 1..64 is refused; the PRBS decoder on made-up waveforms; the
+  a swapped routed connection (the patched copy) fails LVS, a spacing claim one track long fails, a LEF pin moved one
+  track fails (the column LEF holds one PIN per supply, its Metal4 pins and Metal5 trunks); a bit
+  count outside 1..64 is refused; the PRBS decoder on made-up waveforms; the
   N = 1 schematic column passes a 1 Gb/s PRBS7 run at tt (swapped data pair: no eye); the N = 8
   column extracted by Magic passes PRBS7 (8 x 31 bits) at the slice's claimed rate at tt and at ss;
 - the flip-flop's Liberty: CLK->Q at an off-grid point within 10 % (and a halved delay caught);
