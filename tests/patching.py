@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 PATCHES = Path(__file__).resolve().parent / "patches"
 
 
-def patched_copy(name: str, dest: Path) -> Path:
-    """nutile/ copied into `dest` with tests/patches/<name>.patch applied; returns `dest`."""
-    patch = PATCHES / f"{name}.patch"
+def patched_copy(name: str, dest: Path, patches: Path = PATCHES) -> Path:
+    """nutile/ copied into `dest` with <patches>/<name>.patch applied; returns `dest`."""
+    patch = Path(patches) / f"{name}.patch"
     head = patch.read_text().splitlines()[0]
     if not head.startswith("Deliberate test bug"):
         raise ValueError(f"{patch}: its first line must say it is a deliberate test bug")

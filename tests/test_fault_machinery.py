@@ -4,9 +4,6 @@ done by the test on a copy. These checks keep it so: nothing in nutile/ speaks o
 for tests, every patch says in its first line that it is a deliberate test bug and applies to
 today's nutile/, and the copy it makes is the one a child process imports."""
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
@@ -65,17 +62,9 @@ def test_patch_says_what_it_is_and_applies(name, tmp_path):
 def test_a_patch_without_its_head_is_refused(tmp_path):
     src = PATCHES / f"{PATCH_NAMES[0]}.patch"
     body = src.read_text()
-    bad = tmp_path / "patches"
-    bad.mkdir()
-    (bad / "x.patch").write_text(body[body.index("--- a/"):])
-    import patching
-    old = patching.PATCHES
-    patching.PATCHES = bad
-    try:
-        with pytest.raises(ValueError, match="deliberate test bug"):
-            patching.patched_copy("x", tmp_path / "copy")
-    finally:
-        patching.PATCHES = old
+    (tmp_path / "x.patch").write_text(body[body.index("--- a/"):])
+    with pytest.raises(ValueError, match="deliberate test bug"):
+        patched_copy("x", tmp_path / "copy", tmp_path)
 
 
 def test_a_patch_that_no_longer_applies_fails(tmp_path):
@@ -85,14 +74,6 @@ def test_a_patch_that_no_longer_applies_fails(tmp_path):
     lines = src.splitlines()
     k = next(i for i, l in enumerate(lines) if l.startswith(" ") and l.strip())
     lines[k] = " " + lines[k][1:] + "  # context that is not in nutile/"
-    bad = tmp_path / "patches"
-    bad.mkdir()
-    (bad / "x.patch").write_text("\n".join(lines) + "\n")
-    import patching
-    old = patching.PATCHES
-    patching.PATCHES = bad
-    try:
-        with pytest.raises(RuntimeError, match="does not apply"):
-            patching.patched_copy("x", tmp_path / "copy")
-    finally:
-        patching.PATCHES = old
+    (tmp_path / "x.patch").write_text("\n".join(lines) + "\n")
+    with pytest.raises(RuntimeError, match="does not apply"):
+        patched_copy("x", tmp_path / "copy", tmp_path)

@@ -1,7 +1,9 @@
 # nutile_cgcpeff_1 — schematic notes
 
-Clock-gated conditional-pulse-enhancement pulsed flip-flop, rebuilt from the prose of the source
-paper (refs `000_…`, sections on CPEFF and CGCPEFF; its figures are not available). Schematic:
+Clock-gated conditional-pulse-enhancement pulsed flip-flop, rebuilt from the prose of "Effect of
+clock gating in conditional pulse enhancement flip-flop for low power …" (section 2.2, Conditional
+pulse enhancement flip-flop, and section 3, Proposed design; the paper's figures are not in its
+text). Schematic:
 `nutile/netlists/nutile_cgcpeff_1.spice`; model: `nutile/cells/nutile_cgcpeff_1.v`; benches:
 `nutile/bench/ff.py`; measured figures: `reports/cgcpeff.md`.
 
