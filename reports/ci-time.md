@@ -1,6 +1,29 @@
 # CI time
 
-Latest: clean clone at c2ba9c0 (nothing skipped any more; review mends), same command: 154 passed, 0 skipped, 34m02.9s wall (budget 60 minutes; issue 13 asks for 30).
+Latest: clean clone at b18932e (issue 27: every tool gate fed damaged copies of a real run, planted
+bugs as patches applied to a copy), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1
+bash .ci/run`, nothing else running on those two cores: 358 passed, 0 skipped in 25m32s of pytest,
+26m02.4s wall (budget 60 minutes). An earlier clean-clone run this session at 4c56841 (the same code
+but for the fault-machinery test refactor, docs and README): 358 passed in 20m20s of pytest, 20m49.6s
+wall (the Liberty regeneration 244 s there, 316 s in the later run; the slowest stages of the later
+run below). The same tests took about 5 minutes longer in the later run; why was not found.
+
+```
+316.49s setup    tests/test_views.py::test_liberty_regenerates_byte_identical[tt]
+191.84s setup    tests/test_block.py::test_block_routes_and_signs_off
+167.56s call     tests/test_column_tiling.py::test_column_transient_schematic_and_extracted
+111.89s call     tests/test_block.py::test_block_routes_and_signs_off
+108.66s setup    tests/test_column_tiling.py::test_column_command_signs_off[1]
+105.55s setup    tests/test_signoff.py::test_drc_clean[nutile_inv_1]
+102.74s setup    tests/test_cml_layout.py::test_drc_clean[nutile_cml2cmos_1]
+49.11s setup    tests/test_cgcpeff_layout.py::test_kpex_extraction_names_nets_and_works_at_tt_and_ss
+35.40s call     tests/test_signoff.py::test_abutment_array
+28.09s call     tests/test_column_tiling.py::test_wired_column_drc_clean_and_lvs_pass
+```
+
+## Previous
+
+Previous latest: clean clone at c2ba9c0 (nothing skipped any more; review mends), same command: 154 passed, 0 skipped, 34m02.9s wall (budget 60 minutes; issue 13 asks for 30).
 
 Before it: clean clone at e61256e (issue 13: characterisation with error-controlled time steps,
 parallel setup/hold sweeps and a shared history), `git clone . $T && cd $T && time HOME=$(mktemp -d)
