@@ -157,16 +157,16 @@ Z width is measured at 50 % VDD; a pulse that stays below it is reported as "< 5
 
 def kit_extracted(workdir: Path) -> ff.Dut:
     """sg13g2_dfrbp_1 extracted by Magic from the kit's GDS (read in place, extracted under build/),
-    its latch nets found from the kit netlist by connectivity (nutile.bench.seu.match_nets)."""
-    from nutile.bench.seu import kit_gds, kit_text, match_nets
+    its latch nets found from the kit netlist by connectivity (nutile.bench.seu.matched_nodes:
+    every latch net matched uniquely, in an extraction that is the kit's circuit, or ValueError)."""
+    from nutile.bench.seu import devices, kit_gds, kit_text, matched_nodes
     from nutile.verify.extract import magic_extract
     ex = magic_extract(kit_gds(), "sg13g2_dfrbp_1", Path(workdir))
     kit = kit_text()
     kports = tuple(kit.splitlines()[0].split()[2:])
-    m = match_nets(kit, ex.text, kports)
-    state = tuple((m[n], pol) for n, pol in ff.kit_dfrbp().state if n in m)
-    if len(state) != len(ff.kit_dfrbp().state):
-        raise RuntimeError("extracted sg13g2_dfrbp_1: latch nets not all matched to the kit netlist")
+    latch = ff.kit_dfrbp().state
+    nodes = matched_nodes(devices(kit), devices(ex.text), kports, [(n, n) for n, _ in latch])
+    state = tuple((net, pol) for (_, net), (_, pol) in zip(nodes, latch))
     return ff.Dut("sg13g2_dfrbp_1", ff.to_ngspice(ex.text), tuple(ex.ports), None,
                   ff.count_transistors(ex.text), state)
 

@@ -212,11 +212,6 @@ def devices(text: str):
     return out
 
 
-def match_nets(ref: str, ext: str, ports, rounds=10) -> dict:
-    """Map nets of netlist `ref` to nets of `ext` by connectivity (match_devices on their MOS)."""
-    return match_devices(devices(ref), devices(ext), ports, rounds)
-
-
 def match_devices(ref_devs, ext_devs, ports, rounds=10) -> dict:
     """Map nets of device list `ref_devs` to those of `ext_devs` ((model, d, g, s) each): both
     start labelled by port name (others unknown) and every round a net's label becomes its old

@@ -185,7 +185,7 @@ def parse_sta(stdout: str, arcs_asked: list[tuple[str, str, str, str]]) -> dict:
             "unannotated": sorted(f"{inst}/{i}->{o}" for (inst, _, i, o), d in arcs.items() if d is None)}
 
 
-def sta(work: Path, cells: list[str]) -> dict:
+def sta(work: Path) -> dict:
     """OpenSTA on the routed netlist with nutile's typ Liberty and the kit's, with the routed
     SPEF: see sta_script and parse_sta."""
     res = results(work)
@@ -229,7 +229,7 @@ def run(cells_dir: Path, out: Path) -> dict:
     lvs = run_lvs(gds, lvs_netlist(out), out / "lvs", DESIGN, run_mode="deep")
     stages["signoff_lvs"] = round(time.time() - t)
     _progress("OpenSTA with nutile's Liberty")
-    timing = sta(out, cells)
+    timing = sta(out)
     return {"cells": cell_usage(out), "drc": drc.errors, "drc_total": drc.total, "drc_retries": drc.retries,
             "lvs": lvs.status, "lvs_detail": lvs.detail, "timing": timing, "stages_s": stages,
             "area": area(out), "total_s": round(time.time() - t0)}
