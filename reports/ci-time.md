@@ -1,6 +1,11 @@
 # CI time
 
-Latest: clean clone at b18932e (issue 27: every tool gate fed damaged copies of a real run, planted
+Latest: clean clone at a81cb88 (the review of issue 27's change: the kit's latch nets of the
+flip-flop report named through seu.matched_nodes), same command, nothing else running: 358 passed,
+0 skipped in 28m40s of pytest, 29m18.4s wall (budget 60 minutes); the block 263 s + 151 s, the column
+transient 166 s.
+
+Before it: clean clone at b18932e (issue 27: every tool gate fed damaged copies of a real run, planted
 bugs as patches applied to a copy), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1
 bash .ci/run`, nothing else running on those two cores: 358 passed, 0 skipped in 25m32s of pytest,
 26m02.4s wall (budget 60 minutes). An earlier clean-clone run this session at 4c56841 (the same code
