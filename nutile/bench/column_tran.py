@@ -4,7 +4,7 @@ seeds), the N CML outputs decoded and compared bit for bit with the inputs one c
 Extraction: the column GDS flattened (leaf labels dropped, except the supplies, so that Magic
 names no two nets alike; the column's own Metal4 port labels stay), extracted by Magic with every
 coupling capacitance, resistor bodies folded onto their heads (nutile.verify.pexres), wrapped with
-the hand-written column schematic's port order.
+the port order of the column schematic (composed from the leaf schematics by `column_netlist`).
 
 Stimulus: CML levels and edges of nutile/column/spec.py; clock rising edges at the column's
 specified sampling phase (spec.CLK_PHASE of each input bit; --phase to move them), ENABLE low (active), IREF from the spec, 50 fF on every output.

@@ -1,7 +1,8 @@
 """reports/cgcpeff.md: CGCPEFF beside the kit's sg13g2_dfrbp_1, from the benches in ff.py.
 
-Every figure is measured here, except the column of the source paper's 90 nm / 1.5 V results,
-which is shown for comparison only (never a pass mark). A failed run prints FAILED.
+Every figure is measured here, except the column of the paper's 1.5 V figures ("Effect of clock gating in
+conditional pulse enhancement flip-flop for low power …", section 4, Table 1 and Table 2), which
+is shown for comparison only, never as a pass mark. A failed run prints FAILED with its error.
 """
 import re
 import sys
@@ -12,7 +13,7 @@ from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError
 from nutile.pdk import stdcell
 
-# Source paper, Table 1 / Table 2 / results text, CGCPEFF column (90 nm, 1.5 V, 500 MHz, 298 K)
+# the paper's 1.5 V figures (section 4: Table 1, Table 2 and the text), CGCPEFF column (1.5 V, 500 MHz, 298 K)
 PAPER = {
     "transistors": "21", "area": "335.87", "dq": "350.32", "clkq": "151.04",
     "setup": "-129.60", "hold": "277.90", "p_active": "58.36", "p_sleep": "0.930",
@@ -27,9 +28,15 @@ def kit_area_um2(cell="sg13g2_dfrbp_1") -> float:
     return float(m.group(1)) * float(m.group(2))
 
 
+def _fail(e) -> str:
+    """A failed run in a table cell: FAILED with its error, shortened."""
+    reason = " ".join(str(e).split()).replace("|", "/")
+    return f"FAILED ({reason[:160]})"
+
+
 def _f(v, scale, fmt="{:.1f}"):
     if isinstance(v, SimError):
-        return "FAILED"
+        return _fail(v)
     if v is None:
         return "—"
     return fmt.format(v * scale)
@@ -55,8 +62,11 @@ def _power(p, part="total"):
 def _leak(r):
     lk = r.get("leakage") or {}
     vals = [lk.get(s) for s in ((0, 0), (0, 1), (1, 0), (1, 1))]
-    if any(isinstance(v, SimError) for v in vals) or not vals or None in vals:
-        return "FAILED" if vals else "—"
+    err = next((v for v in vals if isinstance(v, SimError)), None)
+    if err is not None:
+        return _fail(err)
+    if None in vals:
+        return "FAILED (a leakage state was not measured)"
     return " / ".join(f"{v * 1e9:.2f}" for v in vals) + f" (avg {sum(vals) / 4 * 1e9:.2f})"
 
 
@@ -65,15 +75,18 @@ def _z(r, case):
     if z is None:
         return "n/a (no pulse node)"
     if isinstance(z, SimError):
-        return "FAILED"
+        return _fail(z)
     w = z[f"width_{case}"]
     return f"{z[f'height_{case}'] * 1e3:.0f} mV / " + (f"{w * 1e12:.0f} ps" if w else "< 50 % VDD")
 
 
 def _pdp(r):
     p, d = _power(r.get("active_a0.5")), _worst(r, "dq")
-    if isinstance(p, SimError) or isinstance(d, SimError) or p is None or d is None:
-        return "FAILED"
+    for v in (p, d):
+        if isinstance(v, SimError):
+            return _fail(v)
+    if p is None or d is None:
+        return "FAILED (" + ("power" if p is None else "D→Q delay") + " not measured)"
     return f"{p * d * 1e15:.2f}"
 
 
@@ -83,7 +96,7 @@ def rows(r, dut_transistors, area):
         return None
     fn = r["function"]
     return [
-        ("function (every transition, gating)", "FAILED" if isinstance(fn, SimError)
+        ("function (every transition, gating)", _fail(fn) if isinstance(fn, SimError)
          else ("pass" if fn["pass"] else "FAIL: " + "; ".join(fn["errors"][:3]))),
         ("transistors", str(dut_transistors)),
         ("area (µm²)", f"{area:.2f}" if area else "— (from layout)"),
@@ -118,7 +131,7 @@ def table(corner, cg, kit, post, cg_dut, kit_dut, post_dut, area_um2, kpost=None
             "| quantity | CGCPEFF schematic | CGCPEFF post-extraction (Magic) | "
             "CGCPEFF post-extraction (klayout-pex 2.5D, CC) | sg13g2_dfrbp_1 | "
             "sg13g2_dfrbp_1 post-extraction (Magic, kit GDS) | "
-            "paper CGCPEFF 90 nm, 1.5 V (for comparison only) |\n|---|---|---|---|---|---|---|\n")
+            "the paper's 1.5 V figures, CGCPEFF (for comparison only) |\n|---|---|---|---|---|---|---|\n")
     a = rows(cg, cg_dut.transistors, area_um2)
     b = rows(kit, kit_dut.transistors, kit_area_um2())
     p = rows(post, post_dut.transistors, area_um2) if post else None

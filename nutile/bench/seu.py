@@ -27,7 +27,8 @@ other side of VDD/2 than v; the strike-free run must leave Q right, or the bench
 Search: Q = 0 must not upset, Q = QMAX is tried next (no upset: reported "no upset <= QMAX"),
 then bisection until the bracket is within 1 % or 0.1 fC (the larger); the result is the upper end
 (smallest charge seen to upset). Bisection assumes the upset is monotone in the charge.
-Any run that fails or does not converge marks the whole point "no convergence" (never a number).
+Any run that fails (ngspice exits non-zero, does not converge, a measurement missing) marks the whole
+point "failed", with the run's error kept beside it (never a number).
 """
 import hashlib
 import json
@@ -140,7 +141,7 @@ def bisect(upset, qmax=QMAX):
 
 
 def qcrit(dut, net, corner, case, v, t_strike, rundir, extra="") -> dict:
-    """One point: {"q": fC | None, "status": ok | no upset | no convergence, "dir", "runs"}."""
+    """One point: {"q": fC | None, "status": ok | no upset | failed, "dir", "runs"}."""
     vdd, runs = CORNERS[corner].vdd, [0]
 
     def sim(q, down):
@@ -154,7 +155,7 @@ def qcrit(dut, net, corner, case, v, t_strike, rundir, extra="") -> dict:
         down = r0["vn"] > vdd / 2
         q = bisect(lambda q: (sim(q, down)["qobs"] > vdd / 2) != bool(v))
     except SimError as e:
-        return {"q": None, "status": "no convergence", "error": str(e)[:300], "runs": runs[0]}
+        return {"q": None, "status": "failed", "error": str(e)[:300], "runs": runs[0]}
     return {"q": None if q is None else q * 1e15, "status": "ok" if q is not None else "no upset",
             "dir": "down" if down else "up", "runs": runs[0]}
 
@@ -314,13 +315,13 @@ def _call(fn, *args):
     try:
         return fn(*args)
     except SimError as e:
-        return {"q": None, "status": "no convergence", "error": str(e)[:300]}
+        return {"q": None, "status": "failed", "error": str(e)[:300]}
 
 
 def _pool(jobs: dict, cache: dict, cache_path: Path, label: str, workers=None):
-    # "no convergence" is retried on a rerun: a killed run (Ctrl-C) fails the same way
+    # "failed" is retried on a rerun: a killed run (Ctrl-C) fails the same way
     todo = {k: j for k, j in jobs.items()
-            if k not in cache or (isinstance(cache[k], dict) and cache[k]["status"] == "no convergence")}
+            if k not in cache or (isinstance(cache[k], dict) and cache[k]["status"] == "failed")}
     if not todo:
         return
     with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 2) as ex:
@@ -340,7 +341,7 @@ def _times(t, case, corner, v, rundir):
     try:
         return strikes(t, case, corner, v, rundir)
     except SimError as e:
-        return {"status": "no convergence", "error": str(e)[:300]}
+        return {"status": "failed", "error": str(e)[:300]}
 
 
 def run_all(ts: list[Target] | None = None, corners=SIGNOFF, workers=None) -> list[dict]:
@@ -374,11 +375,12 @@ def run_all(ts: list[Target] | None = None, corners=SIGNOFF, workers=None) -> li
 
 
 def aggregate(row: dict, cache: dict) -> dict:
-    """Minimum over the strike times of a case; any unconverged strike time: no convergence."""
+    """Minimum over the strike times of a case; any failed strike time: failed."""
     res = [cache[k] for k in row.pop("keys")]
     err = row.pop("times_error")
-    if err or any(r["status"] == "no convergence" for r in res):
-        row.update(q=None, status="no convergence")
+    failed = [r.get("error", "") for r in res if r["status"] == "failed"]
+    if err or failed:
+        row.update(q=None, status="failed", error=str(err) if err else failed[0])
     elif all(r["status"] == "no upset" for r in res):
         row.update(q=None, status="no upset")
     else:

@@ -35,6 +35,8 @@ def main(d="build/cells", out="reports/cgcpeff.md"):
         lines.append(f"| {k} | {v} | {sp['measured_nm'].get(k)} |")
     with open(path, "a") as f:
         f.write("\n".join(lines) + "\n")
+    from nutile import provenance
+    provenance.stamp(Path(path), "reports/cgcpeff.md")
     print(f"wrote {path}", file=sys.stderr)
 
 

@@ -1,4 +1,4 @@
-"""Column composition (first part of issue 5): the leaf cells stacked row by row on the kit row
+"""Column composition: the leaf cells stacked row by row on the kit row
 pitch, each row's cell placed along x by CP-SAT, rows alternately mirrored so neighbouring rows
 share their rail (VDD with VDD, VSS with VSS), continuous Metal1 rails across the column width.
 

@@ -1,4 +1,4 @@
-"""Column router (issue 5, wiring): every column net gets one Metal5 vertical trunk at a column
+"""Column router (the wiring): every column net gets one Metal5 vertical trunk at a column
 (0.48 um pitch, on the site centres) and, per terminal, a Metal4 horizontal stub on a row track
 (0.42 um pitch, the cells' own Metal1 track grid) from the terminal's pin-access stack to the trunk.
 

@@ -1,4 +1,4 @@
-"""Hand-composed column schematic (issue 5): the leaf schematics plus one X instance per leaf row,
+"""The column schematic, composed from the leaf schematics by `column_netlist`: the leaf schematics plus one X instance per leaf row,
 wired as the column is: converter OUT -> flop D, flop Q/QN -> driver A/AN, the bias cell's BIAS to
 every converter, driver and the clock entry, the clock entry's CLK (net CLKE) to the clock driver, the driver's X (net CLK) to every flop CLK, ENABLE to
 every flop. Ports: DINP<k> DINN<k> DOUTP<k> DOUTN<k> per bit k (written DINP0 ..), CKP CKN, IREF,

@@ -1,4 +1,4 @@
-"""Hand-written transistor schematics: the LVS reference and the pre-layout simulation netlist.
+"""Transistor schematics, written as source and never derived from the layout: the LVS reference and the pre-layout simulation netlist.
 
 Source format (one file per cell, `<cell>.spice`): a CDL-style `.subckt` whose transistor lines
 start with `M` (`MN1 d g s b sg13_lv_nmos w=0.50u l=0.13u`) and resistors with `R`

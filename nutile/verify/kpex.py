@@ -3,8 +3,9 @@
 kpex runs the kit's KLayout LVS for connectivity and then its 2.5D capacitance engine
 (`--2.5D --mode CC`: every ground and coupling capacitance, no resistors; its RC mode left
 broken supply nodes on a kit cell). It needs Python 3.12, so it lives in a venv of its own under
-build/ (created on first use, pinned version). Its netlist numbers the internal nets ($7, $15 ...):
-they are named back from the hand-written schematic by connectivity (nutile.bench.seu.match_devices
+build/ (created on first use, pinned version, from the Python 3.12 that
+`nutile.tools.findpy` finds). Its netlist numbers the internal nets ($7, $15 ...):
+they are named back from the schematic by connectivity (nutile.bench.seu.match_devices
 on the MOS devices, parallel fingers merged), so benches can probe Z, X, QI ... as on Magic's.
 """
 import os
@@ -13,11 +14,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from nutile.tools.findpy import find_python312
 from nutile.verify.extract import ExtractError, Extracted, read_netlist, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[2]
 VENV = ROOT / "build" / "kpex-venv"
-PYTHON312 = os.environ.get("NUTILE_PYTHON312", "/root/.pyenv/versions/3.12.1/bin/python")
 KPEX_VERSION = "0.6.12"
 
 
@@ -30,10 +31,12 @@ def kpex_exe() -> Path:
     exe = VENV / "bin" / "kpex"
     if exe.exists():
         return exe
-    if not Path(PYTHON312).exists():
-        raise KpexError(f"klayout-pex needs Python 3.12: {PYTHON312} not found (set NUTILE_PYTHON312)")
-    print(f"[kpex] creating {VENV} with klayout-pex {KPEX_VERSION}", file=sys.stderr, flush=True)
-    subprocess.run([PYTHON312, "-m", "venv", str(VENV)], check=True)
+    try:
+        python312 = find_python312()
+    except LookupError as e:
+        raise KpexError(f"klayout-pex needs Python 3.12: {e}") from None
+    print(f"[kpex] creating {VENV} with klayout-pex {KPEX_VERSION} ({python312})", file=sys.stderr, flush=True)
+    subprocess.run([python312, "-m", "venv", str(VENV)], check=True)
     subprocess.run([str(VENV / "bin" / "pip"), "install", "-q", f"klayout-pex=={KPEX_VERSION}"], check=True)
     return exe
 

@@ -1,4 +1,4 @@
-"""The kit's KLayout LVS (run_lvs.py) of one GDS against its hand-written schematic.
+"""The kit's KLayout LVS (run_lvs.py) of one GDS against its schematic (written as source, never derived from the layout).
 
 run_lvs.py exits 0 whether the netlists match or not (it exits non-zero only when its klayout
 process fails), so the verdict is read from what the run left, by `read_lvs`, apart from running

@@ -1,5 +1,5 @@
 """Sign-off of every built row cell, one process per cell: kit DRC, kit LVS against the
-hand-written schematic, Magic extraction, ngspice on the extraction at tt and ss against the
+schematic (written as source), Magic extraction, ngspice on the extraction at tt and ss against the
 Verilog model, and the delay of one arc beside the kit's cell of the same function.
 Results land in DIR/<cell>.signoff.json; the abutment array is checked by nutile.verify.abut."""
 import json

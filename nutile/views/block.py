@@ -308,7 +308,9 @@ def main(argv=None) -> int:
     r = run(Path(a.cells).resolve(), out)
     text = report(r)
     if a.report:
+        from nutile import provenance
         Path(a.report).write_text(text)
+        provenance.stamp(Path(a.report), "reports/block.md")
     print(text)
     ok = r["drc_total"] == 0 and r["lvs"] == "PASS" and not r["timing"]["unannotated"]
     return 0 if ok else 1

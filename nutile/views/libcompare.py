@@ -93,6 +93,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     p = Path(a.to)
     p.write_text(merge(p.read_text() if p.exists() else "", section()))
+    from nutile import provenance
+    provenance.stamp(p, "reports/cells.md")
     print(f"wrote the Liberty section of {p}")
     return 0
 
