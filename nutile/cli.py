@@ -1,4 +1,5 @@
-"""nutile command line: `nutile cells -o DIR`, `nutile signoff -o DIR`, `nutile column -n N -o DIR`."""
+"""nutile command line: `nutile cells -o DIR`, `nutile signoff -o DIR`, `nutile column -n N -o DIR`,
+`nutile targets`."""
 import argparse
 import json
 import sys
@@ -125,6 +126,9 @@ def main(argv=None) -> int:
     r.add_argument("-o", "--out", default="build/cells")
     r.add_argument("--to", default="reports/cells.md")
     r.set_defaults(fn=cmd_report)
+    g = sub.add_parser("targets", help="the list of figures not yet met and of cells, features and "
+                                      "faults not yet built")
+    g.set_defaults(fn=lambda args: __import__("nutile.targets", fromlist=["main"]).main([]))
     c = sub.add_parser("column", help="tile and wire the N-bit column, then DRC and LVS it")
     c.add_argument("-n", type=int, default=4)
     c.add_argument("--cells", default="build/cells")

@@ -94,6 +94,12 @@ CLK_EDGE_MAX = 250e-12
 ENDCAP_C_MIN = 100e-15                   # F between VDD and VSS, at least (schematic: 151 fF tt)
 ENDCAP_LEAK_MAX = 20e-9                  # A from VDD to VSS, at most (schematic: 2.2 nA tt)
 
+# ---- particle strikes ------------------------------------------------------------------------
+# The slice's flip-flop is to survive strikes at least as well as the kit's sg13g2_dfrbp_1: its
+# smallest critical charge (over nodes, stored values and strike times; reports/seu.md) divided by
+# the kit flip-flop's, per netlist (schematic, Magic extraction), case and corner, at least this.
+QCRIT_RATIO_MIN = 1.0
+
 # ---- link ----------------------------------------------------------------------------------
 TARGET_RATE = 2.5e9                      # bit/s, must pass at ss
 RATES = (0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9)   # searched for the max rate

@@ -1,0 +1,442 @@
+"""`nutile targets`: the one list of what nutile has not yet met or built.
+
+Two kinds of row:
+- a *figure* not yet met: its name, the specification's value, the value measured (read here
+  from the committed report or view that holds it, never typed a second time), the command that
+  measures it and the document that explains it. Each figure is judged every time the list is
+  made, so a figure that becomes met leaves the list by itself, and one that a report stops
+  holding (a section or row missing, a number garbled) is an error, not a pass;
+- a *cell, feature or fault* of the mission not yet built: what the mission asks, the state now,
+  and the artefact whose existence means it is built. The list is declared here; the artefact is
+  looked for every time, and a row whose artefact exists (a cell laid out and signed off in
+  reports/cells.md, a report or test file written) is an error until the row is removed, so the
+  list cannot go stale.
+
+A report that claims as met a figure the list holds (its own verdict column says pass where its
+numbers do not) is an error too.
+
+    nutile targets            # print the list; exit 0 when everything could be read and judged
+
+The package version carries `.dev` while the list holds a row (`check_version`).
+"""
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from nutile.pdk import PdkError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class TargetError(RuntimeError):
+    """A figure that cannot be read or judged, a report that contradicts the list, or a row whose
+    feature is built."""
+
+
+@dataclass(frozen=True)
+class Row:
+    kind: str          # figure | cell | feature | fault
+    name: str
+    spec: str          # the specification's value (figures) or what the mission asks
+    measured: str      # the value measured now (figures) or the state now
+    command: str       # the command that measures or builds it
+    doc: str           # where it is explained
+
+
+# ---- reading the committed reports -----------------------------------------------------------
+
+def _read(root: Path, rel: str) -> str:
+    p = root / rel
+    if not p.is_file():
+        raise TargetError(f"{rel} does not exist: the figure it holds cannot be judged")
+    return p.read_text()
+
+
+def _section(text: str, heading: str, rel: str) -> str:
+    """The text under the markdown heading (up to the next heading of any level)."""
+    hits = [m for m in re.finditer(r"^(#+) (.*)$", text, re.M) if m.group(2).strip() == heading]
+    if len(hits) != 1:
+        raise TargetError(f"{rel}: {len(hits)} sections headed {heading!r}, one expected")
+    start = hits[0].end()
+    nxt = re.search(r"^#+ ", text[start:], re.M)
+    return text[start:start + nxt.start()] if nxt else text[start:]
+
+
+def _table(section: str, header: list[str], rel: str, what: str) -> list[list[str]]:
+    """Rows of the one markdown table in `section` whose header is `header` (cells stripped)."""
+    lines = [l.strip() for l in section.splitlines()]
+    want = "| " + " | ".join(header) + " |"
+    idx = [i for i, l in enumerate(lines) if l == want]
+    if len(idx) != 1:
+        raise TargetError(f"{rel}: {what}: {len(idx)} tables headed {want!r}, one expected")
+    i = idx[0] + 1
+    if i >= len(lines) or not re.fullmatch(r"\|(\s*-+\s*\|)+", lines[i]):
+        raise TargetError(f"{rel}: {what}: the table has no separator line")
+    rows = []
+    for l in lines[i + 1:]:
+        if not l.startswith("|"):
+            break
+        cells = [c.strip() for c in l.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise TargetError(f"{rel}: {what}: row {l!r} has {len(cells)} cells, the header {len(header)}")
+        rows.append(cells)
+    if not rows:
+        raise TargetError(f"{rel}: {what}: the table has no rows")
+    return rows
+
+
+def _rate(cell: str, rel: str) -> float:
+    """'0.75 Gb/s', 'none', '1 Gb/s (next rate FAILED to simulate)' -> bit/s."""
+    m = re.fullmatch(r"(none|([0-9.]+) Gb/s)( \(next rate FAILED to simulate\))?", cell)
+    if not m:
+        raise TargetError(f"{rel}: rate {cell!r} is not 'N Gb/s' or 'none'")
+    return 0.0 if m.group(1) == "none" else float(m.group(2)) * 1e9
+
+
+# ---- figures ---------------------------------------------------------------------------------
+
+CML = "reports/cml.md"
+SEU = "reports/seu.md"
+CHAR_TIME = "reports/char-time.md"
+LIBS = {"typ": "views/nutile_typ_1p20V_25C.lib", "slow": "views/nutile_slow_1p08V_125C.lib",
+        "fast": "views/nutile_fast_1p32V_m40C.lib"}
+FF = "nutile_cgcpeff_1"
+KIT_FF = "sg13g2_dfrbp_1"
+SLICE_CHAIN = ("Chain (the slice: its own flip-flop, ENABLE low): CML data -> nutile_cml2cmos_1 -> "
+               "nutile_cgcpeff_1 (CLK from nutile_cml_clkentry and nutile_clkdrv_20) -> nutile_cmos2cml_1")
+
+
+def link_rate(root: Path = ROOT) -> list[Row]:
+    """spec.TARGET_RATE against the post-extraction slice chain's highest passing rate, per
+    sign-off corner (reports/cml.md); the chain table's own pass column at the target rate must
+    agree."""
+    from nutile.column import spec
+    text = _read(root, CML)
+    claimed = _table(_section(text, "Claimed rate of the slice (post-extraction)", CML),
+                     ["corner", "slice (nutile_cgcpeff_1)", "CML cells with sg13g2_dfrbp_1", "limited by"],
+                     CML, "claimed rate")
+    chain = _table(_section(text, SLICE_CHAIN, CML),
+                   ["corner", "rate", "errors pre", "eye height pre [mV]", "eye width pre [UI]", "pass pre",
+                    "errors post", "eye height post [mV]", "eye width post [UI]", "pass post"], CML, "slice chain")
+    target = spec.TARGET_RATE
+    rows = []
+    for corner in ("tt", "ss"):
+        got = [r for r in claimed if r[0] == corner]
+        if len(got) != 1:
+            raise TargetError(f"{CML}: claimed rate: {len(got)} rows for corner {corner}, one expected")
+        rate = _rate(got[0][1], CML)
+        at = [r for r in chain if r[0] == corner and r[1] == f"{target / 1e9:g} Gb/s"]
+        if len(at) != 1:
+            raise TargetError(f"{CML}: slice chain: {len(at)} rows at {corner} {target / 1e9:g} Gb/s, one expected")
+        says_pass = at[0][9] == "yes"
+        if rate >= target and not says_pass or says_pass and rate < target:
+            raise TargetError(f"{CML}: the slice chain at {corner} {target / 1e9:g} Gb/s says pass post "
+                              f"{at[0][9]!r} while the claimed rate is {rate / 1e9:g} Gb/s: the report "
+                              "contradicts itself")
+        if rate < target:
+            why = at[0][6] if at[0][6].startswith("FAILED") else f"{at[0][6]} bit errors, eye {at[0][8]} UI"
+            rows.append(Row("figure", f"link rate, slice after extraction, {corner}",
+                            f"{target / 1e9:g} Gb/s (spec.TARGET_RATE)",
+                            f"{rate / 1e9:g} Gb/s; at {target / 1e9:g} Gb/s: {why}",
+                            "make cml-report", f"{CML}; docs/cgcpeff.md (what limits the clock rate)"))
+    return rows
+
+
+def _ff_clk_cap_ff(text: str) -> float:
+    from nutile.views.liberty import pin_attr
+    return float(pin_attr(text, FF, "CLK", "capacitance")) * 1e3       # pF -> fF
+
+
+def clk_pin_cap(root: Path = ROOT) -> list[Row]:
+    """The flip-flop's Liberty CLK capacitance against spec.CLK_PIN_C (the charge it draws per
+    edge over VDD), within 10 %, at typ and slow (the corners spec.CLK_PIN_C was measured at)."""
+    from nutile.column import spec
+    want = spec.CLK_PIN_C * 1e15
+    rows = []
+    for corner in ("typ", "slow"):
+        got = _ff_clk_cap_ff(_read(root, LIBS[corner]))
+        if abs(got - want) > 0.10 * want:
+            rows.append(Row("figure", f"{FF} CLK pin capacitance in the Liberty, {corner}",
+                            f"{want:g} fF within 10 % (spec.CLK_PIN_C: charge per CLK edge over VDD)",
+                            f"{got:.2f} fF ({LIBS[corner]})", "make char", "nutile/column/spec.py (CLK_PIN_C)"))
+    return rows
+
+
+def _constraint_dims(text: str, cell: str) -> dict[tuple[str, str, str], tuple[int, int]]:
+    """{(pin, timing_type, rise|fall): (len index_1, len index_2)} of every setup/hold table."""
+    from nutile.views.liberty import _block, _own, _parse_table, cell_block
+    cb = cell_block(text, cell)
+    out = {}
+    for pm in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)", _own(cb)):
+        pb, _ = _block(cb, pm.end())
+        for tm in re.finditer(r"\btiming\s*\(\s*\)", _own(pb)):
+            tb, _ = _block(pb, tm.end())
+            own = _own(tb)
+            tt = re.search(r"timing_type\s*:\s*\"?(\w+)\"?\s*;", own)
+            if not tt or not tt.group(1).startswith(("setup", "hold")):
+                continue
+            for km in re.finditer(r"\b(rise|fall)_constraint\s*\([^)]*\)", own):
+                i1, i2, _v = _parse_table(_block(tb, km.end())[0], f"{cell}/{pm.group(1)} {tt.group(1)}")
+                out[(pm.group(1), tt.group(1), km.group(1))] = (len(i1), 1 if i2 is None else len(i2))
+    return out
+
+
+def constraint_tables(root: Path = ROOT) -> list[Row]:
+    """Setup and hold of the flip-flop as tables as large as the kit's flip-flop's (its
+    constraint template, read from the kit's Liberty), at every corner."""
+    from nutile.pdk import stdcell
+    kit = _constraint_dims(stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib").read_text(), KIT_FF)
+    if not kit:
+        raise TargetError(f"the kit's Liberty holds no setup/hold table for {KIT_FF}")
+    want = max(kit.values())
+    rows = []
+    for corner, rel in LIBS.items():
+        dims = _constraint_dims(_read(root, rel), FF)
+        if not dims:
+            raise TargetError(f"{rel}: {FF} has no setup/hold table")
+        small = sorted({f"{a}x{b}" for a, b in dims.values() if a < want[0] or b < want[1]})
+        if small:
+            rows.append(Row("figure", f"{FF} setup/hold tables, {corner}",
+                            f"{want[0]}x{want[1]} over CLK and data slew (the kit's {KIT_FF})",
+                            f"{', '.join(small)} ({rel})", "make char", "README (Characterisation)"))
+    return rows
+
+
+def sequential_entries(root: Path = ROOT) -> list[Row]:
+    """Entries a sequential cell's Liberty needs that the flip-flop's lacks: min_pulse_width on
+    CLK and internal power related to CLK on a pin other than the outputs (cycles without an
+    output change)."""
+    from nutile.views.liberty import pin_block
+    rows = []
+    for corner, rel in LIBS.items():
+        text = _read(root, rel)
+        clk = pin_block(text, FF, "CLK")
+        missing = []
+        if not re.search(r"timing_type\s*:\s*\"?min_pulse_width", clk):
+            missing.append("min_pulse_width on CLK")
+        if not re.search(r"\binternal_power\s*\(", clk):
+            missing.append("internal power on CLK")
+        if missing:
+            rows.append(Row("figure", f"{FF} Liberty entries, {corner}", "min_pulse_width and internal power on CLK",
+                            "absent: " + ", ".join(missing) + f" ({rel})", "make char", "README (Characterisation)"))
+    return rows
+
+
+QCRIT_HEADER = ["netlist", "case", "corner", "CGCPEFF", "dfrbp", "ratio"]
+
+
+def qcrit_ratio(root: Path = ROOT) -> list[Row]:
+    """The slice's flip-flop's critical charge against the kit's sg13g2_dfrbp_1's, per netlist,
+    case and corner (reports/seu.md): at least spec.QCRIT_RATIO_MIN. The ratio is recomputed from
+    the two charges, and the report's ratio column must agree with it."""
+    from nutile.column import spec
+    text = _read(root, SEU)
+    rows_in = _table(_section(text, "Ratio CGCPEFF / sg13g2_dfrbp_1 (minimum Qcrit)", SEU), QCRIT_HEADER,
+                     SEU, "ratio table")
+    out = []
+    for netlist in ("schematic", "extracted"):
+        mine = [r for r in rows_in if r[0] == netlist]
+        if not mine:
+            raise TargetError(f"{SEU}: ratio table has no {netlist} row")
+        low, unmeasured = [], []
+        for r in mine:
+            try:
+                a, b = float(r[3]), float(r[4])
+            except ValueError:
+                unmeasured.append(f"{r[1]} {r[2]} ({r[3]} / {r[4]})")
+                continue
+            ratio = a / b
+            if r[5] != f"{ratio:.2f}":
+                raise TargetError(f"{SEU}: ratio {r[5]} for {netlist} {r[1]} {r[2]} is not {a} / {b} = {ratio:.2f}")
+            if ratio < spec.QCRIT_RATIO_MIN:
+                low.append((ratio, f"{r[1]} {r[2]}: {ratio:.2f} ({a:g} / {b:g} fC)"))
+        if low or unmeasured:
+            parts = [t for _, t in sorted(low)] + [f"not measured: {u}" for u in unmeasured]
+            out.append(Row("figure", f"critical charge of {FF} against {KIT_FF}, {netlist}",
+                           f"ratio >= {spec.QCRIT_RATIO_MIN:g} in every case and corner (spec.QCRIT_RATIO_MIN)",
+                           "; ".join(parts), "make seu", f"{SEU}; docs/cgcpeff.md (the SEU variant)"))
+    return out
+
+
+CHAR_AIM_S = 300      # the three-corner Liberty from scratch on two cores (reports/char-time.md)
+
+
+def char_time(root: Path = ROOT) -> list[Row]:
+    text = _read(root, CHAR_TIME)
+    m = re.findall(r"^\| `taskset -c 0,1 [^|]*\| [^|]*\| (\d+)m(\d+)s \|", text, re.M)
+    if len(m) != 1:
+        raise TargetError(f"{CHAR_TIME}: {len(m)} rows of a two-core run (`taskset -c 0,1 ...`), one expected")
+    s = int(m[0][0]) * 60 + int(m[0][1])
+    if s <= CHAR_AIM_S:
+        return []
+    return [Row("figure", "three-corner Liberty from scratch on two cores", f"{CHAR_AIM_S // 60} min",
+                f"{s // 60}m{s % 60:02d}s ({CHAR_TIME})", "make bench-char (on taskset -c 0,1)", CHAR_TIME)]
+
+
+def in_progress(root: Path = ROOT) -> list[Row]:
+    """Cells the library lists as not passing their extracted simulation."""
+    from nutile.cells.library import IN_PROGRESS
+    return [Row("figure", f"{c}: extracted simulation", "matches its Verilog model at tt and ss", why,
+                "make signoff", "README (Cells and their status)") for c, why in IN_PROGRESS.items()]
+
+
+FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
+                                             qcrit_ratio, char_time, in_progress]
+
+
+# ---- cells, features and faults not yet built ------------------------------------------------
+
+CELLS_REPORT = "reports/cells.md"
+CELLS_HEADER = ["cell", "sites", "width um", "area um2", "place", "route", "DRC errors", "LVS", "sim tt/ss", "arc",
+                "tt rise/fall ns", "kit tt", "ss rise/fall ns", "kit ss", "kit twin (area um2)"]
+
+
+def cell_state(root: Path, cell: str) -> tuple[bool, str]:
+    """(signed off, state): signed off = a row of reports/cells.md with DRC 0, LVS PASS and the
+    extracted simulation ok at tt and ss."""
+    rows = [r for r in _table(_section(_read(root, CELLS_REPORT), "Row cells", CELLS_REPORT), CELLS_HEADER,
+                              CELLS_REPORT, "cells") if r[0] == cell]
+    if len(rows) > 1:
+        raise TargetError(f"{CELLS_REPORT}: {len(rows)} rows for {cell}")
+    if rows:
+        r = rows[0]
+        if r[6] == "0" and r[7] == "PASS" and r[8] == "ok/ok":
+            return True, "signed off in " + CELLS_REPORT
+        return False, f"laid out, not signed off: DRC {r[6]}, LVS {r[7]}, sim {r[8]} ({CELLS_REPORT})"
+    if (root / "nutile" / "netlists" / f"{cell}.spice").exists():
+        return False, f"schematic only (nutile/netlists/{cell}.spice), not laid out"
+    return False, "no schematic"
+
+
+def _exists(rel: str, what: str) -> Callable[[Path], tuple[bool, str]]:
+    def probe(root: Path):
+        return (root / rel).exists(), (f"{rel} exists" if (root / rel).exists() else f"none ({what})")
+    return probe
+
+
+def _cell(cell: str) -> Callable[[Path], tuple[bool, str]]:
+    return lambda root: cell_state(root, cell)
+
+
+@dataclass(frozen=True)
+class Feature:
+    kind: str                                     # cell | feature | fault
+    name: str
+    asks: str                                     # what the mission asks
+    built_when: str                               # the artefact that means it is built
+    probe: Callable[[Path], tuple[bool, str]]     # (built, state now)
+    doc: str
+
+
+FEATURES = [
+    Feature("cell", "SCCER flip-flop (nutile_sccer_1), for comparison",
+            "the single-ended conditional-capturing energy-recovery flip-flop beside CGCPEFF at 1.2 V",
+            f"nutile_sccer_1 signed off in {CELLS_REPORT}", _cell("nutile_sccer_1"),
+            "\"Effect of clock gating in conditional pulse enhancement flip-flop for low power …\", section 2.1"),
+    Feature("cell", "hardened (interlocked-storage) flip-flop (nutile_cgcpeffh_1)",
+            "CGCPEFF front end writing into an interlocked storage cell; single- and pair-node critical charge",
+            f"nutile_cgcpeffh_1 signed off in {CELLS_REPORT}", _cell("nutile_cgcpeffh_1"), "docs/cgcpeff.md"),
+    Feature("cell", "HBT (npn13G2) CML front end (nutile_hbt_cml_1)",
+            "a CML front end on npn13G2 with a stated supply and headroom at every corner",
+            f"nutile_hbt_cml_1 signed off in {CELLS_REPORT}", _cell("nutile_hbt_cml_1"), "docs/slice-spec.md"),
+    *[Feature("cell", f"{c}", "buffer and clock-buffer drives a block's clock tree and fanout need",
+              f"{c} signed off in {CELLS_REPORT}", _cell(c), "README (Cells and their status)")
+      for c in ("nutile_buf_1", "nutile_buf_2", "nutile_buf_4", "nutile_buf_8",
+                "nutile_clkbuf_4", "nutile_clkbuf_8", "nutile_clkbuf_16")],
+    Feature("feature", "shared-pulse column (one pulse generator per column)",
+            "one pulse generator per column feeding every slice's flip-flop",
+            "nutile/netlists/nutile_pulsegen_1.spice (the column's pulse generator)",
+            _exists("nutile/netlists/nutile_pulsegen_1.spice", "no pulse-generator cell; every flip-flop makes its own pulse"),
+            "docs/slice-spec.md"),
+    Feature("feature", "guard rings placed by the solver around storage nodes",
+            "the placement model puts guard rings around the flip-flops' storage nodes",
+            "nutile/solve/guard.py (the guard-ring model)",
+            _exists("nutile/solve/guard.py", "the placement maximises storage-node distance only"), "README (Placement)"),
+    Feature("feature", "floating and bistable node bench",
+            "every node of every cell driven in every static state, two starts agreeing (DC and a long transient)",
+            "reports/float.md", _exists("reports/float.md", "no bench; a session measured node Z of nutile_cgcpeff_1 "
+                                        "undriven with ENABLE = 1, CLK = 0"), "docs/cgcpeff.md"),
+    Feature("feature", "rail via keep-out under the platform's power grid",
+            "every row cell DRC-clean with the platform's rail via stacks at every site; cuts in the LEF",
+            "tests/test_rail_vias.py", _exists("tests/test_rail_vias.py", "no check; a session found kit DRC "
+                                               "errors (M2.b, V2.a, M3.c1) at nutile_cgcpeff_1 under such a grid"),
+            "views/nutile.lef"),
+    Feature("feature", "independent check of every Liberty entry type",
+            "each Liberty entry type of every cell and corner compared with a simulation of its own deck",
+            "reports/libcheck.md", _exists("reports/libcheck.md", "one arc per cell re-simulated with the "
+                                           "characterisation's own deck code"), "README (What CI checks)"),
+    Feature("fault", "DRC one manufacturing grid past every rule drawn at its limit",
+            "a damaged copy one grid past each rule of nutile/tech/rules.py USED fails under that rule; at the rule passes",
+            "tests/test_drc_limits.py", _exists("tests/test_drc_limits.py", "only a Metal1 space 50 nm under M1.b"),
+            "README (What CI checks)"),
+    Feature("fault", "LVS: one device's W or L one grid off, an rppd length one grid off",
+            "the kit's LVS alone fails each copy", "tests/test_lvs_limits.py",
+            _exists("tests/test_lvs_limits.py", "no test"), "README (What CI checks)"),
+    Feature("fault", "LVS: two ports swapped in the .subckt line",
+            "the cell's LVS compares port order (A and B of nutile_nand2_1; D and ENABLE of the flip-flop)",
+            "tests/test_lvs_limits.py", _exists("tests/test_lvs_limits.py", "no test; a session found such a copy "
+                                                "of nutile_nand2_1 passes the kit's LVS"), "README (What CI checks)"),
+    Feature("fault", "min and max exchanged in every worst-of value",
+            "each worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders",
+            "tests/test_minmax.py", _exists("tests/test_minmax.py", "only the setup/hold boundary and the SEU bisection"),
+            "README (What CI checks)"),
+]
+
+
+def feature_rows(root: Path = ROOT) -> list[Row]:
+    rows = []
+    for f in FEATURES:
+        built, state = f.probe(root)
+        if built:
+            raise TargetError(f"'{f.name}' is listed as not built, but {f.built_when} ({state}): "
+                              "remove its row from nutile.targets.FEATURES")
+        rows.append(Row(f.kind, f.name, f.asks, state, f"built when: {f.built_when}", f.doc))
+    return rows
+
+
+# ---- the list --------------------------------------------------------------------------------
+
+def targets(root: Path = ROOT, figures=None, features=None) -> list[Row]:
+    rows = []
+    for fn in FIGURES if figures is None else figures:
+        rows += fn(root)
+    rows += feature_rows(root) if features is None else features(root)
+    return rows
+
+
+def version(root: Path = ROOT) -> str:
+    return tomllib.loads((root / "pyproject.toml").read_text())["project"]["version"]
+
+
+def check_version(ver: str, rows: list[Row]) -> None:
+    """A version without `.dev` is a release: none while the list holds a row."""
+    if rows and ".dev" not in ver:
+        raise TargetError(f"version {ver} is a release, but nutile targets holds {len(rows)} rows: "
+                          "a release waits until the list is empty (use a .devN version)")
+
+
+def render(rows: list[Row]) -> str:
+    out = [f"nutile targets: {len(rows)} rows (figures not yet met; cells, features and faults not yet built)", "",
+           "| kind | name | specification / asks | measured / state | command | doc |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        out.append("| " + " | ".join(x.replace("|", "/") for x in (r.kind, r.name, r.spec, r.measured,
+                                                                     r.command, r.doc)) + " |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    try:
+        rows = targets()
+        check_version(version(), rows)
+    except (TargetError, KeyError, ValueError, PdkError) as e:
+        print(f"nutile targets: cannot make the list: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    print(render(rows), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
