@@ -15,6 +15,11 @@ made it, the commit it was made at, and one sha256 over its sources and inputs:
 from the one written in the report. `python -m nutile.provenance [REPORT ...]` prints, per report,
 the hash written, the hash now and the files that go into it.
 
+This module is itself among every report's sources (each generator imports it to write the
+block), so a code change here makes every report stale; helpers that only the tests use live in
+tests/. nutile/cli.py is not hashed for the column: the column's commands run the modules listed
+in COLUMN_CMD.
+
 The hash depends on the Python version's syntax trees: reports are made and checked with the
 project's venv Python (3.11).
 """

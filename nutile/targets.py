@@ -184,6 +184,12 @@ def _constraint_dims(text: str, cell: str) -> dict[tuple[str, str, str], tuple[i
     return out
 
 
+def required_dims(kit_dims: list[tuple[int, int]]) -> tuple[int, int]:
+    """The largest constraint table of the kit's flip-flop (index_1 and index_2 sizes), which the
+    flip-flop's tables must reach."""
+    return (max(a for a, _ in kit_dims), max(b for _, b in kit_dims))
+
+
 def constraint_tables(root: Path = ROOT) -> list[Row]:
     """Setup and hold of the flip-flop as tables as large as the kit's flip-flop's (its
     constraint template, read from the kit's Liberty), at every corner."""
@@ -191,7 +197,7 @@ def constraint_tables(root: Path = ROOT) -> list[Row]:
     kit = _constraint_dims(stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib").read_text(), KIT_FF)
     if not kit:
         raise TargetError(f"the kit's Liberty holds no setup/hold table for {KIT_FF}")
-    want = max(kit.values())
+    want = required_dims(list(kit.values()))
     rows = []
     for corner, rel in LIBS.items():
         dims = _constraint_dims(_read(root, rel), FF)

@@ -1,4 +1,4 @@
-"""How characterisation runs (issue 13): the parallel setup/hold sweep, the shared history a deck's
+"""How characterisation runs: the parallel setup/hold sweep, the shared history a deck's
 instances start from, the stimulus guards, one analysis per ngspice run, and the run statistics.
 
 - the sweep (charseq.boundary) lands on the very bracket a serial bisection of the same interval

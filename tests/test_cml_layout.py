@@ -1,6 +1,6 @@
 """CML cells through the layout engine (nutile.cells.cml_cells): every cell rebuilt from its
 schematic, the kit's DRC (run_drc.py --no_density) with zero errors and the kit's LVS against the
-hand-written schematic; planted faults, each caught: the converter's differential inputs swapped
+schematic (written as source, never derived from the layout); planted faults, each caught: the converter's differential inputs swapped
 in the layout (LVS, and the extracted chain captures inverted data), a load resistor's signal head
 cut from its wire (LVS), a load resistor of another length in the schematic (LVS). Matched pairs:
 common-centroid A B B A units with dummy poly at both ends, claimed by the build and found in the

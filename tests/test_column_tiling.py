@@ -1,6 +1,6 @@
-"""The column (issue 5): `nutile column -n N` for N = 1, 4 and 8 (the README's main command) must
+"""The column: `nutile column -n N` for N = 1, 4 and 8 (the README's main command) must
 give a proven-feasible placement and routing, zero errors in the kit's DRC, LVS PASS (deep)
-against the hand-composed column schematic, every flip-flop's storage-node spacing measured on
+against the column schematic (composed from the leaf schematics by `column_netlist`), every flip-flop's storage-node spacing measured on
 the written GDS equal to the solver's claim, and a macro LEF that matches the GDS. Detectors: a
 column routed with two connections swapped (a deliberate test bug, tests/patches/
 column_driver_pins_swapped.patch, applied to a copy of nutile) fails LVS; a spacing claim one track more than what

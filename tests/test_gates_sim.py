@@ -1,5 +1,5 @@
 """The simulation-side gates fail on missing, empty or garbled tool output, naming the reason, and
-pass the intact output (issue 27):
+pass the intact output:
 - the functional check against the Verilog model (iverilog prints nothing, too few rows, or x),
   in the combinational sign-off (simcheck.check) and in the Liberty function check (char);
 - ngspice: a non-zero exit, a measurement missing, nan, garbled, printed twice differently;

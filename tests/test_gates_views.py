@@ -1,4 +1,4 @@
-"""Gates of the views and the block on missing or garbled input (issue 27): each reader or check
+"""Gates of the views and the block on missing or garbled input: each reader or check
 takes a real, intact output and passes it, then a copy with one thing removed or garbled and must
 fail, naming the reason.
 

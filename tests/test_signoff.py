@@ -3,6 +3,10 @@ and every cell abuts every cell (and kit cells) in R0/MY/MX rows with DRC zero."
 
 import pytest
 
+from pathlib import Path
+
+from nutile import provenance
+from report_compare import compare
 from nutile.cells.library import ALL_CELLS, IN_PROGRESS, SEQ_CELLS, SIGNED_OFF
 from nutile.verify.abut import build_array
 from nutile.verify.drc import run_drc
@@ -48,3 +52,30 @@ def test_in_progress_list_is_what_the_simulations_say(signed_off):
     for cell in ALL_CELLS:
         passes = all(v["ok"] for v in signed_off[cell]["sim"].values())
         assert passes == (cell not in IN_PROGRESS), (cell, IN_PROGRESS.get(cell), signed_off[cell]["sim"])
+
+
+def _fresh_cells_report(cells_dir, tmp_path) -> str:
+    from nutile.cells.report import write_cells_report
+    from nutile.views import libcompare
+    p = tmp_path / "cells.md"
+    write_cells_report(cells_dir, p)
+    assert libcompare.main(["--to", str(p)]) == 0
+    return p.read_text()
+
+
+def test_cells_report_equals_a_fresh_one(signed_off, cells_dir, tmp_path):
+    """reports/cells.md is cheap to make from CI's own build and sign-off: it must be equal, line
+    for line and in its provenance hash, to what this run writes (so it cannot go stale)."""
+    committed = (Path(__file__).resolve().parents[1] / "reports" / "cells.md").read_text()
+    compare(_fresh_cells_report(cells_dir, tmp_path), committed, "reports/cells.md")
+
+
+def test_cells_report_compare_catches_a_changed_figure(signed_off, cells_dir, tmp_path):
+    fresh = _fresh_cells_report(cells_dir, tmp_path)
+    stale = fresh.replace("| nutile_inv_1 | 4 |", "| nutile_inv_1 | 5 |", 1)
+    assert stale != fresh
+    with pytest.raises(provenance.ProvenanceError, match="line .* differs"):
+        compare(fresh, stale, "reports/cells.md")
+    cut = fresh[:fresh.index(provenance.BEGIN)].rsplit("\n", 3)[0] + "\n" + fresh[fresh.index(provenance.BEGIN):]
+    with pytest.raises(provenance.ProvenanceError):
+        compare(fresh, cut, "reports/cells.md")

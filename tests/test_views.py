@@ -1,4 +1,4 @@
-"""Views (issue 7): LEF and NLDM Liberty of the signed-off combinational row cells.
+"""Views: LEF and NLDM Liberty of the signed-off combinational row cells.
 
 - the LEF regenerates byte-identical to views/nutile.lef (and views/nutile_cml.lef); the typ, slow
   and fast Liberty regenerate byte-identical from scratch (Magic extraction and every ngspice run,

@@ -1,0 +1,353 @@
+"""`nutile targets`, the one list of figures not yet met and of cells, features and faults not
+yet built: the list is made from the committed reports and views; a figure that becomes met leaves
+it, one just short of its limit stays; a report whose own verdict contradicts its numbers, a
+missing or garbled report, and a row whose feature is built are errors; the version carries .dev
+while the list holds a row. Planted cases are made on copies of the committed files in tmp_path."""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from nutile import targets as T
+from nutile.column import spec
+
+ROOT = Path(__file__).resolve().parents[1]
+
+MISSION = ["SCCER flip-flop", "hardened (interlocked-storage) flip-flop", "HBT (npn13G2) CML front end",
+           "shared-pulse column", "guard rings placed by the solver"]
+
+
+def _root(tmp_path) -> Path:
+    """A copy of what the list reads: reports, views, schematics, pyproject."""
+    r = tmp_path / "root"
+    for d in ("reports", "views", "nutile/netlists"):
+        shutil.copytree(ROOT / d, r / d)
+    shutil.copy(ROOT / "pyproject.toml", r / "pyproject.toml")
+    return r
+
+
+def _edit(path: Path, old: str, new: str, count=1):
+    t = path.read_text()
+    assert t.count(old) == count, (path, old, t.count(old))
+    path.write_text(t.replace(old, new))
+
+
+# ---- the list on the committed files --------------------------------------------------------
+
+def test_list_is_made_and_holds_the_mission_rows():
+    rows = T.targets()
+    names = [r.name for r in rows]
+    for m in MISSION:
+        assert any(n.startswith(m) for n in names), (m, names)
+    assert all(r.kind in ("figure", "cell", "feature", "fault") for r in rows)
+    assert all(r.spec and r.measured and r.command and r.doc for r in rows)
+
+
+def test_cli_prints_the_list():
+    p = subprocess.run([sys.executable, "-m", "nutile.cli", "targets"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.startswith("nutile targets: ") and "| kind | name |" in p.stdout
+    assert len(p.stdout.splitlines()) == 4 + len(T.targets())
+
+
+def test_version_carries_dev_while_rows():
+    rows = T.targets()
+    T.check_version(T.version(), rows)                  # the committed version
+    assert rows and ".dev" in T.version()
+
+
+@pytest.mark.parametrize("ver, n, ok", [("0.1.0", 1, False), ("0.1.0.dev0", 1, True), ("0.1.0", 0, True),
+                                        ("1.0.0rc1", 2, False)])
+def test_check_version(ver, n, ok):
+    rows = [T.Row("figure", "x", "1", "0", "c", "d")] * n
+    if ok:
+        T.check_version(ver, rows)
+    else:
+        with pytest.raises(T.TargetError, match="release"):
+            T.check_version(ver, rows)
+
+
+# ---- the link rate (reports/cml.md) ---------------------------------------------------------
+
+def _claimed_line(text, corner):
+    m = re.search(rf"^\| {corner} \| ([^|]+) \| ([^|]+) \| ([^|]+) \|$",
+                  T._section(text, "Claimed rate of the slice (post-extraction)", T.CML), re.M)
+    return m.group(0), m
+
+
+def _chain_row(text, corner, rate):
+    sec = T._section(text, T.SLICE_CHAIN, T.CML)
+    m = re.search(rf"^\| {corner} \| {rate:g} Gb/s \|.*\|$", sec, re.M)
+    return m.group(0)
+
+
+def _set_rate(root, corner, gbps, target_pass):
+    p = root / T.CML
+    t = p.read_text()
+    line, m = _claimed_line(t, corner)
+    t = t.replace(line, f"| {corner} | {gbps:g} Gb/s | {m.group(2)} | {m.group(3)} |")
+    row = _chain_row(t, corner, spec.TARGET_RATE / 1e9)
+    cells = row.strip("|").split("|")
+    cells[6:10] = [" 0 ", " 280 ", " 0.60 ", " yes " if target_pass else " no "]
+    t = t.replace(row, "|" + "|".join(cells) + "|")
+    p.write_text(t)
+
+
+def test_link_rate_met_leaves_the_list(tmp_path):
+    r = _root(tmp_path)
+    before = {x.name for x in T.link_rate(r)}
+    assert "link rate, slice after extraction, ss" in before
+    _set_rate(r, "ss", spec.TARGET_RATE / 1e9, True)
+    assert "link rate, slice after extraction, ss" not in {x.name for x in T.link_rate(r)}
+
+
+def test_link_rate_one_step_short_stays(tmp_path):
+    r = _root(tmp_path)
+    _set_rate(r, "ss", 2.0, False)               # the listed rate below TARGET_RATE
+    rows = [x for x in T.link_rate(r) if x.name.endswith("ss")]
+    assert len(rows) == 1 and rows[0].measured.startswith("2 Gb/s"), rows
+
+
+def test_report_claiming_met_while_listed_fails(tmp_path):
+    """The chain table says pass at the target rate while the claimed rate is below it."""
+    r = _root(tmp_path)
+    _set_rate(r, "ss", 0.75, True)
+    with pytest.raises(T.TargetError, match="contradicts"):
+        T.link_rate(r)
+
+
+def test_report_met_rate_without_pass_fails(tmp_path):
+    r = _root(tmp_path)
+    _set_rate(r, "tt", spec.TARGET_RATE / 1e9, False)
+    with pytest.raises(T.TargetError, match="contradicts"):
+        T.link_rate(r)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no section", "garbled rate", "row missing"])
+def test_link_rate_unreadable_fails(tmp_path, damage):
+    r = _root(tmp_path)
+    p = r / T.CML
+    if damage == "missing":
+        p.unlink()
+    elif damage == "no section":
+        _edit(p, "## Claimed rate of the slice (post-extraction)", "## Claimed rate")
+    elif damage == "garbled rate":
+        line, m = _claimed_line(p.read_text(), "ss")
+        _edit(p, line, line.replace(m.group(1), "fast"))
+    else:
+        line, _ = _claimed_line(p.read_text(), "tt")
+        _edit(p, line + "\n", "")
+    with pytest.raises(T.TargetError):
+        T.link_rate(r)
+
+
+# ---- the flip-flop's CLK pin capacitance (views/*.lib) ---------------------------------------
+
+def _set_clk_cap(root, corner, ff):
+    p = root / T.LIBS[corner]
+    t = p.read_text()
+    cur = T._ff_clk_cap_ff(t) / 1e3
+    from nutile.views.liberty import pin_block
+    pb = pin_block(t, T.FF, "CLK")
+    new_pb = re.sub(r"(\bcapacitance\s*:\s*)[0-9.eE+-]+", lambda m: m.group(1) + f"{ff / 1e3:.6g}", pb, count=1)
+    assert new_pb != pb or abs(cur * 1e3 - ff) < 1e-9
+    p.write_text(t.replace(pb, new_pb))
+
+
+@pytest.mark.parametrize("factor, listed", [(1.0, False), (1.09, False), (0.91, False), (1.11, True), (0.89, True)])
+def test_clk_cap_limit(tmp_path, factor, listed):
+    r = _root(tmp_path)
+    want = spec.CLK_PIN_C * 1e15
+    _set_clk_cap(r, "slow", want)                     # slow met, typ planted
+    _set_clk_cap(r, "typ", want * factor)
+    rows = T.clk_pin_cap(r)
+    assert [x.name.endswith("typ") for x in rows] == ([True] if listed else []), rows
+
+
+def test_clk_cap_one_corner_of_two(tmp_path):
+    r = _root(tmp_path)
+    _set_clk_cap(r, "typ", spec.CLK_PIN_C * 1e15)
+    rows = T.clk_pin_cap(r)
+    assert [x.name for x in rows] == [f"{T.FF} CLK pin capacitance in the Liberty, slow"]
+
+
+def test_clk_cap_garbled_fails(tmp_path):
+    r = _root(tmp_path)
+    p = r / T.LIBS["typ"]
+    from nutile.views.liberty import pin_block
+    pb = pin_block(p.read_text(), T.FF, "CLK")
+    _edit(p, pb, re.sub(r"(\bcapacitance\s*:\s*)[0-9.eE+-]+", r"\1x0.2", pb, count=1))
+    with pytest.raises(ValueError):
+        T.clk_pin_cap(r)
+
+
+# ---- constraint tables and sequential entries ------------------------------------------------
+
+FOUR = ('index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n index_2 ("0.0186, 0.51636, 1.263, 2.5074");\n'
+        ' values ("1, 1, 1, 1", "1, 1, 1, 1", "1, 1, 1, 1", "1, 1, 1, 1");')
+
+
+def _grow_tables(path: Path):
+    t = path.read_text()
+    t2 = re.sub(r"((?:rise|fall)_constraint\s*\(\s*CONSTRAINT_1x1\s*\)\s*\{)[^{}]*(\})",
+                lambda m: m.group(1) + FOUR + m.group(2), t)
+    assert t2 != t
+    path.write_text(t2)
+
+
+def test_constraint_tables_one_corner_left(tmp_path):
+    r = _root(tmp_path)
+    _grow_tables(r / T.LIBS["typ"])
+    _grow_tables(r / T.LIBS["fast"])
+    assert [x.name for x in T.constraint_tables(r)] == [f"{T.FF} setup/hold tables, slow"]
+    _grow_tables(r / T.LIBS["slow"])
+    assert T.constraint_tables(r) == []
+
+
+@pytest.mark.parametrize("dims", [[(1, 1), (4, 4)], [(4, 4), (1, 1)], [(4, 1), (1, 4)], [(1, 4), (4, 1)]])
+def test_required_dims_is_the_largest(dims):
+    assert T.required_dims(dims) == (4, 4)
+
+
+MPW = ('timing () {\n related_pin : "CLK";\n timing_type : min_pulse_width;\n'
+       ' rise_constraint (scalar) { values ("0.2"); }\n }\n internal_power () {\n'
+       ' rise_power (scalar) { values ("0.04"); }\n }\n')
+
+
+def test_sequential_entries(tmp_path):
+    r = _root(tmp_path)
+    for corner in ("typ", "slow"):
+        p = r / T.LIBS[corner]
+        from nutile.views.liberty import pin_block
+        pb = pin_block(p.read_text(), T.FF, "CLK")
+        _edit(p, pb, pb[:-1] + MPW + "}")
+    assert [x.name for x in T.sequential_entries(r)] == [f"{T.FF} Liberty entries, fast"]
+
+
+# ---- critical charge (reports/seu.md) ---------------------------------------------------------
+
+def _ratio_table(root, rows):
+    p = root / T.SEU
+    t = p.read_text()
+    sec = T._section(t, "Ratio CGCPEFF / sg13g2_dfrbp_1 (minimum Qcrit)", T.SEU)
+    old = "\n".join(l for l in sec.splitlines() if l.startswith("| schematic") or l.startswith("| extracted"))
+    new = "\n".join(f"| {n} | {c} | {co} | {a} | {b} | {r} |" for n, c, co, a, b, r in rows)
+    _edit(p, old, new)
+
+
+def _rows(ratios_schematic, ratios_extracted=(1.5, 1.5)):
+    out = []
+    for netlist, ratios in (("schematic", ratios_schematic), ("extracted", ratios_extracted)):
+        for i, q in enumerate(ratios):
+            a, b = 10.0 * q, 10.0
+            out.append((netlist, f"case{i}", "tt", f"{a:.2f}", f"{b:.2f}", f"{a / b:.2f}"))
+    return out
+
+
+@pytest.mark.parametrize("ratios, listed", [((1.0, 1.3), []), ((0.99, 1.3), ["case0"]), ((1.3, 0.99), ["case1"]),
+                                            ((0.5, 0.9), ["case0", "case1"]), ((1.01, 2.0), [])])
+def test_qcrit_ratio_limit(tmp_path, ratios, listed):
+    r = _root(tmp_path)
+    _ratio_table(r, _rows(ratios))
+    rows = T.qcrit_ratio(r)
+    if not listed:
+        assert rows == []
+    else:
+        assert len(rows) == 1 and rows[0].name.endswith("schematic")
+        assert [c for c in ("case0", "case1") if c in rows[0].measured] == listed
+
+
+def test_qcrit_extracted_alone(tmp_path):
+    r = _root(tmp_path)
+    _ratio_table(r, _rows((1.2, 1.2), (1.2, 0.95)))
+    rows = T.qcrit_ratio(r)
+    assert [x.name.rsplit(" ", 1)[1] for x in rows] == ["extracted"] and "case1" in rows[0].measured
+
+
+def test_qcrit_ratio_column_contradiction_fails(tmp_path):
+    r = _root(tmp_path)
+    rows = _rows((0.87, 1.2))
+    rows[0] = rows[0][:5] + ("1.20",)                 # the report claims met where 8.7 / 10 = 0.87
+    _ratio_table(r, rows)
+    with pytest.raises(T.TargetError, match="is not"):
+        T.qcrit_ratio(r)
+
+
+def test_qcrit_failed_run_is_not_measured(tmp_path):
+    r = _root(tmp_path)
+    rows = _rows((1.2, 1.2))
+    rows[1] = rows[1][:3] + ("FAILED (ngspice exited with code 1)", "10.00", "n/a")
+    _ratio_table(r, rows)
+    got = T.qcrit_ratio(r)
+    assert len(got) == 1 and "not measured: case1" in got[0].measured
+
+
+# ---- cells, features and faults --------------------------------------------------------------
+
+def _cells_row(root, cell, drc="0", lvs="PASS", sim="ok/ok"):
+    p = root / T.CELLS_REPORT
+    t = p.read_text()
+    lines = t.splitlines()
+    end = next(k for k, l in enumerate(lines) if l.startswith("<!-- liberty-compare"))
+    i = max(k for k, l in enumerate(lines[:end]) if l.startswith("| nutile_"))
+    lines.insert(i + 1, f"| {cell} | 40 | 19.20 | 72.576 | OPTIMAL | OPTIMAL | {drc} | {lvs} | {sim} | "
+                        "see reports/cgcpeff.md | | | | | |")
+    p.write_text("\n".join(lines) + "\n")
+
+
+def test_feature_rows_on_the_committed_files():
+    rows = T.feature_rows()
+    assert len(rows) == len(T.FEATURES)
+    sccer = next(r for r in rows if r.name.startswith("SCCER"))
+    assert sccer.measured == "no schematic"
+
+
+def test_built_and_signed_off_cell_row_fails(tmp_path):
+    r = _root(tmp_path)
+    _cells_row(r, "nutile_sccer_1")
+    with pytest.raises(T.TargetError, match="SCCER.*remove its row"):
+        T.feature_rows(r)
+
+
+@pytest.mark.parametrize("drc, lvs, sim", [("1", "PASS", "ok/ok"), ("0", "FAIL", "ok/ok"), ("0", "PASS", "ok/FAIL")])
+def test_laid_out_not_signed_off_cell_stays(tmp_path, drc, lvs, sim):
+    r = _root(tmp_path)
+    _cells_row(r, "nutile_cgcpeffh_1", drc, lvs, sim)
+    row = next(x for x in T.feature_rows(r) if "nutile_cgcpeffh_1" in x.name)
+    assert row.measured.startswith("laid out, not signed off")
+
+
+def test_schematic_only_cell_stays(tmp_path):
+    r = _root(tmp_path)
+    (r / "nutile/netlists/nutile_sccer_1.spice").write_text(".subckt nutile_sccer_1 D CLK Q VDD VSS\n.ends\n")
+    row = next(x for x in T.feature_rows(r) if x.name.startswith("SCCER"))
+    assert row.measured.startswith("schematic only")
+
+
+@pytest.mark.parametrize("artefact", ["reports/float.md", "reports/libcheck.md"])
+def test_built_feature_row_fails(tmp_path, artefact):
+    r = _root(tmp_path)
+    (r / artefact).write_text("# made\n")
+    with pytest.raises(T.TargetError, match="remove its row"):
+        T.feature_rows(r)
+
+
+def test_cells_report_missing_fails(tmp_path):
+    r = _root(tmp_path)
+    (r / T.CELLS_REPORT).unlink()
+    with pytest.raises(T.TargetError, match="does not exist"):
+        T.feature_rows(r)
+
+
+def test_char_time_row(tmp_path):
+    r = _root(tmp_path)
+    p = r / T.CHAR_TIME
+    m = re.search(r"^\| `taskset -c 0,1 [^|]*\| [^|]*\| (\d+m\d+s) \|", p.read_text(), re.M)
+    assert m, "the two-core row of reports/char-time.md"
+    _edit(p, f"| {m.group(1)} |", "| 5m00s |")
+    assert T.char_time(r) == []
+    _edit(p, "| 5m00s |", "| 5m01s |")
+    assert len(T.char_time(r)) == 1

@@ -4,19 +4,41 @@ Solver-placed, radiation-aware retiming cells for the IHP SG13G2 130 nm open PDK
 netlists in, DRC- and LVS-clean GDS out, placed and routed by OR-Tools CP-SAT on the kit's own
 rule values, signed off with the kit's DRC and LVS decks, Magic extraction and ngspice.
 
-## Set-up (a fresh machine with the tools of DEVELOPERS.md and `PDK_ROOT` pointing at the kit)
+## Set-up (a machine with the tools below and `PDK_ROOT` pointing at the kit)
 
 ```sh
 make          # build the default job: every cell, then the N=4 column (build/column), DRC+LVS
 make test     # rebuild every cell from source and run every check (pytest)
 ```
 
-Both create `.venv` (Python 3.11: klayout, ortools, z3-solver, numpy, pytest, psutil, from PyPI) on
-first use. `PDK_ROOT` defaults to `/opt/pdk`; the kit's `run_drc.py`/`run_lvs.py` run under
-`$PYTHON_EXE` when set (the tools' Python), else under the venv's.
+Both create `.venv` (Python 3.11 with the packages nutile imports, from PyPI: klayout, ortools,
+numpy, pytest, matplotlib) on first use. Tools, each checked before CI's tests by `.ci/check-tools`
+(one line per missing tool): ngspice, magic, klayout, iverilog, vvp, yosys, openroad, sta, patch,
+git, make; `$FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder, with its ihp-sg13g2 platform);
+`$PDK_ROOT` holding `ihp-sg13g2` with every file nutile reads (`nutile.pdk.KIT_FILES`).
+`PDK_ROOT` defaults to `/opt/pdk`; the kit's `run_drc.py`/`run_lvs.py` run under `$PYTHON_EXE`
+when set (the tools' Python), else under the venv's.
 The second extractor, klayout-pex, is served for Python 3.12 only: the first bench or test that
-needs it creates `build/kpex-venv` from `$NUTILE_PYTHON312` (default
-`/root/.pyenv/versions/3.12.1/bin/python`) and installs `klayout-pex==0.6.12` there.
+needs it creates `build/kpex-venv` from the Python 3.12 that `nutile/tools/findpy.py` finds
+(`$NUTILE_PYTHON312` if set, else `python3.12` on PATH, pyenv's versions, /usr/local/bin,
+/usr/bin, /opt; each candidate run to confirm it) and installs `klayout-pex==0.6.12` there.
+
+## What is not yet met or built: `nutile targets`
+
+`.venv/bin/nutile targets` prints one list: every figure not yet met (the specification's value,
+the value measured, read from the committed report or view that holds it, the command that
+measures it and the document that explains it) and every cell, feature and fault of the mission
+not yet built (`nutile/targets.py`). CI prints it at the end of every run, passing or failing.
+A figure leaves the list by itself when its report shows it met; a row whose cell is signed off
+or whose artefact exists is an error until the row is removed; a report whose own verdict
+contradicts its numbers is an error. The version carries `.dev` while the list holds a row (no
+release before it is empty).
+
+Every generated report (`reports/*.md` but the two time logs `ci-time.md` and `char-time.md`)
+ends with its provenance: the command and commit that made it and one sha256 over its sources
+(the code its generator runs, by syntax tree, and the schematics) and inputs (committed views, the
+kit's files, the flow's platform for the block); CI fails a report whose sources changed since
+(`nutile/provenance.py`, `python -m nutile.provenance` says which are stale and why).
 
 ## What is built, and how
 
@@ -24,7 +46,7 @@ needs it creates `build/kpex-venv` from `$NUTILE_PYTHON312` (default
 nutile/tech/      layer map (from the kit's sg13g2.lyp), rule table (from the kit's DRC JSON,
                   names as there: M1_b = DRM rule M1.b), site and pitches (from the kit's LEF),
                   and the row template every row cell is drawn on (row.py)
-nutile/netlists/  hand-written schematics (CDL-style .spice): the LVS reference and the
+nutile/netlists/  schematics written as source, never derived from the layout (CDL-style .spice): the LVS reference and the
                   pre-layout simulation netlist; parse.py reads them for the solvers
 nutile/solve/     place.py: CP-SAT placement; route.py: CP-SAT routing; maze.py: the
                   negotiated-congestion start for large cells; terminals.py: geometry for both
@@ -78,8 +100,8 @@ solver's claim, and the macro LEF (`build/column/nutile_column_N<N>.lef`, checke
 The wiring is solved in row groups (the head rows, then one group per data slice, bottom to top),
 each group's CP-SAT model holding the Metal4/Metal5 intervals of the groups below it; the shared
 nets' trunk columns are chosen first. A slice whose model is identical to one already solved
-repeats its answer, so N = 8 solves 6 small models (27 s) where one flat model took ~290 s (previous session's figure, not re-measured) for
-N = 4. N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
+repeats its answer, so N = 8 solves 6 small models (solve times per N: `make bench`, not a test;
+the one flat model of the column that preceded the groups was not run at this commit). N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
 `make column-report`). The post-extraction PRBS7 transient of the N = 8 column (8 x 127 bits)
 passes at the slice's claimed rate, 1.25 Gb/s at tt (eye 0.54 UI) and 0.75 Gb/s at ss (eye 0.50
 UI) (`spec.SLICE_RATE`, the post-extraction chain of reports/cml.md; reports/column.md, with the
@@ -122,7 +144,7 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
 ## What CI checks (`.ci/run` = `make test`)
 
 - every row cell rebuilt from source; the kit's DRC (`run_drc.py --no_density`) zero errors;
-- the kit's LVS against the hand-written schematic: PASS in its log *and* a matching xref
+- the kit's LVS against the schematic (written as source): PASS in its log *and* a matching xref
   (ports matched by name) in its lvsdb, since `run_lvs.py` exits 0 either way;
 - Magic extraction (devices + all capacitances); ngspice on it at tt (1.20 V, 25 °C) and
   ss (1.08 V, 125 °C) over a walk through every input vector, every output equal to the
@@ -199,5 +221,7 @@ one cell's sign-off with `.venv/bin/nutile signoff -o build/cells nutile_nand2_1
 
 ## Packages
 
-klayout, ortools, z3-solver, numpy, pytest and psutil are all served by PyPI here; nothing is
-substituted. The kit is read where it lies under `$PDK_ROOT`; nothing of it is copied into the repo.
+The project imports klayout, ortools (OR-Tools; its CP-SAT solver places and routes every cell and
+the column), numpy, matplotlib (the SEU chart) and pytest; all are served by PyPI here, nothing is
+substituted. klayout-pex (in its own Python 3.12 venv under build/) is the second extractor. The
+kit is read where it lies under `$PDK_ROOT`; nothing of it is copied into the repo.

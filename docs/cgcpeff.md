@@ -10,6 +10,8 @@ text). Schematic:
 Ports `D CLK ENABLE Q QN VDD VSS`. Behaviour: Q takes D at a rising CLK edge while ENABLE = 0;
 ENABLE = 1 holds Q (the internal clock is stopped). No reset.
 
+*Where the figures come from.* A figure quoted from a report (`reports/*.md`) is that report's: its provenance block names the command and the commit of the run that made it, and CI fails the report when its sources change. Figures in sections dated 2026-12-16 come from runs of that day whose commands are named beside them where given and whose commits were not recorded; they explain choices and are not current figures until a report holds them.
+
 ## Nets and devices
 
 | net | what it is | driven by |
@@ -200,3 +202,8 @@ The committed layout passes that check at ss, but its extracted CLK→Q rise the
 (reports/cgcpeff.md) against a sample ~0.85 ns after the pin edge, and each of these changes (with
 the re-placement it causes) pushed the rising capture past the sample. Raising the weakest critical charges (X in the window, Z with the clock low, 10.6 and
 11.4 fC at ss) needs P1 stronger or MN1 wider; both need a faster pulse first.
+
+The specification asks the cell's smallest critical charge to be at least the kit flip-flop's in
+every case, netlist and corner (`spec.QCRIT_RATIO_MIN` = 1, judged on reports/seu.md); a case below
+it is a row of `nutile targets` with its numbers, and so is the link rate `spec.TARGET_RATE` that
+the clock rate above does not reach.

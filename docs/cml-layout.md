@@ -5,6 +5,8 @@ engine as the row cells — row template, router, drawing — with two additions
 a resistor band. `nutile.cells.library.build(cell, outdir, **BUILD_ARGS[cell])` builds one;
 `nutile.cells.cml_cells.build(cell, outdir)` is the short form. Checks: `tests/test_cml_layout.py`.
 
+*Where the figures come from.* A figure quoted from a report (`reports/*.md`) is that report's: its provenance block names the command and the commit of the run that made it, and CI fails the report when its sources change. Figures in sections dated 2026-12-16 come from runs of that day whose commands are named beside them where given and whose commits were not recorded; they explain choices and are not current figures until a report holds them.
+
 ## Block placement (`nutile/solve/blockplace.py`)
 
 The column placer pairs an nMOS and a pMOS finger in a gate column only when they share a gate

@@ -3,6 +3,8 @@
 Every number here is defined once in `nutile/column/spec.py` (names in `code`); other modules
 import them. Values marked *kit* are read from the IHP SG13G2 kit at import time.
 
+*Where the figures come from.* A figure quoted from a report (`reports/*.md`) is that report's: its provenance block names the command and the commit of the run that made it, and CI fails the report when its sources change. Figures in sections dated 2026-12-16 come from runs of that day whose commands are named beside them where given and whose commits were not recorded; they explain choices and are not current figures until a report holds them.
+
 ## Pitch
 
 | quantity | value | source |
@@ -165,9 +167,10 @@ whose model is identical (access points shifted in y, the same occupied neighbou
 fixed trunks, local net names in order) to one already solved repeats its answer shifted; slices
 alternate mirroring, so slices 2, 3, ... repeat slices 0 and 1 once the neighbourhood repeats.
 
-Measured 2026-12-16 (one CP-SAT worker, deterministic limit 20 per model): N = 1 in 6.6 s (the
-same GDS as the flat model, which took 36 s), N = 8 in 27 s with every model OPTIMAL (the flat
-model: N = 4 FEASIBLE in ~290 s, the previous session's figure, not re-measured). Pin-access geometry is computed in a window around each pin, so
+Measured 2026-12-16 (one CP-SAT worker, deterministic limit 20 per model; the command and commit
+of that run were not recorded, so these are no current figures: `make bench` measures them again):
+N = 1 in 6.6 s (the same GDS as the flat model, which took 36 s), N = 8 in 27 s with every model
+OPTIMAL (the flat model of N = 4 was FEASIBLE after about 290 s in an earlier run). Pin-access geometry is computed in a window around each pin, so
 it grows linearly with N. Kit DRC, LVS, spacing and LEF per N: reports/column.md.
 
 ## CLK load measured on the wired column (2026-12-16)

@@ -1,4 +1,6 @@
-# Characterisation time (issue 13)
+# Characterisation time
+
+A record of measured runs (not a generated report: each figure names its command and commit).
 
 The three-corner Liberty (`views/nutile_{typ,slow,fast}_*.lib`: six row cells and the flip-flop,
 tt/ss/ff), from scratch (new work folder, no cached run), on two cores:
@@ -11,8 +13,8 @@ tt/ss/ff), from scratch (new work folder, no cached run), on two cores:
 
 Both regenerations of daed3ae (2 and 6 processes, different work folders) give byte-identical
 files. Inside `.ci/run` on a clean clone of e61256e (`taskset -c 0,1`) the regeneration fixture took
-441 s. Inside `.ci/run` the old regeneration took 1249 s (the issue's figure) to 2007 s (reports/ci-time.md, an earlier session); neither was measured in this session. The aim of 5
-minutes on two cores is not reached: 7m12s (see "What is left").
+441 s. Inside `.ci/run` the old regeneration took 1249 s (a figure from an earlier run whose command was not recorded) to 2007 s (reports/ci-time.md, an earlier session); neither was measured in this session. The aim of 5
+minutes on two cores is not reached: 7m12s (see "What is left"; a row of `nutile targets`).
 
 `make bench-char` (`python -m nutile.bench.charstats`) regenerates from scratch with every run's
 statistics recorded and prints the table below.
@@ -196,7 +198,7 @@ except:
   (its window, one clock period, is now the CLK ramp plus the settling guess long).
 - **nutile_cgcpeff_1 CLK capacitance**: +13 % tt, +9 % ss, +4 % ff. It is the charge of a window
   holding both CLK edges, whose charges nearly cancel: a residual that moves with any change of
-  numerics (issue 17 asks for a real clock pin capacitance).
+  numerics; it is not the pin's load (a row of `nutile targets`: the CLK capacitance against spec.CLK_PIN_C).
 
 ## What is left
 

@@ -1,11 +1,11 @@
 # CI time
 
-Latest: clean clone at a81cb88 (the review of issue 27's change: the kit's latch nets of the
+Latest: clean clone at a81cb88 (the review of the strict-readers change: the kit's latch nets of the
 flip-flop report named through seu.matched_nodes), same command, nothing else running: 358 passed,
 0 skipped in 28m40s of pytest, 29m18.4s wall (budget 60 minutes); the block 263 s + 151 s, the column
 transient 166 s.
 
-Before it: clean clone at b18932e (issue 27: every tool gate fed damaged copies of a real run, planted
+Before it: clean clone at b18932e (every tool gate fed damaged copies of a real run, planted
 bugs as patches applied to a copy), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1
 bash .ci/run`, nothing else running on those two cores: 358 passed, 0 skipped in 25m32s of pytest,
 26m02.4s wall (budget 60 minutes). An earlier clean-clone run this session at 4c56841 (the same code
@@ -28,12 +28,12 @@ run below). The same tests took about 5 minutes longer in the later run; why was
 
 ## Previous
 
-Previous latest: clean clone at c2ba9c0 (nothing skipped any more; review mends), same command: 154 passed, 0 skipped, 34m02.9s wall (budget 60 minutes; issue 13 asks for 30).
+Previous latest: clean clone at c2ba9c0 (nothing skipped any more; review mends), same command: 154 passed, 0 skipped, 34m02.9s wall (budget 60 minutes; the aim then was 30).
 
-Before it: clean clone at e61256e (issue 13: characterisation with error-controlled time steps,
+Before it: clean clone at e61256e (characterisation with error-controlled time steps,
 parallel setup/hold sweeps and a shared history), `git clone . $T && cd $T && time HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`, nothing else running: 153 passed, 1 skipped in 36m13s of pytest,
-36m58.0s wall (budget 60 minutes; issue 13 asks for 30). The three-corner Liberty regeneration is
+36m58.0s wall (budget 60 minutes; the aim then was 30). The three-corner Liberty regeneration is
 441 s of it (1795 s in the run below, 2007 s in the one before); the OpenROAD block (365 s + 189 s)
 and the column transient (208 s) are now the largest stages.
 
