@@ -179,6 +179,21 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
   GDS, netlists and Liberty is done by the tests on copies (`tests/liberty_damage.py` for the
   halved delay); `tests/test_fault_machinery.py` finds no fault words in `nutile/` and checks that
   every patch says what it is and still applies without fuzz.
+- before any test, `.ci/check-tools` finds every tool, folder and interpreter CI uses (one line per
+  missing item; `tests/test_ci_tools.py` runs it with `FLOW_HOME` unset, `ngspice` off `PATH`, a
+  partial kit and a wrong Python 3.12, each failing with its line);
+- `nutile targets` (`tests/test_targets.py`): the list is made from the committed reports and
+  views; planted on copies: a figure made met leaves the list, one just short of its limit stays
+  (the CLK capacitance at ±9 % and ±11 %, a critical-charge ratio of 1.00 and 0.99 in either
+  case), one corner or netlist failing while the others pass, a report whose own pass column or
+  ratio column contradicts its numbers, a missing or garbled report, a cell row whose cell is laid
+  out and signed off, a feature row whose artefact exists, a release version while rows remain;
+- reports do not go stale (`tests/test_provenance.py`): every generated report's provenance hash
+  equals the hash of its sources and inputs now; planted on a copy: a code edit in a module a
+  generator imports makes the report stale (a docstring or comment edit, or an edit elsewhere,
+  does not), a changed view makes reports/cells.md stale, a missing, doubled or garbled block
+  fails; `reports/cells.md` is written again from CI's own build and sign-off and must be equal
+  line for line (a changed figure is caught);
 - no nutile cell is a kit cell: XOR of `Activ`, `GatPoly`, `Metal1` against every cell of the kit's
   `sg13g2_stdcell.gds`, aligned on prBoundary, R0/MX/MY/R180 (`tests/test_not_kit_copy.py`; a
   planted renamed and a mirrored kit cell must be found);
