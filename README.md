@@ -11,11 +11,16 @@ make          # build the default job: every cell, then the N=4 column (build/co
 make test     # rebuild every cell from source and run every check (pytest)
 ```
 
-Both create `.venv` (Python 3.11 with the packages nutile imports, from PyPI: klayout, ortools,
-numpy, pytest, matplotlib) on first use. Tools, each checked before CI's tests by `.ci/check-tools`
-(one line per missing tool): ngspice, magic, klayout, iverilog, vvp, yosys, openroad, sta, patch,
-git, make; `$FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder, with its ihp-sg13g2 platform);
-`$PDK_ROOT` holding `ihp-sg13g2` with every file nutile reads (`nutile.pdk.KIT_FILES`).
+Both create `.venv` (`python3`, 3.11 or newer with venv, and the packages nutile imports, from
+PyPI: klayout, ortools, numpy, pytest, matplotlib) on first use. Tools, each checked before CI's
+tests by `.ci/check-tools` (one line per missing item): ngspice, magic, klayout, iverilog, vvp,
+yosys, openroad, sta, patch, git, make, time (`/usr/bin/time`: OpenROAD-flow-scripts runs each
+step under it); `$FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder, with its ihp-sg13g2 platform);
+`$PDK_ROOT` holding `ihp-sg13g2` with every file nutile reads (`nutile.pdk.KIT_FILES`);
+`$PYTHON_EXE`, when set, with the klayout module. `.ci/run` runs with `HOME` set to a fresh empty
+folder, first `apt-get install`s the Debian packages among these that are missing
+(`.ci/install-debian`: patch, git, make, time; python3-venv for a Debian python3), then the check,
+then `make test`, then prints `nutile targets`.
 `PDK_ROOT` defaults to `/opt/pdk`; the kit's `run_drc.py`/`run_lvs.py` run under `$PYTHON_EXE`
 when set (the tools' Python), else under the venv's.
 The second extractor, klayout-pex, is served for Python 3.12 only: the first bench or test that
