@@ -387,7 +387,7 @@ FEATURES = [
             "reports/block.md"),
     Feature("fault", "a random fault draw scored at review",
             "faults drawn with a new seed at each review, a score (never a gate); survivors join the fixed list",
-            "nutile/tools/faultdraw.py", _exists("nutile/tools/faultdraw.py", "only the fixed list of planted faults"),
+            "nutile/tools/faultdraw.py", _exists("nutile/tools/faultdraw.py", "only the fixed list of faults the tests apply"),
             "README (What CI checks)"),
     Feature("fault", "DRC one manufacturing grid past every rule drawn at its limit",
             "a damaged copy one grid past each rule of nutile/tech/rules.py USED fails under that rule; at the rule passes",

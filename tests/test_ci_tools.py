@@ -233,7 +233,8 @@ def _ci_copy(tmp_path, make_rc, targets_rc):
 
 def _ci(tmp_path, make_rc, targets_rc, **env):
     repo, stub, rec = _ci_copy(tmp_path, make_rc, targets_rc)
-    e = _env(tmp_path, PATH=f"{stub}:{os.environ['PATH']}", **env)
+    # PYTEST_ADDOPTS of an enclosing CI run (which adds --durations=25 itself) must not leak in
+    e = _env(tmp_path, PATH=f"{stub}:{os.environ['PATH']}", PYTEST_ADDOPTS=None, **env)
     p = subprocess.run(["bash", str(repo / ".ci" / "run")], env=e, capture_output=True, text=True, timeout=120,
                        stdin=subprocess.DEVNULL)
     return p, (rec.read_text().splitlines() if rec.exists() else [])
