@@ -90,6 +90,10 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 
 ## Cells and their status
 
+Figures quoted here come from the reports named beside them; each report's provenance block
+names the command and the commit of the run that made it (reports/cells.md, block.md, cgcpeff.md,
+cml.md, column.md and seu.md: `make report`, `make block`, ... at f7a87ac).
+
 | cell | status |
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
