@@ -108,6 +108,11 @@ def cmd_column(args) -> int:
     return 0 if ok else 1
 
 
+def cmd_targets(args) -> int:
+    from nutile.targets import main as targets_main
+    return targets_main([])
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="nutile")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -128,7 +133,7 @@ def main(argv=None) -> int:
     r.set_defaults(fn=cmd_report)
     g = sub.add_parser("targets", help="the list of figures not yet met and of cells, features and "
                                       "faults not yet built")
-    g.set_defaults(fn=lambda args: __import__("nutile.targets", fromlist=["main"]).main([]))
+    g.set_defaults(fn=cmd_targets)
     c = sub.add_parser("column", help="tile and wire the N-bit column, then DRC and LVS it")
     c.add_argument("-n", type=int, default=4)
     c.add_argument("--cells", default="build/cells")

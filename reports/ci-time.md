@@ -1,6 +1,13 @@
 # CI time
 
-Latest: clean clone at a81cb88 (the review of the strict-readers change: the kit's latch nets of the
+Latest: clean clone at 8be8755 (the list of unmet targets, report provenance, the tool check before
+the tests), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing
+else running: 448 passed, 0 skipped in 22m35s of pytest, 22m59.4s wall (budget 60 minutes); `ci:
+1378 s`; the Liberty regeneration 221 s, the block 164 s + 108 s, the column transient 124 s. Run alone,
+the new test files took 15.4 s (tests/test_ci_tools.py with test_fault_machinery.py, two cores),
+6.0 s (test_targets.py) and 17.9 s (test_provenance.py).
+
+Before it: clean clone at a81cb88 (the review of the strict-readers change: the kit's latch nets of the
 flip-flop report named through seu.matched_nodes), same command, nothing else running: 358 passed,
 0 skipped in 28m40s of pytest, 29m18.4s wall (budget 60 minutes); the block 263 s + 151 s, the column
 transient 166 s.
