@@ -1,6 +1,10 @@
 # CI time
 
-Latest: clean clone at 8be8755 (the list of unmet targets, report provenance, the tool check before
+Latest: clean clone at dc5d8e6 (the same code; README, this file and nutile/cli.py's `targets`
+command written as a plain function), same command, nothing else running: 448 passed, 0 skipped in
+23m44s of pytest, 24m13.0s wall (budget 60 minutes); `ci: 1451 s`.
+
+Before it: clean clone at 8be8755 (the list of unmet targets, report provenance, the tool check before
 the tests), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing
 else running: 448 passed, 0 skipped in 22m35s of pytest, 22m59.4s wall (budget 60 minutes); `ci:
 1378 s`; the Liberty regeneration 221 s, the block 164 s + 108 s, the column transient 124 s. Run alone,
