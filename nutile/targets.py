@@ -167,20 +167,15 @@ def clk_pin_cap(root: Path = ROOT) -> list[Row]:
 
 def _constraint_dims(text: str, cell: str) -> dict[tuple[str, str, str], tuple[int, int]]:
     """{(pin, timing_type, rise|fall): (len index_1, len index_2)} of every setup/hold table."""
-    from nutile.views.liberty import _block, _own, _parse_table, cell_block
-    cb = cell_block(text, cell)
+    from nutile.views.liberty import group_attr, group_tables, groups, pins
     out = {}
-    for pm in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)", _own(cb)):
-        pb, _ = _block(cb, pm.end())
-        for tm in re.finditer(r"\btiming\s*\(\s*\)", _own(pb)):
-            tb, _ = _block(pb, tm.end())
-            own = _own(tb)
-            tt = re.search(r"timing_type\s*:\s*\"?(\w+)\"?\s*;", own)
-            if not tt or not tt.group(1).startswith(("setup", "hold")):
+    for pin in pins(text, cell):
+        for gb in groups(text, cell, pin):
+            tt = group_attr(gb, "timing_type") or ""
+            if not tt.startswith(("setup", "hold")):
                 continue
-            for km in re.finditer(r"\b(rise|fall)_constraint\s*\([^)]*\)", own):
-                i1, i2, _v = _parse_table(_block(tb, km.end())[0], f"{cell}/{pm.group(1)} {tt.group(1)}")
-                out[(pm.group(1), tt.group(1), km.group(1))] = (len(i1), 1 if i2 is None else len(i2))
+            for kind, (i1, i2, _v) in group_tables(gb, "(?:rise|fall)_constraint", f"{cell}/{pin} {tt}"):
+                out[(pin, tt, kind.split("_")[0])] = (len(i1), 1 if i2 is None else len(i2))
     return out
 
 

@@ -382,21 +382,43 @@ def _parse_table(tb: str, name: str = "table"):
     return i1, i2, np.array(rows)
 
 
+def pins(text: str, cell: str) -> list[str]:
+    """The names of the cell's own pins, in file order."""
+    return re.findall(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)", _own(cell_block(text, cell)))
+
+
+def groups(text: str, cell: str, pin: str, group: str = "timing") -> list[str]:
+    """The pin's own `group` groups ("timing", "internal_power"), each from its '{' to its '}'."""
+    pb = pin_block(text, cell, pin)
+    return [_block(pb, gm.end())[0] for gm in re.finditer(rf"\b{group}\s*\(\s*\)", _own(pb))]
+
+
+def group_attr(gb: str, attr: str) -> str | None:
+    """A simple attribute of the group itself (not of a table inside it), or None."""
+    m = re.search(rf'\b{attr}\s*:\s*"?([^";]*?)"?\s*;', _own(gb))
+    return m.group(1).strip() if m else None
+
+
+def group_tables(gb: str, kind: str, name: str) -> list:
+    """Every table of kind `kind` (a regular expression, e.g. "(rise|fall)_constraint") in the
+    group, as (kind, (index_1, index_2, values)) in file order."""
+    own = _own(gb)
+    return [(km.group(1), _parse_table(_block(gb, km.end())[0], f"{name}: {km.group(1)}"))
+            for km in re.finditer(rf"\b({kind})\s*\([^)]*\)", own)]
+
+
 def read_table(text: str, cell: str, pin: str, related: str, kind: str, group: str = "timing"):
     """(index_1, index_2, values) of table `kind` in `group` ("timing" or "internal_power") of
     pin `pin` related to `related`: the first such group that has the table (KeyError if none).
     LibertyError if that group holds `kind` twice or the table cannot be read."""
-    pb = pin_block(text, cell, pin)
-    name = f"{cell}/{pin} {group} related to {related}: {kind}"
-    for gm in re.finditer(rf"\b{group}\s*\(\s*\)", _own(pb)):
-        gb, _ = _block(pb, gm.end())
-        own = _own(gb)
-        if re.search(rf'related_pin\s*:\s*"?{re.escape(related)}"?\s*;', own):
-            kms = list(re.finditer(rf"\b{kind}\s*\([^)]*\)", own))
-            if len(kms) > 1:
-                raise LibertyError(f"{name} appears {len(kms)} times in one {group} group")
-            if kms:
-                return _parse_table(_block(gb, kms[0].end())[0], name)
+    name = f"{cell}/{pin} {group} related to {related}"
+    for gb in groups(text, cell, pin, group):
+        if group_attr(gb, "related_pin") == related:
+            tables = group_tables(gb, re.escape(kind), name)
+            if len(tables) > 1:
+                raise LibertyError(f"{name}: {kind} appears {len(tables)} times in one {group} group")
+            if tables:
+                return tables[0][1]
     raise KeyError(f"{cell}/{pin}: no {kind} related to {related}")
 
 
