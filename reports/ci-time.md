@@ -1,6 +1,10 @@
 # CI time
 
-Latest: clean clone at dc5d8e6 (the same code; README, this file and nutile/cli.py's `targets`
+Latest: clean clone at c965700 (the review's mend: the Liberty reader's public group walk, used by
+`nutile targets`; reports/cells.md made again, figures unchanged), same command, nothing else
+running: 448 passed, 0 skipped in 23m14s of pytest, 23m44.5s wall (budget 60 minutes); `ci: 1424 s`.
+
+Before it: clean clone at dc5d8e6 (the same code; README, this file and nutile/cli.py's `targets`
 command written as a plain function), same command, nothing else running: 448 passed, 0 skipped in
 23m44s of pytest, 24m13.0s wall (budget 60 minutes); `ci: 1451 s`.
 
