@@ -1,5 +1,5 @@
 """Every row cell: kit DRC zero, kit LVS PASS, extracted netlist matches its Verilog model at tt and ss;
-and every cell abuts every cell (and kit cells) in R0/MY/MX rows with DRC zero."""
+abutment arrays are in tests/test_abutment.py."""
 
 import pytest
 
@@ -8,8 +8,6 @@ from pathlib import Path
 from nutile import provenance
 from report_compare import compare
 from nutile.cells.library import ALL_CELLS, IN_PROGRESS, SEQ_CELLS, SIGNED_OFF
-from nutile.verify.abut import build_array
-from nutile.verify.drc import run_drc
 
 
 @pytest.mark.parametrize("cell", ALL_CELLS)
@@ -29,14 +27,6 @@ def test_extracted_matches_model(signed_off, cell, corner):
     assert sim["ok"], sim["mismatches"]
     assert sim["vectors"] >= 3
     assert sim["compared"] == sim["vectors"], f"{sim['compared']} of {sim['vectors']} vectors compared"
-
-
-def test_abutment_array(cells_dir, tmp_path):
-    gds = build_array({c: cells_dir / f"{c}.gds" for c in ALL_CELLS}, tmp_path / "abut.gds")
-    # one KLayout thread: the kit deck segfaulted (exit 11 in sg13g2_maximal, deep mode) in about
-    # one run in four with 8 threads on KLayout 0.30.8, and was no faster
-    res = run_drc(gds, tmp_path / "drc")
-    assert res.errors == {}
 
 
 @pytest.mark.parametrize("cell", SEQ_CELLS)

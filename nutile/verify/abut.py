@@ -4,6 +4,7 @@ Rows alternate R0 and MX (rows share rails, as in a block); within a row the cel
 Eulerian walk of the complete directed graph on the cells (self-loops included), so every ordered
 pair of neighbours occurs, and it is laid once as drawn and once mirrored (MY). A last pair of rows
 puts each nutile cell between kit cells (sg13g2_inv_1 / sg13g2_nand2_1), read from the kit GDS."""
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -66,4 +67,105 @@ def build_array(cell_gds: dict[str, Path], out: Path, name="nutile_abut") -> Pat
                 x += w
             r += 1
     write_gds(ly, out)
+    return out
+
+
+# ---- where a violation of an array lies ------------------------------------------------------
+
+@dataclass(frozen=True)
+class Slot:
+    """One placed cell of an array: its row (from the bottom), its place in the row (from the
+    left), its cell and its outline (prBoundary, else the cell's box) in the array, in um."""
+    row: int
+    index: int
+    cell: str
+    box: db.DBox
+
+    @property
+    def name(self) -> str:
+        return f"row {self.row} place {self.index}: {self.cell}"
+
+
+def slots(gds: Path, top: str | None = None) -> list[Slot]:
+    """The cells placed in an array's top cell, read back from its GDS."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    tc = ly.cell(top) if top else ly.top_cell()
+    if tc is None:
+        raise ValueError(f"{gds}: no top cell {top!r}")
+    bnd = ly.layer(189, 4)
+    h = row().height
+    placed = []
+    for inst in tc.each_inst():
+        c = inst.cell
+        b = c.bbox_per_layer(bnd)
+        b = (b if not b.empty() else c.bbox()).transformed(inst.trans)
+        placed.append((b.bottom // h, b.left, c.name, b.to_dtype(ly.dbu)))
+    if not placed:
+        raise ValueError(f"{gds}: the top cell {tc.name} places no cell")
+    out, count = [], {}
+    for r, _, name, box in sorted(placed, key=lambda p: (p[0], p[1])):
+        out.append(Slot(r, count.get(r, 0), name, box))
+        count[r] = count.get(r, 0) + 1
+    return out
+
+
+def locate(res, array: list[Slot]) -> list[tuple[str, list[Slot]]]:
+    """Each violation of a finished DRC run (`res`, a nutile.verify.drc.DrcResult: the run was
+    read and judged there) with the placed cells it lies in: (rule, [slots]), one entry per
+    marker of the run's report. A marker lies in a slot when its box overlaps the slot's outline
+    with area, or touches it where it has no area (an edge marker on a cell's edge). Markers kept
+    in a child cell (deep mode) are taken to the top through the report's cell references (the
+    kit's deck in deep mode reports a violation inside a cell both there and in the top). A marker
+    in no slot gives an empty list (the caller judges it). ValueError when the report is not one
+    readable database whose counts per rule are the run's, a marker has no geometry, or a cell
+    has no path to the top."""
+    import klayout.rdb as rdb
+    dbs = sorted(Path(res.rundir).glob("*_full.lyrdb"))
+    if len(dbs) != 1:
+        raise ValueError(f"{res.rundir}: {len(dbs)} DRC reports, one expected")
+    rep = rdb.ReportDatabase("")
+    try:
+        rep.load(str(dbs[0]))
+    except Exception as e:              # klayout raises RuntimeError on a garbled database
+        raise ValueError(f"{dbs[0].name} is not a KLayout report database ({e})") from None
+    out, counts = [], {}
+    for it in rep.each_item():
+        rule = rep.category_by_id(it.category_id()).name()
+        counts[rule] = counts.get(rule, 0) + 1
+        boxes = [b for b in (_value_box(v) for v in it.each_value()) if b is not None]
+        if not boxes:
+            raise ValueError(f"{dbs[0].name}: a {rule} marker with no geometry")
+        for tr in _to_top(rep, rep.cell_by_id(it.cell_id())):
+            where = set()
+            for b in boxes:
+                tb = b.transformed(tr)
+                for s in array:
+                    if tb.overlaps(s.box) or ((tb.width() == 0 or tb.height() == 0) and tb.touches(s.box)):
+                        where.add(s)
+            out.append((rule, sorted(where, key=lambda s: (s.row, s.index))))
+    if counts != dict(res.errors):
+        raise ValueError(f"{dbs[0].name} holds {counts or 'no violation'}, the run's result {dict(res.errors) or 'none'}")
+    return out
+
+
+def _value_box(v):
+    for kind, get in (("is_box", "box"), ("is_polygon", "polygon"), ("is_edge_pair", "edge_pair"),
+                      ("is_edge", "edge"), ("is_path", "path")):
+        if getattr(v, kind)():
+            return getattr(v, get)().bbox()
+    return None
+
+
+def _to_top(rep, cell, depth=0) -> list:
+    """The transformations from `cell` to the report's top cell, one per placement."""
+    if cell.name() == rep.top_cell_name:
+        return [db.DCplxTrans()]
+    refs = list(cell.each_reference())
+    if not refs or depth > 64:
+        raise ValueError(f"the DRC report's cell {cell.name()} has no path to the top cell {rep.top_cell_name}")
+    out = []
+    for r in refs:
+        parent = rep.cell_by_id(r.parent_cell_id)
+        out += [up * r.trans for up in _to_top(rep, parent, depth + 1)]
     return out
