@@ -37,6 +37,11 @@ signoff: cells
 drc lvs pex sim: cells
 	$(BIN)/nutile signoff -o $(OUT)/cells -j $(JOBS) --only $@
 
+# every row cell beside every other (and beside kit cells), R0/MY/MX, under the kit's DRC; each
+# violation printed with the placed cells it lies in
+abut: cells
+	$(BIN)/python -m nutile.verify.abut --cells $(OUT)/cells
+
 report: signoff
 	$(BIN)/nutile report -o $(OUT)/cells --to reports/cells.md
 	$(BIN)/python -m nutile.views.libcompare --to reports/cells.md

@@ -169,3 +169,34 @@ def _to_top(rep, cell, depth=0) -> list:
         parent = rep.cell_by_id(r.parent_cell_id)
         out += [up * r.trans for up in _to_top(rep, parent, depth + 1)]
     return out
+
+
+def main(argv=None) -> int:
+    """`python -m nutile.verify.abut --cells DIR [--out DIR]`: the abutment array of every row
+    cell built in DIR under the kit's DRC; each violation printed with the placed cells it lies
+    in. Exit 0 when clean, 1 on violations, 2 when the run cannot be read."""
+    import argparse
+    import sys
+    from nutile.cells.library import ALL_CELLS
+    from nutile.verify.drc import DrcError, run_drc
+    ap = argparse.ArgumentParser(prog="python -m nutile.verify.abut")
+    ap.add_argument("--cells", type=Path, required=True)
+    ap.add_argument("--out", type=Path, default=None)
+    a = ap.parse_args(argv)
+    out = a.out or a.cells / "abut"
+    out.mkdir(parents=True, exist_ok=True)
+    gds = build_array({c: a.cells / f"{c}.gds" for c in ALL_CELLS}, out / "nutile_abut.gds")
+    try:
+        res = run_drc(gds, out / "drc")
+        where = locate(res, slots(gds))
+    except (DrcError, ValueError) as e:
+        print(f"abutment array: the DRC run cannot be read: {e}", file=sys.stderr)
+        return 2
+    print(f"abutment array {gds}: {len(slots(gds))} placed cells, DRC {res.total} errors {res.errors or ''}")
+    for rule, ss in where:
+        print(f"  {rule}: {', '.join(s.name for s in ss) or 'in no placed cell'}")
+    return 0 if res.clean else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
