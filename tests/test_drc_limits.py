@@ -1,0 +1,147 @@
+"""DRC one manufacturing grid past every rule nutile draws at (issue 29, item 1).
+
+The cases come from nutile.tech.rules.USED (tests/drc_limits.py: one maker per rule, its value read
+from the kit's JSON): for each rule a copy of a real built cell with the rule's dimension exactly at
+the rule must be clean in the kit's DRC, and a copy one manufacturing grid past it must fail under
+the rule's name, with no other rule than those its case lists (and why). How each case is made
+(Case.how: the cell drawn at the rule, set in a copy, or a probe shape) and where (Case.note) is in
+tests/drc_limits.py. One session fixture builds every copy and runs the kit's DRC on each (one run,
+one KLayout thread, per worker process); the tests judge the results.
+
+A case that does not behave stays in, listed in MISSES with what it does and why; its test checks
+that it still does exactly that, so a miss that gets fixed fails until it is taken off the list."""
+from pathlib import Path
+
+import klayout.rdb as rdb
+import pytest
+
+from conftest import BUILD, jobs
+from drc_limits import AT_CELL, deck_name, judge, make_cases, build_copies, run_copies
+from nutile.tech.rules import USED
+from nutile.verify.drc import DrcError, DrcResult
+
+CASES = make_cases()
+IDS = [cid for case in CASES.values() for cid in case.ids()]
+
+# rules of USED for which no copy can be made: {rule: why}
+NO_CASE: dict[str, str] = {}
+
+# copies that do not behave: {copy id: (the rules the kit's report holds for it, why)}
+MISSES: dict[str, tuple[frozenset, str]] = {
+    "Cnt_a-past_small": (frozenset(), (
+        "a Cont 155 x 160 nm (one side one grid short) passes the kit's DRC: the main deck's Cnt.a "
+        "sizes square contacts only (a non-square Cont is a ContBar there, with no width rule in "
+        "that deck); sg13g2_maximal.drc has no Cnt.a, its ContBar is a Cont of area over 0.16 x 0.16 "
+        "um^2 and its CntB.a oversize check (size -0.08 um then +0.08 um) lets a narrower cut "
+        "through. A square one grid smaller is caught (Cnt_a-past_small_square)")),
+    "Cnt_a-past_large": (frozenset({"CntB.a1"}), (
+        "a Cont 165 x 160 nm (one side one grid long) fails only as a ContBar: both decks take a "
+        "non-square Cont (sg13g2_maximal.drc: one of area over 0.16 x 0.16 um^2) for a ContBar and "
+        "flag it under CntB.a1 (ContBar min length 0.34 um), not under Cnt.a")),
+}
+
+
+@pytest.fixture(scope="session")
+def drclim(cells_dir):
+    """Every copy built (build/test/drclim/copies/<rule>/<variant>.gds) and its DRC result."""
+    root = BUILD / "drclim"
+    built, drawn = build_copies(CASES, cells_dir, root / "copies")
+    results = run_copies({cid: b.gds for cid, b in built.items()}, root / "drc", jobs())
+    return built, drawn, results
+
+
+def test_every_rule_of_used_has_a_case_or_a_reason():
+    want = set(USED) - {"grid"}
+    assert not set(CASES) & set(NO_CASE), set(CASES) & set(NO_CASE)
+    assert set(CASES) | set(NO_CASE) == want, (
+        f"no case and no reason: {sorted(want - set(CASES) - set(NO_CASE))}; "
+        f"not in USED: {sorted((set(CASES) | set(NO_CASE)) - want)}")
+    assert all(NO_CASE.values())
+
+
+def test_misses_are_cases_with_reasons():
+    assert set(MISSES) <= set(IDS), sorted(set(MISSES) - set(IDS))
+    assert all(why for _, why in MISSES.values())
+
+
+def test_every_case_has_an_at_and_a_past_copy():
+    for case in CASES.values():
+        assert "at" in case.edits and any(v.startswith("past") for v in case.edits), case.key
+        assert set(case.edits) == set(case.expect), case.key
+        assert set(case.extras) <= set(case.edits) - {"at"}, case.key
+
+
+def test_deck_names():
+    assert deck_name("M1_b") == "M1.b" and deck_name("pSD_c1") == "pSD.c1"
+    assert deck_name("Mn_a") == "M2.a" and deck_name("Vn_c1") == "M2.c1"
+
+
+@pytest.mark.parametrize("cid", IDS)
+def test_copy(drclim, cid):
+    built, drawn, results = drclim
+    key, variant = cid.split("-", 1)
+    case, b = CASES[key], built[cid]
+    # the copy holds what its case says: measured back from the written GDS
+    assert b.measured == b.expect, f"{cid}: the copy measures {b.measured}, it is built for {b.expect}"
+    at = built[f"{key}-at"].expect
+    if case.how == AT_CELL:
+        assert drawn[key] == at, f"{key}: the cell is no longer drawn at the rule ({drawn[key]}, rule {at})"
+    else:
+        assert drawn[key] != at, f"{key}: the cell is now drawn at the rule ({at}); make the case {AT_CELL!r}"
+    ok, fired = judge(case, variant, results[cid])
+    want = "no violation" if variant == "at" else sorted({case.deck} | set(case.extras.get(variant, {})))
+    if cid in MISSES:
+        was, why = MISSES[cid]
+        assert not ok and fired == set(was), (
+            f"listed miss {cid} now gives {sorted(fired)} (listed: {sorted(was)}; wanted: {want}): "
+            f"take it off MISSES if it behaves")
+    else:
+        assert ok, f"{cid}: the kit's DRC reports {sorted(fired)}; wanted {want} ({case.note})"
+
+
+def test_rule_names_are_categories_of_the_kits_report(drclim):
+    """Every case's rule name is a rule the kit's merged report holds (a name the decks never
+    write could not fail)."""
+    _, _, results = drclim
+    res = results["Gat_a-at"]                       # the cell unchanged
+    assert not isinstance(res, BaseException), res
+    db = rdb.ReportDatabase("")
+    db.load(str(next(Path(res.rundir).glob("*_full.lyrdb"))))
+    cats = {c.name() for c in db.each_category()}
+    assert sorted(c.deck for c in CASES.values() if c.deck not in cats) == []
+
+
+# ---------------------------------------------------------------- the machinery itself
+
+
+def test_runner_never_counts_an_unreadable_run_as_a_pass(tmp_path):
+    """An empty file, a file that is no GDS, and a missing file: each run is an error that the
+    judge raises, for an at copy and a past copy alike, never a clean result."""
+    empty, junk, missing = tmp_path / "empty.gds", tmp_path / "junk.gds", tmp_path / "missing.gds"
+    empty.write_bytes(b"")
+    junk.write_text("not a GDS file\n" * 20)
+    res = run_copies({"empty": empty, "junk": junk, "missing": missing}, tmp_path / "drc", jobs())
+    assert set(res) == {"empty", "junk", "missing"}
+    case = CASES["M1_b"]
+    for cid, r in res.items():
+        assert isinstance(r, DrcError), f"{cid}: {r}"
+        for variant in ("at", "past"):
+            with pytest.raises(DrcError):
+                judge(case, variant, r)
+
+
+def _res(errors):
+    return DrcResult("copy.gds", errors, "rundir")
+
+
+def test_judge_on_made_up_reports():
+    """The verdicts on reports written here: Cnt_e's past copy lists Gat.d as its one extra."""
+    case = CASES["Cnt_e"]
+    assert case.extras["past"].keys() == {"Gat.d"}
+    assert judge(case, "at", _res({})) == (True, set())
+    assert judge(case, "at", _res({"M1.b": 1}))[0] is False                       # at copy not clean
+    assert judge(case, "past", _res({"Cnt.e": 1, "Gat.d": 2})) == (True, {"Cnt.e", "Gat.d"})
+    assert judge(case, "past", _res({}))[0] is False                              # past copy clean
+    assert judge(case, "past", _res({"Gat.d": 1}))[0] is False                    # only the extra
+    assert judge(case, "past", _res({"Cnt.e": 1}))[0] is False                    # a listed extra missing
+    assert judge(case, "past", _res({"Cnt.e": 1, "Gat.d": 1, "M1.b": 1}))[0] is False   # an unlisted one
