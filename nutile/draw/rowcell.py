@@ -86,7 +86,7 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
                    t.col_x(x2) + t.m2_w // 2, t.track_y(k2) + t.m2_ext)
         for (x, k) in sorted(r.vias2):
             X, Y = t.col_x(x), t.track_y(k)
-            v = nm(R.V1_a) // 2                   # Via2 has Via1's size (Vn.a)
+            v = nm(R.Vn_a) // 2
             cv.box("Via2", X - v, Y - v, X + v, Y + v)
         for (x1, k1), (x2, k2) in sorted(r.m3_edges):
             cv.box("Metal3", t.col_x(x1) - t.m2_ext, t.track_y(k1) - t.m2_w // 2,

@@ -105,7 +105,7 @@ def row() -> RowTemplate:
     n_top_max = _down(min(y_lo - nm(R.Cnt_a) // 2 - nm(R.Cnt_e), y_lo - m1_w // 2 - nm(R.M1_b) - stub_lift))
     p_bot_min = _up(max(y_hi + nm(R.Cnt_a) // 2 + nm(R.Cnt_e), y_hi + m1_w // 2 + nm(R.M1_b) - stub_lift))
     well_y = h // 2
-    assert n_top_max + nm(R.NW_c) <= well_y <= p_bot_min - nm(R.NW_d), "well edge cannot sit between the rows"
+    assert n_top_max + nm(R.NW_d) <= well_y <= p_bot_min - nm(R.NW_c), "well edge cannot sit between the rows"
     return RowTemplate(
         site_w=sw, height=h, m1_pitch=pitch, rail_w=rail_w, tap_h=tap_h, tap_psd_h=tap_psd_h,
         n_bot=n_bot, n_top_max=n_top_max, p_top=p_top, p_bot_min=p_bot_min, well_y=well_y,
@@ -113,6 +113,6 @@ def row() -> RowTemplate:
         nwell_overhang=nm(R.NW_e),
         m1_w=m1_w, m1_ext=nm(R.V1_a) // 2 + nm(R.V1_c1),
         stub_w=nm(R.Cnt_a) + 2 * 10,
-        m2_w=max(nm(R.Mn_a), nm(R.V1_a) + 2 * nm(R.Vn_c)),
+        m2_w=max(nm(R.Mn_a), nm(R.V1_a) + 2 * max(nm(R.Mn_c), nm(R.Vn_c))),   # Metal2 on Via1 and Via2
         m2_ext=nm(R.V1_a) // 2 + nm(R.Vn_c1) + 10,   # +10: a two-node wire meets Mn.d
     )
