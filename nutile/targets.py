@@ -1,6 +1,6 @@
 """`nutile targets`: the one list of what nutile has not yet met or built.
 
-Two kinds of row:
+Three kinds of row:
 - a *figure* not yet met: its name, the specification's value, the value measured (read here
   from the committed report or view that holds it, never typed a second time), the command that
   measures it and the document that explains it. Each figure is judged every time the list is
@@ -11,6 +11,11 @@ Two kinds of row:
   looked for every time, and a row whose artefact exists (a cell laid out and signed off in
   reports/cells.md, a report or test file written) is an error until the row is removed, so the
   list cannot go stale.
+
+- a *miss*: a test case that does not behave as it should (a damaged copy a check does not
+  catch, a copy at a limit that fails), kept in its test and written in tests/misses.json with
+  what it should do, what it does and why; its test checks that it still does exactly that, so a
+  miss that gets fixed fails its test until its entry is taken off.
 
 A report that claims as met a figure the list holds (its own verdict column says pass where its
 numbers do not) is an error too.
@@ -38,7 +43,7 @@ class TargetError(RuntimeError):
 
 @dataclass(frozen=True)
 class Row:
-    kind: str          # figure | cell | feature | fault
+    kind: str          # figure | cell | feature | fault | miss
     name: str
     spec: str          # the specification's value (figures) or what the mission asks
     measured: str      # the value measured now (figures) or the state now
@@ -384,10 +389,6 @@ FEATURES = [
             "faults drawn with a new seed at each review, a score (never a gate); survivors join the fixed list",
             "nutile/tools/faultdraw.py", _exists("nutile/tools/faultdraw.py", "only the fixed list of faults the tests apply"),
             "README (What CI checks)"),
-    Feature("fault", "DRC one manufacturing grid past every rule drawn at its limit",
-            "a damaged copy one grid past each rule of nutile/tech/rules.py USED fails under that rule; at the rule passes",
-            "tests/test_drc_limits.py", _exists("tests/test_drc_limits.py", "only a Metal1 space 50 nm under M1.b"),
-            "README (What CI checks)"),
     Feature("fault", "LVS: one device's W or L one grid off, an rppd length one grid off",
             "the kit's LVS alone fails each copy", "tests/test_lvs_limits.py",
             _exists("tests/test_lvs_limits.py", "no test"), "README (What CI checks)"),
@@ -413,13 +414,52 @@ def feature_rows(root: Path = ROOT) -> list[Row]:
     return rows
 
 
+# ---- test cases that do not behave -------------------------------------------------------------
+
+MISSES = "tests/misses.json"
+MISS_FIELDS = ("test", "case", "expects", "does", "why")
+
+
+def read_misses(root: Path = ROOT) -> list[dict]:
+    """The entries of tests/misses.json: {"misses": [{test, case, expects, does, why, data?}]}.
+    A missing or garbled file, an entry without one of its fields, a test file that does not
+    exist or a case listed twice is an error."""
+    import json
+    try:
+        doc = json.loads(_read(root, MISSES))
+    except json.JSONDecodeError as e:
+        raise TargetError(f"{MISSES} is not JSON ({e})") from None
+    if not isinstance(doc, dict) or not isinstance(doc.get("misses"), list):
+        raise TargetError(f"{MISSES}: no list under \"misses\"")
+    seen = set()
+    for k, m in enumerate(doc["misses"]):
+        if not isinstance(m, dict):
+            raise TargetError(f"{MISSES}: entry {k} is not an object")
+        empty = [f for f in MISS_FIELDS if not isinstance(m.get(f), str) or not m[f].strip()]
+        if empty:
+            raise TargetError(f"{MISSES}: entry {k} ({m.get('case', '?')}) has no {', '.join(empty)}")
+        if not (root / m["test"]).is_file():
+            raise TargetError(f"{MISSES}: entry {m['case']}: its test {m['test']} does not exist")
+        key = (m["test"], m["case"])
+        if key in seen:
+            raise TargetError(f"{MISSES}: {m['test']}::{m['case']} listed twice")
+        seen.add(key)
+    return doc["misses"]
+
+
+def miss_rows(root: Path = ROOT) -> list[Row]:
+    return [Row("miss", f"{m['test']}::{m['case']}", m["expects"], f"{m['does']} ({m['why']})",
+                f"pytest {m['test']}", m["test"]) for m in read_misses(root)]
+
+
 # ---- the list --------------------------------------------------------------------------------
 
-def targets(root: Path = ROOT, figures=None, features=None) -> list[Row]:
+def targets(root: Path = ROOT, figures=None, features=None, misses=None) -> list[Row]:
     rows = []
     for fn in FIGURES if figures is None else figures:
         rows += fn(root)
     rows += feature_rows(root) if features is None else features(root)
+    rows += miss_rows(root) if misses is None else misses(root)
     return rows
 
 
@@ -435,7 +475,7 @@ def check_version(ver: str, rows: list[Row]) -> None:
 
 
 def render(rows: list[Row]) -> str:
-    out = [f"nutile targets: {len(rows)} rows (figures not yet met; cells, features and faults not yet built)", "",
+    out = [f"nutile targets: {len(rows)} rows (figures not yet met; cells, features and faults not yet built; test cases that do not behave)", "",
            "| kind | name | specification / asks | measured / state | command | doc |", "|---|---|---|---|---|---|"]
     for r in rows:
         out.append("| " + " | ".join(x.replace("|", "/") for x in (r.kind, r.name, r.spec, r.measured,

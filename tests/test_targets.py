@@ -21,10 +21,10 @@ MISSION = ["SCCER flip-flop", "hardened (interlocked-storage) flip-flop", "HBT (
 
 
 def _root(tmp_path) -> Path:
-    """A copy of what the list reads: reports, views, schematics, pyproject."""
+    """A copy of what the list reads: reports, views, schematics, tests, pyproject."""
     r = tmp_path / "root"
-    for d in ("reports", "views", "nutile/netlists"):
-        shutil.copytree(ROOT / d, r / d)
+    for d in ("reports", "views", "nutile/netlists", "tests"):
+        shutil.copytree(ROOT / d, r / d, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", r / "pyproject.toml")
     return r
 
@@ -42,7 +42,7 @@ def test_list_is_made_and_holds_the_mission_rows():
     names = [r.name for r in rows]
     for m in MISSION:
         assert any(n.startswith(m) for n in names), (m, names)
-    assert all(r.kind in ("figure", "cell", "feature", "fault") for r in rows)
+    assert all(r.kind in ("figure", "cell", "feature", "fault", "miss") for r in rows)
     assert all(r.spec and r.measured and r.command and r.doc for r in rows)
 
 
@@ -351,3 +351,69 @@ def test_char_time_row(tmp_path):
     assert T.char_time(r) == []
     _edit(p, "| 5m00s |", "| 5m01s |")
     assert len(T.char_time(r)) == 1
+
+
+# ---- test cases that do not behave (tests/misses.json) -------------------------------------
+
+def test_misses_are_rows():
+    rows = T.miss_rows()
+    entries = T.read_misses()
+    assert len(rows) == len(entries)
+    assert all(r.kind == "miss" and r.name == f"{m['test']}::{m['case']}" for r, m in zip(rows, entries))
+    assert {r.name for r in rows} <= {r.name for r in T.targets()}
+
+
+def _misses(root):
+    import json
+    p = root / T.MISSES
+    return p, json.loads(p.read_text())
+
+
+def _one_miss(root):
+    """A made-up miss added to the copy, so the damage below has an entry to work on."""
+    import json
+    p, doc = _misses(root)
+    doc["misses"].append({"test": "tests/test_targets.py", "case": "made-up", "expects": "fails",
+                          "does": "passes", "why": "a planted entry"})
+    p.write_text(json.dumps(doc))
+    return p, doc
+
+
+@pytest.mark.parametrize("damage, match", [
+    ("remove", "does not exist"),
+    ("garble", "is not JSON"),
+    ("no list", "no list"),
+    ("no why", "has no why"),
+    ("empty does", "has no does"),
+    ("no test file", "does not exist"),
+    ("twice", "listed twice"),
+])
+def test_misses_file_damaged_fails(tmp_path, damage, match):
+    import json
+    r = _root(tmp_path)
+    p, doc = _one_miss(r)
+    m = doc["misses"][-1]
+    if damage == "remove":
+        p.unlink()
+    elif damage == "garble":
+        p.write_text(p.read_text()[:-7])
+    elif damage == "no list":
+        p.write_text(json.dumps({"miss": doc["misses"]}))
+    else:
+        if damage == "no why":
+            del m["why"]
+        elif damage == "empty does":
+            m["does"] = " "
+        elif damage == "no test file":
+            m["test"] = "tests/test_nothing_here.py"
+        elif damage == "twice":
+            doc["misses"].append(dict(m))
+        p.write_text(json.dumps(doc))
+    with pytest.raises(T.TargetError, match=match):
+        T.miss_rows(r)
+
+
+def test_a_miss_added_is_listed(tmp_path):
+    r = _root(tmp_path)
+    _one_miss(r)
+    assert "tests/test_targets.py::made-up" in {x.name for x in T.miss_rows(r)}
