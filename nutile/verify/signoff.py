@@ -1,6 +1,7 @@
 """Sign-off of every built row cell, one process per cell: kit DRC, kit LVS against the
-schematic (written as source), Magic extraction, ngspice on the extraction at tt and ss against the
-Verilog model, and the delay of one arc beside the kit's cell of the same function.
+schematic (written as source; nutile.verify.lvs.run_cell_lvs: the flat compare and the
+port-order wrapper, the order read from the Verilog model), Magic extraction, ngspice on the
+extraction at tt and ss against the Verilog model, and the delay of one arc beside the kit's cell of the same function.
 Results land in DIR/<cell>.signoff.json; the abutment array is checked by nutile.verify.abut."""
 import json
 import sys
@@ -15,7 +16,7 @@ from nutile.cells.library import ALL_CELLS, SEQ_CELLS, verilog
 from nutile.verify.spacing import measure
 from nutile.verify.drc import run_drc
 from nutile.verify.extract import magic_extract
-from nutile.verify.lvs import run_lvs
+from nutile.verify.lvs import run_cell_lvs
 from nutile.verify.simcheck import check, verilog_ports
 from nutile.views.kitlib import table
 
@@ -49,7 +50,7 @@ def signoff_cell(cell: str, d: Path, stages=STAGES) -> dict:
         ok &= drc.clean
         stamp("drc")
     if "lvs" in stages:
-        lvs = run_lvs(gds, netlists.load(cell), work / "lvs", cell)
+        lvs = run_cell_lvs(gds, netlists.load(cell), work / "lvs", cell, verilog(cell))
         res["lvs"] = {"status": lvs.status, "detail": lvs.detail}
         ok &= lvs.ok
         stamp("lvs")
