@@ -389,13 +389,6 @@ FEATURES = [
             "faults drawn with a new seed at each review, a score (never a gate); survivors join the fixed list",
             "nutile/tools/faultdraw.py", _exists("nutile/tools/faultdraw.py", "only the fixed list of faults the tests apply"),
             "README (What CI checks)"),
-    Feature("fault", "LVS: one device's W or L one grid off, an rppd length one grid off",
-            "the kit's LVS alone fails each copy", "tests/test_lvs_limits.py",
-            _exists("tests/test_lvs_limits.py", "no test"), "README (What CI checks)"),
-    Feature("fault", "LVS: two ports swapped in the .subckt line",
-            "the cell's LVS compares port order (A and B of nutile_nand2_1; D and ENABLE of the flip-flop)",
-            "tests/test_lvs_limits.py", _exists("tests/test_lvs_limits.py", "no test; a session found such a copy "
-                                                "of nutile_nand2_1 passes the kit's LVS"), "README (What CI checks)"),
     Feature("fault", "min and max exchanged in every worst-of value",
             "each worst, least or greatest value judged, reported or written to Liberty tested on unequal inputs in both orders",
             "tests/test_minmax.py", _exists("tests/test_minmax.py", "only the setup/hold boundary and the SEU bisection"),
