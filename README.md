@@ -154,12 +154,28 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
 
 - every row cell rebuilt from source; the kit's DRC (`run_drc.py --no_density`) zero errors;
 - the kit's LVS against the schematic (written as source): PASS in its log *and* a matching xref
-  (ports matched by name) in its lvsdb, since `run_lvs.py` exits 0 either way;
+  (ports matched by name) in its lvsdb, since `run_lvs.py` exits 0 either way; a row cell's LVS
+  (`nutile.verify.lvs.run_cell_lvs`) also compares, in deep mode, a wrapper that instantiates the
+  cell by position in its Verilog model's port order (then VDD VSS), so a `.subckt` line with two
+  ports exchanged fails; a device pair off in a parameter is named with both values;
 - Magic extraction (devices + all capacitances); ngspice on it at tt (1.20 V, 25 °C) and
   ss (1.08 V, 125 °C) over a walk through every input vector, every output equal to the
   Verilog model's (iverilog) and settled within 10 % of VDD;
 - an abutment array (every ordered pair of neighbours, R0 and MY, rows mirrored MX, and every
-  cell between kit cells) with zero DRC errors;
+  cell between kit cells) with zero DRC errors; the same array with one placed cell damaged one
+  grid past M1.b fails, every violation located in that cell and naming it (`nutile.verify.abut.locate`,
+  `make abut`), and with the damage exactly at M1.b passes (`tests/test_abutment.py`);
+- each rule of `nutile.tech.rules.USED` (the rules nutile's geometry is drawn from) one
+  manufacturing grid past its value, on copies of built cells: the copy at the rule is clean in
+  the kit's DRC, the copy one grid past fails under the rule's name and no unlisted other rule
+  (both sides for exact sizes; `tests/test_drc_limits.py`, cases made from the table by
+  `tests/drc_limits.py`);
+- the kit's LVS alone fails a copy with one MOS W or L, or one `rppd` length, one grid off either
+  way (naming the device and parameter), and a schematic with two ports exchanged in its `.subckt`
+  line (A/B of the nand2, D/ENABLE of the flip-flop), naming the ports (`tests/test_lvs_limits.py`);
+- a test case that does not behave stays in its test, listed in `tests/misses.json` (what it
+  should do, what it does, why) and printed by `nutile targets`; its test checks it still does
+  exactly that;
 - planted damage, each caught: a Metal1 space below M1.b (DRC), the input's only contact
   removed (LVS), nand2's inputs swapped (LVS), the inner node of the clock buffer cut (LVS and
   simulation);
