@@ -3,12 +3,13 @@ their runner. Test-only code (tests/ is on sys.path through conftest); tests/tes
 judges the results.
 
 For each rule of nutile.tech.rules.USED but "grid" (its value read from the kit's JSON through R,
-never retyped) a real built cell is copied: the "at" copy has the rule's dimension exactly at the
-rule and must be clean in the kit's DRC; the "past" copy has it one manufacturing grid past the rule
-and must fail under the rule's name (the kit's report names it with a dot: SG13G2 layout rules,
-M1.b). Exact-size rules (Cnt.a, V1.a) get a copy one grid smaller and one one grid larger; area
-rules a shape one grid shorter than the shortest that meets the area; the max-distance rule LU.b a
-tap one grid further. A case is made one of three ways (Case.how):
+never retyped), and for each deck rule it stands for (Mn_a: M2.a and M3.a; deck_names), a real
+built cell is copied: the "at" copy has the rule's dimension exactly at the rule and must be clean
+in the kit's DRC; the "past" copy has it one manufacturing grid past the rule and must fail under
+the deck rule's name (the kit's report names it with a dot: SG13G2 layout rules, M1.b). A case is
+named key:deck (Vn_c1:M3.c1). Exact-size rules (Cnt.a, V1.a, V2.a) get a copy one grid smaller
+and one one grid larger; area rules a shape one grid shorter than the shortest that meets the area;
+the max-distance rule LU.b a tap one grid further. A case is made one of three ways (Case.how):
   AT_CELL  KLayout's own check (width, space, enclosing, separation) finds the real cell drawn at
            the rule: that is where the generator draws at its limit. The at copy is the cell
            unchanged; the past copy moves one edge of that edge pair by one grid (a sliver added or
@@ -21,6 +22,7 @@ Every copy's dimension is measured back with KLayout's checks (Case.measure) and
 value the case is built for, so a table row says what the copy holds, not what was meant.
 """
 import hashlib
+import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -42,16 +44,17 @@ GRID = nm(R.grid)
 FAR = 3000              # nm: how far the checks look when they measure a drawn dimension
 AT_CELL, SET, PROBE = "at in cell", "set in copy", "probe"
 
-# The kit's decks name most rules as the JSON key with a dot (M1_b -> M1.b). nutile reads Mn_* and
-# Vn_* for Metal2 and for Via1 in Metal2; the decks name those rules after the layer: M2.a and M2.b
-# (main deck, 5_17_metaln.drc, "M#{met_no}.a"), M2.c, M2.c1 and M2.d (sg13g2_maximal.drc: "Min.
-# Metal2 enclosure of Via1", "... endcap enclosure of Via1", "Min. Metal2 area").
-DECK_FAMILY = {"Mn": "M2", "Vn": "M2"}
+# The kit's decks name most rules as the JSON key with a dot (M1_b -> M1.b). A key that stands for
+# rules of several layers (Mn_a: M2.a and M3.a, "M#{met_no}.a" in 5_17_metaln.drc; Vn_c1: V2.c1, and
+# M2.c1, M3.c1 of sg13g2_maximal.drc at the same value) names its deck rules in USED's words, in
+# brackets: those names are read from there, so a deck rule added to a key's words needs a case too.
+_DECK_NAME = re.compile(r"\b([A-Z][A-Za-z]*\d*\.[a-z]\d*)\b")
 
 
-def deck_name(key: str) -> str:
-    fam, sub = key.split("_", 1)
-    return f"{DECK_FAMILY.get(fam, fam)}.{sub}"
+def deck_names(key: str) -> tuple[str, ...]:
+    """The kit's rule names a USED key stands for: those its words name, else the key with a dot."""
+    named = tuple(dict.fromkeys(_DECK_NAME.findall(USED[key])))
+    return named or (key.replace("_", ".", 1),)
 
 
 # ---------------------------------------------------------------- a copy of a cell, edited
@@ -248,9 +251,9 @@ def least_endcap(outer: db.Region, cuts: db.Region) -> int:
     return min(endcap_of(sides(outer, p.bbox())) for p in cuts.each())
 
 
-def endcap_edge(outer: db.Region, cuts: db.Region, value: int) -> db.Edge:
-    """The outer edge that holds the endcap of the first cut whose endcap is `value`: the nearer
-    side of its endcap pair."""
+def endcap_edge(outer: db.Region, cuts: db.Region, value: int, ok=None) -> db.Edge:
+    """The outer edge that holds the endcap of the first cut whose endcap is `value` (and whose
+    edge passes `ok`, if given): the nearer side of its endcap pair."""
     for p in sorted(cuts.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
         b, e = p.bbox(), sides(outer, p.bbox())
         if endcap_of(e) != value:
@@ -258,13 +261,16 @@ def endcap_edge(outer: db.Region, cuts: db.Region, value: int) -> db.Edge:
         pair = ("left", "right") if min(e["left"], e["right"]) == value else ("bottom", "top")
         s = min(pair, key=lambda k: e[k])
         if s == "left":
-            return full_edge(outer, db.Edge(b.left - value, b.bottom, b.left - value, b.top))
-        if s == "right":
-            return full_edge(outer, db.Edge(b.right + value, b.bottom, b.right + value, b.top))
-        if s == "bottom":
-            return full_edge(outer, db.Edge(b.left, b.bottom - value, b.right, b.bottom - value))
-        return full_edge(outer, db.Edge(b.left, b.top + value, b.right, b.top + value))
-    raise ValueError(f"no cut with endcap {value}")
+            edge = full_edge(outer, db.Edge(b.left - value, b.bottom, b.left - value, b.top))
+        elif s == "right":
+            edge = full_edge(outer, db.Edge(b.right + value, b.bottom, b.right + value, b.top))
+        elif s == "bottom":
+            edge = full_edge(outer, db.Edge(b.left, b.bottom - value, b.right, b.bottom - value))
+        else:
+            edge = full_edge(outer, db.Edge(b.left, b.top + value, b.right, b.top + value))
+        if ok is None or ok(edge):
+            return edge
+    raise ValueError(f"no cut with endcap {value}" + (" that may be moved" if ok else ""))
 
 
 # ---------------------------------------------------------------- measures
@@ -312,16 +318,19 @@ class Case:
     edits: dict                                # variant -> edit of a Copy (None: the cell unchanged)
     expect: dict                               # variant -> the measure the copy is built to have
     extras: dict = field(default_factory=dict)   # variant -> {other rule that fires too: why}
+    deck: str = ""                             # the kit's rule name the case fails under (make_cases)
 
     @property
-    def deck(self) -> str:
-        return deck_name(self.key)
+    def name(self) -> str:
+        """key:deck, e.g. Vn_c1:M3.c1 (one case per deck rule a key stands for)."""
+        return f"{self.key}:{self.deck}"
 
     def ids(self) -> list[str]:
-        return [f"{self.key}-{v}" for v in self.edits]
+        return [f"{self.name}-{v}" for v in self.edits]
 
 
 INV = "nutile_inv_1"        # the smallest row cell
+FF = "nutile_cgcpeff_1"     # the one row cell with Metal3 and Via2
 g = GRID                    # one manufacturing grid, nm
 
 
@@ -470,14 +479,13 @@ def c_Gat_c(key):
 
 def c_Gat_d(key):
     return _sep_set(key, "GatPoly", "Activ", "first",
-                    note="the kit's Gat.d is GatPoly space to Activ (USED calls Gat_d Activ extension "
-                         "over GatPoly); the gate end nearest the tap Activ is stretched toward it")
+                    note="Gat.d is GatPoly space to Activ: the gate end nearest the tap Activ is "
+                         "stretched toward it")
 
 
 def c_Gat_e(key):
-    """The kit's Gat.e is the GatPoly min area (the JSON's 0.09 is um^2; USED calls Gat_e GatPoly
-    space to Activ): a probe GatPoly line of Gat.a width, the shortest that meets the area and
-    one grid shorter."""
+    """Gat.e is the GatPoly min area (the JSON's 0.09 is um^2): a probe GatPoly line of Gat.a
+    width, the shortest that meets the area and one grid shorter."""
     area = round(getattr(R, key) * 1e6)               # um^2 -> nm^2
     w = _rule("Gat_a")
     length = -(-area // w // g) * g
@@ -492,7 +500,7 @@ def c_Gat_e(key):
             c.add("GatPoly", db.Box(x0, y0, x0 + w, y0 + ln))
         return f
     return Case(key, INV, PROBE,
-                f"the kit's Gat.e is GatPoly area (USED calls Gat_e GatPoly space to Activ); no row "
+                f"Gat.e is GatPoly area; no row "
                 f"cell draws GatPoly that small: a probe line {w} nm wide, {length} nm long (the "
                 f"shortest that meets the area) and {length - g} nm",
                 min_area("GatPoly"), {"at": edit(length), "past": edit(length - g)},
@@ -718,60 +726,222 @@ def c_V1_c1(key):
     return _endcap_at(key, "Metal1", "Via1", note="the Metal1 pad's end past the via pulled in")
 
 
-def c_Mn_a(key):
+# -- Metal2, Metal3 and Via2. Mn_* stand for Metal2 and Metal3 (M2.*, M3.*; Mn_c: Metal2 around Via1,
+# Metal3 around Via2), Vn_* for Via2 in Metal2 (V2.*); Vn_c1's value is also M2.c1 (Metal2 end past
+# Via1) and M3.c1 (Metal3 end past Via2). Metal3 and Via2 are drawn in nutile_cgcpeff_1 only: its
+# Metal2 runs as vertical wires, its Metal3 as horizontal ones, each enclosing its vias' sides by 5 nm
+# and ending 60 nm past its last via.
+
+def c_M2_a(key):
     return _width_at(key, "Metal2", keepout="Via1", margin=2 * _rule("Vn_c1"),
                      note="the output's Metal2 wire: one side pulled in between the vias")
 
 
-def c_Mn_b(key):
+def c_M3_a(key):
+    return _width_at(key, "Metal3", cell=FF, keepout="Via2", margin=2 * _rule("Vn_c1"),
+                     note="the longest Metal3 edge at the rule: one side of that wire pulled in along its "
+                          "longest stretch clear of Via2")
+
+
+def _space_set(key, name, note):
     r = _rule(key)
 
     def edit(extra):
         def f(c):
-            m2 = c.r("Metal2")
-            p = pairs(m2.space_check(FAR))[0]
-            shorter = min((p.first, p.second), key=lambda e: full_edge(m2, e).length())
-            move_edge(c, "Metal2", shorter, p.distance() - r + extra)
+            m = c.r(name)
+            p = pairs(m.space_check(FAR))[0]
+            shorter = min((p.first, p.second), key=lambda e: full_edge(m, e).length())
+            move_edge(c, name, shorter, p.distance() - r + extra)
         return f
-    return _min_case(key, "nutile_cgcpeff_1", SET,
-                     "the closest Metal2 of the row cells (nutile_cgcpeff_1, two vertical wires; the smaller "
-                     "cells have one or two far apart): the shorter wire's side moved toward the other",
-                     space("Metal2"), edit(0), edit(g))
+    return _min_case(key, FF, SET, note, space(name), edit(0), edit(g))
 
 
-def c_Mn_d(key):
+def c_M2_b(key):
+    return _space_set(key, "Metal2", "the closest Metal2 of the row cells (nutile_cgcpeff_1, two vertical "
+                      "wires; the smaller cells have one or two far apart): the shorter wire's side moved "
+                      "toward the other")
+
+
+def c_M3_b(key):
+    return _space_set(key, "Metal3", "the closest Metal3 (two horizontal wires on tracks 220 nm apart): the "
+                      "shorter wire's side moved toward the other (every wire of the other track it faces "
+                      "comes as near)")
+
+
+def c_M2_d(key):
     def rect(c):
         return _first_box(c.r("Metal2")), "both"
-    return _area_case(key, "Metal2", "nutile_cgcpeff_1",
+    return _area_case(key, "Metal2", FF,
                       "nutile_cgcpeff_1's smallest Metal2 (a two-via stub drawn 10 nm longer than Mn.d needs) "
                       "shortened at both ends to the shortest that meets the area, and one grid shorter", rect)
 
 
-def c_Vn_c(key):
+def c_M3_d(key):
+    """A probe Metal3 line of Mn.a width above the cell's Metal3, the shortest that meets the area
+    and one grid shorter."""
+    area = round(getattr(R, key) * 1e6)               # um^2 -> nm^2
+    w = _rule("Mn_a")
+    length = -(-area // w // g) * g
+    length += g * (w * length < area)
+
+    def edit(ln):
+        def f(c):
+            m3 = c.r("Metal3").bbox()
+            y0 = m3.top + 2 * _rule("Mn_b")
+            assert y0 + w <= c.top.bbox().top, "no room for the probe in the cell"
+            c.add("Metal3", db.Box(m3.left, y0, m3.left + ln, y0 + w))
+        return f
+    return Case(key, FF, PROBE,
+                f"every Metal3 of nutile_cgcpeff_1 ends 60 nm past a Via2 at both ends (the shortest, 1270 "
+                f"nm, has its two vias 960 nm apart centre to centre): cut to the area it would lose a via; "
+                f"a probe line {w} nm wide above the Metal3, {length} nm long (the shortest that meets the "
+                f"area) and {length - g} nm",
+                min_area("Metal3"), {"at": edit(length), "past": edit(length - g)},
+                {"at": w * length, "past": w * (length - g)})
+
+
+def _shift_wire(key, outer, inner, cell, note, extras=None):
+    """A wire that encloses its cuts' sides by the rule moved one grid across toward the cut: one
+    side comes to 0 (the width stays)."""
     r = _rule(key)
-    find = _at_pair(lambda c, d: c.r("Metal2").enclosing_check(c.r("Via1"), d))
+    find = _at_pair(lambda c, d: c.r(outer).enclosing_check(c.r(inner), d))
 
     def past(c):
         p = find(c, r)
-        m2 = c.r("Metal2")
-        wire = next(q for q in m2.each() if _holds_any(q, full_edge(m2, p.first)))
-        move_shape(c, "Metal2", wire, *toward(p.first, p.second, g))
-    return _min_case(key, INV, AT_CELL, "the output's Metal2 wire encloses its vias' sides by the rule; the "
-                     "wire moved one grid across (its width stays Mn.a, so one side comes to 0)",
-                     enclosure("Metal2", "Via1"), None, past)
+        m = c.r(outer)
+        wire = next(q for q in m.each() if _holds_any(q, full_edge(m, p.first)))
+        move_shape(c, outer, wire, *toward(p.first, p.second, g))
+    return _min_case(key, cell, AT_CELL, note, enclosure(outer, inner), None, past, extras)
 
 
-def c_Vn_c1(key):
+def c_M2_c(key):
+    return _shift_wire(key, "Metal2", "Via1", INV, "the output's Metal2 wire encloses its vias' sides by the "
+                       "rule; the wire moved one grid across (its width stays Mn.a, so one side comes to 0)")
+
+
+def c_M3_c(key):
+    return _shift_wire(key, "Metal3", "Via2", FF, "a Metal3 wire encloses its Via2's sides by the rule; the wire "
+                       "moved one grid across (its width stays Mn.a, so one side comes to 0; the next track "
+                       "stays over Mn.b away)")
+
+
+def _lowest(name):
+    return lambda c: min(c.r(name).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+
+
+def c_V2_a(key):
+    return _exact_case(
+        key, "Via2", FF, "every Via2 is the rule's size; the lowest via's top side moved in (one grid "
+        "smaller) or out (one grid larger)", _lowest("Via2"), {"past_small": (0, -g), "past_large": (0, g)},
+        {"past_large": {"M3.c": "the Metal3 wire encloses the via's top and bottom by Mn.c (5 nm) and the Metal2 "
+                        "wire its sides (every side of a Via2 is at 5 nm in one of them): one grid taller "
+                        "leaves 0"}})
+
+
+def c_V2_b(key):
+    """A second Via2 right of the lowest one, on the same Metal3 wire, the rule apart; the Metal2
+    wire gets a pad under it (enclosing it by Vn.c above and the wire's own end enclosure below
+    and right): a redundant cut on one net."""
+    r = _rule(key)
+    v, vc = _rule("Vn_a"), _rule("Vn_c")
+
+    def edit(s):
+        def f(c):
+            via = _lowest("Via2")(c).bbox()
+            new = db.Box(via.right + s, via.bottom, via.right + s + v, via.top)
+            assert (db.Region(new) - c.r("Metal3")).is_empty(), "the Metal3 wire does not reach the new via"
+            wire = c.r("Metal2").interacting(db.Region(via)).bbox()
+            cap = via.bottom - wire.bottom
+            assert cap >= _rule("Vn_c1"), "the Metal2 wire does not end below the via"
+            c.add("Metal2", db.Box(wire.left, wire.bottom, new.right + cap, via.top + vc))
+            c.add("Via2", new)
+        return f
+    return _min_case(key, FF, PROBE, "the nearest Via2 (230 nm) sit on one Metal2 wire and two Metal3 tracks 220 "
+                     "nm apart, so one cannot move without breaking M3.b: a second Via2 on the lowest via's "
+                     "Metal3 wire, the rule right of it, on a Metal2 pad joined to that via's wire",
+                     space("Via2"), edit(r), edit(r - g))
+
+
+def c_V2_c(key):
+    """One Via2 side brought to 0 in its Metal2 wire with the wire nowhere narrower than Mn.a: the
+    wire's side over the via pulled in one grid along the via's extent and Vn.c1 each way, its
+    opposite side pushed out one grid along twice that margin (a wire shifted sideways in one piece
+    would narrow at its corners under M2.a's euclidean check). The first via at the rule whose
+    stretch of wire holds no Via1 (each wire's Via1 are at the rule too)."""
+    r, m = _rule(key), _rule("Vn_c1")
+
+    def spot(c):
+        m2, v1, v2 = c.r("Metal2"), c.r("Via1"), c.r("Via2")
+        for p in pairs(m2.enclosing_check(v2, r + 1)):
+            if p.distance() != r:
+                continue
+            near = full_edge(m2, p.first)
+            via = next(q for q in v2.each() if _holds_any(q, p.second)).bbox()
+            wire = next(q for q in m2.each() if _holds_any(q, near)).bbox()
+            if near.dx() == 0:
+                x = wire.right if near.p1.x == wire.left else wire.left
+                far = full_edge(m2, db.Edge(x, via.bottom, x, via.top))
+                lo, hi = via.bottom, via.top
+                band = db.Box(wire.left, lo - 2 * m, wire.right, hi + 2 * m)
+            else:
+                y = wire.top if near.p1.y == wire.bottom else wire.bottom
+                far = full_edge(m2, db.Edge(via.left, y, via.right, y))
+                lo, hi = via.left, via.right
+                band = db.Box(lo - 2 * m, wire.bottom, hi + 2 * m, wire.top)
+            if v1.interacting(m2 & db.Region(band)).is_empty():
+                return near, far, (lo - m, hi + m), (lo - 2 * m, hi + 2 * m)
+        raise ValueError("no Via2 at the rule with its stretch of wire clear of Via1")
+
+    def past(c):
+        near, far, span_near, span_far = spot(c)
+        move_edge(c, "Metal2", far, g, span_far)
+        move_edge(c, "Metal2", near, -g, span_near)
+    return _min_case(key, FF, AT_CELL, "a Metal2 wire encloses its Via2's sides by the rule; over one via the "
+                     "wire's side pulled in one grid (the via's extent and Vn.c1 each way) and its other side "
+                     "pushed out one grid (twice that): the via's side comes to 0, the wire stays Mn.a wide",
+                     enclosure("Metal2", "Via2"), None, past,
+                     {"V2.c1": "the maximal deck's V2.c1 check flags any side under 0.005 too (its if_any "
+                      "holds enclosed < 0.005)"})
+
+
+def _endcap_set(key, outer, cuts, cell, note, keep=(), area_key=None):
+    """The least end enclosure of `cuts` in `outer` (drawn over the rule) pulled in to the rule
+    (at) and one grid further (past): the end edge of the first cut at that end enclosure whose
+    pull leaves `outer` no polygon under R[area_key] and the end enclosures of the cuts on the
+    `keep` layers as they are."""
     r = _rule(key)
 
     def edit(extra):
         def f(c):
-            m2, v1 = c.r("Metal2"), c.r("Via1")
-            now = least_endcap(m2, v1)
-            move_edge(c, "Metal2", endcap_edge(m2, v1, now), -(now - r + extra))
+            o, k = c.r(outer), c.r(cuts)
+            now = least_endcap(o, k)
+            d = now - r + extra
+
+            def ok(e):
+                n = outward(o, e)
+                after = (o - db.Region(sliver(e, (-n[0], -n[1]), d))).merged()
+                if area_key and min(p.area() for p in after.each()) < round(getattr(R, area_key) * 1e6):
+                    return False
+                return all(least_endcap(after, c.r(x)) == least_endcap(o, c.r(x)) for x in keep)
+            move_edge(c, outer, endcap_edge(o, k, now, ok), -d)
         return f
-    return _min_case(key, INV, SET, "the Metal2 wire ends 10 nm further past its vias than Vn.c1 (row.m2_ext, "
-                     "for Mn.d); its lower end pulled in to the rule", endcap("Metal2", "Via1"), edit(0), edit(g))
+    return _min_case(key, cell, SET, note, endcap(outer, cuts), edit(0), edit(g))
+
+
+def c_V2_c1(key):
+    return _endcap_set(key, "Metal2", "Via2", FF, "the Metal2 wires end 10 nm further past their Via2 than "
+                       "Vn.c1; the first wire end over a Via2 whose wire keeps Mn.d and whose Via1 keep their "
+                       "end enclosure pulled in to the rule", keep=("Via1",), area_key="Mn_d")
+
+
+def c_M2_c1(key):
+    return _endcap_set(key, "Metal2", "Via1", INV, "the Metal2 wire ends 10 nm further past its vias than Vn.c1 "
+                       "(row.m2_ext, for Mn.d); its lower end pulled in to the rule")
+
+
+def c_M3_c1(key):
+    return _endcap_set(key, "Metal3", "Via2", FF, "the Metal3 wires end 10 nm further past their Via2 than "
+                       "Vn.c1; the first wire end pulled in to the rule", area_key="Mn_d")
 
 
 def c_NW_a(key):
@@ -789,8 +959,8 @@ def c_NW_a(key):
 
 def c_NW_c(key):
     return _sep_set_encl(key, "NWell", "pact_nw",
-                         note="the kit's NW.c is NWell enclosure of P+Activ (USED has NW_c and NW_d the other "
-                              "way round; both are 0.31 um): the NWell's lower edge pulled in toward the pMOS Activ")
+                         note="NW.c is NWell enclosure of P+Activ: the NWell's lower edge pulled in toward the "
+                              "pMOS Activ")
 
 
 def _sep_set_encl(key, outer, inner, note):
@@ -856,12 +1026,24 @@ def c_LU_b(key):
                 {"at": edit(r), "past": edit(r + g)}, {"at": r, "past": r + g})
 
 
-MAKERS = {name[2:]: f for name, f in list(globals().items()) if name.startswith("c_") and callable(f)}
+# one maker per deck rule: c_M3_c1 makes the case of M3.c1
+MAKERS = {name[2:].replace("_", ".", 1): f for name, f in list(globals().items())
+          if name.startswith("c_") and callable(f)}
 
 
 def make_cases() -> dict[str, Case]:
-    """One case for each rule of USED that has a maker, in USED's order."""
-    return {k: MAKERS[k](k) for k in USED if k != "grid" and k in MAKERS}
+    """One case for each deck rule of each USED key that has a maker, in USED's order, named
+    key:deck (Mn_a:M3.a); the rule's value is the key's."""
+    cases = {}
+    for key in USED:
+        if key == "grid":
+            continue
+        for deck in deck_names(key):
+            if deck in MAKERS:
+                case = MAKERS[deck](key)
+                case.deck = deck
+                cases[case.name] = case
+    return cases
 
 
 # ---------------------------------------------------------------- building and running the copies
@@ -875,20 +1057,20 @@ class Built:
 
 
 def build_copies(cases: dict, cells: Path, out: Path) -> tuple[dict, dict]:
-    """Write every copy as out/<rule>/<variant>.gds. Returns ({copy id: Built}, {rule: the
-    measure of the cell as built})."""
+    """Write every copy as out/<key>/<deck rule>/<variant>.gds. Returns ({copy id: Built},
+    {case name: the measure of the cell as built})."""
     built, drawn = {}, {}
-    for key, case in cases.items():
+    for name, case in cases.items():
         src = cells / f"{case.cell}.gds"
-        drawn[key] = case.measure(Copy(src))
+        drawn[name] = case.measure(Copy(src))
         for variant, edit in case.edits.items():
             c = Copy(src)
             if edit:
                 edit(c)
-            gds = out / key / f"{variant}.gds"
+            gds = out / case.key / case.deck / f"{variant}.gds"
             c.write(gds)
             exp = case.expect[variant]
-            built[f"{key}-{variant}"] = Built(gds, case.measure(Copy(gds)), exp(Copy(src)) if callable(exp) else exp)
+            built[f"{name}-{variant}"] = Built(gds, case.measure(Copy(gds)), exp(Copy(src)) if callable(exp) else exp)
     return built, drawn
 
 
@@ -909,7 +1091,8 @@ def run_copies(copies: dict[str, Path], root: Path, workers: int) -> dict:
         groups.setdefault(key, []).append(cid)
     runs = list(groups.values())
     with ProcessPoolExecutor(workers) as ex:
-        outs = list(ex.map(_drc_one, [Path(copies[ids[0]]) for ids in runs], [root / ids[0] for ids in runs]))
+        outs = list(ex.map(_drc_one, [Path(copies[ids[0]]) for ids in runs],
+                           [root / ids[0].replace(":", "/") for ids in runs]))
     return {cid: out for ids, out in zip(runs, outs) for cid in ids}
 
 

@@ -1,11 +1,12 @@
 """DRC one manufacturing grid past every rule nutile draws at (issue 29, item 1).
 
-The cases come from nutile.tech.rules.USED (tests/drc_limits.py: one maker per rule, its value read
-from the kit's JSON): for each rule a copy of a real built cell with the rule's dimension exactly at
-the rule must be clean in the kit's DRC, and a copy one manufacturing grid past it must fail under
-the rule's name, with no other rule than those its case lists (and why). How each case is made
-(Case.how: the cell drawn at the rule, set in a copy, or a probe shape) and where (Case.note) is in
-tests/drc_limits.py. One session fixture builds every copy and runs the kit's DRC on each (one run,
+The cases come from nutile.tech.rules.USED (tests/drc_limits.py: one maker per deck rule, its value
+read from the kit's JSON): for each rule, and for each deck rule it stands for (Mn_a: M2.a and M3.a),
+a copy of a real built cell with the rule's dimension exactly at the rule must be clean in the kit's
+DRC, and a copy one manufacturing grid past it must fail under the deck rule's name, with no other
+rule than those its case lists (and why). Cases are named key:deck (Vn_c1:M3.c1). How each case is
+made (Case.how: the cell drawn at the rule, set in a copy, or a probe shape) and where (Case.note)
+is in tests/drc_limits.py. One session fixture builds every copy and runs the kit's DRC on each (one run,
 one KLayout thread, per worker process); the tests judge the results.
 
 A case that does not behave stays in, listed in MISSES with what it does and why; its test checks
@@ -16,25 +17,25 @@ import klayout.rdb as rdb
 import pytest
 
 from conftest import BUILD, jobs
-from drc_limits import AT_CELL, deck_name, judge, make_cases, build_copies, run_copies
+from drc_limits import AT_CELL, build_copies, deck_names, judge, make_cases, run_copies
 from nutile.tech.rules import USED
 from nutile.verify.drc import DrcError, DrcResult
 
 CASES = make_cases()
 IDS = [cid for case in CASES.values() for cid in case.ids()]
 
-# rules of USED for which no copy can be made: {rule: why}
+# deck rules of USED's keys for which no copy can be made: {key:deck: why}
 NO_CASE: dict[str, str] = {}
 
 # copies that do not behave: {copy id: (the rules the kit's report holds for it, why)}
 MISSES: dict[str, tuple[frozenset, str]] = {
-    "Cnt_a-past_small": (frozenset(), (
+    "Cnt_a:Cnt.a-past_small": (frozenset(), (
         "a Cont 155 x 160 nm (one side one grid short) passes the kit's DRC: the main deck's Cnt.a "
         "sizes square contacts only (a non-square Cont is a ContBar there, with no width rule in "
         "that deck); sg13g2_maximal.drc has no Cnt.a, its ContBar is a Cont of area over 0.16 x 0.16 "
         "um^2 and its CntB.a oversize check (size -0.08 um then +0.08 um) lets a narrower cut "
-        "through. A square one grid smaller is caught (Cnt_a-past_small_square)")),
-    "Cnt_a-past_large": (frozenset({"CntB.a1"}), (
+        "through. A square one grid smaller is caught (Cnt_a:Cnt.a-past_small_square)")),
+    "Cnt_a:Cnt.a-past_large": (frozenset({"CntB.a1"}), (
         "a Cont 165 x 160 nm (one side one grid long) fails only as a ContBar: both decks take a "
         "non-square Cont (sg13g2_maximal.drc: one of area over 0.16 x 0.16 um^2) for a ContBar and "
         "flag it under CntB.a1 (ContBar min length 0.34 um), not under Cnt.a")),
@@ -43,7 +44,8 @@ MISSES: dict[str, tuple[frozenset, str]] = {
 
 @pytest.fixture(scope="session")
 def drclim(cells_dir):
-    """Every copy built (build/test/drclim/copies/<rule>/<variant>.gds) and its DRC result."""
+    """Every copy built (build/test/drclim/copies/<key>/<deck rule>/<variant>.gds) and its DRC
+    result (copies with equal bytes, such as the at copies that are the cell unchanged, run once)."""
     root = BUILD / "drclim"
     built, drawn = build_copies(CASES, cells_dir, root / "copies")
     results = run_copies({cid: b.gds for cid, b in built.items()}, root / "drc", jobs())
@@ -51,12 +53,14 @@ def drclim(cells_dir):
 
 
 def test_every_rule_of_used_has_a_case_or_a_reason():
-    want = set(USED) - {"grid"}
+    """Each deck rule of each USED key (but grid) has a case or a written reason."""
+    want = {f"{k}:{d}" for k in USED if k != "grid" for d in deck_names(k)}
     assert not set(CASES) & set(NO_CASE), set(CASES) & set(NO_CASE)
     assert set(CASES) | set(NO_CASE) == want, (
         f"no case and no reason: {sorted(want - set(CASES) - set(NO_CASE))}; "
-        f"not in USED: {sorted((set(CASES) | set(NO_CASE)) - want)}")
+        f"not a deck rule of USED: {sorted((set(CASES) | set(NO_CASE)) - want)}")
     assert all(NO_CASE.values())
+    assert {c.key for c in CASES.values()} | {n.split(":")[0] for n in NO_CASE} == set(USED) - {"grid"}
 
 
 def test_misses_are_cases_with_reasons():
@@ -72,22 +76,32 @@ def test_every_case_has_an_at_and_a_past_copy():
 
 
 def test_deck_names():
-    assert deck_name("M1_b") == "M1.b" and deck_name("pSD_c1") == "pSD.c1"
-    assert deck_name("Mn_a") == "M2.a" and deck_name("Vn_c1") == "M2.c1"
+    """A key's deck rules: those USED's words name in brackets, else the key with a dot."""
+    assert deck_names("M1_b") == ("M1.b",) and deck_names("pSD_c1") == ("pSD.c1",)
+    assert deck_names("LU_b") == ("LU.b",) and deck_names("Gat_d") == ("Gat.d",)
+    assert deck_names("Mn_a") == ("M2.a", "M3.a") and deck_names("Mn_b") == ("M2.b", "M3.b")
+    assert deck_names("Mn_c") == ("M2.c", "M3.c") and deck_names("Mn_d") == ("M2.d", "M3.d")
+    assert deck_names("Vn_a") == ("V2.a",) and deck_names("Vn_b") == ("V2.b",)
+    assert deck_names("Vn_c") == ("V2.c",)
+    assert deck_names("Vn_c1") == ("V2.c1", "M2.c1", "M3.c1")
+    # one case per deck rule, each rule under one key only, its value the key's
+    decks = [c.deck for c in CASES.values()]
+    assert len(decks) == len(set(decks)), decks
+    assert CASES["Mn_c:M2.c"].key == "Mn_c" and CASES["Vn_c1:M2.c1"].key == "Vn_c1"
 
 
 @pytest.mark.parametrize("cid", IDS)
 def test_copy(drclim, cid):
     built, drawn, results = drclim
-    key, variant = cid.split("-", 1)
-    case, b = CASES[key], built[cid]
+    name, variant = cid.split("-", 1)
+    case, b = CASES[name], built[cid]
     # the copy holds what its case says: measured back from the written GDS
     assert b.measured == b.expect, f"{cid}: the copy measures {b.measured}, it is built for {b.expect}"
-    at = built[f"{key}-at"].expect
+    at = built[f"{name}-at"].expect
     if case.how == AT_CELL:
-        assert drawn[key] == at, f"{key}: the cell is no longer drawn at the rule ({drawn[key]}, rule {at})"
+        assert drawn[name] == at, f"{name}: the cell is no longer drawn at the rule ({drawn[name]}, rule {at})"
     else:
-        assert drawn[key] != at, f"{key}: the cell is now drawn at the rule ({at}); make the case {AT_CELL!r}"
+        assert drawn[name] != at, f"{name}: the cell is now drawn at the rule ({at}); make the case {AT_CELL!r}"
     ok, fired = judge(case, variant, results[cid])
     want = "no violation" if variant == "at" else sorted({case.deck} | set(case.extras.get(variant, {})))
     if cid in MISSES:
@@ -103,7 +117,7 @@ def test_rule_names_are_categories_of_the_kits_report(drclim):
     """Every case's rule name is a rule the kit's merged report holds (a name the decks never
     write could not fail)."""
     _, _, results = drclim
-    res = results["Gat_a-at"]                       # the cell unchanged
+    res = results["Gat_a:Gat.a-at"]                 # nutile_inv_1 unchanged
     assert not isinstance(res, BaseException), res
     db = rdb.ReportDatabase("")
     db.load(str(next(Path(res.rundir).glob("*_full.lyrdb"))))
@@ -122,7 +136,7 @@ def test_runner_never_counts_an_unreadable_run_as_a_pass(tmp_path):
     junk.write_text("not a GDS file\n" * 20)
     res = run_copies({"empty": empty, "junk": junk, "missing": missing}, tmp_path / "drc", jobs())
     assert set(res) == {"empty", "junk", "missing"}
-    case = CASES["M1_b"]
+    case = CASES["M1_b:M1.b"]
     for cid, r in res.items():
         assert isinstance(r, DrcError), f"{cid}: {r}"
         for variant in ("at", "past"):
@@ -136,7 +150,7 @@ def _res(errors):
 
 def test_judge_on_made_up_reports():
     """The verdicts on reports written here: Cnt_e's past copy lists Gat.d as its one extra."""
-    case = CASES["Cnt_e"]
+    case = CASES["Cnt_e:Cnt.e"]
     assert case.extras["past"].keys() == {"Gat.d"}
     assert judge(case, "at", _res({})) == (True, set())
     assert judge(case, "at", _res({"M1.b": 1}))[0] is False                       # at copy not clean
