@@ -1,4 +1,4 @@
-"""DRC one manufacturing grid past every rule nutile draws at (issue 29, item 1): the cases and
+"""DRC one manufacturing grid past every rule nutile draws at: the cases and
 their runner. Test-only code (tests/ is on sys.path through conftest); tests/test_drc_limits.py
 judges the results.
 

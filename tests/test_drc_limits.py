@@ -1,4 +1,4 @@
-"""DRC one manufacturing grid past every rule nutile draws at (issue 29, item 1).
+"""DRC one manufacturing grid past every rule nutile draws at.
 
 The cases come from nutile.tech.rules.USED (tests/drc_limits.py: one maker per deck rule, its value
 read from the kit's JSON): for each rule, and for each deck rule it stands for (Mn_a: M2.a and M3.a),
@@ -9,8 +9,9 @@ made (Case.how: the cell drawn at the rule, set in a copy, or a probe shape) and
 is in tests/drc_limits.py. One session fixture builds every copy and runs the kit's DRC on each (one run,
 one KLayout thread, per worker process); the tests judge the results.
 
-A case that does not behave stays in, listed in MISSES with what it does and why; its test checks
+A case that does not behave stays in, listed in tests/misses.json with what it does and why; its test checks
 that it still does exactly that, so a miss that gets fixed fails until it is taken off the list."""
+import json
 from pathlib import Path
 
 import klayout.rdb as rdb
@@ -27,19 +28,16 @@ IDS = [cid for case in CASES.values() for cid in case.ids()]
 # deck rules of USED's keys for which no copy can be made: {key:deck: why}
 NO_CASE: dict[str, str] = {}
 
-# copies that do not behave: {copy id: (the rules the kit's report holds for it, why)}
-MISSES: dict[str, tuple[frozenset, str]] = {
-    "Cnt_a:Cnt.a-past_small": (frozenset(), (
-        "a Cont 155 x 160 nm (one side one grid short) passes the kit's DRC: the main deck's Cnt.a "
-        "sizes square contacts only (a non-square Cont is a ContBar there, with no width rule in "
-        "that deck); sg13g2_maximal.drc has no Cnt.a, its ContBar is a Cont of area over 0.16 x 0.16 "
-        "um^2 and its CntB.a oversize check (size -0.08 um then +0.08 um) lets a narrower cut "
-        "through. A square one grid smaller is caught (Cnt_a:Cnt.a-past_small_square)")),
-    "Cnt_a:Cnt.a-past_large": (frozenset({"CntB.a1"}), (
-        "a Cont 165 x 160 nm (one side one grid long) fails only as a ContBar: both decks take a "
-        "non-square Cont (sg13g2_maximal.drc: one of area over 0.16 x 0.16 um^2) for a ContBar and "
-        "flag it under CntB.a1 (ContBar min length 0.34 um), not under Cnt.a")),
-}
+def _misses() -> dict[str, tuple[frozenset, str]]:
+    """{copy id: (the rules the kit's report holds for it, why)}: this file's entries of
+    tests/misses.json, the list `nutile targets` prints."""
+    doc = json.loads((Path(__file__).parent / "misses.json").read_text())
+    return {m["case"]: (frozenset(m["data"]["rules"]), m["why"]) for m in doc["misses"]
+            if m["test"] == "tests/test_drc_limits.py"}
+
+
+# copies that do not behave, each with what it does and why (kept in tests/misses.json)
+MISSES = _misses()
 
 
 @pytest.fixture(scope="session")
@@ -108,7 +106,7 @@ def test_copy(drclim, cid):
         was, why = MISSES[cid]
         assert not ok and fired == set(was), (
             f"listed miss {cid} now gives {sorted(fired)} (listed: {sorted(was)}; wanted: {want}): "
-            f"take it off MISSES if it behaves")
+            f"take it off tests/misses.json if it behaves")
     else:
         assert ok, f"{cid}: the kit's DRC reports {sorted(fired)}; wanted {want} ({case.note})"
 
