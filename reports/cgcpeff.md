@@ -86,7 +86,7 @@ Placed and routed: 62 sites (29.76 x 3.78 um); placement FEASIBLE, routing OPTIM
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cgcpeff-report` at commit f7a87ace9261, Python 3.11.
-sources and inputs: sha256 891f21750e1bf71187fcd4e0d21869935c53d71da008053bc0cb7badf1c18a98 over 391 files
+Made by `make cgcpeff-report` at commit b5dd61af9ae5, Python 3.11.
+sources and inputs: sha256 4884ccbab7ca1b303e313ba1dfc1ce2c407aa4022cf96778ea9751cad3bec057 over 393 files
 (`python -m nutile.provenance reports/cgcpeff.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

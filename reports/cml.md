@@ -170,7 +170,7 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit f7a87ace9261, Python 3.11.
-sources and inputs: sha256 c0d88e0e4bee3b3b85698c102b3ca467cc20e6b1287a7ea796c9eea232e0f655 over 384 files
+Made by `make cml-report` at commit b5dd61af9ae5, Python 3.11.
+sources and inputs: sha256 ccc7b15bd24400d5a20ad4da6cf4757222b33bc21ef7440b382350812cf7767b over 384 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -352,7 +352,7 @@ chart: build/seu/seu_qcrit.png (missing bar: no upset, or a failed run)
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make seu` at commit f7a87ace9261, Python 3.11.
-sources and inputs: sha256 f24280ce2414583a05cec2edb1822a3b2b1dcd74fc1e160eff035d8e20a91e1b over 383 files
+Made by `make seu` at commit b5dd61af9ae5, Python 3.11.
+sources and inputs: sha256 4c2d9599737b14226b9359dfa924ad6dea1a68fc1f83f3ad1e5c463944bbffe7 over 383 files
 (`python -m nutile.provenance reports/seu.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
