@@ -1,6 +1,14 @@
 # CI time
 
-Latest: clean clone at c965700 (the review's mend: the Liberty reader's public group walk, used by
+Latest: clean clone at 39f9982 (DRC one grid past every rule of USED, 93 copies in 74 kit DRC
+runs; LVS one grid off and the port-order wrapper in every row cell's LVS; the abutment array with
+one placed cell damaged; every report made again), `git clone . $T && cd $T && time HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`, nothing else running on those two cores: 591 passed, 0 skipped in
+30m29s of pytest, 30m54.3s wall (budget 60 minutes); `ci: 1853 s`. Run on two other cores
+before it, the three new test files took 11m58s (tests/test_lvs_limits.py, test_abutment.py,
+test_drc_limits.py: the cell build 229 s, which CI shares, and the DRC cases' fixture 442 s; the column report ran beside it on six other cores).
+
+Before it: clean clone at c965700 (the review's mend: the Liberty reader's public group walk, used by
 `nutile targets`; reports/cells.md made again, figures unchanged), same command, nothing else
 running: 448 passed, 0 skipped in 23m14s of pytest, 23m44.5s wall (budget 60 minutes); `ci: 1424 s`.
 
