@@ -23,8 +23,8 @@ the parameter with both values; the intact cell (at the limit) passes.
 - Planted bug (tests/patches/lvs_wrapper_dropped.patch): run_cell_lvs without the wrapper passes
   the nand2 copy with A and B exchanged, so these tests catch the wrapper's loss.
 
-A case that does not behave as stated stays in MISSES with its reason; its test checks that it
-still misbehaves the same way. All kit runs go in parallel processes, one per run."""
+A case that does not behave as stated stays in, listed in tests/misses.json (the list `nutile
+targets` prints) with its reason; its test checks that it still misbehaves the same way. All kit runs go in parallel processes, one per run."""
 import json
 import re
 from concurrent.futures import ProcessPoolExecutor
@@ -61,8 +61,11 @@ MOS_CASES = {
 }
 RES_CASES = {"l+1": ("l", +1, set()), "l-1": ("l", -1, set())}
 
-# case id -> why it does not behave as stated (its test asserts it still misbehaves so)
-MISSES: dict[str, str] = {}
+# case id -> why it does not behave as stated (its test asserts it still misbehaves so): this
+# file's entries of tests/misses.json
+MISSES: dict[str, str] = {m["case"]: m["why"] for m in
+                          json.loads((Path(__file__).parent / "misses.json").read_text())["misses"]
+                          if m["test"] == "tests/test_lvs_limits.py"}
 
 
 # ---- damage, on copies -----------------------------------------------------------------------
