@@ -1,6 +1,10 @@
 # CI time
 
-Latest: clean clone at 39f9982 (DRC one grid past every rule of USED, 93 copies in 74 kit DRC
+Latest: clean clone at de2fce9 (the same code; tests/test_lvs_limits.py reads its misses from
+tests/misses.json), same command, nothing else running: 591 passed, 0 skipped in 30m25s of pytest,
+30m54.2s wall (budget 60 minutes); `ci: 1852 s`.
+
+Before it: clean clone at 39f9982 (DRC one grid past every rule of USED, 93 copies in 74 kit DRC
 runs; LVS one grid off and the port-order wrapper in every row cell's LVS; the abutment array with
 one placed cell damaged; every report made again), `git clone . $T && cd $T && time HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`, nothing else running on those two cores: 591 passed, 0 skipped in
