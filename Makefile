@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 
-.PHONY: column-report block all column cells signoff drc lvs pex sim abut report cgcpeff-report cml-report seu test bench bench-char clean lef char
+.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report seu test bench bench-char clean lef char
 
 all: column
 
@@ -41,6 +41,11 @@ drc lvs pex sim: cells
 # violation printed with the placed cells it lies in
 abut: cells
 	$(BIN)/python -m nutile.verify.abut --cells $(OUT)/cells
+
+# every row cell in abutted rows under the platform's rail via stacks (OpenROAD pdngen with the
+# platform's pdn.tcl) at every site, under the kit's DRC; each violation with the placed cell it lies in
+railvia: cells
+	$(BIN)/python -m nutile.verify.railvia --cells $(OUT)/cells
 
 report: signoff
 	$(BIN)/nutile report -o $(OUT)/cells --to reports/cells.md

@@ -9,7 +9,8 @@ made it, the commit it was made at, and one sha256 over its sources and inputs:
   docstrings removed (a comment or docstring edit does not make a report stale, a code edit does);
 - inputs: the committed files the report reads (views, test cases), and the kit's files under
   `$PDK_ROOT/ihp-sg13g2` that its runs read (models, cell library, DRC/LVS decks, Magic set-up),
-  and for the block the flow's ihp-sg13g2 platform.
+  for the block the flow's ihp-sg13g2 platform, and for every report whose code reaches the rail
+  keep-out (nutile.tech.powergrid) the platform files that module reads.
 
 `tests/test_provenance.py` recomputes the hash of every committed report and fails when it differs
 from the one written in the report. `python -m nutile.provenance [REPORT ...]` prints, per report,
@@ -161,12 +162,21 @@ def inputs(report: str, root: Path = ROOT) -> list[tuple[str, Path]]:
     kit = Path(pdk) / "ihp-sg13g2"
     for d in KIT_DIRS:
         out += [("$PDK_ROOT/ihp-sg13g2/" + str(p.relative_to(kit)), p) for p in _tree_files(kit / d)]
-    if platform:
+    grid = root / "nutile" / "tech" / "powergrid.py"
+    if platform or grid in {p for _, p in out}:
         flow = os.environ.get("FLOW_HOME")
         if not flow:
             raise ProvenanceError(f"FLOW_HOME is not set: the flow's {PLATFORM} is an input of {report}")
         pd = Path(flow) / PLATFORM
-        out += [("$FLOW_HOME/" + str(p.relative_to(flow)), p) for p in _tree_files(pd)]
+        if platform:
+            files = _tree_files(pd)
+        else:                           # the row template's rail keep-out reads these files only
+            from nutile.tech.powergrid import PLATFORM_FILES
+            files = [pd / f for f in PLATFORM_FILES]
+            missing = [str(f) for f in files if not f.is_file()]
+            if missing:
+                raise ProvenanceError(f"input file(s) {', '.join(missing)} do not exist")
+        out += [("$FLOW_HOME/" + str(p.relative_to(flow)), p) for p in files]
     return out
 
 

@@ -365,11 +365,6 @@ FEATURES = [
             "every node of every cell driven in every static state, two starts agreeing (DC and a long transient)",
             "reports/float.md", _exists("reports/float.md", "no bench; a session measured node Z of nutile_cgcpeff_1 "
                                         "undriven with ENABLE = 1, CLK = 0"), "docs/cgcpeff.md"),
-    Feature("feature", "rail via keep-out under the platform's power grid",
-            "every row cell DRC-clean with the platform's rail via stacks at every site; cuts in the LEF",
-            "tests/test_rail_vias.py", _exists("tests/test_rail_vias.py", "no check; a session found kit DRC "
-                                               "errors (M2.b, V2.a, M3.c1) at nutile_cgcpeff_1 under such a grid"),
-            "views/nutile.lef"),
     Feature("feature", "independent check of every Liberty entry type",
             "each Liberty entry type of every cell and corner compared with a simulation of its own deck",
             "reports/libcheck.md", _exists("reports/libcheck.md", "one arc per cell re-simulated with the "

@@ -13,10 +13,9 @@ from concurrent.futures import ProcessPoolExecutor
 import klayout.db as db
 import pytest
 
+from array_damage import damage
 from conftest import jobs
 from nutile.cells.library import ALL_CELLS
-from nutile.draw.shapes import write_gds
-from nutile.tech.layers import layer
 from nutile.tech.row import row
 from nutile.tech.rules import R
 from nutile.verify.abut import build_array, locate, slots
@@ -26,26 +25,11 @@ DAMAGED = ("nutile_inv_1", 1)           # the cell damaged, in this row (mirrore
 GRID = round(R.grid * 1000)
 
 
-def _outline(ly, inst):
-    b = inst.cell.bbox_per_layer(ly.layer(189, 4))
-    return b.transformed(inst.trans).to_dtype(ly.dbu)
-
-
-def damage(array_gds, slot, gap_nm, out):
-    """A copy of the array whose placement `slot` holds a damaged copy of its master."""
-    ly = db.Layout()
-    ly.read(str(array_gds))
-    top = ly.top_cell()
-    insts = [i for i in top.each_inst() if i.cell.name == slot.cell and _outline(ly, i) == slot.box]
-    assert len(insts) == 1, (slot, len(insts))
+def metal1_bar(gap_nm):
+    """A Metal1 bar one site wide and 0.3 um tall, `gap_nm` above the VSS rail's edge."""
     t = row()
-    copy = ly.create_cell(slot.cell + "_damaged")
-    copy.copy_tree(insts[0].cell)
     y0 = t.rail_w // 2 + gap_nm
-    copy.shapes(ly.layer(*layer("Metal1"))).insert(db.Box(t.site_w, y0, 2 * t.site_w, y0 + 300))
-    insts[0].cell_index = copy.cell_index()
-    write_gds(ly, out)
-    return out
+    return {"Metal1": [db.Box(t.site_w, y0, 2 * t.site_w, y0 + 300)]}
 
 
 @pytest.fixture(scope="module")
@@ -56,8 +40,8 @@ def arrays(cells_dir, tmp_path_factory):
     cell, r = DAMAGED
     slot = [s for s in placed if s.cell == cell and s.row == r and s.index > 0][0]
     rule = round(R.M1_b * 1000)
-    gds = {"intact": intact, "at": damage(intact, slot, rule, d / "at.gds"),
-           "past": damage(intact, slot, rule - GRID, d / "past.gds")}
+    gds = {"intact": intact, "at": damage(intact, slot, metal1_bar(rule), d / "at.gds"),
+           "past": damage(intact, slot, metal1_bar(rule - GRID), d / "past.gds")}
     # one KLayout thread per run: the kit deck segfaulted (exit 11 in sg13g2_maximal, deep mode) in
     # about one run in four with 8 threads on KLayout 0.30.8, and was no faster
     with ProcessPoolExecutor(min(jobs(), len(gds))) as ex:

@@ -35,6 +35,11 @@ STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {
 # (Z is the pulse node the pass-transistor AND charges within one short pulse)
 NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 6, "X": 3, "CKB": 2, "CLK": 2}}
 
+# nets whose wire and vias cost more in routing, for the same reason (the pulse node Z, the
+# discharge node X, the keeper stack node pk and the internal clock phases CK0/CK1, on whose
+# capacitance the capture of a held 1 at ss depends: docs/cgcpeff.md)
+ROUTE_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 3, "X": 3, "pk": 2, "CK0": 2, "CK1": 2}}
+
 # routing layers per cell (default 2: Metal1 + Metal2); 3 adds Metal3 for cells whose internal
 # nets do not fit two layers
 ROUTE_LAYERS: dict[str, int] = {"nutile_cgcpeff_1": 3}
@@ -96,7 +101,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         raise ValueError(f"unknown placer {placer!r}")
     rt = route(pl, sub.ports, time_limit=route_limit,
                layers=layers if layers is not None else ROUTE_LAYERS.get(cell, 2),
-               improve_limit=improve_limit, maze_from=maze_from)
+               improve_limit=improve_limit, maze_from=maze_from, net_weights=ROUTE_WEIGHTS.get(cell))
     t1 = time.time()
     cv = draw(pl, rt, sub.ports)
     t = row()

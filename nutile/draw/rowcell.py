@@ -88,9 +88,16 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
             X, Y = t.col_x(x), t.track_y(k)
             v = nm(R.Vn_a) // 2
             cv.box("Via2", X - v, Y - v, X + v, Y + v)
+            # Metal3 over the cut with its end enclosure (M3.c1) along the track, also where the
+            # Metal3 leaves the node by a vertical jog
+            cv.box("Metal3", X - t.m2_ext, Y - t.m2_w // 2, X + t.m2_ext, Y + t.m2_w // 2)
         for (x1, k1), (x2, k2) in sorted(r.m3_edges):
-            cv.box("Metal3", t.col_x(x1) - t.m2_ext, t.track_y(k1) - t.m2_w // 2,
-                   t.col_x(x2) + t.m2_ext, t.track_y(k2) + t.m2_w // 2)
+            if k1 == k2:                        # along the track
+                cv.box("Metal3", t.col_x(x1) - t.m2_ext, t.track_y(k1) - t.m2_w // 2,
+                       t.col_x(x2) + t.m2_ext, t.track_y(k2) + t.m2_w // 2)
+            else:                               # a jog between neighbouring tracks
+                cv.box("Metal3", t.col_x(x1) - t.m2_w // 2, t.track_y(k1) - t.m2_w // 2,
+                       t.col_x(x2) + t.m2_w // 2, t.track_y(k2) + t.m2_w // 2)
     band = getattr(pl, "band", None)             # resistors (solve.resistors), block placer only
     if band:
         band.draw(cv)

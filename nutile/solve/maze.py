@@ -4,7 +4,10 @@ It gives the joint CP-SAT routing model of a large cell a complete starting solu
 is grown as a Steiner tree by repeated Dijkstra from its tree to the nearest unreached terminal;
 nodes shared by nets (or Metal2/Metal3 nodes next to another net's along the layer's direction)
 get a present-congestion cost and, when still shared after an iteration, a history cost, until
-no node is shared. The result is only a hint: the CP-SAT model checks and improves it."""
+no node is shared. The present cost grows each iteration up to PRESENT_MAX, after which the
+history (HISTORY_STEP per iteration a place stays shared) decides: left to grow, the present cost
+swamps the history and two nets trade a place back and forth for ever (the flip-flop under the
+rails' keep-out band: three Metal1 nodes traded for 300 iterations). The result is only a hint: the CP-SAT model checks and improves it."""
 import heapq
 from collections import defaultdict
 
@@ -32,7 +35,11 @@ def _conflict_keys(node):
     return [node]
 
 
-def pathfinder(model, by_net, nets, iterations=40):
+PRESENT_MAX = 4.0        # the present-congestion factor stops growing here
+HISTORY_STEP = 20.0      # history cost added to a place per iteration it stays shared
+
+
+def pathfinder(model, by_net, nets, iterations=100):
     """{net: (set of used (x,k,L) nodes, set of used edges (a,b), {terminal_index: option_index})} or None."""
     graphs = {n: _graph(model, n) for n in nets}
     hist = defaultdict(float)
@@ -55,7 +62,7 @@ def pathfinder(model, by_net, nets, iterations=40):
                     others = len(occ[key] - {net})
                     c += pres * others * 10
                 return c
-            routes[net] = _route_net(net, by_net[net], adj, nodes, node_cost)
+            routes[net] = _route_net(net, by_net[net], adj, nodes, node_cost, model.weight[net])
             if routes[net] is None:
                 return None
             for v in routes[net][0]:
@@ -70,12 +77,12 @@ def pathfinder(model, by_net, nets, iterations=40):
         if not bad:
             return {n: _join_neighbours(r) for n, r in routes.items()}
         for p in bad:
-            hist[p] += 1.0
-        pres *= 1.6
+            hist[p] += HISTORY_STEP
+        pres = min(pres * 1.6, PRESENT_MAX)
     return None
 
 
-def _route_net(net, terms, adj, nodes, node_cost):
+def _route_net(net, terms, adj, nodes, node_cost, weight=1):
     opt_nodes = [[[(t.x, k, 1) for k in o] for o in t.options] for t in terms]
     target = {}
     for i, opts in enumerate(opt_nodes):
@@ -107,10 +114,10 @@ def _route_net(net, terms, adj, nodes, node_cost):
                 hit = (v, need)
                 break
             for w, kind in adj.get(v, []):
-                if need == 2 and kind != "m2" or need == 3 and kind != "m3":
+                if need == 2 and kind != "m2" or need == 3 and kind not in ("m3", "m3v"):
                     continue
                 wneed = w[2] if kind in ("via1", "via2") and w[2] > 1 else 0
-                nd = d + COST[kind] + node_cost(w)
+                nd = d + COST[kind] * weight + node_cost(w)
                 if nd < dist.get((w, wneed), 1e18):
                     dist[w, wneed] = nd
                     prev[w, wneed] = (v, need)

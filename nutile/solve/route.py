@@ -2,8 +2,10 @@
 
 Layers: Metal1 (preferred horizontal; short vertical jogs allowed at a higher cost, as inside
 any standard cell), Metal2 (vertical only) and, for cells that ask for it (the flip-flop, whose
-long internal nets the two lower layers cannot carry), Metal3 (horizontal only); Via1 and Via2 at
-grid nodes. Every net that joins two or more terminals is routed as a single-commodity flow from
+long internal nets the two lower layers cannot carry), Metal3 (preferred horizontal, vertical
+jogs at a higher cost); Via1 and Via2 at grid nodes. Each upper layer has its own tracks, those
+clear of the rails' keep-out bands (solve.terminals: Metal3 keeps the outer tracks that Metal2
+loses, and reaches them by a jog from a Via2). Every net that joins two or more terminals is routed as a single-commodity flow from
 its first terminal, so a solution is connected by construction; each net's flow is guarded by an
 assumption literal, so an unroutable model names the nets it could not connect.
 Exclusivity: one net per node per layer; on Metal2 (Metal3) two nets never take neighbouring
@@ -20,7 +22,7 @@ from nutile.solve.report import SolveError, SolveReport, solve
 from nutile.solve import terminals as T
 
 # cost per grid step: prefer Metal1 in its direction, then Metal2, Metal3 last; vias are dear
-COST = {"m1h": 2, "m1v": 3, "m2": 4, "m3": 6, "via1": 8, "via2": 10}
+COST = {"m1h": 2, "m1v": 3, "m2": 4, "m3": 6, "m3v": 9, "via1": 8, "via2": 10}
 WINDOW = 2          # grid columns a net may stray beyond its outermost terminals
 
 
@@ -49,9 +51,10 @@ class _Model:
     {(layer, x, k): net}. Kept as one class so the sequential pass and the joint model are the
     same constraints."""
 
-    def __init__(self, pl, by_net, fixed, nets, layers, blocked=None):
+    def __init__(self, pl, by_net, fixed, nets, layers, blocked=None, net_weights=None):
         blocked = blocked or {}
-        tracks, upper = T.routing_tracks(), T.metal2_tracks()
+        self.weight = {n: (net_weights or {}).get(n, 1) for n in nets}
+        tracks, up2, up3 = T.routing_tracks(), T.metal2_tracks(), T.metal3_tracks()
         md = self.md = cp_model.CpModel()
         use = {L: defaultdict(list) for L in (1, 2, 3)}
         self.V, self.opt_vars, self.assumptions, cost = {}, {}, {}, []
@@ -62,9 +65,9 @@ class _Model:
             free = lambda L, x, k: blocked.get((L, x, k)) in (None, net)
             # Metal1 avoids other nets' fixed shapes; the upper layers run over them and the rails
             nodes = {1: [(x, k) for x in cols for k in tracks if fixed.get((x, k)) in (None, net) and free(1, x, k)],
-                     2: [(x, k) for x in cols for k in upper if free(2, x, k)]}
+                     2: [(x, k) for x in cols for k in up2 if free(2, x, k)]}
             if layers >= 3:
-                nodes[3] = [(x, k) for x in cols for k in upper if free(3, x, k)]
+                nodes[3] = [(x, k) for x in cols for k in up3 if free(3, x, k)]
             sets = {L: set(v) for L, v in nodes.items()}
             nv = {L: {v: md.NewBoolVar("") for v in nodes[L]} for L in nodes}
             for L in nodes:
@@ -86,6 +89,8 @@ class _Model:
             for (x, k) in nodes.get(3, []):
                 if (x + 1, k) in sets[3]:
                     edges.append(((x, k, 3), (x + 1, k, 3), "m3"))
+                if (x, k + 1) in sets[3]:
+                    edges.append(((x, k, 3), (x, k + 1, 3), "m3v"))
             ev = {}
             wire_at = {2: defaultdict(list), 3: defaultdict(list)}
             touch1 = defaultdict(list)
@@ -93,9 +98,9 @@ class _Model:
                 e = md.NewBoolVar("")
                 md.AddImplication(e, nv[a[2]][a[:2]])
                 md.AddImplication(e, nv[b[2]][b[:2]])
-                cost.append(COST[kind] * e)
+                cost.append(self.weight[net] * COST[kind] * e)
                 ev[a, b] = (kind, e)
-                if kind in ("m2", "m3"):
+                if kind in ("m2", "m3", "m3v"):
                     wire_at[a[2]][a[:2]].append(e)
                     wire_at[b[2]][b[:2]].append(e)
                 if kind in ("m1h", "m1v"):
@@ -188,20 +193,22 @@ class _Model:
 
 
 def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2,
-          improve_limit: float | None = None, maze_from: int | None = None) -> Routing:
+          improve_limit: float | None = None, maze_from: int | None = None,
+          net_weights: dict[str, int] | None = None) -> Routing:
     """Route all nets jointly. For a cell with many nets the joint model is first given a
     complete solution of a sequential pass (nets one at a time, longest first, each an exact
     CP-SAT model on what the earlier nets left; a net that fails goes first next round) as a hint.
     `improve_limit`: deterministic seconds for that improvement (default IMPROVE_LIMIT; 0: none,
     the checked start is the answer); `maze_from`: nets above which the start is used (default
-    MAZE_FROM)."""
+    MAZE_FROM); `net_weights`: {net: factor} on the cost of that net's wire and vias (nets whose
+    capacitance the circuit cannot afford; 1 for the others)."""
     t0 = time.time()
     dcs, terms, fixed = T.build(pl, ports)
     by_net = defaultdict(list)
     for tm in terms:
         by_net[tm.net].append(tm)
     nets = sorted(by_net)
-    joint = _Model(pl, by_net, fixed, nets, layers)
+    joint = _Model(pl, by_net, fixed, nets, layers, net_weights=net_weights)
     limit = time_limit
     if len(nets) > (MAZE_FROM if maze_from is None else maze_from):
         from nutile.solve.maze import pathfinder
@@ -209,7 +216,7 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2,
         if start is None:
             raise SolveError(f"route {pl.cell}: the negotiated-congestion start found no legal routing")
         # the start, checked by CP-SAT against every constraint of the model ...
-        check = _Model(pl, by_net, fixed, nets, layers)
+        check = _Model(pl, by_net, fixed, nets, layers, net_weights=net_weights)
         for var, val in check.hint(start):
             check.md.Add(var == val)
         s0, rep0 = solve(check.md, f"route {pl.cell} (start checked)", time_limit,
@@ -242,7 +249,7 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2,
                 {"via1": r.vias, "via2": r.vias2}.get(kind, set()).add(a[:2])
                 if kind == "m2":
                     r.m2_edges.add((a[:2], b[:2]))
-                elif kind == "m3":
+                elif kind in ("m3", "m3v"):
                     r.m3_edges.add((a[:2], b[:2]))
                 elif kind in ("m1h", "m1v"):
                     r.m1_edges.add((a[:2], b[:2]))

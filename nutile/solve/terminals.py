@@ -4,6 +4,7 @@ fixed shape forbids to other nets. Pure geometry on the row template; no solver 
 from dataclasses import dataclass, field
 
 from nutile.solve.place import Placement, SUPPLIES
+from nutile.tech.powergrid import keepout
 from nutile.tech.row import row, nm
 from nutile.tech.rules import R
 
@@ -39,9 +40,21 @@ def routing_tracks() -> list[int]:
 
 
 def metal2_tracks() -> list[int]:
-    """Metal2 nodes: every track whose via end cap stays inside the cell's height."""
+    """Metal2 nodes (and so Via1 and Via2): every track where a Metal2 via end cap stays out of
+    the rails' Metal2 keep-out band (nutile.tech.powergrid: the platform's rail via stack plus
+    M2.b), so the cell takes a power-grid via stack anywhere along either rail."""
     t = row()
-    return [k for k in t.tracks if t.track_y(k) - t.m2_ext >= 0 and t.track_y(k) + t.m2_ext <= t.height]
+    band = keepout("Metal2")
+    return [k for k in t.tracks if t.track_y(k) - t.m2_ext >= band and t.track_y(k) + t.m2_ext <= t.height - band]
+
+
+def metal3_tracks() -> list[int]:
+    """Metal3 nodes: every track where a Metal3 wire stays out of the rails' Metal3 keep-out band.
+    The stack's Metal3 pad is thinner than its Metal2 one, so Metal3 keeps tracks that Metal2
+    loses; it reaches them by vertical jogs from a Via2 on a Metal2 track (solve.route)."""
+    t = row()
+    band, half = keepout("Metal3"), t.m2_w // 2
+    return [k for k in t.tracks if t.track_y(k) - half >= band and t.track_y(k) + half <= t.height - band]
 
 
 def diff_columns(pl: Placement) -> list[DiffColumn]:

@@ -5,8 +5,9 @@ Per cell: CLASS CORE on the kit's CoreSite (name and height from the kit's LEF),
 prBoundary, SYMMETRY X Y; one PIN per port with a PORT RECT for every Metal1.pin box of that
 port's net (the net is found by connectivity: Metal1/Via1/Metal2/Via2/Metal3 with the labels on
 Metal1.text); DIRECTION from the Verilog model, VDD/VSS USE POWER/GROUND; ANTENNAGATEAREA of the
-inputs from the schematic; a signal PIN also carries its net's Metal2/Metal3; OBS: the rest of
-Metal1/Metal2/Metal3.
+inputs from the schematic; a signal PIN also carries its net's Metal2/Metal3 and its Via1/Via2
+cuts (as the kit's LEF does); OBS: the rest of Metal1/Metal2/Metal3 and of the Via1/Via2 cuts,
+so a router sees every shape it could hit (without the cuts it drops its own Via2 onto a cell's).
 
 Deterministic: rectangles sorted, coordinates printed from integer database units.
 
@@ -24,8 +25,8 @@ from nutile.tech.lef import site
 
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
-OBS_LAYERS = ["Metal1", "Metal2", "Metal3"]
-UPPER = ["Metal2", "Metal3"]          # metal above the pin layer that is part of a pin's net
+OBS_LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+UPPER = ["Via1", "Metal2", "Via2", "Metal3"]   # above the pin layer: a pin's net's cuts and metal
 _UPPER: dict = {}
 
 
@@ -107,7 +108,7 @@ def pin_shapes(gds: Path, cell: str) -> tuple[dict[str, list[db.Box]], db.Box, d
 
 
 def pin_upper_metal(gds: Path, cell: str) -> dict[str, dict[str, db.Region]]:
-    """{port: {"Metal2": Region, "Metal3": Region}}: the upper metal of each port's net. Without it
+    """{port: {layer: Region}} over UPPER: the cuts and upper metal of each port's net. Without it
     in the PIN a router sees a pin whose only Metal1 lies under the cell's own Metal2 (an OBS) and
     finds no access point (OpenROAD DRT-0073 on nutile_inv_1/Y, measured)."""
     if (str(gds), cell) not in _UPPER:
@@ -351,9 +352,11 @@ def check_lef_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
     """Problems of the MACRO `cell` against its GDS (empty list: consistent). Checked: SIZE is the
     prBoundary; every port of the GDS has a PIN and no PIN is extra; every PIN's RECTs cover
     exactly that net's Metal1.pin shapes (nothing off them, nothing of them left out) and its
-    Metal2/Metal3 exactly the net's drawn Metal2/Metal3; every OBS
-    RECT lies on drawn metal of its layer and no Metal1 OBS overlaps a pin shape. A MACRO that is
-    missing or cannot be read (LefError) is the one problem returned: nothing else is checked."""
+    Via1/Metal2/Via2/Metal3 exactly the net's drawn shapes of those layers; every OBS RECT lies on
+    drawn shapes of its layer and no Metal1 OBS overlaps a pin shape; and layer by layer (Metal1,
+    Via1, Metal2, Via2, Metal3) the PINs and the OBS together cover all the GDS draws there. A
+    MACRO that is missing or cannot be read (LefError) is the one problem returned: nothing else
+    is checked."""
     pins, bnd, ly, top = pin_shapes(gds, cell)
     dbu = ly.dbu
     try:
@@ -373,7 +376,7 @@ def check_lef_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
         layers = mac["pins"][p]
         if set(layers) - {"Metal1", *UPPER}:
             bad.append(f"PIN {p}: shapes on {sorted(set(layers) - {'Metal1', *UPPER})}")
-        for n in UPPER:                 # upper metal of the pin: exactly the net's drawn metal
+        for n in UPPER:                 # cuts and upper metal of the pin: exactly the net's drawn shapes
             want = pin_upper_metal(gds, cell)[p][n] if p not in SUPPLY_USE else db.Region()
             got = db.Region([to_box(r) for r in layers.get(n, [])])
             if not (got - want).is_empty():
@@ -396,6 +399,14 @@ def check_lef_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
             bad.append(f"OBS {lay}: RECT(s) where the GDS has no {lay}")
         if lay == "Metal1" and not (reg & allpins).is_empty():
             bad.append("OBS Metal1 overlaps a pin shape")
+    for lay in OBS_LAYERS:              # what a router could hit: every drawn shape, in a PIN or in OBS
+        covered = db.Region([to_box(r) for r in mac["obs"].get(lay, [])])
+        for shapes in mac["pins"].values():
+            covered += db.Region([to_box(r) for r in shapes.get(lay, [])])
+        left = _region(ly, top, lay) - covered
+        if not left.is_empty():
+            bad.append(f"{lay}: the GDS's {lay} in neither a PIN nor OBS: "
+                       f"{[str(p.bbox()) for p in list(left.each())[:3]]}{' ...' if left.count() > 3 else ''}")
     return bad
 
 
