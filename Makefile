@@ -7,6 +7,8 @@ OUT    ?= build
 N      ?= 4
 JOBS   ?= $(shell nproc)   # nproc honours taskset
 export PDK_ROOT ?= /opt/pdk
+# OpenROAD-flow-scripts: the rails' keep-out is read from its ihp-sg13g2 platform
+export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 
 

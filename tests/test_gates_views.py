@@ -5,11 +5,12 @@ fail, naming the reason.
 - LEF: copies of views/nutile.lef and views/nutile_cml.lef checked against the freshly built GDS
   (check_lef_against_gds), and the macro LEF of a freshly composed N = 1 column (column_lef.check):
   a MACRO missing, a PIN missing, a RECT garbled in each way (values missing or extra, a
-  non-number, no ';', a misspelt keyword), a misspelt LAYER, a file cut inside a MACRO.
+  non-number, no ';', a misspelt keyword), a misspelt LAYER, a file cut inside a MACRO, a cut
+  layer (Via1, Via2) or Metal2 dropped from a macro's PINs and OBS or from its OBS alone.
 - Liberty reader: copies of views/nutile_typ_1p20V_25C.lib with a table missing, cut short
   anywhere, a values row of the wrong length or with a non-number, index_1 x index_2 not the
   number of values, a group given twice.
-- The block: the STA script the block runs (sta_script) on a hand-mapped copy of the block's
+- The block: the STA script the block runs (sta_script) on a gate-level copy of the block's
   netlist, timed by OpenSTA here (well under a second), and the reader of its output (parse_sta)
   on copies with a worst-slack line, an ARC section, a Delay line or a number removed or
   garbled; the utilisation figure from a real report_design_area line (OpenROAD, here) in a
@@ -179,6 +180,53 @@ def test_lef_reader_refuses_what_the_old_one_dropped():
     no_size = good.replace("  SIZE 1.92 BY 3.78 ;\n", "", 1)
     with pytest.raises(LefError, match=rf"MACRO {cell}: no SIZE"):
         parse_macro(no_size, cell)
+
+
+def drop_layer(text: str, cell: str, name: str, groups=("PIN", "OBS")) -> str:
+    """`text` without the `LAYER name ;` statements (and their RECTs) of MACRO `cell` that sit in
+    the given groups (PIN ports and/or OBS)."""
+    m0, m1 = _lines_of(text, f"MACRO {cell}", f"END {cell}")
+    lines, out, group, skip = text.splitlines(), [], None, False
+    for i, l in enumerate(lines):
+        toks = l.split()
+        if m0 < i < m1:
+            if toks[:1] in (["PIN"], ["OBS"]):
+                group = toks[0]
+            if toks[:1] == ["LAYER"]:
+                skip = toks[1] == name and group in groups
+            elif toks[:1] != ["RECT"]:
+                skip = False
+            if skip:
+                continue
+        out.append(l)
+    return "\n".join(out) + "\n"
+
+
+# (LEF, cell, layer dropped, groups it is dropped from, the problem the check must name)
+DROPPED = [
+    ("nutile.lef", "nutile_inv_1", "Via1", ("PIN", "OBS"), r"^Via1: the GDS's Via1 in neither a PIN nor OBS"),
+    ("nutile.lef", "nutile_cgcpeff_1", "Via1", ("PIN", "OBS"), r"^Via1: the GDS's Via1 in neither a PIN nor OBS"),
+    ("nutile.lef", "nutile_cgcpeff_1", "Via2", ("PIN", "OBS"), r"^Via2: the GDS's Via2 in neither a PIN nor OBS"),
+    ("nutile.lef", "nutile_cgcpeff_1", "Via2", ("OBS",), r"^Via2: the GDS's Via2 in neither a PIN nor OBS"),
+    ("nutile.lef", "nutile_cgcpeff_1", "Metal2", ("OBS",), r"^Metal2: the GDS's Metal2 in neither a PIN nor OBS"),
+    ("nutile_cml.lef", "nutile_cml2cmos_1", "Via2", ("PIN", "OBS"), r"^Via2: the GDS's Via2 in neither a PIN nor OBS"),
+]
+
+
+@pytest.mark.parametrize("lef,cell,name,groups,reason", DROPPED,
+                         ids=[f"{d[1]}-{d[2]}-{'+'.join(d[3])}" for d in DROPPED])
+def test_lef_layer_dropped_fails_naming_it(lef_cells, lef, cell, name, groups, reason):
+    """A router must see every shape it could hit: the check compares PINs and OBS with the GDS
+    layer by layer, cuts included, so a macro that lost a layer fails naming the layer."""
+    good = (VIEWS / lef).read_text()
+    gds = lef_cells / f"{cell}.gds"
+    assert check_lef_against_gds(good, gds, cell) == []
+    bad = drop_layer(good, cell, name, groups)
+    assert bad != good and f"MACRO {cell}" in bad
+    problems = check_lef_against_gds(bad, gds, cell)
+    assert any(re.search(reason, p) for p in problems), problems
+    if groups == ("OBS",):              # the pins are intact: coverage is the one problem
+        assert len(problems) == 1, problems
 
 
 # ---------------------------------------------------------------- the column's macro LEF
@@ -442,7 +490,7 @@ def _run(tool: str, script: str, cwd: Path) -> str:
 
 @pytest.fixture(scope="module")
 def sta_run(tmp_path_factory):
-    """The block's STA script on the hand-mapped block netlist with the block's SDC, run by
+    """The block's STA script on the gate-level copy of the block netlist with the block's SDC, run by
     OpenSTA: (stdout, arcs asked)."""
     d = tmp_path_factory.mktemp("sta")
     tcl, arcs = B.sta_script(STA_V, CASES / "block" / "constraint.sdc", None, design="sta_block")
@@ -540,7 +588,7 @@ def test_sta_arc_the_liberty_lacks_is_listed_unannotated(tmp_path):
 
 @pytest.fixture(scope="module")
 def design_area_line(tmp_path_factory):
-    """The line report_design_area prints (OpenROAD, the hand-mapped block on the block's die and
+    """The line report_design_area prints (OpenROAD, the gate-level block copy on the block's die and
     core), as the flow's final report holds it."""
     d = tmp_path_factory.mktemp("area")
     lef, lib = stdcell("lef"), stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib")

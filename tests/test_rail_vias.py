@@ -5,6 +5,7 @@ site position (nutile.verify.railvia), and the kit's DRC finds nothing.
 
 - The stack's pads are the ones nutile.tech.powergrid derives the keep-out band from (Metal2 and
   Metal3 reach from the rail's centre line, the follow-pin width is the row template's rail).
+- The CML leaves, on the same template and router, under the same stacks: clean too.
 - Planted on copies of the array, one placed nutile_nand2_1 (which draws no Metal2 or Metal3)
   damaged while every other placement stays intact: a Metal2 or a Metal3 bar one manufacturing
   grid inside its band, next to the VSS rail or next to the VDD rail, fails under M2.b / M3.b,
@@ -113,6 +114,18 @@ def test_one_grid_inside_the_band_fails_naming_the_cell(arrays, metal, rail):
 
 def test_at_the_band_edge_passes(arrays):
     assert arrays["res"]["edge"].errors == {}
+
+
+def test_every_cml_leaf_clean_under_the_rail_vias(cells_dir, stack, tmp_path):
+    """The CML leaves are drawn on the same row template and routed by the same router: under the
+    same stacks they are clean too (their LEF, views/nutile_cml.lef, lets a block place them)."""
+    from nutile.cells import cml_cells
+    with ProcessPoolExecutor(jobs()) as ex:
+        list(ex.map(cml_cells.build, cml_cells.CML_CELLS, [cells_dir] * len(cml_cells.CML_CELLS)))
+    gds = build_array({c: cells_dir / f"{c}.gds" for c in cml_cells.CML_CELLS}, stack, tmp_path / "cml.gds")
+    assert {s.cell for s in slots(gds)} == set(cml_cells.CML_CELLS)
+    res = run_drc(gds, tmp_path / "drc")
+    assert res.errors == {}, res.errors
 
 
 # ---- the stack's reader and the band's reader on damaged input ---------------------------------

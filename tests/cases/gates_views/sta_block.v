@@ -1,4 +1,4 @@
-// tests/cases/block/nutile_block.v mapped by hand to cells (kit flip-flops, XORs and a buffer
+// tests/cases/block/nutile_block.v as a gate-level netlist written as source (kit flip-flops, XORs and a buffer
 // where synthesis would put them), so OpenSTA can time it in seconds without the flow: the
 // block's STA script and its output reader are tested on a real OpenSTA run of this netlist.
 module sta_block (clk, rst_n, din, en_a, en_b, q, dout, parity, cap_q, cap_qn);

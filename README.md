@@ -70,6 +70,15 @@ grid at x = c * 0.48 um (the kit's Metal2 track grid), gates and source/drain co
 alternating; Metal1 tracks at y = k * 0.42 um. Every derived number (where the nMOS start, the
 widest finger, …) is computed from the rule values, not typed.
 
+**Rail keep-out** (`nutile/tech/powergrid.py`): OpenROAD-flow-scripts' ihp-sg13g2 power grid drops
+a via stack (Metal1 to TopMetal1) on a rail wherever a strap crosses it. Its pad on each upper
+metal reaches cut/2 + the via rule's enclosure across the rail from the rail's centre line, read
+from the platform's `pdn.tcl` (follow-pin width, the layers it connects) and tech LEF (GENERATE
+via rules, each metal's direction): 0.145 um on Metal2, 0.100 um on Metal3. A cell's Metal2 and
+Metal3 stay M2.b / M3.b beyond that, 0.355 and 0.310 um from the rail's centre line, so the
+router has Metal2 nodes on tracks 2..7 and Metal3 nodes on tracks 1..8. Building a cell therefore
+needs `FLOW_HOME` (the band is read there).
+
 **Placement** (`place.py`): devices are folded into fingers that fit a row, fingers of both rows
 that share a gate net are paired into gate columns, and CP-SAT chooses the column order (a
 circuit constraint) and every finger's source/drain flip. Neighbours share diffusion where the
@@ -78,12 +87,15 @@ minimises width, then net spans, and (flip-flops) maximises the distance between
 pairs. A width limit that cannot be met is reported as INFEASIBLE with the failing constraint.
 
 **Routing** (`route.py`): Metal1 (horizontal, vertical jogs at a cost), Metal2 (vertical) and, for
-the flip-flop, Metal3 (horizontal) on the column x track grid, Via1/Via2 at nodes; each net a
-single-commodity flow (connected by construction); one net per node; upper-layer end caps of two
-nets never adjacent. Each net's flow hangs on an assumption literal, so an unroutable cell names
-its nets. Cells with more than six nets get a complete start from negotiated-congestion maze
-routing (`maze.py`), which CP-SAT first checks against every constraint and then tries to improve;
-the JSON says which model's answer was used.
+the flip-flop and the CML leaves, Metal3 (horizontal, vertical jogs at a cost: they reach the
+outer tracks that Metal2 loses to the rail keep-out) on the column x track grid, Via1/Via2 at
+nodes; each net a single-commodity flow (connected by construction); one net per node; upper-layer
+end caps of two nets never adjacent. A cell may weigh the wire of nets whose capacitance it cannot
+afford (`ROUTE_WEIGHTS` in `nutile/cells/library.py`). Each net's flow hangs on an assumption
+literal, so an unroutable cell names its nets. Cells with more than six nets get a complete start
+from negotiated-congestion maze routing (`maze.py`, at most 100 iterations), which CP-SAT first
+checks against every constraint and then tries to improve; the JSON says which model's answer was
+used.
 
 Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound and wall time in
 `build/cells/<cell>.json`; anything but OPTIMAL/FEASIBLE is an error and nothing is written.
@@ -92,13 +104,13 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 
 Figures quoted here come from the reports named beside them; each report's provenance block
 names the command and the commit of the run that made it (reports/cells.md, block.md, cgcpeff.md,
-cml.md, column.md and seu.md: `make report`, `make block`, ... at f7a87ac).
+cml.md, column.md and seu.md: `make report`, `make block`, ... at 31e0da7).
 
 | cell | status |
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
-| nutile_cgcpeff_1 (31 devices, 62 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); LEF and Liberty (typ/slow/fast) in `views/`; highest clock rate after extraction 1.73 GHz tt, 0.82 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md) |
-| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 0.75 Gb/s ss (with the kit's flop instead: 1.5 Gb/s at both; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md) |
+| nutile_cgcpeff_1 (31 devices, 62 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); LEF and Liberty (typ/slow/fast) in `views/`; highest clock rate after extraction 1.99 GHz tt, 1.11 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md); clean under the platform's rail via stacks at every site (`make railvia`, docs/cgcpeff.md) |
+| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 1 Gb/s ss (with the kit's flop instead: 1.5 Gb/s at both; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md) |
 | nutile_endcap | one slice wide: tap strips, a tie-high/tie-low pair and a MOS decap whose gates hang on the ties: DRC 0, LVS PASS (a decap gate moved onto the rail is caught); decap and leakage at tt and ss in the spec (reports/cml.md, docs/slice-spec.md) |
 
 The column: `make column N=4` (the default job; any N in 1..64) tiles converter / CGCPEFF / driver
@@ -138,6 +150,7 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
 | `make column-report` | N = 1, 4, 8 columns and the N = 8 post-extraction transient (tt, ss) over rates and clock phase: `reports/column.md` |
 | `make cells` | generate every cell (row cells, flip-flop, CML cells): `build/cells/<cell>.gds` + `.json` |
 | `make signoff` | DRC, LVS, extraction and extracted simulation of every row cell and the flip-flop (parallel) |
+| `make railvia` | every row cell under the platform's rail via stacks (OpenROAD pdngen with the platform's `pdn.tcl`) at every site, kit DRC, each violation with the placed cell it lies in |
 | `make drc` / `make lvs` / `make pex` / `make sim` | one sign-off stage alone |
 | `make report` | sign off, then write `reports/cells.md` (with the Liberty beside the kit's) |
 | `make lef` / `make char` | `views/nutile.lef` (row cells) and `views/nutile_cml.lef` (CML leaves) from the GDS / `views/*.lib` from ngspice on the extractions |
@@ -165,6 +178,17 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
   cell between kit cells) with zero DRC errors; the same array with one placed cell damaged one
   grid past M1.b fails, every violation located in that cell and naming it (`nutile.verify.abut.locate`,
   `make abut`), and with the damage exactly at M1.b passes (`tests/test_abutment.py`);
+- the platform's power grid on every row cell (`tests/test_rail_vias.py`, `make railvia`): OpenROAD's
+  pdngen runs the platform's own `pdn.tcl` on a small floorplan, the via stack it drops where a
+  strap crosses a rail is cut out of its DEF, and every row cell (R0 and MY, in R0 and MX rows)
+  gets it on both rails at every site position: kit DRC 0 (the CML leaves too, in an array of
+  their own). The stack's Metal2 and Metal3 pads equal the ones the keep-out band is derived from.
+  Planted on copies, one placed nutile_nand2_1 damaged while the rest stay intact: a Metal2 or
+  Metal3 bar one manufacturing grid inside its band, beside VSS or beside VDD, fails under M2.b /
+  M3.b with every marker in that cell; the four bars at the band's edge pass. The stack's reader
+  fails on a DEF without a strap, without the stack's Via1, cut short or empty, pdngen on a garbled
+  `pdn.tcl`, and the band's reader without `FLOW_HOME`, the platform's files or a readable
+  follow-pin stripe or rail connection;
 - each rule of `nutile.tech.rules.USED` (the rules nutile's geometry is drawn from) one
   manufacturing grid past its value, on copies of built cells: the copy at the rule is clean in
   the kit's DRC, the copy one grid past fails under the rule's name and no unlisted other rule
@@ -240,7 +264,9 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
   simulated whole; the run statistics name each run; Magic's capacitor lines come out in one order
   whatever order Magic wrote them in (two extractions of a layout give one netlist text);
 - views: LEF (row cells, CML leaves) and the typ/slow/fast Liberty regenerate byte-identical, every LEF pin equals
-  the GDS pin shapes (a pin moved one site is caught), one arc per cell re-simulated off-grid within
+  the GDS pin shapes (a pin moved one site is caught), PINs and OBS together hold every drawn
+  Metal1, Via1, Metal2, Via2 and Metal3 shape (a cut layer, or Metal2 of the OBS, dropped from a
+  macro is caught, naming the layer), one arc per cell re-simulated off-grid within
   10 % of the Liberty (a halved delay is caught), OpenSTA and OpenROAD read them;
 - the column: `nutile column -n N` for N = 1, 4, 8 (in parallel): every CP-SAT model OPTIMAL or
   FEASIBLE, kit DRC 0, LVS PASS (deep) against the column schematic composed from the leaf

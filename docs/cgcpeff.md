@@ -142,6 +142,53 @@ What failed on the way (all on extracted layouts unless marked):
   within 80 mV of mid), I2 p 1.84u gave the committed margin.
 - MP1/MP1B and MN6/MN8 at 0.50u on one layout: falling captures lost at ss (Q 0.61 V).
 
+## Under the platform's power grid (2026-12-18)
+
+OpenROAD-flow-scripts' ihp-sg13g2 grid drops a via stack on the Metal1 rails wherever a TopMetal1
+strap crosses them; its Metal2 pad reaches 0.145 um from the rail's centre line. The layout above
+had Metal2 from 0.265 um and Metal3 from 0.320 um off the rails (tracks 1 and 8), so a block with
+the flip-flop under a strap failed M2.b. The row template now keeps Metal2 0.355 um and Metal3
+0.310 um from the rail's centre line (README, Rail keep-out): Metal2 loses tracks 1 and 8, Metal3
+keeps them and reaches them by vertical jogs. Before and after (same placement: the placement model
+does not see the band):
+
+| layout | sites | rail via array (`make railvia`) | Magic extraction: function tt / ss |
+|---|---|---|---|
+| before (Metal2/Metal3 on tracks 1..8) | 62 | 240 M2.b markers, all in the flip-flop | pass / pass |
+| band, unweighted routing | 62 | 0 | pass / fail: edge 14 (a held 1 captured after sleep) Q 0.288 V |
+| band, `ROUTE_WEIGHTS` (committed) | 62 | 0 | pass / pass |
+
+Extracted wiring capacitance per net (Magic, cthresh 0, coupling counted on both nets, fF):
+
+| net | before | band, unweighted | band, weighted (committed) |
+|---|---|---|---|
+| Z | 3.5 | 3.8 | 3.3 |
+| X | 5.3 | 6.8 | 4.9 |
+| pk | 1.8 | 3.8 | 4.1 |
+| CK0 | 3.5 | 4.8 | 2.4 |
+| CK1 | 4.5 | 6.2 | 7.3 |
+| CKB | 9.8 | 7.5 | 12.1 |
+| CLK | 7.1 | 6.2 | 7.5 |
+| QI | 8.5 | 9.3 | 10.0 |
+
+The unweighted routing lost the capture of a held 1 at ss: that capture runs on the plain pulse
+(no data rise), which discharges X through MN1 with Z at VDD − Vtn, and X grew by 1.5 fF. Routing
+weights (Z and X 3, pk, CK0 and CK1 2) bring X below its old value and the ss function back; the
+CP-SAT improvement pass never beat the maze start in 10 or 40 deterministic seconds, so the weights
+act through the negotiated-congestion start (its present cost capped so that the history decides:
+nutile/solve/maze.py). CLK→Q and the clock rate after extraction, before (reports/cgcpeff.md made at
+b5dd61a) and after (made at 31e0da7): see the table below.
+
+| post-extraction (Magic), from reports/cgcpeff.md | before | after |
+|---|---|---|
+| CLK→Q rise / fall, tt (ps) | 372.1 / 302.8 | 351.7 / 331.3 |
+| CLK→Q rise / fall, ss (ps) | 672.8 / 509.7 | 639.8 / 567.2 |
+| highest clock rate, every bit captured, tt / ss (GHz) | 1.73 / 0.82 | 1.99 / 1.11 |
+| critical charge, extracted, hold_low ss (reports/seu.md, fC) | 11.43 | 7.71 (below the kit flip-flop's 8.89: a row of `nutile targets`) |
+
+The clock rate rose with the lighter X and CK0; the critical charge of Z with the clock low at ss
+fell with Z's lighter wiring (3.5 to 3.3 fF) and the new neighbourhood of its diffusions.
+
 ## Clock rate: what limits it (measured 2026-12-16)
 
 `python -m nutile.bench.fmax` bisects the clock frequency on the capture of every bit of a pattern

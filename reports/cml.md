@@ -10,9 +10,9 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | swing OUTN, single-ended p-p [mV] | 282 | 276 |
 | output common mode [V] | 1.059 | 1.062 |
 | tail current (static supply) [uA] | 283 | 278 |
-| supply current, 2.5 Gb/s 1010 [uA] | 280 | 275 |
-| delay A -> OUTP-OUTN [ps] | 34.8 | 38.9 |
-| DCD |tpLH-tpHL| [ps] | 0.0 | 0.1 |
+| supply current, 2.5 Gb/s 1010 [uA] | 280 | 274 |
+| delay A -> OUTP-OUTN [ps] | 34.8 | 39.5 |
+| DCD |tpLH-tpHL| [ps] | 0.0 | 2.3 |
 
 ## nutile_cmos2cml_1 @ ss
 
@@ -22,9 +22,9 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | swing OUTN, single-ended p-p [mV] | 286 | 276 |
 | output common mode [V] | 0.937 | 0.942 |
 | tail current (static supply) [uA] | 260 | 251 |
-| supply current, 2.5 Gb/s 1010 [uA] | 255 | 246 |
-| delay A -> OUTP-OUTN [ps] | 40.9 | 46.0 |
-| DCD |tpLH-tpHL| [ps] | 0.0 | 0.1 |
+| supply current, 2.5 Gb/s 1010 [uA] | 255 | 245 |
+| delay A -> OUTP-OUTN [ps] | 40.9 | 46.7 |
+| DCD |tpLH-tpHL| [ps] | 0.0 | 1.7 |
 
 ## nutile_cml2cmos_1 @ tt
 
@@ -33,9 +33,9 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | large-signal gain (10-90 %) [V/V] | 1035 | 1022 |
 | input offset (50 % point) [mV] | 23.9 | 21.8 |
 | tail current (static supply) [uA] | 186 | 183 |
-| supply current, 2.5 Gb/s 1010 [uA] | 205 | 219 |
-| delay [ps] | 130.8 | 210.1 |
-| DCD |tpLH-tpHL| [ps] | 11.8 | 17.7 |
+| supply current, 2.5 Gb/s 1010 [uA] | 205 | 220 |
+| delay [ps] | 130.8 | 205.5 |
+| DCD |tpLH-tpHL| [ps] | 11.8 | 3.3 |
 
 ## nutile_cml2cmos_1 @ ss
 
@@ -44,9 +44,9 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | large-signal gain (10-90 %) [V/V] | 753 | 907 |
 | input offset (50 % point) [mV] | 48.2 | 39.8 |
 | tail current (static supply) [uA] | 168 | 163 |
-| supply current, 2.5 Gb/s 1010 [uA] | 179 | 188 |
-| delay [ps] | 177.2 | 289.5 |
-| DCD |tpLH-tpHL| [ps] | 24.9 | 36.0 |
+| supply current, 2.5 Gb/s 1010 [uA] | 179 | 189 |
+| delay [ps] | 177.2 | 283.8 |
+| DCD |tpLH-tpHL| [ps] | 24.9 | 49.5 |
 
 ## nutile_cml_clkentry @ tt
 
@@ -55,11 +55,11 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | large-signal gain (10-90 %) [V/V] | 883 | 1031 |
 | input offset (50 % point) [mV] | 21.1 | 18.3 |
 | tail current (static supply) [uA] | 279 | 275 |
-| supply current, 1.25 GHz clock [uA] | 842 | 878 |
-| clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps] | 299.0 | 385.2 |
-| clock path DCD |tpLH-tpHL| [ps] | 47.2 | 68.8 |
-| CLK 10-90 % rise time [ps] | 138.3 | 131.7 |
-| CLK 90-10 % fall time [ps] | 88.7 | 115.3 |
+| supply current, 1.25 GHz clock [uA] | 842 | 867 |
+| clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps] | 299.0 | 373.2 |
+| clock path DCD |tpLH-tpHL| [ps] | 47.2 | 66.1 |
+| CLK 10-90 % rise time [ps] | 138.3 | 129.1 |
+| CLK 90-10 % fall time [ps] | 88.7 | 111.1 |
 
 ## nutile_cml_clkentry @ ss
 
@@ -68,11 +68,11 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | large-signal gain (10-90 %) [V/V] | 723 | 878 |
 | input offset (50 % point) [mV] | 47.4 | 37.3 |
 | tail current (static supply) [uA] | 253 | 246 |
-| supply current, 1.25 GHz clock [uA] | 704 | 707 |
-| clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps] | 430.4 | 548.9 |
-| clock path DCD |tpLH-tpHL| [ps] | 0.3 | 27.0 |
-| CLK 10-90 % rise time [ps] | 218.0 | 204.4 |
-| CLK 90-10 % fall time [ps] | 139.6 | 184.5 |
+| supply current, 1.25 GHz clock [uA] | 704 | 699 |
+| clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps] | 430.4 | 533.4 |
+| clock path DCD |tpLH-tpHL| [ps] | 0.3 | 24.7 |
+| CLK 10-90 % rise time [ps] | 218.0 | 200.1 |
+| CLK 90-10 % fall time [ps] | 139.6 | 178.1 |
 
 ## nutile_cml_bias @ tt
 
@@ -108,27 +108,27 @@ PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = 0.15 UI aft
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 Gb/s | 0 | 285 | 0.96 | yes | 0 | 284 | 0.94 | yes |
-| tt | 0.75 Gb/s | 0 | 285 | 0.95 | yes | 0 | 283 | 0.90 | yes |
-| tt | 1 Gb/s | 0 | 284 | 0.93 | yes | 0 | 282 | 0.64 | yes |
-| tt | 1.25 Gb/s | 0 | 283 | 0.92 | yes | 0 | 281 | 0.56 | yes |
-| tt | 1.5 Gb/s | 0 | 286 | 0.90 | yes | 1 | -265 | 0.00 | no |
-| tt | 2 Gb/s | 0 | 282 | 0.68 | yes | 64 | -269 | 0.00 | no |
-| tt | 2.5 Gb/s | 64 | -281 | 0.00 | no | 63 | -5 | 0.00 | no |
-| tt | 3 Gb/s | 64 | -282 | 0.00 | no | 63 | -5 | 0.00 | no |
-| ss | 0.5 Gb/s | 0 | 289 | 0.94 | yes | 0 | 281 | 0.86 | yes |
-| ss | 0.75 Gb/s | 0 | 288 | 0.90 | yes | 0 | 280 | 0.55 | yes |
-| ss | 1 Gb/s | 0 | 289 | 0.88 | yes | 64 | -270 | 0.00 | no |
+| tt | 0.5 Gb/s | 0 | 285 | 0.96 | yes | 0 | 280 | 0.95 | yes |
+| tt | 0.75 Gb/s | 0 | 285 | 0.95 | yes | 0 | 278 | 0.92 | yes |
+| tt | 1 Gb/s | 0 | 284 | 0.93 | yes | 0 | 271 | 0.66 | yes |
+| tt | 1.25 Gb/s | 0 | 283 | 0.92 | yes | 0 | 274 | 0.73 | yes |
+| tt | 1.5 Gb/s | 0 | 286 | 0.90 | yes | 8 | -251 | 0.00 | no |
+| tt | 2 Gb/s | 0 | 282 | 0.68 | yes | 64 | -276 | 0.00 | no |
+| tt | 2.5 Gb/s | 64 | -281 | 0.00 | no | 63 | -8 | 0.00 | no |
+| tt | 3 Gb/s | 64 | -282 | 0.00 | no | 63 | -7 | 0.00 | no |
+| ss | 0.5 Gb/s | 0 | 289 | 0.94 | yes | 0 | 279 | 0.90 | yes |
+| ss | 0.75 Gb/s | 0 | 288 | 0.90 | yes | 0 | 276 | 0.79 | yes |
+| ss | 1 Gb/s | 0 | 289 | 0.88 | yes | 0 | 275 | 0.72 | yes |
 | ss | 1.25 Gb/s | 0 | 287 | 0.68 | yes | 64 | -270 | 0.00 | no |
-| ss | 1.5 Gb/s | 0 | 287 | 0.57 | yes | 64 | -271 | 0.00 | no |
-| ss | 2 Gb/s | 64 | -287 | 0.00 | no | 70 | -275 | 0.00 | no |
+| ss | 1.5 Gb/s | 0 | 287 | 0.57 | yes | 64 | -276 | 0.00 | no |
+| ss | 2 Gb/s | 64 | -287 | 0.00 | no | 65 | -277 | 0.00 | no |
 | ss | 2.5 Gb/s | 64 | -283 | 0.00 | no | FAILED (build/bench/cml/post/ss/chain_2.5G: CMOS clock never rises) | - | - | - |
 | ss | 3 Gb/s | 64 | -284 | 0.00 | no | FAILED (build/bench/cml/post/ss/chain_3G: CMOS clock never rises) | - | - | - |
 
 | corner | max rate pre | max rate post |
 |---|---|---|
 | tt | 2 Gb/s | 1.25 Gb/s |
-| ss | 1.5 Gb/s | 0.75 Gb/s |
+| ss | 1.5 Gb/s | 1 Gb/s |
 
 ## Chain (the same CML cells around the kit's flip-flop (RESET_B high), for comparison): CML data -> nutile_cml2cmos_1 -> sg13g2_dfrbp_1 (CLK from nutile_cml_clkentry and nutile_clkdrv_20) -> nutile_cmos2cml_1
 
@@ -136,20 +136,20 @@ PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = 0.15 UI aft
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 Gb/s | 0 | 285 | 0.96 | yes | 0 | 284 | 0.96 | yes |
-| tt | 0.75 Gb/s | 0 | 285 | 0.95 | yes | 0 | 283 | 0.94 | yes |
-| tt | 1 Gb/s | 0 | 284 | 0.94 | yes | 0 | 282 | 0.93 | yes |
-| tt | 1.25 Gb/s | 0 | 283 | 0.92 | yes | 0 | 284 | 0.91 | yes |
-| tt | 1.5 Gb/s | 0 | 286 | 0.90 | yes | 0 | 284 | 0.89 | yes |
-| tt | 2 Gb/s | 0 | 282 | 0.86 | yes | 64 | -269 | 0.00 | no |
+| tt | 0.5 Gb/s | 0 | 285 | 0.96 | yes | 0 | 278 | 0.96 | yes |
+| tt | 0.75 Gb/s | 0 | 285 | 0.95 | yes | 0 | 276 | 0.94 | yes |
+| tt | 1 Gb/s | 0 | 284 | 0.94 | yes | 0 | 276 | 0.92 | yes |
+| tt | 1.25 Gb/s | 0 | 283 | 0.92 | yes | 0 | 279 | 0.90 | yes |
+| tt | 1.5 Gb/s | 0 | 286 | 0.90 | yes | 0 | 275 | 0.88 | yes |
+| tt | 2 Gb/s | 0 | 282 | 0.86 | yes | 32 | -270 | 0.00 | no |
 | tt | 2.5 Gb/s | 64 | -281 | 0.00 | no | 64 | -277 | 0.00 | no |
-| tt | 3 Gb/s | 64 | -282 | 0.00 | no | 64 | -279 | 0.00 | no |
-| ss | 0.5 Gb/s | 0 | 288 | 0.95 | yes | 0 | 281 | 0.94 | yes |
-| ss | 0.75 Gb/s | 0 | 288 | 0.93 | yes | 0 | 283 | 0.91 | yes |
-| ss | 1 Gb/s | 0 | 288 | 0.90 | yes | 0 | 282 | 0.87 | yes |
-| ss | 1.25 Gb/s | 0 | 287 | 0.88 | yes | 0 | 282 | 0.84 | yes |
-| ss | 1.5 Gb/s | 0 | 287 | 0.86 | yes | 0 | 276 | 0.81 | yes |
-| ss | 2 Gb/s | 38 | -287 | 0.00 | no | 58 | -278 | 0.00 | no |
+| tt | 3 Gb/s | 64 | -282 | 0.00 | no | 64 | -280 | 0.00 | no |
+| ss | 0.5 Gb/s | 0 | 288 | 0.95 | yes | 0 | 278 | 0.93 | yes |
+| ss | 0.75 Gb/s | 0 | 288 | 0.93 | yes | 0 | 280 | 0.90 | yes |
+| ss | 1 Gb/s | 0 | 288 | 0.90 | yes | 0 | 275 | 0.86 | yes |
+| ss | 1.25 Gb/s | 0 | 287 | 0.88 | yes | 0 | 275 | 0.83 | yes |
+| ss | 1.5 Gb/s | 0 | 287 | 0.86 | yes | 0 | 271 | 0.79 | yes |
+| ss | 2 Gb/s | 38 | -287 | 0.00 | no | 43 | -277 | 0.00 | no |
 | ss | 2.5 Gb/s | 64 | -283 | 0.00 | no | FAILED (build/bench/cml/post/ss/kitchain_2.5G: CMOS clock never rises) | - | - | - |
 | ss | 3 Gb/s | 64 | -285 | 0.00 | no | FAILED (build/bench/cml/post/ss/kitchain_3G: CMOS clock never rises) | - | - | - |
 
@@ -165,12 +165,12 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 | corner | slice (nutile_cgcpeff_1) | CML cells with sg13g2_dfrbp_1 | limited by |
 |---|---|---|---|
 | tt | 1.25 Gb/s | 1.5 Gb/s | the flip-flop |
-| ss | 0.75 Gb/s | 1.5 Gb/s | the flip-flop |
+| ss | 1 Gb/s | 1.5 Gb/s | the flip-flop |
 
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit b5dd61af9ae5, Python 3.11.
-sources and inputs: sha256 ccc7b15bd24400d5a20ad4da6cf4757222b33bc21ef7440b382350812cf7767b over 384 files
+Made by `make cml-report` at commit 31e0da7683a8, Python 3.11.
+sources and inputs: sha256 e09b22555f827883033fa7a36a049d08f020974617fc4ad0dce2a3b34e7f6e5a over 387 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
