@@ -363,7 +363,7 @@ FEATURES = [
             _exists("nutile/solve/guard.py", "the placement maximises storage-node distance only"), "README (Placement)"),
     Feature("feature", "floating and bistable node bench",
             "every node of every cell driven in every static state, two starts agreeing (DC and a long transient)",
-            "reports/float.md", _exists("reports/float.md", "no bench; a session measured node Z of nutile_cgcpeff_1 "
+            "reports/float.md", _exists("reports/float.md", "no bench; node Z of nutile_cgcpeff_1 is left "
                                         "undriven with ENABLE = 1, CLK = 0"), "docs/cgcpeff.md"),
     Feature("feature", "independent check of every Liberty entry type",
             "each Liberty entry type of every cell and corner compared with a simulation of its own deck",

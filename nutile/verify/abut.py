@@ -29,6 +29,15 @@ def pair_walk(n: int) -> list[int]:
     return walk[::-1]
 
 
+def row_trans(r: int, x: int, w: int, mirror_y: bool) -> db.Trans:
+    """Where a cell `w` wide goes at `x` in row `r` of an array: rows alternate R0 and MX (sharing
+    rails, as in a block), and a cell laid mirrored (MY) keeps its outline in place."""
+    h = row().height
+    if r % 2 == 0:
+        return db.Trans(db.Trans.M90, x + w, r * h) if mirror_y else db.Trans(x, r * h)
+    return db.Trans(db.Trans.R180, x + w, (r + 1) * h) if mirror_y else db.Trans(db.Trans.M0, x, (r + 1) * h)
+
+
 def build_array(cell_gds: dict[str, Path], out: Path, name="nutile_abut") -> Path:
     t = row()
     ly = db.Layout()
@@ -58,12 +67,7 @@ def build_array(cell_gds: dict[str, Path], out: Path, name="nutile_abut") -> Pat
             for c in s:
                 w = cells[c].bbox_per_layer(ly.layer(189, 4)).width() or cells[c].bbox().width()
                 my = mirror_x and not c.startswith("sg13g2")
-                if r % 2 == 0:
-                    tr = db.Trans(db.Trans.M90, x + w, r * t.height) if my else db.Trans(x, r * t.height)
-                else:
-                    tr = db.Trans(db.Trans.R180, x + w, (r + 1) * t.height) if my else \
-                        db.Trans(db.Trans.M0, x, (r + 1) * t.height)
-                top.insert(db.CellInstArray(cells[c].cell_index(), tr))
+                top.insert(db.CellInstArray(cells[c].cell_index(), row_trans(r, x, w, my)))
                 x += w
             r += 1
     write_gds(ly, out)

@@ -26,6 +26,7 @@ from nutile.draw.shapes import write_gds
 from nutile.tech import powergrid
 from nutile.tech.layers import layer
 from nutile.tech.row import row
+from nutile.verify.abut import row_trans
 
 # a small floorplan for pdngen (um): big enough for a strap of pdn.tcl's pitch to cross the rows
 DIE = (0, 0, 120, 120)
@@ -182,14 +183,8 @@ def build_array(cell_gds: dict[str, Path], stack: Stack, out: Path, name="nutile
         x = 0
         for my in (False, True):
             for c in names:
-                w = widths[c]
-                if r % 2 == 0:
-                    tr = db.Trans(db.Trans.M90, x + w, r * t.height) if my else db.Trans(x, r * t.height)
-                else:
-                    tr = db.Trans(db.Trans.R180, x + w, (r + 1) * t.height) if my else \
-                        db.Trans(db.Trans.M0, x, (r + 1) * t.height)
-                top.insert(db.CellInstArray(cells[c].cell_index(), tr))
-                x += w
+                top.insert(db.CellInstArray(cells[c].cell_index(), row_trans(r, x, widths[c], my)))
+                x += widths[c]
     sb = stack.box()
     for i in range(2 * S + 1):
         k = i // 2
