@@ -68,7 +68,7 @@ Cost, measured (`make cells`, `make cml-report`, before -> after, post-extractio
   width, `spec.SLICE_SITES`);
 - the converter's delay 187.8 -> 210.1 ps at tt, 258.7 -> 289.5 ps at ss, its gain 1058 -> 1022
   (tt): 6 fingers per device instead of 5 and the pair under the mirror put more wire on X and Y;
-- unchanged: the slice's claimed rate (1.25 Gb/s tt, 0.75 Gb/s ss, reports/cml.md), the driver's
+- unchanged: the slice's claimed rate then (1.25 Gb/s tt, 0.75 Gb/s ss, reports/cml.md; 1 Gb/s ss since the rail keep-out), the driver's
   swing (277 -> 276 mV tt) and the converter's systematic offset (21.5 -> 21.8 mV tt; that offset
   is the 5-T amplifier's single-ended output, not a mismatch, which no bench here models).
 

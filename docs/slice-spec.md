@@ -79,7 +79,7 @@ bias, so a ratio is only a count of equal devices.
 | CLK load of `nutile_clkdrv_20` | 8 x (24 fF flip-flop CLK pin + 8.1 fF wiring per slice) + 9.2 fF wiring in the head rows = 266 fF; the pin is the charge drawn per CLK edge by the Magic-extracted flip-flop (tt 24.1/21.0 fF rising/falling, ss 23.7/20.4: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_WIRE_HEAD`, `CLK_LOAD` |
 | bench input edges | 50 ps (0-100 %) | `INPUT_EDGE` |
 | target rate | 2.5 Gb/s (the CML cells' edge benches run at it); searched rates `RATES` | `TARGET_RATE` |
-| claimed slice rate | 1.25 Gb/s tt, 0.75 Gb/s ss: the post-extraction chain with the slice's own flip-flop (reports/cml.md); the flip-flop limits it | `SLICE_RATE` |
+| claimed slice rate | 1.25 Gb/s tt, 1 Gb/s ss: the post-extraction chain with the slice's own flip-flop (reports/cml.md); the flip-flop limits it | `SLICE_RATE` |
 | clock phase at the column input | CKP rising edge 0.15 UI after each data bit starts (the CDR's job); the clock path is ~0.2 UI slower than the data path, see "Clock phase" below | `CLK_PHASE` |
 | eye criterion | |OUTP-OUTN| >= SWING/2 with the right sign over >= 0.4 UI, no bit error | `EYE_HEIGHT`, `EYE_WIDTH` |
 
@@ -196,9 +196,10 @@ from the clock entry and drives CLK: into `CLK_LOAD` its edges are 10-90 % 132 /
 204 / 185 ps (ss) after extraction (reports/cml.md; `CLK_EDGE_MAX` = 250 ps, a CI test).
 
 The N = 8 column, extracted, at the slice's claimed rates (reports/column.md, `make column-report`,
-1016 bits, clock phase `CLK_PHASE`): 1.25 Gb/s tt, 0 errors, eye 0.54 UI; 0.75 Gb/s ss, 0 errors,
-eye 0.50 UI; both pass (0.4 UI needed). 1.5 Gb/s tt and 1 Gb/s ss fail, as the slice's own chain
-does (reports/cml.md): the flip-flop sets the rate, not the column.
+1016 bits, clock phase `CLK_PHASE`): 1.25 Gb/s tt, 0 errors, eye 0.55 UI; 1 Gb/s ss, 0 errors,
+eye 0.66 UI; both pass (0.4 UI needed). 1.5 Gb/s tt and 1.25 Gb/s ss fail, as the slice's own chain
+does (reports/cml.md): the flip-flop sets the rate, not the column. (Figures of the column made at
+31e0da7; the ss claim was 0.75 Gb/s before the flip-flop was routed under the rail keep-out.)
 
 ## Clock phase
 
