@@ -104,7 +104,7 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 
 Figures quoted here come from the reports named beside them; each report's provenance block
 names the command and the commit of the run that made it (reports/cells.md, block.md, cgcpeff.md,
-cml.md, column.md and seu.md: `make report`, `make block`, ... at 31e0da7).
+cml.md and seu.md: `make report`, `make block`, ... at 31e0da7; column.md at a37e978).
 
 | cell | status |
 |---|---|
