@@ -12,7 +12,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 
 
-.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report seu test bench bench-char clean lef char
+.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report seu float test bench bench-char clean lef char
 
 all: column
 
@@ -62,6 +62,11 @@ cml-report: cells
 
 seu: $(BIN)/nutile
 	$(BIN)/python -m nutile.bench.seu_report
+
+# floating and bistable nodes: every static state of every row cell and the flip-flop, schematic
+# and Magic extraction, tt/ss/ff, two opposite starts (20 ms transient + DC operating point each)
+float: cells
+	$(BIN)/python -m nutile.bench.static_state_report --cells $(OUT)/cells --out $(OUT)/float --to reports/float.md -j $(JOBS)
 
 # views: LEF from the built GDS; NLDM Liberty (tt, ss, ff) from ngspice on the extracted cells
 lef: cells

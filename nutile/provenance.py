@@ -16,10 +16,11 @@ made it, the commit it was made at, and one sha256 over its sources and inputs:
 from the one written in the report. `python -m nutile.provenance [REPORT ...]` prints, per report,
 the hash written, the hash now and the files that go into it.
 
-This module is itself among every report's sources (each generator imports it to write the
-block), so a code change here makes every report stale; helpers that only the tests use live in
-tests/. nutile/cli.py is not hashed for the column: the column's commands run the modules listed
-in COLUMN_CMD.
+This module is among no report's sources, though each generator imports it to write the block: no
+figure comes from it, and with it hashed a report added to REPORTS made every other report stale
+(it was hashed until the static-state report came). A change to how the hash is taken changes
+every hash by itself. nutile/cli.py is not hashed for the column: the column's commands run the
+modules listed in COLUMN_CMD.
 
 The hash depends on the Python version's syntax trees: reports are made and checked with the
 project's venv Python (3.11).
@@ -60,7 +61,11 @@ REPORTS = {
     "reports/column.md": (["nutile.cells.library", "nutile.cells.cml_cells", *COLUMN_CMD, "nutile.column.report"],
                           [], False, "make column-report"),
     "reports/seu.md": (["nutile.cells.library", "nutile.bench.seu_report"], [], False, "make seu"),
+    "reports/float.md": (["nutile.cells.library", "nutile.bench.static_state_report"], [], False, "make float"),
 }
+
+# writes the provenance block and takes the hash: among no report's sources (module doc)
+SELF = "nutile.provenance"
 
 BEGIN, END = "<!-- provenance: begin -->", "<!-- provenance: end -->"
 _LINE = re.compile(r"^sources and inputs: sha256 ([0-9a-f]{64}) over (\d+) files$", re.M)
@@ -104,6 +109,8 @@ def closure(generators, root: Path = ROOT) -> list[Path]:
         if name in seen:
             continue
         seen.add(name)
+        if name == SELF:
+            continue
         f = _module_file(name, root)
         if f is None:
             if name in generators:

@@ -289,8 +289,49 @@ def in_progress(root: Path = ROOT) -> list[Row]:
                 "make signoff", "README (Cells and their status)") for c, why in IN_PROGRESS.items()]
 
 
+FLOAT = "reports/float.md"
+
+
+def static_states(root: Path = ROOT) -> list[Row]:
+    """States in which a cell has a node without a driver, off a rail or with a second DC solution
+    (reports/float.md, nutile.bench.static_state): one row per cell and state, with what failed at
+    each netlist and corner. The report must hold every cell, netlist, corner and state once; a
+    state written `error` (not judged), a pass with reasons or a fail without one is an error."""
+    from nutile.bench.static_state import STATE_NODES, cell_pins, states
+    from nutile.bench.static_state_report import CORNER_LIST, NETLISTS, STATES, STATES_HEADER
+    from nutile.cells.library import ROW_CELLS, SEQ_CELLS
+    text = _read(root, FLOAT)
+    rows_in = _table(_section(text, STATES, FLOAT), STATES_HEADER, FLOAT, "state table")
+    want = {(c, n, k, st.name) for c in ROW_CELLS + SEQ_CELLS for n in NETLISTS for k in CORNER_LIST
+            for st in states(cell_pins(c)[0], c in STATE_NODES)}
+    seen, failing = set(), {}
+    for r in rows_in:
+        key, verdict, why = tuple(r[:4]), r[4], r[-1]
+        if key in seen:
+            raise TargetError(f"{FLOAT}: {' '.join(key)} written twice")
+        seen.add(key)
+        if verdict == "error":
+            raise TargetError(f"{FLOAT}: {' '.join(key)} could not be judged ({why})")
+        if verdict not in ("pass", "fail"):
+            raise TargetError(f"{FLOAT}: {' '.join(key)}: verdict {verdict!r} is not pass, fail or error")
+        if (verdict == "pass") != (why == "-"):
+            raise TargetError(f"{FLOAT}: {' '.join(key)}: verdict {verdict} with reasons {why!r}")
+        if verdict == "fail":
+            failing.setdefault((key[0], key[3]), []).append(f"{key[1]} {key[2]}: {why}")
+    if seen != want:
+        gone, extra = sorted(want - seen), sorted(seen - want)
+        raise TargetError(f"{FLOAT}: the state table does not hold every cell, netlist, corner and state once "
+                          f"(missing: {[' '.join(k) for k in gone[:4]]}{' ...' if len(gone) > 4 else ''}; "
+                          f"not expected: {[' '.join(k) for k in extra[:4]]})")
+    return [Row("figure", f"{cell} with {state}: every node driven, one DC solution",
+                "every port and gate node driven and within 10 % of VDD of a rail, both starts and both "
+                "operating points one state, each transient on its operating point (nutile.bench.static_state)",
+                "; ".join(what), "make float", f"{FLOAT}; docs/cgcpeff.md")
+            for (cell, state), what in failing.items()]
+
+
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
-                                             qcrit_ratio, char_time, in_progress]
+                                             qcrit_ratio, char_time, in_progress, static_states]
 
 
 # ---- cells, features and faults not yet built ------------------------------------------------
@@ -361,10 +402,6 @@ FEATURES = [
             "the placement model puts guard rings around the flip-flops' storage nodes",
             "nutile/solve/guard.py (the guard-ring model)",
             _exists("nutile/solve/guard.py", "the placement maximises storage-node distance only"), "README (Placement)"),
-    Feature("feature", "floating and bistable node bench",
-            "every node of every cell driven in every static state, two starts agreeing (DC and a long transient)",
-            "reports/float.md", _exists("reports/float.md", "no bench; node Z of nutile_cgcpeff_1 is left "
-                                        "undriven with ENABLE = 1, CLK = 0"), "docs/cgcpeff.md"),
     Feature("feature", "independent check of every Liberty entry type",
             "each Liberty entry type of every cell and corner compared with a simulation of its own deck",
             "reports/libcheck.md", _exists("reports/libcheck.md", "one arc per cell re-simulated with the "

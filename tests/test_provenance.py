@@ -3,7 +3,8 @@
 Planted on a copy of the repository: a code edit in a module the report's generator imports makes
 it stale, a docstring or comment edit does not, an edit outside its generators' imports does not;
 a changed committed input makes it stale; a missing, doubled or garbled provenance block, an
-unknown report, a missing generator and a missing kit folder fail."""
+unknown report, a missing generator and a missing kit folder fail. An edit of nutile/provenance.py
+itself, which takes the hash and writes the block, leaves every report current."""
 import os
 import shutil
 from pathlib import Path
@@ -70,6 +71,16 @@ def test_edit_outside_the_imports_does_not(tmp_path):
     _edit(r / "nutile/targets.py", "CHAR_AIM_S = 300", "CHAR_AIM_S = 301")
     for report in P.REPORTS:
         P.check(report, root=r)
+
+
+def test_provenance_edit_leaves_every_report_current(tmp_path):
+    """nutile/provenance.py writes the block and is among no report's sources: a code edit there
+    (a report added to its table) leaves every report current."""
+    r = _copy(tmp_path)
+    _edit(r / "nutile/provenance.py", '\n# writes the provenance block', '\nEXTRA = {"reports/x.md": 1}\n# writes the provenance block')
+    for report in P.REPORTS:
+        P.check(report, root=r)
+        assert "nutile/provenance.py" not in [label for label, _ in P.inputs(report, r)]
 
 
 def test_committed_input_change_makes_stale(tmp_path):

@@ -327,7 +327,7 @@ def test_schematic_only_cell_stays(tmp_path):
     assert row.measured.startswith("schematic only")
 
 
-@pytest.mark.parametrize("artefact", ["reports/float.md", "reports/libcheck.md"])
+@pytest.mark.parametrize("artefact", ["reports/libcheck.md", "tests/test_minmax.py"])
 def test_built_feature_row_fails(tmp_path, artefact):
     r = _root(tmp_path)
     (r / artefact).write_text("# made\n")

@@ -157,6 +157,7 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
 | `make bench-char` | the three-corner characterisation from scratch with every ngspice run's statistics: runs, CPU s, simulated time and time points per cell, corner and kind (not a test; reports/char-time.md) |
 | `make block` | the OpenROAD block of `tests/cases/block`, its DRC/LVS/STA: `reports/block.md` |
 | `make cgcpeff-report` / `make cml-report` / `make seu` | the flip-flop, CML and SEU benches (reports/*.md) |
+| `make float` | every static state of every row cell and the flip-flop (schematic and Magic extraction, tt/ss/ff) from two opposite starts, a 20 ms transient and a DC operating point each: nodes without a driver, off a rail or with a second DC solution (`reports/float.md`) |
 | `make bench` | solve time per cell, then column generation time against N = 1 .. 64 (not a test) |
 | `.venv/bin/python -m nutile.bench.column_tran build/column/nutile_column_N4.gds [--rate 1e9]` | one column's post-extraction PRBS7 transient at tt and ss (default: the slice's claimed rate per corner) |
 | `.venv/bin/python -m nutile.bench.fmax [--gds build/cells/nutile_cgcpeff_1.gds [--extractor kpex]] [--corner ss] [--cell dfrbp]` | a flip-flop's highest clock rate (schematic, Magic or klayout-pex extraction, or the kit's dfrbp) |
@@ -280,7 +281,19 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
 - the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
   errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;
 - CML schematics (swing, bias, converter levels, chain capture, swapped inputs invert) and the SEU
-  bench (Qcrit follows load and keeper; bisection = direct sweep on an inverter-pair latch).
+  bench (Qcrit follows load and keeper; bisection = direct sweep on an inverter-pair latch);
+- floating and bistable nodes (`tests/test_static_state.py`, `nutile.bench.static_state`):
+  `reports/float.md` is made again from CI's own cells (every state of every row cell and the
+  flip-flop, schematic and extraction, tt/ss/ff) and must be equal line for line; the verdict on
+  planted numbers, each item just inside and just past its limit in one start while the other
+  passes (a port 9 % / 11 % of VDD off either rail, the two starts or the two operating points
+  9 % / 11 % apart in either order, the supply current ±9 % / ±11 % off its operating point's, a
+  stored value lost, an output without a driver at its rail); real runs: nutile_inv_1 passes with
+  both starts on one rail, nutile_nand2_1 without the pMOS of B fails in A = 1, B = 0 alone naming
+  Y, the flip-flop without its keeper's MI3P loses a stored 1 naming QI; a netlist without the
+  cell, truncated, with an unknown model, and a log with a value missing, doubled or not a number
+  cannot be judged; `nutile targets` lists the failing states and refuses a report that leaves a
+  state out, writes one twice, or passes a state with reasons.
 
 Run one part alone with pytest, e.g. `.venv/bin/python -m pytest -q tests/test_damage.py`, or
 one cell's sign-off with `.venv/bin/nutile signoff -o build/cells nutile_nand2_1`.
