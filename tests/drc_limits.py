@@ -889,13 +889,23 @@ def c_V2_c(key):
                 lo, hi = via.left, via.right
                 band = db.Box(lo - 2 * m, wire.bottom, hi + 2 * m, wire.top)
             if v1.interacting(m2 & db.Region(band)).is_empty():
-                return near, far, (lo - m, hi + m), (lo - 2 * m, hi + 2 * m)
+                return near, far, _to_end(near, (lo - m, hi + m)), _to_end(far, (lo - 2 * m, hi + 2 * m))
         raise ValueError("no Via2 at the rule with its stretch of wire clear of Via1")
+
+    def _to_end(e, span):
+        """`span` along edge `e`, run on to the edge's end where less than Mn.a of it would be left
+        (a stub that short would be a Metal2 piece under M2.a: a wire end 10 nm past the span)."""
+        a, b = (min(e.p1.y, e.p2.y), max(e.p1.y, e.p2.y)) if e.dx() == 0 else \
+            (min(e.p1.x, e.p2.x), max(e.p1.x, e.p2.x))
+        lo, hi = span
+        return (a if lo - a < _rule("Mn_a") else lo, b if b - hi < _rule("Mn_a") else hi)
 
     def past(c):
         near, far, span_near, span_far = spot(c)
         move_edge(c, "Metal2", far, g, span_far)
         move_edge(c, "Metal2", near, -g, span_near)
+        thin = c.r("Metal2").width_check(_rule("Mn_a"))
+        assert thin.is_empty(), f"the case's copy narrows a Metal2 wire below Mn.a: {list(pairs(thin))[:2]}"
     return _min_case(key, FF, AT_CELL, "a Metal2 wire encloses its Via2's sides by the rule; over one via the "
                      "wire's side pulled in one grid (the via's extent and Vn.c1 each way) and its other side "
                      "pushed out one grid (twice that): the via's side comes to 0, the wire stays Mn.a wide",

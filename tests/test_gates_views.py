@@ -125,8 +125,30 @@ def test_lef_macro_missing_fails_naming_it(lef_cells, lef):
 def test_lef_pin_missing_fails_naming_it(lef_cells, lef, which):
     cell, signal = LEF_FILES[lef]
     pin = signal if which == "signal" else "VSS"
-    bad = drop_pin((VIEWS / lef).read_text(), cell, pin)
-    assert check_lef_against_gds(bad, lef_cells / f"{cell}.gds", cell) == [f"port {pin} has no PIN"]
+    good = (VIEWS / lef).read_text()
+    bad = drop_pin(good, cell, pin)
+    got = check_lef_against_gds(bad, lef_cells / f"{cell}.gds", cell)
+    assert got[0] == f"port {pin} has no PIN", got
+    # the pin's own shapes are now in neither a PIN nor OBS: one line per layer it held, each box
+    # inside that layer's extent in the dropped PIN (dbu)
+    m, _ = _lines_of(good, f"MACRO {cell}", f"END {cell}")
+    a, b = _lines_of(good, f"  PIN {pin}", f"  END {pin}", m)
+    extent, layer = {}, None
+    for line in good.splitlines()[a:b]:
+        t = line.split()
+        if t[:1] == ["LAYER"]:
+            layer = t[1]
+        elif t[:1] == ["RECT"]:
+            x0, y0, x1, y1 = (round(float(v) * 1000) for v in t[1:5])
+            e = extent.get(layer, (x0, y0, x1, y1))
+            extent[layer] = (min(e[0], x0), min(e[1], y0), max(e[2], x1), max(e[3], y1))
+    assert [g.split(":")[0] for g in got[1:]] == sorted(extent), got
+    for g in got[1:]:
+        lay = g.split(":")[0]
+        assert g.startswith(f"{lay}: the GDS's {lay} in neither a PIN nor OBS: "), g
+        boxes = [tuple(map(int, x)) for x in re.findall(r"\((-?\d+),(-?\d+);(-?\d+),(-?\d+)\)", g)]
+        e = extent[lay]
+        assert boxes and all(e[0] <= x0 and e[1] <= y0 and x1 <= e[2] and y1 <= e[3] for x0, y0, x1, y1 in boxes), (g, e)
 
 
 @pytest.mark.parametrize("lef", LEF_FILES)
