@@ -86,7 +86,7 @@ Placed and routed: 62 sites (29.76 x 3.78 um); placement FEASIBLE, routing OPTIM
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cgcpeff-report` at commit 31e0da7683a8, Python 3.11.
-sources and inputs: sha256 5396f9c9386e6a6a456fcd6480a8ea599043e0eb443ee0d4599aca16a4d865bd over 396 files
+Made by `make cgcpeff-report` at commit 263f91622ebd, Python 3.11.
+sources and inputs: sha256 2f88aeefc16784f3ebd4ff76438a2788e5c0f2ea7bca4e61bc98a0d0d640d174 over 395 files
 (`python -m nutile.provenance reports/cgcpeff.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -170,7 +170,7 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit 48bf3cdf4b76, Python 3.11.
-sources and inputs: sha256 03b7d24d82605210c516d2b2fabc845660e32770d16a81266c751c24d74b9203 over 387 files
+Made by `make cml-report` at commit d4fddbb4aad5, Python 3.11.
+sources and inputs: sha256 2610e42e36c896d35f714f9db18c47290a06c9501179fbbe7a9adda34058bc5d over 386 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -352,7 +352,7 @@ chart: build/seu/seu_qcrit.png (missing bar: no upset, or a failed run)
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make seu` at commit 31e0da7683a8, Python 3.11.
-sources and inputs: sha256 7c1c73910e27948f99830adccc75fab26dd4ea35605cbba36fb54ae33ad9b0f3 over 386 files
+Made by `make seu` at commit d4fddbb4aad5, Python 3.11.
+sources and inputs: sha256 fd81bc29017d2cdc36e6894d4c52e895226f877d418ddd9f8ec35d8c97c5ee96 over 385 files
 (`python -m nutile.provenance reports/seu.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
