@@ -3,7 +3,8 @@
 The verdict (`judge`) on planted numbers: each of its items just inside and just past its limit,
 on each side, in one start while the other start passes. The readers: a netlist without the cell,
 a truncated one, a log with a value missing, doubled or not a number. Real runs (ngspice, tt,
-schematic): nutile_inv_1 passes with both starts on one rail; a copy of nutile_nand2_1 without the
+schematic): nutile_inv_1 passes with both starts on one rail; the flip-flop's supply current in two
+driven states equals that of the leakage bench (nutile.bench.ff, a deck of its own) within 10 %; a copy of nutile_nand2_1 without the
 pMOS of B fails in A = 1, B = 0 alone, naming Y; a copy of the flip-flop without its keeper's pMOS
 MI3P loses a stored 1, naming QI, where the flip-flop itself holds it; a netlist whose device calls
 an unknown model cannot be judged. reports/float.md is made again from CI's own cells and must
@@ -114,13 +115,22 @@ def test_supply_current_against_operating_point(factor, fails, where):
 
 
 @pytest.mark.parametrize("frac, fails", [(0.09, False), (0.11, True)])
+@pytest.mark.parametrize("sign", [-1, 1])
 @pytest.mark.parametrize("where", ["lo", "hi"])
-def test_transient_off_its_operating_point(frac, fails, where):
-    lo, hi = _start(REST), _start(REST)
+def test_transient_off_its_operating_point(frac, fails, sign, where):
+    lo, hi = _start({**REST, "n1": 0.6}), _start({**REST, "n1": 0.6})
     r = lo if where == "lo" else hi
-    r["op"]["n1"] = r["tran"]["n1"] - frac * VDD
+    r["op"]["n1"] = r["tran"]["n1"] + sign * frac * VDD
     why = _judge(lo, hi)
     assert any(w.startswith(f"{where}: transient ends off its operating point: n1 ") for w in why) == fails, why
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("frac", [0.49, 0.51])
+def test_switch_level_on_at_half_vdd(model, frac):
+    """A channel counts as on with its gate past VDD / 2: above for an nMOS, below for a pMOS."""
+    m = S.Mos("M0", model, "d", "g", "s")
+    assert S.on(m, {"g": frac * VDD}, VDD) == ((frac > 0.5) == model.endswith("nmos"))
 
 
 def test_undriven_output_named_at_its_rail():
@@ -180,6 +190,22 @@ def test_netlist_truncated_or_without_devices():
         S.read_circuit(empty, NAND)
 
 
+def test_netlist_with_a_line_the_bench_does_not_read():
+    text = load(NAND)
+    cont = text.replace("MN1 n1 B VSS VSS sg13_lv_nmos w=0.84u l=0.13u", "MN1 n1 B VSS VSS sg13_lv_nmos\n+ w=0.84u l=0.13u")
+    with pytest.raises(S.BenchError, match="continuation line"):
+        S.read_circuit(cont, NAND)
+    diode = text.replace(".ends", "D1 n1 VSS dnwell\n.ends")
+    with pytest.raises(S.BenchError, match="element D1 of a kind the bench does not read"):
+        S.read_circuit(diode, NAND)
+
+
+def test_resistor_drives_a_node():
+    """A resistor is a path: Y of the nand2 without MP1, tied to VDD through one, is driven."""
+    text = _without(NAND, "MP1").replace(".ends", "RT Y VDD rppd w=0.5u l=1u\n.ends")
+    assert _judge(_start(REST), _start(REST), text=text) == []
+
+
 LOG = "NUTILE tran T 0.02\nNUTILE tran I 3.1E-11\nNUTILE tran Y 1.2\nNUTILE tran n1 1.03\n"
 
 
@@ -225,6 +251,26 @@ def test_flip_flop_without_keeper_pullup_loses_its_one():
     assert _run(load(FF), FF, st, "ff")["why"] == []
     why = _run(_without(FF, "MI3P"), FF, st, "ff_noMI3P")["why"]
     assert any(w.startswith("lo, hi: stored value lost: QI ") for w in why), why
+
+
+def test_bench_given_a_netlist_without_the_cell():
+    with pytest.raises(S.BenchError, match=r"holds no \.subckt nutile_inv_1 \(it holds: nutile_nand2_1\)"):
+        S.run_state(to_ngspice(load(NAND)), "nutile_inv_1", ["Y"], S.State((("A", 0),), None), "tt",
+                    RUNS / "no_cell")
+
+
+@pytest.mark.parametrize("clk, d", [(0, 0), (1, 1)])
+def test_supply_current_against_the_leakage_bench(clk, d):
+    """The operating point's supply current of a driven state against nutile.bench.ff.leakage, a deck
+    of its own (input drivers, .ic on the storage nodes, a 20 ns window): within 10 %."""
+    from nutile.bench import ff
+    st = S.State((("D", d), ("CLK", clk), ("ENABLE", 0)), d)
+    r = _run(load(FF), FF, st, f"ff_leak{clk}{d}")
+    assert r["why"] == []
+    p_leak = ff.leakage(ff.cgcpeff(), "tt", RUNS / f"ff_leakage{clk}{d}", clk, d)
+    for start in ("lo", "hi"):
+        p_op = r[start]["op"]["I"] * VDD
+        assert abs(p_op / p_leak - 1) < 0.10, (start, p_op, p_leak)
 
 
 def test_unknown_model_cannot_be_judged():

@@ -58,7 +58,7 @@ CURRENT_TOL = 0.10      # transient end vs operating point, relative
 T_HOLD = 10e-9          # s
 HOLD_EDGE = 1e-9        # s, the hold's release ramp
 G_HOLD = 1.0            # S, the hold's conductance
-HOLD_SWEEP = 25         # points of the operating point's DC sweep of the hold, 1 .. 0
+HOLD_SWEEP = 25         # points of the operating point's DC sweep of the hold, held .. let go
 
 # the nodes that hold a sequential cell's stored value: +1 holds Q, -1 its complement
 STATE_NODES: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"QI": 1, "QBI": -1}}
@@ -81,11 +81,12 @@ class Mos:
 
 @dataclass
 class Circuit:
-    """One subckt of a netlist, as the bench reads it (names upper case, as the ports are)."""
+    """One subckt of a netlist, as the bench reads it (names as the netlist writes them)."""
     cell: str
     ports: list[str]
     mos: list[Mos]
     nets: set[str] = field(default_factory=set)   # every net of the subckt but the ports
+    links: list[tuple] = field(default_factory=list)   # nets of each other device (resistor, subckt)
 
     @property
     def gates(self) -> set[str]:
@@ -102,7 +103,7 @@ def read_circuit(text: str, cell: str) -> Circuit:
         names = [l.split()[1] for l in lines if l.split()[:2] and l.split()[0].lower() == ".subckt"]
         raise BenchError(f"the netlist holds no .subckt {cell} (it holds: {', '.join(names) or 'none'})")
     ports = lines[head[0]].split()[2:]
-    mos, nets, ended = [], set(), False
+    mos, links, nets, ended = [], [], set(), False
     for l in lines[head[0] + 1:]:
         tok = l.split()
         if not tok or tok[0].startswith("*"):
@@ -111,19 +112,29 @@ def read_circuit(text: str, cell: str) -> Circuit:
             ended = True
             break
         kind = tok[0][0].upper()
+        if kind == "+":
+            raise BenchError(f".subckt {cell}: a continuation line ({l.strip()[:60]}): the bench reads one "
+                             "line per element")
         if kind in "MX":
             plain = [t for t in tok[1:] if "=" not in t]
             model = plain[-1].lower()
             if re.fullmatch(r"sg13_lv_[np]mos", model):
                 mos.append(Mos(tok[0], model, plain[0], plain[1], plain[2]))
+            else:
+                links.append(tuple(plain[:-1]))
             nets.update(plain[:-1])
-        elif kind in "RC":
+        elif kind == "R":
+            links.append(tuple(tok[1:3]))
             nets.update(tok[1:3])
+        elif kind == "C":
+            nets.update(tok[1:3])
+        else:
+            raise BenchError(f".subckt {cell}: element {tok[0]} of a kind the bench does not read")
     if not ended:
         raise BenchError(f".subckt {cell} has no .ends: the netlist is truncated")
     if not mos:
         raise BenchError(f".subckt {cell} holds no MOS device")
-    return Circuit(cell, ports, mos, nets - set(ports) - {"0"})
+    return Circuit(cell, ports, mos, nets - set(ports) - {"0"}, links)
 
 
 @dataclass(frozen=True)
@@ -256,7 +267,8 @@ def on(m: Mos, v: dict, vdd: float) -> bool:
 
 
 def undriven(c: Circuit, v: dict, inputs: list[str], vdd: float) -> list[str]:
-    """Nets with no path of on channels to a rail or an input (v: every net's voltage)."""
+    """Nets with no path of on channels (or of resistors and other devices, taken as conducting)
+    to a rail or an input (v: every net's voltage)."""
     reached = set(RAILS) | set(inputs)
     grew = True
     while grew:
@@ -264,6 +276,10 @@ def undriven(c: Circuit, v: dict, inputs: list[str], vdd: float) -> list[str]:
         for m in c.mos:
             if on(m, v, vdd) and (m.d in reached) != (m.s in reached):
                 reached |= {m.d, m.s}
+                grew = True
+        for nets in c.links:
+            if reached & set(nets) and not set(nets) <= reached:
+                reached |= set(nets)
                 grew = True
     return sorted(n for n in v if n not in reached)
 

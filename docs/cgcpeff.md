@@ -189,6 +189,36 @@ b5dd61a) and after (made at 31e0da7): see the table below.
 The clock rate rose with the lighter X and CK0; the critical charge of Z with the clock low at ss
 fell with Z's lighter wiring (3.5 to 3.3 fF) and the new neighbourhood of its diffusions.
 
+## Static states: Z without a driver in sleep (measured 2026-12-18)
+
+`make float` (nutile.bench.static_state, reports/float.md made at d4fddbb) holds the cell in each of
+its 16 static states (D, CLK, ENABLE at a rail, each stored value) from two opposite starts, a
+20 ms transient and a DC operating point each, schematic and Magic extraction, tt/ss/ff. 12 states
+pass everywhere. The four sleep states with the clock low (ENABLE = 1, CLK = 0) fail at every
+netlist and corner: CK0 = 0 and CKB = 0, so MN2 (gate CKB) and MN3 (gate CLK) are both off, MP3
+(gate X, high) is off, and nothing drives the pulse node Z. It drifts on leakage to:
+
+| Z in sleep, CLK = 0 (V) | tt | ss | ff |
+|---|---|---|---|
+| schematic | 0.20 | 0.20 | 0.56 |
+| extracted | 0.33 | 0.28 | 0.77 |
+
+With D = 1 and Q = 0 the stack under X (MN1 gate Z, MN5 gate QBI = 1, MN4 gate D = 1) is open
+below MN1, so Z's level is what stands between X and VSS:
+
+| D = 1, CLK = 0, ENABLE = 1, Q = 0 | tt | ss | ff |
+|---|---|---|---|
+| schematic: supply at the end of 20 ms | 14.3 nA | 38.1 nA | 500 uA (Z high, X 0.62 V, QI 0.60 V) |
+| schematic: the DC solution from the same starts | 290 uA | 162 uA | 500 uA |
+| extracted: supply at the end of 20 ms | 356 nA | 203 nA | 429 uA (X 0.67 V, QI 0.32 V) |
+| extracted: the DC solutions from the two starts | 284 uA / 284 uA | 147 uA / 203 nA | 429 uA / 429 uA |
+
+A second DC solution exists at tt and ss (Z high, X part-discharged through MN1, MP3 holding Z up
+against MP1/MP1B): the cell falls into it from a start near it, and at ff both starts end in it,
+drawing about half a milliampere with QI at a middle level. The Liberty's leakage (0.61 nW) comes
+from runs of 20 ns and sees none of this. The four states are rows of `nutile targets`; driving Z
+in sleep is the next issue's (the cell is not changed here).
+
 ## Clock rate: what limits it (measured 2026-12-16)
 
 `python -m nutile.bench.fmax` bisects the clock frequency on the capture of every bit of a pattern
