@@ -191,7 +191,7 @@ fell with Z's lighter wiring (3.5 to 3.3 fF) and the new neighbourhood of its di
 
 ## Static states: Z without a driver in sleep (measured 2026-12-18)
 
-`make float` (nutile.bench.static_state, reports/float.md made at d4fddbb) holds the cell in each of
+`make float` (nutile.bench.static_state, reports/float.md made at 3cea8a3) holds the cell in each of
 its 16 static states (D, CLK, ENABLE at a rail, each stored value) from two opposite starts, a
 20 ms transient and a DC operating point each, schematic and Magic extraction, tt/ss/ff. 12 states
 pass everywhere. The four sleep states with the clock low (ENABLE = 1, CLK = 0) fail at every
