@@ -39,6 +39,14 @@ MD2P CKB CK1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * CKB = 0 once MP3 lets go (1.76u measured no worse but costs a column).
 MN2 Z CKB CLK VSS sg13_lv_nmos w=2.64u l=0.13u
 MN3 Z CLK CKB VSS sg13_lv_nmos w=0.88u l=0.13u
+* --- MZS: Z's driver in sleep (not in the paper). With ENABLE = 1 and CLK = 0, CK0 = 0 and CKB = 0:
+* MN2 and MN3 are both off, MP3 (gate X, high) too, and Z had no driver: it drifted on leakage to
+* 0.2 .. 0.8 V, part-opening MN1, and at tt and ss a second DC solution drew 150 .. 290 uA
+* (reports/float.md made at 3cea8a3). Gated by ENABLE, MZS is off whenever the cell captures, so the
+* pulse only sees its drain (Z's plain height on the schematic 0.788 -> 0.786 V at tt, 0.700 ->
+* 0.695 V at ss); in sleep it holds Z at VSS with the clock low or high. Minimum size: it only has
+* to out-leak the off pass gates and MP3.
+MZS Z ENABLE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * --- P3: pulse enhancement, lifts Z from VDD-Vtn to VDD once X falls. 0.90u (one finger): the
 * lock-up that kept it at minimum is gone since P1 no longer depends on Z (see P1); at 0.50u the
 * enhanced height drops (1.03 vs 1.05 V at ss) with the same function result.
