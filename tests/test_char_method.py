@@ -81,6 +81,21 @@ def test_leakage_static_gate():
             S.static_power(early, -1.0e-9, 1.2, "x")
 
 
+@pytest.mark.parametrize("order", [(1.0, 3.0, 8.0), (8.0, 3.0, 1.0)])
+def test_cell_leakage_power_is_the_mean_of_the_states(order):
+    """Unequal state leakages in either order: cell_leakage_power is their mean (4 pW), neither
+    the largest (8) nor the smallest (1)."""
+    from nutile.views import liberty as L
+    c = L.Cell("x", 1.0, [(f"s{k}", v) for k, v in enumerate(order)], [])
+    assert c.cell_leakage_power == pytest.approx(4.0)
+
+
+def test_leakage_when_of_every_state():
+    assert len(S.LEAK_STATES) == 16 and len(set(S.LEAK_STATES)) == 16
+    assert S.leak_when((1, 0, 1, 0)) == "ENABLE*!CLK*D*!Q"
+    assert S.leak_when((0, 1, 0, 1)) == "!ENABLE*CLK*!D*Q"
+
+
 def test_deck_simulated_twice_is_refused(tmp_path):
     deck = "* twice\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 10p\n.control\nrun\n.endc\n.end\n"
     with pytest.raises(SimError, match="twice"):

@@ -246,6 +246,14 @@ def test_nand2_without_pullup_fails_one_state_alone():
     assert any("undriven: Y" in w for w in got["A=1 B=0"]), got
 
 
+def test_flip_flop_without_its_sleep_driver_floats_z():
+    """MZS holds Z in sleep; a copy without it leaves Z undriven with ENABLE = 1, CLK = 0."""
+    st = S.State((("D", 1), ("CLK", 0), ("ENABLE", 1)), 0)
+    assert _run(load(FF), FF, st, "ff_sleep")["why"] == []
+    why = _run(_without(FF, "MZS"), FF, st, "ff_noMZS")["why"]
+    assert any(w.endswith("undriven: Z") for w in why), why
+
+
 def test_flip_flop_without_keeper_pullup_loses_its_one():
     st = S.State((("D", 0), ("CLK", 0), ("ENABLE", 0)), 1)
     assert _run(load(FF), FF, st, "ff")["why"] == []
@@ -297,31 +305,25 @@ def _root(tmp_path) -> Path:
     return r
 
 
-def test_targets_list_the_flip_flops_failing_states():
-    rows = T.static_states()
-    names = [r.name for r in rows]
-    assert names and all(n.startswith(f"{FF} with ") for n in names), names
-    assert f"{FF} with D=1 CLK=0 ENABLE=1 Q=0: every node driven, one DC solution" in names
-    z = next(r for r in rows if "D=1 CLK=0 ENABLE=1 Q=0" in r.name)
-    assert "extracted ss:" in z.measured and "undriven: Z" in z.measured
+def test_targets_list_a_failing_state(tmp_path):
+    """The committed report: no state fails, no row. A copy with one of the flip-flop's states
+    written failing: that state is a row, with its netlist, corner and reason."""
+    assert T.static_states() == []
+    r = _root(tmp_path)
+    p = r / T.FLOAT
+    text = p.read_text()
+    line = next(l for l in _state_rows(text) if l.startswith(f"| {FF} | extracted | ss | D=1 CLK=0 ENABLE=1 Q=0 |"))
+    cells = line.split(" | ")
+    cells[4], cells[-1] = "fail", "lo, hi: undriven: Z |"
+    p.write_text(text.replace(line, " | ".join(cells)))
+    rows = T.static_states(r)
+    assert [x.name for x in rows] == [f"{FF} with D=1 CLK=0 ENABLE=1 Q=0: every node driven, one DC solution"]
+    assert rows[0].measured == "extracted ss: lo, hi: undriven: Z"
 
 
 def _state_rows(text):
     return [l for l in text.splitlines() if re.match(r"\| nutile_\w+ \| (schematic|extracted) \| ", l)
             and l.count("|") == len(R.STATES_HEADER) + 1]
-
-
-def test_targets_leave_when_every_state_passes(tmp_path):
-    r = _root(tmp_path)
-    p = r / T.FLOAT
-    text = p.read_text()
-    for l in _state_rows(text):
-        cells = l.split(" | ")
-        if cells[4] == "fail":
-            cells[4], cells[-1] = "pass", "- |"
-            text = text.replace(l, " | ".join(cells))
-    p.write_text(text)
-    assert T.static_states(r) == []
 
 
 @pytest.mark.parametrize("damage, match", [
@@ -339,8 +341,12 @@ def test_targets_refuse_a_damaged_report(tmp_path, damage, match):
     p = r / T.FLOAT
     text = p.read_text()
     rows = _state_rows(text)
-    fail = next(l for l in rows if l.split(" | ")[4] == "fail")
     good = next(l for l in rows if l.split(" | ")[4] == "pass")
+    cells = good.split(" | ")
+    cells[4], cells[-1] = "fail", "lo, hi: undriven: Z |"
+    fail = " | ".join(cells)
+    text = text.replace(good, fail, 1)
+    good = next(l for l in _state_rows(text) if l.split(" | ")[4] == "pass")
     new = {
         "pass-with-reason": lambda: text.replace(fail, fail.replace(" | fail | ", " | pass | ")),
         "fail-without": lambda: text.replace(good, good.replace(" | pass | ", " | fail | ")),

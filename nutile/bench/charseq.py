@@ -25,7 +25,9 @@ Measured per corner:
       (edge 1; once the bracket is narrow also the clock's fall and the early input changes) is
       simulated once (history(), sweep_fork()) and the instances start from its node voltages.
   pin capacitance of D, CLK, ENABLE: input charge of their sources over a window / VDD.
-  leakage: (CLK, D) held, Q = D, ENABLE low: one instance per state in one run.
+  leakage: every (ENABLE, CLK, D, stored Q), the DC operating point of nutile.bench.static_state
+    (checked there against a 20 ms transient from two opposite starts); cell_leakage_power is
+    the mean over these 16 states (nutile.views.liberty.Cell).
 A failed or unsettled simulation raises; nothing becomes a number.
 """
 import json
@@ -371,32 +373,31 @@ def constraint(text, ports, corner, slew, pin, kind, new, work, cache) -> float:
 
 
 CONSTRAINTS = [(pin, kind, new) for pin in ("D", "ENABLE") for kind in ("setup", "hold") for new in (1, 0)]
-LEAK_STATES = [(clk, d) for clk in (0, 1) for d in (0, 1)]
+# (ENABLE, CLK, D, stored Q): every static state, sleep and Q != D included
+LEAK_STATES = [(en, clk, d, q) for en in (0, 1) for clk in (0, 1) for d in (0, 1) for q in (0, 1)]
 
 
-def leakage(text, ports, corner, work, cache) -> dict:
-    """{(clk, d): static power (W)} with CLK and D held, Q = D, ENABLE low; one instance per
-    state in one run. The state is set with .ic on the storage nodes (as nutile.bench.ff.leakage
-    does), so nothing switches; two windows must agree (static) and Q must equal D."""
-    vdd = CORNERS[corner].vdd
-    state = ff.cgcpeff(text, tuple(ports)).state
-    L_ = [f"* {CELL} leakage {corner}", corner_header(corner), text]
-    for k, (clk, d) in enumerate(LEAK_STATES):
-        q = {1: d * vdd, -1: (1 - d) * vdd}
-        L_ += [_inst(ports, k, {"D": "hi" if d else "0", "CLK": "hi" if clk else "0", "ENABLE": "0",
-                                "Q": f"q{k}", "QN": f"qn{k}", "VDD": f"v{k}", "VSS": "0"}),
-               f"Vv{k} v{k} 0 {vdd}", f"Cq{k} q{k} 0 5f", f"Cqn{k} qn{k} 0 5f",
-               ".ic " + " ".join(f"v(xc{k}.{n})={q[pol]}" for n, pol in state),
-               f".meas tran ie{k} AVG i(Vv{k}) FROM=2n TO=5n", f".meas tran il{k} AVG i(Vv{k}) FROM=10n TO=20n",
-               f".meas tran qe{k} FIND v(q{k}) AT=20n"]
-    L_ += [f"Vhi hi 0 {vdd}"] + tran(20000) + [".end"]
-    r = cached_run("\n".join(L_) + "\n", Path(work) / "runs", Path(cache), f"{corner} {CELL} leakage")
-    out = {}
-    for k, (clk, d) in enumerate(LEAK_STATES):
-        if (r[f"qe{k}"] > vdd / 2) != bool(d):
-            raise SimError(f"{CELL} leakage {corner} CLK={clk} D={d}: Q = {r[f'qe{k}']:.2f} V, not D")
-        out[(clk, d)] = static_power(r[f"ie{k}"], r[f"il{k}"], vdd, f"{CELL} leakage {corner} CLK={clk} D={d}")
-    return out
+def leak_when(state) -> str:
+    """The Liberty `when` of a leakage state, e.g. "ENABLE*!CLK*D*!Q"."""
+    return "*".join(("" if v else "!") + p for p, v in zip(("ENABLE", "CLK", "D", "Q"), state))
+
+
+def leakage(text, ports, corner, work, state) -> float:
+    """Static power (W) of one state (ENABLE, CLK, D, stored Q): the supply current of the DC
+    operating point (nutile.bench.static_state), which that bench checks against the end of a
+    20 ms transient from each of two opposite starts. A state the bench fails (a node without a
+    driver, a second DC solution, a stored value lost) has no leakage figure and raises."""
+    from nutile.bench import static_state as S
+    en, clk, d, q = state
+    st = S.State((("D", d), ("CLK", clk), ("ENABLE", en)), q)
+    _, outputs = S.cell_pins(CELL)
+    try:
+        r = S.run_state(text, CELL, outputs, st, corner, Path(work) / "leakage" / corner / f"{en}{clk}{d}{q}")
+    except S.BenchError as e:
+        raise SimError(f"{CELL} leakage {corner} {st.name}: {e}") from None
+    if r["why"]:
+        raise SimError(f"{CELL} leakage {corner} {st.name}: not a static state: {'; '.join(r['why'])}")
+    return r["lo"]["op"]["I"] * CORNERS[corner].vdd
 
 
 STATIC = 0.10      # the supply current of 2..5 ns and of 10..20 ns may differ by this fraction
@@ -420,7 +421,7 @@ def jobs(corner, text, ports, slews, loads, settle_ns, work) -> dict:
            for i, s in enumerate(slews)}
     out.update({("constraint",) + c: (constraint, (text, ports, corner, mid, *c, str(work), cache))
                 for c in CONSTRAINTS})
-    out[("leakage",)] = (leakage, (text, ports, corner, str(work), cache))
+    out.update({("leakage",) + st: (leakage, (text, ports, corner, str(work), st)) for st in LEAK_STATES})
     out[("enable_cap",)] = (_enable_cap, (text, ports, corner, str(work), cache))
     return out
 
@@ -430,9 +431,11 @@ def cell(corner, cells_dir, slews, loads, delay_t, power_t, res: dict) -> tuple[
     mid = slews[len(slews) // 2]
     rows = [res[("clkq", i)] for i in range(len(slews))]
     cons = {c: res[("constraint",) + c] for c in CONSTRAINTS}
-    leak = [(f"!ENABLE&{'' if clk else '!'}CLK&{'' if d else '!'}D".replace("&", "*"), res[("leakage",)][(clk, d)] * 1e12)
-            for clk, d in LEAK_STATES]
-    mean_leak = sum(v for _, v in leak) / len(leak)        # pW
+    leak = [(leak_when(st), res[("leakage",) + st] * 1e12) for st in LEAK_STATES]      # pW
+    # the leakage taken off a clocked window's energy: the mean over the states a capture passes
+    # through (ENABLE low, Q = D), not over sleep
+    awake = [v for st, (_, v) in zip(LEAK_STATES, leak) if st[0] == 0 and st[2] == st[3]]
+    mean_leak = sum(awake) / len(awake)
 
     def tab(key, template=delay_t.name):
         return L.Table(template, slews, loads, [[rows[i][j][key] for j in range(len(loads))] for i in range(len(slews))])

@@ -88,6 +88,7 @@ class Cell:
 
     @property
     def cell_leakage_power(self) -> float:
+        """The mean of the per-state leakage (every state weighed alike), not the worst."""
         return float(np.mean([v for _, v in self.leakage]))
 
 
