@@ -108,8 +108,11 @@ def rows(r, dut_transistors, area):
         ("active power α=0.5, cell + pins (µW)", _f(_power(r.get("active_a0.5")), 1e6, "{:.2f}")),
         ("  of which cell VDD (µW)", _f(_power(r.get("active_a0.5"), "cell"), 1e6, "{:.2f}")),
         ("active power α=0, cell + pins (µW)", _f(_power(r.get("active_a0")), 1e6, "{:.2f}")),
-        ("sleep power, ENABLE=1, clock running, D held (µW)",
+        ("sleep power, ENABLE=1, clock running, D held, cell + pins (µW)",
          _f(_power(r.get("sleep_a0")), 1e6, "{:.3f}") if "sleep_a0" in r else "n/a (no enable)"),
+        ("  of which cell VDD / CLK pin (µW)",
+         f"{_f(_power(r.get('sleep_a0'), 'cell'), 1e6, '{:.3f}')} / {_f(_power(r.get('sleep_a0'), 'pins'), 1e6, '{:.3f}')}"
+         if "sleep_a0" in r else "n/a (no enable)"),
         ("sleep power, ENABLE=1, clock running, α=0.5 (µW)",
          _f(_power(r.get("sleep_a0.5")), 1e6, "{:.3f}") if "sleep_a0.5" in r else "n/a (no enable)"),
         ("leakage (CLK,D)=00/01/10/11, cell VDD (nW)", _leak(r)),
@@ -120,7 +123,7 @@ def rows(r, dut_transistors, area):
 
 
 PAPER_ROWS = ["—", PAPER["transistors"], PAPER["area"], PAPER["dq"], PAPER["clkq"], PAPER["setup"], "—",
-              PAPER["hold"], PAPER["p_active"], "—", "—", PAPER["p_sleep"], "—",
+              PAPER["hold"], PAPER["p_active"], "—", "—", PAPER["p_sleep"], "—", "—",
               PAPER["leak"], PAPER["pdp"], PAPER["z_plain"], PAPER["z_rise"]]
 
 
@@ -160,7 +163,10 @@ may return to the old value without losing the capture. Both by bisection to 1 p
 grid, on capture failure (Q at 1.5 ns after the edge). Min D→Q: smallest D→Q over every passing
 grid and bisection point. CLK→Q: with D settled 600 ps before the edge. α: fraction of clock
 cycles in which Q changes (α=0.5: D toggles every second cycle; α=0: D held at 0). The kit cell
-has no enable: its "sleep" rows are n/a; its α=0 row is the clock-running idle power.
+has no enable: its "sleep" rows are n/a; its α=0 row is the clock-running idle power, the
+condition beside CGCPEFF's sleep with the clock running. In sleep with the clock running and D and
+ENABLE held, the pin power is the CLK pin's alone. Sleep with the clock stopped, and the leakage of
+every state with ENABLE and Q != D included: "Sleep and leakage per state" below.
 Max clock rate (nutile.bench.fmax): the clock period is bisected (2 %) on the capture of every
 bit of a 12-bit pattern with every D transition; D changes 3/4 of a period after each rising edge
 and Q is read just before the next one. It is the one figure not taken at 500 MHz.

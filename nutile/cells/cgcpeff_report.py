@@ -3,7 +3,8 @@
 Reads a signed-off build (`make signoff`: DIR/nutile_cgcpeff_1.json, .signoff.json and the Magic
 extraction it names), extracts the cell again with klayout-pex, runs the flip-flop benches on
 schematic, both extractions and sg13g2_dfrbp_1
-(nutile.bench.ff_report), and appends the spacing claimed by placement and measured on the GDS."""
+(nutile.bench.ff_report), and appends the spacing claimed by placement and measured on the GDS and
+the sleep and leakage of every static state (nutile.bench.sleep)."""
 import json
 import sys
 from pathlib import Path
@@ -33,6 +34,13 @@ def main(d="build/cells", out="reports/cgcpeff.md"):
              "| pair | claimed (placement) | measured (GDS) |", "|---|---|---|"]
     for k, v in sp["claimed_nm"].items():
         lines.append(f"| {k} | {v} | {sp['measured_nm'].get(k)} |")
+    from nutile.bench import sleep
+    from nutile.netlists import to_ngspice
+    nets = {"schematic": to_ngspice(load(CELL)), "extracted": to_ngspice(pex)}
+    work = d / "signoff" / CELL / "sleep"
+    res = sleep.measure(nets, ("tt", "ss"), work)
+    kit = {c: sleep.kit_stopped(c, work) for c in ("tt", "ss")}
+    lines += [""] + sleep.section(res, kit, list(nets), ("tt", "ss"))
     with open(path, "a") as f:
         f.write("\n".join(lines) + "\n")
     from nutile import provenance
