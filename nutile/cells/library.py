@@ -33,14 +33,15 @@ STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {
 
 # nets whose wire capacitance the circuit cannot afford: their spans weigh more in placement
 # (Z is the pulse node the pass-transistor AND charges within one short pulse)
-# (Z 12, X 6, pk 2 since MZS joined Z: with Z 6, X 3 the extracted cell lost rising captures at ss,
-# Z 6.8 fF and X 6.6 fF against 3.3 and 4.9 before; docs/cgcpeff.md, static states)
-NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 12, "X": 6, "pk": 2, "CKB": 2, "CLK": 2}}
+# (Z 10, X 5 since MZS joined Z: with Z 6, X 3 the extracted cell lost rising captures at ss, Z
+# 6.8 fF and X 6.6 fF against 3.3 and 4.9 before; of sixteen weightings tried (three found no routing), this one passes the
+# extracted function at tt and ss and the extracted slice chain at 1 Gb/s ss; docs/cgcpeff.md)
+NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 10, "X": 5, "CKB": 2, "CLK": 2}}
 
 # nets whose wire and vias cost more in routing, for the same reason (the pulse node Z, the
 # discharge node X, the keeper stack node pk and the internal clock phases CK0/CK1, on whose
 # capacitance the capture of a held 1 at ss depends: docs/cgcpeff.md)
-ROUTE_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 5, "X": 5, "pk": 2, "CK0": 2, "CK1": 2}}
+ROUTE_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 5, "X": 4, "pk": 3, "CK0": 2, "CK1": 2}}
 
 # routing layers per cell (default 2: Metal1 + Metal2); 3 adds Metal3 for cells whose internal
 # nets do not fit two layers
