@@ -33,9 +33,9 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | large-signal gain (10-90 %) [V/V] | 1035 | 1022 |
 | input offset (50 % point) [mV] | 23.9 | 21.8 |
 | tail current (static supply) [uA] | 186 | 183 |
-| supply current, 2.5 Gb/s 1010 [uA] | 205 | 220 |
-| delay [ps] | 130.8 | 205.5 |
-| DCD |tpLH-tpHL| [ps] | 11.8 | 3.3 |
+| supply current, 2.5 Gb/s 1010 [uA] | 205 | 215 |
+| delay [ps] | 130.8 | 198.9 |
+| DCD |tpLH-tpHL| [ps] | 11.8 | 2.3 |
 
 ## nutile_cml2cmos_1 @ ss
 
@@ -44,9 +44,9 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | large-signal gain (10-90 %) [V/V] | 753 | 907 |
 | input offset (50 % point) [mV] | 48.2 | 39.8 |
 | tail current (static supply) [uA] | 168 | 163 |
-| supply current, 2.5 Gb/s 1010 [uA] | 179 | 189 |
-| delay [ps] | 177.2 | 283.8 |
-| DCD |tpLH-tpHL| [ps] | 24.9 | 49.5 |
+| supply current, 2.5 Gb/s 1010 [uA] | 179 | 185 |
+| delay [ps] | 177.2 | 273.7 |
+| DCD |tpLH-tpHL| [ps] | 24.9 | 50.6 |
 
 ## nutile_cml_clkentry @ tt
 
@@ -108,20 +108,20 @@ PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = 0.15 UI aft
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 Gb/s | 0 | 285 | 0.96 | yes | 0 | 280 | 0.95 | yes |
+| tt | 0.5 Gb/s | 0 | 285 | 0.96 | yes | 0 | 280 | 0.94 | yes |
 | tt | 0.75 Gb/s | 0 | 285 | 0.95 | yes | 0 | 278 | 0.92 | yes |
-| tt | 1 Gb/s | 0 | 284 | 0.93 | yes | 0 | 271 | 0.66 | yes |
-| tt | 1.25 Gb/s | 0 | 283 | 0.92 | yes | 0 | 274 | 0.73 | yes |
-| tt | 1.5 Gb/s | 0 | 286 | 0.90 | yes | 8 | -251 | 0.00 | no |
-| tt | 2 Gb/s | 0 | 282 | 0.68 | yes | 64 | -276 | 0.00 | no |
+| tt | 1 Gb/s | 0 | 284 | 0.93 | yes | 0 | 271 | 0.69 | yes |
+| tt | 1.25 Gb/s | 0 | 283 | 0.92 | yes | 0 | 273 | 0.54 | yes |
+| tt | 1.5 Gb/s | 0 | 286 | 0.90 | yes | 64 | -274 | 0.00 | no |
+| tt | 2 Gb/s | 0 | 282 | 0.66 | yes | 64 | -276 | 0.00 | no |
 | tt | 2.5 Gb/s | 64 | -281 | 0.00 | no | 63 | -8 | 0.00 | no |
-| tt | 3 Gb/s | 64 | -282 | 0.00 | no | 63 | -7 | 0.00 | no |
-| ss | 0.5 Gb/s | 0 | 289 | 0.94 | yes | 0 | 279 | 0.90 | yes |
+| tt | 3 Gb/s | 63 | -2 | 0.00 | no | 63 | -7 | 0.00 | no |
+| ss | 0.5 Gb/s | 0 | 289 | 0.94 | yes | 0 | 279 | 0.88 | yes |
 | ss | 0.75 Gb/s | 0 | 288 | 0.90 | yes | 0 | 276 | 0.79 | yes |
-| ss | 1 Gb/s | 0 | 289 | 0.88 | yes | 0 | 275 | 0.72 | yes |
-| ss | 1.25 Gb/s | 0 | 287 | 0.68 | yes | 64 | -270 | 0.00 | no |
-| ss | 1.5 Gb/s | 0 | 287 | 0.57 | yes | 64 | -276 | 0.00 | no |
-| ss | 2 Gb/s | 64 | -287 | 0.00 | no | 65 | -277 | 0.00 | no |
+| ss | 1 Gb/s | 0 | 289 | 0.87 | yes | 0 | 275 | 0.75 | yes |
+| ss | 1.25 Gb/s | 0 | 287 | 0.66 | yes | 64 | -273 | 0.00 | no |
+| ss | 1.5 Gb/s | 0 | 287 | 0.57 | yes | 64 | -274 | 0.00 | no |
+| ss | 2 Gb/s | 62 | -286 | 0.00 | no | 64 | -277 | 0.00 | no |
 | ss | 2.5 Gb/s | 64 | -283 | 0.00 | no | FAILED (build/bench/cml/post/ss/chain_2.5G: CMOS clock never rises) | - | - | - |
 | ss | 3 Gb/s | 64 | -284 | 0.00 | no | FAILED (build/bench/cml/post/ss/chain_3G: CMOS clock never rises) | - | - | - |
 
@@ -170,7 +170,7 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit d4fddbb4aad5, Python 3.11.
-sources and inputs: sha256 2610e42e36c896d35f714f9db18c47290a06c9501179fbbe7a9adda34058bc5d over 386 files
+Made by `make cml-report` at commit 5150bad5d4da, Python 3.11.
+sources and inputs: sha256 4ee2b59f0f6e0441cf3446a814b13bcbd4cda022eb47676310055f72708e71a6 over 386 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
