@@ -78,7 +78,9 @@ def write(rows: list[dict]) -> str:
         k = mins.get(("dfrbp", n, case, co))
         if c != "CGCPEFF" or not k:
             continue
-        ratio = f"{r['q'] / k['q']:.2f}" if r["status"] == k["status"] == "ok" else "n/a"
+        # from the two charges as written (2 decimals), so the column is what a reader (and
+        # nutile targets) recomputes from them: unrounded, 7.2349 / 6.0512 gave 1.19 beside 7.23 / 6.05
+        ratio = f"{float(fmt(r)) / float(fmt(k)):.2f}" if r["status"] == k["status"] == "ok" else "n/a"
         L.append(f"| {n} | {case} | {co} | {fmt(r)} | {fmt(k)} | {ratio} |")
     L += ["", chart(mins, CHART), "", "## Every point", "",
           "| cell | netlist | node | case | corner | stored | Qcrit (fC) |", "|---|---|---|---|---|---|---|"]
