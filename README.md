@@ -104,12 +104,12 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 
 Figures quoted here come from the reports named beside them; each report's provenance block
 names the command and the commit of the run that made it (reports/cells.md, block.md, cgcpeff.md,
-cml.md and seu.md: `make report`, `make block`, ... at 31e0da7; column.md at a37e978).
+cml.md, column.md, float.md at 5150bad; seu.md at the commit its block names: `make report`, `make block`, ...).
 
 | cell | status |
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
-| nutile_cgcpeff_1 (31 devices, 62 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); LEF and Liberty (typ/slow/fast) in `views/`; highest clock rate after extraction 1.99 GHz tt, 1.11 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md); clean under the platform's rail via stacks at every site (`make railvia`, docs/cgcpeff.md) |
+| nutile_cgcpeff_1 (32 devices, 68 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); every node driven in every static state at tt/ss/ff, Z held by MZS in sleep (reports/float.md); LEF and Liberty (typ/slow/fast, leakage per state incl. sleep) in `views/`; highest clock rate after extraction 1.80 GHz tt, 1.10 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md); clean under the platform's rail via stacks at every site (`make railvia`, docs/cgcpeff.md) |
 | nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer with solver-placed rppd loads: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 1 Gb/s ss (with the kit's flop instead: 1.5 Gb/s at both; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md) |
 | nutile_endcap | one slice wide: tap strips, a tie-high/tie-low pair and a MOS decap whose gates hang on the ties: DRC 0, LVS PASS (a decap gate moved onto the rail is caught); decap and leakage at tt and ss in the spec (reports/cml.md, docs/slice-spec.md) |
 
@@ -124,7 +124,7 @@ nets' trunk columns are chosen first. A slice whose model is identical to one al
 repeats its answer, so N = 8 solves 6 small models (solve times per N: `make bench`, not a test;
 the one flat model of the column that preceded the groups was not run at this commit). N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
 `make column-report`). The post-extraction PRBS7 transient of the N = 8 column (8 x 127 bits)
-passes at the slice's claimed rate, 1.25 Gb/s at tt (eye 0.55 UI) and 1 Gb/s at ss (eye 0.66
+passes at the slice's claimed rate, 1.25 Gb/s at tt (eye 0.46 UI) and 1 Gb/s at ss (eye 0.72
 UI) (`spec.SLICE_RATE`, the post-extraction chain of reports/cml.md; reports/column.md, with the
 clock-phase sweep behind `spec.CLK_PHASE`). The column's CLK is driven by `nutile_clkdrv_20`, the
 clock-entry slice's second row (docs/slice-spec.md). The rate is set by the flip-flop: its
@@ -293,7 +293,13 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
   Y, the flip-flop without its keeper's MI3P loses a stored 1 naming QI; a netlist without the
   cell, truncated, with an unknown model, and a log with a value missing, doubled or not a number
   cannot be judged; `nutile targets` lists the failing states and refuses a report that leaves a
-  state out, writes one twice, or passes a state with reasons.
+  state out, writes one twice, or passes a state with reasons; the flip-flop without its sleep
+  driver MZS leaves Z undriven in sleep;
+- the flip-flop's sleep and leakage per state in reports/cgcpeff.md (`tests/test_sleep.py`,
+  `nutile.bench.sleep`): every figure within 10 % of its operating point and of reports/float.md's;
+  planted: one figure doubled, ±9 % (passes) and ±11 % (fails), an end of 20 ms off its operating
+  point, the section gone; the Liberty's `cell_leakage_power` is the mean of its 16 states (a test
+  on unequal states in both orders).
 
 Run one part alone with pytest, e.g. `.venv/bin/python -m pytest -q tests/test_damage.py`, or
 one cell's sign-off with `.venv/bin/nutile signoff -o build/cells nutile_nand2_1`.

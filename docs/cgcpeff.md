@@ -18,7 +18,7 @@ ENABLE = 1 holds Q (the internal clock is stopped). No reset.
 |---|---|---|
 | CK0 | NOR(CLK, ENABLE) — the paper's I1, a NOR instead of an inverter | MI1P_A, MI1P_B (series), MI1N_A, MI1N_B |
 | CK1, CKB | CK0 delayed by inverters ID1, ID2; CKB is the inverted, delayed clock | MD1N/P, MD2N/P |
-| Z | pulse: n-type pass-transistor AND of CLK and CKB | MN2 (gate CKB, passes CLK), MN3 (gate CLK, passes CKB), MP3 |
+| Z | pulse: n-type pass-transistor AND of CLK and CKB | MN2 (gate CKB, passes CLK), MN3 (gate CLK, passes CKB), MP3; in sleep MZS (gate ENABLE, to VSS) |
 | X | conditional discharge node | MP1 ‖ MP1B (pull-up), stack MN1(Z)–MN5(QBI)–MN4(D) |
 | QI | storage node, Q polarity | MP2 (gate X) sets, MN6–MN8 (gates CLK, CKB, from D) clear, keeper I3 |
 | QBI | inverse of QI, the paper's Qbar feedback to MN5 | I2 (MI2N/P) |
@@ -37,6 +37,8 @@ stack. When CKB falls the window closes: MP1B pulls X up, MP3 turns off and MN3 
 Inside the window MN6–MN8 connect QI to D, so D = 0 clears QI; D = 1 is passed too (up to
 VDD − Vtn), which helps MP2 but cannot set QI alone. The keeper I3 is cut inside the window.
 ENABLE = 1 keeps CK0 = CKB = 0, so Z never rises and MN1, MN6–MN8 stay off; the keeper and P1 are on.
+In sleep with the clock low MN2 and MN3 are both off; MZS (not in the paper) holds Z at VSS then
+(see "Static states" below).
 
 ## Choices the prose leaves open (made here)
 
@@ -88,16 +90,17 @@ proxies used).
 
 ## Transistor count
 
-31 here vs the paper's 21: the same core (NOR 4, MN1–MN6, MP1–MP3, I2, I3, I4, I5 = 21) plus the
-delay chain (4), the window-gated second P1 (MP1B) and falling-path device (MN8) (2), and the
-keeper cut (MK1N, MK2N, MK1P, MK2P: 4). The paper's own split of its 21 is not in the prose.
+32 here vs the paper's 21: the same core (NOR 4, MN1–MN6, MP1–MP3, I2, I3, I4, I5 = 21) plus the
+delay chain (4), the window-gated second P1 (MP1B) and falling-path device (MN8) (2), the
+keeper cut (MK1N, MK2N, MK1P, MK2P: 4) and Z's sleep driver MZS (1). The paper's own split of its 21 is not in the prose.
 
 ## Sizing (SG13G2 LV, 1.2 V; engine limits W ≥ 0.30u, 0.13u ≤ L ≤ 0.50u)
 
 Sizes were set on the Magic extraction at ss (1.08 V, 125 °C), where the pass-transistor AND
 leaves Z at ~0.69 V. The row draws nMOS fingers up to 0.88u and pMOS up to 0.92u, and devices on
 one gate net get the same finger count, so widths are 0.88/0.92 multiples where a device is wide;
-the layout is 62 sites (the column pitch allows 94; it was 64 when these sizes were set). Every size is commented in the netlist:
+the layout is 68 sites since Z's sleep driver MZS came (62 before it; the column pitch allows 94;
+it was 64 when these sizes were set). Every size is commented in the netlist:
 
 - MN2 2.64u, MN3 0.88u (choice 1); MP3 0.90u (0.50u: enhanced Z 1.03 V vs 1.05 V at ss);
 - stack MN1/MN5/MN4 1.76u each (choice 3); MP1/MP1B 0.60u (0.90u lost rising captures at ss on
@@ -189,35 +192,63 @@ b5dd61a) and after (made at 31e0da7): see the table below.
 The clock rate rose with the lighter X and CK0; the critical charge of Z with the clock low at ss
 fell with Z's lighter wiring (3.5 to 3.3 fF) and the new neighbourhood of its diffusions.
 
-## Static states: Z without a driver in sleep (measured 2026-12-18)
+With Z's sleep driver MZS (68 sites, reports/cgcpeff.md and seu.md made after 5150bad, see "Static
+states" below): CLK→Q after Magic extraction tt 364.0 / 341.4 ps, ss 656.5 / 567.8 ps; klayout-pex
+tt 323.7 / 285.6 ps; highest clock rate tt / ss 1.80 / 1.10 GHz; critical charge, extracted,
+hold_low ss 13.96 fC (the kit flip-flop's 8.89: the row of `nutile targets` left).
 
-`make float` (nutile.bench.static_state, reports/float.md made at 3cea8a3) holds the cell in each of
-its 16 static states (D, CLK, ENABLE at a rail, each stored value) from two opposite starts, a
-20 ms transient and a DC operating point each, schematic and Magic extraction, tt/ss/ff. 12 states
-pass everywhere. The four sleep states with the clock low (ENABLE = 1, CLK = 0) fail at every
-netlist and corner: CK0 = 0 and CKB = 0, so MN2 (gate CKB) and MN3 (gate CLK) are both off, MP3
-(gate X, high) is off, and nothing drives the pulse node Z. It drifts on leakage to:
+## Static states: Z driven in sleep (measured 2026-12-18)
 
-| Z in sleep, CLK = 0 (V) | tt | ss | ff |
+`make float` (nutile.bench.static_state, reports/float.md) holds the cell in each of its 16 static
+states (D, CLK, ENABLE at a rail, each stored value) from two opposite starts, a 20 ms transient
+and a DC operating point each, schematic and Magic extraction, tt/ss/ff.
+
+**Before** (31 devices; reports/float.md made at 3cea8a3): 12 states passed everywhere; the four
+sleep states with the clock low (ENABLE = 1, CLK = 0) failed at every netlist and corner. CK0 = 0
+and CKB = 0, so MN2 (gate CKB) and MN3 (gate CLK) were both off, MP3 (gate X, high) too, and
+nothing drove the pulse node Z. It drifted on leakage to:
+
+| Z in sleep, CLK = 0, before (V) | tt | ss | ff |
 |---|---|---|---|
 | schematic | 0.20 | 0.20 | 0.56 |
 | extracted | 0.33 | 0.28 | 0.77 |
 
 With D = 1 and Q = 0 the stack under X (MN1 gate Z, MN5 gate QBI = 1, MN4 gate D = 1) is open
-below MN1, so Z's level is what stands between X and VSS:
+below MN1, so Z's level was what stood between X and VSS:
 
-| D = 1, CLK = 0, ENABLE = 1, Q = 0 | tt | ss | ff |
+| D = 1, CLK = 0, ENABLE = 1, Q = 0, before | tt | ss | ff |
 |---|---|---|---|
 | schematic: supply at the end of 20 ms | 14.3 nA | 38.1 nA | 500 uA (Z high, X 0.62 V, QI 0.60 V) |
 | schematic: the DC solution from the same starts | 290 uA | 162 uA | 500 uA |
 | extracted: supply at the end of 20 ms | 356 nA | 203 nA | 429 uA (X 0.67 V, QI 0.32 V) |
 | extracted: the DC solutions from the two starts | 284 uA / 284 uA | 147 uA / 203 nA | 429 uA / 429 uA |
 
-A second DC solution exists at tt and ss (Z high, X part-discharged through MN1, MP3 holding Z up
-against MP1/MP1B): the cell falls into it from a start near it, and at ff both starts end in it,
-drawing about half a milliampere with QI at a middle level. The Liberty's leakage (0.61 nW) comes
-from runs of 20 ns and sees none of this. The four states are rows of `nutile targets`; driving Z
-in sleep is the next issue's (the cell is not changed here).
+A second DC solution (Z high, X part-discharged through MN1, MP3 holding Z up against MP1/MP1B)
+existed at tt and ss, and at ff both starts ended in it, about half a milliampere with QI at a
+middle level. The Liberty's leakage then came from runs of 20 ns and saw none of it.
+
+**The driver.** MZS, an nMOS from Z to VSS with its gate on ENABLE (0.30u / 0.13u, the engine's
+minimum), holds Z low whenever the cell sleeps, with the clock low or high. It is off whenever the
+cell can capture (ENABLE = 0), so the pulse sees only its drain: Z's plain height on the schematic
+went 0.788 -> 0.786 V at tt and 0.700 -> 0.695 V at ss, widths 226 -> 228 ps and 355 -> 357 ps,
+the enhanced height 1.157 -> 1.156 V (tt). When ENABLE falls with the clock low, Z keeps its 0 as
+charge for the delay of ID1 and ID2 until CKB rises and MN2 holds it at CLK = 0 (a dynamic moment
+of about a hundred picoseconds, not a static state); ENABLE falling with the clock high leaves MN3
+passing CKB = 0. Under the old weights the new device cost Z and X their short
+wiring (Z 6.8 fF, X 6.6 fF, 64 sites; rising captures lost at ss after extraction). Of sixteen
+placement and routing weightings tried (Z, X, pk, CK0, CK1, CKB; three found no routing), Z 10 / 5
+and X 5 / 4 with pk 3 in routing (nutile.cells.library) gave 68 sites (62 before), Z 3.9 fF and X
+4.2 fF, the extracted function at tt and ss, and the extracted slice chain at 1 Gb/s ss with an
+eye of 0.75 UI (one at 66 sites passed the function but lost the chain at 1 Gb/s ss with 25 bit
+errors; the claimed ss rate, spec.SLICE_RATE, stays 1 Gb/s).
+
+**After** (32 devices; reports/float.md made at 5150bad): every state passes at every netlist and corner; Z ends
+at 0.00 V in all 96 flip-flop states. The worst sleep state (D = 1, CLK = 0, ENABLE = 1, Q = 0),
+extracted, draws 583 pA (tt), 3.25 nA (ss) and 1.01 nA (ff) from VDD, operating point and end of
+20 ms alike. The Liberty's `leakage_power` now has one `when` per state (ENABLE, CLK, D, Q: 16),
+each from these operating points (nutile.bench.charseq), and `cell_leakage_power` is their mean;
+reports/cgcpeff.md has the table per state and corner beside sg13g2_dfrbp_1 with the clock
+stopped ("Sleep and leakage per state").
 
 ## Clock rate: what limits it (measured 2026-12-16)
 
