@@ -1,6 +1,15 @@
 # CI time
 
-Latest: clean clone at de2fce9 (the same code; tests/test_lvs_limits.py reads its misses from
+Latest: clean clone at d8a7052 (issue 30's test fixes; issue 31's static-state bench, whose
+reports/float.md CI makes again from its own cells in 167 s), `git clone . $T && cd $T && time
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with report and cell builds running on the six other
+cores: 685 passed, 0 skipped in 34m23s of pytest, 34m45.6s wall (budget 60 minutes); `ci: 2084 s`.
+
+Before it: clean clone at 861c23e (issue 30's commits), same command, the report builds on the
+six other cores: 5 failed, 609 passed in 33m05s (tests/test_drc_limits.py Vn_c:V2.c-past and four
+LEF-pin cases of tests/test_gates_views.py, fixed in 263f916), 33m27.9s wall.
+
+Before it: clean clone at de2fce9 (the same code; tests/test_lvs_limits.py reads its misses from
 tests/misses.json), same command, nothing else running: 591 passed, 0 skipped in 30m25s of pytest,
 30m54.2s wall (budget 60 minutes); `ci: 1852 s`.
 
