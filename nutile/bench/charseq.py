@@ -39,6 +39,7 @@ from nutile.bench.arc import SLEW_FRACTION
 from nutile.bench.charrun import FINE_TMAX_PS, cached_run, capture_tran, pwl, tran
 from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError, corner_header
+from nutile.bench.sleep import STATES, _one as sleep_run, _state as sleep_state
 from nutile.verify.extract import magic_extract
 from nutile.views import liberty as L
 
@@ -373,8 +374,9 @@ def constraint(text, ports, corner, slew, pin, kind, new, work, cache) -> float:
 
 
 CONSTRAINTS = [(pin, kind, new) for pin in ("D", "ENABLE") for kind in ("setup", "hold") for new in (1, 0)]
-# (ENABLE, CLK, D, stored Q): every static state, sleep and Q != D included
-LEAK_STATES = [(en, clk, d, q) for en in (0, 1) for clk in (0, 1) for d in (0, 1) for q in (0, 1)]
+# (ENABLE, CLK, D, stored Q): every static state, sleep and Q != D included (the states of the
+# sleep table in reports/cgcpeff.md)
+LEAK_STATES = STATES
 
 
 def leak_when(state) -> str:
@@ -387,14 +389,10 @@ def leakage(text, ports, corner, work, state) -> float:
     operating point (nutile.bench.static_state), which that bench checks against the end of a
     20 ms transient from each of two opposite starts. A state the bench fails (a node without a
     driver, a second DC solution, a stored value lost) has no leakage figure and raises."""
-    from nutile.bench import static_state as S
-    en, clk, d, q = state
-    st = S.State((("D", d), ("CLK", clk), ("ENABLE", en)), q)
-    _, outputs = S.cell_pins(CELL)
-    try:
-        r = S.run_state(text, CELL, outputs, st, corner, Path(work) / "leakage" / corner / f"{en}{clk}{d}{q}")
-    except S.BenchError as e:
-        raise SimError(f"{CELL} leakage {corner} {st.name}: {e}") from None
+    st = sleep_state(*state)
+    r = sleep_run(text, corner, state, Path(work) / "leakage" / corner / "".join(map(str, state)))
+    if "error" in r:
+        raise SimError(f"{CELL} leakage {corner} {st.name}: {r['error']}")
     if r["why"]:
         raise SimError(f"{CELL} leakage {corner} {st.name}: not a static state: {'; '.join(r['why'])}")
     return r["lo"]["op"]["I"] * CORNERS[corner].vdd

@@ -1,7 +1,7 @@
 // A small block that a digital flow places and routes beside the kit's cells: a 4-bit shift
 // register (kit flip-flops, mapped by synthesis) whose stages pass through every nutile
-// combinational row cell, and nutile's CGCPEFF retiming the output, all instantiated by hand so
-// synthesis cannot replace them.
+// combinational row cell, and nutile's CGCPEFF retiming the output, each an explicit instance
+// in this file so synthesis cannot replace them.
 module nutile_block (
     input  wire       clk,
     input  wire       rst_n,

@@ -1,17 +1,16 @@
 # CI time
 
-Latest: clean clone at 0ba2ad2 (issue 32 so far: the flip-flop's sleep driver MZS, every view and
-report made again, the Liberty's 16 leakage states from the static-state bench, the sleep section of
+Latest: clean clone at 0ba2ad2 (the flip-flop's sleep driver MZS, every view and report made again, the Liberty's 16 leakage states from the static-state bench, the sleep section of
 reports/cgcpeff.md and tests/test_sleep.py), same command, other cores idle but for three minutes of
 focused tests at the start: 703 passed, 0 skipped in 34m57s of pytest, 35m20.3s wall (budget 60
 minutes); `ci: 2120 s`.
 
-Before it: clean clone at d8a7052 (issue 30's test fixes; issue 31's static-state bench, whose
+Before it: clean clone at d8a7052 (the V2.c-past and LEF-pin test fixes; the static-state bench, whose
 reports/float.md CI makes again from its own cells in 167 s), `git clone . $T && cd $T && time
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with report and cell builds running on the six other
 cores: 685 passed, 0 skipped in 34m23s of pytest, 34m45.6s wall (budget 60 minutes); `ci: 2084 s`.
 
-Before it: clean clone at 861c23e (issue 30's commits), same command, the report builds on the
+Before it: clean clone at 861c23e (the rail keep-out and the LEF's cut layers), same command, the report builds on the
 six other cores: 5 failed, 609 passed in 33m05s (tests/test_drc_limits.py Vn_c:V2.c-past and four
 LEF-pin cases of tests/test_gates_views.py, fixed in 263f916), 33m27.9s wall.
 
