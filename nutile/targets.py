@@ -289,6 +289,35 @@ def in_progress(root: Path = ROOT) -> list[Row]:
                 "make signoff", "README (Cells and their status)") for c, why in IN_PROGRESS.items()]
 
 
+CGCPEFF_REPORT = "reports/cgcpeff.md"
+
+
+def unmeasured_ff_figures(root: Path = ROOT) -> list[Row]:
+    """Figures of reports/cgcpeff.md that a run could not measure (a cell written FAILED, with its
+    reason): one row per quantity and corner, naming each column that failed."""
+    lines = _read(root, CGCPEFF_REPORT).splitlines()
+    rows, corner, header = [], None, None
+    for i, l in enumerate(lines):
+        m = re.match(r"#+ (\w+)", l)
+        if m:
+            corner, header = m.group(1), None
+            continue
+        if not l.startswith("|"):
+            continue
+        cells = [c.strip() for c in l.strip().strip("|").split("|")]
+        if i + 1 < len(lines) and re.fullmatch(r"\|(\s*-+\s*\|)+", lines[i + 1].strip()):
+            header = cells
+            continue
+        if "FAILED" not in l:
+            continue
+        if header is None or len(cells) != len(header):
+            raise TargetError(f"{CGCPEFF_REPORT}: a FAILED line outside a table or of the wrong length: {l!r}")
+        bad = [f"{header[k]}: {c}" for k, c in enumerate(cells) if "FAILED" in c]
+        rows.append(Row("figure", f"{FF} {cells[0]}, {corner}: measured", "a value from every netlist of the report",
+                        "; ".join(bad), "make cgcpeff-report", CGCPEFF_REPORT))
+    return rows
+
+
 FLOAT = "reports/float.md"
 
 
@@ -331,7 +360,8 @@ def static_states(root: Path = ROOT) -> list[Row]:
 
 
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
-                                             qcrit_ratio, char_time, in_progress, static_states]
+                                             qcrit_ratio, char_time, in_progress, static_states,
+                                             unmeasured_ff_figures]
 
 
 # ---- cells, features and faults not yet built ------------------------------------------------

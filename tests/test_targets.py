@@ -417,3 +417,46 @@ def test_a_miss_added_is_listed(tmp_path):
     r = _root(tmp_path)
     _one_miss(r)
     assert "tests/test_targets.py::made-up" in {x.name for x in T.miss_rows(r)}
+
+
+# ---- figures reports/cgcpeff.md could not measure --------------------------------------------
+
+def test_unmeasured_flip_flop_figure_is_a_row():
+    rows = T.unmeasured_ff_figures()
+    hold = [r for r in rows if r.name == f"{T.FF} hold rise / fall (ps), tt: measured"]
+    assert len(hold) == 1, [r.name for r in rows]
+    assert hold[0].measured.count("FAILED") == 2 and "Magic" in hold[0].measured and "klayout-pex" in hold[0].measured
+
+
+def test_unmeasured_figure_measured_leaves_the_list(tmp_path):
+    r = _root(tmp_path)
+    p = r / T.CGCPEFF_REPORT
+    p.write_text(re.sub(r"FAILED \(capture is not monotone over the grid \(3 pass/fail changes\)\)", "140.0",
+                        p.read_text()))
+    assert T.unmeasured_ff_figures(r) == []
+
+
+def test_unmeasured_figure_one_corner_of_two(tmp_path):
+    """ss's CLK->Q written FAILED in one column while tt's stays measured: the ss row alone."""
+    r = _root(tmp_path)
+    p = r / T.CGCPEFF_REPORT
+    text = re.sub(r"FAILED \(capture is not monotone over the grid \(3 pass/fail changes\)\)", "140.0", p.read_text())
+    ss = text.index("### ss:")
+    line = next(l for l in text[ss:].splitlines() if l.startswith("| CLK→Q rise / fall (ps) |"))
+    cells = line.split(" | ")
+    cells[2] = "FAILED (run killed)"
+    p.write_text(text[:ss] + text[ss:].replace(line, " | ".join(cells), 1))
+    assert [x.name for x in T.unmeasured_ff_figures(r)] == [f"{T.FF} CLK→Q rise / fall (ps), ss: measured"]
+
+
+def test_unmeasured_figure_garbled_line_fails(tmp_path):
+    r = _root(tmp_path)
+    p = r / T.CGCPEFF_REPORT
+    text = p.read_text()
+    line = next(l for l in text.splitlines() if "FAILED" in l)
+    p.write_text(text.replace(line, line + " extra |", 1))
+    with pytest.raises(T.TargetError, match="wrong length"):
+        T.unmeasured_ff_figures(r)
+    p.unlink()
+    with pytest.raises(T.TargetError, match="does not exist"):
+        T.unmeasured_ff_figures(r)

@@ -237,7 +237,9 @@ instance, whose node voltages the others start from. `make bench-char` prints wh
   (the CLK capacitance at ±9 % and ±11 %, a critical-charge ratio of 1.00 and 0.99 in either
   case), one corner or netlist failing while the others pass, a report whose own pass column or
   ratio column contradicts its numbers, a missing or garbled report, a cell row whose cell is laid
-  out and signed off, a feature row whose artefact exists, a release version while rows remain;
+  out and signed off, a feature row whose artefact exists, a release version while rows remain; a figure
+  reports/cgcpeff.md writes FAILED is a row naming each column (measured again on a copy, it leaves;
+  one corner written FAILED while the other is measured lists that corner alone);
 - reports do not go stale (`tests/test_provenance.py`): every generated report's provenance hash
   equals the hash of its sources and inputs now; planted on a copy: a code edit in a module a
   generator imports makes the report stale (a docstring or comment edit, or an edit elsewhere,
