@@ -1,6 +1,12 @@
 # CI time
 
-Latest: clean clone at 0ba2ad2 (the flip-flop's sleep driver MZS, every view and report made again, the Liberty's 16 leakage states from the static-state bench, the sleep section of
+Latest: clean clone at d53ec79 (charseq's leakage states from nutile.bench.sleep; a figure
+reports/cgcpeff.md writes FAILED is a row of `nutile targets`; reports/block.md made again),
+`git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, `make railvia` on
+six other cores for its first two minutes: 707 passed, 0 skipped in 31m38s of pytest, 32m01.8s wall
+(budget 60 minutes); `ci: 1921 s`.
+
+Before it: clean clone at 0ba2ad2 (the flip-flop's sleep driver MZS, every view and report made again, the Liberty's 16 leakage states from the static-state bench, the sleep section of
 reports/cgcpeff.md and tests/test_sleep.py), same command, other cores idle but for three minutes of
 focused tests at the start: 703 passed, 0 skipped in 34m57s of pytest, 35m20.3s wall (budget 60
 minutes); `ci: 2120 s`.
