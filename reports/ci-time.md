@@ -55,7 +55,7 @@ transient 166 s.
 Before it: clean clone at b18932e (every tool gate fed damaged copies of a real run, planted
 bugs as patches applied to a copy), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1
 bash .ci/run`, nothing else running on those two cores: 358 passed, 0 skipped in 25m32s of pytest,
-26m02.4s wall (budget 60 minutes). An earlier clean-clone run this session at 4c56841 (the same code
+26m02.4s wall (budget 60 minutes). An earlier clean-clone run at 4c56841 (the same code
 but for the fault-machinery test refactor, docs and README): 358 passed in 20m20s of pytest, 20m49.6s
 wall (the Liberty regeneration 244 s there, 316 s in the later run; the slowest stages of the later
 run below). The same tests took about 5 minutes longer in the later run; why was not found.
@@ -105,7 +105,7 @@ machine's other cores.
 
 ## Previous
 
-Previous latest: clean clone at 05d402b (the final code of the matched-pair session),
+Previous latest: clean clone at 05d402b (the matched-pair placement, final code),
 `git clone . /tmp/ci15 && cd /tmp/ci15 && time taskset -c 0,1 bash .ci/run`, nothing else running:
 139 passed, 1 skipped in 49m24s of pytest, 50m03.0s wall (budget 60 minutes); the Liberty
 regeneration 1795 s of it, the block 273 s + its call, the column transient 163 s.
