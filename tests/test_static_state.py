@@ -7,7 +7,10 @@ schematic): nutile_inv_1 passes with both starts on one rail; the flip-flop's su
 driven states equals that of the leakage bench (nutile.bench.ff, a deck of its own) within 10 %; a copy of nutile_nand2_1 without the
 pMOS of B fails in A = 1, B = 0 alone, naming Y; a copy of the flip-flop without its keeper's pMOS
 MI3P loses a stored 1, naming QI, where the flip-flop itself holds it; a netlist whose device calls
-an unknown model cannot be judged. reports/float.md is made again from CI's own cells and must
+an unknown model cannot be judged. The kit's sg13g2_dfrbp_1 (beside the flip-flop in reports/cgcpeff.md): its
+master latch is a storage node only while CLK is high (held with CLK low and D != Q it follows D
+and is named lost), it keeps Q != D in both clock phases, and with Q = D its supply current
+equals that of the leakage bench within 10 %. reports/float.md is made again from CI's own cells and must
 equal the committed one; `nutile targets` lists its failing states and refuses a report that
 contradicts itself or leaves a state out."""
 import re
@@ -279,6 +282,51 @@ def test_supply_current_against_the_leakage_bench(clk, d):
     for start in ("lo", "hi"):
         p_op = r[start]["op"]["I"] * VDD
         assert abs(p_op / p_leak - 1) < 0.10, (start, p_op, p_leak)
+
+
+KIT = "sg13g2_dfrbp_1"
+
+
+def test_kit_cell_storage_nodes_follow_the_clock():
+    """sg13g2_dfrbp_1: the slave latch holds Q in every state, the master only while CLK is high."""
+    from nutile.bench import sleep
+    assert S.storage(KIT, sleep.kit_state(0, 1, 0)) == {"net5": 1, "net2": -1}
+    assert S.storage(KIT, sleep.kit_state(1, 1, 0)) == {"net5": 1, "net2": -1, "net4": 1, "net6": -1}
+    assert S.storage(NAND, _nand_state(1, 0)) == {}
+
+
+@pytest.mark.parametrize("clk, d, q", [(0, 0, 1), (0, 1, 0), (1, 0, 1), (1, 1, 0)])
+def test_kit_cell_keeps_q_other_than_d(clk, d, q):
+    """sg13g2_dfrbp_1 (the kit's netlist, RESET_B high) with Q != D: both starts keep Q on Q and
+    Q_N, and the state passes."""
+    from nutile.bench import sleep
+    r = S.run_state(sleep.kit_text(), KIT, sleep.KIT_OUTPUTS, sleep.kit_state(clk, d, q), "tt",
+                    RUNS / f"kit{clk}{d}{q}")
+    assert r["why"] == [], r["why"]
+    for start in ("lo", "hi"):
+        assert abs(r[start]["tran"]["Q"] - q * VDD) < M and abs(r[start]["tran"]["Q_N"] - (1 - q) * VDD) < M
+
+
+def test_kit_master_held_with_the_clock_low_is_lost(monkeypatch):
+    """Why the master is held only while CLK is high: held at Q with CLK low and D != Q, it follows
+    D once let go, and the bench names it."""
+    from nutile.bench import sleep
+    monkeypatch.setitem(S.HELD_WHEN, KIT, [({}, {"net4": 1, "net6": -1})])
+    r = S.run_state(sleep.kit_text(), KIT, sleep.KIT_OUTPUTS, sleep.kit_state(0, 0, 1), "tt", RUNS / "kit_master")
+    assert any(w.startswith("lo, hi: stored value lost: net4 ") for w in r["why"]), r["why"]
+
+
+@pytest.mark.parametrize("clk, d", [(0, 1), (1, 0)])
+def test_kit_supply_current_against_the_leakage_bench(clk, d):
+    """sg13g2_dfrbp_1 with Q = D: the operating point's supply current against
+    nutile.bench.ff.leakage's own deck, within 10 %."""
+    from nutile.bench import ff, sleep
+    r = S.run_state(sleep.kit_text(), KIT, sleep.KIT_OUTPUTS, sleep.kit_state(clk, d, d), "tt",
+                    RUNS / f"kit_leak{clk}{d}")
+    assert r["why"] == []
+    p_leak = ff.leakage(ff.kit_dfrbp(), "tt", RUNS / f"kit_leakage{clk}{d}", clk, d)
+    for start in ("lo", "hi"):
+        assert abs(r[start]["op"]["I"] * VDD / p_leak - 1) < 0.10, (start, r[start]["op"]["I"] * VDD, p_leak)
 
 
 def test_unknown_model_cannot_be_judged():

@@ -39,7 +39,7 @@ from nutile.bench.arc import SLEW_FRACTION
 from nutile.bench.charrun import FINE_TMAX_PS, cached_run, capture_tran, pwl, tran
 from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError, corner_header
-from nutile.bench.sleep import STATES, _one as sleep_run, _state as sleep_state
+from nutile.bench.sleep import STATES, cell_state as sleep_state, run_one as sleep_run
 from nutile.verify.extract import magic_extract
 from nutile.views import liberty as L
 

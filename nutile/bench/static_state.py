@@ -60,8 +60,15 @@ HOLD_EDGE = 1e-9        # s, the hold's release ramp
 G_HOLD = 1.0            # S, the hold's conductance
 HOLD_SWEEP = 25         # points of the operating point's DC sweep of the hold, held .. let go
 
-# the nodes that hold a sequential cell's stored value: +1 holds Q, -1 its complement
-STATE_NODES: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"QI": 1, "QBI": -1}}
+# the nodes that hold a sequential cell's stored value in every state: +1 holds Q, -1 its
+# complement. The kit's sg13g2_dfrbp_1 (run beside the flip-flop in reports/cgcpeff.md, read from
+# the kit's cell library): its slave latch, net5 (= Q) and net2 (kit net names)
+STATE_NODES: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"QI": 1, "QBI": -1},
+                                          "sg13g2_dfrbp_1": {"net5": 1, "net2": -1}}
+# nodes that hold the stored value only in the states whose inputs have the values given: the
+# master latch of sg13g2_dfrbp_1 (net4 = Q, net6) is closed and holds Q while CLK is high; while
+# CLK is low it follows D and stores nothing (with Q != D it must not be held at Q)
+HELD_WHEN: dict[str, list[tuple[dict, dict]]] = {"sg13g2_dfrbp_1": [({"CLK": 1}, {"net4": 1, "net6": -1})]}
 
 RAILS = ("VDD", "VSS")
 
@@ -174,9 +181,22 @@ def _probe(c: Circuit, nets: dict, n: str) -> str:
     return f"v(xc.{n})" if n in c.nets else f"v({nets[n]})"
 
 
+def storage(cell: str, st: State) -> dict[str, int]:
+    """{node: +1 | -1}: the nodes holding the stored value in state `st` (STATE_NODES and the
+    HELD_WHEN entries whose inputs match); {} for a combinational state."""
+    if st.stored is None:
+        return {}
+    out = dict(STATE_NODES[cell])
+    inputs = dict(st.inputs)
+    for cond, nodes in HELD_WHEN.get(cell, []):
+        if all(inputs.get(p) == v for p, v in cond.items()):
+            out.update(nodes)
+    return out
+
+
 def start_values(c: Circuit, outputs: list[str], st: State, vdd: float, start: int) -> dict:
     """{node: V}: every driven node at start 0 / 1 x VDD, the storage nodes at the stored value."""
-    stored = STATE_NODES.get(c.cell, {}) if st.stored is not None else {}
+    stored = storage(c.cell, st)
     init = {}
     for n in sorted(c.nets) + outputs:
         v = start
@@ -191,7 +211,7 @@ def _hold(c: Circuit, st: State, init: dict, source: str) -> list[str]:
     start value, h = V(hold) / (HOLD_SWEEP - 1) (V(hold) = HOLD_SWEEP - 1: held, 0: exactly let go;
     whole volts so that a DC sweep ends on 0 exactly; the 1e-12 range lets the sweep let go by
     decades)."""
-    hold = {n: v for n, v in init.items() if n in STATE_NODES.get(c.cell, {}) and st.stored is not None}
+    hold = {n: v for n, v in init.items() if n in storage(c.cell, st)}
     if not hold:
         return []
     h = f"(V(hold) / {HOLD_SWEEP - 1})"
@@ -319,7 +339,7 @@ def judge(c: Circuit, st: State, outputs: list[str], vdd: float, lo: dict, hi: d
         if loose:
             got.append("undriven: " + ", ".join(loose))
         if st.stored is not None:
-            lost = [n for n, pol in STATE_NODES[c.cell].items()
+            lost = [n for n, pol in storage(c.cell, st).items()
                     if (r["tran"][n] > vdd / 2) != ((st.stored if pol > 0 else 1 - st.stored) == 1)]
             if lost:
                 got.append("stored value lost: " + ", ".join(f"{n} {r['tran'][n]:.2f} V" for n in lost))
@@ -341,7 +361,7 @@ def run_state(text: str, cell: str, outputs: list[str], st: State, corner: str, 
     """Both starts of one state: {"state", "lo", "hi", "why"}; lo / hi: {"tran": {...}, "op": {...}}
     (every node's voltage and "I", the supply current drawn)."""
     c = read_circuit(text, cell)
-    stored = STATE_NODES.get(cell, {}) if st.stored is not None else {}
+    stored = storage(cell, st)
     missing = [n for n in stored if n not in c.nets] + \
         [p for p in [q for q, _ in st.inputs] + outputs + list(RAILS) if p not in c.ports]
     if missing:

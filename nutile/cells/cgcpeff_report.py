@@ -38,8 +38,7 @@ def main(d="build/cells", out="reports/cgcpeff.md"):
     from nutile.netlists import to_ngspice
     nets = {"schematic": to_ngspice(load(CELL)), "extracted": to_ngspice(pex)}
     work = d / "signoff" / CELL / "sleep"
-    res = sleep.measure(nets, ("tt", "ss"), work)
-    kit = {c: sleep.kit_stopped(c, work) for c in ("tt", "ss")}
+    res, kit = sleep.measure(nets, ("tt", "ss"), work)
     lines += [""] + sleep.section(res, kit, list(nets), ("tt", "ss"))
     with open(path, "a") as f:
         f.write("\n".join(lines) + "\n")
