@@ -47,9 +47,9 @@ def test_doubled_sleep_figure_fails():
 @pytest.mark.parametrize("factor, fails", [(1.09, False), (0.91, False), (1.11, True), (0.89, True)])
 @pytest.mark.parametrize("column", [0, 3])
 def test_operating_point_against_float_report(factor, fails, column):
-    """Operating point and end of 20 ms scaled together: only the comparison with reports/float.md
-    can see it."""
-    bad = _scaled(_scaled(CG, "ss", "1 1 0 1", column, factor), "ss", "1 1 0 1", column + 1, factor)
+    """Operating point and end of 20 ms scaled together in a state no clock-stopped figure is taken
+    over (ENABLE = 0): only the comparison with reports/float.md can see it."""
+    bad = _scaled(_scaled(CG, "ss", "0 1 0 1", column, factor), "ss", "0 1 0 1", column + 1, factor)
     got = sleep.check(bad, FLOAT)
     assert bool(got) == fails, got
 

@@ -247,8 +247,20 @@ at 0.00 V in all 96 flip-flop states. The worst sleep state (D = 1, CLK = 0, ENA
 extracted, draws 583 pA (tt), 3.25 nA (ss) and 1.01 nA (ff) from VDD, operating point and end of
 20 ms alike. The Liberty's `leakage_power` now has one `when` per state (ENABLE, CLK, D, Q: 16),
 each from these operating points (nutile.bench.charseq), and `cell_leakage_power` is their mean;
-reports/cgcpeff.md has the table per state and corner beside sg13g2_dfrbp_1 with the clock
-stopped ("Sleep and leakage per state").
+reports/cgcpeff.md has the table per state and corner ("Sleep and leakage per state") beside
+sg13g2_dfrbp_1 in its every state (CLK, D, stored Q, RESET_B high), Q != D included, by the same
+bench: its slave latch is held at Q while the driven nodes settle, its master too while CLK is high
+(then it holds Q; with CLK low it follows D and is let be). With the clock stopped, mean over D
+and Q (`make cgcpeff-report` at ff71152):
+
+| clock stopped (nW) | CGCPEFF extracted, ENABLE = 1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| tt, CLK low / high | 0.598 / 0.552 | 0.528 / 0.497 |
+| ss, CLK low / high | 3.28 / 3.17 | 2.85 / 2.71 |
+
+The kit cell's figures before, from its 20 ns leakage bench with Q = D only, were 0.528 / 0.514
+(tt) and 2.63 / 2.63 nW (ss): its Q != D states draw more at ss (3.14 nW with CLK low, D = 0,
+Q = 1).
 
 ## Clock rate: what limits it (measured 2026-12-16)
 

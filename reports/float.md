@@ -253,7 +253,7 @@ Supply: the current drawn from VDD. Nodes: every net the cell drives, at the tra
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make float` at commit 5150bad5d4da, Python 3.11.
-sources and inputs: sha256 d7702ef5a2f1d7fb87025538efb2ff0aff634eb07a6f50d308d73b63b79b71c8 over 383 files
+Made by `make float` at commit ff71152a7bd6, Python 3.11.
+sources and inputs: sha256 957e2544633957b4200660484fae87d3188d65871f0bbc53143103a3a125537f over 383 files
 (`python -m nutile.provenance reports/float.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
