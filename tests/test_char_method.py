@@ -12,6 +12,12 @@ instances start from, the stimulus guards, one analysis per ngspice run, and the
   gives the same capture outcomes as the same sweep simulated from t = 0, and a table row the
   same delays within 0.5 %;
 - the statistics of a run (NUTILE_SIM_STATS) name its kind, time points and stop time.
+- the flip-flop's Liberty figures taken over states, on unequal inputs in both orders: a setup or
+  hold is the largest over the stored Q (and hold rise is the run that captures 0 and lets D rise
+  after the edge, hold fall the one that captures 1); a pin's rise/fall_capacitance the largest
+  over its states, their ranges (least, largest), capacitance the larger of rise and fall; a
+  clock pulse width passes only where every stored state passes; CLK's rise_power is 0 in the two
+  capturing states and the edge's own energy elsewhere, its fall_power that of the same state.
 """
 import json
 import random
@@ -130,18 +136,21 @@ def flop(cells_dir, tmp_path_factory):
     return text, ports, work
 
 
-def test_sweep_from_the_shared_history_equals_the_whole_run(flop):
+@pytest.mark.parametrize("q0", [0, 1])
+def test_sweep_from_the_shared_history_equals_the_whole_run(flop, q0):
+    """With either stored Q before the edge (q0 = 1 in setup: D moves away from it in the low
+    phase, a step every instance shares)."""
     text, ports, work = flop
     slews, _ = C.kit_indices("tt", S.CELL)
     mid = slews[len(slews) // 2]
     ramp = mid / C.SLEW_FRACTION * 1000.0
-    # D setup, capture of a 1, offsets across the boundary (about -0.2 ns at tt): every instance
+    # D setup, capture of a 1, offsets across the boundary (about -0.3 ns at tt): every instance
     # changes D after the late fork; D hold of a 0 from the early one (the bracket's ends)
-    for kind, new, xs, fork in (("setup", 1, [-400.0, -210.0, -200.0, 0.0], S.FORKS_PS[1]),
+    for kind, new, xs, fork in (("setup", 1, [-600.0, -350.0, -340.0, 0.0], S.FORKS_PS[1]),
                                 ("hold", 0, [-1000.0, 100.0, 700.0, 1800.0], S.FORKS_PS[0])):
-        assert S.sweep_fork("D", kind, new, xs, ramp)[0] == fork
-        forked = S.sweep(text, ports, "tt", mid, "D", kind, new, xs, work, work / "cache")
-        whole = S.sweep(text, ports, "tt", mid, "D", kind, new, xs, work, work / "cache", fork=False)
+        assert S.sweep_fork("D", kind, new, q0, xs, ramp)[0] == fork
+        forked = S.sweep(text, ports, "tt", mid, "D", kind, new, q0, xs, work, work / "cache")
+        whole = S.sweep(text, ports, "tt", mid, "D", kind, new, q0, xs, work, work / "cache", fork=False)
         assert forked == whole and forked[0] is False and forked[-1] is True, (kind, forked, whole)
 
 
@@ -168,3 +177,52 @@ def test_run_statistics_name_the_run(tmp_path, monkeypatch):
     assert len(rec) == 1 and kind_of(rec[0]) == ("tt", "nutile_inv_1", "row")
     assert rec[0]["tstop"] == pytest.approx(10e-12) and rec[0]["points"] > 0
     assert "| tt | nutile_inv_1 | row | 1 |" in "\n".join(table(rec))
+
+
+# ---- figures taken over states (nutile.bench.charseq) ----------------------------------------------
+
+@pytest.mark.parametrize("order", [(0.10, 0.30), (0.30, 0.10)])
+def test_constraint_is_the_worst_over_the_stored_q(order):
+    """Unequal values for the two stored states, in both orders: the largest is written; hold
+    rise is the 'captures 0, D rises after' run (new = 0), hold fall the 'captures 1' run."""
+    a, b = order
+    cons = {("D", "hold", 0, 0): a, ("D", "hold", 0, 1): b,
+            ("D", "hold", 1, 0): a + 1, ("D", "hold", 1, 1): b + 1,
+            ("D", "setup", 1, 0): -a, ("D", "setup", 1, 1): -b,
+            ("D", "setup", 0, 0): a - 1, ("D", "setup", 0, 1): b - 1}
+    assert S.constraint_value(cons, "D", "hold", "rise") == pytest.approx(0.30)
+    assert S.constraint_value(cons, "D", "hold", "fall") == pytest.approx(1.30)
+    assert S.constraint_value(cons, "D", "setup", "rise") == pytest.approx(-0.10)
+    assert S.constraint_value(cons, "D", "setup", "fall") == pytest.approx(-0.70)
+    assert S.worst(list(order)) == 0.30
+
+
+def _edges(rise, fall):
+    return {"rise": [{"cap": c} for c in rise], "fall": [{"cap": c} for c in fall]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_is_the_largest_over_states(order):
+    rise, fall = [0.020, 0.031, 0.018][::order], [0.024, 0.019][::order]
+    a = S.capacitance_attrs(_edges(rise, fall))
+    assert a["rise_capacitance"] == 0.031 and a["fall_capacitance"] == 0.024 and a["capacitance"] == 0.031
+    assert a["rise_capacitance_range"] == (0.018, 0.031) and a["fall_capacitance_range"] == (0.019, 0.024)
+    b = S.capacitance_attrs(_edges([0.010, 0.012][::order], fall))
+    assert b["capacitance"] == 0.024                      # the larger of rise and fall: here fall
+
+
+@pytest.mark.parametrize("order", [(True, False), (False, True)])
+def test_pulse_width_passes_only_in_every_state(order):
+    assert S.mpw_pass(dict(zip((0, 1), order))) is False
+    assert S.mpw_pass({0: True, 1: True}) is True
+
+
+def test_clock_power_zero_where_the_edge_captures():
+    st = [{"ENABLE": e, "D": d, "Q": q} for e in (0, 1) for d in (0, 1) for q in (0, 1)]
+    t = {"rise": [{"state": x, "internal": 1.0 + k} for k, x in enumerate(st)],
+         "fall": [{"state": x, "internal": 20.0 + k} for k, x in enumerate(st)]}
+    got = {p.when: (p.tables["rise_power"].values[0][0], p.tables["fall_power"].values[0][0])
+           for p in S.clock_powers(t, "T", 0.3)}
+    assert len(got) == 8
+    assert got["!ENABLE*!D*Q"] == (0.0, 21.0) and got["!ENABLE*D*!Q"] == (0.0, 22.0)
+    assert got["!ENABLE*!D*!Q"] == (1.0, 20.0) and got["ENABLE*D*Q"] == (8.0, 27.0)

@@ -436,11 +436,12 @@ def characterize(cells, corners, cells_dir: Path, work: Path, jobs: int, log=pri
         for c in seq:                    # the flip-flop: nutile.bench.charseq
             slews, loads = idx[(k, c)]
             fres = {key: r for (kk, cc, key), r in res.items() if kk == k and cc == c}
-            cell, ct = charseq.cell(k, cells_dir, slews, loads, templates[0], templates[1], fres)
+            cell, cts = charseq.cell(k, cells_dir, slews, loads, templates[0], templates[1], fres)
             lib_cells.append(cell)
-            templates.append(ct)
+            templates += cts
         lib = L.Library(cor.lib_name, cor.vdd, cor.temp,
-                        f"nutile: ngspice on Magic-extracted layouts, {cor.mos} {cor.res}", templates, lib_cells)
+                        f"nutile: ngspice on Magic-extracted layouts, {cor.mos} {cor.res}"
+                        + (f"; {charseq.COMMENT}" if seq else ""), templates, lib_cells)
         out[k] = L.write(lib)
     return out
 

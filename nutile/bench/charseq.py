@@ -9,12 +9,16 @@ Measured per corner:
       end settled within 1 % of VDD (else the run is repeated with a longer clock period). Edge A
       is simulated once, on one instance (history()); the loads' instances start 100 ps before
       edge B from its node voltages.
-  rise/fall_power of Q related to CLK: supply energy of window B (C) less the load energy and the
-      state leakage over the window (pJ).
+  rise/fall_power of Q related to CLK: supply energy of window B (C) from the rising CLK edge to
+      the falling one, less the load energy and the state leakage over it (pJ); Q and QN must have
+      settled before the fall (the falling edge's energy is CLK's own internal power).
   setup/hold of D and ENABLE against the rising CLK edge, rise and fall, on capture (D) or on
       blocking (ENABLE: rising = sleep must stop the capture, falling = wake must let it happen), at
       the middle slew of the kit's index for both pins: a 1 x 1 table, stated as such in its
-      template (CONSTRAINT_1x1); there is no slew dependence in this Liberty.
+      template (CONSTRAINT_1x1); there is no slew dependence in this Liberty. rise_constraint is
+      for the data pin rising: D's setup, D moving to the captured value; D's hold, D leaving the
+      captured value after the edge (hold rise: a 0 captured, D rising after the edge). D's are the
+      worst (largest) over the stored Q before the edge (both values, q0); ENABLE's with Q = 0.
       The boundary is found by a parallel sweep, not a serial bisection: each run holds SWEEP
       instances of the cell, each with its own change time, spread evenly inside the bracket the
       previous run left (the first run also checks the bracket's ends); the instance next to the
@@ -24,7 +28,20 @@ Measured per corner:
       block of passes raises (the capture is not monotone there). What every instance does alike
       (edge 1; once the bracket is narrow also the clock's fall and the early input changes) is
       simulated once (history(), sweep_fork()) and the instances start from its node voltages.
-  pin capacitance of D, CLK, ENABLE: input charge of their sources over a window / VDD.
+  pin capacitance of CLK, D, ENABLE (edge_deck, pin_edges): every state of the other two inputs
+      and the stored Q, a rising and a falling edge of the pin at the middle slew, each its own
+      instance; the charge of the pin's source from the edge until settled (WINDOW_PS) / VDD.
+      rise/fall_capacitance are the largest over the states, their ranges (least, largest), and
+      capacitance the larger of the two (CLK passes charge into the pulse node Z through MN2).
+  internal power of the inputs, from the same runs: the cell's VDD energy over the window less
+      the state's static power over it. CLK: one group per state (ENABLE, D, Q) before the rising
+      edge, rise_power where the edge changes no output and 0 where it captures (ENABLE = 0,
+      D != Q: Q's internal power holds that energy), fall_power of the falling edge in the same
+      state with CLK high. D and ENABLE: one group, the mean over their states.
+  min_pulse_width of CLK (high: rise_constraint, low: fall_constraint) at the index's fastest and
+      middle slew: the shortest pulse after which the rising edge still captures D != Q, for both
+      stored values, by the same parallel sweep; a pulse shorter than the ramp does not reach the
+      rail and is not tried (where the shortest full-swing pulse passes, the figure is the ramp).
   leakage: every (ENABLE, CLK, D, stored Q), the DC operating point of nutile.bench.static_state
     (checked there against a 20 ms transient from two opposite starts); cell_leakage_power is
     the mean over these 16 states (nutile.views.liberty.Cell).
@@ -188,9 +205,11 @@ def clkq_deck(text, ports, corner, slew, loads, half_ns, state):
                 lo, hi = (0.2, 0.8) if e == "RISE" else (0.8, 0.2)
                 L_ += [f"{m} d{w}{o} TRIG v(c{k}) VAL={vdd / 2} {td} RISE=1 TARG v({o}) VAL={vdd / 2} {td} {e}=1",
                        f"{m} t{w}{o} TRIG v({o}) VAL={lo * vdd} {td} {e}=1 TARG v({o}) VAL={hi * vdd} {td} {e}=1"]
-            L_ += [f"{m} e{w}{k} INTEG i(Vv{k}) FROM={t0 - 10:.6g}p TO={t0 + per - 10:.6g}p",
-                   f"{m} cc{w}{k} INTEG i(Vc{k}) FROM={t0 - 10:.6g}p TO={t0 + per - 10:.6g}p",
-                   f"{m} dd{w}{k} INTEG i(Vd{k}) FROM={t0 - 10:.6g}p TO={t0 + per - 10:.6g}p",
+            # the edge's energy: from the rising CLK edge to the falling one (the falling edge's is
+            # CLK's own internal power); Q must have settled before the fall
+            L_ += [f"{m} e{w}{k} INTEG i(Vv{k}) FROM={t0 - 10:.6g}p TO={t0 + per / 2 - 10:.6g}p",
+                   f"{m} h{w}{k} FIND v(q{k}) AT={t0 + per / 2 - 20:.6g}p",
+                   f"{m} g{w}{k} FIND v(qn{k}) AT={t0 + per / 2 - 20:.6g}p",
                    f"{m} v{w}{k} FIND v(q{k}) AT={t0 + per * 0.7:.6g}p"]
     L_ += tran(tc + per) + [".end"]
     return "\n".join(L_) + "\n", (tb, tc, per)
@@ -215,8 +234,9 @@ def clkq_row(text, ports, corner, slew, loads, settle_ns, work, cache):
                 raise
             half *= 2
             continue
-        if all(abs(r[f"vb{k}"] - vdd) < SETTLED * vdd and abs(r[f"vc{k}"]) < SETTLED * vdd
-               for k in range(len(loads))):
+        if all(abs(r[f"{x}b{k}"] - vdd) < SETTLED * vdd and abs(r[f"{x}c{k}"]) < SETTLED * vdd
+               for k in range(len(loads)) for x in ("v", "h")) and \
+                all(abs(r[f"gb{k}"]) < SETTLED * vdd and abs(r[f"gc{k}"] - vdd) < SETTLED * vdd for k in range(len(loads))):
             break
         half *= 2
     else:
@@ -232,28 +252,35 @@ def clkq_row(text, ports, corner, slew, loads, settle_ns, work, cache):
             p[f"qn_{en}_transition"] = r[f"t{w}qn{k}"] * 1e9
             load_e = vdd * vdd * c * 1e-12          # one of Q/QN rises in every window
             p[f"{eq}_energy"] = (-vdd * r[f"e{w}{k}"] - load_e) * 1e12
-            p[f"{eq}_window_ns"] = per * 1e-3
-            p[f"clk_cap_{w}"] = abs(r[f"cc{w}{k}"]) / vdd * 1e12 / 2     # two CLK edges per window
-            p[f"d_cap_{w}"] = abs(r[f"dd{w}{k}"]) / vdd * 1e12
+            p[f"{eq}_window_ns"] = per / 2 * 1e-3
         pts.append(p)
     return pts
 
 
 # ---------------------------------------------------------------- setup / hold by parallel sweep
-def _waves(pin, kind, new, offset_ps, t1, t2):
-    """(D, ENABLE) steps of one instance: edge 1 at t1 stores Q = 1-new (D) or 0 (ENABLE), edge 2
-    at t2. pin D: D goes to `new` at t2-offset (setup) or goes to `new` early and back at
-    t2+offset (hold). pin ENABLE: D = 1 (in the low phase) for edge 2; ENABLE rises (sleep,
-    new = 1) or falls (wake, new = 0; high since edge 1) at t2-offset (setup) / t2+offset (hold)."""
+def _waves(pin, kind, new, offset_ps, t1, t2, q0=None):
+    """(D, ENABLE) steps of one instance: edge 1 at t1 stores q0 (pin D: the stored Q before edge
+    2, 1-new when None) or 0 (ENABLE), edge 2 at t2. pin D: D goes to `new` at t2-offset (setup),
+    or is `new` at edge 2 and goes to 1-new at t2+offset (hold); with q0 = new, D leaves `new` in
+    edge 1's low phase (setup; at D_AWAY_PS) or never before edge 2 (hold). pin ENABLE: D = 1 (in
+    the low phase) for edge 2; ENABLE rises (sleep, new = 1) or falls (wake, new = 0; high since
+    edge 1) at t2-offset (setup) / t2+offset (hold)."""
     if pin == "D":
+        q0 = 1 - new if q0 is None else q0
         if kind == "setup":
-            return [(0, 1 - new), (t2 - offset_ps, new)], [(0, 0)]
-        return [(0, 1 - new), (t2 - HOLD_EARLY_PS, new), (t2 + offset_ps, 1 - new)], [(0, 0)]
+            away = [] if q0 != new else [(D_AWAY_PS, 1 - new)]
+            return [(0, q0)] + away + [(t2 - offset_ps, new)], [(0, 0)]
+        early = [(t2 - HOLD_EARLY_PS, new)] if q0 != new else []
+        return [(0, q0)] + early + [(t2 + offset_ps, 1 - new)], [(0, 0)]
     t = t2 - offset_ps if kind == "setup" else t2 + offset_ps
     return [(0, 0), (t1 + 2500, 1)], ([(0, 0), (t, 1)] if new else [(0, 0), (t1 + 1500, 1), (t, 0)])
 
 
-T1_PS, T2_PS = 200.0, 4200.0      # edge 1 (stores the start state), edge 2 (the one tested)
+# edge 1 (stores the start state; high for 2 ns), edge 2 (the one tested). The low phase between
+# holds D's move away from the stored value (D_AWAY_PS, its ramp ended) before the earliest
+# setup change (T2_PS - BRACKET_PS[1])
+T1_PS, T2_PS = 200.0, 5200.0
+D_AWAY_PS = T1_PS + 2600.0
 # the times a sweep's instances may start from a shared history: after edge 1, before any input
 # moves; and, once the bracket is narrow, after the clock's fall and every input change that all
 # instances make alike (what is left per instance: its own change and edge 2)
@@ -269,10 +296,10 @@ def _common(lists):
     return [st for st in lists[0] if all(st in other for other in lists[1:])]
 
 
-def sweep_fork(pin, kind, new, offsets_ps, ramp) -> tuple[float, list, list]:
+def sweep_fork(pin, kind, new, q0, offsets_ps, ramp) -> tuple[float, list, list]:
     """(fork time, D steps, ENABLE steps) shared by every instance of the sweep: the latest of
     FORKS_PS before which they all move alike and no ramp runs."""
-    waves = [_waves(pin, kind, new, off, T1_PS, T2_PS) for off in offsets_ps]
+    waves = [_waves(pin, kind, new, off, T1_PS, T2_PS, q0) for off in offsets_ps]
     d_all, en_all = [w[0] for w in waves], [w[1] for w in waves]
     own = [st for lists in (d_all, en_all) for steps in lists for st in steps[1:] if st not in _common(lists)]
     first_own = min((t for t, _ in own), default=float("inf"))
@@ -285,7 +312,7 @@ def sweep_fork(pin, kind, new, offsets_ps, ramp) -> tuple[float, list, list]:
     raise ValueError(f"no fork time in {FORKS_PS} before the sweep's first own change ({first_own} ps)")
 
 
-def sweep_deck(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork=True):
+def sweep_deck(text, ports, corner, slew, pin, kind, new, q0, offsets_ps, work, cache, fork=True):
     """One instance per offset, each with its own D and ENABLE sources, one shared ideal CLK; the
     clock history of every instance is the same (edge 1, 2 ns high, 2 ns low, edge 2). The
     instances start at the sweep's fork time from one shared history (fork False: at t = 0)."""
@@ -293,14 +320,14 @@ def sweep_deck(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cach
     ramp = slew / SLEW_FRACTION * 1000.0
     state, f = None, 0.0
     if fork:
-        f, d_common, en_common = sweep_fork(pin, kind, new, offsets_ps, ramp)
+        f, d_common, en_common = sweep_fork(pin, kind, new, q0, offsets_ps, ramp)
         state = history(text, ports, corner, slew, {"CLK": sweep_clock(ramp), "D": (d_common, ramp),
                                                      "ENABLE": (en_common, ramp)}, f, work, cache)
     c0, clk = _after(*sweep_clock(ramp), f)
-    L_ = [f"* {CELL} {pin} {kind} new={new} sweep of {len(offsets_ps)}", corner_header(corner), text,
+    L_ = [f"* {CELL} {pin} {kind} new={new} q0={q0} sweep of {len(offsets_ps)}", corner_header(corner), text,
           f"Vv v 0 {vdd}", f"Vc c 0 {_pwl(clk, vdd, ramp, c0)}"]
     for k, off in enumerate(offsets_ps):
-        d, en = _waves(pin, kind, new, off, T1_PS, T2_PS)
+        d, en = _waves(pin, kind, new, off, T1_PS, T2_PS, q0)
         (d0, d), (e0, en) = _after(d, ramp, f), _after(en, ramp, f)
         L_ += [f"* offset {off:.6g} ps",
                _inst(ports, k, {"D": f"d{k}", "CLK": "c", "ENABLE": f"e{k}", "Q": f"q{k}", "QN": f"qn{k}",
@@ -313,10 +340,10 @@ def sweep_deck(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cach
     return "\n".join(L_) + "\n"
 
 
-def _passes(q_before, q_after, vdd, pin, kind, new) -> bool:
-    start = (1 - new) if pin == "D" else 0
+def _passes(q_before, q_after, vdd, pin, kind, new, q0=None) -> bool:
+    start = ((1 - new) if q0 is None else q0) if pin == "D" else 0
     if (q_before > vdd / 2) != bool(start):
-        raise SimError(f"{CELL} {pin} {kind} new={new}: Q was not {start} before the edge "
+        raise SimError(f"{CELL} {pin} {kind} new={new} q0={q0}: Q was not {start} before the edge "
                        f"(v = {q_before:.3f} V): the bench did not set its start state")
     q = q_after > vdd / 2
     if pin == "D":
@@ -326,12 +353,12 @@ def _passes(q_before, q_after, vdd, pin, kind, new) -> bool:
     return q == (not new) if kind == "setup" else q == bool(new)
 
 
-def sweep(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork=True) -> list[bool]:
+def sweep(text, ports, corner, slew, pin, kind, new, q0, offsets_ps, work, cache, fork=True) -> list[bool]:
     """Pass/fail of every offset, from one run (and its shared history)."""
     vdd = CORNERS[corner].vdd
-    r = cached_run(sweep_deck(text, ports, corner, slew, pin, kind, new, offsets_ps, work, cache, fork),
+    r = cached_run(sweep_deck(text, ports, corner, slew, pin, kind, new, q0, offsets_ps, work, cache, fork),
                 Path(work) / "runs", Path(cache), f"{corner} {CELL} constraint")
-    return [_passes(r[f"qa{k}"], r[f"qb{k}"], vdd, pin, kind, new) for k in range(len(offsets_ps))]
+    return [_passes(r[f"qa{k}"], r[f"qb{k}"], vdd, pin, kind, new, q0) for k in range(len(offsets_ps))]
 
 
 def boundary(passes, bracket=BRACKET_PS, resolution=RESOLUTION_PS, sweep=SWEEP) -> tuple[float, float, int]:
@@ -363,17 +390,19 @@ def boundary(passes, bracket=BRACKET_PS, resolution=RESOLUTION_PS, sweep=SWEEP) 
     return fail, ok, rounds
 
 
-def constraint(text, ports, corner, slew, pin, kind, new, work, cache) -> float:
+def constraint(text, ports, corner, slew, pin, kind, new, q0, work, cache) -> float:
     """Smallest passing offset (ns) on the bisection grid of BRACKET_PS, to RESOLUTION_PS, in
     ROUNDS runs of SWEEP instances (nutile.bench.charseq.boundary)."""
     try:
-        _, ok, _ = boundary(lambda xs: sweep(text, ports, corner, slew, pin, kind, new, xs, work, cache))
+        _, ok, _ = boundary(lambda xs: sweep(text, ports, corner, slew, pin, kind, new, q0, xs, work, cache))
     except SimError as e:
-        raise SimError(f"{CELL} {pin} {kind} new={new} {corner}: {e}") from None
+        raise SimError(f"{CELL} {pin} {kind} new={new} q0={q0} {corner}: {e}") from None
     return ok * 1e-3
 
 
-CONSTRAINTS = [(pin, kind, new) for pin in ("D", "ENABLE") for kind in ("setup", "hold") for new in (1, 0)]
+# (pin, kind, new, stored Q before the edge): D over both stored values, ENABLE with Q = 0 stored
+CONSTRAINTS = [("D", kind, new, q0) for kind in ("setup", "hold") for new in (1, 0) for q0 in (0, 1)] + \
+    [("ENABLE", kind, new, 0) for kind in ("setup", "hold") for new in (1, 0)]
 # (ENABLE, CLK, D, stored Q): every static state, sleep and Q != D included (the states of the
 # sleep table in reports/cgcpeff.md)
 LEAK_STATES = STATES
@@ -398,6 +427,137 @@ def leakage(text, ports, corner, work, state) -> float:
     return r["lo"]["op"]["I"] * CORNERS[corner].vdd
 
 
+# ---------------------------------------------------------------- one input edge in every state
+# Each instance stores q0 at edge 0 (CLK rises at EDGE0_PS with ENABLE = 0 and D = q0; high for
+# 2 ns, or on for good where the state wants CLK high), sets the state's other inputs at SET_PS,
+# and its pin moves at EDGE_PS; the charge of the pin's source and the energy of the cell's VDD
+# are integrated over WINDOW_PS from 10 ps before that edge (everything has settled by its end)
+EDGE0_PS, SET_PS, EDGE_PS, WINDOW_PS = 200.0, 3000.0, 6000.0, 2000.0
+PINS = ("CLK", "D", "ENABLE")
+
+
+def pin_states(pin) -> list[dict]:
+    """Every state of the other inputs and the stored Q ({input: level, "Q": q0}) for `pin`'s edges."""
+    others = [p for p in PINS if p != pin]
+    return [{others[0]: a, others[1]: b, "Q": q} for a in (0, 1) for b in (0, 1) for q in (0, 1)]
+
+
+def edge_waves(pin, state, edge) -> dict:
+    """{input: [(t ps, level)]} of one instance: `pin` rises (edge 'rise') or falls at EDGE_PS
+    from the state (its other inputs and stored Q), having stood at the other level before."""
+    q0, start = state["Q"], 0 if edge == "rise" else 1
+    level = {**{p: v for p, v in state.items() if p != "Q"}, pin: start}
+    clk = [(0, 0), (EDGE0_PS, 1)] + ([] if level["CLK"] else [(EDGE0_PS + 2000.0, 0)])
+    w = {"CLK": clk, "D": [(0, q0), (SET_PS, level["D"])], "ENABLE": [(0, 0), (SET_PS, level["ENABLE"])]}
+    w[pin] = (w[pin] if pin != "CLK" else clk) + [(EDGE_PS, 1 - start)]
+    return w
+
+
+def edge_deck(text, ports, corner, slew, pin) -> tuple[str, list]:
+    """One instance per (state, edge) of `pin`, each with its own sources; the pin's source charge
+    (q<k>) and the cell's VDD charge (e<k>) over the window, Q before (qa<k>) and after (qb<k>)."""
+    vdd = CORNERS[corner].vdd
+    ramp = slew / SLEW_FRACTION * 1000.0
+    cases = [(st, e) for st in pin_states(pin) for e in ("rise", "fall")]
+    L_ = [f"* {CELL} {pin} edges in every state {corner} slew {slew} ns", corner_header(corner), text]
+    t0, t1 = EDGE_PS - 10.0, EDGE_PS - 10.0 + WINDOW_PS
+    for k, (st, e) in enumerate(cases):
+        w = edge_waves(pin, st, e)
+        L_ += [f"* {pin} {e}, " + " ".join(f"{p}={v}" for p, v in st.items()),
+               _inst(ports, k, {"D": f"d{k}", "CLK": f"c{k}", "ENABLE": f"e{k}", "Q": f"q{k}", "QN": f"qn{k}",
+                                "VDD": f"v{k}", "VSS": "0"}),
+               f"Vv{k} v{k} 0 {vdd}", f"Cq{k} q{k} 0 5f", f"Cqn{k} qn{k} 0 5f"]
+        for p_, node in (("CLK", "c"), ("D", "d"), ("ENABLE", "e")):
+            L_.append(f"V{node}{k} {node}{k} 0 {_pwl(w[p_][1:], vdd, ramp, w[p_][0][1])}")
+        src = {"CLK": "c", "D": "d", "ENABLE": "e"}[pin]
+        L_ += [f".meas tran pq{k} INTEG i(V{src}{k}) FROM={t0:.6g}p TO={t1:.6g}p",
+               f".meas tran pe{k} INTEG i(Vv{k}) FROM={t0:.6g}p TO={t1:.6g}p",
+               f".meas tran qa{k} FIND v(q{k}) AT={t0:.6g}p", f".meas tran qb{k} FIND v(q{k}) AT={t1:.6g}p"]
+    L_ += tran(EDGE_PS + WINDOW_PS, tmax_ps=FINE_TMAX_PS) + [".end"]
+    return "\n".join(L_) + "\n", cases
+
+
+def pin_edges(text, ports, corner, slew, pin, work, cache) -> list[dict]:
+    """Every (state, edge) of `pin`: {"state", "edge", "cap" (pF: source charge / VDD), "energy"
+    (pJ drawn from the cell's VDD over the window)}. Q must hold q0 before the edge and, after
+    it, the value the function gives (q0, or D for a rising CLK with ENABLE = 0)."""
+    vdd = CORNERS[corner].vdd
+    deck, cases = edge_deck(text, ports, corner, slew, pin)
+    r = cached_run(deck, Path(work) / "runs", Path(cache), f"{corner} {CELL} {pin} edges")
+    out = []
+    for k, (st, e) in enumerate(cases):
+        q_after = st["D"] if (pin == "CLK" and e == "rise" and not st["ENABLE"]) else st["Q"]
+        for when, v, want in (("before", r[f"qa{k}"], st["Q"]), ("after", r[f"qb{k}"], q_after)):
+            if abs(v - want * vdd) > SETTLED * vdd:
+                raise SimError(f"{CELL} {pin} {e} {corner} {st}: Q {when} the edge is {v:.3f} V, not {want}")
+        out.append({"state": st, "edge": e, "cap": abs(r[f"pq{k}"]) / vdd * 1e12,
+                    "energy": -vdd * r[f"pe{k}"] * 1e12})
+    return out
+
+
+# ---------------------------------------------------------------- the clock's shortest pulses
+MPW_BRACKET_PS = 2000.0     # the widest pulse tried (the bracket's passing end)
+
+
+def mpw_waves(level, width_ps, q0) -> dict:
+    """One instance: q0 stored at edge 0, D set to 1-q0 at SET_PS; level 'high': CLK low, then
+    high from EDGE_PS for width_ps; 'low': CLK high since edge 0, low for width_ps before it
+    rises at EDGE_PS. The rising edge in the pulse must capture 1-q0."""
+    if level == "high":
+        clk = [(0, 0), (EDGE0_PS, 1), (EDGE0_PS + 2000.0, 0), (EDGE_PS, 1), (EDGE_PS + width_ps, 0)]
+    else:
+        clk = [(0, 0), (EDGE0_PS, 1), (EDGE_PS - width_ps, 0), (EDGE_PS, 1)]
+    return {"CLK": clk, "D": [(0, q0), (SET_PS, 1 - q0)], "ENABLE": [(0, 0)]}
+
+
+def mpw_sweep(text, ports, corner, slew, level, widths_ps, work, cache) -> list[bool]:
+    """Per width: True when the rising edge in (or ending) the pulse captures 1-q0 for both
+    stored values q0 (the worse of the two states decides: mpw_pass)."""
+    vdd = CORNERS[corner].vdd
+    ramp = slew / SLEW_FRACTION * 1000.0
+    L_ = [f"* {CELL} CLK {level} pulse sweep {corner} slew {slew} ns", corner_header(corner), text,
+          f"Vv v 0 {vdd}"]
+    cases = [(w, q0) for w in widths_ps for q0 in (0, 1)]
+    t_end = EDGE_PS + MPW_BRACKET_PS + 2000.0
+    for k, (w, q0) in enumerate(cases):
+        wv = mpw_waves(level, w, q0)
+        L_ += [f"* width {w:.6g} ps, stored {q0}",
+               _inst(ports, k, {"D": f"d{k}", "CLK": f"c{k}", "ENABLE": "0", "Q": f"q{k}", "QN": f"qn{k}",
+                                "VDD": "v", "VSS": "0"}),
+               f"Vc{k} c{k} 0 {_pwl(wv['CLK'][1:], vdd, ramp, 0)}", f"Vd{k} d{k} 0 {_pwl(wv['D'][1:], vdd, ramp, q0)}",
+               f"Cq{k} q{k} 0 5f", f"Cqn{k} qn{k} 0 5f",
+               f".meas tran qa{k} FIND v(q{k}) AT={SET_PS - 10:.6g}p", f".meas tran qb{k} FIND v(q{k}) AT={t_end - 10:.6g}p"]
+    L_ += capture_tran(t_end) + [".end"]
+    r = cached_run("\n".join(L_) + "\n", Path(work) / "runs", Path(cache), f"{corner} {CELL} mpw")
+    got = {}
+    for k, (w, q0) in enumerate(cases):
+        if (r[f"qa{k}"] > vdd / 2) != bool(q0):
+            raise SimError(f"{CELL} CLK {level} pulse {corner}: edge 0 did not store {q0} (Q = {r[f'qa{k}']:.3f} V)")
+        got.setdefault(w, {})[q0] = (r[f"qb{k}"] > vdd / 2) == bool(1 - q0)
+    return [mpw_pass(got[w]) for w in widths_ps]
+
+
+def mpw_pass(by_state: dict) -> bool:
+    """A pulse width passes when it passes in every stored state: the worst state decides."""
+    return all(by_state.values())
+
+
+def min_pulse_width(text, ports, corner, slew, level, work, cache) -> float:
+    """The shortest CLK pulse (ns, 50 % to 50 %) of `level` after which the rising edge still
+    captures, to RESOLUTION_PS by parallel sweeps (boundary). A pulse shorter than the ramp does
+    not reach the rail and is not tried: when the shortest full-swing pulse (width = ramp)
+    passes, that is the figure."""
+    ramp = slew / SLEW_FRACTION * 1000.0
+    fn = lambda xs: mpw_sweep(text, ports, corner, slew, level, xs, work, cache)
+    if fn([ramp])[0]:
+        return ramp * 1e-3
+    try:
+        _, ok, _ = boundary(fn, (ramp, MPW_BRACKET_PS))
+    except SimError as e:
+        raise SimError(f"{CELL} CLK {level} pulse {corner} slew {slew}: {e}") from None
+    return ok * 1e-3
+
+
 STATIC = 0.10      # the supply current of 2..5 ns and of 10..20 ns may differ by this fraction
 
 
@@ -420,12 +580,105 @@ def jobs(corner, text, ports, slews, loads, settle_ns, work) -> dict:
     out.update({("constraint",) + c: (constraint, (text, ports, corner, mid, *c, str(work), cache))
                 for c in CONSTRAINTS})
     out.update({("leakage",) + st: (leakage, (text, ports, corner, str(work), st)) for st in LEAK_STATES})
-    out[("enable_cap",)] = (_enable_cap, (text, ports, corner, str(work), cache))
+    out.update({("edges", pin): (pin_edges, (text, ports, corner, mid, pin, str(work), cache)) for pin in PINS})
+    out.update({("mpw", level, i): (min_pulse_width, (text, ports, corner, s, level, str(work), cache))
+                for level in ("high", "low") for i, s in enumerate(mpw_slews(slews))})
     return out
 
 
-def cell(corner, cells_dir, slews, loads, delay_t, power_t, res: dict) -> tuple[L.Cell, L.Template]:
-    """The Liberty cell from the results of jobs() (same keys)."""
+def mpw_slews(slews) -> list[float]:
+    """The CLK slews of the min_pulse_width table: the index's fastest and its middle."""
+    return [slews[0], slews[len(slews) // 2]]
+
+
+def worst(values) -> float:
+    """The worst of a constraint's values over states: the largest (the latest a setup or hold
+    lets the data move is the earliest over every state)."""
+    return max(values)
+
+
+# the `new` of a constraint run whose timed transition is a rise (else a fall): D's setup moves D
+# to `new`; D's hold captures `new` and then moves D away from it (hold rise: a 0 captured, D
+# rising after the edge); ENABLE moves to `new` in both
+RISE_NEW = {("D", "setup"): 1, ("D", "hold"): 0, ("ENABLE", "setup"): 1, ("ENABLE", "hold"): 1}
+
+
+def constraint_value(cons: dict, pin: str, kind: str, edge: str) -> float:
+    """The Liberty figure of `pin`'s `kind` (setup, hold) for its `edge` (rise, fall) transition:
+    the worst over the stored states of the runs {(pin, kind, new, q0): ns} that time it."""
+    new = RISE_NEW[(pin, kind)] if edge == "rise" else 1 - RISE_NEW[(pin, kind)]
+    vals = [v for (p_, kd, n, _), v in cons.items() if (p_, kd, n) == (pin, kind, new)]
+    if not vals:
+        raise KeyError(f"no {pin} {kind} run for a {edge}")
+    return worst(vals)
+
+
+def when_of(levels: dict) -> str:
+    """A Liberty `when` of {pin: level}, e.g. {"ENABLE": 0, "D": 1, "Q": 0} -> "!ENABLE*D*!Q"."""
+    return "*".join(("" if v else "!") + p for p, v in levels.items())
+
+
+def _leak_w(res, en, clk, d, q) -> float:
+    """Static power (W) of the state (ENABLE, CLK, D, stored Q), from the leakage runs."""
+    return res[("leakage", en, clk, d, q)]
+
+
+def pin_tables(res, pin) -> dict:
+    """{edge: [per-state figures]} of `pin`'s edges: caps (pF) and internal energies (pJ, the
+    cell's VDD energy over the window less the state's static power over it)."""
+    out = {"rise": [], "fall": []}
+    for r in res[("edges", pin)]:
+        st = r["state"]
+        lv = {**{p: v for p, v in st.items() if p != "Q"}, pin: 0 if r["edge"] == "rise" else 1}
+        leak_pj = _leak_w(res, lv["ENABLE"], lv["CLK"], lv["D"], st["Q"]) * WINDOW_PS * 1e-12 * 1e12
+        out[r["edge"]].append({**r, "internal": r["energy"] - leak_pj})
+    return out
+
+
+def capacitance_attrs(t: dict) -> dict:
+    """Pin attributes from the per-state caps: rise/fall_capacitance the largest over the states,
+    their ranges (least, largest), capacitance the larger of the two."""
+    rise, fall = [x["cap"] for x in t["rise"]], [x["cap"] for x in t["fall"]]
+    return {"capacitance": max(max(rise), max(fall)), "rise_capacitance": max(rise), "fall_capacitance": max(fall),
+            "rise_capacitance_range": (min(rise), max(rise)), "fall_capacitance_range": (min(fall), max(fall))}
+
+
+def clock_powers(t: dict, template: str, mid: float) -> list:
+    """CLK's internal_power, one group per state (ENABLE, D, stored Q) before the rising edge:
+    rise_power the rising edge's internal energy where it changes no output, 0 where it captures
+    (ENABLE = 0, D != Q: that energy is Q's internal power); fall_power the falling edge's in the
+    same (ENABLE, D, Q) with CLK high."""
+    fall = {tuple(sorted(x["state"].items())): x["internal"] for x in t["fall"]}
+    out = []
+    for x in t["rise"]:
+        st = x["state"]
+        captures = not st["ENABLE"] and st["D"] != st["Q"]
+        one = lambda v: L.Table(template, [mid], None, [[v]])
+        out.append(L.Power(None, {"rise_power": one(0.0 if captures else x["internal"]),
+                                  "fall_power": one(fall[tuple(sorted(st.items()))])},
+                           when=when_of({"ENABLE": st["ENABLE"], "D": st["D"], "Q": st["Q"]})))
+    return out
+
+
+def mean_power(t: dict, template: str, mid: float) -> L.Power:
+    """An input pin's internal_power: the mean over its states of each edge's internal energy."""
+    one = lambda xs: L.Table(template, [mid], None, [[sum(x["internal"] for x in xs) / len(xs)]])
+    return L.Power(None, {"rise_power": one(t["rise"]), "fall_power": one(t["fall"])})
+
+
+POWER_1_TEMPLATE = "PASSIVE_POWER_1"
+MPW_TEMPLATE = "MPW_CONSTRAINT_2"
+COMMENT = ("nutile_cgcpeff_1: each pin capacitance is the largest over the pin's states (other inputs, stored Q) "
+           "of its source's charge per edge / VDD (CLK passes charge into the pulse node through MN2), the "
+           "ranges the least and largest; setup and hold of D the worst (largest) over the stored Q, at one "
+           "slew; min_pulse_width at the index's fastest and middle CLK slew, no shorter than the ramp; "
+           "CLK internal_power per state where the edge changes no output (0 where it captures: Q's "
+           "internal power holds that edge, from CLK rise to CLK fall), D and ENABLE internal_power the "
+           "mean over their states; cell_leakage_power the mean over the 16 states")
+
+
+def cell(corner, cells_dir, slews, loads, delay_t, power_t, res: dict) -> tuple[L.Cell, list[L.Template]]:
+    """The Liberty cell from the results of jobs() (same keys), and the templates it adds."""
     mid = slews[len(slews) // 2]
     rows = [res[("clkq", i)] for i in range(len(slews))]
     cons = {c: res[("constraint",) + c] for c in CONSTRAINTS}
@@ -445,6 +698,9 @@ def cell(corner, cells_dir, slews, loads, delay_t, power_t, res: dict) -> tuple[
 
     ct = L.Template(CONSTRAINT_TEMPLATE, "lu_table_template",
                     ["related_pin_transition", "constrained_pin_transition"], [[mid], [mid]])
+    pt = L.Template(POWER_1_TEMPLATE, "power_lut_template", ["input_transition_time"], [[mid]])
+    mslews = mpw_slews(slews)
+    mt = L.Template(MPW_TEMPLATE, "lu_table_template", ["related_pin_transition"], [mslews])
     one = lambda v: L.Table(CONSTRAINT_TEMPLATE, [mid], [mid], [[v]])
     q = L.Pin("Q", "output", function="IQ", min_capacitance=loads[0], max_capacitance=loads[-1], timings=[
         L.Timing("CLK", "non_unate", "rising_edge", {
@@ -455,31 +711,21 @@ def cell(corner, cells_dir, slews, loads, delay_t, power_t, res: dict) -> tuple[
         L.Timing("CLK", "non_unate", "rising_edge", {
             "cell_rise": tab("qn_cell_rise"), "rise_transition": tab("qn_rise_transition"),
             "cell_fall": tab("qn_cell_fall"), "fall_transition": tab("qn_fall_transition")})])
-    allpts = [p for r in rows for p in r]
-    cap = lambda key: sum(p[f"{key}_b"] + p[f"{key}_c"] for p in allpts) / (2 * len(allpts))
-
     def checks(pin):
         return [L.Timing("CLK", "non_unate", f"{kind}_rising",
-                         {"rise_constraint": one(cons[(pin, kind, 1)]), "fall_constraint": one(cons[(pin, kind, 0)])})
+                         {f"{e}_constraint": one(constraint_value(cons, pin, kind, e)) for e in ("rise", "fall")})
                 for kind in ("setup", "hold")]
-    dpin = L.Pin("D", "input", capacitance=cap("d_cap"), max_transition=slews[-1], timings=checks("D"))
-    clkpin = L.Pin("CLK", "input", clock=True, capacitance=cap("clk_cap"), max_transition=slews[-1])
-    enpin = L.Pin("ENABLE", "input", capacitance=res[("enable_cap",)],
-                  max_transition=slews[-1], timings=checks("ENABLE"))
+    t = {pin: pin_tables(res, pin) for pin in PINS}
+    mpw = L.Timing("CLK", None, "min_pulse_width", {
+        f"{e}_constraint": L.Table(MPW_TEMPLATE, mslews, None, [[res[("mpw", level, i)] for i in range(len(mslews))]])
+        for e, level in (("rise", "high"), ("fall", "low"))})
+    dpin = L.Pin("D", "input", max_transition=slews[-1], timings=checks("D"),
+                 powers=[mean_power(t["D"], POWER_1_TEMPLATE, mid)], **capacitance_attrs(t["D"]))
+    clkpin = L.Pin("CLK", "input", clock=True, max_transition=slews[-1], timings=[mpw],
+                   powers=clock_powers(t["CLK"], POWER_1_TEMPLATE, mid), **capacitance_attrs(t["CLK"]))
+    enpin = L.Pin("ENABLE", "input", max_transition=slews[-1], timings=checks("ENABLE"),
+                  powers=[mean_power(t["ENABLE"], POWER_1_TEMPLATE, mid)], **capacitance_attrs(t["ENABLE"]))
     area = json.loads((Path(cells_dir) / f"{CELL}.json").read_text())["area_um2"]
     c = L.Cell(CELL, float(area), leak, [q, qn, clkpin, dpin, enpin],
                ff=L.FF("IQ", "IQN", "CLK", "(D*!ENABLE)+(IQ*ENABLE)"))
-    return c, ct
-
-
-def _enable_cap(text, ports, corner, work, cache) -> float:
-    """ENABLE toggled up and down with CLK low: input charge per edge / VDD (pF)."""
-    vdd = CORNERS[corner].vdd
-    en = [(1000, 1), (3000, 0)]
-    deck = "\n".join([f"* {CELL} ENABLE cap {corner}", corner_header(corner), text,
-                      _inst(ports, 0, {"D": "0", "CLK": "0", "ENABLE": "e", "Q": "q", "QN": "qn", "VDD": "v", "VSS": "0"}),
-                      f"Vv v 0 {vdd}", f"Ve e 0 {_pwl(en, vdd, 50.0)}",
-                      ".meas tran qr INTEG i(Ve) FROM=900p TO=2900p", ".meas tran qf INTEG i(Ve) FROM=2900p TO=4900p",
-                      *tran(5000, tmax_ps=FINE_TMAX_PS), ".end"]) + "\n"
-    r = cached_run(deck, Path(work) / "runs", Path(cache), f"{corner} {CELL} enable cap")
-    return (abs(r["qr"]) + abs(r["qf"])) / 2 / vdd * 1e12
+    return c, [ct, pt, mt]

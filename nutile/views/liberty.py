@@ -40,16 +40,19 @@ class Table:
 @dataclass
 class Timing:
     related_pin: str
-    timing_sense: str            # positive_unate / negative_unate / non_unate
-    timing_type: str             # combinational / rising_edge / setup_rising / hold_rising ...
+    timing_sense: str | None     # positive_unate / negative_unate / non_unate (None: min_pulse_width)
+    timing_type: str             # combinational / rising_edge / setup_rising / hold_rising /
+                                 # min_pulse_width ...
     tables: dict[str, Table]     # cell_rise, rise_transition, cell_fall, fall_transition
-                                 # or rise_constraint, fall_constraint
+                                 # or rise_constraint, fall_constraint (min_pulse_width: the
+                                 # high pulse, the low pulse)
 
 
 @dataclass
 class Power:
-    related_pin: str
+    related_pin: str | None      # None: an input pin's own internal power
     tables: dict[str, Table]     # rise_power, fall_power (pJ per transition)
+    when: str | None = None      # the state it holds in
 
 
 @dataclass
@@ -180,13 +183,19 @@ def write(lib: Library) -> str:
                     if r is not None:
                         o.append(f"      {k}_range ({num(r[0])}, {num(r[1])});")
             for t in p.timings:
-                o += ["      timing () {", f'        related_pin : "{t.related_pin}";',
-                      f"        timing_sense : {t.timing_sense};", f"        timing_type : {t.timing_type};"]
+                o += ["      timing () {", f'        related_pin : "{t.related_pin}";']
+                if t.timing_sense is not None:
+                    o.append(f"        timing_sense : {t.timing_sense};")
+                o.append(f"        timing_type : {t.timing_type};")
                 for kind, tab in t.tables.items():
                     _table(o, kind, tab, "        ")
                 o.append("      }")
             for pw in p.powers:
-                o += ["      internal_power () {", f'        related_pin : "{pw.related_pin}";']
+                o.append("      internal_power () {")
+                if pw.related_pin is not None:
+                    o.append(f'        related_pin : "{pw.related_pin}";')
+                if pw.when is not None:
+                    o.append(f'        when : "{pw.when}";')
                 for kind, tab in pw.tables.items():
                     _table(o, kind, tab, "        ")
                 o.append("      }")
