@@ -231,6 +231,48 @@ def sequential_entries(root: Path = ROOT) -> list[Row]:
     return rows
 
 
+def _slew_points(text: str, cell: str) -> dict[str, int]:
+    """{"min_pulse_width": n, "internal power": n}: the most index_1 points of the CLK pin's
+    min_pulse_width tables and of the input pins' own internal_power tables (0 when absent)."""
+    from nutile.views.liberty import _block, _own, group_attr, groups, pin_attr, pins
+
+    def points(gb, kind):
+        """index_1 points of each `kind` table of a group (a scalar table, without one: 1)."""
+        out = []
+        for km in re.finditer(rf"\b{kind}\s*\([^)]*\)", _own(gb)):
+            m = re.search(r'index_1\s*\(\s*"([^"]*)"', _block(gb, km.end())[0])
+            out.append(len(m.group(1).split(",")) if m else 1)
+        return out
+    got = {"min_pulse_width": [0], "internal power": [0]}
+    for pin in pins(text, cell):
+        if pin_attr(text, cell, pin, "direction") != "input":
+            continue
+        for gb in groups(text, cell, pin):
+            if group_attr(gb, "timing_type") == "min_pulse_width":
+                got["min_pulse_width"] += points(gb, "(?:rise|fall)_constraint")
+        for gb in groups(text, cell, pin, "internal_power"):
+            got["internal power"] += points(gb, "(?:rise|fall)_power")
+    return {k: max(v) for k, v in got.items()}
+
+
+def input_slew_tables(root: Path = ROOT) -> list[Row]:
+    """The flip-flop's min_pulse_width and input-pin internal power over as many input slews as the
+    kit's flip-flop has them (read from the kit's Liberty), at every corner."""
+    from nutile.pdk import stdcell
+    kit = _slew_points(stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib").read_text(), KIT_FF)
+    if not all(kit.values()):
+        raise TargetError(f"the kit's Liberty holds no min_pulse_width or input internal power table for {KIT_FF}")
+    rows = []
+    for corner, rel in LIBS.items():
+        got = _slew_points(_read(root, rel), FF)
+        short = [f"{k} {got[k]}" for k in kit if got[k] < kit[k]]
+        if short:
+            rows.append(Row("figure", f"{FF} input slew tables, {corner}",
+                            ", ".join(f"{k} over {n} slews" for k, n in kit.items()) + f" (the kit's {KIT_FF})",
+                            f"{', '.join(short)} ({rel})", "make char", "README (Characterisation)"))
+    return rows
+
+
 QCRIT_HEADER = ["netlist", "case", "corner", "CGCPEFF", "dfrbp", "ratio"]
 
 
@@ -360,6 +402,7 @@ def static_states(root: Path = ROOT) -> list[Row]:
 
 
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
+                                              input_slew_tables,
                                              qcrit_ratio, char_time, in_progress, static_states,
                                              unmeasured_ff_figures]
 

@@ -76,9 +76,13 @@ RECHECK_PS = 1000.0
 
 # time steps. Charge and energy decks: gear integration (the trapezoidal rule leaves a source's
 # current ringing over long steps, and the integrated charge with it) and a short longest step;
-# pass/fail decks integrate nothing and only need the final state
-CHARGE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16", 1.0, 5.0)      # options, first step, tmax (ps)
-CAPTURE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16", 1.0, 20.0)
+# pass/fail decks integrate nothing and only need the final state.
+# minbreak and a run that goes on STOP_MARGIN_PS past its last measurement: without them ngspice
+# stopped with "timestep too small" (step 1e-24 s) on a PWL corner or at the stop time, depending
+# on tmax (seen at tmax 1 and 2 ps, not at 0.5, 1.5 or 5 ps)
+CHARGE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16 minbreak=1e-16", 1.0, 5.0)   # options, first step, tmax (ps)
+CAPTURE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16 minbreak=1e-16", 1.0, 20.0)
+STOP_MARGIN_PS = 100.0
 
 
 # ---------------------------------------------------------------------------- netlist and slew
@@ -160,7 +164,7 @@ def levels(start: int, edges, ramp: float):
 def wave(start: int, edges, vdd: float, ramp: float) -> str:
     """PWL of a logic signal that starts at level `start` and ramps linearly (0-100 % in `ramp`
     ps) from each (t_ps, level) edge on (see levels()). Edges alternate in level, in time order."""
-    return "PWL(" + " ".join(f"{t:.4f}p {vdd * y:.6g}" for t, y in levels(start, edges, ramp)) + ")"
+    return "PWL(" + " ".join(f"{t:.4f}p {round(vdd * y, 9):.6g}" for t, y in levels(start, edges, ramp)) + ")"
 
 
 @dataclass
@@ -190,7 +194,7 @@ def instance(k: int, ports, stim: Stimulus, vdd: float, ramp: float) -> list[str
 def deck(title: str, corner: str, netlist: str, body: list[str], tstop: float, tran) -> str:
     options, first, tmax = tran
     return "\n".join([f"* {title}", corner_header(corner), netlist, *body, options,
-                      f".tran {first:g}p {tstop:.4f}p 0 {tmax:g}p", ".end", ""])
+                      f".tran {first:g}p {tstop + STOP_MARGIN_PS:.4f}p 0 {tmax:g}p", ".end", ""])
 
 
 def history(q: int, clk_high: bool, set_d: int | None = None, set_en: int = 0):
@@ -383,7 +387,7 @@ def run_trials(corner: str, netlist: str, ports, ramp: float, cases, rundir: Pat
         meas += [f".meas tran s{k} FIND v(q{k}) AT={t.check_at:.4f}p",
                  f".meas tran a{k} FIND v(q{k}) AT={read:.4f}p",
                  f".meas tran b{k} FIND v(q{k}) AT={read + RECHECK_PS:.4f}p"]
-    r = run(deck(f"{CELL} pass/fail {name}, {corner}", corner, netlist, body + meas, read + RECHECK_PS + 1,
+    r = run(deck(f"{CELL} pass/fail {name}, {corner}", corner, netlist, body + meas, read + RECHECK_PS,
                  CAPTURE_TRAN), Path(rundir), name)
     out, bad = [], []
     for k, (t, x) in enumerate(cases):

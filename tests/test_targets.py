@@ -212,19 +212,67 @@ def test_required_dims_is_the_largest(dims):
     assert T.required_dims(dims) == (4, 4)
 
 
-MPW = ('timing () {\n related_pin : "CLK";\n timing_type : min_pulse_width;\n'
-       ' rise_constraint (scalar) { values ("0.2"); }\n }\n internal_power () {\n'
-       ' rise_power (scalar) { values ("0.04"); }\n }\n')
+def _drop_groups(path: Path, pin: str, kind: str, timing_type: str | None = None):
+    """The Liberty copy at `path` without the flip-flop pin's `kind` groups ("timing" of
+    `timing_type`, or "internal_power")."""
+    from nutile.views.liberty import group_attr, groups, pin_block
+    t = path.read_text()
+    pb = pin_block(t, T.FF, pin)
+    new = pb
+    for gb in groups(t, T.FF, pin, kind):
+        if timing_type is None or group_attr(gb, "timing_type") == timing_type:
+            pos = new.index(gb)
+            head = new.rindex(kind, 0, pos)
+            new = new[:head] + new[pos + len(gb):]
+    assert new != pb
+    _edit(path, pb, new)
 
 
 def test_sequential_entries(tmp_path):
+    """The committed Liberty has both entries at every corner; a copy without CLK's
+    min_pulse_width at fast and one without CLK's internal power at slow are each listed, naming
+    what is absent."""
+    assert T.sequential_entries() == []
     r = _root(tmp_path)
-    for corner in ("typ", "slow"):
-        p = r / T.LIBS[corner]
-        from nutile.views.liberty import pin_block
-        pb = pin_block(p.read_text(), T.FF, "CLK")
-        _edit(p, pb, pb[:-1] + MPW + "}")
-    assert [x.name for x in T.sequential_entries(r)] == [f"{T.FF} Liberty entries, fast"]
+    _drop_groups(r / T.LIBS["fast"], "CLK", "timing", "min_pulse_width")
+    _drop_groups(r / T.LIBS["slow"], "CLK", "internal_power")
+    rows = T.sequential_entries(r)
+    assert [(x.name, x.measured.split(" (")[0]) for x in rows] == [
+        (f"{T.FF} Liberty entries, slow", "absent: internal power on CLK"),
+        (f"{T.FF} Liberty entries, fast", "absent: min_pulse_width on CLK")], rows
+
+
+def _shrink_or_grow(path: Path, template: str, points: int):
+    """Every table of `template` in the Liberty copy given `points` index_1 points (values alike)."""
+    t = path.read_text()
+
+    def one(m):
+        idx = ", ".join(f"{0.1 * (k + 1):g}" for k in range(points))
+        return m.group(1) + f'index_1 ("{idx}");\n values ("' + ", ".join(["0.05"] * points) + '");\n' + m.group(2)
+    t2 = re.sub(rf"((?:rise|fall)_(?:constraint|power)\s*\(\s*{template}\s*\)\s*\{{)[^{{}}]*(\}})", one, t)
+    assert t2 != t
+    path.write_text(t2)
+
+
+def test_input_slew_tables_listed_until_as_large_as_the_kits(tmp_path):
+    """Today min_pulse_width has 2 slews and the input-pin power 1, the kit's flip-flop 4 and 7:
+    listed at every corner. Grown to 4 and 7 at typ and fast, only slow is left; one point short
+    of either (3, or 6) at slow keeps it listed, naming that table alone."""
+    names = [x.name for x in T.input_slew_tables()]
+    assert names == [f"{T.FF} input slew tables, {c}" for c in ("typ", "slow", "fast")], names
+    r = _root(tmp_path)
+    for c in ("typ", "fast"):
+        _shrink_or_grow(r / T.LIBS[c], "MPW_CONSTRAINT_2", 4)
+        _shrink_or_grow(r / T.LIBS[c], "PASSIVE_POWER_1", 7)
+    assert [x.name for x in T.input_slew_tables(r)] == [f"{T.FF} input slew tables, slow"]
+    for mpw, pw, short in ((3, 7, "min_pulse_width 3"), (4, 6, "internal power 6"), (4, 7, None)):
+        _shrink_or_grow(r / T.LIBS["slow"], "MPW_CONSTRAINT_2", mpw)
+        _shrink_or_grow(r / T.LIBS["slow"], "PASSIVE_POWER_1", pw)
+        rows = T.input_slew_tables(r)
+        if short is None:
+            assert rows == []
+        else:
+            assert len(rows) == 1 and rows[0].measured.startswith(short + " ("), rows
 
 
 # ---- critical charge (reports/seu.md) ---------------------------------------------------------

@@ -140,7 +140,13 @@ largest step everywhere. The flip-flop's setup and hold are found by parallel sw
 instances per run, each with its own change time, on the grid a bisection visits), and what every
 instance of a deck does alike (the clock edge that writes the start state) is simulated once, on one
 instance, whose node voltages the others start from. `make bench-char` prints where the time goes
-(reports/char-time.md).
+(reports/char-time.md). The flip-flop's entries taken over states (each is in the Liberty's header
+comment): every pin's capacitance is the largest charge per edge / VDD over the pin's states (its
+`_range` the least and largest; CLK passes charge into the pulse node through MN2), D's setup and
+hold the worst over the stored Q, `rise_constraint` naming D's timed transition (hold rise: a 0
+captured, D rising after the edge); CLK has `min_pulse_width` (high, low) at the fastest and the
+middle slew, and internal power per state where its edge changes no output; D and ENABLE have
+internal power, the mean over their states.
 
 ## Commands
 
