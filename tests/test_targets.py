@@ -249,8 +249,8 @@ def _shrink_or_grow(path: Path, template: str, points: int):
     def one(m):
         idx = ", ".join(f"{0.1 * (k + 1):g}" for k in range(points))
         return m.group(1) + f'index_1 ("{idx}");\n values ("' + ", ".join(["0.05"] * points) + '");\n' + m.group(2)
-    t2 = re.sub(rf"((?:rise|fall)_(?:constraint|power)\s*\(\s*{template}\s*\)\s*\{{)[^{{}}]*(\}})", one, t)
-    assert t2 != t
+    t2, n = re.subn(rf"((?:rise|fall)_(?:constraint|power)\s*\(\s*{template}\s*\)\s*\{{)[^{{}}]*(\}})", one, t)
+    assert n > 0, template
     path.write_text(t2)
 
 
