@@ -76,7 +76,7 @@ bias, so a ratio is only a count of equal devices.
 | swing | 300 mV single-ended peak-to-peak (600 mV differential p-p), accepted 240 .. 360 mV at tt and ss | `SWING`, `SWING_RANGE` |
 | output common mode | VDD - SWING/2 (1.05 V at tt) | `CML_VCM_DROP` |
 | CML output load | 50 fF per output: on-chip wire plus the next stage's input; no 100-ohm termination (off-chip drivers are outside the column) | `CML_LOAD` |
-| CLK load of `nutile_clkdrv_20` | 8 x (24 fF flip-flop CLK pin + 8.1 fF wiring per slice) + 9.2 fF wiring in the head rows = 266 fF; the pin is the charge drawn per CLK edge by the Magic-extracted flip-flop (tt 24.1/21.0 fF rising/falling, ss 23.7/20.4: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_WIRE_HEAD`, `CLK_LOAD` |
+| CLK load of `nutile_clkdrv_20` | 8 x (31 fF flip-flop CLK pin + 8.1 fF wiring per slice) + 9.2 fF wiring in the head rows = 322 fF; the pin is the largest charge drawn per CLK edge over every state by the Magic-extracted flip-flop, the Liberty's CLK capacitance (typ 31.25 fF, a rising edge that captures a 0; slow 30.81 fF; the falling edge 24.3 / 23.7 fF: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_WIRE_HEAD`, `CLK_LOAD` |
 | bench input edges | 50 ps (0-100 %) | `INPUT_EDGE` |
 | target rate | 2.5 Gb/s (the CML cells' edge benches run at it); searched rates `RATES` | `TARGET_RATE` |
 | claimed slice rate | 1.25 Gb/s tt, 1 Gb/s ss: the post-extraction chain with the slice's own flip-flop (reports/cml.md); the flip-flop limits it | `SLICE_RATE` |
