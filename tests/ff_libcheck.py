@@ -10,11 +10,16 @@ What it measures, per corner, at one input slew (the CONSTRAINT_1x1 index of the
       Q (Q before the edge). One deck per pin, one instance per state.
   CLK internal power: in the six states where a CLK edge changes no output (ENABLE = 0 with
       D = Q, and the four ENABLE = 1 states), the energy drawn from the cell's VDD from the start
-      of the CLK rise to the start of the fall (rise) and from the fall to the next rise (fall),
-      less the state's leakage over that window (the mean VDD current over the window's last
-      LEAK_PS, where the state has settled). Taken from the CLK capacitance deck's instances.
+      of the CLK rise to the start of the fall (rise) and from the fall to the start of the next
+      rise (fall), less the leakage of the state the window holds over the window. Taken from
+      the CLK capacitance deck's instances (a fall changes no output in any state: the other two
+      states' fall energy is measured too and printed, not compared).
   D and ENABLE internal power: per state, the cell-VDD energy of one input edge over the
       capacitance window, less the leakage of the state it settles to over that window.
+  leakage (for the above): the VDD power at the DC operating point of each of the 16 states, the
+      storage nodes started towards the state. (A window's own late current is no leakage: 5 ns
+      after a D edge some states still drew -5 nW at tt, against +0.8 nW at their operating
+      point; nodes behind off devices settle over microseconds.)
   D against CLK: D changes (rises or falls) at an offset tau from CLK's 50 % crossing, with a
       stored Q of 0 and of 1 and D at the other value before the change. A D change early
       enough is captured, one late enough is not: the one boundary gives both constraints, the
@@ -48,6 +53,7 @@ from typing import Callable
 from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError, corner_header, run
 from nutile.verify.extract import magic_extract
+from nutile.views import liberty as L
 
 CELL = "nutile_cgcpeff_1"
 PORTS = ("D", "CLK", "ENABLE", "Q", "QN", "VDD", "VSS")
@@ -58,7 +64,12 @@ CONSTRAINT_TEMPLATE = "CONSTRAINT_1x1"
 SETTLE_PS = 2000.0          # an edge's charge and energy are integrated until this long after its ramp
 TAIL_PS = 200.0             # settled: the source's charge over the window's last TAIL_PS is
 TAIL_SHARE = 0.01           # at most this share of the window's charge
-LEAK_PS = 1000.0            # leakage: the mean VDD current over the last LEAK_PS of a held state
+# leakage: a transient of LEAK_RUN_PS from the storage nodes' operating point; the VDD current is
+# read as its mean over the two halves of the run's second half, which must agree within
+# LEAK_SETTLED (the release of the held nodes takes nanoseconds to fade: the mean over 0.25-0.75 ns
+# was 20-30 % low at tt)
+LEAK_RUN_PS = 6000.0
+LEAK_SETTLED = 0.01
 
 # history every instance goes through: CLK rises at INIT_PS with ENABLE = 0 and D = the Q to
 # store (captured), falls HIGH_PS later unless the state wants it high; the other inputs take
@@ -81,7 +92,7 @@ RECHECK_PS = 1000.0
 # stopped with "timestep too small" (step 1e-24 s) on a PWL corner or at the stop time, depending
 # on tmax (seen at tmax 1 and 2 ps, not at 0.5, 1.5 or 5 ps)
 CHARGE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16 minbreak=1e-16", 1.0, 5.0)   # options, first step, tmax (ps)
-CAPTURE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16 minbreak=1e-16", 1.0, 20.0)
+CAPTURE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16 minbreak=1e-16", 1.0, 100.0)
 STOP_MARGIN_PS = 100.0
 
 
@@ -112,19 +123,18 @@ def extracted(gds: Path, rundir: Path) -> tuple[str, list[str]]:
 
 def constraint_slew_ns(lib_text: str) -> float:
     """The one index of the Liberty's CONSTRAINT_1x1 template (index_1 = index_2), in ns."""
-    from nutile.views import liberty as L
     lib = L._library(lib_text)
     m = L._one(rf"\blu_table_template\s*\(\s*{CONSTRAINT_TEMPLATE}\s*\)", lib, f"template {CONSTRAINT_TEMPLATE}")
     block = L._block(lib, m.end())[0]
     idx = []
     for key in ("index_1", "index_2"):
-        vals = [L._numbers(v, f"{CONSTRAINT_TEMPLATE} {key}") for v in
-                re.findall(rf'\b{key}\s*\(\s*"([^"]*)"\s*\)', block)]
+        vals = [L._numbers(v, f"{CONSTRAINT_TEMPLATE} {key}")
+                for v in re.findall(rf'\b{key}\s*\(\s*"([^"]*)"\s*\)', block)]
         if len(vals) != 1 or len(vals[0]) != 1:
-            raise SimError(f"{CONSTRAINT_TEMPLATE}: {key} is not one value: {vals}")
+            raise L.LibertyError(f"{CONSTRAINT_TEMPLATE}: {key} is not one value: {vals}")
         idx.append(vals[0][0])
     if idx[0] != idx[1]:
-        raise SimError(f"{CONSTRAINT_TEMPLATE}: index_1 {idx[0]} and index_2 {idx[1]} differ")
+        raise L.LibertyError(f"{CONSTRAINT_TEMPLATE}: index_1 {idx[0]} and index_2 {idx[1]} differ")
     return idx[0]
 
 
@@ -222,24 +232,35 @@ def _first_event(ramp: float) -> float:
     return SET_PS + ramp + MEASURE_GAP_PS
 
 
+@dataclass(frozen=True)
+class Edge:
+    """A measured edge of instance k: the pin's charge over [t0, t0 + ramp + SETTLE_PS] and the
+    cell's VDD energy over [t0, energy_end]. `state`: the state before the edge; `after`: the
+    state the window holds after it (all four inputs and Q: its leakage is subtracted);
+    `quiet`: a CLK edge that changes no output."""
+    k: int
+    rising: bool
+    t0: float
+    energy_end: float
+    state: str
+    after: str
+    quiet: bool = False
+
+
 def charge_deck(pin: str, corner: str, netlist: str, ports, slew_ns: float, rundir: Path) -> dict:
-    """Per state of `pin`: its rise and fall capacitance (charge / VDD, pF) and the cell's VDD
-    energy of each of its edges less leakage (pJ); for CLK also the internal power of its
-    quiet states (rise: rise to fall, fall: fall to the next rise). Returns
-    {"rise_cap": {state: pF}, "fall_cap": {...}, "rise_energy": {state: pJ}, "fall_energy": {...}}
-    (CLK: "rise_power"/"fall_power" over its quiet states as well)."""
+    """Per state of `pin` (before the edge): {"rise_cap"/"fall_cap": {state: pF}, "edges": [one
+    dict per edge: "edge", "state", "after" (the state the energy window holds), "quiet",
+    "energy_pj" (drawn from the cell's VDD over the window), "window_ps"]}. The energy windows:
+    D and ENABLE, the capacitance window; CLK, rise to fall and fall to the next rise.
+    internal_energies() takes the leakage off."""
     vdd, ramp = CORNERS[corner].vdd, ramp_ps(slew_ns)
     t1 = _first_event(ramp)
-    body, meas, plan = [], [], []
-    win = ramp + SETTLE_PS
-
-    def window(name, src, t0, t1_, avg=False):
-        kind = "AVG" if avg else "INTEG"
-        meas.append(f".meas tran {name} {kind} i({src}) FROM={t0:.4f}p TO={t1_:.4f}p")
-
+    body, checks, edges = [], [], []
     if pin == "CLK":
         # instance (ENABLE e, D d, Q q): CLK rises at t1 (state before: e, d, q), D takes d2 in the
-        # high phase, CLK falls at tf (state before: e, d2, q'), the fall window ends at tn
+        # high phase, CLK falls at tf (state before: e, d2, q2), the fall window ends at tn where
+        # the next rise would start. The quiet states (e = 1 or d = q) keep d2 = d, so both
+        # windows of one instance belong to the same state.
         tf, tn = t1 + HOLD_PS + 1000.0, t1 + 2 * (HOLD_PS + 1000.0)
         for k, (e, d, q) in enumerate(itertools.product((0, 1), repeat=3)):
             q2 = q if e else d
@@ -249,82 +270,105 @@ def charge_deck(pin: str, corner: str, netlist: str, ports, slew_ns: float, rund
             if d2 != d:
                 dd.append((t1 + HOLD_PS / 2, d2))
             body += instance(k, ports, Stimulus((0, clk), (q, dd), (0, en)), vdd, ramp)
-            for tag, t0, tend in (("r", t1, tf), ("f", tf, tn)):
-                window(f"c{tag}{k}", f"Vclk{k}", t0, t0 + win)
-                window(f"t{tag}{k}", f"Vclk{k}", t0 + win - TAIL_PS, t0 + win)
-                window(f"e{tag}{k}", f"Vvdd{k}", t0, tend)
-                window(f"l{tag}{k}", f"Vvdd{k}", tend - LEAK_PS, tend, avg=True)
-            for tag, t, want in (("a", t1 - 100, q), ("b", tf - 100, q2), ("c", tn - 100, q2)):
-                meas.append(f".meas tran q{tag}{k} FIND v(q{k}) AT={t:.4f}p")
-                plan.append((f"q{tag}{k}", want))
-            rise_state = state_name(ENABLE=e, D=d, Q=q)
-            fall_state = state_name(ENABLE=e, D=d2, Q=q2)
             quiet = e == 1 or d == q
-            rows = [(k, "r", rise_state, tf - t1, quiet), (k, "f", fall_state, tn - tf, quiet)]
-            plan.append(("rows", rows))
+            # a falling CLK edge changes no output in any state: every fall window is quiet
+            edges += [Edge(k, True, t1, tf, state_name(ENABLE=e, D=d, Q=q),
+                           state_name(ENABLE=e, CLK=1, D=d2, Q=q2), quiet),
+                      Edge(k, False, tf, tn, state_name(ENABLE=e, D=d2, Q=q2),
+                           state_name(ENABLE=e, CLK=0, D=d2, Q=q2), True)]
+            checks += [(k, t1 - 100, q), (k, tf - 100, q2), (k, tn - 100, q2)]
         tstop = tn
     else:
-        # instance (other input o, other input p, Q q): the pin toggles at t1 and back at t2, the
-        # state held meanwhile; leakage of the state after each edge read before the next
+        # instance (the other two inputs, Q q): the pin toggles at t1 and back at t2 with the
+        # state held
         t2, tstop = t1 + HOLD_PS, t1 + 2 * HOLD_PS
         others = [p for p in INPUTS if p != pin]
         for k, (a, b, q) in enumerate(itertools.product((0, 1), repeat=3)):
             lv = dict(zip(others, (a, b)))
-            clk, dd, en = history(q, clk_high=bool(lv["CLK"]), set_d=lv.get("D"), set_en=lv.get("ENABLE", 0))
+            clk, dd, en = history(q, clk_high=bool(lv["CLK"]), set_d=lv.get("D"),
+                                  set_en=lv.get("ENABLE", 0))
             if pin == "D":
-                start, dd = q, [(t1, 1 - q), (t2, q)]
-                first_rise = q == 0
+                first = 1 - q                  # D leaves the stored value and comes back
+                dd = [(t1, first), (t2, q)]
             else:
-                start, en = 0, [(t1, 1), (t2, 0)]
-                first_rise = True
-            stim = Stimulus((0, clk), (start if pin == "D" else q, dd), (0, en))
-            body += instance(k, ports, stim, vdd, ramp)
-            src = {"D": f"Vd{k}", "ENABLE": f"Ven{k}"}[pin]
-            for tag, t0, tend in (("r", t1, t2), ("f", t2, tstop)):
-                window(f"c{tag}{k}", src, t0, t0 + win)
-                window(f"t{tag}{k}", src, t0 + win - TAIL_PS, t0 + win)
-                window(f"e{tag}{k}", f"Vvdd{k}", t0, t0 + win)
-                window(f"l{tag}{k}", f"Vvdd{k}", tend - LEAK_PS, tend, avg=True)
-            for tag, t in (("a", t1 - 100), ("b", t2 - 100), ("c", tstop - 100)):
-                meas.append(f".meas tran q{tag}{k} FIND v(q{k}) AT={t:.4f}p")
-                plan.append((f"q{tag}{k}", q))
+                first = 1
+                en = [(t1, 1), (t2, 0)]
+            body += instance(k, ports, Stimulus((0, clk), (q, dd), (0, en)), vdd, ramp)
             state = state_name(**{o: lv[o] for o in others}, Q=q)
-            # "r"/"f" name the first/second edge here; which one rises is first_rise
-            plan.append(("rows", [(k, "r", state, win, first_rise), (k, "f", state, win, not first_rise)]))
-    r = run(deck(f"{CELL} {pin} charge and energy, {corner}", corner, netlist, body + meas, tstop, CHARGE_TRAN),
-            Path(rundir), f"charge_{pin}_{corner}")
-    return _charges(pin, r, plan, vdd, win)
+            win = ramp + SETTLE_PS
+            for t0, level in ((t1, first), (t2, 1 - first)):
+                after = state_name(**{"ENABLE": lv.get("ENABLE", level), "CLK": lv["CLK"],
+                                      "D": lv.get("D", level), "Q": q})
+                edges.append(Edge(k, bool(level), t0, t0 + win, state, after))
+            checks += [(k, t1 - 100, q), (k, t2 - 100, q), (k, tstop - 100, q)]
+    src = {"CLK": "Vclk", "D": "Vd", "ENABLE": "Ven"}[pin]
+    meas = []
+    for n, g in enumerate(edges):
+        end = g.t0 + ramp + SETTLE_PS
+        meas += [f".meas tran c{n} INTEG i({src}{g.k}) FROM={g.t0:.4f}p TO={end:.4f}p",
+                 f".meas tran t{n} INTEG i({src}{g.k}) FROM={end - TAIL_PS:.4f}p TO={end:.4f}p",
+                 f".meas tran e{n} INTEG i(Vvdd{g.k}) FROM={g.t0:.4f}p TO={g.energy_end:.4f}p"]
+    meas += [f".meas tran q{n} FIND v(q{k}) AT={t:.4f}p" for n, (k, t, _) in enumerate(checks)]
+    r = run(deck(f"{CELL} {pin} charge and energy, {corner}", corner, netlist, body + meas, tstop,
+                 CHARGE_TRAN), Path(rundir), f"charge_{pin}_{corner}")
 
-
-def _charges(pin, r, plan, vdd, win) -> dict:
-    out = {"rise_cap": {}, "fall_cap": {}, "rise_energy": {}, "fall_energy": {}}
-    if pin == "CLK":
-        out.update(rise_power={}, fall_power={})
-    bad = []
-    for item in plan:
-        if item[0] != "rows":
-            name, want = item
-            if q_reading(r, name, vdd) != want:
-                bad.append(f"{name}: Q {r[name]:.3f} V, the history meant Q = {want}")
-            continue
-        for k, tag, state, length, flag in item[1]:
-            c, tail = r[f"c{tag}{k}"], r[f"t{tag}{k}"]
-            if abs(tail) > TAIL_SHARE * abs(c):
-                bad.append(f"c{tag}{k} ({state}): not settled {SETTLE_PS:g} ps after the ramp "
-                           f"(last {TAIL_PS:g} ps {tail:.3e} C of {c:.3e} C)")
-            # energy drawn from VDD less the state's leakage over the window, pJ
-            energy = -vdd * (r[f"e{tag}{k}"] - r[f"l{tag}{k}"] * length * 1e-12) * 1e12
-            if pin == "CLK":
-                rising = tag == "r"
-                if flag:
-                    out["rise_power" if rising else "fall_power"][state] = energy
-            else:
-                rising = flag
-                out["rise_energy" if rising else "fall_energy"][state] = energy
-            # a rising edge delivers charge (source current negative), a falling one takes it back
-            out["rise_cap" if rising else "fall_cap"][state] = (-c if rising else c) / vdd * 1e12
+    out = {"rise_cap": {}, "fall_cap": {}, "edges": []}
+    bad = [f"instance {k} at {t:g} ps: Q {r[f'q{n}']:.3f} V, the history meant Q = {want}"
+           for n, (k, t, want) in enumerate(checks) if q_reading(r, f"q{n}", vdd) != want]
+    for n, g in enumerate(edges):
+        c, tail = r[f"c{n}"], r[f"t{n}"]
+        if abs(tail) > TAIL_SHARE * abs(c):
+            bad.append(f"{pin} {'rise' if g.rising else 'fall'} at {g.state}: not settled {SETTLE_PS:g} ps "
+                       f"after the ramp (last {TAIL_PS:g} ps {tail:.3e} C of {c:.3e} C)")
+        edge = "rise" if g.rising else "fall"
+        # a rising edge's source delivers charge (its current is negative), a falling one's takes it
+        out[f"{edge}_cap"][g.state] = (-c if g.rising else c) / vdd * 1e12
+        out["edges"].append({"edge": edge, "state": g.state, "after": g.after, "quiet": g.quiet,
+                             "energy_pj": -vdd * r[f"e{n}"] * 1e12, "window_ps": g.energy_end - g.t0})
     if bad:
-        raise SimError(f"{CELL} {pin} charge deck: " + "; ".join(bad))
+        raise SimError(f"{CELL} {pin} charge deck ({corner}): " + "; ".join(bad))
+    return out
+
+
+def leakage_deck(corner: str, netlist: str, ports, rundir: Path) -> dict:
+    """{state: pW}: the cell's VDD power in every static state (ENABLE, CLK, D, Q): a transient of
+    LEAK_RUN_PS from the operating point with the storage nodes and outputs held at the stored
+    value (.ic: a .nodeset was lost to ngspice's gmin stepping, every state landed on Q = 0).
+    Q not on the stored side, or a current that still moves (see LEAK_SETTLED), raises."""
+    vdd = CORNERS[corner].vdd
+    body, meas, states = [], [], []
+    for k, (e, c, d, q) in enumerate(itertools.product((0, 1), repeat=4)):
+        body += instance(k, ports, Stimulus((c, ()), (d, ()), (e, ())), vdd, 1.0)
+        # QI holds Q's polarity, QBI its inverse (the schematic's names, kept by the extraction)
+        body.append(f".ic v(x{k}.qi)={vdd * q} v(x{k}.qbi)={vdd * (1 - q)} v(q{k})={vdd * q} "
+                    f"v(qn{k})={vdd * (1 - q)}")
+        half, three = LEAK_RUN_PS / 2, LEAK_RUN_PS * 3 / 4
+        meas += [f".meas tran la{k} AVG i(Vvdd{k}) FROM={half:g}p TO={three:g}p",
+                 f".meas tran lb{k} AVG i(Vvdd{k}) FROM={three:g}p TO={LEAK_RUN_PS:g}p",
+                 f".meas tran q{k} FIND v(q{k}) AT={LEAK_RUN_PS:g}p",
+                 f".meas tran qn{k} FIND v(qn{k}) AT={LEAK_RUN_PS:g}p"]
+        states.append((k, state_name(ENABLE=e, CLK=c, D=d, Q=q), q))
+    r = run(deck(f"{CELL} leakage per state, {corner}", corner, netlist, body + meas, LEAK_RUN_PS,
+                 CHARGE_TRAN), Path(rundir), f"leakage_{corner}")
+    bad = [f"{s}: Q {r[f'q{k}']:.3f} V, QN {r[f'qn{k}']:.3f} V, stored Q = {q}" for k, s, q in states
+           if q_reading(r, f"q{k}", vdd) != q or q_reading(r, f"qn{k}", vdd) != 1 - q]
+    bad += [f"{s}: VDD current {r[f'la{k}']:.4e} A then {r[f'lb{k}']:.4e} A, not settled" for k, s, _ in states
+            if abs(r[f"la{k}"] - r[f"lb{k}"]) > LEAK_SETTLED * abs(r[f"lb{k}"])]
+    if bad:
+        raise SimError(f"{CELL} leakage deck ({corner}): " + "; ".join(bad))
+    return {s: -vdd * r[f"lb{k}"] * 1e12 for k, s, _ in states}
+
+
+def internal_energies(charge: dict, leak: dict, pin: str) -> dict:
+    """The cell-VDD energy of each measured edge less the leakage of the state its window holds
+    over the window (pJ): {"rise_energy"/"fall_energy": {state: pJ}} for D and ENABLE (every
+    state), {"rise_power"/"fall_power": {state: pJ}} for CLK (quiet edges only)."""
+    kind = "power" if pin == "CLK" else "energy"
+    out = {f"rise_{kind}": {}, f"fall_{kind}": {}}
+    for g in charge["edges"]:
+        if pin == "CLK" and not g["quiet"]:
+            continue
+        out[f"{g['edge']}_{kind}"][g["state"]] = g["energy_pj"] - leak[g["after"]] * g["window_ps"] * 1e-12
     return out
 
 
@@ -404,12 +448,14 @@ def run_trials(corner: str, netlist: str, ports, ramp: float, cases, rundir: Pat
 
 def bisect(trials: list[Trial], runner: Callable[[list, str], list[bool]], steps: int = STEPS) -> dict:
     """{trial name: (pass x, fail x)} after `steps` halvings of every trial's bracket, every trial in
-    the same runs. The first run checks both ends: a pass end that fails or a fail end that
+    the same runs. The first two runs check the ends: a pass end that fails or a fail end that
     passes raises."""
-    ends = runner([(t, t.pass_end) for t in trials] + [(t, t.fail_end) for t in trials], "ends")
-    n = len(trials)
-    wrong = [f"{t.name}: pass end {t.pass_end:g} ps fails" for t, ok in zip(trials, ends[:n]) if not ok]
-    wrong += [f"{t.name}: fail end {t.fail_end:g} ps passes" for t, ok in zip(trials, ends[n:]) if ok]
+    # the ends in two runs, not one deck of twice the instances: CPU time grows faster than the
+    # instance count
+    ok_pass = runner([(t, t.pass_end) for t in trials], "pass_ends")
+    ok_fail = runner([(t, t.fail_end) for t in trials], "fail_ends")
+    wrong = [f"{t.name}: pass end {t.pass_end:g} ps fails" for t, ok in zip(trials, ok_pass) if not ok]
+    wrong += [f"{t.name}: fail end {t.fail_end:g} ps passes" for t, ok in zip(trials, ok_fail) if ok]
     if wrong:
         raise SimError("bracket ends wrong: " + "; ".join(wrong))
     br = {t.name: (t.pass_end, t.fail_end) for t in trials}
@@ -471,8 +517,9 @@ def pulse_width(bounds: dict, level: str) -> float:
 
 
 def entries(m: dict) -> dict:
-    """The Liberty values the bench gives, from measure()'s per-state results m:
-    {(kind, ...): value} (pF, ns, pJ)."""
+    """The Liberty values the bench gives, from one corner's per-state results m (measure_all()):
+    {(kind, ...): value} (pF, ns, pJ; a range as (min, max)). The worst-of, range and mean over
+    states are taken here and nowhere else."""
     out = {}
     for pin in INPUTS:
         c = m["charge"][pin]
@@ -482,17 +529,14 @@ def entries(m: dict) -> dict:
         out[("capacitance", pin, "fall_capacitance")] = fall
         out[("capacitance", pin, "rise_capacitance_range")] = span(c["rise_cap"].values())
         out[("capacitance", pin, "fall_capacitance_range")] = span(c["fall_cap"].values())
-    if "bounds" in m:
-        for edge in ("rise", "fall"):
-            if all(f"{edge}_q{q}" in m["bounds"] for q in (0, 1)):
-                setup, hold = setup_hold(m["bounds"], edge)
-                out[("setup_hold", "setup_rising", edge)] = setup
-                out[("setup_hold", "hold_rising", edge)] = hold
-        for level, kind in (("high", "rise"), ("low", "fall")):
-            if all(f"{level}_q{q}" in m["bounds"] for q in (0, 1)):
-                out[("min_pulse_width", kind)] = pulse_width(m["bounds"], level)
+    for edge in ("rise", "fall"):
+        setup, hold = setup_hold(m["bounds"], edge)
+        out[("setup_hold", "setup_rising", edge)] = setup
+        out[("setup_hold", "hold_rising", edge)] = hold
+    for level, edge in (("high", "rise"), ("low", "fall")):
+        out[("min_pulse_width", edge)] = pulse_width(m["bounds"], level)
     c = m["charge"]["CLK"]
-    for state in c["rise_power"]:
+    for state in c["rise_power"]:           # the states in which neither CLK edge changes an output
         out[("clk_internal_power", state, "rise")] = c["rise_power"][state]
         out[("clk_internal_power", state, "fall")] = c["fall_power"][state]
     for pin in ("D", "ENABLE"):
@@ -502,80 +546,238 @@ def entries(m: dict) -> dict:
     return out
 
 
-# ---------------------------------------------------------------------------- a corner, whole
+# ---------------------------------------------------------------------------- the Liberty beside it
 
-def measure(corner: str, netlist: str, ports, slew_ns: float, rundir: Path) -> dict:
-    """Every per-state measurement at `corner`, serially: {"corner", "vdd", "slew_ns",
-    "charge": {pin: charge_deck(...)}, "bounds": boundaries(...)}."""
-    rundir = Path(rundir) / corner
-    return {"corner": corner, "vdd": CORNERS[corner].vdd, "slew_ns": slew_ns,
-            "charge": {pin: charge_deck(pin, corner, netlist, ports, slew_ns, rundir / f"charge_{pin}")
-                       for pin in INPUTS},
-            "bounds": boundaries(corner, netlist, ports, slew_ns, rundir / "trials")}
+KINDS = ("capacitance", "setup_hold", "min_pulse_width", "clk_internal_power", "input_internal_power")
+TOLERANCE = 0.10            # the Liberty within 10 % of the bench
+
+
+def _timing_group(text: str, pin: str, timing_type: str) -> str:
+    gs = [g for g in L.groups(text, CELL, pin, "timing")
+          if L.group_attr(g, "timing_type") == timing_type and L.group_attr(g, "related_pin") == "CLK"]
+    if len(gs) != 1:
+        raise KeyError(f"{CELL}/{pin}: {len(gs)} timing groups {timing_type} related to CLK, one expected")
+    return gs[0]
+
+
+def when_terms(expr: str) -> frozenset:
+    """A 'when' product as its set of literals ('!ENABLE*D*Q' == 'D*!ENABLE*Q')."""
+    return frozenset(t for t in re.split(r"[\s*&]+", expr) if t)
+
+
+def _power_group(text: str, pin: str, state: str | None) -> str:
+    """The pin's one internal_power group with `when` equal to state (None: the one without)."""
+    gs = L.groups(text, CELL, pin, "internal_power")
+    gs = [g for g in gs if (L.group_attr(g, "when") is None if state is None
+                            else when_terms(L.group_attr(g, "when") or "") == when_terms(state))]
+    if len(gs) != 1:
+        what = f"when {state}" if state else "without when"
+        raise KeyError(f"{CELL}/{pin}: {len(gs)} internal_power groups {what}, one expected")
+    return gs[0]
+
+
+def _one_point(group: str, kind: str, name: str, slew_ns: float) -> float:
+    """The value of table `kind` in `group` at the bench's slew: a 1-point table (1 x 1 for a
+    constraint) whose index is that slew, or the point of a larger table whose index holds it."""
+    tables = L.group_tables(group, re.escape(kind), name)
+    if len(tables) != 1:
+        raise KeyError(f"{name}: {len(tables)} {kind} tables, one expected")
+    i1, i2, v = tables[0][1]
+    at = []
+    for idx in (i1, i2):
+        if idx is None:
+            continue
+        hit = [j for j, x in enumerate(idx) if abs(x - slew_ns) <= 1e-9]
+        if not hit:
+            raise L.LibertyError(f"{name}: {kind} index ({', '.join(map(str, idx))}) lacks the bench's slew {slew_ns}")
+        at.append(hit[0])
+    return float(v[at[0], at[1]] if len(at) == 2 else v[0, at[0]])
+
+
+def liberty_value(text: str, key: tuple, slew_ns: float):
+    """The Liberty's value for a bench entry `key` (see entries()). KeyError when the Liberty lacks
+    it, LibertyError (a ValueError) when it cannot be read."""
+    kind = key[0]
+    if kind == "capacitance":
+        _, pin, attr = key
+        if attr.endswith("_range"):
+            own = L._own(L.pin_block(text, CELL, pin))
+            ms = re.findall(rf"\b{attr}\s*\(([^)]*)\)\s*;", own)
+            if len(ms) != 1:
+                raise KeyError(f"{CELL}/{pin}: {len(ms)} {attr} statements, one expected")
+            lo_hi = L._numbers(ms[0], f"{CELL}/{pin} {attr}")
+            if len(lo_hi) != 2:
+                raise L.LibertyError(f"{CELL}/{pin} {attr}: {len(lo_hi)} numbers, (min, max) expected")
+            return tuple(lo_hi)
+        return float(L.pin_attr(text, CELL, pin, attr))
+    if kind == "setup_hold":
+        _, timing_type, edge = key
+        return _one_point(_timing_group(text, "D", timing_type), f"{edge}_constraint",
+                          f"{CELL}/D {timing_type}", slew_ns)
+    if kind == "min_pulse_width":
+        return _one_point(_timing_group(text, "CLK", "min_pulse_width"), f"{key[1]}_constraint",
+                          f"{CELL}/CLK min_pulse_width", slew_ns)
+    if kind == "clk_internal_power":
+        _, state, edge = key
+        return _one_point(_power_group(text, "CLK", state), f"{edge}_power",
+                          f"{CELL}/CLK internal_power when {state}", slew_ns)
+    if kind == "input_internal_power":
+        _, pin, edge = key
+        return _one_point(_power_group(text, pin, None), f"{edge}_power", f"{CELL}/{pin} internal_power", slew_ns)
+    raise ValueError(f"no such entry kind: {kind}")
+
+
+def compare(bench: dict, text: str, kind: str, slew_ns: float) -> list[str]:
+    """Every disagreement of the Liberty `text` with the bench's entries of `kind`: a value more
+    than TOLERANCE of the bench's away, or one the Liberty lacks or garbles. [] = agreement."""
+    out = []
+    keys = [k for k in bench if k[0] == kind]
+    if not keys:
+        return [f"{kind}: the bench has no entries"]
+    for key in keys:
+        name = " ".join(key[1:])
+        try:
+            lib = liberty_value(text, key, slew_ns)
+        except (KeyError, ValueError) as e:
+            out.append(f"{name}: {e}")
+            continue
+        want = bench[key]
+        pairs = zip(lib, want) if isinstance(want, tuple) else [(lib, want)]
+        if any(abs(a - b) > TOLERANCE * abs(b) for a, b in pairs):
+            out.append(f"{name}: Liberty {lib}, bench {want}")
+    return out
+
+
+# ---------------------------------------------------------------------------- corners, whole
+
+# the pass/fail boundaries in two groups of four instances a deck: a deck's CPU time grew faster
+# than its instance count (tt: 11 s for one boundary, 45 s for four, 107 s for all eight)
+GROUPS = {"capture": ("rise_q0", "rise_q1", "fall_q0", "fall_q1"),
+          "pulse": ("high_q0", "high_q1", "low_q0", "low_q1")}
+
+
+def tasks(corners, netlist: str, ports, slews: dict, rundir: Path) -> list[tuple]:
+    """The independent pieces of every corner's measurement (at its slew, ns), for task()."""
+    return [(kind, what, c, netlist, ports, slews[c], str(rundir)) for c in corners
+            for kind, what in [("bounds", g) for g in GROUPS] + [("charge", p) for p in INPUTS]
+            + [("leakage", None)]]
 
 
 def task(args):
-    """One piece of measure() for a process pool: ("charge", pin) or ("bounds", names or None)."""
+    """One piece: ("charge", pin) -> charge_deck(), ("bounds", group) -> boundaries(),
+    ("leakage", None) -> leakage_deck()."""
     kind, what, corner, netlist, ports, slew_ns, rundir = args
     rundir = Path(rundir) / corner
+    if kind == "leakage":
+        return leakage_deck(corner, netlist, ports, rundir / "leakage")
     if kind == "charge":
         return charge_deck(what, corner, netlist, ports, slew_ns, rundir / f"charge_{what}")
-    return boundaries(corner, netlist, ports, slew_ns, rundir / f"trials_{'_'.join(what or ['all'])}", what)
+    return boundaries(corner, netlist, ports, slew_ns, rundir / f"trials_{what}", GROUPS[what])
 
 
-def report(m: dict) -> str:
-    """Every measured value of one corner, per state, and the Liberty values they give."""
-    out = [f"== {CELL} at {m['corner']} ({m['vdd']} V), slew {m['slew_ns']} ns"]
+def measure_all(corners, netlist: str, ports, slews: dict, rundir: Path, workers: int) -> dict:
+    """{corner: {"corner", "vdd", "slew_ns", "leak_pw": leakage_deck(), "charge": {pin:
+    charge_deck() with internal_energies()}, "bounds": {trial: (pass, fail)}}}, each corner at
+    its slew (slews[corner], ns), the pieces run in `workers` processes (each ngspice run
+    single-threaded)."""
+    from concurrent.futures import ProcessPoolExecutor
+    todo = tasks(corners, netlist, ports, slews, rundir)
+    with ProcessPoolExecutor(workers) as ex:
+        done = list(ex.map(task, todo))
+    out = {c: {"corner": c, "vdd": CORNERS[c].vdd, "slew_ns": slews[c], "charge": {}, "bounds": {}}
+           for c in corners}
+    for (kind, what, c, *_), r in zip(todo, done):
+        if kind == "charge":
+            out[c]["charge"][what] = r
+        elif kind == "leakage":
+            out[c]["leak_pw"] = r
+        else:
+            out[c]["bounds"].update(r)
+    for m in out.values():
+        for pin, charge in m["charge"].items():
+            charge.update(internal_energies(charge, m["leak_pw"], pin))
+    return out
+
+
+def report(m: dict, lib_text: str | None = None) -> str:
+    """Every measured value of one corner, per state, and the Liberty values they give (beside
+    the Liberty's own, if given)."""
+    ff = lambda v: f"{v * 1e3:8.3f}"
+    out = [f"== {CELL} at {m['corner']} ({m['vdd']} V), slew {m['slew_ns']} ns (ramp {ramp_ps(m['slew_ns']):.1f} ps)"]
     for pin in INPUTS:
         c = m["charge"][pin]
-        out.append(f"-- pin {pin}: capacitance fF (rise / fall) and cell-VDD energy fJ less leakage")
+        out.append(f"-- pin {pin}, per state before the edge: capacitance fF rise / fall"
+                   + ("" if pin == "CLK" else ", cell-VDD energy less leakage fJ rise / fall"))
         for s in c["rise_cap"]:
-            line = f"   {s:<22} cap {c['rise_cap'][s] * 1e3:8.3f} / {c['fall_cap'].get(s, math.nan) * 1e3:8.3f}"
+            line = f"   {s:<16} {ff(c['rise_cap'][s])} / {ff(c['fall_cap'][s])}"
             if pin != "CLK":
-                line += f"   energy {c['rise_energy'][s] * 1e3:8.3f} / {c['fall_energy'][s] * 1e3:8.3f}"
+                line += f"   {ff(c['rise_energy'][s])} / {ff(c['fall_energy'][s])}"
             out.append(line)
         if pin == "CLK":
-            out.append("   fall capacitance states: " + ", ".join(
-                f"{s} {v * 1e3:.3f}" for s, v in c["fall_cap"].items()))
-            out.append("-- CLK internal power fJ (rise / fall), quiet states")
-            for s in c["rise_power"]:
-                out.append(f"   {s:<22} {c['rise_power'][s] * 1e3:8.3f} / {c['fall_power'][s] * 1e3:8.3f}")
-    if "bounds" in m:
-        out.append("-- pass/fail boundaries, ps (pass end, fail end)")
-        for k, (p, f) in m["bounds"].items():
-            out.append(f"   {k:<10} {p:9.2f} {f:9.2f}")
-    out.append("-- Liberty values (pF, ns, pJ)")
+            out.append("-- CLK internal power fJ rise / fall per state (rise: quiet states only)")
+            out += [f"   {s:<16} {ff(c['rise_power'][s]) if s in c['rise_power'] else '       -'} / "
+                    f"{ff(c['fall_power'][s])}" for s in c["fall_power"]]
+    out.append("-- pass/fail boundaries ps: pass end, fail end (rise/fall: tau of D's change; high/low: width)")
+    out += [f"   {k:<8} {p:8.1f} {f:8.1f}" for k, (p, f) in m["bounds"].items()]
+    leak = m["leak_pw"]
+    out.append("-- leakage pW (VDD power at the operating point)" + ("   | Liberty leakage_power" if lib_text else ""))
+    for s in sorted(leak):
+        line = f"   {s:<22} {leak[s]:10.1f}"
+        if lib_text:
+            try:
+                line += f"   | {_leakage(lib_text, s):10.1f}"
+            except (KeyError, ValueError) as e:
+                line += f"   ({e})"
+        out.append(line)
+    out.append("-- Liberty entries (pF, ns, pJ): bench" + ("   | Liberty" if lib_text else ""))
     for k, v in entries(m).items():
-        out.append(f"   {' / '.join(k):<52} {v if isinstance(v, tuple) else f'{v:.6g}'}")
+        line = f"   {' '.join(k):<44} {_fmt(v):<24}"
+        if lib_text:
+            try:
+                line += f" | {_fmt(liberty_value(lib_text, k, m['slew_ns']))}"
+            except (KeyError, ValueError) as e:
+                line += f" | ({e})"
+        out.append(line)
     return "\n".join(out)
 
 
+def _fmt(v) -> str:
+    return f"({v[0]:.6g}, {v[1]:.6g})" if isinstance(v, tuple) else f"{v:.6g}"
+
+
+def _leakage(lib_text: str, state: str) -> float:
+    """The cell's leakage_power value for `state` (a 'when' product)."""
+    cb = L.cell_block(lib_text, CELL)
+    own = L._own(cb)
+    for gm in re.finditer(r"\bleakage_power\s*\(\s*\)", own):
+        g = L._block(cb, gm.end())[0]
+        if when_terms(L.group_attr(g, "when") or "") == when_terms(state):
+            return float(L.group_attr(g, "value"))
+    raise KeyError(f"no leakage_power when {state}")
+
+
 def main(argv=None):
-    """python tests/ff_libcheck.py [GDS] [RUNDIR]: every value at tt and ss, and at ff, printed."""
-    from concurrent.futures import ProcessPoolExecutor
+    """python tests/ff_libcheck.py [GDS] [RUNDIR]: every value at tt, ss and ff beside the
+    committed Liberty's, printed (run it under taskset: one process per core it may use)."""
     import os
+    import time
     argv = sys.argv[1:] if argv is None else argv
     root = Path(__file__).resolve().parents[1]
     gds = Path(argv[0]) if argv else root / "build" / "cells" / f"{CELL}.gds"
     rundir = Path(argv[1]) if len(argv) > 1 else root / "build" / "ff_libcheck"
     netlist, ports = extracted(gds, rundir / "pex")
-    slew = constraint_slew_ns((root / "views" / f"{CORNERS['tt'].lib_name}.lib").read_text())
     corners = ("tt", "ss", "ff")
-    tasks = [(k, w, c, netlist, ports, slew, str(rundir)) for c in corners
-             for k, w in [("bounds", None)] + [("charge", p) for p in INPUTS]]
-    with ProcessPoolExecutor(len(os.sched_getaffinity(0))) as ex:
-        res = list(ex.map(task, tasks))
-    for c in corners:
-        m = {"corner": c, "vdd": CORNERS[c].vdd, "slew_ns": slew, "charge": {}}
-        for t, r in zip(tasks, res):
-            if t[2] == c:
-                if t[0] == "charge":
-                    m["charge"][t[1]] = r
-                else:
-                    m["bounds"] = r
-        print(report(m))
-        (rundir / f"{c}.json").write_text(json.dumps(
-            {**m, "bounds": {k: list(v) for k, v in m["bounds"].items()}}, indent=1))
+    libs = {c: (root / "views" / f"{CORNERS[c].lib_name}.lib").read_text() for c in corners}
+    slews = {c: constraint_slew_ns(libs[c]) for c in corners}
+    t0 = time.time()
+    res = measure_all(corners, netlist, ports, slews, rundir, len(os.sched_getaffinity(0)))
+    for c, m in res.items():
+        print(report(m, libs[c]))
+        for kind in KINDS:
+            bad = compare(entries(m), libs[c], kind, slews[c])
+            print(f"   {kind}: {'agrees' if not bad else f'{len(bad)} disagreement(s)'}")
+        (rundir / f"{c}.json").write_text(json.dumps(m, indent=1))
+    print(f"({time.time() - t0:.0f} s)")
 
 
 if __name__ == "__main__":

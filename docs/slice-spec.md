@@ -192,8 +192,12 @@ stage) measured 11.9 / 36.9 / 69.6 fF, 8.2 fF per slice; there the N = 8 column 
 at the claimed rates but its eye was 0.02 UI at tt and 0.38 UI at ss, because the CGCPEFF's pulse
 window opens only when CLK is high enough for MN2 to pass it, and a slow CLK edge shortens it. The
 clock-entry slice therefore has a second row, `nutile_clkdrv_20` (drive 20), which takes CLKE
-from the clock entry and drives CLK: into `CLK_LOAD` its edges are 10-90 % 132 / 115 ps (tt) and
-204 / 185 ps (ss) after extraction (reports/cml.md; `CLK_EDGE_MAX` = 250 ps, a CI test).
+from the clock entry and drives CLK: into `CLK_LOAD` (322 fF since `CLK_PIN_C` is the flip-flop's
+largest CLK charge over its states, 31 fF) its edges are 10-90 % 149.0 / 124.2 ps (tt) and
+230.8 / 201.1 ps (ss) after extraction (reports/cml.md, `make cml-report` at a2c6a9d;
+`CLK_EDGE_MAX` = 250 ps, a CI test on the extraction). On the schematic the ss rise is 255.0 ps,
+past 250 ps; the limit is judged after extraction only. With the 266 fF of 24 fF pins they were
+129.1 / 111.1 ps (tt) and 200.1 / 178.1 ps (ss).
 
 The N = 8 column, extracted, at the slice's claimed rates (reports/column.md, `make column-report`,
 1016 bits, clock phase `CLK_PHASE`): 1.25 Gb/s tt, 0 errors, eye 0.46 UI; 1 Gb/s ss, 0 errors,
