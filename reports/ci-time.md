@@ -1,6 +1,11 @@
 # CI time
 
-Latest: clean clone at d53ec79 (charseq's leakage states from nutile.bench.sleep; a figure
+Latest: clean clone at fd383db (sg13g2_dfrbp_1 in every static state beside the flip-flop's sleep
+in reports/cgcpeff.md, by the static-state bench; its checks), `git clone . $T && cd $T && time
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, characterisation and CML benches on six other cores:
+739 passed, 0 skipped in 32m56s of pytest, 33m19.5s wall (budget 60 minutes); `ci: 1999 s`.
+
+Before it: clean clone at d53ec79 (charseq's leakage states from nutile.bench.sleep; a figure
 reports/cgcpeff.md writes FAILED is a row of `nutile targets`; reports/block.md made again),
 `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, `make railvia` on
 six other cores for its first two minutes: 707 passed, 0 skipped in 31m38s of pytest, 32m01.8s wall
