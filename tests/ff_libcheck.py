@@ -31,10 +31,10 @@ What it measures, per corner, at one input slew (the CONSTRAINT_1x1 index of the
       still captures D != Q, and the shortest low time before a rising edge that still
       captures D != Q, each for Q going 0 -> 1 and 1 -> 0.
 
-Pass/fail boundaries are bisected by count: BRACKET_PS wide, STEPS halvings (1 ps), every
-boundary of a corner in the same decks (one instance per boundary, each with its own sources);
-the first deck checks both ends of every bracket (the pass end must pass, the fail end fail, else
-SimError). Q is read twice, READ_PS and READ_PS + RECHECK_PS after the measured event, and
+Pass/fail boundaries are bisected by count: STEPS halvings of a bracket (BRACKETS) to 1 ps, the
+boundaries of a group (GROUPS) in the same decks (one instance per boundary, each with its own
+sources); the first two decks check the ends of every bracket (the pass end must pass, the fail
+end fail, else SimError). Q is read twice, READ_PS and READ_PS + RECHECK_PS after the measured event, and
 compared with VDD/2: readings on opposite sides raise (not settled), and so does a history that
 did not store the Q it was meant to.
 
@@ -73,15 +73,21 @@ LEAK_SETTLED = 0.01
 
 # history every instance goes through: CLK rises at INIT_PS with ENABLE = 0 and D = the Q to
 # store (captured), falls HIGH_PS later unless the state wants it high; the other inputs take
-# their state at SET_PS; the measured event comes after MEASURE_PS (time enough at ss)
+# their state at SET_PS; the measured event comes MEASURE_GAP_PS after their ramp (at ss the
+# enhanced pulse after a captured 1 lasts ~1.7 ns from the rise: docs/cgcpeff.md)
 INIT_PS = 200.0
-HIGH_PS = 3000.0
-SET_PS = 4000.0
-MEASURE_GAP_PS = 2500.0     # from the end of the history's last ramp to the measured event
-HOLD_PS = 5000.0            # a state is held this long after a measured edge (charge and leakage windows)
+HIGH_PS = 2000.0
+SET_PS = 3000.0
+MEASURE_GAP_PS = 1500.0
+CLK_HALF_PS = 4500.0        # CLK deck: rise to fall and fall to the next rise
+HOLD_PS = 3500.0            # D and ENABLE decks: a state held this long after each measured edge
+GAP_PS = 250.0              # a D change in the CLK deck comes this long after the rise's charge window
 
-BRACKET_PS = 4096.0         # bisection bracket width; tau in [-2048, 2048], pulse widths in [0, 4096]
-STEPS = 12                  # halvings: 4096 ps / 2**12 = 1 ps
+# bisection brackets (pass end, fail end), ps: tau of D's change from CLK's 50 % crossing, and
+# the pulse width; STEPS halvings of their 2048 ps: 1 ps
+BRACKETS = {"capture": (-512.0, 1536.0), "pulse": (2048.0, 0.0)}
+STEPS = 11
+RESOLUTION_PS = 1.0
 READ_PS = 3000.0            # Q read this long after the latest event a trial may hold
 RECHECK_PS = 1000.0
 
@@ -261,14 +267,15 @@ def charge_deck(pin: str, corner: str, netlist: str, ports, slew_ns: float, rund
         # high phase, CLK falls at tf (state before: e, d2, q2), the fall window ends at tn where
         # the next rise would start. The quiet states (e = 1 or d = q) keep d2 = d, so both
         # windows of one instance belong to the same state.
-        tf, tn = t1 + HOLD_PS + 1000.0, t1 + 2 * (HOLD_PS + 1000.0)
+        tf, tn = t1 + CLK_HALF_PS, t1 + 2 * CLK_HALF_PS
+        t_d2 = t1 + ramp + SETTLE_PS + GAP_PS           # after the rise's charge window
         for k, (e, d, q) in enumerate(itertools.product((0, 1), repeat=3)):
             q2 = q if e else d
             d2 = d if (e or d == q) else q
             clk, dd, en = history(q, clk_high=False, set_d=d, set_en=e)
             clk += [(t1, 1), (tf, 0)]
             if d2 != d:
-                dd.append((t1 + HOLD_PS / 2, d2))
+                dd.append((t_d2, d2))
             body += instance(k, ports, Stimulus((0, clk), (q, dd), (0, en)), vdd, ramp)
             quiet = e == 1 or d == q
             # a falling CLK edge changes no output in any state: every fall window is quiet
@@ -349,7 +356,7 @@ def leakage_deck(corner: str, netlist: str, ports, rundir: Path) -> dict:
                  f".meas tran qn{k} FIND v(qn{k}) AT={LEAK_RUN_PS:g}p"]
         states.append((k, state_name(ENABLE=e, CLK=c, D=d, Q=q), q))
     r = run(deck(f"{CELL} leakage per state, {corner}", corner, netlist, body + meas, LEAK_RUN_PS,
-                 CHARGE_TRAN), Path(rundir), f"leakage_{corner}")
+                 CAPTURE_TRAN), Path(rundir), f"leakage_{corner}")
     bad = [f"{s}: Q {r[f'q{k}']:.3f} V, QN {r[f'qn{k}']:.3f} V, stored Q = {q}" for k, s, q in states
            if q_reading(r, f"q{k}", vdd) != q or q_reading(r, f"qn{k}", vdd) != 1 - q]
     bad += [f"{s}: VDD current {r[f'la{k}']:.4e} A then {r[f'lb{k}']:.4e} A, not settled" for k, s, _ in states
@@ -391,24 +398,26 @@ class Trial:
 
 def capture_trials(ramp: float) -> list[Trial]:
     """D changes to `new` at tau (ps) from CLK's 50 % crossing, Q stored before, D = 1 - new before
-    the change: pass = the new value captured. tau = -2048 must pass, +2048 fail."""
-    half = BRACKET_PS / 2
-    t50 = SET_PS + ramp + MEASURE_GAP_PS + half + ramp / 2     # the measured CLK edge's 50 % point
+    the change: pass = the new value captured. BRACKETS["capture"]: the early end must pass,
+    the late one fail."""
+    early, late = BRACKETS["capture"]
+    t50 = SET_PS + ramp + MEASURE_GAP_PS - early + ramp / 2     # the measured CLK edge's 50 % point
     out = []
     for new, q in itertools.product((1, 0), (0, 1)):
         def stim(tau, new=new, q=q):
             clk, dd, en = history(q, clk_high=False, set_d=1 - new)
             return Stimulus((0, clk + [(t50 - ramp / 2, 1)]), (q, dd + [(t50 + tau - ramp / 2, new)]), (0, en))
-        out.append(Trial(f"{'rise' if new else 'fall'}_q{q}", stim, q, t50 - half - ramp, new,
-                         t50 + half + ramp, -half, half))
+        out.append(Trial(f"{'rise' if new else 'fall'}_q{q}", stim, q, t50 + early - ramp, new,
+                         t50 + late + ramp, early, late))
     return out
 
 
 def pulse_trials(ramp: float) -> list[Trial]:
     """Minimum pulse width: Q stored, D = 1 - Q set before the measured pulse; pass = captured.
     high: CLK (low) rises and falls w later (50 %-50 %); low: CLK (high since the history's
-    capture) falls and rises w later. w = BRACKET_PS must pass, w = 0 fail."""
+    capture) falls and rises w later. BRACKETS["pulse"]: the long end must pass, 0 fail."""
     t0 = SET_PS + ramp + MEASURE_GAP_PS      # start of the measured pulse's first ramp
+    longest, shortest = BRACKETS["pulse"]
     out = []
     for high, q in itertools.product((True, False), (0, 1)):
         def stim(w, high=high, q=q):
@@ -416,7 +425,7 @@ def pulse_trials(ramp: float) -> list[Trial]:
             clk += [(t0, 1), (t0 + w, 0)] if high else [(t0, 0), (t0 + w, 1)]
             return Stimulus((0, clk), (q, dd), (0, en))
         out.append(Trial(f"{'high' if high else 'low'}_q{q}", stim, q, t0 - 100, 1 - q,
-                         t0 + BRACKET_PS + ramp, BRACKET_PS, 0.0))
+                         t0 + longest + ramp, longest, shortest))
     return out
 
 
@@ -449,7 +458,10 @@ def run_trials(corner: str, netlist: str, ports, ramp: float, cases, rundir: Pat
 def bisect(trials: list[Trial], runner: Callable[[list, str], list[bool]], steps: int = STEPS) -> dict:
     """{trial name: (pass x, fail x)} after `steps` halvings of every trial's bracket, every trial in
     the same runs. The first two runs check the ends: a pass end that fails or a fail end that
-    passes raises."""
+    passes raises, and so does a bracket that `steps` halvings leave wider than RESOLUTION_PS."""
+    wide = [t.name for t in trials if abs(t.pass_end - t.fail_end) / 2 ** steps > RESOLUTION_PS]
+    if wide:
+        raise ValueError(f"{steps} halvings leave the bracket of {', '.join(wide)} wider than {RESOLUTION_PS} ps")
     # the ends in two runs, not one deck of twice the instances: CPU time grows faster than the
     # instance count
     ok_pass = runner([(t, t.pass_end) for t in trials], "pass_ends")

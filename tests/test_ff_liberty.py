@@ -304,12 +304,12 @@ def test_a_worst_of_no_states_raises():
 
 # ---------------------------------------------------------------------------- bisection, stimulus
 
-def _trials(*names):
-    return [B.Trial(n, None, 0, 0.0, 1, 0.0, -2048.0, 2048.0) for n in names]
+def _trials(*names, bracket=(-512.0, 1536.0)):
+    return [B.Trial(n, None, 0, 0.0, 1, 0.0, *bracket) for n in names]
 
 
 def test_bisection_lands_within_one_ps_in_its_count_of_runs():
-    for th in (-2047.3, -700.0, 0.5, 344.4, 2047.9):
+    for th in (-511.3, -100.0, 0.5, 344.4, 1535.9):
         runs = []
 
         def runner(cases, tag):
@@ -318,6 +318,11 @@ def test_bisection_lands_within_one_ps_in_its_count_of_runs():
         (p, f), = B.bisect(_trials("x"), runner).values()
         assert p <= th < f and f - p == pytest.approx(1.0)
         assert len(runs) == 2 + B.STEPS
+
+
+def test_bisection_refuses_a_bracket_its_steps_leave_wider_than_a_ps():
+    with pytest.raises(ValueError, match="wider than"):
+        B.bisect(_trials("x", bracket=(-2048.0, 2048.0)), lambda cases, tag: [x < 0 for _, x in cases])
 
 
 def test_bisection_refuses_ends_that_do_not_fail_and_pass():

@@ -8,13 +8,14 @@ tt/ss/ff), from scratch (new work folder, no cached run), on two cores:
 | run | code | wall | CPU in ngspice | ngspice runs |
 |---|---|---|---|---|
 | `taskset -c 6,7`, `-j 2`, other jobs on the other cores | d3de8d4 (before) | 38m21s | 4434 s (every run simulated twice) | 594 |
-| `taskset -c 0,1 python -m nutile.bench.char ... -j 2`, nothing else running | daed3ae (after) | 7m12s | 839 s | 426 |
+| the same command, nothing else running | daed3ae (after) | 7m12s | 839 s | 426 |
+| `taskset -c 0,1 python -m nutile.bench.char ... -j 2`, CML and column benches on six other cores | 0a57172 (the flip-flop's pin edges in every state, D's constraints over both stored Q, min_pulse_width) | 9m06s | (not recorded) | 561 (cached decks) |
 | the same, `taskset -c 2-7`, `-j 6` | daed3ae | 2m58s | | 426 |
 
 Both regenerations of daed3ae (2 and 6 processes, different work folders) give byte-identical
-files. Inside `.ci/run` on a clean clone of e61256e (`taskset -c 0,1`) the regeneration fixture took
+files; so do those of 0a57172 (3 processes in build/char, 2 processes in a new folder). Inside `.ci/run` on a clean clone of e61256e (`taskset -c 0,1`) the regeneration fixture took
 441 s. Inside `.ci/run` the old regeneration took 1249 s (a figure from an earlier run whose command was not recorded) to 2007 s (reports/ci-time.md, an earlier session); neither was measured in this session. The aim of 5
-minutes on two cores is not reached: 7m12s (see "What is left"; a row of `nutile targets`).
+minutes on two cores is not reached: 9m06s at 0a57172 (7m12s at daed3ae, before the flip-flop's new entries) (see "What is left"; a row of `nutile targets`).
 
 `make bench-char` (`python -m nutile.bench.charstats`) regenerates from scratch with every run's
 statistics recorded and prints the table below.
