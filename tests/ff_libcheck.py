@@ -2,7 +2,10 @@
 tests (tests/test_ff_liberty.py): decks of its own on the Magic extraction, none of the
 characterisation's code (nutile.bench.char*, nutile.bench.ff).
 
-What it measures, per corner, at one input slew (the CONSTRAINT_1x1 index of the Liberty):
+Every instance of a transient deck first stores its Q by a clocked capture (history(): CLK rises
+with ENABLE = 0 and D = Q), then sets the other inputs to the state, then the measured event
+follows. What is measured per corner, at one input slew (the CONSTRAINT_1x1 index of the
+Liberty):
 
   pin capacitance (CLK, D, ENABLE): the charge the pin's source delivers on a rising edge (takes
       back on a falling one) from the start of its ramp until SETTLE_PS after the ramp, / VDD, in
@@ -16,10 +19,10 @@ What it measures, per corner, at one input slew (the CONSTRAINT_1x1 index of the
       states' fall energy is measured too and printed, not compared).
   D and ENABLE internal power: per state, the cell-VDD energy of one input edge over the
       capacitance window, less the leakage of the state it settles to over that window.
-  leakage (for the above): the VDD power at the DC operating point of each of the 16 states, the
-      storage nodes started towards the state. (A window's own late current is no leakage: 5 ns
-      after a D edge some states still drew -5 nW at tt, against +0.8 nW at their operating
-      point; nodes behind off devices settle over microseconds.)
+  leakage (for the above): the VDD power in each of the 16 static states, from the operating
+      point with the storage nodes held at the stored value. (A window's own late current is no
+      leakage: 5 ns after a D edge some states still drew -5 nW at tt, against +0.8 nW at their
+      operating point; nodes behind off devices settle over microseconds.)
   D against CLK: D changes (rises or falls) at an offset tau from CLK's 50 % crossing, with a
       stored Q of 0 and of 1 and D at the other value before the change. A D change early
       enough is captured, one late enough is not: the one boundary gives both constraints, the
@@ -29,21 +32,32 @@ What it measures, per corner, at one input slew (the CONSTRAINT_1x1 index of the
       each, which need not be the same stored Q.)
   CLK minimum pulse width: the shortest CLK high time (50 %-50 %) of a pulse whose rising edge
       still captures D != Q, and the shortest low time before a rising edge that still
-      captures D != Q, each for Q going 0 -> 1 and 1 -> 0.
+      captures D != Q, each for Q going 0 -> 1 and 1 -> 0, at every CLK slew of the Liberty's
+      min_pulse_width table (mpw_slews_ns()). A pulse shorter than the ramp is a triangle
+      (levels()): the bisection is not held to the ramp's length. The Liberty's figure does not
+      go below the ramp (a pulse that never reaches the rail is not characterised, as in the
+      kit's flip-flop, whose figures at slow slews are its ramps): full_swing() applies that to
+      the bench's width before the two are compared, so at a slow slew where a triangle still
+      captures both give the ramp, and at the fastest slew the cell's own figure is compared.
 
 Pass/fail boundaries are bisected by count: STEPS halvings of a bracket (BRACKETS) to 1 ps, the
 boundaries of a group (GROUPS) in the same decks (one instance per boundary, each with its own
 sources); the first two decks check the ends of every bracket (the pass end must pass, the fail
-end fail, else SimError). Q is read twice, READ_PS and READ_PS + RECHECK_PS after the measured event, and
-compared with VDD/2: readings on opposite sides raise (not settled), and so does a history that
-did not store the Q it was meant to.
+end fail, else SimError). Q is read twice, READ_PS and READ_PS + RECHECK_PS after the latest
+event, and compared with VDD/2: readings on opposite sides raise (not settled), and so does a
+history that did not store the Q it was meant to.
 
 Ramps are linear 0-100 % over slew / 0.6 (a Liberty slew is 20-80 %). Every run goes through
 nutile.bench.ngspice.run (one thread); a failed run or a missing measurement raises there.
+entries() turns the per-state results into Liberty values (the only place a worst-of, range or
+mean is taken); liberty_value() reads the same entries from a Liberty text and compare() puts
+the two side by side (TOLERANCE).
+
+`python tests/ff_libcheck.py [GDS] [RUNDIR]` prints every value at tt, ss and ff beside the
+committed Liberty's.
 """
 import itertools
 import json
-import math
 import re
 import sys
 from dataclasses import dataclass
@@ -146,6 +160,20 @@ def constraint_slew_ns(lib_text: str) -> float:
 
 def ramp_ps(slew_ns: float) -> float:
     return slew_ns * 1000.0 / SLEW_SHARE
+
+
+def mpw_slews_ns(lib_text: str) -> list[float]:
+    """The CLK slews (ns) of the flip-flop's min_pulse_width table (index_1 of its high pulse)."""
+    tables = L.group_tables(_timing_group(lib_text, "CLK", "min_pulse_width"), "rise_constraint",
+                            f"{CELL}/CLK min_pulse_width")
+    if len(tables) != 1:
+        raise KeyError(f"{CELL}/CLK min_pulse_width: {len(tables)} rise_constraint tables, one expected")
+    return [float(x) for x in tables[0][1][0]]
+
+
+def full_swing(width_ns: float, slew_ns: float) -> float:
+    """A minimum pulse width as the Liberty states it: no shorter than the ramp at that slew."""
+    return max(width_ns, ramp_ps(slew_ns) / 1000.0)
 
 
 # ---------------------------------------------------------------------------- stimulus and decks
@@ -536,7 +564,7 @@ def entries(m: dict) -> dict:
     for pin in INPUTS:
         c = m["charge"][pin]
         rise, fall = worst(c["rise_cap"].values()), worst(c["fall_cap"].values())
-        out[("capacitance", pin, "capacitance")] = max(rise, fall)
+        out[("capacitance", pin, "capacitance")] = worst((rise, fall))
         out[("capacitance", pin, "rise_capacitance")] = rise
         out[("capacitance", pin, "fall_capacitance")] = fall
         out[("capacitance", pin, "rise_capacitance_range")] = span(c["rise_cap"].values())
@@ -545,8 +573,9 @@ def entries(m: dict) -> dict:
         setup, hold = setup_hold(m["bounds"], edge)
         out[("setup_hold", "setup_rising", edge)] = setup
         out[("setup_hold", "hold_rising", edge)] = hold
-    for level, edge in (("high", "rise"), ("low", "fall")):
-        out[("min_pulse_width", edge)] = pulse_width(m["bounds"], level)
+    for slew, bounds in m["pulse"].items():
+        for level, edge in (("high", "rise"), ("low", "fall")):
+            out[("min_pulse_width", edge, slew)] = full_swing(pulse_width(bounds, level), slew)
     c = m["charge"]["CLK"]
     for state in c["rise_power"]:           # the states in which neither CLK edge changes an output
         out[("clk_internal_power", state, "rise")] = c["rise_power"][state]
@@ -627,8 +656,9 @@ def liberty_value(text: str, key: tuple, slew_ns: float):
         return _one_point(_timing_group(text, "D", timing_type), f"{edge}_constraint",
                           f"{CELL}/D {timing_type}", slew_ns)
     if kind == "min_pulse_width":
-        return _one_point(_timing_group(text, "CLK", "min_pulse_width"), f"{key[1]}_constraint",
-                          f"{CELL}/CLK min_pulse_width", slew_ns)
+        _, edge, slew = key
+        return _one_point(_timing_group(text, "CLK", "min_pulse_width"), f"{edge}_constraint",
+                          f"{CELL}/CLK min_pulse_width", slew)
     if kind == "clk_internal_power":
         _, state, edge = key
         return _one_point(_power_group(text, "CLK", state), f"{edge}_power",
@@ -647,7 +677,7 @@ def compare(bench: dict, text: str, kind: str, slew_ns: float) -> list[str]:
     if not keys:
         return [f"{kind}: the bench has no entries"]
     for key in keys:
-        name = " ".join(key[1:])
+        name = " ".join(map(str, key[1:]))
         try:
             lib = liberty_value(text, key, slew_ns)
         except (KeyError, ValueError) as e:
@@ -668,11 +698,13 @@ GROUPS = {"capture": ("rise_q0", "rise_q1", "fall_q0", "fall_q1"),
           "pulse": ("high_q0", "high_q1", "low_q0", "low_q1")}
 
 
-def tasks(corners, netlist: str, ports, slews: dict, rundir: Path) -> list[tuple]:
-    """The independent pieces of every corner's measurement (at its slew, ns), for task()."""
+def tasks(corners, netlist: str, ports, slews: dict, rundir: Path, mpw_slews: dict) -> list[tuple]:
+    """The independent pieces of every corner's measurement, for task(): the capture boundaries,
+    charges and leakage at the corner's slew (slews[c], ns), the pulse boundaries at each of
+    mpw_slews[c]."""
     return [(kind, what, c, netlist, ports, slews[c], str(rundir)) for c in corners
-            for kind, what in [("bounds", g) for g in GROUPS] + [("charge", p) for p in INPUTS]
-            + [("leakage", None)]]
+            for kind, what in [("bounds", "capture")] + [("charge", p) for p in INPUTS] + [("leakage", None)]] + \
+        [("bounds", "pulse", c, netlist, ports, s, str(rundir)) for c in corners for s in mpw_slews[c]]
 
 
 def task(args):
@@ -684,25 +716,28 @@ def task(args):
         return leakage_deck(corner, netlist, ports, rundir / "leakage")
     if kind == "charge":
         return charge_deck(what, corner, netlist, ports, slew_ns, rundir / f"charge_{what}")
-    return boundaries(corner, netlist, ports, slew_ns, rundir / f"trials_{what}", GROUPS[what])
+    return boundaries(corner, netlist, ports, slew_ns, rundir / f"trials_{what}_{slew_ns:g}", GROUPS[what])
 
 
-def measure_all(corners, netlist: str, ports, slews: dict, rundir: Path, workers: int) -> dict:
+def measure_all(corners, netlist: str, ports, slews: dict, rundir: Path, workers: int, mpw_slews: dict) -> dict:
     """{corner: {"corner", "vdd", "slew_ns", "leak_pw": leakage_deck(), "charge": {pin:
-    charge_deck() with internal_energies()}, "bounds": {trial: (pass, fail)}}}, each corner at
-    its slew (slews[corner], ns), the pieces run in `workers` processes (each ngspice run
+    charge_deck() with internal_energies()}, "bounds": {capture trial: (pass, fail)}, "pulse":
+    {CLK slew: {pulse trial: (pass, fail)}}}}, each corner at its slew (slews[corner], ns) and the
+    pulses at mpw_slews[corner], the pieces run in `workers` processes (each ngspice run
     single-threaded)."""
     from concurrent.futures import ProcessPoolExecutor
-    todo = tasks(corners, netlist, ports, slews, rundir)
+    todo = tasks(corners, netlist, ports, slews, rundir, mpw_slews)
     with ProcessPoolExecutor(workers) as ex:
         done = list(ex.map(task, todo))
-    out = {c: {"corner": c, "vdd": CORNERS[c].vdd, "slew_ns": slews[c], "charge": {}, "bounds": {}}
+    out = {c: {"corner": c, "vdd": CORNERS[c].vdd, "slew_ns": slews[c], "charge": {}, "bounds": {}, "pulse": {}}
            for c in corners}
-    for (kind, what, c, *_), r in zip(todo, done):
+    for (kind, what, c, _n, _p, slew, _r), r in zip(todo, done):
         if kind == "charge":
             out[c]["charge"][what] = r
         elif kind == "leakage":
             out[c]["leak_pw"] = r
+        elif what == "pulse":
+            out[c]["pulse"][slew] = r
         else:
             out[c]["bounds"].update(r)
     for m in out.values():
@@ -731,6 +766,9 @@ def report(m: dict, lib_text: str | None = None) -> str:
                     f"{ff(c['fall_power'][s])}" for s in c["fall_power"]]
     out.append("-- pass/fail boundaries ps: pass end, fail end (rise/fall: tau of D's change; high/low: width)")
     out += [f"   {k:<8} {p:8.1f} {f:8.1f}" for k, (p, f) in m["bounds"].items()]
+    for slew, b in m["pulse"].items():
+        out.append(f"   CLK slew {slew} ns (ramp {ramp_ps(slew):.1f} ps):")
+        out += [f"   {k:<8} {p:8.1f} {f:8.1f}" for k, (p, f) in b.items()]
     leak = m["leak_pw"]
     out.append("-- leakage pW (VDD power at the operating point)" + ("   | Liberty leakage_power" if lib_text else ""))
     for s in sorted(leak):
@@ -743,7 +781,7 @@ def report(m: dict, lib_text: str | None = None) -> str:
         out.append(line)
     out.append("-- Liberty entries (pF, ns, pJ): bench" + ("   | Liberty" if lib_text else ""))
     for k, v in entries(m).items():
-        line = f"   {' '.join(k):<44} {_fmt(v):<24}"
+        line = f"   {' '.join(map(str, k)):<44} {_fmt(v):<24}"
         if lib_text:
             try:
                 line += f" | {_fmt(liberty_value(lib_text, k, m['slew_ns']))}"
@@ -781,8 +819,9 @@ def main(argv=None):
     corners = ("tt", "ss", "ff")
     libs = {c: (root / "views" / f"{CORNERS[c].lib_name}.lib").read_text() for c in corners}
     slews = {c: constraint_slew_ns(libs[c]) for c in corners}
+    mpw = {c: mpw_slews_ns(libs[c]) for c in corners}
     t0 = time.time()
-    res = measure_all(corners, netlist, ports, slews, rundir, len(os.sched_getaffinity(0)))
+    res = measure_all(corners, netlist, ports, slews, rundir, len(os.sched_getaffinity(0)), mpw)
     for c, m in res.items():
         print(report(m, libs[c]))
         for kind in KINDS:

@@ -4,7 +4,8 @@ its own on the Magic extraction of nutile_cgcpeff_1, none of the characterisatio
 - per entry kind, at typ, slow and fast: every value of the committed Liberty within 10 % of the
   bench's (pin capacitance with its rise/fall ranges; D setup/hold rising; CLK min_pulse_width;
   CLK internal_power per quiet state; D and ENABLE internal_power), at the slew of the
-  Liberty's CONSTRAINT_1x1 template;
+  Liberty's CONSTRAINT_1x1 template, the min_pulse_width at each CLK slew of its table (the
+  bench's width no shorter than the ramp there, as the Liberty states it);
 - planted on copies of the Liberty text (never the file): hold rise and fall exchanged, the CLK
   capacitance divided by ten, the CLK internal_power groups dropped, the min pulse width halved:
   each fails its own entry kind's comparison and changes no other. Planted on the committed text
@@ -13,6 +14,7 @@ its own on the Magic extraction of nutile_cgcpeff_1, none of the characterisatio
   text holds);
 - every worst-of the bench takes (over the stored Q, the direction of Q, a pin's states), the
   range and the mean, on unequal inputs in both orders: taking the least for the largest fails;
+  the ramp as the least pulse width, with the width on either side of it;
 - the bisection lands within 1 ps of a known boundary in its fixed number of runs and refuses a
   bracket whose ends do not fail and pass; a short pulse keeps its 50 %-50 % width.
 
@@ -43,7 +45,8 @@ def bench(cells_dir, tmp_path_factory):
     work = tmp_path_factory.mktemp("ff_libcheck")
     netlist, ports = B.extracted(cells_dir / f"{B.CELL}.gds", work / "pex")
     slews = {c: B.constraint_slew_ns(lib_text(c)) for c in CORNERS_RUN}
-    res = B.measure_all(CORNERS_RUN, netlist, ports, slews, work, jobs())
+    mpw = {c: B.mpw_slews_ns(lib_text(c)) for c in CORNERS_RUN}
+    res = B.measure_all(CORNERS_RUN, netlist, ports, slews, work, jobs(), mpw)
     return {c: {"m": m, "entries": B.entries(m), "slew": slews[c]} for c, m in res.items()}
 
 
@@ -192,6 +195,11 @@ def bench_written(text, entries, slew):
         idx = f'index_1 ("{num(slew)}"); ' + (f'index_2 ("{num(slew)}"); ' if two_d else "")
         return f'{kind} (T) {{ {idx}values ("{num(value)}"); }}'
 
+    def mpw(edge):
+        pts = sorted((k[2], v) for k, v in entries.items() if k[:2] == ("min_pulse_width", edge))
+        return (f'{edge}_constraint (T) {{ index_1 ("{", ".join(num(x) for x, _ in pts)}"); '
+                f'values ("{", ".join(num(v) for _, v in pts)}"); }}')
+
     def caps(pin):
         g = lambda a: entries[("capacitance", pin, a)]
         return [f"capacitance : {num(g('capacitance'))};", f"rise_capacitance : {num(g('rise_capacitance'))};",
@@ -206,8 +214,7 @@ def bench_written(text, entries, slew):
 
     clk = ['direction : "input";', "clock : true;", *caps("CLK"),
            "timing () {", 'related_pin : "CLK";', "timing_type : min_pulse_width;",
-           table("rise_constraint", entries[("min_pulse_width", "rise")], True),
-           table("fall_constraint", entries[("min_pulse_width", "fall")], True), "}"]
+           mpw("rise"), mpw("fall"), "}"]
     for key in entries:
         if key[0] == "clk_internal_power" and key[2] == "rise":
             clk += power(("clk_internal_power", key[1]), key[1])
@@ -238,7 +245,8 @@ def test_planted_fault_in_bench_written_liberty_fails_only_its_entry(bench, corn
 def _synthetic(cap=None, bounds=None, energy=None):
     """Per-state results of the shape measure_all() gives, every value 1 unless given."""
     cap = cap or {}
-    m = {"charge": {}, "bounds": {n: (100.0, 101.0) for g in B.GROUPS.values() for n in g}}
+    m = {"charge": {}, "bounds": {n: (100.0, 101.0) for n in B.GROUPS["capture"]},
+         "pulse": {0.0186: {n: (100.0, 99.0) for n in B.GROUPS["pulse"]}}}
     for pin in B.INPUTS:
         rise, fall = cap.get(pin, ({"a": 1e-3, "b": 1e-3}, {"a": 1e-3, "b": 1e-3}))
         m["charge"][pin] = {"rise_cap": rise, "fall_cap": fall}
@@ -246,7 +254,8 @@ def _synthetic(cap=None, bounds=None, energy=None):
     for pin in ("D", "ENABLE"):
         rise, fall = (energy or {}).get(pin, ({"a": 1e-3}, {"a": 1e-3}))
         m["charge"][pin].update(rise_energy=rise, fall_energy=fall)
-    m["bounds"].update(bounds or {})
+    m["bounds"].update({k: v for k, v in (bounds or {}).items() if k in B.GROUPS["capture"]})
+    m["pulse"][0.0186].update({k: v for k, v in (bounds or {}).items() if k in B.GROUPS["pulse"]})
     return m
 
 
@@ -270,8 +279,16 @@ def test_min_pulse_width_takes_the_worse_direction(order):
     if order:
         high, low = high[::-1], low[::-1]
     e = B.entries(_synthetic(bounds={"high_q0": high[0], "high_q1": high[1], "low_q0": low[0], "low_q1": low[1]}))
-    assert e[("min_pulse_width", "rise")] == pytest.approx(0.310)
-    assert e[("min_pulse_width", "fall")] == pytest.approx(0.437)
+    assert e[("min_pulse_width", "rise", 0.0186)] == pytest.approx(0.310)
+    assert e[("min_pulse_width", "fall", 0.0186)] == pytest.approx(0.437)
+
+
+@pytest.mark.parametrize("width, slew, want", [(0.310, 0.0186, 0.310), (0.310, 0.3294, 0.549),
+                                               (0.700, 0.3294, 0.700), (0.548, 0.3294, 0.549),
+                                               (0.550, 0.3294, 0.550)])
+def test_pulse_width_no_shorter_than_the_ramp(width, slew, want):
+    """The Liberty's convention, on either side of the ramp (549 ps at 0.3294 ns)."""
+    assert B.full_swing(width, slew) == pytest.approx(want)
 
 
 @pytest.mark.parametrize("order", [0, 1])

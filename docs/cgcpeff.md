@@ -262,6 +262,40 @@ The kit cell's figures before, from its 20 ns leakage bench with Q = D only, wer
 (tt) and 2.63 / 2.63 nW (ss): its Q != D states draw more at ss (3.14 nW with CLK low, D = 0,
 Q = 1).
 
+## The Liberty's pins, constraints and pulse widths (measured 2026-12-18)
+
+`make char` (nutile.bench.charseq; views/*.lib at f537437) against the independent bench of
+tests/ff_libcheck.py (decks of its own on a fresh Magic extraction; `python tests/ff_libcheck.py`,
+run at 3abc38f plus the bench's min_pulse_width slews; tests/test_ff_liberty.py compares every
+value within 10 % at typ, slow and fast):
+
+| entry (typ / slow) | Liberty | independent bench | before (typ) |
+|---|---|---|---|
+| CLK capacitance, largest over states: rising / falling (fF) | 31.25 / 24.32; 30.81 / 23.67 | 31.26 / 24.33; 30.80 / 23.68 | 2.59 (net charge of a whole clock period) |
+| CLK capacitance with ENABLE = 1 (fF) | 17.7 .. 18.8 | 17.7 .. 18.8 | — |
+| D capacitance (fF) | 8.89; 8.88 | 8.90; 8.87 | 16.2 |
+| D setup rise / fall (ns), worst over stored Q | -0.344 / -0.151; -0.462 / -0.273 | -0.344 / -0.153; -0.462 / -0.274 | -0.344 / -0.334 (one stored Q) |
+| D hold rise / fall (ns), worst over stored Q | 0.405 / 0.335; 0.487 / 0.546 | 0.406 / 0.334; 0.485 / 0.553 | 0.152 / 0.405 (edges exchanged, one stored Q) |
+| CLK min_pulse_width high / low at 0.0186 ns (ns) | 0.171 / 0.364; 0.338 / 0.646 | 0.173 / 0.363; 0.340 / 0.646 | none |
+| CLK internal power, no capture, ENABLE = 0, rise / fall (fJ) | 9.3 / 42.8 (D = Q = 0) | 9.3 / 42.8 | none |
+| CLK internal power, sleep, rise / fall (fJ) | -7.2 / 7.6 (D = Q = 0) | -7.2 / 7.2 | none |
+| ENABLE internal power rise / fall, mean over states (fJ) | 6.7 / 22.8 | 6.7 / 22.8 | none |
+
+The CLK pin draws the most on a rising edge that captures a 0 (D = 0, Q = 1): MN2 passes CLK
+into Z, and the enhanced pulse holds it longer. Its falling edge costs the cell 43 fJ awake and
+7 fJ asleep; a cycle without a capture costs 52 fJ awake and 0.4 fJ asleep from the cell's VDD,
+plus the CLK driver's 31 + 24 fF of pin charge. Q's internal power now runs from the CLK rise to
+its fall (43 to 49 fJ less than before, the falling edge's energy, which is CLK's own group in the
+state after the capture); in the two capturing states CLK's rise_power is 0. The D hold rise
+(a 0 captured, D rising after the edge) is the longer one at typ: 0.405 ns with Q = 1 stored, where
+the old Liberty gave 0.152 ns for it (the fall's run with Q = 0). spec.CLK_PIN_C follows the
+Liberty: 31 fF (was 24 fF, measured in one state before MZS); the column's CLK load is 322 fF and
+the clock driver's extracted edges 149 / 124 ps (tt), 231 / 201 ps (ss) (reports/cml.md).
+
+At the middle slew (0.3294 ns, a 549 ps ramp) the pulse width is the ramp itself: a pulse shorter
+than its ramp never reaches the rail and is not characterised (the kit's flip-flop states its
+ramps at slow slews likewise); the bench's triangles capture down to 0.31 / 0.44 ns (typ).
+
 ## Clock rate: what limits it (measured 2026-12-16)
 
 `python -m nutile.bench.fmax` bisects the clock frequency on the capture of every bit of a pattern
