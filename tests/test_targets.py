@@ -168,8 +168,12 @@ def test_clk_cap_limit(tmp_path, factor, listed):
 
 
 def test_clk_cap_one_corner_of_two(tmp_path):
+    """The committed Liberty meets spec.CLK_PIN_C at typ and slow; slow planted 11 % over with
+    typ at the specification's value lists slow alone."""
+    assert T.clk_pin_cap() == []
     r = _root(tmp_path)
     _set_clk_cap(r, "typ", spec.CLK_PIN_C * 1e15)
+    _set_clk_cap(r, "slow", spec.CLK_PIN_C * 1e15 * 1.11)
     rows = T.clk_pin_cap(r)
     assert [x.name for x in rows] == [f"{T.FF} CLK pin capacitance in the Liberty, slow"]
 
