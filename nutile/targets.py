@@ -441,6 +441,16 @@ def _cell(cell: str) -> Callable[[Path], tuple[bool, str]]:
     return lambda root: cell_state(root, cell)
 
 
+def _resistor_loads(cells: tuple[str, ...]) -> Callable[[Path], tuple[bool, str]]:
+    """Built when every cell's schematic holds an rppd or rsil resistor."""
+    def probe(root: Path):
+        bare = [c for c in cells if not re.search(r"^R\S*\s.*\b(rppd|rsil)\b",
+                                                  (root / "nutile" / "netlists" / f"{c}.spice").read_text(), re.M)]
+        return (not bare), ("every schematic has rppd/rsil loads" if not bare else
+                            f"{', '.join(bare)}: an nMOS pair on a pMOS current-mirror load, no resistor")
+    return probe
+
+
 @dataclass(frozen=True)
 class Feature:
     kind: str                                     # cell | feature | fault
@@ -466,6 +476,16 @@ FEATURES = [
               f"{c} signed off in {CELLS_REPORT}", _cell(c), "README (Cells and their status)")
       for c in ("nutile_buf_1", "nutile_buf_2", "nutile_buf_4", "nutile_buf_8",
                 "nutile_clkbuf_4", "nutile_clkbuf_8", "nutile_clkbuf_16")],
+    Feature("cell", "CML-to-CMOS converter and clock entry on rppd or rsil loads",
+            "a MOS CML-to-CMOS converter on sg13_lv_nmos and sg13_lv_pmos at 1.2 V with rppd or rsil loads, "
+            "the clock entry on the same front end",
+            "rppd or rsil loads in nutile/netlists/nutile_cml2cmos_1.spice and nutile_cml_clkentry.spice",
+            _resistor_loads(("nutile_cml2cmos_1", "nutile_cml_clkentry")), "docs/slice-spec.md"),
+    Feature("cell", "end-cap ties as the kit's ntap1 and ptap1",
+            "the end-cap slice with ntap1 and ptap1; a GDS check that every row has both within LU.b",
+            "tests/test_tap_ties.py (the tie check and its removed-tie case)",
+            _exists("tests/test_tap_ties.py", "plain tap diffusion without the ntap1/ptap1 recognition"),
+            "docs/slice-spec.md (Taps and latch-up)"),
     Feature("feature", "shared-pulse column (one pulse generator per column)",
             "one pulse generator per column feeding every slice's flip-flop",
             "nutile/netlists/nutile_pulsegen_1.spice (the column's pulse generator)",

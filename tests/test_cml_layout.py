@@ -5,6 +5,8 @@ in the layout (LVS, and the extracted chain captures inverted data), a load resi
 cut from its wire (LVS), a load resistor of another length in the schematic (LVS). Matched pairs:
 common-centroid A B B A units with dummy poly at both ends, claimed by the build and found in the
 GDS (a missing dummy and an off-centre claim are caught; a declared pair that is no pair is refused).
+The clock driver, CMOS logic, matches its Verilog model on its extraction at tt and ss; a copy
+with its output inverted does not.
 Every check runs in its own process (the cores this run may use)."""
 import os
 from concurrent.futures import ProcessPoolExecutor
@@ -294,6 +296,37 @@ def test_extracted_cml_cells_reach_the_spec(extracted_nets, corner, tmp_path):
     assert k["trise"] <= spec.CLK_EDGE_MAX and k["tfall"] <= spec.CLK_EDGE_MAX, k
     e = cml.dc_endcap(nets, corner, tmp_path / "endcap")
     assert e["cdecap"] >= spec.ENDCAP_C_MIN and 0 <= e["idut"] <= spec.ENDCAP_LEAK_MAX, e
+
+
+CLKDRV = "nutile_clkdrv_20"
+
+
+def _output_inverted(text: str, cell: str) -> str:
+    """A copy of the extracted netlist whose `cell` drives its output through one more inverter."""
+    head = f".subckt {cell} "
+    assert text.count(head) == 1 and text.count(f".ends {cell}") == 1
+    text = text.replace(head, f".subckt {cell}_kept ").replace(f".ends {cell}", f".ends {cell}_kept")
+    return text + (f"\n.subckt {cell} A X VDD VSS\nXkept A n VDD VSS {cell}_kept\n"
+                   "XNI X n VSS VSS sg13_lv_nmos w=2.56u l=0.13u\nXPI X n VDD VDD sg13_lv_pmos w=3.52u l=0.13u\n"
+                   f".ends {cell}\n")
+
+
+@pytest.mark.parametrize("corner", SIGNOFF)
+def test_clock_driver_matches_its_model_after_extraction(extracted_nets, corner, tmp_path):
+    """nutile_clkdrv_20, CMOS logic, against its Verilog model (nutile.verify.simcheck, every
+    input vector both ways) on its Magic extraction at tt and ss; a copy with its output inverted
+    differs from the model in every vector. Its leaf-LEF directions are the model's."""
+    from nutile.cells.cml_cells import DIRECTIONS
+    from nutile.cells.library import verilog
+    from nutile.verify.simcheck import check, verilog_ports
+    _, ins, outs = verilog_ports(verilog(CLKDRV))
+    assert DIRECTIONS[CLKDRV] == {**{p: "INPUT" for p in ins}, **{p: "OUTPUT" for p in outs}}
+    text = extracted_nets[CLKDRV]
+    ports = next(l.split()[2:] for l in text.splitlines() if l.startswith(f".subckt {CLKDRV} "))
+    r = check(text, CLKDRV, ports, verilog(CLKDRV), corner, tmp_path / "ok")
+    assert r.ok and r.compared == r.vectors == 3, r
+    bad = check(_output_inverted(text, CLKDRV), CLKDRV, ports, verilog(CLKDRV), corner, tmp_path / "inv")
+    assert len(bad.mismatches) == bad.vectors == 3, bad
 
 
 # ---- matched pairs (solve.blockplace.matched_pair) -----------------------------------------

@@ -387,6 +387,21 @@ def test_built_feature_row_fails(tmp_path, artefact):
         T.feature_rows(r)
 
 
+def test_resistor_loads_row_until_both_schematics_have_them(tmp_path):
+    """One of the two schematics with an rppd load: the row stays, naming the other; both (the
+    second on rsil): the row must go."""
+    r = _root(tmp_path)
+    name = "CML-to-CMOS converter and clock entry on rppd or rsil loads"
+    for cell, model in (("nutile_cml2cmos_1", "rppd"), ("nutile_cml_clkentry", "rsil")):
+        p = r / "nutile/netlists" / f"{cell}.spice"
+        p.write_text(p.read_text().replace(".ends", f"RL1 VDD OUT VSS {model} w=1.00u l=3.60u\n.ends", 1))
+        if cell == "nutile_cml2cmos_1":
+            row = next(x for x in T.feature_rows(r) if x.name == name)
+            assert row.measured.startswith("nutile_cml_clkentry:"), row
+    with pytest.raises(T.TargetError, match="rppd or rsil.*remove its row"):
+        T.feature_rows(r)
+
+
 def test_cells_report_missing_fails(tmp_path):
     r = _root(tmp_path)
     (r / T.CELLS_REPORT).unlink()

@@ -50,8 +50,10 @@ def build(cell: str, outdir: Path, **kw) -> dict:
     return _build(cell, outdir, **{**BUILD_ARGS[cell], **kw})
 
 
-# pin directions for the leaf LEF (the CML cells have no Verilog model: they are analogue);
-# BIAS is the mirror gate line, an output of the bias cell and an input of every tail
+# pin directions for the leaf LEF (the CML cells have no Verilog model: they are analogue; the
+# clock driver, CMOS logic, has one, nutile/cells/nutile_clkdrv_20.v, and its directions are the
+# model's: a test); BIAS is the mirror gate line, an output of the bias cell and an input of every
+# tail
 DIRECTIONS: dict[str, dict[str, str]] = {
     "nutile_cml2cmos_1": {"INP": "INPUT", "INN": "INPUT", "BIAS": "INPUT", "OUT": "OUTPUT"},
     "nutile_cml_clkentry": {"CKP": "INPUT", "CKN": "INPUT", "BIAS": "INPUT", "CLK": "OUTPUT"},

@@ -98,9 +98,9 @@ reader (3-terminal poly form `R n1 n2 sub model params`, rewritten by `custom_re
 
 | cell | ports | circuit |
 |---|---|---|
-| `nutile_cml2cmos_1` | INP INN OUT BIAS VDD VSS | NMOS pair + PMOS mirror load (5-T amplifier), 2 inverters |
+| `nutile_cml2cmos_1` | INP INN OUT BIAS VDD VSS | NMOS pair + PMOS mirror load (5-T amplifier), 2 inverters. The specification names rppd or rsil loads: not built yet (a row of `nutile targets`) |
 | `nutile_cml_clkentry` | CKP CKN CLK BIAS VDD VSS | the same, scaled 1.5x, two inverters (4u/6u output); its CLK drives only `nutile_clkdrv_20` |
-| `nutile_clkdrv_20` | A X VDD VSS | CMOS clock driver: two inverters, inv_4 sizes then 12.8u/17.6u (20 x nutile_inv_1), into `CLK_LOAD` |
+| `nutile_clkdrv_20` | A X VDD VSS | CMOS clock driver: two inverters, inv_4 sizes then 12.8u/17.6u (20 x nutile_inv_1), into `CLK_LOAD`; Verilog model `nutile/cells/nutile_clkdrv_20.v` (X = A), matched on its Magic extraction at tt and ss by nutile.verify.simcheck (tests/test_cml_layout.py; a copy with its output inverted fails) |
 | `nutile_cmos2cml_1` | A AN OUTP OUTN BIAS VDD VSS | NMOS switch pair, unit-mirror tail, rppd loads; A/AN from flop Q/Q_N |
 | `nutile_cml_bias` | IREF BIAS VDD VSS | 3 diode units, RC filter (rppd 5 k + 2 nmos caps) on BIAS |
 | `nutile_endcap` | VDD VSS | tap strips, tie-high/tie-low pair and MOS decap (45 + 45 fingers) |
