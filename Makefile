@@ -60,8 +60,8 @@ cgcpeff-report: signoff
 cml-report: cells
 	$(BIN)/python -m nutile.bench.cml_post $(OUT)/cells
 
-seu: $(BIN)/nutile
-	$(BIN)/python -m nutile.bench.seu_report
+seu: cells
+	$(BIN)/python -m nutile.bench.seu_report --cells $(OUT)/cells
 
 # floating and bistable nodes: every static state of every row cell and the flip-flop, schematic
 # and Magic extraction, tt/ss/ff, two opposite starts (20 ms transient + DC operating point each)

@@ -1,8 +1,12 @@
 """SEU critical-charge bench: the bisection agrees with a plain charge sweep on a two-inverter
-latch, and on the CGCPEFF schematic Qcrit moves the right way with node load and keeper strength."""
+latch, and on the CGCPEFF schematic Qcrit moves the right way with node load and keeper strength;
+the extracted target is refused without the current layout (no cells folder, no GDS, a build of
+another schematic)."""
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+
+import pytest
 
 from nutile.bench import seu
 from nutile.bench.corners import CORNERS
@@ -69,3 +73,20 @@ def test_cgcpeff_qi_qcrit_follows_load_and_keeper():
     res = max(seu.ABS_TOL * 1e15, seu.REL_TOL * base)   # bisection resolution, fC
     assert loaded > base + res, f"2 fF on QI: Qcrit {loaded:.2f} fC, not above {base:.2f} fC"
     assert weak < base - res, f"weak keeper: Qcrit {weak:.2f} fC, not below {base:.2f} fC"
+
+
+def test_extracted_target_needs_the_current_layout(tmp_path):
+    """The extracted flip-flop is the one `make cells` built: no cells folder, no GDS, or a layout
+    whose build holds another transistor count than the schematic (an older schematic's), each
+    refused before anything is struck."""
+    import json
+    from nutile.bench import seu
+    with pytest.raises(ValueError, match="cells_dir"):
+        seu.targets(extracted=True)
+    with pytest.raises(FileNotFoundError, match="make cells"):
+        seu.targets(extracted=True, cells_dir=tmp_path)
+    (tmp_path / "nutile_cgcpeff_1.gds").write_bytes(b"")
+    drawn = seu.ff.count_transistors(seu.ff.cgcpeff().text)
+    (tmp_path / "nutile_cgcpeff_1.json").write_text(json.dumps({"transistors": drawn - 1}))
+    with pytest.raises(RuntimeError, match=f"{drawn - 1} transistors, the schematic {drawn}"):
+        seu.targets(extracted=True, cells_dir=tmp_path)

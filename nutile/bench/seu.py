@@ -272,7 +272,10 @@ def extracted_dut(ex, state=()) -> ff.Dut:
                   ff.count_transistors(ex.text), tuple(state))
 
 
-def targets(extracted=True) -> list[Target]:
+def targets(extracted=True, cells_dir: Path | None = None) -> list[Target]:
+    """The schematic targets, and with `extracted` the Magic extraction of the flip-flop as built
+    in `cells_dir` (`make cells`; required, never built here: a layout left from an older
+    schematic would be struck instead of the current one) and of the kit's cell."""
     from nutile.netlists import load
     kit = kit_text()
     kports = tuple(kit.splitlines()[0].split()[2:])
@@ -282,12 +285,16 @@ def targets(extracted=True) -> list[Target]:
     if not extracted:
         return out
     from nutile.verify.extract import magic_extract
-    cells = BUILD / "cells"
-    gds = cells / "nutile_cgcpeff_1.gds"
+    if cells_dir is None:
+        raise ValueError("the extracted targets need the built cells (cells_dir, `make cells`)")
+    gds = Path(cells_dir) / "nutile_cgcpeff_1.gds"
     if not gds.exists():
-        from nutile.cells.library import build
-        print("[seu] building nutile_cgcpeff_1 (~3 min)", file=sys.stderr, flush=True)
-        build("nutile_cgcpeff_1", cells)
+        raise FileNotFoundError(f"{gds} missing: build the cells first (make cells)")
+    built = json.loads(gds.with_suffix(".json").read_text())["transistors"]
+    drawn = ff.count_transistors(load("nutile_cgcpeff_1"))
+    if built != drawn:
+        raise RuntimeError(f"{gds} holds {built} transistors, the schematic {drawn}: a layout of another "
+                           "schematic (build the cells again)")
     ex = magic_extract(gds, "nutile_cgcpeff_1", BUILD / "extract" / "cgcpeff")
     names = {n.lower() for d in devices(ex.text) for n in d[1:]}
     missing = [n for n, _ in CGCPEFF_NODES if n.lower() not in names]

@@ -95,7 +95,8 @@ def write(rows: list[dict]) -> str:
 def main(argv=None):
     from nutile import provenance
     argv = sys.argv[1:] if argv is None else argv
-    rows = seu.run_all(seu.targets(extracted="--schematic" not in argv))
+    cells = Path(argv[argv.index("--cells") + 1]) if "--cells" in argv else Path("build/cells")
+    rows = seu.run_all(seu.targets(extracted="--schematic" not in argv, cells_dir=cells))
     path = write(rows)
     provenance.stamp(Path(path), "reports/seu.md")
     print(path)
