@@ -169,7 +169,7 @@ Supply power of the cell's VDD (nW) in every static state, from nutile.bench.sta
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cgcpeff-report` at commit ff71152a7bd6, Python 3.11.
-sources and inputs: sha256 7d8375c49ea2476e4520e15f61b6eaae0586c90bb6451f00773640c2ebef4fc2 over 398 files
+Made by `make cgcpeff-report` at commit 9f1269459d3c, Python 3.11.
+sources and inputs: sha256 c3d692d2fd0f78ac9fd372cb2a8a24b409ace3dfc6f9e5750affee34482953e4 over 399 files
 (`python -m nutile.provenance reports/cgcpeff.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

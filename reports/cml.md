@@ -170,7 +170,7 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit a2c6a9d8949b, Python 3.11.
-sources and inputs: sha256 5d6d9b96eb6c13fd341de8bb4bd8c335d4a924d8d59469cdb02b590fbb0758e3 over 386 files
+Made by `make cml-report` at commit 9f1269459d3c, Python 3.11.
+sources and inputs: sha256 e7d33d9a4e8d1ed27e49ab27a89028e617e2a878bedfae83c3e2530263693d88 over 387 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -253,7 +253,7 @@ Supply: the current drawn from VDD. Nodes: every net the cell drives, at the tra
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make float` at commit ff71152a7bd6, Python 3.11.
-sources and inputs: sha256 957e2544633957b4200660484fae87d3188d65871f0bbc53143103a3a125537f over 383 files
+Made by `make float` at commit 9f1269459d3c, Python 3.11.
+sources and inputs: sha256 19138eb1592c85d563c84ceb2ab67eb186d6b11f4a2a4d42f4c4a9295e6f2a78 over 384 files
 (`python -m nutile.provenance reports/float.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
