@@ -1,6 +1,14 @@
 # CI time
 
-Latest: clean clone at fd383db (sg13g2_dfrbp_1 in every static state beside the flip-flop's sleep
+Latest: clean clone at e705274 (the flip-flop's Liberty: pin capacitance per state, D's setup and
+hold over both stored Q, min_pulse_width, input-pin internal power; the independent bench of
+tests/ff_libcheck.py at three corners; spec.CLK_PIN_C 31 fF), `git clone . $T && cd $T && time
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, report builds on six other cores: 799 passed, 0
+skipped in 40m20s of pytest, 41m04.3s wall (budget 60 minutes); `ci: 2463 s`. Slowest
+set-ups in its durations list: the Liberty's regeneration from scratch 464 s, the independent
+bench of the flip-flop's Liberty (tests/test_ff_liberty.py) 254 s.
+
+Before it: clean clone at fd383db (sg13g2_dfrbp_1 in every static state beside the flip-flop's sleep
 in reports/cgcpeff.md, by the static-state bench; its checks), `git clone . $T && cd $T && time
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, characterisation and CML benches on six other cores:
 739 passed, 0 skipped in 32m56s of pytest, 33m19.5s wall (budget 60 minutes); `ci: 1999 s`.
