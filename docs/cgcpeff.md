@@ -194,8 +194,14 @@ fell with Z's lighter wiring (3.5 to 3.3 fF) and the new neighbourhood of its di
 
 With Z's sleep driver MZS (68 sites, reports/cgcpeff.md and seu.md made after 5150bad, see "Static
 states" below): CLK→Q after Magic extraction tt 364.0 / 341.4 ps, ss 656.5 / 567.8 ps; klayout-pex
-tt 323.7 / 285.6 ps; highest clock rate tt / ss 1.80 / 1.10 GHz; critical charge, extracted,
-hold_low ss 13.96 fC (the kit flip-flop's 8.89: the row of `nutile targets` left).
+tt 323.7 / 285.6 ps; highest clock rate tt / ss 1.80 / 1.10 GHz. The critical charges after
+extraction that reports/seu.md held then (hold_low ss 13.96 fC) were not this layout's: the SEU
+bench struck build/seu/cells/nutile_cgcpeff_1.gds, built once when missing, a 62-site,
+31-transistor layout from before MZS. It now strikes the layout `make cells` builds and refuses a
+build of another schematic. This layout's (`make seu` at 49e68e7, 2026-12-18): hold_low ss 8.01
+fC at Z (the kit flip-flop's 8.89: ratio 0.90), hold_high ss 3.12 fC at X with Q = 0 (the kit's
+8.30: ratio 0.38), window ss 14.55, tt 12.11 to 20.12 fC; both ss cases below the kit's are rows
+of `nutile targets`. Why X holds so little charge with the clock high at ss is not looked into yet.
 
 ## Static states: Z driven in sleep (measured 2026-12-18)
 
