@@ -169,7 +169,7 @@ Supply power of the cell's VDD (nW) in every static state, from nutile.bench.sta
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cgcpeff-report` at commit 9f1269459d3c, Python 3.11.
-sources and inputs: sha256 c3d692d2fd0f78ac9fd372cb2a8a24b409ace3dfc6f9e5750affee34482953e4 over 399 files
+Made by `make cgcpeff-report` at commit f0404708913f, Python 3.11.
+sources and inputs: sha256 d94aa0ff42b035fa77c13935db8defe5c1dfeba8e7646f687357418b70664d36 over 399 files
 (`python -m nutile.provenance reports/cgcpeff.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
