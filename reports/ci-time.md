@@ -1,6 +1,11 @@
 # CI time
 
-Latest: clean clone at e705274 (the flip-flop's Liberty: pin capacitance per state, D's setup and
+Latest: clean clone at db7f680 (the clock driver's Verilog model and its check; the SEU bench on
+the current layout; every report made again), `git clone . $T && cd $T && time HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`, nothing else running: 803 passed, 0 skipped in 45m44s of pytest,
+46m11.5s wall (budget 60 minutes); `ci: 2770 s`.
+
+Before it: clean clone at e705274 (the flip-flop's Liberty: pin capacitance per state, D's setup and
 hold over both stored Q, min_pulse_width, input-pin internal power; the independent bench of
 tests/ff_libcheck.py at three corners; spec.CLK_PIN_C 31 fF), `git clone . $T && cd $T && time
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, report builds on six other cores: 799 passed, 0
