@@ -410,7 +410,7 @@ LEAK_STATES = STATES
 
 def leak_when(state) -> str:
     """The Liberty `when` of a leakage state, e.g. "ENABLE*!CLK*D*!Q"."""
-    return "*".join(("" if v else "!") + p for p, v in zip(("ENABLE", "CLK", "D", "Q"), state))
+    return when_of(dict(zip(("ENABLE", "CLK", "D", "Q"), state)))
 
 
 def leakage(text, ports, corner, work, state) -> float:
@@ -618,11 +618,6 @@ def when_of(levels: dict) -> str:
     return "*".join(("" if v else "!") + p for p, v in levels.items())
 
 
-def _leak_w(res, en, clk, d, q) -> float:
-    """Static power (W) of the state (ENABLE, CLK, D, stored Q), from the leakage runs."""
-    return res[("leakage", en, clk, d, q)]
-
-
 def pin_tables(res, pin) -> dict:
     """{edge: [per-state figures]} of `pin`'s edges: caps (pF) and internal energies (pJ, the
     cell's VDD energy over the window less the state's static power over it)."""
@@ -630,7 +625,7 @@ def pin_tables(res, pin) -> dict:
     for r in res[("edges", pin)]:
         st = r["state"]
         lv = {**{p: v for p, v in st.items() if p != "Q"}, pin: 0 if r["edge"] == "rise" else 1}
-        leak_pj = _leak_w(res, lv["ENABLE"], lv["CLK"], lv["D"], st["Q"]) * WINDOW_PS * 1e-12 * 1e12
+        leak_pj = res[("leakage", lv["ENABLE"], lv["CLK"], lv["D"], st["Q"])] * WINDOW_PS * 1e-12 * 1e12
         out[r["edge"]].append({**r, "internal": r["energy"] - leak_pj})
     return out
 
