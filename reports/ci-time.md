@@ -1,6 +1,10 @@
 # CI time
 
-Latest: clean clone at db7f680 (the clock driver's Verilog model and its check; the SEU bench on
+Latest: clean clone at acf8feb (charseq's leak_when on when_of; nothing else), same command,
+nothing else running: 803 passed, 0 skipped in 46m06s of pytest, 46m31.7s wall (budget 60
+minutes); `ci: 2790 s`.
+
+Before it: clean clone at db7f680 (the clock driver's Verilog model and its check; the SEU bench on
 the current layout; every report made again), `git clone . $T && cd $T && time HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`, nothing else running: 803 passed, 0 skipped in 45m44s of pytest,
 46m11.5s wall (budget 60 minutes); `ci: 2770 s`.
