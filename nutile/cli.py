@@ -57,13 +57,15 @@ def cmd_report(args) -> int:
 def cmd_column(args) -> int:
     """Tile and wire the N-bit column from built cells, then the kit's DRC and LVS (deep), the
     storage-node spacing of every flip-flop measured on the written GDS against the solver's
-    claim, and the macro LEF (written from the GDS and checked against it)."""
+    claim, the latch-up ties of every row (nutile.verify.ties: LU.b, the end-caps' ntap1 and
+    ptap1) and the macro LEF (written from the GDS and checked against it)."""
     import time
     from nutile.column.compose import ColumnError, compose, rows_of
     from nutile.column.schematic import ports
     from nutile.verify.drc import run_drc
     from nutile.verify.lvs import run_lvs
     from nutile.verify.spacing import check_instances
+    from nutile.verify.ties import TieError, check_ties
     from nutile.views import column_lef
     try:
         rows_of(args.n)                          # refuse a bad N before anything is written
@@ -94,16 +96,25 @@ def cmd_column(args) -> int:
     stages["spacing_s"] = round(time.time() - t, 1)
     say(f"storage-node spacing: {'ok' if sp_ok else 'FAILED'}: {sp_msg}")
     t = time.time()
+    try:
+        ties = check_ties(gds, gds.stem)
+        ties_ok, ties_rec, ties_msg = ties.ok, ties.as_dict(), ties.summary().splitlines()
+    except TieError as e:
+        ties_ok, ties_rec, ties_msg = False, {"ok": False, "problems": [f"cannot judge: {e}"]}, [f"cannot judge: {e}"]
+    stages["ties_s"] = round(time.time() - t, 1)
+    say(f"ties: {'ok' if ties_ok else 'FAILED'}: " + "; ".join(ties_msg[:1 if ties_ok else 4]))
+    t = time.time()
     lef = column_lef.write(gds, gds.stem)
     bad = column_lef.check(lef, gds, gds.stem, ports(args.n))
     gds.with_suffix(".lef").write_text(lef)
     stages["lef_s"] = round(time.time() - t, 1)
     say(f"macro LEF {gds.with_suffix('.lef')}: {'checked against the GDS' if not bad else bad}")
     rec.update(drc=drc.errors, drc_total=drc.total, drc_retries=drc.retries, lvs=lvs.status, spacing_ok=sp_ok, spacing=sp_msg,
-               spacing_measured_nm={name: m for name, m in got}, lef=str(gds.with_suffix(".lef")),
+               spacing_measured_nm={name: m for name, m in got}, ties_ok=ties_ok, ties=ties_rec,
+               lef=str(gds.with_suffix(".lef")),
                lef_problems=bad, stages=stages, total_s=round(time.time() - t0, 1))
     gds.with_suffix(".json").write_text(json.dumps(rec, indent=1, default=str) + "\n")
-    ok = drc.clean and lvs.ok and sp_ok and not bad
+    ok = drc.clean and lvs.ok and sp_ok and ties_ok and not bad
     say(f"{'PASS' if ok else 'FAIL'}: report {gds.with_suffix('.json')}")
     return 0 if ok else 1
 

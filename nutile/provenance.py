@@ -46,7 +46,7 @@ class ProvenanceError(RuntimeError):
 
 # what `nutile column` runs (nutile/cli.py, the argument parsing around it, is not hashed)
 COLUMN_CMD = ["nutile.column.compose", "nutile.column.schematic", "nutile.verify.drc", "nutile.verify.lvs",
-              "nutile.verify.spacing", "nutile.views.column_lef"]
+              "nutile.verify.spacing", "nutile.verify.ties", "nutile.views.column_lef"]
 
 # report: generators (modules whose import closure is hashed), committed inputs (globs under the
 # repository), whether the flow's platform is an input, and the command that writes the report

@@ -1,7 +1,8 @@
 """The column: `nutile column -n N` for N = 1, 4 and 8 (the README's main command) must
 give a proven-feasible placement and routing, zero errors in the kit's DRC, LVS PASS (deep)
 against the column schematic (composed from the leaf schematics by `column_netlist`), every flip-flop's storage-node spacing measured on
-the written GDS equal to the solver's claim, and a macro LEF that matches the GDS. Detectors: a
+the written GDS equal to the solver's claim, every row's latch-up ties (nutile.verify.ties;
+tests/test_tap_ties.py), and a macro LEF that matches the GDS. Detectors: a
 column routed with two connections swapped (a deliberate test bug, tests/patches/
 column_driver_pins_swapped.patch, applied to a copy of nutile) fails LVS; a spacing claim one track more than what
 was drawn fails the spacing check; a LEF pin moved off its shape fails the LEF check. A bit count
@@ -120,6 +121,7 @@ def test_column_command_signs_off(columns, n):
     assert rec["lvs"] == "PASS", log
     assert rec["spacing_ok"], rec["spacing"]
     assert len(rec["spacing_measured_nm"]) == n           # every flip-flop instance measured
+    assert rec["ties_ok"], rec["ties"]                    # nutile.verify.ties: LU.b, the end-caps' ntap1/ptap1
     assert rec["lef_problems"] == [], rec["lef_problems"]
     assert rc == 0, log
 

@@ -7,7 +7,8 @@ routing constraint, without the improvement pass (here it found nothing better w
 and cost ~50 s a cell). Layers: Metal1..Metal3; the bias cell Metal1 + Metal2 (for the other
 three the two-layer maze start finds no legal routing). Every limit is in CP-SAT deterministic
 time, so a build gives the same GDS on every machine. The end-cap is tap strips and a supply
-decap, sized to one slice width (a test checks it). See docs/cml-layout.md.
+decap, sized to one slice width (a test checks it); its strips are the kit's ntap1 and ptap1
+(nutile.draw.ties). See docs/cml-layout.md.
 
     from nutile.cells.cml_cells import CML_CELLS, build
     build("nutile_cmos2cml_1", Path("build/cells"))
@@ -38,7 +39,8 @@ BUILD_ARGS: dict[str, dict] = {
     "nutile_clkdrv_20": _ROUTED,                          # CMOS, but built like its neighbours
     "nutile_cmos2cml_1": dict(_ROUTED, matched=MATCHED["nutile_cmos2cml_1"]),
     "nutile_cml_bias": dict(_ROUTED, layers=2),           # routes on Metal1 + Metal2 alone
-    "nutile_endcap": dict(_ROUTED, layers=2),             # decap sized to fill SLICE_SITES
+    # decap sized to fill SLICE_SITES; its tap strips drawn as the kit's ntap1 and ptap1
+    "nutile_endcap": dict(_ROUTED, layers=2, kit_ties=True),
 }
 
 

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from nutile import netlists
-from nutile.netlists.parse import parse
+from nutile.netlists.parse import NetlistError, parse
 from nutile.solve.place import place
 from nutile.solve.route import route
 from nutile.draw.rowcell import draw
@@ -80,13 +80,15 @@ def matched_record(pl) -> dict:
 def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=30.0,
           route_limit=120.0, max_sites: int | None = None, placer: str = "columns",
           layers: int | None = None, improve_limit: float | None = None,
-          maze_from: int | None = None, matched: tuple = ()) -> dict:
+          maze_from: int | None = None, matched: tuple = (), kit_ties: bool = False) -> dict:
     """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
     Nothing is written unless every stage succeeds.
     placer: "columns" (place.py, the row cells), "blocks" (solve.blockplace: device blocks per row
     and a resistor band, the CML cells);
     layers / improve_limit / maze_from: routing options (solve.route; default as for the row cells);
-    matched: device name pairs placed as common-centroid blocks with dummy gates (block placer only)."""
+    matched: device name pairs placed as common-centroid blocks with dummy gates (block placer only);
+    kit_ties: the tap strips drawn as the kit's ntap1 and ptap1 (nutile.draw.ties), the schematic's
+    ties checked against them; without it a schematic tie is refused."""
     t0 = time.time()
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
     pairs = STORAGE_PAIRS.get(cell, [])
@@ -108,6 +110,14 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
     t1 = time.time()
     cv = draw(pl, rt, sub.ports)
     t = row()
+    ties = None
+    if kit_ties:
+        from nutile.draw.ties import check_schematic, draw_kit_ties
+        ties = draw_kit_ties(cv, t.width(pl.ncols))
+        check_schematic(sub, ties)
+    elif sub.taps:
+        raise NetlistError(f"{cell}: the schematic's {', '.join(p.name for p in sub.taps)} would be drawn by "
+                           "kit_ties, which this build does not ask for")
     rec = {
         "cell": cell,
         "ports": sub.ports,
@@ -124,6 +134,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         "draw_s": round(time.time() - t1, 3),
         "storage_spacing_claimed_nm": claims(pl, pairs) if pairs else {},
         **({"matched_pairs": matched_record(pl)} if matched else {}),
+        **({"kit_ties_um": ties.as_dict()} if ties else {}),
         "total_s": round(time.time() - t0, 3),
     }
     outdir = Path(outdir)

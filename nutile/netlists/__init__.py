@@ -2,8 +2,9 @@
 
 Source format (one file per cell, `<cell>.spice`): a CDL-style `.subckt` whose transistor lines
 start with `M` (`MN1 d g s b sg13_lv_nmos w=0.50u l=0.13u`) and resistors with `R`
-(`RL1 a b rppd w=.. l=..`). The KLayout LVS deck reads this text as it is; ngspice wants the kit's
-devices as subcircuit calls, so `to_ngspice` prefixes those instance names with `X`.
+(`RL1 a b rppd w=.. l=..`), the kit's ties too (`RNT tie well ntap1 w=.. l=..`). The KLayout LVS
+deck reads this text as it is; ngspice wants the kit's devices as subcircuit calls, so
+`to_ngspice` prefixes those instance names with `X`.
 """
 import re
 from pathlib import Path
@@ -22,7 +23,7 @@ def load(cell: str) -> str:
     return path(cell).read_text()
 
 
-_KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh")
+_KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "ntap1", "ptap1")
 
 
 def to_ngspice(text: str) -> str:

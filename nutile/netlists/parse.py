@@ -10,6 +10,10 @@ from nutile.tech.rules import R
 
 MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 RES_MODELS = ("rppd", "rsil")
+# the kit's tie devices (TIE terminal, then WELL or SUB), resistor-class in its LVS deck; the
+# solvers do not place them: the cell that carries them draws them on its tap strips
+# (nutile.draw.ties)
+TAP_MODELS = ("ntap1", "ptap1")
 
 
 class NetlistError(ValueError):
@@ -40,12 +44,23 @@ class Res:
     model: str
 
 
+@dataclass(frozen=True)
+class Tap:
+    name: str
+    tie: str           # the tie's own terminal (its contacts)
+    well: str          # the well (ntap1) or substrate (ptap1) it ties
+    w: int             # nm
+    l: int             # nm
+    model: str
+
+
 @dataclass
 class Subckt:
     name: str
     ports: list[str]
     mos: list[Mos] = field(default_factory=list)
     res: list[Res] = field(default_factory=list)
+    taps: list[Tap] = field(default_factory=list)
 
     @property
     def nets(self) -> set[str]:
@@ -100,9 +115,15 @@ def parse(text: str, cell: str | None = None) -> Subckt:
                     raise NetlistError(f"{where}: a resistor needs a b bulk model")
                 cur.res.append(Res(tok[0], pos[1], pos[2], pos[3], _nm(params["w"], where),
                                    _nm(params["l"], where), model))
+            elif model in TAP_MODELS:
+                if len(pos) != 4 or head[0] != "r":
+                    raise NetlistError(f"{where}: a tie is R<name> tie well {model}")
+                if set(params) != {"w", "l"}:
+                    raise NetlistError(f"{where}: a tie takes w and l, not {sorted(params)}")
+                cur.taps.append(Tap(tok[0], pos[1], pos[2], _nm(params["w"], where), _nm(params["l"], where), model))
             else:
                 raise NetlistError(f"{where}: unknown device {pos[-1]!r} (known: "
-                                   f"{', '.join(list(MOS_MODELS) + list(RES_MODELS))})")
+                                   f"{', '.join(list(MOS_MODELS) + list(RES_MODELS) + list(TAP_MODELS))})")
         elif cur is not None and not head.startswith("."):
             raise NetlistError(f"{cur.name} line {no}: cannot read {line.strip()!r}")
     if not subs:

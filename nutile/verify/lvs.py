@@ -269,3 +269,37 @@ def _xref(xref, cell: str, name: str) -> tuple[bool, str]:
                     rest.append(f"  net {n.expanded_name()}: {np_.status()}")
     bad = ports + devices + rest
     return (not bad, "xref match" if not bad else "; ".join(bad[:8]))
+
+
+# ---- the kit's extraction alone -----------------------------------------------------------------
+
+class ExtractError(RuntimeError):
+    """The kit's extraction left no readable netlist."""
+
+
+def run_extract(gds: Path, rundir: Path, cell: str) -> str:
+    """The netlist the kit's LVS deck extracts from `gds`, before any of its simplification
+    (run_lvs.py --net_only --no_simplify): what the deck itself keeps or drops, e.g. a tie whose
+    terminals are one net (docs/slice-spec.md, "Taps and latch-up")."""
+    gds, rundir = Path(gds).resolve(), Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    for old in rundir.glob("*.cir"):
+        old.unlink()
+    cmd = [kit_python(), str(kit("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")), f"--layout={gds}",
+           f"--run_dir={rundir}", f"--topcell={cell}", "--net_only", "--no_simplify"]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    (rundir / LOG).write_text(p.stdout + p.stderr)
+    return read_extract(rundir, gds.stem, p.returncode)
+
+
+def read_extract(rundir: Path, stem: str, returncode: int) -> str:
+    """The text of `<stem>_extracted.cir` that a finished --net_only run left in `rundir`."""
+    if returncode != 0:
+        raise ExtractError(f"run_lvs.py --net_only exited with code {returncode} (log: {Path(rundir) / LOG})")
+    path = Path(rundir) / f"{stem}_extracted.cir"
+    if not path.is_file():
+        raise ExtractError(f"no extracted netlist {path.name} in {rundir}")
+    text = path.read_text()
+    if not re.search(r"^\.SUBCKT\s", text, re.M | re.I) or not re.search(r"^\.ENDS\b", text, re.M | re.I):
+        raise ExtractError(f"{path.name}: no .SUBCKT ... .ENDS in the extracted netlist")
+    return text

@@ -43,17 +43,63 @@ pwell to a pSD-pwell tie) is 20 um (*kit*: `LU_b` in
 it by a factor of ten and do not depend on the column height.
 
 `nutile_endcap` closes the column at both ends: the row template's tap strips and a supply
-decoupling capacitor, one slice (94 sites) wide. Its taps are plain ptap/ntap diffusion without the
-kit's ntap1/ptap1 marker layers. Markers would not help LVS: the kit's deck extracts ntap1/ptap1 as
-two-terminal devices (tie, well), and in a column both terminals are one net (VDD, or VSS with the
-common substrate), so the deck's netlist simplification drops them (measured on test cells: ptap1
-beside a plain ptap on one VSS strap extracts an empty netlist). Until 2026-12-16 the end-cap was
-ties alone, an empty circuit the kit's LVS could not compare. It now carries a tie-high/tie-low pair
-(MPT, MNT) and two MOS capacitors whose gates hang on that pair (MNC gate HI, MPC gate LO; no gate
-on a rail), so its LVS compares a real circuit, VDD and VSS pins included. Stated DC test
-(`ENDCAP_C_MIN`, `ENDCAP_LEAK_MAX`): at least 100 fF between the rails, at most 20 nA through it, at
-tt and ss, schematic and extraction (reports/cml.md: 151/143 fF schematic, 176/169 fF extracted,
-tt/ss).
+decoupling capacitor, one slice (94 sites) wide. Its strips are the kit's tie devices ntap1 and
+ptap1, drawn as the kit's LVS deck recognises them (`nutile/draw/ties.py`; *kit*:
+`libs.tech/klayout/tech/lvs/rule_decks/general_derivations.lvs`, `tap_derivations.lvs`): a TEXT
+(63/0) label `well` on the VDD strip makes the NWell it touches an ntap1 whose tie is every n+
+Activ in that NWell, here the whole strip; a Substrate (40/0) box with a TEXT label `sub!` over the
+VSS strip, all but one site of plain ptap at each end, makes a ptap1. The strips are one contact
+row (0.30 um) tall, below the 0.78 um the kit's ntap1/ptap1 PCells take as their least w and l
+(`ntap1_minLW`, `ptap1_minLW` in `libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json`);
+the kit's DRC and LVS decks do not check that size. Kit DRC (`run_drc.py --no_density`): 0 on the
+end-cap and on the columns N = 1, 4, 8; kit LVS: PASS on all four.
+
+What the kit's deck makes of them, measured on the end-cap built by
+`nutile cells -o build_ties/cells nutile_endcap`, its extraction before any simplification:
+
+```
+$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build_ties/cells/nutile_endcap.gds \
+    --topcell=nutile_endcap --run_dir=build_ties/endcap_net --net_only --no_simplify
+```
+
+gives the 92 MOS fingers and one tie, `R$93 VDD \$4 ntap1 A=13.536p P=90.84u`, every pMOS bulk on
+`$4`, and no ptap1 (`nutile.verify.lvs.run_extract`; tests/test_tap_ties.py repeats it):
+
+- the ptap1 is dropped: its SUB terminal is the pwell, tied to VSS by the plain ptap beside it (in
+  the column also by every other cell's strip), so both its terminals are VSS. Control: the same
+  cell with the Substrate box over the whole VSS strip (no plain ptap left) extracts
+  `R$94 VSS \$1 ptap1 A=13.536p P=90.84u` with every nMOS bulk on `$1`. The deck drops it on the
+  layout side only: `RPT VSS VSS ptap1 w=44.16u l=0.30u` written into the end-cap's schematic
+  fails its LVS ("device RPT (PTAP1) only in the schematic"), so the schematic holds no ptap1;
+- the ntap1 is not dropped: the deck takes the whole NWell its label touches as the WELL terminal
+  and leaves no plain ntap in that NWell, so the well is a net of its own, tied to VDD through the
+  ntap1. The schematic says so: `RNT VDD NW ntap1 w=45.12u l=0.30u` and the pMOS bulks (MPT, MPC)
+  on NW (`nutile/netlists/nutile_endcap.spice`; the build refuses a schematic that says otherwise,
+  `nutile.draw.ties.check_schematic`). In ngspice the kit's ntap1 model is a resistor of its
+  default 262.8 ohm (it takes w and l without using them);
+- in the column (`--run_mode=deep`) the deck derives both ties from pwell, which there is a layer
+  of the whole layout, and extracts the ntap1 in the column's own circuit, the end-cap's circuit
+  getting its well as a pin of its own. The column schematic therefore writes each end-cap device
+  by device into the column's circuit (`nutile/column/schematic.py`), and the deck's alignment
+  flattens the end-cap's layout circuit to meet it. The end-cap's NWell merges with its
+  neighbour's across a shared VDD rail (the bias row at the bottom; the driver row at the top
+  when N is odd), whose strip then joins the ntap1's tie; neither neighbour holds a pMOS.
+
+So the kit's LVS cannot see a missing ptap1, nor any plain tie. `nutile.verify.ties` checks the
+ties on the written GDS instead (`nutile column` runs it on every column;
+`python -m nutile.verify.ties GDS`), the layers derived as the kit's decks derive them: every n+
+diffusion within LU.b of a p-tie, every p+ diffusion within LU.b of an n-tie in its own NWell,
+and in every end-cap row an ntap1 and a ptap1 that alone meet LU.b for that row's diffusions.
+Columns N = 1, 4, 8: ok, the farthest diffusion corner 1.25 um from its nearest tie. A copy with
+one end-cap's ptap1 marker, label or diffusion, or its ntap1 label or strip, removed fails naming
+that row; synthetic rows pass at LU.b and fail 5 nm past it (tests/test_tap_ties.py).
+
+Until 2026-12-16 the end-cap was ties alone, an empty circuit the kit's LVS could not compare. It
+now carries a tie-high/tie-low pair (MPT, MNT) and two MOS capacitors whose gates hang on that pair
+(MNC gate HI, MPC gate LO; no gate on a rail), so its LVS compares a real circuit, VDD and VSS pins
+included. Stated DC test (`ENDCAP_C_MIN`, `ENDCAP_LEAK_MAX`): at least 100 fF between the rails, at
+most 20 nA through it, at tt and ss, schematic and extraction (reports/cml.md: 151/143 fF
+schematic, 176/169 fF extracted, tt/ss; made before the pMOS bulks moved onto the ntap1's well).
 
 ## Supply and bias
 
