@@ -12,7 +12,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 
 
-.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report seu float test bench bench-char clean lef char
+.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report converter-report seu float test bench bench-char clean lef char
 
 all: column
 
@@ -59,6 +59,10 @@ cgcpeff-report: signoff
 
 cml-report: cells
 	$(BIN)/python -m nutile.bench.cml_post $(OUT)/cells
+
+# the data converter beside the mirror-loaded converter it replaced, both extracted (docs/slice-spec.md)
+converter-report: cells
+	$(BIN)/python -m nutile.bench.cml_compare $(OUT)/cells
 
 seu: cells
 	$(BIN)/python -m nutile.bench.seu_report --cells $(OUT)/cells

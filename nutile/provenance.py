@@ -58,6 +58,8 @@ REPORTS = {
     "reports/cgcpeff.md": (["nutile.cells.library", "nutile.verify.signoff", "nutile.cells.cgcpeff_report"],
                            [], False, "make cgcpeff-report"),
     "reports/cml.md": (["nutile.cells.cml_cells", "nutile.bench.cml_post"], [], False, "make cml-report"),
+    "reports/converters.md": (["nutile.cells.cml_cells", "nutile.bench.cml_compare"], [], False,
+                              "make converter-report"),
     "reports/column.md": (["nutile.cells.library", "nutile.cells.cml_cells", *COLUMN_CMD, "nutile.column.report"],
                           [], False, "make column-report"),
     "reports/seu.md": (["nutile.cells.library", "nutile.bench.seu_report"], [], False, "make seu"),

@@ -401,8 +401,63 @@ def static_states(root: Path = ROOT) -> list[Row]:
             for (cell, state), what in failing.items()]
 
 
+# the converters' stated figures in reports/cml.md: (cell, report row label, kind of check)
+CONVERTERS = ("nutile_cml2cmos_1", "nutile_cml_clkentry")
+DUTY_ROW = {"nutile_cml2cmos_1": "output duty, 2.5 Gb/s 1010 [%]",
+            "nutile_cml_clkentry": "clock path duty at X, 1.25 GHz clock [%]"}
+
+
+def _number(cell: str, rel: str, what: str) -> float | None:
+    """A report cell as a number; None where the run failed or was not made ('FAILED ...', '-');
+    anything else that is not a number is an error."""
+    if cell == "-" or cell.startswith("FAILED"):
+        return None
+    try:
+        return float(cell)
+    except ValueError:
+        raise TargetError(f"{rel}: {what}: {cell!r} is not a number") from None
+
+
+def converter_figures(root: Path = ROOT) -> list[Row]:
+    """The converters' stated figures (nutile/column/spec.py: RX_SWING_RANGE for the internal swing
+    of S1P and of S1N, RX_GAIN_MIN, RX_CM_DROP, TAIL_TOL, DUTY_RANGE) against reports/cml.md, in
+    each of its columns (pre-layout, post-extraction) at each sign-off corner: one row per figure
+    not met; a figure whose run failed or was not made is not met."""
+    from nutile.bench import cml_report as CR
+    from nutile.column import spec
+    text = _read(root, CML)
+    rows = []
+    for cell in CONVERTERS:
+        for corner in ("tt", "ss"):
+            head = f"{cell} @ {corner}"
+            table = {r[0]: r[1:] for r in _table(_section(text, head, CML), ["quantity", "pre-layout", "post-extraction"],
+                                                 CML, head)}
+            lo, hi = spec.RX_SWING_RANGE
+            tail = spec.tail_current(cell) * 1e6
+            checks = [(CR.SWING_S1P, lambda v: lo * 1e3 <= v <= hi * 1e3, f"{lo * 1e3:g} .. {hi * 1e3:g} mV (spec.RX_SWING_RANGE)"),
+                      (CR.SWING_S1N, lambda v: lo * 1e3 <= v <= hi * 1e3, f"{lo * 1e3:g} .. {hi * 1e3:g} mV (spec.RX_SWING_RANGE)"),
+                      ("large-signal gain (10-90 %) [V/V]", lambda v: v >= spec.RX_GAIN_MIN,
+                       f">= {spec.RX_GAIN_MIN:g} (spec.RX_GAIN_MIN)"),
+                      (CR.CM_LO, lambda v: v >= spec.RX_CM_DROP[0], f">= {spec.RX_CM_DROP[0]:g} V below VDD (spec.RX_CM_DROP)"),
+                      (CR.CM_HI, lambda v: v <= spec.RX_CM_DROP[1], f"<= {spec.RX_CM_DROP[1]:g} V below VDD (spec.RX_CM_DROP)"),
+                      ("tail current (static supply) [uA]", lambda v: abs(v / tail - 1) <= spec.TAIL_TOL,
+                       f"{tail:.0f} uA +-{spec.TAIL_TOL * 100:g} % (spec.TAIL_UNITS, TAIL_TOL)"),
+                      (DUTY_ROW[cell], lambda v: spec.DUTY_RANGE[0] * 100 <= v <= spec.DUTY_RANGE[1] * 100,
+                       f"{spec.DUTY_RANGE[0] * 100:g} .. {spec.DUTY_RANGE[1] * 100:g} % (spec.DUTY_RANGE)")]
+            for label, ok, want in checks:
+                if label not in table:
+                    raise TargetError(f"{CML}: {head}: no row {label!r}")
+                for col, stage in zip(table[label], ("pre-layout", "post-extraction")):
+                    v = _number(col, CML, f"{head}: {label}")
+                    if v is None or not ok(v):
+                        rows.append(Row("figure", f"{cell} {label.split(' [')[0]}, {stage}, {corner}", want,
+                                        "not measured: " + col if v is None else col,
+                                        "make cml-report", f"{CML}; docs/slice-spec.md (Converters)"))
+    return rows
+
+
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
-                                              input_slew_tables,
+                                              input_slew_tables, converter_figures,
                                              qcrit_ratio, char_time, in_progress, static_states,
                                              unmeasured_ff_figures]
 
@@ -441,16 +496,6 @@ def _cell(cell: str) -> Callable[[Path], tuple[bool, str]]:
     return lambda root: cell_state(root, cell)
 
 
-def _resistor_loads(cells: tuple[str, ...]) -> Callable[[Path], tuple[bool, str]]:
-    """Built when every cell's schematic holds an rppd or rsil resistor."""
-    def probe(root: Path):
-        bare = [c for c in cells if not re.search(r"^R\S*\s.*\b(rppd|rsil)\b",
-                                                  (root / "nutile" / "netlists" / f"{c}.spice").read_text(), re.M)]
-        return (not bare), ("every schematic has rppd/rsil loads" if not bare else
-                            f"{', '.join(bare)}: an nMOS pair on a pMOS current-mirror load, no resistor")
-    return probe
-
-
 @dataclass(frozen=True)
 class Feature:
     kind: str                                     # cell | feature | fault
@@ -476,11 +521,6 @@ FEATURES = [
               f"{c} signed off in {CELLS_REPORT}", _cell(c), "README (Cells and their status)")
       for c in ("nutile_buf_1", "nutile_buf_2", "nutile_buf_4", "nutile_buf_8",
                 "nutile_clkbuf_4", "nutile_clkbuf_8", "nutile_clkbuf_16")],
-    Feature("cell", "CML-to-CMOS converter and clock entry on rppd or rsil loads",
-            "a MOS CML-to-CMOS converter on sg13_lv_nmos and sg13_lv_pmos at 1.2 V with rppd or rsil loads, "
-            "the clock entry on the same front end",
-            "rppd or rsil loads in nutile/netlists/nutile_cml2cmos_1.spice and nutile_cml_clkentry.spice",
-            _resistor_loads(("nutile_cml2cmos_1", "nutile_cml_clkentry")), "docs/slice-spec.md"),
     Feature("cell", "end-cap ties as the kit's ntap1 and ptap1",
             "the end-cap slice with ntap1 and ptap1; a GDS check that every row has both within LU.b",
             "tests/test_tap_ties.py (the tie check and its removed-tie case)",

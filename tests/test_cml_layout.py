@@ -187,10 +187,11 @@ def test_endcap_decap_gate_on_the_rail_fails_lvs(checks):
     assert not checks["endcap_gate"]["ok"], checks["endcap_gate"]["detail"]
 
 
-def test_matched_loads_side_by_side(checks):
-    """RLP and RLN: equal bodies on one line, one resistor pitch apart, the same way round
-    (their VDD heads on the same side)."""
-    ly, top = _load(BUILD / f"{DRIVER}.gds", DRIVER)
+@pytest.mark.parametrize("cell", [DRIVER, CONVERTER, "nutile_cml_clkentry"])
+def test_matched_loads_side_by_side(checks, cell):
+    """The load pair (the driver's RLP and RLN, the converters' RL1 and RL2): equal bodies on one
+    line, less than a body apart, the same way round (their VDD heads on the same side)."""
+    ly, top = _load(BUILD / f"{cell}.gds", cell)
     bodies = sorted((p.bbox() for p in db.Region(top.shapes(ly.layer(*layer("PolyRes")))).each()),
                     key=lambda b: b.left)
     assert len(bodies) == 2
@@ -247,12 +248,32 @@ def test_width_limit_names_the_constraint(checks, tmp_path):
     assert build(DRIVER, tmp_path / "o", max_sites=w)["width_sites"] == w
 
 
+@pytest.mark.parametrize("cell", [CONVERTER, "nutile_cml_clkentry"])
+def test_resistors_beside_the_pmos_lie_in_the_substrate(checks, cell):
+    """A cell with resistors and pMOS (the converters): no resistor shape within NWell, every pMOS
+    Activ inside NWell by NW.c (solve.resistors.pmos_gap), the NWell pieces over the pMOS joined to
+    the ntap strip's."""
+    from nutile.tech.rules import R
+    ly, top = _load(BUILD / f"{cell}.gds", cell)
+    reg = {n: db.Region(top.shapes(ly.layer(*layer(n)))) for n in ("NWell", "PolyRes", "EXTBlock", "SalBlock",
+                                                                   "Activ", "pSD", "GatPoly")}
+    nw = reg["NWell"].merged()
+    assert len(list(nw.each())) == 1, "one NWell: the pMOS pieces join the ntap strip's"
+    for n in ("PolyRes", "EXTBlock", "SalBlock"):
+        assert (reg[n] & nw).is_empty(), n
+    h = top.bbox().top
+    p_act = (reg["Activ"] & reg["pSD"]) & db.Region(db.Box(top.bbox().left, h // 2, top.bbox().right, h - 400))
+    p_act = p_act - reg["GatPoly"]
+    assert not p_act.is_empty()
+    assert (p_act - nw.sized(-round(R.NW_c * 1000))).is_empty(), "pMOS Activ closer than NW.c to the NWell edge"
+
+
 def test_resistor_off_the_band_is_refused(tmp_path):
     from nutile.netlists.parse import NetlistError
     text = netlists.load(DRIVER)
     bad = {"bulk": text.replace("RLP VDD OUTP VSS rppd", "RLP VDD OUTP VDD rppd"),
            "model": text.replace("RLP VDD OUTP VSS rppd", "RLP VDD OUTP VSS rsil"),
-           "pmos": text.replace(".ends", "MPX OUTP A VDD VDD sg13_lv_pmos w=1.00u l=0.13u\n.ends")}
+           "head on VSS": text.replace("RLP VDD OUTP VSS rppd", "RLP VSS OUTP VSS rppd")}
     for why, t in bad.items():
         with pytest.raises(NetlistError):
             build(DRIVER, tmp_path / why, netlist_text=t)
@@ -272,9 +293,10 @@ def extracted_nets(checks, tmp_path_factory):
 @pytest.mark.parametrize("corner", SIGNOFF)
 def test_extracted_cml_cells_reach_the_spec(extracted_nets, corner, tmp_path):
     """After extraction, at tt and ss: the driver's swing in SWING_RANGE and its common mode; both
-    converters give full CMOS levels from the CML swing; the bias cell sets every tail within
-    TAIL_TOL (the DC tests of docs/slice-spec.md); the clock path (entry + driver) into CLK_LOAD
-    has edges within CLK_EDGE_MAX; the end-cap decouples (ENDCAP_C_MIN) and barely leaks."""
+    converters meet their stated figures (nutile.bench.cml.converter_misses: full CMOS levels,
+    gain, internal swing, tail within TAIL_TOL, input common-mode range; the clock path's edges
+    within CLK_EDGE_MAX; the duty is judged from the report by nutile targets); the bias cell sets
+    every tail; the end-cap decouples (ENDCAP_C_MIN) and barely leaks."""
     from nutile.bench import cml
     from nutile.column import spec
     nets = extracted_nets
@@ -287,13 +309,14 @@ def test_extracted_cml_cells_reach_the_spec(extracted_nets, corner, tmp_path):
     assert abs(r["itail"] / r["itail_nominal"] - 1) <= spec.TAIL_TOL, r
     for cell in ("nutile_cml2cmos_1", "nutile_cml_clkentry"):
         c = cml.dc_converter(nets, corner, tmp_path / cell, cell=cell)
-        assert c["out_lo"] < 0.1 * c["vdd"] and c["out_hi"] > 0.9 * c["vdd"], (cell, c)
-        assert abs(c["itail"] / c["itail_nominal"] - 1) <= spec.TAIL_TOL, (cell, c)
+        cm = cml.dc_common_mode(nets, corner, tmp_path / cell / "cm", cell=cell)
+        ed = cml.edges(nets, corner, tmp_path / cell / "edges", cell)
+        # every stated figure but the duty, which nutile targets judges from reports/cml.md (the
+        # clock path's is a listed figure not met)
+        misses = [m for m in cml.converter_misses(cell, c, cm, ed, extracted=True) if m[0] != "duty"]
+        assert misses == [], (cell, c, cm, ed)
     b = cml.dc_bias(nets, corner, tmp_path / "bias")
     assert abs(b["vbias"] - b["viref"]) < 1e-3 and 0.3 < b["vbias"] < 0.9, b
-    # the clock path as the column has it: clock entry -> clock driver -> CLK_LOAD
-    k = cml.edges(nets, corner, tmp_path / "clk", "nutile_cml_clkentry")
-    assert k["trise"] <= spec.CLK_EDGE_MAX and k["tfall"] <= spec.CLK_EDGE_MAX, k
     e = cml.dc_endcap(nets, corner, tmp_path / "endcap")
     assert e["cdecap"] >= spec.ENDCAP_C_MIN and 0 <= e["idut"] <= spec.ENDCAP_LEAK_MAX, e
 
@@ -371,12 +394,13 @@ def test_a_pair_that_is_not_a_pair_is_refused(tmp_path):
     """Declared pairs must be one kind, size and length and share exactly one diffusion net."""
     from nutile.netlists.parse import NetlistError
     text = netlists.load(CONVERTER)
-    bad = {"size": (text.replace("MN2 Y INN TAIL VSS sg13_lv_nmos w=4.00u", "MN2 Y INN TAIL VSS sg13_lv_nmos w=3.00u"),
+    bad = {"size": (text.replace("MN2 S1P INN TAIL1 VSS sg13_lv_nmos w=2.00u", "MN2 S1P INN TAIL1 VSS sg13_lv_nmos w=3.00u"),
                     (("MN1", "MN2"),)),
-           "no_shared_net": (text.replace("MN2 Y INN TAIL VSS", "MN2 Y INN VSS VSS"), (("MN1", "MN2"),)),
+           "no_shared_net": (text.replace("MN2 S1P INN TAIL1 VSS", "MN2 S1P INN VSS VSS"), (("MN1", "MN2"),)),
            "kind": (text, (("MN1", "MP2"),)),
            "unknown": (text, (("MN1", "MN9"),)),
            "twice": (text, (("MN1", "MN2"), ("MN2", "MN1")))}
+    assert bad["size"][0] != text and bad["no_shared_net"][0] != text, "the planted edits found no line"
     for why, (t, pairs) in bad.items():
         with pytest.raises(NetlistError):
             build(CONVERTER, tmp_path / why, netlist_text=t, matched=pairs)

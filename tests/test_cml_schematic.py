@@ -23,10 +23,91 @@ def test_driver_reaches_swing(nets, corner, tmp_path):
 
 @pytest.mark.parametrize("corner", SIGNOFF)
 @pytest.mark.parametrize("cell", ["nutile_cml2cmos_1", "nutile_cml_clkentry"])
-def test_converter_full_cmos_levels_from_cml_swing(nets, corner, cell, tmp_path):
-    r = cml.dc_converter(nets, corner, tmp_path, cell=cell)
-    assert r["out_lo"] < 0.1 * r["vdd"] and r["out_hi"] > 0.9 * r["vdd"], r
+def test_converter_meets_its_stated_figures(nets, corner, cell, tmp_path):
+    """Schematic DC and transient of each converter against every stated figure
+    (nutile.bench.cml.converter_misses: full CMOS levels, gain, internal swing of S1P and S1N, tail,
+    input common-mode range, output duty at the target rate)."""
+    r = cml.dc_converter(nets, corner, tmp_path / "dc", cell=cell)
+    cm = cml.dc_common_mode(nets, corner, tmp_path / "cm", cell=cell)
+    ed = cml.edges(nets, corner, tmp_path / "edges", cell)
+    assert cml.converter_misses(cell, r, cm, ed, extracted=False) == [], (r, cm, ed)
     assert abs(r["offset"]) < spec.SWING / 4, r      # input-referred, well inside the swing
+
+
+def _inside():
+    """Results of one corner just inside every limit of converter_misses (1 % within)."""
+    lo, hi = spec.RX_SWING_RANGE
+    dc = {"out_lo": 0.0, "out_hi": 1.2, "vdd": 1.2, "gain": spec.RX_GAIN_MIN * 1.01,
+          "swing_s1p": lo * 1.01, "swing_s1n": hi * 0.99, "itail": 200e-6 * (1 + spec.TAIL_TOL * 0.99),
+          "itail_nominal": 200e-6}
+    cm = {"drop_lo": spec.RX_CM_DROP[0] * 1.01, "drop_hi": spec.RX_CM_DROP[1] * 0.99}
+    ed = {"duty": spec.DUTY_RANGE[0] * 1.01, "trise": spec.CLK_EDGE_MAX * 0.99, "tfall": spec.CLK_EDGE_MAX * 0.99}
+    return dc, cm, ed
+
+
+PAST = {   # case: (result, key, value 1 % past the limit, term)
+    "levels low": ("dc", "out_lo", 0.1 * 1.2 * 1.01, "levels"),
+    "levels high": ("dc", "out_hi", 0.9 * 1.2 * 0.99, "levels"),
+    "gain": ("dc", "gain", spec.RX_GAIN_MIN * 0.99, "gain"),
+    "S1P low": ("dc", "swing_s1p", spec.RX_SWING_RANGE[0] * 0.99, "swing"),
+    "S1P high": ("dc", "swing_s1p", spec.RX_SWING_RANGE[1] * 1.01, "swing"),
+    "S1N low": ("dc", "swing_s1n", spec.RX_SWING_RANGE[0] * 0.99, "swing"),
+    "S1N high": ("dc", "swing_s1n", spec.RX_SWING_RANGE[1] * 1.01, "swing"),
+    "tail high": ("dc", "itail", 200e-6 * (1 + spec.TAIL_TOL * 1.01), "tail"),
+    "tail low": ("dc", "itail", 200e-6 * (1 - spec.TAIL_TOL * 1.01), "tail"),
+    "cm low end": ("cm", "drop_lo", spec.RX_CM_DROP[0] * 0.99, "cm"),
+    "cm high end": ("cm", "drop_hi", spec.RX_CM_DROP[1] * 1.01, "cm"),
+    "duty low": ("ed", "duty", spec.DUTY_RANGE[0] * 0.99, "duty"),
+    "duty high": ("ed", "duty", spec.DUTY_RANGE[1] * 1.01, "duty"),
+    "edge rise": ("ed", "trise", spec.CLK_EDGE_MAX * 1.01, "edge"),
+    "edge fall": ("ed", "tfall", spec.CLK_EDGE_MAX * 1.01, "edge"),
+}
+
+
+@pytest.mark.parametrize("cell", ["nutile_cml2cmos_1", "nutile_cml_clkentry"])
+def test_converter_judge_passes_just_inside_every_limit(cell):
+    dc, cm, ed = _inside()
+    assert cml.converter_misses(cell, dc, cm, ed, extracted=True) == []
+    ed["duty"] = spec.DUTY_RANGE[1] * 0.99
+    assert cml.converter_misses(cell, dc, cm, ed, extracted=True) == []
+
+
+@pytest.mark.parametrize("case", sorted(PAST))
+@pytest.mark.parametrize("cell", ["nutile_cml2cmos_1", "nutile_cml_clkentry"])
+def test_converter_judge_fails_one_figure_just_past_its_limit(cell, case):
+    """One figure 1 % past one limit, every other one just inside: that term alone is missed (the
+    clock path's edges are judged for the clock entry, after extraction only)."""
+    dc, cm, ed = _inside()
+    where, key, value, term = PAST[case]
+    {"dc": dc, "cm": cm, "ed": ed}[where][key] = value
+    got = cml.converter_misses(cell, dc, cm, ed, extracted=True)
+    if term == "edge" and cell != "nutile_cml_clkentry":
+        assert got == []
+    else:
+        assert [t for t, _ in got] == [term], got
+    if term == "edge":
+        assert cml.converter_misses(cell, dc, cm, ed, extracted=False) == []
+
+
+def test_converter_judge_refuses_missing_or_failed_results():
+    """A failed run, a missing result or a figure not measured is a miss, never a pass."""
+    dc, cm, ed = _inside()
+    cell = "nutile_cml2cmos_1"
+    assert {t for t, _ in cml.converter_misses(cell, "FAILED: x", cm, ed, extracted=True)} == \
+        {"levels", "gain", "swing", "tail"}
+    assert [t for t, _ in cml.converter_misses(cell, dc, None, ed, extracted=True)] == ["cm"]
+    del dc["swing_s1n"]
+    assert [t for t, _ in cml.converter_misses(cell, dc, cm, ed, extracted=True)] == ["swing"]
+    dc, cm, ed = _inside()
+    ed["duty"] = float("nan")
+    assert [t for t, _ in cml.converter_misses(cell, dc, cm, ed, extracted=True)] == ["duty"]
+
+
+def test_common_mode_range_that_reaches_the_sweep_bottom_is_an_error(nets, tmp_path):
+    """dc_common_mode refuses to report a low end it did not find (the range reaching the sweep's
+    bottom): a sweep cut short below the converter's own range raises."""
+    with pytest.raises(cml.SimError, match="low end"):
+        cml.dc_common_mode(nets, "tt", tmp_path, cell="nutile_cml2cmos_1", span=(0.3, -0.1))
 
 
 @pytest.mark.parametrize("corner", SIGNOFF)

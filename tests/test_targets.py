@@ -387,19 +387,98 @@ def test_built_feature_row_fails(tmp_path, artefact):
         T.feature_rows(r)
 
 
-def test_resistor_loads_row_until_both_schematics_have_them(tmp_path):
-    """One of the two schematics with an rppd load: the row stays, naming the other; both (the
-    second on rsil): the row must go."""
+def _converter_row(r: Path, cell: str, corner: str, label: str, pre: str, post: str):
+    """Write one row of a converter table of the copied reports/cml.md."""
+    p = r / T.CML
+    text = p.read_text()
+    head = f"## {cell} @ {corner}\n"
+    a = text.index(head)
+    b = text.index("\n## ", a + len(head))
+    sec = text[a:b]
+    new, n = re.subn(rf"^\| {re.escape(label)} \| [^|]* \| [^|]* \|$", f"| {label} | {pre} | {post} |", sec, flags=re.M)
+    assert n == 1, (cell, corner, label)
+    p.write_text(text[:a] + new + text[b:])
+
+
+def _good_converters(r: Path):
+    """Every converter figure of the copy set just inside its limits (the swing, gain, common mode,
+    tail and duty), so that a case can move one figure alone."""
+    from nutile.bench import cml_report as CR
+    from nutile.column import spec
+    lo, hi = spec.RX_SWING_RANGE
+    for cell in T.CONVERTERS:
+        tail = spec.tail_current(cell) * 1e6
+        for corner in ("tt", "ss"):
+            for label, v in ((CR.SWING_S1P, f"{lo * 1e3 * 1.01:.1f}"), (CR.SWING_S1N, f"{hi * 1e3 * 0.99:.1f}"),
+                             ("large-signal gain (10-90 %) [V/V]", f"{spec.RX_GAIN_MIN * 1.01:.1f}"),
+                             (CR.CM_LO, f"{spec.RX_CM_DROP[0] * 1.01:.4f}"), (CR.CM_HI, f"{spec.RX_CM_DROP[1] * 0.99:.4f}"),
+                             ("tail current (static supply) [uA]", f"{tail * (1 + spec.TAIL_TOL * 0.99):.2f}"),
+                             (T.DUTY_ROW[cell], f"{spec.DUTY_RANGE[1] * 100 * 0.99:.2f}")):
+                _converter_row(r, cell, corner, label, v, v)
+
+
+def test_converter_figures_inside_their_limits_give_no_row(tmp_path):
     r = _root(tmp_path)
-    name = "CML-to-CMOS converter and clock entry on rppd or rsil loads"
-    for cell, model in (("nutile_cml2cmos_1", "rppd"), ("nutile_cml_clkentry", "rsil")):
-        p = r / "nutile/netlists" / f"{cell}.spice"
-        p.write_text(p.read_text().replace(".ends", f"RL1 VDD OUT VSS {model} w=1.00u l=3.60u\n.ends", 1))
-        if cell == "nutile_cml2cmos_1":
-            row = next(x for x in T.feature_rows(r) if x.name == name)
-            assert row.measured.startswith("nutile_cml_clkentry:"), row
-    with pytest.raises(T.TargetError, match="rppd or rsil.*remove its row"):
-        T.feature_rows(r)
+    _good_converters(r)
+    assert T.converter_figures(r) == []
+
+
+def _past_cases():
+    """(label key, value just past its limit) for every limit of every stated converter figure,
+    each side: 1 % beyond the limit (the inside cases above sit 1 % within)."""
+    from nutile.bench import cml_report as CR
+    from nutile.column import spec
+    lo, hi = spec.RX_SWING_RANGE
+    return [("S1P low", CR.SWING_S1P, lo * 1e3 * 0.99), ("S1P high", CR.SWING_S1P, hi * 1e3 * 1.01),
+            ("S1N low", CR.SWING_S1N, lo * 1e3 * 0.99), ("S1N high", CR.SWING_S1N, hi * 1e3 * 1.01),
+            ("gain low", "large-signal gain (10-90 %) [V/V]", spec.RX_GAIN_MIN * 0.99),
+            ("cm low end", CR.CM_LO, spec.RX_CM_DROP[0] * 0.99), ("cm high end", CR.CM_HI, spec.RX_CM_DROP[1] * 1.01),
+            ("tail high", "tail current (static supply) [uA]", None), ("tail low", "tail current (static supply) [uA]", None),
+            ("duty low", "duty", spec.DUTY_RANGE[0] * 100 * 0.99), ("duty high", "duty", spec.DUTY_RANGE[1] * 100 * 1.01)]
+
+
+@pytest.mark.parametrize("case", [c[0] for c in _past_cases()])
+@pytest.mark.parametrize("cell", ["nutile_cml2cmos_1", "nutile_cml_clkentry"])
+@pytest.mark.parametrize("column", ["pre", "post"])
+def test_converter_figure_just_past_a_limit_is_a_row(tmp_path, case, cell, column):
+    """One figure of one converter, one corner (ss) and one column just past one limit, every other
+    figure just inside: exactly that row is listed."""
+    from nutile.column import spec
+    r = _root(tmp_path)
+    _good_converters(r)
+    _, label, v = next(c for c in _past_cases() if c[0] == case)
+    if label == "duty":
+        label = T.DUTY_ROW[cell]
+    if v is None:
+        tail = spec.tail_current(cell) * 1e6
+        v = tail * (1 + spec.TAIL_TOL * 1.01) if case == "tail high" else tail * (1 - spec.TAIL_TOL * 1.01)
+    text = (r / T.CML).read_text()
+    inside = re.search(rf"^\| {re.escape(label)} \| ([^|]*) \| ([^|]*) \|$",
+                       text[text.index(f"## {cell} @ ss"):], re.M)
+    keep = inside.group(1).strip()
+    _converter_row(r, cell, "ss", label, f"{v:.4f}" if column == "pre" else keep,
+                   f"{v:.4f}" if column == "post" else keep)
+    rows = T.converter_figures(r)
+    stage = "pre-layout" if column == "pre" else "post-extraction"
+    assert [x.name for x in rows] == [f"{cell} {label.split(' [')[0]}, {stage}, ss"], rows
+
+
+def test_converter_figure_failed_or_missing_is_a_row_or_an_error(tmp_path):
+    """A run that FAILED or was not made ('-') is a figure not met; a figure's row missing from
+    the report, or a value that is no number, is an error (the list cannot be made)."""
+    from nutile.bench import cml_report as CR
+    r = _root(tmp_path)
+    _good_converters(r)
+    _converter_row(r, "nutile_cml_clkentry", "tt", CR.CM_LO, "FAILED (no convergence)", "-")
+    rows = T.converter_figures(r)
+    assert len(rows) == 2 and all(x.measured.startswith("not measured") for x in rows), rows
+    _converter_row(r, "nutile_cml_clkentry", "tt", CR.CM_LO, "0.3x", "0.5")
+    with pytest.raises(T.TargetError, match="not a number"):
+        T.converter_figures(r)
+    p = r / T.CML
+    p.write_text(re.sub(rf"^\| {re.escape(CR.SWING_S1N)} \|.*\n", "", p.read_text(), count=1, flags=re.M))
+    with pytest.raises(T.TargetError, match="no row"):
+        T.converter_figures(r)
 
 
 def test_cells_report_missing_fails(tmp_path):

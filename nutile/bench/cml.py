@@ -7,6 +7,7 @@ A run that fails or does not converge raises SimError; `run_all` turns it into "
 
 Benches:
   dc_driver / dc_converter / dc_bias / dc_endcap : operating point, swing, transfer curve
+  dc_common_mode                                 : a converter's input common-mode range
   edges                                          : delay and duty-cycle distortion at TARGET_RATE
   chain                                          : CML data -> nutile_cml2cmos_1 -> the slice's
                                                    flip-flop nutile_cgcpeff_1 (or, for comparison,
@@ -15,6 +16,7 @@ Benches:
                                                    bit check and eye
 """
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -79,16 +81,31 @@ def dc_driver(nets, corner, rundir, vdd=None, iref=None, cell="nutile_cmos2cml_1
             "itail": -m["idut"], "itail_nominal": spec.tail_current(cell, iref)}
 
 
+def _inside(nets, cell, node):
+    """ngspice's name of the internal `node` of instance XDUT of `cell`: one level deeper in an
+    extraction wrapped by nutile.verify.pexres.bench_subckt (instance XPEX)."""
+    wrapped = f"\nXPEX " in nets[cell]
+    return f"xdut.{'xpex.' if wrapped else ''}{node.lower()}"
+
+
 def dc_converter(nets, corner, rundir, vdd=None, iref=None, cell="nutile_cml2cmos_1"):
-    """CML -> CMOS: transfer curve over the differential input (CM = VDD - SWING/2)."""
+    """CML -> CMOS: transfer curve over the differential input (CM = VDD - SWING/2), and the input
+    stage's internal single-ended swing on S1P and S1N (stage 1's outputs, spec.RX_SWING_RANGE)
+    between the two ends of the sweep (+-SWING differential, the CML input fully one way)."""
     s = spec.SWING
+    # stage 1's outputs, where the cell has them (a converter without the resistor-loaded input
+    # stage, compared in docs/slice-spec.md, has no S1P/S1N and no internal swing)
+    staged = re.search(r"^\S+\s+(S1P|S1N)\s", nets[cell], re.M | re.I) is not None
+    s1p, s1n = _inside(nets, cell, "S1P"), _inside(nets, cell, "S1N")
+    inner = (f"meas dc s1p_lo FIND v({s1p}) AT={-s}\nmeas dc s1p_hi FIND v({s1p}) AT={s}\n"
+             f"meas dc s1n_lo FIND v({s1n}) AT={s}\nmeas dc s1n_hi FIND v({s1n}) AT={-s}\n") if staged else ""
     body = (f"XDUT INP INN OUT BIAS VDUT VSS {cell}\nVD VD 0 0\n"
             f"BP INP 0 V={{vdd}}-{s / 2}+V(VD)/2\nBN INN 0 V={{vdd}}-{s / 2}-V(VD)/2\n"
             f".control\ndc VD {-s} {s} 0.0005\n"
             "meas dc vd10 WHEN v(out)={p10}\nmeas dc vd50 WHEN v(out)={p50}\n"
             "meas dc vd90 WHEN v(out)={p90}\n"
             f"meas dc out_lo FIND v(out) AT={-s}\nmeas dc out_hi FIND v(out) AT={s}\n"
-            f"meas dc idut FIND i(VDUT) AT={s}\n.endc")
+            + inner + f"meas dc idut FIND i(VDUT) AT={s}\n.endc")
     c = CORNERS[corner]
     v = c.vdd if vdd is None else vdd
     body = body.replace("{p10}", f"{0.1 * v}").replace("{p50}", f"{0.5 * v}") \
@@ -97,7 +114,48 @@ def dc_converter(nets, corner, rundir, vdd=None, iref=None, cell="nutile_cml2cmo
     m = run(deck, rundir, "dc")
     return {"gain": 0.8 * vdd / (m["vd90"] - m["vd10"]), "offset": m["vd50"],
             "out_lo": m["out_lo"], "out_hi": m["out_hi"], "vdd": vdd,
+            **({"swing_s1p": m["s1p_hi"] - m["s1p_lo"], "swing_s1n": m["s1n_hi"] - m["s1n_lo"]}
+               if staged else {}),
             "itail": -m["idut"], "itail_nominal": spec.tail_current(cell, iref)}
+
+
+def dc_common_mode(nets, corner, rundir, vdd=None, iref=None, cell="nutile_cml2cmos_1",
+                   span=(1.0, -0.1), step=0.005):
+    """The converter's input common-mode range: two instances, one with the CML input +SWING
+    differential, one with -SWING, swept together over the input common mode from VDD - span[0]
+    to VDD - span[1]; the range is the run of common modes around the column's own (VDD -
+    SWING/2) where the first gives OUT >= 0.9 VDD and the second OUT <= 0.1 VDD. Returns its ends
+    `cm_lo`, `cm_hi` (V) and their drops below VDD. The low end must lie inside the sweep (an error
+    otherwise: the range is then not known); the sweep's top (VDD - span[1], inputs above VDD) may be
+    inside the range, and `cm_hi` is then that top, a lower bound (`hi_open` True)."""
+    s = spec.SWING
+    body = (f"XDUT INP INN OUTA BIAS VDUT VSS {cell}\nXDUT2 INN INP OUTB BIAS VDUT VSS {cell}\n"
+            f"VC VC 0 0\nBP INP 0 V=V(VC)+{s / 2}\nBN INN 0 V=V(VC)-{s / 2}\n"
+            f".control\ndc VC {{lo}} {{hi}} {step}\nwrdata cm.dat v(outa) v(outb)\n.endc")
+    c = CORNERS[corner]
+    v = c.vdd if vdd is None else vdd
+    lo, hi = v - span[0], v - span[1]
+    body = body.replace("{lo}", f"{lo:.4f}").replace("{hi}", f"{hi:.4f}")
+    deck, vdd, _ = _deck(corner, nets, body, vdd, iref)
+    rundir = Path(rundir)
+    (rundir / "cm.dat").unlink(missing_ok=True)
+    run(deck, rundir, "cm")
+    d = read_wrdata(rundir / "cm.dat", 2, hi - step / 2)
+    cm, a, b = d[:, 0], d[:, 1], d[:, 3]
+    ok = (a >= 0.9 * vdd) & (b <= 0.1 * vdd)
+    k = int(np.argmin(np.abs(cm - (vdd - s / 2))))
+    if not ok[k]:
+        raise SimError(f"{rundir}: {cell} does not resolve its own common mode {vdd - s / 2:.3f} V")
+    i = j = k
+    while i > 0 and ok[i - 1]:
+        i -= 1
+    while j < len(ok) - 1 and ok[j + 1]:
+        j += 1
+    if i == 0:
+        raise SimError(f"{rundir}: the common-mode range reaches the sweep's low end "
+                       f"{cm[0]:.3f} V: widen `span`")
+    return {"cm_lo": float(cm[i]), "cm_hi": float(cm[j]), "drop_lo": float(vdd - cm[i]),
+            "drop_hi": float(vdd - cm[j]), "hi_open": j == len(ok) - 1, "vdd": vdd}
 
 
 def dc_bias(nets, corner, rundir, vdd=None, iref=None):
@@ -119,6 +177,61 @@ def dc_endcap(nets, corner, rundir, vdd=None):
     deck, vdd, _ = _deck(corner, nets, body, vdd)
     m = run(deck, rundir, "dc")
     return {"idut": -m["idut"], "cdecap": -(m["qc"] - m["idut"] * (t2 - t1 + 0.1e-9)) / step}
+
+
+def converter_misses(cell, dc, cm, ed, extracted: bool) -> list[tuple[str, str]]:
+    """What a converter's results at one corner miss of its specification (nutile/column/spec.py),
+    as [(term, why)], [] if nothing. Terms: "levels" (full CMOS levels at +-SWING), "gain"
+    (RX_GAIN_MIN), "swing" (stage 1's internal swing on S1P and on S1N, each in RX_SWING_RANGE),
+    "tail" (within TAIL_TOL of TAIL_UNITS), "cm" (dc_common_mode's range covers RX_CM_DROP), "duty"
+    (edges, DUTY_RANGE) and, for the clock entry after extraction, "edge" (the clock path's 10-90 %
+    rise and fall within CLK_EDGE_MAX, a limit judged after extraction). `dc`, `cm`, `ed`: the
+    results of dc_converter, dc_common_mode and edges. A result that is missing, failed or lacks a
+    figure is a miss of every term it holds, never a pass."""
+    out = []
+    holds = {"dc": ("levels", "gain", "swing", "tail"), "common mode": ("cm",), "edges": ("duty", "edge")}
+    for name, r in (("dc", dc), ("common mode", cm), ("edges", ed)):
+        if not isinstance(r, dict):
+            out += [(term, f"{cell}: no {name} result ({r!r})") for term in holds[name]]
+    if out:
+        return out
+
+    def need(term, r, *keys):
+        miss = [k for k in keys if not isinstance(r.get(k), float)]
+        if miss:
+            out.append((term, f"{cell}: no {', '.join(miss)} measured"))
+        return not miss
+
+    if need("levels", dc, "out_lo", "out_hi", "vdd"):
+        if not (dc["out_lo"] < 0.1 * dc["vdd"] and dc["out_hi"] > 0.9 * dc["vdd"]):
+            out.append(("levels", f"{cell}: output {dc['out_lo']:.3f} .. {dc['out_hi']:.3f} V is not "
+                                  "full CMOS levels"))
+    if need("gain", dc, "gain") and not dc["gain"] >= spec.RX_GAIN_MIN:
+        out.append(("gain", f"{cell}: gain {dc['gain']:.0f} below RX_GAIN_MIN {spec.RX_GAIN_MIN:g}"))
+    lo, hi = spec.RX_SWING_RANGE
+    for k in ("swing_s1p", "swing_s1n"):
+        if need("swing", dc, k) and not lo <= dc[k] <= hi:
+            out.append(("swing", f"{cell}: internal {k[6:].upper()} swing {dc[k] * 1e3:.0f} mV outside "
+                                 f"RX_SWING_RANGE {lo * 1e3:g} .. {hi * 1e3:g} mV"))
+    if need("tail", dc, "itail", "itail_nominal") and \
+            not abs(dc["itail"] / dc["itail_nominal"] - 1) <= spec.TAIL_TOL:
+        out.append(("tail", f"{cell}: tail {dc['itail'] * 1e6:.0f} uA off {dc['itail_nominal'] * 1e6:.0f} uA "
+                            "by more than TAIL_TOL"))
+    if need("cm", cm, "drop_lo", "drop_hi"):
+        if not cm["drop_lo"] >= spec.RX_CM_DROP[0]:
+            out.append(("cm", f"{cell}: lowest input common mode VDD - {cm['drop_lo']:.3f} V, "
+                              f"VDD - {spec.RX_CM_DROP[0]:g} V required"))
+        if not cm["drop_hi"] <= spec.RX_CM_DROP[1]:
+            out.append(("cm", f"{cell}: highest input common mode VDD - {cm['drop_hi']:.3f} V, "
+                              f"VDD - {spec.RX_CM_DROP[1]:g} V required"))
+    if need("duty", ed, "duty") and not spec.DUTY_RANGE[0] <= ed["duty"] <= spec.DUTY_RANGE[1]:
+        out.append(("duty", f"{cell}: duty {ed['duty'] * 100:.1f} % outside DUTY_RANGE "
+                            f"{spec.DUTY_RANGE[0] * 100:g} .. {spec.DUTY_RANGE[1] * 100:g} %"))
+    if cell == "nutile_cml_clkentry" and extracted and need("edge", ed, "trise", "tfall"):
+        for k in ("trise", "tfall"):
+            if not ed[k] <= spec.CLK_EDGE_MAX:
+                out.append(("edge", f"{cell}: clock path {k} {ed[k] * 1e12:.1f} ps above CLK_EDGE_MAX"))
+    return out
 
 
 # ---- edges: delay and DCD ------------------------------------------------------------------
@@ -193,8 +306,10 @@ def edges(nets, corner, rundir, cell, vdd=None, iref=None, rate=spec.TARGET_RATE
     m = run(deck, rundir, "edges")
     tplh = float(np.mean([m[f"tr{k}"] for k in range(1, 5)]))
     tphl = float(np.mean([m[f"tf{k}"] for k in range(1, 5)]))
+    # duty of the output for the 1010 input: high from a rising input edge + tpLH to the next
+    # falling one (one UI later) + tpHL, over the two-UI period
     out = {"tplh": tplh, "tphl": tphl, "delay": (tplh + tphl) / 2, "dcd": abs(tplh - tphl),
-           "idd": -m["iavg"], "rate": rate}
+           "duty": (ui + tphl - tplh) / (2 * ui), "idd": -m["iavg"], "rate": rate}
     if "trise" in m:
         out.update(trise=m["trise"], tfall=m["tfall"])
     return out
@@ -272,7 +387,8 @@ def chain(nets, corner, rundir, rate, vdd=None, iref=None, nbits=127, flop=SLICE
 
 # ---- parallel runner -----------------------------------------------------------------------
 
-BENCHES = {"dc_driver": dc_driver, "dc_converter": dc_converter, "dc_bias": dc_bias,
+BENCHES = {"dc_driver": dc_driver, "dc_converter": dc_converter, "dc_common_mode": dc_common_mode,
+           "dc_bias": dc_bias,
            "dc_endcap": dc_endcap, "edges": edges, "chain": chain}
 
 

@@ -19,6 +19,8 @@ def _jobs(tag, nets):
         j[(tag, c, "dc_driver")] = ("dc_driver", nets, c, {})
         j[(tag, c, "dc_cml2cmos")] = ("dc_converter", nets, c, {"cell": "nutile_cml2cmos_1"})
         j[(tag, c, "dc_clkentry")] = ("dc_converter", nets, c, {"cell": "nutile_cml_clkentry"})
+        j[(tag, c, "cm_cml2cmos")] = ("dc_common_mode", nets, c, {"cell": "nutile_cml2cmos_1"})
+        j[(tag, c, "cm_clkentry")] = ("dc_common_mode", nets, c, {"cell": "nutile_cml_clkentry"})
         j[(tag, c, "dc_bias")] = ("dc_bias", nets, c, {})
         j[(tag, c, "dc_endcap")] = ("dc_endcap", nets, c, {})
         for cell in cml.CELLS[:3]:
@@ -68,6 +70,12 @@ def _rate_text(rate: tuple[float, bool]) -> str:
     text = f"{best / 1e9:g} Gb/s" if best else "none"
     return text + (" (next rate FAILED to simulate)" if sim_failed else "")
 
+# the converters' stated figures (nutile/column/spec.py), as nutile.targets reads them back
+SWING_S1P = "internal swing S1P, single-ended [mV]"
+SWING_S1N = "internal swing S1N, single-ended [mV]"
+CM_LO = "input common mode, lowest resolved [V below VDD]"
+CM_HI = "input common mode, highest resolved [V below VDD; -0.100 = the sweep's top]"
+
 ROWS = {   # cell: [(label, bench, field, scale, format)]
     "nutile_cmos2cml_1": [
         ("swing OUTP, single-ended p-p [mV]", "dc_driver", "swing_p", 1e3, "{:.0f}"),
@@ -80,18 +88,28 @@ ROWS = {   # cell: [(label, bench, field, scale, format)]
     "nutile_cml2cmos_1": [
         ("large-signal gain (10-90 %) [V/V]", "dc_cml2cmos", "gain", 1, "{:.0f}"),
         ("input offset (50 % point) [mV]", "dc_cml2cmos", "offset", 1e3, "{:.1f}"),
+        (SWING_S1P, "dc_cml2cmos", "swing_s1p", 1e3, "{:.0f}"),
+        (SWING_S1N, "dc_cml2cmos", "swing_s1n", 1e3, "{:.0f}"),
+        (CM_LO, "cm_cml2cmos", "drop_lo", 1, "{:.3f}"),
+        (CM_HI, "cm_cml2cmos", "drop_hi", 1, "{:.3f}"),
         ("tail current (static supply) [uA]", "dc_cml2cmos", "itail", 1e6, "{:.0f}"),
         ("supply current, 2.5 Gb/s 1010 [uA]", "edges_nutile_cml2cmos_1", "idd", 1e6, "{:.0f}"),
         ("delay [ps]", "edges_nutile_cml2cmos_1", "delay", 1e12, "{:.1f}"),
-        ("DCD |tpLH-tpHL| [ps]", "edges_nutile_cml2cmos_1", "dcd", 1e12, "{:.1f}")],
+        ("DCD |tpLH-tpHL| [ps]", "edges_nutile_cml2cmos_1", "dcd", 1e12, "{:.1f}"),
+        ("output duty, 2.5 Gb/s 1010 [%]", "edges_nutile_cml2cmos_1", "duty", 100, "{:.1f}")],
     "nutile_cml_clkentry": [
         ("large-signal gain (10-90 %) [V/V]", "dc_clkentry", "gain", 1, "{:.0f}"),
         ("input offset (50 % point) [mV]", "dc_clkentry", "offset", 1e3, "{:.1f}"),
+        (SWING_S1P, "dc_clkentry", "swing_s1p", 1e3, "{:.0f}"),
+        (SWING_S1N, "dc_clkentry", "swing_s1n", 1e3, "{:.0f}"),
+        (CM_LO, "cm_clkentry", "drop_lo", 1, "{:.3f}"),
+        (CM_HI, "cm_clkentry", "drop_hi", 1, "{:.3f}"),
         ("tail current (static supply) [uA]", "dc_clkentry", "itail", 1e6, "{:.0f}"),
         ("supply current, 1.25 GHz clock [uA]", "edges_nutile_cml_clkentry", "idd", 1e6, "{:.0f}"),
         ("clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps]", "edges_nutile_cml_clkentry",
          "delay", 1e12, "{:.1f}"),
         ("clock path DCD |tpLH-tpHL| [ps]", "edges_nutile_cml_clkentry", "dcd", 1e12, "{:.1f}"),
+        ("clock path duty at X, 1.25 GHz clock [%]", "edges_nutile_cml_clkentry", "duty", 100, "{:.1f}"),
         ("CLK 10-90 % rise time [ps]", "edges_nutile_cml_clkentry", "trise", 1e12, "{:.1f}"),
         ("CLK 90-10 % fall time [ps]", "edges_nutile_cml_clkentry", "tfall", 1e12, "{:.1f}")],
     "nutile_cml_bias": [

@@ -22,12 +22,14 @@ _ROUTED = dict(placer="blocks", place_limit=20.0, route_limit=60.0, layers=3, im
                maze_from=0)
 
 # the matched pairs of each cell, each placed as one common-centroid block (A B B A units) with a
-# dummy gate at both ends (solve.blockplace.matched_pair): the input pair (its offset is the
-# converter's), the pMOS mirror (its ratio sets the gain), the driver's switch pair (equal halves
-# of the tail into equal loads keep the output symmetric)
+# dummy gate at both ends (solve.blockplace.matched_pair): the converters' input pair (its offset
+# is the converter's), their second-stage pair and its pMOS mirror (their mismatch is the second
+# stage's offset, divided by the first stage's gain at the input), the driver's switch pair (equal
+# halves of the tail into equal loads keep the output symmetric). The rppd load pairs stand side by
+# side the same way round (solve.resistors).
 MATCHED: dict[str, tuple] = {
-    "nutile_cml2cmos_1": (("MN1", "MN2"), ("MP1", "MP2")),
-    "nutile_cml_clkentry": (("MN1", "MN2"), ("MP1", "MP2")),
+    "nutile_cml2cmos_1": (("MN1", "MN2"), ("MN3", "MN4"), ("MP1", "MP2")),
+    "nutile_cml_clkentry": (("MN1", "MN2"), ("MN3", "MN4"), ("MP1", "MP2")),
     "nutile_cmos2cml_1": (("MN1", "MN2"),),
 }
 

@@ -36,7 +36,11 @@ STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {
 # (Z 10, X 5 since MZS joined Z: with Z 6, X 3 the extracted cell lost rising captures at ss, Z
 # 6.8 fF and X 6.6 fF against 3.3 and 4.9 before; of sixteen weightings tried (three found no routing), this one passes the
 # extracted function at tt and ss and the extracted slice chain at 1 Gb/s ss; docs/cgcpeff.md)
-NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 10, "X": 5, "CKB": 2, "CLK": 2}}
+NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 10, "X": 5, "CKB": 2, "CLK": 2},
+                                          # the converters' stage-1 outputs: each charges through a
+                                          # 2.7 kohm load, so their wire is their delay
+                                          "nutile_cml2cmos_1": {"S1P": 5, "S1N": 5, "Y": 2},
+                                          "nutile_cml_clkentry": {"S1P": 5, "S1N": 5, "Y": 2}}
 
 # nets whose wire and vias cost more in routing, for the same reason (the pulse node Z, the
 # discharge node X, the keeper stack node pk and the internal clock phases CK0/CK1, on whose

@@ -55,10 +55,10 @@ IREF_NOM = 50e-6                         # external reference current into nutil
 IREF_RANGE = (40e-6, 60e-6)
 REF_UNITS = 3                            # diode-connected units in nutile_cml_bias
 UNIT_W, UNIT_L = 0.75, 0.30              # um, the one mirror unit (unfolded, see the bias cell)
-TAIL_UNITS = {                           # units per tail: tail = units / REF_UNITS x IREF
+TAIL_UNITS = {                           # units per cell: tail = units / REF_UNITS x IREF
     "nutile_cmos2cml_1": 18,             # 300 uA: SWING = 300 uA x RLOAD
-    "nutile_cml2cmos_1": 12,             # 200 uA
-    "nutile_cml_clkentry": 18,           # 300 uA
+    "nutile_cml2cmos_1": 15,             # 250 uA: RX_STAGE_UNITS, both stages
+    "nutile_cml_clkentry": 15,           # 250 uA: RX_STAGE_UNITS, both stages
 }
 TAIL_TOL = 0.20                          # tail vs units/REF_UNITS x IREF: short-l units lose
                                          # current at the low tail drain voltage at ss
@@ -69,6 +69,35 @@ SWING = 0.30                             # V, single-ended peak-to-peak (= Itail
 SWING_RANGE = (0.24, 0.36)               # V, accepted at every signoff corner
 CML_VCM_DROP = SWING / 2                 # output common mode = VDD - SWING/2
 INPUT_EDGE = 50e-12                      # s, 0-100 % edge of the bench's CML sources
+
+# ---- the CML-to-CMOS converters (nutile_cml2cmos_1, nutile_cml_clkentry) ---------------------
+# Two stages each (docs/slice-spec.md, "Converters"): stage 1, the CML input stage, an nMOS pair on
+# rppd loads (a limiting amplifier); stage 2 an nMOS pair on a pMOS mirror into one node, then two
+# inverters to full CMOS levels. rppd, not rsil: at the kit's 260 ohm/sq (rsil 7 ohm/sq) a 2.7 kohm
+# load is 10.4 squares, 5.2 um long at the 0.5 um minimum width, where rsil needs ~390 squares.
+RX_STAGE_UNITS = {                       # (stage 1, stage 2) tail units; their sum is TAIL_UNITS
+    "nutile_cml2cmos_1": (9, 6),         # 150 + 100 uA
+    "nutile_cml_clkentry": (9, 6),       # 150 + 100 uA
+}
+RX_LOAD = {                              # ohm, stage 1's rppd loads: the internal swing ~ 400 mV
+    "nutile_cml2cmos_1": 2700.0,         # rppd w=0.5u l=5.2u, 10.4 squares
+    "nutile_cml_clkentry": 2700.0,       # the same
+}
+# stage 1's single-ended swing on S1P and S1N (the CML input +-SWING differential), accepted at tt
+# and ss, schematic and extraction: at least 300 mV so that stage 2's pair switches its whole tail
+# (the stage-2 pair needs ~250 mV at ss), at most 500 mV so that stage 1's low level (VDD - swing)
+# keeps stage 2's tail unit in saturation at ss (VDD 1.08 V)
+RX_SWING_RANGE = (0.30, 0.50)
+# large-signal gain (the output's 10-90 % over the differential input, nutile.bench.cml.dc_converter):
+# at least 200 V/V, so a CML input of 600 mV differential p-p is over 100x what full CMOS levels need
+RX_GAIN_MIN = 200.0
+# input common-mode range: the converter must resolve +-SWING differential at every input common
+# mode from VDD - 0.25 V to VDD - 0.05 V: the column's own CML common mode (VDD - SWING/2) with
+# 0.1 V either way for the supply difference between a far driver and this receiver
+RX_CM_DROP = (0.25, 0.05)                # V below VDD: (lowest, highest) common mode required
+# output duty at the target rate (1010 data at TARGET_RATE; the clock path's X at the clock of
+# the same edges, TARGET_RATE / 2 Hz), at tt and ss, schematic and extraction
+DUTY_RANGE = (0.45, 0.55)
 
 # ---- loads (F) -----------------------------------------------------------------------------
 CML_LOAD = 50e-15                        # per CML output: on-chip wire + next stage's input

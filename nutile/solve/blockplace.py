@@ -195,7 +195,7 @@ def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
                  max_sites: int | None = None, net_weights: dict[str, int] | None = None,
                  matched: tuple = ()) -> BlockPlacement:
     """Solve the block placement of `sub`. `resistors`: the resistor band's blocks (solve.resistors),
-    placed in the upper half, which then holds no pMOS. `net_weights`: span weight per net
+    placed in the upper half beside the pMOS blocks, never over one. `net_weights`: span weight per net
     (default 1), for the nodes whose wire capacitance the circuit feels most. `matched`: device
     name pairs placed as common-centroid blocks with end dummies."""
     t0 = time.time()
@@ -203,8 +203,6 @@ def place_blocks(sub: Subckt, time_limit: float = 20.0, resistors=None,
         raise NetlistError(f"{sub.name}: no transistors to place")
     bl = blocks(sub, matched)
     res_blocks = list(resistors or [])
-    if res_blocks and any(b.p for b in bl):
-        raise NetlistError(f"{sub.name}: a resistor band needs the pMOS half free")
     allb = bl + res_blocks
     rows = {"n": [i for i, b in enumerate(allb) if b.n], "p": [i for i, b in enumerate(allb) if b.p],
             "r": [i for i, b in enumerate(allb) if b.res is not None]}

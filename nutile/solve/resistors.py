@@ -1,9 +1,12 @@
-"""The resistor band: poly resistors (the kit's rppd) in the upper half of a row cell that has no
-pMOS (the CML driver's loads, the bias filter), laid along x.
+"""The resistor band: poly resistors (the kit's rppd) in the upper half of a row cell, laid along
+x: the whole upper half where the cell has no pMOS (the CML driver's loads, the bias filter), else
+beside the pMOS blocks (the converters' input-stage loads), never over one.
 
 Placement: every resistor is a block of the band for the block placer (solve.blockplace), which
 chooses its grid column and its orientation with the transistors'; resistors of the same size that
-share a net (a matched load pair) stand side by side in the same orientation. A resistor's left
+share a net (a matched load pair) stand side by side in the same orientation. A resistor and a
+pMOS block stand apart by `pmos_gap` grid columns: the NWell, which encloses the pMOS Activ by
+NW.c, stops short of the resistor's shapes, so every resistor lies in the p-substrate. A resistor's left
 head contact sits on a grid column; its right head reaches the nearest grid column with a Metal1
 stub. The band's height is fixed by the rules: its SalBlock stays Sal.d clear of the highest gate
 poly the transistor rows may draw (a gate contact on the middle track), which this module also
@@ -13,6 +16,8 @@ Routing: a head on a signal net is a terminal whose Metal1 owns the tracks it co
 is strapped straight up to the VDD rail; grid nodes within M1.b of a head's Metal1 are closed to
 other nets. No dummy resistors: the schematic has none, and LVS compares device for device."""
 from dataclasses import dataclass, field
+
+import klayout.db as db
 
 from nutile.draw.resistor import RppdShape, draw_rppd, rppd_shape
 from nutile.netlists.parse import NetlistError, Res
@@ -44,7 +49,8 @@ def _gate_top() -> int:
 
 
 def gate_ok(y: int) -> bool:
-    """May a gate contact of a band cell sit at y?"""
+    """May a gate contact of a band cell sit at y (a gate column without pMOS: with one, it stands
+    beside the band, never under it)?"""
     return y + nm(R.Cnt_a) // 2 + nm(R.Cnt_d) <= _gate_top()
 
 
@@ -87,11 +93,14 @@ def res_blocks(sub) -> list:
     return out
 
 
-def _gap(sh: RppdShape, cols: int) -> int:
+def _gap(sh: RppdShape, cols: int, parity: int | None = None) -> int:
     """Fewest grid columns from one resistor's right head column to the next one's left head column
-    (same size, either orientation) that keep M1.b, Gat.b, and EXTBlock/pSD merged or EXTB.b apart."""
+    (same size, either orientation) that keep M1.b, Gat.b, and EXTBlock/pSD merged or EXTB.b apart;
+    with `parity`, the fewest with (cols + gap) % 2 == parity."""
     t = row()
     for g in range(1, 20):
+        if parity is not None and (cols + g) % 2 != parity:
+            continue
         ok = True
         for m1 in (False, True):
             for m2 in (False, True):
@@ -109,21 +118,44 @@ def _gap(sh: RppdShape, cols: int) -> int:
     raise RuntimeError("no resistor spacing found")
 
 
+def pmos_gap(sh: RppdShape) -> int:
+    """Fewest grid columns from a resistor's head column to the nearest diffusion column of a pMOS
+    block (either side, either orientation) that keep the pMOS Activ NW.c inside an NWell edge which
+    clears every shape of the resistor. A matched pair's dummy gate stands one column further in."""
+    t = row()
+    act = nm(R.Cnt_a) // 2 + nm(R.Cnt_c)            # Activ beyond a diffusion column's centre
+    over = max(sh.head_x[0] - sh.extent[0], sh.extent[2] - sh.head_x[1])
+    return -(-(over + nm(R.NW_c) + act) // t.site_w)
+
+
 def constrain(md, allb, s, e, flip, W) -> list:
     """Band constraints for the block model: a column of margin to the cell edges; matched pairs
-    (same w and l, a shared net) side by side and in the same orientation. Returns cost terms."""
+    (same w and l, a shared net) side by side and in the same orientation; every resistor
+    `pmos_gap` columns clear of every pMOS block (its dummy gates included). Returns cost terms."""
     idx = [i for i, b in enumerate(allb) if b.res is not None]
     for i in idx:
         md.Add(s[i] >= 2)
         md.Add(e[i] + 1 <= W)
+        g = pmos_gap(allb[i].res.shape)
+        for j, b in enumerate(allb):
+            if b.p is None:
+                continue
+            d = 1 if b.dummies else 0
+            left = md.NewBoolVar("")
+            md.Add(s[j] - d >= e[i] + g).OnlyEnforceIf(left)
+            md.Add(s[i] >= e[j] + d + g).OnlyEnforceIf(left.Not())
     for a in range(len(idx)):
         for c in range(a + 1, len(idx)):
             i, j = idx[a], idx[c]
             ri, rj = allb[i].res, allb[j].res
             if (ri.dev.w, ri.dev.l) == (rj.dev.w, rj.dev.l) and {ri.a, ri.b} & {rj.a, rj.b}:
+                # a block starts on an odd grid column (solve.blockplace: s = 2u + 1), so the pair
+                # stands the fewest columns apart that keeps the rules and that parity (span plus
+                # gap even; without it, a pair of even span had no placement at all)
+                g = _gap(ri.shape, ri.cols, parity=0)
                 left = md.NewBoolVar("")
-                md.Add(s[j] == e[i] + ri.gap).OnlyEnforceIf(left)
-                md.Add(s[i] == e[j] + rj.gap).OnlyEnforceIf(left.Not())
+                md.Add(s[j] == e[i] + g).OnlyEnforceIf(left)
+                md.Add(s[i] == e[j] + g).OnlyEnforceIf(left.Not())
                 md.Add(flip[i, "r"] == flip[j, "r"])
     return []
 
@@ -193,11 +225,24 @@ class Band:
             if net == "VDD":                      # strap to the VDD rail
                 X = t.col_x(c)
                 cv.box("Metal1", X - t.stub_w // 2, bx[1], X + t.stub_w // 2, t.height)
-        # the band lies in the p-substrate: NWell only around the ntap strip under VDD
+        # the band lies in the p-substrate: NWell around the ntap strip under VDD and, in a cell
+        # with pMOS, over the pMOS blocks beside the band (the row's NWell less the resistors'
+        # columns, only its pieces that hold pMOS Activ)
         nw = cv.region("NWell")
         box = nw.bbox()
+        strip_lo = t.height - t.tap_h // 2 - nm(R.NW_e)
+        cut = db.Region()
+        for rd, col, mirror in self.placed:
+            x0 = t.col_x(col) - rd.shape.head_x[0]
+            x1, x2 = (x0 + rd.shape.extent[0], x0 + rd.shape.extent[2]) if not mirror else \
+                     (x0 + rd.shape.l - rd.shape.extent[2], x0 + rd.shape.l - rd.shape.extent[0])
+            cut.insert(db.Box(x1, box.bottom, x2, strip_lo))
+        pact = cv.region("Activ") & db.Region(db.Box(box.left, t.well_y, box.right, t.p_top))
+        below = nw & db.Region(db.Box(box.left, box.bottom, box.right, strip_lo))
+        keep = (below - cut).merged().interacting(pact)
         cv.top.shapes(cv.li("NWell")).clear()
-        cv.box("NWell", box.left, t.height - t.tap_h // 2 - nm(R.NW_e), box.right, box.top)
+        cv.box("NWell", box.left, strip_lo, box.right, box.top)
+        cv.top.shapes(cv.li("NWell")).insert(keep)
         cv.merge("EXTBlock", "SalBlock", "PolyRes", "HeatRes")
 
 

@@ -156,7 +156,7 @@ def build(pl: Placement, ports) -> tuple[list[DiffColumn], list[Terminal], dict]
         clear = nm(R.Cnt_a) // 2 + nm(R.Cnt_e)
         ok = [k for k in tracks if all(t.track_y(k) + clear <= lo or t.track_y(k) - clear >= hi
                                        for lo, hi in acts)]
-        if band:
+        if band and not g.p:                # a column with pMOS stands beside the band
             from nutile.solve.resistors import gate_ok
             ok = [k for k in ok if gate_ok(t.track_y(k))]
         opts, contact = [], []

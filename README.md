@@ -110,7 +110,7 @@ cml.md, column.md, float.md at 5150bad; seu.md at the commit its block names: `m
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
 | nutile_cgcpeff_1 (32 devices, 68 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); every node driven in every static state at tt/ss/ff, Z held by MZS in sleep (reports/float.md); LEF and Liberty (typ/slow/fast, leakage per state incl. sleep) in `views/`; highest clock rate after extraction 1.80 GHz tt, 1.10 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md); clean under the platform's rail via stacks at every site (`make railvia`, docs/cgcpeff.md) |
-| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer; `rppd` resistors (solver-placed in a resistor band) in the driver's loads (`nutile_cmos2cml_1`) and the bias cell's feedback (`nutile_cml_bias`); the data converter and the clock entry are an nMOS pair on a pMOS current-mirror load, with no resistor (the specification's rppd or rsil loads are not built: a row of `nutile targets`); `nutile_clkdrv_20` is two inverters with a Verilog model, matched against it on its extraction at tt and ss: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 1 Gb/s ss (with the kit's flop instead: 1.5 Gb/s at both; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md) |
+| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer; `rppd` resistors (solver-placed in a resistor band) in the driver's loads (`nutile_cmos2cml_1`) and the bias cell's feedback (`nutile_cml_bias`); the data converter and the clock entry are two stages, an input nMOS pair on `rppd` loads (placed beside the pMOS) and an nMOS pair on a pMOS mirror into one node, then two inverters (docs/slice-spec.md, "Converters": their stated swing, gain, tail, common-mode range and duty, and a table beside the mirror-loaded converter they replaced, reports/converters.md); `nutile_clkdrv_20` is two inverters with a Verilog model, matched against it on its extraction at tt and ss: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 1 Gb/s ss (with the kit's flop instead: 1.5 Gb/s at both; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md; the widest leaf is now the clock entry, 88 sites) |
 | nutile_endcap | one slice wide: tap strips, a tie-high/tie-low pair and a MOS decap whose gates hang on the ties: DRC 0, LVS PASS (a decap gate moved onto the rail is caught); decap and leakage at tt and ss in the spec (reports/cml.md, docs/slice-spec.md) |
 
 The column: `make column N=4` (the default job; any N in 1..64) tiles converter / CGCPEFF / driver
@@ -131,7 +131,7 @@ clock-entry slice's second row (docs/slice-spec.md). The rate is set by the flip
 pass-transistor AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 1.5 Gb/s or
 more (docs/cgcpeff.md, reports/cml.md).
 
-Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make seu` (reports/*.md).
+Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make converter-report`, `make seu` (reports/*.md).
 
 **Characterisation** (`make char`, `nutile/bench/char.py`, `charseq.py`, `charrun.py`): every run of
 every cell and corner goes into one process pool, the longest first. Time steps follow ngspice's
@@ -162,7 +162,7 @@ internal power, the mean over their states.
 | `make lef` / `make char` | `views/nutile.lef` (row cells) and `views/nutile_cml.lef` (CML leaves) from the GDS / `views/*.lib` from ngspice on the extractions |
 | `make bench-char` | the three-corner characterisation from scratch with every ngspice run's statistics: runs, CPU s, simulated time and time points per cell, corner and kind (not a test; reports/char-time.md) |
 | `make block` | the OpenROAD block of `tests/cases/block`, its DRC/LVS/STA: `reports/block.md` |
-| `make cgcpeff-report` / `make cml-report` / `make seu` | the flip-flop, CML and SEU benches (reports/*.md) |
+| `make cgcpeff-report` / `make cml-report` / `make converter-report` / `make seu` | the flip-flop, CML, converter comparison and SEU benches (reports/*.md) |
 | `make float` | every static state of every row cell and the flip-flop (schematic and Magic extraction, tt/ss/ff) from two opposite starts, a 20 ms transient and a DC operating point each: nodes without a driver, off a rail or with a second DC solution (`reports/float.md`) |
 | `make bench` | solve time per cell, then column generation time against N = 1 .. 64 (not a test) |
 | `.venv/bin/python -m nutile.bench.column_tran build/column/nutile_column_N4.gds [--rate 1e9]` | one column's post-extraction PRBS7 transient at tt and ss (default: the slice's claimed rate per corner) |

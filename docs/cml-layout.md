@@ -38,8 +38,8 @@ seconds (~50 s wall), and the joint model without a start needed ~600 s.
 Until 2026-12-16 the block placer treated the two halves of a differential pair as unrelated
 blocks, and the converter's MN1 and MN2 stood ~10 um apart with the tail between them: any
 gradient across the cell became input offset. Each cell now names its matched pairs
-(`cml_cells.MATCHED`): the input pair and the pMOS mirror of the converter and of the clock entry,
-the switch pair of the driver. A pair (one kind, w and l, exactly one shared diffusion net: the
+(`cml_cells.MATCHED`): the input pair, the second-stage pair and its pMOS mirror of the converter
+and of the clock entry, the switch pair of the driver. A pair (one kind, w and l, exactly one shared diffusion net: the
 tail, or the supply of a mirror; anything else is refused) is one block:
 
 - each device folded into an even number of fingers (the converter's 4 um devices: 6 of 0.66 um,
@@ -74,8 +74,8 @@ Cost, measured (`make cells`, `make cml-report`, before -> after, post-extractio
 
 ## Resistor band (`nutile/solve/resistors.py`, `nutile/draw/resistor.py`)
 
-Cells with resistors (driver, bias) have no pMOS, so the upper half of the row holds the
-resistors, laid along x:
+The upper half of the row holds the resistors, laid along x: the whole of it in the cells without
+pMOS (driver, bias), beside the pMOS blocks in the converters (the input stage's loads):
 
 - the device is the kit's `rppd` PCell (SG13_dev, `sg13g2_pycell_lib`), instantiated with the
   schematic's w and l, turned and flattened into the cell (its text label and pin shapes are not
@@ -89,7 +89,14 @@ resistors, laid along x:
   with a Metal1 stub; a signal head is a router terminal owning the tracks it covers, a VDD head
   is strapped to the rail, and grid nodes within M1.b of a head are closed to other nets;
 - the band lies in the p-substrate (the resistor's bulk is VSS in the schematic): NWell is drawn
-  only around the ntap strip under VDD.
+  around the ntap strip under VDD and, in a cell with pMOS, over the pMOS blocks: the row's NWell
+  less each resistor's columns, keeping only the pieces that hold pMOS Activ;
+- a resistor and a pMOS block stand `resistors.pmos_gap` grid columns apart (2 for the kit's rppd
+  at w=0.5u): the pMOS Activ NW.c inside an NWell edge that clears every shape of the resistor
+  (tests/test_cml_layout.py checks no resistor shape in NWell and every pMOS Activ NW.c inside);
+- a matched load pair stands the fewest columns apart that keeps the rules and lets both start on
+  an odd grid column, as every block does (a pair of even span, the converters' 12-column
+  resistors, had no placement at all before: 2026-12-18).
 - No dummy resistors: the schematics have none, and the LVS compares device for device.
 
 ## Extraction

@@ -12,7 +12,7 @@ import them. Values marked *kit* are read from the IHP SG13G2 kit at import time
 | site | 0.48 x 3.78 um | *kit*: `SITE CoreSite` in `libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` (`SITE_W`, `ROW_H`); `sg13g2_tech.lef` has no SITE statement, so spec.py falls back to the cell LEF |
 | rows per slice | 3, bottom to top: converter (CML in), flip-flop, driver (CML out); rows alternately mirrored | `ROWS_PER_SLICE` |
 | slice height | 11.34 um | `SLICE_H` |
-| slice (column) width | 94 sites = 45.12 um: the widest leaf, `nutile_cml_clkentry`; every leaf fits (flip-flop 62, converter 62, driver 66, clock driver 50, bias 28) and `nutile.column.compose` refuses a wider one; the end-cap is drawn to it | `SLICE_SITES`, `SLICE_W` |
+| slice (column) width | 94 sites = 45.12 um: set by the mirror-loaded clock entry (94 sites) until the converters got their resistor-loaded input stage; every leaf fits (clock entry 88, converter 80, driver 66, flip-flop 62, clock driver 50, bias 28) and `nutile.column.compose` refuses a wider one; the end-cap is drawn to it. The pitch was kept at 94 when the widest leaf became 88 sites: narrowing it means a new end-cap decap and new column reports, not done yet | `SLICE_SITES`, `SLICE_W` |
 | slices per column | 1 .. 64 (`nutile column -n N`); the clock load below assumes 8 | `SLICES_PER_COLUMN` |
 | head rows | end-cap, bias, clock entry, clock driver (the clock-entry slice is two rows: `nutile_cml_clkentry`, `nutile_clkdrv_20`); one end-cap row closes the top | `compose.HEAD`, `compose.TAIL` |
 
@@ -62,7 +62,7 @@ tt/ss).
 | supply | 1.20 V nominal, allowed 1.08 .. 1.32 V (outside: `ValueError`) | `VDD_NOM`, `VDD_RANGE`, `check_vdd` |
 | reference | 50 uA sunk into the IREF pin of `nutile_cml_bias`, allowed 40 .. 60 uA | `IREF_NOM`, `IREF_RANGE`, `check_iref` |
 | mirror unit | nmos w=0.75u l=0.30u, one device line per unit, 3 units in the reference | `UNIT_W`, `UNIT_L`, `REF_UNITS` |
-| tails | driver 18 units (300 uA), data converter 12 (200 uA), clock entry 18 (300 uA), +-20 % | `TAIL_UNITS`, `TAIL_TOL`, `tail_current` |
+| tails | driver 18 units (300 uA); data converter and clock entry 15 each (250 uA: 9 units in the input stage, 6 in the second stage, `RX_STAGE_UNITS`), +-20 % | `TAIL_UNITS`, `TAIL_TOL`, `tail_current` |
 
 Tails are built from identical unfolded units because the kit's MOS model is strongly width
 dependent: at ss a w=18u device carries 7.9x, not 6x, the current of a w=3u device at the same
@@ -86,8 +86,10 @@ bias, so a ratio is only a count of equal devices.
 ## Resistor
 
 `rppd` (p+ poly, silicide-blocked, 260 ohm/sq at res_typ, 234/286 at bcs/wcs; min w = min l =
-0.5 um, *kit* `sg13g2_tech.json`). `rsil` (7 ohm/sq) would need ~140 squares for 1 kohm;
-rppd needs 3.6 and its tc1 (170 ppm/K) is small. Netlist form, accepted by both the kit's LVS
+0.5 um, *kit* `sg13g2_tech.json`). `rsil` (7 ohm/sq) would need ~140 squares for the driver's
+1 kohm and ~390 for the converters' 2.7 kohm; rppd needs 3.6 and 10.4, and its tc1 (170 ppm/K)
+is small. The driver's loads are w=1u l=3.6u (300 uA through 1 um); the converters' are w=0.5u
+l=5.2u (at most 150 uA through the 0.5 um minimum width). Netlist form, accepted by both the kit's LVS
 reader (3-terminal poly form `R n1 n2 sub model params`, rewritten by `custom_reader.lvs` to
 `MODEL=rppd`; compared parameters w, l, ps, b) and ngspice after `nutile.netlists.to_ngspice`
 (becomes the kit subckt call `XR.. a b VSS rppd w=.. l=..`):
@@ -98,25 +100,85 @@ reader (3-terminal poly form `R n1 n2 sub model params`, rewritten by `custom_re
 
 | cell | ports | circuit |
 |---|---|---|
-| `nutile_cml2cmos_1` | INP INN OUT BIAS VDD VSS | NMOS pair + PMOS mirror load (5-T amplifier), 2 inverters. The specification names rppd or rsil loads: not built yet (a row of `nutile targets`) |
-| `nutile_cml_clkentry` | CKP CKN CLK BIAS VDD VSS | the same, scaled 1.5x, two inverters (4u/6u output); its CLK drives only `nutile_clkdrv_20` |
+| `nutile_cml2cmos_1` | INP INN OUT BIAS VDD VSS | two stages ("Converters" below): the CML input stage, an nMOS pair (2u) on rppd loads (2.7 kohm), tail 9 units; an nMOS pair (2u) on a pMOS mirror (2u) into one node, tail 6 units; two inverters (0.7u/1.5u, 1u/2u) into the flip-flop's D |
+| `nutile_cml_clkentry` | CKP CKN CLK BIAS VDD VSS | the same two stages, input pair 3u, mirror 3u, then two inverters (1u/2.8u, 4u/6u); its CLK drives only `nutile_clkdrv_20` |
 | `nutile_clkdrv_20` | A X VDD VSS | CMOS clock driver: two inverters, inv_4 sizes then 12.8u/17.6u (20 x nutile_inv_1), into `CLK_LOAD`; Verilog model `nutile/cells/nutile_clkdrv_20.v` (X = A), matched on its Magic extraction at tt and ss by nutile.verify.simcheck (tests/test_cml_layout.py; a copy with its output inverted fails) |
 | `nutile_cmos2cml_1` | A AN OUTP OUTN BIAS VDD VSS | NMOS switch pair, unit-mirror tail, rppd loads; A/AN from flop Q/Q_N |
 | `nutile_cml_bias` | IREF BIAS VDD VSS | 3 diode units, RC filter (rppd 5 k + 2 nmos caps) on BIAS |
 | `nutile_endcap` | VDD VSS | tap strips, tie-high/tie-low pair and MOS decap (45 + 45 fingers) |
 
-Measured values: `reports/cml.md` (`python -m nutile.bench.cml_report`).
+Measured values: `reports/cml.md` (`make cml-report`).
 
-## Measured against this page (2026-12-16)
+## Converters
+
+`nutile_cml2cmos_1` (data) and `nutile_cml_clkentry` (clock) are MOS CML-to-CMOS converters on
+`sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V with rppd loads, in two stages, every tail a count of
+BIAS mirror units:
+
+1. the CML input stage: an nMOS pair on two rppd loads (w=0.5u l=5.2u, 2.7 kohm), tail 9 units
+   (150 uA): a limiting amplifier whose outputs S1N/S1P swing tail x load ~ 400 mV single-ended
+   below VDD, at low impedance;
+2. the conversion to one node: an nMOS pair on a pMOS current mirror (tail 6 units, 100 uA) into
+   Y, which rests near the trip point of the first inverter; two inverters give full CMOS levels.
+
+Stated figures (`nutile/column/spec.py`), judged at tt and ss on the schematic and on the Magic
+extraction by `nutile.bench.cml.converter_misses` (tests/test_cml_schematic.py,
+tests/test_cml_layout.py) and, from `reports/cml.md`, by `nutile targets` (a figure not met is a
+row of the list):
+
+| figure | accepted | why | name |
+|---|---|---|---|
+| internal swing, S1P and S1N each, single-ended | 300 .. 500 mV | at least what switches stage 2's whole tail at ss (~250 mV), at most what keeps stage 2's tail unit saturated at ss (the low level VDD - swing) | `RX_SWING_RANGE` |
+| large-signal gain (output 10-90 % over the differential input) | >= 200 V/V | the 600 mV differential CML input is then over 100x what full CMOS levels need | `RX_GAIN_MIN` |
+| tail current (both stages) | 250 uA +-20 % | the units counted (9 + 6) at IREF = 50 uA | `TAIL_UNITS`, `RX_STAGE_UNITS`, `TAIL_TOL` |
+| input common-mode range (+-SWING differential resolved) | from VDD - 0.25 V to VDD - 0.05 V at least | the column's own CML common mode (VDD - SWING/2) +-0.1 V of supply difference between a far driver and this receiver | `RX_CM_DROP` |
+| output duty | 45 .. 55 %: data OUT with 1010 at 2.5 Gb/s; clock entry, the clock path's X (through `nutile_clkdrv_20` into `CLK_LOAD`) at the 1.25 GHz clock | the duty-cycle distortion eats into the flip-flop's setup and hold windows | `DUTY_RANGE` |
+| clock path edges (clock entry) | 10-90 % rise and fall <= 250 ps, judged after extraction | the pulse window opens when CLK passes MN2 | `CLK_EDGE_MAX` |
+
+`dc_common_mode` sweeps the input common mode from VDD - 1.0 V to VDD + 0.1 V; the range's top
+is that sweep's top (inputs above VDD are not a CML level), so the report gives -0.100 there.
+Measured: `reports/cml.md` (`make cml-report`; the converter tables hold every figure, pre-layout
+and post-extraction). The clock path's duty after extraction at tt is above 55 % (a row of
+`nutile targets`): across tt and ss its duty moves by ~8 points, since the mirror-loaded stage's
+rise and fall on Y do not scale alike with the corner; no ratio of the inverters after it (14
+sizings tried on the extraction, 2026-12-18) put tt and ss, schematic and extraction, all within
+45 .. 55 %. The chosen one (1u/2.8u) misses at one point only.
+
+Why two stages: the specification asks for rppd or rsil loads. A resistor-loaded pair alone gives
+a CML-level output (its common mode VDD - swing/2, its swing a fraction of VDD), which no CMOS
+gate takes to full levels at every corner; the second stage converts it to one node that an
+inverter can take. The input stage sets the swing that stage 2 sees (tail x rppd, independent of
+the input's own amplitude) and the common-mode range (its tail sits low, so the input may fall to
+~VDD - 0.6 V at ss).
+
+### Side by side with the mirror-loaded converter
+
+The mirror-loaded converter (an nMOS pair on a pMOS current mirror into one node, two inverters;
+`nutile_cml2cmos_1` until 2026-12-18) is no library cell any more: it would stay only if signed
+off like every cell. Its schematic is kept as the comparison design
+(`nutile/bench/cmp_cml2cmos_mirror.spice`); `make converter-report` lays it out with the same
+engine, extracts both and runs both in the same extracted slice chain (`reports/converters.md`,
+which names its command and commit):
+
+TABLE_PLACEHOLDER
+
+What the resistor-loaded input stage costs: 18 more sites (80 against 62), ~25 % more current
+(3 more tail units), ~55 ps more delay at tt and ss (stage 1's 2.7 kohm loads charge the wiring
+of S1N/S1P, ~10 fF each after extraction, and the wires they couple to). What it buys: a defined
+internal swing and common-mode range set by a resistor and a tail, the duty inside 45 .. 55 % at
+ss (the mirror-loaded converter is at 43.7 %), and a systematic offset of ~12 mV instead of
+~22 mV at tt after extraction (reports/cml.md). Both reach the same chain rate, which the flip-flop limits (reports/cml.md).
+
+## Measured against this page (2026-12-16, converters 2026-12-18)
 
 Leaf widths (`nutile cells`, JSON `width_sites`) against the 94-site pitch:
 
 | leaf | sites | row |
 |---|---|---|
 | nutile_cgcpeff_1 | 62 | flip-flop |
-| nutile_cml2cmos_1 | 62 | converter |
+| nutile_cml2cmos_1 | 80 (62 mirror-loaded, until 2026-12-18) | converter |
 | nutile_cmos2cml_1 | 66 | driver |
-| nutile_cml_clkentry | 94 | head |
+| nutile_cml_clkentry | 88 (94 mirror-loaded, until 2026-12-18) | head |
 | nutile_cml_bias | 28 | head |
 | nutile_clkdrv_20 | 50 | head |
 | nutile_endcap | 94 (the decap sized to fill `SLICE_SITES`; a test checks the width) | both ends |
