@@ -95,7 +95,7 @@ def dc_converter(nets, corner, rundir, vdd=None, iref=None, cell="nutile_cml2cmo
     s = spec.SWING
     # stage 1's outputs, where the cell has them (a converter without the resistor-loaded input
     # stage, compared in docs/slice-spec.md, has no S1P/S1N and no internal swing)
-    staged = re.search(r"^\S+\s+(S1P|S1N)\s", nets[cell], re.M | re.I) is not None
+    staged = re.search(r"\bS1P\b", nets[cell]) is not None and re.search(r"\bS1N\b", nets[cell]) is not None
     s1p, s1n = _inside(nets, cell, "S1P"), _inside(nets, cell, "S1N")
     inner = (f"meas dc s1p_lo FIND v({s1p}) AT={-s}\nmeas dc s1p_hi FIND v({s1p}) AT={s}\n"
              f"meas dc s1n_lo FIND v({s1n}) AT={s}\nmeas dc s1n_hi FIND v({s1n}) AT={-s}\n") if staged else ""

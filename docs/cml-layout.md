@@ -110,7 +110,9 @@ benches (`bench_subckt`).
 ## End-cap
 
 `nutile_endcap` is built like the other leaves (block placer, Metal1 + Metal2): the row template's
-tap strips, a tie-high/tie-low pair and two MOS decoupling capacitors whose 45 + 45 fingers fill
+tap strips, drawn as the kit's ntap1 and ptap1 (`kit_ties`, nutile/draw/ties.py: the recognition
+layers of the kit's LVS deck; docs/slice-spec.md, "Taps and latch-up"), a tie-high/tie-low pair and
+two MOS decoupling capacitors whose 45 + 45 fingers fill
 one slice (`spec.SLICE_SITES`, a test checks the width). Until 2026-12-16 it was the frame alone,
 and the kit's LVS, which simplifies away circuits without devices, had nothing to compare (the
 test was an expected failure). With devices its LVS passes, and a planted fault (the schematic's
