@@ -429,3 +429,22 @@ R0 P Q 1k
     assert "Rfloat0 a_10_20# VSS 1e12" in out and "Rfloat0 n1 0 1e12" in out
     assert out.count("Rfloat") == 2
     assert floating_nodes(out) == {"a": [], "b": []}
+
+
+def test_resistor_bodies_fold_onto_their_heads():
+    """nutile.verify.pexres.fold_bodies on a made-up extraction: a capacitor from a body to a wire
+    becomes two halves, one at each head; one between two bodies four quarters, one between each
+    pair of heads (a share between two ends on one net left out); a body left in the netlist or a
+    capacitor from a body to itself is an error."""
+    from nutile.verify.pexres import fold_bodies
+    bodies = {"a_1#": ("VDD", "P"), "a_2#": ("VDD", "N")}
+    text = ("C1 a_1# W 4f\nC2 a_1# a_2# 8f\nR9 x y 1\n")
+    got = fold_bodies(text, bodies).splitlines()
+    caps = {tuple(sorted(l.split()[1:3])): float(l.split()[3].rstrip("f")) for l in got if l.startswith("C")}
+    assert caps == {("VDD", "W"): 2.0, ("P", "W"): 2.0, ("N", "VDD"): 2.0, ("P", "VDD"): 2.0,
+                    ("N", "P"): 2.0}, caps
+    assert "R9 x y 1" in got
+    with pytest.raises(ValueError, match="to itself"):
+        fold_bodies("C1 a_1# a_1# 1f\n", bodies)
+    with pytest.raises(ValueError, match="still in the netlist"):
+        fold_bodies("R1 a_1# Q 1\n", bodies)

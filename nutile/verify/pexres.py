@@ -6,7 +6,10 @@ every coupling capacitance to the wires above it, and ext2spice writes those cap
 that nothing else touches ("$ **FLOATING"): ngspice then finds no DC solution. The body is a
 distributed RC line; its first-order lumped model (the pi model) puts half of each body
 capacitance at each end. `fold_bodies` does exactly that: every capacitor to a resistor body is
-replaced by two of half the value, one to each head's net. Nothing else of the netlist changes."""
+replaced by two of half the value, one to each head's net; a capacitor between two bodies (two
+resistors near each other, as in a flat column, where Magic couples the converters' loads of
+neighbouring rows by a few aF) by four of a quarter, one between each pair of heads. A share
+whose two ends are one net is no capacitor and is left out. Nothing else of the netlist changes."""
 import re
 from pathlib import Path
 
@@ -36,7 +39,13 @@ def fold_bodies(text: str, bodies: dict[str, tuple[str, str]]) -> str:
             n1, n2 = tok[1], tok[2]
             val = tok[3]
             if n1 in bodies and n2 in bodies:
-                raise ValueError(f"capacitor between two resistor bodies: {line!r}")
+                if n1 == n2:
+                    raise ValueError(f"capacitor from a resistor body to itself: {line!r}")
+                for i, a in enumerate(bodies[n1]):
+                    for j, b in enumerate(bodies[n2]):
+                        if a != b:
+                            out.append(f"{tok[0]}_{n1.strip('#')}_{i}_{j} {a} {b} {_half(_half(val))}")
+                continue
             body, other = (n1, n2) if n1 in bodies else (n2, n1)
             for k, head in enumerate(bodies[body]):
                 if head != other:
