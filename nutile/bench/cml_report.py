@@ -84,7 +84,7 @@ ROWS = {   # cell: [(label, bench, field, scale, format)]
         ("tail current (static supply) [uA]", "dc_driver", "itail", 1e6, "{:.0f}"),
         ("supply current, 2.5 Gb/s 1010 [uA]", "edges_nutile_cmos2cml_1", "idd", 1e6, "{:.0f}"),
         ("delay A -> OUTP-OUTN [ps]", "edges_nutile_cmos2cml_1", "delay", 1e12, "{:.1f}"),
-        ("DCD |tpLH-tpHL| [ps]", "edges_nutile_cmos2cml_1", "dcd", 1e12, "{:.1f}")],
+        ("DCD, abs(tpLH - tpHL) [ps]", "edges_nutile_cmos2cml_1", "dcd", 1e12, "{:.1f}")],
     "nutile_cml2cmos_1": [
         ("large-signal gain (10-90 %) [V/V]", "dc_cml2cmos", "gain", 1, "{:.0f}"),
         ("input offset (50 % point) [mV]", "dc_cml2cmos", "offset", 1e3, "{:.1f}"),
@@ -95,7 +95,7 @@ ROWS = {   # cell: [(label, bench, field, scale, format)]
         ("tail current (static supply) [uA]", "dc_cml2cmos", "itail", 1e6, "{:.0f}"),
         ("supply current, 2.5 Gb/s 1010 [uA]", "edges_nutile_cml2cmos_1", "idd", 1e6, "{:.0f}"),
         ("delay [ps]", "edges_nutile_cml2cmos_1", "delay", 1e12, "{:.1f}"),
-        ("DCD |tpLH-tpHL| [ps]", "edges_nutile_cml2cmos_1", "dcd", 1e12, "{:.1f}"),
+        ("DCD, abs(tpLH - tpHL) [ps]", "edges_nutile_cml2cmos_1", "dcd", 1e12, "{:.1f}"),
         ("output duty, 2.5 Gb/s 1010 [%]", "edges_nutile_cml2cmos_1", "duty", 100, "{:.1f}")],
     "nutile_cml_clkentry": [
         ("large-signal gain (10-90 %) [V/V]", "dc_clkentry", "gain", 1, "{:.0f}"),
@@ -108,7 +108,7 @@ ROWS = {   # cell: [(label, bench, field, scale, format)]
         ("supply current, 1.25 GHz clock [uA]", "edges_nutile_cml_clkentry", "idd", 1e6, "{:.0f}"),
         ("clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps]", "edges_nutile_cml_clkentry",
          "delay", 1e12, "{:.1f}"),
-        ("clock path DCD |tpLH-tpHL| [ps]", "edges_nutile_cml_clkentry", "dcd", 1e12, "{:.1f}"),
+        ("clock path DCD, abs(tpLH - tpHL) [ps]", "edges_nutile_cml_clkentry", "dcd", 1e12, "{:.1f}"),
         ("clock path duty at X, 1.25 GHz clock [%]", "edges_nutile_cml_clkentry", "duty", 100, "{:.1f}"),
         ("CLK 10-90 % rise time [ps]", "edges_nutile_cml_clkentry", "trise", 1e12, "{:.1f}"),
         ("CLK 90-10 % fall time [ps]", "edges_nutile_cml_clkentry", "tfall", 1e12, "{:.1f}")],
