@@ -99,7 +99,7 @@ now carries a tie-high/tie-low pair (MPT, MNT) and two MOS capacitors whose gate
 (MNC gate HI, MPC gate LO; no gate on a rail), so its LVS compares a real circuit, VDD and VSS pins
 included. Stated DC test (`ENDCAP_C_MIN`, `ENDCAP_LEAK_MAX`): at least 100 fF between the rails, at
 most 20 nA through it, at tt and ss, schematic and extraction (reports/cml.md: 151/143 fF
-schematic, 176/169 fF extracted, tt/ss; made before the pMOS bulks moved onto the ntap1's well).
+schematic, 176/169 fF extracted, tt/ss, with the pMOS bulks on the ntap1's well).
 
 ## Supply and bias
 
@@ -206,14 +206,22 @@ off like every cell. Its schematic is kept as the comparison design
 engine, extracts both and runs both in the same extracted slice chain (`reports/converters.md`,
 which names its command and commit):
 
-TABLE_PLACEHOLDER
+| converter | corner | sites | tail current [uA] | supply current, 2.5 Gb/s [uA] | delay [ps] | DCD [ps] | duty [%] | highest chain rate |
+|---|---|---|---|---|---|---|---|---|
+| resistor-loaded (nutile_cml2cmos_1) | tt | 80 | 229 | 258 | 254.0 | 28.5 | 53.6 | 1.25 Gb/s |
+| resistor-loaded (nutile_cml2cmos_1) | ss | 80 | 204 | 226 | 332.6 | 16.7 | 47.9 | 1 Gb/s |
+| mirror-loaded (cmp_cml2cmos_mirror) | tt | 62 | 183 | 215 | 198.9 | 2.3 | 50.3 | 1.25 Gb/s |
+| mirror-loaded (cmp_cml2cmos_mirror) | ss | 62 | 163 | 185 | 273.7 | 50.6 | 43.7 | 1 Gb/s |
+
+(`make converter-report` at commit 441d4b6, 2026-12-18; reports/converters.md.)
 
 What the resistor-loaded input stage costs: 18 more sites (80 against 62), ~25 % more current
 (3 more tail units), ~55 ps more delay at tt and ss (stage 1's 2.7 kohm loads charge the wiring
 of S1N/S1P, ~10 fF each after extraction, and the wires they couple to). What it buys: a defined
 internal swing and common-mode range set by a resistor and a tail, the duty inside 45 .. 55 % at
-ss (the mirror-loaded converter is at 43.7 %), and a systematic offset of ~12 mV instead of
-~22 mV at tt after extraction (reports/cml.md). Both reach the same chain rate, which the flip-flop limits (reports/cml.md).
+ss (the mirror-loaded converter is at 43.7 %), and a systematic offset of 11.8 mV at tt after
+extraction (reports/cml.md) where the mirror-loaded converter had 21.8 mV (reports/cml.md as
+committed at 1f8a428). Both reach the same chain rate, which the flip-flop limits (reports/cml.md).
 
 ## Measured against this page (2026-12-16, converters 2026-12-18)
 

@@ -12,7 +12,7 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | tail current (static supply) [uA] | 283 | 278 |
 | supply current, 2.5 Gb/s 1010 [uA] | 280 | 274 |
 | delay A -> OUTP-OUTN [ps] | 34.8 | 39.5 |
-| DCD |tpLH-tpHL| [ps] | 0.0 | 2.3 |
+| DCD, abs(tpLH - tpHL) [ps] | 0.0 | 2.3 |
 
 ## nutile_cmos2cml_1 @ ss
 
@@ -24,55 +24,75 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | tail current (static supply) [uA] | 260 | 251 |
 | supply current, 2.5 Gb/s 1010 [uA] | 255 | 245 |
 | delay A -> OUTP-OUTN [ps] | 40.9 | 46.7 |
-| DCD |tpLH-tpHL| [ps] | 0.0 | 1.7 |
+| DCD, abs(tpLH - tpHL) [ps] | 0.0 | 1.7 |
 
 ## nutile_cml2cmos_1 @ tt
 
 | quantity | pre-layout | post-extraction |
 |---|---|---|
-| large-signal gain (10-90 %) [V/V] | 1035 | 1022 |
-| input offset (50 % point) [mV] | 23.9 | 21.8 |
-| tail current (static supply) [uA] | 186 | 183 |
-| supply current, 2.5 Gb/s 1010 [uA] | 205 | 215 |
-| delay [ps] | 130.8 | 198.9 |
-| DCD |tpLH-tpHL| [ps] | 11.8 | 2.3 |
+| large-signal gain (10-90 %) [V/V] | 1171 | 1977 |
+| input offset (50 % point) [mV] | 10.3 | 11.8 |
+| internal swing S1P, single-ended [mV] | 347 | 339 |
+| internal swing S1N, single-ended [mV] | 347 | 339 |
+| input common mode, lowest resolved [V below VDD] | 0.815 | 0.795 |
+| input common mode, highest resolved [V below VDD; -0.100 = the sweep's top] | -0.100 | -0.100 |
+| tail current (static supply) [uA] | 232 | 229 |
+| supply current, 2.5 Gb/s 1010 [uA] | 252 | 258 |
+| delay [ps] | 157.7 | 254.0 |
+| DCD, abs(tpLH - tpHL) [ps] | 23.8 | 28.5 |
+| output duty, 2.5 Gb/s 1010 [%] | 53.0 | 53.6 |
 
 ## nutile_cml2cmos_1 @ ss
 
 | quantity | pre-layout | post-extraction |
 |---|---|---|
-| large-signal gain (10-90 %) [V/V] | 753 | 907 |
-| input offset (50 % point) [mV] | 48.2 | 39.8 |
-| tail current (static supply) [uA] | 168 | 163 |
-| supply current, 2.5 Gb/s 1010 [uA] | 179 | 185 |
-| delay [ps] | 177.2 | 273.7 |
-| DCD |tpLH-tpHL| [ps] | 24.9 | 50.6 |
+| large-signal gain (10-90 %) [V/V] | 1309 | 1015 |
+| input offset (50 % point) [mV] | 23.3 | 24.4 |
+| internal swing S1P, single-ended [mV] | 336 | 325 |
+| internal swing S1N, single-ended [mV] | 336 | 325 |
+| input common mode, lowest resolved [V below VDD] | 0.640 | 0.620 |
+| input common mode, highest resolved [V below VDD; -0.100 = the sweep's top] | -0.100 | -0.100 |
+| tail current (static supply) [uA] | 210 | 204 |
+| supply current, 2.5 Gb/s 1010 [uA] | 222 | 226 |
+| delay [ps] | 203.5 | 332.6 |
+| DCD, abs(tpLH - tpHL) [ps] | 2.2 | 16.7 |
+| output duty, 2.5 Gb/s 1010 [%] | 49.7 | 47.9 |
 
 ## nutile_cml_clkentry @ tt
 
 | quantity | pre-layout | post-extraction |
 |---|---|---|
-| large-signal gain (10-90 %) [V/V] | 883 | 1031 |
-| input offset (50 % point) [mV] | 21.1 | 18.3 |
-| tail current (static supply) [uA] | 279 | 275 |
-| supply current, 1.25 GHz clock [uA] | 916 | 937 |
-| clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps] | 308.3 | 382.4 |
-| clock path DCD |tpLH-tpHL| [ps] | 42.4 | 64.7 |
+| large-signal gain (10-90 %) [V/V] | 1144 | 1263 |
+| input offset (50 % point) [mV] | 4.9 | 5.7 |
+| internal swing S1P, single-ended [mV] | 377 | 368 |
+| internal swing S1N, single-ended [mV] | 377 | 368 |
+| input common mode, lowest resolved [V below VDD] | 0.910 | 0.890 |
+| input common mode, highest resolved [V below VDD; -0.100 = the sweep's top] | -0.100 | -0.100 |
+| tail current (static supply) [uA] | 237 | 234 |
+| supply current, 1.25 GHz clock [uA] | 863 | 845 |
+| clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps] | 352.6 | 473.8 |
+| clock path DCD, abs(tpLH - tpHL) [ps] | 19.6 | 41.9 |
+| clock path duty at X, 1.25 GHz clock [%] | 52.5 | 55.2 |
 | CLK 10-90 % rise time [ps] | 161.8 | 149.0 |
-| CLK 90-10 % fall time [ps] | 98.9 | 124.2 |
+| CLK 90-10 % fall time [ps] | 98.8 | 124.2 |
 
 ## nutile_cml_clkentry @ ss
 
 | quantity | pre-layout | post-extraction |
 |---|---|---|
-| large-signal gain (10-90 %) [V/V] | 723 | 878 |
-| input offset (50 % point) [mV] | 47.4 | 37.3 |
-| tail current (static supply) [uA] | 253 | 246 |
-| supply current, 1.25 GHz clock [uA] | 754 | 747 |
-| clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps] | 442.4 | 544.1 |
-| clock path DCD |tpLH-tpHL| [ps] | 12.4 | 20.5 |
-| CLK 10-90 % rise time [ps] | 255.0 | 230.8 |
-| CLK 90-10 % fall time [ps] | 158.2 | 201.1 |
+| large-signal gain (10-90 %) [V/V] | 1091 | 1622 |
+| input offset (50 % point) [mV] | 12.8 | 13.3 |
+| internal swing S1P, single-ended [mV] | 373 | 362 |
+| internal swing S1N, single-ended [mV] | 373 | 362 |
+| input common mode, lowest resolved [V below VDD] | 0.745 | 0.725 |
+| input common mode, highest resolved [V below VDD; -0.100 = the sweep's top] | -0.100 | -0.100 |
+| tail current (static supply) [uA] | 217 | 213 |
+| supply current, 1.25 GHz clock [uA] | 702 | 708 |
+| clock path delay CKP-CKN -> nutile_clkdrv_20 X into CLK_LOAD [ps] | 483.7 | 640.9 |
+| clock path DCD, abs(tpLH - tpHL) [ps] | 38.4 | 27.1 |
+| clock path duty at X, 1.25 GHz clock [%] | 45.2 | 46.6 |
+| CLK 10-90 % rise time [ps] | 254.9 | 228.8 |
+| CLK 90-10 % fall time [ps] | 159.9 | 205.3 |
 
 ## nutile_cml_bias @ tt
 
@@ -108,22 +128,22 @@ PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = 0.15 UI aft
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 Gb/s | 0 | 285 | 0.96 | yes | 0 | 279 | 0.95 | yes |
-| tt | 0.75 Gb/s | 0 | 285 | 0.94 | yes | 0 | 278 | 0.92 | yes |
-| tt | 1 Gb/s | 0 | 284 | 0.94 | yes | 0 | 271 | 0.69 | yes |
-| tt | 1.25 Gb/s | 0 | 283 | 0.92 | yes | 0 | 274 | 0.55 | yes |
-| tt | 1.5 Gb/s | 0 | 286 | 0.90 | yes | 64 | -274 | 0.00 | no |
-| tt | 2 Gb/s | 0 | 282 | 0.61 | yes | 64 | -276 | 0.00 | no |
-| tt | 2.5 Gb/s | 64 | -281 | 0.00 | no | 63 | -3 | 0.00 | no |
-| tt | 3 Gb/s | 63 | -4 | 0.00 | no | 63 | -2 | 0.00 | no |
-| ss | 0.5 Gb/s | 0 | 289 | 0.94 | yes | 0 | 279 | 0.89 | yes |
-| ss | 0.75 Gb/s | 0 | 289 | 0.91 | yes | 0 | 276 | 0.80 | yes |
-| ss | 1 Gb/s | 0 | 288 | 0.88 | yes | 0 | 275 | 0.76 | yes |
-| ss | 1.25 Gb/s | 0 | 287 | 0.69 | yes | 64 | -273 | 0.00 | no |
-| ss | 1.5 Gb/s | 0 | 287 | 0.49 | yes | 64 | -274 | 0.00 | no |
-| ss | 2 Gb/s | 64 | -286 | 0.00 | no | 64 | -277 | 0.00 | no |
-| ss | 2.5 Gb/s | 64 | -283 | 0.00 | no | FAILED (build/bench/cml/post/ss/chain_2.5G: CMOS clock never rises) | - | - | - |
-| ss | 3 Gb/s | 64 | -285 | 0.00 | no | FAILED (build/bench/cml/post/ss/chain_3G: CMOS clock never rises) | - | - | - |
+| tt | 0.5 Gb/s | 0 | 283 | 0.96 | yes | 0 | 278 | 0.94 | yes |
+| tt | 0.75 Gb/s | 0 | 283 | 0.95 | yes | 0 | 276 | 0.91 | yes |
+| tt | 1 Gb/s | 0 | 282 | 0.94 | yes | 0 | 275 | 0.69 | yes |
+| tt | 1.25 Gb/s | 0 | 282 | 0.92 | yes | 0 | 276 | 0.69 | yes |
+| tt | 1.5 Gb/s | 0 | 282 | 0.90 | yes | 30 | -279 | 0.00 | no |
+| tt | 2 Gb/s | 0 | 279 | 0.62 | yes | 64 | -277 | 0.00 | no |
+| tt | 2.5 Gb/s | 5 | -285 | 0.00 | no | 64 | -284 | 0.00 | no |
+| tt | 3 Gb/s | 64 | -282 | 0.00 | no | FAILED (build/bench/cml/post/tt/chain_3G: CMOS clock never rises) | - | - | - |
+| ss | 0.5 Gb/s | 0 | 288 | 0.94 | yes | 0 | 277 | 0.89 | yes |
+| ss | 0.75 Gb/s | 0 | 287 | 0.91 | yes | 0 | 277 | 0.83 | yes |
+| ss | 1 Gb/s | 0 | 287 | 0.88 | yes | 0 | 276 | 0.79 | yes |
+| ss | 1.25 Gb/s | 0 | 285 | 0.84 | yes | 47 | -231 | 0.00 | no |
+| ss | 1.5 Gb/s | 0 | 285 | 0.82 | yes | 64 | -276 | 0.00 | no |
+| ss | 2 Gb/s | 64 | -287 | 0.00 | no | FAILED (build/bench/cml/post/ss/chain_2G: CMOS clock never rises) | - | - | - |
+| ss | 2.5 Gb/s | FAILED (build/bench/cml/pre/ss/chain_2.5G: CMOS clock never rises) | - | - | - | FAILED (build/bench/cml/post/ss/chain_2.5G: CMOS clock never rises) | - | - | - |
+| ss | 3 Gb/s | FAILED (build/bench/cml/pre/ss/chain_3G: CMOS clock never rises) | - | - | - | FAILED (build/bench/cml/post/ss/chain_3G: CMOS clock never rises) | - | - | - |
 
 | corner | max rate pre | max rate post |
 |---|---|---|
@@ -136,27 +156,27 @@ PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = 0.15 UI aft
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 Gb/s | 0 | 285 | 0.96 | yes | 0 | 278 | 0.95 | yes |
-| tt | 0.75 Gb/s | 0 | 284 | 0.95 | yes | 0 | 275 | 0.93 | yes |
-| tt | 1 Gb/s | 0 | 283 | 0.94 | yes | 0 | 277 | 0.92 | yes |
-| tt | 1.25 Gb/s | 0 | 284 | 0.92 | yes | 0 | 279 | 0.90 | yes |
-| tt | 1.5 Gb/s | 0 | 284 | 0.91 | yes | 0 | 274 | 0.88 | yes |
-| tt | 2 Gb/s | 0 | 282 | 0.86 | yes | 64 | -275 | 0.00 | no |
-| tt | 2.5 Gb/s | 64 | -281 | 0.00 | no | 64 | -277 | 0.00 | no |
-| tt | 3 Gb/s | 64 | -282 | 0.00 | no | 64 | -280 | 0.00 | no |
-| ss | 0.5 Gb/s | 0 | 289 | 0.95 | yes | 0 | 277 | 0.94 | yes |
-| ss | 0.75 Gb/s | 0 | 289 | 0.93 | yes | 0 | 279 | 0.89 | yes |
-| ss | 1 Gb/s | 0 | 288 | 0.90 | yes | 0 | 275 | 0.86 | yes |
-| ss | 1.25 Gb/s | 0 | 287 | 0.88 | yes | 0 | 275 | 0.83 | yes |
-| ss | 1.5 Gb/s | 0 | 287 | 0.86 | yes | 0 | 272 | 0.79 | yes |
-| ss | 2 Gb/s | 57 | -286 | 0.00 | no | 52 | -277 | 0.00 | no |
-| ss | 2.5 Gb/s | 64 | -283 | 0.00 | no | FAILED (build/bench/cml/post/ss/kitchain_2.5G: CMOS clock never rises) | - | - | - |
-| ss | 3 Gb/s | 64 | -285 | 0.00 | no | FAILED (build/bench/cml/post/ss/kitchain_3G: CMOS clock never rises) | - | - | - |
+| tt | 0.5 Gb/s | 0 | 282 | 0.97 | yes | 0 | 278 | 0.95 | yes |
+| tt | 0.75 Gb/s | 0 | 283 | 0.95 | yes | 0 | 275 | 0.94 | yes |
+| tt | 1 Gb/s | 0 | 282 | 0.94 | yes | 0 | 276 | 0.92 | yes |
+| tt | 1.25 Gb/s | 0 | 282 | 0.92 | yes | 0 | 278 | 0.90 | yes |
+| tt | 1.5 Gb/s | 0 | 282 | 0.91 | yes | 0 | 276 | 0.87 | yes |
+| tt | 2 Gb/s | 0 | 280 | 0.85 | yes | 0 | 275 | 0.83 | yes |
+| tt | 2.5 Gb/s | 0 | 278 | 0.83 | yes | 45 | -279 | 0.00 | no |
+| tt | 3 Gb/s | 64 | -282 | 0.00 | no | FAILED (build/bench/cml/post/tt/kitchain_3G: CMOS clock never rises) | - | - | - |
+| ss | 0.5 Gb/s | 0 | 288 | 0.95 | yes | 0 | 276 | 0.93 | yes |
+| ss | 0.75 Gb/s | 0 | 287 | 0.92 | yes | 0 | 278 | 0.89 | yes |
+| ss | 1 Gb/s | 0 | 285 | 0.90 | yes | 0 | 276 | 0.86 | yes |
+| ss | 1.25 Gb/s | 0 | 285 | 0.87 | yes | 0 | 276 | 0.82 | yes |
+| ss | 1.5 Gb/s | 0 | 285 | 0.85 | yes | 0 | 276 | 0.78 | yes |
+| ss | 2 Gb/s | 64 | -286 | 0.00 | no | FAILED (build/bench/cml/post/ss/kitchain_2G: CMOS clock never rises) | - | - | - |
+| ss | 2.5 Gb/s | FAILED (build/bench/cml/pre/ss/kitchain_2.5G: CMOS clock never rises) | - | - | - | FAILED (build/bench/cml/post/ss/kitchain_2.5G: CMOS clock never rises) | - | - | - |
+| ss | 3 Gb/s | FAILED (build/bench/cml/pre/ss/kitchain_3G: CMOS clock never rises) | - | - | - | FAILED (build/bench/cml/post/ss/kitchain_3G: CMOS clock never rises) | - | - | - |
 
 | corner | max rate pre | max rate post |
 |---|---|---|
-| tt | 2 Gb/s | 1.5 Gb/s |
-| ss | 1.5 Gb/s | 1.5 Gb/s |
+| tt | 2.5 Gb/s | 2 Gb/s |
+| ss | 1.5 Gb/s | 1.5 Gb/s (next rate FAILED to simulate) |
 
 ## Claimed rate of the slice (post-extraction)
 
@@ -164,13 +184,13 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 
 | corner | slice (nutile_cgcpeff_1) | CML cells with sg13g2_dfrbp_1 | limited by |
 |---|---|---|---|
-| tt | 1.25 Gb/s | 1.5 Gb/s | the flip-flop |
-| ss | 1 Gb/s | 1.5 Gb/s | the flip-flop |
+| tt | 1.25 Gb/s | 2 Gb/s | the flip-flop |
+| ss | 1 Gb/s | 1.5 Gb/s (next rate FAILED to simulate) | the flip-flop |
 
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit 9f1269459d3c, Python 3.11.
-sources and inputs: sha256 e7d33d9a4e8d1ed27e49ab27a89028e617e2a878bedfae83c3e2530263693d88 over 387 files
+Made by `make cml-report` at commit 441d4b601052, Python 3.11.
+sources and inputs: sha256 8d42f6d89661b13367f875bdcbec868c83deae28de66cbc98b54558c0cc67be3 over 389 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

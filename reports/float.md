@@ -253,7 +253,7 @@ Supply: the current drawn from VDD. Nodes: every net the cell drives, at the tra
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make float` at commit 9f1269459d3c, Python 3.11.
-sources and inputs: sha256 19138eb1592c85d563c84ceb2ab67eb186d6b11f4a2a4d42f4c4a9295e6f2a78 over 384 files
+Made by `make float` at commit 92985bbb6662, Python 3.11.
+sources and inputs: sha256 ff1fe01a06af1db711792c5682d7e0c26ed6af186889971ece9df933d5fd569e over 386 files
 (`python -m nutile.provenance reports/float.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
