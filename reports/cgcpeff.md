@@ -169,7 +169,7 @@ Supply power of the cell's VDD (nW) in every static state, from nutile.bench.sta
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cgcpeff-report` at commit f0404708913f, Python 3.11.
-sources and inputs: sha256 d94aa0ff42b035fa77c13935db8defe5c1dfeba8e7646f687357418b70664d36 over 399 files
+Made by `make cgcpeff-report` at commit 441d4b601052, Python 3.11.
+sources and inputs: sha256 d5c2284b0f6b8e7425f2ab56458ed887ebe9ff91db5261c9803fb6e6c0b7b44b over 401 files
 (`python -m nutile.provenance reports/cgcpeff.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
