@@ -139,15 +139,16 @@ TARGET_RATE = 2.5e9                      # bit/s, must pass at ss
 RATES = (0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9)   # searched for the max rate
 # the rate the slice (converter -> nutile_cgcpeff_1 -> driver) is claimed at, per corner: the
 # post-extraction "Claimed rate of the slice" of reports/cml.md (tests/test_views checks they agree);
-# the flip-flop limits it (the CML cells with the kit's flop reach 1.5 Gb/s at tt and ss, same report)
+# the flip-flop limits it (the CML cells with the kit's flop reach 2 Gb/s at tt and 1.5 Gb/s at ss,
+# same report)
 SLICE_RATE = {"tt": 1.25e9, "ss": 1e9}
 # where in each input bit the CKP/CKN rising edge comes (the CDR's job, outside the column), as a
 # fraction of the UI after the bit starts at the column's DINP/DINN. Not 0.5 (the bit centre): the
 # clock path (nutile_cml_clkentry + nutile_clkdrv_20 into CLK_LOAD) is slower than the data path
-# (nutile_cml2cmos_1 into one D pin) by about 0.2 UI at SLICE_RATE after extraction (reports/cml.md
+# (nutile_cml2cmos_1 into one D pin) by about 0.3 UI at SLICE_RATE after extraction (reports/cml.md
 # has both delays), and with edges at the bit centres the pulsed flip-flop's window reaches into the
 # next bit (hold). The extracted N = 8 column at SLICE_RATE passes at 0.1 .. 0.2 UI at tt (0.7 ..
-# 0.9 too) and 0.1 .. 0.3 at ss (0.8, 0.9 too), failing at 0.3 .. 0.6 (tt) and 0.4 .. 0.7 (ss)
+# 0.9 too) and 0.1 .. 0.3 at ss (0.7 .. 0.9 too), failing at 0.3 .. 0.6 (tt) and 0.4 .. 0.6 (ss)
 # (reports/column.md has the sweep): 0.15 sits inside the overlap, 0.15 UI from its tt edge and
 # 0.25 UI from its ss edge.
 CLK_PHASE = 0.15

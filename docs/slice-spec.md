@@ -316,26 +316,28 @@ past 250 ps; the limit is judged after extraction only. With the 266 fF of 24 fF
 129.1 / 111.1 ps (tt) and 200.1 / 178.1 ps (ss).
 
 The N = 8 column, extracted, at the slice's claimed rates (reports/column.md, `make column-report`,
-1016 bits, clock phase `CLK_PHASE`): 1.25 Gb/s tt, 0 errors, eye 0.46 UI; 1 Gb/s ss, 0 errors,
-eye 0.72 UI; both pass (0.4 UI needed). 1.5 Gb/s tt and 1.25 Gb/s ss fail, as the slice's own chain
+1016 bits, clock phase `CLK_PHASE`): 1.25 Gb/s tt, 0 errors, eye 0.65 UI; 1 Gb/s ss, 0 errors,
+eye 0.77 UI; both pass (0.4 UI needed). 1.5 Gb/s tt and 1.25 Gb/s ss fail, as the slice's own chain
 does (reports/cml.md): the flip-flop sets the rate, not the column. (Figures of the column made at
-5150bad, the flip-flop with MZS; the ss claim was 0.75 Gb/s before the flip-flop was routed under the rail keep-out.)
+34baad6, the converters with their rppd input stage; with the mirror-loaded ones, at 5150bad, the
+eyes were 0.46 and 0.72 UI; the ss claim was 0.75 Gb/s before the flip-flop was routed under the rail keep-out.)
 
 ## Clock phase
 
 The column samples each input bit where the CKP rising edge falls in it (the CDR outside the
 column places it). The clock path (CML clock entry, then the clock driver into `CLK_LOAD`) is
-slower than the data path (converter into one D pin) by about 0.2 UI at the claimed rates, and the
+slower than the data path (converter into one D pin) by about 0.3 UI at the claimed rates, and the
 CGCPEFF's capture window follows the CLK edge; with the CKP edge at the bit centre the window
 reaches into the next bit. `CLK_PHASE` = 0.15 UI after the bit starts. Measured on the extracted
-N = 8 column at the claimed rates (reports/column.md made at 5150bad, `make column-report`, 63 bits
-per output; the flip-flop with its sleep driver MZS, 68 sites):
+N = 8 column at the claimed rates (reports/column.md made at 34baad6, `make column-report`, 63 bits
+per output; the converters with their rppd input stage, the flip-flop with its sleep driver MZS):
 
 | corner | passing phases [UI] | failing phases [UI] |
 |---|---|---|
-| tt, 1.25 Gb/s | 0.1 .. 0.2, 0.7 .. 0.9 | 0.3 (0 errors, eye 0.17 UI) .. 0.6 |
-| ss, 1 Gb/s | 0.1 .. 0.3, 0.8, 0.9 | 0.4 .. 0.7 |
+| tt, 1.25 Gb/s | 0.1 .. 0.2, 0.7 .. 0.9 | 0.3 (0 errors, eye 0.00 UI) .. 0.6 |
+| ss, 1 Gb/s | 0.1 .. 0.3, 0.7 .. 0.9 | 0.4 .. 0.6 |
 
 0.15 lies in both passing ranges, 0.15 UI from the tt failure and 0.25 UI from the ss failure. (With
+the mirror-loaded converters, made at 5150bad: the same at tt, ss passing 0.1 .. 0.3, 0.8, 0.9. With
 the 62-site flip-flop before MZS, made at a37e978: tt passed 0.1 .. 0.3 and ss at 1 Gb/s 0.1 .. 0.2;
 at the ss claim of 0.75 Gb/s before that, ss passed 0.1 .. 0.4.)
