@@ -310,7 +310,7 @@ window opens only when CLK is high enough for MN2 to pass it, and a slow CLK edg
 clock-entry slice therefore has a second row, `nutile_clkdrv_20` (drive 20), which takes CLKE
 from the clock entry and drives CLK: into `CLK_LOAD` (322 fF since `CLK_PIN_C` is the flip-flop's
 largest CLK charge over its states, 31 fF) its edges are 10-90 % 149.0 / 124.2 ps (tt) and
-230.8 / 201.1 ps (ss) after extraction (reports/cml.md, `make cml-report` at a2c6a9d;
+228.8 / 205.3 ps (ss) after extraction (reports/cml.md, `make cml-report` at 441d4b6;
 `CLK_EDGE_MAX` = 250 ps, a CI test on the extraction). On the schematic the ss rise is 255.0 ps,
 past 250 ps; the limit is judged after extraction only. With the 266 fF of 24 fF pins they were
 129.1 / 111.1 ps (tt) and 200.1 / 178.1 ps (ss).
