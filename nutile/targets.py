@@ -456,8 +456,29 @@ def converter_figures(root: Path = ROOT) -> list[Row]:
     return rows
 
 
+def solver_gaps(root: Path = ROOT) -> list[Row]:
+    """Every row cell's placement and routing model proven optimal (reports/cells.md: OPTIMAL,
+    objective = bound, which nutile.cells.report.status_text checks when it writes the report):
+    one row per model that stopped FEASIBLE, with its objective and bound; any other entry is an
+    error."""
+    text = _read(root, CELLS_REPORT)
+    rows = []
+    for r in _table(_section(text, "Row cells", CELLS_REPORT), CELLS_HEADER, CELLS_REPORT, "cells"):
+        for col, model in ((4, "placement"), (5, "routing")):
+            v = r[col].removesuffix(" (checked start)")
+            if v == "OPTIMAL":
+                continue
+            if not re.fullmatch(r"FEASIBLE \(objective -?[0-9.e+]+, bound -?[0-9.e+]+\)", v):
+                raise TargetError(f"{CELLS_REPORT}: {r[0]}: {model} status {r[col]!r} is neither OPTIMAL nor "
+                                  "FEASIBLE with its objective and bound")
+            rows.append(Row("figure", f"{r[0]} {model} proven optimal",
+                            "OPTIMAL: objective = bound, within the cell's CP-SAT deterministic-time limit",
+                            v, "make report", f"{CELLS_REPORT}; README (Placement)"))
+    return rows
+
+
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
-                                              input_slew_tables, converter_figures,
+                                              input_slew_tables, converter_figures, solver_gaps,
                                              qcrit_ratio, char_time, in_progress, static_states,
                                              unmeasured_ff_figures]
 

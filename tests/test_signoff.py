@@ -69,3 +69,41 @@ def test_cells_report_compare_catches_a_changed_figure(signed_off, cells_dir, tm
     cut = fresh[:fresh.index(provenance.BEGIN)].rsplit("\n", 3)[0] + "\n" + fresh[fresh.index(provenance.BEGIN):]
     with pytest.raises(provenance.ProvenanceError):
         compare(fresh, cut, "reports/cells.md")
+
+
+def test_every_solver_record_is_what_it_says(cells_dir):
+    """Every row cell's placement and routing record: OPTIMAL only where its objective equals its
+    bound, else FEASIBLE with both written (nutile.cells.report.optimality_problems)."""
+    import json
+    from nutile.cells.library import ALL_CELLS
+    from nutile.cells.report import optimality_problems
+    bad = []
+    for c in ALL_CELLS:
+        b = json.loads((cells_dir / f"{c}.json").read_text())
+        bad += optimality_problems(b["place"], f"{c} place") + optimality_problems(b["route"], f"{c} route")
+    assert bad == [], bad
+
+
+@pytest.mark.parametrize("rec, problem", [
+    ({"status": "OPTIMAL", "objective": 221.0, "bound": -159.0}, "differs from its bound"),
+    ({"status": "OPTIMAL", "objective": 3.0, "bound": 2.0}, "differs from its bound"),
+    ({"status": "OPTIMAL", "objective": 3.0}, "no bound"),
+    ({"status": "FEASIBLE", "objective": float("nan"), "bound": 2.0}, "no objective"),
+    ({"status": "UNKNOWN", "objective": 3.0, "bound": 3.0}, "not OPTIMAL or FEASIBLE"),
+    ({"objective": 3.0, "bound": 3.0}, "not OPTIMAL or FEASIBLE"),
+])
+def test_a_record_that_claims_too_much_is_refused(rec, problem):
+    """Planted records: OPTIMAL with its objective off its bound (either side), a missing bound or
+    objective, a status that is no answer: each is a problem, and the report refuses to write it."""
+    from nutile.cells.report import optimality_problems, status_text
+    got = optimality_problems(rec, "x place")
+    assert len(got) == 1 and problem in got[0], got
+    with pytest.raises(ValueError, match=problem):
+        status_text(rec, "x place")
+
+
+def test_record_texts():
+    from nutile.cells.report import status_text
+    assert status_text({"status": "OPTIMAL", "objective": 2.0, "bound": 2.0}, "x") == "OPTIMAL"
+    assert status_text({"status": "FEASIBLE", "objective": 112539.0, "bound": -165.0}, "x") == \
+        "FEASIBLE (objective 112539, bound -165)"

@@ -99,6 +99,11 @@ used.
 
 Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound and wall time in
 `build/cells/<cell>.json`; anything but OPTIMAL/FEASIBLE is an error and nothing is written.
+reports/cells.md writes OPTIMAL only where the objective equals the bound (a record that says
+OPTIMAL otherwise is refused, `nutile.cells.report.optimality_problems`, tested on every built cell
+and on planted records), and a model that stopped FEASIBLE with its objective and bound; each such
+gap is a row of `nutile targets`. The flip-flop's placement is one: its model stops at its
+deterministic-time limit FEASIBLE, far from its bound (reports/cells.md).
 
 ## Cells and their status
 
