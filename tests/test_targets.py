@@ -608,7 +608,7 @@ def test_unmeasured_figure_garbled_line_fails(tmp_path):
         T.unmeasured_ff_figures(r)
 
 
-def _cells_row(r: Path, cell: str, col: int, text: str):
+def _set_cells_cell(r: Path, cell: str, col: int, text: str):
     p = r / T.CELLS_REPORT
     lines = p.read_text().splitlines()
     k = next(i for i, l in enumerate(lines) if l.startswith(f"| {cell} |"))
@@ -623,16 +623,16 @@ def test_solver_gaps_rows(tmp_path):
     the routing alike (with or without the checked-start note); OPTIMAL is none; any other entry
     is an error."""
     r = _root(tmp_path)
-    _cells_row(r, "nutile_cgcpeff_1", 4, "OPTIMAL")
-    _cells_row(r, "nutile_cgcpeff_1", 5, "OPTIMAL (checked start)")
+    _set_cells_cell(r, "nutile_cgcpeff_1", 4, "OPTIMAL")
+    _set_cells_cell(r, "nutile_cgcpeff_1", 5, "OPTIMAL (checked start)")
     assert T.solver_gaps(r) == []
-    _cells_row(r, "nutile_inv_2", 4, "FEASIBLE (objective 5, bound 3)")
-    _cells_row(r, "nutile_nor2_1", 5, "FEASIBLE (objective 40, bound 38) (checked start)")
+    _set_cells_cell(r, "nutile_inv_2", 4, "FEASIBLE (objective 5, bound 3)")
+    _set_cells_cell(r, "nutile_nor2_1", 5, "FEASIBLE (objective 40, bound 38) (checked start)")
     rows = T.solver_gaps(r)
     assert [(x.name, x.measured) for x in rows] == [
         ("nutile_inv_2 placement proven optimal", "FEASIBLE (objective 5, bound 3)"),
         ("nutile_nor2_1 routing proven optimal", "FEASIBLE (objective 40, bound 38)")], rows
     for bad in ("FEASIBLE", "UNKNOWN", "OPTIMAL, probably"):
-        _cells_row(r, "nutile_inv_2", 4, bad)
+        _set_cells_cell(r, "nutile_inv_2", 4, bad)
         with pytest.raises(T.TargetError, match="neither OPTIMAL nor FEASIBLE"):
             T.solver_gaps(r)
