@@ -1,6 +1,14 @@
 # CI time
 
-Latest: clean clone at acf8feb (charseq's leak_when on when_of; nothing else), same command,
+Latest: clean clone at cbd9d12 (the converters' rppd input stage and their stated figures, the
+resistor band beside pMOS, the end-cap's kit ties and the column's tie check, every report made
+again), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, a cells
+report and focused tests on other cores for its first 15 minutes: 935 passed, 0 skipped in 35m39s
+of pytest, 36m01.4s wall (budget 60 minutes); `ci: 2160 s`. Slowest set-ups in its durations list:
+the Liberty's regeneration from scratch 413 s, the DRC limit copies 356 s, the independent bench of
+the flip-flop's Liberty 198 s.
+
+Before it: clean clone at acf8feb (charseq's leak_when on when_of; nothing else), same command,
 nothing else running: 803 passed, 0 skipped in 46m06s of pytest, 46m31.7s wall (budget 60
 minutes); `ci: 2790 s`.
 
