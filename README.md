@@ -296,6 +296,11 @@ internal power, the mean over their states.
   count outside 1..64 is refused; the PRBS decoder on made-up waveforms; the
   N = 1 schematic column passes a 1 Gb/s PRBS7 run at tt (swapped data pair: no eye); the N = 8
   column extracted by Magic passes PRBS7 (8 x 31 bits) at the slice's claimed rate at tt and at ss;
+- guard rings, measured (`nutile.verify.rings`, ahead of the placement that is to make them: no
+  cell has a ring yet): the ring around a labelled storage diffusion found on the GDS, its least
+  width bisected to the nm and its gap exact; on drawn p and n rings, a ring opened by one grid, one
+  side a grid narrower than claimed, a width or gap claimed a grid off, a claim around a diffusion
+  it does not enclose and the wrong kind each fail, the intact rings pass;
 - the flip-flop's Liberty: CLK->Q at an off-grid point within 10 % (and a halved delay caught);
 - the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
   errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;
