@@ -186,9 +186,10 @@ is that sweep's top (inputs above VDD are not a CML level), so the report gives 
 Measured: `reports/cml.md` (`make cml-report`; the converter tables hold every figure, pre-layout
 and post-extraction). The clock path's duty after extraction at tt is above 55 % (a row of
 `nutile targets`): across tt and ss its duty moves by ~8 points, since the mirror-loaded stage's
-rise and fall on Y do not scale alike with the corner; no ratio of the inverters after it (14
-sizings tried on the extraction, 2026-12-18) put tt and ss, schematic and extraction, all within
-45 .. 55 %. The chosen one (1u/2.8u) misses at one point only.
+rise and fall on Y do not scale alike with the corner; no sizing of the inverters after it and of
+the pMOS mirror (22 variants, each laid out, extracted and run at tt and ss by a scratch script on
+2026-12-18, not kept) put tt and ss, schematic and extraction, all within 45 .. 55 %. The chosen one
+(mirror 3u, inverters 1u/2.8u and 4u/6u) misses at one point only, by 0.2 % at tt after extraction.
 
 Why two stages: the specification asks for rppd or rsil loads. A resistor-loaded pair alone gives
 a CML-level output (its common mode VDD - swing/2, its swing a fraction of VDD), which no CMOS
