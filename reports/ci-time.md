@@ -1,6 +1,11 @@
 # CI time
 
-Latest: clean clone at cbd9d12 (the converters' rppd input stage and their stated figures, the
+Latest: clean clone at ffb935f (the cells report's solver gaps and their row of `nutile targets`;
+nutile.verify.rings and its tests on drawn rings), `git clone . $T && cd $T && time HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`, nothing else running: 960 passed, 0 skipped in 35m49s of pytest,
+36m10.1s wall (budget 60 minutes); `ci: 2169 s`.
+
+Before it: clean clone at cbd9d12 (the converters' rppd input stage and their stated figures, the
 resistor band beside pMOS, the end-cap's kit ties and the column's tie check, every report made
 again), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, a cells
 report and focused tests on other cores for its first 15 minutes: 935 passed, 0 skipped in 35m39s
