@@ -12,7 +12,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 
 
-.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report converter-report seu float test bench bench-char clean lef char
+.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report converter-report seu float rings test bench bench-char clean lef char
 
 all: column
 
@@ -48,6 +48,10 @@ abut: cells
 # platform's pdn.tcl) at every site, under the kit's DRC; each violation with the placed cell it lies in
 railvia: cells
 	$(BIN)/python -m nutile.verify.railvia --cells $(OUT)/cells
+
+# the flip-flop built with guard rings beside the ring-less one, signed off -> reports/rings.md
+rings: cells
+	$(BIN)/python -m nutile.cells.rings_report --cells $(OUT)/cells --out $(OUT)/rings --to reports/rings.md
 
 report: signoff
 	$(BIN)/nutile report -o $(OUT)/cells --to reports/cells.md

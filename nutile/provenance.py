@@ -64,6 +64,7 @@ REPORTS = {
                           [], False, "make column-report"),
     "reports/seu.md": (["nutile.cells.library", "nutile.bench.seu_report"], [], False, "make seu"),
     "reports/float.md": (["nutile.cells.library", "nutile.bench.static_state_report"], [], False, "make float"),
+    "reports/rings.md": (["nutile.cells.library", "nutile.cells.rings_report"], [], False, "make rings"),
 }
 
 # writes the provenance block and takes the hash: among no report's sources (module doc)

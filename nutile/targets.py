@@ -477,8 +477,63 @@ def solver_gaps(root: Path = ROOT) -> list[Row]:
     return rows
 
 
+RINGS = "reports/rings.md"
+RING_PAIR_HEADER = ["row", "pair", "ring between, claimed", "ring between, measured"]
+RING_SIGNOFF_HEADER = ["cell", "sites", "sites ring-less", "sites as `make cells`", "order stage", "ring stage",
+                       "DRC errors", "LVS", "rings as claimed", "sim tt", "sim ss"]
+
+
+def _ring_signoff(root: Path) -> list[str]:
+    rows = _table(_section(_read(root, RINGS), "Sign-off", RINGS), RING_SIGNOFF_HEADER, RINGS, "sign-off")
+    if len(rows) != 1:
+        raise TargetError(f"{RINGS}: {len(rows)} sign-off rows, one expected")
+    return rows[0]
+
+
+def guard_rings(root: Path = ROOT) -> list[Row]:
+    """reports/rings.md (the flip-flop built with guard rings, `make rings`): one row per
+    sensitive pair without a ring between its two nets' diffusions on the GDS (measured "no"),
+    one for a ring stage short of OPTIMAL, one per sign-off term that fails (DRC, LVS, the rings
+    as claimed, the extracted function at tt and at ss). A pair whose claim and measurement
+    differ, or an entry other than yes / no, is an error (sign-off fails such a cell)."""
+    rows = []
+    for r, pair, claimed, measured in _table(_section(_read(root, RINGS), "Sensitive pairs", RINGS),
+                                             RING_PAIR_HEADER, RINGS, "sensitive pairs"):
+        if claimed not in ("yes", "no") or measured not in ("yes", "no"):
+            raise TargetError(f"{RINGS}: ({pair}): entries {claimed!r} / {measured!r}, not yes / no")
+        if claimed != measured:
+            raise TargetError(f"{RINGS}: {r} row ({pair}): a ring between claimed {claimed}, measured {measured}")
+        if measured == "no":
+            rows.append(Row("figure", f"nutile_cgcpeff_1: a guard ring between {pair} ({r}MOS row)",
+                            "every sensitive pair of nutile.cells.library.RING_PAIRS separated by a ring",
+                            "no ring between them on the GDS", "make rings", f"{RINGS}; README (Guard rings)"))
+    c = _ring_signoff(root)
+    if c[5] != "OPTIMAL":
+        rows.append(Row("figure", f"{c[0]} ring stage proven optimal", "OPTIMAL: objective = bound",
+                        c[5], "make rings", f"{RINGS}; README (Placement)"))
+    checks = [("DRC errors", c[6], "0"), ("LVS", c[7], "PASS"), ("rings as claimed", c[8], "yes"),
+              ("extracted function at tt", c[9], "ok"), ("extracted function at ss", c[10], "ok")]
+    for what, got, want in checks:
+        if got != want:
+            rows.append(Row("figure", f"{c[0]} with guard rings: {what}", want, got, "make rings",
+                            f"{RINGS}; README (Guard rings)"))
+    return rows
+
+
+def rings_signed_off(root: Path) -> tuple[bool, str]:
+    """The guard-ring feature is built when the flip-flop with rings signs off clean
+    (reports/rings.md) and `make cells` builds it so (then reports/cells.md holds its rings)."""
+    c = _ring_signoff(root)
+    clean = (c[6], c[7], c[8], c[9], c[10]) == ("0", "PASS", "yes", "ok", "ok")
+    in_cells = "guard rings" in _read(root, CELLS_REPORT).lower()
+    if clean and in_cells:
+        return True, "signed off with rings and built so by make cells"
+    return False, (f"{c[0]} with rings: {c[1]} sites, DRC {c[6]}, LVS {c[7]}, rings as claimed {c[8]}, "
+                   f"sim tt {c[9][:40]}, sim ss {c[10][:40]} ({RINGS}); `make cells` builds it without rings")
+
+
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
-                                              input_slew_tables, converter_figures, solver_gaps,
+                                              input_slew_tables, converter_figures, solver_gaps, guard_rings,
                                              qcrit_ratio, char_time, in_progress, static_states,
                                              unmeasured_ff_figures]
 
@@ -548,9 +603,9 @@ FEATURES = [
             _exists("nutile/netlists/nutile_pulsegen_1.spice", "no pulse-generator cell; every flip-flop makes its own pulse"),
             "docs/slice-spec.md"),
     Feature("feature", "guard rings placed by the solver around storage nodes",
-            "the placement model puts guard rings around the flip-flops' storage nodes",
-            "nutile/solve/guard.py (the guard-ring model)",
-            _exists("nutile/solve/guard.py", "the placement maximises storage-node distance only"), "README (Placement)"),
+            "the placement model puts guard rings around the flip-flops' sensitive storage diffusions",
+            f"nutile_cgcpeff_1 with rings signed off ({RINGS}) and built so by `make cells`",
+            rings_signed_off, "README (Guard rings)"),
     Feature("feature", "independent check of every Liberty entry type",
             "each Liberty entry type of every cell and corner compared with a simulation of its own deck",
             "reports/libcheck.md", _exists("reports/libcheck.md", "one arc per cell re-simulated with the "

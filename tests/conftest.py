@@ -23,6 +23,15 @@ def cells_dir():
 
 
 @pytest.fixture(scope="session")
+def ringed_dir():
+    """The flip-flop rebuilt from source with guard rings into build/test/rings (as `make rings`)."""
+    from nutile.cells.library import build
+    d = BUILD / "rings"
+    build("nutile_cgcpeff_1", d, rings=True)
+    return d
+
+
+@pytest.fixture(scope="session")
 def signed_off(cells_dir):
     """Sign-off results of every row cell, run in parallel processes."""
     from nutile.cells.library import ALL_CELLS

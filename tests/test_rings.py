@@ -2,8 +2,9 @@
 n ring (n+ tie in NWell) around a p+ diffusion, intact, and copies damaged one way each: the ring
 opened by one grid (5 nm), one side one grid narrower than claimed, a gap claimed one grid off
 either way, a claim around a diffusion the ring does not enclose, the wrong kind; a GDS, a claim
-or a label missing cannot be judged. No cell has rings yet (the placement does not make them)."""
+or a label missing cannot be judged. The flip-flop's rings: tests/test_guard_rings.py."""
 import json
+import re
 
 import klayout.db as db
 import pytest
@@ -102,9 +103,12 @@ def test_ring_claimed_around_a_diffusion_it_does_not_enclose_fails(tmp_path):
 
 @pytest.mark.parametrize("drawn, claimed", [("p", "n"), ("n", "p")])
 def test_ring_of_the_other_kind_fails(tmp_path, drawn, claimed):
+    """A claim of the other kind looks for the net's diffusion of the other polarity (a p ring
+    guards n+, an n ring p+), which the drawing does not have: it cannot be judged."""
     g = _draw(tmp_path / "t.gds", drawn)
-    got = rings.check(g, "T", _claim(claimed))
-    assert len(got) == 1 and f"no closed {claimed} ring" in got[0], got
+    pol = "n+" if claimed == "p" else "p+"
+    with pytest.raises(rings.RingError, match=re.escape(f"no {pol} source/drain diffusion labelled 'X'")):
+        rings.check(g, "T", _claim(claimed))
 
 
 def test_least_width_is_bisected_to_the_nm():
@@ -128,7 +132,7 @@ def test_what_cannot_be_judged_raises(tmp_path):
         rings.check(g, "T", [{"net": "X", "kind": "p", "width_nm": W}])
     with pytest.raises(rings.RingError, match="ring kind"):
         rings.check(g, "T", _claim(kind="q"))
-    with pytest.raises(rings.RingError, match="no source/drain diffusion labelled 'Z'"):
+    with pytest.raises(rings.RingError, match=re.escape("no n+ source/drain diffusion labelled 'Z'")):
         rings.check(g, "T", _claim(net="Z"))
 
 

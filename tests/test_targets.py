@@ -636,3 +636,81 @@ def test_solver_gaps_rows(tmp_path):
         _set_cells_cell(r, "nutile_inv_2", 4, bad)
         with pytest.raises(T.TargetError, match="neither OPTIMAL nor FEASIBLE"):
             T.solver_gaps(r)
+
+
+# ---- guard rings ----------------------------------------------------------------------------
+
+def _ring_pair_line(r: Path, row: str, pair: str, claimed: str, measured: str):
+    p = r / T.RINGS
+    lines = p.read_text().splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith(f"| {row} | {pair} |"))
+    lines[k] = f"| {row} | {pair} | {claimed} | {measured} |"
+    p.write_text("\n".join(lines) + "\n")
+
+
+def _ring_signoff_cell(r: Path, col: int, text: str):
+    p = r / T.RINGS
+    lines = p.read_text().splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith("| nutile_cgcpeff_1 |"))
+    cells = [c.strip() for c in lines[k].strip("|").split("|")]
+    cells[col] = text
+    lines[k] = "| " + " | ".join(cells) + " |"
+    p.write_text("\n".join(lines) + "\n")
+
+
+def _pair_rows(r):
+    return [x.name for x in T.guard_rings(r) if "between" in x.name]
+
+
+def test_guard_ring_pairs_rows(tmp_path):
+    """A sensitive pair measured without a ring between its nets is a row, that one pair of the
+    four (the rest stay out); claim and measurement that differ, or an entry other than yes / no,
+    are errors; a missing section or report is an error."""
+    r = _root(tmp_path)
+    before = _pair_rows(r)
+    _ring_pair_line(r, "n", "X, QBI", "no", "no")
+    after = _pair_rows(r)
+    assert "nutile_cgcpeff_1: a guard ring between X, QBI (nMOS row)" in after and len(after) == len(before) + 1
+    _ring_pair_line(r, "n", "X, QBI", "yes", "yes")
+    assert "nutile_cgcpeff_1: a guard ring between X, QBI (nMOS row)" not in _pair_rows(r)
+    for claimed, measured in (("yes", "no"), ("no", "yes"), ("yes", "maybe")):
+        _ring_pair_line(r, "n", "X, QBI", claimed, measured)
+        with pytest.raises(T.TargetError):
+            T.guard_rings(r)
+    _ring_pair_line(r, "n", "X, QBI", "yes", "yes")
+    _edit(r / T.RINGS, "## Sensitive pairs", "## Pairs")
+    with pytest.raises(T.TargetError, match="Sensitive pairs"):
+        T.guard_rings(r)
+    (r / T.RINGS).unlink()
+    with pytest.raises(T.TargetError, match="does not exist"):
+        T.guard_rings(r)
+
+
+@pytest.mark.parametrize("col, text, name", [
+    (5, "FEASIBLE (objective -5, bound -9)", "nutile_cgcpeff_1 ring stage proven optimal"),
+    (6, "1", "nutile_cgcpeff_1 with guard rings: DRC errors"),
+    (7, "FAIL", "nutile_cgcpeff_1 with guard rings: LVS"),
+    (8, "no", "nutile_cgcpeff_1 with guard rings: rings as claimed"),
+    (9, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at tt"),
+    (10, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at ss")])
+def test_guard_ring_signoff_term_failing_is_a_row(tmp_path, col, text, name):
+    """Each sign-off term of the ringed flip-flop, failing alone while the others pass, is its
+    own row, and the feature stays unbuilt."""
+    r = _root(tmp_path)
+    for c, ok in ((5, "OPTIMAL"), (6, "0"), (7, "PASS"), (8, "yes"), (9, "ok"), (10, "ok")):
+        _ring_signoff_cell(r, c, ok)
+    assert [x.name for x in T.guard_rings(r) if "between" not in x.name] == []
+    _ring_signoff_cell(r, col, text)
+    assert [x.name for x in T.guard_rings(r) if "between" not in x.name] == [name]
+    assert not T.rings_signed_off(r)[0]
+
+
+def test_guard_ring_feature_needs_the_cells_build_too(tmp_path):
+    """Signed off clean with rings is not enough: `make cells` must build the flip-flop so."""
+    r = _root(tmp_path)
+    for c, ok in ((5, "OPTIMAL"), (6, "0"), (7, "PASS"), (8, "yes"), (9, "ok"), (10, "ok")):
+        _ring_signoff_cell(r, c, ok)
+    assert not T.rings_signed_off(r)[0]
+    with open(r / T.CELLS_REPORT, "a") as f:
+        f.write("\n## Guard rings\n")
+    assert T.rings_signed_off(r)[0]

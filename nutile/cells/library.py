@@ -5,12 +5,13 @@ from pathlib import Path
 
 from nutile import netlists
 from nutile.netlists.parse import NetlistError, parse
-from nutile.solve.place import place
+from nutile.solve.place import RingSpec, place
 from nutile.solve.route import route
 from nutile.draw.rowcell import draw
 from nutile.draw.shapes import write_gds
 from nutile.tech.row import row
 from nutile.verify.spacing import claims
+from nutile.cells.rings import ring_record
 
 # combinational row cells (Verilog model in nutile/cells/<cell>.v)
 ROW_CELLS = ["nutile_inv_1", "nutile_inv_2", "nutile_inv_4", "nutile_nand2_1", "nutile_nor2_1",
@@ -30,6 +31,15 @@ SIGNED_OFF = [c for c in ALL_CELLS if c not in IN_PROGRESS]
 STORAGE_NODES: dict[str, list[str]] = {"nutile_cgcpeff_1": ["X", "QI", "QBI", "nk", "pk"]}
 STORAGE_PAIRS: dict[str, list[tuple[str, str]]] = {
     c: [(a, b) for i, a in enumerate(n) for b in n[i + 1:]] for c, n in STORAGE_NODES.items()}
+
+# sensitive diffusion pairs per row: a guard ring should stand between the two nets' source/drain
+# diffusions in that row (solve.place.RingSpec; README "Guard rings" says why these). A strike's
+# charge is collected by the n+ diffusions in the p-well and the p+ ones in the NWell, so a pair
+# shares charge within one row. X is precharged high and only an n+ strike moves it the harmful
+# way (a p+ strike pulls a high X higher), so X is sensitive in the nMOS row only; QI and QBI hold
+# either value, so they are sensitive in both rows.
+RING_PAIRS: dict[str, dict[str, list[tuple[str, str]]]] = {
+    "nutile_cgcpeff_1": {"n": [("X", "QI"), ("X", "QBI"), ("QI", "QBI")], "p": [("QI", "QBI")]}}
 
 # nets whose wire capacitance the circuit cannot afford: their spans weigh more in placement
 # (Z is the pulse node the pass-transistor AND charges within one short pulse)
@@ -84,7 +94,8 @@ def matched_record(pl) -> dict:
 def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=30.0,
           route_limit=120.0, max_sites: int | None = None, placer: str = "columns",
           layers: int | None = None, improve_limit: float | None = None,
-          maze_from: int | None = None, matched: tuple = (), kit_ties: bool = False) -> dict:
+          maze_from: int | None = None, matched: tuple = (), kit_ties: bool = False,
+          rings: bool = False) -> dict:
     """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
     Nothing is written unless every stage succeeds.
     placer: "columns" (place.py, the row cells), "blocks" (solve.blockplace: device blocks per row
@@ -92,7 +103,10 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
     layers / improve_limit / maze_from: routing options (solve.route; default as for the row cells);
     matched: device name pairs placed as common-centroid blocks with dummy gates (block placer only);
     kit_ties: the tap strips drawn as the kit's ntap1 and ptap1 (nutile.draw.ties), the schematic's
-    ties checked against them; without it a schematic tie is refused."""
+    ties checked against them; without it a schematic tie is refused;
+    rings: guard rings around the cell's sensitive pairs (RING_PAIRS; solve.place's second stage),
+    claimed in the record (nutile.cells.rings). `make cells` builds without them: the flip-flop
+    with rings does not yet capture at ss after extraction (reports/rings.md, `make rings`)."""
     t0 = time.time()
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
     pairs = STORAGE_PAIRS.get(cell, [])
@@ -105,7 +119,8 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         if matched:
             raise ValueError("matched pairs need the block placer (placer='blocks')")
         pl = place(sub, time_limit=place_limit, pairs=pairs, pair_weight=1 if pairs else 0,
-                   max_sites=max_sites, net_weights=NET_WEIGHTS.get(cell))
+                   max_sites=max_sites, net_weights=NET_WEIGHTS.get(cell),
+                   rings=RingSpec(RING_PAIRS[cell]) if rings else None)
     else:
         raise ValueError(f"unknown placer {placer!r}")
     rt = route(pl, sub.ports, time_limit=route_limit,
@@ -137,6 +152,8 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         "route_layers": ["Metal1", "Metal2", "Metal3"][:rt.layers],
         "draw_s": round(time.time() - t1, 3),
         "storage_spacing_claimed_nm": claims(pl, pairs) if pairs else {},
+        **(ring_record(pl, RING_PAIRS[cell]) if rings else {}),
+        **({"ringless": pl.ringless} if pl.ringless else {}),
         **({"matched_pairs": matched_record(pl)} if matched else {}),
         **({"kit_ties_um": ties.as_dict()} if ties else {}),
         "total_s": round(time.time() - t0, 3),

@@ -34,7 +34,7 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
     a_ext = t.site_w + half_cnt + enc           # Activ from gate centre to its outer edge
     for g in pl.gates:
         xg = t.col_x(g.x)
-        if (g.x, "n") in rt.split_pads:
+        if (g.x, "n") in rt.split_pads or (g.x, "p") in rt.split_pads:
             _split_gate(cv, g, rt, a_ext)
             continue
         ys = []
@@ -101,6 +101,9 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
     band = getattr(pl, "band", None)             # resistors (solve.resistors), block placer only
     if band:
         band.draw(cv)
+    if getattr(pl, "rings", None):               # guard rings (solve.place, tech.guard)
+        from nutile.draw.guard import draw_rings
+        draw_rings(cv, pl.rings, W)
     cv.merge("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "pSD", "NWell")
     # every source/drain piece named on Activ.label, for the storage-node spacing checker
     from nutile.verify.spacing import pieces_from_placement
@@ -111,14 +114,17 @@ def draw(pl: Placement, rt: Routing, ports: list[str]) -> Canvas:
 
 
 def _split_gate(cv: Canvas, g, rt: Routing, a_ext: int):
-    """A split gate column (solve.terminals.split_pads): each row's gate poly runs from its end cap
-    beyond the Activ to its own contact, with its own Metal1 pad."""
+    """A split gate column (solve.terminals.split_pads, and every column inside a guard ring:
+    solve.terminals.ring_pads): each row's gate poly runs from its end cap beyond the Activ to
+    its own contact, with its own Metal1 pad."""
     t = row()
     xg = t.col_x(g.x)
     half_cnt = nm(R.Cnt_a) // 2
     pe = half_cnt + nm(R.Cnt_d)
     cap = max(t.m1_w // 2, half_cnt + nm(R.M1_c1))
     for kind, dev in (("n", g.n), ("p", g.p)):
+        if dev is None:                         # a ringed column with one row's finger only
+            continue
         w, l = dev.finger.w, dev.finger.l
         lo, hi = (t.n_bot, t.n_bot + w) if kind == "n" else (t.p_top - w, t.p_top)
         cv.box("Activ", xg - a_ext, lo, xg + a_ext, hi)

@@ -7,7 +7,9 @@ get a present-congestion cost and, when still shared after an iteration, a histo
 no node is shared. The present cost grows each iteration up to PRESENT_MAX, after which the
 history (HISTORY_STEP per iteration a place stays shared) decides: left to grow, the present cost
 swamps the history and two nets trade a place back and forth for ever (the flip-flop under the
-rails' keep-out band: three Metal1 nodes traded for 300 iterations). The result is only a hint: the CP-SAT model checks and improves it."""
+rails' keep-out band: three Metal1 nodes traded for 300 iterations). The flip-flop with guard
+rings needs more than 100 iterations (found no routing at 100, one at 400: its ringed columns
+hold two gate pads each). The result is only a hint: the CP-SAT model checks and improves it."""
 import heapq
 from collections import defaultdict
 
@@ -39,7 +41,7 @@ PRESENT_MAX = 4.0        # the present-congestion factor stops growing here
 HISTORY_STEP = 20.0      # history cost added to a place per iteration it stays shared
 
 
-def pathfinder(model, by_net, nets, iterations=100):
+def pathfinder(model, by_net, nets, iterations=400):
     """{net: (set of used (x,k,L) nodes, set of used edges (a,b), {terminal_index: option_index})} or None."""
     graphs = {n: _graph(model, n) for n in nets}
     hist = defaultdict(float)

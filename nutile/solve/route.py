@@ -260,7 +260,8 @@ def route(pl: Placement, ports, time_limit: float = 60.0, layers: int = 2,
             j = next(j for j, c in enumerate(ch) if solver.Value(c))
             pads[tm.x] = (tm.options[j], tm.gate_contact[j])
         elif tm.kind in ("gate_n", "gate_p"):
-            split[tm.x, tm.kind[-1]] = (tm.options[0], tm.gate_contact[0])
+            j = next(j for j, c in enumerate(ch) if solver.Value(c))
+            split[tm.x, tm.kind[-1]] = (tm.options[j], tm.gate_contact[j])
     rep.wall_s = round(time.time() - t0, 3)
     return Routing(out, pads, dcs, rep, layers, split)
 

@@ -137,7 +137,15 @@ def build(pl: Placement, ports) -> tuple[list[DiffColumn], list[Terminal], dict]
                 fixed[dc.x, k] = "#"
     if band:
         band.terminals(terms, fixed, tracks, Terminal)
+    ringed = ring_columns(pl)
     for g in pl.gates:
+        if g.x in ringed:
+            for kind, net, opts, y in ring_pads(g, ringed[g.x]):
+                opts = [o for o in opts if all(k in tracks and fixed.get((g.x, k)) is None for k in o)]
+                if not opts:
+                    raise ValueError(f"{pl.cell}: no room for the {kind}MOS gate contact of ringed column {g.x}")
+                terms.append(Terminal(net, g.x, opts, "gate_" + kind, [y] * len(opts)))
+            continue
         if is_split(g):
             for kind, net, pad, y in split_pads(pl, g):
                 terms.append(Terminal(net, g.x, [pad], "gate_" + kind, [y]))
@@ -203,3 +211,31 @@ def split_pads(pl: Placement, g) -> list[tuple[str, str, list[int], int]]:
             return [("n", g.n.finger.g, pn, yn), ("p", g.p.finger.g, pp, yp)]
     raise ValueError(f"{pl.cell}: no room for the split gate contacts of column {g.x} "
                      f"({g.n.finger.g} / {g.p.finger.g})")
+
+
+def ring_columns(pl: Placement) -> dict[int, str]:
+    """{gate column x: ring kind} of every gate column a guard ring encloses (solve.place)."""
+    return {x: r.kind for r in getattr(pl, "rings", []) for x in r.gates}
+
+
+def ring_pads(g, kind: str) -> list[tuple[str, str, list[list[int]], int]]:
+    """The two gate contacts of a column inside a `kind` ring (nutile.tech.guard): per row with a
+    finger, (row, gate net, pad options [tracks], contact y nm). The contact sits on the guard
+    template's track for that row, each pad reaches one track up or down from it; the ringed
+    row's fingers clear their contact by Cnt.e at any width, the other row's only up to
+    guard().other_cap, which the placement keeps to."""
+    from nutile.tech.guard import guard
+    t, gd = row(), guard()
+    clear = nm(R.Cnt_a) // 2 + nm(R.Cnt_e)
+    out = []
+    for r, dev in (("n", g.n), ("p", g.p)):
+        if dev is None:
+            continue
+        k = gd.gate_track[kind, r]
+        y = t.track_y(k)
+        lo, hi = (t.n_bot, t.n_bot + dev.finger.w) if r == "n" else (t.p_top - dev.finger.w, t.p_top)
+        if not (y - clear >= hi or y + clear <= lo):
+            raise ValueError(f"column {g.x}: the {r}MOS gate contact on track {k} does not clear its "
+                             f"{dev.finger.w} nm finger (Cnt.e)")
+        out.append((r, dev.finger.g, [[k, k + 1], [k - 1, k]], y))
+    return out

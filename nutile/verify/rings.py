@@ -96,9 +96,13 @@ def _holes(poly: db.Polygon) -> db.Region:
     return db.Region(db.Polygon([p for p in poly.each_point_hull()])) - db.Region(poly)
 
 
-def _diffusion(ly, cell, net: str) -> db.Region:
-    """The source/drain pieces of `net`: merged Activ - GatPoly pieces holding its Activ text."""
+def _diffusion(ly, cell, net: str, kind: str) -> db.Region:
+    """The source/drain pieces of `net` that a `kind` ring guards: merged Activ - GatPoly pieces
+    holding its Activ text, n+ ones (outside pSD and NWell) for a p ring, p+ ones (under pSD in
+    NWell) for an n ring."""
     sd = (_region(ly, cell, "Activ") - _region(ly, cell, "GatPoly")).merged()
+    psd, nwell = _region(ly, cell, "pSD"), _region(ly, cell, "NWell")
+    sd = (sd - psd - nwell) if kind == "p" else (sd & psd & nwell)
     points = [db.Point(s.text.x, s.text.y) for s in cell.shapes(ly.layer(*layer("Activ"))).each()
               if s.is_text() and s.text_string == net]
     out = db.Region()
@@ -127,9 +131,10 @@ def measure(gds: Path, cell: str, claims: list[dict]) -> dict:
             raise RingError(f"{cell}: a ring claim without {', '.join(miss)}: {c}")
         if c["kind"] not in KINDS:
             raise RingError(f"{cell}: ring kind {c['kind']!r} is not one of {KINDS}")
-        diff = _diffusion(ly, top, c["net"])
+        diff = _diffusion(ly, top, c["net"], c["kind"])
         if diff.is_empty():
-            raise RingError(f"{cell}: no source/drain diffusion labelled {c['net']!r}")
+            raise RingError(f"{cell}: no {'n+' if c['kind'] == 'p' else 'p+'} source/drain diffusion "
+                            f"labelled {c['net']!r}")
         rings = [p for p in _ties(ly, top, c["kind"]).each() if (diff - _holes(p)).is_empty()]
         if len(rings) != 1:
             out[c["net"]] = {"kind": c["kind"], "problem": f"no closed {c['kind']} ring around its diffusion"
@@ -139,6 +144,26 @@ def measure(gds: Path, cell: str, claims: list[dict]) -> dict:
         out[c["net"]] = {"kind": c["kind"], "width_nm": least_width(ring),
                          "gap_nm": _distance(_boxes(diff), _boxes(db.Region(ring)))}
     return out
+
+
+def separated(gds: Path, cell: str, a: str, b: str, kind: str) -> bool:
+    """Whether a `kind` ring stands between the two nets' diffusions that it guards: no region
+    the rings bound (a ring's hole, or everything outside the holes) holds pieces of both."""
+    ly, top = _load(gds, cell)
+    da, db_ = _diffusion(ly, top, a, kind), _diffusion(ly, top, b, kind)
+    for net, d in ((a, da), (b, db_)):
+        if d.is_empty():
+            raise RingError(f"{cell}: no {'n+' if kind == 'p' else 'p+'} source/drain diffusion labelled {net!r}")
+    holes = [h for p in _ties(ly, top, kind).each() for h in _holes(p).each()]
+
+    def where(d: db.Region) -> set:
+        out = set()
+        for piece in d.each():
+            home = [i for i, h in enumerate(holes) if (db.Region(piece) - db.Region(h)).is_empty()]
+            out.add(home[0] if home else "outside")
+        return out
+
+    return not (where(da) & where(db_))
 
 
 def check(gds: Path, cell: str, claims: list[dict]) -> list[str]:

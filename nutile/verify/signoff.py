@@ -13,6 +13,7 @@ from nutile import netlists
 from nutile.bench.arc import arc_delay
 from nutile.bench.corners import SIGNOFF
 from nutile.cells.library import ALL_CELLS, SEQ_CELLS, verilog
+from nutile.verify import rings
 from nutile.verify.spacing import measure
 from nutile.verify.drc import run_drc
 from nutile.verify.extract import magic_extract
@@ -87,7 +88,7 @@ def signoff_cell(cell: str, d: Path, stages=STAGES) -> dict:
 
 def _sequential(cell, d, gds, work, ex, res, ok, stamp, stages, t0):
     """Flip-flops: the storage-node spacing measured on the GDS must equal the placement's claim
-    to the nm; the extracted netlist must capture on rising edges only and hold while ENABLE is
+    to the nm, and so must its guard rings (ring_signoff); the extracted netlist must capture on rising edges only and hold while ENABLE is
     high (nutile.bench.ff.function, checked against the Verilog model) at every sign-off corner."""
     from nutile.bench import ff
     claimed = json.loads((d / f"{cell}.json").read_text())["storage_spacing_claimed_nm"]
@@ -95,6 +96,10 @@ def _sequential(cell, d, gds, work, ex, res, ok, stamp, stages, t0):
     measured = measure(gds, cell, pairs)
     res["spacing"] = {"claimed_nm": claimed, "measured_nm": measured, "ok": measured == claimed}
     ok &= res["spacing"]["ok"]
+    rec = json.loads((d / f"{cell}.json").read_text())
+    if "guard_rings" in rec:                   # built with guard rings (library.build rings=True)
+        res["rings"] = ring_signoff(gds, cell, rec)
+        ok &= res["rings"]["ok"]
     if ex is not None:
         dut = ff.cgcpeff(ex.text, tuple(ex.ports))
         for corner in SIGNOFF:
@@ -107,6 +112,28 @@ def _sequential(cell, d, gds, work, ex, res, ok, stamp, stages, t0):
     if set(stages) == set(STAGES):
         (d / f"{cell}.signoff.json").write_text(json.dumps(res, indent=1) + "\n")
     return res
+
+
+def ring_signoff(gds: Path, cell: str, rec: dict) -> dict:
+    """The guard rings the placement claims (nutile.cells.rings), measured on the GDS
+    (nutile.verify.rings): every claim's width and gap equal to the nm, and each sensitive pair
+    separated on the GDS exactly when the placement says so. A record without claims or pairs,
+    or a claim that cannot be judged, fails."""
+    claims, pairs = rec.get("guard_ring_claims"), rec.get("guard_ring_pairs")
+    if not claims or not pairs:
+        return {"ok": False, "problems": [f"{cell}: the record holds no guard-ring claims or pairs"]}
+    try:
+        problems = rings.check(gds, cell, claims)
+        got = []
+        for p in pairs:
+            sep = rings.separated(gds, cell, p["a"], p["b"], p["kind"])
+            got.append({**p, "measured": sep})
+            if sep != p["separated"]:
+                problems.append(f"{cell}: {p['row']} row ({p['a']}, {p['b']}): separated "
+                                f"{p['separated']} claimed, {sep} measured")
+    except rings.RingError as e:
+        return {"ok": False, "problems": [f"cannot judge: {e}"]}
+    return {"ok": not problems, "problems": problems, "measured": rings.measure(gds, cell, claims), "pairs": got}
 
 
 def signoff(d: Path, cells=None, jobs: int = 2, stages=STAGES) -> int:
