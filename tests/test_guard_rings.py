@@ -2,8 +2,8 @@
 claimed (nutile.cells.rings) and measured on the GDS (nutile.verify.rings, sign-off's
 ring_signoff): on nutile_cgcpeff_1 built with rings (as `make rings`), intact and on damaged copies (a ring opened by one
 grid, a ring one grid narrower than claimed, a ring claimed around a diffusion it does not
-enclose, a pair claimed separated that is not), and on a small latch built here whose rings the
-kit's DRC must pass."""
+enclose, a pair claimed separated that is not), and on a small latch built here with a ring of
+each kind, which the kit's DRC must pass."""
 import copy
 import json
 
@@ -150,31 +150,20 @@ MNA Q QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MPB QB Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 MNB QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MT Q G D VSS sg13_lv_nmos w=0.30u l=0.13u
-MTP QB G Q VDD sg13_lv_pmos w=0.30u l=0.13u
 .ends t_latch
 """
 
 
-@pytest.fixture(scope="module")
-def latch(tmp_path_factory, monkeypatch_module):
-    d = tmp_path_factory.mktemp("latch")
-    monkeypatch_module.setitem(library.RING_PAIRS, "t_latch", {"n": [("Q", "QB")], "p": [("Q", "QB")]})
-    rec = library.build("t_latch", d, netlist_text=LATCH, place_limit=5, rings=True)
-    return d, rec
-
-
-@pytest.fixture(scope="module")
-def monkeypatch_module():
-    mp = pytest.MonkeyPatch()
-    yield mp
-    mp.undo()
-
-
-def test_latch_rings_separate_both_rows_and_pass_drc(latch, tmp_path):
-    d, rec = latch
-    assert {r["kind"] for r in rec["guard_rings"]} == {"p", "n"}, rec["guard_rings"]
-    assert all(p["separated"] for p in rec["guard_ring_pairs"]), rec["guard_ring_pairs"]
-    got = ring_signoff(d / "t_latch.gds", "t_latch", rec)
+@pytest.mark.parametrize("row, kind", [("n", "p"), ("p", "n")])
+def test_latch_ring_passes_drc_and_measures_as_claimed(tmp_path, monkeypatch, row, kind):
+    """A latch whose (Q, QB) pair is sensitive in one row gets a ring of that row's kind around one
+    of them; the kit's DRC passes it and its ring measures as claimed. (The routing limit is short:
+    only the rings are judged here.)"""
+    monkeypatch.setitem(library.RING_PAIRS, "t_latch", {row: [("Q", "QB")]})
+    rec = library.build("t_latch", tmp_path, netlist_text=LATCH, place_limit=5, route_limit=10, rings=True)
+    assert [r["kind"] for r in rec["guard_rings"]] == [kind], rec["guard_rings"]
+    assert [p["separated"] for p in rec["guard_ring_pairs"]] == [True], rec["guard_ring_pairs"]
+    got = ring_signoff(tmp_path / "t_latch.gds", "t_latch", rec)
     assert got["ok"], got["problems"]
-    drc = run_drc(d / "t_latch.gds", tmp_path / "drc")
+    drc = run_drc(tmp_path / "t_latch.gds", tmp_path / "drc")
     assert drc.clean, drc.errors

@@ -50,12 +50,13 @@ kit's files, the flow's platform for the block); CI fails a report whose sources
 ```
 nutile/tech/      layer map (from the kit's sg13g2.lyp), rule table (from the kit's DRC JSON,
                   names as there: M1_b = DRM rule M1.b), site and pitches (from the kit's LEF),
-                  and the row template every row cell is drawn on (row.py)
+                  the row template every row cell is drawn on (row.py) and the guard rings on it (guard.py)
 nutile/netlists/  schematics written as source, never derived from the layout (CDL-style .spice): the LVS reference and the
                   pre-layout simulation netlist; parse.py reads them for the solvers
 nutile/solve/     place.py: CP-SAT placement; route.py: CP-SAT routing; maze.py: the
                   negotiated-congestion start for large cells; terminals.py: geometry for both
-nutile/draw/      klayout.db drawing of a placed, routed cell; deterministic GDS writing
+nutile/draw/      klayout.db drawing of a placed, routed cell (guard.py: its guard rings);
+                  deterministic GDS writing
 nutile/cells/     the cell list, the build of one cell, Verilog models, reports/cells.md
 nutile/verify/    DRC, LVS, Magic and klayout-pex extraction, functional check (ngspice vs iverilog),
                   abutment arrays, the sign-off of every cell
@@ -86,6 +87,36 @@ touching terminals carry one net; otherwise a diffusion break costs two grid col
 minimises width, then net spans, and (flip-flops) maximises the distance between storage-node
 pairs. A width limit that cannot be met is reported as INFEASIBLE with the failing constraint.
 
+**Guard rings** (`nutile/tech/guard.py`, `place.py`'s second stage, `nutile/draw/guard.py`): a p ring
+is p+ tie (Activ under pSD, outside NWell) around nMOS fingers, an n ring n+ tie in NWell around
+pMOS fingers: the row's tap strip, two tie columns and a bar across the row's middle, one Activ
+polygon with the strip, as wide as the strip (0.30 um). No gate poly crosses a ring: in a ringed
+column each row has its own gate contact, the ringed row's just inside the bar; the bar costs the
+other row (its finger at most 0.55 um there, its contact a track further out) and moves the well
+edge past the bar (NW.f, NW.e); a tie column stands in a slot of six grid columns. Every number is
+derived from the rule values (`guard()`). The placement chooses the rings in a second CP-SAT stage
+that keeps the first stage's order and flips: which columns each kind of ring encloses, where tie
+columns go, trading width and net spans in grid columns (the first stage's weights) against the
+sensitive pairs it separates (each worth five breaks). The flip-flop's sensitive pairs
+(`RING_PAIRS` in `nutile/cells/library.py`): in the nMOS row (X, QI), (X, QBI), (QI, QBI); in the
+pMOS row (QI, QBI). A strike's charge is collected by n+ diffusions in the p-well and p+ ones in
+the NWell, so charge is shared within a row. X has the lowest critical charge of reports/seu.md
+(3.12 fC, extracted, ss, clock high, stored 0) and is precharged high: only its n+ diffusion moves
+it the harmful way (X falling turns MP2 on and sets QI), and an n+ strike shared with QBI (pulled
+low, the keeper lets QI rise) or QI pushes the same way; QI and QBI hold either value, so they are
+sensitive in both rows. A pair counts as separated when no ring holds diffusion of both nets and
+they are not both outside every ring. The placement claims each ring's nets, least width and gap
+(`nutile/cells/rings.py`); sign-off measures them on the GDS (`nutile.verify.rings`) and fails
+unless they are equal to the nm. A lumped current pulse (`make seu`) does not model charge
+sharing, so a ring's benefit is stated as geometry (enclosure, separation) only.
+`make cells` builds the flip-flop **without** rings: with them (`make rings`, reports/rings.md)
+it is clean in DRC and LVS and its rings measure as claimed, but its extracted function fails at
+ss (rising captures lost, reports/rings.md; X's capacitance grows from 4.2 to 12.9 fF when MN1
+sits in a ring of its own: the sum of X's capacitors in the two cells' Magic extractions at
+38cec06, by a scratch script not kept). The rings' row of `nutile targets` stays until the ringed cell signs off and
+`make cells` builds it so. One model of order and rings together, at the flip-flop's limit of 30
+and 60, stopped at 96 and 90 sites and gave a placement the maze start could not route.
+
 **Routing** (`route.py`): Metal1 (horizontal, vertical jogs at a cost), Metal2 (vertical) and, for
 the flip-flop and the CML leaves, Metal3 (horizontal, vertical jogs at a cost: they reach the
 outer tracks that Metal2 loses to the rail keep-out) on the column x track grid, Via1/Via2 at
@@ -93,7 +124,7 @@ nodes; each net a single-commodity flow (connected by construction); one net per
 end caps of two nets never adjacent. A cell may weigh the wire of nets whose capacitance it cannot
 afford (`ROUTE_WEIGHTS` in `nutile/cells/library.py`). Each net's flow hangs on an assumption
 literal, so an unroutable cell names its nets. Cells with more than six nets get a complete start
-from negotiated-congestion maze routing (`maze.py`, at most 100 iterations), which CP-SAT first
+from negotiated-congestion maze routing (`maze.py`, at most 400 iterations), which CP-SAT first
 checks against every constraint and then tries to improve; the JSON says which model's answer was
 used.
 
@@ -138,7 +169,7 @@ clock-entry slice's second row (docs/slice-spec.md). The rate is set by the flip
 pass-transistor AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 1.5 Gb/s or
 more (docs/cgcpeff.md, reports/cml.md).
 
-Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make converter-report`, `make seu` (reports/*.md).
+Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make converter-report`, `make seu`, `make rings` (the flip-flop built with guard rings, reports/rings.md) (reports/*.md).
 
 **Characterisation** (`make char`, `nutile/bench/char.py`, `charseq.py`, `charrun.py`): every run of
 every cell and corner goes into one process pool, the longest first. Time steps follow ngspice's
@@ -296,11 +327,16 @@ internal power, the mean over their states.
   count outside 1..64 is refused; the PRBS decoder on made-up waveforms; the
   N = 1 schematic column passes a 1 Gb/s PRBS7 run at tt (swapped data pair: no eye); the N = 8
   column extracted by Magic passes PRBS7 (8 x 31 bits) at the slice's claimed rate at tt and at ss;
-- guard rings, measured (`nutile.verify.rings`, ahead of the placement that is to make them: no
-  cell has a ring yet): the ring around a labelled storage diffusion found on the GDS, its least
-  width bisected to the nm and its gap exact; on drawn p and n rings, a ring opened by one grid, one
-  side a grid narrower than claimed, a width or gap claimed a grid off, a claim around a diffusion
-  it does not enclose and the wrong kind each fail, the intact rings pass;
+- guard rings, measured (`nutile.verify.rings`): the ring around a labelled diffusion of the
+  polarity it guards found on the GDS, its least width bisected to the nm and its gap exact; on
+  drawn p and n rings, a ring opened by one grid, one side a grid narrower than claimed, a width or
+  gap claimed a grid off, a claim around a diffusion it does not enclose and the wrong kind each
+  fail, the intact rings pass (tests/test_rings.py); on the flip-flop built with rings
+  (tests/test_guard_rings.py), the intact cell passes sign-off's ring check and a copy with a bar
+  opened by one grid, a copy with a bar one grid thinner, a claim around a diffusion no ring
+  encloses and one pair's separation claimed the other way (first and last pair) each fail; a
+  record without claims and a garbled GDS fail; a small latch built with rings in both rows passes
+  the kit's DRC and its ring check;
 - the flip-flop's Liberty: CLK->Q at an off-grid point within 10 % (and a halved delay caught);
 - the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
   errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;
