@@ -169,7 +169,7 @@ Supply power of the cell's VDD (nW) in every static state, from nutile.bench.sta
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cgcpeff-report` at commit 441d4b601052, Python 3.11.
-sources and inputs: sha256 d5c2284b0f6b8e7425f2ab56458ed887ebe9ff91db5261c9803fb6e6c0b7b44b over 401 files
+Made by `make cgcpeff-report` at commit 38cec06a59b3, Python 3.11.
+sources and inputs: sha256 a8e2e9b9d4e516886193c3add3ea646733fc7b78c091b895e2bc1e56f68e4dca over 405 files
 (`python -m nutile.provenance reports/cgcpeff.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -190,7 +190,7 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit 441d4b601052, Python 3.11.
-sources and inputs: sha256 8d42f6d89661b13367f875bdcbec868c83deae28de66cbc98b54558c0cc67be3 over 389 files
+Made by `make cml-report` at commit 38cec06a59b3, Python 3.11.
+sources and inputs: sha256 23c40b6cd98429a6091c498ca7ead4e1885012f0d1855791dfcec5a8e4c68e55 over 392 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -12,7 +12,7 @@ Both laid out by the CML cells' engine (nutile.cells.cml_cells), extracted by Ma
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make converter-report` at commit 441d4b601052, Python 3.11.
-sources and inputs: sha256 278749ac7b5f13fabf436f844575a6cea8515ea99b1f0c3b2f5a663ca50b27bf over 390 files
+Made by `make converter-report` at commit 38cec06a59b3, Python 3.11.
+sources and inputs: sha256 b5bd9919a314ad775dbdd7ea406ff51c37ef834932a2d693377c90b428026ea3 over 393 files
 (`python -m nutile.provenance reports/converters.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

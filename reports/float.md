@@ -253,7 +253,7 @@ Supply: the current drawn from VDD. Nodes: every net the cell drives, at the tra
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make float` at commit 92985bbb6662, Python 3.11.
-sources and inputs: sha256 ff1fe01a06af1db711792c5682d7e0c26ed6af186889971ece9df933d5fd569e over 386 files
+Made by `make float` at commit 79d48fa7a5b0, Python 3.11.
+sources and inputs: sha256 9d3a3d77714e3c7dd088d4bf90a1de50c6ae4b90c3c7dd0f0e836c682b41aba9 over 389 files
 (`python -m nutile.provenance reports/float.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -352,7 +352,7 @@ chart: build/seu/seu_qcrit.png (missing bar: no upset, or a failed run)
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make seu` at commit c01d772b9d8d, Python 3.11.
-sources and inputs: sha256 a82b8281d70918de642e0a18c7ffc9ce0702103aa82d72170d205e6f2936dc37 over 388 files
+Made by `make seu` at commit 38cec06a59b3, Python 3.11.
+sources and inputs: sha256 d1499206a95ea3113fbbf417ce5bc0b17bd2c43ff53f1f2d71a851346af63b64 over 391 files
 (`python -m nutile.provenance reports/seu.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
