@@ -1,6 +1,13 @@
 # CI time
 
-Latest: clean clone at ffb935f (the cells report's solver gaps and their row of `nutile targets`;
+Latest: clean clone at f91149a (guard rings: the placement's ring stage, their drawing, claims
+and measurement; the flip-flop built with rings beside the product, reports/rings.md; every report
+made again), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`,
+nothing else running on cores 0 and 1 (other cores idle but for short reads): 981 passed, 0
+skipped in 39m17s of pytest, 39m39.4s wall (budget 60 minutes); `ci: 2379 s`; `nutile targets`
+printed 34 rows.
+
+Before it: clean clone at ffb935f (the cells report's solver gaps and their row of `nutile targets`;
 nutile.verify.rings and its tests on drawn rings), `git clone . $T && cd $T && time HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`, nothing else running: 960 passed, 0 skipped in 35m49s of pytest,
 36m10.1s wall (budget 60 minutes); `ci: 2169 s`.
