@@ -19,9 +19,10 @@ whether a ring stands between two diffusions of a row: a pair is separated when 
 one net and every piece of the other lie in different rings, or one inside a ring and the other
 outside it (two pieces outside every ring are not, whatever stands between them), which is what
 nutile.verify.rings measures on the GDS; each sensitive pair of RingSpec.pairs so separated earns
-RingSpec.weight. (One joint model of order and rings, at the flip-flop's
-limit of 30 and 60, stopped at 96 and 90 sites, past the column pitch, and the routing's start
-found no legal routing on the first: measured at this module's first version.)
+RingSpec.weight. (One joint model of order and rings, tried on the flip-flop while this module
+was written: from scratch at limit 30 it stopped FEASIBLE at 88 sites and the maze start, then
+at 100 iterations, found no legal routing on it; started from the ring-less answer it stopped at
+96 sites at limit 30, past the column's 94-site pitch, and 90 at limit 60.)
 """
 import math
 import time

@@ -114,8 +114,10 @@ it is clean in DRC and LVS and its rings measure as claimed, but its extracted f
 ss (rising captures lost, reports/rings.md; X's capacitance grows from 4.2 to 12.9 fF when MN1
 sits in a ring of its own: the sum of X's capacitors in the two cells' Magic extractions at
 38cec06, by a scratch script not kept). The rings' row of `nutile targets` stays until the ringed cell signs off and
-`make cells` builds it so. One model of order and rings together, at the flip-flop's limit of 30
-and 60, stopped at 96 and 90 sites and gave a placement the maze start could not route.
+`make cells` builds it so. One model of order and rings together (scratch runs while it was written):
+from scratch at limit 30 it stopped at 88 sites and the maze start (then 100 iterations) found no
+routing on it; started from the ring-less answer it stopped at 96 sites at limit 30, past the
+column's 94-site pitch, and 90 at limit 60.
 
 **Routing** (`route.py`): Metal1 (horizontal, vertical jogs at a cost), Metal2 (vertical) and, for
 the flip-flop and the CML leaves, Metal3 (horizontal, vertical jogs at a cost: they reach the
