@@ -479,8 +479,9 @@ def solver_gaps(root: Path = ROOT) -> list[Row]:
 
 RINGS = "reports/rings.md"
 RING_PAIR_HEADER = ["row", "pair", "ring between, claimed", "ring between, measured"]
-RING_SIGNOFF_HEADER = ["cell", "sites", "sites ring-less", "sites as `make cells`", "order stage", "ring stage",
+RING_SIGNOFF_HEADER = ["cell", "sites", "sites without rings (same order)", "width stage", "order stage", "ring stage",
                        "DRC errors", "LVS", "rings as claimed", "sim tt", "sim ss"]
+CELLS_RINGED_HEADER = ["cell", "rings", "sites", "sites without rings (same order)", "placement stages"]
 
 
 def _ring_signoff(root: Path) -> list[str]:
@@ -491,7 +492,7 @@ def _ring_signoff(root: Path) -> list[str]:
 
 
 def guard_rings(root: Path = ROOT) -> list[Row]:
-    """reports/rings.md (the flip-flop built with guard rings, `make rings`): one row per
+    """reports/rings.md (the flip-flop as `make cells` builds it, with guard rings): one row per
     sensitive pair without a ring between its two nets' diffusions on the GDS (measured "no"),
     one for a ring stage short of OPTIMAL, one per sign-off term that fails (DRC, LVS, the rings
     as claimed, the extracted function at tt and at ss). A pair whose claim and measurement
@@ -522,14 +523,22 @@ def guard_rings(root: Path = ROOT) -> list[Row]:
 
 def rings_signed_off(root: Path) -> tuple[bool, str]:
     """The guard-ring feature is built when the flip-flop with rings signs off clean
-    (reports/rings.md) and `make cells` builds it so (then reports/cells.md holds its rings)."""
+    (reports/rings.md) and `make cells` builds it so (reports/cells.md, "Guard rings", holds a row
+    for it with at least one ring)."""
     c = _ring_signoff(root)
     clean = (c[6], c[7], c[8], c[9], c[10]) == ("0", "PASS", "yes", "ok", "ok")
-    in_cells = "guard rings" in _read(root, CELLS_REPORT).lower()
+    ringed = {r[0]: r for r in _table(_section(_read(root, CELLS_REPORT), "Guard rings", CELLS_REPORT),
+                                      CELLS_RINGED_HEADER, CELLS_REPORT, "guard rings")}
+    r = ringed.get(c[0])
+    if r is not None and not re.fullmatch(r"[0-9]+", r[1]):
+        raise TargetError(f"{CELLS_REPORT}: {c[0]}: ring count {r[1]!r} is not a number")
+    in_cells = r is not None and int(r[1]) > 0
     if clean and in_cells:
         return True, "signed off with rings and built so by make cells"
     return False, (f"{c[0]} with rings: {c[1]} sites, DRC {c[6]}, LVS {c[7]}, rings as claimed {c[8]}, "
-                   f"sim tt {c[9][:40]}, sim ss {c[10][:40]} ({RINGS}); `make cells` builds it without rings")
+                   f"sim tt {c[9][:40]}, sim ss {c[10][:40]} ({RINGS}); "
+                   + ("`make cells` builds it with rings" if in_cells else
+                      "`make cells` builds it without rings (reports/cells.md, Guard rings)"))
 
 
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,

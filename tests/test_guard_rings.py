@@ -1,6 +1,6 @@
-"""Guard rings placed by the solver (nutile.solve.place, stage two), drawn (nutile.draw.guard),
+"""Guard rings placed by the solver (nutile.solve.place, the ring stage), drawn (nutile.draw.guard),
 claimed (nutile.cells.rings) and measured on the GDS (nutile.verify.rings, sign-off's
-ring_signoff): on nutile_cgcpeff_1 built with rings (as `make rings`), intact and on damaged copies (a ring opened by one
+ring_signoff): on nutile_cgcpeff_1 as `make cells` builds it (with rings), intact and on damaged copies (a ring opened by one
 grid, a ring one grid narrower than claimed, a ring claimed around a diffusion it does not
 enclose, a pair claimed separated that is not), and on a small latch built here with a ring of
 each kind, which the kit's DRC must pass."""
@@ -16,7 +16,6 @@ from nutile.tech.guard import guard, ring_boxes
 from nutile.tech.layers import layer
 from nutile.tech.row import row, nm
 from nutile.tech.rules import R
-from nutile.verify import rings
 from nutile.verify.drc import run_drc
 from nutile.verify.signoff import ring_signoff
 

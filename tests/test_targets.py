@@ -705,12 +705,34 @@ def test_guard_ring_signoff_term_failing_is_a_row(tmp_path, col, text, name):
     assert not T.rings_signed_off(r)[0]
 
 
+def _cells_ring_line(r: Path, text: str | None):
+    """Replace (None: drop) the flip-flop's row of reports/cells.md's Guard rings table."""
+    p = r / T.CELLS_REPORT
+    lines = p.read_text().splitlines()
+    sec = lines.index("## Guard rings")
+    k = next(i for i, l in enumerate(lines) if i > sec and l.startswith("| nutile_cgcpeff_1 |"))
+    if text is None:
+        del lines[k]
+    else:
+        lines[k] = text
+    p.write_text("\n".join(lines) + "\n")
+
+
 def test_guard_ring_feature_needs_the_cells_build_too(tmp_path):
-    """Signed off clean with rings is not enough: `make cells` must build the flip-flop so."""
+    """Signed off clean with rings is not enough: reports/cells.md (Guard rings) must list the
+    flip-flop as built with at least one ring; its row gone or at 0 rings leaves the feature
+    unbuilt; a ring count that is not a number, or no such section, is an error."""
     r = _root(tmp_path)
     for c, ok in ((5, "OPTIMAL"), (6, "0"), (7, "PASS"), (8, "yes"), (9, "ok"), (10, "ok")):
         _ring_signoff_cell(r, c, ok)
-    assert not T.rings_signed_off(r)[0]
-    with open(r / T.CELLS_REPORT, "a") as f:
-        f.write("\n## Guard rings\n")
     assert T.rings_signed_off(r)[0]
+    _cells_ring_line(r, "| nutile_cgcpeff_1 | 0 | 68 | 64 | width OPTIMAL |")
+    assert not T.rings_signed_off(r)[0]
+    _cells_ring_line(r, "| nutile_cgcpeff_1 | three | 68 | 64 | width OPTIMAL |")
+    with pytest.raises(T.TargetError, match="not a number"):
+        T.rings_signed_off(r)
+    _cells_ring_line(r, None)
+    assert not T.rings_signed_off(r)[0]
+    _edit(r / T.CELLS_REPORT, "## Guard rings", "## Rings")
+    with pytest.raises(T.TargetError, match="Guard rings"):
+        T.rings_signed_off(r)

@@ -22,6 +22,7 @@ PERIOD = 2e-9          # 500 MHz, the paper's operating frequency
 EDGE = 40e-12          # source edge before the driver
 LOAD_F = 5e-15         # on Q and on QN
 T0 = 1e-9              # first rising clock edge
+SAMPLE = 0.9e-9        # function(): Q and QN read this long after each clock source edge
 
 # bench net for each port name a flip-flop subckt may have ("vdut": the cell's own supply)
 PIN_NET = {"D": "d", "CLK": "clk", "ENABLE": "en", "Q": "q", "QN": "qn", "Q_N": "qn",
@@ -167,6 +168,14 @@ def verilog_q(cycles, workdir) -> list:
     return [int(r[0]) for r in rows]
 
 
+def function_waves(cycles) -> dict:
+    """The stimulus of function(): a rising clock edge every PERIOD from T0; D and ENABLE take
+    each cycle's (d, en) 1.2 ns after the edge before it (clock low)."""
+    t_chg = [0.0] + [T0 + k * PERIOD + 1.2e-9 for k in range(len(cycles) - 1)]
+    return {"clk": clock(len(cycles), 1), "d": (t_chg, [c[0] for c in cycles]),
+            "en": (t_chg, [c[1] for c in cycles])}
+
+
 def function(dut: Dut, corner: str, rundir, cycles=None) -> dict:
     """Q one ns after each rising edge and just before the next one, against the model.
     D and ENABLE change 1.2 ns after an edge (clock low), so a falling edge sees them settled.
@@ -179,15 +188,13 @@ def function(dut: Dut, corner: str, rundir, cycles=None) -> dict:
     if undefined:
         raise ValueError(f"function bench: expected Q undefined after edge(s) {undefined} of cycles "
                          f"{cycles} (nothing captured yet): those samples could not be compared")
-    t_chg = [0.0] + [T0 + k * PERIOD + 1.2e-9 for k in range(len(cycles) - 1)]
-    waves = {"clk": clock(len(cycles), 1), "d": (t_chg, [c[0] for c in cycles]),
-             "en": (t_chg, [c[1] for c in cycles])}
+    waves = function_waves(cycles)
     meas = []
     for k in range(len(cycles)):
         e = T0 + k * PERIOD
-        meas += [f".meas tran qa{k} FIND v(q) AT={e + 0.9e-9:.4e}",
+        meas += [f".meas tran qa{k} FIND v(q) AT={e + SAMPLE:.4e}",
                  f".meas tran qb{k} FIND v(q) AT={e + PERIOD - 0.05e-9:.4e}",
-                 f".meas tran qn{k} FIND v(qn) AT={e + 0.9e-9:.4e}"]
+                 f".meas tran qn{k} FIND v(qn) AT={e + SAMPLE:.4e}"]
     tstop = T0 + len(cycles) * PERIOD
     r = run(deck(dut, corner, waves, tstop, meas), rundir)
     mid, errors, compared = vmid(corner), [], 0

@@ -46,7 +46,10 @@ RING_PAIRS: dict[str, dict[str, list[tuple[str, str]]]] = {
 # (Z 10, X 5 since MZS joined Z: with Z 6, X 3 the extracted cell lost rising captures at ss, Z
 # 6.8 fF and X 6.6 fF against 3.3 and 4.9 before; of sixteen weightings tried (three found no routing), this one passes the
 # extracted function at tt and ss and the extracted slice chain at 1 Gb/s ss; docs/cgcpeff.md)
-NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 10, "X": 5, "CKB": 2, "CLK": 2},
+# With guard rings (the ring stage keeps the order stage's answer) X 8, QBI 4, QI 3 as well: with
+# X 5 and QBI, QI at 1 a ringed build of an earlier sizing had 9.3 fF of wire on X and 12.4 fF on
+# QBI and lost rising captures at ss after extraction (docs/cgcpeff.md, "Guard rings").
+NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 10, "X": 8, "QBI": 4, "QI": 3, "CKB": 2, "CLK": 2},
                                           # the converters' stage-1 outputs: each charges through a
                                           # 2.7 kohm load, so their wire is their delay
                                           "nutile_cml2cmos_1": {"S1P": 5, "S1N": 5, "Y": 2},
@@ -55,7 +58,9 @@ NET_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 10, "X": 5, 
 # nets whose wire and vias cost more in routing, for the same reason (the pulse node Z, the
 # discharge node X, the keeper stack node pk and the internal clock phases CK0/CK1, on whose
 # capacitance the capture of a held 1 at ss depends: docs/cgcpeff.md)
-ROUTE_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 5, "X": 4, "pk": 3, "CK0": 2, "CK1": 2}}
+# (QBI 3, QI 2 with the guard rings, for the same reason as their placement weights)
+ROUTE_WEIGHTS: dict[str, dict[str, int]] = {"nutile_cgcpeff_1": {"Z": 5, "X": 4, "pk": 3, "CK0": 2, "CK1": 2,
+                                                                 "QBI": 3, "QI": 2}}
 
 # routing layers per cell (default 2: Metal1 + Metal2); 3 adds Metal3 for cells whose internal
 # nets do not fit two layers
@@ -95,7 +100,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
           route_limit=120.0, max_sites: int | None = None, placer: str = "columns",
           layers: int | None = None, improve_limit: float | None = None,
           maze_from: int | None = None, matched: tuple = (), kit_ties: bool = False,
-          rings: bool = False) -> dict:
+          rings: bool | None = None) -> dict:
     """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
     Nothing is written unless every stage succeeds.
     placer: "columns" (place.py, the row cells), "blocks" (solve.blockplace: device blocks per row
@@ -104,10 +109,12 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
     matched: device name pairs placed as common-centroid blocks with dummy gates (block placer only);
     kit_ties: the tap strips drawn as the kit's ntap1 and ptap1 (nutile.draw.ties), the schematic's
     ties checked against them; without it a schematic tie is refused;
-    rings: guard rings around the cell's sensitive pairs (RING_PAIRS; solve.place's second stage),
-    claimed in the record (nutile.cells.rings). `make cells` builds without them: the flip-flop
-    with rings does not yet capture at ss after extraction (reports/rings.md, `make rings`)."""
+    rings: guard rings around the cell's sensitive pairs (RING_PAIRS; solve.place's ring stage),
+    claimed in the record (nutile.cells.rings); None (the default): with rings for every cell of
+    RING_PAIRS, as `make cells` builds them; False: without (reports/rings.md's ring-less width)."""
     t0 = time.time()
+    if rings is None:
+        rings = cell in RING_PAIRS
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
     pairs = STORAGE_PAIRS.get(cell, [])
     if placer == "blocks":
@@ -148,6 +155,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
         "height_um": t.height / 1000,
         "area_um2": round(t.width(pl.ncols) * t.height / 1e6, 4),
         "place": pl.report.as_dict(),
+        **({"place_stages": [r.as_dict() for r in pl.stages]} if pl.stages else {}),
         "route": rt.report.as_dict(),
         "route_layers": ["Metal1", "Metal2", "Metal3"][:rt.layers],
         "draw_s": round(time.time() - t1, 3),

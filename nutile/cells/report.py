@@ -70,6 +70,28 @@ def write_cells_report(d: Path, to: Path) -> Path:
             f"{arc['tt']['pin']}->{arc['tt']['out']} @ {arc['tt']['slew_ns']} ns, {arc['tt']['load_pf']} pF | "
             f"{f('tt', 'nutile')} | {f('tt', 'kit')} | {f('ss', 'nutile')} | {f('ss', 'kit')} | "
             f"{arc['tt']['kit_cell']} ({kit_area(arc['tt']['kit_cell']):.3f}) |")
+    rows += ["", "## Guard rings", "",
+             "Cells built with guard rings (solve.place's ring stage; claims measured on the GDS at sign-off;",
+             "reports/rings.md): the placement's stages, its width and the width of the same order without rings.",
+             "", "| " + " | ".join(RINGED_HEADER) + " |", "|" + "---|" * len(RINGED_HEADER)]
+    for c in ALL_CELLS:
+        b = json.loads((d / f"{c}.json").read_text())
+        if "guard_rings" not in b:
+            continue
+        rows.append(f"| {c} | {len(b['guard_rings'])} | {b['width_sites']} | {b['ringless']['sites']} | "
+                    f"{stages_text(b, c)} |")
     to.parent.mkdir(parents=True, exist_ok=True)
     to.write_text("\n".join(rows) + "\n")
     return to
+
+
+RINGED_HEADER = ["cell", "rings", "sites", "sites without rings (same order)", "placement stages"]
+
+
+def stages_text(b: dict, cell: str) -> str:
+    """Every placement stage of a build record (place_stages: width, order, guard rings), each
+    as status_text writes it."""
+    if not b.get("place_stages"):
+        raise ValueError(f"{cell}: the build record holds no placement stages")
+    return "; ".join(f"{r['model'].rsplit('(', 1)[-1].rstrip(')')} {status_text(r, cell + ' ' + r['model'])}"
+                     for r in b["place_stages"])

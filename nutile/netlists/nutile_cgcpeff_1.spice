@@ -24,20 +24,25 @@ MI1P_B CK0 ENABLE ni1 VDD sg13_lv_pmos w=0.60u l=0.13u
 MI1N_A CK0 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MI1N_B CK0 ENABLE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * --- delay chain ID1, ID2 (not in the paper): SG13G2 gates are too fast for one NOR to give a
-* pulse long enough for the 3-high stack under a VDD-Vtn gate. ID1 minimum W at L 0.30u is the
-* delay element, L 0.30u so the window ends before CLK falls at ss (at L 0.50u: worst ss sample
-* 0.17 V from mid on this layout, and a rising capture lost on an earlier one). ID2 at 0.60u
+* pulse long enough for the 3-high stack under a VDD-Vtn gate. ID1's pMOS, minimum W at L 0.30u,
+* is the delay element: CK1 rising ends the window (CKB falls), L 0.30u so the window ends before
+* CLK falls at ss (at L 0.50u: worst ss sample 0.17 V from mid on one layout, and a rising capture
+* lost on an earlier one). ID1's nMOS only resets CK1 when CK0 rises (CLK or ENABLE falling) and
+* is fast, 0.60u/0.13u: at 0.30u/0.30u CKB was still at 0.40 V when CLK rose 0.8 ns after ENABLE
+* fell, and that capture was the slowest at ss (docs/cgcpeff.md, "Guard rings"). ID2 at 0.60u
 * drives CKB (gates of MN2, MN8, MP1B, MK2P).
-MD1N CK1 CK0 VSS VSS sg13_lv_nmos w=0.30u l=0.30u
+MD1N CK1 CK0 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 MD1P CK1 CK0 VDD VDD sg13_lv_pmos w=0.30u l=0.30u
 MD2N CKB CK1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 MD2P CKB CK1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * --- pulse generator: n-type pass-transistor AND; Z is a weak 1 only inside the window.
-* MN2 (gate CKB, driven internally) passes CLK and does most of the charging of Z: 2.64u (3
-* fingers); at 1.76u the extracted layout lost rising captures at ss (Q 0.37 V at the sample).
+* MN2 (gate CKB, driven internally) passes CLK and does most of the charging of Z: 3.52u (4
+* fingers); at 1.76u an extracted layout lost rising captures at ss (Q 0.37 V at the sample), and
+* at 2.64u the cell with all four guard-ring pairs (94 sites) captured a 1 at ss 2 ps before the
+* 0.9 ns sample (docs/cgcpeff.md, "Guard rings").
 * MN3 (gate CLK) passes CKB, so it ends the pulse: 0.88u (one finger), it only has to pull Z to
 * CKB = 0 once MP3 lets go (1.76u measured no worse but costs a column).
-MN2 Z CKB CLK VSS sg13_lv_nmos w=2.64u l=0.13u
+MN2 Z CKB CLK VSS sg13_lv_nmos w=3.52u l=0.13u
 MN3 Z CLK CKB VSS sg13_lv_nmos w=0.88u l=0.13u
 * --- MZS: Z's driver in sleep (not in the paper). With ENABLE = 1 and CLK = 0, CK0 = 0 and CKB = 0:
 * MN2 and MN3 are both off, MP3 (gate X, high) too, and Z had no driver: it drifted on leakage to
@@ -59,9 +64,11 @@ MP1 X CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 MP1B X CKB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * --- 3-high discharge stack X-MN1(Z)-MN5(QBI)-MN4(D)-VSS, the weak-gated device on top: with
 * D = 1 and QBI = 1 before the edge the lower nodes are already at 0, so only X must be
-* discharged. 1.76u each (2 fingers): MN1 sits above MN4/MN5, and with those at 0.88u the source of
-* MN1 rose and rising captures were lost at ss (extracted proxy, Q 0.0 V at the sample).
-MN1 X Z n1 VSS sg13_lv_nmos w=1.76u l=0.13u
+* discharged. MN5/MN4 1.76u each (2 fingers): MN1 sits above MN4/MN5, and with those at 0.88u the
+* source of MN1 rose and rising captures were lost at ss (extracted proxy, Q 0.0 V at the sample).
+* MN1 2.64u (3 fingers), its gate at VDD-Vtn: X falls sooner, for the wire the guard rings add to
+* X (docs/cgcpeff.md, "Guard rings").
+MN1 X Z n1 VSS sg13_lv_nmos w=2.64u l=0.13u
 MN5 n1 QBI n45 VSS sg13_lv_nmos w=1.76u l=0.13u
 MN4 n45 D VSS VSS sg13_lv_nmos w=1.76u l=0.13u
 * --- storage node QI: MP2 (gate X) sets it, 1.84u (2 fingers): at 0.92u rising captures were lost
@@ -75,8 +82,11 @@ MN6 QI CLK n6 VSS sg13_lv_nmos w=0.88u l=0.13u
 MN8 n6 CKB D VSS sg13_lv_nmos w=0.88u l=0.13u
 * --- I2: QI -> QBI. p 1.84u (2 fingers, same columns as 0.88u since the QI-gated devices already
 * fold in two) so QBI rises early when MN6/MN8 pull QI down (with 0.88u an earlier layout left Q
-* at 0.46-0.48 V at the ss sample after a falling capture, within 80 mV of mid); n 0.88u.
-MI2N QBI QI VSS VSS sg13_lv_nmos w=0.88u l=0.13u
+* at 0.46-0.48 V at the ss sample after a falling capture, within 80 mV of mid); n 1.10u (2
+* fingers of 0.55u, the widest an n guard ring's bar leaves below the pMOS row, nutile.tech.guard
+* other_cap: the ring around QBI's p+ diffusion needs it) so QBI falls sooner after a rising
+* capture, for the wire the guard rings add to QBI (docs/cgcpeff.md, "Guard rings").
+MI2N QBI QI VSS VSS sg13_lv_nmos w=1.10u l=0.13u
 MI2P QBI QI VDD VDD sg13_lv_pmos w=1.84u l=0.13u
 * --- I3: keeper QBI -> QI, weak (0.30u/0.30u) and cut inside the window: its pull-down through
 * MK1N (gate CK0) || MK2N (gate CK1), its pull-up through MK1P (gate CLK) || MK2P (gate CKB).

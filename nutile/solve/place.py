@@ -6,8 +6,11 @@ a gate net (and gate length) are paired into gate columns, and the model chooses
   * the source/drain flip of every finger,
 so that neighbouring fingers share diffusion where the touching terminals carry the same net; a
 break (two extra grid columns: Activ space Act.b needs more than one column) is inserted
-otherwise. It minimises width in grid columns first, then the net spans (wire length), and
-optionally rewards distance between named storage-node pairs.
+otherwise. Width comes first, lexicographically: one solve finds the fewest breaks (for the
+flip-flop OPTIMAL within a second), a second solve keeps that width, starts from the first
+answer and minimises the net spans (wire length), optionally rewarding distance between named
+storage-node pairs. (One weighted objective, width times a large weight plus the spans, stopped
+the flip-flop's model FEASIBLE at 68 sites with its bound far below; the width alone is 64.)
 
 Guard rings (optional, `rings`) are a second stage on the first stage's answer: its order and
 flips are kept, and the model chooses which gate columns' fingers a ring of each kind encloses (nutile.tech.guard: a p ring around nMOS, an n ring around pMOS). A run of
@@ -88,6 +91,9 @@ class Placement:
     pair_spacing: dict = field(default_factory=dict)
     rings: list = field(default_factory=list)   # [Ring], empty without guard rings
     ringless: dict = field(default_factory=dict)  # with rings: the first stage's width and report
+    # every model solved, in order: width (fewest breaks), order (net spans and storage distances
+    # at that width), guard rings (on that order); `report` sums them up (summary)
+    stages: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -153,6 +159,17 @@ def pair_columns(fingers: list[Finger], first: set[str] = frozenset(),
         cols.append((fn, mate))
     cols += [(None, fp) for fp in ps if fp.name not in used]
     return cols
+
+
+def summary(cell: str, stages: list[SolveReport], wall_s: float) -> SolveReport:
+    """One report for a placement solved in stages: OPTIMAL only when every stage is (each
+    proven: objective = bound); otherwise the first stage that is not, with its objective and
+    bound (a later stage's optimum is optimal only given that stage's answer)."""
+    open_ = [r for r in stages if r.status != "OPTIMAL"]
+    r = open_[0] if open_ else stages[-1]
+    return SolveReport(f"place {cell}: " + ", ".join(f"{x.model.split('(')[-1].rstrip(')')} {x.status}" for x in stages),
+                       r.status, r.objective, r.bound, round(wall_s, 3),
+                       max(x.variables for x in stages), max(x.constraints for x in stages))
 
 
 def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = (),
@@ -256,7 +273,7 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
         ring_terms = rm.objective(width_weight) if rm else 0
         if rm:                          # net spans in grid columns, slots included
             ring_terms += rm.column_spans(md, brk, col_nets, nets, net_weights or {})
-        md.Minimize(width_weight * (nbrk + extra) + sum(span_terms) - pair_weight * sum(dist_terms) + ring_terms)
+        reports = []
         if order:                       # the ring-less answer's order and flips, kept
             for key, v in arc.items():
                 md.Add(v == order["arc"][key])
@@ -264,18 +281,30 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
                 md.Add(v == order["flip"][key])
             for i, v in enumerate(pos):
                 md.Add(v == order["pos"][i])
-        solver, rep = solve(md, f"place {sub.name}" + (" (guard rings)" if spec else ""), time_limit,
-                            assumptions=assumptions)
-        return solver, rep, pos, flip, brk, arc, rm
+            md.Minimize(width_weight * (nbrk + extra) + sum(span_terms) - pair_weight * sum(dist_terms) + ring_terms)
+        else:                           # lexicographic: the fewest breaks first, then spans and distances
+            md.Minimize(nbrk)
+            s1, r1 = solve(md, f"place {sub.name} (width)", time_limit / 3, assumptions=assumptions)
+            reports.append(r1)
+            md.Add(nbrk <= round(s1.ObjectiveValue()))
+            for k in range(len(md.Proto().variables)):   # the width answer is the next model's start
+                v = md.GetIntVarFromProtoIndex(k)
+                md.AddHint(v, s1.Value(v))
+            md.ClearObjective()
+            md.Minimize(sum(span_terms) - pair_weight * sum(dist_terms))
+        stage = "guard rings" if spec else "order"
+        solver, rep = solve(md, f"place {sub.name} ({stage})", time_limit, assumptions=assumptions)
+        return solver, reports + [rep], pos, flip, brk, arc, rm
 
-    solver, rep, pos, flip, brk, arc, rm = solve_once(None)
+    solver, stages, pos, flip, brk, arc, rm = solve_once(None)
     ringless = 2 * K + 2 + 2 * sum(solver.Value(v) for v in brk.values())
     if rings:                          # the rings on the ring-less answer's order
         kept = {"arc": {k: solver.Value(v) for k, v in arc.items()},
                 "flip": {k: solver.Value(v) for k, v in flip.items()},
                 "pos": [solver.Value(v) for v in pos]}
-        first = rep
-        solver, rep, pos, flip, brk, arc, rm = solve_once(rings, kept)
+        first = stages[-1]
+        solver, more, pos, flip, brk, arc, rm = solve_once(rings, kept)
+        stages += more
     # read the order back and lay it onto grid columns
     order = sorted(range(K), key=lambda i: solver.Value(pos[i]))
     g = guard()
@@ -293,8 +322,7 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
         gx[i] = x + 1
         prev = i
     ncols = x + 2 + (g.edge_cols if edge_r else 0)
-    rep.wall_s = round(time.time() - t0, 3)
-    pl = Placement(sub.name, ncols, gates, rep)
+    pl = Placement(sub.name, ncols, gates, summary(sub.name, stages, time.time() - t0), stages=stages)
     if rm:
         pl.rings = rm.read(solver, order, gx)
         pl.ringless = {"sites": ringless, "place": first.as_dict()}
