@@ -495,8 +495,10 @@ def guard_rings(root: Path = ROOT) -> list[Row]:
     """reports/rings.md (the flip-flop as `make cells` builds it, with guard rings): one row per
     sensitive pair without a ring between its two nets' diffusions on the GDS (measured "no"),
     one for a ring stage short of OPTIMAL, one per sign-off term that fails (DRC, LVS, the rings
-    as claimed, the extracted function at tt and at ss). A pair whose claim and measurement
-    differ, or an entry other than yes / no, is an error (sign-off fails such a cell)."""
+    as claimed, the extracted function at tt and at ss), and the feature's row when the rings are
+    not signed off or `make cells` builds the flip-flop without them (rings_signed_off). A pair
+    whose claim and measurement differ, or an entry other than yes / no, is an error (sign-off
+    fails such a cell)."""
     rows = []
     for r, pair, claimed, measured in _table(_section(_read(root, RINGS), "Sensitive pairs", RINGS),
                                              RING_PAIR_HEADER, RINGS, "sensitive pairs"):
@@ -512,6 +514,11 @@ def guard_rings(root: Path = ROOT) -> list[Row]:
     if c[5] != "OPTIMAL":
         rows.append(Row("figure", f"{c[0]} ring stage proven optimal", "OPTIMAL: objective = bound",
                         c[5], "make rings", f"{RINGS}; README (Placement)"))
+    built, state = rings_signed_off(root)
+    if not built:                   # built once (f22418f); a build without them is a row again
+        rows.append(Row("feature", "guard rings placed by the solver around storage nodes",
+                        f"nutile_cgcpeff_1 with rings signed off ({RINGS}) and built so by `make cells`",
+                        state, "make rings", "README (Guard rings)"))
     checks = [("DRC errors", c[6], "0"), ("LVS", c[7], "PASS"), ("rings as claimed", c[8], "yes"),
               ("extracted function at tt", c[9], "ok"), ("extracted function at ss", c[10], "ok")]
     for what, got, want in checks:
@@ -530,9 +537,11 @@ def rings_signed_off(root: Path) -> tuple[bool, str]:
     ringed = {r[0]: r for r in _table(_section(_read(root, CELLS_REPORT), "Guard rings", CELLS_REPORT),
                                       CELLS_RINGED_HEADER, CELLS_REPORT, "guard rings")}
     r = ringed.get(c[0])
-    if r is not None and not re.fullmatch(r"[0-9]+", r[1]):
+    if r is None:
+        raise TargetError(f"{CELLS_REPORT}: guard rings: no row for {c[0]} (every cell of RING_PAIRS has one)")
+    if not re.fullmatch(r"[0-9]+", r[1]):
         raise TargetError(f"{CELLS_REPORT}: {c[0]}: ring count {r[1]!r} is not a number")
-    in_cells = r is not None and int(r[1]) > 0
+    in_cells = int(r[1]) > 0
     if clean and in_cells:
         return True, "signed off with rings and built so by make cells"
     return False, (f"{c[0]} with rings: {c[1]} sites, DRC {c[6]}, LVS {c[7]}, rings as claimed {c[8]}, "
@@ -611,10 +620,6 @@ FEATURES = [
             "nutile/netlists/nutile_pulsegen_1.spice (the column's pulse generator)",
             _exists("nutile/netlists/nutile_pulsegen_1.spice", "no pulse-generator cell; every flip-flop makes its own pulse"),
             "docs/slice-spec.md"),
-    Feature("feature", "guard rings placed by the solver around storage nodes",
-            "the placement model puts guard rings around the flip-flops' sensitive storage diffusions",
-            f"nutile_cgcpeff_1 with rings signed off ({RINGS}) and built so by `make cells`",
-            rings_signed_off, "README (Guard rings)"),
     Feature("feature", "independent check of every Liberty entry type",
             "each Liberty entry type of every cell and corner compared with a simulation of its own deck",
             "reports/libcheck.md", _exists("reports/libcheck.md", "one arc per cell re-simulated with the "

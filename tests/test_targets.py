@@ -16,8 +16,10 @@ from nutile.column import spec
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# the mission's cells and features not yet built (the guard rings left the list at f22418f:
+# tests of their row, should a build lose them, are the guard-ring tests below)
 MISSION = ["SCCER flip-flop", "hardened (interlocked-storage) flip-flop", "HBT (npn13G2) CML front end",
-           "shared-pulse column", "guard rings placed by the solver"]
+           "shared-pulse column"]
 
 
 def _root(tmp_path) -> Path:
@@ -343,7 +345,7 @@ def _cells_row(root, cell, drc="0", lvs="PASS", sim="ok/ok"):
     p = root / T.CELLS_REPORT
     t = p.read_text()
     lines = t.splitlines()
-    end = next(k for k, l in enumerate(lines) if l.startswith("<!-- liberty-compare"))
+    end = next(k for k, l in enumerate(lines) if l.startswith("<!-- liberty-compare") or l == "## Guard rings")
     i = max(k for k, l in enumerate(lines[:end]) if l.startswith("| nutile_"))
     lines.insert(i + 1, f"| {cell} | 40 | 19.20 | 72.576 | OPTIMAL | OPTIMAL | {drc} | {lvs} | {sim} | "
                         "see reports/cgcpeff.md | | | | | |")
@@ -695,14 +697,17 @@ def test_guard_ring_pairs_rows(tmp_path):
     (10, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at ss")])
 def test_guard_ring_signoff_term_failing_is_a_row(tmp_path, col, text, name):
     """Each sign-off term of the ringed flip-flop, failing alone while the others pass, is its
-    own row, and the feature stays unbuilt."""
+    own row, and the feature stays unbuilt; a ring stage short of OPTIMAL is its own row (a gap,
+    like every model's), and the rings, built and signed off, still count as built."""
     r = _root(tmp_path)
     for c, ok in ((5, "OPTIMAL"), (6, "0"), (7, "PASS"), (8, "yes"), (9, "ok"), (10, "ok")):
         _ring_signoff_cell(r, c, ok)
     assert [x.name for x in T.guard_rings(r) if "between" not in x.name] == []
+    assert T.rings_signed_off(r)[0]
     _ring_signoff_cell(r, col, text)
-    assert [x.name for x in T.guard_rings(r) if "between" not in x.name] == [name]
-    assert not T.rings_signed_off(r)[0]
+    feature = [] if col == 5 else ["guard rings placed by the solver around storage nodes"]
+    assert [x.name for x in T.guard_rings(r) if "between" not in x.name] == feature + [name]
+    assert T.rings_signed_off(r)[0] is (col == 5)
 
 
 def _cells_ring_line(r: Path, text: str | None):
@@ -720,19 +725,23 @@ def _cells_ring_line(r: Path, text: str | None):
 
 def test_guard_ring_feature_needs_the_cells_build_too(tmp_path):
     """Signed off clean with rings is not enough: reports/cells.md (Guard rings) must list the
-    flip-flop as built with at least one ring; its row gone or at 0 rings leaves the feature
-    unbuilt; a ring count that is not a number, or no such section, is an error."""
+    flip-flop as built with at least one ring; at 0 rings the feature is unbuilt (a row); its row
+    gone, a ring count that is not a number, or no such section is an error."""
     r = _root(tmp_path)
     for c, ok in ((5, "OPTIMAL"), (6, "0"), (7, "PASS"), (8, "yes"), (9, "ok"), (10, "ok")):
         _ring_signoff_cell(r, c, ok)
     assert T.rings_signed_off(r)[0]
+    feature = "guard rings placed by the solver around storage nodes"
+    assert feature not in [x.name for x in T.guard_rings(r)]
     _cells_ring_line(r, "| nutile_cgcpeff_1 | 0 | 68 | 64 | width OPTIMAL |")
     assert not T.rings_signed_off(r)[0]
+    assert feature in [x.name for x in T.guard_rings(r)]
     _cells_ring_line(r, "| nutile_cgcpeff_1 | three | 68 | 64 | width OPTIMAL |")
     with pytest.raises(T.TargetError, match="not a number"):
         T.rings_signed_off(r)
     _cells_ring_line(r, None)
-    assert not T.rings_signed_off(r)[0]
+    with pytest.raises(T.TargetError, match="no row"):
+        T.rings_signed_off(r)
     _edit(r / T.CELLS_REPORT, "## Guard rings", "## Rings")
     with pytest.raises(T.TargetError, match="Guard rings"):
         T.rings_signed_off(r)

@@ -2,7 +2,7 @@
 import json
 from pathlib import Path
 
-from nutile.cells.library import ALL_CELLS
+from nutile.cells.library import ALL_CELLS, RING_PAIRS
 from nutile.views.kitlib import area as kit_area
 
 
@@ -71,14 +71,16 @@ def write_cells_report(d: Path, to: Path) -> Path:
             f"{f('tt', 'nutile')} | {f('tt', 'kit')} | {f('ss', 'nutile')} | {f('ss', 'kit')} | "
             f"{arc['tt']['kit_cell']} ({kit_area(arc['tt']['kit_cell']):.3f}) |")
     rows += ["", "## Guard rings", "",
-             "Cells built with guard rings (solve.place's ring stage; claims measured on the GDS at sign-off;",
-             "reports/rings.md): the placement's stages, its width and the width of the same order without rings.",
+             "Every cell with sensitive pairs (nutile.cells.library.RING_PAIRS) and the guard rings it was built",
+             "with (solve.place's ring stage; claims measured on the GDS at sign-off; reports/rings.md): the",
+             "placement's stages, its width and the width of the same order without rings (- when built without).",
              "", "| " + " | ".join(RINGED_HEADER) + " |", "|" + "---|" * len(RINGED_HEADER)]
     for c in ALL_CELLS:
-        b = json.loads((d / f"{c}.json").read_text())
-        if "guard_rings" not in b:
+        if c not in RING_PAIRS:
             continue
-        rows.append(f"| {c} | {len(b['guard_rings'])} | {b['width_sites']} | {b['ringless']['sites']} | "
+        b = json.loads((d / f"{c}.json").read_text())
+        rings = b.get("guard_rings", [])
+        rows.append(f"| {c} | {len(rings)} | {b['width_sites']} | {b['ringless']['sites'] if rings else '-'} | "
                     f"{stages_text(b, c)} |")
     to.parent.mkdir(parents=True, exist_ok=True)
     to.write_text("\n".join(rows) + "\n")

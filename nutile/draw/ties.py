@@ -10,7 +10,12 @@ tap_derivations.lvs) recognises them by two markers, not by a shape of their own
 
 So a cell draws them with its own strips: the `well` label on the VDD strip makes the whole strip
 the ntap1 (the deck leaves no plain ntap in a labelled NWell), and a Substrate box with the `sub!`
-label over the VSS strip, but its outermost site at each end, makes the ptap1. Those two end
+label over the cell's own half of the VSS strip, but its outermost site at each end, makes the
+ptap1. The strip's other half belongs to the row that abuts the cell there (the strip is shared
+across the row boundary): a box over the whole strip made that row's tie a ptap1 too, and where
+that row's cell lay wholly under the box (nutile_cmos2cml_1 at x = 11.76 um in the N = 2 column
+with the guard-ringed flip-flop, 2026-12-19) the deck's hierarchical extraction left the cell's
+substrate without a tie in the cell and the column failed LVS. Those two end
 sites stay plain ptap: they tie the substrate to VSS in the cell's own LVS, as every other cell's
 strip does in the column, and the deck then extracts the ptap1 with both terminals on VSS and
 drops it (measured: docs/slice-spec.md, "Taps and latch-up"). The ntap1 stays in the extracted
@@ -43,12 +48,12 @@ class KitTies:
 
 def kit_ties(width: int) -> KitTies:
     """Where a cell `width` nm wide has its ntap1 (the whole VDD strip) and its ptap1 (the VSS
-    strip but one site at each end)."""
+    strip but one site at each end, and only the strip's half inside the cell: see the module text)."""
     t = row()
     if width < 3 * t.site_w:
         raise ValueError(f"a cell {width} nm wide has no room for a ptap1 between two plain sites")
     h = t.tap_h // 2
-    return KitTies(ntap1=(0, t.height - h, width, t.height + h), ptap1=(t.site_w, -h, width - t.site_w, h))
+    return KitTies(ntap1=(0, t.height - h, width, t.height + h), ptap1=(t.site_w, 0, width - t.site_w, h))
 
 
 def draw_kit_ties(cv, width: int) -> KitTies:
