@@ -49,9 +49,9 @@ abut: cells
 railvia: cells
 	$(BIN)/python -m nutile.verify.railvia --cells $(OUT)/cells
 
-# the flip-flop's guard rings as `make cells` builds them, claimed and measured at sign-off -> reports/rings.md
-rings: signoff
-	$(BIN)/python -m nutile.cells.rings_report --cells $(OUT)/cells --to reports/rings.md
+# the flip-flop built with guard rings beside the ring-less one, signed off and between kit rows -> reports/rings.md
+rings: cells
+	$(BIN)/python -m nutile.cells.rings_report --cells $(OUT)/cells --out $(OUT)/rings --to reports/rings.md
 
 report: signoff
 	$(BIN)/nutile report -o $(OUT)/cells --to reports/cells.md

@@ -479,8 +479,13 @@ def solver_gaps(root: Path = ROOT) -> list[Row]:
 
 RINGS = "reports/rings.md"
 RING_PAIR_HEADER = ["row", "pair", "ring between, claimed", "ring between, measured"]
-RING_SIGNOFF_HEADER = ["cell", "sites", "sites without rings (same order)", "width stage", "order stage", "ring stage",
-                       "DRC errors", "LVS", "rings as claimed", "sim tt", "sim ss"]
+RING_SIGNOFF_HEADER = ["cell", "sites", "sites without rings (same order)", "sites as `make cells`", "width stage",
+                       "order stage", "ring stage", "DRC errors", "LVS", "rings as claimed", "sim tt", "sim ss",
+                       "DRC errors between kit rows"]
+# the sign-off terms of RING_SIGNOFF_HEADER and what each must read
+RING_TERMS = [("DRC errors", 7, "0"), ("LVS", 8, "PASS"), ("rings as claimed", 9, "yes"),
+              ("extracted function at tt", 10, "ok"), ("extracted function at ss", 11, "ok"),
+              ("kit DRC between rows of kit cells", 12, "0")]
 CELLS_RINGED_HEADER = ["cell", "rings", "sites", "sites without rings (same order)", "placement stages"]
 
 
@@ -495,7 +500,8 @@ def guard_rings(root: Path = ROOT) -> list[Row]:
     """reports/rings.md (the flip-flop as `make cells` builds it, with guard rings): one row per
     sensitive pair without a ring between its two nets' diffusions on the GDS (measured "no"),
     one for a ring stage short of OPTIMAL, one per sign-off term that fails (DRC, LVS, the rings
-    as claimed, the extracted function at tt and at ss), and the feature's row when the rings are
+    as claimed, the extracted function at tt and at ss, the kit's DRC of the cell between rows of
+    kit cells: RING_TERMS), and the feature's row when the rings are
     not signed off or `make cells` builds the flip-flop without them (rings_signed_off). A pair
     whose claim and measurement differ, or an entry other than yes / no, is an error (sign-off
     fails such a cell)."""
@@ -511,17 +517,16 @@ def guard_rings(root: Path = ROOT) -> list[Row]:
                             "every sensitive pair of nutile.cells.library.RING_PAIRS separated by a ring",
                             "no ring between them on the GDS", "make rings", f"{RINGS}; README (Guard rings)"))
     c = _ring_signoff(root)
-    if c[5] != "OPTIMAL":
+    if c[6] != "OPTIMAL":
         rows.append(Row("figure", f"{c[0]} ring stage proven optimal", "OPTIMAL: objective = bound",
-                        c[5], "make rings", f"{RINGS}; README (Placement)"))
+                        c[6], "make rings", f"{RINGS}; README (Placement)"))
     built, state = rings_signed_off(root)
     if not built:                   # built once (f22418f); a build without them is a row again
         rows.append(Row("feature", "guard rings placed by the solver around storage nodes",
                         f"nutile_cgcpeff_1 with rings signed off ({RINGS}) and built so by `make cells`",
                         state, "make rings", "README (Guard rings)"))
-    checks = [("DRC errors", c[6], "0"), ("LVS", c[7], "PASS"), ("rings as claimed", c[8], "yes"),
-              ("extracted function at tt", c[9], "ok"), ("extracted function at ss", c[10], "ok")]
-    for what, got, want in checks:
+    for what, k, want in RING_TERMS:
+        got = c[k]
         if got != want:
             rows.append(Row("figure", f"{c[0]} with guard rings: {what}", want, got, "make rings",
                             f"{RINGS}; README (Guard rings)"))
@@ -533,7 +538,7 @@ def rings_signed_off(root: Path) -> tuple[bool, str]:
     (reports/rings.md) and `make cells` builds it so (reports/cells.md, "Guard rings", holds a row
     for it with at least one ring)."""
     c = _ring_signoff(root)
-    clean = (c[6], c[7], c[8], c[9], c[10]) == ("0", "PASS", "yes", "ok", "ok")
+    clean = all(c[k] == want for _, k, want in RING_TERMS)
     ringed = {r[0]: r for r in _table(_section(_read(root, CELLS_REPORT), "Guard rings", CELLS_REPORT),
                                       CELLS_RINGED_HEADER, CELLS_REPORT, "guard rings")}
     r = ringed.get(c[0])
@@ -544,8 +549,8 @@ def rings_signed_off(root: Path) -> tuple[bool, str]:
     in_cells = int(r[1]) > 0
     if clean and in_cells:
         return True, "signed off with rings and built so by make cells"
-    return False, (f"{c[0]} with rings: {c[1]} sites, DRC {c[6]}, LVS {c[7]}, rings as claimed {c[8]}, "
-                   f"sim tt {c[9][:40]}, sim ss {c[10][:40]} ({RINGS}); "
+    return False, (f"{c[0]} with rings: {c[1]} sites, DRC {c[7]}, LVS {c[8]}, rings as claimed {c[9]}, "
+                   f"sim tt {c[10][:40]}, sim ss {c[11][:40]}, between kit rows DRC {c[12][:40]} ({RINGS}); "
                    + ("`make cells` builds it with rings" if in_cells else
                       "`make cells` builds it without rings (reports/cells.md, Guard rings)"))
 

@@ -1,6 +1,6 @@
 """Guard rings placed by the solver (nutile.solve.place, the ring stage), drawn (nutile.draw.guard),
 claimed (nutile.cells.rings) and measured on the GDS (nutile.verify.rings, sign-off's
-ring_signoff): on nutile_cgcpeff_1 as `make cells` builds it (with rings), intact and on damaged copies (a ring opened by one
+ring_signoff): on nutile_cgcpeff_1 built with rings (as `make rings`), intact and on damaged copies (a ring opened by one
 grid, a ring one grid narrower than claimed, a ring claimed around a diffusion it does not
 enclose, a pair claimed separated that is not), and on a small latch built here with a ring of
 each kind, which the kit's DRC must pass."""
@@ -166,3 +166,20 @@ def test_latch_ring_passes_drc_and_measures_as_claimed(tmp_path, monkeypatch, ro
     assert got["ok"], got["problems"]
     drc = run_drc(tmp_path / "t_latch.gds", tmp_path / "drc")
     assert drc.clean, drc.errors
+
+
+# ---- between rows of kit cells: the rings' moved well edge and the kit's generated nBuLay ----
+
+def test_ringed_flipflop_between_kit_rows_breaks_nbl_and_the_product_does_not(ringed_dir, cells_dir, tmp_path):
+    """The kit deck generates nBuLay under NWell wider than 3 um (two rows' wells merged across a
+    shared VDD rail) and checks it (NBL.a, NBL.b). The rings move the flip-flop's well edge, so
+    between rows of kit cells (nutile.verify.abut.build_kit_rows) the ringed cell breaks those
+    rules (the reason `make cells` builds it without rings, reports/rings.md), and the cell as
+    `make cells` builds it, with a straight well edge, is clean there."""
+    from nutile.verify.abut import build_kit_rows
+    got = {}
+    for name, d in (("ringed", ringed_dir), ("product", cells_dir)):
+        g = build_kit_rows(CELL, d / f"{CELL}.gds", tmp_path / name / "kit_rows.gds")
+        got[name] = run_drc(g, tmp_path / name / "drc")
+    assert got["product"].clean, got["product"].errors
+    assert not got["ringed"].clean and set(got["ringed"].errors) <= {"NBL.a", "NBL.b"}, got["ringed"].errors

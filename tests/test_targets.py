@@ -16,10 +16,8 @@ from nutile.column import spec
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# the mission's cells and features not yet built (the guard rings left the list at f22418f:
-# tests of their row, should a build lose them, are the guard-ring tests below)
 MISSION = ["SCCER flip-flop", "hardened (interlocked-storage) flip-flop", "HBT (npn13G2) CML front end",
-           "shared-pulse column"]
+           "shared-pulse column", "guard rings placed by the solver"]
 
 
 def _root(tmp_path) -> Path:
@@ -688,26 +686,36 @@ def test_guard_ring_pairs_rows(tmp_path):
         T.guard_rings(r)
 
 
+CLEAN_RING_SIGNOFF = ((6, "OPTIMAL"), (7, "0"), (8, "PASS"), (9, "yes"), (10, "ok"), (11, "ok"), (12, "0"))
+RINGS_FEATURE = "guard rings placed by the solver around storage nodes"
+
+
+def _term_rows(r):
+    """guard_rings' rows but the pairs' (tested above)."""
+    return [x.name for x in T.guard_rings(r) if not x.name.startswith("nutile_cgcpeff_1: a guard ring between")]
+
+
 @pytest.mark.parametrize("col, text, name", [
-    (5, "FEASIBLE (objective -5, bound -9)", "nutile_cgcpeff_1 ring stage proven optimal"),
-    (6, "1", "nutile_cgcpeff_1 with guard rings: DRC errors"),
-    (7, "FAIL", "nutile_cgcpeff_1 with guard rings: LVS"),
-    (8, "no", "nutile_cgcpeff_1 with guard rings: rings as claimed"),
-    (9, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at tt"),
-    (10, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at ss")])
+    (6, "FEASIBLE (objective -5, bound -9)", "nutile_cgcpeff_1 ring stage proven optimal"),
+    (7, "1", "nutile_cgcpeff_1 with guard rings: DRC errors"),
+    (8, "FAIL", "nutile_cgcpeff_1 with guard rings: LVS"),
+    (9, "no", "nutile_cgcpeff_1 with guard rings: rings as claimed"),
+    (10, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at tt"),
+    (11, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at ss"),
+    (12, "1 NBL.b 1", "nutile_cgcpeff_1 with guard rings: kit DRC between rows of kit cells")])
 def test_guard_ring_signoff_term_failing_is_a_row(tmp_path, col, text, name):
-    """Each sign-off term of the ringed flip-flop, failing alone while the others pass, is its
-    own row, and the feature stays unbuilt; a ring stage short of OPTIMAL is its own row (a gap,
-    like every model's), and the rings, built and signed off, still count as built."""
+    """With the flip-flop built with rings by `make cells` (reports/cells.md) and every sign-off
+    term clean there is no row; each term failing alone while the others pass is its own row and
+    the feature's row comes back; a ring stage short of OPTIMAL is its own row (a gap, like every
+    model's), and the rings still count as built."""
     r = _root(tmp_path)
-    for c, ok in ((5, "OPTIMAL"), (6, "0"), (7, "PASS"), (8, "yes"), (9, "ok"), (10, "ok")):
+    _cells_ring_line(r, "| nutile_cgcpeff_1 | 3 | 94 | 70 | width OPTIMAL |")
+    for c, ok in CLEAN_RING_SIGNOFF:
         _ring_signoff_cell(r, c, ok)
-    assert [x.name for x in T.guard_rings(r) if "between" not in x.name] == []
-    assert T.rings_signed_off(r)[0]
+    assert _term_rows(r) == [] and T.rings_signed_off(r)[0]
     _ring_signoff_cell(r, col, text)
-    feature = [] if col == 5 else ["guard rings placed by the solver around storage nodes"]
-    assert [x.name for x in T.guard_rings(r) if "between" not in x.name] == feature + [name]
-    assert T.rings_signed_off(r)[0] is (col == 5)
+    assert _term_rows(r) == ([] if col == 6 else [RINGS_FEATURE]) + [name]
+    assert T.rings_signed_off(r)[0] is (col == 6)
 
 
 def _cells_ring_line(r: Path, text: str | None):
@@ -725,18 +733,17 @@ def _cells_ring_line(r: Path, text: str | None):
 
 def test_guard_ring_feature_needs_the_cells_build_too(tmp_path):
     """Signed off clean with rings is not enough: reports/cells.md (Guard rings) must list the
-    flip-flop as built with at least one ring; at 0 rings the feature is unbuilt (a row); its row
-    gone, a ring count that is not a number, or no such section is an error."""
+    flip-flop as built with at least one ring; at 0 rings (as committed: `make cells` builds it
+    without) the feature is unbuilt and a row; its row gone, a ring count that is not a number, or
+    no such section is an error."""
     r = _root(tmp_path)
-    for c, ok in ((5, "OPTIMAL"), (6, "0"), (7, "PASS"), (8, "yes"), (9, "ok"), (10, "ok")):
+    for c, ok in CLEAN_RING_SIGNOFF:
         _ring_signoff_cell(r, c, ok)
-    assert T.rings_signed_off(r)[0]
-    feature = "guard rings placed by the solver around storage nodes"
-    assert feature not in [x.name for x in T.guard_rings(r)]
-    _cells_ring_line(r, "| nutile_cgcpeff_1 | 0 | 68 | 64 | width OPTIMAL |")
-    assert not T.rings_signed_off(r)[0]
-    assert feature in [x.name for x in T.guard_rings(r)]
-    _cells_ring_line(r, "| nutile_cgcpeff_1 | three | 68 | 64 | width OPTIMAL |")
+    _cells_ring_line(r, "| nutile_cgcpeff_1 | 0 | 70 | - | width OPTIMAL |")
+    assert not T.rings_signed_off(r)[0] and RINGS_FEATURE in _term_rows(r)
+    _cells_ring_line(r, "| nutile_cgcpeff_1 | 3 | 94 | 70 | width OPTIMAL |")
+    assert T.rings_signed_off(r)[0] and RINGS_FEATURE not in _term_rows(r)
+    _cells_ring_line(r, "| nutile_cgcpeff_1 | three | 94 | 70 | width OPTIMAL |")
     with pytest.raises(T.TargetError, match="not a number"):
         T.rings_signed_off(r)
     _cells_ring_line(r, None)

@@ -74,6 +74,47 @@ def build_array(cell_gds: dict[str, Path], out: Path, name="nutile_abut") -> Pat
     return out
 
 
+# kit cells tiled under and over one cell (build_kit_rows): the flip-flop a block puts beside
+# them, and small cells, whose wells end at different heights
+KIT_ROW = ("sg13g2_dfrbpq_1", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_fill_2", "sg13g2_buf_1", "sg13g2_nor2_1")
+
+
+def build_kit_rows(cell: str, gds: Path, out: Path, kit_row=KIT_ROW, name="nutile_kit_rows") -> Path:
+    """`cell` between rows of kit cells, as a block places it: five rows sharing rails, kit cells
+    (KIT_ROW, repeated until the row is as wide as the cell) / the cell (MX: its VDD rail on the
+    kit row's) / kit cells (on its VSS rail) / the cell mirrored (MY) / kit cells. Wells merge
+    across a shared VDD rail, so this is where a cell's well edge meets the kit's (the kit deck
+    generates nBuLay under NWell wider than 3 um and checks it: NBL.a, NBL.b)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    src = db.Layout()
+    src.read(str(gds))
+    if src.cell(cell) is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    cells = {cell: ly.create_cell(cell)}
+    cells[cell].copy_tree(src.cell(cell))
+    kit = db.Layout()
+    kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
+    for k in kit_row:
+        cells[k] = ly.create_cell(k)
+        cells[k].copy_tree(kit.cell(k))
+    width = lambda c: cells[c].bbox_per_layer(ly.layer(189, 4)).width() or cells[c].bbox().width()
+    kit_seq, x, i = [], 0, 0
+    while x < width(cell):
+        kit_seq.append(kit_row[i % len(kit_row)])
+        x += width(kit_seq[-1])
+        i += 1
+    for r, (seq, my) in enumerate([(kit_seq, False), ([cell], False), (kit_seq, False), ([cell], True),
+                                   (kit_seq, False)]):
+        x = 0
+        for c in seq:
+            top.insert(db.CellInstArray(cells[c].cell_index(), row_trans(r, x, width(c), my)))
+            x += width(c)
+    write_gds(ly, out)
+    return out
+
+
 # ---- where a violation of an array lies ------------------------------------------------------
 
 @dataclass(frozen=True)
