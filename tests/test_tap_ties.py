@@ -345,15 +345,16 @@ def test_two_top_cells_raise(tmp_path):
 # ---- the kit's deck on the end-cap's ties: the measured case ------------------------------------
 
 def _widened_ptap1(src: Path, dst: Path) -> Path:
-    """The end-cap with its Substrate marker over the whole VSS strip: no plain ptap left."""
+    """The end-cap with its Substrate marker over the whole VSS strip, both halves and end to
+    end: no plain ptap left."""
     ly = db.Layout()
     ly.read(str(src))
     c = ly.cell(ENDCAP)
     width = c.bbox(ly.find_layer(*layer("prBoundary"))).width()
-    x1, y1, x2, y2 = kit_ties(width).ptap1
+    h = row().tap_h // 2
     sh = c.shapes(ly.find_layer(*layer("Substrate")))
     sh.clear()
-    sh.insert(db.Box(0, y1, width, y2))
+    sh.insert(db.Box(0, -h, width, h))
     write_gds(ly, dst)
     return dst
 
@@ -382,6 +383,26 @@ def test_kit_deck_keeps_the_ntap1_and_drops_the_ptap1(columns, tmp_path):
     pt = re.findall(r"^R\S* VSS (\S+) ptap1 ", widened, re.M)
     nbulk = set(re.findall(r"^M\S* \S+ \S+ \S+ (\S+) sg13_lv_nmos", widened, re.M))
     assert len(pt) == 1 and pt[0] != "VSS" and nbulk == {pt[0]}, widened
+
+
+def _markers_outside(gds: Path) -> int:
+    """Area (nm^2) of the end-cap's Substrate markers outside its own outline (prBoundary)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(ENDCAP)
+    outline = db.Region(c.bbox(ly.find_layer(*layer("prBoundary"))))
+    return (db.Region(c.shapes(ly.find_layer(*layer("Substrate")))) - outline).area()
+
+
+def test_ptap1_marker_stays_on_the_endcaps_half_of_the_strip(columns, tmp_path):
+    """The VSS strip is shared with the row that abuts the end-cap: the ptap1 marker covers the
+    end-cap's half only, so that row's half stays plain ptap (over the whole strip it swallowed a
+    driver's only tie and the N = 2 column failed LVS, docs/slice-spec.md); the old drawing, the
+    marker over the whole strip, is caught."""
+    cells, _ = columns
+    built = cells / f"{ENDCAP}.gds"
+    assert _markers_outside(built) == 0
+    assert _markers_outside(_widened_ptap1(built, tmp_path / f"{ENDCAP}.gds")) > 0
 
 
 def test_extraction_reader_refuses_what_is_not_a_netlist(tmp_path):

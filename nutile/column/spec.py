@@ -102,15 +102,15 @@ DUTY_RANGE = (0.45, 0.55)
 # ---- loads (F) -----------------------------------------------------------------------------
 CML_LOAD = 50e-15                        # per CML output: on-chip wire + next stage's input
 # the column's CLK net, driven by nutile_clkdrv_20 (the clock entry drives only that driver's input)
-CLK_PIN_C = 33e-15                       # one flip-flop CLK pin: the largest charge drawn from CLK
+CLK_PIN_C = 32e-15                       # one flip-flop CLK pin: the largest charge drawn from CLK
                                          # per edge over VDD, over every state (ENABLE, D, stored
                                          # Q), on the Magic-extracted nutile_cgcpeff_1: the
                                          # Liberty's CLK capacitance (nutile.bench.charseq; typ
-                                         # 32.74 fF, slow 32.20 fF with the guard rings and MN2 at
-                                         # 3.52u; 31.25 / 30.81 fF before them). More than its
-                                         # gates, since MN2 passes CLK into the pulse node Z. It
-                                         # was 24 fF (24.1 rising at tt) before the sleep driver
-                                         # MZS and in one state only
+                                         # 32.16 fF, slow 31.70 fF with MN2 at 3.52u; 31.25 /
+                                         # 30.81 fF with MN2 at 2.64u). More than its gates, since
+                                         # MN2 passes CLK into the pulse node Z. It was 24 fF (24.1
+                                         # rising at tt) before the sleep driver MZS and in one
+                                         # state only
 # CLK wiring (Magic, flat column, every capacitance on the net of nutile_clkdrv_20's X): 17.3,
 # 41.6, 73.8 fF at N = 1, 4, 8 (94-site column) = 8.1 fF per slice (Metal4 stub, access stack, the
 # trunk's share, the flop's own CLK wiring) + 9.2 fF in the head rows (the driver's output, the trunk
