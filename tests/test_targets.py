@@ -702,7 +702,7 @@ def _term_rows(r):
     (9, "no", "nutile_cgcpeff_1 with guard rings: rings as claimed"),
     (10, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at tt"),
     (11, "FAIL: edge 1 qa", "nutile_cgcpeff_1 with guard rings: extracted function at ss"),
-    (12, "1 NBL.b 1", "nutile_cgcpeff_1 with guard rings: kit DRC between rows of kit cells")])
+    (12, "1 (NBL.b: 1)", "nutile_cgcpeff_1 with guard rings: kit DRC between rows of kit cells")])
 def test_guard_ring_signoff_term_failing_is_a_row(tmp_path, col, text, name):
     """With the flip-flop built with rings by `make cells` (reports/cells.md) and every sign-off
     term clean there is no row; each term failing alone while the others pass is its own row and

@@ -59,7 +59,8 @@ def write(b: dict, s: dict, product: dict, kit_rows: dict, to: Path) -> Path:
     yn = lambda v: "yes" if v else "no"
     sim = lambda c: ("ok" if s["sim"][c]["ok"] else "FAIL: " + "; ".join(s["sim"][c]["mismatches"]))
     st = _stages(b)
-    kr = (f"{kit_rows['total']} " + ", ".join(f"{r} {n}" for r, n in sorted(kit_rows["errors"].items()))).strip()
+    kr = str(kit_rows["total"]) + (" (" + ", ".join(f"{r}: {n}" for r, n in sorted(kit_rows["errors"].items())) + ")"
+                                   if kit_rows["errors"] else "")
     rows = ["# Guard rings", "",
             f"{CELL} built with guard rings (`make rings`) beside the cell `make cells` builds without them.",
             "Sensitive pairs: nutile.cells.library.RING_PAIRS (README, Guard rings). A p ring is p+ tie around",
