@@ -83,25 +83,29 @@ needs `FLOW_HOME` (the band is read there).
 **Placement** (`place.py`): devices are folded into fingers that fit a row, fingers of both rows
 that share a gate net are paired into gate columns, and CP-SAT chooses the column order (a
 circuit constraint) and every finger's source/drain flip. Neighbours share diffusion where the
-touching terminals carry one net; otherwise a diffusion break costs two grid columns. The model
-minimises width, then net spans, and (flip-flops) maximises the distance between storage-node
-pairs. A width limit that cannot be met is reported as INFEASIBLE with the failing constraint.
+touching terminals carry one net; otherwise a diffusion break costs two grid columns. Width comes
+first, lexicographically: a width stage minimises the breaks alone (the flip-flop's proves its
+optimum, no break, within a second), then an order stage keeps that width, starts from the width
+stage's answer and minimises net spans (weighted per net, `NET_WEIGHTS`) less, for flip-flops,
+the distance between storage-node pairs. A width limit that cannot be met is reported as
+INFEASIBLE with the failing constraint.
 
-**Guard rings** (`nutile/tech/guard.py`, `place.py`'s second stage, `nutile/draw/guard.py`): a p ring
+**Guard rings** (`nutile/tech/guard.py`, `place.py`'s ring stage, `nutile/draw/guard.py`): a p ring
 is p+ tie (Activ under pSD, outside NWell) around nMOS fingers, an n ring n+ tie in NWell around
 pMOS fingers: the row's tap strip, two tie columns and a bar across the row's middle, one Activ
 polygon with the strip, as wide as the strip (0.30 um). No gate poly crosses a ring: in a ringed
 column each row has its own gate contact, the ringed row's just inside the bar; the bar costs the
 other row (its finger at most 0.55 um there, its contact a track further out) and moves the well
 edge past the bar (NW.f, NW.e); a tie column stands in a slot of six grid columns. Every number is
-derived from the rule values (`guard()`). The placement chooses the rings in a second CP-SAT stage
-that keeps the first stage's order and flips: which columns each kind of ring encloses, where tie
+derived from the rule values (`guard()`). The placement chooses the rings in a third CP-SAT stage
+that keeps the order stage's order and flips: which columns each kind of ring encloses, where tie
 columns go, trading width and net spans in grid columns (the first stage's weights) against the
 sensitive pairs it separates (each worth five breaks). The flip-flop's sensitive pairs
 (`RING_PAIRS` in `nutile/cells/library.py`): in the nMOS row (X, QI), (X, QBI), (QI, QBI); in the
 pMOS row (QI, QBI). A strike's charge is collected by n+ diffusions in the p-well and p+ ones in
 the NWell, so charge is shared within a row. X has the lowest critical charge of reports/seu.md
-(3.12 fC, extracted, ss, clock high, stored 0) and is precharged high: only its n+ diffusion moves
+(3.91 fC, extracted, ss, clock high, stored 0; 3.12 fC when the pairs were chosen) and is
+precharged high: only its n+ diffusion moves
 it the harmful way (X falling turns MP2 on and sets QI), and an n+ strike shared with QBI (pulled
 low, the keeper lets QI rise) or QI pushes the same way; QI and QBI hold either value, so they are
 sensitive in both rows. A pair counts as separated when no ring holds diffusion of both nets and
@@ -109,15 +113,27 @@ they are not both outside every ring. The placement claims each ring's nets, lea
 (`nutile/cells/rings.py`); sign-off measures them on the GDS (`nutile.verify.rings`) and fails
 unless they are equal to the nm. A lumped current pulse (`make seu`) does not model charge
 sharing, so a ring's benefit is stated as geometry (enclosure, separation) only.
-`make cells` builds the flip-flop **without** rings: with them (`make rings`, reports/rings.md)
-it is clean in DRC and LVS and its rings measure as claimed, but its extracted function fails at
-ss (rising captures lost, reports/rings.md; X's capacitance grows from 4.2 to 12.9 fF when MN1
-sits in a ring of its own: the sum of X's capacitors in the two cells' Magic extractions at
-38cec06, by a scratch script not kept). The rings' row of `nutile targets` stays until the ringed cell signs off and
-`make cells` builds it so. One model of order and rings together (scratch runs while it was written):
-from scratch at limit 30 it stopped at 88 sites and the maze start (then 100 iterations) found no
-routing on it; started from the ring-less answer it stopped at 96 sites at limit 30, past the
-column's 94-site pitch, and 90 at limit 60.
+`make cells` builds the flip-flop **without** rings. With them (`make rings`, reports/rings.md) it
+is 94 sites (the column's pitch; 70 for the same order without rings), three rings (a p ring
+around X's nMOS, one around QI's, an n ring around QBI's pMOS) separate all four sensitive pairs,
+the rings measure as claimed, and it is clean in the kit's DRC and LVS, captures at tt and ss
+after extraction and passes the N = 1 and N = 2 columns' DRC and LVS. But a block places kit cells
+against it: two rows' NWells merge across a shared VDD rail, the kit's DRC deck generates nBuLay
+under NWell wider than 3 um and checks it (NBL.a width, NBL.b space), and where a ring moves the
+well edge (up over a p ring, down under an n ring) the generated layer breaks into pieces beside
+the kit's own well notches: the OpenROAD block with the ringed flip-flop had 3 such errors, and
+the cell between rows of kit cells (`nutile.verify.abut.build_kit_rows`, in reports/rings.md)
+has them too. The ring-less cell has a straight well edge and is clean there. The rings' row of
+`nutile targets` stays until a ring template keeps the well edge straight (on this 3.78 um row the
+ringed row's finger under its gate contact would then be 0.14 um, docs/cgcpeff.md) or the
+placement keeps kit cells off the flip-flop's VDD side.
+
+The ringed cell needed a faster capture, and the product has it too: the 68-site cell before
+passed the extracted function check at ss with 7 ps to spare, and +2 fF on any of X, QI, QBI, Z,
+CKB, CK0 or CK1 failed it (`python -m nutile.bench.ff_margin`). Four devices were resized (MD1N,
+MN1, MN2, MI2N), X, QBI and QI weigh more in placement and routing, and the placement solves width
+first: the cell `make cells` builds is 70 sites with 162.8 ps to spare at ss (docs/cgcpeff.md,
+"Guard rings", with every variant tried).
 
 **Routing** (`route.py`): Metal1 (horizontal, vertical jogs at a cost), Metal2 (vertical) and, for
 the flip-flop and the CML leaves, Metal3 (horizontal, vertical jogs at a cost: they reach the
@@ -135,8 +151,13 @@ Every model reports status (OPTIMAL / FEASIBLE / INFEASIBLE), objective, bound a
 reports/cells.md writes OPTIMAL only where the objective equals the bound (a record that says
 OPTIMAL otherwise is refused, `nutile.cells.report.optimality_problems`, tested on every built cell
 and on planted records), and a model that stopped FEASIBLE with its objective and bound; each such
-gap is a row of `nutile targets`. The flip-flop's placement is one: its model stops at its
-deterministic-time limit FEASIBLE, far from its bound (reports/cells.md).
+gap is a row of `nutile targets`. A placement solved in stages is OPTIMAL only when every stage
+is; otherwise reports/cells.md gives the first stage that is not (`nutile.solve.place.summary`;
+every stage is in the build record's `place_stages`, and reports/cells.md, "Guard rings", lists
+them for every cell with sensitive pairs). The
+flip-flop's placement is one: its width stage is OPTIMAL, its order stage stops at its
+deterministic-time limit FEASIBLE, far from its bound (reports/cells.md; with rings, the ring
+stage on that order is OPTIMAL, reports/rings.md).
 
 ## Cells and their status
 
@@ -171,7 +192,7 @@ clock-entry slice's second row (docs/slice-spec.md). The rate is set by the flip
 pass-transistor AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 1.5 Gb/s or
 more (docs/cgcpeff.md, reports/cml.md).
 
-Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make converter-report`, `make seu`, `make rings` (the flip-flop built with guard rings, reports/rings.md) (reports/*.md).
+Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make converter-report`, `make seu`, `make rings` (the flip-flop built with guard rings beside the product, reports/rings.md) (reports/*.md).
 
 **Characterisation** (`make char`, `nutile/bench/char.py`, `charseq.py`, `charrun.py`): every run of
 every cell and corner goes into one process pool, the longest first. Time steps follow ngspice's

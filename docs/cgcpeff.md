@@ -99,18 +99,22 @@ keeper cut (MK1N, MK2N, MK1P, MK2P: 4) and Z's sleep driver MZS (1). The paper's
 Sizes were set on the Magic extraction at ss (1.08 V, 125 °C), where the pass-transistor AND
 leaves Z at ~0.69 V. The row draws nMOS fingers up to 0.88u and pMOS up to 0.92u, and devices on
 one gate net get the same finger count, so widths are 0.88/0.92 multiples where a device is wide;
-the layout is 68 sites since Z's sleep driver MZS came (62 before it; the column pitch allows 94;
-it was 64 when these sizes were set). Every size is commented in the netlist:
+the layout is 94 sites with its guard rings (68 before them, 62 before Z's sleep driver MZS;
+the column pitch allows 94; it was 64 when most of these sizes were set). Every size is commented
+in the netlist:
 
-- MN2 2.64u, MN3 0.88u (choice 1); MP3 0.90u (0.50u: enhanced Z 1.03 V vs 1.05 V at ss);
-- stack MN1/MN5/MN4 1.76u each (choice 3); MP1/MP1B 0.60u (0.90u lost rising captures at ss on
-  an earlier layout, Q 0.47 V);
+- MN2 3.52u (2.64u before the guard rings), MN3 0.88u (choice 1); MP3 0.90u (0.50u: enhanced Z
+  1.03 V vs 1.05 V at ss);
+- stack MN1 2.64u (1.76u before the guard rings), MN5/MN4 1.76u each (choice 3); MP1/MP1B 0.60u
+  (0.90u lost rising captures at ss on an earlier layout, Q 0.47 V);
 - MP2 1.84u (0.92u: rising captures lost at ss, Q 0.43 V *(proxy)*); MN6/MN8 0.88u (0.50u: an
   extracted layout lost falling captures at ss, Q 0.61 V);
-- I2 n 0.88u / p 1.84u (p at 0.88u left Q at 0.46–0.48 V at the ss sample after a falling capture
-  on an earlier layout); I4 n 0.88u / p 1.84u; I5 n 0.74u / p 1.12u like the kit's _1 outputs;
+- I2 n 1.10u (0.88u before the guard rings) / p 1.84u (p at 0.88u left Q at 0.46–0.48 V at the ss
+  sample after a falling capture on an earlier layout); I4 n 0.88u / p 1.84u; I5 n 0.74u / p 1.12u
+  like the kit's _1 outputs;
 - keeper MI3N/P 0.30u/0.30u (weak), its cut devices 0.30u; NOR pull-up 0.60u, pull-down 0.30u;
-  ID1 0.30u/0.30u (delay), ID2 0.60u.
+  ID1 p 0.30u/0.30u (the delay), n 0.60u/0.13u (0.30u/0.30u before the guard rings), ID2 0.60u
+  (the four changes: "Guard rings" below).
 
 Known weaknesses: CLK→Q is slower than the kit flip-flop's (weak pulse, 3-high stack); hold time
 is about the window width (D drives QI through MN6–MN8 inside it); the CLK pin drives MN2's
@@ -367,3 +371,120 @@ The specification asks the cell's smallest critical charge to be at least the ki
 every case, netlist and corner (`spec.QCRIT_RATIO_MIN` = 1, judged on reports/seu.md); a case below
 it is a row of `nutile targets` with its numbers, and so is the link rate `spec.TARGET_RATE` that
 the clock rate above does not reach.
+
+## Guard rings (measured 2026-12-19)
+
+The flip-flop built with guard rings (`make rings`, reports/rings.md; README, "Guard rings") is 94
+sites, the column's pitch, separates all four sensitive pairs and captures at tt and ss after
+extraction since f22418f; before that it (88 sites, `make rings` at 79d48fa) lost rising captures
+at ss. `make cells` still builds the cell without rings (70 sites since 34dc495): beside kit cells
+the rings' moved well edge breaks the kit's generated-nBuLay rules (below). The ring-less cell
+before had almost no margin to lose: `python -m nutile.bench.ff_margin` reads, on the extraction
+of the cell `make cells` built at 6880902 (68 sites), when Q crosses VDD/2 after each changing
+edge of the function check (`ff.function`, Q sampled 0.9 ns after the clock's source edge):
+
+| corner | rising captures | falling captures | least margin |
+|---|---|---|---|
+| ss | 834.4 .. 834.8 ps, and 892.7 ps at edge 14 | 722.6 .. 738.7 ps | 7.3 ps (edge 14) |
+| tt | 495.8 .. 496.2 ps | 473.0 .. 473.2 ps | 403.8 ps |
+
+Edge 14 is the first edge after ENABLE fell with the clock low: ID1's nMOS (then 0.30u/0.30u) had
+not reset CK1, so CKB was at 0.40 V when CLK rose (0.92 V at edge 1) and the pulse came late. With a
+capacitor added to one node of that extraction (`--add NODE=FF`, ss) the check failed at +2 fF on
+X (edge 14 at 938.1 ps), QBI (903.7 ps), QI, Z, CKB, CK0 or CK1 (each by the function check's own
+run); n1 took +8 fF (891.3 ps). Rings lengthen wires by design, so this had to change first.
+
+Where the time went (the same extraction, ss, edge 1, from the clock's source edge): Z at VDD/2
+after 206 ps, X at 487 ps (MN1's gate at VDD - Vtn), QI 624 ps, QBI 763 ps, Q 835 ps. Device widths
+changed in that extracted netlist (channel only, diffusion areas kept: a first look, not a layout),
+worst rise / fall at ss:
+
+| change | rise ps | fall ps |
+|---|---|---|
+| none | 892.7 | 738.7 |
+| MD1N 0.60u/0.13u (CK1 reset fast) | 842.6 | 752.7 |
+| that, and the NOR's pull-ups 0.90u | 848.5 | 759.5 |
+| that, and MD2P 0.90u | 877.2 | 763.7 |
+| MI2N x2 | 843.4 | 766.0 |
+| MN1 x1.5 | 836.4 | 740.9 |
+| MP3 x2 | 915.9 | 739.6 |
+| MP2 x1.5 | 892.1 | 744.0 |
+| MD1N fast, MI2N x2 | 792.8 | 780.4 |
+| MD1N fast, MI2N x2, MN1 x1.5 | 744.4 | 782.6 |
+
+Every variant below was built by `nutile.cells.library.build` and signed off by
+`nutile.verify.signoff.signoff_cell` (kit DRC, LVS, Magic extraction, the function check at tt and
+ss) from scratch scripts that are not kept; "lexicographic" is the placement f22418f commits (width,
+then spans), "weighted" the one before it (one objective, width times a large weight). Every built
+variant was DRC 0 and LVS PASS; tt passed wherever ss was run.
+
+| schematic | placement, weights | rings | sites | pairs separated | ss function |
+|---|---|---|---|---|---|
+| as at 6880902 | lexicographic, as before | no | 64 | - | fails (rising Q 0.08 V at the sample) |
+| as at 6880902 | lexicographic, as before | yes | 88 | 4 of 4 | fails (rising Q -0.02 V) |
+| as at 6880902 | lexicographic, X 10, CKB 4 | yes | - | - | no routing |
+| MD1N fast, MN1 2.64u, MI2N 1.76u | weighted, as before | no | - | - | no routing |
+| the same | weighted, as before | yes | 80 | 3 of 4 | fails (rising Q -0.02 V, falling 0.69 V) |
+| the same | lexicographic, as before | no | - | - | no routing |
+| the same | lexicographic, as before | yes | 84 | 3 of 4 | fails (rising capture 933.6 ps) |
+| the same | lexicographic, QBI 3, QI 2; routing QBI 3 | yes | 76 | 2 of 4 | fails (edge 14, Q 0.33 V) |
+| the same | weighted, QBI 3, QI 2; routing QBI 3 | yes | - | - | no routing |
+| the same | lexicographic, X 8, QBI 4, QI 3; routing QBI 3, QI 2 | yes | 84 | 3 of 4 | passes (rising 877.3 ps) |
+| the same | the same, each pair worth 8 or 10 breaks | yes | 84 | 3 of 4 | passes |
+| MI2N 1.10u instead | the same | yes | 92 | 4 of 4 | passes (rising 897.8 ps: 2 ps to spare) |
+| and MN1 3.52u | the same | yes | - | - | no routing |
+| and MN2 3.52u (committed) | the same | yes | 94 | 4 of 4 | passes (rising 812.8 ps) |
+
+With MI2N at 1.76u (two fingers of 0.88u) no n ring could stand above it (a ringed column's other
+row is at most 0.55u wide, nutile.tech.guard), so QBI's p+ diffusion stayed outside every ring and
+(QI, QBI) in the pMOS row was not separated; at 1.10u (two fingers of 0.55u) it is. A joint model
+of order and rings, started from the two-stage answer (30 units of deterministic time, eight
+interleaved workers), moved the objective by 0.04 % and the cell still failed ss; it is not kept.
+
+The ringed cell (`python -m nutile.bench.ff_margin --gds build/rings/nutile_cgcpeff_1.gds` after
+`make rings` at 34dc495; the same GDS as `make cells` built at f22418f): rising captures 782.7 ..
+812.8 ps at ss (least margin 87.2 ps, edge 14), 465.6 .. 465.8 ps at tt; falling 740.2 .. 745.9 ps
+at ss, 477.1 .. 478.5 ps at tt. With a capacitor added to one node of its extraction
+(`--netlist` on the sign-off's extraction, ss): +2 fF leaves 51.0 ps (X), 78.3 (QBI), 78.2 (QI),
+71.2 (Z), 62.1 (CKB), 49.4 (CK0) and 73.0 ps (CK1) to spare; +6 fF on X fails (-18.0 ps).
+
+The cell `make cells` builds with the same sizes and weights, without rings (70 sites; the same
+command on build/cells at 34dc495): least margin 162.8 ps at ss (edge 5), 445.3 ps at tt; +2 fF on
+X leaves 127.8 ps, on CK0 163.8, on Z 145.5, on QBI 153.9 ps (ss).
+
+**Why `make cells` builds it without rings.** With the ringed flip-flop as the product (f22418f,
+7427e4a), `make block` (the OpenROAD block beside kit cells) gave kit DRC 3 errors, NBL.a 2 and
+NBL.b 1, at the flip-flop's VDD edge over a row of sg13g2_dfrbpq_1. The kit's DRC deck generates
+nBuLay from NWell (sized down 1.5 um and up 0.5 um: NWell wider than 3 um, as two rows' wells
+merged across a shared VDD rail are) and checks it. A p ring raises the flip-flop's well edge by
+0.55 um over its span and an n ring lowers it, so the merged well steps there; beside the kit
+cell's own well notches the generated layer came apart into pieces 0.12 um apart (NBL.b, 1.5 um
+wanted) and slivers 0.07 um wide (NBL.a, 1.0 um). The ring-less cell's well edge is straight and
+the same block was clean. `nutile.verify.abut.build_kit_rows` puts a cell between rows of kit
+cells sharing its rails; reports/rings.md runs it on the ringed cell (tests/test_guard_rings.py:
+the ringed cell fails it under NBL, the product passes). A ring whose well edge stays straight
+needs the p bar NW.f below the row's well edge (1.35 .. 1.65 um) and the ringed row's gate contact
+below the bar (Gat.d): the highest such track leaves an nMOS finger of 0.14 um under it, and the n
+ring mirrored leaves a pMOS finger of 0.14 um, both under the engine's 0.30 um (the rule values
+nutile.tech.guard reads, computed 2026-12-19).
+
+**Critical charge.** `make seu` strikes the cell `make cells` builds, one node at a time with a
+lumped current pulse; it does not model charge shared between neighbouring diffusions, which is
+what a ring acts on, so the rings' benefit is stated as geometry (enclosure and separation,
+reports/rings.md) and the critical charge only says whether a node got weaker. On the ringed cell
+(`make seu` at f22418f, when `make cells` built it with rings; that report has since been made
+again on the ring-less cell) against the cell before (6880902), minimum over nodes, extracted:
+hold_high ss 2.34 fC at X (3.12 before), hold_low ss 7.71 at Z (8.01), window ss 16.11 (14.55),
+window tt 14.16 (12.11), sleep ss 15.43 (16.89), sleep tt 17.77 (18.26), hold_high tt 25.98
+(20.12), hold_low tt 17.38 (17.97): X with the clock high at ss got weaker. That case moves D 0.8 ns
+after the edge and strikes at 1.0 ns, and at ss the window is still open then (CKB falls about
+1.15 to 1.23 ns after the clock's source edge on these layouts), so it strikes X while it floats
+in the window; the next issue on the list (critical charge over the whole clock cycle) takes this
+case up. On the ring-less cell `make cells` builds now, reports/seu.md: hold_high ss 3.91 fC at X,
+hold_low ss 9.86 fC at Z (above the kit flip-flop's 8.89), window ss 12.60, sleep ss 14.45.
+
+**The end-cap's ptap1.** On the way the N = 2, 4 and 8 columns with the ringed flip-flop failed
+LVS: the column's placer put the slice's driver where it lay wholly under the end-cap's ptap1
+marker, which covered the whole shared VSS strip, and the deck's deep extraction left the
+driver's substrate without a tie in the cell. The marker now covers the end-cap's own half of the
+strip (nutile/draw/ties.py; docs/slice-spec.md, "Taps and latch-up").

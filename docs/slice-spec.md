@@ -48,7 +48,13 @@ ptap1, drawn as the kit's LVS deck recognises them (`nutile/draw/ties.py`; *kit*
 `libs.tech/klayout/tech/lvs/rule_decks/general_derivations.lvs`, `tap_derivations.lvs`): a TEXT
 (63/0) label `well` on the VDD strip makes the NWell it touches an ntap1 whose tie is every n+
 Activ in that NWell, here the whole strip; a Substrate (40/0) box with a TEXT label `sub!` over the
-VSS strip, all but one site of plain ptap at each end, makes a ptap1. The strips are one contact
+end-cap's own half of the VSS strip, all but one site of plain ptap at each end, makes a ptap1. The
+strip's other half belongs to the row that abuts the end-cap (the strip is shared across the row
+boundary): until 2026-12-19 the box covered the whole strip, which made that row's tie part of the
+ptap1, and once the column placed the slice's driver (`nutile_cmos2cml_1`, 66 sites) wholly under
+the box (x = 11.76 um, with the 94-site guard-ringed flip-flop) the deck's deep extraction left the
+driver's substrate with no tie inside the cell and the N = 2, 4 and 8 columns failed LVS (N = 1
+passed: there the driver abuts the end-cap's VDD strip, not its VSS strip). The strips are one contact
 row (0.30 um) tall, below the 0.78 um the kit's ntap1/ptap1 PCells take as their least w and l
 (`ntap1_minLW`, `ptap1_minLW` in `libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json`);
 the kit's DRC and LVS decks do not check that size. Kit DRC (`run_drc.py --no_density`): 0 on the
