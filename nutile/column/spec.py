@@ -121,7 +121,7 @@ CLK_LOAD = SLICES_PER_COLUMN * (CLK_PIN_C + CLK_WIRE_SLICE) + CLK_WIRE_HEAD
 # CLK 10-90 % rise and fall into CLK_LOAD at a 1.25 GHz clock, tt and ss: the pulse window opens
 # when CLK is high enough for MN2 to pass it. The clock entry alone (before nutile_clkdrv_20)
 # gave 310 / 255 ps at tt after extraction and no full swing at ss; with the driver, into the
-# 322 fF of 31 fF pins, 149.0 / 124.2 ps (tt) and 228.8 / 205.3 ps (ss) (reports/cml.md,
+# 330 fF of 32 fF pins, 151.8 / 126.0 ps (tt) and 232.9 / 209.4 ps (ss) (reports/cml.md,
 # post-extraction; the schematic's ss rise is 255.0 ps: the limit is judged after extraction)
 CLK_EDGE_MAX = 250e-12
 

@@ -162,14 +162,13 @@ stage on that order is OPTIMAL, reports/rings.md).
 ## Cells and their status
 
 Figures quoted here come from the reports named beside them; each report's provenance block
-names the command and the commit of the run that made it (reports/cells.md, block.md, cgcpeff.md,
-cml.md, column.md, float.md at 5150bad; seu.md at the commit its block names: `make report`, `make block`, ...).
+names the command and the commit of the run that made it (`make report`, `make block`, ...).
 
 | cell | status |
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
-| nutile_cgcpeff_1 (32 devices, 68 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss (docs/cgcpeff.md); every node driven in every static state at tt/ss/ff, Z held by MZS in sleep (reports/float.md); LEF and Liberty (typ/slow/fast, leakage per state incl. sleep) in `views/`; highest clock rate after extraction 1.80 GHz tt, 1.10 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md); clean under the platform's rail via stacks at every site (`make railvia`, docs/cgcpeff.md) |
-| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer; `rppd` resistors (solver-placed in a resistor band) in the driver's loads (`nutile_cmos2cml_1`) and the bias cell's feedback (`nutile_cml_bias`); the data converter and the clock entry are two stages, an input nMOS pair on `rppd` loads (placed beside the pMOS) and an nMOS pair on a pMOS mirror into one node, then two inverters (docs/slice-spec.md, "Converters": their stated swing, gain, tail, common-mode range and duty, and a table beside the mirror-loaded converter they replaced, reports/converters.md); `nutile_clkdrv_20` is two inverters with a Verilog model, matched against it on its extraction at tt and ss: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.25 Gb/s tt, 1 Gb/s ss (with the kit's flop instead: 2 Gb/s tt, 1.5 Gb/s ss; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md; the widest leaf is now the clock entry, 88 sites) |
+| nutile_cgcpeff_1 (32 devices, 70 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss, 162.8 ps before the function check's sample at ss (`python -m nutile.bench.ff_margin`, docs/cgcpeff.md); every node driven in every static state at tt/ss/ff, Z held by MZS in sleep (reports/float.md); LEF and Liberty (typ/slow/fast, leakage per state incl. sleep) in `views/`; extracted CLK->Q 304 / 317 ps tt, 540 / 524 ps ss, highest clock rate 1.69 GHz tt, 1.08 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md); clean under the platform's rail via stacks at every site (`make railvia`, docs/cgcpeff.md); built with guard rings beside it (94 sites, `make rings`): not the product, see "Guard rings" |
+| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer; `rppd` resistors (solver-placed in a resistor band) in the driver's loads (`nutile_cmos2cml_1`) and the bias cell's feedback (`nutile_cml_bias`); the data converter and the clock entry are two stages, an input nMOS pair on `rppd` loads (placed beside the pMOS) and an nMOS pair on a pMOS mirror into one node, then two inverters (docs/slice-spec.md, "Converters": their stated swing, gain, tail, common-mode range and duty, and a table beside the mirror-loaded converter they replaced, reports/converters.md); `nutile_clkdrv_20` is two inverters with a Verilog model, matched against it on its extraction at tt and ss: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.5 Gb/s tt, 1 Gb/s ss (with the kit's flop instead: 2 Gb/s tt, 1.5 Gb/s ss; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md; the widest leaf is now the clock entry, 88 sites) |
 | nutile_endcap | one slice wide: tap strips drawn as the kit's ntap1 (VDD strip) and ptap1 (VSS strip), a tie-high/tie-low pair and a MOS decap whose gates hang on the ties: DRC 0, LVS PASS (a decap gate moved onto the rail is caught; the kit's deck keeps the ntap1, whose well carries the pMOS bulks, and drops the ptap1, measured in docs/slice-spec.md, "Taps and latch-up"); decap and leakage at tt and ss in the spec (reports/cml.md, docs/slice-spec.md) |
 
 The column: `make column N=4` (the default job; any N in 1..64) tiles converter / CGCPEFF / driver

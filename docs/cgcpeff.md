@@ -299,8 +299,9 @@ its fall (43 to 49 fJ less than before, the falling edge's energy, which is CLK'
 state after the capture); in the two capturing states CLK's rise_power is 0. The D hold rise
 (a 0 captured, D rising after the edge) is the longer one at typ: 0.405 ns with Q = 1 stored, where
 the old Liberty gave 0.152 ns for it (the fall's run with Q = 0). spec.CLK_PIN_C follows the
-Liberty: 31 fF (was 24 fF, measured in one state before MZS); the column's CLK load is 322 fF and
-the clock driver's extracted edges 149 / 124 ps (tt), 231 / 201 ps (ss) (reports/cml.md).
+Liberty: 31 fF then (was 24 fF, measured in one state before MZS; 32 fF since MN2 is 3.52u, "Guard
+rings" below); the column's CLK load was 322 fF and the clock driver's extracted edges 149 / 124
+ps (tt), 231 / 201 ps (ss) (reports/cml.md then; into 330 fF now 151.8 / 126.0 and 232.9 / 209.4 ps).
 
 At the middle slew (0.3294 ns, a 549 ps ramp) the pulse width is the ramp itself: a pulse shorter
 than its ramp never reaches the rail and is not characterised (the kit's flip-flop states its

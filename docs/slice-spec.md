@@ -128,7 +128,7 @@ bias, so a ratio is only a count of equal devices.
 | swing | 300 mV single-ended peak-to-peak (600 mV differential p-p), accepted 240 .. 360 mV at tt and ss | `SWING`, `SWING_RANGE` |
 | output common mode | VDD - SWING/2 (1.05 V at tt) | `CML_VCM_DROP` |
 | CML output load | 50 fF per output: on-chip wire plus the next stage's input; no 100-ohm termination (off-chip drivers are outside the column) | `CML_LOAD` |
-| CLK load of `nutile_clkdrv_20` | 8 x (31 fF flip-flop CLK pin + 8.1 fF wiring per slice) + 9.2 fF wiring in the head rows = 322 fF; the pin is the largest charge drawn per CLK edge over every state by the Magic-extracted flip-flop, the Liberty's CLK capacitance (typ 31.25 fF, a rising edge that captures a 0; slow 30.81 fF; the falling edge 24.3 / 23.7 fF: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_WIRE_HEAD`, `CLK_LOAD` |
+| CLK load of `nutile_clkdrv_20` | 8 x (32 fF flip-flop CLK pin + 8.1 fF wiring per slice) + 9.2 fF wiring in the head rows = 330 fF; the pin is the largest charge drawn per CLK edge over every state by the Magic-extracted flip-flop, the Liberty's CLK capacitance (typ 32.16 fF, slow 31.70 fF since MN2 is 3.52u; 31.25 / 30.81 fF before; the falling edge 26.2 fF typ: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_WIRE_HEAD`, `CLK_LOAD` |
 | bench input edges | 50 ps (0-100 %) | `INPUT_EDGE` |
 | target rate | 2.5 Gb/s (the CML cells' edge benches run at it); searched rates `RATES` | `TARGET_RATE` |
 | claimed slice rate | 1.25 Gb/s tt, 1 Gb/s ss: the post-extraction chain with the slice's own flip-flop (reports/cml.md); the flip-flop limits it | `SLICE_RATE` |
@@ -315,11 +315,12 @@ stage) measured 11.9 / 36.9 / 69.6 fF, 8.2 fF per slice; there the N = 8 column 
 at the claimed rates but its eye was 0.02 UI at tt and 0.38 UI at ss, because the CGCPEFF's pulse
 window opens only when CLK is high enough for MN2 to pass it, and a slow CLK edge shortens it. The
 clock-entry slice therefore has a second row, `nutile_clkdrv_20` (drive 20), which takes CLKE
-from the clock entry and drives CLK: into `CLK_LOAD` (322 fF since `CLK_PIN_C` is the flip-flop's
-largest CLK charge over its states, 31 fF) its edges are 10-90 % 149.0 / 124.2 ps (tt) and
-228.8 / 205.3 ps (ss) after extraction (reports/cml.md, `make cml-report` at 441d4b6;
-`CLK_EDGE_MAX` = 250 ps, a CI test on the extraction). On the schematic the ss rise is 255.0 ps,
-past 250 ps; the limit is judged after extraction only. With the 266 fF of 24 fF pins they were
+from the clock entry and drives CLK: into `CLK_LOAD` (330 fF since `CLK_PIN_C` is the flip-flop's
+largest CLK charge over its states, 32 fF) its edges are 10-90 % 151.8 / 126.0 ps (tt) and
+232.9 / 209.4 ps (ss) after extraction (reports/cml.md, `make cml-report`, its provenance names
+the commit; `CLK_EDGE_MAX` = 250 ps, a CI test on the extraction). The schematic's ss rise is past
+250 ps (255.0 ps into the 322 fF of 31 fF pins); the limit is judged after extraction only. Into
+322 fF they were 149.0 / 124.2 ps (tt) and 228.8 / 205.3 ps (ss); with the 266 fF of 24 fF pins
 129.1 / 111.1 ps (tt) and 200.1 / 178.1 ps (ss).
 
 The N = 8 column, extracted, at the slice's claimed rates (reports/column.md, `make column-report`,
