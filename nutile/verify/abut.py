@@ -38,8 +38,9 @@ def row_trans(r: int, x: int, w: int, mirror_y: bool) -> db.Trans:
     return db.Trans(db.Trans.R180, x + w, (r + 1) * h) if mirror_y else db.Trans(db.Trans.M0, x, (r + 1) * h)
 
 
-def build_array(cell_gds: dict[str, Path], out: Path, name="nutile_abut") -> Path:
-    t = row()
+def _layout_with(cell_gds: dict[str, Path], kit_cells, name: str):
+    """A new layout with a top cell `name` and copies of the given cells (each read from its GDS)
+    and of the kit's cells `kit_cells` (read from the kit's GDS): (layout, top, {name: cell})."""
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
@@ -47,13 +48,20 @@ def build_array(cell_gds: dict[str, Path], out: Path, name="nutile_abut") -> Pat
     for c, p in sorted(cell_gds.items()):
         src = db.Layout()
         src.read(str(p))
+        if src.cell(c) is None:
+            raise ValueError(f"{p}: no cell {c}")
         cells[c] = ly.create_cell(c)
         cells[c].copy_tree(src.cell(c))
     kit = db.Layout()
     kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
-    for k in KIT_NEIGHBOURS:
+    for k in kit_cells:
         cells[k] = ly.create_cell(k)
         cells[k].copy_tree(kit.cell(k))
+    return ly, top, cells
+
+
+def build_array(cell_gds: dict[str, Path], out: Path, name="nutile_abut") -> Path:
+    ly, top, cells = _layout_with(cell_gds, KIT_NEIGHBOURS, name)
     names = sorted(cell_gds)
     seq = [names[i] for i in pair_walk(len(names))]
     kit_rows = []
@@ -85,20 +93,7 @@ def build_kit_rows(cell: str, gds: Path, out: Path, kit_row=KIT_ROW, name="nutil
     kit row's) / kit cells (on its VSS rail) / the cell mirrored (MY) / kit cells. Wells merge
     across a shared VDD rail, so this is where a cell's well edge meets the kit's (the kit deck
     generates nBuLay under NWell wider than 3 um and checks it: NBL.a, NBL.b)."""
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
-    src = db.Layout()
-    src.read(str(gds))
-    if src.cell(cell) is None:
-        raise ValueError(f"{gds}: no cell {cell}")
-    cells = {cell: ly.create_cell(cell)}
-    cells[cell].copy_tree(src.cell(cell))
-    kit = db.Layout()
-    kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
-    for k in kit_row:
-        cells[k] = ly.create_cell(k)
-        cells[k].copy_tree(kit.cell(k))
+    ly, top, cells = _layout_with({cell: gds}, kit_row, name)
     width = lambda c: cells[c].bbox_per_layer(ly.layer(189, 4)).width() or cells[c].bbox().width()
     kit_seq, x, i = [], 0, 0
     while x < width(cell):
