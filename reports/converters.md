@@ -4,15 +4,15 @@ Both laid out by the CML cells' engine (nutile.cells.cml_cells), extracted by Ma
 
 | converter | corner | sites | tail current [uA] | supply current, 2.5 Gb/s [uA] | delay [ps] | DCD [ps] | duty [%] | highest chain rate |
 |---|---|---|---|---|---|---|---|---|
-| resistor-loaded (nutile_cml2cmos_1) | tt | 80 | 229 | 258 | 254.0 | 28.5 | 53.6 | 1.25 Gb/s |
-| resistor-loaded (nutile_cml2cmos_1) | ss | 80 | 204 | 226 | 332.6 | 16.7 | 47.9 | 1 Gb/s |
-| mirror-loaded (cmp_cml2cmos_mirror) | tt | 62 | 183 | 215 | 198.9 | 2.3 | 50.3 | 1.25 Gb/s |
-| mirror-loaded (cmp_cml2cmos_mirror) | ss | 62 | 163 | 185 | 273.7 | 50.6 | 43.7 | 1 Gb/s |
+| resistor-loaded (nutile_cml2cmos_1) | tt | 80 | 229 | 263 | 261.4 | 30.3 | 53.8 | 1.5 Gb/s |
+| resistor-loaded (nutile_cml2cmos_1) | ss | 80 | 204 | 230 | 344.2 | 13.6 | 48.3 | 1 Gb/s |
+| mirror-loaded (cmp_cml2cmos_mirror) | tt | 62 | 183 | 221 | 206.7 | 4.0 | 50.5 | 1.5 Gb/s |
+| mirror-loaded (cmp_cml2cmos_mirror) | ss | 62 | 163 | 190 | 285.9 | 48.6 | 43.9 | 1 Gb/s |
 
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make converter-report` at commit 38cec06a59b3, Python 3.11.
-sources and inputs: sha256 b5bd9919a314ad775dbdd7ea406ff51c37ef834932a2d693377c90b428026ea3 over 393 files
+Made by `make converter-report` at commit 2a7dcefcc84c, Python 3.11.
+sources and inputs: sha256 6df266aaa629845551de5135722c30ff735010211dc34b0ecf2841154535fae7 over 393 files
 (`python -m nutile.provenance reports/converters.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

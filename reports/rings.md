@@ -53,7 +53,7 @@ Violations between kit rows, each with the placed cells it lies in (row from the
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make rings` at commit 386ab8330a9e, Python 3.11.
-sources and inputs: sha256 d07d783f7e1a15f4485b21f63daedcec37826bb74ff368fa3550c5db057d9813 over 403 files
+Made by `make rings` at commit 2a7dcefcc84c, Python 3.11.
+sources and inputs: sha256 02b672bcfdb4dabb7ea56c705570ebee0a25ef43494a77383eb3771c26e93cad over 403 files
 (`python -m nutile.provenance reports/rings.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
