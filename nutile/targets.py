@@ -555,8 +555,33 @@ def rings_signed_off(root: Path) -> tuple[bool, str]:
                       "`make cells` builds it without rings (reports/cells.md, Guard rings)"))
 
 
+def _guard():
+    from nutile.tech.guard import guard
+    return guard()
+
+
+def ring_well_edge(root: Path = ROOT) -> list[Row]:
+    """The guard-ring template's raised well edge (over a p ring) against the highest one that
+    keeps the kit's generated nBuLay whole beside kit cells and beside a copy of the cell
+    (nutile.verify.nbl.well_bound): a row while it is above. The bound cannot be judged without
+    the kit's cell library and deck (TargetError)."""
+    from nutile.pdk import PdkError
+    from nutile.verify import nbl
+    try:
+        bound = nbl.well_bound()
+    except (ValueError, OSError, PdkError) as e:
+        raise TargetError(f"the well-edge bound cannot be judged: {e}") from None
+    got = _guard().well_y["p"]
+    if got <= bound:
+        return []
+    return [Row("figure", "guard ring: the p ring's raised NWell edge (nutile.tech.guard)",
+                f"at most {bound / 1000:.3f} um above VSS (nutile.verify.nbl: the generated nBuLay whole beside "
+                f"kit cells and another ringed cell)", f"{got / 1000:.3f} um above VSS", "pytest tests/test_nbl.py",
+                "README (Guard rings); docs/cgcpeff.md (Guard rings)")]
+
+
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
-                                              input_slew_tables, converter_figures, solver_gaps, guard_rings,
+                                              input_slew_tables, converter_figures, solver_gaps, guard_rings, ring_well_edge,
                                              qcrit_ratio, char_time, in_progress, static_states,
                                              unmeasured_ff_figures]
 

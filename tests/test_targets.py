@@ -568,10 +568,14 @@ def test_a_miss_added_is_listed(tmp_path):
 # ---- figures reports/cgcpeff.md could not measure --------------------------------------------
 
 def test_unmeasured_flip_flop_figure_is_a_row():
+    """The rows hold as many FAILED cells as the committed report, each under its column's
+    netlist (the hold at tt: klayout-pex's)."""
+    text = (T.ROOT / T.CGCPEFF_REPORT).read_text()
+    failed = len(re.findall(r"\bFAILED\b", text))
     rows = T.unmeasured_ff_figures()
+    assert sum(r.measured.count("FAILED") for r in rows) == failed > 0, [r.measured for r in rows]
     hold = [r for r in rows if r.name == f"{T.FF} hold rise / fall (ps), tt: measured"]
-    assert len(hold) == 1, [r.name for r in rows]
-    assert hold[0].measured.count("FAILED") == 2 and "Magic" in hold[0].measured and "klayout-pex" in hold[0].measured
+    assert len(hold) == 1 and "klayout-pex" in hold[0].measured, [r.name for r in rows]
 
 
 def test_unmeasured_figure_measured_leaves_the_list(tmp_path):
