@@ -23,12 +23,12 @@ def cells_dir():
 
 
 @pytest.fixture(scope="session")
-def ringed_dir():
-    """The flip-flop rebuilt from source with guard rings into build/test/rings (as `make rings`)."""
-    from nutile.cells.library import build
-    d = BUILD / "rings"
-    build("nutile_cgcpeff_1", d, rings=True)
-    return d
+def ringed_dir(cells_dir):
+    """The flip-flop with guard rings: as `make cells` builds it (nutile.cells.library.RING_PAIRS)."""
+    import json
+    assert json.loads((cells_dir / "nutile_cgcpeff_1.json").read_text()).get("guard_rings"), \
+        "make cells built nutile_cgcpeff_1 without guard rings"
+    return cells_dir
 
 
 @pytest.fixture(scope="session")

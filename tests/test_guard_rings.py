@@ -60,19 +60,65 @@ def _bar(rec):
 
 def test_template_follows_the_rules():
     """Bars and ties as wide as the tap strip; each bar clears the gate pads beside it by Gat.d
-    and the moved well edge by NW.f / NW.e; the other row's fingers keep NW.c / NW.d."""
+    and the moved well edge by NW.f / NW.e; every finger within its cap clears its gate contact
+    by Cnt.e, the other row's fingers keep NW.c / NW.d from the moved well edge; the raised well
+    edge stays within nutile.verify.nbl's bound."""
+    from nutile.verify.nbl import well_bound
     t, g = row(), guard()
     assert g.tie_w == t.tap_h >= nm(R.Act_a)
+    assert all(nm(R.Act_a) <= hi - lo <= g.tie_w for lo, hi in g.bar.values())
     pe = nm(R.Cnt_a) // 2 + nm(R.Cnt_d)
+    clear = nm(R.Cnt_a) // 2 + nm(R.Cnt_e)
     p_lo, p_hi = g.bar["p"]
-    assert p_lo - (t.track_y(g.gate_track["p", "n"]) + pe) >= nm(R.Gat_d)
-    assert (t.track_y(g.gate_track["p", "p"]) - pe) - p_hi >= nm(R.Gat_d)
+    assert p_lo - (g.gate_y["p", "n"] + pe) >= nm(R.Gat_d)
+    assert (g.gate_y["p", "p"] - pe) - p_hi >= nm(R.Gat_d)
     assert g.well_y["p"] - p_hi >= nm(R.NW_f)
-    assert (t.p_top - g.other_cap) - g.well_y["p"] >= nm(R.NW_c)
+    assert g.well_y["p"] <= g.well_max == well_bound()
+    assert g.gate_y["p", "n"] - clear >= t.n_bot + g.cap["p", "n"]
+    assert (t.p_top - g.cap["p", "p"]) - max(g.well_y["p"] + nm(R.NW_c), g.gate_y["p", "p"] + clear) >= 0
     n_lo, n_hi = g.bar["n"]
-    assert (t.track_y(g.gate_track["n", "p"]) - pe) - n_hi >= nm(R.Gat_d)
+    assert (g.gate_y["n", "p"] - pe) - n_hi >= nm(R.Gat_d)
+    assert n_lo - (g.gate_y["n", "n"] + pe) >= nm(R.Gat_d)
     assert n_lo - g.well_y["n"] >= nm(R.NW_e)
-    assert g.well_y["n"] - (t.n_bot + g.other_cap) >= nm(R.NW_d)
+    assert t.p_top - g.cap["n", "p"] >= g.gate_y["n", "p"] + clear
+    assert min(g.well_y["n"] - nm(R.NW_d), g.gate_y["n", "n"] - clear) >= t.n_bot + g.cap["n", "n"]
+
+
+def test_ring_pads_cover_their_contact_and_keep_m1_space():
+    """Each pad option of a ringed column's gate contacts covers two tracks and the contact, and
+    its Metal1 keeps M1.b from every track it does not cover: on the off-grid nMOS contact of a
+    p ring too."""
+    from nutile.solve.terminals import ring_pads
+    t, g = row(), guard()
+
+    class F:
+        def __init__(self, w):
+            self.w, self.g = w, "A"
+
+    class D:
+        def __init__(self, w):
+            self.finger = F(w)
+
+    class Col:
+        x = 1
+
+    cap = max(t.m1_w // 2, nm(R.Cnt_a) // 2 + nm(R.M1_c1))
+    for kind in ("p", "n"):
+        Col.n, Col.p = D(g.cap[kind, "n"]), D(g.cap[kind, "p"])
+        for r, net, opts, y in ring_pads(Col, kind):
+            assert opts and y == g.gate_y[kind, r]
+            for a, b in opts:
+                lo = min(t.track_y(a) - t.m1_w // 2, y - cap)
+                hi = max(t.track_y(b) + t.m1_w // 2, y + cap)
+                assert b == a + 1 and lo <= y <= hi
+                for j in t.tracks:
+                    if j not in (a, b):
+                        assert (t.track_y(j) + t.m1_w // 2 + nm(R.M1_b) <= lo
+                                or t.track_y(j) - t.m1_w // 2 - nm(R.M1_b) >= hi), (kind, r, (a, b), j)
+    # the p ring's ringed nMOS cap is its contact's: one finger 10 nm wider does not clear it
+    Col.n, Col.p = D(g.cap["p", "n"] + 10), D(g.cap["p", "p"])
+    with pytest.raises(ValueError):
+        ring_pads(Col, "p")
 
 
 # ---- the flip-flop as built ----------------------------------------------------------------
@@ -105,7 +151,8 @@ def test_ring_one_grid_narrower_than_claimed_fails(ringed_dir, tmp_path):
     cut = (db.Box(bar.left - 1, bar.top - GRID, bar.right + 1, bar.top + 1) if kind == "p"
            else db.Box(bar.left - 1, bar.bottom - 1, bar.right + 1, bar.bottom + GRID))
     got = ring_signoff(_damaged(ringed_dir, tmp_path, cut), CELL, rec)
-    want = f"ring width {guard().tie_w - GRID} nm measured, {guard().tie_w} nm claimed"
+    w = min(guard().tie_w, bar.height())
+    want = f"ring width {w - GRID} nm measured, {w} nm claimed"
     assert not got["ok"] and any(want in p for p in got["problems"]), got["problems"]
 
 
@@ -113,7 +160,8 @@ def test_ring_claimed_around_a_diffusion_it_does_not_enclose_fails(ringed_dir):
     rec = copy.deepcopy(_rec(ringed_dir))
     claimed = {(c["net"], c["kind"]) for c in rec["guard_ring_claims"]}
     net = next(n for n in ("Z", "CK0", "CKB", "Q", "QN") if (n, "p") not in claimed)
-    rec["guard_ring_claims"].append({"net": net, "kind": "p", "width_nm": guard().tie_w, "gap_nm": 330})
+    lo, hi = guard().bar["p"]
+    rec["guard_ring_claims"].append({"net": net, "kind": "p", "width_nm": min(guard().tie_w, hi - lo), "gap_nm": 330})
     got = ring_signoff(ringed_dir / f"{CELL}.gds", CELL, rec)
     assert not got["ok"] and any(f"{net}: no closed p ring" in p for p in got["problems"]), got["problems"]
 
@@ -170,16 +218,43 @@ def test_latch_ring_passes_drc_and_measures_as_claimed(tmp_path, monkeypatch, ro
 
 # ---- between rows of kit cells: the rings' moved well edge and the kit's generated nBuLay ----
 
-def test_ringed_flipflop_between_kit_rows_breaks_nbl_and_the_product_does_not(ringed_dir, cells_dir, tmp_path):
-    """The kit deck generates nBuLay under NWell wider than 3 um (two rows' wells merged across a
-    shared VDD rail) and checks it (NBL.a, NBL.b). The rings move the flip-flop's well edge, so
-    between rows of kit cells (nutile.verify.abut.build_kit_rows) the ringed cell breaks those
-    rules (the reason `make cells` builds it without rings, reports/rings.md), and the cell as
-    `make cells` builds it, with a straight well edge, is clean there."""
+def test_ringed_flipflop_between_kit_rows_is_clean(ringed_dir, tmp_path):
+    """The kit deck generates nBuLay from NWell (two rows' wells merged across a shared VDD rail)
+    and checks it (NBL.a, NBL.b). The p ring's raised well edge stays within nutile.verify.nbl's
+    bound, so the flip-flop as `make cells` builds it, with its rings, is clean between rows of
+    kit cells (nutile.verify.abut.build_kit_rows: beside sg13g2_dfrbpq_1, the kit's highest well
+    edge). The bound itself is tested under the kit's DRC in tests/test_nbl.py."""
     from nutile.verify.abut import build_kit_rows
-    got = {}
-    for name, d in (("ringed", ringed_dir), ("product", cells_dir)):
-        g = build_kit_rows(CELL, d / f"{CELL}.gds", tmp_path / name / "kit_rows.gds")
-        got[name] = run_drc(g, tmp_path / name / "drc")
-    assert got["product"].clean, got["product"].errors
-    assert not got["ringed"].clean and set(got["ringed"].errors) <= {"NBL.a", "NBL.b"}, got["ringed"].errors
+    g = build_kit_rows(CELL, ringed_dir / f"{CELL}.gds", tmp_path / "kit_rows.gds")
+    got = run_drc(g, tmp_path / "drc")
+    assert got.clean, got.errors
+
+
+def test_p_ring_well_edge_past_the_kit_cut_breaks_nbl_between_kit_rows(ringed_dir, tmp_path):
+    """A copy of the flip-flop whose NWell over every p ring is cut back one grid past where the
+    merged well beside the kit's highest well edge is cut by the deck's generation
+    (2 x row height - kit_well_floor - 2 x the deck's shrink + one grid): between rows of kit
+    cells the kit's DRC flags NBL.b, and the copy alone is clean (only the neighbour shows it)."""
+    from nutile.verify.abut import build_kit_rows
+    from nutile.verify.nbl import gen_shrink, kit_well_floor
+    t, g = row(), guard()
+    edge = 2 * t.height - kit_well_floor() - 2 * gen_shrink() + GRID
+    assert edge > g.well_y["p"]
+    rec = _rec(ringed_dir)
+    ly = db.Layout()
+    ly.read(str(ringed_dir / f"{CELL}.gds"))
+    top = ly.cell(CELL)
+    li = ly.layer(*layer("NWell"))
+    well = db.Region(top.shapes(li))
+    for r in rec["guard_rings"]:
+        if r["kind"] == "p":
+            a, b = round(r["left_um"] * 1000), round(r["right_um"] * 1000)
+            well -= db.Region(db.Box(a - g.well_reach, t.well_y, b + g.well_reach, edge))
+    top.shapes(li).clear()
+    top.shapes(li).insert(well.merged())
+    copy_gds = tmp_path / "copy" / f"{CELL}.gds"
+    copy_gds.parent.mkdir()
+    write_gds(ly, copy_gds)
+    assert run_drc(copy_gds, tmp_path / "drc_cell").clean
+    got = run_drc(build_kit_rows(CELL, copy_gds, tmp_path / "kit_rows.gds"), tmp_path / "drc")
+    assert set(got.errors) == {"NBL.b"}, got.errors

@@ -100,7 +100,7 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
           route_limit=120.0, max_sites: int | None = None, placer: str = "columns",
           layers: int | None = None, improve_limit: float | None = None,
           maze_from: int | None = None, matched: tuple = (), kit_ties: bool = False,
-          rings: bool = False) -> dict:
+          rings: bool | None = None) -> dict:
     """Build `cell` into outdir/<cell>.gds and outdir/<cell>.json; returns the JSON record.
     Nothing is written unless every stage succeeds.
     placer: "columns" (place.py, the row cells), "blocks" (solve.blockplace: device blocks per row
@@ -110,10 +110,11 @@ def build(cell: str, outdir: Path, netlist_text: str | None = None, place_limit=
     kit_ties: the tap strips drawn as the kit's ntap1 and ptap1 (nutile.draw.ties), the schematic's
     ties checked against them; without it a schematic tie is refused;
     rings: guard rings around the cell's sensitive pairs (RING_PAIRS; solve.place's ring stage),
-    claimed in the record (nutile.cells.rings). `make cells` builds without them: beside kit
-    cells the rings' moved well edge breaks the kit deck's generated nBuLay rules (NBL.a, NBL.b;
-    reports/rings.md, `make rings`)."""
+    claimed in the record (nutile.cells.rings); None (the default): with rings for every cell of
+    RING_PAIRS, as `make cells` builds them; False: without (reports/rings.md's ring-less width)."""
     t0 = time.time()
+    if rings is None:
+        rings = cell in RING_PAIRS
     sub = parse(netlist_text if netlist_text is not None else netlists.load(cell), cell)
     pairs = STORAGE_PAIRS.get(cell, [])
     if placer == "blocks":

@@ -55,7 +55,7 @@ def ring_record(pl, pairs: dict) -> dict:
         for net, bs in sorted(pieces.items()):
             if net in SUPPLIES or not mine or any(_home(b, mine) is None for b in bs):
                 continue
-            claims.append({"net": net, "kind": kind, "width_nm": min(g.tie_w, t.tap_h),
+            claims.append({"net": net, "kind": kind, "width_nm": min(g.tie_w, t.tap_h, g.bar[kind][1] - g.bar[kind][0]),
                            "gap_nm": min(box_distance(b, c) for b in bs for c in tie)})
         for a, b in pairs.get(RINGED_ROW[kind], []):
             sa = {_home(x, mine) for x in pieces.get(a, [])}      # None: outside every ring

@@ -16,8 +16,10 @@ Guard rings (optional, `rings`) are a second stage on the first stage's answer: 
 flips are kept, and the model chooses which gate columns' fingers a ring of each kind encloses (nutile.tech.guard: a p ring around nMOS, an n ring around pMOS). A run of
 ringed columns is one ring; where the path enters or leaves a ring a tie column stands in a
 slot of guard().slot_cols grid columns (a break, widened), at the cell's edge guard().edge_cols
-more columns. A column is ringed in one row at most, and only if its other row's finger fits
-guard().other_cap. `seg[kind][i]`, the number of that kind's tie columns left of column i, tells
+more columns. A column is ringed in one row at most, and only if both its fingers fit the
+ring's caps (guard().cap: the ringed row's gate contact lies below the bar, the other row's
+beyond it); a device on a sensitive net is folded to its ring's cap, so that it can be ringed.
+`seg[kind][i]`, the number of that kind's tie columns left of column i, tells
 whether a ring stands between two diffusions of a row: a pair is separated when every piece of
 one net and every piece of the other lie in different rings, or one inside a ring and the other
 outside it (two pieces outside every ring are not, whatever stands between them), which is what
@@ -113,15 +115,16 @@ class Ring:
     gates: tuple                   # grid columns of the gates it encloses
 
 
-def _folds_needed(m: Mos) -> int:
+def _folds_needed(m: Mos, wmax: int | None = None) -> int:
     t = row()
-    return max(1, math.ceil(m.w / (t.max_n_w if m.kind == "n" else t.max_p_w)))
+    return max(1, math.ceil(m.w / (wmax or (t.max_n_w if m.kind == "n" else t.max_p_w))))
 
 
-def fold(m: Mos, nf: int) -> list[Finger]:
-    """Split `m` into `nf` fingers of (nearly) equal width that sum to the schematic width."""
+def fold(m: Mos, nf: int, wmax: int | None = None) -> list[Finger]:
+    """Split `m` into `nf` fingers of (nearly) equal width that sum to the schematic width, each
+    at most `wmax` (the row's widest finger unless given)."""
     t = row()
-    wmax = t.max_n_w if m.kind == "n" else t.max_p_w
+    wmax = wmax or (t.max_n_w if m.kind == "n" else t.max_p_w)
     base = m.w // nf // 10 * 10
     widths = [base] * nf
     widths[-1] += m.w - base * nf          # fingers sum to the schematic width exactly
@@ -139,7 +142,7 @@ def pair_columns(fingers: list[Finger], first: set[str] = frozenset(),
     """(n, p) gate columns: fingers on the same gate net and length are stacked, the rest stand alone.
     The pairing is a deterministic greedy match (sorted by gate net, then name). nMOS fingers
     named in `first` choose their mates first, a pMOS finger no wider than `cap` if there is one
-    (a column a p ring may enclose: nutile.tech.guard's other_cap); the columns come out in the
+    (a column a p ring may enclose: nutile.tech.guard's cap["p", "p"]); the columns come out in the
     same order either way."""
     ns = sorted((f for f in fingers if f.kind == "n"), key=lambda f: (f.g, f.l, f.name))
     ps = sorted((f for f in fingers if f.kind == "p"), key=lambda f: (f.g, f.l, f.name))
@@ -181,17 +184,26 @@ def place(sub: Subckt, time_limit: float = 30.0, pairs: list[tuple[str, str]] = 
     t0 = time.time()
     if not sub.mos:
         raise NetlistError(f"{sub.name}: no transistors to place")
-    # devices on one gate net get the same finger count, so their fingers pair into columns
+    # with rings, a device on a sensitive net folds to the widest finger its ring allows
+    # (nutile.tech.guard: cap[kind, ringed row]), so that a ring can enclose it
+    sens = {r: {x for a, b in rings.pairs.get(r, ()) for x in (a, b)} for r in ("n", "p")} if rings else {}
+
+    def wmax(m: Mos) -> int | None:
+        if rings and {m.d, m.s} & sens[m.kind]:
+            return guard().cap[{"n": "p", "p": "n"}[m.kind], m.kind]
+        return None
+    # devices on one gate net get the same finger count, so their fingers pair into columns (a
+    # device folded further for its ring does not fold the others)
     need = {}
     for m in sub.mos:
         need[m.g, m.l] = max(need.get((m.g, m.l), 1), _folds_needed(m))
     # ... but never narrower than a contact allows
     fingers = [f for m in sub.mos
-               for f in fold(m, max(_folds_needed(m), min(need[m.g, m.l], m.w // min_width_nm())))]
+               for f in fold(m, max(_folds_needed(m, wmax(m)), min(need[m.g, m.l], m.w // min_width_nm())),
+                             wmax(m))]
     if rings:                          # nMOS fingers on a sensitive net pair with small pMOS first
-        sens = {x for a, b in rings.pairs.get("n", ()) for x in (a, b)}
-        cols = pair_columns(fingers, {f.name for f in fingers if f.kind == "n" and {f.d, f.s} & sens},
-                            guard().other_cap)
+        cols = pair_columns(fingers, {f.name for f in fingers if f.kind == "n" and {f.d, f.s} & sens["n"]},
+                            guard().cap["p", "p"])
     else:
         cols = pair_columns(fingers)
     K = len(cols)
@@ -337,9 +349,8 @@ class _RingModel:
         self.md, self.cols, self.arc, self.K = md, cols, arc, K
         self.rg = {k: [md.NewBoolVar(f"ring{k}[{i}]") for i in range(K)] for k in KINDS}
         for i, (fn, fp) in enumerate(cols):
-            other = {"p": fp, "n": fn}           # the row a ring of this kind does not enclose
             for k in KINDS:
-                if other[k] is not None and other[k].w > g.other_cap:
+                if any(f is not None and f.w > g.cap[k, r] for r, f in (("n", fn), ("p", fp))):
                     md.Add(self.rg[k][i] == 0)
             md.AddBoolOr([self.rg["p"][i].Not(), self.rg["n"][i].Not()])
         self.tie, self.slot = {k: {} for k in KINDS}, {}

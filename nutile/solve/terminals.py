@@ -220,22 +220,34 @@ def ring_columns(pl: Placement) -> dict[int, str]:
 
 def ring_pads(g, kind: str) -> list[tuple[str, str, list[list[int]], int]]:
     """The two gate contacts of a column inside a `kind` ring (nutile.tech.guard): per row with a
-    finger, (row, gate net, pad options [tracks], contact y nm). The contact sits on the guard
-    template's track for that row, each pad reaches one track up or down from it; the ringed
-    row's fingers clear their contact by Cnt.e at any width, the other row's only up to
-    guard().other_cap, which the placement keeps to."""
+    finger, (row, gate net, pad options [tracks], contact y nm). The contact sits where the guard
+    template puts it (guard().gate_y, on a track or, for the ringed nMOS of a p ring, between two);
+    a pad covers two neighbouring tracks and the contact, and is an option only when its Metal1,
+    stretched to the contact, keeps M1.b from the tracks it does not cover. The ringed and the
+    other row's fingers clear their contacts by Cnt.e up to guard().cap, which the placement
+    keeps to."""
     from nutile.tech.guard import guard
     t, gd = row(), guard()
     clear = nm(R.Cnt_a) // 2 + nm(R.Cnt_e)
+    cap = max(t.m1_w // 2, nm(R.Cnt_a) // 2 + nm(R.M1_c1))   # Metal1 around the contact (draw.rowcell)
+    tracks = list(t.tracks)
     out = []
     for r, dev in (("n", g.n), ("p", g.p)):
         if dev is None:
             continue
-        k = gd.gate_track[kind, r]
-        y = t.track_y(k)
+        y = gd.gate_y[kind, r]
         lo, hi = (t.n_bot, t.n_bot + dev.finger.w) if r == "n" else (t.p_top - dev.finger.w, t.p_top)
         if not (y - clear >= hi or y + clear <= lo):
-            raise ValueError(f"column {g.x}: the {r}MOS gate contact on track {k} does not clear its "
+            raise ValueError(f"column {g.x}: the {r}MOS gate contact at y = {y} nm does not clear its "
                              f"{dev.finger.w} nm finger (Cnt.e)")
-        out.append((r, dev.finger.g, [[k, k + 1], [k - 1, k]], y))
+        opts = []
+        for k in tracks:
+            if k + 1 not in tracks:
+                continue
+            m_lo = min(t.track_y(k) - t.m1_w // 2, y - cap)
+            m_hi = max(t.track_y(k + 1) + t.m1_w // 2, y + cap)
+            if all(t.track_y(j) + t.m1_w // 2 + nm(R.M1_b) <= m_lo or t.track_y(j) - t.m1_w // 2 - nm(R.M1_b) >= m_hi
+                   for j in tracks if j not in (k, k + 1)):
+                opts.append([k, k + 1])
+        out.append((r, dev.finger.g, opts, y))
     return out

@@ -14,9 +14,10 @@ The generated layer stays whole, and at least NBL.a wide, when the lowest upper 
 highest lower edge of the merged well are at least 2 NW_NBL + NBL.a apart (nbl_height), wherever
 they lie. Beside the kit's cells (their highest lower edge measured on the kit's library,
 kit_well_floor) and beside a copy of the cell itself (mirrored, as a block places rows), that
-bounds the highest well lower edge a cell may have: well_bound. `nutile targets` lists the
-guard-ring template's raised edge (nutile.tech.guard: guard().well_y["p"]) while it is above the
-bound; this module is not among the guard rings' generators, it judges them.
+bounds the highest well lower edge a cell may have: well_bound. The guard-ring template
+(nutile.tech.guard) places the p ring's bar so that its raised edge stays within it, `nutile
+targets` lists the raised edge (guard().well_y["p"]) if it is ever above, and the ringed
+flip-flop between rows of kit cells is judged by the kit's DRC itself (reports/rings.md).
 """
 from functools import lru_cache
 

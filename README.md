@@ -93,40 +93,42 @@ INFEASIBLE with the failing constraint.
 **Guard rings** (`nutile/tech/guard.py`, `place.py`'s ring stage, `nutile/draw/guard.py`): a p ring
 is p+ tie (Activ under pSD, outside NWell) around nMOS fingers, an n ring n+ tie in NWell around
 pMOS fingers: the row's tap strip, two tie columns and a bar across the row's middle, one Activ
-polygon with the strip, as wide as the strip (0.30 um). No gate poly crosses a ring: in a ringed
-column each row has its own gate contact, the ringed row's just inside the bar; the bar costs the
-other row (its finger at most 0.55 um there, its contact a track further out) and moves the well
-edge past the bar (NW.f, NW.e); a tie column stands in a slot of six grid columns. Every number is
-derived from the rule values (`guard()`). The placement chooses the rings in a third CP-SAT stage
-that keeps the order stage's order and flips: which columns each kind of ring encloses, where tie
-columns go, trading width and net spans in grid columns (the first stage's weights) against the
-sensitive pairs it separates (each worth five breaks). The flip-flop's sensitive pairs
-(`RING_PAIRS` in `nutile/cells/library.py`): in the nMOS row (X, QI), (X, QBI), (QI, QBI); in the
-pMOS row (QI, QBI). A strike's charge is collected by n+ diffusions in the p-well and p+ ones in
-the NWell, so charge is shared within a row. X has the lowest critical charge of reports/seu.md
-(3.91 fC, extracted, ss, clock high, stored 0; 3.12 fC when the pairs were chosen) and is
-precharged high: only its n+ diffusion moves
-it the harmful way (X falling turns MP2 on and sets QI), and an n+ strike shared with QBI (pulled
-low, the keeper lets QI rise) or QI pushes the same way; QI and QBI hold either value, so they are
-sensitive in both rows. A pair counts as separated when no ring holds diffusion of both nets and
-they are not both outside every ring. The placement claims each ring's nets, least width and gap
-(`nutile/cells/rings.py`); sign-off measures them on the GDS (`nutile.verify.rings`) and fails
-unless they are equal to the nm. A lumped current pulse (`make seu`) does not model charge
+polygon with the strip. No gate poly crosses a ring: in a ringed column each row has its own gate
+contact, the ringed row's just inside the bar; the bar costs the other row (its finger at most
+0.55 um there, its contact a track further out) and moves the well edge past the bar (NW.f,
+NW.e); a tie column stands in a slot of six grid columns. Every number is derived from the rule
+values (`guard()`). A block merges two rows' NWells across a shared VDD rail and the kit's DRC
+deck generates nBuLay from the merged well (`sized(-1.495um).sized(0.495um)`, square corners)
+and checks it (NBL.a, NBL.b): where a raised well edge and a neighbour's high well edge leave less
+than 2 x 1.495 um between them, even across a diagonal, the generated layer is cut and its pieces
+stand closer than NBL.b. `nutile.verify.nbl` bounds the highest well lower edge a cell may have
+so that the merged well stays 2 NW_NBL + NBL.a = 3.0 um across beside the kit's highest well
+edge (2.215 um above VSS, its flip-flops' notch, measured on the kit's library) and beside
+another ringed cell: 2.28 um above VSS. The p ring's bar therefore sits just above the ringed
+nMOS gate contact, which stays off the track grid where the row's widest finger needs it (1.58 um;
+its Metal1 pad covers tracks 3 and 4), and the bar is 0.24 um tall (the tie columns and the n
+ring's bar 0.30 um, as the strip), leaving the well edge at 2.28 um (it was 2.44 um with a 0.30 um
+bar over a contact on track 4, and the cell broke NBL.b between kit rows). The placement chooses
+the rings in a third CP-SAT stage that keeps the order stage's order and flips: which columns each
+kind of ring encloses, where tie columns go, trading width and net spans in grid columns (the
+first stage's weights) against the sensitive pairs it separates (each worth five breaks). The
+flip-flop's sensitive pairs (`RING_PAIRS` in `nutile/cells/library.py`): in the nMOS row (X, QI),
+(X, QBI), (QI, QBI); in the pMOS row (QI, QBI). A strike's charge is collected by n+ diffusions in
+the p-well and p+ ones in the NWell, so charge is shared within a row. X has the lowest critical
+charge of reports/seu.md with the clock high at ss and is precharged high: only its n+ diffusion
+moves it the harmful way (X falling turns MP2 on and sets QI), and an n+ strike shared with QBI
+(pulled low, the keeper lets QI rise) or QI pushes the same way; QI and QBI hold either value, so
+they are sensitive in both rows. A pair counts as separated when no ring holds diffusion of both
+nets and they are not both outside every ring. The placement claims each ring's nets, least width
+and gap (`nutile/cells/rings.py`); sign-off measures them on the GDS (`nutile.verify.rings`) and
+fails unless they are equal to the nm. A lumped current pulse (`make seu`) does not model charge
 sharing, so a ring's benefit is stated as geometry (enclosure, separation) only.
-`make cells` builds the flip-flop **without** rings. With them (`make rings`, reports/rings.md) it
-is 94 sites (the column's pitch; 70 for the same order without rings), three rings (a p ring
-around X's nMOS, one around QI's, an n ring around QBI's pMOS) separate all four sensitive pairs,
-the rings measure as claimed, and it is clean in the kit's DRC and LVS, captures at tt and ss
-after extraction and passes the N = 1 and N = 2 columns' DRC and LVS. But a block places kit cells
-against it: two rows' NWells merge across a shared VDD rail, the kit's DRC deck generates nBuLay
-under NWell wider than 3 um and checks it (NBL.a width, NBL.b space), and where a ring moves the
-well edge (up over a p ring, down under an n ring) the generated layer breaks into pieces beside
-the kit's own well notches: the OpenROAD block with the ringed flip-flop had 3 such errors, and
-the cell between rows of kit cells (`nutile.verify.abut.build_kit_rows`, in reports/rings.md)
-has them too. The ring-less cell has a straight well edge and is clean there. The rings' row of
-`nutile targets` stays until a ring template keeps the well edge straight (on this 3.78 um row the
-ringed row's finger under its gate contact would then be 0.14 um, docs/cgcpeff.md) or the
-placement keeps kit cells off the flip-flop's VDD side.
+`make cells` builds the flip-flop **with** rings: 94 sites (the column's pitch; 70 for the same
+order without rings), three rings (a p ring around X's nMOS, one around QI's, an n ring around
+QBI's pMOS) separate all four sensitive pairs, the rings measure as claimed, and it is clean in
+the kit's DRC and LVS, captures at tt and ss after extraction and is clean between rows of kit
+cells (reports/rings.md; `tests/test_guard_rings.py` also cuts a copy's well one grid past the kit
+side's limit and the kit's DRC then flags NBL.b there).
 
 The ringed cell needed a faster capture, and the product has it too: the 68-site cell before
 passed the extracted function check at ss with 7 ps to spare, and +2 fF on any of X, QI, QBI, Z,
