@@ -141,8 +141,9 @@ RATES = (0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9)   # searched 
 # the rate the slice (converter -> nutile_cgcpeff_1 -> driver) is claimed at, per corner: the
 # post-extraction "Claimed rate of the slice" of reports/cml.md (tests/test_views checks they agree);
 # the flip-flop limits it (the CML cells with the kit's flop reach 2 Gb/s at tt and 1.5 Gb/s at ss,
-# same report)
-SLICE_RATE = {"tt": 1.25e9, "ss": 1e9}
+# same report). With guard rings in the flip-flop (b78102c) the chain passes 1 Gb/s at tt and
+# 0.5 Gb/s at ss after extraction; the ring-less flip-flop before it passed 1.5 and 1 Gb/s
+SLICE_RATE = {"tt": 1e9, "ss": 0.5e9}
 # where in each input bit the CKP/CKN rising edge comes (the CDR's job, outside the column), as a
 # fraction of the UI after the bit starts at the column's DINP/DINN. Not 0.5 (the bit centre): the
 # clock path (nutile_cml_clkentry + nutile_clkdrv_20 into CLK_LOAD) is slower than the data path

@@ -453,7 +453,45 @@ The cell `make cells` builds with the same sizes and weights, without rings (70 
 command on build/cells at 34dc495): least margin 162.8 ps at ss (edge 5), 445.3 ps at tt; +2 fF on
 X leaves 127.8 ps, on CK0 163.8, on Z 145.5, on QBI 153.9 ps (ss).
 
-**Why `make cells` builds it without rings.** With the ringed flip-flop as the product (f22418f,
+**The rings in the product again (2026-12-20, b78102c).** `make cells` builds the flip-flop
+with rings again. The kit's deck generates nBuLay from NWell as `sized(-1.495um).sized(0.495um)`
+(ihp-sg13g2.drc), and KLayout sizes with square corners: the shrink keeps a point only where the
+well holds the square of half-side 1.495 um around it, so a well whose upper edge steps down less
+than 2 x 1.495 um (along the row) from where its lower edge steps up is cut across that diagonal
+even when it is taller than 2 x 1.495 um at every x, and the growth leaves the two pieces less than
+NBL.b apart. That is what broke the ringed cell beside sg13g2_dfrbpq_1: in the merged well (the
+kit cell's lower edge 2.215 um above its VSS in its notch, measured on the kit's library; the p
+ring's edge 2.44 um above the flip-flop's) the edges stood 2.905 um apart. `nutile.verify.nbl`
+bounds a cell's well lower edge so that the merged well stays 2 NW_NBL + NBL.a = 3.0 um across
+beside the kit's highest edge (2.345 um) and beside a mirrored copy of the cell (2.28 um, the
+tighter). A region model of the deck's generation (KLayout `sized` on a merged well, the two
+edges' steps swept 0 .. 3.5 um apart, run here while the bound was chosen, not kept) flagged
+nothing at 2.28 um and a space or width below NBL.b / NBL.a at 2.29 um. tests/test_nbl.py
+checks the premise under the kit's DRC (a diagonal neck 3.0 um across passes, one 2.985 um across
+is flagged NBL.b, only there); tests/test_guard_rings.py cuts a copy of the product's well over its
+p rings to one grid past the kit side's limit (2.36 um) and the kit's DRC flags NBL.b between kit
+rows, the copy alone clean; cut to 2.345 um the same array was clean (run by hand, not a test).
+
+The template meets the bound without folding anything: the p ring's ringed nMOS gate contact is
+off the track grid, 1.58 um (Cnt.e above the row's widest finger, 0.88 um), its Metal1 pad on
+tracks 3 and 4; the bar above it is 0.24 um tall (Gat.d from the pad) and the well edge NW.f
+above it at 2.28 um. Tried before it, with the contact on track 3 (the bar 0.30 um): the ringed
+nMOS fingers were capped at 0.56 um, X's and QI's devices folded further (70 -> 78 sites without
+rings, 76 with only the sensitive devices folded), and the negotiated-congestion start found no
+legal routing in its 400 iterations (a longer run, stopped after 500, still had 8 places claimed
+by two nets); with the contact
+at 1.52 um and fingers capped at 0.82 um, 74 sites, the same. With the contact at 1.58 um and the
+other row's cap 0.56 um (a p ring's own bound, 10 nm above the n ring's), the order stage paired
+the columns differently and the start found no routing; with the one cap of both kinds, 0.55 um,
+as before, the placement is the one reports/rings.md had (objective 404, bound -221) and routes.
+
+The product (94 sites; `python -m nutile.bench.ff_margin --gds build/cells/nutile_cgcpeff_1.gds`
+at b78102c): least margin 72.5 ps at ss (edge 14; rising captures 807.8 .. 827.5 ps, falling 737.1
+.. 748.1 ps), 418.2 ps at tt (edge 5). With a capacitor on X at ss: +2 fF leaves 34.6 ps, +4 fF
+fails (-2.0 ps), +6 fF fails (-37.4 ps). The ring-less cell (70 sites) had 162.8 ps at ss and
+took +2 fF on X with 127.8 ps to spare: the rings cost 90 ps of margin at ss and 24 sites.
+
+**Why `make cells` built it without rings (2026-12-19 .. 20).** With the ringed flip-flop as the product (f22418f,
 7427e4a), `make block` (the OpenROAD block beside kit cells) gave kit DRC 3 errors, NBL.a 2 and
 NBL.b 1, at the flip-flop's VDD edge over a row of sg13g2_dfrbpq_1. The kit's DRC deck generates
 nBuLay from NWell (sized down 1.5 um and up 0.5 um: NWell wider than 3 um, as two rows' wells
