@@ -17,7 +17,10 @@ from nutile.column import spec
 ROOT = Path(__file__).resolve().parents[1]
 
 MISSION = ["SCCER flip-flop", "hardened (interlocked-storage) flip-flop", "HBT (npn13G2) CML front end",
-           "shared-pulse column", "guard rings placed by the solver"]
+           "shared-pulse column"]
+# mission features built: their rows have left the list (each comes back when its build breaks,
+# tested where its rows are made)
+BUILT = ["guard rings placed by the solver"]
 
 
 def _root(tmp_path) -> Path:
@@ -42,6 +45,8 @@ def test_list_is_made_and_holds_the_mission_rows():
     names = [r.name for r in rows]
     for m in MISSION:
         assert any(n.startswith(m) for n in names), (m, names)
+    for m in BUILT:
+        assert not any(n.startswith(m) for n in names), (m, names)
     assert all(r.kind in ("figure", "cell", "feature", "fault", "miss") for r in rows)
     assert all(r.spec and r.measured and r.command and r.doc for r in rows)
 
@@ -569,13 +574,14 @@ def test_a_miss_added_is_listed(tmp_path):
 
 def test_unmeasured_flip_flop_figure_is_a_row():
     """The rows hold as many FAILED cells as the committed report, each under its column's
-    netlist (the hold at tt: klayout-pex's)."""
+    netlist."""
     text = (T.ROOT / T.CGCPEFF_REPORT).read_text()
     failed = len(re.findall(r"\bFAILED\b", text))
     rows = T.unmeasured_ff_figures()
     assert sum(r.measured.count("FAILED") for r in rows) == failed > 0, [r.measured for r in rows]
-    hold = [r for r in rows if r.name == f"{T.FF} hold rise / fall (ps), tt: measured"]
-    assert len(hold) == 1 and "klayout-pex" in hold[0].measured, [r.name for r in rows]
+    for r in rows:                     # each FAILED named under its column's netlist
+        assert all(part.split(": ", 1)[0].startswith(("CGCPEFF", "sg13g2_dfrbp_1"))
+                   for part in r.measured.split("; ")), r.measured
 
 
 def test_unmeasured_figure_measured_leaves_the_list(tmp_path):
@@ -737,8 +743,8 @@ def _cells_ring_line(r: Path, text: str | None):
 
 def test_guard_ring_feature_needs_the_cells_build_too(tmp_path):
     """Signed off clean with rings is not enough: reports/cells.md (Guard rings) must list the
-    flip-flop as built with at least one ring; at 0 rings (as committed: `make cells` builds it
-    without) the feature is unbuilt and a row; its row gone, a ring count that is not a number, or
+    flip-flop as built with at least one ring; at 0 rings (as `make cells` built it from 34dc495
+    to b78102c) the feature is unbuilt and a row; its row gone, a ring count that is not a number, or
     no such section is an error."""
     r = _root(tmp_path)
     for c, ok in CLEAN_RING_SIGNOFF:

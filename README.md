@@ -130,12 +130,15 @@ the kit's DRC and LVS, captures at tt and ss after extraction and is clean betwe
 cells (reports/rings.md; `tests/test_guard_rings.py` also cuts a copy's well one grid past the kit
 side's limit and the kit's DRC then flags NBL.b there).
 
-The ringed cell needed a faster capture, and the product has it too: the 68-site cell before
-passed the extracted function check at ss with 7 ps to spare, and +2 fF on any of X, QI, QBI, Z,
-CKB, CK0 or CK1 failed it (`python -m nutile.bench.ff_margin`). Four devices were resized (MD1N,
-MN1, MN2, MI2N), X, QBI and QI weigh more in placement and routing, and the placement solves width
-first: the cell `make cells` builds is 70 sites with 162.8 ps to spare at ss (docs/cgcpeff.md,
-"Guard rings", with every variant tried).
+The rings cost speed. The 68-site ring-less cell before passed the extracted function check at ss
+with 7 ps to spare, and +2 fF on any of X, QI, QBI, Z, CKB, CK0 or CK1 failed it (`python -m
+nutile.bench.ff_margin`); four devices were resized (MD1N, MN1, MN2, MI2N), X, QBI and QI weigh
+more in placement and routing, and the placement solves width first (docs/cgcpeff.md, "Guard
+rings", with every variant tried). With its rings the cell `make cells` builds has 72.5 ps to
+spare at ss (+2 fF on X leaves 34.6 ps, +4 fF fails); without them it had 162.8 ps. The extracted
+slice chain with it passes 1 Gb/s at tt and 0.5 Gb/s at ss (the ring-less cell: 1.5 and 1 Gb/s;
+reports/cml.md, `spec.SLICE_RATE`), and its critical charge rose (reports/seu.md: X with the clock
+high at ss 4.79 fC, was 3.91). Making the ringed cell faster is the next work.
 
 **Routing** (`route.py`): Metal1 (horizontal, vertical jogs at a cost), Metal2 (vertical) and, for
 the flip-flop and the CML leaves, Metal3 (horizontal, vertical jogs at a cost: they reach the
@@ -169,8 +172,8 @@ names the command and the commit of the run that made it (`make report`, `make b
 | cell | status |
 |---|---|
 | nutile_inv_1/2/4, nand2_1, nor2_1, clkbuf_2 | signed off: DRC 0, LVS PASS, extracted sim ok at tt and ss, abut (reports/cells.md); LEF + Liberty (typ/slow/fast) in `views/`; routed in the OpenROAD block (reports/block.md) |
-| nutile_cgcpeff_1 (32 devices, 70 sites) | signed off: DRC 0, LVS PASS, spacing measured = claimed, extracted netlist captures on rising edges and holds in sleep at tt and ss, 162.8 ps before the function check's sample at ss (`python -m nutile.bench.ff_margin`, docs/cgcpeff.md); every node driven in every static state at tt/ss/ff, Z held by MZS in sleep (reports/float.md); LEF and Liberty (typ/slow/fast, leakage per state incl. sleep) in `views/`; extracted CLK->Q 304 / 317 ps tt, 540 / 524 ps ss, highest clock rate 1.69 GHz tt, 1.08 GHz ss (reports/cgcpeff.md, what limits it: docs/cgcpeff.md); clean under the platform's rail via stacks at every site (`make railvia`, docs/cgcpeff.md); built with guard rings beside it (94 sites, `make rings`): not the product, see "Guard rings" |
-| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer; `rppd` resistors (solver-placed in a resistor band) in the driver's loads (`nutile_cmos2cml_1`) and the bias cell's feedback (`nutile_cml_bias`); the data converter and the clock entry are two stages, an input nMOS pair on `rppd` loads (placed beside the pMOS) and an nMOS pair on a pMOS mirror into one node, then two inverters (docs/slice-spec.md, "Converters": their stated swing, gain, tail, common-mode range and duty, and a table beside the mirror-loaded converter they replaced, reports/converters.md); `nutile_clkdrv_20` is two inverters with a Verilog model, matched against it on its extraction at tt and ss: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF -> driver 1.5 Gb/s tt, 1 Gb/s ss (with the kit's flop instead: 2 Gb/s tt, 1.5 Gb/s ss; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md; the widest leaf is now the clock entry, 88 sites) |
+| nutile_cgcpeff_1 (32 devices, 94 sites, guard rings) | signed off: DRC 0, LVS PASS, spacing measured = claimed, rings measured = claimed (reports/rings.md), clean between rows of kit cells, extracted netlist captures on rising edges and holds in sleep at tt and ss, 72.5 ps before the function check's sample at ss (`python -m nutile.bench.ff_margin`, docs/cgcpeff.md); every node driven in every static state at tt/ss/ff, Z held by MZS in sleep (reports/float.md); LEF and Liberty (typ/slow/fast, leakage per state incl. sleep) in `views/`; extracted (Magic) CLK->Q 345 / 343 ps tt, 636 / 570 ps ss, highest clock rate 1.61 GHz tt, 1.07 GHz ss, area 170.55 um^2 (reports/cgcpeff.md, what limits it: docs/cgcpeff.md; without the rings, 70 sites: 304 / 317 ps tt, 540 / 524 ps ss, 1.69 / 1.08 GHz, 127.01 um^2); clean under the platform's rail via stacks at every site (`make railvia` on the ringed cell at 9414889: 168 placed cells, DRC 0; docs/cgcpeff.md) |
+| nutile_cml2cmos_1, cmos2cml_1, cml_bias, cml_clkentry, clkdrv_20 | laid out by the block placer; `rppd` resistors (solver-placed in a resistor band) in the driver's loads (`nutile_cmos2cml_1`) and the bias cell's feedback (`nutile_cml_bias`); the data converter and the clock entry are two stages, an input nMOS pair on `rppd` loads (placed beside the pMOS) and an nMOS pair on a pMOS mirror into one node, then two inverters (docs/slice-spec.md, "Converters": their stated swing, gain, tail, common-mode range and duty, and a table beside the mirror-loaded converter they replaced, reports/converters.md); `nutile_clkdrv_20` is two inverters with a Verilog model, matched against it on its extraction at tt and ss: DRC 0, LVS PASS (docs/cml-layout.md); extracted DC at tt and ss in the spec; extracted chain converter -> CGCPEFF (with its guard rings) -> driver 1 Gb/s tt, 0.5 Gb/s ss (with the kit's flop instead: 2 Gb/s tt, 1.5 Gb/s ss; reports/cml.md); input pairs, pMOS mirrors and the driver switch pair placed as common-centroid A B B A blocks with dummy poly (docs/cml-layout.md); every leaf fits the column's 94-site, three-rows-per-slice pitch (docs/slice-spec.md; the widest leaf is now the clock entry, 88 sites) |
 | nutile_endcap | one slice wide: tap strips drawn as the kit's ntap1 (VDD strip) and ptap1 (VSS strip), a tie-high/tie-low pair and a MOS decap whose gates hang on the ties: DRC 0, LVS PASS (a decap gate moved onto the rail is caught; the kit's deck keeps the ntap1, whose well carries the pMOS bulks, and drops the ptap1, measured in docs/slice-spec.md, "Taps and latch-up"); decap and leakage at tt and ss in the spec (reports/cml.md, docs/slice-spec.md) |
 
 The column: `make column N=4` (the default job; any N in 1..64) tiles converter / CGCPEFF / driver

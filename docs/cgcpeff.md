@@ -507,7 +507,7 @@ below the bar (Gat.d): the highest such track leaves an nMOS finger of 0.14 um u
 ring mirrored leaves a pMOS finger of 0.14 um, both under the engine's 0.30 um (the rule values
 nutile.tech.guard reads, computed 2026-12-19).
 
-**Critical charge.** `make seu` strikes the cell `make cells` builds, one node at a time with a
+**Critical charge.** With the rings in the product again (`make seu` on the cells of b78102c, reports/seu.md) against the ring-less cell (the report made at 386ab83), minimum over nodes, extracted: hold_high ss 4.79 fC at X (3.91), hold_low ss 8.59 at Z (9.86), window ss 17.38 (12.60), window tt 15.72 (13.38), sleep ss 15.33 (14.45), sleep tt 17.68 (16.41), hold_high tt 25.98 (25.00), hold_low tt 17.29 (16.41): every case but hold_low ss rose, X the most (its wire is longer). What follows is the history. `make seu` strikes the cell `make cells` builds, one node at a time with a
 lumped current pulse; it does not model charge shared between neighbouring diffusions, which is
 what a ring acts on, so the rings' benefit is stated as geometry (enclosure and separation,
 reports/rings.md) and the critical charge only says whether a node got weaker. On the ringed cell

@@ -131,7 +131,7 @@ bias, so a ratio is only a count of equal devices.
 | CLK load of `nutile_clkdrv_20` | 8 x (32 fF flip-flop CLK pin + 8.1 fF wiring per slice) + 9.2 fF wiring in the head rows = 330 fF; the pin is the largest charge drawn per CLK edge over every state by the Magic-extracted flip-flop, the Liberty's CLK capacitance (typ 32.16 fF, slow 31.70 fF since MN2 is 3.52u; 31.25 / 30.81 fF before; the falling edge 26.2 fF typ: MN2 passes CLK into the pulse node), the wiring the CLK net of the extracted columns (below) | `CLK_PIN_C`, `CLK_WIRE_SLICE`, `CLK_WIRE_HEAD`, `CLK_LOAD` |
 | bench input edges | 50 ps (0-100 %) | `INPUT_EDGE` |
 | target rate | 2.5 Gb/s (the CML cells' edge benches run at it); searched rates `RATES` | `TARGET_RATE` |
-| claimed slice rate | 1.25 Gb/s tt, 1 Gb/s ss: the post-extraction chain with the slice's own flip-flop (reports/cml.md); the flip-flop limits it | `SLICE_RATE` |
+| claimed slice rate | 1 Gb/s tt, 0.5 Gb/s ss: the post-extraction chain with the slice's own flip-flop, guard rings in it (reports/cml.md; 1.5 and 1 Gb/s without the rings); the flip-flop limits it | `SLICE_RATE` |
 | clock phase at the column input | CKP rising edge 0.15 UI after each data bit starts (the CDR's job); the clock path is ~0.2 UI slower than the data path, see "Clock phase" below | `CLK_PHASE` |
 | eye criterion | |OUTP-OUTN| >= SWING/2 with the right sign over >= 0.4 UI, no bit error | `EYE_HEIGHT`, `EYE_WIDTH` |
 
@@ -215,18 +215,20 @@ which names its command and commit):
 
 | converter | corner | sites | tail current [uA] | supply current, 2.5 Gb/s [uA] | delay [ps] | DCD [ps] | duty [%] | highest chain rate |
 |---|---|---|---|---|---|---|---|---|
-| resistor-loaded (nutile_cml2cmos_1) | tt | 80 | 229 | 258 | 254.0 | 28.5 | 53.6 | 1.25 Gb/s |
-| resistor-loaded (nutile_cml2cmos_1) | ss | 80 | 204 | 226 | 332.6 | 16.7 | 47.9 | 1 Gb/s |
-| mirror-loaded (cmp_cml2cmos_mirror) | tt | 62 | 183 | 215 | 198.9 | 2.3 | 50.3 | 1.25 Gb/s |
-| mirror-loaded (cmp_cml2cmos_mirror) | ss | 62 | 163 | 185 | 273.7 | 50.6 | 43.7 | 1 Gb/s |
+| resistor-loaded (nutile_cml2cmos_1) | tt | 80 | 229 | 264 | 262.1 | 29.7 | 53.7 | 1 Gb/s |
+| resistor-loaded (nutile_cml2cmos_1) | ss | 80 | 204 | 231 | 344.9 | 14.5 | 48.2 | 0.5 Gb/s |
+| mirror-loaded (cmp_cml2cmos_mirror) | tt | 62 | 183 | 221 | 207.3 | 3.4 | 50.4 | 1 Gb/s |
+| mirror-loaded (cmp_cml2cmos_mirror) | ss | 62 | 163 | 190 | 286.7 | 49.7 | 43.8 | 0.5 Gb/s |
 
-(`make converter-report` at commit 441d4b6, 2026-12-18; reports/converters.md.)
+(`make converter-report` at commit 9414889, 2026-12-20, the flip-flop with its guard rings in the
+chain; reports/converters.md. At 2a7dcef, with the ring-less flip-flop, both chains reached 1.5
+Gb/s at tt and 1 Gb/s at ss; at 441d4b6 1.25 and 1 Gb/s: the chain rate is the flip-flop's.)
 
 What the resistor-loaded input stage costs: 18 more sites (80 against 62), ~25 % more current
 (3 more tail units), ~55 ps more delay at tt and ss (stage 1's 2.7 kohm loads charge the wiring
 of S1N/S1P, ~10 fF each after extraction, and the wires they couple to). What it buys: a defined
 internal swing and common-mode range set by a resistor and a tail, the duty inside 45 .. 55 % at
-ss (the mirror-loaded converter is at 43.7 %), and a systematic offset of 11.8 mV at tt after
+ss (the mirror-loaded converter is at 43.8 %), and a systematic offset of 11.8 mV at tt after
 extraction (reports/cml.md) where the mirror-loaded converter had 21.8 mV (reports/cml.md as
 committed at 1f8a428). Both reach the same chain rate, which the flip-flop limits (reports/cml.md).
 

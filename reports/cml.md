@@ -37,10 +37,10 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | input common mode, lowest resolved [V below VDD] | 0.815 | 0.795 |
 | input common mode, highest resolved [V below VDD; -0.100 = the sweep's top] | -0.100 | -0.100 |
 | tail current (static supply) [uA] | 232 | 229 |
-| supply current, 2.5 Gb/s 1010 [uA] | 252 | 263 |
-| delay [ps] | 157.7 | 261.4 |
-| DCD, abs(tpLH - tpHL) [ps] | 23.8 | 30.3 |
-| output duty, 2.5 Gb/s 1010 [%] | 53.0 | 53.8 |
+| supply current, 2.5 Gb/s 1010 [uA] | 252 | 264 |
+| delay [ps] | 157.7 | 262.1 |
+| DCD, abs(tpLH - tpHL) [ps] | 23.8 | 29.7 |
+| output duty, 2.5 Gb/s 1010 [%] | 53.0 | 53.7 |
 
 ## nutile_cml2cmos_1 @ ss
 
@@ -53,10 +53,10 @@ Corners: tt, ss (nutile.bench.corners). IREF 50 uA, CML load 50 fF per output, C
 | input common mode, lowest resolved [V below VDD] | 0.640 | 0.620 |
 | input common mode, highest resolved [V below VDD; -0.100 = the sweep's top] | -0.100 | -0.100 |
 | tail current (static supply) [uA] | 210 | 204 |
-| supply current, 2.5 Gb/s 1010 [uA] | 222 | 230 |
-| delay [ps] | 203.9 | 344.2 |
-| DCD, abs(tpLH - tpHL) [ps] | 2.7 | 13.6 |
-| output duty, 2.5 Gb/s 1010 [%] | 49.7 | 48.3 |
+| supply current, 2.5 Gb/s 1010 [uA] | 222 | 231 |
+| delay [ps] | 203.9 | 344.9 |
+| DCD, abs(tpLH - tpHL) [ps] | 2.7 | 14.5 |
+| output duty, 2.5 Gb/s 1010 [%] | 49.7 | 48.2 |
 
 ## nutile_cml_clkentry @ tt
 
@@ -128,27 +128,27 @@ PRBS7 (127 bits), full-rate clock, CKP rising edges spec.CLK_PHASE = 0.15 UI aft
 
 | corner | rate | errors pre | eye height pre [mV] | eye width pre [UI] | pass pre | errors post | eye height post [mV] | eye width post [UI] | pass post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 Gb/s | 0 | 283 | 0.95 | yes | 0 | 278 | 0.94 | yes |
+| tt | 0.5 Gb/s | 0 | 283 | 0.95 | yes | 0 | 278 | 0.95 | yes |
 | tt | 0.75 Gb/s | 0 | 283 | 0.93 | yes | 0 | 275 | 0.92 | yes |
-| tt | 1 Gb/s | 0 | 282 | 0.92 | yes | 0 | 278 | 0.89 | yes |
-| tt | 1.25 Gb/s | 0 | 281 | 0.90 | yes | 0 | 277 | 0.86 | yes |
-| tt | 1.5 Gb/s | 0 | 282 | 0.88 | yes | 0 | 276 | 0.82 | yes |
+| tt | 1 Gb/s | 0 | 282 | 0.92 | yes | 0 | 275 | 0.70 | yes |
+| tt | 1.25 Gb/s | 0 | 281 | 0.90 | yes | 16 | -276 | 0.00 | no |
+| tt | 1.5 Gb/s | 0 | 282 | 0.88 | yes | 56 | -277 | 0.00 | no |
 | tt | 2 Gb/s | 0 | 276 | 0.49 | yes | 64 | -277 | 0.00 | no |
-| tt | 2.5 Gb/s | 13 | -286 | 0.00 | no | 45 | -281 | 0.00 | no |
+| tt | 2.5 Gb/s | 13 | -286 | 0.00 | no | 51 | -280 | 0.00 | no |
 | tt | 3 Gb/s | 64 | -282 | 0.00 | no | FAILED (build/bench/cml/post/tt/chain_3G: CMOS clock never rises) | - | - | - |
-| ss | 0.5 Gb/s | 0 | 288 | 0.96 | yes | 0 | 276 | 0.92 | yes |
-| ss | 0.75 Gb/s | 0 | 287 | 0.93 | yes | 0 | 277 | 0.87 | yes |
-| ss | 1 Gb/s | 0 | 286 | 0.91 | yes | 0 | 276 | 0.82 | yes |
-| ss | 1.25 Gb/s | 0 | 285 | 0.88 | yes | 11 | -245 | 0.00 | no |
-| ss | 1.5 Gb/s | 0 | 285 | 0.74 | yes | 65 | -277 | 0.00 | no |
+| ss | 0.5 Gb/s | 0 | 288 | 0.96 | yes | 0 | 276 | 0.90 | yes |
+| ss | 0.75 Gb/s | 0 | 287 | 0.93 | yes | 1 | 41 | 0.00 | no |
+| ss | 1 Gb/s | 0 | 286 | 0.91 | yes | 32 | -275 | 0.00 | no |
+| ss | 1.25 Gb/s | 0 | 285 | 0.88 | yes | 34 | -241 | 0.00 | no |
+| ss | 1.5 Gb/s | 0 | 285 | 0.74 | yes | 64 | -277 | 0.00 | no |
 | ss | 2 Gb/s | 64 | -286 | 0.00 | no | FAILED (build/bench/cml/post/ss/chain_2G: CMOS clock never rises) | - | - | - |
 | ss | 2.5 Gb/s | FAILED (build/bench/cml/pre/ss/chain_2.5G: CMOS clock never rises) | - | - | - | FAILED (build/bench/cml/post/ss/chain_2.5G: CMOS clock never rises) | - | - | - |
 | ss | 3 Gb/s | FAILED (build/bench/cml/pre/ss/chain_3G: CMOS clock never rises) | - | - | - | FAILED (build/bench/cml/post/ss/chain_3G: CMOS clock never rises) | - | - | - |
 
 | corner | max rate pre | max rate post |
 |---|---|---|
-| tt | 2 Gb/s | 1.5 Gb/s |
-| ss | 1.5 Gb/s | 1 Gb/s |
+| tt | 2 Gb/s | 1 Gb/s |
+| ss | 1.5 Gb/s | 0.5 Gb/s |
 
 ## Chain (the same CML cells around the kit's flip-flop (RESET_B high), for comparison): CML data -> nutile_cml2cmos_1 -> sg13g2_dfrbp_1 (CLK from nutile_cml_clkentry and nutile_clkdrv_20) -> nutile_cmos2cml_1
 
@@ -184,13 +184,13 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 
 | corner | slice (nutile_cgcpeff_1) | CML cells with sg13g2_dfrbp_1 | limited by |
 |---|---|---|---|
-| tt | 1.5 Gb/s | 2 Gb/s | the flip-flop |
-| ss | 1 Gb/s | 1.5 Gb/s (next rate FAILED to simulate) | the flip-flop |
+| tt | 1 Gb/s | 2 Gb/s | the flip-flop |
+| ss | 0.5 Gb/s | 1.5 Gb/s (next rate FAILED to simulate) | the flip-flop |
 
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit ab0f7e800659, Python 3.11.
-sources and inputs: sha256 d871e9e36f1e685a7589683087c1e0d9edf8b2561613f1a72650f414828dce3b over 392 files
+Made by `make cml-report` at commit 94148891a818, Python 3.11.
+sources and inputs: sha256 b7dddb1d9c39a994160a0133e6e66ebcfd201f411b89840e5f58821df813c586 over 393 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

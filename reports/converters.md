@@ -4,15 +4,15 @@ Both laid out by the CML cells' engine (nutile.cells.cml_cells), extracted by Ma
 
 | converter | corner | sites | tail current [uA] | supply current, 2.5 Gb/s [uA] | delay [ps] | DCD [ps] | duty [%] | highest chain rate |
 |---|---|---|---|---|---|---|---|---|
-| resistor-loaded (nutile_cml2cmos_1) | tt | 80 | 229 | 263 | 261.4 | 30.3 | 53.8 | 1.5 Gb/s |
-| resistor-loaded (nutile_cml2cmos_1) | ss | 80 | 204 | 230 | 344.2 | 13.6 | 48.3 | 1 Gb/s |
-| mirror-loaded (cmp_cml2cmos_mirror) | tt | 62 | 183 | 221 | 206.7 | 4.0 | 50.5 | 1.5 Gb/s |
-| mirror-loaded (cmp_cml2cmos_mirror) | ss | 62 | 163 | 190 | 285.9 | 48.6 | 43.9 | 1 Gb/s |
+| resistor-loaded (nutile_cml2cmos_1) | tt | 80 | 229 | 264 | 262.1 | 29.7 | 53.7 | 1 Gb/s |
+| resistor-loaded (nutile_cml2cmos_1) | ss | 80 | 204 | 231 | 344.9 | 14.5 | 48.2 | 0.5 Gb/s |
+| mirror-loaded (cmp_cml2cmos_mirror) | tt | 62 | 183 | 221 | 207.3 | 3.4 | 50.4 | 1 Gb/s |
+| mirror-loaded (cmp_cml2cmos_mirror) | ss | 62 | 163 | 190 | 286.7 | 49.7 | 43.8 | 0.5 Gb/s |
 
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make converter-report` at commit 2a7dcefcc84c, Python 3.11.
-sources and inputs: sha256 6df266aaa629845551de5135722c30ff735010211dc34b0ecf2841154535fae7 over 393 files
+Made by `make converter-report` at commit 94148891a818, Python 3.11.
+sources and inputs: sha256 f5a9e426265c692751617cdb4667f5ca71f200715233d8f42db43d6d5d5163e9 over 394 files
 (`python -m nutile.provenance reports/converters.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -212,7 +212,7 @@ Supply: the current drawn from VDD. Nodes: every net the cell drives, at the tra
 | nutile_cgcpeff_1 | extracted | tt | D=1 CLK=0 ENABLE=0 Q=0 | pass | 667 pA / 667 pA | 667 pA / 667 pA | CK0 1.20/1.20 CK1 0.00/0.00 CKB 1.20/1.20 QBI 1.20/1.20 QI 0.00/0.00 X 1.20/1.20 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 1.02/1.02 ni1 1.20/1.20 nk 0.00/0.00 pk 1.20/1.20 Q 0.00/0.00 QN 1.20/1.20 | - |
 | nutile_cgcpeff_1 | extracted | tt | D=1 CLK=0 ENABLE=0 Q=1 | pass | 519 pA / 519 pA | 519 pA / 519 pA | CK0 1.20/1.20 CK1 0.00/0.00 CKB 1.20/1.20 QBI 0.00/0.00 QI 1.20/1.20 X 1.20/1.20 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 1.12/1.12 ni1 1.20/1.20 nk 0.00/0.00 pk 1.20/1.20 Q 1.20/1.20 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | tt | D=1 CLK=0 ENABLE=1 Q=0 | pass | 588 pA / 588 pA | 588 pA / 588 pA | CK0 0.00/0.00 CK1 1.20/1.20 CKB 0.00/0.00 QBI 1.20/1.20 QI 0.00/0.00 X 1.20/1.20 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.04/0.04 ni1 1.20/1.20 nk 0.00/0.00 pk 1.20/1.20 Q 0.00/0.00 QN 1.20/1.20 | - |
-| nutile_cgcpeff_1 | extracted | tt | D=1 CLK=0 ENABLE=1 Q=1 | pass | 440 pA / 440 pA | 440 pA / 440 pA | CK0 0.00/0.00 CK1 1.20/1.20 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.20/1.20 X 1.20/1.20 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 0.24/0.30 ni1 1.20/1.20 nk 0.00/0.00 pk 1.20/1.20 Q 1.20/1.20 QN 0.00/0.00 | - |
+| nutile_cgcpeff_1 | extracted | tt | D=1 CLK=0 ENABLE=1 Q=1 | pass | 440 pA / 440 pA | 440 pA / 440 pA | CK0 0.00/0.00 CK1 1.20/1.20 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.20/1.20 X 1.20/1.20 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 0.24/0.33 ni1 1.20/1.20 nk 0.00/0.00 pk 1.20/1.20 Q 1.20/1.20 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | tt | D=1 CLK=1 ENABLE=0 Q=0 | pass | 563 pA / 563 pA | 563 pA / 563 pA | CK0 0.00/0.00 CK1 1.20/1.20 CKB 0.00/0.00 QBI 1.20/1.20 QI 0.00/0.00 X 1.20/1.20 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.00/0.00 ni1 0.19/0.19 nk 0.00/0.00 pk 1.20/1.20 Q 0.00/0.00 QN 1.20/1.20 | - |
 | nutile_cgcpeff_1 | extracted | tt | D=1 CLK=1 ENABLE=0 Q=1 | pass | 414 pA / 414 pA | 414 pA / 414 pA | CK0 0.00/0.00 CK1 1.20/1.20 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.20/1.20 X 1.20/1.20 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 1.12/1.12 ni1 0.19/0.19 nk 0.00/0.00 pk 1.20/1.20 Q 1.20/1.20 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | tt | D=1 CLK=1 ENABLE=1 Q=0 | pass | 548 pA / 548 pA | 548 pA / 548 pA | CK0 0.00/0.00 CK1 1.20/1.20 CKB 0.00/0.00 QBI 1.20/1.20 QI 0.00/0.00 X 1.20/1.20 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.00/0.00 ni1 1.16/1.16 nk 0.00/0.00 pk 1.20/1.20 Q 0.00/0.00 QN 1.20/1.20 | - |
@@ -226,9 +226,9 @@ Supply: the current drawn from VDD. Nodes: every net the cell drives, at the tra
 | nutile_cgcpeff_1 | extracted | ss | D=0 CLK=1 ENABLE=1 Q=0 | pass | 2.65 nA / 2.65 nA | 2.65 nA / 2.65 nA | CK0 0.00/0.00 CK1 1.08/1.08 CKB 0.00/0.00 QBI 1.08/1.08 QI 0.00/0.00 X 1.08/1.08 Z 0.00/0.00 n1 0.07/0.07 n45 0.07/0.07 n6 0.00/0.00 ni1 1.04/1.04 nk 0.00/0.00 pk 1.08/1.08 Q 0.00/0.00 QN 1.08/1.08 | - |
 | nutile_cgcpeff_1 | extracted | ss | D=0 CLK=1 ENABLE=1 Q=1 | pass | 2.6 nA / 2.6 nA | 2.6 nA / 2.6 nA | CK0 0.00/0.00 CK1 1.08/1.08 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.08/1.08 X 1.08/1.08 Z 0.00/0.00 n1 0.09/0.09 n45 0.02/0.02 n6 0.92/0.92 ni1 1.04/1.04 nk 0.00/0.00 pk 1.08/1.08 Q 1.08/1.08 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | ss | D=1 CLK=0 ENABLE=0 Q=0 | pass | 3 nA / 3 nA | 3 nA / 3 nA | CK0 1.08/1.08 CK1 0.00/0.00 CKB 1.08/1.08 QBI 1.08/1.08 QI 0.00/0.00 X 1.08/1.08 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.90/0.90 ni1 1.08/1.08 nk 0.00/0.00 pk 1.08/1.08 Q 0.00/0.00 QN 1.08/1.08 | - |
-| nutile_cgcpeff_1 | extracted | ss | D=1 CLK=0 ENABLE=0 Q=1 | pass | 2.5 nA / 2.5 nA | 2.5 nA / 2.5 nA | CK0 1.08/1.08 CK1 0.00/0.00 CKB 1.08/1.08 QBI 0.00/0.00 QI 1.08/1.08 X 1.08/1.08 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 1.05/1.05 ni1 1.08/1.08 nk 0.00/0.00 pk 1.08/1.08 Q 1.08/1.08 QN 0.00/0.00 | - |
+| nutile_cgcpeff_1 | extracted | ss | D=1 CLK=0 ENABLE=0 Q=1 | pass | 2.5 nA / 2.5 nA | 2.5 nA / 2.5 nA | CK0 1.08/1.08 CK1 0.00/0.00 CKB 1.08/1.08 QBI 0.00/0.00 QI 1.08/1.08 X 1.08/1.08 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 1.04/1.04 ni1 1.08/1.08 nk 0.00/0.00 pk 1.08/1.08 Q 1.08/1.08 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | ss | D=1 CLK=0 ENABLE=1 Q=0 | pass | 3.15 nA / 3.15 nA | 3.15 nA / 3.15 nA | CK0 0.00/0.00 CK1 1.08/1.08 CKB 0.00/0.00 QBI 1.08/1.08 QI 0.00/0.00 X 1.08/1.08 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.05/0.05 ni1 1.08/1.08 nk 0.00/0.00 pk 1.08/1.08 Q 0.00/0.00 QN 1.08/1.08 | - |
-| nutile_cgcpeff_1 | extracted | ss | D=1 CLK=0 ENABLE=1 Q=1 | pass | 2.65 nA / 2.65 nA | 2.65 nA / 2.65 nA | CK0 0.00/0.00 CK1 1.08/1.08 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.08/1.08 X 1.08/1.08 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 0.24/0.24 ni1 1.08/1.08 nk 0.00/0.00 pk 1.08/1.08 Q 1.08/1.08 QN 0.00/0.00 | - |
+| nutile_cgcpeff_1 | extracted | ss | D=1 CLK=0 ENABLE=1 Q=1 | pass | 2.65 nA / 2.65 nA | 2.65 nA / 2.65 nA | CK0 0.00/0.00 CK1 1.08/1.08 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.08/1.08 X 1.08/1.08 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 0.23/0.23 ni1 1.08/1.08 nk 0.00/0.00 pk 1.08/1.08 Q 1.08/1.08 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | ss | D=1 CLK=1 ENABLE=0 Q=0 | pass | 3.21 nA / 3.21 nA | 3.21 nA / 3.21 nA | CK0 0.00/0.00 CK1 1.08/1.08 CKB 0.00/0.00 QBI 1.08/1.08 QI 0.00/0.00 X 1.08/1.08 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.00/0.00 ni1 0.20/0.20 nk 0.00/0.00 pk 1.08/1.08 Q 0.00/0.00 QN 1.08/1.08 | - |
 | nutile_cgcpeff_1 | extracted | ss | D=1 CLK=1 ENABLE=0 Q=1 | pass | 2.71 nA / 2.71 nA | 2.71 nA / 2.71 nA | CK0 0.00/0.00 CK1 1.08/1.08 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.08/1.08 X 1.08/1.08 Z 0.00/0.00 n1 0.06/0.06 n45 0.00/0.00 n6 1.05/1.05 ni1 0.20/0.20 nk 0.00/0.00 pk 1.08/1.08 Q 1.08/1.08 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | ss | D=1 CLK=1 ENABLE=1 Q=0 | pass | 3.03 nA / 3.03 nA | 3.03 nA / 3.03 nA | CK0 0.00/0.00 CK1 1.08/1.08 CKB 0.00/0.00 QBI 1.08/1.08 QI 0.00/0.00 X 1.08/1.08 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.00/0.00 ni1 1.04/1.04 nk 0.00/0.00 pk 1.08/1.08 Q 0.00/0.00 QN 1.08/1.08 | - |
@@ -244,7 +244,7 @@ Supply: the current drawn from VDD. Nodes: every net the cell drives, at the tra
 | nutile_cgcpeff_1 | extracted | ff | D=1 CLK=0 ENABLE=0 Q=0 | pass | 1.46 nA / 1.46 nA | 1.46 nA / 1.46 nA | CK0 1.32/1.32 CK1 0.00/0.00 CKB 1.32/1.32 QBI 1.32/1.32 QI 0.00/0.00 X 1.32/1.32 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 1.14/1.14 ni1 1.32/1.32 nk 0.00/0.00 pk 1.32/1.32 Q 0.00/0.00 QN 1.32/1.32 | - |
 | nutile_cgcpeff_1 | extracted | ff | D=1 CLK=0 ENABLE=0 Q=1 | pass | 1.1 nA / 1.1 nA | 1.1 nA / 1.1 nA | CK0 1.32/1.32 CK1 0.00/0.00 CKB 1.32/1.32 QBI 0.00/0.00 QI 1.32/1.32 X 1.32/1.32 Z 0.00/0.00 n1 0.05/0.05 n45 0.00/0.00 n6 1.17/1.17 ni1 1.32/1.32 nk 0.00/0.00 pk 1.32/1.32 Q 1.32/1.32 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | ff | D=1 CLK=0 ENABLE=1 Q=0 | pass | 1.02 nA / 1.02 nA | 1.02 nA / 1.02 nA | CK0 0.00/0.00 CK1 1.32/1.32 CKB 0.00/0.00 QBI 1.32/1.32 QI 0.00/0.00 X 1.32/1.32 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.04/0.04 ni1 1.32/1.32 nk 0.00/0.00 pk 1.32/1.32 Q 0.00/0.00 QN 1.32/1.32 | - |
-| nutile_cgcpeff_1 | extracted | ff | D=1 CLK=0 ENABLE=1 Q=1 | pass | 658 pA / 658 pA | 658 pA / 658 pA | CK0 0.00/0.00 CK1 1.32/1.32 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.32/1.32 X 1.32/1.32 Z 0.00/0.00 n1 0.05/0.05 n45 0.00/0.00 n6 0.17/0.20 ni1 1.32/1.32 nk 0.00/0.00 pk 1.32/1.32 Q 1.32/1.32 QN 0.00/0.00 | - |
+| nutile_cgcpeff_1 | extracted | ff | D=1 CLK=0 ENABLE=1 Q=1 | pass | 658 pA / 658 pA | 658 pA / 658 pA | CK0 0.00/0.00 CK1 1.32/1.32 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.32/1.32 X 1.32/1.32 Z 0.00/0.00 n1 0.05/0.05 n45 0.00/0.00 n6 0.17/0.22 ni1 1.32/1.32 nk 0.00/0.00 pk 1.32/1.32 Q 1.32/1.32 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | ff | D=1 CLK=1 ENABLE=0 Q=0 | pass | 954 pA / 954 pA | 954 pA / 954 pA | CK0 0.00/0.00 CK1 1.32/1.32 CKB 0.00/0.00 QBI 1.32/1.32 QI 0.00/0.00 X 1.32/1.32 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.00/0.00 ni1 0.21/0.21 nk 0.00/0.00 pk 1.32/1.32 Q 0.00/0.00 QN 1.32/1.32 | - |
 | nutile_cgcpeff_1 | extracted | ff | D=1 CLK=1 ENABLE=0 Q=1 | pass | 594 pA / 594 pA | 594 pA / 594 pA | CK0 0.00/0.00 CK1 1.32/1.32 CKB 0.00/0.00 QBI 0.00/0.00 QI 1.32/1.32 X 1.32/1.32 Z 0.00/0.00 n1 0.05/0.05 n45 0.00/0.00 n6 1.17/1.17 ni1 0.21/0.21 nk 0.00/0.00 pk 1.32/1.32 Q 1.32/1.32 QN 0.00/0.00 | - |
 | nutile_cgcpeff_1 | extracted | ff | D=1 CLK=1 ENABLE=1 Q=0 | pass | 945 pA / 945 pA | 945 pA / 945 pA | CK0 0.00/0.00 CK1 1.32/1.32 CKB 0.00/0.00 QBI 1.32/1.32 QI 0.00/0.00 X 1.32/1.32 Z 0.00/0.00 n1 0.00/0.00 n45 0.00/0.00 n6 0.00/0.00 ni1 1.28/1.28 nk 0.00/0.00 pk 1.32/1.32 Q 0.00/0.00 QN 1.32/1.32 | - |
@@ -253,7 +253,7 @@ Supply: the current drawn from VDD. Nodes: every net the cell drives, at the tra
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make float` at commit 386ab8330a9e, Python 3.11.
-sources and inputs: sha256 7405943b21ad277d15519a6377cb05dcfc57719e63fa0d03a54439ea1304f727 over 389 files
+Made by `make float` at commit 2e26ed703f3a with uncommitted changes under nutile/, Python 3.11.
+sources and inputs: sha256 8f71b6cc08e7a0c65d72b0aac0d749fd67793ad3642d866442d7936b9474ec86 over 390 files
 (`python -m nutile.provenance reports/float.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

@@ -15,11 +15,7 @@ nothing edited.
 
 | cell | sites | sites without rings (same order) | sites as `make cells` | width stage | order stage | ring stage | DRC errors | LVS | rings as claimed | sim tt | sim ss | DRC errors between kit rows |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nutile_cgcpeff_1 | 94 | 70 | 70 | OPTIMAL | FEASIBLE (objective 404, bound -221) | OPTIMAL | 0 | PASS | yes | ok | ok | 1 (NBL.b: 1) |
-
-Violations between kit rows, each with the placed cells it lies in (row from the bottom):
-
-- NBL.b: row 2 place 6: sg13g2_dfrbpq_1, row 3 place 0: nutile_cgcpeff_1
+| nutile_cgcpeff_1 | 94 | 70 | 94 | OPTIMAL | FEASIBLE (objective 404, bound -221) | OPTIMAL | 0 | PASS | yes | ok | ok | 0 |
 
 ## Rings
 
@@ -33,11 +29,11 @@ Violations between kit rows, each with the placed cells it lies in (row from the
 
 | net | kind | width nm claimed | width nm measured | gap nm claimed | gap nm measured |
 |---|---|---|---|---|---|
-| CK1 | p | 300 | 300 | 330 | 330 |
-| QI | p | 300 | 300 | 330 | 330 |
-| X | p | 300 | 300 | 330 | 330 |
-| n1 | p | 300 | 300 | 330 | 330 |
-| n45 | p | 300 | 300 | 330 | 330 |
+| CK1 | p | 240 | 240 | 330 | 330 |
+| QI | p | 240 | 240 | 330 | 330 |
+| X | p | 240 | 240 | 330 | 330 |
+| n1 | p | 240 | 240 | 330 | 330 |
+| n45 | p | 240 | 240 | 330 | 330 |
 | QBI | n | 300 | 300 | 330 | 330 |
 | QN | n | 300 | 300 | 330 | 330 |
 
@@ -53,7 +49,7 @@ Violations between kit rows, each with the placed cells it lies in (row from the
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make rings` at commit 2a7dcefcc84c, Python 3.11.
-sources and inputs: sha256 02b672bcfdb4dabb7ea56c705570ebee0a25ef43494a77383eb3771c26e93cad over 403 files
+Made by `make rings` at commit 2e26ed703f3a with uncommitted changes under nutile/, Python 3.11.
+sources and inputs: sha256 067824ae132aeabc6a1a7bd2e29d5517f9f786cf862684a77102f107c6212c9f over 404 files
 (`python -m nutile.provenance reports/rings.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
