@@ -69,7 +69,10 @@ def test_enable_cut_from_the_nor_fails_the_sleep_test(cells_dir, tmp_path):
     en = next(s.text for s in top.shapes(ly.layer(*layer("Metal1.text"))).each() if s.text_string == "ENABLE")
     en_m1 = m1.interacting(db.Region(db.Box(en.x - 1, en.y - 1, en.x + 1, en.y + 1)))
     gate_cuts = db.Region(top.shapes(cont)) & db.Region(top.shapes(poly))
-    cut = gate_cuts.interacting(en_m1)
+    # the NOR's ENABLE input gates a pMOS too (MI1P_B); MZS, also on ENABLE, is an nMOS alone
+    pch = db.Region(top.shapes(ly.layer(*layer("Activ")))) & db.Region(top.shapes(ly.layer(*layer("NWell"))))
+    nor_poly = db.Region(top.shapes(poly)).merged().interacting(pch)
+    cut = gate_cuts.interacting(en_m1).interacting(nor_poly)
     assert cut.count() >= 1
     for s in list(top.shapes(cont).each()):
         if db.Region(s.polygon).interacting(cut).count():
