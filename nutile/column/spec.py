@@ -149,10 +149,10 @@ SLICE_RATE = {"tt": 1e9, "ss": 0.5e9}
 # clock path (nutile_cml_clkentry + nutile_clkdrv_20 into CLK_LOAD) is slower than the data path
 # (nutile_cml2cmos_1 into one D pin) by about 0.3 UI at SLICE_RATE after extraction (reports/cml.md
 # has both delays), and with edges at the bit centres the pulsed flip-flop's window reaches into the
-# next bit (hold). The extracted N = 8 column at SLICE_RATE passes at 0.1 .. 0.4 UI at tt (0.6 ..
-# 0.9 too) and 0.1 .. 0.3 at ss (0.7 .. 0.9 too), failing at 0.5 (tt) and 0.4 .. 0.6 (ss)
-# (reports/column.md has the sweep): 0.15 sits inside the overlap, 0.35 UI from its tt edge and
-# 0.25 UI from its ss edge.
+# next bit (hold). The extracted N = 8 column at SLICE_RATE passes at 0.1 .. 0.3 UI at tt (0.7 ..
+# 0.9 too) and 0.1 .. 0.5 at ss, failing at 0.4 .. 0.6 (tt) and 0.6 .. 0.9 (ss) (reports/column.md
+# has the sweep): 0.15 sits inside the overlap, 0.25 UI from its tt edge and 0.45 UI from its ss
+# edge.
 CLK_PHASE = 0.15
 EYE_HEIGHT = 0.5 * SWING                 # V, |OUTP-OUTN| needed with the right sign ...
 EYE_WIDTH = 0.4                          # ... over at least this fraction of a UI

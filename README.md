@@ -189,10 +189,11 @@ nets' trunk columns are chosen first. A slice whose model is identical to one al
 repeats its answer, so N = 8 solves 6 small models (solve times per N: `make bench`, not a test;
 the one flat model of the column that preceded the groups was not run at this commit). N = 1, 4, 8: DRC 0, LVS PASS, spacing measured = claimed (reports/column.md,
 `make column-report`). The post-extraction PRBS7 transient of the N = 8 column (8 x 127 bits)
-passes at the slice's claimed rate, 1.25 Gb/s at tt (eye 0.85 UI) and 1 Gb/s at ss (eye 0.83
+passes at the slice's claimed rate, 1 Gb/s at tt (eye 0.69 UI) and 0.5 Gb/s at ss (eye 0.90
 UI) (`spec.SLICE_RATE`, the post-extraction chain of reports/cml.md; reports/column.md, with the
-clock-phase sweep behind `spec.CLK_PHASE`); its highest passing rates are 1.5 Gb/s at tt (eye
-0.82 UI) and 1.25 Gb/s at ss (eye 0.59 UI), one step above the claims. The column's CLK is driven by `nutile_clkdrv_20`, the
+clock-phase sweep behind `spec.CLK_PHASE`); 1.25 Gb/s at tt and 0.75 Gb/s at ss fail. With the
+ring-less flip-flop (reports/column.md as committed at 2e26ed7) it passed 1.5 Gb/s at tt and 1.25 Gb/s at ss.
+The column's CLK is driven by `nutile_clkdrv_20`, the
 clock-entry slice's second row (docs/slice-spec.md). The rate is set by the flip-flop: its
 pass-transistor AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 1.5 Gb/s or
 more (docs/cgcpeff.md, reports/cml.md).

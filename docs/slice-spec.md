@@ -326,14 +326,14 @@ the commit; `CLK_EDGE_MAX` = 250 ps, a CI test on the extraction). The schematic
 129.1 / 111.1 ps (tt) and 200.1 / 178.1 ps (ss).
 
 The N = 8 column, extracted, at the slice's claimed rates (reports/column.md, `make column-report`
-made at 95b5b55 on the 70-site flip-flop, 1016 bits, clock phase `CLK_PHASE`): 1.25 Gb/s tt, 0
-errors, eye 0.85 UI; 1 Gb/s ss, 0 errors, eye 0.83 UI; both pass (0.4 UI needed). The column
-also passes one step higher, 1.5 Gb/s tt (eye 0.82 UI) and 1.25 Gb/s ss (eye 0.59 UI), and fails
-at 1.5 Gb/s ss (512 errors): the claims stay those of the slice's own chain (reports/cml.md,
-`spec.SLICE_RATE`). (The report before, made at 79d48fa: 1.25 Gb/s tt eye 0.65 UI, 1 Gb/s
-ss eye 0.77 UI, 1.5 Gb/s tt and 1.25 Gb/s ss failing; with the mirror-loaded converters, at
-5150bad, the eyes were 0.46 and 0.72 UI; the ss claim was 0.75 Gb/s before the flip-flop was
-routed under the rail keep-out.)
+made at 80c4274 on the 94-site flip-flop with its guard rings, 1016 bits, clock phase
+`CLK_PHASE`): 1 Gb/s tt, 0 errors, eye 0.69 UI; 0.5 Gb/s ss, 0 errors, eye 0.90 UI; both pass
+(0.4 UI needed). 1.25 Gb/s tt and 0.75 Gb/s ss fail, as the slice's own chain does (reports/cml.md,
+`spec.SLICE_RATE`): the flip-flop sets the rate, not the column. (As committed at 2e26ed7, on the 70-site
+ring-less flip-flop: 1.25 Gb/s tt eye 0.85 UI, 1 Gb/s ss eye 0.83 UI, and one step higher, 1.5 Gb/s
+tt and 1.25 Gb/s ss; made at 79d48fa: 1.25 Gb/s tt eye 0.65 UI, 1 Gb/s ss eye 0.77 UI; with the
+mirror-loaded converters, at 5150bad, the eyes were 0.46 and 0.72 UI; the ss claim was 0.75 Gb/s
+before the flip-flop was routed under the rail keep-out.)
 
 ## Clock phase
 
@@ -342,17 +342,18 @@ column places it). The clock path (CML clock entry, then the clock driver into `
 slower than the data path (converter into one D pin) by about 0.3 UI at the claimed rates, and the
 CGCPEFF's capture window follows the CLK edge; with the CKP edge at the bit centre the window
 reaches into the next bit. `CLK_PHASE` = 0.15 UI after the bit starts. Measured on the extracted
-N = 8 column at the claimed rates (reports/column.md made at 95b5b55, `make column-report`, 63 bits
-per output; the 70-site flip-flop, the converters with their rppd input stage):
+N = 8 column at the claimed rates (reports/column.md made at 80c4274, `make column-report`, 63 bits
+per output; the 94-site flip-flop with its guard rings, the converters with their rppd input stage):
 
 | corner | passing phases [UI] | failing phases [UI] |
 |---|---|---|
-| tt, 1.25 Gb/s | 0.1 .. 0.4, 0.6 .. 0.9 | 0.5 (59 errors) |
-| ss, 1 Gb/s | 0.1 .. 0.3, 0.7 .. 0.9 | 0.4 .. 0.6 |
+| tt, 1 Gb/s | 0.1 .. 0.3, 0.7 .. 0.9 | 0.4, 0.5 (0 errors, eye under 0.4 UI), 0.6 (4 errors) |
+| ss, 0.5 Gb/s | 0.1 .. 0.5 | 0.6 (eye 0.17 UI) .. 0.9 |
 
-0.15 lies in both passing ranges, 0.35 UI from the tt failure and 0.25 UI from the ss failure. (In
-the report before, made at 79d48fa: tt passed 0.1 .. 0.2 and 0.7 .. 0.9, failing 0.3 .. 0.6,
-ss as now. With the mirror-loaded converters, made at 5150bad: the same at tt, ss passing 0.1 ..
-0.3, 0.8, 0.9. With the 62-site flip-flop before MZS, made at a37e978: tt passed 0.1 .. 0.3 and
-ss at 1 Gb/s 0.1 .. 0.2;
+0.15 lies in both passing ranges, 0.25 UI from the tt failure and 0.45 UI from the ss failure. (As
+committed at 2e26ed7, the ring-less flip-flop at 1.25 / 1 Gb/s: tt passed 0.1 .. 0.4 and 0.6 .. 0.9, ss 0.1 ..
+0.3 and 0.7 .. 0.9. In the report before, made at 79d48fa: tt passed 0.1 .. 0.2 and 0.7 .. 0.9,
+failing 0.3 .. 0.6, ss 0.1 .. 0.3 and 0.7 .. 0.9. With the mirror-loaded converters, made at
+5150bad: the same at tt, ss passing 0.1 .. 0.3, 0.8, 0.9. With the 62-site flip-flop before MZS,
+made at a37e978: tt passed 0.1 .. 0.3 and ss at 1 Gb/s 0.1 .. 0.2;
 at the ss claim of 0.75 Gb/s before that, ss passed 0.1 .. 0.4.)
