@@ -51,7 +51,8 @@ Ramps are linear 0-100 % over slew / 0.6 (a Liberty slew is 20-80 %). Every run 
 nutile.bench.ngspice.run (one thread); a failed run or a missing measurement raises there.
 entries() turns the per-state results into Liberty values (the only place a worst-of, range or
 mean is taken); liberty_value() reads the same entries from a Liberty text and compare() puts
-the two side by side (TOLERANCE).
+the two side by side (TOLERANCE; and a constraint's rise and fall in the bench's order wherever
+the bench's two are more than ORDER_NS apart).
 
 `python tests/ff_libcheck.py [GDS] [RUNDIR]` prints every value at tt, ss and ff beside the
 committed Liberty's.
@@ -591,6 +592,10 @@ def entries(m: dict) -> dict:
 
 KINDS = ("capacitance", "setup_hold", "min_pulse_width", "clk_internal_power", "input_internal_power")
 TOLERANCE = 0.10            # the Liberty within 10 % of the bench
+# a constraint's rise and fall in the bench's order wherever the bench's two stand further apart
+# than this (ns: ten of its bisection's resolutions): a swapped edge is caught even where the two
+# lie within TOLERANCE of each other
+ORDER_NS = 10 * RESOLUTION_PS / 1000
 
 
 def _timing_group(text: str, pin: str, timing_type: str) -> str:
@@ -687,6 +692,26 @@ def compare(bench: dict, text: str, kind: str, slew_ns: float) -> list[str]:
         pairs = zip(lib, want) if isinstance(want, tuple) else [(lib, want)]
         if any(abs(a - b) > TOLERANCE * abs(b) for a, b in pairs):
             out.append(f"{name}: Liberty {lib}, bench {want}")
+    if kind == "setup_hold":
+        out += _edge_order(bench, text, slew_ns)
+    return out
+
+
+def _edge_order(bench: dict, text: str, slew_ns: float) -> list[str]:
+    """Each constraint whose bench rise and fall stand more than ORDER_NS apart: the Liberty's rise
+    and fall in the same order (a value the Liberty lacks is reported by compare())."""
+    out = []
+    for timing_type in sorted({k[1] for k in bench if k[0] == "setup_hold"}):
+        b = {e: bench.get(("setup_hold", timing_type, e)) for e in ("rise", "fall")}
+        if None in b.values() or abs(b["rise"] - b["fall"]) <= ORDER_NS:
+            continue
+        try:
+            lib = {e: liberty_value(text, ("setup_hold", timing_type, e), slew_ns) for e in ("rise", "fall")}
+        except (KeyError, ValueError):
+            continue
+        if (lib["rise"] > lib["fall"]) != (b["rise"] > b["fall"]):
+            out.append(f"{timing_type}: Liberty rise {lib['rise']} / fall {lib['fall']} in the other order than "
+                       f"the bench's {b['rise']} / {b['fall']}")
     return out
 
 

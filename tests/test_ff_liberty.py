@@ -366,3 +366,20 @@ def test_pulse_keeps_its_50_percent_width(width):
     else:
         assert len(c) == 2 and c[1] - c[0] == pytest.approx(width)
         assert c[0] == pytest.approx(t0 + ramp / 2)
+
+
+@pytest.mark.parametrize("gap, swapped, flagged", [(1.1, False, False), (1.1, True, True),
+                                                   (-1.1, False, False), (-1.1, True, True),
+                                                   (0.9, True, False), (-0.9, True, False)])
+def test_edge_order_is_judged_past_order_ns(monkeypatch, gap, swapped, flagged):
+    """A constraint's Liberty rise and fall in the other order than the bench's is a problem where
+    the bench's two are more than ORDER_NS apart (either edge the larger), and is not judged
+    within it."""
+    key = lambda e: ("setup_hold", "hold_rising", e)
+    bench = {key("rise"): 0.4, key("fall"): 0.4 - gap * B.ORDER_NS}
+    lib = dict(bench)
+    if swapped:
+        lib[key("rise")], lib[key("fall")] = bench[key("fall")], bench[key("rise")]
+    monkeypatch.setattr(B, "liberty_value", lambda text, k, slew: lib[k])
+    got = B._edge_order(bench, "", 0.3)
+    assert bool(got) == flagged, got
