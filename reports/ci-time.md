@@ -1,6 +1,15 @@
 # CI time
 
-Latest: clean clone at f91149a (guard rings: the placement's ring stage, their drawing, claims
+Latest: clean clone at f7dd3fb (guard rings in the product: the p ring's well edge within the
+kit's generated-nBuLay bound, nutile.verify.nbl; every report and view made again; the Liberty
+check's edge order; the clock entry's ss duty a listed miss), `git clone . $T && cd $T && time
+HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run`, another clean-clone run on cores 0 and 1 for its
+first 24 minutes, nothing else after: 1012 passed, 0 failed in 1:05:28 of pytest, 66m06 wall: over the 60-minute budget (an uncontended run was not made); `ci: 3964 s`;
+`nutile targets` printed 34 rows. The run on cores 0 and 1 before it (commit 79e6790, the same
+code but the three test fixes; a full test run on cores 2-7 beside it throughout): 3 failed, 1003
+passed in 1:04:55 of pytest, 65m32 wall, over the budget with six other cores busy.
+
+Before it: clean clone at f91149a (guard rings: the placement's ring stage, their drawing, claims
 and measurement; the flip-flop built with rings beside the product, reports/rings.md; every report
 made again), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`,
 nothing else running on cores 0 and 1 (other cores idle but for short reads): 981 passed, 0
