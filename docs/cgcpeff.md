@@ -326,7 +326,7 @@ below VDD − |Vtp|, late in the window. The recovery after the falling clock ed
 L = 0.30u delay inverter, MD2 driving CKB's 9.8 fF of wire and MN2's gate) takes another ~800 ps,
 so above ~0.8 GHz CKB never completes its swing and the window is the clock's high phase.
 
-Variants tried this session, each built by `nutile.cells.library.build` from a modified netlist,
+Variants tried (2026-12-16), each built by `nutile.cells.library.build` from a modified netlist,
 extracted with Magic and bisected by the bench above (sites: the cell width; the pitch was 64 sites when these were run, 88 later and 94 since the matched pairs, docs/slice-spec.md):
 
 | variant | sites | tt | ss | note |
@@ -470,7 +470,8 @@ nothing at 2.28 um and a space or width below NBL.b / NBL.a at 2.29 um. tests/te
 checks the premise under the kit's DRC (a diagonal neck 3.0 um across passes, one 2.985 um across
 is flagged NBL.b, only there); tests/test_guard_rings.py cuts a copy of the product's well over its
 p rings to one grid past the kit side's limit (2.36 um) and the kit's DRC flags NBL.b between kit
-rows, the copy alone clean; cut to 2.345 um the same array was clean (run by hand, not a test).
+rows, the copy alone clean; cut to 2.345 um (the same cut, `nutile.verify.abut.build_kit_rows` and `nutile.verify.drc.run_drc` on
+it) the array was clean; that case is not among the tests.
 
 The template meets the bound without folding anything: the p ring's ringed nMOS gate contact is
 off the track grid, 1.58 um (Cnt.e above the row's widest finger, 0.88 um), its Metal1 pad on
