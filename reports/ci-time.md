@@ -1,6 +1,33 @@
 # CI time
 
-Latest: clean clone at f7dd3fb (guard rings in the product: the p ring's well edge within the
+Latest: clean clone at 70dca01 (the code of f7dd3fb and documents), `git clone . $T && cd $T && time
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else on cores 0 and 1; on cores 6 and 7
+short bench trials of this machine's next work for about 15 of its first 35 minutes, nothing after:
+1012 passed, 0 failed in 1:12:02 of pytest, 72m32.8s wall (user 114m27s): over the 60-minute
+budget; `ci: 4351 s`; `nutile targets` printed 34 rows. Every large stage took about twice its
+time at cbd9d12 (the same stages, fewer cells):
+
+```
+828.03s setup    tests/test_views.py::test_liberty_regenerates_byte_identical[tt]
+636.52s setup    tests/test_drc_limits.py::test_copy[Act_a:Act.a-at]
+396.49s setup    tests/test_ff_liberty.py::test_pin_capacitance_matches_bench[tt]
+268.48s setup    tests/test_abutment.py::test_abutment_array
+216.76s call     tests/test_static_state.py::test_float_report_equals_a_fresh_one
+199.85s call     tests/test_column_tiling.py::test_column_transient_schematic_and_extracted
+190.90s call     tests/test_block.py::test_block_routes_and_signs_off
+138.42s setup    tests/test_cml_layout.py::test_drc_clean[nutile_cml2cmos_1]
+133.82s setup    tests/test_column_tiling.py::test_column_command_signs_off[1]
+123.21s setup    tests/test_ff_margin.py::test_margin_agrees_with_the_function_check_at_ss[added0-True]
+118.12s setup    tests/test_lvs_limits.py::test_intact_cells_pass
+103.10s setup    tests/test_rail_vias.py::test_every_row_cell_clean_under_the_rail_vias
+```
+
+The machine's load average stood at 3.0 with nothing of this project running before the run;
+why the stages took twice as long was not found. The three runs since the guard rings went into the
+product all ended over the budget here (66m06, 65m32, 72m33); bringing CI back under it is the CI
+time work queued next but one.
+
+Before it: clean clone at f7dd3fb (guard rings in the product: the p ring's well edge within the
 kit's generated-nBuLay bound, nutile.verify.nbl; every report and view made again; the Liberty
 check's edge order; the clock entry's ss duty a listed miss), `git clone . $T && cd $T && time
 HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run`, another clean-clone run on cores 0 and 1 for its
