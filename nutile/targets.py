@@ -305,7 +305,7 @@ def qcrit_ratio(root: Path = ROOT) -> list[Row]:
             parts = [t for _, t in sorted(low)] + [f"not measured: {u}" for u in unmeasured]
             out.append(Row("figure", f"critical charge of {FF} against {KIT_FF}, {netlist}",
                            f"ratio >= {spec.QCRIT_RATIO_MIN:g} in every case and corner (spec.QCRIT_RATIO_MIN)",
-                           "; ".join(parts), "make seu", f"{SEU}; docs/cgcpeff.md (the SEU variant)"))
+                           "; ".join(parts), "make seu", f"{SEU}; docs/cgcpeff.md (Critical charge over the clock cycle)"))
     return out
 
 

@@ -115,7 +115,7 @@ first stage's weights) against the sensitive pairs it separates (each worth five
 flip-flop's sensitive pairs (`RING_PAIRS` in `nutile/cells/library.py`): in the nMOS row (X, QI),
 (X, QBI), (QI, QBI); in the pMOS row (QI, QBI). A strike's charge is collected by n+ diffusions in
 the p-well and p+ ones in the NWell, so charge is shared within a row. X has the lowest critical
-charge of reports/seu.md with the clock high at ss and is precharged high: only its n+ diffusion
+charge of reports/seu.md (in the pulse window, with D just changed) and is precharged high: only its n+ diffusion
 moves it the harmful way (X falling turns MP2 on and sets QI), and an n+ strike shared with QBI
 (pulled low, the keeper lets QI rise) or QI pushes the same way; QI and QBI hold either value, so
 they are sensitive in both rows. A pair counts as separated when no ring holds diffusion of both
@@ -137,8 +137,9 @@ more in placement and routing, and the placement solves width first (docs/cgcpef
 rings", with every variant tried). With its rings the cell `make cells` builds has 72.5 ps to
 spare at ss (+2 fF on X leaves 34.6 ps, +4 fF fails); without them it had 162.8 ps. The extracted
 slice chain with it passes 1 Gb/s at tt and 0.5 Gb/s at ss (the ring-less cell: 1.5 and 1 Gb/s;
-reports/cml.md, `spec.SLICE_RATE`), and its critical charge rose (reports/seu.md: X with the clock
-high at ss 4.79 fC, was 3.91). Making the ringed cell faster is the next work.
+reports/cml.md, `spec.SLICE_RATE`), and its critical charge at X with the clock high at ss rose
+(4.79 fC, was 3.91, by the single-time bench since replaced; docs/cgcpeff.md). Making the ringed
+cell faster is the next work.
 
 **Routing** (`route.py`): Metal1 (horizontal, vertical jogs at a cost), Metal2 (vertical) and, for
 the flip-flop and the CML leaves, Metal3 (horizontal, vertical jogs at a cost: they reach the
@@ -199,6 +200,17 @@ pass-transistor AND leaves the pulse at VDD - Vtn, and the CML cells alone reach
 more (docs/cgcpeff.md, reports/cml.md).
 
 Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make converter-report`, `make seu`, `make rings` (the flip-flop built with guard rings beside the product, reports/rings.md) (reports/*.md).
+
+**Critical charge** (`make seu`, `nutile/bench/seu_cycle.py`, reports/seu.md with every point in
+reports/seu-cycle.json): both flip-flops, schematic and Magic extraction, tt and ss, every storage
+and internal node, both stored values, struck at 32 times a period of the column's clock in three
+data patterns (D held; D changed one grid step after the netlist's own hold boundary; ENABLE high);
+the charge scanned upwards on a fixed grid and only the first bracket that upsets bisected, so a
+point that upsets only inside a band of charges is found. Per node the least over the cycle, where
+it falls and the fraction of the period below the kit cell's least; the named cases (holding,
+window, sleep) read from the same curves. Extracted, the flip-flop's least is 1.97 fC at tt and
+1.69 fC at ss against the kit's 1.41 and 1.50 (X in the window with D just changed; docs/cgcpeff.md,
+"Critical charge over the clock cycle"); holding it is below the kit's (a row of `nutile targets`).
 
 **Characterisation** (`make char`, `nutile/bench/char.py`, `charseq.py`, `charrun.py`): every run of
 every cell and corner goes into one process pool, the longest first. Time steps follow ngspice's
@@ -370,7 +382,16 @@ internal power, the mean over their states.
 - the OpenROAD block: placed, CTS, routed by OpenROAD-flow-scripts; the merged GDS has 0 kit DRC
   errors and passes the kit LVS against the routed netlist; OpenSTA times every nutile arc;
 - CML schematics (swing, bias, converter levels, chain capture, swapped inputs invert) and the SEU
-  bench (Qcrit follows load and keeper; bisection = direct sweep on an inverter-pair latch);
+  benches (Qcrit follows load and keeper; bisection = direct sweep on an inverter-pair latch; the
+  strike-time bench's upward charge scan finds a point that upsets only inside a band of charges,
+  and its verdict reads both checks of each pattern);
+- the critical charge of reports/seu.md against a second bench (`tests/seu_recheck.py`, its own
+  reader, least values, deck and search): the report's least values are those of
+  reports/seu-cycle.json, and a fixed list of points (the least of each cell, netlist and corner;
+  the least of each named case on the extracted netlists) re-simulated must agree within 10 %;
+  copies with a charge doubled, the least point replaced by the greatest, the stored values
+  exchanged or the results cut short each fail; every least value on unequal inputs in both
+  orders;
 - floating and bistable nodes (`tests/test_static_state.py`, `nutile.bench.static_state`):
   `reports/float.md` is made again from CI's own cells (every state of every row cell and the
   flip-flop, schematic and extraction, tt/ss/ff) and must be equal line for line; the verdict on

@@ -373,6 +373,51 @@ every case, netlist and corner (`spec.QCRIT_RATIO_MIN` = 1, judged on reports/se
 it is a row of `nutile targets` with its numbers, and so is the link rate `spec.TARGET_RATE` that
 the clock rate above does not reach.
 
+## Critical charge over the clock cycle (measured 2026-12-20)
+
+`make seu` (nutile.bench.seu_cycle; reports/seu.md, every point in reports/seu-cycle.json, curves in
+build/seu/cycle_*.png) strikes every node of both flip-flops at 32 times a period of the column's
+clock (1 ns at tt, 2 ns at ss), both stored values, schematic and Magic extraction, in three data
+patterns: D held; D changed one strike-grid step (31 ps tt, 62 ps ss) after the netlist's own hold
+boundary; ENABLE high. The charge is scanned upwards (3, 6, 12, 20, 32, 50 fC) and only the first
+bracket that upsets is bisected. What the report holds at the commit it names:
+
+- Least over the cycle, extracted: CGCPEFF 1.97 fC at tt and 1.69 fC at ss, both at X with 0
+  stored and D changed, in the pulse window; the kit cell 1.41 and 1.50 fC, at its master node
+  net6 with D changed just after its edge. Ratio 1.40 (tt) and 1.13 (ss): at least the kit's.
+  With D held the flip-flop's least is 16.25 fC (tt) and 14.38 fC (ss). Both cells are weakest
+  where D has just changed past the hold boundary: the capture there is already close, and any
+  cell's critical charge falls towards zero at its boundary; the margin is the same for both.
+- Holding (strikes outside the window, D held or changed): CGCPEFF 4.03 fC (tt) and 3.94 fC (ss),
+  QI with 1 stored and D changed to 0, against the kit's 6.38 and 4.78: ratio 0.63 and 0.82, a row
+  of `nutile targets`. QI is held by the weak keeper I3 (0.30u/0.30u) outside the window.
+- Sleep (ENABLE high): 15.00 (tt) and 13.62 fC (ss), QI with 1 stored.
+
+**The X case.** The table "X with the clock high at ss" of reports/seu.md runs X's least point again
+(extracted, ss, 0 stored, D changed 407 ps after the edge, strike 187.5 ps after it) with 0 V
+sources in series with X's pull-ups and stack. In the pulse window nothing restores X: MP1 (gate
+CLK) and MP1B (gate CKB) are both off, and the window lasts until CKB falls 1093 ps after the
+clock's source edge after extraction against 536 ps in the schematic (the same devices; the
+wiring on CK0, CK1 and CKB slows the delay chain). Without a strike, the D change at 407 ps already
+pulls X down to 0.40 V through the stack without capturing (QI reaches 0.44 V). A strike of 1.52 fC
+(0.9x) takes X to 0.28 V and QI to 0.69 V and the capture still fails; 1.86 fC (1.1x) takes QI to
+0.94 V and Q is wrong at the next edge. X comes back to about 1.1 V within 200 ps, and the current
+that brings it back is the stack's (up to 6.7 uA into X through MN1 from the precharged node n1),
+not the pull-ups (1.6 and 1.3 uA at most while CLK and CKB are high).
+
+The 3.12 fC (ring-less) and 4.79 fC (ringed) "hold_high ss" figures of the single-time bench were
+the cell, not a fault of the bench's deck, but the case was placed badly: it struck 1.0 ns after
+the edge with D changed at 0.8 ns, and after extraction at ss that strike lies inside the 1.09 ns
+window, on an X already sagging through the stack, not on a held X with the clock high. The
+single-time cases are replaced by the curve's minima. The single-time bench's code
+(`nutile.bench.seu`: stimulus, qcrit, run_all) is no longer used by the report; it is still imported
+for the netlists and node matching by the flip-flop and ring reports, so removing it makes those
+reports stale (left for the next time they are made again).
+
+**Next work.** Shorten the extracted pulse window (it sets the hold boundary, the time X floats and
+the highest rate): the wiring of CK0, CK1 and CKB, or the delay element MD1P; and a stronger
+keeper on QI outside the window for the holding case. Neither is built yet.
+
 ## Guard rings (measured 2026-12-19)
 
 The flip-flop built with guard rings (`make rings`, reports/rings.md; README, "Guard rings") is 94
