@@ -168,7 +168,7 @@ Curves: build/seu/cycle_CGCPEFF_tt.png, build/seu/cycle_CGCPEFF_ss.png, build/se
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make seu` at commit 5c6dd6777a8d with uncommitted changes under nutile/, Python 3.11.
+Made by `make seu` at commit 2207551563eb, Python 3.11.
 sources and inputs: sha256 bf49c0208dfc59972a3d9e252f54b52fc3ac32a293966d2c46684079f1dd6b49 over 395 files
 (`python -m nutile.provenance reports/seu.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
