@@ -1,6 +1,15 @@
 # CI time
 
-Latest: clean clone at 70dca01 (the code of f7dd3fb and documents), `git clone . $T && cd $T && time
+Latest: clean clone at 9b83541 (the critical charge over the clock cycle: nutile.bench.seu_cycle,
+reports/seu.md and seu-cycle.json, the recheck of tests/seu_recheck.py), `git clone . $T && cd $T &&
+time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but a few
+one-core reads: 1054 passed, 0 failed in 1:07:28 of pytest, 68m05.9s wall (user 108m04s): over the
+60-minute budget on this machine; `ci: 4084 s`; `nutile targets` printed 34 rows. The new recheck's
+fixture (14 points re-simulated, two planted) took 71.10 s, its other cases less than 17 s each.
+Slowest: the Liberty regeneration 755.81 s, the DRC limit copies 532.95 s, the Liberty's independent
+bench 367.14 s, the abutment array 275.00 s, the float report 230.75 s.
+
+Before it: clean clone at 70dca01 (the code of f7dd3fb and documents), `git clone . $T && cd $T && time
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else on cores 0 and 1; on cores 6 and 7
 short bench trials of this machine's next work for about 15 of its first 35 minutes, nothing after:
 1012 passed, 0 failed in 1:12:02 of pytest, 72m32.8s wall (user 114m27s): over the 60-minute
