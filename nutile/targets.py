@@ -309,6 +309,28 @@ def qcrit_ratio(root: Path = ROOT) -> list[Row]:
     return out
 
 
+CI_TIME = "reports/ci-time.md"
+CI_BUDGET_S = 3600    # .ci/run on a clean clone, two cores (taskset -c 0,1): the brief's budget
+
+
+def ci_time(root: Path = ROOT) -> list[Row]:
+    """The latest clean-clone CI run of reports/ci-time.md (its 'Latest:' paragraph, the first wall
+    time in it) against CI_BUDGET_S."""
+    text = _read(root, CI_TIME)
+    m = re.search(r"^Latest:(.*?)(?:\n\n|\Z)", text, re.M | re.S)
+    if not m:
+        raise TargetError(f"{CI_TIME}: no 'Latest:' paragraph")
+    w = re.search(r"(\d+)m(\d+(?:\.\d+)?)s wall", m.group(1))
+    if not w:
+        raise TargetError(f"{CI_TIME}: the 'Latest:' paragraph gives no wall time (NNmSS.Ss wall)")
+    s = int(w.group(1)) * 60 + float(w.group(2))
+    if s <= CI_BUDGET_S:
+        return []
+    return [Row("figure", ".ci/run on a clean clone, two cores", f"at most {CI_BUDGET_S // 60} min",
+                f"{w.group(1)}m{w.group(2)}s wall ({CI_TIME})", "git clone . $T && cd $T && taskset -c 0,1 bash .ci/run",
+                CI_TIME)]
+
+
 CHAR_AIM_S = 300      # the three-corner Liberty from scratch on two cores (reports/char-time.md)
 
 
@@ -582,7 +604,7 @@ def ring_well_edge(root: Path = ROOT) -> list[Row]:
 
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
                                               input_slew_tables, converter_figures, solver_gaps, guard_rings, ring_well_edge,
-                                             qcrit_ratio, char_time, in_progress, static_states,
+                                             qcrit_ratio, char_time, ci_time, in_progress, static_states,
                                              unmeasured_ff_figures]
 
 

@@ -504,6 +504,30 @@ def test_char_time_row(tmp_path):
     assert len(T.char_time(r)) == 1
 
 
+@pytest.mark.parametrize("wall, listed", [("60m00.0s", False), ("60m00.1s", True), ("59m59.9s", False),
+                                          ("68m05.9s", True)])
+def test_ci_time_row(tmp_path, wall, listed):
+    r = _root(tmp_path)
+    p = r / T.CI_TIME
+    m = re.search(r"^Latest:.*?(\d+m\d+(?:\.\d+)?s) wall", p.read_text(), re.M | re.S)
+    assert m, "the wall time of the latest run in reports/ci-time.md"
+    _edit(p, f"{m.group(1)} wall", f"{wall} wall")
+    assert len(T.ci_time(r)) == int(listed)
+
+
+def test_ci_time_without_its_figure_fails(tmp_path):
+    r = _root(tmp_path)
+    p = r / T.CI_TIME
+    t = p.read_text()
+    p.write_text(t.replace("Latest:", "Last:", 1))
+    with pytest.raises(T.TargetError, match="Latest"):
+        T.ci_time(r)
+    m = re.search(r"^Latest:.*?(\d+m\d+(?:\.\d+)?s) wall", t, re.M | re.S)
+    p.write_text(t.replace(f"{m.group(1)} wall", "a long time", 1))
+    with pytest.raises(T.TargetError, match="wall time"):
+        T.ci_time(r)
+
+
 # ---- test cases that do not behave (tests/misses.json) -------------------------------------
 
 def test_misses_are_rows():
