@@ -36,11 +36,12 @@ def _sweep_point(q):
     return latch_upset(q, OUT / "latch" / f"s{q * 1e18:.0f}")
 
 
-def test_latch_bisection_matches_sweep():
-    qc = seu.bisect(lambda q: latch_upset(q, OUT / "latch" / "bisect"))
+def assert_matches_sweep(qc, n=40):
+    """A search's Qcrit `qc` on the latch against n charges from 0 to 2 qc: every charge at or above
+    qc upsets, every one below qc less the search's resolution does not."""
     assert qc is not None and qc > seu.ABS_TOL, "latch never upset or upset by nothing"
     res = max(seu.ABS_TOL, seu.REL_TOL * qc)
-    qs = [2 * qc * k / 39 for k in range(40)]
+    qs = [2 * qc * k / (n - 1) for k in range(n)]
     with ProcessPoolExecutor(jobs()) as ex:
         up = list(ex.map(_sweep_point, qs))
     for q, u in zip(qs, up):
@@ -48,6 +49,10 @@ def test_latch_bisection_matches_sweep():
             assert u, f"sweep: {q * 1e15:.3f} fC >= Qcrit {qc * 1e15:.3f} fC does not upset"
         elif q < qc - res:
             assert not u, f"sweep: {q * 1e15:.3f} fC < Qcrit {qc * 1e15:.3f} fC - res upsets"
+
+
+def test_latch_bisection_matches_sweep():
+    assert_matches_sweep(seu.bisect(lambda q: latch_upset(q, OUT / "latch" / "bisect")))
 
 
 def _qi(args):

@@ -1,15 +1,11 @@
 """The strike-time bench (nutile.bench.seu_cycle): its search finds the least upsetting charge where
 the upset is not monotone in the charge (the QI case: 17-26 fC upset, 28-50 fC did not), agrees
 with a plain sweep on a latch, and its verdict reads both checks of each pattern."""
-from concurrent.futures import ProcessPoolExecutor
-
 import pytest
 
 from nutile.bench import seu_cycle as C
-from nutile.bench.corners import CORNERS
 
-from conftest import jobs
-from test_seu import OUT, latch_upset
+from test_seu import OUT, assert_matches_sweep, latch_upset
 
 
 def _counted(fn):
@@ -47,22 +43,10 @@ def test_the_grid_is_scanned_upwards_by_count():
     assert C.QGRID[-1] == 50e-15
 
 
-def _sweep_point(q):
-    return latch_upset(q, OUT / "cycle_latch" / f"s{q * 1e18:.0f}")
-
-
 def test_search_matches_a_plain_sweep_on_a_latch():
-    qc = C.least_upset(lambda q: latch_upset(q, OUT / "cycle_latch" / "search"))
-    assert qc is not None and qc > C.ABS_TOL
-    res = max(C.ABS_TOL, C.REL_TOL * qc)
-    qs = [2 * qc * k / 29 for k in range(30)]
-    with ProcessPoolExecutor(jobs()) as ex:
-        up = list(ex.map(_sweep_point, qs))
-    for q, u in zip(qs, up):
-        if q >= qc:
-            assert u, f"{q * 1e15:.3f} fC >= {qc * 1e15:.3f} fC does not upset"
-        elif q < qc - res:
-            assert not u, f"{q * 1e15:.3f} fC below {qc * 1e15:.3f} fC - res upsets"
+    """The same latch and sweep as the single-time bench's test (the same resolution: the two benches
+    share ABS_TOL and REL_TOL)."""
+    assert_matches_sweep(C.least_upset(lambda q: latch_upset(q, OUT / "cycle_latch" / "search")), n=30)
 
 
 @pytest.mark.parametrize("pattern, v, e2, late, wrong", [

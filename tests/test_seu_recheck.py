@@ -5,7 +5,6 @@ the least point replaced by the greatest, stored values exchanged, the results c
 The least values of nutile.bench.seu_report and of the recheck on unequal inputs in both orders."""
 import copy
 import json
-import re
 from concurrent.futures import ProcessPoolExecutor
 
 import pytest
