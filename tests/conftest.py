@@ -39,3 +39,16 @@ def signed_off(cells_dir):
     with ProcessPoolExecutor(jobs()) as ex:
         res = list(ex.map(signoff_cell, ALL_CELLS, [cells_dir] * len(ALL_CELLS)))
     return {r["cell"]: r for r in res}
+
+
+@pytest.fixture(scope="session")
+def drclim(cells_dir):
+    """Every DRC limit copy built (build/test/drclim/copies/<key>/<deck rule>/<variant>.gds) and its
+    DRC result, from batches run side by side (tests/drc_limits.py: copies with equal bytes, such
+    as the at copies that are the cell unchanged, run once). Used by tests/test_drc_limits.py and
+    tests/test_drc_batch.py."""
+    from drc_limits import build_copies, make_cases, run_copies
+    root = BUILD / "drclim"
+    built, drawn = build_copies(make_cases(), cells_dir, root / "copies")
+    results = run_copies({cid: b.gds for cid, b in built.items()}, root / "drc", jobs())
+    return built, drawn, results

@@ -33,7 +33,7 @@ import klayout.db as db
 from nutile.draw.shapes import write_gds
 from nutile.tech.layers import layer, layer_map
 from nutile.tech.rules import R, USED
-from nutile.verify.drc import DrcError, run_drc
+from nutile.verify.drc import run_batch
 
 
 def nm(um: float) -> int:
@@ -1084,26 +1084,24 @@ def build_copies(cases: dict, cells: Path, out: Path) -> tuple[dict, dict]:
     return built, drawn
 
 
-def _drc_one(gds: Path, rundir: Path):
-    try:
-        return run_drc(gds, rundir, threads=1)
-    except DrcError as e:
-        return e
-
-
 def run_copies(copies: dict[str, Path], root: Path, workers: int) -> dict:
-    """The kit's DRC of every copy, one run (one KLayout thread) per worker process; copies with
-    the same bytes are run once. {copy id: DrcResult, or the DrcError of a run that cannot be read}."""
+    """The kit's DRC of every copy: copies with the same bytes run once; the others side by side
+    in `workers` batches (nutile.verify.drc.run_batch: one kit DRC run, one KLayout thread, per
+    batch and worker process), each copy judged by the markers of its own box.
+    {copy id: DrcResult, or the DrcError of a copy that cannot be placed or a run that cannot be
+    read}."""
     groups: dict[str, list[str]] = {}
     for cid, gds in sorted(copies.items()):
         gds = Path(gds)
         key = hashlib.sha256(gds.read_bytes()).hexdigest() if gds.is_file() else f"not a file: {gds}"
         groups.setdefault(key, []).append(cid)
-    runs = list(groups.values())
-    with ProcessPoolExecutor(workers) as ex:
-        outs = list(ex.map(_drc_one, [Path(copies[ids[0]]) for ids in runs],
-                           [root / ids[0].replace(":", "/") for ids in runs]))
-    return {cid: out for ids, out in zip(runs, outs) for cid in ids}
+    firsts = [ids[0] for ids in groups.values()]
+    n = max(1, min(workers, len(firsts)))
+    parts = [{cid: Path(copies[cid]) for cid in firsts[i::n]} for i in range(n)]
+    with ProcessPoolExecutor(n) as ex:
+        outs = list(ex.map(run_batch, parts, [root / f"batch{i}" for i in range(n)]))
+    res = {cid: r for out in outs for cid, r in out.items()}
+    return {cid: res[ids[0]] for ids in groups.values() for cid in ids}
 
 
 def judge(case: Case, variant: str, res) -> tuple[bool, set]:

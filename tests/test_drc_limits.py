@@ -6,8 +6,9 @@ a copy of a real built cell with the rule's dimension exactly at the rule must b
 DRC, and a copy one manufacturing grid past it must fail under the deck rule's name, with no other
 rule than those its case lists (and why). Cases are named key:deck (Vn_c1:M3.c1). How each case is
 made (Case.how: the cell drawn at the rule, set in a copy, or a probe shape) and where (Case.note)
-is in tests/drc_limits.py. One session fixture builds every copy and runs the kit's DRC on each (one run,
-one KLayout thread, per worker process); the tests judge the results.
+is in tests/drc_limits.py. One session fixture (`drclim`, tests/conftest.py) builds every copy and
+runs the kit's DRC on them side by side, one batch per worker process (one run, one KLayout thread
+each; nutile.verify.drc.run_batch, tested in tests/test_drc_batch.py); the tests judge the results.
 
 A case that does not behave stays in, listed in tests/misses.json with what it does and why; its test checks
 that it still does exactly that, so a miss that gets fixed fails until it is taken off the list."""
@@ -17,8 +18,8 @@ from pathlib import Path
 import klayout.rdb as rdb
 import pytest
 
-from conftest import BUILD, jobs
-from drc_limits import AT_CELL, build_copies, deck_names, judge, make_cases, run_copies
+from conftest import jobs
+from drc_limits import AT_CELL, deck_names, judge, make_cases, run_copies
 from nutile.tech.rules import USED
 from nutile.verify.drc import DrcError, DrcResult
 
@@ -38,16 +39,6 @@ def _misses() -> dict[str, tuple[frozenset, str]]:
 
 # copies that do not behave, each with what it does and why (kept in tests/misses.json)
 MISSES = _misses()
-
-
-@pytest.fixture(scope="session")
-def drclim(cells_dir):
-    """Every copy built (build/test/drclim/copies/<key>/<deck rule>/<variant>.gds) and its DRC
-    result (copies with equal bytes, such as the at copies that are the cell unchanged, run once)."""
-    root = BUILD / "drclim"
-    built, drawn = build_copies(CASES, cells_dir, root / "copies")
-    results = run_copies({cid: b.gds for cid, b in built.items()}, root / "drc", jobs())
-    return built, drawn, results
 
 
 def test_every_rule_of_used_has_a_case_or_a_reason():
