@@ -78,9 +78,16 @@ def cut_resistor_head(gds: Path, cell: str, out: Path) -> int:
 
 # ---- the checks, one process each ----------------------------------------------------------
 
-def _drc(cell):
-    from nutile.verify.drc import run_drc
-    return run_drc(BUILD / f"{cell}.gds", WORK / cell / "drc").errors
+def _drc(cells):
+    """The kit's DRC of every CML cell side by side in one run (nutile.verify.drc.run_batch): {cell:
+    rule counts of the markers its box holds}; a cell that could not be placed or a run that cannot
+    be read raises."""
+    from nutile.verify.drc import run_batch
+    res = run_batch({c: BUILD / f"{c}.gds" for c in cells}, WORK / "drc")
+    bad = [r for r in res.values() if isinstance(r, BaseException)]
+    if bad:
+        raise bad[0]
+    return {c: r.errors for c, r in res.items()}
 
 
 def _lvs(cell, gds=None, text=None, tag="lvs"):
@@ -141,7 +148,7 @@ def _run(job):
 def checks():
     with ProcessPoolExecutor(_jobs()) as ex:
         recs = list(ex.map(build, CML_CELLS, [BUILD] * len(CML_CELLS)))
-    jobs = [(("drc", c), _drc, (c,)) for c in CML_CELLS]
+    jobs = [("drc", _drc, (CML_CELLS,))]
     jobs += [(("lvs", c), _lvs, (c,)) for c in CML_CELLS]
     jobs += [(("swapped", c), _lvs_swapped, (c,)) for c in DIFF_INPUTS]
     jobs += [(("head_cut", DRIVER), _lvs_head_cut, (DRIVER,)),
@@ -158,7 +165,7 @@ def checks():
 
 @pytest.mark.parametrize("cell", CML_CELLS)
 def test_drc_clean(checks, cell):
-    assert checks["drc", cell] == {}, checks["drc", cell]
+    assert checks["drc"][cell] == {}, checks["drc"][cell]
 
 
 @pytest.mark.parametrize("cell", CML_CELLS)
