@@ -1,7 +1,8 @@
 """The kit's LVS one manufacturing grid past its limits, and the port order of a row cell.
 
 Every case is a damaged copy (the GDS edited with klayout.db and written with write_gds, the
-schematic edited as text) of a cell built fresh from source; each copy also gets the kit's DRC.
+schematic edited as text) of a cell built fresh from source; each copy also gets the kit's DRC (the copies of
+one cell side by side in one run, nutile.verify.drc.run_batch).
 The kit's MOS compare has no W or L tolerance and its rppd compare none on w or l, so one grid
 (GRID, 5 nm) either way is past the limit: LVS alone must fail the copy, naming the device and
 the parameter with both values; the intact cell (at the limit) passes.
@@ -214,9 +215,16 @@ def _flat_lvs(gds, text, rundir, cell):
     return {"ok": r.ok, "detail": r.detail}
 
 
-def _drc(gds, rundir):
-    from nutile.verify.drc import run_drc
-    return run_drc(gds, rundir).errors
+def _drc(kind, copies, rundir):
+    """The kit's DRC of every copy of one kind side by side in one run (nutile.verify.drc.run_batch):
+    [((kind, case, "drc"), rule counts of the markers the copy's box holds)]; a copy that could not
+    be placed or a run that cannot be read raises."""
+    from nutile.verify.drc import run_batch
+    res = run_batch(copies, rundir)
+    bad = [r for r in res.values() if isinstance(r, BaseException)]
+    if bad:
+        raise bad[0]
+    return [((kind, case, "drc"), r.errors) for case, r in res.items()]
 
 
 def _planted(gds, text, work):
@@ -252,9 +260,8 @@ def runs(request, tmp_path_factory):
     rcopies = {"intact": cml}
     for case in RES_CASES:
         rcopies[case] = damage_rppd(cml, CML, RES_DEV[1], case, w / "res" / case / f"{CML}.gds")
-    res_jobs = []
+    res_jobs = [(("res", "drc"), _drc, ("res", rcopies, w / "res" / "drc"))]
     for case, g in rcopies.items():
-        res_jobs.append((("res", case, "drc"), _drc, (g, w / "res" / case / "drc")))
         res_jobs.append((("res", case, "lvs"), _flat_lvs, (g, netlists.load(CML), w / "res" / case / "lvs", CML)))
     with ProcessPoolExecutor(jobs()) as ex:
         first = ex.submit(_batch, res_jobs)
@@ -264,8 +271,8 @@ def runs(request, tmp_path_factory):
         copies = {"intact": nand}
         for case in MOS_CASES:
             copies[case] = damage_mos(nand, NAND, MOS_DEV[1], case, w / "mos" / case / f"{NAND}.gds")
+        jobs_.append((("mos", "drc"), _drc, ("mos", copies, w / "mos" / "drc")))
         for case, g in copies.items():
-            jobs_.append((("mos", case, "drc"), _drc, (g, w / "mos" / case / "drc")))
             jobs_.append((("mos", case, "lvs"), _cell_lvs, (g, netlists.load(NAND), w / "mos" / case / "lvs",
                                                            NAND, verilog(NAND))))
         for cell, (a, b) in SWAPS.items():
@@ -287,6 +294,8 @@ def runs(request, tmp_path_factory):
         jobs_.sort(key=lambda j: j[0][0] not in ("swap", "intact"))      # the flip-flop's runs first
         out = dict(ex.map(_run, jobs_))
         out.update(first.result())
+    for kind in ("res", "mos"):                 # the batches' verdicts, one per copy
+        out.update(out.pop((kind, "drc")))
     # every verdict in one file beside the copies, to read after the run
     (w / "verdicts.json").write_text(json.dumps({" / ".join(k): v for k, v in out.items()}, indent=1) + "\n")
     return out
