@@ -1,4 +1,15 @@
+"""Fixtures shared by the test files, and how two test processes share them.
+
+`make test` runs the files in `jobs()` worker processes (pytest-xdist, `--dist loadfile`: each file
+whole in one worker). A session fixture is then made once per worker; the costly ones that several
+files use (the cells, their sign-off, the DRC limit copies) are made once for the whole run by
+`shared`: the first worker to ask makes the value under a file lock and leaves it pickled beside
+the build, the others wait for the lock and read it. Outside xdist (`pytest tests/x.py`) they are
+made in the process as before."""
+import contextlib
+import fcntl
 import os
+import pickle
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -12,14 +23,53 @@ def jobs():
     return len(os.sched_getaffinity(0))        # the cores this run may use (taskset), not the machine's
 
 
-@pytest.fixture(scope="session")
-def cells_dir():
-    """Every row cell rebuilt from source into build/test/cells."""
+@contextlib.contextmanager
+def locked(name: str):
+    """An exclusive lock held across the run's processes (build/test/.<name>.lock)."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / f".{name}.lock", "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
+def shared(name: str, make):
+    """make(), once per test run: under xdist the first worker makes it and pickles it
+    (build/test/.<name>.<run id>.pkl), the others read that; without xdist, make() here. A value
+    that could not be made raises in every worker that asks for it (nothing is left to read)."""
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+    if not run:
+        return make()
+    with locked(name):
+        f = BUILD / f".{name}.{run}.pkl"
+        if f.exists():
+            return pickle.loads(f.read_bytes())
+        for old in BUILD.glob(f".{name}.*.pkl"):       # an earlier run's
+            old.unlink()
+        value = make()
+        tmp = f.with_suffix(".tmp")
+        tmp.write_bytes(pickle.dumps(value))
+        tmp.replace(f)
+        return value
+
+
+def _build_cells() -> Path:
+    from nutile.cells.cml_cells import CML_CELLS, build as build_cml
     from nutile.cells.library import ALL_CELLS, build
     d = BUILD / "cells"
     with ProcessPoolExecutor(jobs()) as ex:
-        list(ex.map(build, ALL_CELLS, [d] * len(ALL_CELLS)))
+        done = [ex.submit(build, c, d) for c in ALL_CELLS] + [ex.submit(build_cml, c, d) for c in CML_CELLS]
+        for f in done:
+            f.result()
     return d
+
+
+@pytest.fixture(scope="session")
+def cells_dir():
+    """Every row cell and CML leaf rebuilt from source into build/test/cells, once per run."""
+    return shared("cells", _build_cells)
 
 
 @pytest.fixture(scope="session")
@@ -31,24 +81,33 @@ def ringed_dir(cells_dir):
     return cells_dir
 
 
-@pytest.fixture(scope="session")
-def signed_off(cells_dir):
-    """Sign-off results of every row cell, run in parallel processes."""
+def _signoff() -> dict:
     from nutile.cells.library import ALL_CELLS
     from nutile.verify.signoff import signoff_cell
+    d = BUILD / "cells"
     with ProcessPoolExecutor(jobs()) as ex:
-        res = list(ex.map(signoff_cell, ALL_CELLS, [cells_dir] * len(ALL_CELLS)))
+        res = list(ex.map(signoff_cell, ALL_CELLS, [d] * len(ALL_CELLS)))
     return {r["cell"]: r for r in res}
+
+
+@pytest.fixture(scope="session")
+def signed_off(cells_dir):
+    """Sign-off results of every row cell, run in parallel processes, once per run."""
+    return shared("signed_off", _signoff)
+
+
+def _drclim():
+    from drc_limits import build_copies, make_cases, run_copies
+    root = BUILD / "drclim"
+    built, drawn = build_copies(make_cases(), BUILD / "cells", root / "copies")
+    results = run_copies({cid: b.gds for cid, b in built.items()}, root / "drc", jobs())
+    return built, drawn, results
 
 
 @pytest.fixture(scope="session")
 def drclim(cells_dir):
     """Every DRC limit copy built (build/test/drclim/copies/<key>/<deck rule>/<variant>.gds) and its
     DRC result, from batches run side by side (tests/drc_limits.py: copies with equal bytes, such
-    as the at copies that are the cell unchanged, run once). Used by tests/test_drc_limits.py and
-    tests/test_drc_batch.py."""
-    from drc_limits import build_copies, make_cases, run_copies
-    root = BUILD / "drclim"
-    built, drawn = build_copies(make_cases(), cells_dir, root / "copies")
-    results = run_copies({cid: b.gds for cid, b in built.items()}, root / "drc", jobs())
-    return built, drawn, results
+    as the at copies that are the cell unchanged, run once), once per run. Used by
+    tests/test_drc_limits.py and tests/test_drc_batch.py."""
+    return shared("drclim", _drclim)

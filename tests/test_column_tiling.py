@@ -24,9 +24,8 @@ from nutile.verify.lvs import run_lvs
 
 @pytest.fixture(scope="module")
 def leaves(cells_dir):
-    """The CML cells built beside the row cells and the flip-flop."""
-    with ProcessPoolExecutor(jobs()) as ex:
-        list(ex.map(cml_cells.build, cml_cells.CML_CELLS, [cells_dir] * len(cml_cells.CML_CELLS)))
+    """The CML cells, built beside the row cells and the flip-flop (cells_dir)."""
+    assert all((cells_dir / f"{c}.gds").is_file() for c in cml_cells.CML_CELLS)
     return cells_dir
 
 

@@ -18,12 +18,11 @@ fail, naming the reason.
 """
 import re
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, jobs
+from conftest import ROOT
 from nutile.pdk import stdcell
 from nutile.views import block as B
 from nutile.views import liberty as L
@@ -97,10 +96,9 @@ LEF_FILES = {"nutile.lef": ("nutile_inv_1", "A"), "nutile_cml.lef": ("nutile_cml
 
 @pytest.fixture(scope="module")
 def lef_cells(cells_dir):
-    """The row cells (cells_dir) and the CML leaves rebuilt from source beside them (seconds)."""
+    """The row cells and the CML leaves, rebuilt from source beside them (cells_dir)."""
     from nutile.cells import cml_cells
-    with ProcessPoolExecutor(jobs()) as ex:
-        list(ex.map(cml_cells.build, cml_cells.CML_CELLS, [cells_dir] * len(cml_cells.CML_CELLS)))
+    assert all((cells_dir / f"{c}.gds").is_file() for c in cml_cells.CML_CELLS)
     return cells_dir
 
 

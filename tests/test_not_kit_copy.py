@@ -21,8 +21,6 @@ def test_no_nutile_cell_is_a_kit_cell(cells_dir, kit):
     from nutile.cells import cml_cells
     ours = {}
     for c in ALL_CELLS + cml_cells.CML_CELLS:
-        if not (cells_dir / f"{c}.gds").exists():
-            cml_cells.build(c, cells_dir)
         ours.update(load_cells(cells_dir / f"{c}.gds"))
     assert set(ours) >= set(ALL_CELLS + cml_cells.CML_CELLS)
     assert copies(ours, kit) == []

@@ -120,8 +120,6 @@ def test_every_cml_leaf_clean_under_the_rail_vias(cells_dir, stack, tmp_path):
     """The CML leaves are drawn on the same row template and routed by the same router: under the
     same stacks they are clean too (their LEF, views/nutile_cml.lef, lets a block place them)."""
     from nutile.cells import cml_cells
-    with ProcessPoolExecutor(jobs()) as ex:
-        list(ex.map(cml_cells.build, cml_cells.CML_CELLS, [cells_dir] * len(cml_cells.CML_CELLS)))
     gds = build_array({c: cells_dir / f"{c}.gds" for c in cml_cells.CML_CELLS}, stack, tmp_path / "cml.gds")
     assert {s.cell for s in slots(gds)} == set(cml_cells.CML_CELLS)
     res = run_drc(gds, tmp_path / "drc")

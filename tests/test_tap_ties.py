@@ -52,9 +52,7 @@ def _column(args):
 
 @pytest.fixture(scope="module")
 def columns(cells_dir, tmp_path_factory):
-    """The CML leaves built beside the row cells, then the N = 1 and N = 2 columns, wired."""
-    with ProcessPoolExecutor(jobs()) as ex:
-        list(ex.map(cml_cells.build, cml_cells.CML_CELLS, [cells_dir] * len(cml_cells.CML_CELLS)))
+    """The N = 1 and N = 2 columns of the cells (CML leaves included: cells_dir), wired."""
     d = tmp_path_factory.mktemp("ties")
     with ProcessPoolExecutor(min(jobs(), len(NS))) as ex:
         list(ex.map(_column, [(str(cells_dir), n, str(d)) for n in NS]))

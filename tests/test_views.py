@@ -47,9 +47,6 @@ def test_lef_regenerates_byte_identical(cells_dir):
 def test_cml_leaf_lef_regenerates_byte_identical(cells_dir):
     """The CML leaves' LEF (views/nutile_cml.lef), written from the GDS, checked against it."""
     from nutile.cells import cml_cells
-    for c in cml_cells.CML_CELLS:
-        if not (cells_dir / f"{c}.gds").exists():
-            cml_cells.build(c, cells_dir)
     text = write_lef(cml_cells.CML_CELLS, cells_dir, cml_cells.DIRECTIONS)
     assert text == (VIEWS / "nutile_cml.lef").read_text(), "views/nutile_cml.lef is stale: run `make lef`"
     for c in cml_cells.CML_CELLS:
