@@ -33,7 +33,7 @@ import klayout.db as db
 from nutile.draw.shapes import write_gds
 from nutile.tech.layers import layer, layer_map
 from nutile.tech.rules import R, USED
-from nutile.verify.drc import run_batch
+from drc_batch import run_batch
 
 
 def nm(um: float) -> int:
@@ -1086,7 +1086,7 @@ def build_copies(cases: dict, cells: Path, out: Path) -> tuple[dict, dict]:
 
 def run_copies(copies: dict[str, Path], root: Path, workers: int) -> dict:
     """The kit's DRC of every copy: copies with the same bytes run once; the others side by side
-    in `workers` batches (nutile.verify.drc.run_batch: one kit DRC run, one KLayout thread, per
+    in `workers` batches (tests/drc_batch.py: one kit DRC run, one KLayout thread, per
     batch and worker process), each copy judged by the markers of its own box.
     {copy id: DrcResult, or the DrcError of a copy that cannot be placed or a run that cannot be
     read}."""

@@ -79,10 +79,10 @@ def cut_resistor_head(gds: Path, cell: str, out: Path) -> int:
 # ---- the checks, one process each ----------------------------------------------------------
 
 def _drc(cells):
-    """The kit's DRC of every CML cell side by side in one run (nutile.verify.drc.run_batch): {cell:
+    """The kit's DRC of every CML cell side by side in one run (tests/drc_batch.py): {cell:
     rule counts of the markers its box holds}; a cell that could not be placed or a run that cannot
     be read raises."""
-    from nutile.verify.drc import run_batch
+    from drc_batch import run_batch
     res = run_batch({c: BUILD / f"{c}.gds" for c in cells}, WORK / "drc")
     bad = [r for r in res.values() if isinstance(r, BaseException)]
     if bad:

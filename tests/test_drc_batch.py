@@ -1,4 +1,4 @@
-"""The kit's DRC of many layouts in one run (nutile.verify.drc.run_batch), as the DRC limit copies
+"""The kit's DRC of many layouts in one run (tests/drc_batch.py: run_batch), as the DRC limit copies
 use it: each layout's markers are those its box holds; one copy one grid past its rule among
 copies at their rules fails alone, and one at its rule among copies past theirs passes alone; a
 layout that cannot be read, a marker outside every box, in two boxes, without geometry or in a
@@ -9,7 +9,8 @@ import klayout.db as kdb
 import klayout.rdb as rdb
 import pytest
 
-from nutile.verify import drc as D
+import drc_batch as D
+from nutile.verify import drc
 from nutile.verify.drc import DrcError, DrcResult
 
 # three cases of three layers; each copy's rule fires alone one grid past it (tests/drc_limits.py)
@@ -120,7 +121,7 @@ def test_a_run_that_cannot_be_read_fails_every_layout(drclim, tmp_path, monkeypa
 
     def unreadable(*a, **k):
         raise DrcError("the log holds no verdict of run_drc.py")
-    monkeypatch.setattr(D, "run_drc", unreadable)
+    monkeypatch.setattr(drc, "run_drc", unreadable)
     res = _batch(built, {c: "at" for c in PLANT}, tmp_path)
     assert len(res) == len(PLANT)
     assert all(isinstance(r, DrcError) and "no verdict" in str(r) for r in res.values()), res

@@ -8,7 +8,7 @@ rule than those its case lists (and why). Cases are named key:deck (Vn_c1:M3.c1)
 made (Case.how: the cell drawn at the rule, set in a copy, or a probe shape) and where (Case.note)
 is in tests/drc_limits.py. One session fixture (`drclim`, tests/conftest.py) builds every copy and
 runs the kit's DRC on them side by side, one batch per worker process (one run, one KLayout thread
-each; nutile.verify.drc.run_batch, tested in tests/test_drc_batch.py); the tests judge the results.
+each; tests/drc_batch.py, tested in tests/test_drc_batch.py); the tests judge the results.
 
 A case that does not behave stays in, listed in tests/misses.json with what it does and why; its test checks
 that it still does exactly that, so a miss that gets fixed fails until it is taken off the list."""

@@ -2,7 +2,7 @@
 
 Every case is a damaged copy (the GDS edited with klayout.db and written with write_gds, the
 schematic edited as text) of a cell built fresh from source; each copy also gets the kit's DRC (the copies of
-one cell side by side in one run, nutile.verify.drc.run_batch).
+one cell side by side in one run, tests/drc_batch.py).
 The kit's MOS compare has no W or L tolerance and its rppd compare none on w or l, so one grid
 (GRID, 5 nm) either way is past the limit: LVS alone must fail the copy, naming the device and
 the parameter with both values; the intact cell (at the limit) passes.
@@ -216,10 +216,10 @@ def _flat_lvs(gds, text, rundir, cell):
 
 
 def _drc(kind, copies, rundir):
-    """The kit's DRC of every copy of one kind side by side in one run (nutile.verify.drc.run_batch):
+    """The kit's DRC of every copy of one kind side by side in one run (tests/drc_batch.py):
     [((kind, case, "drc"), rule counts of the markers the copy's box holds)]; a copy that could not
     be placed or a run that cannot be read raises."""
-    from nutile.verify.drc import run_batch
+    from drc_batch import run_batch
     res = run_batch(copies, rundir)
     bad = [r for r in res.values() if isinstance(r, BaseException)]
     if bad:
