@@ -8,11 +8,11 @@ rule values, signed off with the kit's DRC and LVS decks, Magic extraction and n
 
 ```sh
 make          # build the default job: every cell, then the N=4 column (build/column), DRC+LVS
-make test     # rebuild every cell from source and run every check (pytest)
+make test     # rebuild every cell from source and run every check (pytest, one worker per core)
 ```
 
 Both create `.venv` (`python3`, 3.11 or newer with venv, and the packages nutile imports, from
-PyPI: klayout, ortools, numpy, pytest, matplotlib) on first use. Tools, each checked before CI's
+PyPI: klayout, ortools, numpy, pytest, pytest-xdist, matplotlib) on first use. Tools, each checked before CI's
 tests by `.ci/check-tools` (one line per missing item): ngspice, magic, klayout, iverilog, vvp,
 yosys, openroad, sta, patch, git, make, time (`/usr/bin/time`: OpenROAD-flow-scripts runs each
 step under it); `$FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder, with its ihp-sg13g2 platform);
@@ -411,12 +411,15 @@ internal power, the mean over their states.
   point, the section gone; the Liberty's `cell_leakage_power` is the mean of its 16 states (a test
   on unequal states in both orders).
 
-Run one part alone with pytest, e.g. `.venv/bin/python -m pytest -q tests/test_damage.py`, or
-one cell's sign-off with `.venv/bin/nutile signoff -o build/cells nutile_nand2_1`.
+`make test` runs the test files in one worker process per core (pytest-xdist, `-n $(JOBS) --dist
+loadfile`: a file whole in one worker); the cells, their sign-off and the DRC limit copies are made
+once for all workers (tests/conftest.py, `shared`). Run one part alone with pytest, e.g.
+`.venv/bin/python -m pytest -q tests/test_damage.py`, or one cell's sign-off with `.venv/bin/nutile signoff -o build/cells nutile_nand2_1`.
 
 ## Packages
 
 The project imports klayout, ortools (OR-Tools; its CP-SAT solver places and routes every cell and
-the column), numpy, matplotlib (the SEU chart) and pytest; all are served by PyPI here, nothing is
+the column), numpy, matplotlib (the SEU chart), pytest and pytest-xdist (the test files in
+parallel workers); all are served by PyPI here, nothing is
 substituted. klayout-pex (in its own Python 3.12 venv under build/) is the second extractor. The
 kit is read where it lies under `$PDK_ROOT`; nothing of it is copied into the repo.
