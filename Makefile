@@ -84,9 +84,10 @@ lef: cells
 char: cells
 	$(BIN)/python -m nutile.bench.char -o views --cells-dir $(OUT)/cells --work $(OUT)/char -j $(JOBS)
 
-# the test files in $(JOBS) worker processes, each file whole in one (tests/conftest.py: what they share)
+# the test files in $(JOBS) worker processes, each file whole in one, the longest first
+# (tests/conftest.py: what they share, and FIRST)
 test: $(BIN)/nutile
-	$(BIN)/python -m pytest -q -n $(JOBS) --dist loadfile tests
+	$(BIN)/python -m pytest -q -n $(JOBS) --dist loadfile --no-loadscope-reorder tests
 
 # solve time per cell, then column generation time against N (1..64); not a test
 bench: cells

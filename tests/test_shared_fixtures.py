@@ -52,3 +52,9 @@ def test_a_value_that_could_not_be_made_is_never_read(build, monkeypatch):
         with pytest.raises(RuntimeError, match="the build failed"):
             conftest.shared("broken", fails)
     assert not list((build / "build").glob(".broken.*.pkl"))
+
+
+def test_the_files_taken_first_exist():
+    """A file of conftest.FIRST renamed or gone would drop out of the order unnoticed."""
+    assert len(set(conftest.FIRST)) == len(conftest.FIRST)
+    assert [f for f in conftest.FIRST if not (conftest.ROOT / "tests" / f).is_file()] == []
