@@ -20,14 +20,15 @@ BUILD = ROOT / "build" / "test"
 
 
 # The files the workers take first (make test: --no-loadscope-reorder), longest first as measured in
-# the clean-clone run of reports/ci-time.md (seconds on two cores, one file at a time, 1d2b674's
-# parent): the Liberty regenerated (789), its independent bench (460), the column (332), the float
+# the clean-clone runs of reports/ci-time.md (seconds on two cores, one file at a time, at
+# df27ba9): the Liberty regenerated (789), its independent bench (460), the column (332), the float
 # report (285), the abutment arrays (221), the guard rings (210), the rail vias (205), the
-# flip-flop's margin (173), the block (155), the CML leaves (153), the LVS limits (137); then the
-# others in collection order. A long file started last would leave the other worker idle.
-FIRST = ("test_views.py", "test_ff_liberty.py", "test_column_tiling.py", "test_static_state.py",
-         "test_abutment.py", "test_guard_rings.py", "test_rail_vias.py", "test_ff_margin.py",
-         "test_block.py", "test_cml_layout.py", "test_lvs_limits.py")
+# flip-flop's margin (173), the block (155), the LVS limits (137); then the others in collection
+# order. A long file started last would leave the other worker idle. The CML leaves (153) go
+# second: they need no row cell, so the second worker runs them while the first builds the cells.
+FIRST = ("test_views.py", "test_cml_layout.py", "test_ff_liberty.py", "test_column_tiling.py",
+         "test_static_state.py", "test_abutment.py", "test_guard_rings.py", "test_rail_vias.py",
+         "test_ff_margin.py", "test_block.py", "test_lvs_limits.py")
 
 
 def pytest_collection_modifyitems(items):

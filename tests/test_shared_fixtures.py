@@ -58,3 +58,10 @@ def test_the_files_taken_first_exist():
     """A file of conftest.FIRST renamed or gone would drop out of the order unnoticed."""
     assert len(set(conftest.FIRST)) == len(conftest.FIRST)
     assert [f for f in conftest.FIRST if not (conftest.ROOT / "tests" / f).is_file()] == []
+
+
+def test_the_second_file_needs_no_row_cell():
+    """conftest.FIRST's second file runs while the first worker builds the cells: it must not ask
+    for them (cells_dir, or a fixture that uses it)."""
+    text = (conftest.ROOT / "tests" / conftest.FIRST[1]).read_text()
+    assert not any(f in text for f in ("cells_dir", "signed_off", "ringed_dir", "drclim"))

@@ -1,6 +1,54 @@
 # CI time
 
-Latest: clean clone at 9b83541 (the critical charge over the clock cycle: nutile.bench.seu_cycle,
+Latest: clean clone at c57c125 (CI time, part 1: the DRC limit copies side by side in one kit DRC
+run per worker instead of 74 runs, the LVS copies' and the CML leaves' DRC batched the same way,
+tests/drc_batch.py; `make test` in two pytest-xdist workers, each test file whole in one, the
+longest files first, the cells, their sign-off and the DRC limit copies made once for both),
+`git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else
+running on the machine but file reads and edits: 1075 passed, 0 failed in 50:58 of pytest,
+51m38.6s wall (user 95m37s, sys 3m26s): inside the 60-minute budget on this machine, over the 25
+minutes the CI time issue asks; `ci: 3098 s`; `nutile targets` printed 35 rows (the CI time row
+read the run before this one). User and system time together are 97 % of the two cores over the
+run: what is left to gain is CPU, not scheduling. The slowest stages (`--durations`; under two
+workers each is the wall time of a stage that shared the two cores with the other worker's, so
+they are not one-core figures), beside the same stages of the issue's run at 6880902 (one file at a
+time, its own machine) and of this machine's run at df27ba9 below:
+
+| stage | 6880902 (s) | df27ba9 (s) | c57c125 (s) |
+|---|---|---|---|
+| Liberty regenerated from scratch, three corners (test_views.py fixture) | 415 | 787 | 1518 (beside the next row throughout) |
+| DRC one grid past every rule (test_drc_limits.py fixture: 74 kit runs, now 2 batch runs) | 389 | 667 | under 44 (with test_drc_batch.py's two planted batches) |
+| independent bench of the flip-flop's Liberty (test_ff_liberty.py fixture) | 204 | 460 | 1075 |
+| abutment arrays (test_abutment.py fixture) | 149 | 221 | 104 |
+| reports/float.md made again (test_static_state.py) | 131 | 237 | 322 |
+| column transient, schematic and extracted | 88 | 176 | 349 |
+| OpenROAD block | 88 | 155 | 173 |
+| sign-off of every row cell (signed_off fixture) | 76 | in test_ff_margin.py's set-up, 138 with its own | 211 |
+| LVS limits (test_lvs_limits.py fixture; its DRC now two batch runs) | 75 | 137 | 111 |
+| CML leaves (test_cml_layout.py fixture; DRC now one batch run) | 67 | 94 | 101 |
+| column N = 1 command | 61 | 97 | 220 |
+| rail vias (test_rail_vias.py fixture) | 61 | 135 | 203 |
+
+The DRC limit copies give the same rule counts, copy by copy, in the batch runs as in one run each
+(all 93 copies compared, at 1d2b674's parent: 74 runs in 209 s on six cores, two batches in 23 s
+on two). Not batched, with the reason measured: the kit's models cost 0.15 s a ngspice run (20
+runs each of a deck with only the two `.lib` lines, 0.166 s, and without them, 0.0145 s, one core),
+7 % of the characterisation's CPU (753 runs, 1578 s of ngspice CPU in `make bench-char`'s run at
+df27ba9, 6m45 on four cores); a second circuit in one ngspice process reads the `.lib` again, and
+instances in one circuit share its time steps, which moves the Liberty's last digits, so the
+characterisation and its independent bench stay one circuit a run. The abutment and rail-via
+arrays are not batched: their runs are the deck's own work on a large array (the intact abutment
+array 42 s deep and 33 s flat on one core), and their markers are located through the report's
+cell references, which a flattened batch would not keep.
+
+Before it: clean clone at df27ba9 (this machine's stage times one file at a time, for the order of
+tests/conftest.py's FIRST), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run` with `--durations=0 --durations-min=1` edited into the clone's .ci/run; on cores 2-7 cell
+builds, the DRC batch trials and a four-core characterisation run for most of its time: 4 failed
+(the four tests of tests/test_ci_tools.py that read .ci/run's `--durations=25`, edited in that
+clone), 1055 passed in 1:14:09 of pytest, 74m46.3s wall (user 118m44s, sys 5m16s); `ci: 4484 s`.
+
+Before it: clean clone at 9b83541 (the critical charge over the clock cycle: nutile.bench.seu_cycle,
 reports/seu.md and seu-cycle.json, the recheck of tests/seu_recheck.py), `git clone . $T && cd $T &&
 time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but a few
 one-core reads: 1054 passed, 0 failed in 1:07:28 of pytest, 68m05.9s wall (user 108m04s): over the
