@@ -279,7 +279,11 @@ internal power, the mean over their states.
   manufacturing grid past its value, on copies of built cells: the copy at the rule is clean in
   the kit's DRC, the copy one grid past fails under the rule's name and no unlisted other rule
   (both sides for exact sizes; `tests/test_drc_limits.py`, cases made from the table by
-  `tests/drc_limits.py`);
+  `tests/drc_limits.py`). The copies run side by side, 60 um apart, in one kit DRC run per
+  worker, each judged by the markers its own box holds (`tests/drc_batch.py`); one copy past its
+  rule among copies at theirs fails alone, one at its rule among copies past theirs passes alone,
+  and a layout that cannot be read, a marker outside every box or across two, and a run that
+  cannot be read are errors (`tests/test_drc_batch.py`);
 - the kit's LVS alone fails a copy with one MOS W or L, or one `rppd` length, one grid off either
   way (naming the device and parameter), and a schematic with two ports exchanged in its `.subckt`
   line (A/B of the nand2, D/ENABLE of the flip-flop), naming the ports (`tests/test_lvs_limits.py`);
