@@ -1,6 +1,19 @@
 # CI time
 
-Latest: clean clone at c57c125 (CI time, part 1: the DRC limit copies side by side in one kit DRC
+Latest: clean clone at 832ae04 (c57c125 with conftest.FIRST's CML leaves second, their test and
+the README), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`,
+nothing else running on the machine but file reads and edits: 1076 passed, 0 failed in 52:21 of
+pytest, 52m58.2s wall (user 99m25s, sys 3m40s): inside the 60-minute budget, over the CI time
+issue's 25 minutes; `ci: 3176 s`; `nutile targets` printed 34 rows. The CML leaves second did not
+shorten the run (52m58 against 51m39 at c57c125, user 99m25 against 95m37: this machine's spread
+between two runs of nearly the same code): the cells' build (241 s, set-up of test_views.py) is
+longer than the CML leaves' file (138 s), and the next file waits for it. Slowest stages: the
+Liberty regenerated 1513 s, its independent bench 929 s (beside each other), the float report 351
+s, the column transient 327 s, the cells' build 241 s, the column N = 1 command 236 s, the
+flip-flop's margin fixture 219 s, the sign-off of every row cell 213 s, the rail vias 207 s, the
+block 187 s.
+
+Before it: clean clone at c57c125 (CI time, part 1: the DRC limit copies side by side in one kit DRC
 run per worker instead of 74 runs, the LVS copies' and the CML leaves' DRC batched the same way,
 tests/drc_batch.py; `make test` in two pytest-xdist workers, each test file whole in one, the
 longest files first, the cells, their sign-off and the DRC limit copies made once for both),
