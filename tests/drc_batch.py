@@ -155,9 +155,18 @@ def run_batch(layouts: dict, rundir: Path, threads: int = 1) -> dict:
         per = attribute(report_markers(run.rundir), batch.boxes, f"DRC in {run.rundir}")
     except DrcError as e:
         return {**out, **{lid: e for lid in batch.boxes}}
-    if sum(map(sum, (d.values() for d in per.values()))) != run.total:
-        e = DrcError(f"DRC in {run.rundir}: {run.total} markers, {sum(map(sum, (d.values() for d in per.values())))} given to layouts")
+    given = sum(n for d in per.values() for n in d.values())
+    if given != run.total:
+        e = DrcError(f"DRC in {run.rundir}: {run.total} markers, {given} given to layouts")
         return {**out, **{lid: e for lid in batch.boxes}}
     for lid in batch.boxes:
         out[lid] = DrcResult(str(layouts[lid]), per[lid], run.rundir, run.retries)
     return out
+
+
+def errors_of(results: dict) -> dict:
+    """{id: rule counts} of run_batch's results; the first DrcError among them raised."""
+    for r in results.values():
+        if isinstance(r, BaseException):
+            raise r
+    return {lid: r.errors for lid, r in results.items()}

@@ -82,12 +82,8 @@ def _drc(cells):
     """The kit's DRC of every CML cell side by side in one run (tests/drc_batch.py): {cell:
     rule counts of the markers its box holds}; a cell that could not be placed or a run that cannot
     be read raises."""
-    from drc_batch import run_batch
-    res = run_batch({c: BUILD / f"{c}.gds" for c in cells}, WORK / "drc")
-    bad = [r for r in res.values() if isinstance(r, BaseException)]
-    if bad:
-        raise bad[0]
-    return {c: r.errors for c, r in res.items()}
+    from drc_batch import errors_of, run_batch
+    return errors_of(run_batch({c: BUILD / f"{c}.gds" for c in cells}, WORK / "drc"))
 
 
 def _lvs(cell, gds=None, text=None, tag="lvs"):

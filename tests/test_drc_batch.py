@@ -21,6 +21,12 @@ def _batch(built, variants: dict, tmp):
     return D.run_batch({f"{c}-{v}": built[f"{c}-{v}"].gds for c, v in variants.items()}, tmp)
 
 
+def _variants(odd: str) -> dict:
+    """{case: variant}: the first case of PLANT as `odd`, the others as the other variant."""
+    even = "at" if odd == "past" else "past"
+    return {c: (odd if c == PLANT[0] else even) for c in PLANT}
+
+
 @pytest.fixture(scope="module")
 def planted(drclim, tmp_path_factory):
     """Two batches run side by side: (1) the first case one grid past its rule among the others at
@@ -29,31 +35,27 @@ def planted(drclim, tmp_path_factory):
     built, tmp = drclim[0], tmp_path_factory.mktemp("drcbatch")
     junk = tmp / "junk.gds"
     junk.write_text("not a GDS file\n" * 20)
-    one = {f"{c}-{'past' if c == PLANT[0] else 'at'}": built[f"{c}-{'past' if c == PLANT[0] else 'at'}"].gds
-           for c in PLANT}
+    one, two = ({f"{c}-{v}": built[f"{c}-{v}"].gds for c, v in _variants(odd).items()} for odd in ("past", "at"))
     one.update(junk=junk, missing=tmp / "missing.gds")
-    two = {f"{c}-{'at' if c == PLANT[0] else 'past'}": built[f"{c}-{'at' if c == PLANT[0] else 'past'}"].gds
-           for c in PLANT}
     with ProcessPoolExecutor(2) as ex:
         return list(ex.map(D.run_batch, [one, two], [tmp / "one", tmp / "two"]))
 
 
-def test_one_copy_past_its_rule_among_copies_at_theirs_fails_alone(planted):
-    res = planted[0]
-    for c in PLANT:
-        v = "past" if c == PLANT[0] else "at"
+def _each_copy_alone(res: dict, odd: str):
+    """Every copy of the batch whose first case is `odd`: the past copies report their own rule,
+    the at copies nothing."""
+    for c, v in _variants(odd).items():
         r = res[f"{c}-{v}"]
         assert isinstance(r, DrcResult), r
         assert set(r.errors) == ({c.split(":")[1]} if v == "past" else set()), (c, v, r.errors)
 
 
+def test_one_copy_past_its_rule_among_copies_at_theirs_fails_alone(planted):
+    _each_copy_alone(planted[0], "past")
+
+
 def test_one_copy_at_its_rule_among_copies_past_theirs_passes_alone(planted):
-    res = planted[1]
-    for c in PLANT:
-        v = "at" if c == PLANT[0] else "past"
-        r = res[f"{c}-{v}"]
-        assert isinstance(r, DrcResult), r
-        assert set(r.errors) == (set() if v == "at" else {c.split(":")[1]}), (c, v, r.errors)
+    _each_copy_alone(planted[1], "at")
 
 
 def test_an_unreadable_layout_gets_no_box_and_its_own_error(planted):

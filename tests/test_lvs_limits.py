@@ -219,12 +219,8 @@ def _drc(kind, copies, rundir):
     """The kit's DRC of every copy of one kind side by side in one run (tests/drc_batch.py):
     [((kind, case, "drc"), rule counts of the markers the copy's box holds)]; a copy that could not
     be placed or a run that cannot be read raises."""
-    from drc_batch import run_batch
-    res = run_batch(copies, rundir)
-    bad = [r for r in res.values() if isinstance(r, BaseException)]
-    if bad:
-        raise bad[0]
-    return [((kind, case, "drc"), r.errors) for case, r in res.items()]
+    from drc_batch import errors_of, run_batch
+    return [((kind, case, "drc"), e) for case, e in errors_of(run_batch(copies, rundir)).items()]
 
 
 def _planted(gds, text, work):
