@@ -1,6 +1,16 @@
 # CI time
 
-Latest: clean clone at 832ae04 (c57c125 with conftest.FIRST's CML leaves second, their test and
+Latest: clean clone at e4daca1 (832ae04 with the review's test-only mends: drc_batch.errors_of,
+one helper for test_drc_batch's planted batches), `git clone . $T && cd $T && time HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file reads and edits: 1076
+passed, 0 failed in 43:52 of pytest, 44m23.4s wall (user 83m38s, sys 3m02s): inside the 60-minute
+budget, over the CI time issue's 25 minutes; `ci: 2662 s`; `nutile targets` printed 34 rows. The
+same tests as at 832ae04 used 16 CPU-minutes less (user 83m38 against 99m25): this machine's speed
+moves between runs, as the stage times of the runs below show. Slowest: the Liberty regenerated
+1287 s, its independent bench 745 s (beside each other), the column transient 332 s, the float
+report 318 s, the cells' build 219 s, the column N = 1 command 196 s.
+
+Before it: clean clone at 832ae04 (c57c125 with conftest.FIRST's CML leaves second, their test and
 the README), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`,
 nothing else running on the machine but file reads and edits: 1076 passed, 0 failed in 52:21 of
 pytest, 52m58.2s wall (user 99m25s, sys 3m40s): inside the 60-minute budget, over the CI time
