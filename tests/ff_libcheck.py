@@ -107,13 +107,18 @@ READ_PS = 3000.0            # Q read this long after the latest event a trial ma
 RECHECK_PS = 1000.0
 
 # time steps. Charge and energy decks: gear integration (the trapezoidal rule leaves a source's
-# current ringing over long steps, and the integrated charge with it) and a short longest step;
-# pass/fail decks integrate nothing and only need the final state.
+# current ringing over long steps, and the integrated charge with it), so the step follows the
+# error estimate and tmax only caps the idle stretches; pass/fail decks (and the leakage deck)
+# integrate no edge and only need the final state, at reltol 1e-3.
+# Measured against the earlier settings (charge: reltol 1e-4, tmax 5 ps; pass/fail and leakage:
+# reltol 1e-4, tmax 100 ps), every entry at tt, ss and ff on the flip-flop of 2026-12-21: the
+# boundaries within one bisection resolution (1 ps), capacitances within 0.2 %, internal powers
+# within 0.5 %, every comparison with the Liberty the same; 338 s of ngspice CPU against 684 s.
 # minbreak and a run that goes on STOP_MARGIN_PS past its last measurement: without them ngspice
 # stopped with "timestep too small" (step 1e-24 s) on a PWL corner or at the stop time, depending
 # on tmax (seen at tmax 1 and 2 ps, not at 0.5, 1.5 or 5 ps)
-CHARGE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16 minbreak=1e-16", 1.0, 5.0)   # options, first step, tmax (ps)
-CAPTURE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16 minbreak=1e-16", 1.0, 100.0)
+CHARGE_TRAN = (".option method=gear reltol=1e-4 chgtol=1e-16 minbreak=1e-16", 1.0, 100.0)   # options, first step, tmax (ps)
+CAPTURE_TRAN = (".option method=gear reltol=1e-3 chgtol=1e-16 minbreak=1e-16", 1.0, 500.0)
 STOP_MARGIN_PS = 100.0
 
 
