@@ -1,6 +1,80 @@
 # CI time
 
-Latest: clean clone at e4daca1 (832ae04 with the review's test-only mends: drc_batch.errors_of,
+Latest: clean clone at 27dd620 (the flip-flop's independent Liberty bench, tests/ff_libcheck.py,
+at the time steps of that commit: its ngspice CPU 338 s against 684 s), `git clone . $T && cd $T &&
+time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file
+reads and edits: 1076 passed, 0 failed in 49:27 of pytest, 50m10.8s wall (user 93m26s, sys
+3m36s): inside the 60-minute budget, over the CI time issue's 25 minutes; `ci: 3009 s`; `nutile
+targets` printed 34 rows. Longer than the run at e4daca1 below (44m23.4s) with less work: the
+stages whose code did not change took 10 to 20 % longer in this run (the Liberty regenerated 1464 s
+against 1287 s, the float report 399 s against 318 s, the column N = 1 command 227 s against 196
+s), and the flip-flop's bench took 583 s against 745 s. This machine's speed moves by that much
+from one hour to the next: the same bench (tests/ff_libcheck.py, two processes on two free cores)
+used 338 s of ngspice CPU at 00:58 and 380 to 383 s at 02:50 the same night. Slowest: the Liberty
+regenerated 1464 s, its independent bench 583 s (beside each other), the float report 399 s, the
+column transient 363 s, the cells' build 262 s, the column N = 1 command 227 s, the flip-flop's
+margin fixture 221 s, the sign-off of every row cell 194 s, the block 168 s.
+
+This machine against the CI time issue's: `make` (the column on its defaults, the venv included)
+at 6880902 in a fresh clone with an empty `HOME`, `taskset -c 4,5`, two test runs of this
+project on cores 0 to 3 beside it: 4m25.9s (user 4m39s), against the issue's 2:41 for the same
+command at the same commit: this machine took 1.65 times as long that night. The issue's 25
+minutes there would be about 41 minutes here; no run here has come that low (44m23 at e4daca1,
+50m11 at 27dd620).
+
+Where the two cores' time goes (measured at f5854a8, the code before 27dd620, in a clean clone
+with `NUTILE_SIM_STATS` set and one line added to that clone's `nutile/bench/ngspice.py` that
+writes each deck's sha256 beside its statistics; `taskset -c 2,3 make test`, another clean-clone
+run on cores 0 and 1 beside it: 15 failed, each a report's provenance, which the added line made
+stale, 1061 passed, 49m22 wall, user 93m36s): 2106 ngspice runs used 3693 s of CPU, 63 % of the
+run's 97 CPU-minutes; the rest is KLayout's DRC and LVS, CP-SAT, Magic, OpenROAD and Python.
+
+| ngspice runs of | runs | CPU s |
+|---|---|---|
+| the characterisation (the Liberty regenerated; tests/test_char_method.py) | 583 | 1357 |
+| the flip-flop's independent Liberty bench (tests/ff_libcheck.py, before 27dd620) | 129 | 868 |
+| the static-state bench (reports/float.md made again, the Liberty's 48 leakage states, the sleep tests) | 1037 | 636 |
+| the column transient (N = 1 schematic twice, N = 8 extracted at tt and ss) | 4 | 347 |
+| the SEU recheck (tests/seu_recheck.py) | 115 | 185 |
+| the CML benches | 49 | 111 |
+| every other deck (function checks, arcs, the sign-off's benches) | 189 | 179 |
+
+What was tried and what it gave:
+- The independent bench's time steps (27dd620, test code): its charge decks kept gear and
+  reltol 1e-4 with a 100 ps largest step (was 5 ps), its pass/fail and leakage decks reltol 1e-3
+  and a 500 ps largest step (was 1e-4 and 100 ps). Every entry at tt, ss and ff against the
+  earlier settings (`python tests/ff_libcheck.py` as a script with the settings replaced, on two
+  free cores): boundaries within one bisection step (1 ps), capacitances within 0.2 %, internal
+  powers within 0.5 %, every comparison with the Liberty the same; ngspice CPU 338 s against 684
+  s. Two other settings measured: charge tmax 50 ps with pass/fail reltol 1e-3 (390 s, entries
+  within 1.1 %), charge tmax 20 ps with pass/fail reltol 3e-4 (483 s, within 0.5 %).
+  `pytest tests/test_ff_liberty.py` on four cores: 57 passed.
+- The characterisation's pin-edge decks (nine runs, 305 s of CPU) with gear and a 50 ps largest
+  step instead of the trapezoidal rule and 5 ps: 269 s. Their step follows the error estimate
+  (reltol 3e-4, trtol 0.3), not the largest step; 36 s was not worth changing the Liberty. Not
+  changed.
+- KLU instead of ngspice's default sparse solver on one charge deck (8 instances of the extracted
+  flip-flop): 22.95 s against 24.71 s of CPU. The kit's .spiceinit leaves KLU off ("KLU solver
+  still do not work correctly for every simulation"); 7 % was not worth a solver the kit does not
+  vouch for. Not changed.
+- The kit's model files cost 0.196 s a run (ten runs of a two-element deck: 0.196 s with both
+  `.lib` lines, 0.143 s with the MOS one only, 0.012 s with neither): 2106 runs, about 410 s of
+  the run's CPU. A model file written once per run folder would parse the same parameters again;
+  not tried.
+- Four processes on two cores (each xdist worker's pool as large as the cores) against two: two
+  copies of the bench side by side on two cores, each with two processes, 820 s of ngspice CPU
+  and 412 s wall; each with one process, 763 s and 384 s. 7 %, less than this machine's own
+  spread between runs, and a worker with a pool of one leaves a core idle whenever the other
+  worker waits or runs one process; `conftest.jobs()` not changed.
+- A Magic extraction of the flip-flop costs 0.55 s; the fixtures that each extract it were left
+  as they are.
+- The same deck text ran twice 230 times (205 s of CPU): the flip-flop's extracted static states
+  at tt, ss and ff, once for the Liberty's leakage (test_views.py) and once for reports/float.md
+  (test_static_state.py). Not shared: both are made by nutile.bench.static_state, which keeps no
+  cache, in different worker processes; a cache there makes reports/float.md and
+  reports/cgcpeff.md stale (their sources), and they were not made again in this session.
+
+Before it: clean clone at e4daca1 (832ae04 with the review's test-only mends: drc_batch.errors_of,
 one helper for test_drc_batch's planted batches), `git clone . $T && cd $T && time HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file reads and edits: 1076
 passed, 0 failed in 43:52 of pytest, 44m23.4s wall (user 83m38s, sys 3m02s): inside the 60-minute
@@ -35,22 +109,22 @@ read the run before this one). User and system time together are 97 % of the two
 run: what is left to gain is CPU, not scheduling. The slowest stages (`--durations`; under two
 workers each is the wall time of a stage that shared the two cores with the other worker's, so
 they are not one-core figures), beside the same stages of the issue's run at 6880902 (one file at a
-time, its own machine) and of this machine's run at df27ba9 below:
+time, its own machine) and of this machine's runs at df27ba9 (below) and 27dd620 (the latest, above):
 
-| stage | 6880902 (s) | df27ba9 (s) | c57c125 (s) |
-|---|---|---|---|
-| Liberty regenerated from scratch, three corners (test_views.py fixture) | 415 | 787 | 1518 (beside the next row throughout) |
-| DRC one grid past every rule (test_drc_limits.py fixture: 74 kit runs, now 2 batch runs) | 389 | 667 | under 44 (with test_drc_batch.py's two planted batches) |
-| independent bench of the flip-flop's Liberty (test_ff_liberty.py fixture) | 204 | 460 | 1075 |
-| abutment arrays (test_abutment.py fixture) | 149 | 221 | 104 |
-| reports/float.md made again (test_static_state.py) | 131 | 237 | 322 |
-| column transient, schematic and extracted | 88 | 176 | 349 |
-| OpenROAD block | 88 | 155 | 173 |
-| sign-off of every row cell (signed_off fixture) | 76 | in test_ff_margin.py's set-up, 138 with its own | 211 |
-| LVS limits (test_lvs_limits.py fixture; its DRC now two batch runs) | 75 | 137 | 111 |
-| CML leaves (test_cml_layout.py fixture; DRC now one batch run) | 67 | 94 | 101 |
-| column N = 1 command | 61 | 97 | 220 |
-| rail vias (test_rail_vias.py fixture) | 61 | 135 | 203 |
+| stage | 6880902 (s) | df27ba9 (s) | c57c125 (s) | 27dd620 (s) |
+|---|---|---|---|---|
+| Liberty regenerated from scratch, three corners (test_views.py fixture) | 415 | 787 | 1518 (beside the next row throughout) | 1464 |
+| DRC one grid past every rule (test_drc_limits.py fixture: 74 kit runs, now 2 batch runs) | 389 | 667 | under 44 (with test_drc_batch.py's two planted batches) | 80 (in test_drc_batch.py's set-up) |
+| independent bench of the flip-flop's Liberty (test_ff_liberty.py fixture) | 204 | 460 | 1075 | 583 |
+| abutment arrays (test_abutment.py fixture) | 149 | 221 | 104 | 153 |
+| reports/float.md made again (test_static_state.py) | 131 | 237 | 322 | 399 |
+| column transient, schematic and extracted | 88 | 176 | 349 | 363 |
+| OpenROAD block | 88 | 155 | 173 | 168 |
+| sign-off of every row cell (signed_off fixture) | 76 | in test_ff_margin.py's set-up, 138 with its own | 211 | 194 |
+| LVS limits (test_lvs_limits.py fixture; its DRC now two batch runs) | 75 | 137 | 111 | 140 |
+| CML leaves (test_cml_layout.py fixture; DRC now one batch run) | 67 | 94 | 101 | 146 |
+| column N = 1 command | 61 | 97 | 220 | 227 |
+| rail vias (test_rail_vias.py fixture) | 61 | 135 | 203 | 156 |
 
 The DRC limit copies give the same rule counts, copy by copy, in the batch runs as in one run each
 (all 93 copies compared, at 1d2b674's parent: 74 runs in 209 s on six cores, two batches in 23 s
