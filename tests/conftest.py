@@ -24,11 +24,17 @@ BUILD = ROOT / "build" / "test"
 # df27ba9): the Liberty regenerated (789), its independent bench (460), the column (332), the float
 # report (285), the abutment arrays (221), the guard rings (210), the rail vias (205), the
 # flip-flop's margin (173), the block (155), the LVS limits (137); then the others in collection
-# order. A long file started last would leave the other worker idle. The CML leaves (153) go
-# second: they need no row cell, so the second worker runs them while the first builds the cells.
-FIRST = ("test_views.py", "test_cml_layout.py", "test_ff_liberty.py", "test_column_tiling.py",
-         "test_static_state.py", "test_abutment.py", "test_guard_rings.py", "test_rail_vias.py",
-         "test_ff_margin.py", "test_block.py", "test_lvs_limits.py")
+# order. A long file started last would leave the other worker idle.
+# While the first worker builds the cells (153 s on two free cores, `nutile cells -j 2`; 262 s in
+# the clean-clone run at 27dd620, beside the second worker's files), the second runs files that
+# need no row cell: the CML leaves (146 s there), then four short ones (the provenance checks 56 s,
+# the CML schematics 26 s, the kit's nBuLay deck 18 s and the flip-flop's schematic 17 s in the run
+# at f5854a8), instead of waiting for the cells with one core idle.
+WHILE_CELLS_BUILD = ("test_cml_layout.py", "test_provenance.py", "test_cml_schematic.py", "test_nbl.py",
+                     "test_cgcpeff_schematic.py")
+FIRST = ("test_views.py",) + WHILE_CELLS_BUILD + (
+    "test_ff_liberty.py", "test_column_tiling.py", "test_static_state.py", "test_abutment.py",
+    "test_guard_rings.py", "test_rail_vias.py", "test_ff_margin.py", "test_block.py", "test_lvs_limits.py")
 
 
 def pytest_collection_modifyitems(items):

@@ -60,8 +60,12 @@ def test_the_files_taken_first_exist():
     assert [f for f in conftest.FIRST if not (conftest.ROOT / "tests" / f).is_file()] == []
 
 
-def test_the_second_file_needs_no_row_cell():
-    """conftest.FIRST's second file runs while the first worker builds the cells: it must not ask
-    for them (cells_dir, or a fixture that uses it)."""
-    text = (conftest.ROOT / "tests" / conftest.FIRST[1]).read_text()
-    assert not any(f in text for f in ("cells_dir", "signed_off", "ringed_dir", "drclim"))
+def test_the_files_run_while_the_cells_build_need_no_row_cell():
+    """conftest.WHILE_CELLS_BUILD runs on the second worker while the first builds the cells: none
+    of its files may ask for them (cells_dir, or a fixture that uses it), and they come right after
+    the first file of conftest.FIRST."""
+    w = conftest.WHILE_CELLS_BUILD
+    assert conftest.FIRST[1:1 + len(w)] == w
+    asking = [f for f in w if any(x in (conftest.ROOT / "tests" / f).read_text()
+                                  for x in ("cells_dir", "signed_off", "ringed_dir", "drclim"))]
+    assert asking == []
