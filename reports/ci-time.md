@@ -1,6 +1,19 @@
 # CI time
 
-Latest: clean clone at 27dd620 (the flip-flop's independent Liberty bench, tests/ff_libcheck.py,
+Latest: clean clone at cc56df7 (27dd620 with tests/conftest.py's WHILE_CELLS_BUILD: the cell-free
+files the second worker runs while the first builds the cells), `git clone . $T && cd $T && time
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file
+reads and edits: 1076 passed, 0 failed in 49:26 of pytest, 50m04.0s wall (user 94m29s, sys
+3m42s): inside the 60-minute budget, over the CI time issue's 25 minutes; `ci: 3001 s`; `nutile
+targets` printed 34 rows. The two cores were busy 98.1 % of the run (user and system time over
+twice the wall time), against 96.7 % at 27dd620 below; the wall time is the same within this
+machine's spread (the Liberty regenerated, unchanged code, 1409 s against 1464 s). Slowest: the
+Liberty regenerated 1409 s, its independent bench 416 s (beside each other), the column transient
+389 s, the float report 381 s, the sign-off of every row cell 265 s, the column N = 1 command 233
+s, the cells' build 231 s, the SEU recheck 197 s, the block 188 s, the flip-flop's margin fixture
+181 s.
+
+Before it: clean clone at 27dd620 (the flip-flop's independent Liberty bench, tests/ff_libcheck.py,
 at the time steps of that commit: its ngspice CPU 338 s against 684 s), `git clone . $T && cd $T &&
 time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file
 reads and edits: 1076 passed, 0 failed in 49:27 of pytest, 50m10.8s wall (user 93m26s, sys
@@ -20,7 +33,7 @@ at 6880902 in a fresh clone with an empty `HOME`, `taskset -c 4,5`, two test run
 project on cores 0 to 3 beside it: 4m25.9s (user 4m39s), against the issue's 2:41 for the same
 command at the same commit: this machine took 1.65 times as long that night. The issue's 25
 minutes there would be about 41 minutes here; no run here has come that low (44m23 at e4daca1,
-50m11 at 27dd620).
+50m11 at 27dd620, 50m04 at cc56df7).
 
 Where the two cores' time goes (measured at f5854a8, the code before 27dd620, in a clean clone
 with `NUTILE_SIM_STATS` set and one line added to that clone's `nutile/bench/ngspice.py` that
