@@ -1,6 +1,17 @@
 # CI time
 
-Latest: clean clone at cc56df7 (27dd620 with tests/conftest.py's WHILE_CELLS_BUILD: the cell-free
+Latest: clean clone at 7fdbf1d (cc56df7's code; this file's text only), `git clone . $T && cd $T
+&& time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but
+file reads and edits: 1076 passed, 0 failed in 42:00 of pytest, 42m38.3s wall (user 80m11s, sys
+3m16s, the cores busy 97.8 %): inside the 60-minute budget, over the CI time issue's 25 minutes;
+`ci: 2556 s`; `nutile targets` printed 34 rows. The same code as the run at cc56df7 below, 7m26s
+shorter, started 51 minutes after it: this machine's speed from one hour to the next (the Liberty
+regenerated 1160 s against 1409 s). Slowest: the Liberty regenerated 1160 s, its independent bench
+336 s (beside each other), the column transient 324 s, the float report 309 s, the sign-off of
+every row cell 256 s, the cells' build 244 s, the column N = 1 command 208 s, the SEU recheck 173
+s, the block 159 s, the flip-flop's margin fixture 155 s.
+
+Before it: clean clone at cc56df7 (27dd620 with tests/conftest.py's WHILE_CELLS_BUILD: the cell-free
 files the second worker runs while the first builds the cells), `git clone . $T && cd $T && time
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file
 reads and edits: 1076 passed, 0 failed in 49:26 of pytest, 50m04.0s wall (user 94m29s, sys
@@ -33,7 +44,7 @@ at 6880902 in a fresh clone with an empty `HOME`, `taskset -c 4,5`, two test run
 project on cores 0 to 3 beside it: 4m25.9s (user 4m39s), against the issue's 2:41 for the same
 command at the same commit: this machine took 1.65 times as long that night. The issue's 25
 minutes there would be about 41 minutes here; no run here has come that low (44m23 at e4daca1,
-50m11 at 27dd620, 50m04 at cc56df7).
+50m11 at 27dd620, 50m04 at cc56df7, 42m38 at 7fdbf1d).
 
 Where the two cores' time goes (measured at f5854a8, the code before 27dd620, in a clean clone
 with `NUTILE_SIM_STATS` set and one line added to that clone's `nutile/bench/ngspice.py` that
