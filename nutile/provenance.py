@@ -62,7 +62,7 @@ REPORTS = {
                               "make converter-report"),
     "reports/column.md": (["nutile.cells.library", "nutile.cells.cml_cells", *COLUMN_CMD, "nutile.column.report"],
                           [], False, "make column-report"),
-    "reports/seu.md": (["nutile.cells.library", "nutile.bench.seu_report"], [], False, "make seu"),
+    "reports/seu.md": (["nutile.cells.library", "nutile.bench.seu_report"], ["views/*.lib"], False, "make seu"),
     "reports/float.md": (["nutile.cells.library", "nutile.bench.static_state_report"], [], False, "make float"),
     "reports/rings.md": (["nutile.cells.library", "nutile.cells.rings_report"], [], False, "make rings"),
 }

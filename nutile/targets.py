@@ -309,6 +309,37 @@ def qcrit_ratio(root: Path = ROOT) -> list[Row]:
     return out
 
 
+LEGAL_HEADER = ["cell", "netlist", "corner", "stored", "pattern", "D edges", "Liberty (ps)", "CLK / D slew (ps)",
+                "met with no strike", "D changes at the source (ps)", "moved (ps)", "own boundary (ps)"]
+
+
+def liberty_times(root: Path = ROOT) -> list[Row]:
+    """The flip-flop passes, with no strike, D changing at its own Liberty's hold and setup times
+    at the bench's pin slews (reports/seu.md, The legal data times): a pattern it fails there is
+    a Liberty that static timing would trust and the cell does not meet. One row per netlist."""
+    text = _read(root, SEU)
+    rows_in = _table(_section(text, "The legal data times", SEU), LEGAL_HEADER, SEU, "legal data times table")
+    out = []
+    for netlist in ("schematic", "extracted"):
+        mine = [r for r in rows_in if r[0] == "CGCPEFF" and r[1] == netlist]
+        if not mine:
+            raise TargetError(f"{SEU}: legal data times table has no CGCPEFF {netlist} row")
+        missed, unmeasured = [], []
+        for r in mine:
+            if r[8] == "no":
+                missed.append(f"{r[2]} stored {r[3]} {r[4]}: Liberty {r[6]} ps at CLK / D {r[7]} ps, passes "
+                              f"moved {r[10]} ps (own boundary {r[11]} ps)")
+            elif r[8] != "yes":
+                unmeasured.append(f"{r[2]} stored {r[3]} {r[4]} ({r[8]})")
+        if missed or unmeasured:
+            out.append(Row("figure", f"{FF} meets its Liberty's setup and hold at the bench's slews, {netlist}",
+                           "Q right with no strike with D changing at the Liberty's hold and setup times (the legal "
+                           "data times static timing allows)",
+                           "; ".join(missed + [f"not measured: {u}" for u in unmeasured]), "make seu",
+                           f"{SEU} (The legal data times); docs/cgcpeff.md (Critical charge over the clock cycle)"))
+    return out
+
+
 CI_TIME = "reports/ci-time.md"
 CI_BUDGET_S = 3600    # .ci/run on a clean clone, two cores (taskset -c 0,1): the brief's budget
 
@@ -604,7 +635,7 @@ def ring_well_edge(root: Path = ROOT) -> list[Row]:
 
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
                                               input_slew_tables, converter_figures, solver_gaps, guard_rings, ring_well_edge,
-                                             qcrit_ratio, char_time, ci_time, in_progress, static_states,
+                                             qcrit_ratio, liberty_times, char_time, ci_time, in_progress, static_states,
                                              unmeasured_ff_figures]
 
 

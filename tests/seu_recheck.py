@@ -3,25 +3,37 @@ its own deck text and its own search, nothing from nutile.bench.seu, seu_cycle o
 
 What it does:
   read()      reads reports/seu-cycle.json and refuses it unless every curve the report stands on
-              is there whole: both cells, both netlists, tt and ss, each cell's patterns and
-              nodes, both stored values, N strike times each, a charge or "no upset" at each.
-  leasts()    takes the least values again from the curves (its own code): over the whole cycle per
-              cell, netlist and corner, and per named case (holding / window / sleep, by the
-              window the results file gives per curve);
+              is there whole: both cells, the extracted netlists and the schematic ones unless
+              none was run (the report must then say "not run" for them), tt and ss, each cell's
+              patterns and nodes, both stored values, N strike times each, per strike direction a charge, "no
+              upset" or "-" (not struck that way; at least one way struck at each time), and the D
+              changes each pattern needs.
+  leasts()    takes the least values again from the curves (its own code, from the charges of
+              each direction, not from the file's own least): over the whole cycle per cell,
+              netlist and corner, and per named case (holding / window / sleep, by the window the
+              results file gives per curve);
   compare_md()  puts them beside the two tables of reports/seu.md (least over the cycle, named cases):
               every value and where it lies must be the same;
   recheck()   re-simulates a point (cell, netlist, corner, pattern, node, stored value, strike
               time, charge) with its own deck: the cell between two of the kit's sg13g2_inv_1 per
               input, clock at the results file's period from an edge at E0 = 0.4 ns (the sweep's is
-              0.3 ns), largest time step 5 ps (the sweep's 10 ps), the strike against the node's
-              value in a strike-free run of this deck. Its search: the charge q of the results file
-              must not upset at q / BRACKET and must upset at q * BRACKET; the bracket is then
-              halved STEPS times; the charge found must lie within TOLERANCE of q.
+              0.3 ns), D's changes at the results file's source times after the edge, largest time
+              step 5 ps (the sweep's 10 ps). Every direction the file gives a charge for is struck
+              on its own; a strike-free run of this deck must put the node clearly at a rail
+              (within AT_RAIL of it) where the file struck one way only, away from that rail, and
+              clearly between them (LIMBO) where it struck both. Its search, per direction: the
+              charge q of the results file must not upset at q / BRACKET and must upset at q *
+              BRACKET; the bracket is then halved STEPS times; the charge found must lie within
+              TOLERANCE of q. A way whose search stopped early (a bracket lo < q <= hi in the
+              file) must not upset at lo less TOLERANCE and must upset at hi plus it.
   points()    the fixed list of points CI re-simulates: the least of each cell, netlist and corner,
-              and the least of each named case of each cell on the extracted netlist at tt and ss.
+              the least of each named case of each cell on the extracted netlist at tt and ss, and
+              each cell's least point struck both ways on the extracted netlist at tt and ss.
 
 Q is read at the next edge E2 (it must hold the stored value) and 20 ps before E3 (it must hold the
-value D had at E2), as the report defines an upset.
+value D had at E2), as the report defines an upset. D in each pattern (v the stored value): held v;
+hold v, then 1-v; setup 1-v, then v, then 1-v; sleep v, then 1-v with ENABLE high, half a period
+before E1.
 """
 import json
 import re
@@ -33,8 +45,12 @@ from nutile.bench.ngspice import SimError, corner_header, run
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "reports" / "seu-cycle.json"
 REPORT = ROOT / "reports" / "seu.md"
-CELLS = {"CGCPEFF": {"patterns": ("held", "changed", "sleep"), "nodes": 6},
-         "dfrbp": {"patterns": ("held", "changed"), "nodes": 4}}
+CELLS = {"CGCPEFF": {"patterns": ("held", "hold", "setup", "sleep"), "nodes": 6},
+         "dfrbp": {"patterns": ("held", "hold", "setup"), "nodes": 4}}
+CHANGES = {"held": 0, "hold": 1, "setup": 2, "sleep": 0}     # D changes the file must give per pattern
+WAYS = ("down", "up")
+NOT_STRUCK = "-"
+AT_RAIL, LIMBO = 0.05, (0.15, 0.85)   # of VDD: clearly at a rail, clearly between them
 NETLISTS, CORNER_SET = ("schematic", "extracted"), ("tt", "ss")
 TOLERANCE = 0.10
 BRACKET = 1.25
@@ -67,12 +83,30 @@ def read(path: Path = RESULTS) -> dict:
             raise RecheckError(f"{path}: curve {key} twice")
         if len(c.get("q", [])) != n or len(c.get("t_ps", [])) != n:
             raise RecheckError(f"{path}: curve {key} holds {len(c.get('q', []))} charges, {n} expected")
-        for q in c["q"]:
-            if not (q is None or q == "failed" or (isinstance(q, (int, float)) and 0 < q)):
-                raise RecheckError(f"{path}: curve {key}: charge {q!r}")
+        for way in WAYS:
+            qs = c.get(f"q_{way}")
+            if not isinstance(qs, list) or len(qs) != n:
+                raise RecheckError(f"{path}: curve {key}: no {n} charges struck {way}")
+            for q in qs:
+                if isinstance(q, dict):          # a search stopped early: lo < q <= hi (hi None: q > lo)
+                    lo, hi = q.get("lo"), q.get("hi")
+                    if set(q) != {"lo", "hi"} or not isinstance(lo, (int, float)) or lo < 0 or not (
+                            hi is None or isinstance(hi, (int, float)) and hi > lo):
+                        raise RecheckError(f"{path}: curve {key}: bracket {q!r}")
+                elif not (q is None or q in ("failed", NOT_STRUCK) or (isinstance(q, (int, float)) and 0 < q)):
+                    raise RecheckError(f"{path}: curve {key}: charge {q!r}")
+        if any(c["q_down"][k] == c["q_up"][k] == NOT_STRUCK for k in range(n)):
+            raise RecheckError(f"{path}: curve {key}: a strike time struck neither way")
+        want = CHANGES.get(c.get("pattern"))
+        got = c.get("d_src_ps")
+        if want is None or (want and (not isinstance(got, list) or len(got) != want)):
+            raise RecheckError(f"{path}: curve {key}: D changes {got!r} for pattern {c.get('pattern')!r}")
         seen[key] = c
+    ran = tuple(n for n in NETLISTS if any(k[1] == n for k in seen))
+    if "extracted" not in ran:
+        raise RecheckError(f"{path}: no curve of the extracted netlists")
     for cell, spec in CELLS.items():
-        for netlist in NETLISTS:
+        for netlist in ran:
             for corner in CORNER_SET:
                 nodes = {k[4] for k in seen if k[:3] == (cell, netlist, corner)}
                 if len(nodes) != spec["nodes"]:
@@ -84,7 +118,7 @@ def read(path: Path = RESULTS) -> dict:
                             if (cell, netlist, corner, pat, node, v) not in seen:
                                 raise RecheckError(f"{path}: no curve {cell} {netlist} {corner} {pat} "
                                                    f"{node} stored {v}")
-    return {"n": n, "curves": curves}
+    return {"n": n, "curves": curves, "netlists": ran}
 
 
 def _case(c: dict, k: int) -> str:
@@ -97,46 +131,70 @@ def _case(c: dict, k: int) -> str:
 
 
 def _lowest(items):
-    """(q, point) of the least charge; "failed" anywhere: ("failed", point); none: (None, None)."""
-    low, at = None, None
+    """(q, point) of the least charge; "failed" anywhere: ("failed", point); none: (None, None).
+    A bracket (a search stopped early) whose lower end lies below the least found: RecheckError
+    (the results cannot give that least)."""
+    low, at, lows = None, None, []
     for q, pt in items:
         if q == "failed":
             return "failed", pt
-        if q is not None and (low is None or q < low):
+        if isinstance(q, dict):
+            lows.append((q["lo"], pt))
+        elif q is not None and (low is None or q < low):
             low, at = q, pt
+    under = [pt for lo, pt in lows if low is None or lo < low]
+    if under:
+        raise RecheckError(f"a search stopped at {under[0]} could lie below the least {low}")
     return low, at
 
 
-def _pt(c, k):
+def _ways(c: dict, k: int) -> dict:
+    """{direction: charge} of the directions struck at strike time k."""
+    return {w: c[f"q_{w}"][k] for w in WAYS if c[f"q_{w}"][k] != NOT_STRUCK}
+
+
+def _pt(c, k, way=None):
     return {"cell": c["cell"], "netlist": c["netlist"], "corner": c["corner"], "pattern": c["pattern"],
-            "node": c["node"], "v": c["v"], "k": k, "t_ps": c["t_ps"][k], "q": c["q"][k],
-            "period_ps": c["period_ps"], "d_change_ps": c["d_change_ps"]}
+            "node": c["node"], "v": c["v"], "k": k, "t_ps": c["t_ps"][k], "way": way,
+            "ways": _ways(c, k), "q": c[f"q_{way}"][k] if way else None,
+            "period_ps": c["period_ps"], "d_src_ps": c["d_src_ps"]}
+
+
+def _items(c, k):
+    """(charge, point) per direction struck at strike time k."""
+    return [(q, _pt(c, k, w)) for w, q in _ways(c, k).items()]
 
 
 def leasts(data: dict) -> dict:
     """{(cell, netlist, corner, case): (q, point)}; case "cycle" is the whole cycle."""
     out = {}
     for cell in CELLS:
-        for netlist in NETLISTS:
+        for netlist in data["netlists"]:
             for corner in CORNER_SET:
                 mine = [c for c in data["curves"] if (c["cell"], c["netlist"], c["corner"]) == (cell, netlist, corner)]
                 out[(cell, netlist, corner, "cycle")] = _lowest(
-                    (c["q"][k], _pt(c, k)) for c in mine for k in range(data["n"]))
+                    x for c in mine for k in range(data["n"]) for x in _items(c, k))
                 for case in ("holding", "window", "sleep"):
                     if case == "sleep" and "sleep" not in CELLS[cell]["patterns"]:
                         continue
                     out[(cell, netlist, corner, case)] = _lowest(
-                        (c["q"][k], _pt(c, k)) for c in mine for k in range(data["n"]) if _case(c, k) == case)
+                        x for c in mine for k in range(data["n"]) if _case(c, k) == case for x in _items(c, k))
     return out
 
 
 # ------------------------------------------------------------------ the report's tables
 def _rows(md: str, title: str, ncol: int) -> list[list[str]]:
+    """The rows of the first table of section `title` (its header starts "| cell |")."""
     m = re.search(rf"^## {re.escape(title)}\n(.*?)(?=^## |\Z)", md, re.M | re.S)
     if not m:
         raise RecheckError(f"reports/seu.md: no section '{title}'")
-    rows = [[x.strip() for x in l.strip().strip("|").split("|")] for l in m.group(1).splitlines()
-            if l.startswith("| ") and not l.startswith("| cell")]
+    lines = m.group(1).splitlines()
+    head = next((i for i, l in enumerate(lines) if l.startswith("| cell |")), None)
+    rows = []
+    for l in lines[head + 2:] if head is not None else []:
+        if not l.startswith("| "):
+            break
+        rows.append([x.strip() for x in l.strip().strip("|").split("|")])
     if not rows or any(len(r) != ncol for r in rows):
         raise RecheckError(f"reports/seu.md: section '{title}' has no table of {ncol} columns")
     return rows
@@ -147,7 +205,7 @@ def _said(q, pt) -> tuple:
         return ("FAILED", "")
     if q is None:
         return ("no upset", "-")
-    return (f"{q:.2f}", f"{pt['node']}, stored {pt['v']}, {pt['pattern']}, {pt['t_ps']:.1f} ps")
+    return (f"{q:.2f}", f"{pt['node']}, stored {pt['v']}, {pt['pattern']}, {pt['t_ps']:.1f} ps, {pt['way']}")
 
 
 def compare_md(data: dict, md: str) -> list[str]:
@@ -167,7 +225,9 @@ def compare_md(data: dict, md: str) -> list[str]:
         value_ok = said[0].startswith("no upset") if mine[0] == "no upset" else said[0] == mine[0]
         if not value_ok or (mine[0] not in ("no upset", "FAILED") and said[1] != mine[1]):
             bad.append(f"{key}: report {said}, results file {mine}")
-    bad += [f"{k}: in the report, not taken from the results" for k in want]
+    for k, said in want.items():          # a netlist without curves: the report must say so
+        if k[1] in data["netlists"] or said[0] != "not run":
+            bad.append(f"{k}: in the report, not taken from the results")
     return bad
 
 
@@ -231,12 +291,18 @@ def deck(pt: dict, text: str, name: str, ports: list[str], net: str, q: float | 
     clk.append((e[3], 1))
     d, en = [(0.0, v)], [(0.0, 0)]
     late = v
-    if pt["pattern"] == "changed":
-        d.append((e[1] + pt["d_change_ps"] * 1e-12, nv))
+    src = [e[1] + x * 1e-12 for x in (pt["d_src_ps"] or [])]
+    if pt["pattern"] == "hold":
+        d.append((src[0], nv))
+        late = nv
+    elif pt["pattern"] == "setup":
+        d = [(0.0, nv), (src[0], v), (src[1], nv)]
         late = nv
     elif pt["pattern"] == "sleep":
         d.append((e[1] - p / 2, nv))
         en.append((e[1] - p / 2, 1))
+    elif pt["pattern"] != "held":
+        raise RecheckError(f"pattern {pt['pattern']!r}")
     t_hit = e[1] + pt["t_ps"] * 1e-12
     conn = {"D": "d", "CLK": "clk", "ENABLE": "en", "Q": "q", "QN": "qn", "Q_N": "qn", "RESET_B": "vcell",
             "VDD": "vcell", "VSS": "0"}
@@ -267,8 +333,9 @@ def _upset(r: dict, want, vdd) -> bool:
 
 
 def recheck(pt: dict, cells_dir: Path, workdir: Path, netlists: dict | None = None) -> dict:
-    """{"q_file", "q_here" (None: outside the bracket or not run), "ok", "why"} for one point; a run
-    that fails (or a strike-free run with Q wrong) is a failed recheck, with its error."""
+    """{"q_file", "q_here" (None: outside the bracket or not run), "ok", "why"} for one point and
+    one direction (pt["way"]); a run that fails (or a strike-free run with Q wrong) is a failed
+    recheck, with its error."""
     try:
         return _recheck(pt, cells_dir, workdir, netlists)
     except SimError as e:
@@ -284,16 +351,31 @@ def _recheck(pt, cells_dir, workdir, netlists):
     net = pt["node"].split(" = ")[-1].split(" ")[0]
     vdd = CORNERS[pt["corner"]].vdd
     rd = Path(workdir) / re.sub(r"\W+", "_", f"{pt['cell']}_{pt['netlist']}_{pt['corner']}_{pt['pattern']}_"
-                                              f"{pt['node']}_{pt['v']}_{pt['k']}_{pt['q']}")
+                                              f"{pt['node']}_{pt['v']}_{pt['k']}_{pt['way']}_{pt['q']}")
     d0, want = deck(pt, text, name, ports, net, None, True, probe=True)
     r0 = run(d0, rd / "free")
     if _upset(r0, want, vdd):
         raise SimError(f"{rd}: Q wrong without a strike")
-    down = r0["at_hit"] > vdd / 2
-    q0 = pt["q"]
+    q0, ways, x = pt["q"], set(pt["ways"]), r0["at_hit"] / vdd
+    if not isinstance(q0, (int, float, dict)):
+        return {"q_file": q0, "q_here": None, "ok": False, "why": f"no charge to recheck ({q0!r})"}
+    # the directions the file struck, against where this deck's strike-free run has the node
+    if x > 1 - AT_RAIL and ways != {"down"} or x < AT_RAIL and ways != {"up"}:
+        return {"q_file": q0, "q_here": None, "ok": False,
+                "why": f"node at {x:.2f} VDD here, struck {sorted(ways)} in the file"}
+    if LIMBO[0] < x < LIMBO[1] and ways != set(WAYS):
+        return {"q_file": q0, "q_here": None, "ok": False,
+                "why": f"node at {x:.2f} VDD here (between the rails), struck only {sorted(ways)} in the file"}
+    down = pt["way"] == "down"
 
     def upset(q):
         return _upset(run(deck(pt, text, name, ports, net, q, down)[0], rd / "s"), want, vdd)
+    if isinstance(q0, dict):          # a way whose search stopped: its bracket must hold here too
+        if q0["lo"] > 0 and upset(q0["lo"] * (1 - TOLERANCE)):
+            return {"q_file": q0, "q_here": None, "ok": False, "why": f"{q0['lo'] * (1 - TOLERANCE):.2f} fC already upsets"}
+        if q0["hi"] is not None and not upset(q0["hi"] * (1 + TOLERANCE)):
+            return {"q_file": q0, "q_here": None, "ok": False, "why": f"{q0['hi'] * (1 + TOLERANCE):.2f} fC does not upset"}
+        return {"q_file": q0, "q_here": None, "ok": True, "why": ""}
     lo, hi = q0 / BRACKET, q0 * BRACKET
     if upset(lo):
         return {"q_file": q0, "q_here": None, "ok": False, "why": f"{lo:.2f} fC already upsets"}
@@ -311,17 +393,33 @@ def _recheck(pt, cells_dir, workdir, netlists):
 
 def points(data: dict) -> list[dict]:
     """The fixed list: each cell, netlist and corner's least over the cycle; each named case's least
-    of each cell on the extracted netlist at tt and ss (no two the same)."""
+    of each cell on the extracted netlist at tt and ss; each cell's least point among those struck
+    both ways on the extracted netlist at tt and ss, once per direction (its charge, or the bracket
+    the search of a way that stopped early proved) (no two the same)."""
     got, out, seen = leasts(data), [], set()
+    picks = []
     for (cell, netlist, corner, case), (q, pt) in sorted(got.items()):
         if case != "cycle" and netlist != "extracted":
             continue
         if q == "failed":
             raise RecheckError(f"{cell} {netlist} {corner} {case}: a failed run, nothing to recheck")
-        if q is None:
-            continue
-        k = tuple(pt[x] for x in ("cell", "netlist", "corner", "pattern", "node", "v", "k"))
-        if k not in seen:
+        if q is not None:
+            picks.append(pt)
+    for cell in CELLS:
+        for corner in CORNER_SET:
+            both = [(c, k) for c in data["curves"] if (c["cell"], c["netlist"], c["corner"]) == (cell, "extracted", corner)
+                    for k in range(data["n"]) if len(_ways(c, k)) == 2]
+            q, pt = _lowest(x for c, k in both for x in _items(c, k) if isinstance(x[0], (int, float)) or x[0] is None)
+            if q == "failed":
+                raise RecheckError(f"{cell} extracted {corner}: a failed run among the points struck both ways")
+            if q is None:
+                continue
+            c = next(c for c, k in both if (c["pattern"], c["node"], c["v"], k) ==
+                     (pt["pattern"], pt["node"], pt["v"], pt["k"]))
+            picks += [p for _, p in _items(c, pt["k"])]          # each way: a charge, or the bracket its search proved
+    for pt in picks:
+        k = tuple(pt[x] for x in ("cell", "netlist", "corner", "pattern", "node", "v", "k", "way"))
+        if k not in seen and (isinstance(pt["q"], (int, float)) or isinstance(pt["q"], dict)):
             seen.add(k)
             out.append(pt)
     return out

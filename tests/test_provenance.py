@@ -89,7 +89,9 @@ def test_committed_input_change_makes_stale(tmp_path):
     p.write_text(p.read_text().replace("area : ", "area :  ", 1))
     with pytest.raises(P.ProvenanceError, match="stale"):
         P.check("reports/cells.md", root=r)
-    P.check("reports/seu.md", root=r)
+    with pytest.raises(P.ProvenanceError, match="stale"):      # its data times come from the Liberty
+        P.check("reports/seu.md", root=r)
+    P.check("reports/cgcpeff.md", root=r)                        # reads no view
 
 
 @pytest.mark.parametrize("damage", ["no block", "two blocks", "garbled hash", "no hash line"])

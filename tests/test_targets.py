@@ -342,6 +342,56 @@ def test_qcrit_failed_run_is_not_measured(tmp_path):
     assert len(got) == 1 and "not measured: case1" in got[0].measured
 
 
+def _legal_table(root, met: dict):
+    """The legal data times table of a copy of reports/seu.md with the flip-flop's rows set:
+    {(netlist, corner, pattern): "yes" | "no" | other}, the rest "yes"."""
+    p = root / T.SEU
+    sec = T._section(p.read_text(), "The legal data times", T.SEU)
+    old = "\n".join(l for l in sec.splitlines() if l.startswith("| CGCPEFF") or l.startswith("| dfrbp"))
+    rows = []
+    for cell in ("CGCPEFF", "dfrbp"):
+        for netlist in ("schematic", "extracted"):
+            for corner in ("tt", "ss"):
+                for v in (0, 1):
+                    for pat in ("hold", "setup"):
+                        m = met.get((netlist, corner, pat), "yes") if cell == "CGCPEFF" else "no"
+                        rows.append(f"| {cell} | {netlist} | {corner} | {v} | {pat} | rise | -100.0 | 70 / 40 | {m} | "
+                                    f"100.0 | {'0.0' if m == 'yes' else '-150.0'} | {'-' if m == 'yes' else '-120.0'} |")
+    _edit(p, old, "\n".join(rows))
+
+
+@pytest.mark.parametrize("met, listed", [
+    ({}, []),
+    ({("extracted", "ss", "setup"): "no"}, ["extracted"]),
+    ({("schematic", "tt", "hold"): "no"}, ["schematic"]),
+    ({("schematic", "tt", "setup"): "no", ("extracted", "tt", "setup"): "no"}, ["schematic", "extracted"])])
+def test_liberty_times_one_pattern_missed_is_listed(tmp_path, met, listed):
+    """One pattern of one netlist missed, the rest met: that netlist's row alone (the kit cell's
+    misses are its own Liberty's, not listed)."""
+    r = _root(tmp_path)
+    _legal_table(r, met)
+    rows = T.liberty_times(r)
+    assert [x.name.rsplit(" ", 1)[1] for x in rows] == listed
+    for (netlist, corner, pat), m in met.items():
+        row = next(x for x in rows if x.name.endswith(netlist))
+        assert f"{corner} stored 0 {pat}" in row.measured and f"{corner} stored 1 {pat}" in row.measured
+
+
+def test_liberty_times_unreadable_verdict_is_not_measured(tmp_path):
+    r = _root(tmp_path)
+    _legal_table(r, {("extracted", "tt", "hold"): "FAILED"})
+    rows = T.liberty_times(r)
+    assert len(rows) == 1 and "not measured: tt stored 0 hold (FAILED)" in rows[0].measured
+
+
+def test_liberty_times_section_missing_fails(tmp_path):
+    r = _root(tmp_path)
+    p = r / T.SEU
+    _edit(p, "## The legal data times", "## Legal times")
+    with pytest.raises(T.TargetError):
+        T.liberty_times(r)
+
+
 # ---- cells, features and faults --------------------------------------------------------------
 
 def _cells_row(root, cell, drc="0", lvs="PASS", sim="ok/ok"):

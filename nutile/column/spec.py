@@ -131,8 +131,9 @@ ENDCAP_LEAK_MAX = 20e-9                  # A from VDD to VSS, at most (schematic
 
 # ---- particle strikes ------------------------------------------------------------------------
 # The slice's flip-flop is to survive strikes at least as well as the kit's sg13g2_dfrbp_1: its
-# smallest critical charge (over nodes, stored values and strike times; reports/seu.md) divided by
-# the kit flip-flop's, per netlist (schematic, Magic extraction), case and corner, at least this.
+# smallest critical charge (over nodes, stored values, strike times, strike directions and the
+# data patterns static timing allows; reports/seu.md) divided by the kit flip-flop's, per netlist
+# (schematic, Magic extraction), case and corner, at least this.
 QCRIT_RATIO_MIN = 1.0
 
 # ---- link ----------------------------------------------------------------------------------

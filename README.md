@@ -203,14 +203,22 @@ Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make conver
 
 **Critical charge** (`make seu`, `nutile/bench/seu_cycle.py`, reports/seu.md with every point in
 reports/seu-cycle.json): both flip-flops, schematic and Magic extraction, tt and ss, every storage
-and internal node, both stored values, struck at 32 times a period of the column's clock in three
-data patterns (D held; D changed one grid step after the netlist's own hold boundary; ENABLE high);
-the charge scanned upwards on a fixed grid and only the first bracket that upsets bisected, so a
-point that upsets only inside a band of charges is found. Per node the least over the cycle, where
-it falls and the fraction of the period below the kit cell's least; the named cases (holding,
-window, sleep) read from the same curves. Extracted, the flip-flop's least is 1.97 fC at tt and
-1.69 fC at ss against the kit's 1.41 and 1.50 (X in the window with D just changed; docs/cgcpeff.md,
-"Critical charge over the clock cycle"); holding it is below the kit's (a row of `nutile targets`).
+and internal node, both stored values, struck at 32 times a period of the column's clock in the
+data patterns static timing allows (D held; D changing at the Liberty hold after the edge; D
+changing at the Liberty setup before every edge, both read from each cell's committed Liberty at
+the bench's own pin slews by `nutile/bench/legal.py`; ENABLE high). Each strike pushes the node
+towards the upset, both ways where the node lies between the rails, and the lesser charge counts.
+The charge is scanned upwards on a fixed grid and only the first bracket that upsets bisected, so
+a point that upsets only inside a band of charges is found; a point's search stops early only once
+its runs prove it can set no figure of the report. Per node, stored value and pattern the least
+over the cycle, where it falls and the fraction of the period below the kit cell's least; the
+named cases (holding, window, sleep) read from the same curves; the ratio to the kit cell per case
+and per pattern. Extracted, the flip-flop's least is 1.97 fC at tt and 1.88 fC at ss against the
+kit's 1.41 and 1.50 (both in the setup pattern; docs/cgcpeff.md, "Critical charge over the clock
+cycle"); with D changing at the Liberty hold it is below the kit's at ss (2.06 against 4.22 fC, a
+row of `nutile targets`), and neither extracted netlist captures D at its own Liberty's setup at
+the bench's slews (the flip-flop's miss is a row too). The report committed now was made without
+the schematic netlists (its rows say "not run"; a row of `nutile targets`).
 
 **Characterisation** (`make char`, `nutile/bench/char.py`, `charseq.py`, `charrun.py`): every run of
 every cell and corner goes into one process pool, the longest first. Time steps follow ngspice's
@@ -392,10 +400,12 @@ internal power, the mean over their states.
 - the critical charge of reports/seu.md against a second bench (`tests/seu_recheck.py`, its own
   reader, least values, deck and search): the report's least values are those of
   reports/seu-cycle.json, and a fixed list of points (the least of each cell, netlist and corner;
-  the least of each named case on the extracted netlists) re-simulated must agree within 10 %;
-  copies with a charge doubled, the least point replaced by the greatest, the stored values
-  exchanged or the results cut short each fail; every least value on unequal inputs in both
-  orders;
+  the least of each named case on the extracted netlists; each cell's least point upset both ways,
+  each way on its own) re-simulated must agree within 10 %; copies with a charge doubled, the least
+  point replaced by the greatest, the stored values exchanged, a direction exchanged, the least made
+  a bracket below itself or the results cut short each fail; every least value (over strike times,
+  directions, nodes and stored values) on unequal inputs in both orders; the data times of the
+  patterns are the committed Liberty's at the slews written beside them (`tests/test_seu_legal.py`);
 - floating and bistable nodes (`tests/test_static_state.py`, `nutile.bench.static_state`):
   `reports/float.md` is made again from CI's own cells (every state of every row cell and the
   flip-flop, schematic and extraction, tt/ss/ff) and must be equal line for line; the verdict on

@@ -373,50 +373,80 @@ every case, netlist and corner (`spec.QCRIT_RATIO_MIN` = 1, judged on reports/se
 it is a row of `nutile targets` with its numbers, and so is the link rate `spec.TARGET_RATE` that
 the clock rate above does not reach.
 
-## Critical charge over the clock cycle (measured 2026-12-20)
+## Critical charge over the clock cycle (measured 2026-12-21, legal data times)
 
 `make seu` (nutile.bench.seu_cycle; reports/seu.md, every point in reports/seu-cycle.json, curves in
 build/seu/cycle_*.png) strikes every node of both flip-flops at 32 times a period of the column's
-clock (1 ns at tt, 2 ns at ss), both stored values, schematic and Magic extraction, in three data
-patterns: D held; D changed one strike-grid step (31 ps tt, 62 ps ss) after the netlist's own hold
-boundary; ENABLE high. The charge is scanned upwards (3, 6, 12, 20, 32, 50 fC) and only the first
-bracket that upsets is bisected. What the report holds at the commit it names:
+clock (1 ns at tt, 2 ns at ss), both stored values, in the data patterns static timing allows:
+D held; D changing at the Liberty hold after the edge (the earliest legal change); D changing at
+the Liberty setup before every edge (the latest legal change); ENABLE high. The hold and setup come
+from each cell's committed Liberty (views/ for CGCPEFF, the kit's for sg13g2_dfrbp_1) at the pin
+slews the bench itself measures (`nutile.bench.legal`), and a calibration run puts each D change at
+its pin within 1 ps of the Liberty's time. Each strike pushes the node towards the upset: a node
+within 10 % of VDD of a rail is struck towards the other rail, a node between the rails (QI pulled
+half-way by a D change, Z at VDD - Vtn in the window) both ways, and the lesser charge counts. The
+charge is scanned upwards (3, 6, 12, 20, 32, 50 fC) and the first bracket that upsets bisected to
+1 % or 0.1 fC; a point's search stops early only once its runs prove it can set no figure of the
+report (nutile.bench.seu_cycle._search), and is then written as the bracket its runs prove.
 
-- Least over the cycle, extracted: CGCPEFF 1.97 fC at tt and 1.69 fC at ss, both at X with 0
-  stored and D changed, in the pulse window; the kit cell 1.41 and 1.50 fC, at its master node
-  net6 with D changed just after its edge. Ratio 1.40 (tt) and 1.13 (ss): at least the kit's.
-  With D held the flip-flop's least is 16.25 fC (tt) and 14.38 fC (ss). Both cells are weakest
-  where D has just changed past the hold boundary: the capture there is already close, and any
-  cell's critical charge falls towards zero at its boundary; the margin is the same for both.
-- Holding (strikes outside the window, D held or changed): CGCPEFF 4.03 fC (tt) and 3.94 fC (ss),
-  QI with 1 stored and D changed to 0, against the kit's 6.38 and 4.78: ratio 0.63 and 0.82, a row
-  of `nutile targets`. QI is held by the weak keeper I3 (0.30u/0.30u) outside the window.
-- Sleep (ENABLE high): 15.00 (tt) and 13.62 fC (ss), QI with 1 stored.
+What the report holds (`python -m nutile.bench.seu_report --cells build/cells --netlist extracted`,
+the sources of the commit that adds this section; the schematic netlists were not run for it):
+
+- **Neither netlist meets its Liberty's setup at the bench's slews.** With D at the Liberty setup
+  and no strike at all, Q is wrong. The kit cell's Magic extraction needs 21 ps (tt) and 33 to 35 ps
+  (ss) more than the kit's Liberty gives (113 / 111 ps tt, 181 / 188 ps ss at 16 to 25 ps slews).
+  The flip-flop's extraction needs 150 ps (tt) and 87 to 119 ps (ss) more than its own Liberty's
+  negative setup (-317 / -135 ps tt, -407 / -249 ps ss): that Liberty is a 1x1 table at a
+  329 ps slew, and the bench's CLK pin slews are 70 to 93 ps (tt) and 153 to 158 ps (ss); a sharper
+  clock shortens the time after the edge in which the pulse still captures. The setup pattern is
+  therefore run one strike-grid step (31 ps tt, 62 ps ss) inside each netlist's own boundary, the
+  same margin for both cells, and the table "The legal data times" says so per case. The
+  flip-flop's miss is a row of `nutile targets` (its Liberty would let static timing accept a D
+  change the cell does not capture); the constraint-table issue (2-D setup and hold over slew)
+  is where it is fixed. Every hold pattern passes at the Liberty's time.
+- **Least over the cycle, extracted:** CGCPEFF 1.97 fC (tt) and 1.88 fC (ss), at Z with 1 stored in
+  the setup pattern, struck down inside the window: the late D is still being captured and a
+  strike that pulls Z low ends the pulse before QI has flipped. The kit cell 1.41 and 1.50 fC at
+  its master node net6 in the setup pattern at the edge. Ratio 1.40 (tt) and 1.25 (ss), at least
+  spec.QCRIT_RATIO_MIN.
+- **Per pattern** (the ratio table's pattern rows): held 16.25 against 9.00 fC (tt), hold pattern
+  9.38 against 5.34 fC (tt) and **2.06 against 4.22 fC (ss, ratio 0.49)**: at ss, with D rising at
+  the Liberty hold (497 ps after the edge, still inside the 1.13 to 1.16 ns window), Z sits at
+  VDD - Vtn and a strike pushing it up completes an early capture. QI with 1 stored and D falling at
+  the hold is next (3.47 fC at ss: the D change pulls QI to 0.58 V with no strike, and its keeper
+  has no supply inside the window). Both are the next issue's (the pulse window ends by design,
+  the hold a margin); the hold-pattern ratio is a row of `nutile targets`.
+- **Named cases:** holding (outside the window) 12.38 / 3.94 fC against the kit's 11.72 / 1.88 fC;
+  window 1.97 / 1.88 against 1.41 / 1.50 (the kit's window case covers the same times after the
+  edge as the flip-flop's, 50 ps before the source edge to the later of CKB's and CLK's fall:
+  635 to 679 ps at tt, 1131 to 1155 ps at ss, ended by CKB or by CLK as the table says); sleep
+  15.00 / 13.62 fC.
+- **Strike direction:** 298 / 294 of the flip-flop's points (tt / ss) and 86 / 66 of the kit's lie
+  between the rails and were struck both ways; struck up gave the lesser charge at 7 / 8 and 1 / 5
+  of them; the least over the cycle is the same as the previous rule's (against the node's voltage)
+  for both cells at both corners.
+
+Before (reports/seu.md at 9b83541, D changed one grid step after each netlist's own pass/fail hold
+boundary, inside the window the kit's Liberty forbids, every strike against the node's voltage):
+CGCPEFF 1.97 / 1.69 fC against 1.41 / 1.50 fC (1.40 / 1.13), holding 4.03 / 3.94 against 6.38 /
+4.78 (0.63 / 0.82). Those figures are not comparable with the ones above and are not judged.
+
+The sweep's time on this machine: the extracted netlists took 5171 s on eight cores (the legal
+times and strike-free runs included), against about 250 minutes on seven cores for the whole
+search of every point (measured on its first 200 points: 8.7 runs a point, 12.7 s a point a core).
+CI does not run the sweep; it re-simulates a fixed list of the report's points (tests/seu_recheck.py;
+its time is in reports/ci-time.md).
 
 **The X case.** The table "X with the clock high at ss" of reports/seu.md runs X's least point again
-(extracted, ss, 0 stored, D changed 407 ps after the edge, strike 187.5 ps after it) with 0 V
-sources in series with X's pull-ups and stack. In the pulse window nothing restores X: MP1 (gate
-CLK) and MP1B (gate CKB) are both off, and the window lasts until CKB falls 1093 ps after the
-clock's source edge after extraction against 536 ps in the schematic (the same devices; the
-wiring on CK0, CK1 and CKB slows the delay chain). Without a strike, the D change at 407 ps already
-pulls X down to 0.40 V through the stack without capturing (QI reaches 0.44 V). A strike of 1.52 fC
-(0.9x) takes X to 0.28 V and QI to 0.69 V and the capture still fails; 1.86 fC (1.1x) takes QI to
-0.94 V and Q is wrong at the next edge. X comes back to about 1.1 V within 200 ps, and the current
-that brings it back is the stack's (up to 6.7 uA into X through MN1 from the precharged node n1),
-not the pull-ups (1.6 and 1.3 uA at most while CLK and CKB are high).
+with 0 V sources in series with X's pull-ups and stack. In the pulse window nothing restores X:
+MP1 (gate CLK) and MP1B (gate CKB) are both off, and the window lasts until CKB falls about 1.1 ns
+after the clock's source edge after extraction (the wiring on CK0, CK1 and CKB slows the delay
+chain). The current that brings X back after a strike is the stack's (through MN1 from the
+precharged node n1), not the pull-ups.
 
-The 3.12 fC (ring-less) and 4.79 fC (ringed) "hold_high ss" figures of the single-time bench were
-the cell, not a fault of the bench's deck, but the case was placed badly: it struck 1.0 ns after
-the edge with D changed at 0.8 ns, and after extraction at ss that strike lies inside the 1.09 ns
-window, on an X already sagging through the stack, not on a held X with the clock high. The
-single-time cases are replaced by the curve's minima. The single-time bench's code
-(`nutile.bench.seu`: stimulus, qcrit, run_all) is no longer used by the report; it is still imported
-for the netlists and node matching by the flip-flop and ring reports, so removing it makes those
-reports stale (left for the next time they are made again).
-
-**Next work.** Shorten the extracted pulse window (it sets the hold boundary, the time X floats and
-the highest rate): the wiring of CK0, CK1 and CKB, or the delay element MD1P; and a stronger
-keeper on QI outside the window for the holding case. Neither is built yet.
+**Next work.** Shorten the extracted pulse window and make the hold a margin (Z struck up at the
+hold, QI's keeper without a supply in the window), and setup and hold tables over slew so the
+Liberty is met at a sharp clock.
 
 ## Guard rings (measured 2026-12-19)
 
