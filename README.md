@@ -217,8 +217,7 @@ and per pattern. Extracted, the flip-flop's least is 1.97 fC at tt and 1.88 fC a
 kit's 1.41 and 1.50 (both in the setup pattern; docs/cgcpeff.md, "Critical charge over the clock
 cycle"); with D changing at the Liberty hold it is below the kit's at ss (2.06 against 4.22 fC, a
 row of `nutile targets`), and neither extracted netlist captures D at its own Liberty's setup at
-the bench's slews (the flip-flop's miss is a row too). The report committed now was made without
-the schematic netlists (its rows say "not run"; a row of `nutile targets`).
+the bench's slews (the flip-flop's miss is a row too).
 
 **Characterisation** (`make char`, `nutile/bench/char.py`, `charseq.py`, `charrun.py`): every run of
 every cell and corner goes into one process pool, the longest first. Time steps follow ngspice's

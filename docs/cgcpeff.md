@@ -389,8 +389,8 @@ charge is scanned upwards (3, 6, 12, 20, 32, 50 fC) and the first bracket that u
 1 % or 0.1 fC; a point's search stops early only once its runs prove it can set no figure of the
 report (nutile.bench.seu_cycle._search), and is then written as the bracket its runs prove.
 
-What the report holds (`python -m nutile.bench.seu_report --cells build/cells --netlist extracted`,
-the sources of the commit that adds this section; the schematic netlists were not run for it):
+What the report holds (`python -m nutile.bench.seu_report --cells build/cells`, both netlists, at
+the commit its provenance names):
 
 - **Neither netlist meets its Liberty's setup at the bench's slews.** With D at the Liberty setup
   and no strike at all, Q is wrong. The kit cell's Magic extraction needs 21 ps (tt) and 33 to 35 ps
@@ -400,7 +400,9 @@ the sources of the commit that adds this section; the schematic netlists were no
   329 ps slew, and the bench's CLK pin slews are 70 to 93 ps (tt) and 153 to 158 ps (ss); a sharper
   clock shortens the time after the edge in which the pulse still captures. The setup pattern is
   therefore run one strike-grid step (31 ps tt, 62 ps ss) inside each netlist's own boundary, the
-  same margin for both cells, and the table "The legal data times" says so per case. The
+  same margin for both cells, and the table "The legal data times" says so per case. The flip-flop's
+  schematic misses it by 227 to 283 ps (its window is shorter than the extracted one); the kit
+  cell's schematic meets the kit's Liberty. The
   flip-flop's miss is a row of `nutile targets` (its Liberty would let static timing accept a D
   change the cell does not capture); the constraint-table issue (2-D setup and hold over slew)
   is where it is fixed. Every hold pattern passes at the Liberty's time.
@@ -409,6 +411,9 @@ the sources of the commit that adds this section; the schematic netlists were no
   strike that pulls Z low ends the pulse before QI has flipped. The kit cell 1.41 and 1.50 fC at
   its master node net6 in the setup pattern at the edge. Ratio 1.40 (tt) and 1.25 (ss), at least
   spec.QCRIT_RATIO_MIN.
+- **Schematic:** CGCPEFF 3.09 / 3.28 fC (Z, setup pattern) against the kit's 1.03 / 0.84 fC (net6,
+  setup pattern at its Liberty's time): ratio 3.00 / 3.90; the holding case at tt is 10.03 against
+  10.12 fC (0.99, a row of `nutile targets`: Z with 0 stored struck up after D rises at the hold).
 - **Per pattern** (the ratio table's pattern rows): held 16.25 against 9.00 fC (tt), hold pattern
   9.38 against 5.34 fC (tt) and **2.06 against 4.22 fC (ss, ratio 0.49)**: at ss, with D rising at
   the Liberty hold (497 ps after the edge, still inside the 1.13 to 1.16 ns window), Z sits at
@@ -423,8 +428,9 @@ the sources of the commit that adds this section; the schematic netlists were no
   15.00 / 13.62 fC.
 - **Strike direction:** 298 / 294 of the flip-flop's points (tt / ss) and 86 / 66 of the kit's lie
   between the rails and were struck both ways; struck up gave the lesser charge at 7 / 8 and 1 / 5
-  of them; the least over the cycle is the same as the previous rule's (against the node's voltage)
-  for both cells at both corners.
+  of them; on the extracted netlists the least over the cycle is the same as the previous rule's
+  (against the node's voltage) for both cells at both corners; on the kit cell's schematic at tt it
+  is 1.03 fC against 1.22 fC with the previous rule alone (net6 struck the other way while mid-swing).
 
 Before (reports/seu.md at 9b83541, D changed one grid step after each netlist's own pass/fail hold
 boundary, inside the window the kit's Liberty forbids, every strike against the node's voltage):
@@ -432,8 +438,10 @@ CGCPEFF 1.97 / 1.69 fC against 1.41 / 1.50 fC (1.40 / 1.13), holding 4.03 / 3.94
 4.78 (0.63 / 0.82). Those figures are not comparable with the ones above and are not judged.
 
 The sweep's time on this machine: the extracted netlists took 5171 s on eight cores (the legal
-times and strike-free runs included), against about 250 minutes on seven cores for the whole
-search of every point (measured on its first 200 points: 8.7 runs a point, 12.7 s a point a core).
+times and strike-free runs included), the schematic ones 4422 s on six (after one round of 4927
+runs on eight that an earlier start had saved), against about 250 minutes on seven cores for the
+whole search of every extracted point (measured on its first 200 points: 8.7 runs a point, 12.7 s
+a point a core).
 CI does not run the sweep; it re-simulates a fixed list of the report's points (tests/seu_recheck.py;
 its time is in reports/ci-time.md).
 
