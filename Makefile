@@ -12,7 +12,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 
 
-.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report converter-report seu float rings test bench bench-char clean lef char
+.PHONY: column-report block all column cells signoff drc lvs pex sim abut railvia report cgcpeff-report cml-report converter-report seu window float rings test bench bench-char clean lef char
 
 all: column
 
@@ -70,6 +70,11 @@ converter-report: cells
 
 seu: cells
 	$(BIN)/python -m nutile.bench.seu_report --cells $(OUT)/cells
+
+# the flip-flop's pulse window at the column's clock and its Liberty hold at a sharp clock edge,
+# extracted, tt/ss/ff -> reports/window.md
+window: cells
+	$(BIN)/python -m nutile.bench.window --cells $(OUT)/cells --to reports/window.md -j $(JOBS)
 
 # floating and bistable nodes: every static state of every row cell and the flip-flop, schematic
 # and Magic extraction, tt/ss/ff, two opposite starts (20 ms transient + DC operating point each)

@@ -63,6 +63,7 @@ REPORTS = {
     "reports/column.md": (["nutile.cells.library", "nutile.cells.cml_cells", *COLUMN_CMD, "nutile.column.report"],
                           [], False, "make column-report"),
     "reports/seu.md": (["nutile.cells.library", "nutile.bench.seu_report"], ["views/*.lib"], False, "make seu"),
+    "reports/window.md": (["nutile.cells.library", "nutile.bench.window"], ["views/*.lib"], False, "make window"),
     "reports/float.md": (["nutile.cells.library", "nutile.bench.static_state_report"], [], False, "make float"),
     "reports/rings.md": (["nutile.cells.library", "nutile.cells.rings_report"], [], False, "make rings"),
 }

@@ -340,6 +340,133 @@ def liberty_times(root: Path = ROOT) -> list[Row]:
     return out
 
 
+WINDOW = "reports/window.md"
+
+
+def _window_tables(root: Path):
+    from nutile.bench import window as w
+    text = _read(root, WINDOW)
+    caps = _table(_section(text, "The window", WINDOW), w.WINDOW_HEADER, WINDOW, "window table")
+    verdict = _table(_section(text, "Window verdict per corner", WINDOW), w.VERDICT_HEADER, WINDOW, "verdict table")
+    hold = _table(_section(text, "The hold with a sharp clock edge", WINDOW), w.HOLD_HEADER, WINDOW, "hold table")
+    return w, caps, verdict, hold
+
+
+def _num(cell: str, rel: str, what: str) -> float:
+    try:
+        return float(cell)
+    except ValueError:
+        raise TargetError(f"{rel}: {what}: {cell!r} is not a number") from None
+
+
+def pulse_window(root: Path = ROOT) -> list[Row]:
+    """The flip-flop's pulse window after extraction ends by design and outlasts the capture at
+    every corner (reports/window.md): judged here again from each capture's numbers against
+    spec.WINDOW_END_MAX and spec.WINDOW_SETTLE_MARGIN; a corner the report calls pass whose numbers
+    fail is an error. One row for all corners."""
+    from nutile.column import spec
+    w, caps, verdict, _ = _window_tables(root)
+    fails, unmeasured = [], []
+    for corner in w.RUN_CORNERS:
+        v = [r for r in verdict if r[0] == "extracted" and r[1] == corner]
+        if len(v) != 1:
+            raise TargetError(f"{WINDOW}: {len(v)} verdict rows for extracted {corner}, one expected")
+        mine = [r for r in caps if r[0] == "extracted" and r[1] == corner]
+        if v[0][5].startswith("failed") or any(r[5] == "failed" for r in mine):
+            unmeasured.append(f"{corner} ({v[0][5]})")
+            continue
+        if len(mine) != 4:
+            raise TargetError(f"{WINDOW}: {len(mine)} captures for extracted {corner}, four expected")
+        why = []
+        for r in mine:
+            what = f"{corner} stored {r[2]} {r[3]}"
+            width, high = _num(r[6], WINDOW, what), _num(r[7], WINDOW, what)
+            if width > spec.WINDOW_END_MAX * high:
+                why.append(f"{r[3]} D {r[4]} window {r[6]} ps > {spec.WINDOW_END_MAX:g} x CLK high {r[7]} ps")
+            if r[9] == "lost":
+                why.append(f"{r[3]} D {r[4]} capture lost at the Liberty setup {r[5]} ps")
+            elif width < (1 + spec.WINDOW_SETTLE_MARGIN) * _num(r[9], WINDOW, what):
+                why.append(f"{r[3]} D {r[4]} window {r[6]} ps < {1 + spec.WINDOW_SETTLE_MARGIN:g} x settle {r[9]} ps")
+        if why and v[0][5] == "pass":
+            raise TargetError(f"{WINDOW}: extracted {corner} reported pass, its numbers fail: {'; '.join(why)}")
+        if why or v[0][5] != "pass":
+            fails.append(f"{corner}: " + ("; ".join(sorted(set(why), key=why.index)) or v[0][5]))
+    if not fails and not unmeasured:
+        return []
+    return [Row("figure", f"{FF}: the pulse window ends by design and outlasts the capture, extracted",
+                f"CKB falls within {spec.WINDOW_END_MAX:g} of CLK's high time and at least "
+                f"{1 + spec.WINDOW_SETTLE_MARGIN:g} x the capture's settle time after CLK rises, D at the Liberty "
+                "setup, tt, ss and ff (spec.WINDOW_END_MAX, spec.WINDOW_SETTLE_MARGIN)",
+                "; ".join(fails + [f"not measured: {u}" for u in unmeasured]), "make window",
+                f"{WINDOW}; docs/cgcpeff.md (The pulse window and the hold)")]
+
+
+def window_width(root: Path = ROOT) -> list[Row]:
+    """The window's designed width per corner (spec.WINDOW_WIDTH, tt / ss / ff, seconds) and the
+    extracted window within spec.WINDOW_WIDTH_TOL of it at every capture of reports/window.md. Until
+    spec.py states them, a row saying so."""
+    from nutile.column import spec
+    width, tol = getattr(spec, "WINDOW_WIDTH", None), getattr(spec, "WINDOW_WIDTH_TOL", None)
+    name = f"{FF}: the pulse window's designed width, extracted"
+    if width is None or tol is None:
+        return [Row("figure", name, "a width per corner in spec.py (WINDOW_WIDTH, WINDOW_WIDTH_TOL), the extracted "
+                    "window within it at tt, ss and ff", "not stated: the pulse generator is not yet sized for it",
+                    "make window", "docs/cgcpeff.md (The pulse window and the hold)")]
+    w, caps, _, _ = _window_tables(root)
+    out = []
+    for corner in w.RUN_CORNERS:
+        if corner not in width:
+            raise TargetError(f"spec.WINDOW_WIDTH has no {corner}")
+        mine = [r for r in caps if r[0] == "extracted" and r[1] == corner and r[5] != "failed"]
+        if not mine:
+            out.append(f"{corner}: not measured")
+            continue
+        got = [_num(r[6], WINDOW, f"{corner} window") for r in mine]
+        lo, hi = min(got), max(got)
+        want = 1e12 * width[corner]
+        if lo < (1 - tol) * want or hi > (1 + tol) * want:
+            out.append(f"{corner}: {lo:.0f} .. {hi:.0f} ps against {want:.0f} ps +- {100 * tol:g} %")
+    if not out:
+        return []
+    return [Row("figure", name, f"spec.WINDOW_WIDTH +- {100 * tol:g} % at tt, ss and ff", "; ".join(out), "make window",
+                f"{WINDOW}; docs/cgcpeff.md (The pulse window and the hold)")]
+
+
+def sharp_hold(root: Path = ROOT) -> list[Row]:
+    """A D change at the flip-flop's Liberty hold after a sharp clock edge is not captured and moves
+    QI, X and Z by at most spec.HOLD_DISTURB_MAX of VDD (reports/window.md), judged here again from
+    the report's numbers; a row the report calls pass whose numbers fail is an error."""
+    from nutile.column import spec
+    w, _, _, hold = _window_tables(root)
+    fails, unmeasured = [], []
+    for corner in w.RUN_CORNERS:
+        mine = [r for r in hold if r[0] == "extracted" and r[1] == corner]
+        if len(mine) != 2:
+            raise TargetError(f"{WINDOW}: {len(mine)} hold rows for extracted {corner}, two expected")
+        for r in mine:
+            if r[10].startswith("failed"):
+                unmeasured.append(f"{corner} stored {r[2]} ({r[10]})")
+                continue
+            what = f"hold {corner} stored {r[2]}"
+            if r[6] not in ("yes", "no"):
+                raise TargetError(f"{WINDOW}: {what}: captured {r[6]!r}")
+            why = ["captured"] if r[6] == "yes" else []
+            for node, cell in zip(w.STORAGE, r[7:10]):
+                if _num(cell, WINDOW, what) > spec.HOLD_DISTURB_MAX:
+                    why.append(f"{node.upper()} moved {cell} VDD")
+            if why and r[10] == "pass":
+                raise TargetError(f"{WINDOW}: {what} reported pass, its numbers fail: {', '.join(why)}")
+            if why or r[10] != "pass":
+                fails.append(f"{corner} stored {r[2]} D {r[3]} at the hold {r[4]} ps: " + (", ".join(why) or r[10]))
+    if not fails and not unmeasured:
+        return []
+    return [Row("figure", f"{FF}: the Liberty hold is a margin at a sharp clock edge, extracted",
+                f"D changing at the Liberty hold after a {1e12 * spec.HOLD_SHARP_EDGE:.0f} ps clock edge: not captured, "
+                f"QI, X and Z within {spec.HOLD_DISTURB_MAX:g} VDD of D held, tt, ss and ff (spec.HOLD_DISTURB_MAX)",
+                "; ".join(fails + [f"not measured: {u}" for u in unmeasured]), "make window",
+                f"{WINDOW}; docs/cgcpeff.md (The pulse window and the hold)")]
+
+
 CI_TIME = "reports/ci-time.md"
 CI_BUDGET_S = 3600    # .ci/run on a clean clone, two cores (taskset -c 0,1): the brief's budget
 
@@ -635,8 +762,8 @@ def ring_well_edge(root: Path = ROOT) -> list[Row]:
 
 FIGURES: list[Callable[[Path], list[Row]]] = [link_rate, clk_pin_cap, constraint_tables, sequential_entries,
                                               input_slew_tables, converter_figures, solver_gaps, guard_rings, ring_well_edge,
-                                             qcrit_ratio, liberty_times, char_time, ci_time, in_progress, static_states,
-                                             unmeasured_ff_figures]
+                                             qcrit_ratio, liberty_times, pulse_window, window_width, sharp_hold,
+                                             char_time, ci_time, in_progress, static_states, unmeasured_ff_figures]
 
 
 # ---- cells, features and faults not yet built ------------------------------------------------

@@ -86,3 +86,19 @@ def window(cell: str, corner: str, d_edge: str, clk_slew_s: float, d_slew_s: flo
     text = Path(path or liberty_path(cell, corner)).read_text()
     return {k: 1e-9 * constraint(text, cell, k, d_edge, clk_slew_s * 1e9, d_slew_s * 1e9)
             for k in ("hold", "setup")}
+
+
+def pin_meas(e1: float, e2: float, vdd: float, n_changes: int) -> list[str]:
+    """The .meas lines a calibration run reads: CLK pin's rising 50 % crossings after the source
+    edges e1 and e2 (c1, c2) and its 20-80 % rise after e1 (cs_lo, cs_hi); D pin's 50 % crossings
+    and 20-80 % slews of each change (d<k>, ds<k>_lo, ds<k>_hi; CROSS=k from t = 0)."""
+    lo, mid, hi = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    m = [f".meas tran c1 WHEN v(clk)={mid:.4f} TD={e1:.4e} RISE=1",
+         f".meas tran c2 WHEN v(clk)={mid:.4f} TD={e2:.4e} RISE=1",
+         f".meas tran cs_lo WHEN v(clk)={lo:.4f} TD={e1:.4e} RISE=1",
+         f".meas tran cs_hi WHEN v(clk)={hi:.4f} TD={e1:.4e} RISE=1"]
+    for k in range(1, n_changes + 1):
+        m += [f".meas tran d{k} WHEN v(d)={mid:.4f} CROSS={k}",
+              f".meas tran ds{k}_lo WHEN v(d)={lo:.4f} CROSS={k}",
+              f".meas tran ds{k}_hi WHEN v(d)={hi:.4f} CROSS={k}"]
+    return m

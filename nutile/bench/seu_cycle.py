@@ -210,20 +210,10 @@ def least_upset(upset, grid=QGRID):
 
 # ------------------------------------------------------------------ the runs of one point
 def _pin_meas(corner: str, n_changes: int) -> list[str]:
-    """CLK pin's rising 50 % crossings after E1 and E2 (source) and its 20-80 % rise at E1; D pin's
-    50 % crossings and 20-80 % slews of each change (CROSS=k from t = 0)."""
-    vdd = CORNERS[corner].vdd
+    """The calibration run's pin measurements (nutile.bench.legal.pin_meas) after E1 and E2."""
+    from nutile.bench import legal
     e1, e2 = edges(corner)[1:3]
-    lo, mid, hi = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
-    m = [f".meas tran c1 WHEN v(clk)={mid:.4f} TD={e1:.4e} RISE=1",
-         f".meas tran c2 WHEN v(clk)={mid:.4f} TD={e2:.4e} RISE=1",
-         f".meas tran cs_lo WHEN v(clk)={lo:.4f} TD={e1:.4e} RISE=1",
-         f".meas tran cs_hi WHEN v(clk)={hi:.4f} TD={e1:.4e} RISE=1"]
-    for k in range(1, n_changes + 1):
-        m += [f".meas tran d{k} WHEN v(d)={mid:.4f} CROSS={k}",
-              f".meas tran ds{k}_lo WHEN v(d)={lo:.4f} CROSS={k}",
-              f".meas tran ds{k}_hi WHEN v(d)={hi:.4f} CROSS={k}"]
-    return m
+    return legal.pin_meas(e1, e2, CORNERS[corner].vdd, n_changes)
 
 
 def _targets_at_pins(t, corner, pattern, v, r) -> list[dict]:

@@ -129,6 +129,24 @@ CLK_EDGE_MAX = 250e-12
 ENDCAP_C_MIN = 100e-15                   # F between VDD and VSS, at least (schematic: 151 fF tt)
 ENDCAP_LEAK_MAX = 20e-9                  # A from VDD to VSS, at most (schematic: 2.2 nA tt)
 
+# ---- the flip-flop's pulse window and hold (nutile_cgcpeff_1 after Magic extraction) -----------
+# The window is CLK and CKB both above VDD/2 at the cell: from CLK's rise at its pin to CKB's fall.
+# Inside it the keeper of QI is cut (MK1P, MK2P; MK1N, MK2N) and X's pull-up is off, so it must end by
+# design, by the delay chain and not by the clock's own fall, and it must outlast the capture. Judged
+# by nutile.bench.window at the column's clock (1 / SLICE_RATE; ff at the tt rate), CLK and D through
+# kit inv_1 sizes, D changing at the flip-flop's Liberty setup before every edge, tt, ss and ff:
+# - too long: CKB falls later than WINDOW_END_MAX of CLK's high time at the pin;
+# - too short: the capture is lost, or CKB falls earlier than (1 + WINDOW_SETTLE_MARGIN) times the
+#   capture's settle time (CLK's rise at the pin to the later of QI's and QBI's VDD/2 crossings:
+#   past both, the keeper restores the new value once the window ends).
+WINDOW_END_MAX = 0.8
+WINDOW_SETTLE_MARGIN = 0.2
+# The hold is a margin, not the capture's pass/fail boundary: D changing at the Liberty hold after
+# a sharp clock edge at the pin (HOLD_SHARP_EDGE, 0-100 %, no driver) is not captured and moves none
+# of QI, X and Z by more than HOLD_DISTURB_MAX of VDD from the same cell with D held (tt, ss, ff)
+HOLD_SHARP_EDGE = 40e-12
+HOLD_DISTURB_MAX = 0.1
+
 # ---- particle strikes ------------------------------------------------------------------------
 # The slice's flip-flop is to survive strikes at least as well as the kit's sg13g2_dfrbp_1: its
 # smallest critical charge (over nodes, stored values, strike times, strike directions and the

@@ -199,7 +199,7 @@ clock-entry slice's second row (docs/slice-spec.md). The rate is set by the flip
 pass-transistor AND leaves the pulse at VDD - Vtn, and the CML cells alone reach 1.5 Gb/s or
 more (docs/cgcpeff.md, reports/cml.md).
 
-Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make converter-report`, `make seu`, `make rings` (the flip-flop built with guard rings beside the product, reports/rings.md) (reports/*.md).
+Benches beside the cells: `make cgcpeff-report`, `make cml-report`, `make converter-report`, `make seu`, `make window` (the flip-flop's pulse window at the column's clock and its Liberty hold at a sharp clock edge, extracted, tt/ss/ff, reports/window.md), `make rings` (the flip-flop built with guard rings beside the product, reports/rings.md) (reports/*.md).
 
 **Critical charge** (`make seu`, `nutile/bench/seu_cycle.py`, reports/seu.md with every point in
 reports/seu-cycle.json): both flip-flops, schematic and Magic extraction, tt and ss, every storage
@@ -249,6 +249,7 @@ internal power, the mean over their states.
 | `make bench-char` | the three-corner characterisation from scratch with every ngspice run's statistics: runs, CPU s, simulated time and time points per cell, corner and kind (not a test; reports/char-time.md) |
 | `make block` | the OpenROAD block of `tests/cases/block`, its DRC/LVS/STA: `reports/block.md` |
 | `make cgcpeff-report` / `make cml-report` / `make converter-report` / `make seu` | the flip-flop, CML, converter comparison and SEU benches (reports/*.md) |
+| `make window` | the flip-flop's pulse window at the column's clock (D at the Liberty setup) and its Liberty hold at a 40 ps clock edge, Magic extraction, tt/ss/ff (`reports/window.md`, results in `reports/window.json`) |
 | `make float` | every static state of every row cell and the flip-flop (schematic and Magic extraction, tt/ss/ff) from two opposite starts, a 20 ms transient and a DC operating point each: nodes without a driver, off a rail or with a second DC solution (`reports/float.md`) |
 | `make bench` | solve time per cell, then column generation time against N = 1 .. 64 (not a test) |
 | `.venv/bin/python -m nutile.bench.column_tran build/column/nutile_column_N4.gds [--rate 1e9]` | one column's post-extraction PRBS7 transient at tt and ss (default: the slice's claimed rate per corner) |
@@ -321,7 +322,8 @@ internal power, the mean over their states.
   line missing, `INF` slack) and its utilisation line;
 - no fault switch in the product: a bug a test plants in nutile's code is a patch under
   `tests/patches/` (its first line says it is a deliberate test bug) applied by `tests/patching.py`
-  to a copy of `nutile/` and run from there (the column's swapped driver connection); damage to
+  to a copy of `nutile/` and run from there (the column's swapped driver connection; the pulse
+  window's judge taking its least ratio for its greatest); damage to
   GDS, netlists and Liberty is done by the tests on copies (`tests/liberty_damage.py` for the
   halved delay); `tests/test_fault_machinery.py` finds no fault words in `nutile/` and checks that
   every patch says what it is and still applies without fuzz.
@@ -405,6 +407,13 @@ internal power, the mean over their states.
   a bracket below itself or the results cut short each fail; every least value (over strike times,
   directions, nodes and stored values) on unequal inputs in both orders; the data times of the
   patterns are the committed Liberty's at the slews written beside them (`tests/test_seu_legal.py`);
+- the flip-flop's pulse window and sharp-edge hold of reports/window.md against a second bench
+  (`tests/window_recheck.py`, its own reader and deck): every number of the report is
+  reports/window.json's, every row re-simulated agrees (window ends within 10 % or 15 ps, the same
+  capture verdicts, each node's move within 0.05 VDD), and copies with a window doubled, a capture
+  or hold verdict flipped, the two D edges exchanged or a failing row called pass fail; the judges
+  one step past and inside each limit of spec.py, one capture or node failing while the rest pass
+  (`tests/test_window.py`);
 - floating and bistable nodes (`tests/test_static_state.py`, `nutile.bench.static_state`):
   `reports/float.md` is made again from CI's own cells (every state of every row cell and the
   flip-flop, schematic and extraction, tt/ss/ff) and must be equal line for line; the verdict on

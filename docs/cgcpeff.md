@@ -456,6 +456,75 @@ precharged node n1), not the pull-ups.
 hold, QI's keeper without a supply in the window), and setup and hold tables over slew so the
 Liberty is met at a sharp clock.
 
+## The pulse window and the hold (measured 2026-12-21)
+
+The window is CLK and CKB both above VDD/2 at the cell: from CLK's rise at its pin to CKB's fall.
+Inside it QI's keeper is cut (MK1P and MK2P off, MK1N and MK2N off) and X's pull-up is off, so the
+window is meant to end by the delay chain (CK0 -> CK1 -> CKB), not by the clock's own fall, and to
+last just longer than a capture. spec.py states both limits and the hold criterion:
+
+| limit | value (spec.py) | meaning |
+|---|---|---|
+| too long | `WINDOW_END_MAX` = 0.8 | CKB falls within 0.8 of CLK's high time at the pin, at the column's clock |
+| too short | `WINDOW_SETTLE_MARGIN` = 0.2 | CKB falls at least 1.2 x the capture's settle time after CLK's rise (settle: CLK's rise to the later of QI's and QBI's VDD/2 crossings; past both, the keeper restores the new value once the window ends), and the capture is made |
+| hold | `HOLD_DISTURB_MAX` = 0.1, `HOLD_SHARP_EDGE` = 40 ps | D changing at the Liberty hold after a 40 ps clock edge at the pin is not captured and moves none of QI, X and Z by more than 0.1 VDD from the same cell with D held |
+
+The designed window width at each corner is not stated yet: it comes with the resized pulse
+generator, and until then the row of `nutile targets` holds it.
+
+`make window` (nutile.bench.window; reports/window.md, the results in reports/window.json) runs
+the Magic extraction as built at tt, ss and ff: the window at the column's clock (1 / spec.SLICE_RATE,
+ff at the tt rate) with CLK and D through kit inv_1 sizes and D changing at the Liberty setup before
+two edges (a rising and a falling capture for each stored value), and the hold with CLK straight
+from a 40 ps ramp at the pin and a second copy of the cell with D held on the same CLK net. What
+`python -m nutile.bench.window --cells build/cells` gave (the code of the commit that adds this
+section; reports/window.md's provenance names the run):
+
+- **The window is ended by the clock, not by the chain**, at every capture at tt and at two of four
+  at ss. CKB falls 520-604 ps after CLK's rise at tt (CLK high 486-518 ps at the pin), 911-1007 ps
+  at ss (CLK high 955-972 ps) and 375-412 ps at ff (CLK high 476-479 ps): at most 1.19, 1.04 and 0.87
+  of CLK's high time, against 0.8.
+- **The captures at the Liberty setup are lost** at every corner except the falling capture at E1
+  (D falling, E1 storing 0 over a stored 1: settle 421 ps tt, 715 ps ss, 236 ps ff): the Liberty's setup is negative
+  (-135 / -317 ps at tt for a D fall / rise) and the cell does not capture D that late. The SEU
+  bench found the same (reports/seu.md, "The legal data times").
+- **A D change at the Liberty hold after a sharp clock edge** moves QI by 0.23-0.29 VDD at tt and
+  0.31-0.42 VDD at ss, X by 0.45 VDD at ss (stored 0), Z by 0.13-0.18 VDD; at ff a D fall at the
+  hold (233 ps) is captured. Only ff with stored 0 passes (QI 0.093 VDD).
+
+These are rows of `nutile targets` (the pulse window; the Liberty hold at a sharp clock edge). CI
+checks the report against a second bench (tests/window_recheck.py: its own reader and deck, the
+kit's sg13g2_inv_1 as drivers, a 2 ps time step) on every row, and the judges one step past and
+inside each limit (tests/test_window.py).
+
+What probes on the extracted netlist say about the fix. Device widths (and MD1P's length) were
+changed in a copy of the Magic netlist, the wiring left as extracted: not a layout, and not run by
+`make window`. The window at the column's clock, D through its driver changing 50 ps before each
+clock source edge (not at the Liberty setup), tt / ss / ff; settle as above; each cell the worst of
+the four captures (scripts kept out of the repository, run 2026-12-21 at 382be0c):
+
+| change from today's cell | window / CLK high | window / settle | captures lost |
+|---|---|---|---|
+| none | 1.20 / 1.01 / 0.86 | 1.60 / 1.65 / 2.16 | 0 |
+| MD1P 0.60/0.13 um | 0.72 / 0.64 / 0.51 | 0.93 / 1.05 / 1.25 | 0 |
+| MD1P 0.60/0.13, MI1N_A x2, MD2N x1.47 | 0.56 / 0.48 / 0.39 | lost / 0.64 / 0.92 | 3 at tt |
+| MD1P 0.60/0.13, MN1, MN5, MN4 x2 (tt, ss only) | 0.75 / 0.66 | 1.12 / 1.21 | 0 |
+| MD1P 0.60/0.13, MN6, MN8 x2 (tt, ss only) | 0.72 / 0.65 | 0.92 / 1.08 | 0 |
+| MD1P 0.45/0.13, MN1, MN5, MN4, MN6, MN8 x2 | 0.78 / 0.71 / 0.57 | 1.26 / 1.44 / 1.75 | 0 |
+| MD1P 0.60/0.13, MN1, MN5, MN4, MN6, MN8 x2 | 0.73 / 0.67 / 0.53 | 1.15 / 1.34 / 1.64 | 0 |
+
+The capture is the slow part: 287-364 ps at tt and 469-585 ps at ss on today's cell with D 50 ps
+before the edge. A rising capture waits for X to fall through the three-high stack under a gate
+(Z) at VDD - Vtn, from about 1.39 V (X is lifted above VDD when CLK, CKB and Z rise); a falling one
+for MN6 and MN8 in series to pull QI down. With the chain alone made fast (row three) captures are
+lost at tt: at tt a falling capture leaves QI at 0.45 V when CKB falls, a rising one X at 0.60 V.
+Doubling the stack and the falling path (rows six and seven) brings the settle to 236-321 ps at
+tt and 380-464 ps at ss, and with MD1P at 0.45/0.13 um both limits hold at every corner in this
+probe, with 0.02 of CLK's high time to spare at tt. At 1.5 Gb/s (CLK high about 330 ps at tt) the
+window would have to end by 265 ps and the capture settle by 220 ps: not reached by any row. CK0's
+and CKB's reset after CLK falls (CKB back above VDD/2 about 520 ps after CLK's fall at tt, row
+three) sets a floor on the clock period too.
+
 ## Guard rings (measured 2026-12-19)
 
 The flip-flop built with guard rings (`make rings`, reports/rings.md; README, "Guard rings") is 94

@@ -190,7 +190,7 @@ The slice's rate is its own chain's; the kit-flop chain shows what the CML cells
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make cml-report` at commit 94148891a818, Python 3.11.
-sources and inputs: sha256 b7dddb1d9c39a994160a0133e6e66ebcfd201f411b89840e5f58821df813c586 over 393 files
+Made by `make cml-report` at commit 382be0ceb999 with uncommitted changes under nutile/, Python 3.11.
+sources and inputs: sha256 8aa6377153fecd88903342d07541a1ad413166b34bba158a6b3038c891668582 over 393 files
 (`python -m nutile.provenance reports/cml.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

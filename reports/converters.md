@@ -12,7 +12,7 @@ Both laid out by the CML cells' engine (nutile.cells.cml_cells), extracted by Ma
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make converter-report` at commit 94148891a818, Python 3.11.
-sources and inputs: sha256 f5a9e426265c692751617cdb4667f5ca71f200715233d8f42db43d6d5d5163e9 over 394 files
+Made by `make converter-report` at commit 382be0ceb999 with uncommitted changes under nutile/, Python 3.11.
+sources and inputs: sha256 0ce61d8e25cb27743160339cf4176564ef274306e3de31ab03321de7889a8ff6 over 394 files
 (`python -m nutile.provenance reports/converters.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->

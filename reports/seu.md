@@ -477,7 +477,7 @@ Curves: build/seu/cycle_CGCPEFF_tt.png, build/seu/cycle_CGCPEFF_ss.png, build/se
 <!-- provenance: begin -->
 ## Provenance
 
-Made by `make seu` at commit 58fe61b00b6e, Python 3.11.
-sources and inputs: sha256 8db24b270909be7330b8eba52ad39ff5310ab54d1c8c8849e43ef43a9c74f24c over 402 files
+Made by `make seu` at commit 382be0ceb999 with uncommitted changes under nutile/, Python 3.11.
+sources and inputs: sha256 4d99d2a79d1e4e678017a883b0ab92592f6b414d3eacf30967a1069552f75665 over 402 files
 (`python -m nutile.provenance reports/seu.md` lists the files and checks the hash; tests/test_provenance.py fails when they changed and this report did not.)
 <!-- provenance: end -->
