@@ -1,6 +1,26 @@
 # CI time
 
-Latest: clean clone at 7fdbf1d (cc56df7's code; this file's text only), `git clone . $T && cd $T
+Latest: clean clone at 21c82bc (issue 80's pulse-window bench and gates), `git clone . $T && cd $T
+&& time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but
+file reads and edits: 1227 passed, 0 failed in 1:21:47 of pytest, 82m46.4s wall (user 158m55s, sys
+4m37s): **over the 60-minute budget** (a row of `nutile targets`); `ci: 4963 s`; `nutile targets`
+printed 39 rows. Stages whose code did not change since 7fdbf1d took about twice as long (the Liberty
+regenerated 2392 s against 1160 s, the float report 616 s against 309 s, the column transient 615 s
+against 324 s, the sign-off of every row cell 447 s against 256 s) and the CPU time of the run
+doubled (user 158m55s against 80m11s) for 151 more tests: this machine ran the same work at about
+half the speed in this run. Right after it, the window bench (`python -m nutile.bench.window`, four
+processes on cores 4-7) took 41 s against 34 s at 16:59 the same day, and one ngspice deck took
+1.7 to 2.1 s on cores 0, 1 and 5 alike, so the cause was not found. What this issue adds:
+tests/test_window.py, 97 s for the recheck of every row (its other cases a few seconds); the SEU
+recheck of issue 79 took 289 s in its setup. Slowest: the Liberty regenerated 2392 s, its
+independent bench 674 s (beside each other), the float report 616 s, the column transient 615 s,
+the sign-off of every row cell 447 s, the column N = 1 command 408 s, the LEF regenerated 392 s,
+the block 352 s, the flip-flop's margin fixture 348 s, the SEU recheck 289 s.
+
+Before it: the run of 382be0c (issue 79) on this machine was stopped at about 30 % of the tests after
+61 minutes, unfinished; the run CI made when it landed passed in 1671 s on its own machine.
+
+Before it: clean clone at 7fdbf1d (cc56df7's code; this file's text only), `git clone . $T && cd $T
 && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but
 file reads and edits: 1076 passed, 0 failed in 42:00 of pytest, 42m38.3s wall (user 80m11s, sys
 3m16s, the cores busy 97.8 %): inside the 60-minute budget, over the CI time issue's 25 minutes;
