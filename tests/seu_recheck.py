@@ -267,12 +267,12 @@ def netlist_of(cell: str, netlist: str, cells_dir: Path, workdir: Path) -> tuple
     return text, name, head.split()[2:]
 
 
-def _pwl(points, vdd):
-    """points: (time, level 0/1) in order, from t = 0; EDGE ramps."""
+def _pwl(points, vdd, edge=EDGE):
+    """points: (time, level 0/1) in order, from t = 0; ramps of `edge`."""
     out, lv = [(0.0, points[0][1] * vdd)], points[0][1]
     for t, x in points[1:]:
         if x != lv:
-            out += [(t, lv * vdd), (t + EDGE, x * vdd)]
+            out += [(t, lv * vdd), (t + edge, x * vdd)]
             lv = x
     return "PWL(" + " ".join(f"{t:.5e} {x:.4g}" for t, x in out) + ")"
 

@@ -21,6 +21,7 @@ from pathlib import Path
 
 from nutile.bench.corners import CORNERS
 from nutile.bench.ngspice import SimError, corner_header, run
+from seu_recheck import RecheckError, _pwl, netlist_of
 
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "reports" / "window.json"
@@ -30,10 +31,6 @@ NODES = ("qi", "x", "z")
 TOL_REL, TOL_ABS = 0.10, 15e-12
 TOL_V = 0.05
 EDGE = 40e-12
-
-
-class RecheckError(RuntimeError):
-    pass
 
 
 def read(path: Path = RESULTS) -> dict:
@@ -145,23 +142,9 @@ def compare_md(data: dict, md: str) -> list[str]:
 
 # ------------------------------------------------------------------ the deck
 def netlist(cells_dir: Path, workdir: Path) -> tuple[str, list[str]]:
-    from nutile.netlists import to_ngspice
-    from nutile.verify.extract import magic_extract
-    gds = Path(cells_dir) / "nutile_cgcpeff_1.gds"
-    if not gds.exists():
-        raise RecheckError(f"{gds} missing (make cells)")
-    text = to_ngspice(magic_extract(gds, "nutile_cgcpeff_1", Path(workdir) / "ext").text)
-    head = next(l for l in text.splitlines() if l.lower().startswith(".subckt"))
-    return text, head.split()[2:]
-
-
-def _pwl(points, vdd, edge):
-    out, lv = [(0.0, points[0][1] * vdd)], points[0][1]
-    for t, x in points[1:]:
-        if x != lv:
-            out += [(t, lv * vdd), (t + edge, x * vdd)]
-            lv = x
-    return "PWL(" + " ".join(f"{t:.5e} {x:.4g}" for t, x in out) + ")"
+    """(subckt text, ports) of the flip-flop's Magic extraction as built (seu_recheck.netlist_of)."""
+    text, _, ports = netlist_of("CGCPEFF", "extracted", cells_dir, workdir)
+    return text, ports
 
 
 def _deck(data, corner, kind, v, d_src, text, ports, meas) -> str:

@@ -1,6 +1,6 @@
 # CI time
 
-Latest: clean clone at 21c82bc (issue 80's pulse-window bench and gates), `git clone . $T && cd $T
+Latest: clean clone at 21c82bc (the pulse-window bench, `make window`, and its checks), `git clone . $T && cd $T
 && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but
 file reads and edits: 1227 passed, 0 failed in 1:21:47 of pytest, 82m46.4s wall (user 158m55s, sys
 4m37s): **over the 60-minute budget** (a row of `nutile targets`); `ci: 4963 s`; `nutile targets`
@@ -10,20 +10,20 @@ against 324 s, the sign-off of every row cell 447 s against 256 s) and the CPU t
 doubled (user 158m55s against 80m11s) for 151 more tests: this machine ran the same work at about
 half the speed in this run. Right after it, the window bench (`python -m nutile.bench.window`, four
 processes on cores 4-7) took 41 s against 34 s at 16:59 the same day, and one ngspice deck took
-1.7 to 2.1 s on cores 0, 1 and 5 alike, so the cause was not found. What this issue adds:
+1.7 to 2.1 s on cores 0, 1 and 5 alike, so the cause was not found. What the pulse-window bench adds:
 tests/test_window.py, 97 s for the recheck of every row (its other cases a few seconds); the SEU
-recheck of issue 79 took 289 s in its setup. Slowest: the Liberty regenerated 2392 s, its
+recheck (tests/seu_recheck.py) took 289 s in its setup. Slowest: the Liberty regenerated 2392 s, its
 independent bench 674 s (beside each other), the float report 616 s, the column transient 615 s,
 the sign-off of every row cell 447 s, the column N = 1 command 408 s, the LEF regenerated 392 s,
 the block 352 s, the flip-flop's margin fixture 348 s, the SEU recheck 289 s.
 
-Before it: the run of 382be0c (issue 79) on this machine was stopped at about 30 % of the tests after
-61 minutes, unfinished; the run CI made when it landed passed in 1671 s on its own machine.
+Before it: the run of 382be0c (the critical charge at the legal data times) on this machine was
+stopped at about 30 % of the tests after 61 minutes, unfinished; the run CI made when it landed passed in 1671 s on its own machine.
 
 Before it: clean clone at 7fdbf1d (cc56df7's code; this file's text only), `git clone . $T && cd $T
 && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but
 file reads and edits: 1076 passed, 0 failed in 42:00 of pytest, 42m38.3s wall (user 80m11s, sys
-3m16s, the cores busy 97.8 %): inside the 60-minute budget, over the CI time issue's 25 minutes;
+3m16s, the cores busy 97.8 %): inside the 60-minute budget, over the 25-minute CI aim;
 `ci: 2556 s`; `nutile targets` printed 34 rows. The same code as the run at cc56df7 below, 7m26s
 shorter, started 51 minutes after it: this machine's speed from one hour to the next (the Liberty
 regenerated 1160 s against 1409 s). Slowest: the Liberty regenerated 1160 s, its independent bench
@@ -35,7 +35,7 @@ Before it: clean clone at cc56df7 (27dd620 with tests/conftest.py's WHILE_CELLS_
 files the second worker runs while the first builds the cells), `git clone . $T && cd $T && time
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file
 reads and edits: 1076 passed, 0 failed in 49:26 of pytest, 50m04.0s wall (user 94m29s, sys
-3m42s): inside the 60-minute budget, over the CI time issue's 25 minutes; `ci: 3001 s`; `nutile
+3m42s): inside the 60-minute budget, over the 25-minute CI aim; `ci: 3001 s`; `nutile
 targets` printed 34 rows. The two cores were busy 98.1 % of the run (user and system time over
 twice the wall time), against 96.7 % at 27dd620 below; the wall time is the same within this
 machine's spread (the Liberty regenerated, unchanged code, 1409 s against 1464 s). Slowest: the
@@ -48,7 +48,7 @@ Before it: clean clone at 27dd620 (the flip-flop's independent Liberty bench, te
 at the time steps of that commit: its ngspice CPU 338 s against 684 s), `git clone . $T && cd $T &&
 time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file
 reads and edits: 1076 passed, 0 failed in 49:27 of pytest, 50m10.8s wall (user 93m26s, sys
-3m36s): inside the 60-minute budget, over the CI time issue's 25 minutes; `ci: 3009 s`; `nutile
+3m36s): inside the 60-minute budget, over the 25-minute CI aim; `ci: 3009 s`; `nutile
 targets` printed 34 rows. Longer than the run at e4daca1 below (44m23.4s) with less work: the
 stages whose code did not change took 10 to 20 % longer in this run (the Liberty regenerated 1464 s
 against 1287 s, the float report 399 s against 318 s, the column N = 1 command 227 s against 196
@@ -59,10 +59,10 @@ regenerated 1464 s, its independent bench 583 s (beside each other), the float r
 column transient 363 s, the cells' build 262 s, the column N = 1 command 227 s, the flip-flop's
 margin fixture 221 s, the sign-off of every row cell 194 s, the block 168 s.
 
-This machine against the CI time issue's: `make` (the column on its defaults, the venv included)
+This machine against the 25-minute CI aim's reference machine: `make` (the column on its defaults, the venv included)
 at 6880902 in a fresh clone with an empty `HOME`, `taskset -c 4,5`, two test runs of this
-project on cores 0 to 3 beside it: 4m25.9s (user 4m39s), against the issue's 2:41 for the same
-command at the same commit: this machine took 1.65 times as long that night. The issue's 25
+project on cores 0 to 3 beside it: 4m25.9s (user 4m39s), against 2:41 there for the same
+command at the same commit: this machine took 1.65 times as long that night. The aim's 25
 minutes there would be about 41 minutes here; no run here has come that low (44m23 at e4daca1,
 50m11 at 27dd620, 50m04 at cc56df7, 42m38 at 7fdbf1d).
 
@@ -116,13 +116,13 @@ What was tried and what it gave:
   at tt, ss and ff, once for the Liberty's leakage (test_views.py) and once for reports/float.md
   (test_static_state.py). Not shared: both are made by nutile.bench.static_state, which keeps no
   cache, in different worker processes; a cache there makes reports/float.md and
-  reports/cgcpeff.md stale (their sources), and they were not made again in this session.
+  reports/cgcpeff.md stale (their sources), and they were not made again for that run.
 
 Before it: clean clone at e4daca1 (832ae04 with the review's test-only mends: drc_batch.errors_of,
 one helper for test_drc_batch's planted batches), `git clone . $T && cd $T && time HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`, nothing else running on the machine but file reads and edits: 1076
 passed, 0 failed in 43:52 of pytest, 44m23.4s wall (user 83m38s, sys 3m02s): inside the 60-minute
-budget, over the CI time issue's 25 minutes; `ci: 2662 s`; `nutile targets` printed 34 rows. The
+budget, over the 25-minute CI aim; `ci: 2662 s`; `nutile targets` printed 34 rows. The
 same tests as at 832ae04 used 16 CPU-minutes less (user 83m38 against 99m25): this machine's speed
 moves between runs, as the stage times of the runs below show. Slowest: the Liberty regenerated
 1287 s, its independent bench 745 s (beside each other), the column transient 332 s, the float
@@ -131,8 +131,7 @@ report 318 s, the cells' build 219 s, the column N = 1 command 196 s.
 Before it: clean clone at 832ae04 (c57c125 with conftest.FIRST's CML leaves second, their test and
 the README), `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`,
 nothing else running on the machine but file reads and edits: 1076 passed, 0 failed in 52:21 of
-pytest, 52m58.2s wall (user 99m25s, sys 3m40s): inside the 60-minute budget, over the CI time
-issue's 25 minutes; `ci: 3176 s`; `nutile targets` printed 34 rows. The CML leaves second did not
+pytest, 52m58.2s wall (user 99m25s, sys 3m40s): inside the 60-minute budget, over the 25-minute CI aim; `ci: 3176 s`; `nutile targets` printed 34 rows. The CML leaves second did not
 shorten the run (52m58 against 51m39 at c57c125, user 99m25 against 95m37: this machine's spread
 between two runs of nearly the same code): the cells' build (241 s, set-up of test_views.py) is
 longer than the CML leaves' file (138 s), and the next file waits for it. Slowest stages: the
@@ -147,12 +146,12 @@ tests/drc_batch.py; `make test` in two pytest-xdist workers, each test file whol
 longest files first, the cells, their sign-off and the DRC limit copies made once for both),
 `git clone . $T && cd $T && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else
 running on the machine but file reads and edits: 1075 passed, 0 failed in 50:58 of pytest,
-51m38.6s wall (user 95m37s, sys 3m26s): inside the 60-minute budget on this machine, over the 25
-minutes the CI time issue asks; `ci: 3098 s`; `nutile targets` printed 35 rows (the CI time row
+51m38.6s wall (user 95m37s, sys 3m26s): inside the 60-minute budget on this machine, over the 25-minute
+CI aim; `ci: 3098 s`; `nutile targets` printed 35 rows (the CI time row
 read the run before this one). User and system time together are 97 % of the two cores over the
 run: what is left to gain is CPU, not scheduling. The slowest stages (`--durations`; under two
 workers each is the wall time of a stage that shared the two cores with the other worker's, so
-they are not one-core figures), beside the same stages of the issue's run at 6880902 (one file at a
+they are not one-core figures), beside the same stages of the reference machine's run at 6880902 (one file at a
 time, its own machine) and of this machine's runs at df27ba9 (below) and 27dd620 (the latest, above):
 
 | stage | 6880902 (s) | df27ba9 (s) | c57c125 (s) | 27dd620 (s) |
